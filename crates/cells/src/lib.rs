@@ -1,0 +1,78 @@
+//! wicktap cells: the template every cell starts from, and one module per
+//! family, each a layout recipe plus the circuit it implements.
+
+pub mod circuit;
+pub mod template;
+
+pub mod fill;
+pub mod tap;
+pub mod tie;
+
+pub use circuit::{Circuit, Device, Model};
+pub use template::{StdCell, Class, Pin, PinDir, PinUse, Template};
+
+use tech::Rules;
+
+/// Every cell name the library knows, in library order.
+pub const CELL_NAMES: &[&str] = &[
+    "wicktap__tap_1",
+    "wicktap__tap_2",
+    "wicktap__tiehi_1",
+    "wicktap__tiehi_2",
+    "wicktap__tielo_1",
+    "wicktap__tielo_2",
+    "wicktap__fill_1",
+    "wicktap__fill_2",
+    "wicktap__fill_4",
+    "wicktap__fill_8",
+];
+
+/// Build one cell by name.
+pub fn build(name: &str, rules: &Rules) -> Result<StdCell, String> {
+    let base = name.strip_prefix("wicktap__").ok_or_else(|| format!("unknown cell '{name}' (names start with wicktap__)"))?;
+    let (family, size) = base.rsplit_once('_').ok_or_else(|| format!("unknown cell '{name}'"))?;
+    let n: u32 = size.parse().map_err(|_| format!("unknown cell '{name}': size '{size}' is not a number"))?;
+    let cell = match family {
+        "tap" if n == 1 || n == 2 => tap::tap(n, rules),
+        "tiehi" if n == 1 || n == 2 => tie::tie_hi(n, rules),
+        "tielo" if n == 1 || n == 2 => tie::tie_lo(n, rules),
+        "fill" if [1, 2, 4, 8].contains(&n) => fill::fill(n, rules),
+        _ => return Err(format!("unknown cell '{name}' (known: {})", CELL_NAMES.join(", "))),
+    };
+    Ok(cell)
+}
+
+/// Cell names matching a shell-style pattern (`*` and `?`).
+pub fn matching(pattern: &str) -> Vec<&'static str> {
+    CELL_NAMES.iter().copied().filter(|n| glob(pattern, n)).collect()
+}
+
+fn glob(p: &str, s: &str) -> bool {
+    fn go(p: &[u8], s: &[u8]) -> bool {
+        match (p.first(), s.first()) {
+            (None, None) => true,
+            (Some(b'*'), _) => go(&p[1..], s) || (!s.is_empty() && go(p, &s[1..])),
+            (Some(b'?'), Some(_)) => go(&p[1..], &s[1..]),
+            (Some(a), Some(b)) if a == b => go(&p[1..], &s[1..]),
+            _ => false,
+        }
+    }
+    go(p.as_bytes(), s.as_bytes())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn patterns() {
+        assert_eq!(matching("wicktap__tie*").len(), 4);
+        assert_eq!(matching("*fill_?").len(), 4);
+        assert!(matching("nothing*").is_empty());
+    }
+    #[test]
+    fn unknown_cells_are_named_in_the_error() {
+        let r = tech::RuleTable::load().unwrap().profile(tech::Profile::Relaxed);
+        assert!(build("wicktap__fill_3", &r).unwrap_err().contains("wicktap__fill_3"));
+        assert!(build("inv_1", &r).unwrap_err().contains("inv_1"));
+    }
+}

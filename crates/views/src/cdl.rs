@@ -1,0 +1,33 @@
+//! CDL netlist written from a cell's circuit description (never from layout).
+//! X-instances with the kit's full model names, as the kit's spice has them.
+
+use cells::StdCell;
+
+fn um(nm: i64) -> String {
+    let s = format!("{:.3}", nm as f64 / 1000.0);
+    s.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+pub fn subckt(c: &StdCell) -> String {
+    let mut s = format!("* {} (wicktap): from the circuit description\n", c.name);
+    s += &format!(".SUBCKT {} {}\n", c.name, c.circuit.ports.join(" "));
+    for d in &c.circuit.devices {
+        s += &format!(
+            "X{} {} {} {} {} {} w={} l={}\n",
+            d.name,
+            d.d,
+            d.g,
+            d.s,
+            d.b,
+            d.model.spice_name(),
+            um(d.w_nm),
+            um(d.l_nm)
+        );
+    }
+    s += ".ENDS\n";
+    s
+}
+
+pub fn text(cells: &[&StdCell]) -> String {
+    cells.iter().map(|c| subckt(c)).collect::<Vec<_>>().join("\n")
+}

@@ -1,0 +1,133 @@
+//! LEF through lef21, shaped like open_pdks' hd LEF: CLASS CORE [WELLTAP |
+//! SPACER | ANTENNACELL], SITE unithd, SYMMETRY X Y R90, signal pins on li1,
+//! VPWR/VGND on met1, VPB on the nwell, VNB on the pwell.
+//!
+//! lef21 3.0.0-pre.2 writes `MACRO name ;`, which OpenROAD (and lef21 itself)
+//! rejects; `fix_macro_line` rewrites it to `MACRO name`.
+
+use cells::{Class, PinDir, PinUse, StdCell};
+use geom::Rect;
+use lef21::*;
+use rust_decimal::Decimal;
+use tech::{Layer, Lp};
+
+fn um(nm: i64) -> Decimal {
+    Decimal::new(nm, 3)
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
+}
+
+fn layer_geoms(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries { layer_name: layer.into(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
+}
+
+fn lef_macro(c: &StdCell) -> LefMacro {
+    let mut m = LefMacro::new(c.name.clone());
+    let tp = match c.class {
+        Class::Welltap => Some(LefCoreClassType::WellTap),
+        Class::Spacer => Some(LefCoreClassType::Spacer),
+        Class::AntennaCell => Some(LefCoreClassType::AntennaCell),
+        Class::Core => None,
+    };
+    m.class = Some(LefMacroClass::Core { tp });
+    m.foreign = Some(LefForeign { cell_name: c.name.clone(), pt: None, orient: None });
+    m.origin = Some(LefPoint::new(um(0), um(0)));
+    m.size = Some((um(c.width()), um(cells::template::ROW_HEIGHT)));
+    m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y, LefSymmetry::R90]);
+    m.site = Some("unithd".into());
+    let nwell: Vec<Rect> = c.shapes(Layer::Nwell).copied().collect();
+    let mut pin_rects: Vec<Rect> = vec![];
+    for p in &c.pins {
+        let rects = match p.layer {
+            // hd exposes the whole nwell as VPB.
+            Layer::Nwell => nwell.clone(),
+            _ => p.rects.clone(),
+        };
+        pin_rects.extend(p.rects.iter().copied());
+        let lname = p.layer.info().lef.unwrap_or_else(|| panic!("pin layer {:?} has no LEF name", p.layer));
+        m.pins.push(LefPin {
+            name: p.name.clone(),
+            ports: vec![LefPort { class: None, layers: vec![layer_geoms(lname, &rects)] }],
+            direction: Some(match p.dir {
+                PinDir::Input => LefPinDirection::Input,
+                PinDir::Output => LefPinDirection::Output { tristate: false },
+                PinDir::Inout => LefPinDirection::Inout,
+            }),
+            use_: Some(match p.use_ {
+                PinUse::Signal => LefPinUse::Signal,
+                PinUse::Power => LefPinUse::Power,
+                PinUse::Ground => LefPinUse::Ground,
+            }),
+            shape: (p.layer == Layer::Met1).then_some(LefPinShape::Abutment),
+            ..Default::default()
+        });
+    }
+    // Obstructions: li1 that is not a pin (rails, straps, gate pads).
+    let obs: Vec<Rect> = c.layout.on(Lp::draw(Layer::Li1)).filter(|r| !pin_rects.contains(r)).copied().collect();
+    if !obs.is_empty() {
+        m.obs.push(layer_geoms("li1", &obs));
+    }
+    m
+}
+
+/// LEF text of the given cells (a cell LEF has no SITE definition: the tech LEF owns unithd).
+pub fn text(cells: &[&StdCell]) -> Result<String, String> {
+    let mut lib = LefLibrary::new();
+    lib.version = Some(Decimal::new(58, 1));
+    lib.bus_bit_chars = Some(('[', ']'));
+    lib.divider_char = Some('/');
+    for c in cells {
+        lib.macros.push(lef_macro(c));
+    }
+    let raw = lib.to_string().map_err(|e| format!("LEF write: {e}"))?;
+    Ok(fix_macro_line(&raw))
+}
+
+/// `MACRO name ;` -> `MACRO name`, and trailing blanks trimmed.
+pub fn fix_macro_line(raw: &str) -> String {
+    let mut out = String::with_capacity(raw.len());
+    for line in raw.lines() {
+        let t = line.trim_end();
+        let fixed = match t.trim_start().strip_prefix("MACRO ").and_then(|r| r.strip_suffix(" ;")) {
+            Some(name) if !name.contains(' ') => format!("MACRO {name}"),
+            _ => t.to_string(),
+        };
+        out.push_str(&fixed);
+        out.push('\n');
+    }
+    out
+}
+
+/// Parse LEF text back (used by the pin check and the tests).
+pub fn parse(text: &str) -> Result<LefLibrary, String> {
+    // lef21 reads only from files; go through a private temporary one.
+    static N: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let k = N.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+    let path = std::env::temp_dir().join(format!("wicktap-lef-{}-{k}.lef", std::process::id()));
+    std::fs::write(&path, text).map_err(|e| format!("LEF parse: cannot write {}: {e}", path.display()))?;
+    let lib = LefLibrary::open(&path).map_err(|e| format!("LEF parse: {e}"));
+    let _ = std::fs::remove_file(&path);
+    lib
+}
+
+/// Pin rectangles (layer name, rect in nm) of one macro of a parsed LEF.
+pub fn pin_rects(lib: &LefLibrary, cell: &str) -> Vec<(String, String, Rect)> {
+    let nm = |d: &Decimal| (d * Decimal::new(1000, 0)).round().to_string().parse::<i64>().unwrap_or(0);
+    let mut out = vec![];
+    for m in lib.macros.iter().filter(|m| m.name == cell) {
+        for p in &m.pins {
+            for port in &p.ports {
+                for lg in &port.layers {
+                    for g in &lg.geometries {
+                        if let LefGeometry::Shape(LefShape::Rect(a, b)) = g {
+                            out.push((p.name.clone(), lg.layer_name.clone(), Rect::new(nm(&a.x), nm(&a.y), nm(&b.x), nm(&b.y))));
+                        }
+                    }
+                }
+            }
+        }
+    }
+    out
+}

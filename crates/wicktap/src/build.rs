@@ -1,0 +1,67 @@
+//! `wicktap build`: every view of every selected cell, per profile, written to a
+//! scratch folder and moved into place only when all of it was written.
+
+use crate::Opts;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+fn write(path: &Path, text: &str) -> Result<(), String> {
+    fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
+}
+
+pub fn kit_root() -> Result<PathBuf, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set (it must point at the folder holding sky130A)".to_string())?;
+    let kit = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd");
+    if !kit.is_dir() {
+        return Err(format!("PDK_ROOT={root} has no sky130A/libs.ref/sky130_fd_sc_hd"));
+    }
+    Ok(kit)
+}
+
+pub fn run(table: &tech::RuleTable, o: &Opts) -> Result<(), String> {
+    // The template must still match the kit before we draw anything on it.
+    let kit = kit_root()?;
+    crate::check::template_vs_kit(&kit.join("gds/sky130_fd_sc_hd.gds"))?;
+    let names = cells::matching(&o.pattern);
+    if names.is_empty() {
+        return Err(format!("no cell matches '{}' (known: {})", o.pattern, cells::CELL_NAMES.join(", ")));
+    }
+    fs::create_dir_all(&o.out).map_err(|e| format!("cannot create {}: {e}", o.out.display()))?;
+    for &p in &o.profiles {
+        let rules = table.profile(p);
+        let built: Vec<cells::StdCell> = names.iter().map(|n| cells::build(n, &rules)).collect::<Result<_, _>>()?;
+        let refs: Vec<&cells::StdCell> = built.iter().collect();
+        let final_dir = o.out.join(p.name());
+        let tmp = o.out.join(format!(".{}.partial", p.name()));
+        let _ = fs::remove_dir_all(&tmp);
+        fs::create_dir_all(&tmp).map_err(|e| format!("cannot create {}: {e}", tmp.display()))?;
+        let result = write_library(&tmp, &refs);
+        if let Err(e) = result {
+            let _ = fs::remove_dir_all(&tmp);
+            return Err(e);
+        }
+        if final_dir.exists() {
+            fs::remove_dir_all(&final_dir).map_err(|e| format!("cannot replace {}: {e}", final_dir.display()))?;
+        }
+        fs::rename(&tmp, &final_dir).map_err(|e| format!("cannot move library into {}: {e}", final_dir.display()))?;
+        println!("wicktap: {} cells -> {}", refs.len(), final_dir.display());
+    }
+    Ok(())
+}
+
+fn write_library(dir: &Path, cells: &[&cells::StdCell]) -> Result<(), String> {
+    for c in cells {
+        let one = [*c];
+        views::gds::write(&dir.join(format!("{}.gds", c.name)), &c.name, &one)?;
+        write(&dir.join(format!("{}.mag", c.name)), &views::mag::text(c))?;
+        write(&dir.join(format!("{}.lef", c.name)), &views::lef::text(&one)?)?;
+        write(&dir.join(format!("{}.cdl", c.name)), &views::cdl::subckt(c))?;
+        write(&dir.join(format!("{}.v", c.name)), &views::verilog::text(&one))?;
+    }
+    views::gds::write(&dir.join("wicktap.gds"), "wicktap", cells)?;
+    write(&dir.join("wicktap.lef"), &views::lef::text(cells)?)?;
+    write(&dir.join("wicktap.cdl"), &views::cdl::text(cells))?;
+    write(&dir.join("wicktap.v"), &views::verilog::text(cells))?;
+    let list: String = cells.iter().map(|c| format!("{}\n", c.name)).collect();
+    write(&dir.join("cells.txt"), &list)
+}

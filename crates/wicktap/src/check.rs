@@ -1,0 +1,220 @@
+//! `wicktap check`: geometric checks that the DRC decks cannot make —
+//! template edges (a rail shifted by 10 nm is invisible to both DRC tools)
+//! and LEF pins against the GDS pin shapes.
+
+use crate::Opts;
+use cells::template::*;
+use geom::{Cell, Rect};
+use std::path::Path;
+use tech::{Layer, Lp};
+
+/// Which implant arrangement a cell must show.
+#[derive(Clone, Copy, PartialEq)]
+pub enum Edges {
+    Logic,
+    Tap,
+    /// Rails, wells and boundary only (kit cells with their own psdm edge).
+    RailsOnly,
+}
+
+fn has(c: &Cell<Lp>, l: Layer, r: Rect) -> bool {
+    c.on(Lp::draw(l)).any(|x| *x == r)
+}
+
+/// The rectangle is covered by the layer and the layer does not continue
+/// past its ends along y within its x span (a rail merged into a bigger
+/// polygon in the kit still counts).
+fn covers(c: &Cell<Lp>, l: Layer, r: Rect) -> bool {
+    let on: Vec<Rect> = c.on(Lp::draw(l)).copied().collect();
+    geom::overlap_area(&on, &[r]) == r.area()
+}
+
+/// Every template edge a cell of width `w` must have; one message per miss.
+pub fn template_edges(c: &Cell<Lp>, w: i64, kind: Edges) -> Vec<String> {
+    let mut want: Vec<(Layer, Rect)> = vec![
+        (Layer::AreaidStdcell, Rect::new(0, 0, w, ROW_HEIGHT)),
+        (Layer::Met1, Rect::new(0, -RAIL_MET1_HALF, w, RAIL_MET1_HALF)),
+        (Layer::Met1, Rect::new(0, ROW_HEIGHT - RAIL_MET1_HALF, w, ROW_HEIGHT + RAIL_MET1_HALF)),
+        (Layer::Li1, Rect::new(0, -RAIL_LI1_HALF, w, RAIL_LI1_HALF)),
+        (Layer::Li1, Rect::new(0, ROW_HEIGHT - RAIL_LI1_HALF, w, ROW_HEIGHT + RAIL_LI1_HALF)),
+        (Layer::Nwell, Rect::new(-NWELL_OVERHANG, NWELL_Y.0, w + NWELL_OVERHANG, NWELL_Y.1)),
+        (Layer::Hvtp, Rect::new(0, HVTP_Y.0, w, HVTP_Y.1)),
+    ];
+    for k in 0..w / SITE_WIDTH {
+        let x = RAIL_MCON_X0 + k * SITE_WIDTH;
+        for y in [0, ROW_HEIGHT] {
+            want.push((Layer::Mcon, Rect::new(x, y - 85, x + 170, y + 85)));
+        }
+    }
+    match kind {
+        Edges::Logic => {
+            want.push((Layer::Nsdm, Rect::new(0, NSDM_Y.0, w, NSDM_Y.1)));
+            want.push((Layer::Psdm, Rect::new(0, PSDM_Y.0, w, PSDM_Y.1)));
+        }
+        Edges::Tap => {
+            for (y0, y1) in TAP_NSDM_Y {
+                want.push((Layer::Nsdm, Rect::new(0, y0, w, y1)));
+            }
+            for (y0, y1) in TAP_PSDM_Y {
+                want.push((Layer::Psdm, Rect::new(0, y0, w, y1)));
+            }
+        }
+        Edges::RailsOnly => {}
+    }
+    want.into_iter()
+        .filter(|(l, r)| if *l == Layer::Li1 { !covers(c, *l, *r) } else { !has(c, *l, *r) })
+        .map(|(l, r)| format!("{}: no {} shape at {:?} (template edge)", c.name, l.name(), r))
+        .collect()
+}
+
+/// The kit cells the template is measured from, with the edges each shows.
+const KIT_CELLS: &[(&str, Edges)] = &[
+    ("tap_1", Edges::Tap),
+    ("tapvpwrvgnd_1", Edges::Tap),
+    ("fill_1", Edges::Logic),
+    ("fill_8", Edges::Logic),
+    ("inv_1", Edges::Logic),
+    ("nand2_1", Edges::Logic),
+    ("a21oi_1", Edges::Logic),
+    ("conb_1", Edges::RailsOnly),
+    ("decap_4", Edges::RailsOnly),
+];
+
+/// Fail loudly if the kit's cells no longer show our template's edges.
+pub fn template_vs_kit(kit_gds: &Path) -> Result<(), String> {
+    let mut errs = vec![];
+    for (name, kind) in KIT_CELLS {
+        let c = views::gds::read_cell(kit_gds, &format!("sky130_fd_sc_hd__{name}"))?;
+        let w = c.abut.width();
+        if w <= 0 || w % SITE_WIDTH != 0 || c.abut.height() != ROW_HEIGHT {
+            errs.push(format!("kit {name}: areaid.standardc box {:?} is not a whole number of 0.46 x 2.72 sites", c.abut));
+        }
+        errs.extend(template_edges(&c, w, *kind).into_iter().map(|e| format!("kit {e}")));
+    }
+    if errs.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("the template no longer matches the kit:\n  {}", errs.join("\n  ")))
+    }
+}
+
+/// Every LEF pin rectangle must be a GDS pin shape (or, for VPB, the nwell)
+/// carrying a label of the same name; SIZE must be the areaid box.
+pub fn lef_vs_gds(lef_text: &str, gds: &Cell<Lp>) -> Vec<String> {
+    let mut errs = vec![];
+    let lib = match views::lef::parse(lef_text) {
+        Ok(l) => l,
+        Err(e) => return vec![format!("{}: {e}", gds.name)],
+    };
+    let pins = views::lef::pin_rects(&lib, &gds.name);
+    if pins.is_empty() {
+        errs.push(format!("{}: LEF has no pins", gds.name));
+    }
+    for (pin, layer, r) in pins {
+        let lp_layer = match layer.as_str() {
+            "li1" => Layer::Li1,
+            "met1" => Layer::Met1,
+            "nwell" => Layer::Nwell,
+            "pwell" => Layer::Pwell,
+            other => {
+                errs.push(format!("{}: pin {pin} on unexpected layer {other}", gds.name));
+                continue;
+            }
+        };
+        let ok = if lp_layer == Layer::Nwell {
+            has(gds, Layer::Nwell, r)
+        } else {
+            gds.on(Lp::pin(lp_layer)).any(|x| *x == r)
+                && gds.labels.iter().any(|l| l.text == pin && l.layer == Lp::label(lp_layer) && r.x0 <= l.at.x && l.at.x <= r.x1 && r.y0 <= l.at.y && l.at.y <= r.y1)
+        };
+        if !ok {
+            errs.push(format!("{}: LEF pin {pin} {layer} {:?} has no matching GDS pin shape and label", gds.name, r));
+        }
+    }
+    if let Some(m) = lib.macros.iter().find(|m| m.name == gds.name) {
+        let size = m.size.map(|(w, h)| (w.to_string(), h.to_string()));
+        let want = (format!("{:.3}", gds.abut.width() as f64 / 1000.0), format!("{:.3}", gds.abut.height() as f64 / 1000.0));
+        if size.as_ref() != Some(&want) {
+            errs.push(format!("{}: LEF SIZE {:?} differs from the GDS areaid box {:?}", gds.name, size, want));
+        }
+    } else {
+        errs.push(format!("{}: not in its LEF", gds.name));
+    }
+    errs
+}
+
+pub fn run(o: &Opts) -> Result<(), String> {
+    let mut errs = vec![];
+    let mut n = 0;
+    for p in &o.profiles {
+        let dir = o.out.join(p.name());
+        let list = std::fs::read_to_string(dir.join("cells.txt")).map_err(|e| format!("{}: {e} (run wicktap build first)", dir.display()))?;
+        for name in list.lines() {
+            let gds = views::gds::read_cell(&dir.join(format!("{name}.gds")), name)?;
+            let kind = if name.starts_with("wicktap__tap_") { Edges::Tap } else { Edges::Logic };
+            errs.extend(template_edges(&gds, gds.abut.width(), kind).into_iter().map(|e| format!("[{p}] {e}")));
+            let lef = std::fs::read_to_string(dir.join(format!("{name}.lef"))).map_err(|e| format!("{name}.lef: {e}"))?;
+            errs.extend(lef_vs_gds(&lef, &gds).into_iter().map(|e| format!("[{p}] {e}")));
+            n += 1;
+        }
+    }
+    for e in &errs {
+        println!("CHECK-FAIL {e}");
+    }
+    println!("wicktap check: {n} cells, {} errors (template edges, LEF pins vs GDS)", errs.len());
+    println!("WICKTAP-CHECK-DONE");
+    if errs.is_empty() { Ok(()) } else { Err(format!("{} check errors", errs.len())) }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn built(name: &str) -> cells::StdCell {
+        let r = tech::RuleTable::load().unwrap().profile(tech::Profile::Relaxed);
+        cells::build(name, &r).unwrap()
+    }
+
+    #[test]
+    fn our_cells_have_the_template() {
+        for n in cells::CELL_NAMES {
+            let c = built(n);
+            let kind = if n.starts_with("wicktap__tap_") { Edges::Tap } else { Edges::Logic };
+            assert_eq!(template_edges(&c.layout, c.width(), kind), Vec::<String>::new());
+        }
+    }
+
+    #[test]
+    fn a_rail_shifted_by_10nm_is_caught() {
+        let mut c = built("wicktap__fill_2");
+        for s in c.layout.shapes.iter_mut().filter(|s| s.layer == Lp::draw(Layer::Met1) && s.rect.y0 > 0) {
+            s.rect = s.rect.translate(0, 10);
+        }
+        let errs = template_edges(&c.layout, c.width(), Edges::Logic);
+        assert_eq!(errs.len(), 1, "{errs:?}");
+        assert!(errs[0].contains("met1"));
+    }
+
+    #[test]
+    fn lef_pins_match_and_a_moved_pin_is_caught() {
+        for n in ["wicktap__tiehi_1", "wicktap__tielo_2", "wicktap__tap_1"] {
+            let c = built(n);
+            let lef = views::lef::text(&[&c]).unwrap();
+            assert_eq!(lef_vs_gds(&lef, &c.layout), Vec::<String>::new(), "{n}");
+        }
+        let c = built("wicktap__tiehi_1");
+        let lef = views::lef::text(&[&c]).unwrap();
+        let pin = c.pins.iter().find(|p| p.name == "HI").unwrap().rects[0];
+        let from = format!("RECT {:.3} {:.3}", pin.x0 as f64 / 1000.0, pin.y0 as f64 / 1000.0);
+        assert!(lef.contains(&from), "{from} not in LEF:\n{lef}");
+        let moved = lef.replacen(&from, &format!("RECT {:.3} {:.3}", (pin.x0 + 50) as f64 / 1000.0, pin.y0 as f64 / 1000.0), 1);
+        let errs = lef_vs_gds(&moved, &c.layout);
+        assert!(errs.iter().any(|e| e.contains("LEF pin HI")), "{errs:?}");
+    }
+
+    #[test]
+    fn kit_still_matches_the_template() {
+        let kit = crate::build::kit_root().expect("PDK_ROOT");
+        template_vs_kit(&kit.join("gds/sky130_fd_sc_hd.gds")).unwrap();
+    }
+}

@@ -1,0 +1,110 @@
+"""Shared helpers for the wicktap sign-off flows (run with $PYTHON_EXE).
+
+Pattern of every check: typed parameters -> rendered tool script -> run tool -> parse
+report -> one result line + JSON record + completion marker.  A check whose tool did not
+print its end marker, or whose report is missing, is a failure (never a pass).
+"""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = PDK_ROOT / "sky130A"
+MAGICRC = PDK / "libs.tech/magic/sky130A.magicrc"
+NETGEN_SETUP = PDK / "libs.tech/netgen/sky130A_setup.tcl"
+KLAYOUT_DECK = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
+KIT_GDS = PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
+SPINIT = PDK / "libs.tech/combined/spinit"
+REPO = Path(__file__).resolve().parents[2]
+
+# Tool scripts we render end with this line; its absence means the tool died early.
+END_MARK = "WICKTAP-TOOL-END"
+
+
+def tcl_str(s) -> str:
+    """Quote a value for Tcl (brace-quoting; our paths have no braces)."""
+    s = str(s)
+    assert "{" not in s and "}" not in s, s
+    return "{" + s + "}"
+
+
+@dataclass
+class RunResult:
+    rc: int
+    seconds: float
+    log: str
+    log_path: Path
+
+
+def run(cmd: list[str], log_path: Path, cwd: Path | None = None, timeout: int = 600) -> RunResult:
+    """Run a tool, stdout+stderr to log_path; never raises on a non-zero exit."""
+    log_path.parent.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    with open(log_path, "w") as f:
+        try:
+            rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd,
+                                stdin=subprocess.DEVNULL, timeout=timeout).returncode
+        except subprocess.TimeoutExpired:
+            f.write(f"\nTIMEOUT after {timeout}s\n")
+            rc = 124
+    dt = time.monotonic() - t0
+    return RunResult(rc, dt, log_path.read_text(errors="replace"), log_path)
+
+
+def run_magic(script: str, workdir: Path, name: str) -> RunResult:
+    """Write <workdir>/<name>.tcl and run Magic in batch mode with cwd=workdir.
+
+    cwd is our own empty-ish work dir, so no stray .mag shadows a cell (Magic searches cwd first).
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
+    workdir = workdir.resolve()
+    tcl = workdir / f"{name}.tcl"
+    tcl.write_text(script + f'\nputs "{END_MARK}"\nquit -noprompt\n')
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
+               workdir / f"{name}.log", cwd=workdir)
+
+
+def has_marker(log: str, mark: str = END_MARK) -> bool:
+    return any(line.strip() == mark for line in log.splitlines())
+
+
+@dataclass
+class Check:
+    """One check result; written to <reports>/<stage>__<tool>__<target>.json."""
+    stage: str            # drc | lvs | spice | faults | layouts
+    tool: str             # magic | klayout | netgen | ports | ngspice | harness
+    target: str           # layout / cell / corner name
+    profile: str
+    errors: int = 0
+    ok: bool = False
+    seconds: float = 0.0
+    detail: list[str] = field(default_factory=list)
+
+    def finish(self, reports: Path, echo_detail: bool = True) -> int:
+        """Print result + details + marker, write JSON, return the process exit code."""
+        self.ok = bool(self.ok and self.errors == 0)
+        reports.mkdir(parents=True, exist_ok=True)
+        out = reports / f"{self.stage}__{self.tool}__{self.target}.json"
+        out.write_text(json.dumps(asdict(self), indent=1))
+        for d in self.detail if echo_detail else []:
+            print(f"  {d}")
+        print(f"{self.stage.upper()} {self.tool} {self.target} errors={self.errors} "
+              f"{'PASS' if self.ok else 'FAIL'} ({self.seconds:.1f}s) [{self.profile}]")
+        print(f"CHECK-COMPLETE {self.stage}/{self.tool}/{self.target}")
+        sys.stdout.flush()
+        return 0 if self.ok else 1
+
+
+def read_cells(build_profile: Path) -> list[str]:
+    p = build_profile / "cells.txt"
+    cells = [c.strip() for c in p.read_text().splitlines() if c.strip()]
+    if not cells:
+        raise SystemExit(f"no cells in {p}")
+    return cells

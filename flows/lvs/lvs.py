@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""LVS of one cell: Magic extraction from its GDS, netgen against the hand-written CDL.
+
+Usage: $PYTHON_EXE flows/lvs/lvs.py GDS CELL CDL WORKDIR REPORTS PROFILE
+ * cells with devices: pass only on netgen "Final result: Circuits/Netlists match uniquely."
+ * device-less cells (netgen: "no elements ... Not checked"): a connectivity check on the
+   Magic .ext instead ("ports" tool), see check_ports().
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+from flowlib import Check, NETGEN_SETUP, run, run_magic, has_marker, tcl_str  # noqa: E402
+
+EXTRACT = """\
+drc off
+gds readonly true
+gds read @GDS@
+load @CELL@
+select top cell
+extract path @EXT@
+extract all
+ext2spice lvs
+ext2spice -p @EXT@ -o @OUT@
+"""
+
+PASS_RE = re.compile(r"^Final result:\s+(Circuits|Netlists) match uniquely\.\s*$", re.M)
+PROP_RE = re.compile(r"Property errors were found|with property errors", re.M)
+NOTCHK_RE = re.compile(r"has no elements and/or nodes\.\s+Not checked", re.M)
+# sky130A extract style: order of the area/perimeter pairs on .ext node lines
+RESISTCLASSES_PREFIX = "4400000 2200000 950000 3050000 120000 197000 114000 191000"
+WELL_DIFF_CLASSES = {0: "pwell", 1: "dnwell", 2: "nwell", 3: "rpw", 4: "ndiff/nsd",
+                     5: "pdiff/psd", 6: "mvndiff", 7: "mvpdiff"}
+
+
+def cdl_ports(cdl: Path, cell: str) -> list[str]:
+    for line in cdl.read_text().splitlines():
+        f = line.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == cell:
+            return f[2:]
+    raise SystemExit(f"{cdl}: no .SUBCKT {cell}")
+
+
+def cdl_has_devices(cdl: Path) -> bool:
+    return any(l.strip()[:1].upper() in "XM" and not l.startswith("*")
+               for l in cdl.read_text().splitlines() if l.strip())
+
+
+def check_ports(ext: Path, spice: Path, cell: str, want: list[str], magic_log: str) -> list[str]:
+    """Connectivity of a device-less cell from Magic's .ext. Returns a list of errors.
+
+    The hand CDL's port list says: exactly these ports, each its own net.  So
+      1. the .subckt port set == CDL port set;
+      2. every CDL port has a `port` line AND its own node (a port whose label landed on
+         another port's net leaves no node of its own; Magic also warns "shorted");
+      3. no node other than the port nodes carries well or diffusion area (an nwell or
+         tap that lost its contacts becomes such an orphan node), and the substrate node
+         is a port net.  Floating poly/metal-only nodes (dummy poly) are allowed.
+    """
+    errs = []
+    sub = next((l.split()[2:] for l in spice.read_text().splitlines()
+                if l.lower().startswith(".subckt") and l.split()[1] == cell), None)
+    if sub is None:
+        return [f"no .subckt {cell} in {spice}"]
+    if sorted(sub) != sorted(want):
+        errs.append(f"port set: layout={sorted(sub)} cdl={sorted(want)}")
+    if "electrically shorted" in magic_log:
+        errs += [l.strip() for l in magic_log.splitlines() if "electrically shorted" in l][:4]
+    lines = ext.read_text().splitlines()
+    rc = next((l for l in lines if l.startswith("resistclasses ")), "")
+    if not rc[len("resistclasses "):].startswith(RESISTCLASSES_PREFIX):
+        return errs + [f"unexpected resistclasses in {ext} (tech changed?): {rc[:80]}"]
+    ports = {l.split('"')[1] for l in lines if l.startswith("port ")}
+    nodes = {}
+    for l in lines:
+        if l.startswith(("node ", "substrate ")):
+            name = l.split('"')[1]
+            nums = l.split('"', 2)[2].split()      # R C x y type a0 p0 a1 p1 ...
+            areas = [int(float(v)) for v in nums[5::2]]
+            nodes[name] = (l.startswith("substrate"), areas)
+    for p in want:
+        if p not in ports:
+            errs.append(f"port {p}: no port label/pin")
+        elif p not in nodes:
+            errs.append(f"port {p}: has no node of its own (merged into another port's net)")
+    for name, (is_sub, areas) in nodes.items():
+        if name in want:
+            continue
+        wells = [WELL_DIFF_CLASSES[i] for i, a in enumerate(areas[:8]) if a > 0]
+        if is_sub:
+            errs.append(f"substrate node '{name}' is not a port net")
+        elif wells:
+            errs.append(f"orphan node '{name}' with {'+'.join(wells)} area (not tied to a port)")
+    return errs
+
+
+def main(gds, cell, cdl, workdir, reports, profile) -> int:
+    cdl = Path(cdl).resolve()
+    wd = (Path(workdir) / cell).resolve()
+    ext_dir = wd / "ext"; ext_dir.mkdir(parents=True, exist_ok=True)
+    for f in ext_dir.glob("*"):
+        f.unlink()
+    out = wd / f"{cell}.spice"; out.unlink(missing_ok=True)
+    rep = wd / f"{cell}.lvs.out"; rep.unlink(missing_ok=True)
+    chk = Check("lvs", "netgen", cell, profile)
+    script = (EXTRACT.replace("@GDS@", tcl_str(Path(gds).resolve())).replace("@CELL@", cell)
+              .replace("@EXT@", tcl_str(ext_dir)).replace("@OUT@", tcl_str(out)))
+    mres = run_magic(script, wd, "extract")
+    chk.seconds = mres.seconds
+    if not has_marker(mres.log) or not out.exists() or not (ext_dir / f"{cell}.ext").exists():
+        chk.errors = 1
+        chk.detail.append(f"extraction failed (marker/.ext/.spice missing), see {mres.log_path}")
+        return chk.finish(Path(reports))
+    nres = run(["netgen", "-batch", "lvs", f"{out} {cell}", f"{cdl} {cell}",
+                str(NETGEN_SETUP), str(rep)], wd / "netgen.log", cwd=wd)
+    chk.seconds += nres.seconds
+    report = rep.read_text(errors="replace") if rep.exists() else ""
+    final = [l for l in report.splitlines() if l.startswith("Final result")]
+    if not final:
+        chk.errors = 1
+        chk.detail.append(f"netgen wrote no 'Final result' (rc={nres.rc}), see {wd}/netgen.log")
+    elif PASS_RE.search(report) and not PROP_RE.search(report):
+        chk.detail.append(final[-1])
+        chk.ok = True
+    elif NOTCHK_RE.search(report) and not cdl_has_devices(cdl):
+        chk.tool = "ports"
+        errs = check_ports(ext_dir / f"{cell}.ext", out, cell, cdl_ports(cdl, cell), mres.log)
+        chk.errors = len(errs)
+        chk.detail += errs or [f"ports {' '.join(cdl_ports(cdl, cell))} distinct; wells/diffusion only on port nets, "
+                               f"substrate on a port net"]
+        chk.ok = True
+    else:
+        chk.errors = 1
+        chk.detail += final[-1:] + [l.strip() for l in report.splitlines()
+                                    if re.search(r"mismatch|[Pp]roperty|do not match|failed|\bvs\.|width|\bw\b", l)][:16]
+        chk.detail.append(f"report: {rep}")
+    return chk.finish(Path(reports))
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:7]))

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""DC output level of all tie cells of a profile, one ngspice run per corner.
+
+Usage: $PYTHON_EXE flows/spice/bench.py CORNER PEXDIR CELLS_TXT CDL_DIR WORKDIR REPORTS PROFILE
+
+Per tie cell three netlists are simulated side by side: the hand CDL (schematic
+reference, `sch`), Magic C extraction (`c`) and Magic extresist R+C (`rc`).
+Load: ILOAD = 10 uA DC -- sunk from HI to VGND (tiehi), sourced from VPWR into LO (tielo).
+Pass (every extracted variant):  HI >= VDD - MARGIN*VDD,  LO <= MARGIN*VDD, MARGIN = 5 %.
+Why 5 % at 10 uA: a tie output only drives gate inputs (DC load pA..nA); 10 uA is >1000x
+that and stands for leakage of many fanout gates plus margin.  5 % of VDD (90 mV at 1.8 V,
+80 mV at 1.6 V) keeps the tied input far inside a CMOS input's noise margin
+(VIL ~0.3 VDD, VIH ~0.7 VDD) and still proves the pull device sits in deep triode
+(R_on * 10 uA < 80 mV <=> R_on < 8 kOhm) -- a weak/broken pull-up fails it.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+from flowlib import Check, MODELS, SPINIT, run  # noqa: E402
+
+CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}     # name: (temp C, VDD)
+ILOAD = 10e-6
+MARGIN = 0.05
+END = "WICKTAP-NGSPICE-END"
+
+
+def subckt(path: Path, cell: str, new: str) -> tuple[str, list[str]]:
+    """Return netlist text with subckt `cell` renamed to `new`, and its port list."""
+    out, ports = [], None
+    for line in path.read_text().splitlines():
+        f = line.split()
+        if f and f[0].lower() == ".subckt" and f[1] == cell:
+            ports = f[2:]; line = " ".join([".subckt", new] + ports)
+        elif f and f[0].lower() == ".ends":
+            line = ".ends"
+        out.append(line)
+    if ports is None:
+        raise SystemExit(f"{path}: no .subckt {cell}")
+    return "\n".join(out) + "\n", ports
+
+
+def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
+    temp, vdd = CORNERS[corner]
+    wd = (Path(workdir) / corner).resolve(); wd.mkdir(parents=True, exist_ok=True)
+    cells = [c for c in Path(cells_txt).read_text().split() if "__tiehi_" in c or "__tielo_" in c]
+    chk = Check("spice", "ngspice", corner, profile)
+    deck = [f"* wicktap tie cells DC, corner {corner} {temp}C VDD={vdd}, load {ILOAD*1e6:g} uA",
+            f".lib {MODELS} {corner}", f".temp {temp}", f"Vdd vpwr 0 {vdd}"]
+    probes, missing = [], []
+    for cell in cells:
+        srcs = {"sch": Path(cdl_dir) / f"{cell}.cdl",
+                "c": Path(pexdir) / cell / f"{cell}_c.spice",
+                "rc": Path(pexdir) / cell / f"{cell}_rc.spice"}
+        hi = "__tiehi_" in cell
+        out_pin = "HI" if hi else "LO"
+        for var, src in srcs.items():
+            if not src.exists():
+                missing.append(str(src)); continue
+            name = f"{cell}__{var}"
+            text, ports = subckt(src, cell, name)
+            (wd / f"{name}.spice").write_text(text)
+            deck.append(f".include {wd / (name + '.spice')}")
+            node = f"o_{cell}_{var}"
+            conn = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr", out_pin: node}
+            if set(ports) != set(conn):
+                missing.append(f"{src}: ports {ports}"); continue
+            deck.append(f"X{name} {' '.join(conn[p] for p in ports)} {name}")
+            # tiehi: 10 uA out of HI into ground; tielo: 10 uA from the VDD node into LO
+            deck.append(f"I{name} {node} 0 DC {ILOAD}" if hi else f"I{name} vpwr {node} DC {ILOAD}")
+            probes.append((cell, var, hi, node))
+    deck += [".control", "op"] + [f'echo "LEVEL {n} $&v({n})"' for *_, n in probes] \
+        + [f'echo "{END}"', ".endc", ".end"]
+    (wd / "tb.sp").write_text("\n".join(deck) + "\n")
+    shutil.copy(SPINIT, wd / ".spiceinit")    # ngbehavior=hsa for the PDK models
+    res = run(["ngspice", "-b", "tb.sp"], wd / "ngspice.log", cwd=wd)
+    chk.seconds = res.seconds
+    levels = dict(re.findall(r"^LEVEL (\S+) (\S+)\s*$", res.log, re.M))
+    if missing or END not in res.log or not probes or not cells:
+        chk.errors += 1
+        chk.detail.append(f"incomplete: missing={missing[:4]} end={END in res.log} cells={len(cells)} "
+                          f"log={res.log_path}")
+    rows = ["| cell | netlist | out | V(out) V | limit V | margin mV | result |",
+            "|---|---|---|---|---|---|---|"]
+    for cell, var, hi, node in probes:
+        try:
+            v = float(levels[node])
+        except (KeyError, ValueError):
+            chk.errors += 1; chk.detail.append(f"{cell} {var}: no value"); continue
+        lim = vdd * (1 - MARGIN) if hi else vdd * MARGIN
+        good = v >= lim if hi else v <= lim
+        judged = var != "sch"           # schematic is the reference, extracted views are judged
+        if judged and not good:
+            chk.errors += 1
+        rows.append(f"| {cell} | {var} | {'HI' if hi else 'LO'} | {v:.4f} | {'>=' if hi else '<='}"
+                    f"{lim:.3f} | {(v - lim if hi else lim - v) * 1e3:.1f} | "
+                    f"{('PASS' if good else 'FAIL') if judged else ('ref-ok' if good else 'ref-FAIL')} |")
+    table = (f"### tie DC level, {profile}, corner {corner} ({temp} C, VDD {vdd} V), "
+             f"load {ILOAD*1e6:g} uA, margin {MARGIN*100:g} % of VDD\n\n" + "\n".join(rows) + "\n")
+    (wd / "levels.md").write_text(table)
+    chk.detail += rows
+    chk.ok = True
+    return chk.finish(Path(reports))
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:8]))
