@@ -106,15 +106,21 @@ fn tie(kind: Kind, drive: u32, rules: &Rules) -> StdCell {
             for c in &cuts {
                 t.draw(Layer::Licon, *c);
             }
-            let strap = Rect::new(cx0, span.y0 - li_end, cx1, span.y1 + li_end);
+            // Sources run into a rail and end li.5 past their far cut; drains are
+            // free-standing, so they take li.5 sideways and stay clear of the rails.
             let is_source = i % 2 == 0;
+            let strap = if is_source {
+                Rect::new(cx0, span.y0 - li_end, cx1, span.y1 + li_end)
+            } else {
+                Rect::new(cx0 - li_end, span.y0, cx1 + li_end, span.y1)
+            };
             let net = if is_source { if is_n { "VGND" } else { "VPWR" } } else if is_n { n_drain } else { p_drain };
             let strap = match net {
                 "VGND" => Rect::new(cx0, 0, cx1, strap.y1),
                 "VPWR" => Rect::new(cx0, strap.y0, cx1, ROW_HEIGHT),
                 // The diode-connected drain runs to the gate pad.
-                "x" if is_n => Rect::new(cx0, strap.y0, cx1, pad_li.y0),
-                "x" => Rect::new(cx0, pad_li.y1, cx1, strap.y1),
+                "x" if is_n => Rect::new(strap.x0, strap.y0, strap.x1, pad_li.y0),
+                "x" => Rect::new(strap.x0, pad_li.y1, strap.x1, strap.y1),
                 _ => strap,
             };
             if net == out {

@@ -43,14 +43,18 @@ fn parse_opts(args: &[String]) -> Result<Opts, String> {
             "--out" => o.out = val()?.into(),
             "--cells" => o.pattern = val()?.clone(),
             "--markdown" => o.markdown = true,
-            _ => return Err(format!("unknown option '{a}'\n{USAGE}")),
+            _ => return Err(format!("unknown option '{a}' (wicktap help lists the options)")),
         }
     }
     Ok(o)
 }
 
 fn run(args: &[String]) -> Result<(), String> {
-    let Some((cmd, rest)) = args.split_first() else { return Err(USAGE.into()) };
+    let Some((cmd, rest)) = args.split_first() else { return Err("no command (wicktap help lists them)".into()) };
+    if matches!(cmd.as_str(), "help" | "--help" | "-h") {
+        println!("{USAGE}");
+        return Ok(());
+    }
     let opts = parse_opts(rest)?;
     let table = tech::RuleTable::load()?;
     match cmd.as_str() {
@@ -60,6 +64,6 @@ fn run(args: &[String]) -> Result<(), String> {
             print!("{}", rules_doc::markdown(&table));
             Ok(())
         }
-        _ => Err(format!("unknown command '{cmd}'\n{USAGE}")),
+        _ => Err(format!("unknown command '{cmd}' (wicktap help lists them)")),
     }
 }

@@ -1,0 +1,71 @@
+# wicktap: `make` builds the generator and the whole library into build/;
+# `make test` runs every check (unit tests, view checks, DRC, LVS, SPICE, faults).
+
+SHELL := /bin/bash
+BUILD ?= build
+PROFILES ?= relaxed minimum
+WICKTAP := target/release/wicktap
+CHECKS = $(BUILD)/reports/checks.txt
+# Record one check: $(call record,name,command)
+record = if ( $(2) ) > $(BUILD)/reports/$(1).log 2>&1; then echo "PASS $(1)" >> $(CHECKS); echo "PASS $(1)"; \
+         else echo "FAIL $(1)" >> $(CHECKS); echo "FAIL $(1) (log: $(BUILD)/reports/$(1).log)"; tail -20 $(BUILD)/reports/$(1).log; fi
+
+.PHONY: all library lib test unit views docs-check lib-check verilog cli-errors summary clean
+
+all: library lib
+
+$(WICKTAP): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name '*.toml' -o -name '*.tsv')
+	@[ -n "$$PDK_ROOT" ] || { echo "error: PDK_ROOT is not set"; exit 1; }
+	cargo build --release --locked
+	@touch $@
+
+# The library is rebuilt whole whenever the generator changes.
+$(foreach p,$(PROFILES),$(BUILD)/$(p)/cells.txt $(BUILD)/$(p)/wicktap.gds) &: $(WICKTAP)
+	$(WICKTAP) build --profile all --out $(BUILD)
+
+library: $(foreach p,$(PROFILES),$(BUILD)/$(p)/cells.txt)
+
+# Committed views: LEF and Verilog per profile.
+lib: library
+	@for p in $(PROFILES); do mkdir -p lib/$$p; cp $(BUILD)/$$p/wicktap.lef $(BUILD)/$$p/wicktap.v lib/$$p/; done
+	@echo "lib/: LEF and Verilog copied for $(PROFILES)"
+
+include flows/signoff.mk
+signoff: library
+
+test: library
+	@mkdir -p $(BUILD)/reports; rm -f $(CHECKS)
+	@$(MAKE) --no-print-directory -k unit views docs-check lib-check verilog cli-errors; true
+	@$(MAKE) --no-print-directory -j$$(nproc) signoff; echo "$$?" > $(BUILD)/reports/signoff.rc; true
+	@$(MAKE) --no-print-directory summary
+
+unit:
+	@$(call record,unit-tests,cargo test --release --locked)
+	@grep -E "^test result" $(BUILD)/reports/unit-tests.log | awk '{p+=$$4; f+=$$6} END {print "  cargo test: " p " passed, " f " failed"}'
+
+views:
+	@$(call record,template-and-lef-pins,$(WICKTAP) check --profile all --out $(BUILD) && grep -q . $(BUILD)/relaxed/cells.txt)
+
+# The relaxed-profile document is generated from the rule table; a hand edit is caught.
+docs-check:
+	@$(call record,docs-equal-table,$(WICKTAP) rules --markdown | diff - docs/relaxed-profile.md)
+	@$(call record,fault-docs-edited-caught,sed 's/| 190 |/| 180 |/' docs/relaxed-profile.md > $(BUILD)/reports/doc-damaged.md && ! $(WICKTAP) rules --markdown | diff -q - $(BUILD)/reports/doc-damaged.md)
+
+# Committed LEF/Verilog equal the regenerated ones byte for byte; an edited copy is caught.
+lib-check:
+	@$(call record,lib-equal-build,for p in $(PROFILES); do cmp $(BUILD)/$$p/wicktap.lef lib/$$p/wicktap.lef && cmp $(BUILD)/$$p/wicktap.v lib/$$p/wicktap.v || exit 1; done)
+	@$(call record,fault-lef-edited-caught,sed 's/RECT 0.000 -0.240/RECT 0.000 -0.250/' lib/relaxed/wicktap.lef > $(BUILD)/reports/lef-damaged.lef && ! cmp -s $(BUILD)/relaxed/wicktap.lef $(BUILD)/reports/lef-damaged.lef)
+
+verilog:
+	@$(call record,verilog-models,for p in $(PROFILES); do tests/verilog/run.sh $(BUILD)/$$p/wicktap.v $(BUILD)/verilog/$$p || exit 1; done)
+	@$(call record,fault-verilog-constant-caught,sed "s/1'b1/1'b0/" $(BUILD)/relaxed/wicktap.v > $(BUILD)/reports/v-damaged.v && ! tests/verilog/run.sh $(BUILD)/reports/v-damaged.v $(BUILD)/verilog/damaged)
+
+# Bad input: a one-line error, non-zero exit, and no library left behind.
+cli-errors:
+	@$(call record,cli-bad-input,tests/cli_errors.sh $(WICKTAP) $(BUILD)/cli)
+
+summary:
+	@tests/summary.sh $(BUILD)/reports
+
+clean:
+	rm -rf $(BUILD)

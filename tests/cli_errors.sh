@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Each bad input must exit non-zero with a one-line "wicktap: error:" naming the
+# problem, and must leave no library (or partial folder) behind.
+set -u
+bin=$1; scratch=$2
+rm -rf "$scratch"; mkdir -p "$scratch"
+fail=0
+expect() {  # expect NAME PATTERN -- command...
+    local name=$1 pat=$2; shift 3
+    local out rc
+    out=$("$@" 2>&1); rc=$?
+    if [ $rc -eq 0 ] || ! grep -q "^wicktap: error: .*$pat" <<<"$out" || [ "$(wc -l <<<"$out")" -ne 1 ]; then
+        echo "MISSED $name: rc=$rc output: $out"; fail=1
+    else
+        echo "ok $name: $out"
+    fi
+}
+expect unknown-cell "wicktap__nand9_1" -- "$bin" build --out "$scratch/a" --cells wicktap__nand9_1
+expect unknown-profile "bogus" -- "$bin" build --out "$scratch/b" --profile bogus
+expect unknown-option "--frobnicate" -- "$bin" build --frobnicate
+expect missing-pdk "PDK_ROOT" -- env -u PDK_ROOT "$bin" build --out "$scratch/c"
+expect wrong-pdk "PDK_ROOT=/nonexistent" -- env PDK_ROOT=/nonexistent "$bin" build --out "$scratch/d"
+touch "$scratch/file"
+expect unwritable-out "cannot create" -- "$bin" build --out "$scratch/file/sub"
+for d in a b c d; do
+    if [ -e "$scratch/$d" ]; then echo "MISSED $d: output folder left behind"; fail=1; fi
+done
+# A good subset build leaves only complete libraries.
+"$bin" build --out "$scratch/ok" --cells 'wicktap__tie*' --profile all >/dev/null || fail=1
+[ "$(cat "$scratch/ok/relaxed/cells.txt" | wc -l)" -eq 4 ] || { echo "MISSED subset build"; fail=1; }
+ls -a "$scratch/ok" | grep -q partial && { echo "MISSED: partial folder left"; fail=1; }
+exit $fail

@@ -1,0 +1,66 @@
+# wicktap
+
+Physical-infrastructure cells for SKY130 shuttle blocks — well taps, tie-hi/tie-lo,
+fillers with dummy poly (decaps, antenna diodes and spare gates to follow) — generated
+from Rust and abutting `sky130_fd_sc_hd` exactly. Every cell comes in two libraries from
+one source: `relaxed` (default: our margins, two cuts wherever they fit) and `minimum`
+(the kit's minimum rules, one cut per connection).
+
+## Set-up on a fresh machine
+
+    make
+    make test
+
+`make` fetches the crates, builds the generator and writes both libraries into `build/`
+(and copies the LEF and Verilog into `lib/`). `make test` runs every check and ends with
+`total: N passed, M failed`. Needs `PDK_ROOT` (the folder holding `sky130A`), Magic,
+KLayout, netgen, ngspice and Icarus on `PATH`, and `PYTHON_EXE` with KLayout's Python
+module (set on the project's machines).
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `crates/geom` | integer-nm rectangles, 8 orientations, instances, cells with an abutment box, flattening, merge/spacing helpers (no sky130 knowledge) |
+| `crates/tech` | sky130 layer map and the rule table `rules.tsv` (kit minimum, relaxed value, kit rule id, reason); minimums are cross-checked against the kit's Magic tech file and KLayout deck |
+| `crates/cells` | the hd template (`template.rs`) and one recipe per family: `tap.rs`, `tie.rs`, `fill.rs` |
+| `crates/views` | writers: GDS (gds21), Magic `.mag`, LEF (lef21), CDL, Verilog |
+| `crates/wicktap` | the command line |
+| `flows/` | sign-off: DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL), PEX + ngspice tie levels, fault harness |
+| `tests/cases` | hand-written LVS references and test benches |
+| `lib/` | committed LEF and Verilog per profile (CI checks they equal the regenerated ones) |
+| `docs/relaxed-profile.md` | the relaxed margins with a reason per rule, generated from the table |
+
+## Command line
+
+    wicktap build [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
+    wicktap check [--profile relaxed|minimum|all] [--out DIR]
+    wicktap rules [--markdown]
+
+`build` writes, per profile, `DIR/<profile>/<cell>.{gds,mag,lef,cdl,v}` plus merged
+`wicktap.{gds,lef,cdl,v}` and `cells.txt`. A library is written into a scratch folder and
+moved into place only when complete; bad input (unknown cell, profile or option, missing
+`PDK_ROOT`, unwritable folder) gives a one-line error and a non-zero exit. `build` first
+checks that the kit's cells still show our template's edges and refuses to run otherwise.
+`check` re-reads the written GDS and LEF: template edges (rails, nwell, implants,
+`areaid.standardc`, rail mcons) and every LEF pin against a GDS pin shape with its label.
+
+## Cells (Release 1)
+
+| cell | sites | what |
+|---|---|---|
+| `wicktap__tap_1`, `_2` | 1, 2 | n-tap in the nwell strapped to VPWR, p-tap strapped to VGND (CLASS CORE WELLTAP) |
+| `wicktap__tiehi_1`, `_2` | 3, 4 | pfet (0.87/0.15) to VPWR with its gate held low by a diode-connected nfet (0.64/0.15); X2 = two fingers |
+| `wicktap__tielo_1`, `_2` | 3, 4 | nfet to VGND with its gate held high by a diode-connected pfet |
+| `wicktap__fill_1/2/4/8` | 1–8 | rails, wells, one centred dummy poly stripe per site (CLASS CORE SPACER) |
+
+The template: 2.72 µm rows, 0.46 µm `unithd` sites, met1 rails 0.48 µm, li1 rails 0.17 µm,
+one rail mcon per site at x = 0.145 + 0.46k, nwell −0.19…W+0.19 × 1.305…2.910, nsdm
+−0.19…1.015, psdm 1.355…2.910, hvtp 1.25…2.72 (tap cells: the kit's tap implants),
+`areaid.standardc` and `prBoundary` exactly on the cell box.
+
+## Notes
+
+* **lef21 workaround.** lef21 3.0.0-pre.2 writes `MACRO name ;`, which OpenROAD (and lef21
+  itself) rejects; `views::lef::fix_macro_line` rewrites it to `MACRO name`.
+* Pins are on li1 with both the 67/16 pin shape and the 67/5 label, so Magic makes ports.
