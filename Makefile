@@ -10,7 +10,7 @@ CHECKS = $(BUILD)/reports/checks.txt
 record = if ( $(2) ) > $(BUILD)/reports/$(1).log 2>&1; then echo "PASS $(1)" >> $(CHECKS); echo "PASS $(1)"; \
          else echo "FAIL $(1)" >> $(CHECKS); echo "FAIL $(1) (log: $(BUILD)/reports/$(1).log)"; tail -20 $(BUILD)/reports/$(1).log; fi
 
-.PHONY: all library lib test unit views docs-check lib-check verilog cli-errors summary clean
+.PHONY: all library lib test unit views docs-check lib-check redundancy verilog cli-errors summary clean
 
 all: library lib
 
@@ -29,13 +29,14 @@ library: $(foreach p,$(PROFILES),$(BUILD)/$(p)/cells.txt)
 lib: library
 	@for p in $(PROFILES); do mkdir -p lib/$$p; cp $(BUILD)/$$p/wicktap.lef $(BUILD)/$$p/wicktap.v lib/$$p/; done
 	@echo "lib/: LEF and Verilog copied for $(PROFILES)"
+	$(WICKTAP) redundancy --profile all --out $(BUILD) > reports/redundancy.md
 
 include flows/signoff.mk
 signoff: library
 
 test: library
 	@mkdir -p $(BUILD)/reports; rm -f $(CHECKS)
-	@$(MAKE) --no-print-directory -k unit views docs-check lib-check verilog cli-errors; true
+	@$(MAKE) --no-print-directory -k unit views docs-check lib-check redundancy verilog cli-errors; true
 	@$(MAKE) --no-print-directory -j$$(nproc) signoff; echo "$$?" > $(BUILD)/reports/signoff.rc; true
 	@$(MAKE) --no-print-directory summary
 
@@ -55,6 +56,10 @@ docs-check:
 lib-check:
 	@$(call record,lib-equal-build,for p in $(PROFILES); do cmp $(BUILD)/$$p/wicktap.lef lib/$$p/wicktap.lef && cmp $(BUILD)/$$p/wicktap.v lib/$$p/wicktap.v || exit 1; done)
 	@$(call record,fault-lef-edited-caught,sed 's/RECT 0.000 -0.240/RECT 0.000 -0.250/' lib/relaxed/wicktap.lef > $(BUILD)/reports/lef-damaged.lef && ! cmp -s $(BUILD)/relaxed/wicktap.lef $(BUILD)/reports/lef-damaged.lef)
+
+# Cut redundancy read back from GDS: committed report equals the regenerated one.
+redundancy:
+	@$(call record,redundancy-report-equal,$(WICKTAP) redundancy --profile all --out $(BUILD) | diff - reports/redundancy.md)
 
 verilog:
 	@$(call record,verilog-models,for p in $(PROFILES); do tests/verilog/run.sh $(BUILD)/$$p/wicktap.v $(BUILD)/verilog/$$p || exit 1; done)

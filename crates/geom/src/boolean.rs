@@ -102,3 +102,31 @@ pub fn min_spacing(rects: &[Rect]) -> Option<f64> {
     }
     best
 }
+
+/// `a` minus `b`, as rectangles (each rectangle of `a` is cut by every one of `b`).
+pub fn subtract(a: &[Rect], b: &[Rect]) -> Vec<Rect> {
+    let mut cur: Vec<Rect> = a.to_vec();
+    for cut in b {
+        let mut next = vec![];
+        for r in cur {
+            match r.intersection(cut) {
+                None => next.push(r),
+                Some(i) => {
+                    // below, above, left, right of the intersection
+                    for piece in [
+                        Rect { x0: r.x0, y0: r.y0, x1: r.x1, y1: i.y0 },
+                        Rect { x0: r.x0, y0: i.y1, x1: r.x1, y1: r.y1 },
+                        Rect { x0: r.x0, y0: i.y0, x1: i.x0, y1: i.y1 },
+                        Rect { x0: i.x1, y0: i.y0, x1: r.x1, y1: i.y1 },
+                    ] {
+                        if !piece.is_empty() {
+                            next.push(piece);
+                        }
+                    }
+                }
+            }
+        }
+        cur = next;
+    }
+    cur
+}

@@ -6,7 +6,7 @@ mod boolean;
 mod cell;
 mod transform;
 
-pub use boolean::{connected_groups, merge_touching, min_spacing, overlap_area, union_area};
+pub use boolean::{connected_groups, merge_touching, min_spacing, overlap_area, subtract, union_area};
 pub use cell::{Cell, Instance, Label, Library, Shape};
 pub use transform::{Orient, Transform};
 

@@ -90,3 +90,13 @@ fn flatten_places_subcells() {
     assert_eq!(flat.shapes[0].rect, Rect::new(0, 90, 10, 100));
     assert!(lib.flatten("nope").is_err());
 }
+
+proptest! {
+    #[test]
+    fn subtract_area(a in rect(), b in rect()) {
+        let d = subtract(&[a], &[b]);
+        let inter = a.intersection(&b).map_or(0, |i| i.area());
+        prop_assert_eq!(union_area(&d), a.area() - inter);
+        for r in &d { prop_assert!(!r.overlaps(&b)); }
+    }
+}

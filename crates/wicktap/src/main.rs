@@ -2,6 +2,8 @@
 
 mod build;
 mod check;
+mod redundancy;
+mod redundancy_report;
 mod rules_doc;
 
 use std::process::ExitCode;
@@ -9,7 +11,8 @@ use std::process::ExitCode;
 const USAGE: &str = "usage:
   wicktap build [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
   wicktap check [--profile relaxed|minimum|all] [--out DIR]
-  wicktap rules [--markdown]";
+  wicktap rules [--markdown]
+  wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]   (prints reports/redundancy.md)";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -60,6 +63,7 @@ fn run(args: &[String]) -> Result<(), String> {
     match cmd.as_str() {
         "build" => build::run(&table, &opts),
         "check" => check::run(&opts),
+        "redundancy" => redundancy_report::run(&opts),
         "rules" => {
             print!("{}", rules_doc::markdown(&table));
             Ok(())
