@@ -4,13 +4,14 @@
 SHELL := /bin/bash
 BUILD ?= build
 PROFILES ?= relaxed minimum
+PYTHON_EXE ?= python3
 WICKTAP := target/release/wicktap
 CHECKS = $(BUILD)/reports/checks.txt
 # Record one check: $(call record,name,command)
-record = if ( $(2) ) > $(BUILD)/reports/$(1).log 2>&1; then echo "PASS $(1)" >> $(CHECKS); echo "PASS $(1)"; \
+record = if ( set -o pipefail; $(2) ) > $(BUILD)/reports/$(1).log 2>&1; then echo "PASS $(1)" >> $(CHECKS); echo "PASS $(1)"; \
          else echo "FAIL $(1)" >> $(CHECKS); echo "FAIL $(1) (log: $(BUILD)/reports/$(1).log)"; tail -20 $(BUILD)/reports/$(1).log; fi
 
-.PHONY: all library lib test unit views docs-check lib-check redundancy verilog cli-errors summary clean
+.PHONY: all library lib test unit views docs-check lib-check redundancy kit-xor verilog cli-errors summary clean
 
 all: library lib
 
@@ -36,7 +37,7 @@ signoff: library
 
 test: library
 	@mkdir -p $(BUILD)/reports; rm -f $(CHECKS)
-	@$(MAKE) --no-print-directory -k unit views docs-check lib-check redundancy verilog cli-errors; true
+	@$(MAKE) --no-print-directory -k unit views docs-check lib-check redundancy kit-xor verilog cli-errors; true
 	@$(MAKE) --no-print-directory -j$$(nproc) signoff; echo "$$?" > $(BUILD)/reports/signoff.rc; true
 	@$(MAKE) --no-print-directory summary
 
@@ -60,6 +61,11 @@ lib-check:
 # Cut redundancy read back from GDS: committed report equals the regenerated one.
 redundancy:
 	@$(call record,redundancy-report-equal,$(WICKTAP) redundancy --profile all --out $(BUILD) | diff - reports/redundancy.md)
+
+# No cell may equal a kit cell (diff, poly, met1 XOR against every kit cell of its width).
+kit-xor:
+	@$(call record,kit-xor-no-equal,for p in $(PROFILES); do $(PYTHON_EXE) flows/xor/kit_xor.py $(BUILD)/$$p/wicktap.gds $(BUILD)/reports/kit-xor-$$p.md | tee /dev/stderr | grep -q KIT-XOR-DONE || exit 1; done)
+	@$(call record,fault-kit-copy-caught,$(PYTHON_EXE) flows/xor/kit_copy.py sky130_fd_sc_hd__tap_2 wicktap__tap_2 $(BUILD)/reports/kit-copy.gds && $(PYTHON_EXE) flows/xor/kit_xor.py $(BUILD)/reports/kit-copy.gds $(BUILD)/reports/kit-xor-fault.md --expect-equal | grep -q KIT-XOR-DONE)
 
 verilog:
 	@$(call record,verilog-models,for p in $(PROFILES); do tests/verilog/run.sh $(BUILD)/$$p/wicktap.v $(BUILD)/verilog/$$p || exit 1; done)

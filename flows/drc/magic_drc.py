@@ -19,14 +19,19 @@ SCRIPT = """\
 drc off
 gds readonly true
 gds read @GDS@
+if {[lsearch -exact [cellname list top] @TOP@] < 0} {
+  puts "MAGIC-DRC-NOTOP @TOP@ not in [cellname list top]"
+  quit -noprompt
+}
 load @TOP@
 flatten @TOP@_flat
 load @TOP@_flat
 select top cell
 drc style drc(full)
+drc style
+puts "MAGIC-DRC-BBOX [box values]"
 drc check
 drc catchup
-puts "MAGIC-DRC-STYLE [drc listall style]"
 puts "MAGIC-DRC-COUNT [drc list count total]"
 set s [cif scale out]
 foreach {why boxes} [drc listall why] {
@@ -45,10 +50,14 @@ def main(gds: str, top: str, workdir: str, reports: str, profile: str) -> int:
     res = run_magic(SCRIPT.replace("@GDS@", tcl_str(Path(gds).resolve())).replace("@TOP@", top), wd, "drc")
     chk.seconds = res.seconds
     m = re.search(r"^MAGIC-DRC-COUNT (\d+)\s*$", res.log, re.M)
-    style_ok = re.search(r"^MAGIC-DRC-STYLE .*drc\(full\)", res.log, re.M) is not None
+    style_ok = 'The current style is "drc(full)".' in res.log
+    bb = re.search(r"^MAGIC-DRC-BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", res.log, re.M)
+    if bb is None or int(bb.group(3)) <= int(bb.group(1)) or int(bb.group(4)) <= int(bb.group(2)):
+        m = None          # top cell missing or empty: no verdict
     if not has_marker(res.log) or m is None or not style_ok:
         chk.errors = max(1, chk.errors)
-        chk.detail.append(f"no DRC count / end marker / full style in {res.log_path} (rc={res.rc})")
+        chk.detail.append(f"no DRC verdict (top missing/empty, end marker, count or full style absent) "
+                          f"in {res.log_path} (rc={res.rc})")
         return chk.finish(Path(reports))
     if re.search(r"Couldn't find cell|No cell named|cell .* not found", res.log, re.I):
         chk.errors = 1

@@ -19,6 +19,10 @@ EXTRACT = """\
 drc off
 gds readonly true
 gds read @GDS@
+if {[lsearch -exact [cellname list top] @CELL@] < 0} {
+  puts "NOTOP @CELL@ not in [cellname list top]"
+  quit -noprompt
+}
 load @CELL@
 select top cell
 extract path @EXT@

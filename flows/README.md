@@ -1,0 +1,33 @@
+# flows/ — sign-off of the generated library
+
+`make -j$(nproc) signoff` (from the top Makefile, which includes `flows/signoff.mk`)
+checks every profile in `PROFILES` (default `relaxed minimum`) under `BUILD` (default `build`)
+and writes `build/reports/signoff.md`, ending with `N passed, M failed`. Any failed or
+missing check gives a non-zero exit. Without the top Makefile:
+`make -f flows/signoff.mk -j2 signoff PYTHON_EXE=$PYTHON_EXE`.
+
+Every script runs with `$PYTHON_EXE`, turns typed arguments into a tool script, runs the
+tool, parses the tool's report, and prints `<STAGE> <tool> <target> errors=N PASS|FAIL`, then
+`CHECK-COMPLETE ...`. It also writes a JSON record to `build/reports/<profile>/checks/`.
+If a record is missing, the summary counts that check as failed. If a tool's own end
+marker or report is missing, the check fails.
+
+| stage | script | what |
+|---|---|---|
+| layouts | `drc/build_layouts.py` | test GDS: `row__<cell>` (kit tap, inv_1, CELL, conb_1, CELL(MY), fill_1, decap_4, kit tap; 2nd row MX, sharing VPWR), `abut` (every (cell, R0/MY) next to every other, including itself: an Euler circuit, cut into ≤20 µm chunks between kit taps, rows stacked alternately MX), `owntap` (tapped only by our taps, mixed with kit cells), `lone__<tap>`. Kit cells are placed from the kit GDS. |
+| drc | `drc/magic_drc.py` | Magic `drc(full)` on the flattened top; `drc list count total`; rules listed with µm boxes |
+| drc | `drc/klayout_drc.py` | `sky130A_mr.drc` with feol, beol and offgrid; the .lyrdb is parsed and the log must show all 3 sections |
+| lvs | `lvs/lvs.py` | Magic extract (absolute `extract path`), `ext2spice lvs`, netgen against `tests/cases/<cell>.cdl`. Passes only on "match uniquely" **without** "Property errors". Device-less cells: a connectivity check on the `.ext` (see below). |
+| spice | `spice/pex.py`, `spice/bench.py` | Magic C and extresist RC; one ngspice run per corner (tt 25 °C 1.8 V, ss 100 °C 1.6 V) over all tie cells × {hand CDL, C, RC}; 10 µA load; pass if HI ≥ 0.95·VDD and LO ≤ 0.05·VDD on C and RC |
+| faults | `faults/faults.py` | damaged copies (li1/poly/diff spacing, output licons, all licons of a doubled output node, gate licons, output label, n-tap licons, p-tap licons). The clean copy must pass and the damaged copy must fail the same scripts. Prints `FAULT ... result=CAUGHT/MISSED/NO-BASELINE/NOT-APPLIED` |
+| summary | `summary.py` | table per profile/stage/tool, tie-level tables, failure details |
+
+Device-less connectivity check (taps, fillers): the `.subckt` port set equals the CDL port
+list, every CDL port has its own node (no two ports on one net), no non-port node carries
+well or diffusion area (an n-tap without licons leaves an orphan nwell node), and the
+substrate node is a port net (a p-tap without licons leaves an orphan substrate node).
+Floating poly or metal (the fillers' dummy poly) is allowed.
+
+Self-test fixtures: `tests/fixtures/mk_kit_mock.py OUT` makes a fake profile from kit
+cells (plumbing only). `tests/fixtures/sky130_fd_sc_hd__inv_2.cdl` is a positive LVS
+control against the kit GDS. `tests/fixtures/neg/…inv_2.cdl` (wrong pfet w) must fail.
