@@ -16,8 +16,8 @@ PEX = """\
 drc off
 gds readonly true
 gds read @GDS@
-if {[lsearch -exact [cellname list top] @CELL@] < 0} {
-  puts "NOTOP @CELL@ not in [cellname list top]"
+if {[lsearch -exact [cellname list allcells] @CELL@] < 0} {
+  puts "NOCELL @CELL@ not in the GDS"
   quit -noprompt
 }
 load @CELL@

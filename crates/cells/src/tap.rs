@@ -44,7 +44,7 @@ pub fn tap(sites: u32, rules: &Rules) -> StdCell {
         t.draw(Layer::Li1, strap);
     }
 
-    t.cell.circuit = Circuit::new(&["VGND", "VNB", "VPB", "VPWR"]);
+    t.cell.circuit = Circuit::new(&["VGND", "VPWR"]);
     t.cell.function = Function::None;
     t.finish()
 }

@@ -158,9 +158,13 @@ impl<'r> Template<'r> {
         t.pin("VGND", PinDir::Inout, PinUse::Ground, Layer::Met1, vgnd);
         t.pin("VPWR", PinDir::Inout, PinUse::Power, Layer::Met1, vpwr);
         // Body pins as hd has them: VPB on the nwell, VNB on the pwell under VGND.
-        let body = |y: i64| Rect::new(RAIL_MCON_X0, y - mcon / 2, RAIL_MCON_X0 + mcon, y - mcon / 2 + mcon);
-        t.pin("VPB", PinDir::Inout, PinUse::Power, Layer::Nwell, body(ROW_HEIGHT));
-        t.pin("VNB", PinDir::Inout, PinUse::Ground, Layer::Pwell, body(0));
+        // A tap ties the wells to the rails itself, so (like hd's tapvpwrvgnd_1)
+        // it has no body pins: they would only be shorted names of VPWR/VGND.
+        if wells == Wells::Logic {
+            let body = |y: i64| Rect::new(RAIL_MCON_X0, y - mcon / 2, RAIL_MCON_X0 + mcon, y - mcon / 2 + mcon);
+            t.pin("VPB", PinDir::Inout, PinUse::Power, Layer::Nwell, body(ROW_HEIGHT));
+            t.pin("VNB", PinDir::Inout, PinUse::Ground, Layer::Pwell, body(0));
+        }
         t
     }
 

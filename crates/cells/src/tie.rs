@@ -14,10 +14,11 @@ use geom::Rect;
 use tech::{Layer, Rules};
 
 /// Diffusion rows (design choice): nfet W = 0.64 um takes two cuts at the
-/// relaxed enclosure; pfet W = 0.87 um. Both stay inside the template implants
-/// (implant.enc_diff) and away from the nwell edge (difftap.8/.9).
+/// relaxed enclosure; the output pfet gets the full 0.995 um the row allows
+/// (relaxed licon.14 below, the mirrored row's poly.2 above), because the
+/// hvt pfet at ss/100C/1.6V sets the tie-hi level under load.
 const NDIFF_Y: (i64, i64) = (240, 880);
-const PDIFF_Y: (i64, i64) = (1540, 2410);
+const PDIFF_Y: (i64, i64) = (1490, 2485);
 /// Gate-pad cut row, inside the npc strip and licon.14 away from both diffusions.
 const PAD_CUT_Y0: i64 = 1100;
 /// Gate length.
