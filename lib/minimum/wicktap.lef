@@ -113,7 +113,7 @@ MACRO wicktap__tiehi_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.735 1.900 1.065 2.070 ;
+                RECT 0.735 1.915 1.065 2.085 ;
         END
     END HI
     OBS
@@ -122,7 +122,7 @@ MACRO wicktap__tiehi_1
             RECT 0.000 2.635 1.380 2.805 ;
             RECT 0.735 1.100 1.065 1.270 ;
             RECT 0.395 0.000 0.565 0.725 ;
-            RECT 0.395 1.820 0.565 2.720 ;
+            RECT 0.395 1.835 0.565 2.720 ;
             RECT 0.735 0.475 1.065 1.100 ;
     END
 END wicktap__tiehi_1
@@ -172,7 +172,7 @@ MACRO wicktap__tiehi_2
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.755 1.900 1.085 2.070 ;
+                RECT 0.755 1.915 1.085 2.085 ;
         END
     END HI
     OBS
@@ -181,10 +181,10 @@ MACRO wicktap__tiehi_2
             RECT 0.000 2.635 1.840 2.805 ;
             RECT 0.755 1.100 1.085 1.270 ;
             RECT 0.415 0.000 0.585 0.725 ;
-            RECT 0.415 1.820 0.585 2.720 ;
+            RECT 0.415 1.835 0.585 2.720 ;
             RECT 0.755 0.475 1.085 1.100 ;
             RECT 1.255 0.000 1.425 0.725 ;
-            RECT 1.255 1.820 1.425 2.720 ;
+            RECT 1.255 1.835 1.425 2.720 ;
     END
 END wicktap__tiehi_2
 MACRO wicktap__tielo_1
@@ -242,8 +242,8 @@ MACRO wicktap__tielo_1
             RECT 0.000 2.635 1.380 2.805 ;
             RECT 0.735 1.100 1.065 1.270 ;
             RECT 0.395 0.000 0.565 0.725 ;
-            RECT 0.395 1.820 0.565 2.720 ;
-            RECT 0.735 1.270 1.065 2.070 ;
+            RECT 0.395 1.835 0.565 2.720 ;
+            RECT 0.735 1.270 1.065 2.085 ;
     END
 END wicktap__tielo_1
 MACRO wicktap__tielo_2
@@ -301,10 +301,10 @@ MACRO wicktap__tielo_2
             RECT 0.000 2.635 1.840 2.805 ;
             RECT 0.755 1.100 1.085 1.270 ;
             RECT 0.415 0.000 0.585 0.725 ;
-            RECT 0.415 1.820 0.585 2.720 ;
-            RECT 0.755 1.270 1.085 2.070 ;
+            RECT 0.415 1.835 0.585 2.720 ;
+            RECT 0.755 1.270 1.085 2.085 ;
             RECT 1.255 0.000 1.425 0.725 ;
-            RECT 1.255 1.820 1.425 2.720 ;
+            RECT 1.255 1.835 1.425 2.720 ;
     END
 END wicktap__tielo_2
 MACRO wicktap__fill_1

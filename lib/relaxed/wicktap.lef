@@ -113,7 +113,7 @@ MACRO wicktap__tiehi_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.760 1.730 1.090 2.240 ;
+                RECT 0.760 1.745 1.090 2.255 ;
         END
     END HI
     OBS
@@ -122,7 +122,7 @@ MACRO wicktap__tiehi_1
             RECT 0.000 2.635 1.380 2.805 ;
             RECT 0.290 1.100 1.090 1.270 ;
             RECT 0.370 0.000 0.540 0.895 ;
-            RECT 0.370 1.650 0.540 2.720 ;
+            RECT 0.370 1.665 0.540 2.720 ;
             RECT 0.760 0.305 1.090 1.100 ;
     END
 END wicktap__tiehi_1
@@ -172,7 +172,7 @@ MACRO wicktap__tiehi_2
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.755 1.730 1.085 2.240 ;
+                RECT 0.755 1.745 1.085 2.255 ;
         END
     END HI
     OBS
@@ -181,10 +181,10 @@ MACRO wicktap__tiehi_2
             RECT 0.000 2.635 1.840 2.805 ;
             RECT 0.285 1.100 1.085 1.270 ;
             RECT 0.365 0.000 0.535 0.895 ;
-            RECT 0.365 1.650 0.535 2.720 ;
+            RECT 0.365 1.665 0.535 2.720 ;
             RECT 0.755 0.305 1.085 1.100 ;
             RECT 1.305 0.000 1.475 0.895 ;
-            RECT 1.305 1.650 1.475 2.720 ;
+            RECT 1.305 1.665 1.475 2.720 ;
     END
 END wicktap__tiehi_2
 MACRO wicktap__tielo_1
@@ -242,8 +242,8 @@ MACRO wicktap__tielo_1
             RECT 0.000 2.635 1.380 2.805 ;
             RECT 0.290 1.100 1.090 1.270 ;
             RECT 0.370 0.000 0.540 0.895 ;
-            RECT 0.370 1.650 0.540 2.720 ;
-            RECT 0.760 1.270 1.090 2.240 ;
+            RECT 0.370 1.665 0.540 2.720 ;
+            RECT 0.760 1.270 1.090 2.255 ;
     END
 END wicktap__tielo_1
 MACRO wicktap__tielo_2
@@ -301,10 +301,10 @@ MACRO wicktap__tielo_2
             RECT 0.000 2.635 1.840 2.805 ;
             RECT 0.285 1.100 1.085 1.270 ;
             RECT 0.365 0.000 0.535 0.895 ;
-            RECT 0.365 1.650 0.535 2.720 ;
-            RECT 0.755 1.270 1.085 2.240 ;
+            RECT 0.365 1.665 0.535 2.720 ;
+            RECT 0.755 1.270 1.085 2.255 ;
             RECT 1.305 0.000 1.475 0.895 ;
-            RECT 1.305 1.650 1.475 2.720 ;
+            RECT 1.305 1.665 1.475 2.720 ;
     END
 END wicktap__tielo_2
 MACRO wicktap__fill_1

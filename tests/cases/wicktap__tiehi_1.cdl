@@ -5,5 +5,5 @@
 .SUBCKT wicktap__tiehi_1 HI VGND VNB VPB VPWR
 *.PININFO HI:O VGND:B VNB:B VPB:B VPWR:B
 XMN1 x x VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMP1 HI x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.995 l=0.15
+XMP1 HI x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
 .ENDS wicktap__tiehi_1

@@ -14,11 +14,11 @@ use geom::Rect;
 use tech::{Layer, Rules};
 
 /// Diffusion rows (design choice): nfet W = 0.64 um takes two cuts at the
-/// relaxed enclosure; the output pfet gets the full 0.995 um the row allows
-/// (relaxed licon.14 below, the mirrored row's poly.2 above), because the
+/// relaxed enclosure; the output pfet gets the 0.965 um the row allows
+/// (relaxed licon.9 to the gate cut below, the mirrored row's poly.2 above), because the
 /// hvt pfet at ss/100C/1.6V sets the tie-hi level under load.
 const NDIFF_Y: (i64, i64) = (240, 880);
-const PDIFF_Y: (i64, i64) = (1490, 2485);
+const PDIFF_Y: (i64, i64) = (1520, 2485);
 /// Gate-pad cut row, inside the npc strip and licon.14 away from both diffusions.
 const PAD_CUT_Y0: i64 = 1100;
 /// Gate length.
@@ -84,7 +84,7 @@ fn tie(kind: Kind, drive: u32, rules: &Rules) -> StdCell {
     let pad = Rect::new((cuts.x0 - pe_dir).min(gl), cuts.y0 - pe, (cuts.x1 + pe_dir).max(gr), cuts.y1 + pe);
     assert!(pad.y0 - NDIFF_Y.1 >= rules["poly.space_diff"] && PDIFF_Y.0 - pad.y1 >= rules["poly.space_diff"]);
     assert!(cuts.y0 - NDIFF_Y.1 >= rules["licon.poly_space_diff"]);
-    assert!(PDIFF_Y.0 - cuts.y1 >= rules["licon.poly_space_diff"]);
+    assert!(PDIFF_Y.0 - cuts.y1 >= rules["licon.poly_space_diff"].max(rules["licon.poly_space_pdiff"]));
     t.draw(Layer::Poly, pad);
     for c in &pad_cuts {
         t.draw(Layer::Licon, *c);

@@ -1,0 +1,433 @@
+//! Decoupling capacitors: an nfet with its gate on VPWR and source/drain on
+//! VGND, and a pfet (hvt, as hd) with its gate on VGND and source/drain on VPWR.
+//! Both are inverted MOS capacitors between the rails.
+//!
+//! The geometry is a family with four parameters (`DecapParams`), so the sizing
+//! flow (`wicktap decap-candidates`, flows/decap) can enumerate every variant
+//! and the library cells use the one the enumeration chose (`CHOSEN`).
+//!
+//! Layout, left to right: a contact column, a gate of length L, a contact
+//! column, ... (`fingers` gates); the same x grid on the ndiff row (bottom) and
+//! the pdiff row (top). Gate contacts sit in the gap between the two rows:
+//!
+//! * `Style::Interleaved` (kit-like): pads alternate p, n, p ... over the
+//!   columns; inside each gate the gap is split in two halves poly.2 apart, the
+//!   nfet's poly rising into the half next to its pad and the pfet's poly
+//!   falling into the other. The pads' cut rows are at different heights so the
+//!   gap is only licon.14 + cut + licon.8 + poly.2 + poly.8 tall. Needs
+//!   L >= 2 poly.1 + poly.2.
+//! * `Style::Bars`: a full-length nfet gate bar low in the gap and a pfet gate
+//!   bar high in the gap, poly.2 apart vertically; works for any L but the gap
+//!   is two cut rows tall.
+//!
+//! Each pad's li1 joins the opposite device's contact column (nfet gate -> a
+//! pfet column strap -> VPWR; pfet gate -> an nfet column strap -> VGND).
+
+use crate::template::{cut_row, Class, Function, Template, Wells, NPC_Y, NSDM_Y, NWELL_Y, ROW_HEIGHT, SITE_WIDTH};
+use crate::{Circuit, Model, StdCell};
+use geom::Rect;
+use tech::{Layer, Rules};
+
+/// Poly stays this far from the cell's top/bottom edge: with the mirrored
+/// row's poly at the same distance the two are poly.2 (0.21 um) apart, as hd.
+const POLY_EDGE: i64 = 105;
+/// Gate-pad cuts are enclosed by licon.8a (0.08) along x, where the pad is
+/// long; along y the plain licon.8 (0.05) keeps the gap short.
+const PAD_ALONG_X: bool = true;
+/// Widths (sites) the library carries.
+pub const SITES: std::ops::RangeInclusive<u32> = 3..=12;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Style {
+    Interleaved,
+    Bars,
+}
+
+impl Style {
+    pub fn tag(self) -> &'static str {
+        match self {
+            Style::Interleaved => "i",
+            Style::Bars => "b",
+        }
+    }
+}
+
+/// One point of the design space.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct DecapParams {
+    pub sites: u32,
+    pub style: Style,
+    pub fingers: u32,
+    /// Gate length, nm.
+    pub l: i64,
+    /// S/D cuts per contact column (per diffusion strip connection).
+    pub cuts: u32,
+}
+
+impl DecapParams {
+    pub fn name(&self) -> String {
+        format!("cand_w{}_{}_f{}_l{}_c{}", self.sites, self.style.tag(), self.fingers, self.l, self.cuts)
+    }
+}
+
+/// The candidate the sizing flow chose per profile and width (reports/decap-sizing.md):
+/// (profile, sites, style, fingers, L nm, cuts per column).
+pub const CHOSEN: &[(&str, u32, Style, u32, i64, u32)] = &[
+    ("minimum", 3, Style::Interleaved, 1, 590, 2),
+    ("minimum", 4, Style::Interleaved, 1, 1050, 2),
+    ("minimum", 5, Style::Interleaved, 1, 1510, 2),
+    ("minimum", 6, Style::Interleaved, 1, 1970, 2),
+    ("minimum", 7, Style::Interleaved, 1, 2430, 2),
+    ("minimum", 8, Style::Interleaved, 1, 2890, 2),
+    ("minimum", 9, Style::Interleaved, 1, 3350, 2),
+    ("minimum", 10, Style::Interleaved, 1, 3810, 2),
+    ("minimum", 11, Style::Interleaved, 1, 4270, 2),
+    ("minimum", 12, Style::Interleaved, 1, 4730, 2),
+    ("relaxed", 3, Style::Interleaved, 1, 500, 2),
+    ("relaxed", 4, Style::Interleaved, 1, 960, 2),
+    ("relaxed", 5, Style::Interleaved, 1, 1420, 2),
+    ("relaxed", 6, Style::Interleaved, 1, 1880, 2),
+    ("relaxed", 7, Style::Interleaved, 1, 2340, 2),
+    ("relaxed", 8, Style::Interleaved, 1, 2800, 2),
+    ("relaxed", 9, Style::Interleaved, 1, 3260, 2),
+    ("relaxed", 10, Style::Interleaved, 1, 3720, 2),
+    ("relaxed", 11, Style::Interleaved, 1, 4180, 2),
+    ("relaxed", 12, Style::Interleaved, 1, 4640, 2),
+];
+
+/// The library cell `wicktap__decap_<sites>` of this profile.
+pub fn decap(sites: u32, rules: &Rules) -> StdCell {
+    let p = chosen(sites, rules).unwrap_or_else(|| panic!("no chosen decap for {sites} sites ({})", rules.profile));
+    build(&p, &format!("wicktap__decap_{sites}"), rules).unwrap_or_else(|e| panic!("wicktap__decap_{sites}: {e}"))
+}
+
+pub fn chosen(sites: u32, rules: &Rules) -> Option<DecapParams> {
+    CHOSEN.iter().find(|c| c.0 == rules.profile.name() && c.1 == sites).map(|c| DecapParams {
+        sites,
+        style: c.2,
+        fingers: c.3,
+        l: c.4,
+        cuts: c.5,
+    })
+}
+
+/// Horizontal recipe shared by the builder and the enumeration.
+struct Xs {
+    /// Diffusion x-range.
+    x0: i64,
+    x1: i64,
+    /// Contact-column cut x-ranges (fingers + 1).
+    cols: Vec<(i64, i64)>,
+    /// Gate x-ranges.
+    gates: Vec<(i64, i64)>,
+}
+
+fn end_col(r: &Rules) -> i64 {
+    // The cut is licon.5a inside the diffusion end along x; along y it gets licon.5c.
+    r["licon.diff_enc"] + r["licon.size"] + r["licon.gate_space"]
+}
+
+fn mid_col(r: &Rules) -> i64 {
+    2 * r["licon.gate_space"] + r["licon.size"]
+}
+
+/// Room for diffusion: half a diffusion spacing from each side, so any neighbour keeps difftap.3.
+fn diff_room(sites: u32, r: &Rules) -> i64 {
+    sites as i64 * SITE_WIDTH - r["diff.space"]
+}
+
+/// Longest gate (5 nm grid) that fits `fingers` gates in `sites`.
+pub fn max_l(sites: u32, fingers: u32, r: &Rules) -> i64 {
+    let f = fingers as i64;
+    let room = diff_room(sites, r) - 2 * end_col(r) - (f - 1) * mid_col(r);
+    room / f / tech::GRID_NM * tech::GRID_NM
+}
+
+fn xs(p: &DecapParams, r: &Rules) -> Result<Xs, String> {
+    let f = p.fingers as i64;
+    let (ec, mc, cut, gs) = (end_col(r), mid_col(r), r["licon.size"], r["licon.gate_space"]);
+    if ec < r["poly.diff_ext"] {
+        return Err("end column shorter than poly.7".into());
+    }
+    let dw = 2 * ec + (f - 1) * mc + f * p.l;
+    if p.l < r["poly.width"] || dw > diff_room(p.sites, r) {
+        return Err(format!("L={} with {} fingers does not fit", p.l, p.fingers));
+    }
+    let w = p.sites as i64 * SITE_WIDTH;
+    let x0 = (w - dw) / 2 / tech::GRID_NM * tech::GRID_NM;
+    let mut cols = vec![];
+    let mut gates = vec![];
+    let mut x = x0 + r["licon.diff_enc"];
+    for j in 0..=f {
+        cols.push((x, x + cut));
+        if j < f {
+            gates.push((x + cut + gs, x + cut + gs + p.l));
+            x += cut + 2 * gs + p.l;
+        }
+    }
+    Ok(Xs { x0, x1: x0 + dw, cols, gates })
+}
+
+/// Vertical recipe: (ndiff y, pdiff y, n pad cut row y0, p pad cut row y0).
+fn ys(style: Style, r: &Rules) -> ((i64, i64), (i64, i64), i64, i64) {
+    let (cut, l14, pe, endcap) = (r["licon.size"], r["licon.poly_space_diff"], r["licon.poly_enc"], r["poly.endcap"]);
+    let n_top = NSDM_Y.1 - r["implant.enc_diff"];
+    let n = (POLY_EDGE + endcap, n_top);
+    let gap = match style {
+        // n pad row next to the ndiff, p pad (bottom licon.8 below its cut) poly.2 above the n end cap
+        Style::Interleaved => l14 + cut + pe + r["poly.space"] + endcap,
+        Style::Bars => 2 * (l14 + cut + pe) + r["poly.space"],
+    };
+    let p_bot = (n_top + gap).max(NWELL_Y.0 + r["nwell.enc_pdiff"]);
+    let p = (p_bot, ROW_HEIGHT - POLY_EDGE - endcap);
+    (n, p, n.1 + l14, p.0 - l14 - cut)
+}
+
+/// Every point of the design space for one width: styles, fingers 1.., gate
+/// lengths from poly.1 up in 0.1 um steps plus the longest that fits, and cut
+/// counts from the profile's minimum up to what fits. Geometry that cannot be
+/// drawn is returned with the reason.
+pub fn enumerate(sites: u32, r: &Rules) -> Vec<(DecapParams, Result<StdCell, String>)> {
+    /// Gate-length step of the enumeration.
+    const L_STEP: i64 = 100;
+    let mut out = vec![];
+    let max_cuts = {
+        let ((n0, n1), (p0, p1), _, _) = ys(Style::Interleaved, r);
+        let fit = |h: i64| ((h - 2 * r["licon.diff_enc_dir"] - r["licon.size"]) / (r["licon.size"] + r["licon.space"]) + 1) as u32;
+        fit(n1 - n0).min(fit(p1 - p0))
+    };
+    for style in [Style::Interleaved, Style::Bars] {
+        for f in 1.. {
+            let lmax = max_l(sites, f, r);
+            if lmax < r["poly.width"] {
+                break;
+            }
+            let mut ls: Vec<i64> = (0..).map(|k| r["poly.width"] + k * L_STEP).take_while(|&l| l <= lmax).collect();
+            if ls.last() != Some(&lmax) {
+                ls.push(lmax);
+            }
+            for &l in &ls {
+                for c in r["cuts.per_connection"] as u32..=max_cuts {
+                    let p = DecapParams { sites, style, fingers: f, l, cuts: c };
+                    let cell = build(&p, &p.name(), r);
+                    out.push((p, cell));
+                }
+            }
+        }
+    }
+    out
+}
+
+/// Draw one decap variant.
+pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> {
+    let mut t = Template::new(name, p.sites, Class::Spacer, Wells::Logic, r);
+    let w = t.width();
+    let x = xs(p, r)?;
+    let ((n0, n1), (p0, p1), n_row, p_row) = ys(p.style, r);
+    let (cut, space, li_end, pe, pe_dir) =
+        (r["licon.size"], r["licon.space"], r["li.enc_dir"], r["licon.poly_enc"], r["licon.poly_enc_dir"]);
+    let (pe_x, pe_y) = if PAD_ALONG_X { (pe_dir, pe) } else { (pe, pe_dir) };
+    let endcap = r["poly.endcap"];
+    let ndiff = Rect::new(x.x0, n0, x.x1, n1);
+    let pdiff = Rect::new(x.x0, p0, x.x1, p1);
+    t.draw(Layer::Diff, ndiff);
+    t.draw(Layer::Diff, pdiff);
+    let n_cap_top = n1 + endcap;
+    let p_cap_bot = p0 - endcap;
+    // Gates with their end caps (the poly inside the gap is added below).
+    for &(g0, g1) in &x.gates {
+        t.draw(Layer::Poly, Rect::new(g0, n0 - endcap, g1, n_cap_top));
+        t.draw(Layer::Poly, Rect::new(g0, p_cap_bot, g1, p1 + endcap));
+    }
+    let ncols = x.cols.len();
+    let f = p.fingers as usize;
+    // S/D cuts and straps; remember each column's lowest/highest cut.
+    let mut n_strap = vec![Rect::new(0, 0, 0, 0); ncols];
+    let mut p_strap = vec![Rect::new(0, 0, 0, 0); ncols];
+    let e_dir = r["licon.diff_enc_dir"];
+    for (i, &(c0, c1)) in x.cols.iter().enumerate() {
+        for (diff, is_n) in [(ndiff, true), (pdiff, false)] {
+            let room = Rect::new(c0, diff.y0 + e_dir, c1, diff.y1 - e_dir);
+            let cuts = cut_row(room, cut, space, p.cuts as usize);
+            if cuts.len() < p.cuts as usize {
+                return Err(format!("{} cuts do not fit the diffusion", p.cuts));
+            }
+            for c in &cuts {
+                t.draw(Layer::Licon, *c);
+            }
+            let span = geom::bbox_of(&cuts).unwrap();
+            if is_n {
+                n_strap[i] = Rect::new(c0, 0, c1, span.y1 + li_end);
+            } else {
+                p_strap[i] = Rect::new(c0, span.y0 - li_end, c1, ROW_HEIGHT);
+            }
+        }
+    }
+    // Gate pads. Column i carries a p pad (pfet gate -> VGND) if even, an n pad if odd.
+    let wants = t.cuts_wanted();
+    let mid = |j: usize| (x.gates[j].0 + x.gates[j].1) / 2 / tech::GRID_NM * tech::GRID_NM;
+    let half = r["poly.space"] / 2;
+    let mut pads: Vec<(bool, Vec<Rect>)> = vec![];
+    match p.style {
+        Style::Interleaved => {
+            if p.l < 2 * r["poly.width"] + r["poly.space"] {
+                return Err(format!("L={} too short to split the gap between the two gates", p.l));
+            }
+            for i in 0..ncols {
+                let is_n = i % 2 == 1;
+                // The pad may use the column and the near half of each adjacent gate.
+                let lo = if i == 0 { POLY_EDGE } else { mid(i - 1) + half };
+                let hi = if i == ncols - 1 { w - POLY_EDGE } else { mid(i) - half };
+                let row = if is_n { n_row } else { p_row };
+                let room = Rect::new(lo + pe_x, row, hi - pe_x, row + cut);
+                let cuts = cut_row(room, cut, space, wants);
+                if cuts.is_empty() {
+                    return Err(format!("no gate cut fits over column {i}"));
+                }
+                let span = geom::bbox_of(&cuts).unwrap();
+                // Pad poly: from the device's end cap to past its cut row.
+                let (y0, y1) = if is_n { (n_cap_top - 1, span.y1 + pe_y) } else { (span.y0 - pe_y, p_cap_bot + 1) };
+                let (y0, y1) = if is_n { (y0 + 1, y1) } else { (y0, y1 - 1) };
+                // Touch the gates on both sides (their near halves).
+                let px0 = if i == 0 { (span.x0 - pe_x).min(x.gates[0].0) } else { lo };
+                let px1 = if i == ncols - 1 { (span.x1 + pe_x).max(x.gates[f - 1].1) } else { hi };
+                let px0 = px0.min(span.x0 - pe_x).max(POLY_EDGE);
+                let px1 = px1.max(span.x1 + pe_x).min(w - POLY_EDGE);
+                // Keep off the opposite device's gate halves.
+                let pad = Rect::new(px0, y0, px1, y1);
+                t.draw(Layer::Poly, pad);
+                pads.push((is_n, cuts));
+            }
+            // A one-finger cell: the pads at both ends reach into the single gate's halves.
+            if f == 1 {
+                // (lo/hi above already used the gate's mid for both pads)
+            }
+        }
+        Style::Bars => {
+            let (g0, g1) = (x.gates[0].0, x.gates[f - 1].1);
+            let mut bars: Vec<(bool, Rect, Vec<Rect>)> = vec![];
+            for is_n in [true, false] {
+                let row = if is_n { n_row } else { p_row };
+                let mut cuts = vec![];
+                for i in (0..ncols).filter(|i| (i % 2 == 1) == is_n) {
+                    let lo = if i == 0 { POLY_EDGE } else { mid(i - 1) };
+                    let hi = if i == ncols - 1 { w - POLY_EDGE } else { mid(i) };
+                    let room = Rect::new(lo + pe_x, row, hi - pe_x, row + cut);
+                    let c = cut_row(room, cut, space, wants);
+                    if c.is_empty() {
+                        return Err(format!("no gate cut fits over column {i}"));
+                    }
+                    cuts.push(c);
+                }
+                if cuts.is_empty() {
+                    // One finger has one column of each parity; more fingers have more.
+                    return Err("no column for a bar contact".into());
+                }
+                let all: Vec<Rect> = cuts.iter().flatten().copied().collect();
+                let span = geom::bbox_of(&all).unwrap();
+                let bar = if is_n {
+                    Rect::new(g0.min(span.x0 - pe_x), n_cap_top, g1.max(span.x1 + pe_x), span.y1 + pe_y)
+                } else {
+                    Rect::new(g0.min(span.x0 - pe_x), span.y0 - pe_y, g1.max(span.x1 + pe_x), p_cap_bot)
+                };
+                let bar = Rect::new(bar.x0.max(POLY_EDGE), bar.y0, bar.x1.min(w - POLY_EDGE), bar.y1);
+                bars.push((is_n, bar, all));
+            }
+            let (nb, pb) = (bars[0].1, bars[1].1);
+            if pb.y0 - nb.y1 < r["poly.space"] {
+                return Err("gate bars closer than poly.2".into());
+            }
+            // The p bar's drop to the pfet gates and the n bar's rise to the nfet gates
+            // are the bars themselves (they touch the end caps).
+            for (is_n, bar, cuts) in bars {
+                t.draw(Layer::Poly, bar);
+                // Group cuts back per column for the li1 joins.
+                for i in (0..ncols).filter(|i| (i % 2 == 1) == is_n) {
+                    let (lo, hi) = (if i == 0 { 0 } else { mid(i - 1) }, if i == ncols - 1 { w } else { mid(i) });
+                    let cs: Vec<Rect> = cuts.iter().filter(|c| c.x0 >= lo && c.x1 <= hi).copied().collect();
+                    pads.push((is_n, cs));
+                }
+            }
+        }
+    }
+    // Pad cuts, their li1 and the joins to the opposite device's column strap.
+    let mut col_of_pad = 0usize;
+    for (k, (is_n, cuts)) in pads.iter().enumerate() {
+        let i = match p.style {
+            Style::Interleaved => k,
+            Style::Bars => {
+                let c = geom::bbox_of(cuts).unwrap().centre().x;
+                (0..ncols).min_by_key(|&i| (x.cols[i].0 + cut / 2 - c).abs()).unwrap()
+            }
+        };
+        col_of_pad = col_of_pad.max(i);
+        for c in cuts {
+            t.draw(Layer::Licon, *c);
+        }
+        let span = geom::bbox_of(cuts).unwrap();
+        let (c0, c1) = x.cols[i];
+        let li = Rect::new(span.x0 - li_end, span.y0, span.x1 + li_end, span.y1);
+        t.draw(Layer::Li1, li);
+        // Join: a column-wide strap from the pad li1 to the opposite strap.
+        let join = if *is_n {
+            // n pad -> pfet column strap (VPWR) above
+            Rect::new(c0.min(span.x0), span.y0, c1.max(span.x1), p_strap[i].y0 + li_end)
+        } else {
+            Rect::new(c0.min(span.x0), n_strap[i].y1 - li_end, c1.max(span.x1), span.y1)
+        };
+        t.draw(Layer::Li1, join);
+    }
+    for i in 0..ncols {
+        t.draw(Layer::Li1, n_strap[i]);
+        t.draw(Layer::Li1, p_strap[i]);
+    }
+    // Gate contacts need npc: the template's full-width strip, widened over both cut rows.
+    let enc = r["npc.enc_poly_licon"];
+    t.draw(Layer::Npc, Rect::new(0, NPC_Y.0.min(n_row - enc), w, NPC_Y.1.max(p_row + cut + enc)));
+
+    let (wn, wp) = (n1 - n0, p1 - p0);
+    let mut c = Circuit::new(&["VGND", "VNB", "VPB", "VPWR"]);
+    for _ in 0..p.fingers {
+        c.device(Model::Nfet01v8, "VGND", "VPWR", "VGND", "VNB", wn, p.l);
+        c.device(Model::Pfet01v8Hvt, "VPWR", "VGND", "VPWR", "VPB", wp, p.l);
+    }
+    t.cell.circuit = c;
+    t.cell.function = Function::None;
+    Ok(t.finish())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    fn rules(p: tech::Profile) -> Rules {
+        tech::RuleTable::load().unwrap().profile(p)
+    }
+    #[test]
+    fn every_width_and_profile_builds() {
+        for p in tech::Profile::ALL {
+            let r = rules(p);
+            for s in SITES {
+                let c = decap(s, &r);
+                assert_eq!(c.width(), s as i64 * SITE_WIDTH);
+                assert_eq!(c.class, Class::Spacer);
+            }
+        }
+    }
+    #[test]
+    fn chosen_lengths_are_the_longest_that_fit() {
+        for p in tech::Profile::ALL {
+            let r = rules(p);
+            for s in SITES {
+                let c = chosen(s, &r).unwrap();
+                assert_eq!(c.l, max_l(s, c.fingers, &r), "{p} {s}");
+            }
+        }
+    }
+    #[test]
+    fn enumeration_has_drawable_and_refused_points() {
+        let r = rules(tech::Profile::Minimum);
+        let e = enumerate(4, &r);
+        assert!(e.iter().any(|(_, c)| c.is_ok()));
+        assert!(e.iter().any(|(p, c)| c.is_err() && p.style == Style::Interleaved && p.l == 150));
+    }
+}
