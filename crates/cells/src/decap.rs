@@ -267,7 +267,17 @@ pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> 
     let wants = t.cuts_wanted();
     let mid = |j: usize| (x.gates[j].0 + x.gates[j].1) / 2 / tech::GRID_NM * tech::GRID_NM;
     let half = r["poly.space"] / 2;
-    let mut pads: Vec<(bool, Vec<Rect>)> = vec![];
+    // (is_n, column, cuts)
+    let mut pads: Vec<(bool, usize, Vec<Rect>)> = vec![];
+    // Cut room over column i between x lo..hi, kept near the column so the li1 join stays short.
+    let pad_cuts = |i: usize, lo: i64, hi: i64, row: i64| {
+        let (c0, c1) = x.cols[i];
+        let room = Rect::new((lo + pe_x).max(c0 - cut - space), row, (hi - pe_x).min(c1 + cut + space), row + cut);
+        if room.width() < cut {
+            return vec![];
+        }
+        cut_row(room, cut, space, wants)
+    };
     match p.style {
         Style::Interleaved => {
             if p.l < 2 * r["poly.width"] + r["poly.space"] {
@@ -275,105 +285,63 @@ pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> 
             }
             for i in 0..ncols {
                 let is_n = i % 2 == 1;
-                // The pad may use the column and the near half of each adjacent gate.
+                // The pad uses the column and the near half of each adjacent gate.
                 let lo = if i == 0 { POLY_EDGE } else { mid(i - 1) + half };
                 let hi = if i == ncols - 1 { w - POLY_EDGE } else { mid(i) - half };
-                let row = if is_n { n_row } else { p_row };
-                let room = Rect::new(lo + pe_x, row, hi - pe_x, row + cut);
-                let cuts = cut_row(room, cut, space, wants);
+                let cuts = pad_cuts(i, lo, hi, if is_n { n_row } else { p_row });
                 if cuts.is_empty() {
                     return Err(format!("no gate cut fits over column {i}"));
                 }
                 let span = geom::bbox_of(&cuts).unwrap();
-                // Pad poly: from the device's end cap to past its cut row.
-                let (y0, y1) = if is_n { (n_cap_top - 1, span.y1 + pe_y) } else { (span.y0 - pe_y, p_cap_bot + 1) };
-                let (y0, y1) = if is_n { (y0 + 1, y1) } else { (y0, y1 - 1) };
-                // Touch the gates on both sides (their near halves).
-                let px0 = if i == 0 { (span.x0 - pe_x).min(x.gates[0].0) } else { lo };
-                let px1 = if i == ncols - 1 { (span.x1 + pe_x).max(x.gates[f - 1].1) } else { hi };
-                let px0 = px0.min(span.x0 - pe_x).max(POLY_EDGE);
-                let px1 = px1.max(span.x1 + pe_x).min(w - POLY_EDGE);
-                // Keep off the opposite device's gate halves.
-                let pad = Rect::new(px0, y0, px1, y1);
-                t.draw(Layer::Poly, pad);
-                pads.push((is_n, cuts));
-            }
-            // A one-finger cell: the pads at both ends reach into the single gate's halves.
-            if f == 1 {
-                // (lo/hi above already used the gate's mid for both pads)
+                // From the device's end cap (touching it) to licon.8 past the cut row.
+                let (y0, y1) = if is_n { (n_cap_top, span.y1 + pe_y) } else { (span.y0 - pe_y, p_cap_bot) };
+                t.draw(Layer::Poly, Rect::new(lo, y0, hi, y1));
+                pads.push((is_n, i, cuts));
             }
         }
         Style::Bars => {
             let (g0, g1) = (x.gates[0].0, x.gates[f - 1].1);
-            let mut bars: Vec<(bool, Rect, Vec<Rect>)> = vec![];
+            let mut bars = vec![];
             for is_n in [true, false] {
                 let row = if is_n { n_row } else { p_row };
-                let mut cuts = vec![];
+                let mut all = vec![];
                 for i in (0..ncols).filter(|i| (i % 2 == 1) == is_n) {
                     let lo = if i == 0 { POLY_EDGE } else { mid(i - 1) };
                     let hi = if i == ncols - 1 { w - POLY_EDGE } else { mid(i) };
-                    let room = Rect::new(lo + pe_x, row, hi - pe_x, row + cut);
-                    let c = cut_row(room, cut, space, wants);
-                    if c.is_empty() {
+                    let cuts = pad_cuts(i, lo, hi, row);
+                    if cuts.is_empty() {
                         return Err(format!("no gate cut fits over column {i}"));
                     }
-                    cuts.push(c);
+                    all.extend(cuts.iter().copied());
+                    pads.push((is_n, i, cuts));
                 }
-                if cuts.is_empty() {
-                    // One finger has one column of each parity; more fingers have more.
-                    return Err("no column for a bar contact".into());
-                }
-                let all: Vec<Rect> = cuts.iter().flatten().copied().collect();
                 let span = geom::bbox_of(&all).unwrap();
-                let bar = if is_n {
-                    Rect::new(g0.min(span.x0 - pe_x), n_cap_top, g1.max(span.x1 + pe_x), span.y1 + pe_y)
-                } else {
-                    Rect::new(g0.min(span.x0 - pe_x), span.y0 - pe_y, g1.max(span.x1 + pe_x), p_cap_bot)
-                };
-                let bar = Rect::new(bar.x0.max(POLY_EDGE), bar.y0, bar.x1.min(w - POLY_EDGE), bar.y1);
-                bars.push((is_n, bar, all));
+                let (y0, y1) = if is_n { (n_cap_top, span.y1 + pe_y) } else { (span.y0 - pe_y, p_cap_bot) };
+                let bar = Rect::new(g0.min(span.x0 - pe_x).max(POLY_EDGE), y0, g1.max(span.x1 + pe_x).min(w - POLY_EDGE), y1);
+                bars.push(bar);
             }
-            let (nb, pb) = (bars[0].1, bars[1].1);
-            if pb.y0 - nb.y1 < r["poly.space"] {
+            if bars[1].y0 - bars[0].y1 < r["poly.space"] {
                 return Err("gate bars closer than poly.2".into());
             }
-            // The p bar's drop to the pfet gates and the n bar's rise to the nfet gates
-            // are the bars themselves (they touch the end caps).
-            for (is_n, bar, cuts) in bars {
-                t.draw(Layer::Poly, bar);
-                // Group cuts back per column for the li1 joins.
-                for i in (0..ncols).filter(|i| (i % 2 == 1) == is_n) {
-                    let (lo, hi) = (if i == 0 { 0 } else { mid(i - 1) }, if i == ncols - 1 { w } else { mid(i) });
-                    let cs: Vec<Rect> = cuts.iter().filter(|c| c.x0 >= lo && c.x1 <= hi).copied().collect();
-                    pads.push((is_n, cs));
-                }
+            for b in bars {
+                t.draw(Layer::Poly, b);
             }
         }
     }
     // Pad cuts, their li1 and the joins to the opposite device's column strap.
-    let mut col_of_pad = 0usize;
-    for (k, (is_n, cuts)) in pads.iter().enumerate() {
-        let i = match p.style {
-            Style::Interleaved => k,
-            Style::Bars => {
-                let c = geom::bbox_of(cuts).unwrap().centre().x;
-                (0..ncols).min_by_key(|&i| (x.cols[i].0 + cut / 2 - c).abs()).unwrap()
-            }
-        };
-        col_of_pad = col_of_pad.max(i);
+    for (is_n, i, cuts) in &pads {
         for c in cuts {
             t.draw(Layer::Licon, *c);
         }
         let span = geom::bbox_of(cuts).unwrap();
-        let (c0, c1) = x.cols[i];
-        let li = Rect::new(span.x0 - li_end, span.y0, span.x1 + li_end, span.y1);
-        t.draw(Layer::Li1, li);
-        // Join: a column-wide strap from the pad li1 to the opposite strap.
+        let (c0, c1) = x.cols[*i];
+        t.draw(Layer::Li1, Rect::new(span.x0 - li_end, span.y0, span.x1 + li_end, span.y1));
         let join = if *is_n {
-            // n pad -> pfet column strap (VPWR) above
-            Rect::new(c0.min(span.x0), span.y0, c1.max(span.x1), p_strap[i].y0 + li_end)
+            // nfet gate -> the pfet column strap (VPWR) above
+            Rect::new(c0.min(span.x0), span.y0, c1.max(span.x1), p_strap[*i].y0 + li_end)
         } else {
-            Rect::new(c0.min(span.x0), n_strap[i].y1 - li_end, c1.max(span.x1), span.y1)
+            // pfet gate -> the nfet column strap (VGND) below
+            Rect::new(c0.min(span.x0), n_strap[*i].y1 - li_end, c1.max(span.x1), span.y1)
         };
         t.draw(Layer::Li1, join);
     }
