@@ -73,26 +73,26 @@ impl DecapParams {
 /// The candidate the sizing flow chose per profile and width (reports/decap-sizing.md):
 /// (profile, sites, style, fingers, L nm, cuts per column).
 pub const CHOSEN: &[(&str, u32, Style, u32, i64, u32)] = &[
-    ("minimum", 3, Style::Interleaved, 1, 590, 2),
-    ("minimum", 4, Style::Interleaved, 1, 1050, 2),
-    ("minimum", 5, Style::Interleaved, 1, 1510, 2),
-    ("minimum", 6, Style::Interleaved, 1, 1970, 2),
-    ("minimum", 7, Style::Interleaved, 1, 2430, 2),
-    ("minimum", 8, Style::Interleaved, 1, 2890, 2),
-    ("minimum", 9, Style::Interleaved, 1, 3350, 2),
-    ("minimum", 10, Style::Interleaved, 1, 3810, 2),
-    ("minimum", 11, Style::Interleaved, 1, 4270, 2),
-    ("minimum", 12, Style::Interleaved, 1, 4730, 2),
-    ("relaxed", 3, Style::Interleaved, 1, 500, 2),
-    ("relaxed", 4, Style::Interleaved, 1, 960, 2),
-    ("relaxed", 5, Style::Interleaved, 1, 1420, 2),
-    ("relaxed", 6, Style::Interleaved, 1, 1880, 2),
-    ("relaxed", 7, Style::Interleaved, 1, 2340, 2),
-    ("relaxed", 8, Style::Interleaved, 1, 2800, 2),
-    ("relaxed", 9, Style::Interleaved, 1, 3260, 2),
-    ("relaxed", 10, Style::Interleaved, 1, 3720, 2),
-    ("relaxed", 11, Style::Interleaved, 1, 4180, 2),
-    ("relaxed", 12, Style::Interleaved, 1, 4640, 2),
+    ("minimum", 3, Style::Interleaved, 1, 590, 1),
+    ("minimum", 4, Style::Interleaved, 1, 1050, 1),
+    ("minimum", 5, Style::Interleaved, 1, 1510, 1),
+    ("minimum", 6, Style::Interleaved, 1, 1970, 1),
+    ("minimum", 7, Style::Interleaved, 1, 2430, 1),
+    ("minimum", 8, Style::Interleaved, 1, 2890, 1),
+    ("minimum", 9, Style::Interleaved, 1, 3350, 1),
+    ("minimum", 10, Style::Interleaved, 1, 3810, 1),
+    ("minimum", 11, Style::Interleaved, 1, 4270, 1),
+    ("minimum", 12, Style::Interleaved, 1, 4730, 1),
+    ("relaxed", 3, Style::Bars, 1, 500, 1),
+    ("relaxed", 4, Style::Interleaved, 1, 920, 2),
+    ("relaxed", 5, Style::Interleaved, 1, 1380, 2),
+    ("relaxed", 6, Style::Interleaved, 1, 1840, 2),
+    ("relaxed", 7, Style::Interleaved, 1, 2300, 2),
+    ("relaxed", 8, Style::Interleaved, 1, 2760, 2),
+    ("relaxed", 9, Style::Interleaved, 1, 3220, 2),
+    ("relaxed", 10, Style::Interleaved, 1, 3680, 2),
+    ("relaxed", 11, Style::Interleaved, 1, 4140, 2),
+    ("relaxed", 12, Style::Interleaved, 1, 4600, 2),
 ];
 
 /// The library cell `wicktap__decap_<sites>` of this profile.
@@ -122,9 +122,30 @@ struct Xs {
     gates: Vec<(i64, i64)>,
 }
 
-fn end_col(r: &Rules) -> i64 {
-    // The cut is licon.5a inside the diffusion end along x; along y it gets licon.5c.
-    r["licon.diff_enc"] + r["licon.size"] + r["licon.gate_space"]
+/// Cuts of one column that fit a diffusion height `h` with enclosure `e` at both ends.
+fn fit(h: i64, e: i64, r: &Rules) -> u32 {
+    let room = h - 2 * e - r["licon.size"];
+    if room < 0 {
+        0
+    } else {
+        (room / (r["licon.size"] + r["licon.space"]) + 1) as u32
+    }
+}
+
+/// Enclosure of the S/D cuts (along x at the diffusion ends, along y): licon.5c
+/// goes along y when `cuts` fit that way (shorter end columns), else along x.
+fn s_d_enc(style: Style, cuts: u32, r: &Rules) -> (i64, i64) {
+    let ((n0, n1), (p0, p1), _, _) = ys(style, r);
+    let (e, e_dir) = (r["licon.diff_enc"], r["licon.diff_enc_dir"]);
+    if fit(n1 - n0, e_dir, r).min(fit(p1 - p0, e_dir, r)) >= cuts {
+        (e, e_dir)
+    } else {
+        (e_dir, e)
+    }
+}
+
+fn end_col(p: &DecapParams, r: &Rules) -> i64 {
+    s_d_enc(p.style, p.cuts, r).0 + r["licon.size"] + r["licon.gate_space"]
 }
 
 fn mid_col(r: &Rules) -> i64 {
@@ -137,15 +158,15 @@ fn diff_room(sites: u32, r: &Rules) -> i64 {
 }
 
 /// Longest gate (5 nm grid) that fits `fingers` gates in `sites`.
-pub fn max_l(sites: u32, fingers: u32, r: &Rules) -> i64 {
-    let f = fingers as i64;
-    let room = diff_room(sites, r) - 2 * end_col(r) - (f - 1) * mid_col(r);
+pub fn max_l(p: &DecapParams, r: &Rules) -> i64 {
+    let f = p.fingers as i64;
+    let room = diff_room(p.sites, r) - 2 * end_col(p, r) - (f - 1) * mid_col(r);
     room / f / tech::GRID_NM * tech::GRID_NM
 }
 
 fn xs(p: &DecapParams, r: &Rules) -> Result<Xs, String> {
     let f = p.fingers as i64;
-    let (ec, mc, cut, gs) = (end_col(r), mid_col(r), r["licon.size"], r["licon.gate_space"]);
+    let (ec, mc, cut, gs) = (end_col(p, r), mid_col(r), r["licon.size"], r["licon.gate_space"]);
     if ec < r["poly.diff_ext"] {
         return Err("end column shorter than poly.7".into());
     }
@@ -157,7 +178,7 @@ fn xs(p: &DecapParams, r: &Rules) -> Result<Xs, String> {
     let x0 = (w - dw) / 2 / tech::GRID_NM * tech::GRID_NM;
     let mut cols = vec![];
     let mut gates = vec![];
-    let mut x = x0 + r["licon.diff_enc"];
+    let mut x = x0 + s_d_enc(p.style, p.cuts, r).0;
     for j in 0..=f {
         cols.push((x, x + cut));
         if j < f {
@@ -171,46 +192,63 @@ fn xs(p: &DecapParams, r: &Rules) -> Result<Xs, String> {
 /// Vertical recipe: (ndiff y, pdiff y, n pad cut row y0, p pad cut row y0).
 fn ys(style: Style, r: &Rules) -> ((i64, i64), (i64, i64), i64, i64) {
     let (cut, l14, pe, endcap) = (r["licon.size"], r["licon.poly_space_diff"], r["licon.poly_enc"], r["poly.endcap"]);
+    // Gate cuts keep licon.14 from ndiff and licon.9 from p+ diffusion.
+    let l9 = r["licon.poly_space_pdiff"].max(l14);
     let n_top = NSDM_Y.1 - r["implant.enc_diff"];
     let n = (POLY_EDGE + endcap, n_top);
     let gap = match style {
-        // n pad row next to the ndiff, p pad (bottom licon.8 below its cut) poly.2 above the n end cap
-        Style::Interleaved => l14 + cut + pe + r["poly.space"] + endcap,
-        Style::Bars => 2 * (l14 + cut + pe) + r["poly.space"],
+        // each pad row next to its own diffusion, the pad poly.2 clear of the other device's end cap
+        Style::Interleaved => (l14.max(l9) + cut + pe + r["poly.space"] + endcap).max(l14 + cut + l9),
+        Style::Bars => l14 + l9 + 2 * (cut + pe) + r["poly.space"],
     };
     let p_bot = (n_top + gap).max(NWELL_Y.0 + r["nwell.enc_pdiff"]);
     let p = (p_bot, ROW_HEIGHT - POLY_EDGE - endcap);
-    (n, p, n.1 + l14, p.0 - l14 - cut)
+    (n, p, n.1 + l14, p.0 - l9 - cut)
+}
+
+/// Most S/D cuts per column that fit both diffusions of a style.
+pub fn max_cuts(style: Style, r: &Rules) -> u32 {
+    let ((n0, n1), (p0, p1), _, _) = ys(style, r);
+    let e = r["licon.diff_enc"];
+    fit(n1 - n0, e, r).min(fit(p1 - p0, e, r))
+}
+
+/// Does a point follow the profile's cut policy? One cut per connection means exactly
+/// one (the minimum profile); more means that many wherever they fit (relaxed).
+pub fn follows_policy(p: &DecapParams, r: &Rules) -> bool {
+    let want = r["cuts.per_connection"];
+    if want == 1 {
+        p.cuts == 1
+    } else {
+        p.cuts as i64 >= want.min(max_cuts(p.style, r) as i64)
+    }
 }
 
 /// Every point of the design space for one width: styles, fingers 1.., gate
 /// lengths from poly.1 up in 0.1 um steps plus the longest that fits, and cut
-/// counts from the profile's minimum up to what fits. Geometry that cannot be
-/// drawn is returned with the reason.
+/// counts from 1 up to what fits (the flow marks counts below the profile's
+/// `cuts.per_connection` as outside the profile). Geometry that cannot be drawn
+/// is returned with the reason.
 pub fn enumerate(sites: u32, r: &Rules) -> Vec<(DecapParams, Result<StdCell, String>)> {
     /// Gate-length step of the enumeration.
     const L_STEP: i64 = 100;
     let mut out = vec![];
-    let max_cuts = {
-        let ((n0, n1), (p0, p1), _, _) = ys(Style::Interleaved, r);
-        let fit = |h: i64| ((h - 2 * r["licon.diff_enc_dir"] - r["licon.size"]) / (r["licon.size"] + r["licon.space"]) + 1) as u32;
-        fit(n1 - n0).min(fit(p1 - p0))
-    };
     for style in [Style::Interleaved, Style::Bars] {
+        let max_cuts = max_cuts(style, r);
         for f in 1.. {
-            let lmax = max_l(sites, f, r);
-            if lmax < r["poly.width"] {
+            let probe = DecapParams { sites, style, fingers: f, l: 0, cuts: 1 };
+            if max_l(&probe, r) < r["poly.width"] {
                 break;
             }
-            let mut ls: Vec<i64> = (0..).map(|k| r["poly.width"] + k * L_STEP).take_while(|&l| l <= lmax).collect();
-            if ls.last() != Some(&lmax) {
-                ls.push(lmax);
-            }
-            for &l in &ls {
-                for c in r["cuts.per_connection"] as u32..=max_cuts {
+            for c in 1..=max_cuts {
+                let lmax = max_l(&DecapParams { cuts: c, ..probe }, r);
+                let mut ls: Vec<i64> = (0..).map(|k| r["poly.width"] + k * L_STEP).take_while(|&l| l <= lmax).collect();
+                if ls.last() != Some(&lmax) && lmax >= r["poly.width"] {
+                    ls.push(lmax);
+                }
+                for &l in &ls {
                     let p = DecapParams { sites, style, fingers: f, l, cuts: c };
-                    let cell = build(&p, &p.name(), r);
-                    out.push((p, cell));
+                    out.push((p, build(&p, &p.name(), r)));
                 }
             }
         }
@@ -244,7 +282,7 @@ pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> 
     // S/D cuts and straps; remember each column's lowest/highest cut.
     let mut n_strap = vec![Rect::new(0, 0, 0, 0); ncols];
     let mut p_strap = vec![Rect::new(0, 0, 0, 0); ncols];
-    let e_dir = r["licon.diff_enc_dir"];
+    let e_dir = s_d_enc(p.style, p.cuts, r).1;
     for (i, &(c0, c1)) in x.cols.iter().enumerate() {
         for (diff, is_n) in [(ndiff, true), (pdiff, false)] {
             let room = Rect::new(c0, diff.y0 + e_dir, c1, diff.y1 - e_dir);
@@ -280,6 +318,8 @@ pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> 
     };
     match p.style {
         Style::Interleaved => {
+            // Each pad overlaps its gate's end cap by poly.1 (Magic's width check sees a
+            // narrower join as a neck).
             if p.l < 2 * r["poly.width"] + r["poly.space"] {
                 return Err(format!("L={} too short to split the gap between the two gates", p.l));
             }
@@ -387,7 +427,8 @@ mod tests {
             let r = rules(p);
             for s in SITES {
                 let c = chosen(s, &r).unwrap();
-                assert_eq!(c.l, max_l(s, c.fingers, &r), "{p} {s}");
+                assert_eq!(c.l, max_l(&c, &r), "{p} {s}");
+                assert!(follows_policy(&c, &r), "{p} {s}");
             }
         }
     }

@@ -4,7 +4,10 @@
 pub mod circuit;
 pub mod template;
 
+pub mod decap;
 pub mod fill;
+pub mod gate;
+pub mod route;
 pub mod tap;
 pub mod tie;
 
@@ -25,6 +28,29 @@ pub const CELL_NAMES: &[&str] = &[
     "wicktap__fill_2",
     "wicktap__fill_4",
     "wicktap__fill_8",
+    "wicktap__inv_1",
+    "wicktap__inv_2",
+    "wicktap__inv_4",
+    "wicktap__nand2_1",
+    "wicktap__nand2_2",
+    "wicktap__nand2_4",
+    "wicktap__nor2_1",
+    "wicktap__nor2_2",
+    "wicktap__nor2_4",
+    "wicktap__aoi21_1",
+    "wicktap__aoi21_2",
+    "wicktap__oai21_1",
+    "wicktap__oai21_2",
+    "wicktap__decap_3",
+    "wicktap__decap_4",
+    "wicktap__decap_5",
+    "wicktap__decap_6",
+    "wicktap__decap_7",
+    "wicktap__decap_8",
+    "wicktap__decap_9",
+    "wicktap__decap_10",
+    "wicktap__decap_11",
+    "wicktap__decap_12",
 ];
 
 /// Build one cell by name.
@@ -37,6 +63,11 @@ pub fn build(name: &str, rules: &Rules) -> Result<StdCell, String> {
         "tiehi" if n == 1 || n == 2 => tie::tie_hi(n, rules),
         "tielo" if n == 1 || n == 2 => tie::tie_lo(n, rules),
         "fill" if [1, 2, 4, 8].contains(&n) => fill::fill(n, rules),
+        "decap" if decap::SITES.contains(&n) => decap::decap(n, rules),
+        f if CELL_NAMES.contains(&name) && gate::Func::ALL.iter().any(|g| g.stem() == f) => {
+            let func = *gate::Func::ALL.iter().find(|g| g.stem() == f).unwrap();
+            gate::gate(func, n, rules)?
+        }
         _ => return Err(format!("unknown cell '{name}' (known: {})", CELL_NAMES.join(", "))),
     };
     Ok(cell)

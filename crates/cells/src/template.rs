@@ -69,6 +69,8 @@ pub enum Function {
     None,
     /// Drives a constant on its one output.
     Constant(bool),
+    /// Combinational: Y = this Verilog expression of the inputs.
+    Logic(&'static str),
 }
 
 /// A finished cell: layout, circuit and the facts the views need.

@@ -277,16 +277,66 @@ pub fn search(net: &Network) -> Result<Vec<(Placement, Score)>, String> {
     Ok(scored)
 }
 
-/// `copies` side-by-side copies of a placement, every other one mirrored so
-/// that neighbours share their end diffusion; both starting orientations are
-/// tried and the better kept.
+/// Rename the nets of a placement that are private to one copy (not a gate
+/// input, the output or a rail) by appending `_k`.
+pub fn rename_private(p: &Placement, k: usize, net: &Network) -> Placement {
+    let public = |n: &str| n == net.output || n == net.ground || n == net.power || p.gates.iter().any(|g| g == n);
+    let r = |n: &str| if public(n) { n.to_string() } else { format!("{n}_{k}") };
+    let row = |slots: &[Slot]| -> Vec<Slot> {
+        slots
+            .iter()
+            .map(|s| match s {
+                Slot::Node(n) => Slot::Node(r(n)),
+                Slot::Break(a, b) => Slot::Break(r(a), r(b)),
+            })
+            .collect()
+    };
+    Placement { gates: p.gates.clone(), n: row(&p.n), p: row(&p.p) }
+}
+
+fn rename_net(p: &Placement, from: &str, to: &str) -> Placement {
+    let r = |n: &String| if n == from { to.to_string() } else { n.clone() };
+    let row = |slots: &[Slot]| -> Vec<Slot> {
+        slots
+            .iter()
+            .map(|s| match s {
+                Slot::Node(n) => Slot::Node(r(n)),
+                Slot::Break(a, b) => Slot::Break(r(a), r(b)),
+            })
+            .collect()
+    };
+    Placement { gates: p.gates.clone(), n: row(&p.n), p: row(&p.p) }
+}
+
+/// The devices a placement implements: (gate, left net, right net) per gate
+/// position, for the n row and the p row.
+pub fn devices(p: &Placement) -> (Vec<Mos>, Vec<Mos>) {
+    let row = |slots: &[Slot]| -> Vec<Mos> {
+        (0..p.gates.len()).map(|j| Mos::new(&p.gates[j], slots[j].right(), slots[j + 1].left())).collect()
+    };
+    (row(&p.n), row(&p.p))
+}
+
+/// `copies` side-by-side copies of a placement (the k-th copy's private nets
+/// renamed `_k`), every other one mirrored so that neighbours share their end
+/// diffusion; both starting orientations are tried and the better kept.
 pub fn replicate(base: &Placement, copies: usize, net: &Network) -> (Placement, Score) {
     let build = |first: &Placement| {
-        let mut acc = first.clone();
         let mut cur = first.clone();
-        for _ in 1..copies {
+        let mut acc = rename_private(first, 0, net);
+        for k in 1..copies {
             cur = cur.mirrored();
-            acc = acc.join(&cur);
+            let mut next = rename_private(&cur, k, net);
+            // Where both rows meet on the same private node of neighbouring
+            // copies, share it (one diffusion, one net) instead of breaking.
+            for (l, r) in [(acc.n.last().unwrap().right().to_string(), next.n[0].left().to_string()),
+                           (acc.p.last().unwrap().right().to_string(), next.p[0].left().to_string())] {
+                let base = |x: &str| x.rsplit_once('_').map(|(b, _)| b.to_string());
+                if l != r && base(&l).is_some() && base(&l) == base(&r) {
+                    next = rename_net(&next, &r, &l);
+                }
+            }
+            acc = acc.join(&next);
         }
         acc
     };

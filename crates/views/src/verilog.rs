@@ -22,8 +22,10 @@ pub fn module(c: &StdCell) -> String {
         s += &format!("    {dir} {};\n", p.name);
     }
     s += "`ifdef USE_POWER_PINS\n    inout VPWR, VGND, VPB, VNB;\n`else\n    supply1 VPWR;\n    supply0 VGND;\n    supply1 VPB;\n    supply0 VNB;\n`endif\n";
-    if let Function::Constant(v) = c.function {
-        s += &format!("    assign {} = 1'b{};\n", sig_names[0], v as u8);
+    match c.function {
+        Function::Constant(v) => s += &format!("    assign {} = 1'b{};\n", sig_names[0], v as u8),
+        Function::Logic(expr) => s += &format!("    assign Y = {expr};\n"),
+        Function::None => {}
     }
     s += "endmodule\n`endcelldefine\n";
     s

@@ -29,7 +29,21 @@ pub fn run(table: &tech::RuleTable, o: &Opts) -> Result<(), String> {
     fs::create_dir_all(&o.out).map_err(|e| format!("cannot create {}: {e}", o.out.display()))?;
     for &p in &o.profiles {
         let rules = table.profile(p);
-        let built: Vec<cells::StdCell> = names.iter().map(|n| cells::build(n, &rules)).collect::<Result<_, _>>()?;
+        // Cells are independent: build them on all cores.
+        let threads = std::thread::available_parallelism().map_or(1, |n| n.get());
+        let built: Vec<cells::StdCell> = std::thread::scope(|s| {
+            let chunks: Vec<Vec<&str>> = (0..threads).map(|t| names.iter().skip(t).step_by(threads).copied().collect()).collect();
+            let handles: Vec<_> = chunks
+                .into_iter()
+                .map(|chunk| {
+                    let rules = &rules;
+                    s.spawn(move || chunk.into_iter().map(|n| (n, cells::build(n, rules))).collect::<Vec<_>>())
+                })
+                .collect();
+            let mut all: Vec<(&str, Result<cells::StdCell, String>)> = handles.into_iter().flat_map(|h| h.join().expect("cell thread")).collect();
+            all.sort_by_key(|(n, _)| names.iter().position(|m| m == n));
+            all.into_iter().map(|(_, r)| r).collect::<Result<Vec<_>, _>>()
+        })?;
         let refs: Vec<&cells::StdCell> = built.iter().collect();
         let final_dir = o.out.join(p.name());
         let tmp = o.out.join(format!(".{}.partial", p.name()));

@@ -5,6 +5,7 @@ mod check;
 mod redundancy;
 mod redundancy_report;
 mod rules_doc;
+mod sizing;
 
 use std::process::ExitCode;
 
@@ -12,7 +13,8 @@ const USAGE: &str = "usage:
   wicktap build [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
   wicktap check [--profile relaxed|minimum|all] [--out DIR]
   wicktap rules [--markdown]
-  wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]   (prints reports/redundancy.md)";
+  wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]   (prints reports/redundancy.md)
+  wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -64,6 +66,7 @@ fn run(args: &[String]) -> Result<(), String> {
         "build" => build::run(&table, &opts),
         "check" => check::run(&opts),
         "redundancy" => redundancy_report::run(&opts),
+        "decap-candidates" => sizing::run(&table, &opts),
         "rules" => {
             print!("{}", rules_doc::markdown(&table));
             Ok(())

@@ -1,0 +1,494 @@
+//! Spare logic gates: INV, NAND2, NOR2, AOI21, OAI21 in X1/X2/X4.
+//!
+//! Recipe: the X1 network goes through the generalized Euler-path search
+//! (crates/place); X2/X4 are mirrored copies of the X1 order sharing their end
+//! diffusions. One diffusion strip per row, shared vertical gates, contact
+//! columns only where a node is a rail, the output or reused elsewhere. Gate
+//! pads sit in the gap between the rows (one pad per run of equal inputs,
+//! pushed outward at the row ends); li1 (met1 where li1 is blocked) joins the
+//! rest with a maze router. The circuit is read off the placement, not the
+//! shapes.
+
+use crate::route::{RLayer, RShape, RouteRules, Router};
+use crate::template::{cut_row, Class, Function, PinDir, PinUse, Template, Wells, NPC_Y, ROW_HEIGHT, SITE_WIDTH};
+use crate::{Circuit, Model, StdCell};
+use geom::Rect;
+use place::{Mos, Network, Placement, Slot};
+use tech::{Layer, Rules};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Func {
+    Inv,
+    Nand2,
+    Nor2,
+    Aoi21,
+    Oai21,
+}
+
+impl Func {
+    pub const ALL: [Func; 5] = [Func::Inv, Func::Nand2, Func::Nor2, Func::Aoi21, Func::Oai21];
+
+    pub fn stem(self) -> &'static str {
+        match self {
+            Func::Inv => "inv",
+            Func::Nand2 => "nand2",
+            Func::Nor2 => "nor2",
+            Func::Aoi21 => "aoi21",
+            Func::Oai21 => "oai21",
+        }
+    }
+
+    pub fn inputs(self) -> &'static [&'static str] {
+        match self {
+            Func::Inv => &["A"],
+            Func::Nand2 | Func::Nor2 => &["A", "B"],
+            Func::Aoi21 | Func::Oai21 => &["A1", "A2", "B1"],
+        }
+    }
+
+    /// Verilog expression of Y.
+    pub fn expr(self) -> &'static str {
+        match self {
+            Func::Inv => "~A",
+            Func::Nand2 => "~(A & B)",
+            Func::Nor2 => "~(A | B)",
+            Func::Aoi21 => "~((A1 & A2) | B1)",
+            Func::Oai21 => "~((A1 | A2) & B1)",
+        }
+    }
+
+    pub fn eval(self, v: &[bool]) -> bool {
+        match self {
+            Func::Inv => !v[0],
+            Func::Nand2 => !(v[0] && v[1]),
+            Func::Nor2 => !(v[0] || v[1]),
+            Func::Aoi21 => !((v[0] && v[1]) || v[2]),
+            Func::Oai21 => !((v[0] || v[1]) && v[2]),
+        }
+    }
+
+    /// The X1 transistor network (m, p: internal series nodes).
+    pub fn network(self) -> Network {
+        let m = |g: &str, a: &str, b: &str| Mos::new(g, a, b);
+        let (n, p) = match self {
+            Func::Inv => (vec![m("A", "Y", "VGND")], vec![m("A", "Y", "VPWR")]),
+            Func::Nand2 => (vec![m("A", "Y", "m"), m("B", "m", "VGND")], vec![m("A", "Y", "VPWR"), m("B", "Y", "VPWR")]),
+            Func::Nor2 => (vec![m("A", "Y", "VGND"), m("B", "Y", "VGND")], vec![m("A", "Y", "p"), m("B", "p", "VPWR")]),
+            Func::Aoi21 => (
+                vec![m("A1", "Y", "m"), m("A2", "m", "VGND"), m("B1", "Y", "VGND")],
+                vec![m("A1", "VPWR", "p"), m("A2", "VPWR", "p"), m("B1", "p", "Y")],
+            ),
+            Func::Oai21 => (
+                vec![m("A1", "VGND", "m"), m("A2", "VGND", "m"), m("B1", "m", "Y")],
+                vec![m("A1", "VPWR", "p"), m("A2", "p", "Y"), m("B1", "VPWR", "Y")],
+            ),
+        };
+        Network { n, p, output: "Y".into(), ground: "VGND".into(), power: "VPWR".into() }
+    }
+}
+
+/// Device widths (nm) per row, the same for every finger of a cell.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Sizing {
+    pub wn: i64,
+    pub wp: i64,
+}
+
+/// Row limits: ndiff top below the nsdm edge, pdiff bottom clear of the gate
+/// pads (licon.9), pdiff top under the mirrored row's poly (endcap + poly.2).
+const NDIFF_TOP: i64 = 880;
+const PDIFF_BOTTOM: i64 = 1520;
+pub const WN_MAX: i64 = 640;
+pub const WP_MAX: i64 = 965;
+/// Gate-pad cut row (as the ties).
+const PAD_CUT_Y0: i64 = 1100;
+const GATE_L: i64 = 150;
+/// Router grid while searching placements (nm); the winner is redrawn at 5 nm.
+const SEARCH_STEP: i64 = 20;
+
+/// Chosen widths (re-sized on the extracted netlist; see reports/spare-vs-kit.md).
+pub fn sizing(f: Func) -> Sizing {
+    match f {
+        Func::Inv => Sizing { wn: 640, wp: 965 },
+        Func::Nand2 => Sizing { wn: 640, wp: 965 },
+        Func::Nor2 => Sizing { wn: 640, wp: 965 },
+        Func::Aoi21 => Sizing { wn: 640, wp: 965 },
+        Func::Oai21 => Sizing { wn: 640, wp: 965 },
+    }
+}
+
+/// The placement a cell uses: best X1 order, mirrored copies for X2/X4.
+pub fn placement(f: Func, drive: u32) -> Result<(Placement, place::Score), String> {
+    let net = f.network();
+    let ranked = place::search(&net)?;
+    let mut best: Option<(Placement, place::Score)> = None;
+    // The best few X1 orders, each replicated; keep the best replicated score.
+    for (p, _) in ranked.iter().take(8) {
+        let cand = place::replicate(p, drive as usize, &net);
+        if best.as_ref().map_or(true, |b| (cand.1.total, &cand.0) < (b.1.total, &b.0)) {
+            best = Some(cand);
+        }
+    }
+    best.ok_or_else(|| format!("{}: no placement", f.stem()))
+}
+
+pub fn gate(f: Func, drive: u32, rules: &Rules) -> Result<StdCell, String> {
+    gate_sized(f, drive, sizing(f), rules)
+}
+
+/// Geometry of one attempt; `extra` widens every inner gap (nm).
+pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdCell, String> {
+    if sz.wn < rules["diff.width"].max(420) || sz.wp < 420 || sz.wn > WN_MAX || sz.wp > WP_MAX {
+        return Err(format!("{} x{drive}: widths {}/{} nm outside 420..{}/{}", f.stem(), sz.wn, sz.wp, WN_MAX, WP_MAX));
+    }
+    // Candidate placements: the best X1 orders, replicated for X2/X4, by score.
+    let net = f.network();
+    let mut cands: Vec<(Placement, place::Score)> =
+        place::search(&net)?.iter().take(24).map(|(p, _)| place::replicate(p, drive as usize, &net)).collect();
+    cands.sort_by(|a, b| (a.1.total, &a.0).cmp(&(b.1.total, &b.0)));
+    cands.dedup_by(|a, b| a.0 == b.0);
+    cands.retain(|(p, _)| !p.n.iter().chain(&p.p).any(|s| matches!(s, Slot::Break(..))));
+    let debug = std::env::var("WICKTAP_ROUTE_DEBUG").is_ok();
+    let extras: &[i64] = if debug { &[320] } else { &[0, 40, 80, 120, 200, 320, 480] };
+    // At the smallest extra gap where anything routes: smallest cell, then
+    // least met1, then the placement score.
+    let mut best: Option<(u32, usize, Placement, i64)> = None;
+    let mut last_err = format!("{} x{drive}: no break-free placement", f.stem());
+    for &extra in extras {
+        for (pl, _) in &cands {
+            match draw(f, drive, sz, pl, extra, SEARCH_STEP, rules) {
+                Ok(c) => {
+                    let m1 = c.layout.on(tech::Lp::draw(Layer::Met1)).count();
+                    if best.as_ref().map_or(true, |b| (c.sites, m1) < (b.0, b.1)) {
+                        best = Some((c.sites, m1, pl.clone(), extra));
+                    }
+                }
+                Err(e) => last_err = e,
+            }
+        }
+        if best.is_some() {
+            break;
+        }
+    }
+    // Redraw the winner on the 5 nm grid so wires meet their terminals flush.
+    let best = best.map(|(_, _, pl, extra)| draw(f, drive, sz, &pl, extra, tech::GRID_NM, rules));
+    best.unwrap_or(Err(last_err))
+}
+
+fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, rules: &Rules) -> Result<StdCell, String> {
+    let name = format!("wicktap__{}_{drive}", f.stem());
+    let g = pl.gates.len();
+    let cut = rules["licon.size"];
+    let sg = rules["licon.gate_space"];
+    let e_end = rules["licon.diff_enc_dir"];
+    let enc = rules["licon.diff_enc"];
+    let li_end = rules["li.enc_dir"];
+    let pe = rules["licon.poly_enc"];
+    let pe_dir = rules["licon.poly_enc_dir"];
+    let pad_w = cut + 2 * pe;
+    let rails = |n: &str| n == "VGND" || n == "VPWR";
+    let space = rules["li.space"];
+
+    // Which row/column diffusions get contacts.
+    let count = |net: &str| pl.n.iter().chain(&pl.p).filter(|s| s.left() == net).count();
+    let contacted = |s: &Slot| rails(s.left()) || s.left() == "Y" || count(s.left()) > 1;
+    let col_cont: Vec<bool> = (0..=g).map(|i| contacted(&pl.n[i]) || contacted(&pl.p[i])).collect();
+
+    // Gate runs with the same input share one pad on a poly bar.
+    let mut runs: Vec<(usize, usize)> = vec![];
+    for j in 0..g {
+        match runs.last_mut() {
+            Some(r) if pl.gates[r.1] == pl.gates[j] => r.1 = j,
+            _ => runs.push((j, j)),
+        }
+    }
+    // Pad overhang beyond its gate, left and right, per gate.
+    let mut stick = vec![(0i64, 0i64); g];
+    let over = pad_w - GATE_L;
+    for (k, &(a, b)) in runs.iter().enumerate() {
+        if a != b {
+            continue; // a bar is wider than its pad
+        }
+        stick[a] = if runs.len() == 1 || k == 0 {
+            (over, 0)
+        } else if k + 1 == runs.len() {
+            (0, over)
+        } else {
+            (over / 2, over - over / 2)
+        };
+    }
+
+    // x positions: diffusion from 0, gates after each column.
+    let poly_space = rules["poly.space"];
+    let edge = |i: usize| if col_cont[i] { e_end + cut + sg } else { rules["poly.diff_ext"] };
+    let mut gx = vec![0i64; g];
+    let mut x = edge(0);
+    for j in 0..g {
+        if j > 0 {
+            let base = if col_cont[j] { 2 * sg + cut } else { poly_space };
+            let same_run = runs.iter().any(|&(a, b)| a <= j - 1 && j <= b);
+            let need = if same_run { base } else { stick[j - 1].1 + stick[j].0 + poly_space };
+            x += base.max(need) + if col_cont[j] { extra } else { 0 };
+        }
+        gx[j] = x;
+        x += GATE_L;
+    }
+    let diff_len = x + edge(g);
+    let margin = rules["diff.space"] / 2;
+    let sites = ((diff_len + 2 * margin + SITE_WIDTH - 1) / SITE_WIDTH) as u32;
+    let w = sites as i64 * SITE_WIDTH;
+    let x0 = (w - diff_len) / 2 / tech::GRID_NM * tech::GRID_NM;
+    let gx: Vec<i64> = gx.iter().map(|v| v + x0).collect();
+    let col_x = |i: usize| -> i64 {
+        // left edge of the contact in column i
+        if i == 0 {
+            x0 + e_end
+        } else if i == g {
+            gx[g - 1] + GATE_L + sg
+        } else {
+            (gx[i - 1] + GATE_L + gx[i]) / 2 - cut / 2
+        }
+    };
+
+    let mut t = Template::new(&name, sites, Class::Core, Wells::Logic, rules);
+    let ndiff = Rect::new(x0, NDIFF_TOP - sz.wn, x0 + diff_len, NDIFF_TOP);
+    let pdiff = Rect::new(x0, PDIFF_BOTTOM, x0 + diff_len, PDIFF_BOTTOM + sz.wp);
+    t.draw(Layer::Diff, ndiff);
+    t.draw(Layer::Diff, pdiff);
+    let endcap = rules["poly.endcap"];
+    for &x in &gx {
+        t.draw(Layer::Poly, Rect::new(x, ndiff.y0 - endcap, x + GATE_L, pdiff.y1 + endcap));
+    }
+    t.draw(Layer::Npc, Rect::new(0, NPC_Y.0, w, NPC_Y.1));
+
+    // Shapes known to the router, by net.
+    let mut li: Vec<RShape> = vec![];
+    let push = |v: &mut Vec<RShape>, r: Rect, net: &str| v.push(RShape { layer: RLayer::Li1, rect: r, net: net.into() });
+    push(&mut li, Rect::new(0, -crate::template::RAIL_LI1_HALF, w, crate::template::RAIL_LI1_HALF), "VGND");
+    push(&mut li, Rect::new(0, ROW_HEIGHT - crate::template::RAIL_LI1_HALF, w, ROW_HEIGHT + crate::template::RAIL_LI1_HALF), "VPWR");
+
+    // Source/drain contacts and their straps.
+    let mut terminals: std::collections::BTreeMap<String, Vec<Vec<Rect>>> = Default::default();
+    for i in 0..=g {
+        for (row, diff, is_n) in [(&pl.n, ndiff, true), (&pl.p, pdiff, false)] {
+            let net = row[i].left().to_string();
+            if !contacted(&row[i]) {
+                continue;
+            }
+            let cx = col_x(i);
+            let room = Rect::new(cx, diff.y0 + enc, cx + cut, diff.y1 - enc);
+            let want = t.cuts_wanted();
+            let cuts = cut_row(room, cut, rules["licon.space"], want);
+            if cuts.is_empty() {
+                return Err(format!("{name}: no cut fits column {i}"));
+            }
+            // Rails: cuts toward the rail; others toward the gap (routing side).
+            let toward_rail = rails(&net);
+            let n = cuts.len() as i64;
+            let span_h = n * cut + (n - 1) * rules["licon.space"];
+            let y_start = match (is_n, toward_rail) {
+                (true, true) | (false, false) => room.y0,
+                (true, false) | (false, true) => room.y1 - span_h,
+            };
+            let y_start = y_start / tech::GRID_NM * tech::GRID_NM;
+            let cuts: Vec<Rect> =
+                (0..n).map(|k| Rect::new(cx, y_start + k * (cut + rules["licon.space"]), cx + cut, y_start + k * (cut + rules["licon.space"]) + cut)).collect();
+            let span = geom::bbox_of(&cuts).unwrap();
+            for c in &cuts {
+                t.draw(Layer::Licon, *c);
+            }
+            let rail_li = crate::template::RAIL_LI1_HALF;
+            let strap = match net.as_str() {
+                "VGND" => Rect::new(cx, 0, cx + cut, span.y1 + li_end),
+                "VPWR" => Rect::new(cx, span.y0 - li_end, cx + cut, ROW_HEIGHT),
+                _ => {
+                    // li.5 along the strap if that stays clear of the rails, else sideways.
+                    let long = Rect::new(cx, span.y0 - li_end, cx + cut, span.y1 + li_end);
+                    if long.y0 - rail_li >= space && ROW_HEIGHT - rail_li - long.y1 >= space {
+                        long
+                    } else {
+                        Rect::new(cx - li_end, span.y0, cx + cut + li_end, span.y1)
+                    }
+                }
+            };
+            push(&mut li, strap, &net);
+            if !rails(&net) {
+                terminals.entry(net.clone()).or_default().push(vec![strap]);
+            }
+        }
+    }
+
+    // Gate pads.
+    let pad_cut_y = (PAD_CUT_Y0, PAD_CUT_Y0 + cut);
+    let mut pad_li_candidates: Vec<(String, Vec<Rect>, Vec<Rect>)> = vec![];
+    for &(a, b) in &runs {
+        let input = pl.gates[a].clone();
+        let (px0, px1) = if a == b {
+            (gx[a] - stick[a].0, gx[a] + GATE_L + stick[a].1)
+        } else {
+            (gx[a], gx[b] + GATE_L)
+        };
+        let room = Rect::new(px0 + pe, pad_cut_y.0, px1 - pe, pad_cut_y.1);
+        let cuts = cut_row(room, cut, rules["licon.space"], t.cuts_wanted());
+        if cuts.is_empty() {
+            return Err(format!("{name}: gate pad {input} has no room"));
+        }
+        let span = geom::bbox_of(&cuts).unwrap();
+        t.draw(Layer::Poly, Rect::new(px0, span.y0 - pe_dir, px1, span.y1 + pe_dir));
+        for c in &cuts {
+            t.draw(Layer::Licon, *c);
+        }
+        // li1 over the pad: li.5 sideways or up/down, whichever clears its neighbours.
+        let side = Rect::new(span.x0 - li_end, span.y0, span.x1 + li_end, span.y1);
+        let updown = Rect::new(span.x0, span.y0 - li_end, span.x1, span.y1 + li_end);
+        pad_li_candidates.push((input, vec![side, updown], cuts));
+    }
+    let clear = |r: &Rect, net: &str, shapes: &[RShape]| {
+        shapes.iter().filter(|s| s.layer == RLayer::Li1 && s.net != net).all(|s| r.distance(&s.rect) >= space as f64)
+            && r.x0 >= margin / 2 + 20
+            && r.x1 <= w - margin / 2 - 20
+    };
+    for (input, options, _) in &pad_li_candidates {
+        let chosen = options.iter().find(|r| clear(r, input, &li)).ok_or_else(|| format!("pad li1 for {input} collides (extra gap {extra})"))?;
+        push(&mut li, *chosen, input);
+        terminals.entry(input.clone()).or_default().push(vec![*chosen]);
+    }
+
+    // Route every net with more than one terminal.
+    let rr = RouteRules {
+        li_width: rules["li.width"],
+        li_space: space,
+        m1_width: 230,
+        m1_space: rules["met1.space"],
+        m1_via_pad: 290,
+        mcon: rules["mcon.size"],
+    };
+    let li_keep = rules["li.space"] / 2 + rr.li_width / 2;
+    let m1_keep = rules["met1.space"] / 2 + rr.m1_via_pad / 2;
+    let mut router = Router {
+        rules: rr,
+        bounds: [
+            Rect::new(li_keep, 0, w - li_keep, ROW_HEIGHT),
+            Rect::new(m1_keep, crate::template::RAIL_MET1_HALF + rules["met1.space"] + rr.m1_via_pad / 2, w - m1_keep, ROW_HEIGHT - crate::template::RAIL_MET1_HALF - rules["met1.space"] - rr.m1_via_pad / 2),
+        ],
+        shapes: li.clone(),
+        met1_step: 3,
+        via_cost: 400,
+        bend_cost: 30,
+        step,
+    };
+    router.shapes.push(RShape { layer: RLayer::Met1, rect: Rect::new(0, -240, w, 240), net: "VGND".into() });
+    router.shapes.push(RShape { layer: RLayer::Met1, rect: Rect::new(0, ROW_HEIGHT - 240, w, ROW_HEIGHT + 240), net: "VPWR".into() });
+    let mut order: Vec<String> = terminals.iter().filter(|(_, v)| v.len() > 1).map(|(k, _)| k.clone()).collect();
+    // Output first, then the nets with most terminals; on failure the
+    // failing net moves to the front and everything is routed again.
+    order.sort_by_key(|n| (n != "Y", std::cmp::Reverse(terminals[n].len()), n.clone()));
+    let base_shapes = router.shapes.clone();
+    let mut tries = 0;
+    loop {
+        router.shapes = base_shapes.clone();
+        let failed = order.iter().position(|net| router.route(net, &terminals[net]).is_err());
+        match failed {
+            None => break,
+            Some(i) if tries < order.len() && i > 0 => {
+                let n = order.remove(i);
+                order.insert(0, n);
+                tries += 1;
+            }
+            Some(i) => return Err(format!("no li1/met1 route for net {} (extra gap {extra})", order[i])),
+        }
+    }
+
+    // Emit every li1/met1/mcon shape; pins are the li1 of each port net.
+    let rail_rects = [
+        Rect::new(0, -crate::template::RAIL_LI1_HALF, w, crate::template::RAIL_LI1_HALF),
+        Rect::new(0, ROW_HEIGHT - crate::template::RAIL_LI1_HALF, w, ROW_HEIGHT + crate::template::RAIL_LI1_HALF),
+        Rect::new(0, -240, w, 240),
+        Rect::new(0, ROW_HEIGHT - 240, w, ROW_HEIGHT + 240),
+    ];
+    for s in &router.shapes {
+        let layer = match s.layer {
+            RLayer::Li1 => Layer::Li1,
+            RLayer::Met1 => Layer::Met1,
+            RLayer::Mcon => Layer::Mcon,
+        };
+        if rail_rects.contains(&s.rect) {
+            continue; // the template's rails
+        }
+        t.draw(layer, s.rect);
+        if layer == Layer::Li1 && (f.inputs().contains(&s.net.as_str()) || s.net == "Y") {
+            let dir = if s.net == "Y" { PinDir::Output } else { PinDir::Input };
+            t.pin(&s.net, dir, PinUse::Signal, Layer::Li1, s.rect);
+        }
+    }
+
+    // The circuit, read off the placement.
+    let (nd, pd) = place::devices(pl);
+    let mut c = Circuit::new(&[f.inputs(), &["Y", "VGND", "VNB", "VPB", "VPWR"]].concat());
+    for m in &nd {
+        c.device(Model::Nfet01v8, &m.a, &m.gate, &m.b, "VNB", sz.wn, GATE_L);
+    }
+    for m in &pd {
+        c.device(Model::Pfet01v8Hvt, &m.a, &m.gate, &m.b, "VPB", sz.wp, GATE_L);
+    }
+    t.cell.circuit = c;
+    t.cell.function = Function::Logic(f.expr());
+    Ok(t.finish())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_gate_builds_in_both_profiles() {
+        let table = tech::RuleTable::load().unwrap();
+        for p in tech::Profile::ALL {
+            let r = table.profile(p);
+            for f in Func::ALL {
+                for d in [1, 2, 4] {
+                    let c = gate(f, d, &r).unwrap_or_else(|e| panic!("{p}: {e}"));
+                    assert!(c.sites >= 2, "{}", c.name);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn truth_tables() {
+        assert!(Func::Aoi21.eval(&[false, true, false]));
+        assert!(!Func::Aoi21.eval(&[true, true, false]));
+        assert!(!Func::Oai21.eval(&[true, false, true]));
+    }
+}
+
+#[cfg(test)]
+mod survey {
+    use super::*;
+    #[test]
+    #[ignore]
+    fn one() {
+        let r = tech::RuleTable::load().unwrap().profile(tech::Profile::parse(&std::env::var("P").unwrap()).unwrap());
+        let f = Func::ALL.into_iter().find(|f| f.stem() == std::env::var("F").unwrap()).unwrap();
+        let d: u32 = std::env::var("D").unwrap().parse().unwrap();
+        println!("{:?}", gate(f, d, &r).map(|c| c.sites));
+    }
+
+    #[test]
+    #[ignore]
+    fn survey() {
+        let table = tech::RuleTable::load().unwrap();
+        for p in tech::Profile::ALL {
+            let r = table.profile(p);
+            for f in Func::ALL {
+                for d in [1, 2, 4] {
+                    let (pl, sc) = placement(f, d).unwrap();
+                    match gate(f, d, &r) {
+                        Ok(c) => println!("{p} {} OK sites={} {pl} {:?}", c.name, c.sites, sc.total),
+                        Err(e) => println!("{p} {}_{d} FAIL {e} :: {pl}", f.stem()),
+                    }
+                }
+            }
+        }
+    }
+}
