@@ -11,7 +11,7 @@ CHECKS = $(BUILD)/reports/checks.txt
 record = if ( set -o pipefail; $(2) ) > $(BUILD)/reports/$(1).log 2>&1; then echo "PASS $(1)" >> $(CHECKS); echo "PASS $(1)"; \
          else echo "FAIL $(1)" >> $(CHECKS); echo "FAIL $(1) (log: $(BUILD)/reports/$(1).log)"; tail -20 $(BUILD)/reports/$(1).log; fi
 
-.PHONY: all library lib test unit views docs-check lib-check redundancy kit-xor verilog cli-errors summary clean
+.PHONY: all library lib test unit views docs-check lib-check redundancy kit-xor verilog cli-errors decap decap-sizing summary clean
 
 all: library lib
 
@@ -37,7 +37,7 @@ signoff: library
 
 test: library
 	@mkdir -p $(BUILD)/reports; rm -f $(CHECKS)
-	@$(MAKE) --no-print-directory -k unit views docs-check lib-check redundancy kit-xor verilog cli-errors; true
+	@$(MAKE) --no-print-directory -k unit views docs-check lib-check redundancy kit-xor verilog cli-errors decap; true
 	@$(MAKE) --no-print-directory -j$$(nproc) signoff; echo "$$?" > $(BUILD)/reports/signoff.rc; true
 	@$(MAKE) --no-print-directory summary
 
@@ -74,6 +74,19 @@ verilog:
 # Bad input: a one-line error, non-zero exit, and no library left behind.
 cli-errors:
 	@$(call record,cli-bad-input,tests/cli_errors.sh $(WICKTAP) $(BUILD)/cli)
+
+# Decaps: charge (C) and leakage tests at tt/ss on the Magic-extracted library cells
+# (flows/decap/decap.py states the limits), plus damaged copies that must fail.
+DECAP_FAULTS = gatecuts leak
+decap:
+	@for p in $(PROFILES); do $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(BUILD)/reports/decap $$p); done
+	@for k in $(DECAP_FAULTS); do $(call record,fault-decap-$$k-caught,$(PYTHON_EXE) flows/decap/damage.py $(BUILD)/minimum/wicktap.gds $(BUILD)/decap/dmg-$$k.gds $$k __decap_ && $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$$k.gds $(BUILD)/minimum/cells.txt $(BUILD)/decap/dmg-$$k $(BUILD)/reports/decap minimum --expect-fail); done
+
+# The exhaustive decap enumeration (not in `make test`: ~3000 candidates); rewrites reports/decap-sizing.md.
+decap-sizing: $(WICKTAP)
+	$(WICKTAP) decap-candidates --profile all --out $(BUILD)/decap-sizing
+	@for p in $(PROFILES); do $(PYTHON_EXE) flows/decap/decap.py sweep $(BUILD)/decap-sizing/$$p/candidates.gds $(BUILD)/decap-sizing/$$p/candidates.tsv $(BUILD)/decap-sizing/$$p/work $(BUILD)/decap-sizing/$$p/measured.tsv || exit 1; done
+	$(PYTHON_EXE) flows/decap/report.py $(BUILD)/decap-sizing $(BUILD)/decap > reports/decap-sizing.md
 
 summary:
 	@tests/summary.sh $(BUILD)/reports

@@ -8,7 +8,8 @@
 # records, runs every check as its own target in a sub-make with -k (so one failure does not
 # hide the others and -j parallelises per cell/layout/fault), then flows/summary.py writes
 # $(BUILD)/reports/signoff.md and exits non-zero on any failed or missing check.
-# Single checks: make so-lvs-relaxed-wicktap__tiehi_1, so-drc-magic-minimum-abut, ...
+# Single checks: make so-lvs-relaxed-wicktap__tiehi_1, so-drc-magic-minimum-abut,
+# so-mag-relaxed, so-faults-minimum-wicktap__tiehi_1 (faults: one target per damaged cell) ...
 
 PROFILES ?= relaxed minimum
 BUILD ?= build
@@ -32,19 +33,22 @@ signoff: $(foreach p,$(PROFILES),$(BUILD)/$(p)/cells.txt $(BUILD)/$(p)/wicktap.g
 	@$(SO_PY) $(SO_FL)/summary.py report $(SO_REP) $(BUILD) $(PROFILES)
 
 # ---- per-profile targets (lists come from the scripts themselves: one source of truth)
-SO_FAULT_IDS := $(shell $(SO_PY) $(SO_FL)/faults/faults.py --list 2>/dev/null)
 
 define SO_PROFILE
 SO_CELLS_$(1)   := $$(shell cat $(BUILD)/$(1)/cells.txt 2>/dev/null)
 SO_TIES_$(1)    := $$(foreach c,$$(SO_CELLS_$(1)),$$(if $$(findstring __tiehi_,$$(c))$$(findstring __tielo_,$$(c)),$$(c)))
 SO_LAYOUTS_$(1) := $$(if $$(SO_CELLS_$(1)),$$(shell $(SO_PY) $(SO_FL)/drc/build_layouts.py --names $(BUILD)/$(1)))
+SO_FTARGETS_$(1) := $$(if $$(SO_CELLS_$(1)),$$(shell $(SO_PY) $(SO_FL)/faults/faults.py --targets $(BUILD)/$(1) $(1)))
 
-signoff-checks: so-drc-$(1) so-lvs-$(1) so-spice-$(1) so-faults-$(1)
-.PHONY: so-drc-$(1) so-lvs-$(1) so-spice-$(1) so-faults-$(1)
+signoff-checks: so-drc-$(1) so-lvs-$(1) so-mag-$(1) so-spice-$(1) so-faults-$(1)
+.PHONY: so-drc-$(1) so-lvs-$(1) so-mag-$(1) so-spice-$(1) so-faults-$(1)
 so-drc-$(1): $$(foreach l,$$(SO_LAYOUTS_$(1)),so-drc-magic-$(1)-$$(l) so-drc-klayout-$(1)-$$(l))
 so-lvs-$(1): $$(addprefix so-lvs-$(1)-,$$(SO_CELLS_$(1)))
 so-spice-$(1): so-spice-$(1)-tt so-spice-$(1)-ss
-so-faults-$(1): $$(addprefix so-faults-$(1)-,$(SO_FAULT_IDS))
+so-faults-$(1): $$(addprefix so-faults-$(1)-,$$(SO_FTARGETS_$(1)))
+# the generator's .mag view: one Magic process for all cells of the profile
+so-mag-$(1):
+	@$(SO_PY) $(SO_FL)/lvs/mag_view.py $(BUILD)/$(1) $(SO_DIR)/$(1)/mag $(SO_REP)/$(1)/checks $(1)
 
 $(SO_DIR)/$(1)/layouts/layouts.txt: $(BUILD)/$(1)/wicktap.gds $(BUILD)/$(1)/cells.txt $(SO_FL)/drc/build_layouts.py
 	$(SO_PY) $(SO_FL)/drc/build_layouts.py $(BUILD)/$(1) $(SO_DIR)/$(1)/layouts

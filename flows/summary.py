@@ -20,7 +20,7 @@ FLOWS = Path(__file__).resolve().parent
 sys.path[:0] = [str(FLOWS / "lib"), str(FLOWS / "drc"), str(FLOWS / "faults")]
 from flowlib import read_cells  # noqa: E402
 from build_layouts import layout_names  # noqa: E402
-from faults import FAULTS, fault_id  # noqa: E402
+from faults import targets, table  # noqa: E402
 
 CORNERS = ("tt", "ss")
 
@@ -31,8 +31,9 @@ def expected(build: Path, profile: str) -> list[tuple[str, str, str]]:
     ties = [c for c in cells if "__tiehi_" in c or "__tielo_" in c]
     exp = [("drc", t, l) for l in layout_names(cells) for t in ("magic", "klayout")]
     exp += [("lvs", "*", c) for c in cells]
+    exp += [("mag", "magview", c) for c in cells]
     exp += [("spice", "pex", c) for c in ties] + [("spice", "ngspice", k) for k in CORNERS]
-    exp += [("faults", "harness", fault_id(i, f)) for i, f in enumerate(FAULTS)]
+    exp += [("faults", "harness", c) for c in targets(cells, profile)]
     return exp
 
 
@@ -49,6 +50,7 @@ def main() -> int:
     wall = time.time() - t_start
     stats = defaultdict(lambda: [0, 0, 0, 0.0])       # (profile, stage, tool) -> pass, fail, errors, s
     problems, cells_checked, spice_tables = [], {}, []
+    spans = defaultdict(lambda: [float("inf"), 0.0, 0.0, 0])   # stage -> first start, last end, cpu s, n
     for p in profiles:
         recs = {}
         for f in (rep / p / "checks").glob("*.json"):
@@ -63,6 +65,10 @@ def main() -> int:
                 stats[key][1] += 1
                 problems.append(f"[{p}] {stage}/{tool}/{target}: MISSING (no completion record)")
                 continue
+            sp = spans[stage]
+            if r.get("finished"):
+                sp[0] = min(sp[0], r["finished"] - r["seconds"]); sp[1] = max(sp[1], r["finished"])
+            sp[2] += r["seconds"]; sp[3] += 1
             st = stats[key]
             st[0 if r["ok"] else 1] += 1
             st[2] += r["errors"]; st[3] += r["seconds"]
@@ -82,7 +88,13 @@ def main() -> int:
              "|---|---|---|---|---|---|---|---|"]
     for (p, stage, tool), (a, b, e, s) in sorted(stats.items()):
         lines.append(f"| {p} | {stage} | {tool} | {a + b} | {a} | {b} | {e} | {s:.1f} |")
-    lines += [""] + spice_tables
+    timing = [f"TIMING {stage}: {n} checks, wall span {max(0.0, b - a) if n and b else 0:.1f} s "
+              f"(first start to last end, overlapping other stages under -j), tool time {cpu:.1f} s"
+              for stage, (a, b, cpu, n) in sorted(spans.items())]
+    lines += ["", "## timing per stage", "", "```"] + timing + [f"TIMING sign-off total wall {wall:.1f} s", "```", ""]
+    table(rep, rep / "faults.md", rep / "faults-short.md", profiles)
+    lines += [f"fault catch table: {rep / 'faults.md'} (short copy for reports/faults.md: {rep / 'faults-short.md'})", ""]
+    lines += spice_tables
     if problems:
         lines += ["## failures", "", "```"] + problems + ["```", ""]
     lines.append(f"{npass} passed, {nfail} failed")

@@ -146,13 +146,30 @@ def main(prof_dir: Path, out: Path):
     # (c) rows tapped only by our taps, mixed with kit cells
     if taps:
         b.new("owntap")
-        mid = [(KIT + "inv_1", False)] + [(c, False) for c in others] + [(KIT + "decap_4", False)]
-        items = [(taps[0], False)] + mid + [(taps[-1], True)] + [(c, True) for c in reversed(others)] \
-            + [(KIT + "conb_1", True), (taps[0], True)]
-        for r in (0, 1):
-            w = b.row(items, r)
+        # every non-tap cell in R0 and in MY, with kit cells, cut into <= CHUNK_UM runs; the
+        # runs are separated only by our taps (alternating first/last tap, R0/MY)
+        mid = [(KIT + "inv_1", False)] + [(c, False) for c in others] + [(KIT + "decap_4", False)] \
+            + [(c, True) for c in reversed(others)] + [(KIT + "conb_1", True)]
+        runs, cur, cur_w = [], [], 0
+        for it in mid:
+            w = b.width(it[0])
+            if cur and cur_w + w > CHUNK_UM * 1000:
+                runs.append(cur); cur, cur_w = [], 0
+            cur.append(it); cur_w += w
+        runs.append(cur)
+        tapseq = [(taps[0], False), (taps[-1], True), (taps[-1], False), (taps[0], True)]
+        rows_items, row, row_w = [], [], 0
+        for k, run in enumerate(runs):
+            w = sum(b.width(n) for n, _ in run)
+            if row and row_w + w > ROW_UM * 1000:
+                rows_items.append(row + [tapseq[k % 4]]); row, row_w = [], 0
+            row += [tapseq[k % 4]] + run; row_w += w
+        rows_items.append(row + [tapseq[len(runs) % 4]])
+        w = 0
+        for r in range(max(2, len(rows_items))):
+            w = max(w, b.row(rows_items[r % len(rows_items)], r))
         made.append(b.write(out))
-        print(f"owntap: width {w / 1000:.2f} um")
+        print(f"owntap: {len(runs)} runs, {max(2, len(rows_items))} rows, width {w / 1000:.2f} um")
 
     # (d) lone taps
     for t in taps:

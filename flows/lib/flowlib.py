@@ -78,7 +78,7 @@ def has_marker(log: str, mark: str = END_MARK) -> bool:
 @dataclass
 class Check:
     """One check result; written to <reports>/<stage>__<tool>__<target>.json."""
-    stage: str            # drc | lvs | spice | faults | layouts
+    stage: str            # drc | lvs | mag | spice | faults
     tool: str             # magic | klayout | netgen | ports | ngspice | harness
     target: str           # layout / cell / corner name
     profile: str
@@ -86,10 +86,12 @@ class Check:
     ok: bool = False
     seconds: float = 0.0
     detail: list[str] = field(default_factory=list)
+    finished: float = 0.0  # wall clock (time.time()) at finish(); start ~ finished - seconds
 
     def finish(self, reports: Path, echo_detail: bool = True) -> int:
         """Print result + details + marker, write JSON, return the process exit code."""
         self.ok = bool(self.ok and self.errors == 0)
+        self.finished = time.time()
         reports.mkdir(parents=True, exist_ok=True)
         out = reports / f"{self.stage}__{self.tool}__{self.target}.json"
         out.write_text(json.dumps(asdict(self), indent=1))
@@ -108,3 +110,12 @@ def read_cells(build_profile: Path) -> list[str]:
     if not cells:
         raise SystemExit(f"no cells in {p}")
     return cells
+
+
+def hand_cdl(cdl: Path, cell: str, profile: str) -> Path:
+    """The hand-written LVS reference: tests/cases/<cell>.<profile>.cdl when the profile has its
+    own (e.g. decaps whose device sizes differ per profile), else tests/cases/<cell>.cdl.
+    `cdl` may be that directory or the default <cell>.cdl path."""
+    d = cdl if cdl.is_dir() else cdl.parent
+    own = d / f"{cell}.{profile}.cdl"
+    return own if own.exists() else d / f"{cell}.cdl"

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Check, NETGEN_SETUP, run, run_magic, has_marker, tcl_str  # noqa: E402
+from flowlib import Check, NETGEN_SETUP, hand_cdl, run, run_magic, has_marker, tcl_str  # noqa: E402
 
 EXTRACT = """\
 drc off
@@ -101,6 +101,49 @@ def check_ports(ext: Path, spice: Path, cell: str, want: list[str], magic_log: s
     return errs
 
 
+def judge(chk: Check, out: Path, ext: Path, cell: str, cdl: Path, wd: Path, magic_log: str,
+          seconds_extract: float = 0.0) -> None:
+    """netgen (or the device-less port check) on an extracted netlist; fills chk in place.
+
+    A cell without tests/cases/<cell>.cdl is a FAIL ("no hand-written reference"), not a skip.
+    tests/cases/<cell>.<profile>.cdl, when present, is the reference for that profile.
+    """
+    chk.seconds += seconds_extract
+    cdl = hand_cdl(cdl, cell, chk.profile)
+    if not cdl.exists():
+        chk.errors = max(1, chk.errors)
+        chk.detail.append(f"no hand-written reference: {cdl} missing (write it; LVS never uses the generator's CDL)")
+        return
+    try:
+        ports = cdl_ports(cdl, cell)
+    except SystemExit as e:
+        chk.errors = max(1, chk.errors); chk.detail.append(str(e)); return
+    rep = wd / f"{cell}.lvs.out"; rep.unlink(missing_ok=True)
+    nres = run(["netgen", "-batch", "lvs", f"{out} {cell}", f"{cdl} {cell}",
+                str(NETGEN_SETUP), str(rep)], wd / f"netgen_{cell}.log", cwd=wd)
+    chk.seconds += nres.seconds
+    report = rep.read_text(errors="replace") if rep.exists() else ""
+    final = [l for l in report.splitlines() if l.startswith("Final result")]
+    if not final:
+        chk.errors = max(1, chk.errors)
+        chk.detail.append(f"netgen wrote no 'Final result' (rc={nres.rc}), see {wd}/netgen_{cell}.log")
+    elif PASS_RE.search(report) and not PROP_RE.search(report):
+        chk.detail.append(f"{final[-1]} (vs {cdl.name})")
+        chk.ok = True
+    elif NOTCHK_RE.search(report) and not cdl_has_devices(cdl):
+        chk.tool = "ports" if chk.tool == "netgen" else chk.tool
+        errs = check_ports(ext, out, cell, ports, magic_log)
+        chk.errors += len(errs)
+        chk.detail += errs or [f"ports {' '.join(ports)} distinct; wells/diffusion only on port nets, "
+                               f"substrate on a port net"]
+        chk.ok = True
+    else:
+        chk.errors = max(1, chk.errors)
+        chk.detail += final[-1:] + [l.strip() for l in report.splitlines()
+                                    if re.search(r"mismatch|[Pp]roperty|do not match|failed|\bvs\.|width|\bw\b", l)][:16]
+        chk.detail.append(f"report: {rep}")
+
+
 def main(gds, cell, cdl, workdir, reports, profile) -> int:
     cdl = Path(cdl).resolve()
     wd = (Path(workdir) / cell).resolve()
@@ -108,7 +151,6 @@ def main(gds, cell, cdl, workdir, reports, profile) -> int:
     for f in ext_dir.glob("*"):
         f.unlink()
     out = wd / f"{cell}.spice"; out.unlink(missing_ok=True)
-    rep = wd / f"{cell}.lvs.out"; rep.unlink(missing_ok=True)
     chk = Check("lvs", "netgen", cell, profile)
     script = (EXTRACT.replace("@GDS@", tcl_str(Path(gds).resolve())).replace("@CELL@", cell)
               .replace("@EXT@", tcl_str(ext_dir)).replace("@OUT@", tcl_str(out)))
@@ -118,29 +160,7 @@ def main(gds, cell, cdl, workdir, reports, profile) -> int:
         chk.errors = 1
         chk.detail.append(f"extraction failed (marker/.ext/.spice missing), see {mres.log_path}")
         return chk.finish(Path(reports))
-    nres = run(["netgen", "-batch", "lvs", f"{out} {cell}", f"{cdl} {cell}",
-                str(NETGEN_SETUP), str(rep)], wd / "netgen.log", cwd=wd)
-    chk.seconds += nres.seconds
-    report = rep.read_text(errors="replace") if rep.exists() else ""
-    final = [l for l in report.splitlines() if l.startswith("Final result")]
-    if not final:
-        chk.errors = 1
-        chk.detail.append(f"netgen wrote no 'Final result' (rc={nres.rc}), see {wd}/netgen.log")
-    elif PASS_RE.search(report) and not PROP_RE.search(report):
-        chk.detail.append(final[-1])
-        chk.ok = True
-    elif NOTCHK_RE.search(report) and not cdl_has_devices(cdl):
-        chk.tool = "ports"
-        errs = check_ports(ext_dir / f"{cell}.ext", out, cell, cdl_ports(cdl, cell), mres.log)
-        chk.errors = len(errs)
-        chk.detail += errs or [f"ports {' '.join(cdl_ports(cdl, cell))} distinct; wells/diffusion only on port nets, "
-                               f"substrate on a port net"]
-        chk.ok = True
-    else:
-        chk.errors = 1
-        chk.detail += final[-1:] + [l.strip() for l in report.splitlines()
-                                    if re.search(r"mismatch|[Pp]roperty|do not match|failed|\bvs\.|width|\bw\b", l)][:16]
-        chk.detail.append(f"report: {rep}")
+    judge(chk, out, ext_dir / f"{cell}.ext", cell, cdl, wd, mres.log)
     return chk.finish(Path(reports))
 
 

@@ -145,37 +145,46 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
     let net = f.network();
     let mut cands: Vec<(Placement, place::Score)> =
         place::search(&net)?.iter().take(24).map(|(p, _)| place::replicate(p, drive as usize, &net)).collect();
+    if drive == 2 {
+        // X2 also searched directly on the doubled network: orders that put
+        // equal inputs side by side share one pad (fewer nets to route).
+        let mut twice = net.clone();
+        twice.n = net.n.iter().flat_map(|m| [m.clone(), m.clone()]).collect();
+        twice.p = net.p.iter().flat_map(|m| [m.clone(), m.clone()]).collect();
+        cands.extend(place::search(&twice)?.into_iter().take(24));
+    }
     cands.sort_by(|a, b| (a.1.total, &a.0).cmp(&(b.1.total, &b.0)));
     cands.dedup_by(|a, b| a.0 == b.0);
     cands.retain(|(p, _)| !p.n.iter().chain(&p.p).any(|s| matches!(s, Slot::Break(..))));
     let debug = std::env::var("WICKTAP_ROUTE_DEBUG").is_ok();
-    let extras: &[i64] = if debug { &[320] } else { &[0, 40, 80, 120, 200, 320, 480] };
+    let extras: &[i64] = if debug { &[320] } else { &[0, 40, 80, 120, 200, 320, 480, 640] };
     // At the smallest extra gap where anything routes: smallest cell, then
     // least met1, then the placement score.
-    let mut best: Option<(u32, usize, Placement, i64)> = None;
     let mut last_err = format!("{} x{drive}: no break-free placement", f.stem());
     for &extra in extras {
-        for (pl, _) in &cands {
-            match draw(f, drive, sz, pl, extra, SEARCH_STEP, rules) {
-                Ok(c) => {
-                    let m1 = c.layout.on(tech::Lp::draw(Layer::Met1)).count();
-                    if best.as_ref().map_or(true, |b| (c.sites, m1) < (b.0, b.1)) {
-                        best = Some((c.sites, m1, pl.clone(), extra));
-                    }
+        let mut ok: Vec<(u32, usize, usize, bool)> = vec![];
+        for (k, (pl, _)) in cands.iter().enumerate() {
+            for updown in [false, true] {
+                match draw(f, drive, sz, pl, extra, SEARCH_STEP, updown, rules) {
+                    Ok(c) => ok.push((c.sites, c.layout.on(tech::Lp::draw(Layer::Met1)).count(), k, updown)),
+                    Err(e) => last_err = e,
                 }
+            }
+        }
+        // Smallest cell, then least met1, then placement rank; redraw on the
+        // 5 nm grid so wires meet their terminals flush.
+        ok.sort();
+        for (_, _, k, updown) in ok {
+            match draw(f, drive, sz, &cands[k].0, extra, tech::GRID_NM, updown, rules) {
+                Ok(c) => return Ok(c),
                 Err(e) => last_err = e,
             }
         }
-        if best.is_some() {
-            break;
-        }
     }
-    // Redraw the winner on the 5 nm grid so wires meet their terminals flush.
-    let best = best.map(|(_, _, pl, extra)| draw(f, drive, sz, &pl, extra, tech::GRID_NM, rules));
-    best.unwrap_or(Err(last_err))
+    Err(format!("wicktap__{}_{drive}: {last_err}", f.stem()))
 }
 
-fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, rules: &Rules) -> Result<StdCell, String> {
+fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, prefer_updown: bool, rules: &Rules) -> Result<StdCell, String> {
     let name = format!("wicktap__{}_{drive}", f.stem());
     let g = pl.gates.len();
     let cut = rules["licon.size"];
@@ -349,7 +358,8 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
             && r.x1 <= w - margin / 2 - 20
     };
     for (input, options, _) in &pad_li_candidates {
-        let chosen = options.iter().find(|r| clear(r, input, &li)).ok_or_else(|| format!("pad li1 for {input} collides (extra gap {extra})"))?;
+        let pref: Vec<&Rect> = if prefer_updown { options.iter().rev().collect() } else { options.iter().collect() };
+        let chosen = pref.into_iter().find(|r| clear(r, input, &li)).ok_or_else(|| format!("pad li1 for {input} collides (extra gap {extra})"))?;
         push(&mut li, *chosen, input);
         terminals.entry(input.clone()).or_default().push(vec![*chosen]);
     }
@@ -358,7 +368,7 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     let rr = RouteRules {
         li_width: rules["li.width"],
         li_space: space,
-        m1_width: 230,
+        m1_width: 290,
         m1_space: rules["met1.space"],
         m1_via_pad: 290,
         mcon: rules["mcon.size"],
@@ -400,6 +410,15 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     }
 
     // Emit every li1/met1/mcon shape; pins are the li1 of each port net.
+    let rails_now = [
+        Rect::new(0, -crate::template::RAIL_LI1_HALF, w, crate::template::RAIL_LI1_HALF),
+        Rect::new(0, ROW_HEIGHT - crate::template::RAIL_LI1_HALF, w, ROW_HEIGHT + crate::template::RAIL_LI1_HALF),
+        Rect::new(0, -240, w, 240),
+        Rect::new(0, ROW_HEIGHT - 240, w, ROW_HEIGHT + 240),
+    ];
+    flush_jogs(&mut router.shapes, &rails_now);
+    self_check(&router.shapes, rules).map_err(|e| format!("{e} (extra gap {extra})"))?;
+
     let rail_rects = [
         Rect::new(0, -crate::template::RAIL_LI1_HALF, w, crate::template::RAIL_LI1_HALF),
         Rect::new(0, ROW_HEIGHT - crate::template::RAIL_LI1_HALF, w, ROW_HEIGHT + crate::template::RAIL_LI1_HALF),
@@ -434,6 +453,89 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     t.cell.circuit = c;
     t.cell.function = Function::Logic(f.expr());
     Ok(t.finish())
+}
+
+/// Where a wire meets a same-net shape with parallel edges a few nm apart,
+/// square the pair up (grow both to the outer edge): a 5-20 nm jog is a
+/// width/notch error in both DRC decks. Shapes before `fixed` (rails) stay.
+/// Then drop shapes covered by another of the same net and layer.
+fn flush_jogs(shapes: &mut Vec<RShape>, rails: &[Rect]) {
+    const JOG: i64 = 25;
+    for _ in 0..4 {
+        let mut changed = false;
+        for i in 0..shapes.len() {
+            for j in 0..shapes.len() {
+                if i == j || shapes[i].layer != shapes[j].layer || shapes[i].net != shapes[j].net || rails.contains(&shapes[i].rect) {
+                    continue;
+                }
+                let (a, b) = (shapes[i].rect, shapes[j].rect);
+                if !a.touches(&b) && !a.overlaps(&b) {
+                    continue;
+                }
+                let mut na = a;
+                let close = |p: i64, q: i64| p != q && (p - q).abs() <= JOG;
+                // Only square up along the side where they overlap across.
+                let over_x = a.x0.max(b.x0) < a.x1.min(b.x1);
+                let over_y = a.y0.max(b.y0) < a.y1.min(b.y1);
+                if over_x && close(a.y0, b.y0) { na.y0 = a.y0.min(b.y0); }
+                if over_x && close(a.y1, b.y1) { na.y1 = a.y1.max(b.y1); }
+                if over_y && close(a.x0, b.x0) { na.x0 = a.x0.min(b.x0); }
+                if over_y && close(a.x1, b.x1) { na.x1 = a.x1.max(b.x1); }
+                if na != a {
+                    shapes[i].rect = na;
+                    changed = true;
+                }
+            }
+        }
+        if !changed {
+            break;
+        }
+    }
+    let snapshot = shapes.clone();
+    let mut keep = vec![true; shapes.len()];
+    for i in 0..snapshot.len() {
+        for j in 0..snapshot.len() {
+            if i != j && keep[j] && snapshot[i].layer == snapshot[j].layer && snapshot[i].net == snapshot[j].net
+                && snapshot[j].rect.contains(&snapshot[i].rect) && (snapshot[i].rect != snapshot[j].rect || i > j)
+                && snapshot[i].layer != RLayer::Mcon
+            {
+                keep[i] = false;
+                break;
+            }
+        }
+    }
+    let mut k = 0;
+    shapes.retain(|_| { k += 1; keep[k - 1] });
+}
+
+/// The spacing rules a router can break, checked on the finished shapes:
+/// any two rectangles of a layer that do not touch must clear its spacing
+/// (same net too: a closer same-net pair is a notch).
+fn self_check(shapes: &[RShape], rules: &Rules) -> Result<(), String> {
+    for (layer, space) in [(RLayer::Li1, rules["li.space"]), (RLayer::Met1, rules["met1.space"]), (RLayer::Mcon, rules["mcon.space"])] {
+        let rs: Vec<&RShape> = shapes.iter().filter(|s| s.layer == layer).collect();
+        for i in 0..rs.len() {
+            for j in i + 1..rs.len() {
+                let (a, b) = (&rs[i].rect, &rs[j].rect);
+                if a == b || (a.touches(b) && rs[i].net == rs[j].net && layer != RLayer::Mcon) {
+                    continue;
+                }
+                if a.overlaps(b) && rs[i].net == rs[j].net {
+                    continue;
+                }
+                let d = a.distance(b);
+                if d < space as f64 {
+                    if std::env::var("WICKTAP_SELFCHECK_DEBUG").is_ok() {
+                        for s in shapes.iter().filter(|s| s.net == rs[i].net) {
+                            eprintln!("  {:?} {:?} {}", s.layer, s.rect, s.net);
+                        }
+                    }
+                    return Err(format!("self-check: {layer:?} {} {:?} and {} {:?} are {d:.0} nm apart", rs[i].net, a, rs[j].net, b));
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]

@@ -81,6 +81,12 @@ impl Router {
 
     /// Legal-centreline bitmap for `net` on layer l, with wire half-width h.
     fn legal(&self, g: &Grid, net: &str, l: usize, h: i64) -> Vec<bool> {
+        self.legal_ring(g, net, l, h).0
+    }
+
+    /// Legal points, and the points that come close to an own shape without
+    /// touching it (legal, but a notch if the wire stays there).
+    fn legal_ring(&self, g: &Grid, net: &str, l: usize, h: i64) -> (Vec<bool>, Vec<bool>) {
         let layer = if l == 0 { RLayer::Li1 } else { RLayer::Met1 };
         let b = self.bounds[l];
         let mut ok = vec![false; g.nx * g.ny];
@@ -122,12 +128,14 @@ impl Router {
                 mark(&mut near_other, sh.rect.grow(h + s), true);
             }
         }
+        let mut ring = vec![false; n];
         for k in 0..n {
-            // Own shapes never block: a wire leaving one passes its ring.
-            let _ = (touch_own[k], near_own[k]);
+            // Own shapes never block (a wire leaving one passes its ring), but
+            // lingering near one costs extra: that is where notches come from.
+            ring[k] = near_own[k] && !touch_own[k];
             ok[k] = ok[k] && !near_other[k];
         }
-        ok
+        (ok, ring)
     }
 
     /// Connect the given terminals (each a set of li1 rectangles of `net`,
@@ -146,7 +154,10 @@ impl Router {
         let mut tree: Vec<(usize, Rect)> = terminals[0].iter().map(|r| (0, *r)).collect();
         let mut left: Vec<Vec<Rect>> = terminals[1..].to_vec();
         while !left.is_empty() {
-            let legal = [self.legal(&g, net, 0, self.half(0, false)), self.legal(&g, net, 1, self.half(1, false))];
+            let (l0, r0) = self.legal_ring(&g, net, 0, self.half(0, false));
+            let (l1, r1) = self.legal_ring(&g, net, 1, self.half(1, false));
+            let legal = [l0, l1];
+            let ring = [r0, r1];
             let via_ok = [self.legal(&g, net, 0, self.half(0, true)), self.legal(&g, net, 1, self.half(1, true))];
             // A wire square attaches to a shape when it overlaps it by (almost)
             // a full width along one axis: corner-only contact would leave a
@@ -209,7 +220,7 @@ impl Router {
                     if !legal[l][k] {
                         continue;
                     }
-                    let c = d + step_cost + if nd != dir && d > 0 { self.bend_cost } else { 0 };
+                    let c = d + step_cost + if nd != dir && d > 0 { self.bend_cost } else { 0 } + if ring[l][k] { 8 * step_cost } else { 0 };
                     let t = g.idx(l, jx as usize, jy as usize) * 4 + nd;
                     if c < dist[t] {
                         dist[t] = c;

@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Decap sizing and checks: Magic DRC in a tapped row + Magic extraction with parasitic C,
+then one ngspice run per corner over every cell (charge and leakage tests).
+
+Usage:
+  $PYTHON_EXE flows/decap/decap.py sweep GDS TSV WORKDIR OUT.tsv
+      every drawn candidate of a `wicktap decap-candidates` GDS/TSV: DRC count, C, leakage
+      -> OUT.tsv (the exhaustive sizing table; flows/decap/report.py writes the report)
+  $PYTHON_EXE flows/decap/decap.py check GDS CELLS_TXT WORKDIR REPORTS PROFILE [--expect-fail]
+      the library's wicktap__decap_* cells against the stated limits below (CI).
+      With --expect-fail (damaged copies) the check passes only if some cell fails.
+
+Tests (extracted netlist, VPB tied to VPWR, VNB to VGND = 0):
+  * charge 0 -> VDD: VPWR ramps 0 -> VDD in 1 ns, Q = integral of the supply current over
+    5 ns, C_full = Q / VDD;
+  * droop: VPWR at VDD - 50 mV, then stepped to VDD + 50 mV, C = dQ / 100 mV (the small-signal
+    decoupling capacitance at VDD, comparable with the kit's 1.75 -> 1.85 V figure);
+  * leakage: DC supply current at VDD, at tt (25 C, 1.8 V) and ss (100 C, 1.6 V).
+Limits (check mode):
+  * C (droop, tt) >= C_MIN_PER_GATE x gate area (sum of W x L of the cell's circuit, from the
+    CDL `wicktap build` writes from the circuit description): 7.5 fF/um^2; the kit's decaps give
+    7.70..8.08 fF/um^2 of gate (shared/notes/kit-figures.md section 4), so every drawn gate
+    must be connected and inverted (a floating gate halves C);
+  * C_full >= 0.5 C: the cell charges as a capacitor from 0 V (a floating gate or a broken
+    strap leaves only junction/wiring C in one of the two);
+  * |leakage| <= LEAK_MAX = 100 pA per cell at tt and ss (1/25 of an hd inv_1 at ss).
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+from flowlib import Check, KIT_GDS, MODELS, has_marker, run, run_magic, tcl_str  # noqa: E402
+
+CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
+DV = 0.1
+C_MIN_PER_GATE = 7.5      # fF/um^2 of gate
+FULL_RATIO = 0.5
+LEAK_MAX = 100e-12        # A
+SITE, ROW_H = 0.46, 2.72
+END = "WICKTAP-NGSPICE-END"
+KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+
+def make_rows(gds: Path, cells: list[str], out: Path) -> list[str]:
+    """row__<cell> = kit tap | cell | kit tap, for Magic drc(full) without lone-cell tap errors."""
+    import klayout.db as db
+    lay = db.Layout(); lay.read(str(gds))
+    kit = db.Layout(); kit.read(str(KIT_GDS))
+    tap = lay.create_cell(KIT_TAP); tap.copy_tree(kit.cell(KIT_TAP))
+    dbu = lay.dbu
+    rows = []
+    for c in cells:
+        cell = lay.cell(c)
+        w = cell.dbbox_per_layer(lay.layer(235, 4)).width()  # prBoundary = the abutment box
+        r = lay.create_cell(f"row__{c}")
+        r.insert(db.CellInstArray(tap.cell_index(), db.Trans(0, 0)))
+        r.insert(db.CellInstArray(cell.cell_index(), db.Trans(int(round(SITE / dbu)), 0)))
+        r.insert(db.CellInstArray(tap.cell_index(), db.Trans(int(round((SITE + w) / dbu)), 0)))
+        rows.append(r.name)
+    lay.write(str(out))
+    return rows
+
+
+DRC_TCL = """\
+drc off
+gds readonly true
+gds read @GDS@
+drc style drc(full)
+foreach top {@TOPS@} {
+  load $top
+  flatten ${top}_flat
+  load ${top}_flat
+  select top cell
+  drc check
+  drc catchup
+  puts "DECAP-DRC $top [drc list count total]"
+  foreach {why boxes} [drc listall why] { puts "DECAP-WHY $top [llength $boxes] $why [lindex $boxes 0]" }
+}
+"""
+
+PEX_TCL = """\
+drc off
+gds readonly true
+gds read @GDS@
+foreach c {@CELLS@} {
+  load $c
+  select top cell
+  extract path @EXT@
+  extract do capacitance
+  extract do coupling
+  extract do adjust
+  extract all
+  ext2spice lvs
+  ext2spice format ngspice
+  ext2spice cthresh 0
+  ext2spice -p @EXT@ -o @EXT@/$c.spice
+}
+"""
+
+
+def magic_drc(gds: Path, rows: list[str], wd: Path) -> dict[str, int]:
+    res = run_magic(DRC_TCL.replace("@GDS@", tcl_str(gds)).replace("@TOPS@", " ".join(rows)), wd, "drc")
+    if not has_marker(res.log):
+        raise SystemExit(f"Magic DRC died, see {res.log_path}")
+    out = {m.group(1): int(m.group(2)) for m in re.finditer(r"^DECAP-DRC row__(\S+) (\d+)\s*$", res.log, re.M)}
+    return out
+
+
+def magic_pex(gds: Path, cells: list[str], wd: Path) -> dict[str, Path]:
+    ext = (wd / "ext").resolve(); ext.mkdir(parents=True, exist_ok=True)
+    for f in ext.glob("*"):
+        f.unlink()
+    res = run_magic(PEX_TCL.replace("@GDS@", tcl_str(gds)).replace("@CELLS@", " ".join(cells))
+                    .replace("@EXT@", str(ext)), wd, "pex")
+    if not has_marker(res.log):
+        raise SystemExit(f"Magic extraction died, see {res.log_path}")
+    # ext2spice writes nothing (and says nothing) without the .ext: check both files.
+    return {c: ext / f"{c}.spice" for c in cells if (ext / f"{c}.ext").exists() and (ext / f"{c}.spice").exists()}
+
+
+def spice(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[str, float]]:
+    """One ngspice run: per cell C_full (fF), C (fF, droop), leak (A)."""
+    temp, vdd = CORNERS[corner]
+    wd.mkdir(parents=True, exist_ok=True)
+    names = sorted(nets)
+    deck = [f"* decap charge/leakage, corner {corner}", f".lib {MODELS} {corner}", f".temp {temp}"]
+    for n in names:
+        txt = nets[n].read_text()
+        deck.append(txt)
+    lo, hi = vdd - DV / 2, vdd + DV / 2
+    for k, n in enumerate(names):
+        ports = next(l.split()[2:] for l in nets[n].read_text().splitlines() if l.lower().startswith(".subckt"))
+        conn = {"VPWR": f"p{k}", "VPB": f"p{k}", "VGND": "0", "VNB": "0"}
+        deck.append(f"V{k} p{k} 0 dc {vdd} pwl(0 0 1n {vdd} 5n {vdd} 6n {lo} 10n {lo} 11n {hi} 15n {hi})")
+        deck.append(f"X{k} {' '.join(conn[p] for p in ports)} {n}")
+    ctl = [".control", "set noaskquit", "op"]
+    # Keep the op currents and print them at the end: ngspice's op notes on stderr would
+    # otherwise interleave with the echoed lines.
+    for k in range(len(names)):
+        ctl.append(f"let lk{k} = i(V{k})")
+    ctl.append("tran 20p 15n")
+    for k in range(len(names)):
+        ctl.append(f"meas tran qa{k} integ i(V{k}) from=0 to=5n")
+        ctl.append(f"meas tran qb{k} integ i(V{k}) from=10n to=15n")
+        ctl.append(f'echo "Q {k} $&qa{k} $&qb{k}"')
+    for k in range(len(names)):
+        ctl.append(f'echo "LEAK {k} $&op1.lk{k}"')
+    ctl += [f'echo "{END}"', ".endc", ".end"]
+    (wd / "deck.sp").write_text("\n".join(deck + ctl) + "\n")
+    res = run(["ngspice", "-b", "deck.sp"], wd / "ngspice.log", cwd=wd, timeout=1800)
+    if END not in res.log:
+        raise SystemExit(f"ngspice ({corner}) did not finish, see {wd}/ngspice.log")
+    out = {n: {} for n in names}
+    num = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
+    for m in re.finditer(rf"^LEAK (\d+) {num}\s*$", res.log, re.M):
+        out[names[int(m.group(1))]]["leak"] = -float(m.group(2))
+    for m in re.finditer(rf"^Q (\d+) {num} {num}\s*$", res.log, re.M):
+        d = out[names[int(m.group(1))]]
+        d["c_full"] = -float(m.group(2)) / vdd * 1e15
+        d["c"] = -float(m.group(3)) / DV * 1e15
+    return out
+
+
+def measure(gds: Path, cells: list[str], wd: Path, corners=("tt", "ss")):
+    wd.mkdir(parents=True, exist_ok=True)
+    rows_gds = wd / "rows.gds"
+    rows = make_rows(gds, cells, rows_gds)
+    drc = magic_drc(rows_gds.resolve(), rows, wd / "drc")
+    nets = magic_pex(gds.resolve(), cells, wd / "pex")
+    sim = {c: spice(nets, c, wd / f"spice_{c}") for c in corners}
+    return drc, nets, sim
+
+
+def sweep(gds, tsv, workdir, out_tsv) -> int:
+    rows = [l.split("\t") for l in Path(tsv).read_text().splitlines()]
+    head, rows = rows[0], rows[1:]
+    drawn = [r[0] for r in rows if r[head.index("drawn")] == "yes"]
+    drc, nets, sim = measure(Path(gds), drawn, Path(workdir))
+    lines = ["\t".join(head + ["drc", "c_full_fF", "c_fF", "c_per_um2", "leak_tt_A", "leak_ss_A"])]
+    for r in rows:
+        n = r[0]; area = float(r[head.index("area_um2")])
+        if n in drawn:
+            t, s = sim["tt"].get(n, {}), sim["ss"].get(n, {})
+            c = t.get("c", float("nan"))
+            lines.append("\t".join(r + [str(drc.get(n, -1)), f"{t.get('c_full', float('nan')):.3f}", f"{c:.3f}",
+                                        f"{c / area:.4f}", f"{t.get('leak', float('nan')):.3e}", f"{s.get('leak', float('nan')):.3e}"]))
+        else:
+            lines.append("\t".join(r + ["-", "-", "-", "-", "-", "-"]))
+    Path(out_tsv).write_text("\n".join(lines) + "\n")
+    print(f"DECAP-SWEEP {len(drawn)} candidates measured -> {out_tsv}")
+    print("CHECK-COMPLETE decap/sweep")
+    return 0
+
+
+def gate_area(cdl: Path) -> float:
+    """Sum of W x L (um^2) of the X-instances of a CDL."""
+    a = 0.0
+    for l in cdl.read_text().splitlines():
+        w = re.search(r"\bw=([\d.]+)", l); ln = re.search(r"\bl=([\d.]+)", l)
+        if l.startswith("X") and w and ln:
+            a += float(w.group(1)) * float(ln.group(1))
+    return a
+
+
+def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
+    expect_fail = "--expect-fail" in flags
+    cells = [c for c in Path(cells_txt).read_text().split() if "__decap_" in c]
+    chk = Check("spice", "decap", "charge-leakage" + ("-fault" if expect_fail else ""), profile)
+    if not cells:
+        chk.errors = 1; chk.detail.append("no decap cells listed")
+        return chk.finish(Path(reports))
+    drc, nets, sim = measure(Path(gds), cells, Path(workdir))
+    bad = 0
+    for c in cells:
+        sites = int(c.rsplit("_", 1)[1]); area = sites * SITE * ROW_H
+        t, s = sim["tt"].get(c), sim["ss"].get(c)
+        errs = []
+        if c not in nets or t is None or s is None or not {"c", "c_full", "leak"} <= set(t) or "leak" not in s:
+            errs.append("no extracted netlist or no simulation result")
+        else:
+            ga = gate_area(Path(cells_txt).parent / f"{c}.cdl")
+            if not (ga > 0 and t["c"] >= C_MIN_PER_GATE * ga):
+                errs.append(f"C {t['c']:.2f} fF < {C_MIN_PER_GATE} fF/um^2 x gate {ga:.3f} um^2")
+            if not t["c_full"] >= FULL_RATIO * t["c"]:
+                errs.append(f"C_full {t['c_full']:.2f} fF < {FULL_RATIO} C")
+            for k, d in (("tt", t), ("ss", s)):
+                if not abs(d["leak"]) <= LEAK_MAX:
+                    errs.append(f"leakage {k} {d['leak']:.3e} A > {LEAK_MAX:.0e} A")
+        bad += bool(errs)
+        if t and s and {"c", "c_full", "leak"} <= set(t) and "leak" in s:
+            chk.detail.append(f"{c}: C={t['c']:.2f} fF ({t['c'] / area:.3f} fF/um^2) C_full={t['c_full']:.2f} fF "
+                              f"leak tt={t['leak']:.2e} A ss={s['leak']:.2e} A drc(row)={drc.get(c, 'n/a')} "
+                              + ("FAIL: " + "; ".join(errs) if errs else "ok"))
+        else:
+            chk.detail.append(f"{c}: FAIL: {'; '.join(errs)}")
+    if expect_fail:
+        chk.errors = 0 if bad else 1
+        chk.detail.append(f"damaged copy: {bad} of {len(cells)} cells failed ({'CAUGHT' if bad else 'MISSED'})")
+    else:
+        chk.errors = bad
+    chk.ok = True
+    return chk.finish(Path(reports))
+
+
+if __name__ == "__main__":
+    mode, *args = sys.argv[1:]
+    sys.exit({"sweep": sweep, "check": check}[mode](*args))
