@@ -391,7 +391,12 @@ pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> 
     }
     // Gate contacts need npc: the template's full-width strip, widened over both cut rows.
     let enc = r["npc.enc_poly_licon"];
-    t.draw(Layer::Npc, Rect::new(0, NPC_Y.0.min(n_row - enc), w, NPC_Y.1.max(p_row + cut + enc)));
+    // The template strip runs to the cell edges (it merges with neighbours');
+    // any npc beyond it stays npc.2 away from the edges, where a neighbour's
+    // npc may sit at another height.
+    t.draw(Layer::Npc, Rect::new(0, NPC_Y.0, w, NPC_Y.1));
+    let ext = Rect::new(r["npc.space"], NPC_Y.0.min(n_row - enc), w - r["npc.space"], NPC_Y.1.max(p_row + cut + enc));
+    t.draw(Layer::Npc, ext);
 
     let (wn, wp) = (n1 - n0, p1 - p0);
     let mut c = Circuit::new(&["VGND", "VNB", "VPB", "VPWR"]);

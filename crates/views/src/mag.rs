@@ -42,10 +42,16 @@ fn active_type(m: &Masks, x: i64, y: i64) -> Option<&'static str> {
 }
 
 fn locali_type(m: &Masks, x: i64, y: i64) -> Option<&'static str> {
-    if !m.has(Layer::Li1, x, y) || m.has(Layer::Licon, x, y) {
-        return None; // contacts already carry their li1
+    if !m.has(Layer::Li1, x, y) {
+        return None;
     }
-    Some(if m.has(Layer::Mcon, x, y) { "viali" } else { "locali" })
+    // mcon stacks on a licon contact (Magic stacks viali on ndiffc etc.);
+    // plain li1 under a licon is carried by the contact type.
+    match (m.has(Layer::Mcon, x, y), m.has(Layer::Licon, x, y)) {
+        (true, _) => Some("viali"),
+        (false, true) => None,
+        (false, false) => Some("locali"),
+    }
 }
 
 fn metal1_type(m: &Masks, x: i64, y: i64) -> Option<&'static str> {

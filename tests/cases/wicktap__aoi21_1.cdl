@@ -1,0 +1,10 @@
+* wicktap__aoi21_1: Y = !((A1&A2)|B1): x1 fingers per device, internal nodes m (A1-A2 stack) and p (pull-up) shared -- hand-written LVS reference (from the circuit intent, not generated). Both profiles.
+* X-instances of the sky130_fd_pr subcircuits: d g s b, w/l in um.
+.SUBCKT wicktap__aoi21_1 A1 A2 B1 Y VGND VNB VPB VPWR
+XMNA10 Y A1 m VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMNA20 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMNB10 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMPA10 p A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPA20 p A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPB10 Y B1 p VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+.ENDS

@@ -28,6 +28,7 @@ Minimums are the kit's (checked against `sky130A.tech` / `sky130A_mr.drc` by `cr
 | `licon.gate_space` | licon.11 | Space | 50 | 75 | +25 | S/D cut 25 nm further from the gate (cut misalignment, gate CD) |
 | `licon.poly_space_diff` | licon.14 | Space | 190 | 220 | +30 | gate cut 30 nm further from diffusion |
 | `licon.poly_space_pdiff` | licon.9 + psdm.5a | Space | 235 | 250 | +15 | gate cut 15 nm further from p+ diffusion (psdm edge) |
+| `npc.space` | npc.2 | Space | 270 | 270 | +0 | npc beyond the template strip stays this far from the cell edge |
 | `npc.enc_poly_licon` | licon.6 | Enclose | 45 | 75 | +30 | gate cut kept 30 nm inside the npc strip |
 | `li.width` | li.1 | Width | 170 | 170 | +0 | li1 straps are one cut wide |
 | `li.space` | li.3 | Space | 170 | 190 | +20 | 20 nm more between li1 straps (shorts are the li1 yield killer) |
