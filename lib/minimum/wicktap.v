@@ -364,14 +364,14 @@ endmodule
 
 `celldefine
 module wicktap__nor2_4 (
-    Y, B, A
+    Y, A, B
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
     output Y;
-    input B;
     input A;
+    input B;
 `ifdef USE_POWER_PINS
     inout VPWR, VGND, VPB, VNB;
 `else
@@ -409,15 +409,15 @@ endmodule
 
 `celldefine
 module wicktap__aoi21_2 (
-    Y, B1, A1, A2
+    Y, A2, A1, B1
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
     output Y;
-    input B1;
-    input A1;
     input A2;
+    input A1;
+    input B1;
 `ifdef USE_POWER_PINS
     inout VPWR, VGND, VPB, VNB;
 `else

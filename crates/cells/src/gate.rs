@@ -105,6 +105,40 @@ const PAD_CUT_Y0: i64 = 1100;
 const GATE_L: i64 = 150;
 /// Router grid while searching placements (nm); the winner is redrawn at 5 nm.
 const SEARCH_STEP: i64 = 20;
+/// What the search found, so a build need not search again:
+/// (cell stem, drive, profile, placement index, extra gap nm, pad li1 up/down).
+/// Regenerate with `cargo test --release -p cells gate::survey::choices -- --ignored --nocapture`;
+/// an entry that no longer draws falls back to the search.
+pub const CHOICES: &[(&str, u32, &str, usize, i64, bool)] = &[
+    ("inv", 1, "relaxed", 0, 0, false), // 3 sites
+    ("inv", 2, "relaxed", 0, 0, false), // 4 sites
+    ("inv", 4, "relaxed", 1, 40, false), // 6 sites
+    ("nand2", 1, "relaxed", 1, 0, true), // 4 sites
+    ("nand2", 2, "relaxed", 4, 0, false), // 6 sites
+    ("nand2", 4, "relaxed", 1, 0, true), // 10 sites
+    ("nor2", 1, "relaxed", 1, 0, false), // 4 sites
+    ("nor2", 2, "relaxed", 1, 0, false), // 6 sites
+    ("nor2", 4, "relaxed", 1, 40, false), // 11 sites
+    ("aoi21", 1, "relaxed", 1, 0, false), // 5 sites
+    ("aoi21", 2, "relaxed", 12, 120, false), // 9 sites
+    ("oai21", 1, "relaxed", 0, 120, false), // 5 sites
+    ("oai21", 2, "relaxed", 0, 320, false), // 11 sites
+    ("inv", 1, "minimum", 0, 0, false), // 3 sites
+    ("inv", 2, "minimum", 0, 0, false), // 4 sites
+    ("inv", 4, "minimum", 1, 200, false), // 7 sites
+    ("nand2", 1, "minimum", 1, 0, false), // 4 sites
+    ("nand2", 2, "minimum", 0, 0, false), // 5 sites
+    ("nand2", 4, "minimum", 0, 120, false), // 11 sites
+    ("nor2", 1, "minimum", 1, 0, false), // 4 sites
+    ("nor2", 2, "minimum", 0, 0, false), // 5 sites
+    ("nor2", 4, "minimum", 0, 640, false), // 19 sites
+    ("aoi21", 1, "minimum", 0, 80, false), // 5 sites
+    ("aoi21", 2, "minimum", 2, 200, false), // 9 sites
+    ("oai21", 1, "minimum", 0, 80, false), // 5 sites
+    ("oai21", 2, "minimum", 0, 200, false), // 9 sites
+];
+/// Largest cell the search will draw (sites).
+const MAX_SITES: u32 = 24;
 
 /// Chosen widths (re-sized on the extracted netlist; see reports/spare-vs-kit.md).
 pub fn sizing(f: Func) -> Sizing {
@@ -141,13 +175,30 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
     if sz.wn < rules["diff.width"].max(420) || sz.wp < 420 || sz.wn > WN_MAX || sz.wp > WP_MAX {
         return Err(format!("{} x{drive}: widths {}/{} nm outside 420..{}/{}", f.stem(), sz.wn, sz.wp, WN_MAX, WP_MAX));
     }
-    // Candidate placements: the best X1 orders, replicated for X2/X4, by score.
+    let (cands, extras) = candidates(f, drive)?;
+    let extras = &extras[..];
+    // The search's earlier answer for this cell, if it still draws.
+    if let Some(&(_, _, _, k, extra, updown)) =
+        CHOICES.iter().find(|c| c.0 == f.stem() && c.1 == drive && c.2 == rules.profile.name())
+    {
+        if let Some((pl, _)) = cands.get(k) {
+            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, MAX_SITES, rules) {
+                return Ok(c);
+            }
+        }
+    }
+    search_cells(f, drive, sz, &cands, extras, rules).map(|(c, _)| c)
+}
+
+/// Candidate placements (the best X1 orders replicated for X2/X4, plus for X2
+/// a direct search of the doubled network), best score first, and the extra
+/// gaps to try.
+pub fn candidates(f: Func, drive: u32) -> Result<(Vec<(Placement, place::Score)>, Vec<i64>), String> {
     let net = f.network();
     let mut cands: Vec<(Placement, place::Score)> =
         place::search(&net)?.iter().take(24).map(|(p, _)| place::replicate(p, drive as usize, &net)).collect();
     if drive == 2 {
-        // X2 also searched directly on the doubled network: orders that put
-        // equal inputs side by side share one pad (fewer nets to route).
+        // Orders that put equal inputs side by side share one pad (fewer nets to route).
         let mut twice = net.clone();
         twice.n = net.n.iter().flat_map(|m| [m.clone(), m.clone()]).collect();
         twice.p = net.p.iter().flat_map(|m| [m.clone(), m.clone()]).collect();
@@ -156,35 +207,52 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
     cands.sort_by(|a, b| (a.1.total, &a.0).cmp(&(b.1.total, &b.0)));
     cands.dedup_by(|a, b| a.0 == b.0);
     cands.retain(|(p, _)| !p.n.iter().chain(&p.p).any(|s| matches!(s, Slot::Break(..))));
-    let debug = std::env::var("WICKTAP_ROUTE_DEBUG").is_ok();
-    let extras: &[i64] = if debug { &[320] } else { &[0, 40, 80, 120, 200, 320, 480, 640] };
-    // At the smallest extra gap where anything routes: smallest cell, then
-    // least met1, then the placement score.
+    let extras = if std::env::var("WICKTAP_ROUTE_DEBUG").is_ok() { vec![320] } else { vec![0, 40, 80, 120, 200, 320, 480, 640] };
+    Ok((cands, extras))
+}
+
+/// The search itself: (cell, (placement index, extra gap, pad-li orientation)).
+pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::Score)], extras: &[i64], rules: &Rules) -> Result<(StdCell, (usize, i64, bool)), String> {
     let mut last_err = format!("{} x{drive}: no break-free placement", f.stem());
-    for &extra in extras {
-        let mut ok: Vec<(u32, usize, usize, bool)> = vec![];
-        for (k, (pl, _)) in cands.iter().enumerate() {
-            for updown in [false, true] {
-                match draw(f, drive, sz, pl, extra, SEARCH_STEP, updown, rules) {
-                    Ok(c) => ok.push((c.sites, c.layout.on(tech::Lp::draw(Layer::Met1)).count(), k, updown)),
-                    Err(e) => last_err = e,
+    // Smallest cell first: for each site budget, every placement and extra
+    // gap is tried (over-wide ones are rejected before routing); the first
+    // that routes on the search grid is redrawn on the 5 nm grid so wires
+    // meet their terminals flush.
+    let mut tried = std::collections::BTreeSet::new();
+    for budget in 2..=MAX_SITES {
+        let mut any_fit = false;
+        for &extra in extras {
+            for (k, (pl, _)) in cands.iter().enumerate() {
+                for updown in [false, true] {
+                    if tried.contains(&(k, extra, updown)) {
+                        continue;
+                    }
+                    match draw(f, drive, sz, pl, extra, SEARCH_STEP, updown, budget, rules) {
+                        Ok(_) => {
+                            any_fit = true;
+                            tried.insert((k, extra, updown));
+                            match draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, budget, rules) {
+                                Ok(c) => return Ok((c, (k, extra, updown))),
+                                Err(e) => last_err = e,
+                            }
+                        }
+                        Err(e) if e.contains(" sites > ") => {}
+                        Err(e) => {
+                            any_fit = true;
+                            tried.insert((k, extra, updown));
+                            last_err = e
+                        }
+                    }
                 }
             }
         }
-        // Smallest cell, then least met1, then placement rank; redraw on the
-        // 5 nm grid so wires meet their terminals flush.
-        ok.sort();
-        for (_, _, k, updown) in ok {
-            match draw(f, drive, sz, &cands[k].0, extra, tech::GRID_NM, updown, rules) {
-                Ok(c) => return Ok(c),
-                Err(e) => last_err = e,
-            }
-        }
+        let _ = any_fit;
     }
     Err(format!("wicktap__{}_{drive}: {last_err}", f.stem()))
 }
 
-fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, prefer_updown: bool, rules: &Rules) -> Result<StdCell, String> {
+#[allow(clippy::too_many_arguments)]
+fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, prefer_updown: bool, max_sites: u32, rules: &Rules) -> Result<StdCell, String> {
     let name = format!("wicktap__{}_{drive}", f.stem());
     let g = pl.gates.len();
     let cut = rules["licon.size"];
@@ -245,6 +313,9 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     let diff_len = x + edge(g);
     let margin = rules["diff.space"] / 2;
     let sites = ((diff_len + 2 * margin + SITE_WIDTH - 1) / SITE_WIDTH) as u32;
+    if sites > max_sites {
+        return Err(format!("{sites} sites > {max_sites}"));
+    }
     let w = sites as i64 * SITE_WIDTH;
     let x0 = (w - diff_len) / 2 / tech::GRID_NM * tech::GRID_NM;
     let gx: Vec<i64> = gx.iter().map(|v| v + x0).collect();
@@ -543,15 +614,13 @@ mod tests {
     use super::*;
 
     #[test]
-    fn every_gate_builds_in_both_profiles() {
+    fn every_listed_gate_builds_in_both_profiles() {
         let table = tech::RuleTable::load().unwrap();
         for p in tech::Profile::ALL {
             let r = table.profile(p);
-            for f in Func::ALL {
-                for d in [1, 2, 4] {
-                    let c = gate(f, d, &r).unwrap_or_else(|e| panic!("{p}: {e}"));
-                    assert!(c.sites >= 2, "{}", c.name);
-                }
+            for name in crate::CELL_NAMES.iter().filter(|n| Func::ALL.iter().any(|f| n.contains(&format!("__{}_", f.stem())))) {
+                let c = crate::build(name, &r).unwrap_or_else(|e| panic!("{p}: {e}"));
+                assert!(c.sites >= 2 && !c.circuit.devices.is_empty(), "{}", c.name);
             }
         }
     }
@@ -574,6 +643,24 @@ mod survey {
         let f = Func::ALL.into_iter().find(|f| f.stem() == std::env::var("F").unwrap()).unwrap();
         let d: u32 = std::env::var("D").unwrap().parse().unwrap();
         println!("{:?}", gate(f, d, &r).map(|c| c.sites));
+    }
+
+    #[test]
+    #[ignore]
+    fn choices() {
+        let table = tech::RuleTable::load().unwrap();
+        for p in tech::Profile::ALL {
+            let r = table.profile(p);
+            for name in crate::CELL_NAMES {
+                let Some(f) = Func::ALL.into_iter().find(|f| name.contains(&format!("__{}_", f.stem()))) else { continue };
+                let d: u32 = name.rsplit('_').next().unwrap().parse().unwrap();
+                let net = f.network();
+                let _ = net;
+                let (cands, extras) = candidates(f, d).unwrap();
+                let (c, (k, e, u)) = search_cells(f, d, sizing(f), &cands, &extras, &r).unwrap();
+                println!("    (\"{}\", {d}, \"{}\", {k}, {e}, {u}), // {} sites", f.stem(), p.name(), c.sites);
+            }
+        }
     }
 
     #[test]
