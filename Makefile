@@ -32,12 +32,15 @@ lib: library
 	@echo "lib/: LEF and Verilog copied for $(PROFILES)"
 	$(WICKTAP) redundancy --profile all --out $(BUILD) > reports/redundancy.md
 
+# Checks run by `make test` before the sign-off; each area's fragment adds its own.
+TEST_TARGETS := unit views docs-check lib-check redundancy kit-xor verilog cli-errors decap
 include flows/signoff.mk
+-include $(wildcard flows/*/checks.mk)
 signoff: library
 
 test: library
 	@mkdir -p $(BUILD)/reports; rm -f $(CHECKS)
-	@$(MAKE) --no-print-directory -k unit views docs-check lib-check redundancy kit-xor verilog cli-errors decap; true
+	@$(MAKE) --no-print-directory -k $(TEST_TARGETS); true
 	@$(MAKE) --no-print-directory -j$$(nproc) signoff; echo "$$?" > $(BUILD)/reports/signoff.rc; true
 	@$(MAKE) --no-print-directory summary
 
