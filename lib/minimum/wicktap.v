@@ -477,6 +477,31 @@ endmodule
 `endcelldefine
 
 `celldefine
+module wicktap__spare_1 (
+    INV_Y, NAND2_Y, NOR2_Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output INV_Y;
+    output NAND2_Y;
+    output NOR2_Y;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    // inputs are tied low inside the cell: every spare output sits at 1
+    assign INV_Y = 1'b1;
+    assign NAND2_Y = 1'b1;
+    assign NOR2_Y = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
 module wicktap__decap_3 (
     
 `ifdef USE_POWER_PINS
@@ -645,6 +670,82 @@ module wicktap__decap_12 (
     VPWR, VGND, VPB, VNB
 `endif
 );
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module wicktap__diode_1 (
+    DIODE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input DIODE;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module wicktap__diode_2 (
+    DIODE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input DIODE;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module wicktap__diode_4 (
+    DIODE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input DIODE;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module wicktap__diode_8 (
+    DIODE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input DIODE;
 `ifdef USE_POWER_PINS
     inout VPWR, VGND, VPB, VNB;
 `else

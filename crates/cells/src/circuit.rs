@@ -5,6 +5,8 @@
 pub enum Model {
     Nfet01v8,
     Pfet01v8Hvt,
+    /// n+ diffusion in the p-well: anode = pwell (`d`), cathode = n+ (`s`).
+    DiodePw2nd05v5,
 }
 
 impl Model {
@@ -12,6 +14,7 @@ impl Model {
         match self {
             Model::Nfet01v8 => "sky130_fd_pr__nfet_01v8",
             Model::Pfet01v8Hvt => "sky130_fd_pr__pfet_01v8_hvt",
+            Model::DiodePw2nd05v5 => "sky130_fd_pr__diode_pw2nd_05v5",
         }
     }
 }
@@ -26,6 +29,15 @@ pub struct Device {
     pub b: String,
     pub w_nm: i64,
     pub l_nm: i64,
+    /// Diodes: junction area (nm^2) and perimeter (nm); 0 for transistors.
+    pub area_nm2: i64,
+    pub perim_nm: i64,
+}
+
+impl Device {
+    pub fn is_diode(&self) -> bool {
+        self.model == Model::DiodePw2nd05v5
+    }
 }
 
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
@@ -44,6 +56,7 @@ impl Circuit {
         let prefix = match model {
             Model::Nfet01v8 => "MN",
             Model::Pfet01v8Hvt => "MP",
+            Model::DiodePw2nd05v5 => "D",
         };
         let n = self.devices.iter().filter(|x| x.model == model).count();
         self.devices.push(Device {
@@ -55,6 +68,28 @@ impl Circuit {
             b: b.into(),
             w_nm,
             l_nm,
+            area_nm2: 0,
+            perim_nm: 0,
         });
+    }
+    /// A rectangular junction diode `w_nm` x `l_nm` (anode `anode`, cathode `cathode`).
+    pub fn diode(&mut self, model: Model, anode: &str, cathode: &str, w_nm: i64, l_nm: i64) {
+        let n = self.devices.iter().filter(|x| x.model == model).count();
+        self.devices.push(Device {
+            name: format!("D{n}"),
+            model,
+            d: anode.into(),
+            g: String::new(),
+            s: cathode.into(),
+            b: String::new(),
+            w_nm,
+            l_nm,
+            area_nm2: w_nm * l_nm,
+            perim_nm: 2 * (w_nm + l_nm),
+        });
+    }
+    /// Junction area (nm^2) of the diodes whose cathode is `net`.
+    pub fn diode_area_on(&self, net: &str) -> i64 {
+        self.devices.iter().filter(|d| d.is_diode() && d.s == net).map(|d| d.area_nm2).sum()
     }
 }

@@ -171,6 +171,13 @@ pub fn gate(f: Func, drive: u32, rules: &Rules) -> Result<StdCell, String> {
 }
 
 /// Geometry of one attempt; `extra` widens every inner gap (nm).
+/// A gate wired in li1 only (no met1 inside), for cells that run their own
+/// met1 over it (the spare cluster).
+pub fn gate_li_only(f: Func, drive: u32, rules: &Rules) -> Result<StdCell, String> {
+    let (cands, extras) = candidates(f, drive)?;
+    search_cells(f, drive, sizing(f), &cands, &extras, true, rules).map(|(c, _)| c)
+}
+
 pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdCell, String> {
     if sz.wn < rules["diff.width"].max(420) || sz.wp < 420 || sz.wn > WN_MAX || sz.wp > WP_MAX {
         return Err(format!("{} x{drive}: widths {}/{} nm outside 420..{}/{}", f.stem(), sz.wn, sz.wp, WN_MAX, WP_MAX));
@@ -182,12 +189,12 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
         CHOICES.iter().find(|c| c.0 == f.stem() && c.1 == drive && c.2 == rules.profile.name())
     {
         if let Some((pl, _)) = cands.get(k) {
-            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, MAX_SITES, rules) {
+            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, MAX_SITES, false, rules) {
                 return Ok(c);
             }
         }
     }
-    search_cells(f, drive, sz, &cands, extras, rules).map(|(c, _)| c)
+    search_cells(f, drive, sz, &cands, extras, false, rules).map(|(c, _)| c)
 }
 
 /// Candidate placements (the best X1 orders replicated for X2/X4, plus for X2
@@ -212,7 +219,7 @@ pub fn candidates(f: Func, drive: u32) -> Result<(Vec<(Placement, place::Score)>
 }
 
 /// The search itself: (cell, (placement index, extra gap, pad-li orientation)).
-pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::Score)], extras: &[i64], rules: &Rules) -> Result<(StdCell, (usize, i64, bool)), String> {
+pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::Score)], extras: &[i64], li_only: bool, rules: &Rules) -> Result<(StdCell, (usize, i64, bool)), String> {
     let mut last_err = format!("{} x{drive}: no break-free placement", f.stem());
     // Smallest cell first: for each site budget, every placement and extra
     // gap is tried (over-wide ones are rejected before routing); the first
@@ -227,11 +234,11 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
                     if tried.contains(&(k, extra, updown)) {
                         continue;
                     }
-                    match draw(f, drive, sz, pl, extra, SEARCH_STEP, updown, budget, rules) {
+                    match draw(f, drive, sz, pl, extra, SEARCH_STEP, updown, budget, li_only, rules) {
                         Ok(_) => {
                             any_fit = true;
                             tried.insert((k, extra, updown));
-                            match draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, budget, rules) {
+                            match draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, budget, li_only, rules) {
                                 Ok(c) => return Ok((c, (k, extra, updown))),
                                 Err(e) => last_err = e,
                             }
@@ -252,7 +259,7 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
 }
 
 #[allow(clippy::too_many_arguments)]
-fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, prefer_updown: bool, max_sites: u32, rules: &Rules) -> Result<StdCell, String> {
+fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, prefer_updown: bool, max_sites: u32, li_only: bool, rules: &Rules) -> Result<StdCell, String> {
     let name = format!("wicktap__{}_{drive}", f.stem());
     let g = pl.gates.len();
     let cut = rules["licon.size"];
@@ -450,7 +457,7 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
         rules: rr,
         bounds: [
             Rect::new(li_keep, 0, w - li_keep, ROW_HEIGHT),
-            Rect::new(m1_keep, crate::template::RAIL_MET1_HALF + rules["met1.space"] + rr.m1_via_pad / 2, w - m1_keep, ROW_HEIGHT - crate::template::RAIL_MET1_HALF - rules["met1.space"] - rr.m1_via_pad / 2),
+            if li_only { Rect::new(0, 0, 0, 0) } else { Rect::new(m1_keep, crate::template::RAIL_MET1_HALF + rules["met1.space"] + rr.m1_via_pad / 2, w - m1_keep, ROW_HEIGHT - crate::template::RAIL_MET1_HALF - rules["met1.space"] - rr.m1_via_pad / 2) },
         ],
         shapes: li.clone(),
         met1_step: 3,
@@ -582,6 +589,11 @@ fn flush_jogs(shapes: &mut Vec<RShape>, rails: &[Rect]) {
 /// The spacing rules a router can break, checked on the finished shapes:
 /// any two rectangles of a layer that do not touch must clear its spacing
 /// (same net too: a closer same-net pair is a notch).
+/// The router's own spacing/notch check (also used by the spare cluster).
+pub fn check_shapes(shapes: &[RShape], rules: &Rules) -> Result<(), String> {
+    self_check(shapes, rules)
+}
+
 fn self_check(shapes: &[RShape], rules: &Rules) -> Result<(), String> {
     for (layer, space) in [(RLayer::Li1, rules["li.space"]), (RLayer::Met1, rules["met1.space"]), (RLayer::Mcon, rules["mcon.space"])] {
         let rs: Vec<&RShape> = shapes.iter().filter(|s| s.layer == layer).collect();
@@ -595,7 +607,8 @@ fn self_check(shapes: &[RShape], rules: &Rules) -> Result<(), String> {
                     continue;
                 }
                 let d = a.distance(b);
-                if d < space as f64 {
+                let need = if rs[i].net == rs[j].net && layer == RLayer::Li1 { rules["li.notch"] } else { space };
+                if d < need as f64 {
                     if std::env::var("WICKTAP_SELFCHECK_DEBUG").is_ok() {
                         for s in shapes.iter().filter(|s| s.net == rs[i].net) {
                             eprintln!("  {:?} {:?} {}", s.layer, s.rect, s.net);
@@ -657,7 +670,7 @@ mod survey {
                 let net = f.network();
                 let _ = net;
                 let (cands, extras) = candidates(f, d).unwrap();
-                let (c, (k, e, u)) = search_cells(f, d, sizing(f), &cands, &extras, &r).unwrap();
+                let (c, (k, e, u)) = search_cells(f, d, sizing(f), &cands, &extras, false, &r).unwrap();
                 println!("    (\"{}\", {d}, \"{}\", {k}, {e}, {u}), // {} sites", f.stem(), p.name(), c.sites);
             }
         }

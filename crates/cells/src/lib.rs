@@ -5,9 +5,11 @@ pub mod circuit;
 pub mod template;
 
 pub mod decap;
+pub mod diode;
 pub mod fill;
 pub mod gate;
 pub mod route;
+pub mod spare;
 pub mod tap;
 pub mod tie;
 
@@ -41,6 +43,7 @@ pub const CELL_NAMES: &[&str] = &[
     "wicktap__aoi21_2",
     "wicktap__oai21_1",
     "wicktap__oai21_2",
+    "wicktap__spare_1",
     "wicktap__decap_3",
     "wicktap__decap_4",
     "wicktap__decap_5",
@@ -51,6 +54,10 @@ pub const CELL_NAMES: &[&str] = &[
     "wicktap__decap_10",
     "wicktap__decap_11",
     "wicktap__decap_12",
+    "wicktap__diode_1",
+    "wicktap__diode_2",
+    "wicktap__diode_4",
+    "wicktap__diode_8",
 ];
 
 /// Build one cell by name.
@@ -64,6 +71,8 @@ pub fn build(name: &str, rules: &Rules) -> Result<StdCell, String> {
         "tielo" if n == 1 || n == 2 => tie::tie_lo(n, rules),
         "fill" if [1, 2, 4, 8].contains(&n) => fill::fill(n, rules),
         "decap" if decap::SITES.contains(&n) => decap::decap(n, rules),
+        "diode" if diode::SITES.iter().any(|s| s.0 == n) => diode::diode(n, rules)?,
+        "spare" if n == 1 => spare::spare(n, rules)?,
         f if CELL_NAMES.contains(&name) && gate::Func::ALL.iter().any(|g| g.stem() == f) => {
             let func = *gate::Func::ALL.iter().find(|g| g.stem() == f).unwrap();
             gate::gate(func, n, rules)?

@@ -71,6 +71,8 @@ pub enum Function {
     Constant(bool),
     /// Combinational: Y = this Verilog expression of the inputs.
     Logic(&'static str),
+    /// Spare cluster: inputs tied low inside, every output sits at 1.
+    Spare,
 }
 
 /// A finished cell: layout, circuit and the facts the views need.

@@ -17,6 +17,8 @@ pub enum Layer {
     Hvtp,
     Npc,
     AreaidStdcell,
+    /// areaid.diode: marks diffusion as a diode (Magic extracts ndiode under it).
+    AreaidDiode,
     PrBoundary,
 }
 
@@ -100,6 +102,7 @@ pub const LAYERS: &[LayerInfo] = &[
     LayerInfo { layer: Layer::Hvtp, name: "hvtp", drawing: Some((78, 44)), pin: None, label: None, magic: None, lef: None },
     LayerInfo { layer: Layer::Npc, name: "npc", drawing: Some((95, 20)), pin: None, label: None, magic: None, lef: None },
     LayerInfo { layer: Layer::AreaidStdcell, name: "areaid.standardc", drawing: Some((81, 4)), pin: None, label: None, magic: None, lef: None },
+    LayerInfo { layer: Layer::AreaidDiode, name: "areaid.diode", drawing: Some((81, 23)), pin: None, label: None, magic: None, lef: None },
     LayerInfo { layer: Layer::PrBoundary, name: "prBoundary", drawing: Some((235, 4)), pin: None, label: None, magic: None, lef: None },
 ];
 

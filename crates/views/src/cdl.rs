@@ -12,6 +12,19 @@ pub fn subckt(c: &StdCell) -> String {
     let mut s = format!("* {} (wicktap): from the circuit description\n", c.name);
     s += &format!(".SUBCKT {} {}\n", c.name, c.circuit.ports.join(" "));
     for d in &c.circuit.devices {
+        if d.is_diode() {
+            // As Magic extracts and the kit spice writes it: area in um^2 x 1e12, perim in um x 1e6.
+            s += &format!(
+                "X{} {} {} {} perim={:e} area={:e}\n",
+                d.name,
+                d.d,
+                d.s,
+                d.model.spice_name(),
+                d.perim_nm as f64 * 1e3,
+                d.area_nm2 as f64 * 1e6
+            );
+            continue;
+        }
         s += &format!(
             "X{} {} {} {} {} {} w={} l={}\n",
             d.name,

@@ -23,6 +23,17 @@ fn layer_geoms(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
     LefLayerGeometries { layer_name: layer.into(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
 }
 
+/// ANTENNADIFFAREA (um^2) of a pin: the junction area of the circuit's diodes on its net
+/// (antenna cells, as hd's diode_2). Other pins carry no antenna attributes.
+fn antenna_attrs(c: &StdCell, pin: &str) -> Vec<LefPinAntennaAttr> {
+    let a = c.circuit.diode_area_on(pin);
+    if a == 0 {
+        return vec![];
+    }
+    // nm^2 = 1e-6 um^2: six decimals, as the kit writes 0.434700.
+    vec![LefPinAntennaAttr { key: "ANTENNADIFFAREA".into(), val: Decimal::new(a, 6), layer: None }]
+}
+
 fn lef_macro(c: &StdCell) -> LefMacro {
     let mut m = LefMacro::new(c.name.clone());
     let tp = match c.class {
@@ -61,6 +72,7 @@ fn lef_macro(c: &StdCell) -> LefMacro {
                 PinUse::Ground => LefPinUse::Ground,
             }),
             shape: (p.layer == Layer::Met1).then_some(LefPinShape::Abutment),
+            antenna_attrs: antenna_attrs(c, &p.name),
             ..Default::default()
         });
     }

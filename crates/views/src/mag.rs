@@ -23,8 +23,11 @@ impl Masks<'_> {
 fn active_type(m: &Masks, x: i64, y: i64) -> Option<&'static str> {
     let (diff, tap, poly, licon) = (m.has(Layer::Diff, x, y), m.has(Layer::Tap, x, y), m.has(Layer::Poly, x, y), m.has(Layer::Licon, x, y));
     let (n, p, hvt) = (m.has(Layer::Nsdm, x, y), m.has(Layer::Psdm, x, y), m.has(Layer::Hvtp, x, y));
+    let diode = m.has(Layer::AreaidDiode, x, y);
     Some(match () {
         _ if licon && poly && !diff && !tap => "polycont",
+        _ if licon && diff && n && diode && !poly => "ndiodec",
+        _ if diff && n && diode && !poly => "ndiode",
         _ if licon && diff && n => "ndiffc",
         _ if licon && diff && p => "pdiffc",
         _ if licon && tap && p => "psubdiffcont",
@@ -100,7 +103,7 @@ fn u(nm: i64) -> i64 {
 pub fn text(c: &StdCell) -> String {
     let mut types: BTreeMap<&'static str, Vec<Rect>> = BTreeMap::new();
     paint(c, &[Layer::Nwell], nwell_type, &mut types);
-    paint(c, &[Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon, Layer::Nsdm, Layer::Psdm, Layer::Hvtp], active_type, &mut types);
+    paint(c, &[Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon, Layer::Nsdm, Layer::Psdm, Layer::Hvtp, Layer::AreaidDiode], active_type, &mut types);
     paint(c, &[Layer::Li1, Layer::Licon, Layer::Mcon], locali_type, &mut types);
     paint(c, &[Layer::Met1, Layer::Mcon], metal1_type, &mut types);
     // pwell only under the VNB label, as the kit draws it.
@@ -109,7 +112,7 @@ pub fn text(c: &StdCell) -> String {
     }
     // Magic reads sections in file order; wells first, metals last.
     let order = [
-        "nwell", "pwell", "scnmos", "scpmos", "scpmoshvt", "ndiff", "pdiff", "psubdiff", "nsubdiff", "ndiffc", "pdiffc",
+        "nwell", "pwell", "scnmos", "scpmos", "scpmoshvt", "ndiff", "pdiff", "ndiode", "psubdiff", "nsubdiff", "ndiffc", "pdiffc", "ndiodec",
         "psubdiffcont", "nsubdiffcont", "poly", "polycont", "locali", "viali", "metal1",
     ];
     let mut s = String::from("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n");

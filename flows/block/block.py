@@ -1,0 +1,462 @@
+#!/usr/bin/env python3
+"""The wicktap block flow (issue 7): tests/cases/block_top.v -> Yosys onto our cells ->
+OpenROAD (floorplan, taps, PDN, placement, routing, antenna repair, fill) -> merged GDS ->
+Magic drc(full) + kit KLayout deck -> Magic extraction + netgen LVS -> OpenSTA tt/ss.
+
+Usage ($PYTHON_EXE, from the repo root):
+  block.py run PROFILE [--out DIR]         whole flow for one profile into DIR/PROFILE (default build/block)
+  block.py verdict PROFILE CHECK [--out DIR]   exit 0 iff CHECK (synth pnr gds drc-magic drc-klayout lvs sta
+                                               coverage) passed in the stored run
+  block.py damaged PROFILE KIND [--out DIR]    damaged copy KIND (drc lvs-gds lvs-netlist sta) -> must FAIL;
+                                               exit 0 iff the check caught it
+  block.py report [--out DIR]              reports/block.md from both profiles' results
+
+Every tool run is judged by its own end marker / report, never by its exit code alone.
+Prints BLOCK-FLOW-COMPLETE <profile> at the end of `run`.
+"""
+from __future__ import annotations
+
+import collections
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(REPO / "flows/lib"))
+from flowlib import MAGICRC, NETGEN_SETUP, run, run_magic, has_marker, hand_cdl, tcl_str  # noqa: E402
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+HD = PDK / "libs.ref/sky130_fd_sc_hd"
+TECH_LEF = HD / "techlef/sky130_fd_sc_hd__nom.tlef"
+KIT_LEF = HD / "lef/sky130_fd_sc_hd.lef"
+KIT_GDS = HD / "gds/sky130_fd_sc_hd.gds"
+KIT_SPICE = HD / "spice/sky130_fd_sc_hd.spice"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM = FLOW_HOME / "platforms/sky130hd"
+HERE = REPO / "flows/block"
+RTL = REPO / "tests/cases/block_top.v"
+TOP = "block_top"
+TAP_PITCH = 14.0          # um, tapcell -distance (as the hd platform)
+UTIL = 40                 # % core utilization at floorplan
+CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+CHECKS = ["synth", "pnr", "gds", "drc-magic", "drc-klayout", "lvs", "sta", "coverage"]
+
+
+# ---------------------------------------------------------------- inputs
+def our_lib(profile: str, corner: str) -> Path | None:
+    """Our Liberty for a corner: build/<p>/ first, then lib/<p>/.
+    BLOCK_DEV_LIB_<CORNER> (development only, never set by checks.mk) overrides it; a run
+    made with it is marked DEV in its result."""
+    dev = os.environ.get(f"BLOCK_DEV_LIB_{corner.upper()}")
+    if dev:
+        return Path(dev).resolve()
+    name = f"wicktap__{CORNERS[corner]}.lib"
+    for d in (REPO / "build" / profile, REPO / "lib" / profile):
+        if (d / name).exists():
+            return d / name
+    return None
+
+
+def our_lef(profile: str) -> Path:
+    """build/<p>/wicktap.lef; BLOCK_DEV_LEF (development diagnosis only) overrides it."""
+    return Path(os.environ.get("BLOCK_DEV_LEF") or REPO / "build" / profile / "wicktap.lef").resolve()
+
+
+def kit_lib(corner: str) -> Path:
+    return HD / f"lib/sky130_fd_sc_hd__{CORNERS[corner]}.lib"
+
+
+def cells_of(profile: str) -> list[str]:
+    return [c.strip() for c in (REPO / "build" / profile / "cells.txt").read_text().splitlines() if c.strip()]
+
+
+def families(cells, pat):
+    return [c for c in cells if re.match(pat, c)]
+
+
+def width_of(cell: str) -> int:
+    return int(cell.rsplit("_", 1)[1])
+
+
+# ---------------------------------------------------------------- stages
+class Flow:
+    def __init__(self, profile: str, out: Path):
+        self.p = profile
+        self.d = (out / profile).resolve()
+        self.res: dict = {}
+        self.bp = REPO / "build" / profile
+
+    def mark(self, check: str, ok: bool, **kw):
+        self.res[check] = {"ok": bool(ok), **kw}
+        print(f"BLOCK {check} {'PASS' if ok else 'FAIL'} [{self.p}] " +
+              " ".join(f"{k}={v}" for k, v in kw.items() if not isinstance(v, (list, dict))))
+        sys.stdout.flush()
+
+    # -- synthesis
+    def synth(self) -> bool:
+        lib = our_lib(self.p, "tt")
+        if lib is None:
+            self.mark("synth", False, why="our Liberty wicktap__tt_025C_1v80.lib not found")
+            return False
+        env = dict(os.environ, RTL=str(RTL), LIB=str(lib), KITLIB=str(kit_lib("tt")),
+                   WICKV=str(self.bp / "wicktap.v"), OUT=str(self.d / "syn.v"))
+        r = self._run_env(["yosys", "-c", str(HERE / "synth.tcl")], self.d / "synth.log", env)
+        ok = r.rc == 0 and "SYNTH-DONE" in r.log and (self.d / "syn.v").exists()
+        if ok:
+            s = subprocess.run([sys.executable, str(HERE / "spares.py"), str(self.d / "syn.v"),
+                                str(self.bp / "cells.txt"), str(self.bp / "wicktap.v"),
+                                str(self.d / "syn_spares.v")], capture_output=True, text=True)
+            ok = s.returncode == 0 and s.stdout.startswith("SPARES")
+            self.res["spares"] = s.stdout.strip()
+        foreign = sorted(set(re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s", (self.d / "syn.v").read_text(), re.M))) \
+            if ok else []
+        self.mark("synth", ok and foreign in ([], [KIT_FLOP]), lib=str(lib),
+                  kit_cells=",".join(foreign) or "none")
+        return self.res["synth"]["ok"]
+
+    def _run_env(self, cmd, log, env, cwd=None, timeout=900):
+        log.parent.mkdir(parents=True, exist_ok=True)
+        t0 = time.monotonic()
+        with open(log, "w") as f:
+            try:
+                rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd or self.d, env=env,
+                                    stdin=subprocess.DEVNULL, timeout=timeout).returncode
+            except subprocess.TimeoutExpired:
+                f.write("\nTIMEOUT\n")
+                rc = 124
+        return type("R", (), {"rc": rc, "log": log.read_text(errors="replace"), "seconds": time.monotonic() - t0})
+
+    # -- place and route
+    def pnr(self, netlist: Path | None = None) -> bool:
+        cells = cells_of(self.p)
+        diodes = families(cells, r"wicktap__diode_")
+        decaps = sorted(families(cells, r"wicktap__decap_\d+$"), key=width_of, reverse=True)
+        fills = sorted(families(cells, r"wicktap__fill_\d+$"), key=width_of, reverse=True)
+        libs = [str(our_lib(self.p, "tt")), str(kit_lib("tt"))]
+        out = self.d / "pnr"
+        out.mkdir(parents=True, exist_ok=True)
+        env = dict(os.environ, TECH_LEF=str(TECH_LEF), KIT_LEF=str(KIT_LEF), OUR_LEF=str(our_lef(self.p)),
+                   LIBS=" ".join(libs), NETLIST=str(netlist or self.d / "syn_spares.v"), OUT=str(out),
+                   TAP_PITCH=str(TAP_PITCH), UTIL=str(UTIL), RCX_RULES=str(PLATFORM / "rcx_patterns.rules"),
+                   DIODE=diodes[0] if diodes else "", DIODES=" ".join(diodes),
+                   FILLS=" ".join(fills), DECAPS=" ".join(decaps), SDC=str(HERE / "block.sdc"),
+                   FLOW_HOME=str(FLOW_HOME), MIN_LAYER=os.environ.get("BLOCK_DEV_MIN_LAYER", "met1"))
+        r = self._run_env(["openroad", "-exit", "-no_init", "-threads", "2", str(HERE / "pnr.tcl")],
+                          self.d / "pnr.log", env)
+        log = r.log
+        drt = re.findall(r"Number of violations = (\d+)", log)
+        ok = r.rc == 0 and "BLOCK: PNR-DONE" in log and (out / f"{TOP}.def").exists()
+        ok = ok and drt and int(drt[-1]) == 0
+        ant = re.findall(r"Found (\d+) net violations", log)
+        wl = re.findall(r"Total wire length = ([\d.]+) um", log)
+        area = re.search(r"BLOCK: core_area_um2 ([\d.]+)", log)
+        util = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", log)
+        self.mark("pnr", ok, seconds=round(r.seconds, 1), route_drc=drt[-1] if drt else "?",
+                  antenna_nets=ant[-1] if ant else "?", wirelength_um=wl[-1] if wl else "?",
+                  core_area_um2=round(float(area.group(1)), 1) if area else "?",
+                  cell_area_um2=util.group(1) if util else "?", utilization=util.group(2) if util else "?",
+                  diode=diodes[0] if diodes else "none (no wicktap__diode_* in cells.txt)")
+        return ok
+
+    # -- GDS merge (ORFS def2stream.py where it lies; the .lyt copy under build/)
+    def gds(self) -> bool:
+        lyt = (PLATFORM / "sky130hd.lyt").read_text()
+        lefs = [TECH_LEF, KIT_LEF, our_lef(self.p)]
+        lyt = lyt.replace("<lef-files>merged.lef</lef-files>",
+                          "".join(f"<lef-files>{l}</lef-files>" for l in lefs))
+        (self.d / "merge.lyt").write_text(lyt)
+        g = self.d / f"{TOP}.gds"
+        g.unlink(missing_ok=True)
+        r = run(["klayout", "-zz", "-rd", f"design_name={TOP}", "-rd", f"in_def={self.d / 'pnr' / (TOP + '.def')}",
+                 "-rd", f"in_files={self.bp / 'wicktap.gds'} {KIT_GDS}", "-rd", "seal_file=",
+                 "-rd", f"out_file={g}", "-rd", f"tech_file={self.d / 'merge.lyt'}", "-rd", "layer_map=",
+                 "-r", str(FLOW_HOME / "util/def2stream.py")], self.d / "gds.log")
+        ok = (r.rc == 0 and g.exists() and "All LEF cells have matching GDS/OAS cells" in r.log
+              and "No orphan cells" in r.log)
+        self.mark("gds", ok, gds=str(g.relative_to(REPO)) if g.exists() else "missing")
+        return ok
+
+    # -- DRC (the project's sign-off scripts, on the flattened top)
+    def drc(self, gds: Path | None = None, tag: str = "") -> bool:
+        gds = gds or self.d / f"{TOP}.gds"
+        allok = True
+        for tool, script in (("magic", "magic_drc.py"), ("klayout", "klayout_drc.py")):
+            env = dict(os.environ, KL_THREADS="2")
+            r = self._run_env([sys.executable, str(REPO / "flows/drc" / script), str(gds), TOP,
+                               str(self.d / f"drc{tag}"), str(self.d / f"drc{tag}" / "rep"), self.p],
+                              self.d / f"drc{tag}-{tool}.log", env)
+            m = re.search(rf"^DRC {tool} {TOP} errors=(\d+) (PASS|FAIL)", r.log, re.M)
+            ok = bool(m) and m.group(2) == "PASS" and f"CHECK-COMPLETE drc/{tool}/{TOP}" in r.log
+            detail = [l.strip() for l in r.log.splitlines() if l.startswith("  ")][:12]
+            self.mark(f"drc-{tool}{tag}", ok, errors=m.group(1) if m else "no-verdict", detail=detail)
+            allok &= ok
+        return allok
+
+    # -- LVS: Magic extraction of the merged GDS vs the OpenROAD netlist + hand CDLs / kit spice
+    def lvs(self, gds: Path | None = None, netlist: Path | None = None, tag: str = "") -> bool:
+        gds = gds or self.d / f"{TOP}.gds"
+        netlist = netlist or self.d / "pnr" / f"{TOP}.pg.v"
+        wd = self.d / f"lvs{tag}"
+        shutil.rmtree(wd, ignore_errors=True)
+        ext = wd / "ext"
+        ext.mkdir(parents=True)
+        lay = wd / f"{TOP}.ext.spice"
+        script = f"""drc off
+gds readonly true
+gds read {tcl_str(gds.resolve())}
+load {TOP}
+select top cell
+extract path {tcl_str(ext)}
+extract all
+ext2spice lvs
+ext2spice -p {tcl_str(ext)} -o {tcl_str(lay)}
+"""
+        r = run_magic(script, wd, "extract")
+        if not (has_marker(r.log) and lay.exists()):
+            self.mark(f"lvs{tag}", False, why=f"extraction failed ({wd}/extract.log)")
+            return False
+        # reference cells: our hand CDLs (per profile when it has its own) + the kit spice
+        used = sorted(set(re.findall(r"^\s*(wicktap__\w+)\s", netlist.read_text(), re.M)))
+        ref = wd / "cells.spice"
+        missing = []
+        with open(ref, "w") as f:
+            for c in used:
+                cdl = hand_cdl(REPO / "tests/cases", c, self.p)
+                if not cdl.exists():
+                    missing.append(c)
+                    continue
+                f.write(cdl.read_text() + "\n")
+        if missing:
+            self.mark(f"lvs{tag}", False, why="no hand CDL for " + ",".join(missing))
+            return False
+        rep = wd / "netgen.out"
+        tcl = wd / "netgen.tcl"
+        tcl.write_text(f"""set l [readnet spice {tcl_str(lay)}]
+set r [readnet spice {tcl_str(KIT_SPICE)}]
+readnet spice {tcl_str(ref)} $r
+readnet verilog {tcl_str(netlist.resolve())} $r
+lvs "$l {TOP}" "$r {TOP}" {tcl_str(NETGEN_SETUP)} {tcl_str(rep)}
+puts "NETGEN-END"
+""")
+        r = run(["netgen", "-batch", "source", str(tcl)], wd / "netgen.log", cwd=wd)
+        txt = rep.read_text(errors="replace") if rep.exists() else ""
+        final = re.findall(r"^Final result:.*$", txt, re.M)
+        ok = ("NETGEN-END" in r.log and bool(final) and "Circuits match uniquely" in final[-1]
+              and "Property errors" not in txt and "property errors" not in final[-1].lower())
+        # top-level figures from the netgen log
+        nums = re.findall(r"Circuit \d+ contains (\d+) devices?, Circuit \d+ contains (\d+) devices?", r.log)
+        self.mark(f"lvs{tag}", ok, result=final[-1].replace(" ", "_") if final else "no-final-result",
+                  devices="/".join(nums[-1]) if nums else "?")
+        return ok
+
+    # -- STA (OpenSTA) at tt and ss with our Liberty + the kit flop's Liberty, OpenRCX SPEF
+    def sta(self, sdc: Path | None = None, tag: str = "") -> bool:
+        allok = True
+        out = {}
+        for corner in CORNERS:
+            lib = our_lib(self.p, corner)
+            if lib is None:
+                self.mark(f"sta{tag}", False, why=f"our Liberty for {corner} missing")
+                return False
+            tcl = self.d / f"sta{tag}_{corner}.tcl"
+            tcl.write_text(f"""read_liberty {tcl_str(lib)}
+read_liberty {tcl_str(kit_lib(corner))}
+read_verilog {tcl_str(self.d / 'pnr' / (TOP + '.v'))}
+link_design {TOP}
+read_sdc {tcl_str(sdc or HERE / 'block.sdc')}
+read_spef {tcl_str(self.d / 'pnr' / (TOP + '.spef'))}
+set_propagated_clock [all_clocks]
+report_checks -path_delay max -digits 3
+report_checks -path_delay min -digits 3
+puts "STA-SETUP [sta::format_time [sta::worst_slack_cmd max] 4]"
+puts "STA-HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "STA-END"
+""")
+            r = run(["sta", "-no_init", "-exit", str(tcl)], self.d / f"sta{tag}_{corner}.log", cwd=self.d)
+            s = re.search(r"^STA-SETUP (\S+)", r.log, re.M)
+            h = re.search(r"^STA-HOLD (\S+)", r.log, re.M)
+            unlinked = re.findall(r"(Warning: .*(not found|no liberty|unknown).*)", r.log, re.I)
+            ok = "STA-END" in r.log and s is not None and h is not None and not re.search(r"^Error", r.log, re.M)
+            ok = ok and float(s.group(1)) >= 0 and float(h.group(1)) >= 0
+            out[corner] = {"setup_ns": s.group(1) if s else "?", "hold_ns": h.group(1) if h else "?",
+                           "lib": str(lib), "warnings": len(unlinked)}
+            allok &= ok
+        self.mark(f"sta{tag}", allok, **{f"{c}_{k}": v for c in out for k, v in out[c].items() if k != "lib"},
+                  corners=out)
+        return allok
+
+    # -- figures from the DEF: cells per type, single-cut routing vias
+    def figures(self) -> bool:
+        deff = (self.d / "pnr" / f"{TOP}.def").read_text()
+        comps = deff[deff.find("\nCOMPONENTS"):deff.find("END COMPONENTS")]
+        per = collections.Counter(m.group(1) for m in re.finditer(r"^\s*- \S+ (\S+)", comps, re.M))
+        cells = cells_of(self.p)
+        absent = [c for c in cells if per[c] == 0]
+        # via cut counts: tech LEF fixed vias + DEF VIAS (generated)
+        cuts = {}
+        cutlayers = {"mcon", "via", "via2", "via3", "via4"}
+        for m in re.finditer(r"^VIA (\S+)(.*?)^END \1", TECH_LEF.read_text(), re.M | re.S):
+            n, cur = 0, None
+            for line in m.group(2).splitlines():
+                lm = re.match(r"\s*LAYER (\S+)", line)
+                if lm:
+                    cur = lm.group(1)
+                elif cur in cutlayers and re.match(r"\s*RECT", line):
+                    n += 1
+            cuts[m.group(1)] = n
+        vsec = deff[deff.find("\nVIAS"):deff.find("END VIAS")] if "\nVIAS" in deff else ""
+        for m in re.finditer(r"^\s*- (\S+)(.*?);", vsec, re.M | re.S):
+            body = m.group(2)
+            rc = re.search(r"\+ ROWCOL (\d+) (\d+)", body)
+            if rc:
+                cuts[m.group(1)] = int(rc.group(1)) * int(rc.group(2))
+            else:
+                cuts[m.group(1)] = len(re.findall(r"\+ RECT (mcon|via\d?) ", body))
+        def count(section):
+            c = collections.Counter()
+            for tok in re.findall(r"\)\s+([A-Za-z]\w*)", section):
+                if tok in cuts:
+                    c[tok] += 1
+            return c
+        nets = deff[deff.find("\nNETS"):deff.find("END NETS")]
+        snets = deff[deff.find("\nSPECIALNETS"):deff.find("END SPECIALNETS")]
+        sig, pwr = count(nets), count(snets)
+        single_sig = sum(v for k, v in sig.items() if cuts[k] == 1)
+        multi_sig = sum(v for k, v in sig.items() if cuts[k] > 1)
+        single_pwr = sum(v for k, v in pwr.items() if cuts[k] == 1)
+        # cell-internal single contacts from `wicktap redundancy` (per cell) x instances
+        red = subprocess.run([str(REPO / "target/release/wicktap"), "redundancy", "--profile", self.p,
+                              "--out", str(REPO / "build")], capture_output=True, text=True)
+        inner, rail, total_cells = 0, 0, 0
+        for line in red.stdout.splitlines():
+            f = [x.strip() for x in line.split("|")]
+            if len(f) > 8 and f[1].startswith("wicktap__") and per[f[1]]:
+                n = per[f[1]]
+                singles = [int(x.split("/")[0]) for x in f[2:6] if "/" in x]
+                inner += n * sum(singles)
+                rail += n * (int(f[6].split("/")[0]) if "/" in f[6] else 0)
+        self.res["cells"] = dict(sorted(per.items()))
+        self.mark("coverage", red.returncode == 0 and not absent, absent=",".join(absent) or "none",
+                  instances=sum(per.values()), routing_vias=sum(sig.values()), routing_single_cut=single_sig,
+                  routing_multi_cut=multi_sig, pdn_vias=sum(pwr.values()), pdn_single_cut=single_pwr,
+                  cell_single_contacts=inner, cell_rail_single_mcons=rail,
+                  via_use={k: v for k, v in sorted(sig.items())})
+        return self.res["coverage"]["ok"]
+
+    def save(self):
+        (self.d / "result.json").write_text(json.dumps(self.res, indent=1))
+
+
+# ---------------------------------------------------------------- damaged copies
+def damaged(profile: str, kind: str, out: Path) -> int:
+    """Build a damaged input from the stored run and re-run the check; 0 iff it FAILS."""
+    fl = Flow(profile, out)
+    d = fl.d
+    gds = d / f"{TOP}.gds"
+    base = {"drc": ["drc-magic", "drc-klayout"], "lvs-gds": ["lvs"], "lvs-netlist": ["lvs"], "sta": ["sta"]}[kind]
+    stored = json.loads((d / "result.json").read_text()) if (d / "result.json").exists() else {}
+    if not all(stored.get(b, {}).get("ok") for b in base):
+        print(f"BLOCK-DAMAGED {kind} [{profile}] NO-BASELINE (clean {'/'.join(base)} did not pass)")
+        return 1
+    if kind in ("drc", "lvs-gds"):
+        import klayout.db as db
+        ly = db.Layout()
+        ly.read(str(gds))
+        top = ly.cell(TOP)
+        dbu = ly.dbu
+        m1 = ly.layer(68, 20)
+        if kind == "drc":
+            # two met1 squares 0.05 um apart in an empty corner of the die (met1.2 spacing)
+            bb = top.bbox()
+            x, y = bb.left + int(1.0 / dbu), bb.top - int(2.0 / dbu)
+            top.shapes(m1).insert(db.Box(x, y, x + int(0.5 / dbu), y + int(0.5 / dbu)))
+            top.shapes(m1).insert(db.Box(x + int(0.55 / dbu), y, x + int(1.05 / dbu), y + int(0.5 / dbu)))
+        else:
+            # a met1 bar over the whole die height through the core: shorts signal nets and rails
+            bb = top.bbox()
+            cx = (bb.left + bb.right) // 2
+            top.shapes(m1).insert(db.Box(cx, bb.bottom, cx + int(0.14 / dbu), bb.top))
+        dg = d / f"dmg-{kind}.gds"
+        ly.write(str(dg))
+        ok = fl.drc(dg, tag=f"-dmg-{kind}") if kind == "drc" else fl.lvs(dg, tag=f"-dmg-{kind}")
+    elif kind == "lvs-netlist":
+        v = (d / "pnr" / f"{TOP}.pg.v").read_text()
+        # swap the inputs of the first two-input gate of ours (a wrong netlist)
+        m = re.search(r"wicktap__nand2_1 (\S+) \((.*?)\);", v, re.S)
+        a = re.search(r"\.A\(([^()]*)\)", m.group(2)).group(1)
+        # reconnect A to a different net: the first flop's output net
+        q = re.search(r"\.Q\(([^()]*)\)", v).group(1)
+        body = m.group(0).replace(f".A({a})", f".A({q})", 1)
+        dv = d / "dmg-netlist.v"
+        dv.write_text(v.replace(m.group(0), body, 1))
+        ok = fl.lvs(netlist=dv, tag="-dmg-netlist")
+    elif kind == "sta":
+        sdc = d / "dmg-fast.sdc"
+        sdc.write_text((HERE / "block.sdc").read_text().replace("-period 10.0", "-period 0.5"))
+        ok = fl.sta(sdc=sdc, tag="-dmg")
+    else:
+        raise SystemExit(f"unknown damage {kind}")
+    print(f"BLOCK-DAMAGED {kind} [{profile}] {'MISSED' if ok else 'CAUGHT'}")
+    return 1 if ok else 0
+
+
+# ---------------------------------------------------------------- main
+def run_all(profile: str, out: Path) -> int:
+    fl = Flow(profile, out)
+    fl.d.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    for stage in (fl.synth, fl.pnr, fl.gds):
+        if not stage():
+            break
+    else:
+        fl.drc()
+        fl.lvs()
+        fl.sta()
+        fl.figures()
+    fl.res["seconds"] = round(time.monotonic() - t0, 1)
+    fl.res["dev"] = sorted(k for k in os.environ if k.startswith("BLOCK_DEV_"))
+    fl.save()
+    for c in CHECKS:
+        if c not in fl.res:
+            print(f"BLOCK {c} FAIL [{profile}] not-run")
+    print(f"BLOCK-FLOW-COMPLETE {profile} {fl.res['seconds']}s")
+    return 0 if all(fl.res.get(c, {}).get("ok") for c in CHECKS) else 1
+
+
+def verdict(profile: str, check: str, out: Path) -> int:
+    f = out / profile / "result.json"
+    if not f.exists():
+        print(f"no result {f}")
+        return 1
+    r = json.loads(f.read_text()).get(check)
+    print(f"{check} [{profile}]: {json.dumps(r)}")
+    return 0 if r and r.get("ok") else 1
+
+
+if __name__ == "__main__":
+    a = sys.argv[1:]
+    out = Path("build/block")
+    if "--out" in a:
+        i = a.index("--out")
+        out = Path(a[i + 1])
+        del a[i:i + 2]
+    out = (REPO / out) if not out.is_absolute() else out
+    if a[:1] == ["run"]:
+        sys.exit(run_all(a[1], out))
+    if a[:1] == ["verdict"]:
+        sys.exit(verdict(a[1], a[2], out))
+    if a[:1] == ["damaged"]:
+        sys.exit(damaged(a[1], a[2], out))
+    if a[:1] == ["report"]:
+        sys.path.insert(0, str(HERE))
+        from report import write_report
+        sys.exit(write_report(out))
+    print(__doc__)
+    sys.exit(2)

@@ -1,0 +1,19 @@
+# Block flow (issue 7): tests/cases/block_top.v through synthesis .. fill .. GDS, then
+# Magic drc(full), KLayout deck, netgen LVS, OpenSTA tt/ss, once per profile.
+# flows/block/block.py does the work; each verdict is read back from its stored result.
+BLOCK_OUT := $(BUILD)/block
+BLOCK_CHECKS := synth pnr gds drc-magic drc-klayout lvs sta coverage
+# damaged copies (on the minimum run): each must make its check FAIL
+BLOCK_DAMAGE := drc lvs-gds lvs-netlist sta
+TEST_TARGETS += block
+
+.PHONY: block block-report
+block: library
+	@mkdir -p $(BLOCK_OUT) $(BUILD)/reports
+	@for p in $(PROFILES); do $(call record,block-flow-$$p,{ $(PYTHON_EXE) flows/block/block.py run $$p --out $(BLOCK_OUT) || true; } | tee $(BLOCK_OUT)/run-$$p.log && grep -q "^BLOCK-FLOW-COMPLETE $$p " $(BLOCK_OUT)/run-$$p.log); \
+	  for c in $(BLOCK_CHECKS); do $(call record,block-$$c-$$p,$(PYTHON_EXE) flows/block/block.py verdict $$p $$c --out $(BLOCK_OUT)); done; done
+	@for k in $(BLOCK_DAMAGE); do $(call record,fault-block-$$k-caught,$(PYTHON_EXE) flows/block/block.py damaged minimum $$k --out $(BLOCK_OUT)); done
+
+# rewrites reports/block.md from the stored runs
+block-report:
+	$(PYTHON_EXE) flows/block/block.py report --out $(BLOCK_OUT)

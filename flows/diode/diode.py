@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Antenna diodes: DC tests and DIODE pin capacitance on the Magic-extracted (C + coupling)
+netlists, one ngspice run per corner over every diode cell of a profile plus the kit's
+sky130_fd_sc_hd__diode_2 (extracted the same way, measured with the same bench).
+
+Usage:
+  $PYTHON_EXE flows/diode/diode.py check GDS CELLS_TXT WORKDIR REPORTS PROFILE [--expect-fail] [--table OUT.tsv]
+      the library's wicktap__diode_* cells against the limits below.  With --expect-fail
+      (damaged copies) the check passes only if some diode cell fails.  --table writes the
+      measured numbers (per cell and corner) for reports/diode.md.
+
+Bench (per cell instance; VGND = VNB = 0, VPWR = VPB = VDD; the p-well VNB is the anode):
+  * reverse leakage: DIODE held at VDD (op), I_rev = current into DIODE;
+  * forward conduction: IF = 1 mA pulled out of DIODE (op; a 1 GOhm shunt keeps a floating
+    pin solvable), VF = VNB - V(DIODE);
+  * pin capacitance: DIODE ramped 0 -> VDD in 1 ns and held, then VDD -> 0; C_rise and C_fall
+    = charge into DIODE over each 5 ns window / VDD (the Liberty-style 0..VDD average).
+Corners tt (25 C, 1.8 V) and ss (100 C, 1.6 V).
+Limits (check mode), every cell, both corners:
+  * I_rev <= LEAK_MAX = 100 pA -- an antenna diode sits on a signal net; 100 pA is the decap
+    limit and about 1/25 of an hd inv_1's leakage at ss.  (Measured: 1.8 pA at tt, which is
+    ngspice's gmin 1e-12 S x 1.8 V -- the junction itself is fA; 5-15 pA at ss 100 C.)
+  * VF(1 mA) <= VF_MAX = 1.0 V -- the diode must clamp the net within a diode drop plus the
+    model's series resistance (measured 0.87-0.92 V at tt for 1.74-0.22 um^2, less at ss);
+    a missing diode device or a lost contact leaves the pin open (1 mA x 1 GOhm = 1e6 V);
+  * C_pin >= C_MIN_PER_UM2 x junction area (ANTENNADIFFAREA from the cell's LEF):
+    1.0 fF/um^2 -- the junction must be there: the n+/p-well junction alone gives ~1.2 fF/um^2
+    of area (0..VDD average at tt, plus sidewall), the wiring of a cell without it far less.
+Units: see ngspice_units() -- the bench converts the extracted diode area/perim to um^2/um.
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+from flowlib import Check, KIT_GDS, MODELS, has_marker, run, run_magic, tcl_str  # noqa: E402
+
+CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
+IF = 1e-3
+LEAK_MAX = 100e-12
+VF_MAX = 1.0
+C_MIN_PER_UM2 = 1.0
+KIT = "sky130_fd_sc_hd__diode_2"
+END = "WICKTAP-NGSPICE-END"
+
+PEX_TCL = """\
+drc off
+gds readonly true
+gds read @GDS@
+foreach c {@CELLS@} {
+  load $c
+  select top cell
+  extract path @EXT@
+  extract do capacitance
+  extract do coupling
+  extract do adjust
+  extract all
+  ext2spice lvs
+  ext2spice format ngspice
+  ext2spice cthresh 0
+  ext2spice -p @EXT@ -o @EXT@/$c.spice
+}
+"""
+
+
+def pex(gds: Path, cells: list[str], ext: Path, wd: Path, tag: str) -> dict[str, Path]:
+    res = run_magic(PEX_TCL.replace("@GDS@", tcl_str(gds)).replace("@CELLS@", " ".join(cells))
+                    .replace("@EXT@", str(ext)), wd, f"pex_{tag}")
+    if not has_marker(res.log):
+        raise SystemExit(f"Magic extraction died, see {res.log_path}")
+    # ext2spice writes nothing (and says nothing) without the .ext: check both files.
+    return {c: ext / f"{c}.spice" for c in cells if (ext / f"{c}.ext").exists() and (ext / f"{c}.spice").exists()}
+
+
+def extract(gds: Path, cells: list[str], wd: Path) -> dict[str, Path]:
+    ext = (wd / "ext").resolve(); ext.mkdir(parents=True, exist_ok=True)
+    for f in ext.glob("*"):
+        f.unlink()
+    nets = pex(gds.resolve(), cells, ext, wd, "lib")
+    nets.update(pex(KIT_GDS, [KIT], ext, wd, "kit"))
+    return nets
+
+
+def ports_of(net: Path) -> list[str]:
+    return next(l.split()[2:] for l in net.read_text().splitlines() if l.lower().startswith(".subckt"))
+
+
+DIODE_RE = re.compile(r"^(X\S*\s+\S+\s+\S+\s+sky130_fd_pr__diode_\S+)(.*)$")
+
+
+def ngspice_units(text: str) -> str:
+    """Magic (and the kit spice) write a diode's area in um^2 x 1e12 and perim in um x 1e6
+    (`area=4.347e+11 perim=2.64e+06`, meant as pico/micro-scaled um under `.option scale=1u`),
+    but ngspice-45 does not apply `scale` to a diode's area/perim: taken literally the junction is
+    1e12 x too large (mA leakage).  The models take um^2 and um (the PDK's own diode test uses
+    area=1.0), so the bench converts: area x 1e-12, perim x 1e-6.  Nothing else is changed."""
+    out = []
+    for line in text.splitlines():
+        m = DIODE_RE.match(line)
+        if m:
+            def conv(k, f):
+                return lambda mm: f"{k}={float(mm.group(1)) * f:.6g}"
+            rest = re.sub(r"\barea=(\S+)", conv("area", 1e-12), m.group(2))
+            rest = re.sub(r"\bperim=(\S+)", conv("perim", 1e-6), rest)
+            line = m.group(1) + rest
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def spice(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[str, float]]:
+    """One ngspice run over every netlist: leak (A), vf (V), c_rise/c_fall (fF)."""
+    temp, vdd = CORNERS[corner]
+    wd.mkdir(parents=True, exist_ok=True)
+    names = sorted(nets)
+    deck = [f"* antenna diodes: leakage, forward, pin C; corner {corner}", f".lib {MODELS} {corner}",
+            f".temp {temp}", f"Vdd vdd 0 dc {vdd}"]
+    for n in names:
+        deck.append(ngspice_units(nets[n].read_text()))
+    for k, n in enumerate(names):
+        ports = ports_of(nets[n])
+        for tag, node in (("r", f"r{k}"), ("f", f"f{k}"), ("c", f"c{k}")):
+            conn = {"DIODE": node, "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+            deck.append(f"X{tag}{k} {' '.join(conn[p] for p in ports)} {n}")
+        deck.append(f"Vr{k} r{k} 0 dc {vdd}")
+        deck.append(f"If{k} f{k} 0 dc {IF}")
+        deck.append(f"Rf{k} f{k} 0 1e9")
+        deck.append(f"Vc{k} c{k} 0 dc 0 pwl(0 0 1n {vdd} 5n {vdd} 6n 0 10n 0)")
+    ctl = [".control", "set noaskquit", "op"]
+    for k in range(len(names)):
+        ctl += [f"let lk{k} = -i(Vr{k})", f"let vf{k} = -v(f{k})"]
+    ctl.append("tran 10p 10n")
+    for k in range(len(names)):
+        ctl.append(f"meas tran qr{k} integ i(Vc{k}) from=0 to=5n")
+        ctl.append(f"meas tran qf{k} integ i(Vc{k}) from=5n to=10n")
+    for k in range(len(names)):
+        ctl.append(f'echo "DIO {k} $&op1.lk{k} $&op1.vf{k} $&qr{k} $&qf{k}"')
+    ctl += [f'echo "{END}"', ".endc", ".end"]
+    (wd / "deck.sp").write_text("\n".join(deck + ctl) + "\n")
+    res = run(["ngspice", "-b", "deck.sp"], wd / "ngspice.log", cwd=wd, timeout=900)
+    if END not in res.log:
+        raise SystemExit(f"ngspice ({corner}) did not finish, see {wd}/ngspice.log")
+    out = {}
+    num = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
+    for m in re.finditer(rf"^DIO (\d+) {num} {num} {num} {num}\s*$", res.log, re.M):
+        out[names[int(m.group(1))]] = {
+            "leak": float(m.group(2)), "vf": float(m.group(3)),
+            # i(Vc) is the current out of the source's + node into the source: charge into DIODE = -integ
+            "c_rise": -float(m.group(4)) / vdd * 1e15, "c_fall": float(m.group(5)) / vdd * 1e15}
+    return out
+
+
+def lef_area(lef: Path) -> float:
+    m = re.search(r"ANTENNADIFFAREA\s+([\d.]+)", lef.read_text()) if lef.exists() else None
+    return float(m.group(1)) if m else 0.0
+
+
+def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
+    expect_fail = "--expect-fail" in flags
+    table = Path(flags[flags.index("--table") + 1]) if "--table" in flags else None
+    prof_dir = Path(cells_txt).parent
+    cells = [c for c in Path(cells_txt).read_text().split() if "__diode_" in c]
+    chk = Check("spice", "diode", "dc-cap" + ("-fault" if expect_fail else ""), profile)
+    if not cells:
+        chk.errors = 1; chk.detail.append("no diode cells listed")
+        return chk.finish(Path(reports))
+    wd = Path(workdir)
+    nets = extract(Path(gds), cells, wd)
+    sim = {c: spice(nets, c, wd / f"spice_{c}") for c in CORNERS}
+    bad = 0
+    rows = ["cell\tprofile\tcorner\tarea_um2\tleak_A\tvf_V\tc_rise_fF\tc_fall_fF\tc_fF"]
+    for c in cells + [KIT]:
+        area = lef_area(prof_dir / f"{c}.lef") if c != KIT else 0.4347
+        errs, parts = [], []
+        for k in CORNERS:
+            d = sim[k].get(c)
+            if c not in nets or d is None:
+                errs.append(f"{k}: no extracted netlist or no simulation result")
+                continue
+            cp = (d["c_rise"] + d["c_fall"]) / 2
+            rows.append(f"{c}\t{profile}\t{k}\t{area:.4f}\t{d['leak']:.3e}\t{d['vf']:.4f}\t{d['c_rise']:.4f}\t{d['c_fall']:.4f}\t{cp:.4f}")
+            parts.append(f"{k}: I_rev={d['leak']:.2e} A VF(1mA)={d['vf']:.3f} V C={cp:.3f} fF "
+                         f"(rise {d['c_rise']:.3f} fall {d['c_fall']:.3f})")
+            if c == KIT:
+                continue
+            if not abs(d["leak"]) <= LEAK_MAX:
+                errs.append(f"{k}: I_rev {d['leak']:.3e} A > {LEAK_MAX:.0e} A")
+            if not d["vf"] <= VF_MAX:
+                errs.append(f"{k}: VF {d['vf']:.4g} V > {VF_MAX} V at {IF * 1e3:g} mA")
+            if not (area > 0 and cp >= C_MIN_PER_UM2 * area):
+                errs.append(f"{k}: C {cp:.3f} fF < {C_MIN_PER_UM2} fF/um^2 x {area:.4f} um^2")
+        if c != KIT:
+            bad += bool(errs)
+        chk.detail.append(f"{c}{' (kit, reference)' if c == KIT else ''} area={area:.4f} um^2: " + "; ".join(parts)
+                          + (" FAIL: " + "; ".join(errs) if errs else (" ok" if c != KIT else "")))
+    if table:
+        table.parent.mkdir(parents=True, exist_ok=True)
+        table.write_text("\n".join(rows) + "\n")
+    if expect_fail:
+        chk.errors = 0 if bad else 1
+        chk.detail.append(f"damaged copy: {bad} of {len(cells)} cells failed ({'CAUGHT' if bad else 'MISSED'})")
+    else:
+        chk.errors = bad
+    chk.ok = True
+    return chk.finish(Path(reports))
+
+
+if __name__ == "__main__":
+    mode, *args = sys.argv[1:]
+    sys.exit({"check": check}[mode](*args))

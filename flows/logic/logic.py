@@ -1,0 +1,717 @@
+#!/usr/bin/env python3
+"""Release 3a proof of the spare logic cells on Magic-extracted netlists (with parasitics).
+
+Usage ($PYTHON_EXE):
+  logic.py func    BUILD/PROFILE WORK PROFILE [--gds G] [--cells a,b] [--expect-fail]
+      Magic PEX (C+RC, the flows/spice recipe) of every logic cell, then one ngspice run per
+      corner (tt 25 C 1.8 V, ss 100 C 1.6 V) over all cells (RC netlists) driving every input
+      combination (2 ns ramps, 20 ns holds); each settled Y must equal the Verilog model of
+      BUILD/PROFILE/wicktap.v simulated in Icarus and lie within SWING (10 %) of the rails.
+  logic.py delays  BUILD/PROFILE WORK PROFILE TSV [--gds G] [--expect-fail]
+      re-measures the tt delays per arc at the specify point (RC netlist, ideal ramp of
+      0.0531 ns 20-80 %, 9.52 fF) and compares them with the committed TSV (TOL 10 %).
+  logic.py specify BUILD/PROFILE PROFILE TSV [--vfile V]   the Verilog carries the TSV delays
+  logic.py compare MEASURED.tsv TSV PROFILE   (a committed table vs the last re-measurement)
+  logic.py damage  KIND IN.gds OUT.gds CELL     (KIND: swap_a1_b1 | cut_series | only_contact)
+  logic.py report  BUILD WORK OUT.md [--tsv TSV]
+      the full bench on both profiles and the nearest kit cells (extracted from the kit GDS with
+      the same recipe): area, input C, delays, slews, energy at 9.52 fF and at FO4 (4 x own
+      input C); writes OUT.md and (with --tsv) the specify delays.
+Every command prints LOGIC-<CMD> PASS|FAIL and LOGIC-COMPLETE; exit 0 only on PASS
+(with --expect-fail: only when the check FAILED for a reason other than a broken tool run).
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import pickle
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "lib"))
+from flowlib import KIT_GDS, MODELS, PDK, REPO, SPINIT, has_marker, run, run_magic, tcl_str  # noqa: E402
+
+CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
+SWING = 0.10                 # settled Y within 10 % of VDD from its rail
+TOL = 0.10                   # committed specify delay vs re-measured
+SLEW = 0.0531329e-9          # kit reference input slew (20-80 %), Liberty index_1[2]
+LOAD_REF = 9.5206e-15        # kit reference load (kit-figures.md)
+RAMP = SLEW / 0.6            # ideal linear 0-100 % ramp with that 20-80 % slew
+KIT_LEF = PDK / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_OF = {"inv": "inv", "nand2": "nand2", "nor2": "nor2", "aoi21": "a21oi", "oai21": "o21ai"}
+END = "WICKTAP-NGSPICE-END"
+POWER = ("VPWR", "VGND", "VPB", "VNB")
+
+
+# ------------------------------------------------------------------ cells and functions
+def gate_stems() -> list[str]:
+    """Stems of the Func enum (crates/cells/src/gate.rs, fn stem)."""
+    src = (REPO / "crates/cells/src/gate.rs").read_text()
+    body = src[src.index("fn stem("):]
+    body = body[:body.index("\n    }\n")]
+    return re.findall(r'=>\s*"(\w+)"', body)
+
+
+def stem_of(cell: str) -> str:
+    m = re.match(r"^(?:wicktap|sky130_fd_sc_hd)__(\w+?)_(\d+)$", cell)
+    return m.group(1) if m else ""
+
+
+def verilog_modules(vfile: Path) -> dict[str, dict]:
+    """module -> {inputs: [...], expr: str|None} from a functional Verilog library."""
+    mods = {}
+    for m in re.finditer(r"module\s+(\w+)\s*\((.*?)endmodule", vfile.read_text(), re.S):
+        body = m.group(2)
+        ins = re.findall(r"^\s*input\s+(\w+)\s*;", body, re.M)
+        ex = re.search(r"assign\s+Y\s*=\s*(.*?);", body)
+        mods[m.group(1)] = {"inputs": ins, "expr": ex.group(1) if ex else None}
+    return mods
+
+
+def logic_cells(prof: Path, only: list[str] | None = None) -> tuple[list[str], dict]:
+    cells = [c.strip() for c in (prof / "cells.txt").read_text().split()]
+    stems = set(gate_stems())
+    mods = verilog_modules(prof / "wicktap.v")
+    sel = [c for c in cells if stem_of(c) in stems and c in mods and mods[c]["expr"]]
+    if only:
+        sel = [c for c in sel if c in only]
+    return sel, mods
+
+
+def ev(expr: str, env: dict[str, int]) -> int:
+    """Evaluate a Verilog ~ & | expression (used only to pick sensitizing side inputs; the
+    functional check's expected values come from Icarus)."""
+    py = expr.replace("~", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(py, {}, {k: bool(v) for k, v in env.items()})))
+
+
+def arcs(inputs: list[str], expr: str) -> list[tuple[str, dict[str, int]]]:
+    """Per input: the first side-input assignment (binary order of the other pins) that makes
+    Y follow the input."""
+    out = []
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        for k in range(2 ** len(others)):
+            side = {p: (k >> (len(others) - 1 - i)) & 1 for i, p in enumerate(others)}
+            if ev(expr, {**side, pin: 0}) != ev(expr, {**side, pin: 1}):
+                out.append((pin, side)); break
+    return out
+
+
+# ------------------------------------------------------------------ Magic PEX (many cells, one process)
+PEX_CELL = """\
+load @CELL@
+select top cell
+file mkdir @EXT@
+extract path @EXT@
+extract do capacitance
+extract do coupling
+extract do resistance
+extract do adjust
+extract all
+ext2spice lvs
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -p @EXT@ -o @OUTC@
+ext2sim labels on
+ext2sim -p @EXT@ -o @SIM@
+extresist tolerance 10
+extresist all
+ext2spice extresist on
+ext2spice -p @EXT@ -o @OUTRC@
+ext2spice extresist off
+puts "PEX-DONE @CELL@"
+"""
+
+
+def pex(gds: Path, cells: list[str], wd: Path) -> tuple[dict[str, Path], list[str]]:
+    """Extract every cell; returns {cell: rc netlist} and a list of errors."""
+    wd = wd.resolve(); wd.mkdir(parents=True, exist_ok=True)
+    script = ["drc off", "gds readonly true", f"gds read {tcl_str(gds.resolve())}"]
+    outs = {}
+    for c in cells:
+        d = wd / c; shutil.rmtree(d, ignore_errors=True); d.mkdir()
+        outs[c] = (d / f"{c}_c.spice", d / f"{c}_rc.spice")
+        script.append(PEX_CELL.replace("@CELL@", c).replace("@EXT@", tcl_str(d / "ext"))
+                      .replace("@SIM@", tcl_str(d / "ext" / f"{c}.sim"))
+                      .replace("@OUTC@", tcl_str(outs[c][0])).replace("@OUTRC@", tcl_str(outs[c][1])))
+    res = run_magic("\n".join(script), wd, "pex")
+    errs = [] if has_marker(res.log) else [f"Magic end marker missing ({res.log_path})"]
+    got = {}
+    for c, (pc, prc) in outs.items():
+        for p in (pc, prc):
+            t = p.read_text() if p.exists() else ""
+            if not any(l.startswith("X") for l in t.splitlines()):
+                errs.append(f"{p.name}: missing or no devices")
+        got[c] = prc
+    return got, errs
+
+
+def subckt(path: Path, cell: str, new: str) -> tuple[str, list[str]]:
+    out, ports = [], None
+    for line in path.read_text().splitlines():
+        f = line.split()
+        if f and f[0].lower() == ".subckt" and f[1] == cell:
+            ports = f[2:]; line = " ".join([".subckt", new] + ports)
+        out.append(line)
+    if ports is None:
+        raise RuntimeError(f"{path}: no .subckt {cell}")
+    return "\n".join(out) + "\n", ports
+
+
+def ngspice(deck: list[str], wd: Path, name: str):
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    shutil.copy(SPINIT, wd / ".spiceinit")
+    res = run(["ngspice", "-b", f"{name}.sp"], wd / f"{name}.log", cwd=wd, timeout=900)
+    return res, END in res.log
+
+
+def read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:])
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+
+
+def include_cell(deck: list[str], net: Path, cell: str, tag: str, wd: Path) -> list[str]:
+    text, ports = subckt(net, cell, tag)
+    (wd / f"{tag}.spice").write_text(text)
+    deck.append(f".include {wd / (tag + '.spice')}")
+    return ports
+
+
+# ------------------------------------------------------------------ functional check
+STEP, EDGE, LOAD_F = 20e-9, 2e-9, 5e-15
+
+
+def icarus(vfile: Path, cells: list[str], mods: dict, wd: Path) -> tuple[dict, list[str]]:
+    """Expected Y per (cell, combination index) from the Verilog models."""
+    wd.mkdir(parents=True, exist_ok=True)
+    tb = ["`timescale 1ns / 1ps", "module tb_logic;"]
+    body = []
+    for i, c in enumerate(cells):
+        ins = mods[c]["inputs"]
+        tb.append(f"    reg [{len(ins) - 1}:0] in{i}; wire y{i};")
+        conn = ", ".join(f".{p}(in{i}[{len(ins) - 1 - j}])" for j, p in enumerate(ins))
+        tb.append(f"    {c} u{i} ({conn}, .Y(y{i}));")
+        body.append(f"        for (k = 0; k < {2 ** len(ins)}; k = k + 1) begin in{i} = k; #10; "
+                    f"$display(\"EXP {c} %0d %b\", k, y{i}); end")
+    tb += ["    integer k;", "    initial begin"] + body + ['        $display("TB-LOGIC-END");', "        $finish;",
+                                                          "    end", "endmodule"]
+    (wd / "tb_logic.v").write_text("\n".join(tb) + "\n")
+    errs = []
+    r = run(["iverilog", "-g2012", "-o", str(wd / "tb_logic.vvp"), str(vfile), str(wd / "tb_logic.v")],
+            wd / "iverilog.log")
+    if r.rc != 0:
+        return {}, [f"iverilog failed: {r.log[-400:]}"]
+    r = run(["vvp", "-n", str(wd / "tb_logic.vvp")], wd / "vvp.log")
+    if "TB-LOGIC-END" not in r.log:
+        errs.append("vvp: no end marker")
+    exp = {(c, int(k)): v for c, k, v in re.findall(r"^EXP (\S+) (\d+) (\S+)$", r.log, re.M)}
+    return exp, errs
+
+
+def func_corner(corner: str, nets: dict[str, Path], cells: list[str], mods: dict, exp: dict,
+                wd: Path, profile: str) -> tuple[list[str], list[str]]:
+    temp, vdd = CORNERS[corner]
+    wd = wd / corner; wd.mkdir(parents=True, exist_ok=True)
+    nmax = max(len(mods[c]["inputs"]) for c in cells)
+    tstop = STEP * 2 ** nmax
+    deck = [f"* wicktap logic cells, all input combinations, {profile} {corner} {temp}C VDD={vdd}",
+            f".lib {MODELS} {corner}", f".temp {temp}", f"Vdd vdd 0 {vdd}"]
+    probes, errs = [], []
+    for i, c in enumerate(cells):
+        tag = f"{c}__rc"
+        ports = include_cell(deck, nets[c], c, tag, wd)
+        ins = mods[c]["inputs"]
+        conn = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd", "Y": f"y{i}"}
+        for j, p in enumerate(ins):
+            conn[p] = f"in{i}_{p}"
+            bits = [(k >> (len(ins) - 1 - j)) & 1 for k in range(2 ** len(ins))]
+            pts = ["0", f"{bits[0] * vdd}"]
+            for k in range(1, len(bits)):
+                t0 = k * STEP
+                pts += [f"{t0:.4e}", f"{bits[k - 1] * vdd}", f"{t0 + EDGE:.4e}", f"{bits[k] * vdd}"]
+            deck.append(f"V{i}_{p} in{i}_{p} 0 PWL({' '.join(pts)})")
+        if set(ports) != set(conn):
+            errs.append(f"{c}: extracted ports {ports} != {sorted(conn)}"); continue
+        deck.append(f"X{i} {' '.join(conn[p] for p in ports)} {tag}")
+        deck.append(f"CL{i} y{i} 0 {LOAD_F}")
+        probes.append((i, c))
+    vecs = " ".join(f"v(y{i})" for i, _ in probes)
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             f"tran 0.1n {tstop:.4e} 0 0.1n", f"wrdata func.dat {vecs}", f'echo "{END}"', ".endc", ".end"]
+    res, ok = ngspice(deck, wd, "func")
+    if not ok or not (wd / "func.dat").exists():
+        return errs + [f"ngspice {corner}: no end marker / data ({res.log_path})"], []
+    d = read_wrdata(wd / "func.dat")
+    t = d["time"]
+    rows = []
+    for i, c in probes:
+        n = len(mods[c]["inputs"])
+        y = d[f"v(y{i})"]
+        bad, his, los = [], [], []
+        for k in range(2 ** n):
+            ts = (k + 1) * STEP - 0.5e-9
+            v = float(np.interp(ts, t, y))
+            want = exp.get((c, k))
+            if want not in ("0", "1"):
+                bad.append(f"k={k}: Verilog gives {want!r}"); continue
+            (his if want == "1" else los).append(v)
+            ok_v = v >= (1 - SWING) * vdd if want == "1" else v <= SWING * vdd
+            if not ok_v:
+                bad.append(f"in={k:0{n}b} Y={v:.3f}V Verilog={want}")
+        rows.append(f"| {c} | {corner} | {2 ** n} | {min(his, default=math.nan):.4f} | "
+                    f"{max(los, default=math.nan) * 1e3:.2f} | {'PASS' if not bad else 'FAIL: ' + '; '.join(bad[:4])} |")
+        if bad:
+            errs.append(f"{c} {corner}: " + "; ".join(bad[:4]))
+    return errs, rows
+
+
+def cmd_func(a) -> int:
+    t0 = time.monotonic()
+    prof = Path(a.prof); wd = Path(a.work).resolve()
+    cells, mods = logic_cells(prof, a.cells.split(",") if a.cells else None)
+    errs, broken = [], []
+    if not cells:
+        broken.append("no logic cells found")
+    gds = Path(a.gds) if a.gds else prof / "wicktap.gds"
+    nets, perr = pex(gds, cells, wd / "pex")
+    broken += [e for e in perr if "marker" in e]
+    errs += [e for e in perr if "marker" not in e]
+    exp, ierr = icarus(prof / "wicktap.v", cells, mods, wd / "icarus")
+    broken += ierr
+    good = [c for c in cells if nets.get(c) and nets[c].exists()]
+    if not good:
+        broken.append("no extracted netlist")
+        return verdict("FUNC", a, errs, broken, t0, "nothing simulated")
+    rows = [f"| cell | corner | combinations | lowest Y high V | highest Y low mV | result (swing: within "
+            f"{SWING * 100:g} % of the rails, value = Icarus) |", "|---|---|---|---|---|---|"]
+    with ThreadPoolExecutor(2) as ex:
+        futs = [ex.submit(func_corner, k, nets, good, mods, exp, wd, a.profile) for k in CORNERS]
+        for f in futs:
+            e, r = f.result()
+            broken += [x for x in e if x.startswith("ngspice")]
+            errs += [x for x in e if not x.startswith("ngspice")]
+            rows += r
+    (wd / "func.md").write_text("\n".join(rows) + "\n")
+    print("\n".join(rows))
+    return verdict("FUNC", a, errs, broken, t0, f"{len(cells)} cells x {len(CORNERS)} corners")
+
+
+def verdict(name, a, errs, broken, t0, what) -> int:
+    for e in broken + errs:
+        print(f"  {'BROKEN' if e in broken else 'ERROR'}: {e}")
+    failed = bool(errs or broken)
+    print(f"LOGIC-{name} {a.profile} {what}: errors={len(errs)} broken={len(broken)} "
+          f"{'FAIL' if failed else 'PASS'} ({time.monotonic() - t0:.1f}s)")
+    print("LOGIC-COMPLETE")
+    if a.expect_fail:
+        ok = bool(errs) and not broken
+        print(f"EXPECT-FAIL {'CAUGHT' if ok else 'MISSED'}")
+        return 0 if ok else 1
+    return 1 if failed else 0
+
+
+# ------------------------------------------------------------------ timing bench
+T1, T2, TEND = 0.3e-9, 3.3e-9, 6.3e-9    # input rises at T1, falls at T2
+
+
+def timing_deck(jobs: list[dict], corner: str, wd: Path, name: str) -> dict[str, dict]:
+    """jobs: {key, cell, net, inputs, pin, side, load}. One ngspice run; returns key -> figures."""
+    temp, vdd = CORNERS[corner]
+    wd.mkdir(parents=True, exist_ok=True)
+    deck = [f"* wicktap logic timing bench {name}: {corner} {temp}C VDD={vdd}, ideal ramp "
+            f"{RAMP * 1e12:.1f} ps 0-100 % ({SLEW * 1e12:.1f} ps 20-80 %)",
+            f".lib {MODELS} {corner}", f".temp {temp}", f"Vdd vdd 0 {vdd}"]
+    seen = {}
+    vecs = []
+    for i, j in enumerate(jobs):
+        c = j["cell"]
+        if c not in seen:
+            seen[c] = include_cell(deck, j["net"], c, f"{c}__t", wd)
+        ports = seen[c]
+        conn = {"VGND": "0", "VNB": "0", "VPWR": f"vd{i}", "VPB": f"vd{i}", "Y": f"y{i}"}
+        for p in j["inputs"]:
+            if p == j["pin"]:
+                conn[p] = f"a{i}"
+            else:
+                conn[p] = "vdd" if j["side"][p] else "0"
+        if set(ports) != set(conn):
+            raise RuntimeError(f"{c}: ports {ports} vs {sorted(conn)}")
+        deck += [f"Vm{i} vdd vd{i} 0",
+                 f"Va{i} a{i} 0 PWL(0 0 {T1:.4e} 0 {T1 + RAMP:.4e} {vdd} {T2:.4e} {vdd} {T2 + RAMP:.4e} 0)",
+                 f"X{i} {' '.join(conn[p] for p in ports)} {c}__t",
+                 f"CL{i} y{i} 0 {j['load']:.5e}"]
+        vecs += [f"v(y{i})", f"i(Vm{i})", f"i(Va{i})"]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+             f"tran 1p {TEND:.4e} 0 2p", f"wrdata tim.dat v(a0) {' '.join(vecs)}", f'echo "{END}"', ".endc", ".end"]
+    res, ok = ngspice(deck, wd, name)
+    if not ok or not (wd / "tim.dat").exists():
+        raise RuntimeError(f"ngspice {name}: no end marker / data ({res.log_path})")
+    d = read_wrdata(wd / "tim.dat")
+    t = d["time"]
+    out = {}
+    for i, j in enumerate(jobs):
+        y, im, ia = d[f"v(y{i})"], d[f"i(vm{i})"], d[f"i(va{i})"]
+        tin_r, tin_f = T1 + RAMP / 2, T2 + RAMP / 2
+        r = {"load": j["load"]}
+        r["fall"] = cross(t, y, vdd / 2, T1, T2, falling=True) - tin_r     # input rise -> Y fall
+        r["rise"] = cross(t, y, vdd / 2, T2, TEND, falling=False) - tin_f
+        r["slew_f"] = cross(t, y, 0.2 * vdd, T1, T2, True) - cross(t, y, 0.8 * vdd, T1, T2, True)
+        r["slew_r"] = cross(t, y, 0.8 * vdd, T2, TEND, False) - cross(t, y, 0.2 * vdd, T2, TEND, False)
+        # supply energy (VPWR+VPB): output-fall window and output-rise window
+        r["e_f"] = vdd * integ(t, im, T1 - 0.1e-9, T2 - 0.1e-9)
+        r["e_r"] = vdd * integ(t, im, T2 - 0.1e-9, TEND)
+        # input charge from the ramp source (ngspice: source current flows + -> -)
+        q_r = -integ(t, ia, T1 - 0.05e-9, T2 - 0.1e-9)
+        q_f = integ(t, ia, T2 - 0.05e-9, TEND)
+        r["cin"] = (q_r + q_f) / 2 / vdd
+        r["vend_lo"] = float(np.interp(T2 - 0.05e-9, t, y))
+        r["vend_hi"] = float(y[-1])
+        out[j["key"]] = r
+    return out
+
+
+def cross(t, y, level, t0, t1, falling: bool) -> float:
+    m = (t >= t0) & (t <= t1)
+    tt, yy = t[m], y[m]
+    s = (yy - level)
+    idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0] if falling else np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    if len(idx) == 0:
+        return math.nan
+    k = idx[0]
+    return float(tt[k] + (level - yy[k]) * (tt[k + 1] - tt[k]) / (yy[k + 1] - yy[k]))
+
+
+def integ(t, v, t0, t1) -> float:
+    m = (t >= t0) & (t <= t1)
+    return float(np.trapezoid(v[m], t[m]))
+
+
+def jobs_for(cells: list[str], mods: dict, nets: dict, loads) -> list[dict]:
+    """loads: callable(cell, pin) -> farad."""
+    jobs = []
+    for c in cells:
+        ins, expr = mods[c]["inputs"], mods[c]["expr"]
+        for pin, side in sorted(arcs(ins, expr)):
+            jobs.append({"key": (c, pin), "cell": c, "net": nets[c], "inputs": ins, "pin": pin,
+                         "side": side, "load": loads(c, pin)})
+    return jobs
+
+
+def read_tsv(p: Path) -> dict:
+    out = {}
+    for line in p.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        f = line.split("\t")
+        if f[0] == "profile":
+            continue
+        out[(f[0], f[1], f[2])] = (float(f[3]), float(f[4]), f[3].strip(), f[4].strip())
+    return out
+
+
+def cmd_delays(a) -> int:
+    t0 = time.monotonic()
+    prof = Path(a.prof); wd = Path(a.work).resolve()
+    cells, mods = logic_cells(prof)
+    errs, broken = [], []
+    nets, perr = pex(Path(a.gds) if a.gds else prof / "wicktap.gds", cells, wd / "pex")
+    if perr:
+        broken += perr
+    try:
+        res = timing_deck(jobs_for(cells, mods, nets, lambda c, p: LOAD_REF), "tt", wd / "tt", "delays")
+    except Exception as e:  # noqa: BLE001
+        broken.append(str(e)); res = {}
+    meas = wd / "measured.tsv"
+    meas.write_text("profile\tcell\tpin\trise_ns\tfall_ns\n" + "".join(
+        f"{a.profile}\t{c}\t{pin}\t{r['rise'] * 1e9:.4f}\t{r['fall'] * 1e9:.4f}\n" for (c, pin), r in res.items()))
+    e2, rows = compare(read_tsv(meas) if res else {}, Path(a.tsv), a.profile)
+    print("\n".join(rows))
+    (wd / "delays.md").write_text("\n".join(rows) + "\n")
+    return verdict("DELAYS", a, errs + e2, broken, t0, f"{len(res)} arcs, tol {TOL * 100:g} %")
+
+
+def compare(meas: dict, tsv_path: Path, profile: str) -> tuple[list[str], list[str]]:
+    """Committed TSV vs re-measured delays: every measured arc committed, |diff| <= TOL."""
+    tsv = read_tsv(tsv_path)
+    errs = []
+    rows = ["| cell | arc | committed rise/fall ns | measured rise/fall ns | diff % | result |",
+            "|---|---|---|---|---|---|"]
+    for key, (mr, mf, *_) in meas.items():
+        c, pin = key[1], key[2]
+        if key not in tsv:
+            errs.append(f"{c} {pin}->Y: no committed delay in {tsv_path}"); continue
+        cr, cf = tsv[key][:2]
+        dif = [abs(cr - mr) / mr if mr == mr else math.inf, abs(cf - mf) / mf if mf == mf else math.inf]
+        bad = max(dif) > TOL or min(cr, cf) <= 0
+        if bad:
+            errs.append(f"{c} {pin}->Y committed {cr:.4f}/{cf:.4f} measured {mr:.4f}/{mf:.4f} ns")
+        rows.append(f"| {c} | {pin}->Y | {cr:.4f} / {cf:.4f} | {mr:.4f} / {mf:.4f} | "
+                    f"{dif[0] * 100:.1f} / {dif[1] * 100:.1f} | {'FAIL' if bad else 'PASS'} |")
+    stale = [k for k in tsv if k[0] == profile and k not in meas]
+    errs += [f"{k[1]} {k[2]}: committed but not a measured arc" for k in stale]
+    if not meas:
+        errs.append("nothing measured")
+    return errs, rows
+
+
+def cmd_compare(a) -> int:
+    t0 = time.monotonic()
+    errs, rows = compare(read_tsv(Path(a.measured)), Path(a.tsv), a.profile)
+    print("\n".join(rows))
+    return verdict("COMPARE", a, errs, [], t0, f"{a.tsv} vs {a.measured}")
+
+
+def cmd_specify(a) -> int:
+    """The built Verilog carries exactly the committed delays of every logic cell's arcs."""
+    t0 = time.monotonic()
+    prof = Path(a.prof)
+    cells, mods = logic_cells(prof)
+    tsv = read_tsv(Path(a.tsv))
+    errs = []
+    vtext = Path(a.vfile or prof / "wicktap.v").read_text()
+    n = 0
+    for c in cells:
+        m = re.search(rf"module {c} .*?endmodule", vtext, re.S)
+        body = m.group(0) if m else ""
+        got = re.findall(r"^\s*\((\w+) => Y\) = \(([^:]+):\2:\2, ([^:]+):\3:\3\);", body, re.M)
+        want = [(pin, v[2], v[3]) for (p, cc, pin), v in tsv.items() if p == a.profile and cc == c]
+        pins = sorted(p for p, _ in arcs(mods[c]["inputs"], mods[c]["expr"]))
+        if sorted(w[0] for w in want) != pins:
+            errs.append(f"{c}: table arcs {sorted(w[0] for w in want)} != cell inputs {pins}")
+        if sorted(got) != sorted(want):
+            errs.append(f"{c}: Verilog specify {sorted(got)} != table {sorted(want)}")
+        if any(float(r) <= 0 or float(f) <= 0 for _, r, f in got):
+            errs.append(f"{c}: zero delay in specify")
+        n += len(got)
+    return verdict("SPECIFY", a, errs, [], t0, f"{len(cells)} cells, {n} paths")
+
+
+# ------------------------------------------------------------------ damage
+def cmd_damage(a) -> int:
+    import klayout.db as db
+    ly = db.Layout(); ly.read(a.inp)
+    cell = ly.cell(a.cell)
+    if cell is None:
+        print(f"DAMAGE {a.cell}: not in {a.inp}"); return 1
+    lab = ly.layer(67, 5)
+    diff, poly, licon = (ly.layer(*x) for x in ((65, 20), (66, 20), (66, 44)))
+    what = ""
+    if a.kind == "swap_a1_b1":
+        n = 0
+        for s in cell.shapes(lab).each():
+            if s.is_text() and s.text.string in ("A1", "B1"):
+                t = s.text.dup(); t.string = "B1" if t.string == "A1" else "A1"; s.text = t; n += 1
+        what = f"{n} labels A1<->B1 swapped (pin shapes keep their place)"
+        ok = n >= 2
+    elif a.kind == "cut_series":
+        # the N row (below y=1000): the diffusion between the two gates that has no licon
+        dr = db.Region(cell.begin_shapes_rec(diff)) & db.Region(db.Box(-1000, -1000, 100000, 1000))
+        gates = (db.Region(cell.begin_shapes_rec(poly)) & dr).merged()
+        xs = sorted((g.bbox().left, g.bbox().right) for g in gates.each())
+        lic = db.Region(cell.begin_shapes_rec(licon))
+        ok = False
+        for (l0, r0), (l1, r1) in zip(xs, xs[1:]):
+            gap = db.Region(db.Box(r0, -1000, l1, 1000)) & dr
+            if not gap.is_empty() and (lic & gap.sized(0)).is_empty():
+                cut = db.Region(db.Box(r0 + 20, -1000, l1 - 20, 1000))
+                for li in (diff,):
+                    r = db.Region(cell.shapes(li)) - cut
+                    cell.shapes(li).clear(); cell.shapes(li).insert(r)
+                what = f"N diffusion cut between gates at x={r0}..{l1} nm"; ok = True; break
+    elif a.kind == "only_contact":
+        # the single licon on the output's N-side diffusion (minimum profile: one cut per node)
+        lic = db.Region(cell.shapes(licon))
+        dr = db.Region(cell.begin_shapes_rec(diff)) - db.Region(cell.begin_shapes_rec(poly))
+        ok = False
+        for isl in dr.merged().each():
+            hits = lic & db.Region(isl)
+            if hits.count() == 1 and isl.bbox().top < 1000:
+                ys = [s.text for s in cell.shapes(lab).each() if s.is_text()]
+                r = lic - hits
+                cell.shapes(licon).clear(); cell.shapes(licon).insert(r)
+                b = next(hits.each()).bbox()
+                what = f"the only licon of an N diffusion node removed at ({b.left},{b.bottom})"; ok = True; break
+    else:
+        print(f"unknown damage {a.kind}"); return 1
+    ly.write(a.out)
+    print(f"DAMAGE {a.kind} {a.cell}: {what or 'nothing to damage'} -> {a.out}")
+    return 0 if ok else 1
+
+
+# ------------------------------------------------------------------ report
+def lef_area(lef: Path, cell: str) -> float:
+    m = re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def kit_name(cell: str) -> str:
+    m = re.match(r"wicktap__(\w+?)_(\d+)$", cell)
+    return f"sky130_fd_sc_hd__{KIT_OF[m.group(1)]}_{m.group(2)}"
+
+
+def bench(nets, cells, mods, wd: Path, name: str) -> tuple[dict, dict]:
+    """Pass 1 at 9.52 fF (input C too), pass 2 at FO4 = 4 x own input C of the pin."""
+    p1 = timing_deck(jobs_for(cells, mods, nets, lambda c, p: LOAD_REF), "tt", wd / f"{name}-ref", "ref")
+    p2 = timing_deck(jobs_for(cells, mods, nets, lambda c, p: 4 * p1[(c, p)]["cin"]), "tt",
+                     wd / f"{name}-fo4", "fo4")
+    return p1, p2
+
+
+def cmd_report(a) -> int:
+    t0 = time.monotonic()
+    build = Path(a.build); wd = Path(a.work).resolve()
+    profiles = ["relaxed", "minimum"]
+    sets = {}
+    for p in profiles:
+        cells, mods = logic_cells(build / p)
+        sets[p] = (cells, mods)
+    kits = sorted({kit_name(c) for p in profiles for c in sets[p][0]})
+    kmods = {}
+    for k in kits:
+        m = verilog_modules(build / "relaxed/wicktap.v")
+        ours = next(c for c in sets["relaxed"][0] if kit_name(c) == k)
+        kmods[k] = {"inputs": sets["relaxed"][1][ours]["inputs"], "expr": sets["relaxed"][1][ours]["expr"]}
+    results, errs = {}, []
+
+    def do(name, gds, cells, mods):
+        nets, e = pex(gds, cells, wd / f"pex-{name}")
+        if e:
+            raise RuntimeError(f"{name}: {e}")
+        return bench(nets, cells, mods, wd, name)
+
+    cache = wd / "results.pickle"
+    if a.reuse and cache.exists():
+        results = pickle.loads(cache.read_bytes())
+    else:
+        with ThreadPoolExecutor(2) as ex:
+            futs = {p: ex.submit(do, p, build / p / "wicktap.gds", *sets[p]) for p in profiles}
+            futs["kit"] = ex.submit(do, "kit", KIT_GDS, kits, kmods)
+            for k, f in futs.items():
+                results[k] = f.result()
+        cache.write_bytes(pickle.dumps(results))
+    out, detail = report_md(results, sets, kits, kmods, build)
+    Path(a.out).write_text(out)
+    (wd / "spare-vs-kit-arcs.md").write_text(detail)
+    print(out)
+    if a.tsv:
+        lines = ["# wicktap logic cells: tt (25 C, 1.8 V) 50 % delays per arc, ns, measured on the Magic",
+                 "# RC-extracted netlist (flows/logic/logic.py): ideal input ramp 0.0531 ns 20-80 %, load 9.52 fF.",
+                 "# Written by `make logic-report`; checked by `make test` (logic-delays, tolerance 10 %).",
+                 "profile\tcell\tpin\trise_ns\tfall_ns"]
+        for p in profiles:
+            for (c, pin), r in results[p][0].items():
+                lines.append(f"{p}\t{c}\t{pin}\t{r['rise'] * 1e9:.4f}\t{r['fall'] * 1e9:.4f}")
+        Path(a.tsv).write_text("\n".join(lines) + "\n")
+    print(f"LOGIC-REPORT {time.monotonic() - t0:.1f}s")
+    print("LOGIC-COMPLETE")
+    return 0
+
+
+BENCH = [
+    "Bench (flows/logic/logic.py, `make logic-report`): each cell's Magic-extracted netlist with R and C",
+    "(extresist; the flows/spice recipe), ours from `build/<profile>/wicktap.gds`, the kit's from its GDS with",
+    "the same recipe; ngspice, tt, 25 C, 1.8 V. Input: an ideal ramp of 0.0531 ns 20-80 % (the kit Liberty's",
+    "index_1[2]). Load: an ideal capacitor, **9.52 fF** (kit-figures.md reference point) and **FO4** = 4 x the",
+    "cell's own measured input C of the switching pin. Side inputs: the first non-controlling assignment in",
+    "binary order (AOI21 B1: A1=A2=0; OAI21 B1: A1=0, A2=1), the same for the kit cell. Delay 50 %-50 %,",
+    "slew 20-80 %. Input C = charge drawn by the pin over a full edge / VDD (mean of rise and fall, Miller",
+    "part included). Energy = VPWR+VPB supply energy of one output rise + one fall at 9.52 fF (load charge",
+    "included), mean over the arcs. Area from the LEF SIZE.",
+]
+
+
+def pct(x: float) -> str:
+    return f"{x * 100:+.0f} %"
+
+
+def report_md(results, sets, kits, kmods, build: Path) -> tuple[str, str]:
+    """(short report, per-arc detail)."""
+    ps = lambda x: f"{x * 1e12:.1f}"  # noqa: E731
+    S = ["# Spare logic cells beside sky130_fd_sc_hd", ""] + BENCH + [
+        "", "Target: area <= kit, delay and energy no more than 5 % above the kit cell. `ours / kit`;",
+        "delay, slew and C columns give the worst (largest) arc; Δ = ours vs kit, worst arc and edge.", ""]
+    D = ["# Spare logic cells vs kit: every arc", ""] + BENCH + [""]
+    k1, k2 = results["kit"]
+    summary = []
+    for p in ("relaxed", "minimum"):
+        cells, mods = sets[p]
+        r1, r2 = results[p]
+        lef = build / p / "wicktap.lef"
+        S += [f"## {p}", "",
+              "| cell | kit | area um2 | Cin fF | rise ps | fall ps | out slew r/f ps | E fJ/cycle | Δ delay | Δ E | rise/fall @FO4 | misses |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        D += [f"## {p}", "",
+              "| cell | arc | Cin fF | rise ps @9.52fF | fall ps @9.52fF | slew r/f ps @9.52fF | E fJ @9.52fF | FO4 load fF | rise/fall ps @FO4 | ratio @FO4 |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for c in cells:
+            k = kit_name(c)
+            ao, ak = lef_area(lef, c), lef_area(KIT_LEF, k)
+            pins = sorted(p_ for p_, _ in arcs(mods[c]["inputs"], mods[c]["expr"]))
+            O = [r1[(c, q)] for q in pins]; K = [k1[(k, q)] for q in pins]
+            O4 = [r2[(c, q)] for q in pins]; K4 = [k2[(k, q)] for q in pins]
+            mx = lambda L, f: max(x[f] for x in L)  # noqa: E731
+            e = lambda L: sum(x["e_r"] + x["e_f"] for x in L) / len(L)  # noqa: E731
+            dd = max(max(o["rise"] / q["rise"], o["fall"] / q["fall"]) for o, q in zip(O, K)) - 1
+            de = e(O) / e(K) - 1
+            ratio = max(o["rise"] / o["fall"] for o in O4)
+            kratio = max(o["rise"] / o["fall"] for o in K4)
+            miss = ([f"area {pct(ao / ak - 1)}"] if ao > ak + 1e-6 else []) + \
+                   ([f"delay {pct(dd)}"] if dd > 0.05 else []) + ([f"energy {pct(de)}"] if de > 0.05 else [])
+            summary.append((p, c, miss))
+            S.append(f"| {c.split('__')[1]} | {k.split('__')[1]} | {ao:.2f} / {ak:.2f} | "
+                     f"{mx(O, 'cin') * 1e15:.2f} / {mx(K, 'cin') * 1e15:.2f} | {ps(mx(O, 'rise'))} / {ps(mx(K, 'rise'))} | "
+                     f"{ps(mx(O, 'fall'))} / {ps(mx(K, 'fall'))} | {ps(mx(O, 'slew_r'))}/{ps(mx(O, 'slew_f'))} / "
+                     f"{ps(mx(K, 'slew_r'))}/{ps(mx(K, 'slew_f'))} | {e(O) * 1e15:.1f} / {e(K) * 1e15:.1f} | "
+                     f"{pct(dd)} | {pct(de)} | {ratio:.2f} / {kratio:.2f} | {', '.join(miss) or 'meets'} |")
+            for q, o, kk, o4, k4 in zip(pins, O, K, O4, K4):
+                D.append(f"| {c} | {q}->Y | {o['cin'] * 1e15:.2f} / {kk['cin'] * 1e15:.2f} | {ps(o['rise'])} / {ps(kk['rise'])} | "
+                         f"{ps(o['fall'])} / {ps(kk['fall'])} | {ps(o['slew_r'])}/{ps(o['slew_f'])} / {ps(kk['slew_r'])}/{ps(kk['slew_f'])} | "
+                         f"{(o['e_r'] + o['e_f']) * 1e15:.1f} / {(kk['e_r'] + kk['e_f']) * 1e15:.1f} | "
+                         f"{o4['load'] * 1e15:.1f} / {k4['load'] * 1e15:.1f} | {ps(o4['rise'])}/{ps(o4['fall'])} / "
+                         f"{ps(k4['rise'])}/{ps(k4['fall'])} | {o4['rise'] / o4['fall']:.2f} / {k4['rise'] / k4['fall']:.2f} |")
+        S.append(""); D.append("")
+    n_meet = sum(1 for *_, m in summary if not m)
+    n_area = sum(1 for *_, m in summary if any(x.startswith("area") for x in m))
+    n_del = sum(1 for *_, m in summary if any(x.startswith("delay") for x in m))
+    n_en = sum(1 for *_, m in summary if any(x.startswith("energy") for x in m))
+    S += ["## Where we miss", "",
+          f"Of {len(summary)} cell-profiles, {n_meet} meet all three targets; area is larger than the kit's in {n_area},",
+          f"the worst arc is more than 5 % slower in {n_del}, energy more than 5 % higher in {n_en}.",
+          "Rise/fall @FO4 is the largest rise/fall delay ratio over the arcs at FO4 (item 3: balance, for re-sizing).",
+          "Per-arc figures (input C, both loads, FO4 loads): `build/logic/report/spare-vs-kit-arcs.md`.", ""]
+    return "\n".join(S), "\n".join(D) + "\n"
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser()
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    f = sub.add_parser("func"); f.add_argument("prof"); f.add_argument("work"); f.add_argument("profile")
+    f.add_argument("--gds"); f.add_argument("--cells"); f.add_argument("--expect-fail", action="store_true")
+    d = sub.add_parser("delays"); d.add_argument("prof"); d.add_argument("work"); d.add_argument("profile")
+    d.add_argument("tsv"); d.add_argument("--gds"); d.add_argument("--expect-fail", action="store_true")
+    v = sub.add_parser("specify"); v.add_argument("prof"); v.add_argument("profile"); v.add_argument("tsv")
+    v.add_argument("--vfile"); v.add_argument("--expect-fail", action="store_true")
+    m = sub.add_parser("compare"); m.add_argument("measured"); m.add_argument("tsv"); m.add_argument("profile")
+    m.add_argument("--expect-fail", action="store_true")
+    g = sub.add_parser("damage"); g.add_argument("kind"); g.add_argument("inp"); g.add_argument("out"); g.add_argument("cell")
+    r = sub.add_parser("report"); r.add_argument("build"); r.add_argument("work"); r.add_argument("out")
+    r.add_argument("--tsv"); r.add_argument("--reuse", action="store_true", help="reuse the last measurement (format only)")
+    a = ap.parse_args()
+    return {"func": cmd_func, "delays": cmd_delays, "damage": cmd_damage, "specify": cmd_specify, "compare": cmd_compare, "report": cmd_report}[a.cmd](a)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

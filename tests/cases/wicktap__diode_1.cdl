@@ -1,0 +1,10 @@
+* wicktap__diode_1: antenna diode, 2 sites -- hand-written LVS reference (not generated). Valid for every layout profile
+* (the diffusion is the same in both; only the contacts differ).
+* One n+ diffusion in the p-well under areaid.diode: sky130_fd_pr__diode_pw2nd_05v5, anode VNB, cathode DIODE,
+* 0.34 um x 0.64 um: area 0.2176 um^2 (>= 1 x 0.21735 um^2, the kit diode_2's area per site), perimeter 1.96 um.
+* Units as Magic extracts and the kit spice writes them: area in um^2 x 1e12, perim in um x 1e6.
+* VGND/VPWR/VPB carry no device; VNB is the p-well (the diode's anode), not tied to VGND inside the cell.
+.SUBCKT wicktap__diode_1 DIODE VGND VNB VPB VPWR
+*.PININFO DIODE:I VGND:B VNB:B VPB:B VPWR:B
+XD0 VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 perim=1.96e6 area=2.176e11
+.ENDS wicktap__diode_1

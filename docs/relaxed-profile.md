@@ -32,6 +32,7 @@ Minimums are the kit's (checked against `sky130A.tech` / `sky130A_mr.drc` by `cr
 | `npc.enc_poly_licon` | licon.6 | Enclose | 45 | 75 | +30 | gate cut kept 30 nm inside the npc strip |
 | `li.width` | li.1 | Width | 170 | 170 | +0 | li1 straps are one cut wide |
 | `li.space` | li.3 | Space | 170 | 190 | +20 | 20 nm more between li1 straps (shorts are the li1 yield killer) |
+| `li.notch` | li.3 | Space | 170 | 170 | +0 | same-net li1 gaps (notches) cannot short; the kit minimum is enough |
 | `li.enc_dir` | li.5 | Enclose | 80 | 80 | +0 | straps end 80 nm past their last cut |
 | `li.area` | li.6 | Area | 56100 | 56100 | +0 | every li1 island is far larger |
 | `mcon.size` | ct.1_a | Size | 170 | 170 | +0 | contacts are a fixed square |
