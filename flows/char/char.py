@@ -219,7 +219,7 @@ def measure(raw, d: Deck, corner: str, leaks: dict[int, float]):
         if m["kind"] not in ("grid", "check"):
             continue
         k = m["k"]
-        vo = raw[f"v(o{k})"]; isup = raw[f"vs{k}#branch"]; iin = raw[f"vi{k}#branch"]
+        vo = raw[f"v(o{k})"]; isup = raw[f"i(vs{k})"]; iin = raw[f"i(vi{k})"]
         t1, t2, r = m["t1"], m["t2"], m["r"]
         out = {}
         # input rises (t1) -> output falls; input falls (t2) -> output rises

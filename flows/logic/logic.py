@@ -691,7 +691,12 @@ def report_md(results, sets, kits, kmods, build: Path) -> tuple[str, str]:
           f"Of {len(summary)} cell-profiles, {n_meet} meet all three targets; area is larger than the kit's in {n_area},",
           f"the worst arc is more than 5 % slower in {n_del}, energy more than 5 % higher in {n_en}.",
           "Rise/fall @FO4 is the largest rise/fall delay ratio over the arcs at FO4 (item 3: balance, for re-sizing).",
-          "Per-arc figures (input C, both loads, FO4 loads): `build/logic/report/spare-vs-kit-arcs.md`.", ""]
+          "Per-arc figures (input C, both loads, FO4 loads): `build/logic/report/spare-vs-kit-arcs.md`."]
+    if ("sky130_fd_sc_hd__inv_1", "A") in k1:
+        q = k1[("sky130_fd_sc_hd__inv_1", "A")]
+        S.append(f"Bench vs Liberty: kit inv_1 here {ps(q['rise'])}/{ps(q['fall'])} ps rise/fall, its tt Liberty at the same "
+                 "point 90.3/61.6 ps (the extracted R and C slow the rise most).")
+    S.append("")
     return "\n".join(S), "\n".join(D) + "\n"
 
 

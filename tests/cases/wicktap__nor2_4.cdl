@@ -1,20 +1,20 @@
-* wicktap__nor2_4: Y = !(A|B): 2x4 parallel nfets, 4 series stacks Y-A-p_i-B-VPWR (private p_i) -- hand-written LVS reference (from the circuit intent, not generated). Minimum profile (and relaxed where no .relaxed.cdl exists).
+* wicktap__nor2_4: Y = !(A|B): 8 parallel nfets; four A/B pull-up stacks sharing one middle node p -- hand-written LVS reference (from the circuit intent, not generated). Both profiles.
 * X-instances of the sky130_fd_pr subcircuits: d g s b, w/l in um.
 .SUBCKT wicktap__nor2_4 A B Y VGND VNB VPB VPWR
 XMNA0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMNB0 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMPA0 Y A p0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-XMPB0 p0 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPA0 Y A p VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPB0 p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
 XMNA1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMNB1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMPA1 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPA1 Y A p VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPB1 p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
 XMNA2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMNB2 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMPA2 Y A p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-XMPB2 p2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPA2 Y A p VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPB2 p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
 XMNA3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMNB3 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMPA3 Y A p3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-XMPB3 p3 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPA3 Y A p VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMPB3 p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
 .ENDS

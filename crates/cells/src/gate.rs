@@ -106,36 +106,37 @@ const GATE_L: i64 = 150;
 /// Router grid while searching placements (nm); the winner is redrawn at 5 nm.
 const SEARCH_STEP: i64 = 20;
 /// What the search found, so a build need not search again:
-/// (cell stem, drive, profile, placement index, extra gap nm, pad li1 up/down).
+/// (cell stem, drive, profile, placement index, extra gap nm, pad li1 up/down,
+/// met1 kept off the pins).
 /// Regenerate with `cargo test --release -p cells gate::survey::choices -- --ignored --nocapture`;
 /// an entry that no longer draws falls back to the search.
-pub const CHOICES: &[(&str, u32, &str, usize, i64, bool)] = &[
-    ("inv", 1, "relaxed", 0, 0, false), // 3 sites
-    ("inv", 2, "relaxed", 0, 0, false), // 4 sites
-    ("inv", 4, "relaxed", 1, 40, false), // 6 sites
-    ("nand2", 1, "relaxed", 1, 0, true), // 4 sites
-    ("nand2", 2, "relaxed", 4, 0, false), // 6 sites
-    ("nand2", 4, "relaxed", 1, 0, true), // 10 sites
-    ("nor2", 1, "relaxed", 1, 0, false), // 4 sites
-    ("nor2", 2, "relaxed", 1, 0, false), // 6 sites
-    ("nor2", 4, "relaxed", 1, 40, false), // 11 sites
-    ("aoi21", 1, "relaxed", 1, 0, false), // 5 sites
-    ("aoi21", 2, "relaxed", 12, 120, false), // 9 sites
-    ("oai21", 1, "relaxed", 0, 120, false), // 5 sites
-    ("oai21", 2, "relaxed", 0, 320, false), // 11 sites
-    ("inv", 1, "minimum", 0, 0, false), // 3 sites
-    ("inv", 2, "minimum", 0, 0, false), // 4 sites
-    ("inv", 4, "minimum", 1, 200, false), // 7 sites
-    ("nand2", 1, "minimum", 1, 0, false), // 4 sites
-    ("nand2", 2, "minimum", 0, 0, false), // 5 sites
-    ("nand2", 4, "minimum", 0, 120, false), // 11 sites
-    ("nor2", 1, "minimum", 1, 0, false), // 4 sites
-    ("nor2", 2, "minimum", 0, 0, false), // 5 sites
-    ("nor2", 4, "minimum", 0, 640, false), // 19 sites
-    ("aoi21", 1, "minimum", 0, 80, false), // 5 sites
-    ("aoi21", 2, "minimum", 2, 200, false), // 9 sites
-    ("oai21", 1, "minimum", 0, 80, false), // 5 sites
-    ("oai21", 2, "minimum", 0, 200, false), // 9 sites
+pub const CHOICES: &[(&str, u32, &str, usize, i64, bool, bool)] = &[
+    ("inv", 1, "relaxed", 0, 0, false, true), // 3 sites
+    ("inv", 2, "relaxed", 1, 0, false, true), // 4 sites
+    ("inv", 4, "relaxed", 2, 40, false, true), // 6 sites
+    ("nand2", 1, "relaxed", 1, 0, true, true), // 4 sites
+    ("nand2", 2, "relaxed", 4, 320, false, true), // 8 sites
+    ("nand2", 4, "relaxed", 3, 0, true, false), // 10 sites
+    ("nor2", 1, "relaxed", 1, 320, false, true), // 5 sites
+    ("nor2", 2, "relaxed", 8, 0, false, true), // 6 sites
+    ("nor2", 4, "relaxed", 2, 480, false, true), // 17 sites
+    ("aoi21", 1, "relaxed", 0, 320, true, true), // 6 sites
+    ("aoi21", 2, "relaxed", 12, 120, false, false), // 9 sites
+    ("oai21", 1, "relaxed", 1, 320, true, true), // 6 sites
+    ("oai21", 2, "relaxed", 0, 120, false, false), // 9 sites
+    ("inv", 1, "minimum", 0, 0, false, true), // 3 sites
+    ("inv", 2, "minimum", 0, 0, false, true), // 4 sites
+    ("inv", 4, "minimum", 3, 0, false, true), // 5 sites
+    ("nand2", 1, "minimum", 1, 0, false, true), // 4 sites
+    ("nand2", 2, "minimum", 4, 80, true, true), // 6 sites
+    ("nand2", 4, "minimum", 0, 120, false, false), // 11 sites
+    ("nor2", 1, "minimum", 1, 0, false, true), // 4 sites
+    ("nor2", 2, "minimum", 4, 120, false, true), // 6 sites
+    ("nor2", 4, "minimum", 2, 640, false, true), // 19 sites
+    ("aoi21", 1, "minimum", 0, 320, true, true), // 6 sites
+    ("aoi21", 2, "minimum", 2, 200, false, false), // 9 sites
+    ("oai21", 1, "minimum", 0, 640, false, true), // 7 sites
+    ("oai21", 2, "minimum", 6, 480, true, true), // 12 sites
 ];
 /// Largest cell the search will draw (sites).
 const MAX_SITES: u32 = 24;
@@ -175,7 +176,7 @@ pub fn gate(f: Func, drive: u32, rules: &Rules) -> Result<StdCell, String> {
 /// met1 over it (the spare cluster).
 pub fn gate_li_only(f: Func, drive: u32, rules: &Rules) -> Result<StdCell, String> {
     let (cands, extras) = candidates(f, drive)?;
-    search_cells(f, drive, sizing(f), &cands, &extras, true, rules).map(|(c, _)| c)
+    search_cells(f, drive, sizing(f), &cands, &extras, true, true, rules).map(|(c, _)| c)
 }
 
 pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdCell, String> {
@@ -185,16 +186,19 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
     let (cands, extras) = candidates(f, drive)?;
     let extras = &extras[..];
     // The search's earlier answer for this cell, if it still draws.
-    if let Some(&(_, _, _, k, extra, updown)) =
+    if let Some(&(_, _, _, k, extra, updown, keep)) =
         CHOICES.iter().find(|c| c.0 == f.stem() && c.1 == drive && c.2 == rules.profile.name())
     {
         if let Some((pl, _)) = cands.get(k) {
-            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, MAX_SITES, false, rules) {
+            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, MAX_SITES, false, keep, rules) {
                 return Ok(c);
             }
         }
     }
-    search_cells(f, drive, sz, &cands, extras, false, rules).map(|(c, _)| c)
+    // Pins kept free of met1 when the cell still routes so; else without.
+    search_cells(f, drive, sz, &cands, extras, false, true, rules)
+        .or_else(|_| search_cells(f, drive, sz, &cands, extras, false, false, rules))
+        .map(|(c, _)| c)
 }
 
 /// Candidate placements (the best X1 orders replicated for X2/X4, plus for X2
@@ -204,12 +208,19 @@ pub fn candidates(f: Func, drive: u32) -> Result<(Vec<(Placement, place::Score)>
     let net = f.network();
     let mut cands: Vec<(Placement, place::Score)> =
         place::search(&net)?.iter().take(24).map(|(p, _)| place::replicate(p, drive as usize, &net)).collect();
-    if drive == 2 {
-        // Orders that put equal inputs side by side share one pad (fewer nets to route).
+    if drive == 2 || drive == 4 {
+        // Orders that put equal inputs side by side share one pad (fewer nets
+        // to route): a direct search of the doubled network, used as is for X2
+        // and as mirrored pairs for X4.
         let mut twice = net.clone();
         twice.n = net.n.iter().flat_map(|m| [m.clone(), m.clone()]).collect();
         twice.p = net.p.iter().flat_map(|m| [m.clone(), m.clone()]).collect();
-        cands.extend(place::search(&twice)?.into_iter().take(24));
+        let x2 = place::search(&twice)?;
+        if drive == 2 {
+            cands.extend(x2.into_iter().take(24));
+        } else {
+            cands.extend(x2.iter().take(12).map(|(p, _)| place::replicate(p, 2, &twice)));
+        }
     }
     cands.sort_by(|a, b| (a.1.total, &a.0).cmp(&(b.1.total, &b.0)));
     cands.dedup_by(|a, b| a.0 == b.0);
@@ -219,7 +230,7 @@ pub fn candidates(f: Func, drive: u32) -> Result<(Vec<(Placement, place::Score)>
 }
 
 /// The search itself: (cell, (placement index, extra gap, pad-li orientation)).
-pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::Score)], extras: &[i64], li_only: bool, rules: &Rules) -> Result<(StdCell, (usize, i64, bool)), String> {
+pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::Score)], extras: &[i64], li_only: bool, keepout: bool, rules: &Rules) -> Result<(StdCell, (usize, i64, bool)), String> {
     let mut last_err = format!("{} x{drive}: no break-free placement", f.stem());
     // Smallest cell first: for each site budget, every placement and extra
     // gap is tried (over-wide ones are rejected before routing); the first
@@ -234,11 +245,11 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
                     if tried.contains(&(k, extra, updown)) {
                         continue;
                     }
-                    match draw(f, drive, sz, pl, extra, SEARCH_STEP, updown, budget, li_only, rules) {
+                    match draw(f, drive, sz, pl, extra, SEARCH_STEP, updown, budget, li_only, keepout, rules) {
                         Ok(_) => {
                             any_fit = true;
                             tried.insert((k, extra, updown));
-                            match draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, budget, li_only, rules) {
+                            match draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, budget, li_only, keepout, rules) {
                                 Ok(c) => return Ok((c, (k, extra, updown))),
                                 Err(e) => last_err = e,
                             }
@@ -259,7 +270,7 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
 }
 
 #[allow(clippy::too_many_arguments)]
-fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, prefer_updown: bool, max_sites: u32, li_only: bool, rules: &Rules) -> Result<StdCell, String> {
+fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, prefer_updown: bool, max_sites: u32, li_only: bool, keepout: bool, rules: &Rules) -> Result<StdCell, String> {
     let name = format!("wicktap__{}_{drive}", f.stem());
     let g = pl.gates.len();
     let cut = rules["licon.size"];
@@ -467,6 +478,18 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     };
     router.shapes.push(RShape { layer: RLayer::Met1, rect: Rect::new(0, -240, w, 240), net: "VGND".into() });
     router.shapes.push(RShape { layer: RLayer::Met1, rect: Rect::new(0, ROW_HEIGHT - 240, w, ROW_HEIGHT + 240), net: "VPWR".into() });
+    // Pin access: keep met1 off every input pad and off the output's first
+    // strap, so a block router can drop an mcon onto each pin.
+    let mut keepouts: Vec<Rect> = terminals.iter().filter(|(n, _)| f.inputs().contains(&n.as_str())).flat_map(|(_, t)| t.iter().flatten().copied()).collect();
+    if let Some(y) = terminals.get("Y").and_then(|t| t.first()).and_then(|t| t.first()) {
+        keepouts.push(*y);
+    }
+    let access = "(pin access)";
+    if !keepout {
+        keepouts.clear();
+    }
+    let keep_shapes: Vec<RShape> = keepouts.iter().map(|r| RShape { layer: RLayer::Met1, rect: *r, net: access.into() }).collect();
+    router.shapes.extend(keep_shapes.iter().cloned());
     let mut order: Vec<String> = terminals.iter().filter(|(_, v)| v.len() > 1).map(|(k, _)| k.clone()).collect();
     // Output first, then the nets with most terminals; on failure the
     // failing net moves to the front and everything is routed again.
@@ -488,6 +511,7 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     }
 
     // Emit every li1/met1/mcon shape; pins are the li1 of each port net.
+    router.shapes.retain(|s| s.net != access);
     let rails_now = [
         Rect::new(0, -crate::template::RAIL_LI1_HALF, w, crate::template::RAIL_LI1_HALF),
         Rect::new(0, ROW_HEIGHT - crate::template::RAIL_LI1_HALF, w, ROW_HEIGHT + crate::template::RAIL_LI1_HALF),
@@ -670,8 +694,11 @@ mod survey {
                 let net = f.network();
                 let _ = net;
                 let (cands, extras) = candidates(f, d).unwrap();
-                let (c, (k, e, u)) = search_cells(f, d, sizing(f), &cands, &extras, false, &r).unwrap();
-                println!("    (\"{}\", {d}, \"{}\", {k}, {e}, {u}), // {} sites", f.stem(), p.name(), c.sites);
+                let (keep, (c, (k, e, u))) = match search_cells(f, d, sizing(f), &cands, &extras, false, true, &r) {
+                    Ok(x) => (true, x),
+                    Err(_) => (false, search_cells(f, d, sizing(f), &cands, &extras, false, false, &r).unwrap()),
+                };
+                println!("    (\"{}\", {d}, \"{}\", {k}, {e}, {u}, {keep}), // {} sites", f.stem(), p.name(), c.sites);
             }
         }
     }

@@ -81,6 +81,11 @@ fn lef_macro(c: &StdCell) -> LefMacro {
     if !obs.is_empty() {
         m.obs.push(layer_geoms("li1", &obs));
     }
+    // met1 inside the cell (not the rails, which are pins) is an obstruction.
+    let m1_obs: Vec<Rect> = c.layout.on(Lp::draw(Layer::Met1)).filter(|r| !pin_rects.contains(r)).copied().collect();
+    if !m1_obs.is_empty() {
+        m.obs.push(layer_geoms("met1", &m1_obs));
+    }
     m
 }
 

@@ -49,7 +49,7 @@ pub fn run(table: &tech::RuleTable, o: &Opts) -> Result<(), String> {
         let tmp = o.out.join(format!(".{}.partial", p.name()));
         let _ = fs::remove_dir_all(&tmp);
         fs::create_dir_all(&tmp).map_err(|e| format!("cannot create {}: {e}", tmp.display()))?;
-        let result = write_library(&tmp, &refs);
+        let result = write_library(&tmp, &refs, p.name());
         if let Err(e) = result {
             let _ = fs::remove_dir_all(&tmp);
             return Err(e);
@@ -63,19 +63,19 @@ pub fn run(table: &tech::RuleTable, o: &Opts) -> Result<(), String> {
     Ok(())
 }
 
-fn write_library(dir: &Path, cells: &[&cells::StdCell]) -> Result<(), String> {
+fn write_library(dir: &Path, cells: &[&cells::StdCell], profile: &str) -> Result<(), String> {
     for c in cells {
         let one = [*c];
         views::gds::write(&dir.join(format!("{}.gds", c.name)), &c.name, &one)?;
         write(&dir.join(format!("{}.mag", c.name)), &views::mag::text(c))?;
         write(&dir.join(format!("{}.lef", c.name)), &views::lef::text(&one)?)?;
         write(&dir.join(format!("{}.cdl", c.name)), &views::cdl::subckt(c))?;
-        write(&dir.join(format!("{}.v", c.name)), &views::verilog::text(&one))?;
+        write(&dir.join(format!("{}.v", c.name)), &views::verilog::text_for(&one, Some(profile)))?;
     }
     views::gds::write(&dir.join("wicktap.gds"), "wicktap", cells)?;
     write(&dir.join("wicktap.lef"), &views::lef::text(cells)?)?;
     write(&dir.join("wicktap.cdl"), &views::cdl::text(cells))?;
-    write(&dir.join("wicktap.v"), &views::verilog::text(cells))?;
+    write(&dir.join("wicktap.v"), &views::verilog::text_for(cells, Some(profile)))?;
     let list: String = cells.iter().map(|c| format!("{}\n", c.name)).collect();
     write(&dir.join("cells.txt"), &list)
 }

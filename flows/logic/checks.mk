@@ -1,0 +1,34 @@
+# Logic cells (Release 3a), flows/logic/logic.py on Magic RC-extracted netlists:
+#   logic-func-<p>     every input combination at tt and ss (one ngspice run per corner, all cells)
+#                      equals the Verilog model in Icarus, Y within 10 % of the rails
+#   logic-delays-<p>   tt delays re-measured at the specify point; committed
+#                      crates/views/src/gate_delays.tsv within 10 %
+#   logic-specify-<p>  build/<p>/wicktap.v carries exactly the committed delays
+# Damaged copies that must be caught: A1/B1 labels swapped on AOI21 (LVS + functional), the NAND2
+# series node cut (LVS + functional), the only contact of a node removed (minimum; LVS), one
+# delay halved in the table (delays), one delay edited in the Verilog (specify).
+# `make logic-report` (not in `make test`, ~100 s) re-measures ours and the kit cells and rewrites
+# reports/spare-vs-kit.md and the delay table.
+
+LOGIC_PY  = $(PYTHON_EXE) flows/logic/logic.py
+LOGIC_TSV = crates/views/src/gate_delays.tsv
+LOGIC_DIR = $(BUILD)/logic
+LOGIC_FAULTS = swap_a1_b1:relaxed:wicktap__aoi21_1 swap_a1_b1:minimum:wicktap__aoi21_2 \
+               cut_series:relaxed:wicktap__nand2_1 cut_series:minimum:wicktap__nand2_1 \
+               only_contact:minimum:wicktap__nand2_1
+
+TEST_TARGETS += logic
+.PHONY: logic logic-report
+
+logic:
+	@mkdir -p $(LOGIC_DIR) $(BUILD)/reports
+	@for p in $(PROFILES); do $(call record,logic-func-$$p,$(LOGIC_PY) func $(BUILD)/$$p $(LOGIC_DIR)/func-$$p $$p); done
+	@for p in $(PROFILES); do $(call record,logic-delays-$$p,$(LOGIC_PY) delays $(BUILD)/$$p $(LOGIC_DIR)/delays-$$p $$p $(LOGIC_TSV)); done
+	@for p in $(PROFILES); do $(call record,logic-specify-$$p,$(LOGIC_PY) specify $(BUILD)/$$p $$p $(LOGIC_TSV)); done
+	@for f in $(LOGIC_FAULTS); do set -- $${f//:/ }; $(call record,fault-logic-$$1-$$2-caught,flows/logic/fault.sh $$1 $$2 $$3 $(BUILD) $(LOGIC_DIR)/faults); done
+	@$(call record,fault-logic-delay-halved-caught,flows/logic/fault_delays.sh table $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV))
+	@$(call record,fault-logic-specify-edited-caught,flows/logic/fault_delays.sh verilog $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV))
+
+logic-report: library
+	$(LOGIC_PY) report $(BUILD) $(LOGIC_DIR)/report reports/spare-vs-kit.md --tsv $(LOGIC_TSV)
+	@echo "gate_delays.tsv rewritten: run make (and make lib) so the Verilog carries it"

@@ -25,12 +25,12 @@ and ss with OpenRCX parasitics.
 
 | | minimum | relaxed |
 |---|---|---|
-| Liberty (tt) | `-` | `dev_tt.lib` |
-| core area um^2 | - | 4692.0 |
-| cell area um^2 / utilization % | - / - | 2103 / 45 |
-| routed wirelength um | - | 4509 |
-| detailed-route violations | - | 0 |
-| antenna violations after repair | - | 0 |
+| Liberty (tt) | `dev_tt.lib` | `dev_tt.lib` |
+| core area um^2 | ? | 4692.0 |
+| cell area um^2 / utilization % | ? / ? | 2103 / 45 |
+| routed wirelength um | ? | 4509 |
+| detailed-route violations | ? | 0 |
+| antenna violations after repair | ? | 0 |
 | worst setup slack tt / ss ns | - / - | 6.1396 / 4.2872 |
 | worst hold slack tt / ss ns | - / - | 0.4428 / 0.8575 |
 | instances | - | 699 |
@@ -39,14 +39,14 @@ and ss with OpenRCX parasitics.
 | cell-internal single contacts (non-rail), summed over instances | - | 1277 |
 | cell rail single mcons, summed | - | 170 |
 | wicktap cells absent from the block | - | none |
-| flow wall time s (2 threads) | - | 117.9 |
+| flow wall time s (2 threads) | 4.4 | 117.9 |
 
 ## Checks
 
 | check | minimum | relaxed |
 |---|---|---|
-| synth | not run | PASS |
-| pnr | not run | PASS |
+| synth | PASS | PASS |
+| pnr | **FAIL** | PASS |
 | gds | not run | PASS |
 | drc-magic | not run | **FAIL** (2066) |
 | drc-klayout | not run | **FAIL** (1303) |
@@ -113,3 +113,21 @@ drc-klayout [relaxed], first rules (um boxes):
 | wicktap__tiehi_2 | 0 | 1 |
 | wicktap__tielo_1 | 0 | 1 |
 | wicktap__tielo_2 | 0 | 1 |
+
+## Findings of the development run (for the lead; regenerating this file drops this section)
+
+1. **Gate LEFs lack their internal met1 (and mcon).** `wicktap__nor2_1/nand2_1/inv_2/...`
+   (every gate with a met1 output strap, e.g. nor2_1 met1 (0.475,0.68)-(0.765,1.69) and
+   (0.475,0.68)-(0.955,0.97), nand2_1 (0.555,0.60)-(0.845,1.77)) have that met1 neither as a Y
+   pin shape nor as OBS: the router runs met1 over it. Relaxed block: the Magic/KLayout
+   errors above (boxes in um, die coordinates), all inside our gate instances (none in kit
+   cells: KLayout points mapped to instances: nor2_1 690, aoi21_1 271, oai21_1 179, nand2_1 111,
+   X2/X4 gates 58); LVS: shorted nets, the extracted top keeps 7 ports.
+2. **With the met1 declared (diagnostic LEF under build/ only) some input pins have no
+   met1 access at all**: the Y strap lies over them. OpenROAD DRT-0073 "No access point" for
+   nor2_1 A, nand2_1 A, inv_2 A, nor2_2 A, aoi21_1 B1, oai21_1 B1, oai21_2 B1 (also with li1 as
+   a routing layer).
+3. **minimum profile: detailed route aborts** (DRT-0085 "Valid access pattern combination not
+   found", DRT-0087 "No valid pattern" for `wicktap__oai21_1`) with the unpatched LEF.
+4. Our library has no buffer: ABC's default `&nf` mapper aborts without one ("genlib library
+   reader cannot detect the buffer gate"); `synth.tcl` uses classic `map`. No CTS for the same reason.
