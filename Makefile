@@ -13,7 +13,7 @@ record = if ( set -o pipefail; $(2) ) > $(BUILD)/reports/$(1).log 2>&1; then ech
 
 .PHONY: all library lib test unit views docs-check lib-check redundancy kit-xor verilog cli-errors decap decap-sizing summary clean
 
-all: library lib
+all: library
 
 $(WICKTAP): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name '*.toml' -o -name '*.tsv')
 	@[ -n "$$PDK_ROOT" ] || { echo "error: PDK_ROOT is not set"; exit 1; }

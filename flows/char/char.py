@@ -83,12 +83,15 @@ def sensitize(fam: str, pin: str) -> dict[str, bool] | None:
     return best[1] if best else None
 
 
+PHYSICAL = ("tap", "fill")   # no Liberty entry (as the kit's taps and fillers)
+
+
 def cell_sets(cells: list[str]):
+    """logic (tables), static (ties, decaps, spare clusters: leakage only), diodes (pin cap + leakage)."""
     logic = [c for c in cells if parse_name(c)[0] in FUNCS]
-    ties = [c for c in cells if parse_name(c)[0] in ("tiehi", "tielo")]
-    decaps = [c for c in cells if parse_name(c)[0] == "decap"]
     diodes = [c for c in cells if parse_name(c)[0] == "diode"]
-    return logic, ties, decaps, diodes
+    static = [c for c in cells if c not in logic + diodes and parse_name(c)[0] not in PHYSICAL]
+    return logic, static, diodes
 
 
 class Deck:
@@ -119,8 +122,7 @@ def ramp(slew: float):
 def build(nets: dict[str, Path], cells: list[str], corner: str):
     model, temp, vdd, win = CORNERS[corner]
     d = Deck(vdd)
-    logic, ties, decaps, diodes = cell_sets(cells)
-    sched = {}
+    logic, static, diodes = cell_sets(cells)
     for cell in logic:
         fam, x = parse_name(cell)
         inputs, f = FUNCS[fam]
@@ -144,13 +146,18 @@ def build(nets: dict[str, Path], cells: list[str], corner: str):
             conn["Y"] = f"o{len(d.inst)}"
             when = "&".join(p if b else "!" + p for p, b in zip(inputs, v))
             d.add(cell, nets[cell], conn, dict(kind="leak", when=when), None, 0)
-    for cell in ties + decaps:
-        conn = {p: f"o{len(d.inst)}" for p in ports(nets[cell]) if p in ("HI", "LO")}
+    for cell in static:   # outputs left open
+        conn = {p: f"o{len(d.inst)}_{p}" for p in ports(nets[cell]) if p not in ("VPWR", "VGND", "VPB", "VNB")}
         d.add(cell, nets[cell], conn, dict(kind="leak", when=""), None, 0)
     for cell in diodes:
         for b in (False, True):
             conn = {"DIODE": "vh" if b else "0"}
             d.add(cell, nets[cell], conn, dict(kind="leak", when="DIODE" if b else "!DIODE"), None, 0)
+        # pin capacitance: a ramp at the cap-point slew, no load
+        s = SLEWS[CAP_POINT[0]]; r = ramp(s); t1 = T0; t2 = T0 + r + 1.0
+        conn = {"DIODE": f"i{len(d.inst)}"}
+        d.add(cell, nets[cell], conn, dict(kind="dcap", pin="DIODE", t1=t1, t2=t2, r=r),
+              f"pwl(0 0 {t1}n 0 {t1 + r:.6g}n {vdd} {t2}n {vdd} {t2 + r:.6g}n 0)", 0)
     t_end = max((m["t2"] + m["r"] + win for m in d.inst if "t2" in m), default=1.0)
     deck = [f"* wicktap characterization, corner {corner}", f".lib {MODELS} {model}", f".temp {temp}",
             ".option reltol=1e-4 method=gear"]
@@ -167,6 +174,9 @@ def build(nets: dict[str, Path], cells: list[str], corner: str):
     for m in sw:
         k = m["k"]
         saves += [f"v(o{k})", f"vs{k}#branch", f"vi{k}#branch"]
+    for m in d.inst:
+        if m["kind"] == "dcap":
+            saves.append(f"vi{m['k']}#branch")
     ctl.append("save " + " ".join(saves))
     ctl.append(f"tran 1p {t_end:.4g}n 0 5p")
     ctl.append("write tran.raw")
@@ -247,8 +257,8 @@ def measure(raw, d: Deck, corner: str, leaks: dict[int, float]):
 def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
     t_start = time.monotonic()
     cells = [c.strip() for c in Path(cells_txt).read_text().split() if c.strip()]
-    logic, ties, decaps, diodes = cell_sets(cells)
-    chars = logic + ties + decaps + diodes
+    logic, static, diodes = cell_sets(cells)
+    chars = logic + diodes + static
     wd = Path(workdir).resolve()
     nets = pex(Path(gds), chars, wd / "pex")
     t_pex = time.monotonic() - t_start
@@ -267,8 +277,7 @@ def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
     num = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
     leaks = {int(m.group(1)): -float(m.group(2)) for m in re.finditer(rf"^LEAK (\d+) {num}\s*$", res.log, re.M)}
     raw = read_raw(cw / "tran.raw")
-    meas = measure(raw, d, corner, leaks)
-    (cw / "tran.raw").unlink()   # raw waveforms stay out of the tree and off the disk
+    meas = measure(raw, d, corner, leaks)   # raw waveforms stay out of the tree and off the disk
     _, temp, vdd, _ = CORNERS[corner]
     L = [f"corner\t{corner}\t{vdd}\t{temp}", "index_1\t" + ",".join(f"{s:g}" for s in SLEWS)]
     for cell in logic:
@@ -279,6 +288,12 @@ def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
         for pin in FUNCS[parse_name(cell)[0]][0]:
             o = next(o for m, o in meas if m["cell"] == cell and m["pin"] == pin and (m["i"], m["j"]) == CAP_POINT)
             L.append(f"cap\t{cell}\t{pin}\t{o['cin_rise']:.6e}\t{o['cin_fall']:.6e}")
+    t = raw["time"] * 1e9
+    for m in d.inst:
+        if m["kind"] == "dcap":
+            i = raw[f"i(vi{m['k']})"]
+            q_r = -integ(t, i, m["t1"], m["t2"]) * 1e-9; q_f = integ(t, i, m["t2"], t[-1]) * 1e-9
+            L.append(f"cap\t{m['cell']}\t{m['pin']}\t{q_r / vdd * 1e12:.6e}\t{q_f / vdd * 1e12:.6e}")
     for m, o in meas:
         key = "arc" if m["kind"] == "grid" else "check"
         side = ",".join(f"{p}={int(v)}" for p, v in m["side"].items()) or "-"
@@ -287,6 +302,7 @@ def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
     for m in d.inst:
         if m["kind"] == "leak":
             L.append(f"leak\t{m['cell']}\t{m['when'] or '-'}\t{leaks[m['k']] * vdd * 1e9:.6e}")
+    (cw / "tran.raw").unlink()   # raw waveforms stay off the disk
     Path(out_tsv).parent.mkdir(parents=True, exist_ok=True)
     Path(out_tsv).write_text("\n".join(L) + "\n")
     npts = sum(1 for m in d.inst if m["kind"] == "grid")

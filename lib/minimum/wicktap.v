@@ -207,6 +207,9 @@ module wicktap__inv_1 (
     supply0 VNB;
 `endif
     assign Y = ~A;
+    specify
+        (A => Y) = (0.1330:0.1330:0.1330, 0.0651:0.0651:0.0651);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -228,6 +231,9 @@ module wicktap__inv_2 (
     supply0 VNB;
 `endif
     assign Y = ~A;
+    specify
+        (A => Y) = (0.0864:0.0864:0.0864, 0.0466:0.0466:0.0466);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -249,6 +255,9 @@ module wicktap__inv_4 (
     supply0 VNB;
 `endif
     assign Y = ~A;
+    specify
+        (A => Y) = (0.0659:0.0659:0.0659, 0.0382:0.0382:0.0382);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -271,19 +280,23 @@ module wicktap__nand2_1 (
     supply0 VNB;
 `endif
     assign Y = ~(A & B);
+    specify
+        (A => Y) = (0.1391:0.1391:0.1391, 0.0942:0.0942:0.0942);
+        (B => Y) = (0.1511:0.1511:0.1511, 0.0991:0.0991:0.0991);
+    endspecify
 endmodule
 `endcelldefine
 
 `celldefine
 module wicktap__nand2_2 (
-    Y, A, B
+    Y, B, A
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
     output Y;
-    input A;
     input B;
+    input A;
 `ifdef USE_POWER_PINS
     inout VPWR, VGND, VPB, VNB;
 `else
@@ -293,6 +306,10 @@ module wicktap__nand2_2 (
     supply0 VNB;
 `endif
     assign Y = ~(A & B);
+    specify
+        (A => Y) = (0.0968:0.0968:0.0968, 0.0642:0.0642:0.0642);
+        (B => Y) = (0.1041:0.1041:0.1041, 0.0692:0.0692:0.0692);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -315,6 +332,10 @@ module wicktap__nand2_4 (
     supply0 VNB;
 `endif
     assign Y = ~(A & B);
+    specify
+        (A => Y) = (0.0719:0.0719:0.0719, 0.0523:0.0523:0.0523);
+        (B => Y) = (0.0827:0.0827:0.0827, 0.0584:0.0584:0.0584);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -337,19 +358,23 @@ module wicktap__nor2_1 (
     supply0 VNB;
 `endif
     assign Y = ~(A | B);
+    specify
+        (A => Y) = (0.2356:0.2356:0.2356, 0.0679:0.0679:0.0679);
+        (B => Y) = (0.2546:0.2546:0.2546, 0.0730:0.0730:0.0730);
+    endspecify
 endmodule
 `endcelldefine
 
 `celldefine
 module wicktap__nor2_2 (
-    Y, A, B
+    Y, B, A
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
     output Y;
-    input A;
     input B;
+    input A;
 `ifdef USE_POWER_PINS
     inout VPWR, VGND, VPB, VNB;
 `else
@@ -359,6 +384,10 @@ module wicktap__nor2_2 (
     supply0 VNB;
 `endif
     assign Y = ~(A | B);
+    specify
+        (A => Y) = (0.1473:0.1473:0.1473, 0.0510:0.0510:0.0510);
+        (B => Y) = (0.1667:0.1667:0.1667, 0.0536:0.0536:0.0536);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -381,6 +410,10 @@ module wicktap__nor2_4 (
     supply0 VNB;
 `endif
     assign Y = ~(A | B);
+    specify
+        (A => Y) = (0.1231:0.1231:0.1231, 0.0428:0.0428:0.0428);
+        (B => Y) = (0.1549:0.1549:0.1549, 0.0488:0.0488:0.0488);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -404,6 +437,11 @@ module wicktap__aoi21_1 (
     supply0 VNB;
 `endif
     assign Y = ~((A1 & A2) | B1);
+    specify
+        (A1 => Y) = (0.3041:0.3041:0.3041, 0.1139:0.1139:0.1139);
+        (A2 => Y) = (0.3060:0.3060:0.3060, 0.1199:0.1199:0.1199);
+        (B1 => Y) = (0.2006:0.2006:0.2006, 0.0711:0.0711:0.0711);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -427,6 +465,11 @@ module wicktap__aoi21_2 (
     supply0 VNB;
 `endif
     assign Y = ~((A1 & A2) | B1);
+    specify
+        (A1 => Y) = (0.1976:0.1976:0.1976, 0.0760:0.0760:0.0760);
+        (A2 => Y) = (0.2167:0.2167:0.2167, 0.0835:0.0835:0.0835);
+        (B1 => Y) = (0.1287:0.1287:0.1287, 0.0500:0.0500:0.0500);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -450,20 +493,25 @@ module wicktap__oai21_1 (
     supply0 VNB;
 `endif
     assign Y = ~((A1 | A2) & B1);
+    specify
+        (A1 => Y) = (0.3122:0.3122:0.3122, 0.1236:0.1236:0.1236);
+        (A2 => Y) = (0.2892:0.2892:0.2892, 0.1192:0.1192:0.1192);
+        (B1 => Y) = (0.1443:0.1443:0.1443, 0.1117:0.1117:0.1117);
+    endspecify
 endmodule
 `endcelldefine
 
 `celldefine
 module wicktap__oai21_2 (
-    Y, B1, A1, A2
+    Y, A2, A1, B1
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
     output Y;
-    input B1;
-    input A1;
     input A2;
+    input A1;
+    input B1;
 `ifdef USE_POWER_PINS
     inout VPWR, VGND, VPB, VNB;
 `else
@@ -473,6 +521,11 @@ module wicktap__oai21_2 (
     supply0 VNB;
 `endif
     assign Y = ~((A1 | A2) & B1);
+    specify
+        (A1 => Y) = (0.2361:0.2361:0.2361, 0.0931:0.0931:0.0931);
+        (A2 => Y) = (0.2072:0.2072:0.2072, 0.0863:0.0863:0.0863);
+        (B1 => Y) = (0.0979:0.0979:0.0979, 0.0785:0.0785:0.0785);
+    endspecify
 endmodule
 `endcelldefine
 

@@ -207,6 +207,9 @@ module wicktap__inv_1 (
     supply0 VNB;
 `endif
     assign Y = ~A;
+    specify
+        (A => Y) = (0.1247:0.1247:0.1247, 0.0638:0.0638:0.0638);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -228,6 +231,9 @@ module wicktap__inv_2 (
     supply0 VNB;
 `endif
     assign Y = ~A;
+    specify
+        (A => Y) = (0.0895:0.0895:0.0895, 0.0488:0.0488:0.0488);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -249,6 +255,9 @@ module wicktap__inv_4 (
     supply0 VNB;
 `endif
     assign Y = ~A;
+    specify
+        (A => Y) = (0.0649:0.0649:0.0649, 0.0375:0.0375:0.0375);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -271,6 +280,10 @@ module wicktap__nand2_1 (
     supply0 VNB;
 `endif
     assign Y = ~(A & B);
+    specify
+        (A => Y) = (0.1303:0.1303:0.1303, 0.0930:0.0930:0.0930);
+        (B => Y) = (0.1401:0.1401:0.1401, 0.0966:0.0966:0.0966);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -293,6 +306,10 @@ module wicktap__nand2_2 (
     supply0 VNB;
 `endif
     assign Y = ~(A & B);
+    specify
+        (A => Y) = (0.0954:0.0954:0.0954, 0.0661:0.0661:0.0661);
+        (B => Y) = (0.1029:0.1029:0.1029, 0.0725:0.0725:0.0725);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -315,6 +332,10 @@ module wicktap__nand2_4 (
     supply0 VNB;
 `endif
     assign Y = ~(A & B);
+    specify
+        (A => Y) = (0.0737:0.0737:0.0737, 0.0520:0.0520:0.0520);
+        (B => Y) = (0.0836:0.0836:0.0836, 0.0583:0.0583:0.0583);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -337,6 +358,10 @@ module wicktap__nor2_1 (
     supply0 VNB;
 `endif
     assign Y = ~(A | B);
+    specify
+        (A => Y) = (0.2299:0.2299:0.2299, 0.0667:0.0667:0.0667);
+        (B => Y) = (0.2483:0.2483:0.2483, 0.0715:0.0715:0.0715);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -359,19 +384,23 @@ module wicktap__nor2_2 (
     supply0 VNB;
 `endif
     assign Y = ~(A | B);
+    specify
+        (A => Y) = (0.1578:0.1578:0.1578, 0.0513:0.0513:0.0513);
+        (B => Y) = (0.1812:0.1812:0.1812, 0.0564:0.0564:0.0564);
+    endspecify
 endmodule
 `endcelldefine
 
 `celldefine
 module wicktap__nor2_4 (
-    Y, B, A
+    Y, A, B
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
     output Y;
-    input B;
     input A;
+    input B;
 `ifdef USE_POWER_PINS
     inout VPWR, VGND, VPB, VNB;
 `else
@@ -381,19 +410,23 @@ module wicktap__nor2_4 (
     supply0 VNB;
 `endif
     assign Y = ~(A | B);
+    specify
+        (A => Y) = (0.1223:0.1223:0.1223, 0.0432:0.0432:0.0432);
+        (B => Y) = (0.1493:0.1493:0.1493, 0.0484:0.0484:0.0484);
+    endspecify
 endmodule
 `endcelldefine
 
 `celldefine
 module wicktap__aoi21_1 (
-    Y, A2, A1, B1
+    Y, A1, A2, B1
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
     output Y;
-    input A2;
     input A1;
+    input A2;
     input B1;
 `ifdef USE_POWER_PINS
     inout VPWR, VGND, VPB, VNB;
@@ -404,6 +437,11 @@ module wicktap__aoi21_1 (
     supply0 VNB;
 `endif
     assign Y = ~((A1 & A2) | B1);
+    specify
+        (A1 => Y) = (0.2852:0.2852:0.2852, 0.1132:0.1132:0.1132);
+        (A2 => Y) = (0.3000:0.3000:0.3000, 0.1190:0.1190:0.1190);
+        (B1 => Y) = (0.1926:0.1926:0.1926, 0.0702:0.0702:0.0702);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -427,19 +465,24 @@ module wicktap__aoi21_2 (
     supply0 VNB;
 `endif
     assign Y = ~((A1 & A2) | B1);
+    specify
+        (A1 => Y) = (0.1914:0.1914:0.1914, 0.0821:0.0821:0.0821);
+        (A2 => Y) = (0.2250:0.2250:0.2250, 0.0877:0.0877:0.0877);
+        (B1 => Y) = (0.1287:0.1287:0.1287, 0.0522:0.0522:0.0522);
+    endspecify
 endmodule
 `endcelldefine
 
 `celldefine
 module wicktap__oai21_1 (
-    Y, A2, A1, B1
+    Y, A1, A2, B1
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
     output Y;
-    input A2;
     input A1;
+    input A2;
     input B1;
 `ifdef USE_POWER_PINS
     inout VPWR, VGND, VPB, VNB;
@@ -450,6 +493,11 @@ module wicktap__oai21_1 (
     supply0 VNB;
 `endif
     assign Y = ~((A1 | A2) & B1);
+    specify
+        (A1 => Y) = (0.2912:0.2912:0.2912, 0.1191:0.1191:0.1191);
+        (A2 => Y) = (0.2732:0.2732:0.2732, 0.1075:0.1075:0.1075);
+        (B1 => Y) = (0.1324:0.1324:0.1324, 0.0946:0.0946:0.0946);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -473,6 +521,11 @@ module wicktap__oai21_2 (
     supply0 VNB;
 `endif
     assign Y = ~((A1 | A2) & B1);
+    specify
+        (A1 => Y) = (0.2157:0.2157:0.2157, 0.0887:0.0887:0.0887);
+        (A2 => Y) = (0.1974:0.1974:0.1974, 0.0831:0.0831:0.0831);
+        (B1 => Y) = (0.0983:0.0983:0.0983, 0.0732:0.0732:0.0732);
+    endspecify
 endmodule
 `endcelldefine
 

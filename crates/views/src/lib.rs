@@ -3,5 +3,6 @@
 pub mod cdl;
 pub mod gds;
 pub mod lef;
+pub mod liberty;
 pub mod mag;
 pub mod verilog;

@@ -2,6 +2,7 @@
 
 mod build;
 mod check;
+mod liberty_cmd;
 mod redundancy;
 mod redundancy_report;
 mod rules_doc;
@@ -14,7 +15,8 @@ const USAGE: &str = "usage:
   wicktap check [--profile relaxed|minimum|all] [--out DIR]
   wicktap rules [--markdown]
   wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]   (prints reports/redundancy.md)
-  wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]";
+  wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
+  wicktap liberty [--profile relaxed|minimum|all] [--out DIR]   (DIR/<profile>/char/<corner>.tsv -> DIR/<profile>/wicktap__<corner>.lib)";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -67,6 +69,7 @@ fn run(args: &[String]) -> Result<(), String> {
         "check" => check::run(&opts),
         "redundancy" => redundancy_report::run(&opts),
         "decap-candidates" => sizing::run(&table, &opts),
+        "liberty" => liberty_cmd::run(&table, &opts),
         "rules" => {
             print!("{}", rules_doc::markdown(&table));
             Ok(())

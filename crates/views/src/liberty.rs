@@ -1,0 +1,456 @@
+//! NLDM Liberty writer. The measured numbers come from flows/char (a TSV per profile and
+//! corner); the cell facts (area, pins, function, class) from the cell itself. The text is
+//! deterministic: fixed order, 4 significant digits, no dates.
+//!
+//! Which cells: logic (timing, internal power, pin caps, per-state leakage), ties (constant
+//! function, leakage), decaps (leakage, the kit's decap footprint), antenna diodes (DIODE pin
+//! cap, leakage). Taps and fillers are left out, as in the kit's Liberty.
+
+use cells::template::{Class, Function};
+use cells::{PinDir, StdCell};
+use std::collections::BTreeMap;
+
+pub const TABLE_KINDS: [&str; 6] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"];
+
+/// A corner as the kit names it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Arc {
+    /// kind -> values[slew index][load index]
+    pub tables: BTreeMap<String, Vec<Vec<f64>>>,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct CellData {
+    pub index_2: Vec<f64>,
+    /// pin -> (rise cap, fall cap) in pF
+    pub caps: BTreeMap<String, (f64, f64)>,
+    /// related input pin -> arc
+    pub arcs: BTreeMap<String, Arc>,
+    /// (when, leakage nW) in measured order; `when` empty for cells without inputs
+    pub leak: Vec<(String, f64)>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Tables {
+    pub corner: Corner,
+    pub index_1: Vec<f64>,
+    pub cells: BTreeMap<String, CellData>,
+}
+
+fn nums(s: &str, what: &str) -> Result<Vec<f64>, String> {
+    s.split(',').map(|x| x.trim().parse::<f64>().map_err(|_| format!("{what}: bad number '{x}'"))).collect()
+}
+
+fn num(s: &str, what: &str) -> Result<f64, String> {
+    s.trim().parse::<f64>().map_err(|_| format!("{what}: bad number '{s}'"))
+}
+
+/// Parse the characterization TSV written by flows/char/char.py.
+pub fn parse_tables(text: &str) -> Result<Tables, String> {
+    let mut corner = None;
+    let mut index_1 = vec![];
+    let mut cells: BTreeMap<String, CellData> = BTreeMap::new();
+    for (n, line) in text.lines().enumerate() {
+        let f: Vec<&str> = line.split('\t').collect();
+        let at = format!("tables line {}", n + 1);
+        let need = |k: usize| if f.len() < k { Err(format!("{at}: {} fields, want {k}", f.len())) } else { Ok(()) };
+        match f[0] {
+            "" => {}
+            "corner" => {
+                need(4)?;
+                corner = Some(Corner { name: f[1].into(), vdd: num(f[2], &at)?, temp: num(f[3], &at)? });
+            }
+            "index_1" => {
+                need(2)?;
+                index_1 = nums(f[1], &at)?;
+            }
+            "index_2" => {
+                need(3)?;
+                cells.entry(f[1].into()).or_default().index_2 = nums(f[2], &at)?;
+            }
+            "cap" => {
+                need(5)?;
+                cells.entry(f[1].into()).or_default().caps.insert(f[2].into(), (num(f[3], &at)?, num(f[4], &at)?));
+            }
+            "leak" => {
+                need(4)?;
+                let when = if f[2] == "-" { String::new() } else { f[2].to_string() };
+                cells.entry(f[1].into()).or_default().leak.push((when, num(f[3], &at)?));
+            }
+            "arc" => {
+                need(10)?;
+                let (i, j): (usize, usize) = (f[5].parse().map_err(|_| format!("{at}: index"))?, f[6].parse().map_err(|_| format!("{at}: index"))?);
+                if !TABLE_KINDS.contains(&f[4]) {
+                    return Err(format!("{at}: unknown table '{}'", f[4]));
+                }
+                let v = num(f[9], &at)?;
+                let t = cells.entry(f[1].into()).or_default().arcs.entry(f[2].into()).or_default().tables.entry(f[4].into()).or_default();
+                if t.len() <= i {
+                    t.resize(i + 1, vec![]);
+                }
+                if t[i].len() <= j {
+                    t[i].resize(j + 1, f64::NAN);
+                }
+                t[i][j] = v;
+            }
+            "check" => {}
+            other => return Err(format!("{at}: unknown record '{other}'")),
+        }
+    }
+    let corner = corner.ok_or("tables: no corner line")?;
+    if index_1.is_empty() {
+        return Err("tables: no index_1 line".into());
+    }
+    // Every table complete.
+    for (c, d) in &cells {
+        for (pin, a) in &d.arcs {
+            for k in TABLE_KINDS {
+                let t = a.tables.get(k).ok_or(format!("tables: {c} {pin}: no {k}"))?;
+                if t.len() != index_1.len() || t.iter().any(|r| r.len() != d.index_2.len() || r.iter().any(|v| !v.is_finite())) {
+                    return Err(format!("tables: {c} {pin} {k}: not {}x{} or has holes", index_1.len(), d.index_2.len()));
+                }
+            }
+        }
+    }
+    Ok(Tables { corner, index_1, cells })
+}
+
+/// `v` with 4 significant digits, as a plain decimal (no exponent); "0" for zero.
+pub fn fmt4(v: f64) -> String {
+    if v == 0.0 || !v.is_finite() {
+        return "0".into();
+    }
+    let e = v.abs().log10().floor() as i32;
+    let dec = (3 - e).max(0) as usize;
+    let s = format!("{:.*}", dec, v);
+    // Rounding may carry into a new digit (9.9996 -> 10.000): still 4+ significant, fine.
+    if s.trim_start_matches('-').chars().all(|c| c == '0' || c == '.') {
+        "0".into()
+    } else {
+        s
+    }
+}
+
+fn list(v: &[f64]) -> String {
+    v.iter().map(|x| fmt4(*x)).collect::<Vec<_>>().join(", ")
+}
+
+/// Which part of the Liberty a cell belongs to.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Logic,
+    Tie,
+    Decap,
+    Diode,
+    /// Taps and fillers: not in the Liberty (as in the kit).
+    Physical,
+}
+
+/// A cell the writer has no model for is an error, never silently left out.
+pub fn kind(c: &StdCell) -> Result<Kind, String> {
+    #[allow(unreachable_patterns)]
+    Ok(match (c.class, c.function) {
+        (Class::Welltap, _) => Kind::Physical,
+        (Class::AntennaCell, _) => Kind::Diode,
+        (_, Function::Logic(_)) => Kind::Logic,
+        (_, Function::Constant(_)) => Kind::Tie,
+        (Class::Spacer, Function::None) if c.circuit.devices.is_empty() => Kind::Physical,
+        (Class::Spacer, Function::None) => Kind::Decap,
+        _ => return Err(format!("{}: no Liberty model for class {:?} / function {:?}", c.name, c.class, c.function)),
+    })
+}
+
+/// Footprint: family name; decaps share the kit's decap footprint (as the kit decaps).
+fn footprint(name: &str, k: Kind) -> String {
+    if k == Kind::Decap {
+        return "sky130_fd_sc_hd__decap".into();
+    }
+    match name.rsplit_once('_') {
+        Some((fam, _)) => fam.to_string(),
+        None => name.to_string(),
+    }
+}
+
+/// Verilog expression (gate.rs) -> Liberty function.
+pub fn liberty_function(expr: &str) -> String {
+    format!("({})", expr.replace('~', "!"))
+}
+
+const PG: &str = r#"        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+"#;
+
+fn header(lib: &str, profile: &str, t: &Tables) -> String {
+    let c = &t.corner;
+    let v = fmt4(c.vdd);
+    let temp = fmt4(c.temp);
+    let n1 = t.index_1.len();
+    let idx = |n: usize| (1..=n).map(|i| i.to_string()).collect::<Vec<_>>().join(", ");
+    // All cells use the same load count; the templates carry placeholder indices (as the kit).
+    let n2 = t.cells.values().map(|d| d.index_2.len()).find(|&n| n > 0).unwrap_or(n1);
+    format!(
+        r#"/* wicktap standard cells, {profile} profile, corner {cname}: NLDM tables characterized
+   with ngspice on Magic-extracted (C + extresist R) netlists by flows/char; written by
+   `wicktap liberty`. Units, thresholds and operating conditions as sky130_fd_sc_hd. */
+library ("{lib}") {{
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_operating_conditions : "{cname}";
+    operating_conditions ("{cname}") {{
+        voltage : {v};
+        process : 1.0000000000;
+        temperature : {temp};
+        tree_type : "balanced_tree";
+    }}
+    power_lut_template ("wicktap_power_{n1}_{n2}") {{
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("{i1}");
+        index_2("{i2}");
+    }}
+    lu_table_template ("wicktap_del_{n1}_{n2}") {{
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("{i1}");
+        index_2("{i2}");
+    }}
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", {v});
+    voltage_map("VPWR", {v});
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : {temp};
+    nom_voltage : {v};
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.000000000;
+    slew_upper_threshold_pct_rise : 80.000000000;
+
+"#,
+        cname = c.name,
+        i1 = idx(n1),
+        i2 = idx(n2),
+    )
+}
+
+fn table(name: &str, tmpl: &str, i1: &[f64], i2: &[f64], vals: &[Vec<f64>], ind: &str) -> String {
+    let rows: Vec<String> = vals.iter().map(|r| format!("\"{}\"", list(r))).collect();
+    format!(
+        "{ind}{name} (\"{tmpl}\") {{\n{ind}    index_1(\"{}\");\n{ind}    index_2(\"{}\");\n{ind}    values({});\n{ind}}}\n",
+        list(i1),
+        list(i2),
+        rows.join(&format!(", \\\n{ind}        "))
+    )
+}
+
+fn leakage(d: &CellData) -> (String, f64) {
+    let mut s = String::new();
+    for (when, v) in &d.leak {
+        if !when.is_empty() {
+            s += &format!("        leakage_power () {{\n            value : {};\n            when : \"{when}\";\n        }}\n", fmt4(*v));
+        }
+    }
+    let avg = if d.leak.is_empty() { 0.0 } else { d.leak.iter().map(|x| x.1).sum::<f64>() / d.leak.len() as f64 };
+    (s, avg)
+}
+
+fn cell_text(c: &StdCell, k: Kind, d: &CellData, t: &Tables) -> Result<String, String> {
+    let area = c.width() as f64 * cells::template::ROW_HEIGHT as f64 / 1e6;
+    let (leak_groups, avg) = leakage(d);
+    if d.leak.is_empty() {
+        return Err(format!("{}: no leakage measured", c.name));
+    }
+    let mut s = format!("    cell (\"{}\") {{\n", c.name);
+    s += &leak_groups;
+    s += &format!("        area : {:.4};\n", area);
+    s += &format!("        cell_footprint : \"{}\";\n", footprint(&c.name, k));
+    s += &format!("        cell_leakage_power : {};\n", fmt4(avg));
+    s += PG;
+    let mut pins: Vec<&cells::Pin> = c.pins.iter().filter(|p| !["VPWR", "VGND", "VPB", "VNB"].contains(&p.name.as_str())).collect();
+    pins.sort_by(|a, b| a.name.cmp(&b.name));
+    let n1 = t.index_1.len();
+    let n2 = d.index_2.len();
+    for p in pins {
+        s += &format!("        pin (\"{}\") {{\n", p.name);
+        match (p.dir, k) {
+            (PinDir::Input, _) => {
+                let (r, f) = *d.caps.get(&p.name).ok_or(format!("{}: no capacitance for pin {}", c.name, p.name))?;
+                s += &format!("            capacitance : {};\n", fmt4((r + f) / 2.0));
+                s += "            direction : \"input\";\n";
+                s += &format!("            fall_capacitance : {};\n", fmt4(f));
+                s += "            max_transition : 1.5000000000;\n";
+                s += "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n";
+                s += &format!("            rise_capacitance : {};\n", fmt4(r));
+            }
+            (PinDir::Output, Kind::Tie) => {
+                let Function::Constant(v) = c.function else { unreachable!() };
+                s += "            direction : \"output\";\n";
+                s += &format!("            function : \"{}\";\n", v as u8);
+                s += "            max_transition : 1.5000000000;\n";
+                s += &format!("            power_down_function : \"{}\";\n", if v { "!VPWR" } else { "VGND" });
+                s += "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n";
+            }
+            (PinDir::Output, Kind::Logic) => {
+                let Function::Logic(expr) = c.function else { unreachable!() };
+                s += "            direction : \"output\";\n";
+                s += &format!("            function : \"{}\";\n", liberty_function(expr));
+                let ind = "                    ";
+                for (rel, a) in &d.arcs {
+                    s += "            internal_power () {\n";
+                    s += &table("fall_power", &format!("wicktap_power_{n1}_{n2}"), &t.index_1, &d.index_2, &a.tables["fall_power"], &ind[4..]);
+                    s += &format!("                related_pin : \"{rel}\";\n");
+                    s += &table("rise_power", &format!("wicktap_power_{n1}_{n2}"), &t.index_1, &d.index_2, &a.tables["rise_power"], &ind[4..]);
+                    s += "            }\n";
+                }
+                s += &format!("            max_capacitance : {};\n", fmt4(*d.index_2.last().ok_or(format!("{}: no loads", c.name))?));
+                s += &format!("            max_transition : {};\n", fmt4(*t.index_1.last().unwrap()));
+                s += "            power_down_function : \"(!VPWR + VGND)\";\n";
+                s += "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n";
+                for (rel, a) in &d.arcs {
+                    s += "            timing () {\n";
+                    let tm = format!("wicktap_del_{n1}_{n2}");
+                    s += &table("cell_fall", &tm, &t.index_1, &d.index_2, &a.tables["cell_fall"], &ind[4..]);
+                    s += &table("cell_rise", &tm, &t.index_1, &d.index_2, &a.tables["cell_rise"], &ind[4..]);
+                    s += &table("fall_transition", &tm, &t.index_1, &d.index_2, &a.tables["fall_transition"], &ind[4..]);
+                    s += &format!("                related_pin : \"{rel}\";\n");
+                    s += &table("rise_transition", &tm, &t.index_1, &d.index_2, &a.tables["rise_transition"], &ind[4..]);
+                    s += "                timing_sense : \"negative_unate\";\n                timing_type : \"combinational\";\n";
+                    s += "            }\n";
+                }
+            }
+            _ => return Err(format!("{}: pin {} has no Liberty model", c.name, p.name)),
+        }
+        s += "        }\n";
+    }
+    s += "    }\n\n";
+    Ok(s)
+}
+
+/// The whole library text for one profile and corner.
+pub fn library(profile: &str, cells: &[&StdCell], t: &Tables) -> Result<String, String> {
+    let lib = format!("wicktap__{}", t.corner.name);
+    let mut s = header(&lib, profile, t);
+    let empty = CellData::default();
+    for c in cells {
+        let k = kind(c)?;
+        if k == Kind::Physical {
+            continue;
+        }
+        let d = t.cells.get(&c.name).unwrap_or(&empty);
+        if k == Kind::Logic {
+            let ins = c.pins.iter().filter(|p| p.dir == PinDir::Input).count();
+            if d.arcs.len() != ins {
+                return Err(format!("{}: {} arcs measured, {ins} inputs", c.name, d.arcs.len()));
+            }
+            if d.leak.len() != 1 << ins {
+                return Err(format!("{}: {} leakage states measured, want {}", c.name, d.leak.len(), 1 << ins));
+            }
+        }
+        s += &cell_text(c, k, d, t)?;
+    }
+    s += "}\n";
+    Ok(s)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn four_significant_digits() {
+        assert_eq!(fmt4(0.0123456), "0.01235");
+        assert_eq!(fmt4(1.5), "1.500");
+        assert_eq!(fmt4(-0.00021), "-0.0002100");
+        assert_eq!(fmt4(25.0), "25.00");
+        assert_eq!(fmt4(-40.0), "-40.00");
+        assert_eq!(fmt4(1234.5), "1234");
+        assert_eq!(fmt4(0.0), "0");
+    }
+
+    #[test]
+    fn functions() {
+        assert_eq!(liberty_function("~((A1 & A2) | B1)"), "(!((A1 & A2) | B1))");
+    }
+
+    fn tables() -> String {
+        let mut s = String::from("corner\ttt_025C_1v80\t1.8\t25\nindex_1\t0.01,0.1\nindex_2\twicktap__inv_1\t0.001,0.01\n");
+        s += "cap\twicktap__inv_1\tA\t0.002\t0.0018\n";
+        for k in TABLE_KINDS {
+            for i in 0..2 {
+                for j in 0..2 {
+                    s += &format!("arc\twicktap__inv_1\tA\t-\t{k}\t{i}\t{j}\t0\t0\t{}\n", 0.01 * (1 + i + j) as f64);
+                }
+            }
+        }
+        s += "leak\twicktap__inv_1\t!A\t0.001\nleak\twicktap__inv_1\tA\t0.003\n";
+        s += "leak\twicktap__tiehi_1\t-\t0.002\n";
+        s
+    }
+
+    #[test]
+    fn library_text_is_deterministic_and_complete() {
+        let r = tech::RuleTable::load().unwrap().profile(tech::Profile::Relaxed);
+        let inv = cells::build("wicktap__inv_1", &r).unwrap();
+        let tie = cells::build("wicktap__tiehi_1", &r).unwrap();
+        let tap = cells::build("wicktap__tap_1", &r).unwrap();
+        let t = parse_tables(&tables()).unwrap();
+        let a = library("relaxed", &[&inv, &tie, &tap], &t).unwrap();
+        let b = library("relaxed", &[&inv, &tie, &tap], &t).unwrap();
+        assert_eq!(a, b);
+        assert!(a.contains("cell (\"wicktap__inv_1\")"));
+        assert!(a.contains("function : \"(!A)\""));
+        assert!(a.contains("function : \"1\""));
+        assert!(!a.contains("wicktap__tap_1"), "taps stay out, as in the kit");
+        assert!(a.contains("cell_leakage_power : 0.002000;"));
+        assert_eq!(a.matches('{').count(), a.matches('}').count());
+        // a missing arc is an error, not a silent omission
+        let short = tables().lines().filter(|l| !l.contains("cell_rise")).collect::<Vec<_>>().join("\n");
+        assert!(parse_tables(&short).is_err());
+    }
+}

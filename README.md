@@ -11,9 +11,10 @@ one source: `relaxed` (default: our margins, two cuts wherever they fit) and `mi
     make
     make test
 
-`make` fetches the crates, builds the generator and writes both libraries into `build/`
-(and copies the LEF and Verilog into `lib/`). `make test` runs every check and ends with
-`total: N passed, M failed`. Needs `PDK_ROOT` (the folder holding `sky130A`), Magic,
+`make` fetches the crates, builds the generator and writes both libraries into `build/`.
+`make test` runs every check and ends with `total: N passed, M failed`. (A developer who
+changes a cell runs `make lib` to refresh the committed LEF/Verilog in `lib/` and
+`reports/redundancy.md`; CI checks those equal the regenerated ones.) Needs `PDK_ROOT` (the folder holding `sky130A`), Magic,
 KLayout, netgen, ngspice and Icarus on `PATH`, and `PYTHON_EXE` with KLayout's Python
 module (set on the project's machines).
 
@@ -23,7 +24,8 @@ module (set on the project's machines).
 |---|---|
 | `crates/geom` | integer-nm rectangles, 8 orientations, instances, cells with an abutment box, flattening, merge/spacing helpers (no sky130 knowledge) |
 | `crates/tech` | sky130 layer map and the rule table `rules.tsv` (kit minimum, relaxed value, kit rule id, reason); minimums are cross-checked against the kit's Magic tech file and KLayout deck |
-| `crates/cells` | the hd template (`template.rs`) and one recipe per family: `tap.rs`, `tie.rs`, `fill.rs` |
+| `crates/place` | generalized Euler-path search: every gate order and device orientation of a pull-down/pull-up pair, scored on diffusion breaks, output jogs, pin access, row straps and pad stretch; mirrored replication for X2/X4 |
+| `crates/cells` | the hd template (`template.rs`), the cell router (`route.rs`: li1 + met1 maze router on a 20 nm search grid, redrawn on the 5 nm grid) and one recipe per family: `tap.rs`, `tie.rs`, `fill.rs`, `decap.rs`, `diode.rs`, `gate.rs`, `spare.rs` |
 | `crates/views` | writers: GDS (gds21), Magic `.mag`, LEF (lef21), CDL, Verilog |
 | `crates/wicktap` | the command line |
 | `flows/` | sign-off: DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL), PEX + ngspice tie levels, fault harness |
@@ -53,6 +55,10 @@ checks that the kit's cells still show our template's edges and refuses to run o
 | `wicktap__tiehi_1`, `_2` | 3, 4 | pfet (0.87/0.15) to VPWR with its gate held low by a diode-connected nfet (0.64/0.15); X2 = two fingers |
 | `wicktap__tielo_1`, `_2` | 3, 4 | nfet to VGND with its gate held high by a diode-connected pfet |
 | `wicktap__fill_1/2/4/8` | 1–8 | rails, wells, one centred dummy poly stripe per site (CLASS CORE SPACER) |
+| `wicktap__decap_3` … `_12` | 3–12 | MOS decaps, chosen from an enumeration (`reports/decap-sizing.md` when regenerated; `make decap-sizing`) |
+| `wicktap__diode_1/2/4/8` | 2–7 | antenna diodes (`sky130_fd_pr__diode_pw2nd_05v5`), CLASS CORE ANTENNACELL with ANTENNADIFFAREA |
+| `wicktap__inv_1/2/4`, `nand2_1/2/4`, `nor2_1/2/4`, `aoi21_1/2`, `oai21_1/2` | see LEF | spare gates, nfet 0.64 / pfet 0.965 um per finger |
+| `wicktap__spare_1` | 14–16 | tie-lo + INV + NAND2 + NOR2 (X1), inputs tied low on a met1 bus, outputs `INV_Y`, `NAND2_Y`, `NOR2_Y` on li1 |
 
 The template: 2.72 µm rows, 0.46 µm `unithd` sites, met1 rails 0.48 µm, li1 rails 0.17 µm,
 one rail mcon per site at x = 0.145 + 0.46k, nwell −0.19…W+0.19 × 1.305…2.910, nsdm
@@ -60,6 +66,11 @@ one rail mcon per site at x = 0.145 + 0.46k, nwell −0.19…W+0.19 × 1.305…2
 `areaid.standardc` and `prBoundary` exactly on the cell box.
 
 ## Notes
+
+* Gate search answers are recorded in `gate::CHOICES` so a build does not search again; an entry that no
+  longer draws falls back to the search. Regenerate with
+  `cargo test --release -p cells gate::survey::choices -- --ignored --nocapture`.
+* Block tap pitch: 14 um (`flows/block`), as hd's platform.
 
 * **lef21 workaround.** lef21 3.0.0-pre.2 writes `MACRO name ;`, which OpenROAD (and lef21
   itself) rejects; `views::lef::fix_macro_line` rewrites it to `MACRO name`.
