@@ -23,6 +23,7 @@ Numbers are written with 4 significant digits by the Liberty writer.
 from __future__ import annotations
 
 import itertools
+import os
 import re
 import shutil
 import sys
@@ -34,6 +35,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from flowlib import MODELS, SPINIT, run  # noqa: E402
+
+os.environ["OMP_NUM_THREADS"] = "1"   # ngspice's OpenMP device loop: one core per run, runs in parallel
 from pex import pex, ports  # noqa: E402
 
 CORNERS = {  # name: (model corner, temperature, VDD, settle window per edge in ns)
@@ -115,6 +118,17 @@ class Deck:
         return k
 
 
+def diode_units(net: str) -> str:
+    """Magic (like the kit's own spice) writes diode area/perim in pm^2/pm; the models set
+    .option scale=1u, so they would be read as um^2/um (10^12 too large: mA of reverse
+    current). Rewrite them in um^2 / um."""
+    def fix(m):
+        line = m.group(0)
+        line = re.sub(r"\barea=([0-9.eE+-]+)", lambda a: f"area={float(a.group(1)) * 1e-12:.6g}", line)
+        return re.sub(r"\bperim=([0-9.eE+-]+)", lambda a: f"perim={float(a.group(1)) * 1e-6:.6g}", line)
+    return re.sub(r"^X\S* .*sky130_fd_pr__diode_\S+.*$", fix, net, flags=re.M)
+
+
 def ramp(slew: float):
     return slew / 0.6
 
@@ -162,7 +176,7 @@ def build(nets: dict[str, Path], cells: list[str], corner: str):
     deck = [f"* wicktap characterization, corner {corner}", f".lib {MODELS} {model}", f".temp {temp}",
             ".option reltol=1e-4 method=gear"]
     for c in sorted({m["cell"] for m in d.inst}):
-        deck.append(nets[c].read_text())
+        deck.append(diode_units(nets[c].read_text()))
     deck.append(f"Vh vh 0 {vdd}")
     deck += d.lines
     sw = [m for m in d.inst if m["kind"] in ("grid", "check")]
@@ -260,7 +274,9 @@ def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
     logic, static, diodes = cell_sets(cells)
     chars = logic + diodes + static
     wd = Path(workdir).resolve()
-    nets = pex(Path(gds), chars, wd / "pex")
+    nets = {c: wd / "pex" / "ext" / c / f"{c}_rc.spice" for c in chars}
+    if any(not p.exists() or p.stat().st_mtime < Path(gds).stat().st_mtime for p in nets.values()):
+        nets = pex(Path(gds), chars, wd / "pex")   # run_all.py extracts first, once per profile
     t_pex = time.monotonic() - t_start
     cw = wd / corner
     if cw.exists():
