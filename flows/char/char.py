@@ -39,16 +39,17 @@ from flowlib import MODELS, SPINIT, run  # noqa: E402
 os.environ["OMP_NUM_THREADS"] = "1"   # ngspice's OpenMP device loop: one core per run, runs in parallel
 from pex import pex, ports  # noqa: E402
 
-CORNERS = {  # name: (model corner, temperature, VDD, settle window per edge in ns)
-    "tt_025C_1v80": ("tt", 25.0, 1.80, 4.0),
-    "ss_100C_1v60": ("ss", 100.0, 1.60, 7.0),
-    "ff_n40C_1v95": ("ff", -40.0, 1.95, 3.0),
+CORNERS = {  # name: (model corner, temperature, VDD, settle-window scale)
+    "tt_025C_1v80": ("tt", 25.0, 1.80, 1.0),
+    "ss_100C_1v60": ("ss", 100.0, 1.60, 1.8),
+    "ff_n40C_1v95": ("ff", -40.0, 1.95, 0.8),
 }
 SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]                 # ns, 20-80 %
 LOADS_X1 = [0.0005, 0.002, 0.006, 0.018, 0.05]      # pF, times the drive strength
 CHECK_SLEW, CHECK_LOAD_X1 = 0.08, 0.01               # off-grid point (between [1],[2] and [2],[3])
 CAP_POINT = (1, 2)
 T0 = 0.1                                             # ns, first edge starts
+TSTEPS = int(os.environ.get("CHAR_TSTEPS", "300"))   # max time step = (ramp + window) / TSTEPS
 END = "WICKTAP-CHAR-NGSPICE-END"
 
 # Logic functions (mirrors crates/cells/src/gate.rs Func)
@@ -97,27 +98,6 @@ def cell_sets(cells: list[str]):
     return logic, static, diodes
 
 
-class Deck:
-    def __init__(self, vdd: float):
-        self.vdd = vdd
-        self.lines: list[str] = []
-        self.inst: list[dict] = []
-
-    def add(self, cell: str, netlist: Path, conn: dict[str, str], meta: dict, stim: str | None, load: float):
-        k = len(self.inst)
-        pmap = {"VGND": "0", "VNB": "0", "VPWR": f"s{k}", "VPB": f"s{k}"}
-        pmap.update(conn)
-        pins = ports(netlist)
-        self.lines.append(f"Vs{k} s{k} 0 {self.vdd}")
-        if stim:
-            self.lines.append(f"Vi{k} i{k} 0 {stim}")
-        if load > 0:
-            self.lines.append(f"Cl{k} o{k} 0 {load}p")
-        self.lines.append(f"X{k} {' '.join(pmap[p] for p in pins)} {cell}")
-        self.inst.append(dict(meta, k=k, cell=cell))
-        return k
-
-
 def diode_units(net: str) -> str:
     """Magic (like the kit's own spice) writes diode area/perim in pm^2/pm; the models set
     .option scale=1u, so they would be read as um^2/um (10^12 too large: mA of reverse
@@ -133,71 +113,117 @@ def ramp(slew: float):
     return slew / 0.6
 
 
+def x_load(j: int) -> float:
+    return CHECK_LOAD_X1 if j < 0 else LOADS_X1[j]
+
+
+def slew_of(i: int) -> float:
+    return CHECK_SLEW if i < 0 else SLEWS[i]
+
+
+def window(corner: str, i: int, j: int) -> tuple[float, float, float]:
+    """(ramp, settle window after the ramp, max time step) in ns for table point (i, j);
+    the output must settle within it (measure() refuses otherwise)."""
+    _, _, _, k = CORNERS[corner]
+    r = ramp(slew_of(i))
+    w = k * (0.6 + x_load(j) * 90) + 0.3 * r
+    return r, w, max(0.0005, min(0.02, (r + w) / TSTEPS))
+
+
+def pwl(t1: float, r: float, t2: float, vdd: float) -> str:
+    return f"0 0 {t1:.6g}n 0 {t1 + r:.6g}n {vdd} {t2:.6g}n {vdd} {t2 + r:.6g}n 0"
+
+
+def points():
+    """Table points (i, j) and the off-grid check point (-1, -1)."""
+    return [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS_X1))] + [(-1, -1)]
+
+
 def build(nets: dict[str, Path], cells: list[str], corner: str):
-    model, temp, vdd, win = CORNERS[corner]
-    d = Deck(vdd)
+    """Returns (leak deck with the .control that also sources the arcs circuit, arcs deck,
+    instance list, point schedule).  Two circuits in ONE ngspice process:
+      1. every cell in every input state (DC) -> op -> per-state leakage;
+      2. one instance per timing arc (and per diode pin); the same circuit is re-simulated
+         for every table point with `alter` of the input ramps and the loads (each point a
+         short transient with its own time scale), each point's waveforms written to p<n>.raw."""
+    model, temp, vdd, _ = CORNERS[corner]
     logic, static, diodes = cell_sets(cells)
+    head = [f".lib {MODELS} {model}", f".temp {temp}", ".option klu"]
+    used = sorted(set(logic + static + diodes))
+    subckts = [diode_units(nets[c].read_text()) for c in used]
+
+    def inst(lines, k, cell, conn, stim, load):
+        pmap = {"VGND": "0", "VNB": "0", "VPWR": f"s{k}", "VPB": f"s{k}"}
+        pmap.update(conn)
+        lines.append(f"Vs{k} s{k} 0 {vdd}")
+        if stim:
+            lines.append(f"Vi{k} i{k} 0 pwl({stim})")
+        if load is not None:
+            lines.append(f"Cl{k} o{k} 0 {load}p")
+        lines.append(f"X{k} {' '.join(pmap[p] for p in ports(nets[cell]))} {cell}")
+
+    # 1. leakage circuit
+    leak, lk = [], []
     for cell in logic:
-        fam, x = parse_name(cell)
-        inputs, f = FUNCS[fam]
-        loads = [l * x for l in LOADS_X1]
-        points = [(i, j, SLEWS[i], loads[j], "grid") for i in range(len(SLEWS)) for j in range(len(loads))]
-        for pin in inputs:
-            side = sensitize(fam, pin)
-            extra = [(-1, -1, CHECK_SLEW, CHECK_LOAD_X1 * x, "check")] if pin == inputs[0] else []
-            for i, j, s, cl, kind in points + extra:
-                r = ramp(s)
-                t1 = T0; t2 = T0 + r + win
-                stim = f"pwl(0 0 {t1}n 0 {t1 + r:.6g}n {vdd} {t2}n {vdd} {t2 + r:.6g}n 0)"
-                conn = {p: ("vh" if side[p] else "0") for p in side}
-                conn[pin] = f"i{d.inst.__len__()}"
-                conn["Y"] = f"o{len(d.inst)}"
-                d.add(cell, nets[cell], conn, dict(kind=kind, pin=pin, i=i, j=j, slew=s, load=cl,
-                                                      t1=t1, t2=t2, r=r, side=side), stim, cl)
-        # leakage per input state
+        inputs, _ = FUNCS[parse_name(cell)[0]]
         for v in itertools.product([False, True], repeat=len(inputs)):
+            k = len(lk)
             conn = {p: ("vh" if b else "0") for p, b in zip(inputs, v)}
-            conn["Y"] = f"o{len(d.inst)}"
-            when = "&".join(p if b else "!" + p for p, b in zip(inputs, v))
-            d.add(cell, nets[cell], conn, dict(kind="leak", when=when), None, 0)
+            conn["Y"] = f"o{k}"
+            inst(leak, k, cell, conn, None, None)
+            lk.append(dict(k=k, cell=cell, when="&".join(p if b else "!" + p for p, b in zip(inputs, v))))
     for cell in static:   # outputs left open
-        conn = {p: f"o{len(d.inst)}_{p}" for p in ports(nets[cell]) if p not in ("VPWR", "VGND", "VPB", "VNB")}
-        d.add(cell, nets[cell], conn, dict(kind="leak", when=""), None, 0)
+        k = len(lk)
+        inst(leak, k, cell, {p: f"o{k}_{p}" for p in ports(nets[cell]) if p not in ("VPWR", "VGND", "VPB", "VNB")}, None, None)
+        lk.append(dict(k=k, cell=cell, when=""))
     for cell in diodes:
         for b in (False, True):
-            conn = {"DIODE": "vh" if b else "0"}
-            d.add(cell, nets[cell], conn, dict(kind="leak", when="DIODE" if b else "!DIODE"), None, 0)
-        # pin capacitance: a ramp at the cap-point slew, no load
-        s = SLEWS[CAP_POINT[0]]; r = ramp(s); t1 = T0; t2 = T0 + r + 1.0
-        conn = {"DIODE": f"i{len(d.inst)}"}
-        d.add(cell, nets[cell], conn, dict(kind="dcap", pin="DIODE", t1=t1, t2=t2, r=r),
-              f"pwl(0 0 {t1}n 0 {t1 + r:.6g}n {vdd} {t2}n {vdd} {t2 + r:.6g}n 0)", 0)
-    t_end = max((m["t2"] + m["r"] + win for m in d.inst if "t2" in m), default=1.0)
-    deck = [f"* wicktap characterization, corner {corner}", f".lib {MODELS} {model}", f".temp {temp}",
-            ".option reltol=1e-4 method=gear"]
-    for c in sorted({m["cell"] for m in d.inst}):
-        deck.append(diode_units(nets[c].read_text()))
-    deck.append(f"Vh vh 0 {vdd}")
-    deck += d.lines
-    sw = [m for m in d.inst if m["kind"] in ("grid", "check")]
-    lk = [m for m in d.inst if m["kind"] == "leak"]
+            k = len(lk)
+            inst(leak, k, cell, {"DIODE": "vh" if b else "0"}, None, None)
+            lk.append(dict(k=k, cell=cell, when="DIODE" if b else "!DIODE"))
+
+    # 2. arcs circuit (initial stimulus = the first point; every point alters them)
+    arcs, sw = [], []
+    for cell in logic:
+        fam, x = parse_name(cell)
+        for pin in FUNCS[fam][0]:
+            k = len(sw)
+            side = sensitize(fam, pin)
+            conn = {p: ("vh" if side[p] else "0") for p in side}
+            conn[pin] = f"i{k}"; conn["Y"] = f"o{k}"
+            inst(arcs, k, cell, conn, pwl(T0, 0.1, 1.0, vdd), LOADS_X1[0] * x)
+            sw.append(dict(k=k, cell=cell, pin=pin, x=x, side=side, kind="arc"))
+    for cell in diodes:
+        k = len(sw)
+        inst(arcs, k, cell, {"DIODE": f"i{k}"}, pwl(T0, 0.1, 1.0, vdd), None)
+        sw.append(dict(k=k, cell=cell, pin="DIODE", x=0, side={}, kind="dcap"))
+
     ctl = [".control", "set noaskquit", "set filetype=binary", "op"]
-    for m in lk:
-        ctl.append(f"let lk{m['k']} = i(Vs{m['k']})")
+    ctl += [f"let lk{m['k']} = i(Vs{m['k']})" for m in lk]
+    ctl += [f'echo "LEAK {m["k"]} $&op1.lk{m["k"]}"' for m in lk]
+    ctl.append("source arcs.sp")
     saves = []
     for m in sw:
         k = m["k"]
-        saves += [f"v(o{k})", f"vs{k}#branch", f"vi{k}#branch"]
-    for m in d.inst:
-        if m["kind"] == "dcap":
-            saves.append(f"vi{m['k']}#branch")
+        saves += ([f"v(o{k})", f"vs{k}#branch"] if m["kind"] == "arc" else []) + [f"vi{k}#branch"]
     ctl.append("save " + " ".join(saves))
-    ctl.append(f"tran 1p {t_end:.4g}n 0 5p")
-    ctl.append("write tran.raw")
-    for m in lk:
-        ctl.append(f'echo "LEAK {m["k"]} $&op1.lk{m["k"]}"')
-    ctl += [f'echo "{END}"', ".endc", ".end"]
-    return deck + ctl, d, t_end
+    sched = []
+    for n, (i, j) in enumerate(points()):
+        r, w, tmax = window(corner, i, j)
+        t1 = T0; t2 = T0 + r + w; t_end = t2 + r + w
+        for m in sw:
+            ctl.append(f"alter @vi{m['k']}[pwl] = [ {pwl(t1, r, t2, vdd).replace('n', 'e-9')} ]")
+            if m["kind"] == "arc":
+                ctl.append(f"alter @cl{m['k']}[capacitance] = {x_load(j) * m['x'] * 1e-12:.6g}")
+        ctl.append(f"tran {tmax / 10:.4g}n {t_end:.6g}n 0 {tmax:.4g}n")
+        ctl.append(f"write p{n}.raw")
+        ctl.append("destroy all")
+        sched.append(dict(n=n, i=i, j=j, slew=slew_of(i), t1=t1, t2=t2, r=r, w=w, t_end=t_end))
+    ctl += ["rusage totiter traniter tranpoints totaltime", f'echo "{END}"', ".endc"]
+    top = ["* wicktap characterization: leakage states (op), then the arcs circuit", *head, *subckts,
+           f"Vh vh 0 {vdd}", *leak, *ctl, ".end"]
+    arcs_deck = ["* wicktap characterization: one instance per arc", *head, *subckts, f"Vh vh 0 {vdd}", *arcs, ".end"]
+    return top, arcs_deck, lk, sw, sched
 
 
 def read_raw(path: Path):
@@ -217,8 +243,7 @@ def read_raw(path: Path):
 
 def cross(t, v, level, t_from, rising):
     """First crossing of level after t_from (linear interpolation)."""
-    m = t >= t_from
-    idx0 = np.argmax(m)
+    idx0 = int(np.argmax(t >= t_from))
     tt, vv = t[idx0:], v[idx0:]
     s = (vv >= level) if rising else (vv <= level)
     if not s.any():
@@ -235,37 +260,38 @@ def integ(t, y, a, b):
     return float(np.trapezoid(y[m], t[m]))
 
 
-def measure(raw, d: Deck, corner: str, leaks: dict[int, float]):
-    _, _, vdd, win = CORNERS[corner]
+def measure(raw, sw, p, corner: str, leak_a: dict[str, float]):
+    """One point's waveforms -> per instance {quantity: value}. leak_a: cell -> mean leakage (A)."""
+    vdd = CORNERS[corner][2]
     t = raw["time"] * 1e9   # ns
-    res = []
-    for m in d.inst:
-        if m["kind"] not in ("grid", "check"):
-            continue
+    out = {}
+    for m in sw:
         k = m["k"]
-        vo = raw[f"v(o{k})"]; isup = raw[f"i(vs{k})"]; iin = raw[f"i(vi{k})"]
-        t1, t2, r = m["t1"], m["t2"], m["r"]
-        out = {}
-        # input rises (t1) -> output falls; input falls (t2) -> output rises
-        for edge, ts, orise in (("fall", t1, False), ("rise", t2, True)):
-            tin50 = ts + r / 2
-            t50 = cross(t, vo, vdd / 2, ts, orise)
-            a = cross(t, vo, (0.2 if orise else 0.8) * vdd, ts, orise)
-            b = cross(t, vo, (0.8 if orise else 0.2) * vdd, ts, orise)
-            tend = ts + r + win
-            settled = abs(np.interp(tend - 0.01, t, vo) - (vdd if orise else 0.0)) < 0.01 * vdd
-            if None in (t50, a, b) or not settled:
-                raise SystemExit(f"CHAR-MEASURE {m['cell']} {m['pin']} {edge} slew={m['slew']} load={m['load']}: "
-                                 f"output did not switch/settle within the window ({corner})")
-            out[f"cell_{edge}"] = t50 - tin50
-            out[f"{edge}_transition"] = b - a
-            e_sup = vdd * -integ(t, isup, ts, tend) * 1e-9 * 1e12   # A*ns*V -> pJ
-            e_sup -= vdd * leaks.get(k, 0.0) * (tend - ts) * 1e3     # leakage (A*V*ns -> pJ) ~ 0
-            out[f"{edge}_power"] = e_sup - 0.5 * m["load"] * vdd * vdd      # pF*V^2 = pJ
-            q = integ(t, iin, ts, ts + r + win) * 1e-9                   # A*ns -> C (x1e-9)
-            out[f"cin_{'rise' if edge == 'fall' else 'fall'}"] = abs(q) / vdd * 1e12   # pF
-        res.append((m, out))
-    return res
+        iin = raw[f"i(vi{k})"]
+        o = {}
+        t1, t2, r, w = p["t1"], p["t2"], p["r"], p["w"]
+        qr = -integ(t, iin, t1, t2) * 1e-9; qf = integ(t, iin, t2, p["t_end"]) * 1e-9    # C
+        o["cin_rise"], o["cin_fall"] = qr / vdd * 1e12, qf / vdd * 1e12                  # pF
+        if m["kind"] == "arc":
+            vo = raw[f"v(o{k})"]; isup = raw[f"i(vs{k})"]
+            load = x_load(p["j"]) * m["x"]
+            # input rises (t1) -> output falls; input falls (t2) -> output rises
+            for edge, ts, orise in (("fall", t1, False), ("rise", t2, True)):
+                t50 = cross(t, vo, vdd / 2, ts, orise)
+                a = cross(t, vo, (0.2 if orise else 0.8) * vdd, ts, orise)
+                b = cross(t, vo, (0.8 if orise else 0.2) * vdd, ts, orise)
+                tend = ts + r + w
+                settled = abs(np.interp(tend - 1e-4, t, vo) - (vdd if orise else 0.0)) < 0.01 * vdd
+                if None in (t50, a, b) or not settled:
+                    raise SystemExit(f"CHAR-MEASURE {m['cell']} {m['pin']} {edge} slew={p['slew']} load={load}: "
+                                     f"output did not switch/settle within the window ({corner})")
+                o[f"cell_{edge}"] = t50 - (ts + r / 2)
+                o[f"{edge}_transition"] = b - a
+                e = -vdd * integ(t, isup, ts, tend) * 1e3               # V*A*ns = nJ -> pJ
+                e -= vdd * leak_a.get(m["cell"], 0.0) * (tend - ts) * 1e3
+                o[f"{edge}_power"] = e - 0.5 * load * vdd * vdd          # pF*V^2 = pJ
+        out[k] = o
+    return out
 
 
 def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
@@ -282,52 +308,58 @@ def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
     if cw.exists():
         shutil.rmtree(cw)
     cw.mkdir(parents=True)
-    deck, d, t_end = build(nets, chars, corner)
-    (cw / "deck.sp").write_text("\n".join(deck) + "\n")
-    shutil.copy(SPINIT, cw / ".spiceinit")
+    top, arcs, lk, sw, sched = build(nets, chars, corner)
+    (cw / "deck.sp").write_text("\n".join(top) + "\n")
+    (cw / "arcs.sp").write_text("\n".join(arcs) + "\n")
+    (cw / ".spiceinit").write_text(SPINIT.read_text() + "set num_threads=1\n")   # one core per run
     t0 = time.monotonic()
     res = run(["ngspice", "-b", "deck.sp"], cw / "ngspice.log", cwd=cw, timeout=3000)
     t_sim = time.monotonic() - t0
-    if END not in res.log or not (cw / "tran.raw").exists():
+    if END not in res.log:
         raise SystemExit(f"CHAR ngspice {corner} did not finish, see {cw}/ngspice.log")
     num = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
     leaks = {int(m.group(1)): -float(m.group(2)) for m in re.finditer(rf"^LEAK (\d+) {num}\s*$", res.log, re.M)}
-    raw = read_raw(cw / "tran.raw")
-    meas = measure(raw, d, corner, leaks)   # raw waveforms stay out of the tree and off the disk
+    if len(leaks) != len(lk):
+        raise SystemExit(f"CHAR ngspice {corner}: {len(leaks)} of {len(lk)} leakage currents printed")
+    mean = {}
+    for m in lk:
+        mean.setdefault(m["cell"], []).append(leaks[m["k"]])
+    leak_a = {c: sum(v) / len(v) for c, v in mean.items()}
+    meas = {}
+    for p in sched:
+        f = cw / f"p{p['n']}.raw"
+        if not f.exists():
+            raise SystemExit(f"CHAR ngspice {corner}: {f} missing")
+        meas[p["n"]] = measure(read_raw(f), sw, p, corner, leak_a)
+        f.unlink()   # raw waveforms stay off the disk
     _, temp, vdd, _ = CORNERS[corner]
     L = [f"corner\t{corner}\t{vdd}\t{temp}", "index_1\t" + ",".join(f"{s:g}" for s in SLEWS)]
     for cell in logic:
-        fam, x = parse_name(cell)
+        x = parse_name(cell)[1]
         L.append(f"index_2\t{cell}\t" + ",".join(f"{l * x:g}" for l in LOADS_X1))
-    # input capacitance
-    for cell in logic:
-        for pin in FUNCS[parse_name(cell)[0]][0]:
-            o = next(o for m, o in meas if m["cell"] == cell and m["pin"] == pin and (m["i"], m["j"]) == CAP_POINT)
-            L.append(f"cap\t{cell}\t{pin}\t{o['cin_rise']:.6e}\t{o['cin_fall']:.6e}")
-    t = raw["time"] * 1e9
-    for m in d.inst:
-        if m["kind"] == "dcap":
-            i = raw[f"i(vi{m['k']})"]
-            q_r = -integ(t, i, m["t1"], m["t2"]) * 1e-9; q_f = integ(t, i, m["t2"], t[-1]) * 1e-9
-            L.append(f"cap\t{m['cell']}\t{m['pin']}\t{q_r / vdd * 1e12:.6e}\t{q_f / vdd * 1e12:.6e}")
-    for m, o in meas:
-        key = "arc" if m["kind"] == "grid" else "check"
-        side = ",".join(f"{p}={int(v)}" for p, v in m["side"].items()) or "-"
-        for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
-            L.append(f"{key}\t{m['cell']}\t{m['pin']}\t{side}\t{q}\t{m['i']}\t{m['j']}\t{m['slew']:g}\t{m['load']:g}\t{o[q]:.6e}")
-    for m in d.inst:
-        if m["kind"] == "leak":
-            L.append(f"leak\t{m['cell']}\t{m['when'] or '-'}\t{leaks[m['k']] * vdd * 1e9:.6e}")
-    (cw / "tran.raw").unlink()   # raw waveforms stay off the disk
+    ncap = next(p["n"] for p in sched if (p["i"], p["j"]) == CAP_POINT)
+    for m in sw:
+        o = meas[ncap][m["k"]]
+        L.append(f"cap\t{m['cell']}\t{m['pin']}\t{o['cin_rise']:.6e}\t{o['cin_fall']:.6e}")
+    for p in sched:
+        for m in sw:
+            if m["kind"] != "arc":
+                continue
+            o = meas[p["n"]][m["k"]]
+            key = "check" if p["i"] < 0 else "arc"
+            side = ",".join(f"{q}={int(v)}" for q, v in m["side"].items()) or "-"
+            for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+                L.append(f"{key}\t{m['cell']}\t{m['pin']}\t{side}\t{q}\t{p['i']}\t{p['j']}\t{p['slew']:g}\t"
+                         f"{x_load(p['j']) * m['x']:g}\t{o[q]:.6e}")
+    for m in lk:
+        L.append(f"leak\t{m['cell']}\t{m['when'] or '-'}\t{leaks[m['k']] * vdd * 1e9:.6e}")
     Path(out_tsv).parent.mkdir(parents=True, exist_ok=True)
     Path(out_tsv).write_text("\n".join(L) + "\n")
-    npts = sum(1 for m in d.inst if m["kind"] == "grid")
-    nchk = sum(1 for m in d.inst if m["kind"] == "check")
-    nlk = sum(1 for m in d.inst if m["kind"] == "leak")
+    narc = sum(1 for m in sw if m["kind"] == "arc")
     wall = time.monotonic() - t_start
-    stats = (f"profile={profile} corner={corner} ngspice_launches=1 magic_launches=1 instances={len(d.inst)} "
-             f"grid_points={npts} table_entries={npts * 2} check_points={nchk} leak_states={nlk} "
-             f"tran_ns={t_end:.3g} pex_s={t_pex:.1f} ngspice_s={t_sim:.1f} wall_s={wall:.1f}")
+    stats = (f"profile={profile} corner={corner} ngspice_launches=1 circuits=2 arcs={narc} "
+             f"grid_points={narc * (len(sched) - 1)} transients={len(sched)} check_points={narc} leak_states={len(lk)} "
+             f"pex_s={t_pex:.1f} ngspice_s={t_sim:.1f} wall_s={wall:.1f}")
     Path(out_tsv).with_suffix(".stats").write_text(stats + "\n")
     print("CHAR-STATS " + stats)
     print(f"CHAR-SIM-DONE {profile} {corner}")
@@ -335,37 +367,55 @@ def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
 
 
 # ---------------------------------------------------------------- Liberty read-back check
-def parse_liberty(text: str):
-    """Minimal Liberty reader: returns {cell: {(pin, related, table): (idx1, idx2, values)}}."""
+def parse_liberty(text: str, only=None):
+    """Minimal Liberty reader (ours and the kit's layout): returns
+    {cell: {(pin, related_pin, table): (index_1, index_2, values)}, cell + ":cap": {pin: pF},
+    cell + ":leak": nW}.  `only`: set of cell names to keep (the kit file is large)."""
     cells = {}
-    cell = pin = related = None
-    stack = []
-    tables = []
+    cell = pin = None
+    group = None   # [related, [tables]]
+
+    def flush():
+        nonlocal group
+        if group and cell in cells:
+            for tb in group[1]:
+                cells[cell][(pin, group[0], tb[0])] = (tb[1], tb[2], np.array(tb[3]))
+        group = None
+    tb = None
     for raw in text.splitlines():
         l = raw.strip()
-        mc = re.match(r'cell \("([^"]+)"\) \{', l)
-        mp = re.match(r'pin \("([^"]+)"\) \{', l)
-        mt = re.match(r'(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \("[^"]*"\) \{', l)
+        mc = re.match(r'cell \("([^"]+)"\)', l)
         if mc:
-            cell = mc.group(1); cells[cell] = {}
-        elif mp:
-            pin = mp.group(1)
-        elif l.startswith("timing ()") or l.startswith("internal_power ()"):
-            tables = []; related = None
-        elif mt:
-            tables.append([mt.group(1), None, None, []])
-        elif l.startswith("index_1(") and tables:
-            tables[-1][1] = [float(x) for x in re.search(r'"([^"]*)"', l).group(1).split(",")]
-        elif l.startswith("index_2(") and tables:
-            tables[-1][2] = [float(x) for x in re.search(r'"([^"]*)"', l).group(1).split(",")]
-        elif l.startswith("values(") or (tables and tables[-1][3] is not None and l.startswith('"') and l.endswith(("\\", ");"))):
+            flush(); cell = mc.group(1); pin = None
+            if only is None or cell in only:
+                cells[cell] = {}; cells[cell + ":cap"] = {}
+            continue
+        if cell not in cells:
+            continue
+        mp = re.match(r'pin \("([^"]+)"\)', l)
+        if mp:
+            flush(); pin = mp.group(1); continue
+        if l.startswith("timing ()") or l.startswith("internal_power ()"):
+            flush(); group = [None, []]; continue
+        mt = re.match(r'(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \("[^"]*"\)', l)
+        if mt and group is not None:
+            tb = [mt.group(1), None, None, []]; group[1].append(tb); continue
+        if l.startswith("index_1(") and tb is not None:
+            tb[1] = [float(x) for x in re.search(r'"([^"]*)"', l).group(1).split(",")]
+        elif l.startswith("index_2(") and tb is not None:
+            tb[2] = [float(x) for x in re.search(r'"([^"]*)"', l).group(1).split(",")]
+        elif (l.startswith("values(") or l.startswith('"')) and tb is not None:
             for row in re.findall(r'"([^"]*)"', l):
-                tables[-1][3].append([float(x) for x in row.split(",")])
-        elif l.startswith("related_pin"):
-            related = re.search(r'"([^"]+)"', l).group(1)
-            for tb in tables:
-                cells[cell][(pin, related, tb[0])] = (tb[1], tb[2], np.array(tb[3]))
-        _ = stack
+                tb[3].append([float(x) for x in row.split(",")])
+            if l.endswith(");"):
+                tb = None
+        elif l.startswith("related_pin") and group is not None:
+            group[0] = re.search(r'"([^"]+)"', l).group(1)
+        elif l.startswith("capacitance :") and pin:
+            cells[cell + ":cap"][pin] = float(l.split(":")[1].strip(" ;"))
+        elif l.startswith("cell_leakage_power"):
+            cells[cell + ":leak"] = float(l.split(":")[1].strip(" ;"))
+    flush()
     return cells
 
 
@@ -377,29 +427,40 @@ def interp2(idx1, idx2, vals, x, y):
             + (1 - u) * w * vals[i, j + 1] + u * w * vals[i + 1, j + 1])
 
 
-def check(lib, tsv, *flags) -> int:
-    expect_fail = "--expect-fail" in flags
+def compare(lib, tsv, verbose=False):
+    """Off-grid simulations in TSV vs the interpolated tables of LIB: (n, n beyond 10 %, worst text)."""
     cells = parse_liberty(Path(lib).read_text())
-    worst = (0.0, "")
-    bad = 0; n = 0
+    worst = (-1.0, "")
+    bad = n = 0
     for l in Path(tsv).read_text().splitlines():
         f = l.split("\t")
         if f[0] != "check" or f[4].endswith("_power"):
             continue
         cell, pin, q, s, cl, v = f[1], f[2], f[4], float(f[7]), float(f[8]), float(f[9])
-        key = (("Y", pin, q))
+        key = ("Y", pin, q)
         if cell not in cells or key not in cells[cell]:
-            print(f"CHAR-CHECK {cell} {pin} {q}: table missing in {lib}"); bad += 1; continue
+            if verbose:
+                print(f"CHAR-CHECK {cell} {pin} {q}: table missing in {lib}")
+            bad += 1; n += 1
+            continue
         i1, i2, vals = cells[cell][key]
         p = interp2(i1, i2, vals, s, cl)
         err = abs(p - v) / abs(v)
         n += 1
-        line = f"{cell} {pin}->Y {q} slew={s} load={cl} sim={v:.5f} table={p:.5f} err={100 * err:.2f}%"
+        line = f"{cell} {pin}→Y {q} (slew {s} ns, load {cl} pF): sim {v * 1000:.1f} ps, table {p * 1000:.1f} ps, {100 * err:.1f} %"
         if err > 0.10:
-            bad += 1; print("CHAR-CHECK FAIL " + line)
-        if err >= worst[0]:
+            bad += 1
+            if verbose:
+                print("CHAR-CHECK BEYOND-10% " + line)
+        if err > worst[0]:
             worst = (err, line)
-    print(f"CHAR-CHECK {n} values compared, {bad} beyond 10 %; worst: {worst[1]}")
+    return n, bad, worst[1]
+
+
+def check(lib, tsv, *flags) -> int:
+    expect_fail = "--expect-fail" in flags
+    n, bad, worst = compare(lib, tsv, verbose=True)
+    print(f"CHAR-CHECK {lib}: {n} values compared, {bad} beyond 10 %; worst: {worst}")
     ok = (bad > 0) if expect_fail else (bad == 0 and n > 0)
     print(f"CHAR-CHECK {'PASS' if ok else 'FAIL'}{' (damaged copy caught)' if expect_fail and ok else ''}")
     print("CHECK-COMPLETE char/check")

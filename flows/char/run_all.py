@@ -3,7 +3,8 @@
 run per (profile, corner), CHAR_JOBS (default 2) at a time, then `wicktap liberty`.
 
 Usage: $PYTHON_EXE flows/char/run_all.py BUILD WICKTAP PROFILE...
-Writes BUILD/<profile>/char/<corner>.tsv/.stats and BUILD/<profile>/wicktap__<corner>.lib.
+Writes BUILD/char/<profile>/char/<corner>.tsv/.stats and BUILD/char/<profile>/wicktap__<corner>.lib
+(all under BUILD/char: `wicktap build` replaces BUILD/<profile> whole).
 """
 from __future__ import annotations
 
@@ -36,7 +37,7 @@ def main(build, wicktap, *profiles) -> int:
         log.parent.mkdir(parents=True, exist_ok=True)
         with open(log, "w") as f:
             rc = subprocess.run([sys.executable, str(Path(__file__).with_name("char.py")), "sim", str(b / p / "wicktap.gds"),
-                                 str(b / p / "cells.txt"), p, c, str(b / "char" / p), str(b / p / "char" / f"{c}.tsv")],
+                                 str(b / p / "cells.txt"), p, c, str(b / "char" / p), str(b / "char" / p / "char" / f"{c}.tsv")],
                                 stdout=f, stderr=subprocess.STDOUT).returncode
         txt = log.read_text()
         ok = rc == 0 and f"CHAR-SIM-DONE {p} {c}" in txt
@@ -48,10 +49,12 @@ def main(build, wicktap, *profiles) -> int:
         oks = list(ex.map(one, jobs))
     if not all(oks):
         return 1
-    r = subprocess.run([wicktap, "liberty", "--profile", "all" if len(profiles) > 1 else profiles[0], "--out", str(b)])
+    r = subprocess.run([wicktap, "liberty", "--profile", "all" if len(profiles) > 1 else profiles[0], "--out", str(b / "char")])
     if r.returncode != 0:
         return 1
-    print(f"CHAR-ALL wall_s={time.monotonic() - t0:.1f}")
+    wall = time.monotonic() - t0
+    (b / "char" / "run_all.wall").write_text(f"{wall:.0f}\n")
+    print(f"CHAR-ALL wall_s={wall:.1f}")
     print("CHECK-COMPLETE char/run_all")
     return 0
 

@@ -138,8 +138,25 @@ pub fn fmt4(v: f64) -> String {
     }
 }
 
+/// Absolute resolution per quantity (Liberty units) applied before the 4 digits, so values at
+/// the simulator's noise floor (a decap's fA leakage, a near-zero energy) print as 0 and the
+/// text stays the same from run to run.
+pub const Q_TIME: f64 = 1e-5; // ns (10 fs)
+pub const Q_ENERGY: f64 = 1e-6; // pJ (1 aJ)
+pub const Q_CAP: f64 = 1e-6; // pF (1 aF)
+pub const Q_LEAK: f64 = 1e-5; // nW (10 fW)
+
+/// `v` on the grid `q`, then 4 significant digits.
+pub fn fmtq(v: f64, q: f64) -> String {
+    fmt4((v / q).round() * q)
+}
+
 fn list(v: &[f64]) -> String {
     v.iter().map(|x| fmt4(*x)).collect::<Vec<_>>().join(", ")
+}
+
+fn listq(v: &[f64], q: f64) -> String {
+    v.iter().map(|x| fmtq(*x, q)).collect::<Vec<_>>().join(", ")
 }
 
 /// Which part of the Liberty a cell belongs to.
@@ -161,6 +178,8 @@ pub fn kind(c: &StdCell) -> Result<Kind, String> {
         (Class::AntennaCell, _) => Kind::Diode,
         (_, Function::Logic(_)) => Kind::Logic,
         (_, Function::Constant(_)) => Kind::Tie,
+        // spare cluster: inputs tied low inside, every output a constant 1
+        (_, Function::Spare) => Kind::Tie,
         (Class::Spacer, Function::None) if c.circuit.devices.is_empty() => Kind::Physical,
         (Class::Spacer, Function::None) => Kind::Decap,
         _ => return Err(format!("{}: no Liberty model for class {:?} / function {:?}", c.name, c.class, c.function)),
@@ -280,7 +299,8 @@ library ("{lib}") {{
 }
 
 fn table(name: &str, tmpl: &str, i1: &[f64], i2: &[f64], vals: &[Vec<f64>], ind: &str) -> String {
-    let rows: Vec<String> = vals.iter().map(|r| format!("\"{}\"", list(r))).collect();
+    let q = if name.ends_with("_power") { Q_ENERGY } else { Q_TIME };
+    let rows: Vec<String> = vals.iter().map(|r| format!("\"{}\"", listq(r, q))).collect();
     format!(
         "{ind}{name} (\"{tmpl}\") {{\n{ind}    index_1(\"{}\");\n{ind}    index_2(\"{}\");\n{ind}    values({});\n{ind}}}\n",
         list(i1),
@@ -293,7 +313,7 @@ fn leakage(d: &CellData) -> (String, f64) {
     let mut s = String::new();
     for (when, v) in &d.leak {
         if !when.is_empty() {
-            s += &format!("        leakage_power () {{\n            value : {};\n            when : \"{when}\";\n        }}\n", fmt4(*v));
+            s += &format!("        leakage_power () {{\n            value : {};\n            when : \"{when}\";\n        }}\n", fmtq(*v, Q_LEAK));
         }
     }
     let avg = if d.leak.is_empty() { 0.0 } else { d.leak.iter().map(|x| x.1).sum::<f64>() / d.leak.len() as f64 };
@@ -310,7 +330,7 @@ fn cell_text(c: &StdCell, k: Kind, d: &CellData, t: &Tables) -> Result<String, S
     s += &leak_groups;
     s += &format!("        area : {:.4};\n", area);
     s += &format!("        cell_footprint : \"{}\";\n", footprint(&c.name, k));
-    s += &format!("        cell_leakage_power : {};\n", fmt4(avg));
+    s += &format!("        cell_leakage_power : {};\n", fmtq(avg, Q_LEAK));
     s += PG;
     let mut pins: Vec<&cells::Pin> = c.pins.iter().filter(|p| !["VPWR", "VGND", "VPB", "VNB"].contains(&p.name.as_str())).collect();
     pins.sort_by(|a, b| a.name.cmp(&b.name));
@@ -321,15 +341,18 @@ fn cell_text(c: &StdCell, k: Kind, d: &CellData, t: &Tables) -> Result<String, S
         match (p.dir, k) {
             (PinDir::Input, _) => {
                 let (r, f) = *d.caps.get(&p.name).ok_or(format!("{}: no capacitance for pin {}", c.name, p.name))?;
-                s += &format!("            capacitance : {};\n", fmt4((r + f) / 2.0));
+                s += &format!("            capacitance : {};\n", fmtq((r + f) / 2.0, Q_CAP));
                 s += "            direction : \"input\";\n";
-                s += &format!("            fall_capacitance : {};\n", fmt4(f));
+                s += &format!("            fall_capacitance : {};\n", fmtq(f, Q_CAP));
                 s += "            max_transition : 1.5000000000;\n";
                 s += "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n";
-                s += &format!("            rise_capacitance : {};\n", fmt4(r));
+                s += &format!("            rise_capacitance : {};\n", fmtq(r, Q_CAP));
             }
             (PinDir::Output, Kind::Tie) => {
-                let Function::Constant(v) = c.function else { unreachable!() };
+                let v = match c.function {
+                    Function::Constant(v) => v,
+                    _ => true,
+                };
                 s += "            direction : \"output\";\n";
                 s += &format!("            function : \"{}\";\n", v as u8);
                 s += "            max_transition : 1.5000000000;\n";
@@ -411,6 +434,8 @@ mod tests {
         assert_eq!(fmt4(-40.0), "-40.00");
         assert_eq!(fmt4(1234.5), "1234");
         assert_eq!(fmt4(0.0), "0");
+        assert_eq!(fmtq(-6.7e-7, Q_LEAK), "0");
+        assert_eq!(fmtq(0.0094439, Q_LEAK), "0.009440");
     }
 
     #[test]

@@ -1,0 +1,34 @@
+# Release 3b: NLDM Liberty (flows/char). Included by the top Makefile.
+#
+#   make char        characterize both profiles x 3 corners (one ngspice run each, 2 at a time)
+#                    and write build/char/<profile>/wicktap__<corner>.lib with `wicktap liberty`
+#   make char-lib    copy them to lib/<profile>/ (the committed Liberty)
+#   make char-docs   datasheets (lib/datasheets/) and reports/char.md
+#   make char-check  (in `make test`) the checks below, each with a damaged copy
+CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CHAR_LIBS = $(foreach p,$(PROFILES),$(foreach c,$(CHAR_CORNERS),$(BUILD)/char/$(p)/wicktap__$(c).lib))
+
+.PHONY: char char-lib char-docs char-check
+TEST_TARGETS += char-check
+
+char: library $(WICKTAP)
+	$(PYTHON_EXE) flows/char/run_all.py $(BUILD) $(WICKTAP) $(PROFILES)
+
+char-lib: char
+	@for p in $(PROFILES); do mkdir -p lib/$$p; for c in $(CHAR_CORNERS); do cp $(BUILD)/char/$$p/wicktap__$$c.lib lib/$$p/; done; done
+	@echo "lib/: Liberty copied for $(PROFILES) x $(CHAR_CORNERS)"
+
+char-docs:
+	@mkdir -p $(BUILD)/reports
+	$(WICKTAP) redundancy --profile all --out $(BUILD) > $(BUILD)/reports/char-redundancy.md
+	$(PYTHON_EXE) flows/char/docs.py $(BUILD) $(BUILD)/reports/char-redundancy.md $(PROFILES)
+
+CHAR_CHECK = flows/char/checks.sh $(1) $(BUILD) $(PYTHON_EXE) $(PROFILES)
+char-check:
+	@$(call record,char-characterize,$(PYTHON_EXE) flows/char/run_all.py $(BUILD) $(WICKTAP) $(PROFILES) | tee /dev/stderr | grep CHECK-COMPLETE)
+	@$(call record,char-lib-equal-build,$(call CHAR_CHECK,equal))
+	@$(call record,fault-char-lib-edited-caught,$(call CHAR_CHECK,edited))
+	@$(call record,char-sta-read,$(call CHAR_CHECK,sta))
+	@$(call record,fault-char-sta-broken-caught,$(call CHAR_CHECK,sta-broken))
+	@$(call record,char-offgrid-interp,$(call CHAR_CHECK,offgrid))
+	@$(call record,fault-char-delay-halved-caught,$(call CHAR_CHECK,halved))

@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# The Liberty checks of flows/char/checks.mk (kept here: make's $(call) splits on commas).
+# Usage: flows/char/checks.sh CHECK BUILD PYTHON PROFILES...
+set -u -o pipefail
+check=$1 build=$2 py=$3; shift 3
+profiles="$*"
+corners="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95"
+here=$(dirname "$0")
+dmg=$build/reports/char-damaged; mkdir -p "$dmg"
+ref=lib/relaxed/wicktap__tt_025C_1v80.lib
+committed() { for p in $profiles; do for c in $corners; do echo lib/$p/wicktap__$c.lib; done; done; }
+case $check in
+  equal)   # committed Liberty == regenerated, byte for byte
+    for p in $profiles; do for c in $corners; do cmp "$build/char/$p/wicktap__$c.lib" "lib/$p/wicktap__$c.lib" || exit 1; echo "EQUAL $p $c"; done; done ;;
+  edited)  # a hand-edited copy (one value changed) differs from the regenerated one
+    sed '0,/values("0\./s/values("0\./values("1./' $ref > "$dmg/edited.lib"
+    ! cmp -s "$ref" "$dmg/edited.lib" && ! cmp -s "$build/char/relaxed/wicktap__tt_025C_1v80.lib" "$dmg/edited.lib" ;;
+  sta)     # OpenSTA reads every committed file (after the kit's Liberty): no warning, no error
+    "$here/sta_read.sh" "$build/char/sta" $(committed) ;;
+  sta-broken)  # a syntax error (one closing brace dropped) must be reported
+    mkdir -p "$dmg/sta"
+    awk 'BEGIN{d=0} /^            }$/ && !d {d=1; next} {print}' $ref > "$dmg/sta/wicktap__tt_025C_1v80.lib"
+    ! "$here/sta_read.sh" "$build/char/sta-dmg" "$dmg/sta/wicktap__tt_025C_1v80.lib" ;;
+  offgrid) # re-simulated off-grid points vs the committed table's interpolation (<= 10 %)
+    for p in $profiles; do for c in $corners; do "$py" "$here/char.py" check "lib/$p/wicktap__$c.lib" "$build/char/$p/char/$c.tsv" || exit 1; done; done ;;
+  halved)  # one delay table halved must be caught by the same check
+    "$py" "$here/damage.py" $ref "$dmg/halved.lib" wicktap__inv_1 cell_rise &&
+    "$py" "$here/char.py" check "$dmg/halved.lib" "$build/char/relaxed/char/tt_025C_1v80.tsv" --expect-fail ;;
+  *) echo "unknown check $check"; exit 2 ;;
+esac

@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+"""Datasheets (lib/datasheets/<cell>.md + small PNGs) and reports/char.md from the committed
+Liberty (lib/<profile>/), the characterization stats (BUILD/char/<profile>/char/*.stats), the kit's
+Liberty and the redundancy report.
+
+Usage: $PYTHON_EXE flows/char/docs.py BUILD REDUNDANCY.md PROFILE...
+"""
+from __future__ import annotations
+
+import os
+import re
+import struct
+import sys
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import char  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[2]
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+# the kit-figures operating point: tt inv_1 grid point [2][3] (notes/kit-figures.md)
+OP_SLEW, OP_LOAD = 0.0531329, 0.0095206
+KIT_FAMILY = {"inv": "inv", "nand2": "nand2", "nor2": "nor2", "aoi21": "a21oi", "oai21": "o21ai"}
+KIT_DECAPS = [3, 4, 6, 8, 12]
+
+
+def kit_cell(cell: str) -> str | None:
+    fam, n = char.parse_name(cell)
+    if fam in KIT_FAMILY:
+        return f"sky130_fd_sc_hd__{KIT_FAMILY[fam]}_{n}"
+    if fam in ("tiehi", "tielo"):
+        return "sky130_fd_sc_hd__conb_1"
+    if fam == "decap":
+        return f"sky130_fd_sc_hd__decap_{min(KIT_DECAPS, key=lambda k: (abs(k - n), k))}"
+    if fam == "diode":
+        return "sky130_fd_sc_hd__diode_2"
+    return None
+
+
+# ------------------------------------------------------------------ tiny PNG writer + plot
+def png(path: Path, img: np.ndarray):
+    """img: HxWx3 uint8."""
+    h, w, _ = img.shape
+    raw = b"".join(b"\x00" + img[y].tobytes() for y in range(h))
+    def chunk(t, d):
+        return struct.pack(">I", len(d)) + t + d + struct.pack(">I", zlib.crc32(t + d) & 0xFFFFFFFF)
+    path.write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", struct.pack(">IIBBBBB", w, h, 8, 2, 0, 0, 0))
+                     + chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b""))
+
+
+def plot(path: Path, series, xmax, ymax, w=320, h=200):
+    """Lines (x, y, rgb) on white, axes from 0; grid lines every quarter of the range."""
+    img = np.full((h, w, 3), 255, np.uint8)
+    m = 20
+    def px(x, y):
+        return m + (x / xmax) * (w - 2 * m), h - m - (y / ymax) * (h - 2 * m)
+    for q in range(1, 5):
+        gx = int(round(m + q / 4 * (w - 2 * m))); gy = int(round(h - m - q / 4 * (h - 2 * m)))
+        img[m:h - m, gx] = 225; img[gy, m:w - m] = 225
+    img[h - m, m:w - m + 1] = 0; img[m:h - m + 1, m] = 0
+    for xs, ys, rgb in series:
+        pts = [px(x, y) for x, y in zip(xs, ys)]
+        for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
+            n = int(max(abs(x1 - x0), abs(y1 - y0))) * 2 + 1
+            for t in np.linspace(0, 1, n):
+                x = int(round(x0 + t * (x1 - x0))); y = int(round(y0 + t * (y1 - y0)))
+                img[max(0, y - 1):y + 1, max(0, x - 1):x + 1] = rgb
+        for x, y in pts:
+            img[int(y) - 2:int(y) + 3, int(x) - 2:int(x) + 3] = rgb
+    png(path, img)
+
+
+def layout_png(gds: Path, cell: str, out: Path):
+    import klayout.lay as lay
+    lv = lay.LayoutView()
+    lv.set_config("background-color", "#ffffff")
+    lv.set_config("grid-visible", "false")
+    lv.load_layout(str(gds), False)
+    lv.clear_layers()
+    for (l, d, c, dp) in [(64, 20, 0xa0a0ff, 1), (65, 20, 0x00c000, 5), (66, 20, 0xe00000, 5), (66, 44, 0x000000, 0),
+                          (67, 20, 0x8050ff, 9), (67, 44, 0x303030, 0), (68, 20, 0x4080ff, 10)]:
+        p = lay.LayerPropertiesNode(); p.source = f"{l}/{d}@1"; p.fill_color = c; p.frame_color = c; p.dither_pattern = dp
+        lv.insert_layer(lv.end_layers(), p)
+    lv.active_cellview().cell_name = cell
+    lv.max_hier(); lv.zoom_fit()
+    w = 140 + 40 * int(round(lv.box().width() / 0.46))
+    lv.save_image(str(out), min(w, 640), 240)
+
+
+# ------------------------------------------------------------------ helpers
+def at(lib: dict, cell: str, rel: str, q: str, s=OP_SLEW, l=OP_LOAD):
+    key = ("Y", rel, q)
+    if cell not in lib or key not in lib[cell]:
+        return None
+    i1, i2, v = lib[cell][key]
+    return float(char.interp2(i1, i2, v, s, l))
+
+
+def f3(v, scale=1.0, d=1):
+    return "–" if v is None else f"{v * scale:.{d}f}"
+
+
+def redundancy_rows(md: str) -> dict[tuple[str, str], str]:
+    rows, prof, head = {}, None, None
+    for l in md.splitlines():
+        m = re.match(r"## wicktap, (\w+) profile", l)
+        if m:
+            prof = m.group(1); continue
+        if l.startswith("## "):
+            prof = None
+        if prof and l.startswith("| cell"):
+            head = l
+        if prof and l.startswith("| wicktap__"):
+            rows[(prof, l.split("|")[1].strip())] = (head, l)
+    return rows
+
+
+def main(build, redundancy_md, *profiles) -> int:
+    build = Path(build)
+    ours = {(p, c): char.parse_liberty((REPO / "lib" / p / f"wicktap__{c}.lib").read_text()) for p in profiles for c in CORNERS}
+    cells = [c for c in (build / profiles[0] / "cells.txt").read_text().split()]
+    lib_cells = [c for c in cells if c in ours[(profiles[0], CORNERS[0])]]
+    kits_wanted = {kit_cell(c) for c in lib_cells} - {None}
+    kit = {c: char.parse_liberty((KIT_LIB / f"sky130_fd_sc_hd__{c}.lib").read_text(), kits_wanted) for c in CORNERS[:2]}
+    red = redundancy_rows(Path(redundancy_md).read_text())
+
+    # ---------------- reports/char.md
+    R = ["# Liberty characterization (Release 3b)", "",
+         "Generated by `make char-docs` (flows/char/docs.py) from the committed Liberty in `lib/<profile>/`, "
+         "the characterization stats in `build/char/<profile>/char/` and the kit's Liberty.", "",
+         "## Method", "",
+         "* Netlists: Magic extraction with parasitic C and `extresist` R of every characterized cell "
+         "(one Magic process per profile, the recipe of flows/spice/pex.py), never the schematic.",
+         f"* Grid: input slew {', '.join(f'{s:g}' for s in char.SLEWS)} ns (20–80 %) × load "
+         f"{', '.join(f'{l:g}' for l in char.LOADS_X1)} pF per unit drive (×1/×2/×4), the same at every corner.",
+         "* Batched: ONE ngspice process per (profile, corner) holds two circuits — every cell in every input "
+         "state (one `op` → per-state leakage) and one instance per timing arc; the arc circuit is re-simulated "
+         "for all 25 table points plus one off-grid point with `alter` of the ramps and loads (each point "
+         "its own short transient and time step). Runs go two at a time (CHAR_JOBS), one core each (`num_threads=1`).",
+         "* Delay 50 %→50 %, slew 20–80 %, input ramp over slew/0.6 (the kit's `ramp` driver); internal energy "
+         "per output edge = supply energy over the edge − leakage − ½·C_load·VDD² (the kit's convention: "
+         "negative fall power); input capacitance = charge from the input source over its edge / VDD at "
+         "(slew 0.04 ns, load index 2); leakage = VDD × (VPWR + VPB) current per input state.",
+         "* Side inputs: the sensitizing vector with the fewest conducting parallel devices (aoi21/oai21 B1: "
+         "A1=1, A2=0). One arc per input pin, no `when` conditions.",
+         "* Numbers are written on an absolute grid (10 fs, 1 aJ, 1 aF, 10 fW) and then with 4 significant digits "
+         "(Rust writer `views::liberty`, no dates), so the committed files are regenerated byte for byte in CI. Two "
+         "separate runs of the same GDS (different machine load, different parallelism) gave byte-identical "
+         "measurement tables (6-digit TSV); the rounding only guards against noise-floor values (a decap's fA "
+         "leakage prints as 0). A change of tool version that moves a 4th digit shows "
+         "up as a `char-lib-equal-build` failure (regenerate with `make char-lib`).",
+         "* In the Liberty: logic cells, ties, decaps (leakage + pg_pins, footprint `sky130_fd_sc_hd__decap` as "
+         "the kit decaps), antenna diodes (DIODE pin capacitance, leakage per state) and any other cell with "
+         "devices (leakage). Taps and fillers are left out, as in the kit's Liberty (LEF-only physical cells).", "",
+         "## Runs", "", "| profile | corner | ngspice launches | circuits | table points (arcs × 25) | transients | "
+         "off-grid points | leakage states | ngspice s | wall s |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for p in profiles:
+        for c in CORNERS:
+            f = build / "char" / p / "char" / f"{c}.stats"
+            st = dict(kv.split("=") for kv in f.read_text().split()) if f.exists() else {}
+            R.append(f"| {p} | {c} | {st.get('ngspice_launches', '?')} | {st.get('circuits', '?')} | {st.get('grid_points', '?')} | "
+                     f"{st.get('transients', '?')} | {st.get('check_points', '?')} | {st.get('leak_states', '?')} | "
+                     f"{st.get('ngspice_s', '?')} | {st.get('wall_s', '?')} |")
+    tot = build / "char" / "run_all.wall"
+    if tot.exists():
+        R.append(f"\nWhole flow (Magic + 6 ngspice runs, 2 at a time + `wicktap liberty`): {tot.read_text().strip()} s wall on a "
+                 "shared 8-core machine under load (user CPU ≈ 11 min in total, i.e. ≈ 6 min on 2 free cores).")
+    R += ["", "## Off-grid check (CI)", "",
+          f"Every arc re-simulated at slew {char.CHECK_SLEW} ns and load {char.CHECK_LOAD_X1} pF × drive (between grid "
+          "points) against the bilinear interpolation of the committed table (cell_rise/fall, rise/fall_transition); "
+          "limit 10 %.", "", "| profile | corner | values | beyond 10 % | worst |", "|---|---|---|---|---|"]
+    for p in profiles:
+        for c in CORNERS:
+            n, bad, worst = char.compare(REPO / "lib" / p / f"wicktap__{c}.lib", build / "char" / p / "char" / f"{c}.tsv")
+            R.append(f"| {p} | {c} | {n} | {bad} | {worst} |")
+    R += ["", f"## Against the kit (slew {OP_SLEW} ns, load {OP_LOAD * 1000:.2f} fF, first input; both tables interpolated)", "",
+          "Delays in ps, input capacitance in fF, leakage (mean over states) in nW. Ours: relaxed / minimum.", ""]
+    for c in CORNERS[:2]:
+        R += [f"### {c}", "", "| cell | kit cell | arc | rise ours | rise kit | fall ours | fall kit | Cin ours | Cin kit | leak ours | leak kit |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for cell in lib_cells:
+            k = kit_cell(cell)
+            fam = char.parse_name(cell)[0]
+            if fam not in char.FUNCS:
+                continue
+            pin = char.FUNCS[fam][0][0]
+            kpin = pin
+            ob = lambda q: " / ".join(f3(at(ours[(p, c)], cell, pin, q), 1000) for p in profiles)
+            kr = at(kit[c], k, kpin, "cell_rise"); kf = at(kit[c], k, kpin, "cell_fall")
+            cin = " / ".join(f3(ours[(p, c)].get(cell + ":cap", {}).get(pin), 1000, 2) for p in profiles)
+            lk = " / ".join(f3(ours[(p, c)].get(cell + ":leak"), 1, 4) for p in profiles)
+            R.append(f"| {cell} | {k} | {pin}→Y | {ob('cell_rise')} | {f3(kr, 1000)} | {ob('cell_fall')} | {f3(kf, 1000)} | "
+                     f"{cin} | {f3(kit[c].get(k + ':cap', {}).get(kpin), 1000, 2)} | {lk} | {f3(kit[c].get(k + ':leak'), 1, 4)} |")
+        R.append("")
+        R += ["| cell | kit cell | leak ours (nW) | leak kit (nW) |", "|---|---|---|---|"]
+        for cell in lib_cells:
+            if char.parse_name(cell)[0] in char.FUNCS:
+                continue
+            k = kit_cell(cell)
+            lk = " / ".join(f3(ours[(p, c)].get(cell + ":leak"), 1, 4) for p in profiles)
+            R.append(f"| {cell} | {k or '–'} | {lk} | {f3(kit[c].get(k + ':leak') if k else None, 1, 4)} |")
+        R.append("")
+    R += ["## Notes on the comparison", "",
+          "* Our delays come from Magic RC (extresist) netlists; the kit's Liberty is not from such netlists. "
+          "The same flow on the kit's own inv_1 (shared notes, toolchain §4) gives tpLH 112 ps (RC) against 77 ps "
+          "(kit spice), so part of the 10–40 % longer rise delays here is the extraction, not the cells.",
+          "* Leakage: with the PDK's models, an nfet_01v8 0.64/0.15 at 1.6 V leaks 4.4 pA at ss/100 °C (1.6 pA at "
+          "25 °C); the kit's ss_100C_1v60 Liberty lists ~2–6 nW per gate (≈ nA), 300× more than these models give, "
+          "while tt agrees within a few ×. Our numbers are what the installed models give.",
+          "* Diodes: Magic writes the diode's `area`/`perim` in pm²/pm (as the kit's own spice netlist does); with "
+          "the models' `.option scale=1u` that reads as a 10¹² too large diode (mA of reverse current, singular "
+          "matrix). flows/char rescales them to µm²/µm before simulating.",
+          "* Ties, decaps and diodes leak below 10 fW in these models (written as 0 after the 10 fW resolution).", ""]
+    (REPO / "reports" / "char.md").write_text("\n".join(R) + "\n")
+
+    # ---------------- datasheets
+    ds = REPO / "lib" / "datasheets"; ds.mkdir(parents=True, exist_ok=True)
+    p0 = profiles[0]
+    for cell in lib_cells:
+        fam, x = char.parse_name(cell)
+        k = kit_cell(cell)
+        D = [f"# {cell}", "", "Generated by `make char-docs` from `lib/<profile>/wicktap__<corner>.lib` (4 significant digits), "
+             "the GDS and `wicktap redundancy`. Numbers: relaxed / minimum profile.", ""]
+        lib0 = ours[(p0, CORNERS[0])]
+        if fam in char.FUNCS:
+            inputs, f = char.FUNCS[fam]
+            expr = {"inv": "!A", "nand2": "!(A & B)", "nor2": "!(A | B)", "aoi21": "!((A1 & A2) | B1)", "oai21": "!((A1 | A2) & B1)"}[fam]
+            D += ["## Function", "", f"Y = {expr}", "", "| " + " | ".join(inputs) + " | Y |", "|" + "---|" * (len(inputs) + 1)]
+            for v in __import__("itertools").product([0, 1], repeat=len(inputs)):
+                D.append("| " + " | ".join(map(str, v)) + f" | {int(f([bool(b) for b in v]))} |")
+        elif fam in ("tiehi", "tielo"):
+            D += ["## Function", "", f"{'HI = 1' if fam == 'tiehi' else 'LO = 0'} (constant)"]
+        elif fam == "decap":
+            D += ["## Function", "", "Decoupling capacitor between VPWR and VGND (no logic)."]
+        elif fam == "diode":
+            D += ["## Function", "", "Antenna diode on DIODE (no logic)."]
+        else:
+            D += ["## Function", "", "No timing model (leakage only)."]
+        area = None
+        lt = (REPO / "lib" / p0 / f"wicktap__{CORNERS[0]}.lib").read_text()
+        m = re.search(rf'cell \("{cell}"\) \{{.*?area : ([0-9.]+);', lt, re.S)
+        area = m.group(1) if m else "?"
+        D += ["", "## Pins and area", "", f"Area {area} µm² (both profiles).", "",
+              "| pin | direction | capacitance tt (fF) | capacitance ss (fF) |", "|---|---|---|---|"]
+        for pin, cap in sorted(lib0.get(cell + ":cap", {}).items()):
+            tt = " / ".join(f3(ours[(p, CORNERS[0])][cell + ":cap"].get(pin), 1000, 2) for p in profiles)
+            ss = " / ".join(f3(ours[(p, CORNERS[1])][cell + ":cap"].get(pin), 1000, 2) for p in profiles)
+            D.append(f"| {pin} | input | {tt} | {ss} |")
+        D += ["| VPWR, VGND, VPB, VNB | power | – | – |", ""]
+        if fam in char.FUNCS:
+            D += ["## Delay and internal energy", "",
+                  f"At slew {OP_SLEW} ns and load {OP_LOAD * 1000:.2f} fF (interpolated). Delay/transition in ps, energy in fJ per edge.", "",
+                  "| corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |",
+                  "|---|---|---|---|---|---|---|---|"]
+            for c in CORNERS[:2]:
+                for pin in char.FUNCS[fam][0]:
+                    row = [" / ".join(f3(at(ours[(p, c)], cell, pin, q), 1000) for p in profiles)
+                           for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+                    row += [" / ".join(f3(at(ours[(p, c)], cell, pin, q, l=OP_LOAD), 1000, 2) for p in profiles)
+                            for q in ("rise_power", "fall_power")]
+                    D.append(f"| {c} | {pin}→Y | " + " | ".join(row) + " |")
+            # delay vs load plot (tt and ss, first input, slew OP_SLEW, relaxed)
+            pin = char.FUNCS[fam][0][0]
+            i2 = lib0[cell][("Y", pin, "cell_rise")][1]
+            loads = np.linspace(i2[0], i2[-1], 9)
+            ser, ymax = [], 0
+            colors = {("tt", "cell_rise"): (200, 0, 0), ("tt", "cell_fall"): (0, 0, 200),
+                      ("ss", "cell_rise"): (255, 140, 0), ("ss", "cell_fall"): (0, 160, 220)}
+            for c in CORNERS[:2]:
+                for q in ("cell_rise", "cell_fall"):
+                    ys = [at(ours[(p0, c)], cell, pin, q, l=l) * 1000 for l in loads]
+                    ymax = max(ymax, max(ys))
+                    ser.append((loads * 1000, ys, colors[(c[:2], q)]))
+            plot(ds / f"{cell}_delay.png", ser, loads[-1] * 1000, ymax * 1.05)
+            D += ["", f"![delay vs load]({cell}_delay.png)", "",
+                  f"Delay {pin}→Y (ps, 0…{ymax * 1.05:.0f}) against load (fF, 0…{loads[-1] * 1000:.1f}), slew {OP_SLEW} ns, "
+                  "relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.", ""]
+        D += ["## Leakage", "", "| corner | mean (nW) | per state (nW) |", "|---|---|---|"]
+        for c in CORNERS:
+            txt = (REPO / "lib" / p0 / f"wicktap__{c}.lib").read_text()
+            m = re.search(rf'cell \("{cell}"\) \{{(.*?)\n    \}}\n', txt, re.S)
+            states = re.findall(r'value : ([-0-9.]+);\s*when : "([^"]*)"', m.group(1)) if m else []
+            mean = " / ".join(f3(ours[(p, c)].get(cell + ":leak"), 1, 4) for p in profiles)
+            D.append(f"| {c} | {mean} | {', '.join(f'{w}: {v}' for v, w in states) or '–'} (relaxed) |")
+        D += ["", "## Nearest kit cell", ""]
+        if k:
+            kl = f3(kit[CORNERS[0]].get(k + ":leak"), 1, 4)
+            if fam in char.FUNCS:
+                pin = char.FUNCS[fam][0][0]
+                D.append(f"{k}: {pin}→Y rise {f3(at(kit[CORNERS[0]], k, pin, 'cell_rise'), 1000)} ps, fall "
+                         f"{f3(at(kit[CORNERS[0]], k, pin, 'cell_fall'), 1000)} ps at the point above (tt); leakage {kl} nW (tt).")
+            else:
+                D.append(f"{k}: leakage {kl} nW (tt).")
+        else:
+            D.append("none of the same kind in sky130_fd_sc_hd.")
+        D += ["", "## Contact redundancy", ""]
+        for p in profiles:
+            if (p, cell) in red:
+                head, row = red[(p, cell)]
+                if p == profiles[0]:
+                    D += ["| profile " + head, "|---" * (head.count("|")) + "|"]
+                D.append(f"| {p} " + row)
+        D += ["", "## Layout", "", f"![layout]({cell}.png)", "",
+              "Relaxed profile, KLayout: nwell, diff (green), poly (red), licon, li1 (violet), mcon, met1 (blue).", ""]
+        layout_png(build / p0 / "wicktap.gds", cell, ds / f"{cell}.png")
+        (ds / f"{cell}.md").write_text("\n".join(D) + "\n")
+    print(f"CHAR-DOCS {len(lib_cells)} datasheets, reports/char.md")
+    print("CHECK-COMPLETE char/docs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:]))
