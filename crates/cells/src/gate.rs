@@ -152,19 +152,9 @@ pub fn sizing(f: Func) -> Sizing {
     }
 }
 
-/// The placement a cell uses: best X1 order, mirrored copies for X2/X4.
+/// The best-scored candidate placement (the search's first choice).
 pub fn placement(f: Func, drive: u32) -> Result<(Placement, place::Score), String> {
-    let net = f.network();
-    let ranked = place::search(&net)?;
-    let mut best: Option<(Placement, place::Score)> = None;
-    // The best few X1 orders, each replicated; keep the best replicated score.
-    for (p, _) in ranked.iter().take(8) {
-        let cand = place::replicate(p, drive as usize, &net);
-        if best.as_ref().map_or(true, |b| (cand.1.total, &cand.0) < (b.1.total, &b.0)) {
-            best = Some(cand);
-        }
-    }
-    best.ok_or_else(|| format!("{}: no placement", f.stem()))
+    candidates(f, drive)?.0.into_iter().next().ok_or_else(|| format!("{}: no placement", f.stem()))
 }
 
 pub fn gate(f: Func, drive: u32, rules: &Rules) -> Result<StdCell, String> {
@@ -238,7 +228,6 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
     // meet their terminals flush.
     let mut tried = std::collections::BTreeSet::new();
     for budget in 2..=MAX_SITES {
-        let mut any_fit = false;
         for &extra in extras {
             for (k, (pl, _)) in cands.iter().enumerate() {
                 for updown in [false, true] {
@@ -247,7 +236,6 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
                     }
                     match draw(f, drive, sz, pl, extra, SEARCH_STEP, updown, budget, li_only, keepout, rules) {
                         Ok(_) => {
-                            any_fit = true;
                             tried.insert((k, extra, updown));
                             match draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, budget, li_only, keepout, rules) {
                                 Ok(c) => return Ok((c, (k, extra, updown))),
@@ -256,7 +244,6 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
                         }
                         Err(e) if e.contains(" sites > ") => {}
                         Err(e) => {
-                            any_fit = true;
                             tried.insert((k, extra, updown));
                             last_err = e
                         }
@@ -264,7 +251,6 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
                 }
             }
         }
-        let _ = any_fit;
     }
     Err(format!("wicktap__{}_{drive}: {last_err}", f.stem()))
 }
@@ -691,8 +677,6 @@ mod survey {
             for name in crate::CELL_NAMES {
                 let Some(f) = Func::ALL.into_iter().find(|f| name.contains(&format!("__{}_", f.stem()))) else { continue };
                 let d: u32 = name.rsplit('_').next().unwrap().parse().unwrap();
-                let net = f.network();
-                let _ = net;
                 let (cands, extras) = candidates(f, d).unwrap();
                 let (keep, (c, (k, e, u))) = match search_cells(f, d, sizing(f), &cands, &extras, false, true, &r) {
                     Ok(x) => (true, x),

@@ -12,7 +12,7 @@ use crate::route::{RLayer, RShape};
 use crate::template::{Class, Function, PinDir, PinUse, Template, Wells, ROW_HEIGHT, SITE_WIDTH};
 use crate::{Circuit, StdCell};
 use geom::{Rect, Transform};
-use tech::{Layer, Lp, Purpose, Rules};
+use tech::{Layer, Purpose, Rules};
 
 /// The net every spare input is tied to.
 const TIE: &str = "tie_lo";
@@ -129,7 +129,6 @@ pub fn spare(n: u32, rules: &Rules) -> Result<StdCell, String> {
     shapes.push(RShape { layer: RLayer::Met1, rect: Rect::new(0, -240, w, 240), net: "VGND".into() });
     shapes.push(RShape { layer: RLayer::Met1, rect: Rect::new(0, ROW_HEIGHT - 240, w, ROW_HEIGHT + 240), net: "VPWR".into() });
     crate::gate::check_shapes(&shapes, rules).map_err(|e| format!("{name}: {e}"))?;
-    let _ = Lp::draw(Layer::Li1);
     t.cell.circuit = circuit;
     t.cell.function = Function::Spare;
     Ok(t.finish())

@@ -277,35 +277,31 @@ pub fn search(net: &Network) -> Result<Vec<(Placement, Score)>, String> {
     Ok(scored)
 }
 
+impl Placement {
+    /// The same placement with every diffusion net passed through `f`.
+    fn map_nets(&self, f: impl Fn(&str) -> String) -> Placement {
+        let row = |slots: &[Slot]| -> Vec<Slot> {
+            slots
+                .iter()
+                .map(|s| match s {
+                    Slot::Node(n) => Slot::Node(f(n)),
+                    Slot::Break(a, b) => Slot::Break(f(a), f(b)),
+                })
+                .collect()
+        };
+        Placement { gates: self.gates.clone(), n: row(&self.n), p: row(&self.p) }
+    }
+}
+
 /// Rename the nets of a placement that are private to one copy (not a gate
 /// input, the output or a rail) by appending `_k`.
 pub fn rename_private(p: &Placement, k: usize, net: &Network) -> Placement {
     let public = |n: &str| n == net.output || n == net.ground || n == net.power || p.gates.iter().any(|g| g == n);
-    let r = |n: &str| if public(n) { n.to_string() } else { format!("{n}_{k}") };
-    let row = |slots: &[Slot]| -> Vec<Slot> {
-        slots
-            .iter()
-            .map(|s| match s {
-                Slot::Node(n) => Slot::Node(r(n)),
-                Slot::Break(a, b) => Slot::Break(r(a), r(b)),
-            })
-            .collect()
-    };
-    Placement { gates: p.gates.clone(), n: row(&p.n), p: row(&p.p) }
+    p.map_nets(|n| if public(n) { n.to_string() } else { format!("{n}_{k}") })
 }
 
 fn rename_net(p: &Placement, from: &str, to: &str) -> Placement {
-    let r = |n: &String| if n == from { to.to_string() } else { n.clone() };
-    let row = |slots: &[Slot]| -> Vec<Slot> {
-        slots
-            .iter()
-            .map(|s| match s {
-                Slot::Node(n) => Slot::Node(r(n)),
-                Slot::Break(a, b) => Slot::Break(r(a), r(b)),
-            })
-            .collect()
-    };
-    Placement { gates: p.gates.clone(), n: row(&p.n), p: row(&p.p) }
+    p.map_nets(|n| if n == from { to.to_string() } else { n.to_string() })
 }
 
 /// The devices a placement implements: (gate, left net, right net) per gate
