@@ -27,9 +27,11 @@ Limits (check mode):
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
@@ -41,6 +43,7 @@ C_MIN_PER_GATE = 7.5      # fF/um^2 of gate
 FULL_RATIO = 0.5
 LEAK_MAX = 100e-12        # A
 SITE, ROW_H = 0.46, 2.72
+CHUNK = 40                # cells per ngspice deck (the library's decaps fit one deck)
 END = "WICKTAP-NGSPICE-END"
 KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
@@ -102,7 +105,19 @@ def magic_pex(gds: Path, cells: list[str], wd: Path) -> dict[str, Path]:
 
 
 def spice(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[str, float]]:
-    """One ngspice run: per cell C_full (fF), C (fF, droop), leak (A)."""
+    """Per cell C_full (fF), C (fF, droop), leak (A): one ngspice deck per CHUNK cells, the
+    decks side by side (one deck of ~2000 cells takes ~15 min; its matrix grows with every cell)."""
+    names = sorted(nets)
+    chunks = [names[i:i + CHUNK] for i in range(0, len(names), CHUNK)]
+    if len(chunks) == 1:
+        return spice_deck({n: nets[n] for n in names}, corner, wd)
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        parts = pool.map(lambda k: spice_deck({n: nets[n] for n in chunks[k]}, corner, wd / f"chunk{k:03d}"), range(len(chunks)))
+        return {n: d for part in parts for n, d in part.items()}
+
+
+def spice_deck(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[str, float]]:
+    """One ngspice run over the given cells."""
     temp, vdd = CORNERS[corner]
     wd.mkdir(parents=True, exist_ok=True)
     names = sorted(nets)

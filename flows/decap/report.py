@@ -46,7 +46,10 @@ def main(sizing, work):
            "re-checks the **chosen** cells (the library's `wicktap__decap_<sites>`) with the same "
            "extraction and benches (`make decap`).", "",
            "**Design space** per width (3..12 sites) and profile: style `i` (interleaved gate pads, kit-like; "
-           "needs L >= 0.51 um) or `b` (two gate bars, any L, taller gap), fingers f = 1.., gate length L "
+           "needs L >= 0.51 um), `b` (two gate bars, any L, taller gap) or `e` (end pads: one finger per row "
+           "contacted on one side, the gate running off the other end of its diffusion into a pad in the gap "
+           "over the other row's contact column; no gate poly in the gap, so the diffusions reach the "
+           "template's implant and well edges), fingers f = 1.. (`e`: 1), gate length L "
            "from 0.15 um in 0.1 um steps plus the longest that fits, S/D cuts per contact column c = 1.. "
            "(what fits). Every candidate is drawn by the generator, checked with Magic `drc(full)` in a row "
            "between two kit taps, extracted by Magic with parasitic C (coupling, `adjust`) and simulated in "

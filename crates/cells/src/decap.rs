@@ -20,10 +20,17 @@
 //!   bar high in the gap, poly.2 apart vertically; works for any L but the gap
 //!   is two cut rows tall.
 //!
+//! * `Style::EndPads`: one finger per row, contacted on one side only; the
+//!   gate covers the other end of its diffusion and its pad sits in the gap
+//!   beyond that end, over the other row's contact column (the nfet's at the
+//!   right, the pfet's at the left). The gap then holds no gate poly, so both
+//!   diffusions reach the template's implant and well edges (the widest W);
+//!   each row pays the pad and poly.2 in x instead.
+//!
 //! Each pad's li1 joins the opposite device's contact column (nfet gate -> a
 //! pfet column strap -> VPWR; pfet gate -> an nfet column strap -> VGND).
 
-use crate::template::{cut_row, Class, Function, Template, Wells, NPC_Y, NSDM_Y, NWELL_Y, ROW_HEIGHT, SITE_WIDTH};
+use crate::template::{cut_row, Class, Function, Template, Wells, NPC_Y, NSDM_Y, NWELL_Y, PSDM_Y, ROW_HEIGHT, SITE_WIDTH};
 use crate::{Circuit, Model, StdCell};
 use geom::Rect;
 use tech::{Layer, Rules};
@@ -41,6 +48,7 @@ pub const SITES: std::ops::RangeInclusive<u32> = 3..=12;
 pub enum Style {
     Interleaved,
     Bars,
+    EndPads,
 }
 
 impl Style {
@@ -48,6 +56,7 @@ impl Style {
         match self {
             Style::Interleaved => "i",
             Style::Bars => "b",
+            Style::EndPads => "e",
         }
     }
 }
@@ -73,26 +82,26 @@ impl DecapParams {
 /// The candidate the sizing flow chose per profile and width (reports/decap-sizing.md):
 /// (profile, sites, style, fingers, L nm, cuts per column).
 pub const CHOSEN: &[(&str, u32, Style, u32, i64, u32)] = &[
-    ("minimum", 3, Style::Interleaved, 1, 590, 1),
-    ("minimum", 4, Style::Interleaved, 1, 1050, 1),
-    ("minimum", 5, Style::Interleaved, 1, 1510, 1),
-    ("minimum", 6, Style::Interleaved, 1, 1970, 1),
-    ("minimum", 7, Style::Interleaved, 1, 2430, 1),
-    ("minimum", 8, Style::Interleaved, 1, 2890, 1),
-    ("minimum", 9, Style::Interleaved, 1, 3350, 1),
-    ("minimum", 10, Style::Interleaved, 1, 3810, 1),
-    ("minimum", 11, Style::Interleaved, 1, 4270, 1),
-    ("minimum", 12, Style::Interleaved, 1, 4730, 1),
+    ("minimum", 3, Style::EndPads, 1, 560, 1),
+    ("minimum", 4, Style::EndPads, 1, 1020, 1),
+    ("minimum", 5, Style::EndPads, 1, 1480, 1),
+    ("minimum", 6, Style::EndPads, 1, 1940, 1),
+    ("minimum", 7, Style::EndPads, 1, 2400, 1),
+    ("minimum", 8, Style::EndPads, 1, 2860, 1),
+    ("minimum", 9, Style::EndPads, 1, 3320, 1),
+    ("minimum", 10, Style::EndPads, 1, 3780, 1),
+    ("minimum", 11, Style::EndPads, 1, 4240, 1),
+    ("minimum", 12, Style::EndPads, 1, 4700, 1),
     ("relaxed", 3, Style::Bars, 1, 500, 1),
     ("relaxed", 4, Style::Interleaved, 1, 920, 2),
     ("relaxed", 5, Style::Interleaved, 1, 1380, 2),
     ("relaxed", 6, Style::Interleaved, 1, 1840, 2),
     ("relaxed", 7, Style::Interleaved, 1, 2300, 2),
-    ("relaxed", 8, Style::Interleaved, 1, 2760, 2),
-    ("relaxed", 9, Style::Interleaved, 1, 3220, 2),
-    ("relaxed", 10, Style::Interleaved, 1, 3680, 2),
-    ("relaxed", 11, Style::Interleaved, 1, 4140, 2),
-    ("relaxed", 12, Style::Interleaved, 1, 4600, 2),
+    ("relaxed", 8, Style::EndPads, 1, 2520, 2),
+    ("relaxed", 9, Style::EndPads, 1, 2980, 2),
+    ("relaxed", 10, Style::EndPads, 1, 3440, 2),
+    ("relaxed", 11, Style::EndPads, 1, 3900, 2),
+    ("relaxed", 12, Style::EndPads, 1, 4360, 2),
 ];
 
 /// The library cell `wicktap__decap_<sites>` of this profile.
@@ -159,6 +168,9 @@ fn diff_room(sites: u32, r: &Rules) -> i64 {
 
 /// Longest gate (5 nm grid) that fits `fingers` gates in `sites`.
 pub fn max_l(p: &DecapParams, r: &Rules) -> i64 {
+    if p.style == Style::EndPads {
+        return ends(p, r).map(|e| e.max_l).unwrap_or(0);
+    }
     let f = p.fingers as i64;
     let room = diff_room(p.sites, r) - 2 * end_col(p, r) - (f - 1) * mid_col(r);
     room / f / tech::GRID_NM * tech::GRID_NM
@@ -200,6 +212,7 @@ fn ys(style: Style, r: &Rules) -> ((i64, i64), (i64, i64), i64, i64) {
         // each pad row next to its own diffusion, the pad poly.2 clear of the other device's end cap
         Style::Interleaved => (l14.max(l9) + cut + pe + r["poly.space"] + endcap).max(l14 + cut + l9),
         Style::Bars => l14 + l9 + 2 * (cut + pe) + r["poly.space"],
+        Style::EndPads => unreachable!("end-pad rows come from ends()"),
     };
     let p_bot = (n_top + gap).max(NWELL_Y.0 + r["nwell.enc_pdiff"]);
     let p = (p_bot, ROW_HEIGHT - POLY_EDGE - endcap);
@@ -208,6 +221,10 @@ fn ys(style: Style, r: &Rules) -> ((i64, i64), (i64, i64), i64, i64) {
 
 /// Most S/D cuts per column that fit both diffusions of a style.
 pub fn max_cuts(style: Style, r: &Rules) -> u32 {
+    if style == Style::EndPads {
+        // The contact side is as long as the pad's poly.2 keep-out: a row of cuts fits along x.
+        return MAX_END_CUTS;
+    }
     let ((n0, n1), (p0, p1), _, _) = ys(style, r);
     let e = r["licon.diff_enc"];
     fit(n1 - n0, e, r).min(fit(p1 - p0, e, r))
@@ -233,9 +250,12 @@ pub fn enumerate(sites: u32, r: &Rules) -> Vec<(DecapParams, Result<StdCell, Str
     /// Gate-length step of the enumeration.
     const L_STEP: i64 = 100;
     let mut out = vec![];
-    for style in [Style::Interleaved, Style::Bars] {
+    for style in [Style::Interleaved, Style::Bars, Style::EndPads] {
         let max_cuts = max_cuts(style, r);
         for f in 1.. {
+            if style == Style::EndPads && f > 1 {
+                break;
+            }
             let probe = DecapParams { sites, style, fingers: f, l: 0, cuts: 1 };
             if max_l(&probe, r) < r["poly.width"] {
                 break;
@@ -258,6 +278,9 @@ pub fn enumerate(sites: u32, r: &Rules) -> Vec<(DecapParams, Result<StdCell, Str
 
 /// Draw one decap variant.
 pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> {
+    if p.style == Style::EndPads {
+        return build_end_pads(p, name, r);
+    }
     let mut t = Template::new(name, p.sites, Class::Spacer, Wells::Logic, r);
     let w = t.width();
     let x = xs(p, r)?;
@@ -367,6 +390,7 @@ pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> 
                 t.draw(Layer::Poly, b);
             }
         }
+        Style::EndPads => unreachable!("drawn by build_end_pads"),
     }
     // Pad cuts, their li1 and the joins to the opposite device's column strap.
     for (is_n, i, cuts) in &pads {
@@ -404,6 +428,122 @@ pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> 
         c.device(Model::Nfet01v8, "VGND", "VPWR", "VGND", "VNB", wn, p.l);
         c.device(Model::Pfet01v8Hvt, "VPWR", "VGND", "VPWR", "VPB", wp, p.l);
     }
+    t.cell.circuit = c;
+    t.cell.function = Function::None;
+    Ok(t.finish())
+}
+
+/// Most S/D cuts per contact column in the end-pad style.
+const MAX_END_CUTS: u32 = 2;
+
+/// End-pad geometry in n-row terms (contact column at the left, the gate
+/// running off the right end of the diffusion); the pfet row is its mirror in x.
+struct Ends {
+    n: (i64, i64),
+    p: (i64, i64),
+    /// Gate-pad cut row (y) and the pad cuts' x at the left end (the pfet's pad).
+    pad_row: (i64, i64),
+    pad_cuts_x: Vec<(i64, i64)>,
+    /// Pad poly: x end, and y enclosure below/above the cut row.
+    pad_x1: i64,
+    pad_enc_y: i64,
+    /// S/D cuts of the nfet's column.
+    sd_cuts: Vec<Rect>,
+    /// The longest gate the pad and the S/D cuts leave room for.
+    max_l: i64,
+}
+
+fn ends(p: &DecapParams, r: &Rules) -> Result<Ends, String> {
+    let (cut, space, gs, endcap) = (r["licon.size"], r["licon.space"], r["licon.gate_space"], r["poly.endcap"]);
+    let (l14, l9, ie) = (r["licon.poly_space_diff"], r["licon.poly_space_pdiff"], r["implant.enc_diff"]);
+    let (pe, pe_dir) = (r["licon.poly_enc"], r["licon.poly_enc_dir"]);
+    let w = p.sites as i64 * SITE_WIDTH;
+    // pdiff as low as the nwell and psdm edges allow; the pad cuts licon.9 below
+    // it and below the template psdm; ndiff licon.14 below the cuts.
+    let p0 = (NWELL_Y.0 + r["nwell.enc_pdiff"]).max(PSDM_Y.0 + ie);
+    let p1 = ROW_HEIGHT - POLY_EDGE - endcap;
+    let row1 = (p0 - l9).min(PSDM_Y.0 - (l9 - ie));
+    let pad_row = (row1 - cut, row1);
+    let n1 = (NSDM_Y.1 - ie).min(pad_row.0 - l14);
+    let n0 = POLY_EDGE + endcap;
+    let npc = r["npc.enc_poly_licon"];
+    if pad_row.0 - npc < NPC_Y.0 || pad_row.1 + npc > NPC_Y.1 {
+        return Err("gate-pad cuts outside the npc strip".into());
+    }
+    // licon.8a along y (below the cuts) if that keeps poly.4 from the ndiff, else along x.
+    let (enc_x, pad_enc_y) = if pad_row.0 - pe_dir - n1 >= r["poly.space_diff"] { (pe, pe_dir) } else { (pe_dir, pe) };
+    let pads = Template::cuts_for(r);
+    let x0 = POLY_EDGE + enc_x;
+    let pad_cuts_x: Vec<(i64, i64)> = (0..pads as i64).map(|k| (x0 + k * (cut + space), x0 + k * (cut + space) + cut)).collect();
+    let pad_x1 = pad_cuts_x.last().unwrap().1 + enc_x;
+    // S/D cuts: stacked along y if they fit the nfet's height, else in a row along x.
+    let (dx0, e, e_dir) = (r["diff.space"] / 2, r["licon.diff_enc"], r["licon.diff_enc_dir"]);
+    let c = p.cuts as i64;
+    let sd_cuts: Vec<Rect> = if fit(n1 - n0, e_dir, r) >= p.cuts {
+        let room = Rect::new(dx0 + e, n0 + e_dir, dx0 + e + cut, n1 - e_dir);
+        cut_row(room, cut, space, p.cuts as usize)
+    } else {
+        let yc = ((n0 + n1) / 2 - cut / 2) / tech::GRID_NM * tech::GRID_NM;
+        (0..c).map(|k| Rect::new(dx0 + e_dir + k * (cut + space), yc, dx0 + e_dir + k * (cut + space) + cut, yc + cut)).collect()
+    };
+    if sd_cuts.len() != p.cuts as usize || n1 - n0 < 2 * e + cut {
+        return Err(format!("{} S/D cuts do not fit the diffusion", p.cuts));
+    }
+    let sd_x1 = sd_cuts.iter().map(|c| c.x1).max().unwrap();
+    let gate_x0_min = (pad_x1 + r["poly.space"]).max(sd_x1 + gs);
+    let max_l = (w - POLY_EDGE - endcap - gate_x0_min) / tech::GRID_NM * tech::GRID_NM;
+    Ok(Ends { n: (n0, n1), p: (p0, p1), pad_row, pad_cuts_x, pad_x1, pad_enc_y, sd_cuts, max_l })
+}
+
+/// Draw one end-pad decap: the nfet row as laid out in `Ends`, the pfet row its mirror.
+fn build_end_pads(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> {
+    if p.fingers != 1 {
+        return Err("end-pad style has one finger".into());
+    }
+    let g = ends(p, r)?;
+    if p.l < r["poly.width"] || p.l > g.max_l {
+        return Err(format!("L={} does not fit (longest {})", p.l, g.max_l));
+    }
+    let mut t = Template::new(name, p.sites, Class::Spacer, Wells::Logic, r);
+    let w = t.width();
+    let mx = |a: Rect| Rect::new(w - a.x1, a.y0, w - a.x0, a.y1);
+    let (endcap, li_end, npc) = (r["poly.endcap"], r["li.enc_dir"], r["npc.enc_poly_licon"]);
+    let ((n0, n1), (p0, p1)) = (g.n, g.p);
+    let dx0 = r["diff.space"] / 2;
+    let diff_x1 = w - POLY_EDGE - endcap;
+    let gate_x0 = diff_x1 - p.l;
+    // nfet: diffusion, gate over its right end, pad rising into the gap at the right.
+    t.draw(Layer::Diff, Rect::new(dx0, n0, diff_x1, n1));
+    t.draw(Layer::Poly, Rect::new(gate_x0, n0 - endcap, w - POLY_EDGE, n1 + endcap));
+    let pad_y = (g.pad_row.0 - g.pad_enc_y, g.pad_row.1 + g.pad_enc_y);
+    t.draw(Layer::Poly, Rect::new(w - g.pad_x1, n1, w - POLY_EDGE, pad_y.1));
+    // pfet: the mirror, pad falling into the gap at the left.
+    t.draw(Layer::Diff, mx(Rect::new(dx0, p0, diff_x1, p1)));
+    t.draw(Layer::Poly, mx(Rect::new(gate_x0, p0 - endcap, w - POLY_EDGE, p1 + endcap)));
+    t.draw(Layer::Poly, Rect::new(POLY_EDGE, pad_y.0, g.pad_x1, p0));
+    // S/D cuts (the pfet's mirrored onto its row) and pad cuts.
+    let p_sd: Vec<Rect> = g.sd_cuts.iter().map(|c| mx(Rect::new(c.x0, p1 - (c.y1 - n0), c.x1, p1 - (c.y0 - n0)))).collect();
+    let pad_l: Vec<Rect> = g.pad_cuts_x.iter().map(|&(x0, x1)| Rect::new(x0, g.pad_row.0, x1, g.pad_row.1)).collect();
+    let pad_r: Vec<Rect> = pad_l.iter().map(|&c| mx(c)).collect();
+    for c in g.sd_cuts.iter().chain(&p_sd).chain(&pad_l).chain(&pad_r) {
+        t.draw(Layer::Licon, *c);
+    }
+    // li1: VGND strap from the rail over the nfet's cuts up past the pfet's pad; VPWR its mirror.
+    let left = geom::bbox_of(g.sd_cuts.iter().chain(&pad_l)).unwrap();
+    t.draw(Layer::Li1, Rect::new(left.x0, 0, left.x1, left.y1 + li_end));
+    let right = geom::bbox_of(p_sd.iter().chain(&pad_r)).unwrap();
+    t.draw(Layer::Li1, Rect::new(right.x0, right.y0 - li_end, right.x1, ROW_HEIGHT));
+    // npc: the template strip, widened round the pad cuts and touching the cell
+    // edge (where every hd cell's npc touches the edge over the strip).
+    let pads = geom::bbox_of(&pad_l).unwrap();
+    let strip = Rect::new(0, NPC_Y.0.min(pads.y0 - npc), pads.x1 + npc, NPC_Y.1.max(pads.y1 + npc));
+    t.draw(Layer::Npc, Rect::new(0, NPC_Y.0, w, NPC_Y.1));
+    t.draw(Layer::Npc, strip);
+    t.draw(Layer::Npc, mx(strip));
+
+    let mut c = Circuit::new(&["VGND", "VNB", "VPB", "VPWR"]);
+    c.device(Model::Nfet01v8, "VGND", "VPWR", "VGND", "VNB", n1 - n0, p.l);
+    c.device(Model::Pfet01v8Hvt, "VPWR", "VGND", "VPWR", "VPB", p1 - p0, p.l);
     t.cell.circuit = c;
     t.cell.function = Function::None;
     Ok(t.finish())

@@ -208,7 +208,12 @@ impl<'r> Template<'r> {
 
     /// How many cuts a connection gets: the profile's target, capped by room.
     pub fn cuts_wanted(&self) -> usize {
-        self.rules["cuts.per_connection"] as usize
+        Self::cuts_for(self.rules)
+    }
+
+    /// The same, before a cell exists.
+    pub fn cuts_for(rules: &Rules) -> usize {
+        rules["cuts.per_connection"] as usize
     }
 
     pub fn finish(self) -> StdCell {

@@ -18,9 +18,9 @@ Area 12.5120 µm² (4.600 × 2.720) / 12.5120 µm² (4.600 × 2.720) (relaxed / 
 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
-| tt_025C_1v80 | 0.0000 / -0.0000 | – (relaxed) |
+| tt_025C_1v80 | 0.0000 / 0.0000 | – (relaxed) |
 | ss_100C_1v60 | 0.0000 / 0.0000 | – (relaxed) |
-| ff_n40C_1v95 | -0.0000 / 0.0000 | – (relaxed) |
+| ff_n40C_1v95 | 0.0000 / 0.0000 | – (relaxed) |
 
 ## Nearest kit cell
 
@@ -30,8 +30,8 @@ sky130_fd_sc_hd__decap_8: leakage 0.0032 nW (tt).
 
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
-| relaxed | wicktap__decap_10 | 0/2 | 0/4 | - | - | 0/2 | 2 | none |
-| minimum | wicktap__decap_10 | 2/2 | 4/4 | - | - | 0/2 | 1 | poly→li1 VPWR at (4.080, 1.080); poly→li1 VGND at (0.350, 1.280); diff(S/D)→li1 VGND at (0.175, 0.475); diff(S/D)→li1 VGND at (4.255, 0.475); diff(S/D)→li1 VPWR at (0.175, 2.000); diff(S/D)→li1 VPWR at (4.255, 2.000) |
+| relaxed | wicktap__decap_10 | 0/2 | 0/2 | - | - | 0/2 | 2 | none |
+| minimum | wicktap__decap_10 | 2/2 | 2/2 | - | - | 0/2 | 1 | poly→li1 VPWR at (4.275, 1.075); poly→li1 VGND at (0.155, 1.075); diff(S/D)→li1 VGND at (0.175, 0.475); diff(S/D)→li1 VPWR at (4.255, 2.075) |
 
 ## Layout
 
