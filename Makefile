@@ -80,10 +80,11 @@ cli-errors:
 
 # Decaps: charge (C) and leakage tests at tt/ss on the Magic-extracted library cells
 # (flows/decap/decap.py states the limits), plus damaged copies that must fail.
-DECAP_FAULTS = gatecuts leak short
+# kind:profile -- the leak damage needs a row with two contact columns (styles i/b: relaxed decap_3..7).
+DECAP_FAULTS = gatecuts:minimum leak:relaxed short:minimum
 decap:
 	@for p in $(PROFILES); do $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(BUILD)/reports/decap $$p); done
-	@for k in $(DECAP_FAULTS); do $(call record,fault-decap-$$k-caught,$(PYTHON_EXE) flows/decap/damage.py $(BUILD)/minimum/wicktap.gds $(BUILD)/decap/dmg-$$k.gds $$k __decap_ && $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$$k.gds $(BUILD)/minimum/cells.txt $(BUILD)/decap/dmg-$$k $(BUILD)/reports/decap minimum --expect-fail); done
+	@for kp in $(DECAP_FAULTS); do k=$${kp%%:*}; p=$${kp##*:}; $(call record,fault-decap-$$k-caught,$(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$$p/wicktap.gds $(BUILD)/decap/dmg-$$k.gds $$k __decap_ && $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$$k.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/dmg-$$k $(BUILD)/reports/decap $$p --expect-fail); done
 
 # The exhaustive decap enumeration (not in `make test`: ~3000 candidates); rewrites reports/decap-sizing.md.
 decap-sizing: $(WICKTAP)

@@ -7,7 +7,9 @@ Usage: $PYTHON_EXE flows/decap/damage.py IN.gds OUT.gds KIND CELL_SUBSTRING
   short    : add an li1 (67/20) strip over the full cell height at the cell's left
              contact column -> VPWR shorted to VGND, leakage must explode;
   leak     : lift the rightmost nfet S/D strap off VGND and run it up to the nfet gate pad
-             (VPWR) -> the nfet conducts rail to rail, leakage must exceed its limit.
+             (VPWR) -> the nfet conducts rail to rail, leakage must exceed its limit. Needs
+             a row with two contact columns (styles i and b); the one-sided end-pad style
+             has no channel between two nodes to turn on.
 Prints DAMAGE-DONE <n cells changed>; exit 1 if nothing was damaged.
 """
 import sys

@@ -578,6 +578,24 @@ mod tests {
         }
     }
     #[test]
+    fn end_pads_reach_the_template_edges() {
+        // Minimum: ndiff up to licon.14 below the pad cuts (0.885), pdiff from the nwell edge + difftap.8.
+        let r = rules(tech::Profile::Minimum);
+        let p = DecapParams { sites: 4, style: Style::EndPads, fingers: 1, l: 0, cuts: 1 };
+        let l = max_l(&p, &r);
+        let c = build(&DecapParams { l, ..p }, "t", &r).unwrap();
+        let (n, pf) = (&c.circuit.devices[0], &c.circuit.devices[1]);
+        assert_eq!((n.w_nm, pf.w_nm), (885 - 235, 2485 - 1485));
+        assert_eq!(n.l_nm, 4 * SITE_WIDTH - 820);
+        assert!(build(&DecapParams { l: l + tech::GRID_NM, ..p }, "t", &r).is_err());
+        // Relaxed pads carry two cuts: 2 pads x 2 + 2 columns x 2 S/D cuts.
+        let r = rules(tech::Profile::Relaxed);
+        let p = DecapParams { sites: 8, style: Style::EndPads, fingers: 1, l: 0, cuts: 2 };
+        let c = build(&DecapParams { l: max_l(&p, &r), ..p }, "t", &r).unwrap();
+        let cuts = c.layout.shapes.iter().filter(|s| s.layer == tech::Lp::draw(Layer::Licon)).count();
+        assert_eq!(cuts, 8);
+    }
+    #[test]
     fn enumeration_has_drawable_and_refused_points() {
         let r = rules(tech::Profile::Minimum);
         let e = enumerate(4, &r);
