@@ -1,9 +1,9 @@
 * wicktap__decap_8: decoupling capacitor, 8 sites -- hand-written LVS reference (not generated), relaxed profile.
 * MN: nfet gate on VPWR, source and drain on VGND; MP: pfet (hvt) gate on VGND, source and drain on VPWR.
 * One finger each, end-pad style: each gate runs off one end of its diffusion into a pad in the n/p gap.
-* ndiff 0.235..0.840 um -> w=0.605; pdiff 1.485..2.485 um -> w=1; L = cell width - 1.16 um.
+* ndiff 0.235..0.845 um -> w=0.61; pdiff 1.485..2.485 um -> w=1; L = cell width - 1.16 um.
 .SUBCKT wicktap__decap_8 VGND VNB VPB VPWR
 *.PININFO VGND:B VNB:B VPB:B VPWR:B
-XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.605 l=2.52
+XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.61 l=2.52
 XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=2.52
 .ENDS wicktap__decap_8

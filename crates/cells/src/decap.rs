@@ -459,11 +459,10 @@ fn ends(p: &DecapParams, r: &Rules) -> Result<Ends, String> {
     let (pe, pe_dir) = (r["licon.poly_enc"], r["licon.poly_enc_dir"]);
     let w = p.sites as i64 * SITE_WIDTH;
     // pdiff as low as the nwell and psdm edges allow; the pad cuts licon.9 below
-    // it and below the template psdm; ndiff licon.14 below the cuts.
+    // it (Magic measures licon.9 + psdm.5a to the p diffusion); ndiff licon.14 below the cuts.
     let p0 = (NWELL_Y.0 + r["nwell.enc_pdiff"]).max(PSDM_Y.0 + ie);
     let p1 = ROW_HEIGHT - POLY_EDGE - endcap;
-    let row1 = (p0 - l9).min(PSDM_Y.0 - (l9 - ie));
-    let pad_row = (row1 - cut, row1);
+    let pad_row = (p0 - l9 - cut, p0 - l9);
     let n1 = (NSDM_Y.1 - ie).min(pad_row.0 - l14);
     let n0 = POLY_EDGE + endcap;
     let npc = r["npc.enc_poly_licon"];
@@ -579,13 +578,13 @@ mod tests {
     }
     #[test]
     fn end_pads_reach_the_template_edges() {
-        // Minimum: ndiff up to licon.14 below the pad cuts (0.885), pdiff from the nwell edge + difftap.8.
+        // Minimum: ndiff up to the nsdm edge (0.890; the pad cuts sit licon.14 above), pdiff from the nwell edge + difftap.8.
         let r = rules(tech::Profile::Minimum);
         let p = DecapParams { sites: 4, style: Style::EndPads, fingers: 1, l: 0, cuts: 1 };
         let l = max_l(&p, &r);
         let c = build(&DecapParams { l, ..p }, "t", &r).unwrap();
         let (n, pf) = (&c.circuit.devices[0], &c.circuit.devices[1]);
-        assert_eq!((n.w_nm, pf.w_nm), (885 - 235, 2485 - 1485));
+        assert_eq!((n.w_nm, pf.w_nm), (890 - 235, 2485 - 1485));
         assert_eq!(n.l_nm, 4 * SITE_WIDTH - 820);
         assert!(build(&DecapParams { l: l + tech::GRID_NM, ..p }, "t", &r).is_err());
         // Relaxed pads carry two cuts: 2 pads x 2 + 2 columns x 2 S/D cuts.
