@@ -124,6 +124,8 @@ pub const CHOICES: &[(&str, u32, &str, usize, i64, bool, Keepout)] = &[
     ("aoi21", 2, "relaxed", 4, 640, false, Keepout::Pick(2)), // 15 sites
     ("oai21", 1, "relaxed", 1, 320, true, Keepout::Pick(0)), // 6 sites
     ("oai21", 2, "relaxed", 0, 320, false, Keepout::Off), // 11 sites
+    ("aoi21", 4, "relaxed", 0, 0, false, Keepout::Off), // 14 sites
+    ("oai21", 4, "relaxed", 0, 120, false, Keepout::Off), // 17 sites
     ("inv", 1, "minimum", 0, 0, false, Keepout::Pick(0)), // 3 sites
     ("inv", 2, "minimum", 0, 0, false, Keepout::Pick(0)), // 4 sites
     ("inv", 4, "minimum", 3, 0, false, Keepout::Pick(0)), // 5 sites
@@ -137,6 +139,8 @@ pub const CHOICES: &[(&str, u32, &str, usize, i64, bool, Keepout)] = &[
     ("aoi21", 2, "minimum", 4, 480, true, Keepout::Pick(3)), // 12 sites
     ("oai21", 1, "minimum", 0, 640, false, Keepout::Pick(0)), // 7 sites
     ("oai21", 2, "minimum", 2, 320, false, Keepout::Pick(0)), // 11 sites
+    ("aoi21", 4, "minimum", 0, 0, false, Keepout::Off), // 13 sites
+    ("oai21", 4, "minimum", 0, 0, false, Keepout::Off), // 13 sites
 ];
 /// Where the router must leave room for a block router's via on the pins:
 /// `Pick(mask)` keeps it on one terminal of every input and of Y (in name
@@ -152,6 +156,11 @@ pub enum Keepout {
 
 /// Largest cell the search will draw (sites).
 const MAX_SITES: u32 = 24;
+/// The planned X4 (12 contacted columns) may be wider.
+const MAX_SITES_PLANNED: u32 = 32;
+fn max_sites(f: Func, drive: u32) -> u32 {
+    if planned(f, drive) { MAX_SITES_PLANNED } else { MAX_SITES }
+}
 
 /// Chosen widths (re-sized on the extracted netlist; see reports/spare-vs-kit.md).
 pub fn sizing(f: Func) -> Sizing {
@@ -192,7 +201,7 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
         CHOICES.iter().find(|c| c.0 == f.stem() && c.1 == drive && c.2 == rules.profile.name())
     {
         if let Some((pl, _)) = cands.get(k) {
-            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, MAX_SITES, false, keep, rules) {
+            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, max_sites(f, drive), false, keep, rules) {
                 return Ok(c);
             }
         }
@@ -206,6 +215,11 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
 /// gaps to try.
 pub fn candidates(f: Func, drive: u32) -> Result<(Vec<(Placement, place::Score)>, Vec<i64>), String> {
     let net = f.network();
+    if planned(f, drive) {
+        let pl = grouped_x4(f);
+        let sc = pl.score(&net);
+        return Ok((vec![(pl, sc)], vec![0, 40, 80, 120, 200, 320, 480, 640]));
+    }
     let mut cands: Vec<(Placement, place::Score)> =
         place::search(&net)?.iter().take(24).map(|(p, _)| place::replicate(p, drive as usize, &net)).collect();
     if drive == 2 || drive == 4 {
@@ -235,7 +249,11 @@ pub fn search_any(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::S
     // the earlier choice). Pick(0) alone is not enough: measured, nor2_4
     // relaxed is 20 sites with it and 11 with no keepout at first.
     let pins = f.inputs().len() + 1;
-    let tries: Vec<Keepout> = (0..1u8 << pins).map(Keepout::Pick).chain([Keepout::Off, Keepout::LiOnly]).collect();
+    let tries: Vec<Keepout> = if planned(f, drive) {
+        vec![Keepout::Off] // planned wiring: no keepouts to choose
+    } else {
+        (0..1u8 << pins).map(Keepout::Pick).chain([Keepout::Off, Keepout::LiOnly]).collect()
+    };
     let found: Vec<_> = std::thread::scope(|s| {
         let hs: Vec<_> = tries.iter().map(|&k| s.spawn(move || (k, search_cells(f, drive, sz, cands, extras, false, k, rules)))).collect();
         hs.into_iter().map(|h| h.join().expect("search thread")).collect()
@@ -256,7 +274,7 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
     // that routes on the search grid is redrawn on the 5 nm grid so wires
     // meet their terminals flush.
     let mut tried = std::collections::BTreeSet::new();
-    for budget in 2..=MAX_SITES {
+    for budget in 2..=max_sites(f, drive) {
         for &extra in extras {
             for (k, (pl, _)) in cands.iter().enumerate() {
                 for updown in [false, true] {
@@ -383,6 +401,8 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
 
     // Source/drain contacts and their straps.
     let mut terminals: std::collections::BTreeMap<String, Vec<Vec<Rect>>> = Default::default();
+    // (column cut's left x, n row, net, strap) for the planned X4 wiring.
+    let mut straps: Vec<(i64, bool, String, Rect)> = vec![];
     for i in 0..=g {
         for (row, diff, is_n) in [(&pl.n, ndiff, true), (&pl.p, pdiff, false)] {
             let net = row[i].left().to_string();
@@ -426,9 +446,17 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
                 }
             };
             push(&mut li, strap, &net);
+            straps.push((cx, is_n, net.clone(), strap));
             if !rails(&net) {
                 terminals.entry(net.clone()).or_default().push(vec![strap]);
             }
+        }
+    }
+
+    let plan = if planned(f, drive) && !li_only { Some(X4Plan::new(f, rules)?) } else { None };
+    if let Some(p) = &plan {
+        for (r, net) in p.li1(&straps, rules) {
+            push(&mut li, r, &net);
         }
     }
 
@@ -443,7 +471,19 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
             (gx[a], gx[b] + GATE_L)
         };
         let room = Rect::new(px0 + pe, pad_cut_y.0, px1 - pe, pad_cut_y.1);
-        let cuts = cut_row(room, cut, rules["licon.space"], t.cuts_wanted());
+        let mut cuts = cut_row(room, cut, rules["licon.space"], t.cuts_wanted());
+        // Planned X4: a bar crossed by the output takes fewer cuts (one is
+        // centred between the crossings) when its li1 would touch them.
+        if plan.is_some() {
+            for want in (1..=t.cuts_wanted()).rev() {
+                cuts = cut_row(room, cut, rules["licon.space"], want);
+                let Some(sp) = geom::bbox_of(&cuts) else { break };
+                let opts = [Rect::new(sp.x0 - li_end, sp.y0, sp.x1 + li_end, sp.y1), Rect::new(sp.x0, sp.y0 - li_end, sp.x1, sp.y1 + li_end)];
+                if opts.iter().any(|r| li.iter().filter(|s| s.net != input).all(|s| r.distance(&s.rect) >= space as f64)) {
+                    break;
+                }
+            }
+        }
         if cuts.is_empty() {
             return Err(format!("{name}: gate pad {input} has no room"));
         }
@@ -457,6 +497,7 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
         let updown = Rect::new(span.x0, span.y0 - li_end, span.x1, span.y1 + li_end);
         pad_li_candidates.push((input, vec![side, updown], cuts));
     }
+    let mut pads: Vec<(String, Rect, Vec<Rect>)> = vec![];
     let clear = |r: &Rect, net: &str, shapes: &[RShape]| {
         shapes.iter().filter(|s| s.layer == RLayer::Li1 && s.net != net).all(|s| r.distance(&s.rect) >= space as f64)
             && r.x0 >= margin / 2 + 20
@@ -467,6 +508,7 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
         let chosen = pref.into_iter().find(|r| clear(r, input, &li)).ok_or_else(|| format!("pad li1 for {input} collides (extra gap {extra})"))?;
         push(&mut li, *chosen, input);
         terminals.entry(input.clone()).or_default().push(vec![*chosen]);
+        pads.push((input.clone(), *chosen, pad_li_candidates.iter().find(|c| c.1.contains(chosen)).map(|c| c.2.clone()).unwrap_or_default()));
     }
 
     // Route every net with more than one terminal.
@@ -515,7 +557,11 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     // failing net moves to the front and everything is routed again.
     order.sort_by_key(|n| (n != "Y", std::cmp::Reverse(terminals[n].len()), n.clone()));
     let plain = router.shapes.clone();
-    loop {
+    if let Some(p) = &plan {
+        router.shapes.extend(p.wires(&straps, &pads, w, rules)?);
+        kept.clear();
+    }
+    while plan.is_none() {
         let keep_shapes: Vec<RShape> = pin_nets
             .iter()
             .enumerate()
@@ -617,6 +663,151 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
         return Err(format!("pins {} have no via spot (extra gap {extra})", blocked.join(",")));
     }
     Ok(cell)
+}
+
+/// AOI21/OAI21 X4 are drawn from one grouped placement with planned wiring
+/// instead of the maze router (which, net by net, never routed Y for X4).
+fn planned(f: Func, drive: u32) -> bool {
+    drive == 4 && matches!(f, Func::Aoi21 | Func::Oai21)
+}
+
+/// The grouped X4 order: four A-stacks mirrored in pairs, then the four B1
+/// devices. Stack row (aoi N, oai P): rail, a, s_0, b, Y, b, s_1, a, rail, ...
+/// then rail -B1- Y -B1- rail ...; the other row alternates its shared node q
+/// (aoi p, oai m: the four copies' node merged) with its rail and, under B1,
+/// with Y. Y is in both rows at the two B1 columns, so it crosses the gap
+/// there in li1; every other connection is a met1 track (`X4Plan`).
+pub fn grouped_x4(f: Func) -> Placement {
+    let (a, b, rs, rq, q, s) = match f {
+        Func::Aoi21 => ("A2", "A1", "VGND", "VPWR", "p", "m"),
+        _ => ("A1", "A2", "VPWR", "VGND", "m", "p"),
+    };
+    let node = |n: &str| Slot::Node(n.to_string());
+    let gates: Vec<String> = [a, b, b, a, a, b, b, a, "B1", "B1", "B1", "B1"].iter().map(|g| g.to_string()).collect();
+    let stack: Vec<Slot> = [rs, &format!("{s}_0"), "Y", &format!("{s}_1"), rs, &format!("{s}_2"), "Y", &format!("{s}_3"), rs, "Y", rs, "Y", rs].iter().map(|n| node(n)).collect();
+    let other: Vec<Slot> = [q, rq, q, rq, q, rq, q, rq, q, "Y", q, "Y", q].iter().map(|n| node(n)).collect();
+    let (n, p) = if f == Func::Aoi21 { (stack, other) } else { (other, stack) };
+    Placement { gates, n, p }
+}
+
+/// The met1 tracks of the planned X4 (y ranges, nm), bottom to top for aoi21:
+/// Y trunk over the n row, the lower input strap, the gate pads' via pads,
+/// the upper input strap, the q trunk; oai21 swaps the trunks (q low, Y
+/// high). Each strap sits met1.space from the via pads it passes.
+struct X4Plan {
+    y_trunk: (i64, i64),
+    q_trunk: (i64, i64),
+    low: (i64, i64),
+    up: (i64, i64),
+    /// Net of the row-alternating node, the stack row (n for aoi21), and
+    /// the inputs on the lower and the upper strap.
+    q: &'static str,
+    stack_n: bool,
+    inputs: [&'static str; 2],
+}
+
+impl X4Plan {
+    fn new(f: Func, rules: &Rules) -> Result<X4Plan, String> {
+        let (s, mc) = (rules["met1.space"], rules["mcon.size"]);
+        let sw = rules["met1.width"];
+        // A trunk carries mcons with met1.enc_mcon above and below.
+        let tw = mc + 2 * rules["met1.enc_mcon"];
+        let cut_c = PAD_CUT_Y0 + rules["licon.size"] / 2;
+        let via = (cut_c - mc / 2 - rules["met1.enc_mcon"], cut_c + mc / 2 + rules["met1.enc_mcon"]);
+        let low = (via.0 - s - sw, via.0 - s);
+        let up = (via.1 + s, via.1 + s + sw);
+        let (lo_lim, hi_lim) = (crate::template::RAIL_MET1_HALF + s, ROW_HEIGHT - crate::template::RAIL_MET1_HALF - s);
+        let p = if f == Func::Aoi21 {
+            X4Plan { y_trunk: (lo_lim, lo_lim + tw), q_trunk: (up.1 + s, up.1 + s + tw), low, up, q: "p", stack_n: true, inputs: ["A2", "A1"] }
+        } else {
+            X4Plan { y_trunk: (hi_lim - tw, hi_lim), q_trunk: (low.0 - s - tw, low.0 - s), low, up, q: "m", stack_n: false, inputs: ["A2", "A1"] }
+        };
+        let mut ys = [p.y_trunk, p.q_trunk, p.low, p.up];
+        ys.sort();
+        if ys[0].0 < lo_lim || ys[3].1 > hi_lim || ys.windows(2).any(|w| w[1].0 - w[0].1 < s) {
+            return Err(format!("X4 met1 tracks do not fit between the rails: {ys:?}"));
+        }
+        Ok(p)
+    }
+
+    fn mcon_at(cx: i64, y: (i64, i64), rules: &Rules) -> Rect {
+        let c = (y.0 + y.1) / 2;
+        let h = rules["mcon.size"] / 2;
+        Rect::new(cx, c - h, cx + rules["mcon.size"], c + h)
+    }
+
+    /// Straps that take a trunk mcon: Y in the stack row, q in the other.
+    fn tapped<'a>(&self, straps: &'a [(i64, bool, String, Rect)]) -> Vec<(&'a (i64, bool, String, Rect), (i64, i64))> {
+        straps
+            .iter()
+            .filter_map(|st| {
+                if st.2 == "Y" && st.1 == self.stack_n {
+                    Some((st, self.y_trunk))
+                } else if st.2 == self.q && st.1 != self.stack_n {
+                    Some((st, self.q_trunk))
+                } else {
+                    None
+                }
+            })
+            .collect()
+    }
+
+    /// li1 drawn before the gate pads: straps stretched over their trunk's
+    /// mcon, and Y straight across the gap where both rows have it.
+    fn li1(&self, straps: &[(i64, bool, String, Rect)], rules: &Rules) -> Vec<(Rect, String)> {
+        let cut = rules["licon.size"];
+        let mut out = vec![];
+        for (st, y) in self.tapped(straps) {
+            let m = Self::mcon_at(st.0, y, rules);
+            out.push((Rect::new(st.0, st.3.y0.min(m.y0), st.0 + cut, st.3.y1.max(m.y1)), st.2.clone()));
+        }
+        for a in straps.iter().filter(|s| s.2 == "Y" && s.1) {
+            if let Some(b) = straps.iter().find(|s| s.2 == "Y" && !s.1 && s.0 == a.0) {
+                out.push((Rect::new(a.0, a.3.y0, a.0 + cut, b.3.y1), "Y".into()));
+            }
+        }
+        out
+    }
+
+    /// met1 and mcons: the two trunks with an mcon on every tapped strap,
+    /// and per stacked input a strap joined by a stub to an mcon on each pad.
+    fn wires(&self, straps: &[(i64, bool, String, Rect)], pads: &[(String, Rect, Vec<Rect>)], w: i64, rules: &Rules) -> Result<Vec<RShape>, String> {
+        let (ex, ey) = (rules["met1.enc_mcon_dir"], rules["met1.enc_mcon"]);
+        let edge = rules["met1.space"] / 2;
+        let mut out = vec![];
+        let shape = |layer, rect, net: &str| RShape { layer, rect, net: net.into() };
+        for (net, y) in [("Y", self.y_trunk), (self.q, self.q_trunk)] {
+            let ms: Vec<Rect> = self.tapped(straps).into_iter().filter(|(st, _)| st.2 == net).map(|(st, _)| Self::mcon_at(st.0, y, rules)).collect();
+            let (Some(x0), Some(x1)) = (ms.iter().map(|m| m.x0).min(), ms.iter().map(|m| m.x1).max()) else {
+                return Err(format!("X4 plan: no {net} strap to tap"));
+            };
+            if x0 - ex < edge || x1 + ex > w - edge {
+                return Err(format!("X4 plan: {net} trunk reaches the cell edge"));
+            }
+            out.push(shape(RLayer::Met1, Rect::new(x0 - ex, y.0, x1 + ex, y.1), net));
+            out.extend(ms.into_iter().map(|m| shape(RLayer::Mcon, m, net)));
+        }
+        for (input, y) in [(self.inputs[0], self.low), (self.inputs[1], self.up)] {
+            let mut vias = vec![];
+            for (_, _, cuts) in pads.iter().filter(|p| p.0 == input) {
+                // The mcon sits on the pad's middle cut (the li1 covers every cut).
+                let c = cuts[cuts.len() / 2];
+                let v = Rect::new(c.x0 - ex, c.y0 - ey, c.x1 + ex, c.y1 + ey);
+                out.push(shape(RLayer::Mcon, c, input));
+                out.push(shape(RLayer::Met1, v, input));
+                let stub = if y.1 <= v.y0 { Rect::new(v.x0, y.0, v.x1, v.y0) } else { Rect::new(v.x0, v.y1, v.x1, y.1) };
+                out.push(shape(RLayer::Met1, stub, input));
+                vias.push(v);
+            }
+            if vias.len() < 2 {
+                return Err(format!("X4 plan: {input} has {} pads", vias.len()));
+            }
+            let x0 = vias.iter().map(|v| v.x0).min().unwrap();
+            let x1 = vias.iter().map(|v| v.x1).max().unwrap();
+            out.push(shape(RLayer::Met1, Rect::new(x0, y.0, x1, y.1), input));
+        }
+        Ok(out)
+    }
 }
 
 /// Where a wire meets a same-net shape with parallel edges a few nm apart,
@@ -721,6 +912,30 @@ mod tests {
                 let c = crate::build(name, &r).unwrap_or_else(|e| panic!("{p}: {e}"));
                 assert!(c.sites >= 2 && !c.circuit.devices.is_empty(), "{}", c.name);
             }
+        }
+    }
+
+    #[test]
+    fn grouped_x4_is_four_copies_of_the_network() {
+        // Device multiset of the placement, private stack nodes (s_k) and the
+        // merged node q read as their base name, equals the X1 network x4.
+        for f in [Func::Aoi21, Func::Oai21] {
+            let base = |n: &str| n.split('_').next().unwrap().to_string();
+            let key = |m: &place::Mos| {
+                let (a, b) = (base(&m.a), base(&m.b));
+                (m.gate.clone(), a.clone().min(b.clone()), a.max(b))
+            };
+            let (n, p) = place::devices(&grouped_x4(f));
+            let net = f.network();
+            for (got, want) in [(n, net.n), (p, net.p)] {
+                let mut g: Vec<_> = got.iter().map(key).collect();
+                let mut w: Vec<_> = want.iter().flat_map(|m| std::iter::repeat(key(m)).take(4)).collect();
+                g.sort();
+                w.sort();
+                assert_eq!(g, w, "{}", f.stem());
+            }
+            let pl = grouped_x4(f);
+            assert!(pl.n.iter().chain(&pl.p).all(|s| matches!(s, Slot::Node(_))));
         }
     }
 
