@@ -6,8 +6,9 @@
 //! columns only where a node is a rail, the output or reused elsewhere. Gate
 //! pads sit in the gap between the rows (one pad per run of equal inputs,
 //! pushed outward at the row ends); li1 (met1 where li1 is blocked) joins the
-//! rest with a maze router. The circuit is read off the placement, not the
-//! shapes.
+//! rest with a maze router. AOI21/OAI21 X4 instead use one grouped order
+//! and planned met1 tracks (`X4Plan`): the router, net by net, found no route
+//! for their Y. The circuit is read off the placement, not the shapes.
 
 use crate::route::{RLayer, RShape, RouteRules, Router};
 use crate::template::{cut_row, Class, Function, PinDir, PinUse, Template, Wells, NPC_Y, ROW_HEIGHT, SITE_WIDTH};
@@ -125,7 +126,7 @@ pub const CHOICES: &[(&str, u32, &str, usize, i64, bool, Keepout)] = &[
     ("oai21", 1, "relaxed", 1, 320, true, Keepout::Pick(0)), // 6 sites
     ("oai21", 2, "relaxed", 0, 320, false, Keepout::Off), // 11 sites
     ("aoi21", 4, "relaxed", 0, 0, false, Keepout::Off), // 14 sites
-    ("oai21", 4, "relaxed", 0, 120, false, Keepout::Off), // 17 sites
+    ("oai21", 4, "relaxed", 0, 0, false, Keepout::Off), // 15 sites
     ("inv", 1, "minimum", 0, 0, false, Keepout::Pick(0)), // 3 sites
     ("inv", 2, "minimum", 0, 0, false, Keepout::Pick(0)), // 4 sites
     ("inv", 4, "minimum", 3, 0, false, Keepout::Pick(0)), // 5 sites
@@ -347,22 +348,69 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
         };
     }
 
-    // x positions: diffusion from 0, gates after each column.
+    // x positions: diffusion from 0, gates after each column; `bump` widens
+    // single columns (planned X4 only, below).
     let poly_space = rules["poly.space"];
     let edge = |i: usize| if col_cont[i] { e_end + cut + sg } else { rules["poly.diff_ext"] };
-    let mut gx = vec![0i64; g];
-    let mut x = edge(0);
-    for j in 0..g {
-        if j > 0 {
-            let base = if col_cont[j] { 2 * sg + cut } else { poly_space };
-            let same_run = runs.iter().any(|&(a, b)| a <= j - 1 && j <= b);
-            let need = if same_run { base } else { stick[j - 1].1 + stick[j].0 + poly_space };
-            x += base.max(need) + if col_cont[j] { extra } else { 0 };
+    let place_x = |bump: &[i64]| {
+        let mut gx = vec![0i64; g];
+        let mut x = edge(0);
+        for j in 0..g {
+            if j > 0 {
+                let base = if col_cont[j] { 2 * sg + cut } else { poly_space };
+                let same_run = runs.iter().any(|&(a, b)| a <= j - 1 && j <= b);
+                let need = if same_run { base } else { stick[j - 1].1 + stick[j].0 + poly_space };
+                x += base.max(need) + if col_cont[j] { extra } else { 0 } + bump[j];
+            }
+            gx[j] = x;
+            x += GATE_L;
         }
-        gx[j] = x;
-        x += GATE_L;
+        (gx, x + edge(g))
+    };
+    let mut bump = vec![0i64; g + 1];
+    let (mut gx, mut diff_len) = place_x(&bump);
+    if planned(f, drive) {
+        // Neighbouring straps that both take li.5 sideways (non-rail nets
+        // whose cut stack leaves no room for it toward the rail) need
+        // li.space between their widened sides: widen just those columns.
+        let side = |row: &[Slot], i: usize, is_n: bool| {
+            let net = row[i].left();
+            if rails(net) || !contacted(&row[i]) {
+                return false;
+            }
+            let (diff_y0, diff_y1) = if is_n { (NDIFF_TOP - sz.wn, NDIFF_TOP) } else { (PDIFF_BOTTOM, PDIFF_BOTTOM + sz.wp) };
+            let room = Rect::new(0, diff_y0 + enc, cut, diff_y1 - enc);
+            let n = cut_row(room, cut, rules["licon.space"], rules["cuts.per_connection"] as usize).len() as i64;
+            let span_h = n * cut + (n - 1) * rules["licon.space"];
+            let (y0, y1) = if is_n { (room.y1 - span_h, room.y1) } else { (room.y0, room.y0 + span_h) };
+            let rail_li = crate::template::RAIL_LI1_HALF;
+            !(y0 - li_end - rail_li >= space && ROW_HEIGHT - rail_li - (y1 + li_end) >= space)
+        };
+        let centre = |gx: &[i64], i: usize| {
+            if i == 0 { e_end + cut / 2 } else if i == g { gx[g - 1] + GATE_L + sg + cut / 2 } else { (gx[i - 1] + GATE_L + gx[i]) / 2 }
+        };
+        let need = cut + 2 * li_end + space;
+        for _ in 0..4 {
+            let mut changed = false;
+            for i in 0..g {
+                let both = side(&pl.n, i, true) && side(&pl.n, i + 1, true) || side(&pl.p, i, false) && side(&pl.p, i + 1, false);
+                let d = need - (centre(&gx, i + 1) - centre(&gx, i));
+                if both && d > 0 {
+                    // A wider gap moves its column by half the widening.
+                    let cols: Vec<usize> = [i, i + 1].into_iter().filter(|&c| c > 0 && c < g).collect();
+                    let per = (2 * d / cols.len() as i64 + tech::GRID_NM - 1) / tech::GRID_NM * tech::GRID_NM;
+                    for c in cols {
+                        bump[c] += per;
+                    }
+                    changed = true;
+                }
+            }
+            if !changed {
+                break;
+            }
+            (gx, diff_len) = place_x(&bump);
+        }
     }
-    let diff_len = x + edge(g);
     let margin = rules["diff.space"] / 2;
     let sites = ((diff_len + 2 * margin + SITE_WIDTH - 1) / SITE_WIDTH) as u32;
     if sites > max_sites {
