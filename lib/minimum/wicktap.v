@@ -308,7 +308,7 @@ module wicktap__nand2_2 (
     assign Y = ~(A & B);
     specify
         (A => Y) = (0.0955:0.0955:0.0955, 0.0687:0.0687:0.0687);
-        (B => Y) = (0.1066:0.1066:0.1066, 0.0732:0.0732:0.0732);
+        (B => Y) = (0.1066:0.1066:0.1066, 0.0733:0.0733:0.0733);
     endspecify
 endmodule
 `endcelldefine
@@ -474,6 +474,34 @@ endmodule
 `endcelldefine
 
 `celldefine
+module wicktap__aoi21_4 (
+    Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A1;
+    input A2;
+    input B1;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~((A1 & A2) | B1);
+    specify
+        (A1 => Y) = (0.1416:0.1416:0.1416, 0.0580:0.0580:0.0580);
+        (A2 => Y) = (0.1633:0.1633:0.1633, 0.0638:0.0638:0.0638);
+        (B1 => Y) = (0.1370:0.1370:0.1370, 0.0396:0.0396:0.0396);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module wicktap__oai21_1 (
     Y, A1, A2, B1
 `ifdef USE_POWER_PINS
@@ -525,6 +553,34 @@ module wicktap__oai21_2 (
         (A1 => Y) = (0.2173:0.2173:0.2173, 0.0922:0.0922:0.0922);
         (A2 => Y) = (0.1956:0.1956:0.1956, 0.0859:0.0859:0.0859);
         (B1 => Y) = (0.0970:0.0970:0.0970, 0.0791:0.0791:0.0791);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module wicktap__oai21_4 (
+    Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A1;
+    input A2;
+    input B1;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~((A1 | A2) & B1);
+    specify
+        (A1 => Y) = (0.1579:0.1579:0.1579, 0.0698:0.0698:0.0698);
+        (A2 => Y) = (0.1391:0.1391:0.1391, 0.0619:0.0619:0.0619);
+        (B1 => Y) = (0.0729:0.0729:0.0729, 0.0598:0.0598:0.0598);
     endspecify
 endmodule
 `endcelldefine

@@ -474,6 +474,34 @@ endmodule
 `endcelldefine
 
 `celldefine
+module wicktap__aoi21_4 (
+    Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A1;
+    input A2;
+    input B1;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~((A1 & A2) | B1);
+    specify
+        (A1 => Y) = (0.1365:0.1365:0.1365, 0.0585:0.0585:0.0585);
+        (A2 => Y) = (0.1582:0.1582:0.1582, 0.0643:0.0643:0.0643);
+        (B1 => Y) = (0.1318:0.1318:0.1318, 0.0396:0.0396:0.0396);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module wicktap__oai21_1 (
     Y, A1, A2, B1
 `ifdef USE_POWER_PINS
@@ -525,6 +553,34 @@ module wicktap__oai21_2 (
         (A1 => Y) = (0.2235:0.2235:0.2235, 0.0919:0.0919:0.0919);
         (A2 => Y) = (0.2034:0.2034:0.2034, 0.0855:0.0855:0.0855);
         (B1 => Y) = (0.0997:0.0997:0.0997, 0.0809:0.0809:0.0809);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module wicktap__oai21_4 (
+    Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A1;
+    input A2;
+    input B1;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~((A1 | A2) & B1);
+    specify
+        (A1 => Y) = (0.1588:0.1588:0.1588, 0.0700:0.0700:0.0700);
+        (A2 => Y) = (0.1410:0.1410:0.1410, 0.0620:0.0620:0.0620);
+        (B1 => Y) = (0.0707:0.0707:0.0707, 0.0586:0.0586:0.0586);
     endspecify
 endmodule
 `endcelldefine

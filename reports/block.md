@@ -24,20 +24,20 @@ and ss with OpenRCX parasitics.
 | | minimum | relaxed |
 |---|---|---|
 | Liberty (tt) | `wicktap__tt_025C_1v80.lib` | `wicktap__tt_025C_1v80.lib` |
-| core area um^2 | 5009.8 | 5172.5 |
-| cell area um^2 / utilization % | 2248 / 45 | 2367 / 46 |
-| routed wirelength um | 4808 | 4987 |
+| core area um^2 | 5042.3 | 5405.2 |
+| cell area um^2 / utilization % | 2275 / 45 | 2417 / 45 |
+| routed wirelength um | 4803 | 4764 |
 | detailed-route violations | 0 | 0 |
 | antenna violations after repair | 0 | 0 |
-| worst setup slack tt / ss ns | 5.4181 / 4.0310 | 5.3286 / 3.8307 |
-| worst hold slack tt / ss ns | 0.4364 / 0.8659 | 0.4439 / 0.8614 |
-| instances | 766 | 755 |
-| routing vias (single-cut / total) | 1770 / 1770 | 1783 / 1783 |
-| PDN vias (single-cut / total) | 0 / 204 | 0 / 204 |
-| cell-internal single contacts (non-rail), summed over instances | 3859 | 1191 |
-| cell rail single mcons, summed | 250 | 238 |
+| worst setup slack tt / ss ns | 5.4179 / 3.9953 | 5.4088 / 3.9598 |
+| worst hold slack tt / ss ns | 0.4377 / 0.8585 | 0.4394 / 0.8622 |
+| instances | 748 | 776 |
+| routing vias (single-cut / total) | 1743 / 1743 | 1815 / 1815 |
+| PDN vias (single-cut / total) | 0 / 204 | 0 / 210 |
+| cell-internal single contacts (non-rail), summed over instances | 3825 | 1221 |
+| cell rail single mcons, summed | 236 | 226 |
 | wicktap cells absent from the block | none | none |
-| flow wall time s (2 threads) | 201.8 | 251.4 |
+| flow wall time s (2 threads) | 173.8 | 243.6 |
 
 ## Checks
 
@@ -59,38 +59,40 @@ and ss with OpenRCX parasitics.
 | sky130_fd_sc_hd__dfxtp_1 | 24 | 24 |
 | wicktap__aoi21_1 | 33 | 43 |
 | wicktap__aoi21_2 | 1 | 1 |
-| wicktap__decap_10 | 11 | 13 |
-| wicktap__decap_11 | 2 | 7 |
-| wicktap__decap_12 | 106 | 102 |
-| wicktap__decap_3 | 30 | 25 |
-| wicktap__decap_4 | 14 | 11 |
-| wicktap__decap_5 | 24 | 20 |
-| wicktap__decap_6 | 21 | 31 |
-| wicktap__decap_7 | 14 | 13 |
-| wicktap__decap_8 | 4 | 5 |
-| wicktap__decap_9 | 8 | 8 |
+| wicktap__aoi21_4 | 1 | 1 |
+| wicktap__decap_10 | 7 | 8 |
+| wicktap__decap_11 | 15 | 11 |
+| wicktap__decap_12 | 105 | 108 |
+| wicktap__decap_3 | 18 | 24 |
+| wicktap__decap_4 | 12 | 16 |
+| wicktap__decap_5 | 13 | 19 |
+| wicktap__decap_6 | 15 | 15 |
+| wicktap__decap_7 | 14 | 24 |
+| wicktap__decap_8 | 6 | 5 |
+| wicktap__decap_9 | 10 | 15 |
 | wicktap__diode_1 | 4 | 4 |
 | wicktap__diode_2 | 3 | 3 |
 | wicktap__diode_4 | 3 | 3 |
 | wicktap__diode_8 | 3 | 3 |
-| wicktap__fill_1 | 55 | 49 |
-| wicktap__fill_2 | 33 | 37 |
-| wicktap__fill_4 | 14 | 10 |
-| wicktap__fill_8 | 4 | 5 |
-| wicktap__inv_1 | 53 | 63 |
+| wicktap__fill_1 | 48 | 41 |
+| wicktap__fill_2 | 42 | 43 |
+| wicktap__fill_4 | 11 | 15 |
+| wicktap__fill_8 | 6 | 5 |
+| wicktap__inv_1 | 50 | 65 |
 | wicktap__inv_2 | 1 | 1 |
 | wicktap__inv_4 | 1 | 1 |
 | wicktap__nand2_1 | 58 | 30 |
 | wicktap__nand2_2 | 1 | 1 |
 | wicktap__nand2_4 | 1 | 1 |
-| wicktap__nor2_1 | 90 | 78 |
+| wicktap__nor2_1 | 91 | 79 |
 | wicktap__nor2_2 | 1 | 1 |
 | wicktap__nor2_4 | 1 | 1 |
-| wicktap__oai21_1 | 20 | 33 |
+| wicktap__oai21_1 | 20 | 32 |
 | wicktap__oai21_2 | 1 | 1 |
+| wicktap__oai21_4 | 1 | 1 |
 | wicktap__spare_1 | 1 | 1 |
-| wicktap__tap_1 | 70 | 70 |
-| wicktap__tap_2 | 52 | 52 |
+| wicktap__tap_1 | 70 | 72 |
+| wicktap__tap_2 | 52 | 54 |
 | wicktap__tiehi_1 | 1 | 1 |
 | wicktap__tiehi_2 | 1 | 1 |
 | wicktap__tielo_1 | 1 | 1 |
