@@ -34,10 +34,10 @@ and ss with OpenRCX parasitics.
 | instances | 748 | 776 |
 | routing vias (single-cut / total) | 1743 / 1743 | 1815 / 1815 |
 | PDN vias (single-cut / total) | 0 / 204 | 0 / 210 |
-| cell-internal single contacts (non-rail), summed over instances | 3825 | 1221 |
+| cell-internal single contacts (non-rail), summed over instances | 3395 | 1221 |
 | cell rail single mcons, summed | 236 | 226 |
 | wicktap cells absent from the block | none | none |
-| flow wall time s (2 threads) | 173.8 | 243.6 |
+| flow wall time s (2 threads) | 114.5 | 143.8 |
 
 ## Checks
 

@@ -31,7 +31,7 @@ sky130_fd_sc_hd__decap_12: leakage 0.0032 nW (tt).
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
 | relaxed | wicktap__decap_11 | 0/2 | 0/2 | - | - | 0/2 | 2 | none |
-| minimum | wicktap__decap_11 | 2/2 | 2/2 | - | - | 0/2 | 1 | poly→li1 VPWR at (4.735, 1.075); poly→li1 VGND at (0.155, 1.075); diff(S/D)→li1 VGND at (0.175, 0.475); diff(S/D)→li1 VPWR at (4.715, 2.075) |
+| minimum | wicktap__decap_11 | 2/2 | 2/2 | - | - | 0/2 | 1 | poly→li1 VPWR at (4.735, 1.080); poly→li1 VGND at (0.155, 1.080); diff(S/D)→li1 VGND at (0.175, 0.475); diff(S/D)→li1 VPWR at (4.715, 2.075) |
 
 ## Layout
 
