@@ -11,7 +11,7 @@ CHECKS = $(BUILD)/reports/checks.txt
 record = if ( set -o pipefail; $(2) ) > $(BUILD)/reports/$(1).log 2>&1; then echo "PASS $(1)" >> $(CHECKS); echo "PASS $(1)"; \
          else echo "FAIL $(1)" >> $(CHECKS); echo "FAIL $(1) (log: $(BUILD)/reports/$(1).log)"; tail -20 $(BUILD)/reports/$(1).log; fi
 
-.PHONY: all library lib test unit views docs-check lib-check redundancy kit-xor verilog cli-errors decap decap-sizing summary clean
+.PHONY: all library lib test unit views docs-check lib-check redundancy kit-xor verilog cli-errors decap decap-sizing resize summary clean
 
 all: library
 
@@ -85,6 +85,12 @@ DECAP_FAULTS = gatecuts:minimum leak:relaxed short:minimum
 decap:
 	@for p in $(PROFILES); do $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(BUILD)/reports/decap $$p); done
 	@for kp in $(DECAP_FAULTS); do k=$${kp%%:*}; p=$${kp##*:}; $(call record,fault-decap-$$k-caught,$(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$$p/wicktap.gds $(BUILD)/decap/dmg-$$k.gds $$k __decap_ && $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$$k.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/dmg-$$k $(BUILD)/reports/decap $$p --expect-fail); done
+
+# Re-sizing of the spare gates for rise/fall balance at FO4 on the extracted netlist
+# (not in `make test`; ~5 min); writes reports/resize.md.
+resize: library
+	$(WICKTAP) resize-candidates --profile all --out $(BUILD)/resize
+	$(PYTHON_EXE) flows/resize/resize.py $(BUILD)/resize $(BUILD) $(BUILD)/resize/work reports/resize.md
 
 # The exhaustive decap enumeration (not in `make test`: ~3000 candidates); rewrites reports/decap-sizing.md.
 decap-sizing: $(WICKTAP)

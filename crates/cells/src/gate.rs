@@ -163,6 +163,10 @@ fn max_sites(f: Func, drive: u32) -> u32 {
     if planned(f, drive) { MAX_SITES_PLANNED } else { MAX_SITES }
 }
 
+/// nfet widths the re-sizing flow (flows/resize) tries, pfet at WP_MAX: the
+/// hvt pull-up is the slow edge in every gate, so balance comes from the nfet.
+pub const RESIZE_WN: &[i64] = &[420, 480, 540, 600, WN_MAX];
+
 /// Chosen widths (re-sized on the extracted netlist; see reports/spare-vs-kit.md).
 pub fn sizing(f: Func) -> Sizing {
     match f {
@@ -192,6 +196,16 @@ pub fn gate_li_only(f: Func, drive: u32, rules: &Rules) -> Result<StdCell, Strin
 }
 
 pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdCell, String> {
+    gate_drawn(f, drive, sz, true, rules)
+}
+
+/// The cell at these widths drawn with the cached choice only (no search): what
+/// the re-sizing flow can try in seconds per width.
+pub fn gate_cached(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdCell, String> {
+    gate_drawn(f, drive, sz, false, rules)
+}
+
+fn gate_drawn(f: Func, drive: u32, sz: Sizing, search: bool, rules: &Rules) -> Result<StdCell, String> {
     if sz.wn < rules["diff.width"].max(420) || sz.wp < 420 || sz.wn > WN_MAX || sz.wp > WP_MAX {
         return Err(format!("{} x{drive}: widths {}/{} nm outside 420..{}/{}", f.stem(), sz.wn, sz.wp, WN_MAX, WP_MAX));
     }
@@ -202,10 +216,15 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
         CHOICES.iter().find(|c| c.0 == f.stem() && c.1 == drive && c.2 == rules.profile.name())
     {
         if let Some((pl, _)) = cands.get(k) {
-            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, max_sites(f, drive), false, keep, rules) {
-                return Ok(c);
+            match draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, max_sites(f, drive), false, keep, rules) {
+                Ok(c) => return Ok(c),
+                Err(e) if !search => return Err(format!("{} x{drive} at {}/{} nm, cached choice: {e}", f.stem(), sz.wn, sz.wp)),
+                Err(_) => {}
             }
         }
+    }
+    if !search {
+        return Err(format!("{} x{drive}: no cached choice", f.stem()));
     }
     // Room for a via kept on the pins where the cell still routes so.
     search_any(f, drive, sz, &cands, extras, rules).map(|(_, (c, _))| c)

@@ -5,6 +5,7 @@ mod check;
 mod liberty_cmd;
 mod redundancy;
 mod redundancy_report;
+mod resize;
 mod rules_doc;
 mod sizing;
 
@@ -16,6 +17,7 @@ const USAGE: &str = "usage:
   wicktap rules [--markdown]
   wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]   (prints reports/redundancy.md)
   wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
+  wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
   wicktap liberty [--profile relaxed|minimum|all] [--out DIR]   (DIR/<profile>/char/<corner>.tsv -> DIR/<profile>/wicktap__<corner>.lib)";
 
 fn main() -> ExitCode {
@@ -69,6 +71,7 @@ fn run(args: &[String]) -> Result<(), String> {
         "check" => check::run(&opts, &table),
         "redundancy" => redundancy_report::run(&opts),
         "decap-candidates" => sizing::run(&table, &opts),
+        "resize-candidates" => resize::run(&table, &opts),
         "liberty" => liberty_cmd::run(&table, &opts),
         "rules" => {
             print!("{}", rules_doc::markdown(&table));

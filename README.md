@@ -40,6 +40,7 @@ module (set on the project's machines).
     wicktap rules [--markdown]
     wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]
     wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
+    wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
     wicktap liberty [--profile relaxed|minimum|all] [--out DIR]
 
 `build` writes, per profile, `DIR/<profile>/<cell>.{gds,mag,lef,cdl,v}` plus merged

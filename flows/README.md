@@ -40,6 +40,7 @@ damaged copy that must be caught):
 |---|---|
 | `access/` | OpenROAD `pin_access` on every signal-pin cell in R0 and MX rows (DRT-0073 parsed); a LEF with met1 over a pin must fail |
 | `decap/`, `diode/` | charge (C at full swing and at a droop around VDD) and leakage at tt/ss on the extracted decaps; diode reverse leakage and forward conduction |
+| `resize/` | `make resize` (not in `make test`): every spare gate redrawn at each nfet width of `gate::RESIZE_WN` (`wicktap resize-candidates`, cached placement only), RC-extracted, rise/fall ratio at FO4 with the logic bench -> `reports/resize.md` |
 | `logic/` | every input combination on the RC-extracted gates at tt/ss vs the Verilog model in Icarus; delays at the specify point vs `crates/views/src/gate_delays.tsv` (10 %) |
 | `char/` | Liberty for 3 corners × 2 profiles (batched ngspice), committed = rebuilt, OpenSTA reads each cleanly, one off-grid point per arc within 10 %, specify table = Liberty, a datasheet per cell |
 | `block/` | `tests/cases/block_top.v` through Yosys and OpenROAD per profile: route DRC 0, merged GDS Magic `drc(full)` and KLayout 0, netgen LVS match, OpenSTA tt/ss, every wicktap cell placed (`reports/block.md`) |
