@@ -22,7 +22,8 @@ expect missing-pdk "PDK_ROOT" -- env -u PDK_ROOT "$bin" build --out "$scratch/c"
 expect wrong-pdk "PDK_ROOT=/nonexistent" -- env PDK_ROOT=/nonexistent "$bin" build --out "$scratch/d"
 touch "$scratch/file"
 expect unwritable-out "cannot create" -- "$bin" build --out "$scratch/file/sub"
-for d in a b c d; do
+expect resize-no-gate "no spare gate matches" -- "$bin" resize-candidates --out "$scratch/e" --cells 'wicktap__tap*'
+for d in a b c d e; do
     if [ -e "$scratch/$d" ]; then echo "MISSED $d: output folder left behind"; fail=1; fi
 done
 # A good subset build leaves only complete libraries.
