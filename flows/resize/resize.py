@@ -25,7 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "logic"))
 import logic  # noqa: E402
 
 BALANCED = 1.25
-CHUNK = 12          # cells per Magic process (run side by side)
+CHUNK = 6           # cells per Magic process and per ngspice bench (run side by side)
 
 
 def load_tsv(p: Path) -> list[dict]:
@@ -50,7 +50,12 @@ def measure(cdir: Path, build: Path, wd: Path, profile: str) -> list[dict]:
     cells = [r["cell"] for r in rows]
     cmods = {r["cell"]: mods[r["base"]] for r in rows}
     nets = pex_all(cdir / profile / "candidates.gds", cells, wd / profile)
-    ref, fo4 = logic.bench(nets, cells, cmods, wd / profile, profile)
+    # One bench per chunk of cells, side by side (one deck of every arc runs ~15 min per pass).
+    chunks = [cells[i:i + CHUNK] for i in range(0, len(cells), CHUNK)]
+    with ThreadPoolExecutor(os.cpu_count() or 1) as ex:
+        parts = list(ex.map(lambda k: logic.bench(nets, chunks[k], cmods, wd / profile, f"{profile}{k:02d}"), range(len(chunks))))
+    ref = {k: v for part in parts for k, v in part[0].items()}
+    fo4 = {k: v for part in parts for k, v in part[1].items()}
     out = []
     for r in rows:
         c = r["cell"]
