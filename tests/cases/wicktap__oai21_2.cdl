@@ -1,4 +1,4 @@
-* wicktap__oai21_2: Y = !((A1|A2)&B1), two fingers: pull-down node m shared, two private A1-A2 pull-up stacks (p0, p1) -- hand-written LVS reference (from the circuit intent, not generated). Both profiles.
+* wicktap__oai21_2: Y = !((A1|A2)&B1), two fingers: pull-down node m shared, two private A1-A2 pull-up stacks (p0, p1) (the grouped A1 A2 A2 A1 B1 B1 layout) -- hand-written LVS reference (from the circuit intent, not generated). Both profiles.
 * X-instances of the sky130_fd_pr subcircuits: d g s b, w/l in um.
 .SUBCKT wicktap__oai21_2 A1 A2 B1 Y VGND VNB VPB VPWR
 XMNA10 m A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15

@@ -107,41 +107,42 @@ const GATE_L: i64 = 150;
 /// Router grid while searching placements (nm); the winner is redrawn at 5 nm.
 const SEARCH_STEP: i64 = 20;
 /// What the search found, so a build need not search again:
-/// (cell stem, drive, profile, placement index, extra gap nm, pad li1 up/down,
+/// (cell stem, drive, profile, placement index, extra gap nm, pad style
+/// (bit 0: pad li1 up/down first, bit 1: end pads pushed out to the cell edges),
 /// where met1 is kept off the pins).
 /// Regenerate with `cargo test --release -p cells gate::survey::choices -- --ignored --nocapture`;
 /// an entry that no longer draws falls back to the search.
-pub const CHOICES: &[(&str, u32, &str, usize, i64, bool, Keepout)] = &[
-    ("inv", 1, "relaxed", 0, 0, false, Keepout::Pick(0)), // 3 sites
-    ("inv", 2, "relaxed", 1, 0, false, Keepout::Pick(0)), // 4 sites
-    ("inv", 4, "relaxed", 2, 40, false, Keepout::Pick(0)), // 6 sites
-    ("nand2", 1, "relaxed", 0, 320, false, Keepout::Pick(0)), // 5 sites
-    ("nand2", 2, "relaxed", 4, 0, false, Keepout::Off), // 6 sites
-    ("nand2", 4, "relaxed", 3, 0, true, Keepout::Off), // 10 sites
-    ("nor2", 1, "relaxed", 1, 320, false, Keepout::Pick(0)), // 5 sites
-    ("nor2", 2, "relaxed", 8, 0, false, Keepout::Pick(0)), // 6 sites
-    ("nor2", 4, "relaxed", 3, 40, false, Keepout::Off), // 11 sites
-    ("aoi21", 1, "relaxed", 0, 320, true, Keepout::Off), // 6 sites
-    ("aoi21", 2, "relaxed", 4, 640, false, Keepout::Pick(2)), // 15 sites
-    ("oai21", 1, "relaxed", 1, 320, true, Keepout::Pick(0)), // 6 sites
-    ("oai21", 2, "relaxed", 0, 320, false, Keepout::Off), // 11 sites
-    ("aoi21", 4, "relaxed", 0, 0, false, Keepout::Off), // 14 sites
-    ("oai21", 4, "relaxed", 0, 0, false, Keepout::Off), // 15 sites
-    ("inv", 1, "minimum", 0, 0, false, Keepout::Pick(0)), // 3 sites
-    ("inv", 2, "minimum", 0, 0, false, Keepout::Pick(0)), // 4 sites
-    ("inv", 4, "minimum", 3, 0, false, Keepout::Pick(0)), // 5 sites
-    ("nand2", 1, "minimum", 1, 0, false, Keepout::Pick(0)), // 4 sites
-    ("nand2", 2, "minimum", 0, 0, false, Keepout::Pick(5)), // 5 sites
-    ("nand2", 4, "minimum", 3, 120, false, Keepout::Pick(1)), // 11 sites
-    ("nor2", 1, "minimum", 1, 0, false, Keepout::Pick(0)), // 4 sites
-    ("nor2", 2, "minimum", 0, 0, false, Keepout::Pick(0)), // 5 sites
-    ("nor2", 4, "minimum", 2, 640, false, Keepout::Pick(0)), // 19 sites
-    ("aoi21", 1, "minimum", 0, 320, true, Keepout::Pick(0)), // 6 sites
-    ("aoi21", 2, "minimum", 4, 480, true, Keepout::Pick(3)), // 12 sites
-    ("oai21", 1, "minimum", 0, 640, false, Keepout::Pick(0)), // 7 sites
-    ("oai21", 2, "minimum", 2, 320, false, Keepout::Pick(0)), // 11 sites
-    ("aoi21", 4, "minimum", 0, 0, false, Keepout::Off), // 13 sites
-    ("oai21", 4, "minimum", 0, 0, false, Keepout::Off), // 13 sites
+pub const CHOICES: &[(&str, u32, &str, usize, i64, u8, Keepout)] = &[
+    ("inv", 1, "relaxed", 0, 0, 0, Keepout::Pick(0)), // 3 sites
+    ("inv", 2, "relaxed", 1, 0, 0, Keepout::Pick(0)), // 4 sites
+    ("inv", 4, "relaxed", 2, 40, 0, Keepout::Pick(0)), // 6 sites
+    ("nand2", 1, "relaxed", 0, 0, 2, Keepout::Pick(0)), // 4 sites
+    ("nand2", 2, "relaxed", 4, 40, 2, Keepout::Pick(2)), // 6 sites
+    ("nand2", 4, "relaxed", 4, 0, 1, Keepout::Off), // 10 sites
+    ("nor2", 1, "relaxed", 1, 0, 2, Keepout::Pick(0)), // 4 sites
+    ("nor2", 2, "relaxed", 8, 0, 0, Keepout::Pick(0)), // 6 sites
+    ("nor2", 4, "relaxed", 4, 40, 0, Keepout::Off), // 11 sites
+    ("aoi21", 1, "relaxed", 1, 40, 2, Keepout::Pick(0)), // 5 sites
+    ("aoi21", 2, "relaxed", 0, 0, 2, Keepout::Off), // 8 sites
+    ("aoi21", 4, "relaxed", 0, 0, 0, Keepout::Off), // 14 sites
+    ("oai21", 1, "relaxed", 0, 200, 2, Keepout::Pick(0)), // 6 sites
+    ("oai21", 2, "relaxed", 0, 0, 2, Keepout::Off), // 8 sites
+    ("oai21", 4, "relaxed", 0, 0, 0, Keepout::Off), // 15 sites
+    ("inv", 1, "minimum", 0, 0, 0, Keepout::Pick(0)), // 3 sites
+    ("inv", 2, "minimum", 0, 0, 0, Keepout::Pick(0)), // 3 sites
+    ("inv", 4, "minimum", 3, 0, 0, Keepout::Pick(0)), // 5 sites
+    ("nand2", 1, "minimum", 0, 0, 2, Keepout::Pick(0)), // 3 sites
+    ("nand2", 2, "minimum", 0, 0, 2, Keepout::Pick(1)), // 5 sites
+    ("nand2", 4, "minimum", 4, 120, 0, Keepout::Pick(1)), // 11 sites
+    ("nor2", 1, "minimum", 0, 0, 2, Keepout::Pick(0)), // 3 sites
+    ("nor2", 2, "minimum", 0, 0, 0, Keepout::Pick(0)), // 5 sites
+    ("nor2", 4, "minimum", 8, 120, 0, Keepout::Pick(0)), // 11 sites
+    ("aoi21", 1, "minimum", 0, 200, 2, Keepout::Pick(0)), // 5 sites
+    ("aoi21", 2, "minimum", 0, 0, 2, Keepout::Off), // 7 sites
+    ("aoi21", 4, "minimum", 0, 0, 0, Keepout::Off), // 13 sites
+    ("oai21", 1, "minimum", 1, 120, 2, Keepout::Pick(0)), // 5 sites
+    ("oai21", 2, "minimum", 0, 0, 2, Keepout::Off), // 7 sites
+    ("oai21", 4, "minimum", 0, 0, 0, Keepout::Off), // 13 sites
 ];
 /// Where the router must leave room for a block router's via on the pins:
 /// `Pick(mask)` keeps it on one terminal of every input and of Y (in name
@@ -198,11 +199,11 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
     let (cands, extras) = candidates(f, drive)?;
     let extras = &extras[..];
     // The search's earlier answer for this cell, if it still draws.
-    if let Some(&(_, _, _, k, extra, updown, keep)) =
+    if let Some(&(_, _, _, k, extra, pads, keep)) =
         CHOICES.iter().find(|c| c.0 == f.stem() && c.1 == drive && c.2 == rules.profile.name())
     {
         if let Some((pl, _)) = cands.get(k) {
-            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, updown, max_sites(f, drive), false, keep, rules) {
+            if let Ok(c) = draw(f, drive, sz, pl, extra, tech::GRID_NM, pads, max_sites(f, drive), false, keep, rules) {
                 return Ok(c);
             }
         }
@@ -217,7 +218,7 @@ pub fn gate_sized(f: Func, drive: u32, sz: Sizing, rules: &Rules) -> Result<StdC
 pub fn candidates(f: Func, drive: u32) -> Result<(Vec<(Placement, place::Score)>, Vec<i64>), String> {
     let net = f.network();
     if planned(f, drive) {
-        let pl = grouped_x4(f);
+        let pl = grouped(f, drive);
         let sc = pl.score(&net);
         return Ok((vec![(pl, sc)], vec![0, 40, 80, 120, 200, 320, 480, 640]));
     }
@@ -237,6 +238,13 @@ pub fn candidates(f: Func, drive: u32) -> Result<(Vec<(Placement, place::Score)>
             cands.extend(x2.iter().take(12).map(|(p, _)| place::replicate(p, 2, &twice)));
         }
     }
+    if matches!(f, Func::Nand2 | Func::Nor2) && drive > 1 {
+        for rail_first in [true, false] {
+            let pl = grouped_two(f, drive, rail_first);
+            let sc = pl.score(&net);
+            cands.push((pl, sc));
+        }
+    }
     cands.sort_by(|a, b| (a.1.total, &a.0).cmp(&(b.1.total, &b.0)));
     cands.dedup_by(|a, b| a.0 == b.0);
     cands.retain(|(p, _)| !p.n.iter().chain(&p.p).any(|s| matches!(s, Slot::Break(..))));
@@ -245,7 +253,7 @@ pub fn candidates(f: Func, drive: u32) -> Result<(Vec<(Placement, place::Score)>
 }
 
 /// Every keepout in turn: (keepout, (cell, (placement, gap, pad-li orientation))).
-pub fn search_any(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::Score)], extras: &[i64], rules: &Rules) -> Result<(Keepout, (StdCell, (usize, i64, bool))), String> {
+pub fn search_any(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::Score)], extras: &[i64], rules: &Rules) -> Result<(Keepout, (StdCell, (usize, i64, u8))), String> {
     // Every choice of terminals, in parallel; the smallest cell wins (ties:
     // the earlier choice). Pick(0) alone is not enough: measured, nor2_4
     // relaxed is 20 sites with it and 11 with no keepout at first.
@@ -267,8 +275,8 @@ pub fn search_any(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::S
         .ok_or_else(|| format!("no terminal choice leaves every pin reachable ({first_err})"))
 }
 
-/// The search itself: (cell, (placement index, extra gap, pad-li orientation)).
-pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::Score)], extras: &[i64], li_only: bool, keepout: Keepout, rules: &Rules) -> Result<(StdCell, (usize, i64, bool)), String> {
+/// The search itself: (cell, (placement index, extra gap, pad style)).
+pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place::Score)], extras: &[i64], li_only: bool, keepout: Keepout, rules: &Rules) -> Result<(StdCell, (usize, i64, u8)), String> {
     let mut last_err = format!("{} x{drive}: no break-free placement", f.stem());
     // Smallest cell first: for each site budget, every placement and extra
     // gap is tried (over-wide ones are rejected before routing); the first
@@ -278,7 +286,9 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
     for budget in 2..=max_sites(f, drive) {
         for &extra in extras {
             for (k, (pl, _)) in cands.iter().enumerate() {
-                for updown in [false, true] {
+                // Pushed-out end pads are not offered to the li1-only gates of the spare cluster.
+                let styles: &[u8] = if li_only { &[0, 1] } else { &[0, 1, 2, 3] };
+                for &updown in styles {
                     if tried.contains(&(k, extra, updown)) {
                         continue;
                     }
@@ -304,14 +314,24 @@ pub fn search_cells(f: Func, drive: u32, sz: Sizing, cands: &[(Placement, place:
 }
 
 #[allow(clippy::too_many_arguments)]
-fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, prefer_updown: bool, max_sites: u32, li_only: bool, keepout: Keepout, rules: &Rules) -> Result<StdCell, String> {
+fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, pad_style: u8, max_sites: u32, li_only: bool, keepout: Keepout, rules: &Rules) -> Result<StdCell, String> {
     let li_only = li_only || keepout == Keepout::LiOnly;
+    let (prefer_updown, pads_out) = (pad_style & 1 == 1, pad_style & 2 == 2);
     let name = format!("wicktap__{}_{drive}", f.stem());
     let g = pl.gates.len();
     let cut = rules["licon.size"];
     let sg = rules["licon.gate_space"];
-    let e_end = rules["licon.diff_enc_dir"];
+    let e_dir = rules["licon.diff_enc_dir"];
     let enc = rules["licon.diff_enc"];
+    // licon.5c asks for the larger enclosure in one direction only: where
+    // every cut stack keeps it above and below, the strip ends need only
+    // licon.5a (as the kit's end contacts).
+    let stack_h = |w: i64| {
+        let n = cut_row(Rect::new(0, 0, cut, w - 2 * enc), cut, rules["licon.space"], Template::cuts_for(rules)).len() as i64;
+        n * cut + (n - 1).max(0) * rules["licon.space"]
+    };
+    let vertical_dir = !(planned(f, drive) && drive == 4) && [sz.wn, sz.wp].iter().all(|&w| stack_h(w) <= w - 2 * e_dir);
+    let (e_end, v_enc) = if vertical_dir { (enc, e_dir) } else { (e_dir, enc) };
     let li_end = rules["li.enc_dir"];
     let pe = rules["licon.poly_enc"];
     let pe_dir = rules["licon.poly_enc_dir"];
@@ -379,7 +399,7 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
                 return false;
             }
             let (diff_y0, diff_y1) = if is_n { (NDIFF_TOP - sz.wn, NDIFF_TOP) } else { (PDIFF_BOTTOM, PDIFF_BOTTOM + sz.wp) };
-            let room = Rect::new(0, diff_y0 + enc, cut, diff_y1 - enc);
+            let room = Rect::new(0, diff_y0 + v_enc, cut, diff_y1 - v_enc);
             let n = cut_row(room, cut, rules["licon.space"], rules["cuts.per_connection"] as usize).len() as i64;
             let span_h = n * cut + (n - 1) * rules["licon.space"];
             let (y0, y1) = if is_n { (room.y1 - span_h, room.y1) } else { (room.y0, room.y0 + span_h) };
@@ -458,7 +478,7 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
                 continue;
             }
             let cx = col_x(i);
-            let room = Rect::new(cx, diff.y0 + enc, cx + cut, diff.y1 - enc);
+            let room = Rect::new(cx, diff.y0 + v_enc, cx + cut, diff.y1 - v_enc);
             let want = t.cuts_wanted();
             let cuts = cut_row(room, cut, rules["licon.space"], want);
             if cuts.is_empty() {
@@ -508,7 +528,8 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
         }
     }
 
-    // Gate pads.
+    // Gate pads; their li1 stays this far inside the cell edges.
+    let li_margin = margin / 2 + 20;
     let pad_cut_y = (PAD_CUT_Y0, PAD_CUT_Y0 + cut);
     let mut pad_li_candidates: Vec<(String, Vec<Rect>, Vec<Rect>)> = vec![];
     for &(a, b) in &runs {
@@ -518,13 +539,35 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
         } else {
             (gx[a], gx[b] + GATE_L)
         };
+        // Pushed out: the row's first and last pads reach toward the cell
+        // edges with their cuts at the far end, leaving the middle of the
+        // gap to the output (li1 and poly kept off the neighbour's half).
+        let end = if !pads_out || runs.len() < 2 { None } else if a == runs[0].0 { Some(true) } else if b == runs[runs.len() - 1].1 { Some(false) } else { None };
+        let poly_edge = (rules["poly.space"] + 1) / 2;
+        let lim = (li_margin + li_end).max(poly_edge + pe);
+        let lim = (lim + tech::GRID_NM - 1) / tech::GRID_NM * tech::GRID_NM;
+        let (px0, px1) = match end {
+            Some(true) => (px0.min(lim - pe), px1),
+            Some(false) => (px0, px1.max(w - lim + pe)),
+            None => (px0, px1),
+        };
         let room = Rect::new(px0 + pe, pad_cut_y.0, px1 - pe, pad_cut_y.1);
-        let mut cuts = cut_row(room, cut, rules["licon.space"], t.cuts_wanted());
+        let place_cuts = |want: usize| {
+            let cuts = cut_row(room, cut, rules["licon.space"], want);
+            match (end, geom::bbox_of(&cuts)) {
+                (Some(left), Some(sp)) => {
+                    let dx = if left { room.x0 - sp.x0 } else { room.x1 - sp.x1 };
+                    cuts.iter().map(|c| Rect::new(c.x0 + dx, c.y0, c.x1 + dx, c.y1)).collect()
+                }
+                _ => cuts,
+            }
+        };
+        let mut cuts = place_cuts(t.cuts_wanted());
         // Planned X4: a bar crossed by the output takes fewer cuts (one is
         // centred between the crossings) when its li1 would touch them.
         if plan.is_some() {
             for want in (1..=t.cuts_wanted()).rev() {
-                cuts = cut_row(room, cut, rules["licon.space"], want);
+                cuts = place_cuts(want);
                 let Some(sp) = geom::bbox_of(&cuts) else { break };
                 let opts = [Rect::new(sp.x0 - li_end, sp.y0, sp.x1 + li_end, sp.y1), Rect::new(sp.x0, sp.y0 - li_end, sp.x1, sp.y1 + li_end)];
                 if opts.iter().any(|r| li.iter().filter(|s| s.net != input).all(|s| r.distance(&s.rect) >= space as f64)) {
@@ -548,12 +591,21 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     let mut pads: Vec<(String, Rect, Vec<Rect>)> = vec![];
     let clear = |r: &Rect, net: &str, shapes: &[RShape]| {
         shapes.iter().filter(|s| s.layer == RLayer::Li1 && s.net != net).all(|s| r.distance(&s.rect) >= space as f64)
-            && r.x0 >= margin / 2 + 20
-            && r.x1 <= w - margin / 2 - 20
+            && r.x0 >= li_margin
+            && r.x1 <= w - li_margin
     };
     for (input, options, _) in &pad_li_candidates {
         let pref: Vec<&Rect> = if prefer_updown { options.iter().rev().collect() } else { options.iter().collect() };
-        let chosen = pref.into_iter().find(|r| clear(r, input, &li)).ok_or_else(|| format!("pad li1 for {input} collides (extra gap {extra})"))?;
+        let chosen = pref.into_iter().find(|r| clear(r, input, &li)).ok_or_else(|| {
+            if std::env::var("WICKTAP_PAD_DEBUG").is_ok() {
+                for o in options {
+                    for s in li.iter().filter(|s| s.net != *input && o.distance(&s.rect) < space as f64) {
+                        eprintln!("pad {input} {o:?} hits {} {:?} (w {w})", s.net, s.rect);
+                    }
+                }
+            }
+            format!("pad li1 for {input} collides (extra gap {extra})")
+        })?;
         push(&mut li, *chosen, input);
         terminals.entry(input.clone()).or_default().push(vec![*chosen]);
         pads.push((input.clone(), *chosen, pad_li_candidates.iter().find(|c| c.1.contains(chosen)).map(|c| c.2.clone()).unwrap_or_default()));
@@ -713,28 +765,58 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     Ok(cell)
 }
 
-/// AOI21/OAI21 X4 are drawn from one grouped placement with planned wiring
-/// instead of the maze router (which, net by net, never routed Y for X4).
+/// AOI21/OAI21 X2 and X4 are drawn from one grouped placement with planned
+/// wiring instead of the maze router (which, net by net, never routed Y for
+/// X4, and for X2 found nothing under 11 sites).
 fn planned(f: Func, drive: u32) -> bool {
-    drive == 4 && matches!(f, Func::Aoi21 | Func::Oai21)
+    matches!(drive, 2 | 4) && matches!(f, Func::Aoi21 | Func::Oai21)
 }
 
-/// The grouped X4 order: four A-stacks mirrored in pairs, then the four B1
-/// devices. Stack row (aoi N, oai P): rail, a, s_0, b, Y, b, s_1, a, rail, ...
-/// then rail -B1- Y -B1- rail ...; the other row alternates its shared node q
-/// (aoi p, oai m: the four copies' node merged) with its rail and, under B1,
-/// with Y. Y is in both rows at the two B1 columns, so it crosses the gap
-/// there in li1; every other connection is a met1 track (`X4Plan`).
-pub fn grouped_x4(f: Func) -> Placement {
+/// The grouped order: the A-stacks mirrored in pairs, then the B1 devices
+/// (X4: a b b a a b b a B1 B1 B1 B1; X2: a b b a B1 B1). Stack row (aoi N,
+/// oai P): rail, a, s_0, b, Y, b, s_1, a, rail, ... then rail -B1- Y -B1-
+/// rail ...; the other row alternates its shared node q (aoi p, oai m: the
+/// copies' node merged) with its rail and, under B1, with Y. Y is in both
+/// rows at the B1 columns between B1 gates, so it crosses the gap there in
+/// li1; every other connection is a met1 track (`X4Plan`).
+pub fn grouped(f: Func, drive: u32) -> Placement {
     let (a, b, rs, rq, q, s) = match f {
         Func::Aoi21 => ("A2", "A1", "VGND", "VPWR", "p", "m"),
         _ => ("A1", "A2", "VPWR", "VGND", "m", "p"),
     };
     let node = |n: &str| Slot::Node(n.to_string());
-    let gates: Vec<String> = [a, b, b, a, a, b, b, a, "B1", "B1", "B1", "B1"].iter().map(|g| g.to_string()).collect();
-    let stack: Vec<Slot> = [rs, &format!("{s}_0"), "Y", &format!("{s}_1"), rs, &format!("{s}_2"), "Y", &format!("{s}_3"), rs, "Y", rs, "Y", rs].iter().map(|n| node(n)).collect();
-    let other: Vec<Slot> = [q, rq, q, rq, q, rq, q, rq, q, "Y", q, "Y", q].iter().map(|n| node(n)).collect();
+    let pairs = drive as usize / 2;
+    let mut gates: Vec<&str> = (0..pairs).flat_map(|_| [a, b, b, a]).collect();
+    gates.extend(std::iter::repeat("B1").take(drive as usize));
+    let mut stack: Vec<String> = vec![rs.into()];
+    let mut other: Vec<String> = vec![q.into()];
+    for k in 0..pairs {
+        stack.extend([format!("{s}_{}", 2 * k), "Y".into(), format!("{s}_{}", 2 * k + 1), rs.into()]);
+        other.extend([rq.into(), q.into(), rq.into(), q.into()]);
+    }
+    for k in 0..drive {
+        stack.push(if k % 2 == 0 { "Y".into() } else { rs.into() });
+        other.push(if k % 2 == 0 { "Y".into() } else { q.into() });
+    }
+    let gates = gates.iter().map(|g| g.to_string()).collect();
+    let stack: Vec<Slot> = stack.iter().map(|n| node(n)).collect();
+    let other: Vec<Slot> = other.iter().map(|n| node(n)).collect();
     let (n, p) = if f == Func::Aoi21 { (stack, other) } else { (other, stack) };
+    Placement { gates, n, p }
+}
+
+/// NAND2/NOR2 X2/X4 grouped: every A gate, then every B gate, so each input
+/// is one poly bar (no input wiring). The parallel row alternates rail and Y
+/// (`rail_first`: a rail at the ends); the series row is q -A- Y -A- q ...
+/// q -B- rail -B- q with one shared node q (nand m, nor p).
+pub fn grouped_two(f: Func, drive: u32, rail_first: bool) -> Placement {
+    let (rpar, rser, q) = if f == Func::Nor2 { ("VGND", "VPWR", "p") } else { ("VPWR", "VGND", "m") };
+    let d = drive as usize;
+    let node = |n: &str| Slot::Node(n.to_string());
+    let gates: Vec<String> = (0..2 * d).map(|i| if i < d { "A".into() } else { "B".into() }).collect();
+    let par: Vec<Slot> = (0..=2 * d).map(|i| node(if (i % 2 == 0) == rail_first { rpar } else { "Y" })).collect();
+    let ser: Vec<Slot> = (0..=2 * d).map(|i| node(if i % 2 == 0 { q } else if i < d { "Y" } else { rser })).collect();
+    let (n, p) = if f == Func::Nor2 { (par, ser) } else { (ser, par) };
     Placement { gates, n, p }
 }
 
@@ -837,6 +919,8 @@ impl X4Plan {
         }
         for (input, y) in [(self.inputs[0], self.low), (self.inputs[1], self.up)] {
             let mut vias = vec![];
+            // One pad (X2's bar) gets its strap too: boxed in by the other
+            // straps, its li1 alone has no via spot; the met1 is its pin.
             for (_, _, cuts) in pads.iter().filter(|p| p.0 == input) {
                 // The mcon sits on the pad's middle cut (the li1 covers every cut).
                 let c = cuts[cuts.len() / 2];
@@ -846,9 +930,6 @@ impl X4Plan {
                 let stub = if y.1 <= v.y0 { Rect::new(v.x0, y.0, v.x1, v.y0) } else { Rect::new(v.x0, v.y1, v.x1, y.1) };
                 out.push(shape(RLayer::Met1, stub, input));
                 vias.push(v);
-            }
-            if vias.len() < 2 {
-                return Err(format!("X4 plan: {input} has {} pads", vias.len()));
             }
             let x0 = vias.iter().map(|v| v.x0).min().unwrap();
             let x1 = vias.iter().map(|v| v.x1).max().unwrap();
@@ -964,25 +1045,25 @@ mod tests {
     }
 
     #[test]
-    fn grouped_x4_is_four_copies_of_the_network() {
+    fn grouped_is_copies_of_the_network() {
         // Device multiset of the placement, private stack nodes (s_k) and the
-        // merged node q read as their base name, equals the X1 network x4.
-        for f in [Func::Aoi21, Func::Oai21] {
+        // merged node q read as their base name, equals the X1 network xN.
+        for (f, d) in [(Func::Aoi21, 2), (Func::Oai21, 2), (Func::Aoi21, 4), (Func::Oai21, 4), (Func::Nand2, 2), (Func::Nor2, 4)] {
             let base = |n: &str| n.split('_').next().unwrap().to_string();
             let key = |m: &place::Mos| {
                 let (a, b) = (base(&m.a), base(&m.b));
                 (m.gate.clone(), a.clone().min(b.clone()), a.max(b))
             };
-            let (n, p) = place::devices(&grouped_x4(f));
+            let pl = if matches!(f, Func::Nand2 | Func::Nor2) { grouped_two(f, d, d == 2) } else { grouped(f, d) };
+            let (n, p) = place::devices(&pl);
             let net = f.network();
             for (got, want) in [(n, net.n), (p, net.p)] {
                 let mut g: Vec<_> = got.iter().map(key).collect();
-                let mut w: Vec<_> = want.iter().flat_map(|m| std::iter::repeat(key(m)).take(4)).collect();
+                let mut w: Vec<_> = want.iter().flat_map(|m| std::iter::repeat(key(m)).take(d as usize)).collect();
                 g.sort();
                 w.sort();
-                assert_eq!(g, w, "{}", f.stem());
+                assert_eq!(g, w, "{} x{d}", f.stem());
             }
-            let pl = grouped_x4(f);
             assert!(pl.n.iter().chain(&pl.p).all(|s| matches!(s, Slot::Node(_))));
         }
     }
@@ -1064,4 +1145,3 @@ mod survey {
         }
     }
 }
-

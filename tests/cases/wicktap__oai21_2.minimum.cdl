@@ -1,16 +1,0 @@
-* wicktap__oai21_2: Y = !((A1|A2)&B1), two fingers; the minimum layout shares both the pull-down node m and the pull-up node p -- hand-written LVS reference (from the circuit intent, not generated). Minimum profile.
-* X-instances of the sky130_fd_pr subcircuits: d g s b, w/l in um.
-.SUBCKT wicktap__oai21_2 A1 A2 B1 Y VGND VNB VPB VPWR
-XMNA10 m A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMNA20 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMNB10 Y B1 m VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMPA10 p A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-XMPA20 Y A2 p VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-XMPB10 Y B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-XMNA11 m A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMNA21 m A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMNB11 Y B1 m VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMPA11 p A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-XMPA21 Y A2 p VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-XMPB11 Y B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
-.ENDS
