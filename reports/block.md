@@ -24,20 +24,20 @@ and ss with OpenRCX parasitics.
 | | minimum | relaxed |
 |---|---|---|
 | Liberty (tt) | `wicktap__tt_025C_1v80.lib` | `wicktap__tt_025C_1v80.lib` |
-| core area um^2 | 5042.3 | 5405.2 |
-| cell area um^2 / utilization % | 2275 / 45 | 2417 / 45 |
-| routed wirelength um | 4803 | 4764 |
+| core area um^2 | 4294.1 | 4754.6 |
+| cell area um^2 / utilization % | 1927 / 45 | 2173 / 46 |
+| routed wirelength um | 4489 | 4794 |
 | detailed-route violations | 0 | 0 |
 | antenna violations after repair | 0 | 0 |
-| worst setup slack tt / ss ns | 5.4179 / 3.9953 | 5.4088 / 3.9598 |
-| worst hold slack tt / ss ns | 0.4377 / 0.8585 | 0.4394 / 0.8622 |
-| instances | 748 | 776 |
-| routing vias (single-cut / total) | 1743 / 1743 | 1815 / 1815 |
-| PDN vias (single-cut / total) | 0 / 204 | 0 / 210 |
-| cell-internal single contacts (non-rail), summed over instances | 3395 | 1221 |
-| cell rail single mcons, summed | 236 | 226 |
+| worst setup slack tt / ss ns | 5.7358 / 4.5090 | 5.3813 / 3.8690 |
+| worst hold slack tt / ss ns | 0.4313 / 0.8517 | 0.4460 / 0.8686 |
+| instances | 672 | 707 |
+| routing vias (single-cut / total) | 1656 / 1656 | 1682 / 1682 |
+| PDN vias (single-cut / total) | 0 / 150 | 0 / 195 |
+| cell-internal single contacts (non-rail), summed over instances | 3165 | 968 |
+| cell rail single mcons, summed | 172 | 190 |
 | wicktap cells absent from the block | none | none |
-| flow wall time s (2 threads) | 114.5 | 143.8 |
+| flow wall time s (2 threads) | 400.2 | 189.5 |
 
 ## Checks
 
@@ -57,42 +57,42 @@ and ss with OpenRCX parasitics.
 | cell | minimum | relaxed |
 |---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | 24 | 24 |
-| wicktap__aoi21_1 | 33 | 43 |
+| wicktap__aoi21_1 | 35 | 44 |
 | wicktap__aoi21_2 | 1 | 1 |
 | wicktap__aoi21_4 | 1 | 1 |
-| wicktap__decap_10 | 7 | 8 |
-| wicktap__decap_11 | 15 | 11 |
-| wicktap__decap_12 | 105 | 108 |
-| wicktap__decap_3 | 18 | 24 |
-| wicktap__decap_4 | 12 | 16 |
-| wicktap__decap_5 | 13 | 19 |
-| wicktap__decap_6 | 15 | 15 |
-| wicktap__decap_7 | 14 | 24 |
-| wicktap__decap_8 | 6 | 5 |
-| wicktap__decap_9 | 10 | 15 |
+| wicktap__decap_10 | 11 | 14 |
+| wicktap__decap_11 | 13 | 7 |
+| wicktap__decap_12 | 79 | 90 |
+| wicktap__decap_3 | 23 | 26 |
+| wicktap__decap_4 | 4 | 11 |
+| wicktap__decap_5 | 15 | 28 |
+| wicktap__decap_6 | 12 | 21 |
+| wicktap__decap_7 | 11 | 16 |
+| wicktap__decap_8 | 11 | 4 |
+| wicktap__decap_9 | 10 | 9 |
 | wicktap__diode_1 | 4 | 4 |
 | wicktap__diode_2 | 3 | 3 |
 | wicktap__diode_4 | 3 | 3 |
 | wicktap__diode_8 | 3 | 3 |
-| wicktap__fill_1 | 48 | 41 |
-| wicktap__fill_2 | 42 | 43 |
-| wicktap__fill_4 | 11 | 15 |
-| wicktap__fill_8 | 6 | 5 |
-| wicktap__inv_1 | 50 | 65 |
+| wicktap__fill_1 | 34 | 41 |
+| wicktap__fill_2 | 37 | 24 |
+| wicktap__fill_4 | 4 | 10 |
+| wicktap__fill_8 | 10 | 3 |
+| wicktap__inv_1 | 42 | 55 |
 | wicktap__inv_2 | 1 | 1 |
 | wicktap__inv_4 | 1 | 1 |
-| wicktap__nand2_1 | 58 | 30 |
+| wicktap__nand2_1 | 65 | 43 |
 | wicktap__nand2_2 | 1 | 1 |
 | wicktap__nand2_4 | 1 | 1 |
-| wicktap__nor2_1 | 91 | 79 |
+| wicktap__nor2_1 | 83 | 78 |
 | wicktap__nor2_2 | 1 | 1 |
 | wicktap__nor2_4 | 1 | 1 |
-| wicktap__oai21_1 | 20 | 32 |
+| wicktap__oai21_1 | 21 | 27 |
 | wicktap__oai21_2 | 1 | 1 |
 | wicktap__oai21_4 | 1 | 1 |
 | wicktap__spare_1 | 1 | 1 |
-| wicktap__tap_1 | 70 | 72 |
-| wicktap__tap_2 | 52 | 54 |
+| wicktap__tap_1 | 52 | 54 |
+| wicktap__tap_2 | 48 | 50 |
 | wicktap__tiehi_1 | 1 | 1 |
 | wicktap__tiehi_2 | 1 | 1 |
 | wicktap__tielo_1 | 1 | 1 |

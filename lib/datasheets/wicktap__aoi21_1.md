@@ -19,13 +19,13 @@ Y = !((A1 & A2) | B1)
 
 ## Pins and area
 
-Area 7.5072 µm² (2.760 × 2.720) / 7.5072 µm² (2.760 × 2.720) (relaxed / minimum).
+Area 6.2560 µm² (2.300 × 2.720) / 6.2560 µm² (2.300 × 2.720) (relaxed / minimum).
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A1 | input | 2.43 / 2.48 | 2.38 / 2.43 |
-| A2 | input | 2.42 / 2.47 | 2.37 / 2.43 |
-| B1 | input | 2.53 / 2.52 | 2.48 / 2.47 |
+| A1 | input | 2.56 / 2.48 | 2.51 / 2.43 |
+| A2 | input | 2.49 / 2.46 | 2.45 / 2.41 |
+| B1 | input | 2.60 / 2.61 | 2.55 / 2.57 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -34,24 +34,24 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A1→Y | 288.0 / 302.3 | 114.6 / 113.6 | 317.3 / 338.5 | 117.0 / 117.0 | 31.56 / 30.15 | -12.82 / -12.94 |
-| tt_025C_1v80 | A2→Y | 302.6 / 304.3 | 120.2 / 119.5 | 325.0 / 328.7 | 116.8 / 116.7 | 34.70 / 33.23 | -12.79 / -12.86 |
-| tt_025C_1v80 | B1→Y | 275.8 / 277.1 | 70.8 / 71.0 | 324.9 / 328.7 | 69.4 / 70.5 | 31.94 / 30.63 | -15.46 / -15.46 |
-| ss_100C_1v60 | A1→Y | 406.2 / 420.0 | 177.9 / 175.5 | 444.4 / 463.8 | 189.5 / 187.3 | 25.23 / 24.09 | -9.70 / -9.81 |
-| ss_100C_1v60 | A2→Y | 431.5 / 430.7 | 189.3 / 187.0 | 459.3 / 459.8 | 189.5 / 187.3 | 27.80 / 26.60 | -9.69 / -9.76 |
-| ss_100C_1v60 | B1→Y | 393.1 / 392.1 | 99.3 / 99.0 | 459.3 / 459.8 | 104.6 / 105.0 | 25.70 / 24.62 | -12.07 / -12.08 |
+| tt_025C_1v80 | A1→Y | 258.0 / 289.3 | 107.1 / 108.6 | 280.1 / 324.1 | 106.7 / 110.6 | 28.38 / 28.35 | -13.14 / -13.49 |
+| tt_025C_1v80 | A2→Y | 291.3 / 289.8 | 110.9 / 113.8 | 315.2 / 312.8 | 106.4 / 110.3 | 31.09 / 31.20 | -13.24 / -13.36 |
+| tt_025C_1v80 | B1→Y | 268.2 / 266.1 | 67.2 / 68.8 | 315.2 / 312.7 | 64.0 / 67.2 | 28.61 / 29.00 | -15.49 / -15.83 |
+| ss_100C_1v60 | A1→Y | 365.7 / 401.5 | 166.0 / 167.5 | 395.9 / 443.8 | 172.9 / 177.2 | 22.59 / 22.65 | -9.99 / -10.27 |
+| ss_100C_1v60 | A2→Y | 409.8 / 409.5 | 174.1 / 177.8 | 439.4 / 437.4 | 172.9 / 177.2 | 24.77 / 24.96 | -10.07 / -10.18 |
+| ss_100C_1v60 | B1→Y | 376.9 / 376.2 | 93.9 / 95.8 | 439.4 / 437.4 | 95.7 / 99.8 | 22.89 / 23.30 | -12.10 / -12.37 |
 
 ![delay vs load](wicktap__aoi21_1_delay.png)
 
-Delay A1→Y (ps, 0…1477) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
+Delay A1→Y (ps, 0…1391) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
 
 ## Leakage
 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
-| tt_025C_1v80 | 0.0075 / 0.0075 | !A1&!A2&!B1: 0.006810, !A1&!A2&B1: 0.005930, !A1&A2&!B1: 0.006920, !A1&A2&B1: 0.005930, A1&!A2&!B1: 0.01193, A1&!A2&B1: 0.005930, A1&A2&!B1: 0.01042, A1&A2&B1: 0.005930 (relaxed) |
-| ss_100C_1v60 | 0.0130 / 0.0126 | !A1&!A2&!B1: 0.01646, !A1&!A2&B1: 0.006560, !A1&A2&!B1: 0.01892, !A1&A2&B1: 0.006560, A1&!A2&!B1: 0.02507, A1&!A2&B1: 0.006560, A1&A2&!B1: 0.01756, A1&A2&B1: 0.006470 (relaxed) |
-| ff_n40C_1v95 | 0.0118 / 0.0118 | !A1&!A2&!B1: 0.007660, !A1&!A2&B1: 0.01343, !A1&A2&!B1: 0.007660, !A1&A2&B1: 0.01343, A1&!A2&!B1: 0.01349, A1&!A2&B1: 0.01343, A1&A2&!B1: 0.01209, A1&A2&B1: 0.01343 (relaxed) |
+| tt_025C_1v80 | 0.0075 / 0.0075 | !A1&!A2&!B1: 0.006750, !A1&!A2&B1: 0.005930, !A1&A2&!B1: 0.006860, !A1&A2&B1: 0.005930, A1&!A2&!B1: 0.01187, A1&!A2&B1: 0.005930, A1&A2&!B1: 0.01042, A1&A2&B1: 0.005930 (relaxed) |
+| ss_100C_1v60 | 0.0116 / 0.0124 | !A1&!A2&!B1: 0.01313, !A1&!A2&B1: 0.006560, !A1&A2&!B1: 0.01603, !A1&A2&B1: 0.006560, A1&!A2&!B1: 0.02076, A1&!A2&B1: 0.006560, A1&A2&!B1: 0.01657, A1&A2&B1: 0.006450 (relaxed) |
+| ff_n40C_1v95 | 0.0118 / 0.0118 | !A1&!A2&!B1: 0.007600, !A1&!A2&B1: 0.01343, !A1&A2&!B1: 0.007600, !A1&A2&B1: 0.01343, A1&!A2&!B1: 0.01343, A1&!A2&B1: 0.01343, A1&A2&!B1: 0.01209, A1&A2&B1: 0.01343 (relaxed) |
 
 ## Nearest kit cell
 
@@ -61,8 +61,8 @@ sky130_fd_sc_hd__a21oi_1: A1→Y rise 215.7 ps, fall 92.1 ps at the point above 
 
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
-| relaxed | wicktap__aoi21_1 | 3/3 | 0/7 | - | 6/6 | 0/2 | 1 | poly→li1 A1 at (0.445, 1.100); poly→li1 A2 at (1.295, 1.100); poly→li1 B1 at (2.145, 1.100); li1→met1 Y at (1.330, 0.440); li1→met1 net@880,610 at (0.880, 0.610); li1→met1 Y at (0.440, 1.975); li1→met1 Y at (1.515, 1.975); li1→met1 Y at (2.065, 0.440); li1→met1 net@2145,1545 at (2.145, 1.545) |
-| minimum | wicktap__aoi21_1 | 3/3 | 7/7 | - | 4/4 | 0/2 | 1 | poly→li1 A1 at (0.495, 1.100); poly→li1 A2 at (1.295, 1.100); poly→li1 B1 at (2.095, 1.100); diff(S/D)→li1 Y at (0.345, 0.670); diff(S/D)→li1 VGND at (1.665, 0.280); diff(S/D)→li1 Y at (2.245, 0.670); diff(S/D)→li1 net@345,1560 at (0.345, 1.560); diff(S/D)→li1 VPWR at (0.925, 2.275); diff(S/D)→li1 net@1665,1560 at (1.665, 1.560); diff(S/D)→li1 Y at (2.245, 1.560); li1→met1 Y at (1.125, 0.590); li1→met1 net@515,1545 at (0.515, 1.545); li1→met1 net@1665,1545 at (1.665, 1.545); li1→met1 Y at (2.070, 0.590) |
+| relaxed | wicktap__aoi21_1 | 3/3 | 0/7 | - | 2/2 | 0/2 | 1 | poly→li1 A2 at (0.170, 1.100); poly→li1 A1 at (1.065, 1.100); poly→li1 B1 at (1.960, 1.100); li1→met1 net@680,650 at (0.680, 0.650); li1→met1 net@1680,1515 at (1.680, 1.515) |
+| minimum | wicktap__aoi21_1 | 3/3 | 7/7 | - | 2/2 | 0/2 | 1 | poly→li1 A1 at (0.170, 1.100); poly→li1 A2 at (1.065, 1.100); poly→li1 B1 at (1.960, 1.100); diff(S/D)→li1 Y at (0.235, 0.650); diff(S/D)→li1 VGND at (1.375, 0.300); diff(S/D)→li1 Y at (1.895, 0.650); diff(S/D)→li1 net@235,1580 at (0.235, 1.580); diff(S/D)→li1 VPWR at (0.755, 2.255); diff(S/D)→li1 net@1375,1580 at (1.375, 1.580); diff(S/D)→li1 Y at (1.895, 1.580); li1→met1 Y at (1.515, 0.890); li1→met1 Y at (1.720, 1.515) |
 
 ## Layout
 

@@ -19,13 +19,13 @@ Y = !((A1 & A2) | B1)
 
 ## Pins and area
 
-Area 18.7680 µm² (6.900 × 2.720) / 15.0144 µm² (5.520 × 2.720) (relaxed / minimum).
+Area 10.0096 µm² (3.680 × 2.720) / 8.7584 µm² (3.220 × 2.720) (relaxed / minimum).
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A1 | input | 6.74 / 5.76 | 6.65 / 5.67 |
-| A2 | input | 7.39 / 6.26 | 7.31 / 6.17 |
-| B1 | input | 5.26 / 5.07 | 5.17 / 4.97 |
+| A1 | input | 5.01 / 4.93 | 4.92 / 4.83 |
+| A2 | input | 5.72 / 5.64 | 5.64 / 5.55 |
+| B1 | input | 4.95 / 4.87 | 4.85 / 4.77 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -34,24 +34,24 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A1→Y | 187.4 / 183.7 | 79.7 / 78.4 | 180.8 / 178.0 | 74.9 / 73.7 | 43.15 / 41.26 | -9.82 / -11.63 |
-| tt_025C_1v80 | A2→Y | 222.4 / 227.8 | 87.3 / 85.8 | 218.5 / 224.6 | 77.0 / 75.1 | 52.08 / 47.74 | -11.50 / -11.34 |
-| tt_025C_1v80 | B1→Y | 191.0 / 197.6 | 51.7 / 52.4 | 217.7 / 224.2 | 46.0 / 46.8 | 44.54 / 42.02 | -16.04 / -16.67 |
-| ss_100C_1v60 | A1→Y | 267.1 / 259.2 | 122.2 / 119.3 | 257.8 / 250.4 | 122.0 / 118.0 | 34.91 / 33.27 | -6.80 / -8.35 |
-| ss_100C_1v60 | A2→Y | 316.3 / 318.4 | 138.6 / 134.4 | 307.6 / 308.5 | 126.0 / 120.3 | 42.23 / 38.58 | -8.14 / -8.11 |
-| ss_100C_1v60 | B1→Y | 271.2 / 275.1 | 71.1 / 71.3 | 307.2 / 308.2 | 67.3 / 67.5 | 36.47 / 34.22 | -12.30 / -12.85 |
+| tt_025C_1v80 | A1→Y | 178.0 / 187.2 | 73.9 / 73.8 | 173.7 / 187.4 | 66.9 / 67.6 | 39.54 / 37.78 | -13.14 / -13.52 |
+| tt_025C_1v80 | A2→Y | 195.2 / 200.7 | 78.9 / 78.5 | 185.2 / 193.3 | 66.9 / 67.4 | 45.29 / 43.43 | -13.14 / -13.50 |
+| tt_025C_1v80 | B1→Y | 169.8 / 175.6 | 47.9 / 48.2 | 184.9 / 193.2 | 40.5 / 41.5 | 39.64 / 38.11 | -17.68 / -17.78 |
+| ss_100C_1v60 | A1→Y | 248.1 / 256.7 | 112.4 / 111.3 | 241.0 / 253.5 | 107.1 / 106.3 | 31.60 / 30.17 | -9.70 / -10.04 |
+| ss_100C_1v60 | A2→Y | 274.2 / 278.4 | 122.6 / 121.0 | 258.5 / 264.9 | 107.3 / 106.4 | 36.17 / 34.63 | -9.72 / -10.05 |
+| ss_100C_1v60 | B1→Y | 237.8 / 242.9 | 65.5 / 65.5 | 258.4 / 264.8 | 58.4 / 59.0 | 31.87 / 30.60 | -13.73 / -13.82 |
 
 ![delay vs load](wicktap__aoi21_2_delay.png)
 
-Delay A1→Y (ps, 0…1427) against load (fF, 0…100.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
+Delay A1→Y (ps, 0…1452) against load (fF, 0…100.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
 
 ## Leakage
 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
-| tt_025C_1v80 | 0.0149 / 0.0149 | !A1&!A2&!B1: 0.01354, !A1&!A2&B1: 0.01187, !A1&A2&!B1: 0.01376, !A1&A2&B1: 0.01187, A1&!A2&!B1: 0.02378, A1&!A2&B1: 0.01187, A1&A2&!B1: 0.02083, A1&A2&B1: 0.01187 (relaxed) |
-| ss_100C_1v60 | 0.0255 / 0.0237 | !A1&!A2&!B1: 0.03411, !A1&!A2&B1: 0.01081, !A1&A2&!B1: 0.03830, !A1&A2&B1: 0.01081, A1&!A2&!B1: 0.05386, A1&!A2&B1: 0.01081, A1&A2&!B1: 0.03507, A1&A2&B1: 0.01065 (relaxed) |
-| ff_n40C_1v95 | 0.0236 / 0.0236 | !A1&!A2&!B1: 0.01523, !A1&!A2&B1: 0.02687, !A1&A2&!B1: 0.01523, !A1&A2&B1: 0.02687, A1&!A2&!B1: 0.02690, A1&!A2&B1: 0.02687, A1&A2&!B1: 0.02418, A1&A2&B1: 0.02687 (relaxed) |
+| tt_025C_1v80 | 0.0149 / 0.0149 | !A1&!A2&!B1: 0.01354, !A1&!A2&B1: 0.01187, !A1&A2&!B1: 0.01375, !A1&A2&B1: 0.01187, A1&!A2&!B1: 0.02377, A1&!A2&B1: 0.01187, A1&A2&!B1: 0.02083, A1&A2&B1: 0.01187 (relaxed) |
+| ss_100C_1v60 | 0.0200 / 0.0195 | !A1&!A2&!B1: 0.02573, !A1&!A2&B1: 0.008520, !A1&A2&!B1: 0.03167, !A1&A2&B1: 0.008520, A1&!A2&!B1: 0.04072, A1&!A2&B1: 0.008520, A1&A2&!B1: 0.02826, A1&A2&B1: 0.008300 (relaxed) |
+| ff_n40C_1v95 | 0.0236 / 0.0236 | !A1&!A2&!B1: 0.01523, !A1&!A2&B1: 0.02687, !A1&A2&!B1: 0.01524, !A1&A2&B1: 0.02687, A1&!A2&!B1: 0.02690, A1&!A2&B1: 0.02687, A1&A2&!B1: 0.02418, A1&A2&B1: 0.02687 (relaxed) |
 
 ## Nearest kit cell
 
@@ -61,8 +61,8 @@ sky130_fd_sc_hd__a21oi_2: A1→Y rise 165.0 ps, fall 62.4 ps at the point above 
 
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
-| relaxed | wicktap__aoi21_2 | 4/5 | 0/12 | - | 6/6 | 0/2 | 1 | poly→li1 A2 at (0.530, 1.100); poly→li1 A1 at (1.700, 1.100); poly→li1 A1 at (5.030, 1.100); poly→li1 A2 at (6.200, 1.100); li1→met1 A1 at (4.405, 1.010); li1→met1 A1 at (6.310, 1.515); li1→met1 Y at (0.780, 1.100); li1→met1 net@1255,1100 at (1.255, 1.100); li1→met1 net@4835,1275 at (4.835, 1.275); li1→met1 Y at (4.835, 1.945) |
-| minimum | wicktap__aoi21_2 | 5/5 | 12/12 | - | 6/6 | 0/2 | 1 | poly→li1 A2 at (0.365, 1.100); poly→li1 A1 at (1.325, 1.100); poly→li1 B1 at (2.675, 1.100); poly→li1 A1 at (4.025, 1.100); poly→li1 A2 at (4.985, 1.100); diff(S/D)→li1 VGND at (0.215, 0.280); diff(S/D)→li1 Y at (1.775, 0.670); diff(S/D)→li1 VGND at (2.675, 0.280); diff(S/D)→li1 Y at (3.575, 0.670); diff(S/D)→li1 VGND at (5.135, 0.280); diff(S/D)→li1 net@215,1560 at (0.215, 1.560); diff(S/D)→li1 VPWR at (0.875, 2.275); diff(S/D)→li1 net@1775,1560 at (1.775, 1.560); diff(S/D)→li1 Y at (2.675, 1.560); diff(S/D)→li1 net@3575,1560 at (3.575, 1.560); diff(S/D)→li1 VPWR at (4.475, 2.275); diff(S/D)→li1 net@5135,1560 at (5.135, 1.560); li1→met1 Y at (0.385, 1.545); li1→met1 Y at (1.665, 1.545); li1→met1 net@3685,1545 at (3.685, 1.545); li1→met1 net@4960,1545 at (4.960, 1.545); li1→met1 net@615,1115 at (0.615, 1.115); li1→met1 net@3915,655 at (3.915, 0.655) |
+| relaxed | wicktap__aoi21_2 | 2/4 | 0/12 | - | 9/9 | 0/2 | 1 | poly→li1 A2 at (1.990, 1.100); poly→li1 B1 at (3.340, 1.100); li1→met1 Y at (0.345, 1.750); li1→met1 net@1285,410 at (1.285, 0.410); li1→met1 Y at (1.285, 1.750); li1→met1 Y at (2.225, 1.750); li1→met1 net@2695,410 at (2.695, 0.410); li1→met1 Y at (3.165, 1.750); li1→met1 net@510,1100 at (0.510, 1.100); li1→met1 net@1455,1100 at (1.455, 1.100); li1→met1 net@1990,1100 at (1.990, 1.100) |
+| minimum | wicktap__aoi21_2 | 4/4 | 12/12 | - | 9/9 | 0/2 | 1 | poly→li1 A2 at (0.170, 1.100); poly→li1 A1 at (1.105, 1.100); poly→li1 A2 at (1.735, 1.100); poly→li1 B1 at (2.880, 1.100); diff(S/D)→li1 VGND at (0.265, 0.300); diff(S/D)→li1 Y at (1.105, 0.650); diff(S/D)→li1 VGND at (1.945, 0.300); diff(S/D)→li1 Y at (2.365, 0.650); diff(S/D)→li1 VGND at (2.785, 0.300); diff(S/D)→li1 net@265,1580 at (0.265, 1.580); diff(S/D)→li1 VPWR at (0.685, 2.255); diff(S/D)→li1 A1 at (1.105, 1.580); diff(S/D)→li1 VPWR at (1.525, 2.255); diff(S/D)→li1 net@1945,1580 at (1.945, 1.580); diff(S/D)→li1 Y at (2.365, 1.580); diff(S/D)→li1 net@2785,1580 at (2.785, 1.580); li1→met1 Y at (0.265, 1.750); li1→met1 net@1105,410 at (1.105, 0.410); li1→met1 Y at (1.105, 1.750); li1→met1 Y at (1.945, 1.750); li1→met1 net@2365,410 at (2.365, 0.410); li1→met1 Y at (2.785, 1.750); li1→met1 A1 at (0.170, 1.100); li1→met1 net@1105,1100 at (1.105, 1.100); li1→met1 A1 at (1.735, 1.100) |
 
 ## Layout
 

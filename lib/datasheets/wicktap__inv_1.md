@@ -26,8 +26,8 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 124.6 / 132.9 | 63.0 / 64.3 | 132.6 / 145.1 | 54.4 / 56.4 | 22.82 / 22.16 | -15.93 / -16.10 |
-| ss_100C_1v60 | A→Y | 164.5 / 173.6 | 88.0 / 89.1 | 179.3 / 192.3 | 80.3 / 82.3 | 18.24 / 17.70 | -12.40 / -12.55 |
+| tt_025C_1v80 | A→Y | 124.6 / 132.8 | 63.0 / 64.2 | 132.6 / 145.0 | 54.4 / 56.3 | 22.82 / 22.13 | -15.93 / -16.15 |
+| ss_100C_1v60 | A→Y | 164.5 / 173.4 | 88.0 / 88.9 | 179.3 / 192.0 | 80.3 / 82.0 | 18.24 / 17.66 | -12.40 / -12.59 |
 
 ![delay vs load](wicktap__inv_1_delay.png)
 
@@ -38,7 +38,7 @@ Delay A→Y (ps, 0…654) against load (fF, 0…50.0), slew 0.0531329 ns, relaxe
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
 | tt_025C_1v80 | 0.0047 / 0.0047 | !A: 0.003440, A: 0.005930 (relaxed) |
-| ss_100C_1v60 | 0.0080 / 0.0078 | !A: 0.009440, A: 0.006560 (relaxed) |
+| ss_100C_1v60 | 0.0080 / 0.0077 | !A: 0.009440, A: 0.006560 (relaxed) |
 | ff_n40C_1v95 | 0.0086 / 0.0086 | !A: 0.003810, A: 0.01343 (relaxed) |
 
 ## Nearest kit cell
@@ -50,7 +50,7 @@ sky130_fd_sc_hd__inv_1: A→Y rise 90.3 ps, fall 61.6 ps at the point above (tt)
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
 | relaxed | wicktap__inv_1 | 1/1 | 0/4 | - | - | 0/2 | 1 | poly→li1 A at (0.545, 1.100) |
-| minimum | wicktap__inv_1 | 1/1 | 4/4 | - | - | 0/2 | 1 | poly→li1 A at (0.545, 1.100); diff(S/D)→li1 VGND at (0.395, 0.280); diff(S/D)→li1 Y at (0.815, 0.670); diff(S/D)→li1 VPWR at (0.395, 2.275); diff(S/D)→li1 Y at (0.815, 1.560) |
+| minimum | wicktap__inv_1 | 1/1 | 4/4 | - | - | 0/2 | 1 | poly→li1 A at (0.545, 1.100); diff(S/D)→li1 VGND at (0.395, 0.300); diff(S/D)→li1 Y at (0.815, 0.650); diff(S/D)→li1 VPWR at (0.395, 2.255); diff(S/D)→li1 Y at (0.815, 1.580) |
 
 ## Layout
 

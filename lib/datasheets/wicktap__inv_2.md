@@ -13,11 +13,11 @@ Y = !A
 
 ## Pins and area
 
-Area 5.0048 µm² (1.840 × 2.720) / 5.0048 µm² (1.840 × 2.720) (relaxed / minimum).
+Area 5.0048 µm² (1.840 × 2.720) / 3.7536 µm² (1.380 × 2.720) (relaxed / minimum).
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 4.97 / 4.78 | 4.88 / 4.68 |
+| A | input | 4.97 / 4.77 | 4.88 / 4.67 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -26,8 +26,8 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 89.6 / 86.3 | 47.4 / 44.9 | 82.5 / 79.8 | 35.2 / 33.1 | 30.51 / 27.65 | -16.41 / -18.20 |
-| ss_100C_1v60 | A→Y | 116.4 / 110.5 | 64.9 / 60.9 | 110.8 / 104.4 | 50.1 / 45.9 | 24.57 / 22.13 | -12.57 / -14.09 |
+| tt_025C_1v80 | A→Y | 89.6 / 86.3 | 47.4 / 44.9 | 82.5 / 79.8 | 35.2 / 33.1 | 30.51 / 27.65 | -16.41 / -18.19 |
+| ss_100C_1v60 | A→Y | 116.4 / 110.6 | 64.9 / 60.9 | 110.8 / 104.4 | 50.1 / 45.8 | 24.57 / 22.13 | -12.57 / -14.09 |
 
 ![delay vs load](wicktap__inv_2_delay.png)
 
@@ -50,7 +50,7 @@ sky130_fd_sc_hd__inv_2: A→Y rise 65.5 ps, fall 42.3 ps at the point above (tt)
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
 | relaxed | wicktap__inv_2 | 0/1 | 0/6 | - | - | 0/2 | 2 | none |
-| minimum | wicktap__inv_2 | 1/1 | 6/6 | - | - | 0/2 | 1 | poly→li1 A at (0.835, 1.100); diff(S/D)→li1 VGND at (0.415, 0.280); diff(S/D)→li1 Y at (0.835, 0.670); diff(S/D)→li1 VGND at (1.255, 0.280); diff(S/D)→li1 VPWR at (0.415, 2.275); diff(S/D)→li1 Y at (0.835, 1.560); diff(S/D)→li1 VPWR at (1.255, 2.275) |
+| minimum | wicktap__inv_2 | 1/1 | 6/6 | - | - | 0/2 | 1 | poly→li1 A at (0.605, 1.100); diff(S/D)→li1 VGND at (0.185, 0.300); diff(S/D)→li1 Y at (0.605, 0.650); diff(S/D)→li1 VGND at (1.025, 0.300); diff(S/D)→li1 VPWR at (0.185, 2.255); diff(S/D)→li1 Y at (0.605, 1.580); diff(S/D)→li1 VPWR at (1.025, 2.255) |
 
 ## Layout
 

@@ -17,7 +17,7 @@ Area 7.5072 µm² (2.760 × 2.720) / 6.2560 µm² (2.300 × 2.720) (relaxed / mi
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 9.78 / 9.45 | 9.59 / 9.25 |
+| A | input | 9.78 / 9.46 | 9.59 / 9.26 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -26,8 +26,8 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 64.7 / 65.7 | 35.8 / 36.5 | 49.5 / 50.7 | 23.3 / 23.5 | 41.58 / 40.05 | -19.45 / -21.57 |
-| ss_100C_1v60 | A→Y | 82.4 / 82.9 | 48.4 / 48.8 | 65.6 / 65.8 | 30.5 / 30.5 | 33.53 / 32.34 | -14.60 / -16.43 |
+| tt_025C_1v80 | A→Y | 64.7 / 65.6 | 35.8 / 36.5 | 49.5 / 50.6 | 23.3 / 23.5 | 41.58 / 39.98 | -19.45 / -21.57 |
+| ss_100C_1v60 | A→Y | 82.4 / 82.9 | 48.4 / 48.7 | 65.6 / 65.7 | 30.5 / 30.4 | 33.53 / 32.28 | -14.60 / -16.43 |
 
 ![delay vs load](wicktap__inv_4_delay.png)
 
@@ -38,7 +38,7 @@ Delay A→Y (ps, 0…688) against load (fF, 0…200.0), slew 0.0531329 ns, relax
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
 | tt_025C_1v80 | 0.0187 / 0.0187 | !A: 0.01375, A: 0.02374 (relaxed) |
-| ss_100C_1v60 | 0.0269 / 0.0253 | !A: 0.03208, A: 0.02178 (relaxed) |
+| ss_100C_1v60 | 0.0269 / 0.0252 | !A: 0.03208, A: 0.02178 (relaxed) |
 | ff_n40C_1v95 | 0.0345 / 0.0345 | !A: 0.01523, A: 0.05374 (relaxed) |
 
 ## Nearest kit cell
@@ -50,7 +50,7 @@ sky130_fd_sc_hd__inv_4: A→Y rise 55.5 ps, fall 33.6 ps at the point above (tt)
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
 | relaxed | wicktap__inv_4 | 0/1 | 0/10 | - | - | 0/2 | 2 | none |
-| minimum | wicktap__inv_4 | 1/1 | 10/10 | - | - | 0/2 | 1 | poly→li1 A at (1.065, 1.100); diff(S/D)→li1 Y at (0.225, 0.670); diff(S/D)→li1 VGND at (0.645, 0.280); diff(S/D)→li1 Y at (1.065, 0.670); diff(S/D)→li1 VGND at (1.485, 0.280); diff(S/D)→li1 Y at (1.905, 0.670); diff(S/D)→li1 VPWR at (0.225, 2.275); diff(S/D)→li1 Y at (0.645, 1.560); diff(S/D)→li1 VPWR at (1.065, 2.275); diff(S/D)→li1 Y at (1.485, 1.560); diff(S/D)→li1 VPWR at (1.905, 2.275) |
+| minimum | wicktap__inv_4 | 1/1 | 10/10 | - | - | 0/2 | 1 | poly→li1 A at (1.065, 1.100); diff(S/D)→li1 Y at (0.225, 0.650); diff(S/D)→li1 VGND at (0.645, 0.300); diff(S/D)→li1 Y at (1.065, 0.650); diff(S/D)→li1 VGND at (1.485, 0.300); diff(S/D)→li1 Y at (1.905, 0.650); diff(S/D)→li1 VPWR at (0.225, 2.255); diff(S/D)→li1 Y at (0.645, 1.580); diff(S/D)→li1 VPWR at (1.065, 2.255); diff(S/D)→li1 Y at (1.485, 1.580); diff(S/D)→li1 VPWR at (1.905, 2.255) |
 
 ## Layout
 

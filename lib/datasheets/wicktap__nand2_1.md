@@ -15,12 +15,12 @@ Y = !(A & B)
 
 ## Pins and area
 
-Area 6.2560 µm² (2.300 × 2.720) / 5.0048 µm² (1.840 × 2.720) (relaxed / minimum).
+Area 5.0048 µm² (1.840 × 2.720) / 3.7536 µm² (1.380 × 2.720) (relaxed / minimum).
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 2.58 / 2.52 | 2.53 / 2.47 |
-| B | input | 2.48 / 2.60 | 2.43 / 2.55 |
+| A | input | 2.83 / 2.65 | 2.79 / 2.60 |
+| B | input | 2.69 / 2.54 | 2.64 / 2.50 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -29,10 +29,10 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 135.5 / 138.9 | 97.2 / 94.0 | 145.7 / 150.8 | 98.6 / 95.5 | 24.76 / 23.85 | -14.00 / -15.65 |
-| tt_025C_1v80 | B→Y | 147.6 / 150.9 | 102.5 / 98.8 | 156.8 / 160.9 | 98.1 / 95.0 | 27.86 / 26.54 | -13.95 / -15.58 |
-| ss_100C_1v60 | A→Y | 179.8 / 182.0 | 149.3 / 143.0 | 197.6 / 200.6 | 159.8 / 152.6 | 19.76 / 19.02 | -10.74 / -12.17 |
-| ss_100C_1v60 | B→Y | 196.4 / 198.0 | 160.2 / 152.4 | 212.5 / 213.5 | 159.7 / 152.5 | 22.29 / 21.16 | -10.71 / -12.12 |
+| tt_025C_1v80 | A→Y | 136.6 / 137.7 | 97.8 / 96.1 | 146.8 / 150.1 | 98.5 / 97.4 | 25.40 / 23.77 | -14.03 / -14.62 |
+| tt_025C_1v80 | B→Y | 146.4 / 148.3 | 101.3 / 99.9 | 156.3 / 159.8 | 98.1 / 96.9 | 27.92 / 26.28 | -13.98 / -14.58 |
+| ss_100C_1v60 | A→Y | 181.5 / 181.1 | 150.9 / 146.8 | 199.3 / 200.5 | 160.3 / 156.1 | 20.27 / 18.95 | -10.77 / -11.27 |
+| ss_100C_1v60 | B→Y | 194.6 / 195.1 | 158.4 / 154.6 | 211.6 / 213.0 | 160.2 / 156.0 | 22.27 / 20.94 | -10.74 / -11.24 |
 
 ![delay vs load](wicktap__nand2_1_delay.png)
 
@@ -42,9 +42,9 @@ Delay A→Y (ps, 0…672) against load (fF, 0…50.0), slew 0.0531329 ns, relaxe
 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
-| tt_025C_1v80 | 0.0068 / 0.0068 | !A&!B: 0.003330, !A&B: 0.003440, A&!B: 0.008450, A&B: 0.01187 (relaxed) |
-| ss_100C_1v60 | 0.0113 / 0.0093 | !A&!B: 0.006990, !A&B: 0.009440, A&!B: 0.01559, A&B: 0.01311 (relaxed) |
-| ff_n40C_1v95 | 0.0110 / 0.0110 | !A&!B: 0.003810, !A&B: 0.003810, A&!B: 0.009640, A&B: 0.02687 (relaxed) |
+| tt_025C_1v80 | 0.0068 / 0.0068 | !A&!B: 0.003340, !A&B: 0.003450, A&!B: 0.008460, A&B: 0.01187 (relaxed) |
+| ss_100C_1v60 | 0.0108 / 0.0103 | !A&!B: 0.006480, !A&B: 0.009450, A&!B: 0.01398, A&B: 0.01311 (relaxed) |
+| ff_n40C_1v95 | 0.0110 / 0.0110 | !A&!B: 0.003820, !A&B: 0.003820, A&!B: 0.009650, A&B: 0.02687 (relaxed) |
 
 ## Nearest kit cell
 
@@ -54,8 +54,8 @@ sky130_fd_sc_hd__nand2_1: A→Y rise 99.5 ps, fall 81.8 ps at the point above (t
 
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
-| relaxed | wicktap__nand2_1 | 2/2 | 0/5 | - | - | 0/2 | 1 | poly→li1 A at (0.610, 1.100); poly→li1 B at (1.520, 1.100) |
-| minimum | wicktap__nand2_1 | 2/2 | 5/5 | - | - | 0/2 | 1 | poly→li1 A at (0.565, 1.100); poly→li1 B at (1.105, 1.100); diff(S/D)→li1 Y at (0.415, 0.670); diff(S/D)→li1 VGND at (1.255, 0.280); diff(S/D)→li1 VPWR at (0.415, 2.275); diff(S/D)→li1 Y at (0.835, 1.560); diff(S/D)→li1 VPWR at (1.255, 2.275) |
+| relaxed | wicktap__nand2_1 | 0/2 | 0/5 | - | 2/2 | 0/2 | 1 | li1→met1 Y at (0.785, 0.740); li1→met1 Y at (0.475, 1.515) |
+| minimum | wicktap__nand2_1 | 2/2 | 5/5 | - | - | 0/2 | 1 | poly→li1 A at (0.170, 1.100); poly→li1 B at (1.040, 1.100); diff(S/D)→li1 Y at (0.185, 0.650); diff(S/D)→li1 VGND at (1.025, 0.300); diff(S/D)→li1 Y at (0.185, 1.580); diff(S/D)→li1 VPWR at (0.605, 2.255); diff(S/D)→li1 Y at (1.025, 1.580) |
 
 ## Layout
 

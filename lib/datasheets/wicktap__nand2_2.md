@@ -19,8 +19,8 @@ Area 7.5072 µm² (2.760 × 2.720) / 6.2560 µm² (2.300 × 2.720) (relaxed / mi
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 5.16 / 5.74 | 5.06 / 5.65 |
-| B | input | 6.11 / 4.89 | 6.01 / 4.79 |
+| A | input | 5.14 / 6.12 | 5.04 / 6.03 |
+| B | input | 5.95 / 4.94 | 5.86 / 4.85 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -29,22 +29,22 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 92.4 / 95.5 | 63.6 / 68.7 | 85.4 / 89.7 | 55.7 / 61.8 | 31.69 / 32.78 | -15.67 / -14.82 |
-| tt_025C_1v80 | B→Y | 99.5 / 106.6 | 68.6 / 73.3 | 89.8 / 101.8 | 55.1 / 61.3 | 38.21 / 37.69 | -16.45 / -14.66 |
-| ss_100C_1v60 | A→Y | 120.0 / 124.4 | 95.2 / 102.4 | 114.2 / 120.0 | 88.8 / 97.3 | 25.37 / 26.33 | -11.94 / -11.18 |
-| ss_100C_1v60 | B→Y | 129.9 / 138.4 | 105.2 / 111.0 | 120.8 / 134.8 | 88.7 / 97.1 | 30.54 / 30.15 | -12.54 / -11.07 |
+| tt_025C_1v80 | A→Y | 91.7 / 95.0 | 63.2 / 68.4 | 84.4 / 88.8 | 55.2 / 61.2 | 30.96 / 33.04 | -15.46 / -15.54 |
+| tt_025C_1v80 | B→Y | 98.5 / 106.2 | 68.0 / 73.0 | 89.1 / 100.7 | 54.7 / 60.6 | 37.01 / 37.56 | -15.84 / -14.97 |
+| ss_100C_1v60 | A→Y | 119.2 / 123.8 | 94.5 / 102.0 | 113.1 / 118.6 | 88.0 / 96.1 | 24.81 / 26.54 | -11.75 / -11.75 |
+| ss_100C_1v60 | B→Y | 128.6 / 137.8 | 104.2 / 110.5 | 120.0 / 133.3 | 88.0 / 96.0 | 29.61 / 30.05 | -12.06 / -11.32 |
 
 ![delay vs load](wicktap__nand2_2_delay.png)
 
-Delay A→Y (ps, 0…695) against load (fF, 0…100.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
+Delay A→Y (ps, 0…694) against load (fF, 0…100.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
 
 ## Leakage
 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
-| tt_025C_1v80 | 0.0135 / 0.0135 | !A&!B: 0.006660, !A&B: 0.006870, A&!B: 0.01689, A&B: 0.02372 (relaxed) |
-| ss_100C_1v60 | 0.0169 / 0.0197 | !A&!B: 0.009890, !A&B: 0.01583, A&!B: 0.02488, A&B: 0.01704 (relaxed) |
-| ff_n40C_1v95 | 0.0221 / 0.0221 | !A&!B: 0.007620, !A&B: 0.007610, A&!B: 0.01927, A&B: 0.05373 (relaxed) |
+| tt_025C_1v80 | 0.0135 / 0.0135 | !A&!B: 0.006650, !A&B: 0.006860, A&!B: 0.01689, A&B: 0.02371 (relaxed) |
+| ss_100C_1v60 | 0.0173 / 0.0195 | !A&!B: 0.01025, !A&B: 0.01603, A&!B: 0.02549, A&B: 0.01732 (relaxed) |
+| ff_n40C_1v95 | 0.0221 / 0.0221 | !A&!B: 0.007600, !A&B: 0.007600, A&!B: 0.01928, A&B: 0.05372 (relaxed) |
 
 ## Nearest kit cell
 
@@ -54,8 +54,8 @@ sky130_fd_sc_hd__nand2_2: A→Y rise 74.8 ps, fall 59.3 ps at the point above (t
 
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
-| relaxed | wicktap__nand2_2 | 2/3 | 0/8 | - | 4/4 | 0/2 | 1 | poly→li1 B at (0.530, 1.100); poly→li1 B at (2.060, 1.100); li1→met1 Y at (0.850, 1.460); li1→met1 Y at (1.040, 0.650); li1→met1 Y at (0.420, 1.270); li1→met1 Y at (1.905, 1.100) |
-| minimum | wicktap__nand2_2 | 3/3 | 8/8 | - | 3/3 | 0/2 | 1 | poly→li1 A at (0.375, 1.100); poly→li1 B at (1.065, 1.100); poly→li1 A at (1.755, 1.100); diff(S/D)→li1 Y at (0.225, 0.670); diff(S/D)→li1 VGND at (1.065, 0.280); diff(S/D)→li1 Y at (1.905, 0.670); diff(S/D)→li1 Y at (0.225, 1.560); diff(S/D)→li1 VPWR at (0.645, 2.275); diff(S/D)→li1 Y at (1.065, 1.560); diff(S/D)→li1 VPWR at (1.485, 2.275); diff(S/D)→li1 Y at (1.905, 1.560); li1→met1 Y at (0.225, 0.760); li1→met1 Y at (0.225, 1.440); li1→met1 Y at (1.845, 0.685) |
+| relaxed | wicktap__nand2_2 | 2/3 | 0/8 | - | 2/2 | 0/2 | 1 | poly→li1 B at (0.170, 1.100); poly→li1 B at (2.420, 1.100); li1→met1 Y at (0.325, 1.080); li1→met1 Y at (1.735, 0.685) |
+| minimum | wicktap__nand2_2 | 3/3 | 8/8 | - | 2/2 | 0/2 | 1 | poly→li1 A at (0.170, 1.100); poly→li1 B at (1.065, 1.100); poly→li1 A at (1.960, 1.100); diff(S/D)→li1 Y at (0.225, 0.650); diff(S/D)→li1 VGND at (1.065, 0.300); diff(S/D)→li1 Y at (1.905, 0.650); diff(S/D)→li1 Y at (0.225, 1.580); diff(S/D)→li1 VPWR at (0.645, 2.255); diff(S/D)→li1 Y at (1.065, 1.580); diff(S/D)→li1 VPWR at (1.485, 2.255); diff(S/D)→li1 Y at (1.905, 1.580); li1→met1 Y at (0.250, 1.160); li1→met1 Y at (1.510, 1.160) |
 
 ## Layout
 

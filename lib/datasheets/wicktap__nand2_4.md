@@ -19,8 +19,8 @@ Area 12.5120 µm² (4.600 × 2.720) / 13.7632 µm² (5.060 × 2.720) (relaxed / 
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 10.98 / 10.69 | 10.79 / 10.49 |
-| B | input | 12.25 / 11.55 | 12.07 / 11.36 |
+| A | input | 10.98 / 10.66 | 10.79 / 10.47 |
+| B | input | 12.25 / 11.58 | 12.07 / 11.40 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -29,10 +29,10 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 73.8 / 73.7 | 51.0 / 49.1 | 60.7 / 60.0 | 40.3 / 37.9 | 51.44 / 45.04 | -15.45 / -16.18 |
-| tt_025C_1v80 | B→Y | 83.7 / 83.6 | 57.6 / 55.3 | 68.5 / 69.1 | 40.8 / 38.6 | 63.75 / 58.22 | -15.65 / -17.33 |
-| ss_100C_1v60 | A→Y | 95.1 / 94.4 | 75.1 / 71.4 | 81.2 / 79.3 | 63.4 / 58.5 | 41.37 / 36.36 | -11.25 / -11.78 |
-| ss_100C_1v60 | B→Y | 108.3 / 107.3 | 88.0 / 83.8 | 91.8 / 91.4 | 65.5 / 61.2 | 51.15 / 46.80 | -11.38 / -12.69 |
+| tt_025C_1v80 | A→Y | 73.8 / 73.6 | 51.0 / 49.0 | 60.7 / 60.0 | 40.3 / 37.9 | 51.44 / 44.98 | -15.45 / -16.17 |
+| tt_025C_1v80 | B→Y | 83.7 / 83.7 | 57.6 / 55.3 | 68.5 / 69.1 | 40.8 / 38.6 | 63.75 / 58.23 | -15.65 / -17.36 |
+| ss_100C_1v60 | A→Y | 95.1 / 94.3 | 75.1 / 71.4 | 81.2 / 79.3 | 63.4 / 58.5 | 41.37 / 36.32 | -11.25 / -11.77 |
+| ss_100C_1v60 | B→Y | 108.3 / 107.3 | 88.0 / 83.8 | 91.8 / 91.5 | 65.5 / 61.2 | 51.15 / 46.81 | -11.38 / -12.72 |
 
 ![delay vs load](wicktap__nand2_4_delay.png)
 
@@ -55,7 +55,7 @@ sky130_fd_sc_hd__nand2_4: A→Y rise 61.8 ps, fall 46.9 ps at the point above (t
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
 | relaxed | wicktap__nand2_4 | 2/5 | 0/14 | - | 12/12 | 0/2 | 1 | poly→li1 B at (0.510, 1.100); poly→li1 B at (3.920, 1.100); li1→met1 Y at (0.915, 1.880); li1→met1 Y at (1.020, 0.650); li1→met1 Y at (1.525, 0.440); li1→met1 Y at (1.635, 1.880); li1→met1 Y at (2.575, 1.880); li1→met1 Y at (2.900, 0.440); li1→met1 Y at (3.515, 1.880); li1→met1 Y at (0.745, 1.140); li1→met1 Y at (1.605, 1.020); li1→met1 Y at (2.105, 1.450); li1→met1 Y at (2.825, 1.020); li1→met1 Y at (3.685, 1.140) |
-| minimum | wicktap__nand2_4 | 5/5 | 14/14 | - | 3/3 | 0/2 | 1 | poly→li1 B at (0.495, 1.100); poly→li1 A at (1.365, 1.100); poly→li1 B at (2.445, 1.100); poly→li1 A at (3.525, 1.100); poly→li1 B at (4.395, 1.100); diff(S/D)→li1 VGND at (0.345, 0.280); diff(S/D)→li1 Y at (1.365, 0.670); diff(S/D)→li1 VGND at (2.445, 0.280); diff(S/D)→li1 Y at (3.525, 0.670); diff(S/D)→li1 VGND at (4.545, 0.280); diff(S/D)→li1 VPWR at (0.345, 2.275); diff(S/D)→li1 Y at (0.825, 1.560); diff(S/D)→li1 VPWR at (1.365, 2.275); diff(S/D)→li1 Y at (1.905, 1.560); diff(S/D)→li1 VPWR at (2.445, 2.275); diff(S/D)→li1 Y at (2.985, 1.560); diff(S/D)→li1 VPWR at (3.525, 2.275); diff(S/D)→li1 Y at (4.065, 1.560); diff(S/D)→li1 VPWR at (4.545, 2.275); li1→met1 Y at (0.410, 1.855); li1→met1 Y at (2.365, 1.140); li1→met1 Y at (4.405, 1.275) |
+| minimum | wicktap__nand2_4 | 5/5 | 14/14 | - | 3/3 | 0/2 | 1 | poly→li1 B at (0.495, 1.100); poly→li1 A at (1.365, 1.100); poly→li1 B at (2.445, 1.100); poly→li1 A at (3.525, 1.100); poly→li1 B at (4.395, 1.100); diff(S/D)→li1 VGND at (0.345, 0.300); diff(S/D)→li1 Y at (1.365, 0.650); diff(S/D)→li1 VGND at (2.445, 0.300); diff(S/D)→li1 Y at (3.525, 0.650); diff(S/D)→li1 VGND at (4.545, 0.300); diff(S/D)→li1 VPWR at (0.345, 2.255); diff(S/D)→li1 Y at (0.825, 1.580); diff(S/D)→li1 VPWR at (1.365, 2.255); diff(S/D)→li1 Y at (1.905, 1.580); diff(S/D)→li1 VPWR at (2.445, 2.255); diff(S/D)→li1 Y at (2.985, 1.580); diff(S/D)→li1 VPWR at (3.525, 2.255); diff(S/D)→li1 Y at (4.065, 1.580); diff(S/D)→li1 VPWR at (4.545, 2.255); li1→met1 Y at (0.410, 1.835); li1→met1 Y at (2.365, 1.160); li1→met1 Y at (4.405, 1.275) |
 
 ## Layout
 

@@ -15,12 +15,12 @@ Y = !(A | B)
 
 ## Pins and area
 
-Area 6.2560 µm² (2.300 × 2.720) / 5.0048 µm² (1.840 × 2.720) (relaxed / minimum).
+Area 5.0048 µm² (1.840 × 2.720) / 3.7536 µm² (1.380 × 2.720) (relaxed / minimum).
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 2.52 / 2.52 | 2.47 / 2.47 |
-| B | input | 2.41 / 2.61 | 2.37 / 2.56 |
+| A | input | 2.73 / 2.65 | 2.68 / 2.60 |
+| B | input | 2.61 / 2.56 | 2.56 / 2.51 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -29,22 +29,22 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 229.8 / 235.5 | 66.0 / 67.2 | 274.1 / 283.5 | 57.1 / 58.9 | 24.86 / 24.00 | -15.57 / -15.65 |
-| tt_025C_1v80 | B→Y | 247.3 / 253.8 | 71.0 / 72.5 | 274.1 / 283.5 | 61.9 / 63.4 | 26.85 / 26.10 | -13.90 / -14.39 |
-| ss_100C_1v60 | A→Y | 326.2 / 329.8 | 92.4 / 93.2 | 388.8 / 395.1 | 85.1 / 86.2 | 20.00 / 19.17 | -12.15 / -12.22 |
-| ss_100C_1v60 | B→Y | 351.2 / 355.4 | 99.9 / 100.9 | 388.8 / 395.1 | 92.6 / 93.1 | 21.49 / 20.77 | -10.62 / -11.09 |
+| tt_025C_1v80 | A→Y | 227.5 / 240.2 | 65.5 / 67.2 | 269.8 / 287.9 | 56.5 / 58.7 | 24.58 / 24.90 | -15.62 / -15.84 |
+| tt_025C_1v80 | B→Y | 242.0 / 256.3 | 69.9 / 71.8 | 269.8 / 288.0 | 60.7 / 63.2 | 26.52 / 26.84 | -14.41 / -14.62 |
+| ss_100C_1v60 | A→Y | 321.9 / 337.9 | 91.6 / 93.7 | 381.7 / 402.6 | 83.9 / 86.8 | 19.66 / 20.01 | -12.19 / -12.38 |
+| ss_100C_1v60 | B→Y | 342.5 / 360.2 | 98.1 / 100.5 | 381.7 / 402.6 | 90.2 / 93.5 | 21.11 / 21.46 | -11.08 / -11.27 |
 
 ![delay vs load](wicktap__nor2_1_delay.png)
 
-Delay A→Y (ps, 0…1351) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
+Delay A→Y (ps, 0…1343) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
 
 ## Leakage
 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
-| tt_025C_1v80 | 0.0067 / 0.0067 | !A&!B: 0.006880, !A&B: 0.008050, A&!B: 0.005930, A&B: 0.005930 (relaxed) |
-| ss_100C_1v60 | 0.0107 / 0.0097 | !A&!B: 0.01749, !A&B: 0.01224, A&!B: 0.006560, A&B: 0.006390 (relaxed) |
-| ff_n40C_1v95 | 0.0109 / 0.0109 | !A&!B: 0.007620, !A&B: 0.009330, A&!B: 0.01343, A&B: 0.01343 (relaxed) |
+| tt_025C_1v80 | 0.0067 / 0.0067 | !A&!B: 0.006890, !A&B: 0.008050, A&!B: 0.005930, A&B: 0.005930 (relaxed) |
+| ss_100C_1v60 | 0.0100 / 0.0103 | !A&!B: 0.01584, !A&B: 0.01112, A&!B: 0.006560, A&B: 0.006310 (relaxed) |
+| ff_n40C_1v95 | 0.0110 / 0.0109 | !A&!B: 0.007630, !A&B: 0.009330, A&!B: 0.01343, A&B: 0.01343 (relaxed) |
 
 ## Nearest kit cell
 
@@ -54,8 +54,8 @@ sky130_fd_sc_hd__nor2_1: A→Y rise 182.5 ps, fall 65.7 ps at the point above (t
 
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
-| relaxed | wicktap__nor2_1 | 2/2 | 0/5 | - | - | 0/2 | 1 | poly→li1 A at (0.610, 1.100); poly→li1 B at (1.520, 1.100) |
-| minimum | wicktap__nor2_1 | 2/2 | 5/5 | - | - | 0/2 | 1 | poly→li1 A at (0.565, 1.100); poly→li1 B at (1.105, 1.100); diff(S/D)→li1 VGND at (0.415, 0.280); diff(S/D)→li1 Y at (0.835, 0.670); diff(S/D)→li1 VGND at (1.255, 0.280); diff(S/D)→li1 Y at (0.415, 1.560); diff(S/D)→li1 VPWR at (1.255, 2.275) |
+| relaxed | wicktap__nor2_1 | 0/2 | 0/5 | - | 2/2 | 0/2 | 1 | li1→met1 Y at (0.785, 1.460); li1→met1 Y at (0.785, 0.740) |
+| minimum | wicktap__nor2_1 | 2/2 | 5/5 | - | - | 0/2 | 1 | poly→li1 A at (0.170, 1.100); poly→li1 B at (1.040, 1.100); diff(S/D)→li1 Y at (0.185, 0.650); diff(S/D)→li1 VGND at (0.605, 0.300); diff(S/D)→li1 Y at (1.025, 0.650); diff(S/D)→li1 Y at (0.185, 1.580); diff(S/D)→li1 VPWR at (1.025, 2.255) |
 
 ## Layout
 

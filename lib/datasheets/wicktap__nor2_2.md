@@ -19,8 +19,8 @@ Area 7.5072 µm² (2.760 × 2.720) / 6.2560 µm² (2.300 × 2.720) (relaxed / mi
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 4.96 / 5.82 | 4.87 / 5.72 |
-| B | input | 4.79 / 4.91 | 4.70 / 4.81 |
+| A | input | 4.96 / 5.82 | 4.87 / 5.73 |
+| B | input | 4.79 / 4.91 | 4.70 / 4.82 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -29,10 +29,10 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 156.8 / 162.4 | 49.9 / 49.8 | 178.0 / 181.0 | 37.6 / 36.9 | 35.59 / 34.36 | -17.34 / -16.20 |
-| tt_025C_1v80 | B→Y | 178.4 / 178.3 | 55.3 / 54.3 | 178.1 / 181.0 | 43.0 / 41.9 | 40.54 / 37.70 | -13.90 / -13.37 |
-| ss_100C_1v60 | A→Y | 219.0 / 226.9 | 68.3 / 68.5 | 249.0 / 251.9 | 54.1 / 53.3 | 28.75 / 27.78 | -13.47 / -12.48 |
-| ss_100C_1v60 | B→Y | 249.3 / 247.9 | 76.2 / 74.7 | 249.0 / 252.0 | 62.5 / 60.6 | 32.51 / 30.21 | -10.41 / -10.00 |
+| tt_025C_1v80 | A→Y | 156.8 / 162.0 | 49.9 / 49.7 | 178.0 / 180.4 | 37.6 / 36.8 | 35.59 / 34.27 | -17.34 / -16.30 |
+| tt_025C_1v80 | B→Y | 178.4 / 177.9 | 55.3 / 54.2 | 178.1 / 180.4 | 43.0 / 41.8 | 40.54 / 37.62 | -13.90 / -13.47 |
+| ss_100C_1v60 | A→Y | 219.0 / 226.1 | 68.3 / 68.4 | 249.0 / 250.9 | 54.1 / 53.1 | 28.75 / 27.70 | -13.47 / -12.56 |
+| ss_100C_1v60 | B→Y | 249.3 / 247.1 | 76.2 / 74.6 | 249.0 / 251.0 | 62.5 / 60.4 | 32.51 / 30.13 | -10.41 / -10.09 |
 
 ![delay vs load](wicktap__nor2_2_delay.png)
 
@@ -42,8 +42,8 @@ Delay A→Y (ps, 0…1411) against load (fF, 0…100.0), slew 0.0531329 ns, rela
 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
-| tt_025C_1v80 | 0.0134 / 0.0134 | !A&!B: 0.01375, !A&B: 0.01611, A&!B: 0.01187, A&B: 0.01187 (relaxed) |
-| ss_100C_1v60 | 0.0184 / 0.0202 | !A&!B: 0.03470, !A&B: 0.02216, A&!B: 0.008520, A&B: 0.008260 (relaxed) |
+| tt_025C_1v80 | 0.0134 / 0.0134 | !A&!B: 0.01377, !A&B: 0.01611, A&!B: 0.01187, A&B: 0.01187 (relaxed) |
+| ss_100C_1v60 | 0.0184 / 0.0200 | !A&!B: 0.03471, !A&B: 0.02216, A&!B: 0.008520, A&B: 0.008260 (relaxed) |
 | ff_n40C_1v95 | 0.0219 / 0.0219 | !A&!B: 0.01521, !A&B: 0.01867, A&!B: 0.02687, A&B: 0.02687 (relaxed) |
 
 ## Nearest kit cell
@@ -55,7 +55,7 @@ sky130_fd_sc_hd__nor2_2: A→Y rise 146.0 ps, fall 49.5 ps at the point above (t
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
 | relaxed | wicktap__nor2_2 | 0/2 | 0/10 | - | 6/6 | 0/2 | 1 | li1→met1 Y at (0.215, 0.925); li1→met1 Y at (0.465, 1.945); li1→met1 Y at (0.715, 1.515); li1→met1 Y at (1.270, 0.740); li1→met1 Y at (1.185, 1.945); li1→met1 Y at (2.125, 0.450) |
-| minimum | wicktap__nor2_2 | 3/3 | 8/8 | - | 2/2 | 0/2 | 1 | poly→li1 A at (0.375, 1.100); poly→li1 B at (1.065, 1.100); poly→li1 A at (1.755, 1.100); diff(S/D)→li1 Y at (0.225, 0.670); diff(S/D)→li1 VGND at (0.645, 0.280); diff(S/D)→li1 Y at (1.065, 0.670); diff(S/D)→li1 VGND at (1.485, 0.280); diff(S/D)→li1 Y at (1.905, 0.670); diff(S/D)→li1 Y at (0.225, 1.560); diff(S/D)→li1 VPWR at (1.065, 2.275); diff(S/D)→li1 Y at (1.905, 1.560); li1→met1 Y at (1.905, 0.760); li1→met1 Y at (1.905, 1.440) |
+| minimum | wicktap__nor2_2 | 3/3 | 8/8 | - | 2/2 | 0/2 | 1 | poly→li1 A at (0.375, 1.100); poly→li1 B at (1.065, 1.100); poly→li1 A at (1.755, 1.100); diff(S/D)→li1 Y at (0.225, 0.650); diff(S/D)→li1 VGND at (0.645, 0.300); diff(S/D)→li1 Y at (1.065, 0.650); diff(S/D)→li1 VGND at (1.485, 0.300); diff(S/D)→li1 Y at (1.905, 0.650); diff(S/D)→li1 Y at (0.225, 1.580); diff(S/D)→li1 VPWR at (1.065, 2.255); diff(S/D)→li1 Y at (1.905, 1.580); li1→met1 Y at (1.905, 0.760); li1→met1 Y at (1.905, 1.440) |
 
 ## Layout
 

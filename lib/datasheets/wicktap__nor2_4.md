@@ -15,12 +15,12 @@ Y = !(A | B)
 
 ## Pins and area
 
-Area 13.7632 µm² (5.060 × 2.720) / 23.7728 µm² (8.740 × 2.720) (relaxed / minimum).
+Area 13.7632 µm² (5.060 × 2.720) / 13.7632 µm² (5.060 × 2.720) (relaxed / minimum).
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 10.76 / 12.37 | 10.57 / 12.18 |
-| B | input | 12.01 / 9.88 | 11.83 / 9.69 |
+| A | input | 10.76 / 9.59 | 10.57 / 9.40 |
+| B | input | 12.01 / 9.30 | 11.83 / 9.11 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -29,10 +29,10 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 107.0 / 123.6 | 39.3 / 41.1 | 110.1 / 139.1 | 26.2 / 27.8 | 53.29 / 57.29 | -20.06 / -19.20 |
-| tt_025C_1v80 | B→Y | 125.6 / 153.0 | 43.4 / 47.6 | 110.6 / 142.2 | 29.6 / 35.0 | 62.80 / 65.76 | -15.31 / -9.07 |
-| ss_100C_1v60 | A→Y | 149.0 / 171.6 | 53.2 / 55.8 | 156.0 / 194.9 | 35.8 / 38.7 | 43.20 / 47.21 | -15.28 / -14.40 |
-| ss_100C_1v60 | B→Y | 175.7 / 212.5 | 59.3 / 64.5 | 156.5 / 197.9 | 41.5 / 49.5 | 50.46 / 53.56 | -10.98 / -5.61 |
+| tt_025C_1v80 | A→Y | 107.0 / 117.6 | 39.3 / 40.1 | 110.1 / 126.7 | 26.2 / 25.8 | 53.29 / 47.88 | -20.06 / -19.67 |
+| tt_025C_1v80 | B→Y | 125.6 / 140.0 | 43.4 / 44.6 | 110.6 / 127.4 | 29.6 / 31.5 | 62.80 / 56.92 | -15.31 / -13.39 |
+| ss_100C_1v60 | A→Y | 149.0 / 159.6 | 53.2 / 53.6 | 156.0 / 172.1 | 35.8 / 34.9 | 43.20 / 39.00 | -15.28 / -15.03 |
+| ss_100C_1v60 | B→Y | 175.7 / 190.7 | 59.3 / 60.0 | 156.5 / 172.7 | 41.5 / 43.3 | 50.46 / 45.83 | -10.98 / -9.44 |
 
 ![delay vs load](wicktap__nor2_4_delay.png)
 
@@ -42,8 +42,8 @@ Delay A→Y (ps, 0…1362) against load (fF, 0…200.0), slew 0.0531329 ns, rela
 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
-| tt_025C_1v80 | 0.0268 / 0.0268 | !A&!B: 0.02746, !A&B: 0.03218, A&!B: 0.02371, A&B: 0.02371 (relaxed) |
-| ss_100C_1v60 | 0.0335 / 0.0419 | !A&!B: 0.06411, !A&B: 0.03611, A&!B: 0.01731, A&B: 0.01637 (relaxed) |
+| tt_025C_1v80 | 0.0268 / 0.0268 | !A&!B: 0.02745, !A&B: 0.03218, A&!B: 0.02371, A&B: 0.02371 (relaxed) |
+| ss_100C_1v60 | 0.0335 / 0.0355 | !A&!B: 0.06411, !A&B: 0.03611, A&!B: 0.01731, A&B: 0.01637 (relaxed) |
 | ff_n40C_1v95 | 0.0438 / 0.0438 | !A&!B: 0.03039, !A&B: 0.03730, A&!B: 0.05370, A&B: 0.05370 (relaxed) |
 
 ## Nearest kit cell
@@ -55,7 +55,7 @@ sky130_fd_sc_hd__nor2_4: A→Y rise 118.8 ps, fall 41.7 ps at the point above (t
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
 | relaxed | wicktap__nor2_4 | 2/5 | 0/14 | - | 9/9 | 0/2 | 1 | poly→li1 B at (0.600, 1.100); poly→li1 B at (4.290, 1.100); li1→met1 Y at (1.065, 0.440); li1→met1 Y at (1.425, 1.460); li1→met1 Y at (1.785, 0.440); li1→met1 Y at (2.805, 0.440); li1→met1 Y at (3.465, 1.460); li1→met1 Y at (3.825, 0.440); li1→met1 Y at (1.065, 1.890); li1→met1 Y at (2.195, 1.100); li1→met1 Y at (3.825, 1.890) |
-| minimum | wicktap__nor2_4 | 3/3 | 18/18 | - | 4/4 | 0/2 | 1 | poly→li1 A at (1.105, 1.100); poly→li1 B at (4.285, 1.100); poly→li1 A at (7.465, 1.100); diff(S/D)→li1 VGND at (0.365, 0.280); diff(S/D)→li1 Y at (1.105, 0.670); diff(S/D)→li1 VGND at (2.165, 0.280); diff(S/D)→li1 Y at (3.225, 0.670); diff(S/D)→li1 VGND at (4.285, 0.280); diff(S/D)→li1 Y at (5.345, 0.670); diff(S/D)→li1 VGND at (6.405, 0.280); diff(S/D)→li1 Y at (7.465, 0.670); diff(S/D)→li1 VGND at (8.205, 0.280); diff(S/D)→li1 net@365,1560 at (0.365, 1.560); diff(S/D)→li1 Y at (1.105, 1.560); diff(S/D)→li1 net@2165,1560 at (2.165, 1.560); diff(S/D)→li1 VPWR at (3.225, 2.275); diff(S/D)→li1 net@4285,1560 at (4.285, 1.560); diff(S/D)→li1 VPWR at (5.345, 2.275); diff(S/D)→li1 net@6405,1560 at (6.405, 1.560); diff(S/D)→li1 Y at (7.465, 1.560); diff(S/D)→li1 net@8205,1560 at (8.205, 1.560); li1→met1 net@660,1140 at (0.660, 1.140); li1→met1 Y at (7.385, 1.140); li1→met1 net@2505,1820 at (2.505, 1.820); li1→met1 Y at (6.065, 1.820) |
+| minimum | wicktap__nor2_4 | 2/2 | 18/18 | - | - | 0/2 | 1 | poly→li1 A at (1.365, 1.100); poly→li1 B at (3.525, 1.100); diff(S/D)→li1 Y at (0.345, 0.650); diff(S/D)→li1 VGND at (0.825, 0.300); diff(S/D)→li1 Y at (1.365, 0.650); diff(S/D)→li1 VGND at (1.905, 0.300); diff(S/D)→li1 Y at (2.445, 0.650); diff(S/D)→li1 VGND at (2.985, 0.300); diff(S/D)→li1 Y at (3.525, 0.650); diff(S/D)→li1 VGND at (4.065, 0.300); diff(S/D)→li1 Y at (4.545, 0.650); diff(S/D)→li1 net@345,1580 at (0.345, 1.580); diff(S/D)→li1 Y at (0.825, 1.580); diff(S/D)→li1 net@1365,1580 at (1.365, 1.580); diff(S/D)→li1 Y at (1.905, 1.580); diff(S/D)→li1 net@2445,1580 at (2.445, 1.580); diff(S/D)→li1 VPWR at (2.985, 2.255); diff(S/D)→li1 net@3525,1580 at (3.525, 1.580); diff(S/D)→li1 VPWR at (4.065, 2.255); diff(S/D)→li1 net@4545,1580 at (4.545, 1.580) |
 
 ## Layout
 

@@ -19,13 +19,13 @@ Y = !((A1 | A2) & B1)
 
 ## Pins and area
 
-Area 13.7632 µm² (5.060 × 2.720) / 13.7632 µm² (5.060 × 2.720) (relaxed / minimum).
+Area 10.0096 µm² (3.680 × 2.720) / 8.7584 µm² (3.220 × 2.720) (relaxed / minimum).
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A1 | input | 6.24 / 5.46 | 6.15 / 5.37 |
-| A2 | input | 4.95 / 4.80 | 4.86 / 4.70 |
-| B1 | input | 7.74 / 4.89 | 7.64 / 4.79 |
+| A1 | input | 5.51 / 5.51 | 5.42 / 5.42 |
+| A2 | input | 4.96 / 4.91 | 4.87 / 4.82 |
+| B1 | input | 4.95 / 4.88 | 4.85 / 4.79 |
 | VPWR, VGND, VPB, VNB | power | – | – |
 
 ## Delay and internal energy
@@ -34,24 +34,24 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A1→Y | 223.5 / 217.3 | 91.9 / 92.2 | 221.1 / 214.7 | 74.5 / 76.4 | 50.78 / 47.30 | -9.11 / -10.54 |
-| tt_025C_1v80 | A2→Y | 203.4 / 195.6 | 85.5 / 85.9 | 220.9 / 214.6 | 69.6 / 71.0 | 46.51 / 42.41 | -12.56 / -13.94 |
-| tt_025C_1v80 | B1→Y | 99.7 / 97.0 | 80.9 / 79.1 | 106.9 / 110.1 | 73.1 / 74.3 | 42.16 / 36.72 | -10.19 / -10.44 |
-| ss_100C_1v60 | A1→Y | 317.4 / 305.0 | 143.7 / 141.9 | 312.1 / 298.3 | 120.4 / 118.9 | 40.65 / 37.81 | -6.27 / -7.48 |
-| ss_100C_1v60 | A2→Y | 288.3 / 274.4 | 131.5 / 129.8 | 311.9 / 298.3 | 111.0 / 108.9 | 37.41 / 34.08 | -9.37 / -10.51 |
-| ss_100C_1v60 | B1→Y | 131.5 / 125.8 | 123.3 / 117.7 | 144.0 / 144.2 | 118.1 / 116.2 | 33.69 / 29.28 | -7.11 / -7.39 |
+| tt_025C_1v80 | A1→Y | 199.8 / 199.0 | 84.1 / 83.3 | 194.2 / 193.9 | 65.7 / 66.8 | 45.12 / 42.94 | -11.66 / -12.60 |
+| tt_025C_1v80 | A2→Y | 183.5 / 181.9 | 77.3 / 77.8 | 194.1 / 193.9 | 60.4 / 62.8 | 40.71 / 38.55 | -13.99 / -14.89 |
+| tt_025C_1v80 | B1→Y | 90.1 / 92.8 | 73.3 / 73.9 | 96.2 / 101.9 | 65.1 / 66.5 | 35.11 / 33.92 | -11.38 / -12.34 |
+| ss_100C_1v60 | A1→Y | 281.9 / 277.5 | 129.9 / 127.2 | 272.8 / 268.2 | 105.0 / 104.2 | 35.98 / 34.15 | -8.52 / -9.34 |
+| ss_100C_1v60 | A2→Y | 258.6 / 253.5 | 118.1 / 117.1 | 272.8 / 268.2 | 95.9 / 96.6 | 32.64 / 30.81 | -10.62 / -11.38 |
+| ss_100C_1v60 | B1→Y | 117.3 / 119.6 | 110.0 / 109.7 | 128.2 / 132.9 | 104.1 / 103.8 | 27.98 / 26.96 | -8.27 / -9.11 |
 
 ![delay vs load](wicktap__oai21_2_delay.png)
 
-Delay A1→Y (ps, 0…1472) against load (fF, 0…100.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
+Delay A1→Y (ps, 0…1426) against load (fF, 0…100.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
 
 ## Leakage
 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
-| tt_025C_1v80 | 0.0156 / 0.0156 | !A1&!A2&!B1: 0.006700, !A1&!A2&B1: 0.02213, !A1&A2&!B1: 0.006890, !A1&A2&B1: 0.02374, A1&!A2&!B1: 0.006880, A1&!A2&B1: 0.02797, A1&A2&!B1: 0.006890, A1&A2&B1: 0.02374 (relaxed) |
-| ss_100C_1v60 | 0.0245 / 0.0220 | !A1&!A2&!B1: 0.01500, !A1&!A2&B1: 0.04477, !A1&A2&!B1: 0.01890, !A1&A2&B1: 0.02278, A1&!A2&!B1: 0.01891, A1&!A2&B1: 0.03415, A1&A2&!B1: 0.01890, A1&A2&B1: 0.02244 (relaxed) |
-| ff_n40C_1v95 | 0.0261 / 0.0260 | !A1&!A2&!B1: 0.007650, !A1&!A2&B1: 0.02499, !A1&A2&!B1: 0.007630, !A1&A2&B1: 0.05374, A1&!A2&!B1: 0.007640, A1&!A2&B1: 0.04553, A1&A2&!B1: 0.007630, A1&A2&B1: 0.05373 (relaxed) |
+| tt_025C_1v80 | 0.0156 / 0.0156 | !A1&!A2&!B1: 0.006690, !A1&!A2&B1: 0.02211, !A1&A2&!B1: 0.006880, !A1&A2&B1: 0.02374, A1&!A2&!B1: 0.006880, A1&!A2&B1: 0.02797, A1&A2&!B1: 0.006880, A1&A2&B1: 0.02373 (relaxed) |
+| ss_100C_1v60 | 0.0205 / 0.0193 | !A1&!A2&!B1: 0.01241, !A1&!A2&B1: 0.04085, !A1&A2&!B1: 0.01660, !A1&A2&B1: 0.01758, A1&!A2&!B1: 0.01660, A1&!A2&B1: 0.02670, A1&A2&!B1: 0.01660, A1&A2&B1: 0.01708 (relaxed) |
+| ff_n40C_1v95 | 0.0261 / 0.0261 | !A1&!A2&!B1: 0.007610, !A1&!A2&B1: 0.02500, !A1&A2&!B1: 0.007610, !A1&A2&B1: 0.05374, A1&!A2&!B1: 0.007610, A1&!A2&B1: 0.04553, A1&A2&!B1: 0.007610, A1&A2&B1: 0.05374 (relaxed) |
 
 ## Nearest kit cell
 
@@ -61,8 +61,8 @@ sky130_fd_sc_hd__o21ai_2: A1→Y rise 173.9 ps, fall 72.6 ps at the point above 
 
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
-| relaxed | wicktap__oai21_2 | 4/5 | 0/12 | - | 12/12 | 0/2 | 1 | poly→li1 B1 at (0.410, 1.100); poly→li1 A1 at (1.260, 1.100); poly→li1 A1 at (3.630, 1.100); poly→li1 B1 at (4.480, 1.100); li1→met1 Y at (0.235, 0.740); li1→met1 Y at (0.235, 1.460); li1→met1 Y at (4.575, 1.460); li1→met1 net@1115,440 at (1.115, 0.440); li1→met1 net@2190,440 at (2.190, 0.440); li1→met1 net@2695,440 at (2.695, 0.440); li1→met1 net@3770,440 at (3.770, 0.440); li1→met1 Y at (4.575, 0.740); li1→met1 Y at (0.665, 1.100); li1→met1 net@1510,1100 at (1.510, 1.100); li1→met1 net@3380,1100 at (3.380, 1.100); li1→met1 Y at (4.145, 1.100) |
-| minimum | wicktap__oai21_2 | 4/4 | 14/14 | - | 8/8 | 0/2 | 1 | poly→li1 A1 at (0.535, 1.100); poly→li1 A2 at (1.705, 1.100); poly→li1 A1 at (2.815, 1.100); poly→li1 B1 at (3.925, 1.100); diff(S/D)→li1 net@385,670 at (0.385, 0.670); diff(S/D)→li1 VGND at (0.965, 0.280); diff(S/D)→li1 net@1705,670 at (1.705, 0.670); diff(S/D)→li1 VGND at (2.445, 0.280); diff(S/D)→li1 net@3185,670 at (3.185, 0.670); diff(S/D)→li1 Y at (3.925, 0.670); diff(S/D)→li1 net@4505,670 at (4.505, 0.670); diff(S/D)→li1 VPWR at (0.385, 2.275); diff(S/D)→li1 net@965,1560 at (0.965, 1.560); diff(S/D)→li1 Y at (1.705, 1.560); diff(S/D)→li1 net@2445,1560 at (2.445, 1.560); diff(S/D)→li1 VPWR at (3.185, 2.275); diff(S/D)→li1 Y at (3.925, 1.560); diff(S/D)→li1 VPWR at (4.505, 2.275); li1→met1 net@3050,760 at (3.050, 0.760); li1→met1 net@1135,1810 at (1.135, 1.810); li1→met1 net@3480,1470 at (3.480, 1.470); li1→met1 net@2275,1640 at (2.275, 1.640); li1→met1 net@3750,685 at (3.750, 0.685); li1→met1 net@4345,1855 at (4.345, 1.855); li1→met1 Y at (1.260, 1.040); li1→met1 Y at (2.565, 1.040) |
+| relaxed | wicktap__oai21_2 | 3/4 | 0/12 | - | 9/9 | 0/2 | 1 | poly→li1 A1 at (0.170, 1.100); poly→li1 A1 at (1.890, 1.100); poly→li1 B1 at (3.340, 1.100); li1→met1 net@245,450 at (0.245, 0.450); li1→met1 net@1185,450 at (1.185, 0.450); li1→met1 net@2150,450 at (2.150, 0.450); li1→met1 net@2720,2140 at (2.720, 2.140); li1→met1 net@3265,450 at (3.265, 0.450); li1→met1 net@1185,2140 at (1.185, 2.140); li1→met1 Y at (0.170, 1.100); li1→met1 net@1355,1100 at (1.355, 1.100); li1→met1 Y at (1.890, 1.100) |
+| minimum | wicktap__oai21_2 | 4/4 | 12/12 | - | 9/9 | 0/2 | 1 | poly→li1 A1 at (0.170, 1.100); poly→li1 A2 at (1.105, 1.100); poly→li1 A1 at (1.735, 1.100); poly→li1 B1 at (2.880, 1.100); diff(S/D)→li1 net@265,650 at (0.265, 0.650); diff(S/D)→li1 VGND at (0.685, 0.300); diff(S/D)→li1 net@1105,650 at (1.105, 0.650); diff(S/D)→li1 VGND at (1.525, 0.300); diff(S/D)→li1 net@1945,650 at (1.945, 0.650); diff(S/D)→li1 Y at (2.365, 0.650); diff(S/D)→li1 net@2785,650 at (2.785, 0.650); diff(S/D)→li1 VPWR at (0.265, 2.255); diff(S/D)→li1 Y at (1.105, 1.580); diff(S/D)→li1 VPWR at (1.945, 2.255); diff(S/D)→li1 Y at (2.365, 1.580); diff(S/D)→li1 VPWR at (2.785, 2.255); li1→met1 net@265,450 at (0.265, 0.450); li1→met1 net@1105,450 at (1.105, 0.450); li1→met1 net@1105,2140 at (1.105, 2.140); li1→met1 net@1945,450 at (1.945, 0.450); li1→met1 net@2365,2140 at (2.365, 2.140); li1→met1 net@2785,450 at (2.785, 0.450); li1→met1 net@170,1100 at (0.170, 1.100); li1→met1 Y at (1.105, 1.100); li1→met1 net@1735,1100 at (1.735, 1.100) |
 
 ## Layout
 

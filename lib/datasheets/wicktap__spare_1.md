@@ -19,7 +19,7 @@ Area 20.0192 µm² (7.360 × 2.720) / 17.5168 µm² (6.440 × 2.720) (relaxed / 
 | corner | mean (nW) | per state (nW) |
 |---|---|---|
 | tt_025C_1v80 | 0.0136 / 0.0136 | – (relaxed) |
-| ss_100C_1v60 | 0.0339 / 0.0309 | – (relaxed) |
+| ss_100C_1v60 | 0.0339 / 0.0310 | – (relaxed) |
 | ff_n40C_1v95 | 0.0152 / 0.0152 | – (relaxed) |
 
 ## Nearest kit cell
@@ -31,7 +31,7 @@ none of the same kind in sky130_fd_sc_hd.
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
 | relaxed | wicktap__spare_1 | 5/6 | 0/18 | - | 6/6 | 0/2 | 1 | poly→li1 net@1925,1100 at (1.925, 1.100); poly→li1 net@3370,1100 at (3.370, 1.100); poly→li1 net@4280,1100 at (4.280, 1.100); poly→li1 net@5670,1100 at (5.670, 1.100); poly→li1 net@6580,1100 at (6.580, 1.100); li1→met1 net@840,645 at (0.840, 0.645); li1→met1 net@1925,1100 at (1.925, 1.100); li1→met1 net@3370,1100 at (3.370, 1.100); li1→met1 net@4280,1100 at (4.280, 1.100); li1→met1 net@5670,1100 at (5.670, 1.100); li1→met1 net@6580,1100 at (6.580, 1.100) |
-| minimum | wicktap__spare_1 | 6/6 | 18/18 | - | 6/6 | 0/2 | 1 | poly→li1 net@815,1100 at (0.815, 1.100); poly→li1 net@1925,1100 at (1.925, 1.100); poly→li1 net@3325,1100 at (3.325, 1.100); poly→li1 net@3865,1100 at (3.865, 1.100); poly→li1 net@5165,1100 at (5.165, 1.100); poly→li1 net@5705,1100 at (5.705, 1.100); diff(S/D)→li1 VGND at (0.395, 0.475); diff(S/D)→li1 net@815,475 at (0.815, 0.475); diff(S/D)→li1 VPWR at (0.395, 1.915); diff(S/D)→li1 net@815,1915 at (0.815, 1.915); diff(S/D)→li1 VGND at (1.775, 0.280); diff(S/D)→li1 INV_Y at (2.195, 0.670); diff(S/D)→li1 VPWR at (1.775, 2.275); diff(S/D)→li1 INV_Y at (2.195, 1.560); diff(S/D)→li1 NAND2_Y at (3.175, 0.670); diff(S/D)→li1 VGND at (4.015, 0.280); diff(S/D)→li1 VPWR at (3.175, 2.275); diff(S/D)→li1 NAND2_Y at (3.595, 1.560); diff(S/D)→li1 VPWR at (4.015, 2.275); diff(S/D)→li1 VGND at (5.015, 0.280); diff(S/D)→li1 NOR2_Y at (5.435, 0.670); diff(S/D)→li1 VGND at (5.855, 0.280); diff(S/D)→li1 NOR2_Y at (5.015, 1.560); diff(S/D)→li1 VPWR at (5.855, 2.275); li1→met1 net@815,475 at (0.815, 0.475); li1→met1 net@1925,1100 at (1.925, 1.100); li1→met1 net@3325,1100 at (3.325, 1.100); li1→met1 net@3865,1100 at (3.865, 1.100); li1→met1 net@5165,1100 at (5.165, 1.100); li1→met1 net@5705,1100 at (5.705, 1.100) |
+| minimum | wicktap__spare_1 | 6/6 | 18/18 | - | 6/6 | 0/2 | 1 | poly→li1 net@815,1100 at (0.815, 1.100); poly→li1 net@1925,1100 at (1.925, 1.100); poly→li1 net@3305,1100 at (3.305, 1.100); poly→li1 net@3885,1100 at (3.885, 1.100); poly→li1 net@5145,1100 at (5.145, 1.100); poly→li1 net@5725,1100 at (5.725, 1.100); diff(S/D)→li1 VGND at (0.395, 0.475); diff(S/D)→li1 net@815,475 at (0.815, 0.475); diff(S/D)→li1 VPWR at (0.395, 1.915); diff(S/D)→li1 net@815,1915 at (0.815, 1.915); diff(S/D)→li1 VGND at (1.775, 0.300); diff(S/D)→li1 INV_Y at (2.195, 0.650); diff(S/D)→li1 VPWR at (1.775, 2.255); diff(S/D)→li1 INV_Y at (2.195, 1.580); diff(S/D)→li1 NAND2_Y at (3.155, 0.650); diff(S/D)→li1 VGND at (4.035, 0.300); diff(S/D)→li1 VPWR at (3.155, 2.255); diff(S/D)→li1 NAND2_Y at (3.595, 1.580); diff(S/D)→li1 VPWR at (4.035, 2.255); diff(S/D)→li1 VGND at (4.995, 0.300); diff(S/D)→li1 NOR2_Y at (5.435, 0.650); diff(S/D)→li1 VGND at (5.875, 0.300); diff(S/D)→li1 NOR2_Y at (4.995, 1.580); diff(S/D)→li1 VPWR at (5.875, 2.255); li1→met1 net@815,475 at (0.815, 0.475); li1→met1 net@1925,1100 at (1.925, 1.100); li1→met1 net@3305,1100 at (3.305, 1.100); li1→met1 net@3885,1100 at (3.885, 1.100); li1→met1 net@5145,1100 at (5.145, 1.100); li1→met1 net@5725,1100 at (5.725, 1.100) |
 
 ## Layout
 
