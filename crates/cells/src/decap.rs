@@ -506,7 +506,7 @@ fn build_end_pads(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, Str
     let mut t = Template::new(name, p.sites, Class::Spacer, Wells::Logic, r);
     let w = t.width();
     let mx = |a: Rect| Rect::new(w - a.x1, a.y0, w - a.x0, a.y1);
-    let (endcap, li_end, npc) = (r["poly.endcap"], r["li.enc_dir"], r["npc.enc_poly_licon"]);
+    let (endcap, li_end) = (r["poly.endcap"], r["li.enc_dir"]);
     let ((n0, n1), (p0, p1)) = (g.n, g.p);
     let dx0 = r["diff.space"] / 2;
     let diff_x1 = w - POLY_EDGE - endcap;
@@ -532,13 +532,8 @@ fn build_end_pads(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, Str
     t.draw(Layer::Li1, Rect::new(left.x0, 0, left.x1, left.y1 + li_end));
     let right = geom::bbox_of(p_sd.iter().chain(&pad_r)).unwrap();
     t.draw(Layer::Li1, Rect::new(right.x0, right.y0 - li_end, right.x1, ROW_HEIGHT));
-    // npc: the template strip, widened round the pad cuts and touching the cell
-    // edge (where every hd cell's npc touches the edge over the strip).
-    let pads = geom::bbox_of(&pad_l).unwrap();
-    let strip = Rect::new(0, NPC_Y.0.min(pads.y0 - npc), pads.x1 + npc, NPC_Y.1.max(pads.y1 + npc));
+    // npc: the template strip; `ends` keeps the pad cuts inside it.
     t.draw(Layer::Npc, Rect::new(0, NPC_Y.0, w, NPC_Y.1));
-    t.draw(Layer::Npc, strip);
-    t.draw(Layer::Npc, mx(strip));
 
     let mut c = Circuit::new(&["VGND", "VNB", "VPB", "VPWR"]);
     c.device(Model::Nfet01v8, "VGND", "VPWR", "VGND", "VNB", n1 - n0, p.l);
