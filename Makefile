@@ -11,7 +11,7 @@ CHECKS = $(BUILD)/reports/checks.txt
 record = if ( set -o pipefail; $(2) ) > $(BUILD)/reports/$(1).log 2>&1; then echo "PASS $(1)" >> $(CHECKS); echo "PASS $(1)"; \
          else echo "FAIL $(1)" >> $(CHECKS); echo "FAIL $(1) (log: $(BUILD)/reports/$(1).log)"; tail -20 $(BUILD)/reports/$(1).log; fi
 
-.PHONY: all library lib test unit views docs-check lib-check redundancy kit-xor verilog cli-errors decap decap-sizing resize summary clean
+.PHONY: all library lib test unit views docs-check lib-check redundancy placements kit-xor verilog cli-errors decap decap-sizing resize summary clean
 
 all: library
 
@@ -31,9 +31,10 @@ lib: library
 	@for p in $(PROFILES); do mkdir -p lib/$$p; cp $(BUILD)/$$p/wicktap.lef $(BUILD)/$$p/wicktap.v lib/$$p/; done
 	@echo "lib/: LEF and Verilog copied for $(PROFILES)"
 	$(WICKTAP) redundancy --profile all --out $(BUILD) > reports/redundancy.md
+	$(WICKTAP) placements > reports/placement.md
 
 # Checks run by `make test` before the sign-off; each area's fragment adds its own.
-TEST_TARGETS := unit views docs-check lib-check redundancy kit-xor verilog cli-errors decap
+TEST_TARGETS := unit views docs-check lib-check redundancy placements kit-xor verilog cli-errors decap
 include flows/signoff.mk
 -include $(wildcard flows/*/checks.mk)
 signoff: library
@@ -64,6 +65,12 @@ lib-check:
 # Cut redundancy read back from GDS: committed report equals the regenerated one.
 redundancy:
 	@$(call record,redundancy-report-equal,$(WICKTAP) redundancy --profile all --out $(BUILD) | diff - reports/redundancy.md)
+
+# Placement search answers (best, runner-up, drawn) equal the committed report; an edited score is caught.
+PLACEMENT_DAMAGE := s/| 1 (0/| 2 (0/
+placements:
+	@$(call record,placement-report-equal,$(WICKTAP) placements | diff - reports/placement.md)
+	@$(call record,fault-placement-edited-caught,sed '$(PLACEMENT_DAMAGE)' reports/placement.md > $(BUILD)/reports/placement-damaged.md && ! cmp -s reports/placement.md $(BUILD)/reports/placement-damaged.md && ! $(WICKTAP) placements | diff -q - $(BUILD)/reports/placement-damaged.md)
 
 # No cell may equal a kit cell (diff, poly, met1 XOR against every kit cell of its width).
 kit-xor:

@@ -3,6 +3,7 @@
 mod build;
 mod check;
 mod liberty_cmd;
+mod placements;
 mod redundancy;
 mod redundancy_report;
 mod resize;
@@ -16,6 +17,7 @@ const USAGE: &str = "usage:
   wicktap check [--profile relaxed|minimum|all] [--out DIR]
   wicktap rules [--markdown]
   wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]   (prints reports/redundancy.md)
+  wicktap placements   (prints reports/placement.md: best and runner-up placement per spare gate)
   wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
   wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
   wicktap liberty [--profile relaxed|minimum|all] [--out DIR]   (DIR/<profile>/char/<corner>.tsv -> DIR/<profile>/wicktap__<corner>.lib)";
@@ -70,6 +72,7 @@ fn run(args: &[String]) -> Result<(), String> {
         "build" => build::run(&table, &opts),
         "check" => check::run(&opts, &table),
         "redundancy" => redundancy_report::run(&opts),
+        "placements" => placements::run(),
         "decap-candidates" => sizing::run(&table, &opts),
         "resize-candidates" => resize::run(&table, &opts),
         "liberty" => liberty_cmd::run(&table, &opts),

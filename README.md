@@ -24,7 +24,7 @@ module (set on the project's machines).
 |---|---|
 | `crates/geom` | integer-nm rectangles, 8 orientations, instances, cells with an abutment box, flattening, merge/spacing helpers (no sky130 knowledge) |
 | `crates/tech` | sky130 layer map and the rule table `rules.tsv` (kit minimum, relaxed value, kit rule id, reason); minimums are cross-checked against the kit's Magic tech file and KLayout deck |
-| `crates/place` | generalized Euler-path search: every gate order and device orientation of a pull-down/pull-up pair, scored on diffusion breaks, output jogs, pin access, row straps and pad stretch; mirrored replication for X2/X4 |
+| `crates/place` | generalized Euler-path search: every gate order and device orientation of a pull-down/pull-up pair, scored on diffusion breaks, output jogs, pin access, row straps and pad stretch; mirrored replication for X2/X4. `wicktap placements` writes `reports/placement.md` (best and runner-up per gate, the one drawn; CI checks it equals the regenerated one) |
 | `crates/cells` | the hd template (`template.rs`), the cell router (`route.rs`: li1 + met1 maze router on a 20 nm search grid, redrawn on the 5 nm grid) and one recipe per family: `tap.rs`, `tie.rs`, `fill.rs`, `decap.rs`, `diode.rs`, `gate.rs`, `spare.rs` |
 | `crates/views` | writers: GDS (gds21), Magic `.mag`, LEF (lef21), CDL, Verilog, Liberty |
 | `crates/wicktap` | the command line |
@@ -39,6 +39,7 @@ module (set on the project's machines).
     wicktap check [--profile relaxed|minimum|all] [--out DIR]
     wicktap rules [--markdown]
     wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]
+    wicktap placements
     wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
     wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
     wicktap liberty [--profile relaxed|minimum|all] [--out DIR]
