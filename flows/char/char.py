@@ -35,6 +35,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from flowlib import MODELS, SPINIT, run  # noqa: E402
+from flowlib import sensitize as flowlib_sensitize  # noqa: E402
 
 os.environ["OMP_NUM_THREADS"] = "1"   # ngspice's OpenMP device loop: one core per run, runs in parallel
 from pex import pex, ports  # noqa: E402
@@ -75,22 +76,9 @@ def parse_name(cell: str):
 
 
 def sensitize(fam: str, pin: str) -> dict[str, bool] | None:
-    """Side-input values that make Y follow `pin` (negative unate); the one with the fewest
-    conducting parallel devices (the slowest) when several exist."""
+    """Side-input values that make Y follow `pin` (flowlib.sensitize on the family's function)."""
     inputs, f = FUNCS[fam]
-    i = inputs.index(pin)
-    best = None
-    for side in itertools.product([False, True], repeat=len(inputs) - 1):
-        v = list(side[:i]) + [False] + list(side[i:])
-        lo = f(v); v[i] = True; hi = f(v)
-        if lo and not hi:
-            ones = sum(side)
-            # aoi21/B1: (A1,A2) in {00,01,10}: pick exactly one high (one p-device on);
-            # oai21/B1: (A1,A2) in {01,10,11}: exactly one high (one n-device on)
-            score = (abs(ones - 1), [not s for s in side])
-            if best is None or score < best[0]:
-                best = (score, dict(zip([p for p in inputs if p != pin], side)))
-    return best[1] if best else None
+    return flowlib_sensitize(inputs, pin, lambda v: f([v[p] for p in inputs]))
 
 
 PHYSICAL = ("tap", "fill")   # no Liberty entry (as the kit's taps and fillers)

@@ -6,6 +6,7 @@ print its end marker, or whose report is missing, is a failure (never a pass).
 """
 from __future__ import annotations
 
+import itertools
 import json
 import os
 import subprocess
@@ -102,6 +103,22 @@ class Check:
         print(f"CHECK-COMPLETE {self.stage}/{self.tool}/{self.target}")
         sys.stdout.flush()
         return 0 if self.ok else 1
+
+
+def sensitize(inputs: list[str], pin: str, y) -> dict[str, bool] | None:
+    """Side-input values that make Y switch with `pin` (None if none do), for characterization
+    (flows/char) and the logic bench (flows/logic) alike. Where several do, the one with the
+    fewest conducting parallel devices, the slowest: exactly one side input high (aoi21/oai21
+    B1: A1=1, A2=0), ties to the earlier pins high. `y` maps {input: bool} to Y."""
+    others = [p for p in inputs if p != pin]
+    best = None
+    for side in itertools.product([False, True], repeat=len(others)):
+        v = dict(zip(others, side))
+        if bool(y({**v, pin: False})) != bool(y({**v, pin: True})):
+            score = (abs(sum(side) - 1), [not s for s in side])
+            if best is None or score < best[0]:
+                best = (score, v)
+    return best[1] if best else None
 
 
 def read_cells(build_profile: Path) -> list[str]:

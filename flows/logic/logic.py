@@ -37,7 +37,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "lib"))
-from flowlib import KIT_GDS, MODELS, PDK, REPO, SPINIT, pex_cells, run  # noqa: E402
+from flowlib import KIT_GDS, MODELS, PDK, REPO, SPINIT, pex_cells, run, sensitize  # noqa: E402
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
 SWING = 0.10                 # settled Y within 10 % of VDD from its rail
@@ -94,22 +94,13 @@ def ev(expr: str, env: dict[str, int]) -> int:
 
 
 def arcs(inputs: list[str], expr: str) -> list[tuple[str, dict[str, int]]]:
-    """Per input: the side-input assignment that makes Y follow the input, with the fewest
-    conducting parallel devices when several do (exactly one side input high; ties: the
-    earlier pins high) -- the vector flows/char/char.py `sensitize` characterizes, so this
-    bench re-measures the Liberty's arcs (aoi21/oai21 B1: A1=1, A2=0)."""
+    """Per input: the side inputs flowlib.sensitize picks (the vector flows/char characterizes,
+    so this bench re-measures the Liberty's arcs; aoi21/oai21 B1: A1=1, A2=0)."""
     out = []
     for pin in inputs:
-        others = [p for p in inputs if p != pin]
-        best = None
-        for k in range(2 ** len(others)):
-            side = {p: (k >> (len(others) - 1 - i)) & 1 for i, p in enumerate(others)}
-            if ev(expr, {**side, pin: 0}) != ev(expr, {**side, pin: 1}):
-                score = (abs(sum(side.values()) - 1), [not side[p] for p in others])
-                if best is None or score < best[0]:
-                    best = (score, side)
-        if best:
-            out.append((pin, best[1]))
+        side = sensitize(inputs, pin, lambda v: ev(expr, v))
+        if side is not None:
+            out.append((pin, {p: int(b) for p, b in side.items()}))
     return out
 
 
