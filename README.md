@@ -75,6 +75,10 @@ one rail mcon per site at x = 0.145 + 0.46k, nwell −0.19…W+0.19 × 1.305…2
 * Gate search answers are recorded in `gate::CHOICES` so a build does not search again; an entry that no
   longer draws falls back to the search. Regenerate with
   `cargo test --release -p cells gate::survey::choices -- --ignored --nocapture`.
+* Re-sizing (`make resize`, ~8 min on 8 cores, not in `make test`): every spare gate redrawn at each nfet width of
+  `gate::RESIZE_WN` with its cached placement, RC-extracted, rise/fall ratio at FO4 -> `reports/resize.md`. With one
+  pfet (<= 0.965 um, hvt) per nfet finger only NAND2 balances within 1.25; the others need more pull-up fingers than
+  pull-down fingers, which the placement model (one device per row per gate column) does not yet express.
 * Block tap pitch: 14 um (`flows/block`), as hd's platform.
 * Pin access: every signal pin must take a router's stacked L1M1 + M1M2 via pad (met1 0.32 × 0.26 µm) on a
   track spot at met1 spacing from the cell's own met1, with one met1 exit, the pads of all pins apart from
