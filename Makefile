@@ -80,7 +80,7 @@ cli-errors:
 
 # Decaps: charge (C) and leakage tests at tt/ss on the Magic-extracted library cells
 # (flows/decap/decap.py states the limits), plus damaged copies that must fail.
-# kind:profile -- the leak damage needs a row with two contact columns (styles i/b: relaxed decap_3..7).
+# kind:profile -- the leak damage needs a row with two contact columns (style i: relaxed decap_4..7).
 DECAP_FAULTS = gatecuts:minimum leak:relaxed short:minimum
 decap:
 	@for p in $(PROFILES); do $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(BUILD)/reports/decap $$p); done

@@ -49,7 +49,9 @@ def main(sizing, work):
            "needs L >= 0.51 um), `b` (two gate bars, any L, taller gap) or `e` (end pads: one finger per row "
            "contacted on one side, the gate running off the other end of its diffusion into a pad in the gap "
            "over the other row's contact column; no gate poly in the gap, so the diffusions reach the "
-           "template's implant and well edges), fingers f = 1.. (`e`: 1), gate length L "
+           "template's implant and well edges) or `p` (a pfet only, as one plate across the cell with its "
+           "channel along y: gate over the bottom end of the diffusion, one S/D cut row along x at the VPWR "
+           "rail, the one gate pad in the npc strip; Wn shows 0), fingers f = 1.. (`e`, `p`: 1), gate length L "
            "from 0.15 um in 0.1 um steps plus the longest that fits, S/D cuts per contact column c = 1.. "
            "(what fits). Every candidate is drawn by the generator, checked with Magic `drc(full)` in a row "
            "between two kit taps, extracted by Magic with parasitic C (coupling, `adjust`) and simulated in "
@@ -110,7 +112,7 @@ def main(sizing, work):
                     items.append(f"{L:g}:-")
                     continue
                 mark = ("" if r["drc"] == "0" else f"*{r['drc']}") + ("" if r["profile_ok"] == "true" else "p")
-                if chosen_all[prof].get(s, (None, None))[1] is r:
+                if (chosen_all[prof].get(s, (None, None))[1] or {}).get("name") == r["name"]:
                     mark += "<"
                 items.append(f"{L:g}:{fnum(r['c_per_um2']):.2f}{mark}")
             out.append(f"- w{s} {st} f{f} c{c}: " + " ".join(items))

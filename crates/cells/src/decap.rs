@@ -27,8 +27,20 @@
 //!   diffusions reach the template's implant and well edges (the widest W);
 //!   each row pays the pad and poly.2 in x instead.
 //!
+//! * `Style::PPlate`: a pfet only, as one plate with its channel along y: the
+//!   gate covers the bottom end of a diffusion that spans the cell between the
+//!   poly end caps (W = cell width - 2 (poly edge + poly.8)), from the nwell and
+//!   psdm edges up to half a diffusion spacing below the VPWR edge; one row of
+//!   S/D cuts along x next to the VPWR rail; the gate pad (a row of cuts along x)
+//!   hangs from the plate into the npc strip, licon.9 below the diffusion. No
+//!   nfet, so no second pad: for widths too narrow to hold two multi-cut gate
+//!   pads (3 sites with two cuts per pad, relaxed) this is the one layout whose
+//!   pad costs no diffusion. `l` is the plate's gate length (one-sided gate:
+//!   Magic's std-cell diff/tap.2 wants L >= 0.36 um, like the end-pad rows).
+//!
 //! Each pad's li1 joins the opposite device's contact column (nfet gate -> a
-//! pfet column strap -> VPWR; pfet gate -> an nfet column strap -> VGND).
+//! pfet column strap -> VPWR; pfet gate -> an nfet column strap -> VGND); the
+//! plate's pad li1 runs straight down to the VGND rail.
 
 use crate::template::{cut_row, Class, Function, Template, Wells, NPC_Y, NSDM_Y, NWELL_Y, PSDM_Y, ROW_HEIGHT, SITE_WIDTH};
 use crate::{Circuit, Model, StdCell};
@@ -49,6 +61,7 @@ pub enum Style {
     Interleaved,
     Bars,
     EndPads,
+    PPlate,
 }
 
 impl Style {
@@ -57,6 +70,7 @@ impl Style {
             Style::Interleaved => "i",
             Style::Bars => "b",
             Style::EndPads => "e",
+            Style::PPlate => "p",
         }
     }
 }
@@ -92,7 +106,7 @@ pub const CHOSEN: &[(&str, u32, Style, u32, i64, u32)] = &[
     ("minimum", 10, Style::EndPads, 1, 3780, 1),
     ("minimum", 11, Style::EndPads, 1, 4240, 1),
     ("minimum", 12, Style::EndPads, 1, 4700, 1),
-    ("relaxed", 3, Style::Bars, 1, 500, 1),
+    ("relaxed", 3, Style::PPlate, 1, 795, 2),
     ("relaxed", 4, Style::Interleaved, 1, 920, 2),
     ("relaxed", 5, Style::Interleaved, 1, 1380, 2),
     ("relaxed", 6, Style::Interleaved, 1, 1840, 2),
@@ -171,6 +185,9 @@ pub fn max_l(p: &DecapParams, r: &Rules) -> i64 {
     if p.style == Style::EndPads {
         return ends(p, r).map(|e| e.max_l).unwrap_or(0);
     }
+    if p.style == Style::PPlate {
+        return plate(p, r).map(|e| e.max_l).unwrap_or(0);
+    }
     let f = p.fingers as i64;
     let room = diff_room(p.sites, r) - 2 * end_col(p, r) - (f - 1) * mid_col(r);
     room / f / tech::GRID_NM * tech::GRID_NM
@@ -212,7 +229,7 @@ fn ys(style: Style, r: &Rules) -> ((i64, i64), (i64, i64), i64, i64) {
         // each pad row next to its own diffusion, the pad poly.2 clear of the other device's end cap
         Style::Interleaved => (l14.max(l9) + cut + pe + r["poly.space"] + endcap).max(l14 + cut + l9),
         Style::Bars => l14 + l9 + 2 * (cut + pe) + r["poly.space"],
-        Style::EndPads => unreachable!("end-pad rows come from ends()"),
+        Style::EndPads | Style::PPlate => unreachable!("end-pad and plate rows come from ends()/plate()"),
     };
     let p_bot = (n_top + gap).max(NWELL_Y.0 + r["nwell.enc_pdiff"]);
     let p = (p_bot, ROW_HEIGHT - POLY_EDGE - endcap);
@@ -221,8 +238,10 @@ fn ys(style: Style, r: &Rules) -> ((i64, i64), (i64, i64), i64, i64) {
 
 /// Most S/D cuts per column that fit both diffusions of a style.
 pub fn max_cuts(style: Style, r: &Rules) -> u32 {
-    if style == Style::EndPads {
-        // The contact side is as long as the pad's poly.2 keep-out: a row of cuts fits along x.
+    if style == Style::EndPads || style == Style::PPlate {
+        // End pads: the contact side is as long as the pad's poly.2 keep-out, a row of cuts
+        // fits along x. Plate: a row along x as wide as the cell; more than two adds nothing
+        // to the policy (and would multiply the candidates).
         return MAX_END_CUTS;
     }
     let ((n0, n1), (p0, p1), _, _) = ys(style, r);
@@ -250,10 +269,10 @@ pub fn enumerate(sites: u32, r: &Rules) -> Vec<(DecapParams, Result<StdCell, Str
     /// Gate-length step of the enumeration.
     const L_STEP: i64 = 100;
     let mut out = vec![];
-    for style in [Style::Interleaved, Style::Bars, Style::EndPads] {
+    for style in [Style::Interleaved, Style::Bars, Style::EndPads, Style::PPlate] {
         let max_cuts = max_cuts(style, r);
         for f in 1.. {
-            if style == Style::EndPads && f > 1 {
+            if matches!(style, Style::EndPads | Style::PPlate) && f > 1 {
                 break;
             }
             let probe = DecapParams { sites, style, fingers: f, l: 0, cuts: 1 };
@@ -280,6 +299,9 @@ pub fn enumerate(sites: u32, r: &Rules) -> Vec<(DecapParams, Result<StdCell, Str
 pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> {
     if p.style == Style::EndPads {
         return build_end_pads(p, name, r);
+    }
+    if p.style == Style::PPlate {
+        return build_plate(p, name, r);
     }
     let mut t = Template::new(name, p.sites, Class::Spacer, Wells::Logic, r);
     let w = t.width();
@@ -390,7 +412,7 @@ pub fn build(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> 
                 t.draw(Layer::Poly, b);
             }
         }
-        Style::EndPads => unreachable!("drawn by build_end_pads"),
+        Style::EndPads | Style::PPlate => unreachable!("drawn by build_end_pads/build_plate"),
     }
     // Pad cuts, their li1 and the joins to the opposite device's column strap.
     for (is_n, i, cuts) in &pads {
@@ -543,6 +565,90 @@ fn build_end_pads(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, Str
     Ok(t.finish())
 }
 
+/// pfet-plate geometry (`Style::PPlate`).
+struct Plate {
+    /// The pfet's diffusion.
+    diff: Rect,
+    /// S/D cuts: one row along x next to the VPWR rail.
+    sd: Vec<Rect>,
+    /// Gate-pad cuts (a row along x in the npc strip) and the pad poly.
+    pad_cuts: Vec<Rect>,
+    pad: Rect,
+    /// The longest gate: from the diffusion's bottom to licon.11 below the S/D cuts.
+    max_l: i64,
+}
+
+fn plate(p: &DecapParams, r: &Rules) -> Result<Plate, String> {
+    let (cut, space, gs, endcap) = (r["licon.size"], r["licon.space"], r["licon.gate_space"], r["poly.endcap"]);
+    let (l9, ie, pe, pe_dir, npc) = (r["licon.poly_space_pdiff"], r["implant.enc_diff"], r["licon.poly_enc"], r["licon.poly_enc_dir"], r["npc.enc_poly_licon"]);
+    let (e, e_dir) = (r["licon.diff_enc"], r["licon.diff_enc_dir"]);
+    let w = p.sites as i64 * SITE_WIDTH;
+    // Diffusion: from the nwell and psdm edges to half a diffusion spacing below the
+    // VPWR edge (the mirrored row's diffusion sits as far above it); across x between
+    // the plate's poly end caps.
+    let p0 = (NWELL_Y.0 + r["nwell.enc_pdiff"]).max(PSDM_Y.0 + ie);
+    let top = ROW_HEIGHT - r["diff.space"] / 2;
+    let diff = Rect::new(POLY_EDGE + endcap, p0, w - POLY_EDGE - endcap, top);
+    // S/D cuts: licon.5a below the top edge, licon.5c along x at the row's ends.
+    let sd_y = top - e - cut;
+    let sd = cut_row(Rect::new(diff.x0 + e_dir, sd_y, diff.x1 - e_dir, sd_y + cut), cut, space, p.cuts as usize);
+    if sd.len() != p.cuts as usize {
+        return Err(format!("{} S/D cuts do not fit", p.cuts));
+    }
+    let max_l = (sd_y - gs - p0) / tech::GRID_NM * tech::GRID_NM;
+    // Gate pad: its cut row licon.9 below the diffusion and inside the npc strip,
+    // centred along x; licon.8a along x, licon.8 below.
+    let pad_y1 = (p0 - l9).min(NPC_Y.1 - npc);
+    if pad_y1 - cut < NPC_Y.0 + npc {
+        return Err("gate-pad cuts outside the npc strip".into());
+    }
+    let n = Template::cuts_for(r) as i64;
+    let span = n * cut + (n - 1) * space;
+    let x0 = (w - span) / 2 / tech::GRID_NM * tech::GRID_NM;
+    let pad_cuts: Vec<Rect> = (0..n).map(|k| Rect::new(x0 + k * (cut + space), pad_y1 - cut, x0 + k * (cut + space) + cut, pad_y1)).collect();
+    let pad = Rect::new(x0 - pe_dir, pad_y1 - cut - pe, x0 + span + pe_dir, p0 - endcap);
+    if pad.x0 < POLY_EDGE {
+        return Err("gate pad wider than the cell".into());
+    }
+    Ok(Plate { diff, sd, pad_cuts, pad, max_l })
+}
+
+/// Draw one pfet-plate decap (`Style::PPlate`).
+fn build_plate(p: &DecapParams, name: &str, r: &Rules) -> Result<StdCell, String> {
+    if p.fingers != 1 {
+        return Err("plate style has one finger".into());
+    }
+    let g = plate(p, r)?;
+    if p.l < r["poly.width"] || p.l > g.max_l {
+        return Err(format!("L={} does not fit (longest {})", p.l, g.max_l));
+    }
+    let mut t = Template::new(name, p.sites, Class::Spacer, Wells::Logic, r);
+    let w = t.width();
+    let (endcap, li_end) = (r["poly.endcap"], r["li.enc_dir"]);
+    // The plate: gate over the diffusion's bottom end (poly.8 below and at both sides),
+    // the pad hanging from it.
+    t.draw(Layer::Diff, g.diff);
+    t.draw(Layer::Poly, Rect::new(POLY_EDGE, g.diff.y0 - endcap, w - POLY_EDGE, g.diff.y0 + p.l));
+    t.draw(Layer::Poly, g.pad);
+    for c in g.sd.iter().chain(&g.pad_cuts) {
+        t.draw(Layer::Licon, *c);
+    }
+    // li1: VPWR from the S/D row up to the rail (li.5 along y below the row); VGND from
+    // the pad straight down to the rail (li.5 along y above the pad's row).
+    let sd = geom::bbox_of(&g.sd).unwrap();
+    t.draw(Layer::Li1, Rect::new(sd.x0, sd.y0 - li_end, sd.x1, ROW_HEIGHT));
+    let pc = geom::bbox_of(&g.pad_cuts).unwrap();
+    t.draw(Layer::Li1, Rect::new(pc.x0, 0, pc.x1, pc.y1 + li_end));
+    // npc: the template strip holds the pad's cuts.
+    t.draw(Layer::Npc, Rect::new(0, NPC_Y.0, w, NPC_Y.1));
+
+    let mut c = Circuit::new(&["VGND", "VNB", "VPB", "VPWR"]);
+    c.device(Model::Pfet01v8Hvt, "VPWR", "VGND", "VPWR", "VPB", g.diff.width(), p.l);
+    t.cell.circuit = c;
+    t.cell.function = Function::None;
+    Ok(t.finish())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -588,6 +694,22 @@ mod tests {
         let c = build(&DecapParams { l: max_l(&p, &r), ..p }, "t", &r).unwrap();
         let cuts = c.layout.shapes.iter().filter(|s| s.layer == tech::Lp::draw(Layer::Licon)).count();
         assert_eq!(cuts, 8);
+    }
+    #[test]
+    fn plate_spans_the_cell() {
+        // Relaxed, 3 sites: W = 1.38 - 2 x (0.105 + 0.13), from the nwell edge + difftap.8
+        // (1.485) to 0.135 below VPWR, S/D row licon.5a under that, gate licon.11 below it.
+        let r = rules(tech::Profile::Relaxed);
+        let p = DecapParams { sites: 3, style: Style::PPlate, fingers: 1, l: 0, cuts: 2 };
+        let l = max_l(&p, &r);
+        assert_eq!(l, 2720 - 135 - 60 - 170 - 75 - 1485);
+        let c = build(&DecapParams { l, ..p }, "t", &r).unwrap();
+        assert_eq!(c.circuit.devices.len(), 1);
+        assert_eq!((c.circuit.devices[0].w_nm, c.circuit.devices[0].l_nm), (1380 - 470, l));
+        // Two pad cuts + two S/D cuts.
+        let cuts = c.layout.shapes.iter().filter(|s| s.layer == tech::Lp::draw(Layer::Licon)).count();
+        assert_eq!(cuts, 4);
+        assert!(build(&DecapParams { l: l + tech::GRID_NM, ..p }, "t", &r).is_err());
     }
     #[test]
     fn enumeration_has_drawable_and_refused_points() {

@@ -29,7 +29,9 @@ pub fn run(table: &tech::RuleTable, o: &Opts) -> Result<(), String> {
             let area = c.sites as f64 * 0.46 * 2.72;
             match cell {
                 Ok(cell) => {
-                    let (wn, wp) = (cell.circuit.devices[0].w_nm, cell.circuit.devices[1].w_nm);
+                    // 0 for a device the style does not have (the pfet plate has no nfet).
+                    let w_of = |m: cells::Model| cell.circuit.devices.iter().find(|d| d.model == m).map_or(0, |d| d.w_nm);
+                    let (wn, wp) = (w_of(cells::Model::Nfet01v8), w_of(cells::Model::Pfet01v8Hvt));
                     tsv += &format!(
                         "{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{:.4}\tyes\t{}\n",
                         c.name(), c.sites, c.style.tag(), c.fingers, c.l, c.cuts, ok, wn, wp, area, is_chosen
