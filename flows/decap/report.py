@@ -60,7 +60,7 @@ def main(sizing, work):
            "(small-signal decoupling C at VDD); C_full = charge from 0 to VDD / VDD; leakage = DC supply current "
            "at VDD, tt (25 C, 1.8 V) and ss (100 C, 1.6 V). Leakage limit: 100 pA per cell. "
            "Simulated leakage is ~0 by construction (S/D tied to the body, no gate tunnelling in the "
-           "sky130 BSIM cards, no well diode in the extracted netlist); all values are ngspice noise (< 1e-16 A).", "",
+           "sky130 BSIM cards, no well diode in the extracted netlist): the chosen cells' largest |I| is @CHOSEN_LEAK@ A (ngspice noise).", "",
            "**Selection**: drawn, DRC 0, follows the profile's cut policy (relaxed: 2 cuts per connection wherever 2 fit "
            "in that style; minimum: 1), leakage within the limit, then the highest C per cell area; "
            "ties: fewer fingers, then more cuts.", ""]
@@ -93,7 +93,7 @@ def main(sizing, work):
             "One line per (profile, width, style, fingers, cuts); each entry is `L(um): C/area (fF/um^2)`, "
             "marked `*` if DRC > 0 (count), `p` if below the profile's cut policy, `-` if it cannot be drawn "
             "(reason in the candidates TSV), `<` for the chosen one. Leakage of every simulated candidate: "
-            "|I| < 1e-16 A at tt and ss (all within the limit).", ""]
+            "largest |I| @ALL_LEAK@ (limit 100 pA; per profile below).", ""]
     for prof in ("minimum", "relaxed"):
         rows = load(Path(sizing) / prof / "measured.tsv")
         worst = max((abs(fnum(r["leak_tt_A"])) for r in rows if r["drawn"] == "yes"), default=0)
@@ -117,7 +117,16 @@ def main(sizing, work):
                 items.append(f"{L:g}:{fnum(r['c_per_um2']):.2f}{mark}")
             out.append(f"- w{s} {st} f{f} c{c}: " + " ".join(items))
         out.append("")
-    print("\n".join(out))
+    # The leakage figures the text states, from the same tables.
+    drawn = [r for prof in ("minimum", "relaxed") for r in load(Path(sizing) / prof / "measured.tsv") if r["drawn"] == "yes"]
+    leak = lambda rows, k: max((abs(fnum(r[k])) for r in rows), default=0.0)
+    picked = [r for ch in chosen_all.values() for _, r in ch.values()]
+    subs = {"@CHOSEN_LEAK@": f"{max(leak(picked, 'leak_tt_A'), leak(picked, 'leak_ss_A')):.1e}",
+            "@ALL_LEAK@": f"{leak(drawn, 'leak_tt_A'):.1e} A at tt, {leak(drawn, 'leak_ss_A'):.1e} A at ss"}
+    text = "\n".join(out)
+    for k, v in subs.items():
+        text = text.replace(k, v)
+    print(text)
 
 
 if __name__ == "__main__":
