@@ -30,7 +30,7 @@ sky130_fd_sc_hd__decap_3: leakage 0.0032 nW (tt).
 
 | profile | cell | poly→li1 single/total | diff(S/D)→li1 single/total | tap→li1 single/total | li1→met1 single/total | rail li1→met1 single/total | fewest cuts (non-rail) | single connections |
 |---|---|---|---|---|---|---|---|---|
-| relaxed | wicktap__decap_3 | 2/2 | 4/4 | - | - | 0/2 | 1 | poly→li1 VPWR at (0.895, 1.110); poly→li1 VGND at (0.310, 1.590); diff(S/D)→li1 VGND at (0.195, 0.475); diff(S/D)→li1 VGND at (1.015, 0.475); diff(S/D)→li1 VPWR at (0.195, 2.160); diff(S/D)→li1 VPWR at (1.015, 2.160) |
+| relaxed | wicktap__decap_3 | 0/1 | 0/1 | - | - | 0/2 | 2 | none |
 | minimum | wicktap__decap_3 | 2/2 | 2/2 | - | - | 0/2 | 1 | poly→li1 VPWR at (1.055, 1.080); poly→li1 VGND at (0.155, 1.080); diff(S/D)→li1 VGND at (0.175, 0.475); diff(S/D)→li1 VPWR at (1.035, 2.075) |
 
 ## Layout
