@@ -34,10 +34,10 @@ and ss with OpenRCX parasitics.
 | instances | 672 | 707 |
 | routing vias (single-cut / total) | 1656 / 1656 | 1682 / 1682 |
 | PDN vias (single-cut / total) | 0 / 150 | 0 / 195 |
-| cell-internal single contacts (non-rail), summed over instances | 3165 | 968 |
+| cell-internal single contacts (non-rail), summed over instances | 3165 | 812 |
 | cell rail single mcons, summed | 172 | 190 |
 | wicktap cells absent from the block | none | none |
-| flow wall time s (2 threads) | 400.2 | 189.5 |
+| flow wall time s (2 threads) | 359.9 | 173.0 |
 
 ## Checks
 
