@@ -60,7 +60,7 @@ checks that the kit's cells still show our template's edges and refuses to run o
 | `wicktap__tiehi_1`, `_2` | 3, 4 | pfet (0.87/0.15) to VPWR with its gate held low by a diode-connected nfet (0.64/0.15); X2 = two fingers |
 | `wicktap__tielo_1`, `_2` | 3, 4 | nfet to VGND with its gate held high by a diode-connected pfet |
 | `wicktap__fill_1/2/4/8` | 1–8 | rails, wells, one centred dummy poly stripe per site (CLASS CORE SPACER) |
-| `wicktap__decap_3` … `_12` | 3–12 | MOS decaps, chosen from an exhaustive enumeration (`reports/decap-sizing.md`; `make decap-sizing`, ~7 min on 8 cores) |
+| `wicktap__decap_3` … `_12` | 3–12 | MOS decaps, chosen from an exhaustive enumeration of four styles (interleaved pads, gate bars, end pads, a pfet plate) × fingers × L × cuts (`reports/decap-sizing.md`; `make decap-sizing`, ~7 min on 8 cores); relaxed decap_3 is the pfet plate, the only 3-site layout with every connection doubled |
 | `wicktap__diode_1/2/4/8` | 2–7 | antenna diodes (`sky130_fd_pr__diode_pw2nd_05v5`), CLASS CORE ANTENNACELL with ANTENNADIFFAREA |
 | `wicktap__inv_1/2/4`, `nand2_1/2/4`, `nor2_1/2/4`, `aoi21_1/2/4`, `oai21_1/2/4` | see LEF | spare gates, nfet 0.64 / pfet 0.965 um per finger (aoi21_2/_4, oai21_2/_4: one grouped placement with planned met1 tracks instead of the cell router, `gate::X4Plan`; NAND2/NOR2 X2/X4 also try grouped A…A B…B orders; a row's end gate pads may reach out toward the cell edges) |
 | `wicktap__spare_1` | 14–16 | tie-lo + INV + NAND2 + NOR2 (X1), inputs tied low on a met1 bus, outputs `INV_Y`, `NAND2_Y`, `NOR2_Y` on li1 |
