@@ -39,6 +39,13 @@ impl Func {
         }
     }
 
+    /// The function and drive of a spare-gate cell name (`wicktap__<stem>_<drive>`).
+    pub fn of_cell(name: &str) -> Option<(Func, u32)> {
+        let (stem, drive) = name.strip_prefix("wicktap__")?.rsplit_once('_')?;
+        let f = *Func::ALL.iter().find(|f| f.stem() == stem)?;
+        Some((f, drive.parse().ok()?))
+    }
+
     pub fn inputs(self) -> &'static [&'static str] {
         match self {
             Func::Inv => &["A"],

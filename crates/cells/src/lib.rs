@@ -76,9 +76,9 @@ pub fn build(name: &str, rules: &Rules) -> Result<StdCell, String> {
         "decap" if decap::SITES.contains(&n) => decap::decap(n, rules),
         "diode" if diode::SITES.iter().any(|s| s.0 == n) => diode::diode(n, rules)?,
         "spare" if n == 1 => spare::spare(n, rules)?,
-        f if CELL_NAMES.contains(&name) && gate::Func::ALL.iter().any(|g| g.stem() == f) => {
-            let func = *gate::Func::ALL.iter().find(|g| g.stem() == f).unwrap();
-            gate::gate(func, n, rules)?
+        _ if CELL_NAMES.contains(&name) && gate::Func::of_cell(name).is_some() => {
+            let (func, drive) = gate::Func::of_cell(name).unwrap();
+            gate::gate(func, drive, rules)?
         }
         _ => return Err(format!("unknown cell '{name}' (known: {})", CELL_NAMES.join(", "))),
     };

@@ -31,17 +31,14 @@ pub fn run() -> Result<(), String> {
          |---|---|---|---|---|---|---|\n",
     );
     for name in cells::matching("*") {
-        let Some(base) = name.strip_prefix("wicktap__") else { continue };
-        let Some((stem, d)) = base.rsplit_once('_') else { continue };
-        let Some(&f) = Func::ALL.iter().find(|f| f.stem() == stem) else { continue };
-        let drive: u32 = d.parse().map_err(|_| format!("{name}: drive '{d}' is not a number"))?;
+        let Some((f, drive)) = Func::of_cell(name) else { continue };
         let (cands, _) = gate::candidates(f, drive)?;
         let drawn: Vec<String> = tech::Profile::ALL
             .iter()
             .map(|p| {
                 gate::CHOICES
                     .iter()
-                    .find(|c| c.0 == stem && c.1 == drive && c.2 == p.name())
+                    .find(|c| c.0 == f.stem() && c.1 == drive && c.2 == p.name())
                     .map_or("search".to_string(), |c| c.3.to_string())
             })
             .collect();

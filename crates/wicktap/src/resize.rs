@@ -13,12 +13,7 @@ pub fn run(table: &tech::RuleTable, o: &Opts) -> Result<(), String> {
         let dir = o.out.join(p.name());
         let jobs: Vec<(&str, Func, u32, i64)> = cells::matching(&o.pattern)
             .into_iter()
-            .filter_map(|name| {
-                let base = name.strip_prefix("wicktap__")?;
-                let (stem, d) = base.rsplit_once('_')?;
-                let f = *Func::ALL.iter().find(|f| f.stem() == stem)?;
-                Some((name, f, d.parse().ok()?))
-            })
+            .filter_map(|name| Func::of_cell(name).map(|(f, d)| (name, f, d)))
             .flat_map(|(name, f, d)| gate::RESIZE_WN.iter().map(move |&wn| (name, f, d, wn)))
             .collect();
         if jobs.is_empty() {
