@@ -51,7 +51,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "lib"))
 import libread  # noqa: E402
-from flowlib import MODELS, pex_cells, pool_map, run_ngspice  # noqa: E402
+from flowlib import model_section, pex_cells, pool_map, run_ngspice  # noqa: E402
 
 END = "WICKTAP-BENCH-NGSPICE-END"
 SUPPLY_TYPES = {"primary_power": True, "nwell": True, "primary_ground": False, "pwell": False}
@@ -567,7 +567,7 @@ def connect(L, k, cell: Cell, conn: dict[str, str], netlist: Path, src_node: str
 def build_dc(lib: Lib, cells: list[str], nets) -> tuple[list[str], list[Inst]]:
     """The DC circuit: every cell in every input state, outputs open, lumped netlists."""
     vdd = lib.vdd
-    L = [f"* wicktap Liberty bench, DC: {lib.name}", f".lib {MODELS} {lib.model}", f".temp {lib.temp:g}"]
+    L = [f"* wicktap Liberty bench, DC: {lib.name}", *model_section(lib.model), f".temp {lib.temp:g}"]
     L += [subckt_text(nets, c, True) for c in cells]
     insts = []
     for c in cells:
@@ -614,7 +614,7 @@ def circuits(lib: Lib, tran: list[Inst]) -> list[list[Inst]]:
 def build_tran(lib: Lib, cells: list[str], nets, insts: list[Inst], k0: int = 0) -> tuple[list[str], tuple]:
     """One transient circuit (RC netlists) of `insts`, numbered from k0: (lines, (t1, t2, t_end) ns)."""
     vdd, th = lib.vdd, lib.th
-    L = [f"* wicktap Liberty bench, transient: {lib.name}, {len(cells)} cells", f".lib {MODELS} {lib.model}",
+    L = [f"* wicktap Liberty bench, transient: {lib.name}, {len(cells)} cells", *model_section(lib.model),
          f".temp {lib.temp:g}", ".option klu", f"Vh vh 0 {vdd:g}", ".model benchsw sw vt=0.5 vh=0.1 ron=10 roff=1e13"]
     L += [subckt_text(nets, c, False) for c in cells if any(i.cell == c for i in insts)]
     t1 = 0.2
@@ -675,8 +675,8 @@ def build_tran(lib: Lib, cells: list[str], nets, insts: list[Inst], k0: int = 0)
 
 def control(lib: Lib, tran: list[Inst], dc: list[Inst] | None, times) -> list[str]:
     """The transient and its measurements, then (dc not None) the DC circuit (sourced: ngspice
-    loads a second circuit's models again, ~12 s, still less than carrying ~100 static DC instances
-    through every time step) and its op."""
+    loads a second circuit's models again, less than carrying ~100 static DC instances through
+    every time step) and its op."""
     t1, t2, t_end = times
     vdd, th = lib.vdd, lib.th
     levels = sorted({th[k] for k in th})

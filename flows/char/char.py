@@ -41,7 +41,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from flowlib import MODELS, run_ngspice  # noqa: E402
+from flowlib import model_section, run_ngspice  # noqa: E402
 from flowlib import sensitize as flowlib_sensitize  # noqa: E402
 
 from pex import pex, ports  # noqa: E402
@@ -63,12 +63,22 @@ TIE_TSTEPS = 2000                                    # max time step = (release 
 CHECK_SLEW, CHECK_LOAD_X1 = 0.08, 0.01               # off-grid point (between slews [2],[3], loads [2],[3])
 CAP_POINT = (2, 2)                                   # input capacitance at slew 0.04 ns, load index 2
 T0 = 0.1                                             # ns, first edge starts
-# max time step = (ramp + window) / TSTEPS: it sets the arc transients' time points (the solver
-# never takes fewer), i.e. most of the characterization's time. Measured on the relaxed tt tables
-# against TSTEPS 1200 (every entry; delays and transitions with a 1 ps floor, energies 1 fJ): 300
-# is within 2.5 % (the small-load transitions of the smallest slews, ~9 ps), 150 moved them by up
-# to 6.1 % at half the arc time, 100 with `.option trtol=1` by 7.6 %; so not coarser than 300.
-TSTEPS = int(os.environ.get("CHAR_TSTEPS", "300"))
+# Time steps of the arc transients: max step = (ramp + window) / the point's number of steps, at
+# most MAX_STEP_NS. It sets their time points (the solver never takes fewer), i.e. most of the
+# characterization's time. Measured on the relaxed tt tables against 1200 steps everywhere (every
+# entry; delays and transitions with a 1 ps floor, energies 1 fJ):
+#   * 300 steps: within 2.5 % (the small-load transitions of the smallest slews, ~9 ps); 150 moved
+#     those by up to 6.1 %, 100 with `.option trtol=1` by 7.6 %: so 300 at load indices 0 and 1;
+#   * at load indices 2, 3 and 4 the output edges are slower against the window: 150 steps with
+#     MAX_STEP_NS 0.04 kept them within 1.8 / 1.3 / 0.8 %, so no entry moved further from the
+#     reference than 300 steps and MAX_STEP_NS 0.02 had it, at 26 % fewer solver iterations
+#     (100 steps at index 3 and 75 at index 4 reached 2.7 %);
+#   * the off-grid check point keeps 300 (the independent bench reads it against a 2 % aim).
+# CHAR_TSTEPS (one count for every point) is there for the reference runs of that measurement.
+TSTEPS_BY_LOAD = (300, 300, 150, 150, 150)   # by load index
+TSTEPS_CHECK = 300                           # the off-grid check point
+MAX_STEP_NS = 0.04
+TSTEPS_ALL = os.environ.get("CHAR_TSTEPS")
 END = "WICKTAP-CHAR-NGSPICE-END"
 # Leakage (build(), sim()): ngspice's default gmin (1e-12 S across every junction) adds ~1.8 pA
 # per reverse-biased junction at 1.8 V, more than a small cell's devices leak at tt. The leak
@@ -160,7 +170,8 @@ def window(corner: str, i: int, j: int) -> tuple[float, float, float]:
     _, _, _, k = CORNERS[corner]
     r = ramp(slew_of(i))
     w = k * (0.6 + x_load(j) * 90) + 0.3 * r
-    return r, w, max(0.0005, min(0.02, (r + w) / TSTEPS))
+    steps = int(TSTEPS_ALL) if TSTEPS_ALL else TSTEPS_CHECK if j < 0 else TSTEPS_BY_LOAD[j]
+    return r, w, max(0.0005, min(MAX_STEP_NS, (r + w) / steps))
 
 
 def pwl(t1: float, r: float, t2: float, vdd: float) -> str:
@@ -203,7 +214,7 @@ def build(nets: dict[str, Path], cells: list[str], corner: str):
          short transient with its own time scale), each point's waveforms written to p<n>.raw."""
     model, temp, vdd, _ = CORNERS[corner]
     logic, static, diodes = cell_sets(cells)
-    head = [f".lib {MODELS} {model}", f".temp {temp}"]
+    head = [*model_section(model), f".temp {temp}"]
     used = sorted(set(logic + static + diodes))
     subckts = [diode_units(nets[c].read_text()) for c in used]
     # The leak circuit (DC only) reads each cell's lumped netlist, written by the same PEX run

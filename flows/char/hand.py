@@ -26,7 +26,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import MODELS, run_ngspice  # noqa: E402
+from flowlib import model_section, run_ngspice  # noqa: E402
 
 CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
 # section B also at ff, where the characterization's line removes the largest gmin share
@@ -163,7 +163,7 @@ def section_b(build: Path, profiles, wd: Path, corner: str = "tt_025C_1v80") -> 
             fam = short.rsplit("_", 1)[0]
             ins = INPUTS.get(fam, [])
             states = list(itertools.product([0, 1], repeat=len(ins)))
-            deck = [f"* hand leakage {cell}", f".lib {MODELS} {model}", f".temp {temp}", diode_um(net.read_text())]
+            deck = [f"* hand leakage {cell}", *model_section(model), f".temp {temp}", diode_um(net.read_text())]
             names = []
             for k, st in enumerate(states):
                 conn = {"VGND": "0", "VNB": "0", "VPWR": f"s{k}", "VPB": f"s{k}"}
@@ -206,7 +206,7 @@ def section_c(build: Path, profiles, wd: Path) -> list[str]:
     for p in profiles:
         for corner, (model, temp, vdd) in CORNERS.items():
             lib = build / "char" / p / f"wicktap__{corner}.lib"
-            deck = [f"* hand diodes {p} {corner}", f".lib {MODELS} {model}", f".temp {temp}", ".option gmin=1e-16 abstol=1e-15"]
+            deck = [f"* hand diodes {p} {corner}", *model_section(model), f".temp {temp}", ".option gmin=1e-16 abstol=1e-15"]
             for d in DIODES:
                 deck.append(diode_um((build / "char" / p / "pex" / f"wicktap__{d}" / f"wicktap__{d}_rc.spice").read_text()))
             for k, d in enumerate(DIODES):

@@ -48,12 +48,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 import char  # noqa: E402
-from flowlib import MODELS, pool_map, run_ngspice, sensitize  # noqa: E402
+from flowlib import model_section, pool_map, run_ngspice, sensitize  # noqa: E402
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 TABLE_ERR = 0.10          # the off-grid check's limit (char.compare): the tables' accuracy
 TIE_ERR = 0.10            # the same for a constant output's return against max_transition
 END = "WICKTAP-LIMITS-NGSPICE-END"
+# The transient's largest time step (ns). The transitions it measures are 0.5 ns and longer (a
+# ramp of max_transition into max_capacitance); measured on relaxed tt against 0.01 ns: 0.02 moved
+# every one by at most 0.06 %, 0.04 by at most 0.28 %, against the 10 % the check allows, at 2.4x
+# less time than 0.01.
+TMAX_NS = 0.04
 
 
 class LimitsError(Exception):
@@ -212,7 +217,7 @@ def sim_deck(d: dict, pex_dir: Path, corner: str, cells: list[str]):
     t2 = t1 + ramp + settle
     t_end = t2 + ramp + settle
     lines = [f"* wicktap limits: transitions at (max_transition, max_capacitance), {corner}",
-             f".lib {MODELS} {corner[:2]}", f".temp {temp:g}", f"Vdd vdd 0 {vdd:g}",
+             *model_section(corner[:2]), f".temp {temp:g}", f"Vdd vdd 0 {vdd:g}",
              f"Vhold hold 0 pwl(0 1 {t1}n 1 {t1 + 0.001}n 0)", ".model limsw sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
     meas, used = [], []
     for cell in cells:
@@ -258,7 +263,7 @@ def sim_deck(d: dict, pex_dir: Path, corner: str, cells: list[str]):
                     meas.append((f"{edge[0]}{k}", cell, pin, rel, edge, load, float(char.interp2(i1, i2, v, max_tr, load))))
                 used.append(cell)
     head = [".option klu"] + [f".include {pex_dir / c / f'{c}_rc.spice'}" for c in sorted(set(used))]
-    ctl = [".control", "set noaskquit", f"tran {0.001:g}n {t_end:.6g}n 0 0.01n"]
+    ctl = [".control", "set noaskquit", f"tran {0.001:g}n {t_end:.6g}n 0 {TMAX_NS:g}n"]
     lo, hi = 0.2 * vdd, 0.8 * vdd
     for name, cell, pin, rel, edge, load, _ in meas:
         node = f"y{name[1:]}"

@@ -34,7 +34,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Check, KIT_GDS, MODELS, has_marker, pex_cells, run_magic, run_ngspice, tcl_str  # noqa: E402
+from flowlib import Check, KIT_GDS, has_marker, model_section, pex_cells, run_magic, run_ngspice, tcl_str  # noqa: E402
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
 DV = 0.1
@@ -120,7 +120,7 @@ def spice_deck(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[s
     temp, vdd = CORNERS[corner]
     wd.mkdir(parents=True, exist_ok=True)
     names = sorted(nets)
-    deck = [f"* decap charge/leakage, corner {corner}", f".lib {MODELS} {corner}", f".temp {temp}"]
+    deck = [f"* decap charge/leakage, corner {corner}", *model_section(corner), f".temp {temp}"]
     for n in names:
         txt = nets[n].read_text()
         deck.append(txt)

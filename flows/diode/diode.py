@@ -36,7 +36,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Check, MODELS, pex_cells, run_ngspice  # noqa: E402
+from flowlib import Check, model_section, pex_cells, run_ngspice  # noqa: E402
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
 IF = 1e-3
@@ -98,7 +98,7 @@ def spice(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[str, f
     temp, vdd = CORNERS[corner]
     wd.mkdir(parents=True, exist_ok=True)
     names = sorted(nets)
-    deck = [f"* antenna diodes: leakage, forward, pin C; corner {corner}", f".lib {MODELS} {corner}",
+    deck = [f"* antenna diodes: leakage, forward, pin C; corner {corner}", *model_section(corner),
             f".temp {temp}", f"Vdd vdd 0 dc {vdd}"]
     for n in names:
         deck.append(ngspice_units(nets[n].read_text()))

@@ -166,6 +166,43 @@ def run(cmd: list[str], log_path: Path, cwd: Path | None = None, env: dict | Non
     return RunResult(rc, dt, log_path.read_text(errors="replace"), log_path)
 
 
+class ModelSectionError(Exception):
+    """The kit's model library has no such section, or one this reader does not know."""
+
+
+def model_section(corner: str, lib: Path = MODELS) -> list[str]:
+    """The lines of the kit's `.lib <lib> <corner>` section as a deck's own lines: its .param
+    lines as written and its .include lines with the file's absolute path. Every bench loads its
+    models through here, never with `.lib`: ngspice reads the files of every section of a .lib
+    file (all 19 corners) before it takes the one named, 6.6 s of CPU per launch here against
+    0.26 s for the section's own includes, with the same models and the same results (measured:
+    an op, and a characterization run whose tables came out byte-identical). `make test` runs
+    the `.lib` deck and this one side by side at every corner the flows use (flows/lib/models_same.py)."""
+    base = Path(lib).parent
+    lines, inside = [], False
+    for raw in Path(lib).read_text().splitlines():
+        words = raw.split()
+        if words[:1] == [".lib"] and len(words) == 2:
+            inside = words[1] == corner
+            continue
+        if not inside:
+            continue
+        if words[:1] == [".endl"]:
+            return lines
+        if not words or raw.startswith("*"):
+            continue
+        if words[0] == ".param":
+            lines.append(raw.strip())
+        elif words[0] == ".include" and len(words) == 2:
+            path = base / words[1].strip("\"'")
+            if not path.is_file():
+                raise ModelSectionError(f"{lib} section {corner}: {path} not found")
+            lines.append(f".include {path}")
+        else:
+            raise ModelSectionError(f"{lib} section {corner}: unexpected line '{raw.strip()}'")
+    raise ModelSectionError(f"{lib}: no section '{corner}'" + (" (not ended by .endl)" if inside else ""))
+
+
 def write_spiceinit(workdir: Path) -> Path:
     """<workdir>/.spiceinit for an ngspice run with cwd=workdir: the PDK's settings (SPINIT:
     ngbehavior=hsa, which the sky130 models are written for) and one thread per run.

@@ -34,7 +34,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "lib"))
-from flowlib import KIT_GDS, MODELS, PDK, REPO, pex_cells, pool_map, run, run_ngspice, sensitize  # noqa: E402
+from flowlib import KIT_GDS, PDK, REPO, model_section, pex_cells, pool_map, run, run_ngspice, sensitize  # noqa: E402
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
 SWING = 0.10                 # settled Y within 10 % of VDD from its rail
@@ -179,7 +179,7 @@ def func_corner(corner: str, nets: dict[str, Path], cells: list[str], mods: dict
     nmax = max(len(mods[c]["inputs"]) for c in cells)
     tstop = STEP * 2 ** nmax
     deck = [f"* wicktap logic cells, all input combinations, {profile} {corner} {temp}C VDD={vdd}",
-            f".lib {MODELS} {corner}", f".temp {temp}", f"Vdd vdd 0 {vdd}"]
+            *model_section(corner), f".temp {temp}", f"Vdd vdd 0 {vdd}"]
     probes, errs = [], []
     for i, c in enumerate(cells):
         tag = f"{c}__rc"
@@ -284,7 +284,7 @@ def timing_deck(jobs: list[dict], corner: str, wd: Path, name: str) -> dict[str,
     wd.mkdir(parents=True, exist_ok=True)
     deck = [f"* wicktap logic timing bench {name}: {corner} {temp}C VDD={vdd}, ideal ramp "
             f"{RAMP * 1e12:.1f} ps 0-100 % ({SLEW * 1e12:.1f} ps 20-80 %)",
-            f".lib {MODELS} {corner}", f".temp {temp}", f"Vdd vdd 0 {vdd}"]
+            *model_section(corner), f".temp {temp}", f"Vdd vdd 0 {vdd}"]
     seen = {}
     vecs = []
     for i, j in enumerate(jobs):

@@ -20,7 +20,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Check, MODELS, run_ngspice  # noqa: E402
+from flowlib import Check, model_section, run_ngspice  # noqa: E402
 from pex import netlists  # noqa: E402  (flows/spice/pex.py: where it writes them)
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}     # name: (temp C, VDD)
@@ -50,7 +50,7 @@ def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
     cells = [c for c in Path(cells_txt).read_text().split() if "__tiehi_" in c or "__tielo_" in c]
     chk = Check("spice", "ngspice", corner, profile)
     deck = [f"* wicktap tie cells DC, corner {corner} {temp}C VDD={vdd}, load {ILOAD*1e6:g} uA",
-            f".lib {MODELS} {corner}", f".temp {temp}", f"Vdd vpwr 0 {vdd}"]
+            *model_section(corner), f".temp {temp}", f"Vdd vpwr 0 {vdd}"]
     probes, missing = [], []
     for cell in cells:
         c_net, rc_net = netlists(pexdir, cell)
