@@ -69,13 +69,15 @@ T0 = 0.1                                             # ns, first edge starts
 # entry; delays and transitions with a 1 ps floor, energies 1 fJ):
 #   * 300 steps: within 2.5 % (the small-load transitions of the smallest slews, ~9 ps); 150 moved
 #     those by up to 6.1 %, 100 with `.option trtol=1` by 7.6 %: so 300 at load indices 0 and 1;
-#   * at load indices 2, 3 and 4 the output edges are slower against the window: 150 steps with
-#     MAX_STEP_NS 0.04 kept them within 1.8 / 1.3 / 0.8 %, so no entry moved further from the
-#     reference than 300 steps and MAX_STEP_NS 0.02 had it, at 26 % fewer solver iterations
-#     (100 steps at index 3 and 75 at index 4 reached 2.7 %);
-#   * the off-grid check point keeps 300 (the independent bench reads it against a 2 % aim).
+#   * at load indices 3 and 4 the output edges are slow against the window: 150 steps with
+#     MAX_STEP_NS 0.04 kept them within 1.3 / 0.8 % (1.7 / 0.5 % at ss against its own reference);
+#     index 2 at 150 moved by 1.8 % and the off-grid check's worst from 6.1 to 7.0 % (6.5 % with
+#     these counts), so it keeps 300. These counts take 17.5 % fewer solver iterations than 300
+#     everywhere with a 0.02 ns cap;
+#   * the off-grid check point keeps 300 (the tables are judged against its re-simulation: 10 %
+#     limit, 2 % aim).
 # CHAR_TSTEPS (one count for every point) is there for the reference runs of that measurement.
-TSTEPS_BY_LOAD = (300, 300, 150, 150, 150)   # by load index
+TSTEPS_BY_LOAD = (300, 300, 300, 150, 150)   # by load index
 TSTEPS_CHECK = 300                           # the off-grid check point
 MAX_STEP_NS = 0.04
 TSTEPS_ALL = os.environ.get("CHAR_TSTEPS")

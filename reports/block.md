@@ -32,26 +32,26 @@ and ss with OpenRCX parasitics.
 |---|---|---|
 | Liberty (tt) | `wicktap__tt_025C_1v80.lib` | `wicktap__tt_025C_1v80.lib` |
 | core area um^2 | 4294.1 | 4754.6 |
-| cell area um^2 / utilization % | 1943 / 45 | 2168 / 46 |
-| routed wirelength um | 4580 | 4789 |
+| cell area um^2 / utilization % | 1943 / 45 | 2171 / 46 |
+| routed wirelength um | 4580 | 4996 |
 | detailed-route violations | 0 | 0 |
 | antenna violations after repair (check_antennas nets / pins) | 0 / 0 | 0 / 0 |
 | antenna diodes inserted by repair_antennas (diode; global-route violations found) | 0 (wicktap__diode_1; 0) | 0 (wicktap__diode_1; 0) |
-| dynamic power W (tt, OpenSTA default activity, 10 ns clock) | 0.00016552 | 0.00016775 |
-| switched capacitance per cycle pF | 0.5109 | 0.5177 |
-| insert_decap target pF (10 x switched) | 5.1087 | 5.1773 |
-| decaps placed by insert_decap / their C pF (count x published C) | 131 / 5.10119 | 160 / 5.17347 |
-| worst static IR drop on VPWR before / after insert_decap V | 3.28e-05 / 3.28e-05 | 5.76e-05 / 5.75e-05 |
-| worst setup slack tt / ss ns | 5.5727 / 4.2266 | 5.5499 / 4.1285 |
-| worst hold slack tt / ss ns | 0.4295 / 0.8439 | 0.4283 / 0.8380 |
-| instances | 687 | 711 |
-| routing vias (single-cut / total) | 1694 / 1694 | 1708 / 1708 |
+| dynamic power W (tt, OpenSTA default activity, 10 ns clock) | 0.00016552 | 0.00016852 |
+| switched capacitance per cycle pF | 0.5109 | 0.5201 |
+| insert_decap target pF (10 x switched) | 5.1087 | 5.2013 |
+| decaps placed by insert_decap / their C pF (count x published C) | 131 / 5.10119 | 158 / 5.19978 |
+| worst static IR drop on VPWR before / after insert_decap V | 3.28e-05 / 3.28e-05 | 3.28e-05 / 3.28e-05 |
+| worst setup slack tt / ss ns | 5.5730 / 4.2276 | 5.6461 / 4.2755 |
+| worst hold slack tt / ss ns | 0.4295 / 0.8439 | 0.4313 / 0.8418 |
+| instances | 687 | 702 |
+| routing vias (single-cut / total) | 1694 / 1694 | 1697 / 1697 |
 | PDN vias (single-cut / total) | 0 / 150 | 0 / 195 |
-| cell-internal single contacts (non-rail), summed over instances | 3246 | 815 |
-| cell rail single mcons, summed | 166 | 172 |
+| cell-internal single contacts (non-rail), summed over instances | 3246 | 802 |
+| cell rail single mcons, summed | 166 | 168 |
 | wicktap cells absent from the block | none | none |
-| flow wall time s (2 threads) | 87.7 | 103.6 |
-| flow CPU time s, its tools' user + sys (of it place and route) | 94.1 (67.1) | 111.2 (82.7) |
+| flow wall time s (2 threads) | 68.3 | 225.3 |
+| flow CPU time s, its tools' user + sys (of it place and route) | 74.5 (52.0) | 239.7 (214.5) |
 
 ## Checks
 
@@ -74,17 +74,17 @@ The list passed to `insert_decap -cells` is the published file as it is (`lib/<p
 
 | cell | minimum: published pF | minimum: count | minimum: C pF | relaxed: published pF | relaxed: count | relaxed: C pF |
 |---|---|---|---|---|---|---|
-| wicktap__decap_12 | 0.06363 | 37 | 2.35431 | 0.05767 | 47 | 2.71049 |
-| wicktap__decap_11 | 0.05753 | 6 | 0.34518 | 0.05171 | 6 | 0.31026 |
-| wicktap__decap_10 | 0.05141 | 5 | 0.25705 | 0.04576 | 7 | 0.32032 |
-| wicktap__decap_9 | 0.04529 | 11 | 0.49819 | 0.03980 | 11 | 0.43780 |
-| wicktap__decap_8 | 0.03917 | 10 | 0.39170 | 0.03385 | 7 | 0.23695 |
-| wicktap__decap_7 | 0.03305 | 13 | 0.42965 | 0.02824 | 8 | 0.22592 |
-| wicktap__decap_6 | 0.02693 | 7 | 0.18851 | 0.02285 | 12 | 0.27420 |
-| wicktap__decap_5 | 0.02083 | 15 | 0.31245 | 0.01745 | 15 | 0.26175 |
-| wicktap__decap_4 | 0.01473 | 15 | 0.22095 | 0.01204 | 17 | 0.20468 |
-| wicktap__decap_3 | 0.00860 | 12 | 0.10320 | 0.00637 | 30 | 0.19110 |
-| total |  | 131 | 5.10119 |  | 160 | 5.17347 |
+| wicktap__decap_12 | 0.06363 | 37 | 2.35431 | 0.05767 | 41 | 2.36447 |
+| wicktap__decap_11 | 0.05753 | 6 | 0.34518 | 0.05171 | 8 | 0.41368 |
+| wicktap__decap_10 | 0.05141 | 5 | 0.25705 | 0.04576 | 14 | 0.64064 |
+| wicktap__decap_9 | 0.04529 | 11 | 0.49819 | 0.03980 | 6 | 0.23880 |
+| wicktap__decap_8 | 0.03917 | 10 | 0.39170 | 0.03385 | 13 | 0.44005 |
+| wicktap__decap_7 | 0.03305 | 13 | 0.42965 | 0.02824 | 10 | 0.28240 |
+| wicktap__decap_6 | 0.02693 | 7 | 0.18851 | 0.02285 | 8 | 0.18280 |
+| wicktap__decap_5 | 0.02083 | 15 | 0.31245 | 0.01745 | 18 | 0.31410 |
+| wicktap__decap_4 | 0.01473 | 15 | 0.22095 | 0.01204 | 12 | 0.14448 |
+| wicktap__decap_3 | 0.00860 | 12 | 0.10320 | 0.00637 | 28 | 0.17836 |
+| total |  | 131 | 5.10119 |  | 158 | 5.19978 |
 
 The IR drop is OpenROAD's static analysis (`analyze_power_grid`): a decap draws no DC current, so it
 cannot lower that figure; it is shown because it steers insert_decap (the gaps nearest the worst
@@ -97,37 +97,37 @@ All instances per master: insert_decap's decaps and the filler pass's together.
 | cell | minimum | relaxed |
 |---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | 24 | 24 |
-| wicktap__aoi21_1 | 29 | 45 |
+| wicktap__aoi21_1 | 29 | 42 |
 | wicktap__aoi21_2 | 1 | 1 |
 | wicktap__aoi21_4 | 1 | 1 |
-| wicktap__decap_10 | 6 | 13 |
-| wicktap__decap_11 | 8 | 8 |
-| wicktap__decap_12 | 76 | 87 |
-| wicktap__decap_3 | 21 | 38 |
-| wicktap__decap_4 | 18 | 21 |
-| wicktap__decap_5 | 21 | 25 |
-| wicktap__decap_6 | 9 | 16 |
-| wicktap__decap_7 | 15 | 10 |
-| wicktap__decap_8 | 16 | 9 |
-| wicktap__decap_9 | 15 | 14 |
+| wicktap__decap_10 | 6 | 19 |
+| wicktap__decap_11 | 8 | 11 |
+| wicktap__decap_12 | 76 | 83 |
+| wicktap__decap_3 | 21 | 30 |
+| wicktap__decap_4 | 18 | 17 |
+| wicktap__decap_5 | 21 | 27 |
+| wicktap__decap_6 | 9 | 11 |
+| wicktap__decap_7 | 15 | 12 |
+| wicktap__decap_8 | 16 | 13 |
+| wicktap__decap_9 | 15 | 11 |
 | wicktap__diode_1 | 4 | 4 |
 | wicktap__diode_2 | 3 | 3 |
 | wicktap__diode_4 | 3 | 3 |
 | wicktap__diode_8 | 3 | 3 |
-| wicktap__fill_1 | 31 | 32 |
-| wicktap__fill_2 | 39 | 33 |
-| wicktap__fill_4 | 2 | 3 |
+| wicktap__fill_1 | 31 | 30 |
+| wicktap__fill_2 | 39 | 29 |
+| wicktap__fill_4 | 2 | 4 |
 | wicktap__fill_8 | 5 | 1 |
-| wicktap__inv_1 | 48 | 54 |
+| wicktap__inv_1 | 48 | 55 |
 | wicktap__inv_2 | 1 | 1 |
 | wicktap__inv_4 | 1 | 1 |
-| wicktap__nand2_1 | 60 | 44 |
+| wicktap__nand2_1 | 60 | 46 |
 | wicktap__nand2_2 | 1 | 1 |
 | wicktap__nand2_4 | 1 | 1 |
-| wicktap__nor2_1 | 93 | 74 |
+| wicktap__nor2_1 | 93 | 80 |
 | wicktap__nor2_2 | 1 | 1 |
 | wicktap__nor2_4 | 1 | 1 |
-| wicktap__oai21_1 | 23 | 28 |
+| wicktap__oai21_1 | 23 | 25 |
 | wicktap__oai21_2 | 1 | 1 |
 | wicktap__oai21_4 | 1 | 1 |
 | wicktap__spare_1 | 1 | 1 |

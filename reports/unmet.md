@@ -75,11 +75,11 @@ Measured only by `make test`, so read from its run folder (`BUILD/...`, given wi
 | decap.c_area.relaxed | wicktap__decap_3 | relaxed | tt | 0.943 | >= 1.0 | x kit | reports/decap-sizing.md |
 | diode.kit_bench.tt | sky130_fd_sc_hd__diode_2 | relaxed | tt | 1.1002 (0.966 fF / 0.878 fF (sky130_fd_sc_hd__tt_025C_1v80.lib)) | in 0.9..1.1 | x kit Liberty | reports/diode.md |
 | diode.kit_bench.tt | sky130_fd_sc_hd__diode_2 | minimum | tt | 1.1002 (0.966 fF / 0.878 fF (sky130_fd_sc_hd__tt_025C_1v80.lib)) | in 0.9..1.1 | x kit Liberty | reports/diode.md |
-| char.offgrid.aim | wicktap__inv_1 | relaxed | tt_025C_1v80 | 6.1 (wicktap__inv_1 A→Y fall_transition (slew 0.08 ns, load 0.01 pF): sim 56.6 ps, table 60.1 ps, 6.1 %) | <= 2 | % | reports/char.md |
-| char.offgrid.aim | wicktap__inv_4 | relaxed | ss_100C_1v60 | 4.2 (wicktap__inv_4 A→Y fall_transition (slew 0.08 ns, load 0.04 pF): sim 81.8 ps, table 85.2 ps, 4.2 %) | <= 2 | % | reports/char.md |
-| char.offgrid.aim | wicktap__inv_1 | relaxed | ff_n40C_1v95 | 6.7 (wicktap__inv_1 A→Y cell_fall (slew 0.08 ns, load 0.01 pF): sim 57.7 ps, table 53.8 ps, 6.7 %) | <= 2 | % | reports/char.md |
-| char.offgrid.aim | wicktap__inv_1 | minimum | tt_025C_1v80 | 6.0 (wicktap__inv_1 A→Y fall_transition (slew 0.08 ns, load 0.01 pF): sim 58.9 ps, table 62.4 ps, 6.0 %) | <= 2 | % | reports/char.md |
-| char.offgrid.aim | wicktap__inv_2 | minimum | ss_100C_1v60 | 4.3 (wicktap__inv_2 A→Y fall_transition (slew 0.08 ns, load 0.02 pF): sim 82.1 ps, table 85.6 ps, 4.3 %) | <= 2 | % | reports/char.md |
+| char.offgrid.aim | wicktap__inv_1 | relaxed | tt_025C_1v80 | 6.5 (wicktap__inv_1 A→Y fall_transition (slew 0.08 ns, load 0.01 pF): sim 56.6 ps, table 60.3 ps, 6.5 %) | <= 2 | % | reports/char.md |
+| char.offgrid.aim | wicktap__inv_1 | relaxed | ss_100C_1v60 | 4.7 (wicktap__inv_1 A→Y fall_transition (slew 0.08 ns, load 0.01 pF): sim 81.5 ps, table 85.3 ps, 4.7 %) | <= 2 | % | reports/char.md |
+| char.offgrid.aim | wicktap__inv_1 | relaxed | ff_n40C_1v95 | 6.9 (wicktap__inv_1 A→Y cell_fall (slew 0.08 ns, load 0.01 pF): sim 57.7 ps, table 53.7 ps, 6.9 %) | <= 2 | % | reports/char.md |
+| char.offgrid.aim | wicktap__inv_1 | minimum | tt_025C_1v80 | 6.3 (wicktap__inv_1 A→Y fall_transition (slew 0.08 ns, load 0.01 pF): sim 58.9 ps, table 62.6 ps, 6.3 %) | <= 2 | % | reports/char.md |
+| char.offgrid.aim | wicktap__inv_2 | minimum | ss_100C_1v60 | 4.6 (wicktap__inv_2 A→Y fall_transition (slew 0.08 ns, load 0.02 pF): sim 82.1 ps, table 85.9 ps, 4.6 %) | <= 2 | % | reports/char.md |
 | char.offgrid.aim | wicktap__inv_2 | minimum | ff_n40C_1v95 | 6.7 (wicktap__inv_2 A→Y cell_fall (slew 0.08 ns, load 0.02 pF): sim 59.2 ps, table 55.2 ps, 6.7 %) | <= 2 | % | reports/char.md |
 
 ## Every target
@@ -107,8 +107,8 @@ Figures judged, how many meet, and the one nearest to its limit or furthest past
 | diode.c_area | DIODE pin capacitance per junction area | >= 1.0 | fF/um^2 | 16 | 16 | 0 | 1.324 (wicktap__diode_8, minimum, tt) | issue 4 "DIODE pin capacitance from our own simulation" (limit stated in diode.md) |
 | diode.kit_bench.tt | the kit's diode_2 DIODE capacitance on our bench against the kit's own tt Liberty | in 0.9..1.1 | x kit Liberty | 2 | 0 | 2 | 1.1002 (sky130_fd_sc_hd__diode_2, relaxed, tt) | issue 4 "compared with the kit's diode_2 (0.878 fF at tt)"; capacitances within 10 % (issue 14) |
 | diode.kit_bench.ss | the kit's diode_2 DIODE capacitance on our bench against the kit's own ss Liberty | in 0.9..1.1 | x kit Liberty | 2 | 2 | 0 | 1.092 (sky130_fd_sc_hd__diode_2, relaxed, ss) | issue 4 (the kit's diode_2 beside ours); capacitances within 10 % (issue 14) |
-| char.offgrid.limit | Liberty table against an off-grid re-simulation, worst value | <= 10 | % | 6 | 6 | 0 | 6.7 (wicktap__inv_1, relaxed, ff_n40C_1v95) | issue 6 "must match the table within 10 %" |
-| char.offgrid.aim | Liberty table against an off-grid re-simulation, worst value | <= 2 | % | 6 | 0 | 6 | 6.7 (wicktap__inv_1, relaxed, ff_n40C_1v95) | issue 6 "we aim for 2 %; report the worst" |
+| char.offgrid.limit | Liberty table against an off-grid re-simulation, worst value | <= 10 | % | 6 | 6 | 0 | 6.9 (wicktap__inv_1, relaxed, ff_n40C_1v95) | issue 6 "must match the table within 10 %" |
+| char.offgrid.aim | Liberty table against an off-grid re-simulation, worst value | <= 2 | % | 6 | 0 | 6 | 6.9 (wicktap__inv_1, relaxed, ff_n40C_1v95) | issue 6 "we aim for 2 %; report the worst" |
 | tie.level.tt | tie output level at 10 uA: margin to 5 % of VDD from its rail, extracted C and RC netlists | >= 0 | mV | 16 | 16 | 0 | 32.4 (wicktap__tiehi_1 (rc), minimum, tt) | issue 2 "tie-hi and tie-lo DC output levels ... each within a stated margin of its rail" |
 | tie.level.ss | tie output level at 10 uA: margin to 5 % of VDD from its rail, extracted C and RC netlists | >= 0 | mV | 16 | 16 | 0 | 5.4 (wicktap__tiehi_1 (rc), minimum, ss) | issue 2 "tie-hi and tie-lo DC output levels ... each within a stated margin of its rail" |
 

@@ -26,12 +26,12 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 123.0 / 131.9 | 62.3 / 63.9 | 130.4 / 143.7 | 53.5 / 55.8 | 22.20 / 21.86 | -15.93 / -16.20 |
-| ss_100C_1v60 | A→Y | 162.3 / 172.2 | 86.9 / 88.4 | 176.3 / 190.3 | 79.1 / 81.3 | 17.75 / 17.45 | -12.40 / -12.63 |
+| tt_025C_1v80 | A→Y | 122.9 / 131.8 | 62.2 / 63.8 | 130.4 / 143.7 | 53.7 / 56.0 | 22.21 / 21.86 | -15.93 / -16.20 |
+| ss_100C_1v60 | A→Y | 161.8 / 171.7 | 86.7 / 88.2 | 176.3 / 190.3 | 79.4 / 81.4 | 17.75 / 17.45 | -12.40 / -12.63 |
 
 ![delay vs load](wicktap__inv_1_delay.png)
 
-Delay A→Y (ps, 0…651) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
+Delay A→Y (ps, 0…650) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
 
 ## Leakage
 

@@ -29,14 +29,14 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 132.4 / 135.2 | 94.9 / 94.4 | 141.1 / 146.6 | 94.8 / 95.2 | 23.78 / 22.87 | -14.04 / -14.63 |
-| tt_025C_1v80 | B→Y | 142.2 / 145.7 | 98.3 / 98.2 | 150.5 / 156.4 | 94.3 / 94.7 | 26.30 / 25.39 | -13.99 / -14.58 |
-| ss_100C_1v60 | A→Y | 175.7 / 177.7 | 146.1 / 144.1 | 191.5 / 195.9 | 154.1 / 152.5 | 19.00 / 18.25 | -10.77 / -11.27 |
-| ss_100C_1v60 | B→Y | 188.9 / 191.8 | 153.7 / 151.9 | 203.8 / 208.4 | 154.0 / 152.4 | 21.00 / 20.24 | -10.74 / -11.24 |
+| tt_025C_1v80 | A→Y | 132.3 / 135.1 | 94.8 / 94.3 | 141.1 / 146.6 | 94.8 / 95.3 | 23.79 / 22.88 | -14.04 / -14.63 |
+| tt_025C_1v80 | B→Y | 142.1 / 145.6 | 98.3 / 98.1 | 150.5 / 156.4 | 94.4 / 94.8 | 26.31 / 25.39 | -13.99 / -14.58 |
+| ss_100C_1v60 | A→Y | 175.2 / 177.3 | 146.0 / 143.9 | 191.6 / 196.0 | 154.2 / 152.7 | 19.00 / 18.25 | -10.77 / -11.27 |
+| ss_100C_1v60 | B→Y | 188.4 / 191.3 | 153.5 / 151.8 | 203.9 / 208.5 | 154.0 / 152.4 | 21.00 / 20.24 | -10.74 / -11.24 |
 
 ![delay vs load](wicktap__nand2_1_delay.png)
 
-Delay A→Y (ps, 0…666) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
+Delay A→Y (ps, 0…665) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
 
 ## Leakage
 

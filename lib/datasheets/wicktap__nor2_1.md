@@ -29,14 +29,14 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 | corner | arc | cell_rise | cell_fall | rise_transition | fall_transition | rise_power | fall_power |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A→Y | 222.0 / 235.3 | 64.3 / 66.1 | 262.4 / 281.2 | 55.0 / 57.5 | 23.51 / 23.99 | -15.63 / -15.85 |
-| tt_025C_1v80 | B→Y | 236.5 / 251.4 | 68.7 / 70.8 | 262.4 / 281.3 | 59.2 / 62.0 | 25.47 / 25.93 | -14.41 / -14.62 |
-| ss_100C_1v60 | A→Y | 314.1 / 331.0 | 89.9 / 92.1 | 371.4 / 393.3 | 81.6 / 84.8 | 18.82 / 19.29 | -12.19 / -12.38 |
-| ss_100C_1v60 | B→Y | 334.6 / 353.2 | 96.4 / 99.0 | 371.4 / 393.4 | 88.0 / 91.4 | 20.28 / 20.74 | -11.08 / -11.27 |
+| tt_025C_1v80 | A→Y | 221.9 / 235.2 | 64.2 / 66.0 | 262.4 / 281.3 | 55.2 / 57.6 | 23.51 / 23.99 | -15.63 / -15.85 |
+| tt_025C_1v80 | B→Y | 236.5 / 251.4 | 68.6 / 70.6 | 262.5 / 281.3 | 59.3 / 62.1 | 25.47 / 25.93 | -14.41 / -14.62 |
+| ss_100C_1v60 | A→Y | 313.6 / 330.4 | 89.6 / 91.9 | 371.4 / 393.4 | 81.9 / 84.9 | 18.81 / 19.28 | -12.19 / -12.38 |
+| ss_100C_1v60 | B→Y | 334.1 / 352.7 | 96.1 / 98.7 | 371.5 / 393.4 | 88.2 / 91.7 | 20.28 / 20.74 | -11.07 / -11.27 |
 
 ![delay vs load](wicktap__nor2_1_delay.png)
 
-Delay A→Y (ps, 0…1334) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
+Delay A→Y (ps, 0…1333) against load (fF, 0…50.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
 
 ## Leakage
 

@@ -36,7 +36,7 @@ At slew 0.0531329 ns and load 9.52 fF (interpolated). Delay/transition in ps, en
 
 ![delay vs load](wicktap__nor2_4_delay.png)
 
-Delay A→Y (ps, 0…1351) against load (fF, 0…200.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
+Delay A→Y (ps, 0…1350) against load (fF, 0…200.0), slew 0.0531329 ns, relaxed: tt rise red, tt fall blue, ss rise orange, ss fall light blue; grid lines at quarters.
 
 ## Leakage
 
