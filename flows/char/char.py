@@ -41,7 +41,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from flowlib import model_section, run_ngspice  # noqa: E402
+from flowlib import model_section, pool_map, run_ngspice  # noqa: E402
 from flowlib import sensitize as flowlib_sensitize  # noqa: E402
 
 from pex import pex, ports  # noqa: E402
@@ -81,6 +81,13 @@ TSTEPS_BY_LOAD = (300, 300, 300, 150, 150)   # by load index
 TSTEPS_CHECK = 300                           # the off-grid check point
 MAX_STEP_NS = 0.04
 TSTEPS_ALL = os.environ.get("CHAR_TSTEPS")
+# The arc points are simulated in ARC_PARTS decks of the one arcs circuit, each an ngspice run of
+# its own (sim() runs them side by side on the cores it can get): a run's ~30 transients are most
+# of the characterization's time, and a part is the unit that fills a core freed by another job.
+# Every `tran` starts from the circuit as read (`destroy all` between points), so a point's
+# waveforms do not depend on the part it is in: measured, 6 points dealt into 2 decks gave
+# byte-identical raw data to one deck.
+ARC_PARTS = 3
 END = "WICKTAP-CHAR-NGSPICE-END"
 # Leakage (build(), sim()): ngspice's default gmin (1e-12 S across every junction) adds ~1.8 pA
 # per reverse-biased junction at 1.8 V, more than a small cell's devices leak at tt. The leak
@@ -204,7 +211,7 @@ def tie_time(corner: str) -> tuple[float, float]:
 
 
 def build(nets: dict[str, Path], cells: list[str], corner: str):
-    """Returns (leak deck, ties deck, arcs deck, instance list, point schedule, constant-output
+    """Returns (leak deck, ties deck, arcs decks, instance list, point schedule, constant-output
     instances).  Three circuits, each a deck with its own .control, each run by an ngspice
     process of its own (the models loaded once per circuit):
       1. every cell in every input state (DC) -> op -> per-state leakage and the level of every
@@ -322,34 +329,35 @@ def build(nets: dict[str, Path], cells: list[str], corner: str):
         ties_ctl = [".control", "set noaskquit", "set filetype=binary",
                     "save " + " ".join(f"v(r{t['n']})" for t in tf),
                     f"tran {t_max / 10:.4g}n {t_end:.6g}n 0 {t_max:.4g}n", "write ties.raw", f'echo "{END}"', ".endc"]
-    arcs_ctl = [".control", "set noaskquit", "set filetype=binary"]
     saves = []
     for m in sw:
         k = m["k"]
         saves += ([f"v(o{k})", f"vs{k}#branch"] if m["kind"] == "arc" else []) + [f"vi{k}#branch"]
-    arcs_ctl.append("save " + " ".join(saves))
-    sched = []
+    sched, point_ctl = [], []
     for n, (i, j) in enumerate(points()):
         r, w, tmax = window(corner, i, j)
         t1 = T0; t2 = T0 + r + w; t_end = t2 + r + w
+        c = []
         for m in sw:
-            arcs_ctl.append(f"alter @vi{m['k']}[pwl] = [ {pwl(t1, r, t2, vdd).replace('n', 'e-9')} ]")
+            c.append(f"alter @vi{m['k']}[pwl] = [ {pwl(t1, r, t2, vdd).replace('n', 'e-9')} ]")
             if m["kind"] == "arc":
-                arcs_ctl.append(f"alter @cl{m['k']}[capacitance] = {x_load(j) * m['x'] * 1e-12:.6g}")
-        arcs_ctl.append(f"tran {tmax / 10:.4g}n {t_end:.6g}n 0 {tmax:.4g}n")
-        arcs_ctl.append(f"write p{n}.raw")
-        arcs_ctl.append("destroy all")
+                c.append(f"alter @cl{m['k']}[capacitance] = {x_load(j) * m['x'] * 1e-12:.6g}")
+        c += [f"tran {tmax / 10:.4g}n {t_end:.6g}n 0 {tmax:.4g}n", f"write p{n}.raw", "destroy all"]
+        point_ctl.append(c)
         sched.append(dict(n=n, i=i, j=j, slew=slew_of(i), t1=t1, t2=t2, r=r, w=w, t_end=t_end))
-    arcs_ctl += ["rusage totiter traniter tranpoints totaltime", f'echo "{END}"', ".endc"]
     top = ["* wicktap characterization: leakage states (op)", *head,
            f".option gmin={LEAK_GMINS[0]:g} abstol={LEAK_ABSTOL:g}", *leak_subckts,
            f"Vh vh 0 {vdd}", *leak, *ctl, ".end"]
-    arcs_deck = ["* wicktap characterization: one instance per arc", *head, ".option klu", *subckts, f"Vh vh 0 {vdd}", *arcs,
-                 *arcs_ctl, ".end"]
+    # the points dealt round-robin into ARC_PARTS decks of the same circuit (see ARC_PARTS)
+    arcs_decks = [["* wicktap characterization: one instance per arc", *head, ".option klu", *subckts, f"Vh vh 0 {vdd}",
+                   *arcs, ".control", "set noaskquit", "set filetype=binary", "save " + " ".join(saves),
+                   *[line for c in point_ctl[part::ARC_PARTS] for line in c],
+                   "rusage totiter traniter tranpoints totaltime", f'echo "{END}"', ".endc", ".end"]
+                  for part in range(min(ARC_PARTS, len(point_ctl)))]
     ties_deck = ["* wicktap characterization: constant outputs held at the opposite rail, then let go", *head, ".option klu",
                  *subckts, f"Vh vh 0 {vdd}", ".model wtswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12",
                  f"Vhold hold 0 pwl(0 1 {TIE_RELEASE}n 1 {TIE_RELEASE + 0.001:.6g}n 0)", *ties, *ties_ctl, ".end"]
-    return top, ties_deck if tf else None, arcs_deck, lk, sw, sched, tf
+    return top, ties_deck if tf else None, arcs_decks, lk, sw, sched, tf
 
 
 def read_raw(path: Path):
@@ -456,14 +464,18 @@ def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
     cw.mkdir(parents=True)
     top, ties, arcs, lk, sw, sched, tf = build(nets, chars, corner)
     t0 = time.monotonic()
-    logs = {}
-    for name, deck in (("leak", top), ("ties", ties), ("arcs", arcs)):
-        if deck is None:
-            continue
-        (cw / f"{name}.sp").write_text("\n".join(deck) + "\n")
-        logs[name] = run_ngspice(cw / f"{name}.sp", cw / f"{name}.log").log
-        if END not in logs[name]:
-            raise SystemExit(f"CHAR ngspice {corner} {name} circuit did not finish, see {cw}/{name}.log")
+    # every circuit in a folder of its own (its .spiceinit, its raw files), the arcs parts first
+    # (the longest); up to all at a time, each beyond this job's own core on a core taken from
+    # make's jobserver (flowlib.pool_map): the same waveforms as one after the other
+    runs = [(f"arcs{k}", d) for k, d in enumerate(arcs)] + [("leak", top)] + ([("ties", ties)] if ties else [])
+    for name, deck in runs:
+        (cw / name).mkdir()
+        (cw / name / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    results = pool_map(lambda nd: run_ngspice(cw / nd[0] / f"{nd[0]}.sp", cw / nd[0] / f"{nd[0]}.log").log, runs, len(runs))
+    logs = dict(zip((name for name, _ in runs), results))
+    for name, log in logs.items():
+        if END not in log:
+            raise SystemExit(f"CHAR ngspice {corner} {name} circuit did not finish, see {cw}/{name}/{name}.log")
     t_sim = time.monotonic() - t0
     leak_log = logs["leak"]
     if "source stepping failed" in leak_log:
@@ -489,14 +501,14 @@ def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
             raise SystemExit(f"CHAR ngspice {corner}: {cell} {pin} open-pin level {v} V, not {int(high)}")
     rec = {}
     if tf:
-        f = cw / "ties.raw"
+        f = cw / "ties" / "ties.raw"
         if not f.exists():
             raise SystemExit(f"CHAR ngspice {corner}: {f} missing")
         rec = recovery(read_raw(f), tf, corner)
         f.unlink()
     meas = {}
     for p in sched:
-        f = cw / f"p{p['n']}.raw"
+        f = cw / f"arcs{p['n'] % len(arcs)}" / f"p{p['n']}.raw"
         if not f.exists():
             raise SystemExit(f"CHAR ngspice {corner}: {f} missing")
         meas[p["n"]] = measure(read_raw(f), sw, p, corner, leak_a)
@@ -529,7 +541,7 @@ def sim(gds, cells_txt, profile, corner, workdir, out_tsv) -> int:
     Path(out_tsv).write_text("\n".join(L) + "\n")
     narc = sum(1 for m in sw if m["kind"] == "arc")
     wall = time.monotonic() - t_start
-    stats = (f"profile={profile} corner={corner} ngspice_launches={len(logs)} circuits={len(logs)} arcs={narc} "
+    stats = (f"profile={profile} corner={corner} ngspice_launches={len(logs)} circuits={2 + bool(tf)} arcs={narc} "
              f"grid_points={narc * (len(sched) - 1)} transients={len(sched) + bool(tf)} check_points={narc} leak_states={len(lk)} "
              f"tie_points={len(tf)} "
              f"pex_s={t_pex:.1f} ngspice_s={t_sim:.1f} wall_s={wall:.1f}")

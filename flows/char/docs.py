@@ -470,11 +470,12 @@ def main(build, redundancy_md, *profiles) -> int:
          "net's total differs (measured below, *Figures fixed at their source*).",
          f"* Grid: input slew {', '.join(f'{s:g}' for s in char.SLEWS)} ns (20–80 %) × load "
          f"{', '.join(f'{l:g}' for l in char.LOADS_X1)} pF per unit drive (×1/×2/×4), the same at every corner.",
-         "* Batched: per (profile, corner) three circuits, each loaded once by an ngspice process of its own — every "
+         "* Batched: per (profile, corner) three circuits, each loaded by ngspice processes of its own — every "
          "cell in every input state (`op` → per-state leakage), every constant output at every tie load (one "
          "transient) and one instance per timing arc; the arc circuit is re-simulated "
          f"for all {len(char.SLEWS) * len(char.LOADS_X1)} table points plus one off-grid point with `alter` of the ramps and loads (each point "
-         "its own short transient and time step). Runs go CHAR_JOBS at a time, one core each (`num_threads=1`).",
+         f"its own short transient and time step), the points dealt into {char.ARC_PARTS} decks run side by side. "
+         "Runs go CHAR_JOBS at a time, their decks on the cores free, one core each (`num_threads=1`).",
          "* Delay 50 %→50 %, slew 20–80 %, input ramp over slew/0.6 (the kit's `ramp` driver); internal energy "
          "per output edge = supply energy over the edge − leakage − ½·C_load·VDD² (the kit's convention: "
          "negative fall power); input capacitance = charge from the input source over its edge / VDD at "
@@ -509,8 +510,8 @@ def main(build, redundancy_md, *profiles) -> int:
                      f"{st.get('tie_points', '?')} | {st.get('ngspice_s', '?')} | {st.get('wall_s', '?')} |")
     tot = build / "char" / "run_all.wall"
     if tot.exists():
-        R.append(f"\nWhole flow (Magic, then per profile and corner the leak, ties and arcs circuits, each an ngspice "
-                 f"launch of its own, CHAR_JOBS runs at a time; then `wicktap liberty`): {tot.read_text().strip()} s wall "
+        R.append(f"\nWhole flow (Magic, then per profile and corner the leak, ties and {char.ARC_PARTS} arcs decks, each an "
+                 f"ngspice launch of its own, CHAR_JOBS runs at a time; then `wicktap liberty`): {tot.read_text().strip()} s wall "
                  "(where the CI's time goes: reports/ci-time.md).")
     R += ["", "## Off-grid check (CI)", "",
           f"Every arc re-simulated at slew {char.CHECK_SLEW} ns and load {char.CHECK_LOAD_X1} pF × drive (between grid "
