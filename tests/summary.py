@@ -29,6 +29,7 @@ REPO = Path(__file__).resolve().parents[1]
 EXPECTED_CHECKS = REPO / "tests/expected-checks.txt"
 EXPECTED_UNIT = REPO / "tests/expected-unit-tests.txt"
 UNMET = REPO / "reports/unmet.md"
+GATES = REPO / "docs/gates.tsv"
 
 # cargo's headers name the test binary; libtest's lines name the test.
 RUNNING = re.compile(r"^\s*Running (?:unittests )?(\S+) \(.*/deps/([A-Za-z0-9_]+)-[0-9a-f]+\)")
@@ -133,6 +134,12 @@ def main() -> int:
             failed += 1
             out.append(f"  FAIL {rc_file.stem}: make exited {rc or '(no status)'}")
 
+    # numeric gates: each row's just-past case (a recorded catch) and just-inside case (a pass)
+    rows, gate_fail = gate_table(GATES, results, set(expected))
+    failed += len(gate_fail)
+    out += ["", f"== numeric gates ({GATES.relative_to(REPO)}: a case just past each limit must fail, "
+            "one just inside must pass) =="] + rows + [f"  {f}" for f in gate_fail]
+
     out += ["", f"== figures not yet met ({unmet}) =="]
     out += unmet.read_text().rstrip("\n").splitlines() if unmet.exists() else [f"MISSING {unmet}"]
     if not unmet.exists():
@@ -143,6 +150,29 @@ def main() -> int:
     out.append(f"total: {passed} passed, {failed} failed")
     print("\n".join(out))
     return 0 if failed == 0 and passed > 0 else 1
+
+
+def gate_table(path: Path, results: dict[str, str], expected: set[str]) -> tuple[list[str], list[str]]:
+    """The gate table's lines and its failures: a case not in the expected set (the row names a
+    check that does not exist), or a row without both cases. A case that ran and did not pass is
+    already a failure of the tally; here it shows as MISSED / FAILED."""
+    import csv
+    if not path.exists():
+        return [], [f"FAIL gates: {path} missing"]
+    with path.open(newline="") as f:
+        table = list(csv.DictReader(f, delimiter="\t"))
+    lines, fails = [], []
+    w = max((len(r["gate"]) + len(r["side"]) + 1 for r in table), default=0)
+    for r in table:
+        name = f"{r['gate']} {r['side']}"
+        past, inside = r.get("past_case") or "", r.get("inside_case") or ""
+        for case in (past, inside):
+            if case not in expected:
+                fails.append(f"FAIL gates: {name}: case '{case}' is not a check of tests/expected-checks.txt")
+        p = "caught" if results.get(past) == "PASS" else "MISSED"
+        i = "passes" if results.get(inside) == "PASS" else "FAILED"
+        lines.append(f"  {name:<{w}}  limit {r['limit']} {r['unit']}:  just past {p} ({past}); just inside {i} ({inside})")
+    return lines, fails
 
 
 if __name__ == "__main__":

@@ -213,7 +213,11 @@ def sim_deck(d: dict, pex_dir: Path, corner: str, cells: list[str]):
     vdd, temp = d[":library"]["nom_voltage"], d[":library"]["nom_temperature"]
     max_tr = d[":library"]["default_max_transition"]
     ramp = max_tr / 0.6                       # 20-80 % of a linear ramp = 0.6 of it
-    t1, settle = 1.0, 20.0                    # ns: first input edge, time left to each edge
+    # ns: the first input edge, and the time left after each input ramp. The transitions measured
+    # here end within ~3 ns of their ramp (at most max_transition, 1.5 ns, after a delay of the same
+    # order); measured on relaxed ss against 20 ns: 8 ns moved every one by at most 0.08 %, at 44 %
+    # less time. A window too short leaves a crossing unmeasured: an error, never a pass.
+    t1, settle = 1.0, 8.0
     t2 = t1 + ramp + settle
     t_end = t2 + ramp + settle
     lines = [f"* wicktap limits: transitions at (max_transition, max_capacitance), {corner}",
