@@ -546,8 +546,10 @@ def judge_liberty(t: dict, lib_root: Path, profiles: list[str], charmod, checked
                 elif item == "pin_max_transition":
                     for cell in (k for k in lib if not k.startswith(":") and ":" not in k):
                         for pin, a in lib[cell + ":pins"].items():
-                            if "max_transition" in a and not lib_equal(num(v, item), a["max_transition"]):
-                                fails.append(f"liberty {p} {corner} {cell} {pin} max_transition: spec {v} ns, {src} {a['max_transition']:g}")
+                            got = a.get("max_transition")
+                            if got is None or not lib_equal(num(v, item), got):
+                                fails.append(f"liberty {p} {corner} {cell} {pin} max_transition: spec {v} ns, {src} "
+                                             f"{'none' if got is None else f'{got:g}'}")
                 elif item == "max_fanout":
                     got = re.findall(r"^\s*((?:default_)?max_fanout) : ([^;]*);", text, re.M)
                     if v == "none" and got:
@@ -608,7 +610,7 @@ def check(a) -> int:
     netlist = a.netlist or a.block / a.profiles[0] / "pnr" / f"{TOP}.v"
     libs = [a.lib_root / a.profiles[0] / f"wicktap__{first}.lib", KIT_LIB / f"sky130_fd_sc_hd__{first}.lib"]
     # read every source first: an unreadable one is an ERROR before any verdict line
-    sdc_text, ins, outs = read_sdc(a.sdc, netlist, libs, a.work)
+    sdc_text, ins, outs = read_sdc(a.sdc, netlist, libs, a.work.resolve())
     charmod = load_char(a.char)
     fails = judge_sdc(sdc_rows, derate["sdc"] == "none", sdc_text, ins, outs, a.sdc.name)
     if derate["sta_scripts"] != "none":
