@@ -8,8 +8,9 @@
 # Damaged copies, each caught by the FAIL line naming the edited item and both values, each just
 # past its equality: the clock period 10.0 -> 10.001 ns, a derate added to the SDC, a Liberty's
 # default_max_transition 1.5 -> 1.499 ns (its 4th significant digit), a char.py copy with
-# LOADS_X1[0] 0.0005 -> 0.00050001 pF, an STA script timing ss with the min RC. A missing source
-# is an ERROR (exit 2, no completion marker), never a FAIL: spec-unreadable-is-error holds that.
+# LOADS_X1[0] 0.0005 -> 0.00050001 pF, an STA script timing ss with the min RC, an STA script
+# with a derate (the scripts must have none). A missing source is an ERROR (exit 2, no completion
+# marker), never a FAIL: spec-unreadable-is-error holds that.
 SPEC_DMG = $(REPORTS)/spec-damaged
 SPEC = $(PYTHON_EXE) flows/spec/spec.py check --block $(BUILD)/block --profiles $(PROFILES)
 # the block netlist OpenSTA reads the SDC on (the first profile's run)
@@ -28,6 +29,7 @@ spec:
 	@$(call record,fault-spec-liberty-max-transition-caught,rm -rf $(SPEC_DMG)/lib && for p in $(PROFILES); do mkdir -p $(SPEC_DMG)/lib/$$p && cp lib/$$p/wicktap__*.lib $(SPEC_DMG)/lib/$$p/ || exit 1; done && sed -i '$(SPEC_LIB_DAMAGE)' $(SPEC_DMG)/lib/relaxed/wicktap__ss_100C_1v60.lib && tests/expect-fail.sh '^SPEC FAIL liberty relaxed ss_100C_1v60 default_max_transition: spec 1.5 ns. relaxed/wicktap__ss_100C_1v60.lib 1.499$$' -- $(SPEC) --lib-root $(SPEC_DMG)/lib --work $(BUILD)/spec/lib,^CAUGHT)
 	@$(call record,fault-spec-char-grid-caught,sed '$(SPEC_CHAR_DAMAGE)' flows/char/char.py > $(SPEC_DMG)/char.py && tests/expect-fail.sh '^SPEC FAIL char LOADS_X1: spec 0.0005. 0.002. 0.006. 0.018. 0.05. char.py 0.00050001. 0.002' -- $(SPEC) --char $(SPEC_DMG)/char.py --work $(BUILD)/spec/char,^CAUGHT)
 	@$(call record,fault-spec-sta-ss-min-rc-caught,rm -rf $(SPEC_DMG)/block && for p in $(PROFILES); do mkdir -p $(SPEC_DMG)/block/$$p && cp $(BUILD)/block/$$p/sta_*.tcl $(SPEC_DMG)/block/$$p/ || exit 1; done && sed -E -i '$(SPEC_STA_DAMAGE)' $(SPEC_DMG)/block/minimum/sta_ss.tcl && tests/expect-fail.sh '^SPEC FAIL block_sta minimum ss rc_corner: spec [a-z]+ .*minimum/sta_ss.tcl min .pnr/block_top.min.spef.$$' -- $(PYTHON_EXE) flows/spec/spec.py check --block $(SPEC_DMG)/block --profiles $(PROFILES) --netlist $(SPEC_NETLIST) --work $(BUILD)/spec/sta,^CAUGHT)
+	@$(call record,fault-spec-sta-derate-caught,rm -rf $(SPEC_DMG)/block-derate && for p in $(PROFILES); do mkdir -p $(SPEC_DMG)/block-derate/$$p && cp $(BUILD)/block/$$p/sta_*.tcl $(SPEC_DMG)/block-derate/$$p/ || exit 1; done && sed -i '/^read_sdc /a set_timing_derate -late 1.05' $(SPEC_DMG)/block-derate/minimum/sta_tt.tcl && tests/expect-fail.sh '^SPEC FAIL derates: spec none. minimum/sta_tt.tcl set_timing_derate -late 1.05$$' -- $(PYTHON_EXE) flows/spec/spec.py check --block $(SPEC_DMG)/block-derate --profiles $(PROFILES) --netlist $(SPEC_NETLIST) --work $(BUILD)/spec/sta-derate,^CAUGHT)
 	@$(call record,spec-unreadable-is-error,out=$$($(SPEC) --lib-root $(SPEC_DMG)/no-lib --work $(BUILD)/spec/error 2>&1); rc=$$?; printf '%s\n' "$$out"; [ $$rc -eq 2 ] && grep -q '^SPEC ERROR .*no-lib/.* not found' <<<"$$out" && ! grep -q '^SPEC-CHECK-COMPLETE' <<<"$$out" && echo SPEC-ERROR-IS-ERROR,^SPEC-ERROR-IS-ERROR$$)
 
 # The max_capacitance ranges of docs/spec.md (a numeric gate per kind of output and side): a copy
