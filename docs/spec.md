@@ -77,8 +77,9 @@ by `flows/char/limits.py`):
 * a logic output's is the largest load at which its transition tables stay within
   max_transition, capped at the last table load (LOADS_X1[-1] x drive) and rounded down. The spec
   promises that every logic output drives at least the fourth table load (LOADS_X1[3] x drive)
-  at every corner: at tt and ff every logic output reaches the cap; at ss the X1..X4 logic
-  outputs stop between them;
+  at every corner. Today at ff and (but for minimum nor2_4, 0.0495 pF per unit drive) tt every
+  logic output reaches the cap; at ss the NOR2, AOI21 and OAI21 outputs stop between the two
+  (0.036-0.044 pF per unit drive), INV and NAND2 reach the cap;
 * a constant output's (tiehi/tielo, the spare cluster's outputs) is the load from which it returns
   through 20-80 % within max_transition after being held at the other rail, capped at the last
   tie load (TIE_LOADS[-1]). The spec promises at least the second tie load (TIE_LOADS[1]).
@@ -146,8 +147,10 @@ Characterization: every cell is extracted once per profile by Magic with the kit
 (`sky130A.magicrc`; the one recipe `flowlib.pex_cells`, C with coupling + extresist R), in the tech
 file's default extract style `ngspice()`, the nominal one: the recipe selects no style, so the
 kit's hrhc/lrhc/hrlc/lrlc variants are not used. That one RC netlist serves every Liberty corner:
-the corner changes the devices (model corner, temperature, VDD), not the cell's wires, which are
-a few microns long, so the RC corner moves a cell's delay far less than its device corner.
+a Liberty corner here is a device corner (model corner, temperature, VDD) on the same nominal
+wires. How far the kit's RC variants would move the tables is not measured; pairing them with the
+device corners would be a change of this table and of the characterization together. The check
+reads the style from the recipe (an `extract style` it selects, else the tech file's first).
 
 Block STA: each STA script reads our Liberty and the kit's Liberty (for the flop) of one corner and
 the SPEF of one RC corner. Today the block flow extracts one SPEF with OpenROAD's OpenRCX and
