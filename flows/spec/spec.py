@@ -327,25 +327,33 @@ CONTROL = {"if", "foreach", "for", "while", "proc", "catch"}
 
 
 def read_sta(path: Path):
-    """{'libs': [corner of each read_liberty], 'kit': [...], 'spef': [..], 'rc_line': [..],
-    'sdc': [...], 'propagated': bool, 'derates': [...], 'constraints': [...]} of one script."""
+    """{'ours'/'kit': [Liberty corner of each read_liberty], 'other_libs', 'spef': [...], 'rc_line': [...],
+    'sdc': [...], 'propagated': bool, 'derates': [...], 'constraints': [...], 'after_verdict': [...]}
+    of one script. A derate anywhere is a derate. Any other constraint counts if a verdict line
+    (`puts "STA-SETUP|STA-HOLD|STA-VIOLATIONS ..."`, the lines block.py judges) follows it: one set
+    after the last of them (a tight limit that makes OpenSTA print the worst values) feeds no
+    verdict and is only listed ('after_verdict')."""
     if not path.is_file():
         raise SpecError(f"STA script {path} not found")
     text = path.read_text()
     r = {"ours": [], "kit": [], "other_libs": [], "spef": [], "sdc": [], "propagated": False, "derates": [],
-         "constraints": []}
+         "constraints": [], "after_verdict": []}
     r["rc_line"] = re.findall(r"^#\s*rc_corner\s+(\S+)\s*$", text, re.M)
-    for c in tcl_commands(text):
+    cmds = tcl_commands(text)
+    verdicts = [i for i, c in enumerate(cmds) if re.match(r'^puts\s+"STA-(SETUP|HOLD|VIOLATIONS)\b', c)]
+    last_verdict = max(verdicts) if verdicts else len(cmds)
+    for i, c in enumerate(cmds):
         words = tcl_words(c)
         cmd = words[0]
-        # anything set inside a body is found by name too
-        for w in re.findall(r"[A-Za-z_:]+", c):
-            if w in STA_CONSTRAINTS and w != cmd:
-                (r["derates"] if w == "set_timing_derate" else r["constraints"]).append(w)
-        if cmd in STA_CONSTRAINTS:
-            (r["derates"] if cmd == "set_timing_derate" else r["constraints"]).append(c)
-            continue
-        if cmd in CONTROL or cmd.startswith("report_") or cmd.startswith("sta::"):
+        # a constraint inside a body (if, foreach, ...) is found by name too
+        found = [c] if cmd in STA_CONSTRAINTS else \
+            [w for w in re.findall(r"[A-Za-z_:]+", c) if w in STA_CONSTRAINTS]
+        for f in found:
+            if f.split()[0] == "set_timing_derate":
+                r["derates"].append(f)
+            else:
+                r["constraints" if i < last_verdict else "after_verdict"].append(f)
+        if cmd in STA_CONSTRAINTS or cmd in CONTROL or cmd.startswith("report_") or cmd.startswith("sta::"):
             continue
         if cmd not in STA_READS:
             raise SpecError(f"STA script {path}: command {cmd} not known to the spec check")
@@ -377,7 +385,7 @@ def rc_of_spef(spef: str) -> str | None:
     return m.group(1) if m else None
 
 
-def judge_sta(rows: list[dict], block: Path, profiles: list[str], derate_none: bool):
+def judge_sta(rows: list[dict], block: Path, profiles: list[str], derate_none: bool, notes: list[str]):
     fails = []
     want = {r["sta_corner"]: r for r in rows if r["rc_flow"] == "block_sta"}
     if not want:
@@ -423,6 +431,8 @@ def judge_sta(rows: list[dict], block: Path, profiles: list[str], derate_none: b
                 fails.append(f"derates: spec none, {src} " + "; ".join(s["derates"]))
             if s["constraints"]:
                 fails.append(f"block_sta {p} {c} constraints: spec all in the SDC, {src} sets " + "; ".join(s["constraints"]))
+            if s["after_verdict"]:
+                notes.append(f"{src}: after its verdict lines (not judged): " + "; ".join(s["after_verdict"]))
     return fails
 
 
@@ -615,13 +625,16 @@ def check(a) -> int:
     fails = judge_sdc(sdc_rows, derate["sdc"] == "none", sdc_text, ins, outs, a.sdc.name)
     if derate["sta_scripts"] != "none":
         raise SpecError("spec: the check knows only `none` for derate_in sta_scripts")
-    fails += judge_sta(rc_rows, a.block, a.profiles, True)
+    notes: list[str] = []
+    fails += judge_sta(rc_rows, a.block, a.profiles, True, notes)
     fails += judge_char(settings, corners, charmod, a.char.name)
     fails += judge_char_rc(rc_rows, charmod, a.char.name)
     checked: list[str] = []
     fails += judge_liberty(t, a.lib_root, a.profiles, charmod, checked)
     print(f"SPEC read: {a.spec}; {a.sdc} through OpenSTA on {netlist} ({len(ins)} inputs, {len(outs)} outputs); "
           f"STA scripts of {', '.join(a.profiles)} in {a.block}; {a.char}; {len(checked)} Liberty files in {a.lib_root}")
+    for n in notes:
+        print(f"SPEC note {n}")
     for f in fails:
         print(f"SPEC FAIL {f}")
     print(f"SPEC {len(fails)} differences")

@@ -157,6 +157,10 @@ the SPEF of one RC corner. Today the block flow extracts one SPEF with OpenROAD'
 ORFS's sky130hd `rcx_patterns.rules` (RC corner `single`, `pnr/block_top.spef`) and times tt and ss
 with it. The check reads the RC corner from the script's `# rc_corner <rc>` line and the SPEF's
 name (`pnr/block_top.<rc>.spef`; `pnr/block_top.spef` is `single`); both must agree with the row.
+Each script reads `flows/block/block.sdc`, propagates the clock and sets no constraint of its own
+ahead of its verdict lines (`STA-SETUP`, `STA-HOLD`, `STA-VIOLATIONS`, which block.py judges): the
+SDC above is all the block is timed against. A limit set after the last of them (to make OpenSTA
+print the worst values) feeds no verdict; the check lists it without judging it.
 
 | rc_flow | liberty_corner | sta_corner | rc_corner | parasitics |
 |---|---|---|---|---|
