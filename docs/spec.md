@@ -19,15 +19,15 @@ both agree at 4 significant digits.
 
 `flows/block/block.sdc` constrains the test block (`tests/cases/block_top.v`) for every corner.
 100 MHz leaves the block several ns of setup slack at ss (reports/block.md): the block proves
-that our cells time, route and sign off in a kit flow, not a frequency. The 2 ns external delays
-stand for a neighbour's clock-to-Q plus wire on each side. There is no `set_input_transition`:
-each data input is driven by the kit's flop output (`sky130_fd_sc_hd__dfxtp_1/Q`), so its
-transition follows from that cell's tables and the input's load; the flop's own clock input is
-taken as ideal (transition 0, OpenSTA's default for `set_driving_cell`). The 5 fF output load is a
-light neighbour (a few hd gate inputs and a short wire). No clock uncertainty, transition or latency is set:
-the STA scripts time the routed clock as propagated (`set_propagated_clock [all_clocks]`). The
-design-rule limits (max transition, max capacitance) come from the Liberty files (below), not
-from the SDC; no max_fanout is set.
+that our cells time, route and sign off in a kit flow, not a frequency. The 2 ns external delay
+on every data port is the share of the cycle left to the block's neighbours on each side. There
+is no `set_input_transition`: each data input is driven by the kit's flop output
+(`sky130_fd_sc_hd__dfxtp_1/Q`), so its transition follows from that cell's tables and the
+input's load; the flop's own clock input is taken as ideal (transition 0, OpenSTA's default for
+`set_driving_cell`). The 5 fF output load is a light neighbour (a few hd gate inputs and a short
+wire). No clock uncertainty, transition or latency is set: the STA scripts time the routed clock
+as propagated (`set_propagated_clock [all_clocks]`). The design-rule limits (max transition,
+max capacitance) come from the Liberty files (below), not from the SDC; no max_fanout is set.
 
 "every input but clk" and "every output" are the ports OpenSTA lists (`all_inputs`,
 `all_outputs`) on the routed netlist; that netlist has the supply ports `VPWR`/`VGND` as well, so
