@@ -17,6 +17,10 @@ BUILD ?= build
 PYTHON_EXE ?= python3
 KL_THREADS ?= 1
 export KL_THREADS
+# the profiles whose DRC batch also holds the planted rows of flows/drc/edges.py (a space just
+# below / exactly at a kit spacing rule, judged after the sign-off by flows/drc/checks.mk): the
+# rule is the kit's, the same for every profile, so one profile's batch carries them
+SO_EDGE_PROFILES ?= minimum
 
 SO_MK   := $(lastword $(MAKEFILE_LIST))
 SO_TOP  := $(firstword $(MAKEFILE_LIST))
@@ -58,8 +62,8 @@ SO_LAY_$(1)     := $(SO_DIR)/$(1)/layouts
 so-drc-$(1): so-drc-magic-$(1) so-drc-klayout-$(1)
 so-spice-$(1): so-spice-$(1)-tt so-spice-$(1)-ss
 
-$$(SO_LAY_$(1))/layouts.txt $$(SO_LAY_$(1))/layouts.gds $$(SO_LAY_$(1))/layouts.tsv &: $(BUILD)/$(1)/wicktap.gds $(BUILD)/$(1)/cells.txt $(SO_FL)/drc/build_layouts.py
-	$(SO_PY) $(SO_FL)/drc/build_layouts.py $(BUILD)/$(1) $$(SO_LAY_$(1))
+$$(SO_LAY_$(1))/layouts.txt $$(SO_LAY_$(1))/layouts.gds $$(SO_LAY_$(1))/layouts.tsv &: $(BUILD)/$(1)/wicktap.gds $(BUILD)/$(1)/cells.txt $(SO_FL)/drc/build_layouts.py $(SO_FL)/drc/edges.py
+	$(SO_PY) $(SO_FL)/drc/build_layouts.py $(BUILD)/$(1) $$(SO_LAY_$(1)) $(if $(filter $(1),$(SO_EDGE_PROFILES)),--edges)
 
 # DRC: one run per tool over the batch layout, one record per layout
 so-drc-magic-$(1): $$(SO_LAY_$(1))/layouts.gds $$(SO_LAY_$(1))/layouts.tsv

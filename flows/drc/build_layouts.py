@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Build DRC test layouts from our merged GDS plus kit cells (kit cells only *placed*).
 
-Usage: $PYTHON_EXE flows/drc/build_layouts.py BUILD/PROFILE OUTDIR
+Usage: $PYTHON_EXE flows/drc/build_layouts.py BUILD/PROFILE OUTDIR [--edges]
        $PYTHON_EXE flows/drc/build_layouts.py --names BUILD/PROFILE   (list for make)
 Writes OUTDIR/<layout>.gds (top cell = <layout>), OUTDIR/layouts.txt and the batch layout
 OUTDIR/layouts.gds (top `layouts`: every layout placed as an instance, GAP_UM apart) with
@@ -15,6 +15,8 @@ OUTDIR/layouts.tsv (each instance's box; the DRC batch attributes markers by the
   owntap        two rows tapped only by OUR tap cells, mixed with kit cells (our taps must
                 satisfy nwell.4 / LU.2 / LU.3 for their neighbours)
   lone__<tap>   each of our tap cells alone (a tap must be full-DRC clean by itself)
+  edge__<layer>_below|_at   (--edges) a row__<cell> of a copy with one space planted just below /
+                exactly at a kit spacing rule (flows/drc/edges.py): in the batch, not in layouts.txt
 Cell width is taken from areaid.standardc 81/4.
 """
 from __future__ import annotations
@@ -196,6 +198,17 @@ def verify_batch(gds: Path, tsv: Path, top: str = BATCH_TOP) -> list[str]:
     return problems
 
 
+def write_outcomes(checks, reports: Path) -> None:
+    """Beside each batch record (<stage>__<tool>__<target>.json), its outcome: pass, fail or
+    error (no verdict, which the JSON record shows only as a failure). The planted rows'
+    judge (flows/drc/edges.py) reads it, so that a row without a verdict is never a catch."""
+    reports = Path(reports)
+    reports.mkdir(parents=True, exist_ok=True)
+    for c in checks:
+        out = "error" if c.no_verdict else "pass" if c.ok and c.errors == 0 else "fail"
+        (reports / f"{c.stage}__{c.tool}__{c.target}.outcome").write_text(out + "\n")
+
+
 def euler_circuit(nodes: list) -> list:
     """Hierholzer on the complete digraph with self loops: visits every ordered pair once."""
     out_edges = {n: list(nodes) for n in nodes}
@@ -216,8 +229,8 @@ def layout_names(cells: list[str]) -> list[str]:
         + [f"lone__{t}" for t in taps]
 
 
-def build_row(b: Builder, c: str) -> None:
-    b.new(f"row__{c}")
+def build_row(b: Builder, c: str, name: str | None = None) -> None:
+    b.new(name or f"row__{c}")
     items = [(KIT_TAP, False), (KIT + "inv_1", False), (c, False), (KIT + "conb_1", False),
              (c, True), (KIT + "fill_1", False), (KIT + "decap_4", False), (KIT_TAP, False)]
     for r in (0, 1):
@@ -281,10 +294,26 @@ def build_lone(b: Builder, t: str) -> None:
     b.row([(t, False)], 0)
 
 
-def build(prof_dir: Path, out: Path, names: list[str] | None = None, batch_only: bool = False) -> list[str]:
+def build_edges(b: Builder, cells: list[str]):
+    """The planted rows of flows/drc/edges.py (a space just below / exactly at a rule of the
+    kit, in one cell of the profile): each a row__<cell> arrangement of its own damaged copy,
+    named <cell>__<layer>_<side>. Yields, per layout built, the line saying what was planted."""
+    import edges
+    for p in edges.plan(cells, b.ours):
+        for side in edges.SIDES:
+            name = f"{p['cell']}__{p['layer']}_{side}"
+            b.copied[name] = edges.damaged_copy(b.ours.cell(p["cell"]), b.lay, name, p["gds"], p["fill"][side])
+            build_row(b, name, edges.layout_name(p["layer"], side))
+            yield edges.describe(p, side)
+
+
+def build(prof_dir: Path, out: Path, names: list[str] | None = None, batch_only: bool = False,
+          with_edges: bool = False) -> list[str]:
     """Build the layouts `names` (default: every layout of the profile, layout_names) of the
     profile folder's cells into `out`: layouts.gds + layouts.tsv (the batch), layouts.txt and,
-    unless batch_only, one <layout>.gds each. Returns the names built."""
+    unless batch_only, one <layout>.gds each. Returns the names built. with_edges: the planted
+    rows of flows/drc/edges.py too (in the batch and as their own GDS; not in layouts.txt,
+    which lists the library's layouts), what was planted in <out>/edges.txt."""
     out.mkdir(parents=True, exist_ok=True)
     ours = db.Layout(); ours.read(str(prof_dir / "wicktap.gds"))
     kit = db.Layout(); kit.read(str(KIT_GDS))
@@ -307,13 +336,21 @@ def build(prof_dir: Path, out: Path, names: list[str] | None = None, batch_only:
         if not batch_only:
             b.write(out)
     assert b.made == want, (b.made, want)
-    b.write_batch(out, want)
+    planted = []
+    if with_edges:
+        for line in build_edges(b, cells):
+            planted.append(line)
+            print(f"EDGE {line}")
+            if not batch_only:
+                b.write(out)
+        (out / "edges.txt").write_text("".join(f"{l}\n" for l in planted))
+    b.write_batch(out, b.made)
     (out / "layouts.txt").write_text("\n".join(want) + "\n")
     return want
 
 
-def main(prof_dir: Path, out: Path):
-    made = build(prof_dir, out)
+def main(prof_dir: Path, out: Path, with_edges: bool = False):
+    made = build(prof_dir, out, with_edges=with_edges)
     assert made == layout_names(read_cells(prof_dir)), made
     print(f"LAYOUTS {len(made)} written to {out} (batch: {out / 'layouts.gds'}, top {BATCH_TOP})")
     print("CHECK-COMPLETE layouts/klayout/build")
@@ -322,5 +359,5 @@ def main(prof_dir: Path, out: Path):
 if __name__ == "__main__":
     if sys.argv[1] == "--names":          # --names BUILD/PROFILE: print layout names (for make)
         print(" ".join(layout_names(read_cells(Path(sys.argv[2])))))
-    else:
-        main(Path(sys.argv[1]), Path(sys.argv[2]))
+    else:                                 # BUILD/PROFILE OUTDIR [--edges]
+        main(Path(sys.argv[1]), Path(sys.argv[2]), "--edges" in sys.argv[3:])

@@ -16,3 +16,29 @@ TEST_TARGETS += drc-batch
 drc-batch: library
 	@$(call record,drc-batch-attribution,$(PYTHON_EXE) flows/drc/attribution.py check $(BUILD)/minimum $(DRC_ATTRIBUTION_OUT)/check,^DRC-ATTRIBUTION-COMPLETE$$)
 	@$(call record,fault-drc-batch-stray-marker-caught,$(PYTHON_EXE) flows/drc/attribution.py stray $(BUILD)/minimum $(DRC_ATTRIBUTION_OUT)/stray,^DRC-STRAY-CAUGHT$$)
+
+# DRC in cells at the edge of a spacing rule (issue 17; flows/drc/edges.py): for li1 (li.3),
+# met1 (met1.2) and poly (poly.2), the kit minimum taken by name from crates/tech/src/rules.tsv,
+# one cell of the minimum profile with one space narrowed to 5 nm below the rule
+# (edge__<layer>_below) and the same space exactly at the rule (edge__<layer>_at), each in a
+# row of its own among kit cells. The rows ride in the sign-off's own DRC batch of the minimum
+# profile (SO_EDGE_PROFILES in flows/signoff.mk: no tool launch of their own); after the
+# sign-off each row's record from the one Magic drc(full) run and the one KLayout deck run is
+# judged: below the rule it must FAIL for that rule, at the rule it must PASS -- in both tools.
+# A row the batch gave no verdict is never a catch (edges.py judge exits 2, naming no rule).
+DRC_EDGE_JUDGE = $(PYTHON_EXE) flows/drc/edges.py judge $(REPORTS)/minimum/checks $(BUILD)/signoff/minimum/layouts
+POST_SIGNOFF_TARGETS += drc-edges
+.PHONY: drc-edges
+drc-edges:
+	@$(call record,fault-drc-cell-li-space-below-magic-caught,tests/expect-fail.sh '\(li\.3\) ' -- $(DRC_EDGE_JUDGE) magic edge__li_below,^CAUGHT)
+	@$(call record,fault-drc-cell-li-space-below-klayout-caught,tests/expect-fail.sh '^li\.3 : ' -- $(DRC_EDGE_JUDGE) klayout edge__li_below,^CAUGHT)
+	@$(call record,drc-cell-li-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__li_at,^EDGE magic edge__li_at errors=0 PASS$$)
+	@$(call record,drc-cell-li-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__li_at,^EDGE klayout edge__li_at errors=0 PASS$$)
+	@$(call record,fault-drc-cell-met1-space-below-magic-caught,tests/expect-fail.sh '\(met1\.2\) ' -- $(DRC_EDGE_JUDGE) magic edge__met1_below,^CAUGHT)
+	@$(call record,fault-drc-cell-met1-space-below-klayout-caught,tests/expect-fail.sh '^m1\.2 : ' -- $(DRC_EDGE_JUDGE) klayout edge__met1_below,^CAUGHT)
+	@$(call record,drc-cell-met1-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__met1_at,^EDGE magic edge__met1_at errors=0 PASS$$)
+	@$(call record,drc-cell-met1-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__met1_at,^EDGE klayout edge__met1_at errors=0 PASS$$)
+	@$(call record,fault-drc-cell-poly-space-below-magic-caught,tests/expect-fail.sh '\(poly\.2\) ' -- $(DRC_EDGE_JUDGE) magic edge__poly_below,^CAUGHT)
+	@$(call record,fault-drc-cell-poly-space-below-klayout-caught,tests/expect-fail.sh '^poly\.2 : ' -- $(DRC_EDGE_JUDGE) klayout edge__poly_below,^CAUGHT)
+	@$(call record,drc-cell-poly-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__poly_at,^EDGE magic edge__poly_at errors=0 PASS$$)
+	@$(call record,drc-cell-poly-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__poly_at,^EDGE klayout edge__poly_at errors=0 PASS$$)

@@ -191,7 +191,13 @@ def run_batch(gds: Path, tsv: Path, workdir: Path, profile: str, top: str = "lay
 
 
 def batch(gds: str, tsv: str, workdir: str, reports: str, profile: str) -> int:
-    return finish_all(run_batch(Path(gds), Path(tsv), Path(workdir), profile).values(), Path(reports))
+    from build_layouts import write_outcomes
+    from edges import names as planted
+    checks = run_batch(Path(gds), Path(tsv), Path(workdir), profile)
+    write_outcomes(checks.values(), Path(reports))
+    # the planted rows (flows/drc/edges.py) are judged after the sign-off, one of them must fail
+    finish_all([c for n, c in checks.items() if n in planted()], Path(reports))
+    return finish_all([c for n, c in checks.items() if n not in planted()], Path(reports))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""DRC in cells at the edge of a spacing rule: one space planted just below the rule and the
+same space exactly at the rule, judged by the sign-off's own DRC (issue 17).
+
+Usage: $PYTHON_EXE flows/drc/edges.py plan BUILD/PROFILE          (what would be planted, no tool)
+       $PYTHON_EXE flows/drc/edges.py judge CHECKS LAYOUTS TOOL LAYOUT  (a planted row's verdict)
+
+Each rule of EDGES is taken by name from the generator's rule table (crates/tech/src/rules.tsv,
+the kit minimum: what both DRC tools check). For each, one cell of the profile gets one space of
+that layer narrowed to (rule - BELOW_NM) in one copy and to exactly the rule in another; each
+copy goes into a row layout of its own (`edge__<layer>_below`, `edge__<layer>_at`: the
+row__<cell> arrangement, the damaged copy beside kit cells, R0 and MY, two rows) and these
+layouts go into the sign-off's batch layout of that profile (flows/drc/build_layouts.py
+--edges), so the one Magic drc(full) run and the one KLayout deck run (-rd feol=1 beol=1
+offgrid=1) that sign off the profile judge them too, each attributed to its own box -- no
+tool launch of their own. The sign-off's summary expects only the library's layouts; the
+planted rows' records are judged after the sign-off by `judge` (flows/drc/checks.mk): the row
+below the rule must FAIL for that rule in both tools, the row at the rule must PASS both.
+
+Where to plant: in cells.txt order, the first cell and the first space of the layer (the
+narrowest above the rule first) whose narrowed copies are clean except for the planted space,
+checked on the cell alone before any tool runs: at the rule, no space, notch or width below the
+kit minimum on the layer; below it, the planted pair is the only space under the rule and it
+measures exactly rule - BELOW_NM; the grown piece stays `MARGIN_NM` inside the cell's side edges
+(the row's neighbours) and, for poly, that far from diffusion and tap (no new device, no
+poly.4). A profile with no such place for a rule is an error of the build, never a skip.
+
+judge prints the record's rule lines and the planted space, then `EDGE <tool> <layout> PASS`
+(exit 0), `... FAIL` (exit 1) or `... NO-VERDICT` (exit 2: the record or its outcome missing,
+or the batch gave no verdict -- never a catch: its lines name no rule).
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+from typing import TYPE_CHECKING
+
+if TYPE_CHECKING:                    # klayout is imported where a layout is built: `judge` needs
+    import klayout.db as db          # none (it runs 12 times after the sign-off)
+
+REPO = Path(__file__).resolve().parents[2]
+RULES_TSV = REPO / "crates/tech/src/rules.tsv"
+BELOW_NM = 5                 # the just-past case: this far under the rule (the kit's 5 nm grid)
+MARGIN_NM = 300              # the grown piece keeps this far from the cell's sides (and poly from diff)
+SEARCH_NM = 2000             # spaces up to this wide are candidates
+# (layer name in layout names, GDS layer, rule name in rules.tsv)
+EDGES = [("li", (67, 20), "li.space"), ("met1", (68, 20), "met1.space"), ("poly", (66, 20), "poly.space")]
+WIDTH_RULE = {"li": "li.width", "met1": "met1.width", "poly": "poly.width"}
+DIFF, TAP, AREAID = (65, 20), (65, 44), (81, 4)
+SIDES = ("below", "at")
+
+
+def rules() -> dict[str, tuple[str, int]]:
+    """rules.tsv: name -> (kit rule id, kit minimum in nm)."""
+    out = {}
+    for line in RULES_TSV.read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        f = line.split("\t")
+        out[f[0]] = (f[1], int(f[4]))
+    return out
+
+
+def layout_name(layer: str, side: str) -> str:
+    return f"edge__{layer}_{side}"
+
+
+def names() -> list[str]:
+    """The planted layouts, in build order."""
+    return [layout_name(layer, s) for layer, _, _ in EDGES for s in SIDES]
+
+
+def _reg(cell: db.Cell, gds: tuple[int, int]) -> db.Region:
+    import klayout.db as db
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*gds))).merged()
+
+
+def _fill(ep: db.EdgePair, gap: int) -> db.Box | None:
+    """The piece that grows the first shape of a facing pair toward the other until `gap` nm
+    are left (None: the pair does not face along x or y)."""
+    import klayout.db as db
+    a, b = ep.first.bbox(), ep.second.bbox()
+    box, d = a + b, ep.distance()
+    if box.width() == d and box.height() > 0:          # a horizontal gap
+        return db.Box(a.left, box.bottom, b.left - gap, box.top) if a.left < b.left \
+            else db.Box(b.left + gap, box.bottom, a.left, box.top)
+    if box.height() == d and box.width() > 0:          # a vertical gap
+        return db.Box(box.left, a.bottom, box.right, b.bottom - gap) if a.bottom < b.bottom \
+            else db.Box(box.left, b.bottom + gap, box.right, a.bottom)
+    return None
+
+
+def _pairs(r: db.Region, limit: int) -> list[db.EdgePair]:
+    """Every pair of the layer closer than `limit` (between shapes and notches), Euclidean."""
+    import klayout.db as db
+    return list(r.space_check(limit, False, db.Metrics.Euclidian).each())
+
+
+def plant_in(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, width: int) -> dict | None:
+    """The place in `cell` (flattened) where the space can be planted cleanly: {"fill": {side:
+    Box}, "was": nm} or None."""
+    import klayout.db as db
+    r = _reg(cell, gds)
+    area = cell.bbox_per_layer(cell.layout().layer(*AREAID))
+    keep_out = _reg(cell, DIFF) + _reg(cell, TAP) if layer == "poly" else db.Region()
+    if _pairs(r, rule):                 # already below the rule: not a clean starting point
+        return None
+    cands = sorted(r.space_check(SEARCH_NM, False, db.Metrics.Projection).each(), key=lambda e: e.distance())
+    for ep in cands:
+        d = ep.distance()
+        if d <= rule:
+            continue
+        fills = {"at": _fill(ep, rule), "below": _fill(ep, rule - BELOW_NM)}
+        if any(f is None or f.empty() for f in fills.values()):
+            continue
+        f_at, f_below = fills["at"], fills["below"]
+        if f_below.left < area.left + MARGIN_NM or f_below.right > area.right - MARGIN_NM:
+            continue
+        if not keep_out.interacting(db.Region(f_below.enlarged(MARGIN_NM, MARGIN_NM))).is_empty():
+            continue
+        at, below = (r + db.Region(f_at)).merged(), (r + db.Region(f_below)).merged()
+        if _pairs(at, rule) or list(at.width_check(width).each()) or list(below.width_check(width).each()):
+            continue
+        bad = _pairs(below, rule)
+        if len(bad) != 1 or bad[0].distance() != rule - BELOW_NM:
+            continue
+        return {"fill": fills, "was": d}
+    return None
+
+
+def plan(cells: list[str], ours: db.Layout) -> list[dict]:
+    """For every rule of EDGES, the first cell (cells.txt order) where it plants cleanly:
+    [{"layer", "gds", "rule", "rule_id", "rule_name", "cell", "was", "fill": {side: Box}}]."""
+    import klayout.db as db
+    tab = rules()
+    out = []
+    for layer, gds, rname in EDGES:
+        rid, rule = tab[rname]
+        width = tab[WIDTH_RULE[layer]][1]
+        hit = None
+        for c in cells:
+            src = ours.cell(c)
+            if src is None:
+                raise SystemExit(f"{c} not in the library GDS")
+            lay = db.Layout(); lay.dbu = ours.dbu
+            flat = lay.create_cell(c)
+            flat.copy_tree(src)
+            flat.flatten(True)
+            p = plant_in(flat, layer, gds, rule, width)
+            if p:
+                hit = {"layer": layer, "gds": gds, "rule": rule, "rule_id": rid, "rule_name": rname, "cell": c, **p}
+                break
+        if hit is None:
+            raise SystemExit(f"no cell of the profile has a {layer} space that narrows cleanly to {rname} = {rule} nm")
+        out.append(hit)
+    return out
+
+
+def damaged_copy(src: db.Cell, into: db.Layout, name: str, gds: tuple[int, int], fill: db.Box) -> db.Cell:
+    """A flattened copy of `src` named `name` in `into`, the layer's shapes merged with `fill`."""
+    import klayout.db as db
+    c = into.create_cell(name)
+    c.copy_tree(src)
+    c.flatten(True)
+    li = into.layer(*gds)
+    r = (db.Region(c.shapes(li)) + db.Region(fill)).merged()
+    c.shapes(li).clear()
+    c.shapes(li).insert(r)
+    return c
+
+
+def describe(p: dict, side: str) -> str:
+    gap = p["rule"] - (BELOW_NM if side == "below" else 0)
+    return (f"{layout_name(p['layer'], side)}: {p['cell']} {p['layer']} space {p['was']} nm -> {gap} nm "
+            f"({p['rule_name']} = {p['rule_id']} {p['rule']} nm{f' - {BELOW_NM}' if side == 'below' else ''}) "
+            f"grown by {p['fill'][side]}")
+
+
+def judge(checks: Path, layouts: Path, tool: str, layout: str) -> int:
+    """A planted row's verdict from the sign-off batch's record of it and its outcome."""
+    rec, outc = checks / f"drc__{tool}__{layout}.json", checks / f"drc__{tool}__{layout}.outcome"
+    planted = layouts / "edges.txt"
+    for line in planted.read_text().splitlines() if planted.exists() else []:
+        if line.startswith(layout + ":"):
+            print(f"PLANTED {line}")
+    try:
+        r = json.loads(rec.read_text())
+        outcome = outc.read_text().strip()
+    except (OSError, ValueError) as e:
+        print(f"EDGE {tool} {layout} NO-VERDICT: record or outcome missing ({e})")
+        return 2
+    if outcome not in ("pass", "fail"):
+        print(f"EDGE {tool} {layout} NO-VERDICT: the batch gave this layout no verdict ({outcome})")
+        return 2
+    for d in r["detail"]:
+        print(d)
+    print(f"EDGE {tool} {layout} errors={r['errors']} {outcome.upper()}")
+    return 0 if outcome == "pass" else 1
+
+
+if __name__ == "__main__":
+    if sys.argv[1] == "plan":
+        sys.path.insert(0, str(REPO / "flows/lib"))
+        from flowlib import read_cells
+        import klayout.db as db
+        prof = Path(sys.argv[2])
+        ours = db.Layout(); ours.read(str(prof / "wicktap.gds"))
+        for p in plan(read_cells(prof), ours):
+            for s in SIDES:
+                print(describe(p, s))
+        sys.exit(0)
+    if sys.argv[1] == "judge":
+        sys.exit(judge(Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4], sys.argv[5]))
+    print(__doc__)
+    sys.exit(2)
