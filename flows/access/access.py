@@ -101,6 +101,16 @@ check_placement -verbose
 set_routing_layers -signal met1-met5
 catch {{pin_access}} err
 puts "PIN-ACCESS-RESULT $err"
+# the access point pin_access chose for each signal pin, in the instance's own coordinates
+# (nm, after its orientation): where the just-past / just-inside copies put their window
+foreach inst [[ord::get_db_block] getInsts] {{
+  foreach it [$inst getITerms] {{
+    if {{[[$it getMTerm] getSigType] != "SIGNAL"}} continue
+    foreach ap [$it getPrefAccessPoints] {{
+      puts "PREF-AP [$inst getName] [[$it getMTerm] getName] [$ap getPoint] [[$ap getLayer] getName]"
+    }}
+  }}
+}}
 puts "ACCESS-TOOL-END"
 """)
     return tcl, len(ports)
@@ -125,8 +135,124 @@ def damage(lef: str, cell: str) -> str:
     return lef.replace(body, new, 1)
 
 
+def pin_access(lef: Path, names: list[str], wd: Path):
+    """OpenROAD pin_access over `names` (R0 and MX rows) with `lef`. Returns (problem or None,
+    cells with signal pins, pin count, misses [(cell, orient, pin)], preferred access points
+    {(instance, pin): (x, y, layer)} in the instance's coordinates, nm)."""
+    wd.mkdir(parents=True, exist_ok=True)
+    all_m = macros(lef.read_text())
+    missing = [c for c in names if c not in all_m]
+    if missing:
+        return f"cells not in {lef}: {' '.join(missing)}", {}, 0, [], {}
+    cells = {c: all_m[c] for c in names if all_m[c][1]}
+    tcl, npins = render(cells, wd, lef)
+    # no seed to fix: pin_access and place_pins take none in OpenROAD 26Q2 (place_pins'
+    # -random_seed is obsolete, its placement is not random); the cells are placed by hand
+    r = run(["openroad", "-exit", "-no_init", "-threads", "2", str(tcl)], wd / "access.log", cwd=wd)
+    if "ACCESS-TOOL-END" not in r.log:
+        return f"openroad did not finish ({wd}/access.log)", cells, npins, [], {}
+    if re.search(r"\[ERROR (?!DRT-0073)", r.log) or "[ERROR DPL" in r.log:
+        return (f"openroad error other than DRT-0073 ({wd}/access.log)\n"
+                + "\n".join(l for l in r.log.splitlines() if "[ERROR" in l)[:2000]), cells, npins, [], {}
+    misses = re.findall(r"No access point for u_(\S+?)_(R0|MX)/(\S+) \(", r.log)
+    if not misses and "Start pin access" not in r.log and "pin access" not in r.log.lower():
+        return "pin access never ran", cells, npins, [], {}
+    aps = {(i, p): (int(x), int(y), lay) for i, p, x, y, lay in
+           re.findall(r"^PREF-AP (\S+) (\S+) (-?\d+) (-?\d+) (\S+)$", r.log, re.M)}
+    return None, cells, npins, misses, aps
+
+
+def verdict(cells, npins, misses) -> bool:
+    for c, ori, p in misses:
+        print(f"ACCESS {c} {ori} {p} FAIL")
+    ok = not misses
+    print(f"ACCESS cells={len(cells)} pins={npins} unreachable={len(misses)} {'PASS' if ok else 'FAIL'}")
+    print("CHECK-COMPLETE access")
+    return ok
+
+
+def _first_signal_pin(lef: str, cell: str):
+    m = re.search(rf"^MACRO {cell}\s*\n(.*?)^END {cell}", lef, re.M | re.S)
+    if not m:
+        raise SystemExit(f"ACCESS FAIL: no macro {cell}")
+    body = m.group(1)
+    pin = next(p for p in re.finditer(r"^\s*PIN (\S+)\s*\n(.*?)^\s*END \1", body, re.M | re.S)
+               if p.group(1) not in POWER and "USE SIGNAL" in p.group(2))
+    return body, pin
+
+
+def edge_damage(lef: str, cell: str, ap: tuple[int, int], gap: int, pad: tuple[int, int, int, int]) -> str:
+    """A met1 obstruction over CELL's first signal pin (its li1 RECTs grown by 0.2 um: no via
+    pad on the pin fits), clipped to the cell box, with one opening: a corridor across the
+    cell along met1's direction (x, the pad's exit) as high as the L1M1 via pad `pad` at the
+    access point `ap` plus `gap` nm above and below. The pad fits there exactly `gap` from
+    the obstruction; a rotated pad (L1M1_PR_R, 0.29 high) does not."""
+    import klayout.db as db
+    body, pin = _first_signal_pin(lef, cell)
+    w, h = (round(float(v) * 1000) for v in re.search(r"SIZE (\S+) BY (\S+) ;", body).groups())
+    sect = re.search(r"LAYER li1 ;\s*((?:RECT [^;]+;\s*)+)", pin.group(2)).group(1)
+    rects = [[round(float(v) * 1000) for v in r.split()] for r in re.findall(r"RECT ([^;]+);", sect)]
+    obs = db.Region([db.Box(*r).enlarged(200, 200) for r in rects]).merged() & db.Region(db.Box(0, 0, w, h))
+    x, y = ap
+    win = db.Box(0, y + pad[1] - gap, w, y + pad[3] + gap)
+    obs = (obs - db.Region(win)).merged()
+    boxes = sorted((b.left, b.bottom, b.right, b.top) for p in obs.each()
+                   for b in (q.bbox() for q in p.decompose_trapezoids()))
+    text = "        LAYER met1 ;\n" + "".join(
+        f"            RECT {a / 1000:.3f} {b / 1000:.3f} {c / 1000:.3f} {d / 1000:.3f} ;\n" for a, b, c, d in boxes)
+    new = body.replace("    OBS\n", "    OBS\n" + text, 1) if "    OBS\n" in body else body + "    OBS\n" + text + "    END\n"
+    print(f"ACCESS edge: met1 OBS over {cell}/{pin.group(1)} ({len(boxes)} RECTs) with a corridor "
+          f"{win} through the access point ({x}, {y}): the via pad {gap} nm from the obstruction")
+    return lef.replace(body, new, 1)
+
+
+def via_pad(name: str = "L1M1_PR") -> tuple[int, int, int, int]:
+    """The met1 RECT of the tech LEF's via `name`, nm."""
+    m = re.search(rf"^VIA {name} DEFAULT\s*\n(.*?)^END {name}", TECH_LEF.read_text(), re.M | re.S)
+    r = re.search(r"LAYER met1 ;\s*RECT ([^;]+);", m.group(1)).group(1).split()
+    return tuple(round(float(v) * 1000) for v in r)
+
+
+def edge(lef: Path, cell: str, side: str, wd: Path) -> int:
+    """--edge: the access via pad exactly met1 spacing (side `at`) or 5 nm less (`below`) from
+    a met1 obstruction that leaves it the only place on the pin. The access point is the one
+    pin_access itself prefers for the clean cell (a first run; the pin must be reachable)."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "drc"))
+    from edges import BELOW_NM, rules
+    rid, rule = rules()["met1.space"]
+    gap = {"at": rule, "below": rule - BELOW_NM}[side]
+    text = lef.read_text()
+    pin = _first_signal_pin(text, cell)[1].group(1)
+    problem, cells, npins, misses, aps = pin_access(lef, [cell], wd / "clean")
+    ap_r0, ap_mx = aps.get((f"u_{cell}_R0", pin)), aps.get((f"u_{cell}_MX", pin))
+    h = round(float(re.search(rf"^MACRO {cell}\s*\n.*?SIZE \S+ BY (\S+) ;", text, re.M | re.S).group(1)) * 1000)
+    if problem or misses or ap_r0 is None or ap_mx is None or ap_r0[2] != "li1" \
+            or (ap_mx[0], h - ap_mx[1]) != ap_r0[:2]:
+        # the window is placed for both rows at the one master point: MX must mirror R0's
+        print(f"ACCESS-EDGE NO-BASELINE {cell}/{pin}: {problem or ''} misses={misses} access points "
+              f"R0 {ap_r0} MX {ap_mx} (MX must be R0's point mirrored, on li1)")
+        return 2
+    print(f"ACCESS-EDGE baseline {cell}/{pin}: reachable, preferred access point {ap_r0[:2]} nm (R0; MX mirrored)")
+    print(f"ACCESS-EDGE rule met1.space = {rid} {rule} nm (crates/tech/src/rules.tsv), side {side}: gap {gap} nm")
+    damaged = wd / side / "edge.lef"
+    damaged.parent.mkdir(parents=True, exist_ok=True)
+    damaged.write_text(edge_damage(text, cell, ap_r0[:2], gap, via_pad()))
+    problem, cells, npins, misses, aps = pin_access(damaged, [cell], wd / side)
+    if problem:
+        print(f"ACCESS FAIL {problem}")
+        return 2
+    return 0 if verdict(cells, npins, misses) else 1
+
+
 def main(argv: list[str]) -> int:
     expect_fail = "--expect-fail" in argv
+    if "--edge" in argv:                 # LEF CELLS WORKDIR --edge CELL below|at
+        k = argv.index("--edge")
+        cell, side = argv[k + 1], argv[k + 2]
+        if side not in ("below", "at") or cell not in Path(argv[1]).read_text().split():
+            print(__doc__)
+            return 2
+        return edge(Path(argv[0]).resolve(), cell, side, Path(argv[2]).resolve())
     dmg = argv[argv.index("--damage") + 1] if "--damage" in argv else None
     argv = [x for i, x in enumerate(argv) if not (i > 0 and argv[i - 1] == "--damage")]
     a = [x for x in argv if not x.startswith("--")]
@@ -140,32 +266,11 @@ def main(argv: list[str]) -> int:
         damaged.write_text(damage(lef.read_text(), dmg))
         lef = damaged
     names = [c.strip() for c in cells_txt.read_text().split() if c.strip()]
-    all_m = macros(lef.read_text())
-    missing = [c for c in names if c not in all_m]
-    if missing:
-        print(f"ACCESS FAIL cells not in {lef}: {' '.join(missing)}")
+    problem, cells, npins, misses, _ = pin_access(lef, names, wd)
+    if problem:
+        print(f"ACCESS FAIL {problem}")
         return 1
-    cells = {c: all_m[c] for c in names if all_m[c][1]}
-    tcl, npins = render(cells, wd, lef)
-    # no seed to fix: pin_access and place_pins take none in OpenROAD 26Q2 (place_pins'
-    # -random_seed is obsolete, its placement is not random); the cells are placed by hand
-    r = run(["openroad", "-exit", "-no_init", "-threads", "2", str(tcl)], wd / "access.log", cwd=wd)
-    if "ACCESS-TOOL-END" not in r.log:
-        print(f"ACCESS FAIL openroad did not finish ({wd}/access.log)")
-        return 1
-    if re.search(r"\[ERROR (?!DRT-0073)", r.log) or "[ERROR DPL" in r.log:
-        print(f"ACCESS FAIL openroad error other than DRT-0073 ({wd}/access.log)")
-        print("\n".join(l for l in r.log.splitlines() if "[ERROR" in l)[:2000])
-        return 1
-    misses = re.findall(r"No access point for u_(\S+?)_(R0|MX)/(\S+) \(", r.log)
-    if not misses and "Start pin access" not in r.log and "pin access" not in r.log.lower():
-        print("ACCESS FAIL pin access never ran")
-        return 1
-    for c, ori, p in misses:
-        print(f"ACCESS {c} {ori} {p} FAIL")
-    ok = not misses
-    print(f"ACCESS cells={len(cells)} pins={npins} unreachable={len(misses)} {'PASS' if ok else 'FAIL'}")
-    print("CHECK-COMPLETE access")
+    ok = verdict(cells, npins, misses)
     return (1 if ok else 0) if expect_fail else (0 if ok else 1)
 
 
