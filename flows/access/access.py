@@ -3,6 +3,7 @@
 
 Usage ($PYTHON_EXE, from the repo root):
   access.py LEF CELLS.TXT WORKDIR [--damage CELL --expect-fail]
+  access.py LEF CELLS.TXT WORKDIR --edge CELL below|at
 
 Renders a design holding every cell with signal pins twice (a row in R0 and a row in MX,
 cells abutted as a placer leaves them), each pin on its own top-level net, then runs
@@ -11,6 +12,13 @@ reads its DRT-0073 "No access point" errors. Prints `ACCESS <cell> <pin> FAIL` p
 `ACCESS pins=N unreachable=M PASS|FAIL` and `CHECK-COMPLETE access`; exit 0 iff every pin
 is reachable (or, with --expect-fail, iff at least one is not: the fault harness).
 --damage CELL checks a copy of the LEF in which a met1 OBS covers CELL's first signal pin.
+--edge CELL below|at: the numeric gate underneath, met1 spacing (met1.space in
+crates/tech/src/rules.tsv) between an access via's met1 pad and met1 blockage. A first run on
+the clean CELL finds the access point pin_access prefers for its first signal pin (the pin must
+be reachable: else NO-BASELINE, exit 2); a copy of the LEF then covers that pin with a met1 OBS
+leaving one corridor along met1 through that point, the L1M1_PR pad (tech LEF) 5 nm nearer than
+the rule to the OBS above and below it (below) or exactly at the rule (at); CELL alone in R0 and
+MX is checked with it, with the verdict lines above (exit 1 if a pin is unreachable).
 """
 from __future__ import annotations
 
