@@ -16,7 +16,8 @@ OUTDIR/layouts.tsv (each instance's box; the DRC batch attributes markers by the
                 satisfy nwell.4 / LU.2 / LU.3 for their neighbours)
   lone__<tap>   each of our tap cells alone (a tap must be full-DRC clean by itself)
   edge__<layer>_below|_at   (--edges) a row__<cell> of a copy with one space planted just below /
-                exactly at a kit spacing rule (flows/drc/edges.py): in the batch, not in layouts.txt
+                exactly at a kit spacing rule (flows/drc/edges.py): in the batch, not in layouts.txt;
+  edge__abut_<layer>_below|_at  the same across a cell boundary: kit tap | CELL | copy | CELL | kit tap
 Cell width is taken from areaid.standardc 81/4.
 """
 from __future__ import annotations
@@ -301,9 +302,14 @@ def build_edges(b: Builder, cells: list[str]):
     import edges
     for p in edges.plan(cells, b.ours):
         for side in edges.SIDES:
-            name = f"{p['cell']}__{p['layer']}_{side}"
+            name = f"{p['cell']}__{p['kind']}_{p['layer']}_{side}"
             b.copied[name] = edges.damaged_copy(b.ours.cell(p["cell"]), b.lay, name, p["gds"], p["fill"][side])
-            build_row(b, name, edges.layout_name(p["layer"], side))
+            if p["kind"] == "cell":
+                build_row(b, name, edges.layout_name(p["layer"], side))
+            else:        # abut: the damaged copy between two clean ones, its grown side to the right
+                b.new(edges.layout_name(p["layer"], side, p["kind"]))
+                for r in (0, 1):
+                    b.row([(KIT_TAP, False), (p["cell"], False), (name, False), (p["cell"], False), (KIT_TAP, False)], r)
             yield edges.describe(p, side)
 
 

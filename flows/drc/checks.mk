@@ -21,7 +21,9 @@ drc-batch: library
 # met1 (met1.2) and poly (poly.2), the kit minimum taken by name from crates/tech/src/rules.tsv,
 # one cell of the minimum profile with one space narrowed to 5 nm below the rule
 # (edge__<layer>_below) and the same space exactly at the rule (edge__<layer>_at), each in a
-# row of its own among kit cells. The rows ride in the sign-off's own DRC batch of the minimum
+# row of its own among kit cells; for li1 and poly also the space across a cell boundary
+# (edge__abut_<layer>_*: a shape grown toward the cell's right edge, the copy abutted between
+# two clean copies of the cell). The rows ride in the sign-off's own DRC batch of the minimum
 # profile (SO_EDGE_PROFILES in flows/signoff.mk: no tool launch of their own); after the
 # sign-off each row's record from the one Magic drc(full) run and the one KLayout deck run is
 # judged: below the rule it must FAIL for that rule, at the rule it must PASS -- in both tools.
@@ -42,3 +44,11 @@ drc-edges:
 	@$(call record,fault-drc-cell-poly-space-below-klayout-caught,tests/expect-fail.sh '^poly\.2 : ' -- $(DRC_EDGE_JUDGE) klayout edge__poly_below,^CAUGHT)
 	@$(call record,drc-cell-poly-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__poly_at,^EDGE magic edge__poly_at errors=0 PASS$$)
 	@$(call record,drc-cell-poly-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__poly_at,^EDGE klayout edge__poly_at errors=0 PASS$$)
+	@$(call record,fault-drc-abut-li-space-below-magic-caught,tests/expect-fail.sh '\(li\.3\) ' -- $(DRC_EDGE_JUDGE) magic edge__abut_li_below,^CAUGHT)
+	@$(call record,fault-drc-abut-li-space-below-klayout-caught,tests/expect-fail.sh '^li\.3 : ' -- $(DRC_EDGE_JUDGE) klayout edge__abut_li_below,^CAUGHT)
+	@$(call record,drc-abut-li-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__abut_li_at,^EDGE magic edge__abut_li_at errors=0 PASS$$)
+	@$(call record,drc-abut-li-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__abut_li_at,^EDGE klayout edge__abut_li_at errors=0 PASS$$)
+	@$(call record,fault-drc-abut-poly-space-below-magic-caught,tests/expect-fail.sh '\(poly\.2\) ' -- $(DRC_EDGE_JUDGE) magic edge__abut_poly_below,^CAUGHT)
+	@$(call record,fault-drc-abut-poly-space-below-klayout-caught,tests/expect-fail.sh '^poly\.2 : ' -- $(DRC_EDGE_JUDGE) klayout edge__abut_poly_below,^CAUGHT)
+	@$(call record,drc-abut-poly-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__abut_poly_at,^EDGE magic edge__abut_poly_at errors=0 PASS$$)
+	@$(call record,drc-abut-poly-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__abut_poly_at,^EDGE klayout edge__abut_poly_at errors=0 PASS$$)

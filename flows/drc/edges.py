@@ -44,8 +44,11 @@ RULES_TSV = REPO / "crates/tech/src/rules.tsv"
 BELOW_NM = 5                 # the just-past case: this far under the rule (the kit's 5 nm grid)
 MARGIN_NM = 300              # the grown piece keeps this far from the cell's sides (and poly from diff)
 SEARCH_NM = 2000             # spaces up to this wide are candidates
-# (layer name in layout names, GDS layer, rule name in rules.tsv)
-EDGES = [("li", (67, 20), "li.space"), ("met1", (68, 20), "met1.space"), ("poly", (66, 20), "poly.space")]
+# (layer name in layout names, GDS layer, rule name in rules.tsv, kind): kind `cell` narrows a
+# space inside one cell; `abut` the space across the boundary of two abutted copies of a cell
+EDGES = [("li", (67, 20), "li.space", "cell"), ("met1", (68, 20), "met1.space", "cell"),
+         ("poly", (66, 20), "poly.space", "cell"),
+         ("li", (67, 20), "li.space", "abut"), ("poly", (66, 20), "poly.space", "abut")]
 WIDTH_RULE = {"li": "li.width", "met1": "met1.width", "poly": "poly.width"}
 DIFF, TAP, AREAID = (65, 20), (65, 44), (81, 4)
 SIDES = ("below", "at")
@@ -62,13 +65,13 @@ def rules() -> dict[str, tuple[str, int]]:
     return out
 
 
-def layout_name(layer: str, side: str) -> str:
-    return f"edge__{layer}_{side}"
+def layout_name(layer: str, side: str, kind: str = "cell") -> str:
+    return f"edge__{layer}_{side}" if kind == "cell" else f"edge__{kind}_{layer}_{side}"
 
 
 def names() -> list[str]:
     """The planted layouts, in build order."""
-    return [layout_name(layer, s) for layer, _, _ in EDGES for s in SIDES]
+    return [layout_name(layer, s, kind) for layer, _, _, kind in EDGES for s in SIDES]
 
 
 def _reg(cell: db.Cell, gds: tuple[int, int]) -> db.Region:
@@ -129,13 +132,57 @@ def plant_in(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, width: 
     return None
 
 
+def plant_abut(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, width: int) -> dict | None:
+    """The place where a shape of `cell` (flattened) grows toward its right edge so that, with a
+    copy of the cell abutted on its right (R0), the space across the boundary is planted
+    cleanly: checked on the three copies side by side (the grown one in the middle, as in the
+    row), {"fill": {side: Box}, "was": nm} or None. The grown piece stays inside its cell."""
+    import klayout.db as db
+    r = _reg(cell, gds)
+    w = cell.bbox_per_layer(cell.layout().layer(*AREAID)).right
+    if _pairs(r, rule) or cell.bbox_per_layer(cell.layout().layer(*AREAID)).left != 0:
+        return None
+    keep = _reg(cell, DIFF) + _reg(cell, TAP) if layer == "poly" else db.Region()
+    keep_out = keep.moved(w, 0) + keep.moved(2 * w, 0)
+
+    def row(fill: db.Box | None) -> db.Region:
+        mid = r + db.Region(fill) if fill is not None else r
+        return (r + mid.moved(w, 0) + r.moved(2 * w, 0)).merged()
+
+    if _pairs(row(None), rule):         # the clean cell does not abut itself cleanly
+        return None
+    cands = sorted(r.separation_check(r.moved(w, 0), SEARCH_NM, False, db.Metrics.Projection).each(),
+                   key=lambda e: e.distance())
+    for ep in cands:
+        d = ep.distance()
+        a, b = ep.first.bbox(), ep.second.bbox()
+        box = a + b
+        if d <= rule or box.width() != d or box.height() <= 0 or not a.left < b.left:
+            continue                     # a horizontal gap, the cell's own shape on the left
+        fills = {"at": db.Box(a.left, box.bottom, b.left - rule, box.top),
+                 "below": db.Box(a.left, box.bottom, b.left - rule + BELOW_NM, box.top)}
+        if fills["below"].right > w or fills["at"].empty():
+            continue
+        fw = fills["below"].moved(w, 0)
+        if not keep_out.interacting(db.Region(fw.enlarged(MARGIN_NM, MARGIN_NM))).is_empty():
+            continue
+        at, below = row(fills["at"]), row(fills["below"])
+        if _pairs(at, rule) or list(at.width_check(width).each()) or list(below.width_check(width).each()):
+            continue
+        bad = _pairs(below, rule)
+        if len(bad) != 1 or bad[0].distance() != rule - BELOW_NM:
+            continue
+        return {"fill": fills, "was": d}
+    return None
+
+
 def plan(cells: list[str], ours: db.Layout) -> list[dict]:
     """For every rule of EDGES, the first cell (cells.txt order) where it plants cleanly:
-    [{"layer", "gds", "rule", "rule_id", "rule_name", "cell", "was", "fill": {side: Box}}]."""
+    [{"layer", "gds", "rule", "rule_id", "rule_name", "kind", "cell", "was", "fill": {side: Box}}]."""
     import klayout.db as db
     tab = rules()
     out = []
-    for layer, gds, rname in EDGES:
+    for layer, gds, rname, kind in EDGES:
         rid, rule = tab[rname]
         width = tab[WIDTH_RULE[layer]][1]
         hit = None
@@ -147,12 +194,14 @@ def plan(cells: list[str], ours: db.Layout) -> list[dict]:
             flat = lay.create_cell(c)
             flat.copy_tree(src)
             flat.flatten(True)
-            p = plant_in(flat, layer, gds, rule, width)
+            p = (plant_in if kind == "cell" else plant_abut)(flat, layer, gds, rule, width)
             if p:
-                hit = {"layer": layer, "gds": gds, "rule": rule, "rule_id": rid, "rule_name": rname, "cell": c, **p}
+                hit = {"layer": layer, "gds": gds, "rule": rule, "rule_id": rid, "rule_name": rname, "kind": kind,
+                       "cell": c, **p}
                 break
         if hit is None:
-            raise SystemExit(f"no cell of the profile has a {layer} space that narrows cleanly to {rname} = {rule} nm")
+            raise SystemExit(f"no cell of the profile has a {layer} space ({kind}) that narrows cleanly "
+                             f"to {rname} = {rule} nm")
         out.append(hit)
     return out
 
@@ -172,7 +221,8 @@ def damaged_copy(src: db.Cell, into: db.Layout, name: str, gds: tuple[int, int],
 
 def describe(p: dict, side: str) -> str:
     gap = p["rule"] - (BELOW_NM if side == "below" else 0)
-    return (f"{layout_name(p['layer'], side)}: {p['cell']} {p['layer']} space {p['was']} nm -> {gap} nm "
+    where = "" if p["kind"] == "cell" else " across its right edge to an abutted copy"
+    return (f"{layout_name(p['layer'], side, p['kind'])}: {p['cell']} {p['layer']} space{where} {p['was']} nm -> {gap} nm "
             f"({p['rule_name']} = {p['rule_id']} {p['rule']} nm{f' - {BELOW_NM}' if side == 'below' else ''}) "
             f"grown by {p['fill'][side]}")
 
