@@ -18,7 +18,7 @@ drc-batch: library
 	@$(call record,fault-drc-batch-stray-marker-caught,$(PYTHON_EXE) flows/drc/attribution.py stray $(BUILD)/minimum $(DRC_ATTRIBUTION_OUT)/stray,^DRC-STRAY-CAUGHT$$)
 
 # DRC in cells at the edge of a spacing rule (issue 17; flows/drc/edges.py): for li1 (li.3),
-# met1 (met1.2) and poly (poly.2), the kit minimum taken by name from crates/tech/src/rules.tsv,
+# met1 (met1.2), poly (poly.2) and diffusion (difftap.3), the kit minimum taken by name from crates/tech/src/rules.tsv,
 # one cell of the minimum profile with one space narrowed to 5 nm below the rule
 # (edge__<layer>_below) and the same space exactly at the rule (edge__<layer>_at), each in a
 # row of its own among kit cells; for li1 and poly also the space across a cell boundary
@@ -44,6 +44,10 @@ drc-edges:
 	@$(call record,fault-drc-cell-poly-space-below-klayout-caught,tests/expect-fail.sh '^poly\.2 : ' -- $(DRC_EDGE_JUDGE) klayout edge__poly_below,^CAUGHT)
 	@$(call record,drc-cell-poly-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__poly_at,^EDGE magic edge__poly_at errors=0 PASS$$)
 	@$(call record,drc-cell-poly-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__poly_at,^EDGE klayout edge__poly_at errors=0 PASS$$)
+	@$(call record,fault-drc-cell-diff-space-below-magic-caught,tests/expect-fail.sh '\(diff/tap\.3\) ' -- $(DRC_EDGE_JUDGE) magic edge__diff_below,^CAUGHT)
+	@$(call record,fault-drc-cell-diff-space-below-klayout-caught,tests/expect-fail.sh '^difftap\.3 : ' -- $(DRC_EDGE_JUDGE) klayout edge__diff_below,^CAUGHT)
+	@$(call record,drc-cell-diff-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__diff_at,^EDGE magic edge__diff_at errors=0 PASS$$)
+	@$(call record,drc-cell-diff-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__diff_at,^EDGE klayout edge__diff_at errors=0 PASS$$)
 	@$(call record,fault-drc-abut-li-space-below-magic-caught,tests/expect-fail.sh '\(li\.3\) ' -- $(DRC_EDGE_JUDGE) magic edge__abut_li_below,^CAUGHT)
 	@$(call record,fault-drc-abut-li-space-below-klayout-caught,tests/expect-fail.sh '^li\.3 : ' -- $(DRC_EDGE_JUDGE) klayout edge__abut_li_below,^CAUGHT)
 	@$(call record,drc-abut-li-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__abut_li_at,^EDGE magic edge__abut_li_at errors=0 PASS$$)

@@ -47,10 +47,11 @@ SEARCH_NM = 2000             # spaces up to this wide are candidates
 # (layer name in layout names, GDS layer, rule name in rules.tsv, kind): kind `cell` narrows a
 # space inside one cell; `abut` the space across the boundary of two abutted copies of a cell
 EDGES = [("li", (67, 20), "li.space", "cell"), ("met1", (68, 20), "met1.space", "cell"),
-         ("poly", (66, 20), "poly.space", "cell"),
+         ("poly", (66, 20), "poly.space", "cell"), ("diff", (65, 20), "diff.space", "cell"),
          ("li", (67, 20), "li.space", "abut"), ("poly", (66, 20), "poly.space", "abut")]
-WIDTH_RULE = {"li": "li.width", "met1": "met1.width", "poly": "poly.width"}
-DIFF, TAP, AREAID = (65, 20), (65, 44), (81, 4)
+WIDTH_RULE = {"li": "li.width", "met1": "met1.width", "poly": "poly.width", "diff": "diff.width"}
+DIFF, TAP, AREAID, POLY = (65, 20), (65, 44), (81, 4), (66, 20)
+NWELL, NSDM, PSDM = (64, 20), (93, 44), (94, 20)
 SIDES = ("below", "at")
 
 
@@ -106,6 +107,7 @@ def plant_in(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, width: 
     import klayout.db as db
     r = _reg(cell, gds)
     area = cell.bbox_per_layer(cell.layout().layer(*AREAID))
+    # diffusion keeps its neighbours by their rules (diff_fill_ok), the others MARGIN_NM from diff/tap
     keep_out = _reg(cell, DIFF) + _reg(cell, TAP) if layer == "poly" else db.Region()
     if _pairs(r, rule):                 # already below the rule: not a clean starting point
         return None
@@ -121,6 +123,8 @@ def plant_in(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, width: 
         if f_below.left < area.left + MARGIN_NM or f_below.right > area.right - MARGIN_NM:
             continue
         if not keep_out.interacting(db.Region(f_below.enlarged(MARGIN_NM, MARGIN_NM))).is_empty():
+            continue
+        if layer == "diff" and not diff_fill_ok(cell, f_at):
             continue
         at, below = (r + db.Region(f_at)).merged(), (r + db.Region(f_below)).merged()
         if _pairs(at, rule) or list(at.width_check(width).each()) or list(below.width_check(width).each()):
@@ -174,6 +178,27 @@ def plant_abut(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, width
             continue
         return {"fill": fills, "was": d}
     return None
+
+
+def diff_fill_ok(cell: db.Cell, fill: db.Box) -> bool:
+    """Grown diffusion stays plain S/D diffusion of its own kind, each neighbour at least its
+    kit rule away (rules.tsv by name): poly (poly.space_diff: no new gate), tap (MARGIN_NM),
+    inside one implant (implant.enc_diff) and inside the nwell (nwell.enc_pdiff) or outside it
+    (nwell.space_ndiff)."""
+    import klayout.db as db
+    tab = {k: v for k, (_, v) in rules().items()}
+
+    def grown(d: int) -> db.Region:
+        return db.Region(fill.enlarged(d, d))
+
+    if not _reg(cell, POLY).interacting(grown(tab["poly.space_diff"])).is_empty() \
+            or not _reg(cell, TAP).interacting(grown(MARGIN_NM)).is_empty():
+        return False
+    imp = grown(tab["implant.enc_diff"])
+    if not any((imp - _reg(cell, i)).is_empty() for i in (NSDM, PSDM)):
+        return False
+    nwell = _reg(cell, NWELL)
+    return (grown(tab["nwell.enc_pdiff"]) - nwell).is_empty() or (grown(tab["nwell.space_ndiff"]) & nwell).is_empty()
 
 
 def plan(cells: list[str], ours: db.Layout) -> list[dict]:
