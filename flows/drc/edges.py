@@ -9,7 +9,10 @@ Each rule of EDGES is taken by name from the generator's rule table (crates/tech
 the kit minimum: what both DRC tools check). For each, one cell of the profile gets one space of
 that layer narrowed to (rule - BELOW_NM) in one copy and to exactly the rule in another; each
 copy goes into a row layout of its own (`edge__<layer>_below`, `edge__<layer>_at`: the
-row__<cell> arrangement, the damaged copy beside kit cells, R0 and MY, two rows) and these
+row__<cell> arrangement, the damaged copy beside kit cells, R0 and MY, two rows; kind `abut`:
+`edge__abut_<layer>_*`, a shape grown toward the cell's right edge so that the space to the
+next copy of the cell across the boundary is planted, in kit tap | CELL | copy | CELL | kit tap,
+two rows -- the KLayout deck, hierarchical, sees that pair in two instances) and these
 layouts go into the sign-off's batch layout of that profile (flows/drc/build_layouts.py
 --edges), so the one Magic drc(full) run and the one KLayout deck run (-rd feol=1 beol=1
 offgrid=1) that sign off the profile judge them too, each attributed to its own box -- no
@@ -23,7 +26,8 @@ checked on the cell alone before any tool runs: at the rule, no space, notch or 
 kit minimum on the layer; below it, the planted pair is the only space under the rule and it
 measures exactly rule - BELOW_NM; the grown piece stays `MARGIN_NM` inside the cell's side edges
 (the row's neighbours) and, for poly, that far from diffusion and tap (no new device, no
-poly.4). A profile with no such place for a rule is an error of the build, never a skip.
+poly.4); grown diffusion keeps poly, implant edges and the nwell edge at their kit rules and
+taps MARGIN_NM away (diff_fill_ok). For `abut` the same holds for three copies side by side. A profile with no such place for a rule is an error of the build, never a skip.
 
 judge prints the record's rule lines and the planted space, then `EDGE <tool> <layout> PASS`
 (exit 0), `... FAIL` (exit 1) or `... NO-VERDICT` (exit 2: the record or its outcome missing,
