@@ -18,3 +18,17 @@ FAULTS_TABLE_DAMAGE := 0,/| 12 | 0 |/s//| 11 | 1 |/
 faults-table:
 	@$(call record,faults-table-equal,tests/same.sh reports/faults.md $(REPORTS)/faults-short.md,^SAME-COMPLETE)
 	@$(call record,fault-faults-table-edited-caught,sed '$(FAULTS_TABLE_DAMAGE)' reports/faults.md > $(REPORTS)/faults-damaged.md && ! cmp -s reports/faults.md $(REPORTS)/faults-damaged.md && tests/expect-fail.sh ' differ' -- cmp $(REPORTS)/faults-short.md $(REPORTS)/faults-damaged.md,^CAUGHT)
+
+# LVS at the edge of netgen's fet W tolerance (issue 17; flows/faults/edge_w.py): minimum
+# inv_1's pfet drawn wider / narrower than the hand CDL by the smallest 5 nm step past the kit
+# setup's tolerance (1 %, read from the setup: 10 nm = 1.04 %) must be caught as a property
+# error; by the largest step inside it (5 nm = 0.52 %) it must pass -- the sign-off's own LVS
+# (flows/lvs/lvs.py, one Magic extraction and one netgen run each).
+LVS_EDGE = $(PYTHON_EXE) flows/faults/edge_w.py $(BUILD)/minimum wicktap__inv_1
+LVS_EDGE_OUT := $(BUILD)/lvs-edge
+LVS_EDGE_REASON := '^ *w circuit1: [0-9.]+ +circuit2: [0-9.]+ +\(delta=[0-9.]+%, cutoff=1%\)$$'
+TEST_TARGETS += lvs-edge
+.PHONY: lvs-edge
+lvs-edge: library
+	@for w in wide narrow; do $(call record,fault-lvs-w-$$w-past-caught,tests/expect-fail.sh $(LVS_EDGE_REASON) -- $(LVS_EDGE) past $$w $(LVS_EDGE_OUT)/past-$$w,^CAUGHT); done
+	@for w in wide narrow; do $(call record,lvs-w-$$w-inside-passes,$(LVS_EDGE) inside $$w $(LVS_EDGE_OUT)/inside-$$w,^LVS netgen wicktap__inv_1 errors=0 PASS); done

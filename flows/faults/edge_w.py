@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""LVS at the edge of netgen's device-size tolerance (issue 17): a transistor drawn wider than
+the hand CDL says, just past and just inside the tolerance, through the sign-off's own LVS
+(flows/lvs/lvs.py: Magic extraction, netgen with the kit's setup).
+
+Usage: $PYTHON_EXE flows/faults/edge_w.py BUILD/PROFILE CELL past|inside wide|narrow WORKDIR
+
+The kit's netgen setup compares the W and L of every fet within a relative tolerance
+(`property ... tolerance {l 0.01} {w 0.01}`, read here from the setup file: 1 %). The cell's
+pfet diffusion (the one island inside the nwell; it must be a plain rectangle under its gate)
+grows (`wide`) or shrinks (`narrow`) at its top edge, away from the n/p boundary, by the
+smallest step of the kit's 5 nm grid whose W lies past the tolerance (`past`: caught as a
+property error) or by the largest step that stays inside it (`inside`: must pass LVS), the W
+in the hand CDL unchanged. The gate poly still crosses the changed diffusion (its end cap is
+far longer than the step) and the contacts stay on it, so the extracted W is the drawn one. Prints EDGE-W lines (what was drawn, the planned relative change), then
+the LVS check's own lines; the exit status is the LVS check's (1: mismatch or property error,
+0: match).
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parent / "lvs"), str(HERE.parent / "lib")]
+from flowlib import NETGEN_SETUP, REPO  # noqa: E402
+
+DIFF, NWELL, POLY = (65, 20), (64, 20), (66, 20)
+GRID_NM = 5
+
+
+def tolerance(device: str) -> float:
+    """The W tolerance (relative) the kit's netgen setup gives `device`: the `tolerance` of the
+    `set devices {}` section whose list names it."""
+    text = NETGEN_SETUP.read_text()
+    for sect in text.split("set devices {}")[1:]:
+        if re.search(rf"^lappend devices .*\b{re.escape(device)}\b", sect, re.M):
+            tols = {float(v) for v in re.findall(r"tolerance [^\n]*\{w ([0-9.]+)\}", sect)}
+            if len(tols) == 1:
+                return tols.pop()
+    raise SystemExit(f"EDGE-W ERROR: no W tolerance for {device} in {NETGEN_SETUP}")
+
+
+def main(prof: Path, cell: str, side: str, way: str, wd: Path) -> int:
+    import lvs
+    cdl = REPO / "tests/cases" / f"{cell}.cdl"
+    dev = re.findall(r"^X\S+ .* (sky130_fd_pr__pfet\S*) ", cdl.read_text(), re.M)
+    if len(set(dev)) != 1:
+        print(f"EDGE-W ERROR: {cdl}: pfet models {sorted(set(dev))}, want one")
+        return 2
+    tol = tolerance(dev[0])
+    lay = db.Layout()
+    lay.read(str(prof / f"{cell}.gds"))
+    c = lay.cell(cell)
+    c.flatten(True)
+    li = lay.layer(*DIFF)
+    diff = db.Region(c.shapes(li)).merged()
+    nwell = db.Region(c.begin_shapes_rec(lay.layer(*NWELL))).merged()
+    poly = db.Region(c.begin_shapes_rec(lay.layer(*POLY))).merged()
+    pdiff = [p for p in diff.each() if not (db.Region(p) & nwell).is_empty()]
+    if len(pdiff) != 1 or not pdiff[0].is_box():
+        print(f"EDGE-W ERROR: {cell}: {len(pdiff)} diffusion islands in the nwell, want one rectangle")
+        return 2
+    box = pdiff[0].bbox()
+    w = box.height()
+    gates = poly & db.Region(box)
+    if gates.is_empty() or any(g.bbox().height() != w for g in gates.each()):
+        print(f"EDGE-W ERROR: {cell}: the pfet's gates do not span its diffusion")
+        return 2
+    steps = range(GRID_NM, w, GRID_NM)
+    past = next(d for d in steps if d / w > tol)
+    dw = past if side == "past" else past - GRID_NM
+    strip = db.Box(box.left, box.top, box.right, box.top + dw) if way == "wide" \
+        else db.Box(box.left, box.top - dw, box.right, box.top)
+    # every gate's poly covers the strip: the W changes, nothing else
+    if (poly & db.Region(strip)).area() != sum(g.bbox().width() for g in gates.each()) * dw:
+        print(f"EDGE-W ERROR: {cell}: the gate poly does not cover the strip {strip}")
+        return 2
+    new = db.Region(box) + db.Region(strip) if way == "wide" else db.Region(box) - db.Region(strip)
+    c.shapes(li).clear()
+    c.shapes(li).insert((diff - db.Region(box) + new).merged())
+    dw = dw if way == "wide" else -dw
+    wd.mkdir(parents=True, exist_ok=True)
+    gds = wd / f"{cell}.gds"
+    lay.write(str(gds))
+    print(f"EDGE-W {cell} pfet W {w / 1000:.3f} -> {(w + dw) / 1000:.3f} um ({dw:+d} nm, {100 * dw / w:+.2f} % "
+          f"against the netgen tolerance {100 * tol:g} % of {dev[0]}: {side}), the hand CDL unchanged")
+    sys.stdout.flush()
+    return lvs.main(str(gds), cell, str(cdl), str(wd / "lvs"), str(wd / "records"), prof.name)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 6 or sys.argv[3] not in ("past", "inside") or sys.argv[4] not in ("wide", "narrow"):
+        print(__doc__)
+        sys.exit(2)
+    sys.exit(main(Path(sys.argv[1]).resolve(), sys.argv[2], sys.argv[3], sys.argv[4], Path(sys.argv[5]).resolve()))
