@@ -32,3 +32,16 @@ TEST_TARGETS += lvs-edge
 lvs-edge: library
 	@for w in wide narrow; do $(call record,fault-lvs-w-$$w-past-caught,tests/expect-fail.sh $(LVS_EDGE_REASON) -- $(LVS_EDGE) past $$w $(LVS_EDGE_OUT)/past-$$w,^CAUGHT); done
 	@for w in wide narrow; do $(call record,lvs-w-$$w-inside-passes,$(LVS_EDGE) inside $$w $(LVS_EDGE_OUT)/inside-$$w,^LVS netgen wicktap__inv_1 errors=0 PASS); done
+
+# `wicktap check` one grid step off (issue 17; flows/faults/edge_view.py): its gates are exact
+# (template edges, LEF pin vs GDS pin shape), so just inside is minimum inv_1 as built and just
+# past is one 5 nm step off -- a LEF pin RECT moved in x, the VPWR met1 rail moved up -- each
+# caught by the CHECK-FAIL line naming it (the fault harness's lef_pin_moved moves 50 nm).
+VIEW_EDGE = $(PYTHON_EXE) flows/faults/edge_view.py $(BUILD)/minimum wicktap__inv_1
+VIEW_EDGE_OUT := $(BUILD)/view-edge
+TEST_TARGETS += view-edge
+.PHONY: view-edge
+view-edge: library
+	@$(call record,view-edge-as-built-passes,$(VIEW_EDGE) none $(VIEW_EDGE_OUT)/none,^wicktap check: 1 cells. 0 errors)
+	@$(call record,fault-view-lef-pin-5nm-caught,tests/expect-fail.sh '^CHECK-FAIL \[minimum\] wicktap__inv_1: LEF pin \S+ li1 .* has no matching GDS pin shape' -- $(VIEW_EDGE) lef-pin $(VIEW_EDGE_OUT)/lef-pin,^CAUGHT)
+	@$(call record,fault-view-rail-5nm-caught,tests/expect-fail.sh '^CHECK-FAIL \[minimum\] wicktap__inv_1: no met1 shape at .* \(template edge\)$$' -- $(VIEW_EDGE) rail $(VIEW_EDGE_OUT)/rail,^CAUGHT)
