@@ -18,6 +18,7 @@ OUTDIR/layouts.tsv (each instance's box; the DRC batch attributes markers by the
   edge__<layer>_below|_at   (--edges) a row__<cell> of a copy with one space planted just below /
                 exactly at a kit spacing rule (flows/drc/edges.py): in the batch, not in layouts.txt;
   edge__abut_<layer>_below|_at  the same across a cell boundary: kit tap | CELL | copy | CELL | kit tap
+  edge__width_<layer>_below|_at a row__<cell> of a copy with a neck just below / at a width rule
 Cell width is taken from areaid.standardc 81/4.
 """
 from __future__ import annotations
@@ -303,9 +304,11 @@ def build_edges(b: Builder, cells: list[str]):
     for p in edges.plan(cells, b.ours):
         for side in edges.SIDES:
             name = f"{p['cell']}__{p['kind']}_{p['layer']}_{side}"
-            b.copied[name] = edges.damaged_copy(b.ours.cell(p["cell"]), b.lay, name, p["gds"], p["fill"][side])
-            if p["kind"] == "cell":
-                build_row(b, name, edges.layout_name(p["layer"], side))
+            b.copied[name] = edges.damaged_copy(b.ours.cell(p["cell"]), b.lay, name, p["gds"],
+                                                p["fill"][side] if "fill" in p else None,
+                                                p["cut"][side] if "cut" in p else None)
+            if p["kind"] in ("cell", "width"):
+                build_row(b, name, edges.layout_name(p["layer"], side, p["kind"]))
             else:        # abut: the damaged copy between two clean ones, its grown side to the right
                 b.new(edges.layout_name(p["layer"], side, p["kind"]))
                 for r in (0, 1):

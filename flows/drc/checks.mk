@@ -23,7 +23,9 @@ drc-batch: library
 # (edge__<layer>_below) and the same space exactly at the rule (edge__<layer>_at), each in a
 # row of its own among kit cells; for li1 and poly also the space across a cell boundary
 # (edge__abut_<layer>_*: a shape grown toward the cell's right edge, the copy abutted between
-# two clean copies of the cell). The rows ride in the sign-off's own DRC batch of the minimum
+# two clean copies of the cell); for li1 (li.1) and met1 (met1.1) the width, in a neck cut into
+# one straight piece (edge__width_<layer>_*; the cut goes through the pin shape too: Magic
+# reads a pin shape as the metal, KLayout only the drawing). The rows ride in the sign-off's own DRC batch of the minimum
 # profile (SO_EDGE_PROFILES in flows/signoff.mk: no tool launch of their own); after the
 # sign-off each row's record from the one Magic drc(full) run and the one KLayout deck run is
 # judged: below the rule it must FAIL for that rule, at the rule it must PASS -- in both tools.
@@ -56,3 +58,11 @@ drc-edges:
 	@$(call record,fault-drc-abut-poly-space-below-klayout-caught,tests/expect-fail.sh '^poly\.2 : ' -- $(DRC_EDGE_JUDGE) klayout edge__abut_poly_below,^CAUGHT)
 	@$(call record,drc-abut-poly-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__abut_poly_at,^EDGE magic edge__abut_poly_at errors=0 PASS$$)
 	@$(call record,drc-abut-poly-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__abut_poly_at,^EDGE klayout edge__abut_poly_at errors=0 PASS$$)
+	@$(call record,fault-drc-width-li-below-magic-caught,tests/expect-fail.sh '\(li\.1\) ' -- $(DRC_EDGE_JUDGE) magic edge__width_li_below,^CAUGHT)
+	@$(call record,fault-drc-width-li-below-klayout-caught,tests/expect-fail.sh '^li\.1 : ' -- $(DRC_EDGE_JUDGE) klayout edge__width_li_below,^CAUGHT)
+	@$(call record,drc-width-li-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__width_li_at,^EDGE magic edge__width_li_at errors=0 PASS$$)
+	@$(call record,drc-width-li-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__width_li_at,^EDGE klayout edge__width_li_at errors=0 PASS$$)
+	@$(call record,fault-drc-width-met1-below-magic-caught,tests/expect-fail.sh '\(met1\.1\) ' -- $(DRC_EDGE_JUDGE) magic edge__width_met1_below,^CAUGHT)
+	@$(call record,fault-drc-width-met1-below-klayout-caught,tests/expect-fail.sh '^m1\.1 : ' -- $(DRC_EDGE_JUDGE) klayout edge__width_met1_below,^CAUGHT)
+	@$(call record,drc-width-met1-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__width_met1_at,^EDGE magic edge__width_met1_at errors=0 PASS$$)
+	@$(call record,drc-width-met1-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__width_met1_at,^EDGE klayout edge__width_met1_at errors=0 PASS$$)

@@ -12,7 +12,9 @@ copy goes into a row layout of its own (`edge__<layer>_below`, `edge__<layer>_at
 row__<cell> arrangement, the damaged copy beside kit cells, R0 and MY, two rows; kind `abut`:
 `edge__abut_<layer>_*`, a shape grown toward the cell's right edge so that the space to the
 next copy of the cell across the boundary is planted, in kit tap | CELL | copy | CELL | kit tap,
-two rows -- the KLayout deck, hierarchical, sees that pair in two instances) and these
+two rows -- the KLayout deck, hierarchical, sees that pair in two instances; kind `width`:
+`edge__width_<layer>_*`, a neck cut into one straight piece of the layer down to the width
+rule or 5 nm less, row__<cell> arrangement) and these
 layouts go into the sign-off's batch layout of that profile (flows/drc/build_layouts.py
 --edges), so the one Magic drc(full) run and the one KLayout deck run (-rd feol=1 beol=1
 offgrid=1) that sign off the profile judge them too, each attributed to its own box -- no
@@ -46,13 +48,19 @@ if TYPE_CHECKING:                    # klayout is imported where a layout is bui
 REPO = Path(__file__).resolve().parents[2]
 RULES_TSV = REPO / "crates/tech/src/rules.tsv"
 BELOW_NM = 5                 # the just-past case: this far under the rule (the kit's 5 nm grid)
+GRID_NM = 5
 MARGIN_NM = 300              # the grown piece keeps this far from the cell's sides (and poly from diff)
 SEARCH_NM = 2000             # spaces up to this wide are candidates
 # (layer name in layout names, GDS layer, rule name in rules.tsv, kind): kind `cell` narrows a
 # space inside one cell; `abut` the space across the boundary of two abutted copies of a cell
 EDGES = [("li", (67, 20), "li.space", "cell"), ("met1", (68, 20), "met1.space", "cell"),
          ("poly", (66, 20), "poly.space", "cell"), ("diff", (65, 20), "diff.space", "cell"),
-         ("li", (67, 20), "li.space", "abut"), ("poly", (66, 20), "poly.space", "abut")]
+         ("li", (67, 20), "li.space", "abut"), ("poly", (66, 20), "poly.space", "abut"),
+         ("li", (67, 20), "li.width", "width"), ("met1", (68, 20), "met1.width", "width")]
+SPACE_RULE = {"li": "li.space", "met1": "met1.space", "poly": "poly.space", "diff": "diff.space"}
+AREA_RULE = {"li": "li.area", "met1": "met1.area"}
+CONTACTS = [(66, 44), (67, 44), (68, 44)]      # licon, mcon, via
+CONTACT_MARGIN_NM = 100      # a neck keeps this far from contacts: past every enclosure rule (li.5 80, met1.5 60)
 WIDTH_RULE = {"li": "li.width", "met1": "met1.width", "poly": "poly.width", "diff": "diff.width"}
 DIFF, TAP, AREAID, POLY = (65, 20), (65, 44), (81, 4), (66, 20)
 NWELL, NSDM, PSDM = (64, 20), (93, 44), (94, 20)
@@ -205,6 +213,60 @@ def diff_fill_ok(cell: db.Cell, fill: db.Box) -> bool:
     return (grown(tab["nwell.enc_pdiff"]) - nwell).is_empty() or (grown(tab["nwell.space_ndiff"]) & nwell).is_empty()
 
 
+def plant_width(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, space: int, area: int) -> dict | None:
+    """A neck in one straight piece of the layer in `cell` (flattened): a stretch 2 x rule long
+    in its middle cut from one side down to `rule` (at) or rule - BELOW_NM (below) wide, the cut
+    reaching the shape's outline on that side, CONTACT_MARGIN_NM from every contact and
+    MARGIN_NM from the cell's sides; clean except for the neck (no space, notch or area below the kit minimum, nothing
+    split). {"cut": {side: Box}, "was": nm} or None."""
+    import klayout.db as db
+    r = _reg(cell, gds)
+    area_box = cell.bbox_per_layer(cell.layout().layer(*AREAID))
+    keep_out = db.Region()
+    for c in CONTACTS:
+        keep_out += _reg(cell, c)
+    if _pairs(r, space) or list(r.width_check(rule).each()):
+        return None
+    n = r.count()
+    boxes = sorted((b for p in r.each() for b in (q.bbox() for q in p.decompose_trapezoids())),
+                   key=lambda b: (-min(b.width(), b.height()), b.left, b.bottom))
+    for b in boxes:
+        horiz = b.width() >= b.height()
+        w, length = (b.height(), b.width()) if horiz else (b.width(), b.height())
+        neck = 2 * rule
+        if w <= rule or length < neck + 2 * MARGIN_NM:
+            continue
+        c0 = (b.left + b.right) // 2 if horiz else (b.bottom + b.top) // 2
+        c0 -= c0 % GRID_NM                   # on the kit's grid (offgrid is checked too)
+        for far in (True, False):            # cut from the top/right side, else bottom/left
+            cuts = {}
+            for side, keep in (("at", rule), ("below", rule - BELOW_NM)):
+                if horiz:
+                    cuts[side] = db.Box(c0 - neck // 2, b.bottom + keep, c0 + neck // 2, b.top) if far \
+                        else db.Box(c0 - neck // 2, b.bottom, c0 + neck // 2, b.top - keep)
+                else:
+                    cuts[side] = db.Box(b.left + keep, c0 - neck // 2, b.right, c0 + neck // 2) if far \
+                        else db.Box(b.left, c0 - neck // 2, b.right - keep, c0 + neck // 2)
+            cb = cuts["below"]
+            outside = (db.Box(cb.left, cb.top, cb.right, cb.top + 1) if far else db.Box(cb.left, cb.bottom - 1, cb.right, cb.bottom)) \
+                if horiz else (db.Box(cb.right, cb.bottom, cb.right + 1, cb.top) if far else db.Box(cb.left - 1, cb.bottom, cb.left, cb.top))
+            if not (db.Region(outside) & r).is_empty():
+                continue                      # the cut side is not the shape's outline
+            if not keep_out.interacting(db.Region(cb.enlarged(CONTACT_MARGIN_NM, CONTACT_MARGIN_NM))).is_empty() \
+                    or cb.left < area_box.left + MARGIN_NM or cb.right > area_box.right - MARGIN_NM:
+                continue
+            at, below = (r - db.Region(cuts["at"])).merged(), (r - db.Region(cuts["below"])).merged()
+            if at.count() != n or below.count() != n or _pairs(at, space) or _pairs(below, space) \
+                    or list(at.width_check(rule).each()) \
+                    or (area and any(p.area() < area for p in below.each())):
+                continue
+            bad = list(below.width_check(rule).each())
+            if not bad or any(e.distance() != rule - BELOW_NM for e in bad):
+                continue
+            return {"cut": cuts, "was": w}
+    return None
+
+
 def plan(cells: list[str], ours: db.Layout) -> list[dict]:
     """For every rule of EDGES, the first cell (cells.txt order) where it plants cleanly:
     [{"layer", "gds", "rule", "rule_id", "rule_name", "kind", "cell", "was", "fill": {side: Box}}]."""
@@ -213,7 +275,7 @@ def plan(cells: list[str], ours: db.Layout) -> list[dict]:
     out = []
     for layer, gds, rname, kind in EDGES:
         rid, rule = tab[rname]
-        width = tab[WIDTH_RULE[layer]][1]
+        width = tab[WIDTH_RULE[layer]][1] if kind != "width" else rule
         hit = None
         for c in cells:
             src = ours.cell(c)
@@ -223,26 +285,41 @@ def plan(cells: list[str], ours: db.Layout) -> list[dict]:
             flat = lay.create_cell(c)
             flat.copy_tree(src)
             flat.flatten(True)
-            p = (plant_in if kind == "cell" else plant_abut)(flat, layer, gds, rule, width)
+            if kind == "width":
+                p = plant_width(flat, layer, gds, rule, tab[SPACE_RULE[layer]][1],
+                                tab[AREA_RULE[layer]][1] if layer in AREA_RULE else 0)
+            else:
+                p = (plant_in if kind == "cell" else plant_abut)(flat, layer, gds, rule, width)
             if p:
                 hit = {"layer": layer, "gds": gds, "rule": rule, "rule_id": rid, "rule_name": rname, "kind": kind,
                        "cell": c, **p}
                 break
         if hit is None:
-            raise SystemExit(f"no cell of the profile has a {layer} space ({kind}) that narrows cleanly "
+            raise SystemExit(f"no cell of the profile has a {layer} {'width' if kind == 'width' else 'space'} ({kind}) that narrows cleanly "
                              f"to {rname} = {rule} nm")
         out.append(hit)
     return out
 
 
-def damaged_copy(src: db.Cell, into: db.Layout, name: str, gds: tuple[int, int], fill: db.Box) -> db.Cell:
-    """A flattened copy of `src` named `name` in `into`, the layer's shapes merged with `fill`."""
+def damaged_copy(src: db.Cell, into: db.Layout, name: str, gds: tuple[int, int], fill: db.Box | None,
+                 cut: db.Box | None = None) -> db.Cell:
+    """A flattened copy of `src` named `name` in `into`, the layer's shapes merged with `fill`
+    (a space narrowed) or with `cut` taken out (a width narrowed)."""
     import klayout.db as db
     c = into.create_cell(name)
     c.copy_tree(src)
     c.flatten(True)
     li = into.layer(*gds)
-    r = (db.Region(c.shapes(li)) + db.Region(fill)).merged()
+    r = db.Region(c.shapes(li))
+    r = (r + db.Region(fill)).merged() if fill is not None else (r - db.Region(cut)).merged()
+    if cut is not None:
+        # a pin shape (datatype 16) over the cut: Magic reads it as the metal itself (it would
+        # fill the neck back), so the cut goes through it too
+        pin = into.layer(gds[0], 16)
+        pr = db.Region(c.shapes(pin))
+        if not pr.is_empty():
+            c.shapes(pin).clear()
+            c.shapes(pin).insert((pr - db.Region(cut)).merged())
     c.shapes(li).clear()
     c.shapes(li).insert(r)
     return c
@@ -250,6 +327,10 @@ def damaged_copy(src: db.Cell, into: db.Layout, name: str, gds: tuple[int, int],
 
 def describe(p: dict, side: str) -> str:
     gap = p["rule"] - (BELOW_NM if side == "below" else 0)
+    if p["kind"] == "width":
+        return (f"{layout_name(p['layer'], side, p['kind'])}: {p['cell']} {p['layer']} width {p['was']} nm -> {gap} nm "
+                f"in a neck ({p['rule_name']} = {p['rule_id']} {p['rule']} nm{f' - {BELOW_NM}' if side == 'below' else ''}) "
+                f"cut {p['cut'][side]}")
     where = "" if p["kind"] == "cell" else " across its right edge to an abutted copy"
     return (f"{layout_name(p['layer'], side, p['kind'])}: {p['cell']} {p['layer']} space{where} {p['was']} nm -> {gap} nm "
             f"({p['rule_name']} = {p['rule_id']} {p['rule']} nm{f' - {BELOW_NM}' if side == 'below' else ''}) "

@@ -31,7 +31,7 @@ counts it; `fault-drc-batch-stray-marker-caught`). One check alone, one tool lau
 
 | stage | script | what |
 |---|---|---|
-| layouts | `drc/build_layouts.py` | test GDS: `row__<cell>` (kit tap, inv_1, CELL, conb_1, CELL(MY), fill_1, decap_4, kit tap; 2nd row MX, sharing VPWR), `abut` (every (cell, R0/MY) next to every other, including itself: an Euler circuit, cut into ≤20 µm chunks between kit taps, rows stacked alternately MX), `owntap` (tapped only by our taps, mixed with kit cells), `lone__<tap>`; in the batch of the profiles of `SO_EDGE_PROFILES` (minimum) also `edge__<layer>_below` / `edge__<layer>_at` (`drc/edges.py`: a row of a cell copy with one li1/met1/poly/diff space 5 nm below / exactly at the kit rule, taken by name from `crates/tech/src/rules.tsv`, and `edge__abut_<layer>_*` with the li1/poly space across an abutted cell boundary; not sign-off records: judged after the sign-off by `drc/checks.mk`, below must fail for that rule and at must pass, in both tools). Kit cells are placed from the kit GDS. |
+| layouts | `drc/build_layouts.py` | test GDS: `row__<cell>` (kit tap, inv_1, CELL, conb_1, CELL(MY), fill_1, decap_4, kit tap; 2nd row MX, sharing VPWR), `abut` (every (cell, R0/MY) next to every other, including itself: an Euler circuit, cut into ≤20 µm chunks between kit taps, rows stacked alternately MX), `owntap` (tapped only by our taps, mixed with kit cells), `lone__<tap>`; in the batch of the profiles of `SO_EDGE_PROFILES` (minimum) also `edge__<layer>_below` / `edge__<layer>_at` (`drc/edges.py`: a row of a cell copy with one li1/met1/poly/diff space 5 nm below / exactly at the kit rule, taken by name from `crates/tech/src/rules.tsv`, `edge__abut_<layer>_*` with the li1/poly space across an abutted cell boundary and `edge__width_<layer>_*` with an li1/met1 neck at / 5 nm under the width rule; not sign-off records: judged after the sign-off by `drc/checks.mk`, below must fail for that rule and at must pass, in both tools). Kit cells are placed from the kit GDS. |
 | drc | `drc/magic_drc.py` | Magic `drc(full)` on the flattened top; `drc list count total`; rules listed with µm boxes. `--batch`: one session, every instance of the batch top flattened and counted in turn, its rule boxes inside its instance box |
 | drc | `drc/klayout_drc.py` | `sky130A_mr.drc` with feol, beol and offgrid; the .lyrdb is parsed and the log must show all 3 sections. `--batch`: one run, items attributed to their layout |
 | lvs | `lvs/lvs.py` | Magic extract (absolute `extract path`), `ext2spice lvs`, netgen against `tests/cases/<cell>.cdl` (or `tests/cases/<cell>.<profile>.cdl` when that profile has its own). Passes only on "match uniquely" **without** "Property errors". Device-less cells: a connectivity check on the `.ext` (see below). A cell without a hand CDL is a FAIL "no hand-written reference", never a skip. |
