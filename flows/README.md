@@ -31,7 +31,7 @@ counts it; `fault-drc-batch-stray-marker-caught`). One check alone, one tool lau
 
 | stage | script | what |
 |---|---|---|
-| layouts | `drc/build_layouts.py` | test GDS: `row__<cell>` (kit tap, inv_1, CELL, conb_1, CELL(MY), fill_1, decap_4, kit tap; 2nd row MX, sharing VPWR), `abut` (every (cell, R0/MY) next to every other, including itself: an Euler circuit, cut into ≤20 µm chunks between kit taps, rows stacked alternately MX), `owntap` (tapped only by our taps, mixed with kit cells), `lone__<tap>`. Kit cells are placed from the kit GDS. |
+| layouts | `drc/build_layouts.py` | test GDS: `row__<cell>` (kit tap, inv_1, CELL, conb_1, CELL(MY), fill_1, decap_4, kit tap; 2nd row MX, sharing VPWR), `abut` (every (cell, R0/MY) next to every other, including itself: an Euler circuit, cut into ≤20 µm chunks between kit taps, rows stacked alternately MX), `owntap` (tapped only by our taps, mixed with kit cells), `lone__<tap>`; in the batch of the profiles of `SO_EDGE_PROFILES` (minimum) also `edge__<layer>_below` / `edge__<layer>_at` (`drc/edges.py`: a row of a cell copy with one li1/met1/poly/diff space 5 nm below / exactly at the kit rule, taken by name from `crates/tech/src/rules.tsv`, `edge__abut_<layer>_*` with the li1/poly space across an abutted cell boundary and `edge__width_<layer>_*` with an li1/met1 neck at / 5 nm under the width rule; not sign-off records: judged after the sign-off by `drc/checks.mk`, below must fail for that rule and at must pass, in both tools). Kit cells are placed from the kit GDS. |
 | drc | `drc/magic_drc.py` | Magic `drc(full)` on the flattened top; `drc list count total`; rules listed with µm boxes. `--batch`: one session, every instance of the batch top flattened and counted in turn, its rule boxes inside its instance box |
 | drc | `drc/klayout_drc.py` | `sky130A_mr.drc` with feol, beol and offgrid; the .lyrdb is parsed and the log must show all 3 sections. `--batch`: one run, items attributed to their layout |
 | lvs | `lvs/lvs.py` | Magic extract (absolute `extract path`), `ext2spice lvs`, netgen against `tests/cases/<cell>.cdl` (or `tests/cases/<cell>.<profile>.cdl` when that profile has its own). Passes only on "match uniquely" **without** "Property errors". Device-less cells: a connectivity check on the `.ext` (see below). A cell without a hand CDL is a FAIL "no hand-written reference", never a skip. |
@@ -61,7 +61,7 @@ its rebuild by `tests/same.sh`.
 
 | folder | checks |
 |---|---|
-| `access/` | OpenROAD `pin_access` on every signal-pin cell in R0 and MX rows (DRT-0073 parsed); a LEF with met1 over a pin must fail |
+| `access/` | OpenROAD `pin_access` on every signal-pin cell in R0 and MX rows (DRT-0073 parsed); a LEF with met1 over a pin must fail; at met1 spacing's edge (`--edge`): a met1 OBS leaving one corridor through the preferred access point, the via pad 5 nm inside the rule from it (unreachable) and exactly at it (reachable) |
 | `antenna/` | `route.py`: OpenROAD `check_antennas` (kit tech LEF rules) on a spare gate input driven through a long met1 wire from a block pin: a violation without a diode, none after `repair_antennas wicktap__diode_1` (diode read back from the routed DB), wires 1 % either side of the limit without and with one diode; route DRC 0; LEF copies with the gate area removed / 2 % low / 2 % high and the diode area removed / halved / doubled must fail, and so must a route stopped after the router's first pass (DRC 1) (`reports/antenna.md`); `pins.py`: every signal pin's LEF antenna data as OpenROAD reads it (odb) — ANTENNAGATEAREA equal to the hand CDL's W x L on the pin (exact, nm^2), ANTENNADIFFAREA equal to the `ad`/`as` (diode `area`) sum of Magic's extraction of the shipped GDS within Magic's print precision (%.5g); four damaged LEF copies (a figure halved or dropped) and the boundary cases of both gates |
 | `decap/`, `diode/` | charge (C at full swing and at a droop around VDD) and leakage at tt/ss on the extracted decaps; the published `insert_decap` list `lib/<profile>/wicktap__decap_caps_pF_tt_025C_1v80.txt` (`decap/caps.py`, pF) equals the one written from that run's measurement (a x10 copy and an unmeasured cell are caught); diode reverse leakage and forward conduction |
 | `resize/` | `make resize` (not in `make test`): every spare gate redrawn at each nfet width of `gate::RESIZE_WN` (`wicktap resize-candidates`, cached placement only), RC-extracted, rise/fall ratio at FO4 with the logic bench -> `reports/resize.md` |
