@@ -177,11 +177,41 @@ decap:
 	@mkdir -p $(REPORTS)
 	@# no record from an earlier run may be published
 	@for p in $(PROFILES); do rm -f $(call DECAP_RECORD,$$p); done
-	@for p in $(PROFILES); do $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(REPORTS)/decap $$p,^CHECK-COMPLETE ); done
+	@for p in $(PROFILES); do rm -f $(BUILD)/decap/$$p.tsv; $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(REPORTS)/decap $$p --table $(BUILD)/decap/$$p.tsv,^CHECK-COMPLETE ); done
 	@for kp in $(DECAP_FAULTS); do k=$${kp%%:*}; p=$${kp##*:}; $(call record,fault-decap-$$k-caught,$(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$$p/wicktap.gds $(BUILD)/decap/dmg-$$k.gds $$k __decap_ && $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$$k.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/dmg-$$k $(REPORTS)/decap $$p --expect-fail,^CHECK-COMPLETE ); done
 	@for p in $(PROFILES); do $(call record,decap-caps-equal-lib-$$p,$(PYTHON_EXE) flows/decap/caps.py write $(call DECAP_RECORD,$$p) $(BUILD)/$$p/cells.txt $$p $(BUILD)/decap/caps/$$p/$(DECAP_CAPS) && tests/same.sh lib/$$p/$(DECAP_CAPS) $(BUILD)/decap/caps/$$p/$(DECAP_CAPS),^SAME-COMPLETE); done
 	@$(call record,fault-decap-caps-x10-caught,sed 's/^wicktap__decap_12 0\.0/wicktap__decap_12 0./' lib/relaxed/$(DECAP_CAPS) > $(REPORTS)/decap-caps-damaged.txt && ! cmp -s lib/relaxed/$(DECAP_CAPS) $(REPORTS)/decap-caps-damaged.txt && tests/expect-fail.sh ' differ' -- tests/same.sh $(REPORTS)/decap-caps-damaged.txt $(BUILD)/decap/caps/relaxed/$(DECAP_CAPS),^CAUGHT)
 	@$(call record,fault-decap-caps-unmeasured-caught,grep -v '"wicktap__decap_7: C=' $(call DECAP_RECORD,relaxed) > $(REPORTS)/decap-record-damaged.json && tests/expect-fail.sh '^caps: no measurement for wicktap__decap_7 ' -- $(PYTHON_EXE) flows/decap/caps.py write $(REPORTS)/decap-record-damaged.json $(BUILD)/relaxed/cells.txt relaxed $(BUILD)/decap/caps/damaged.txt,^CAUGHT)
+	@# just past / just inside each limit (issue 17): the check's own verdict (decap.py verdict) on a copy of
+	@# this run's relaxed measurement (the --table above) with one figure of decap_3 moved to 0.99 / 1.01 x its limit
+	@$(call record,fault-decap-c-low-past-caught,$(call decap_move,c-past,tt c 0.99) && tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: C [0-9.]+ fF < 7\.5 fF/um\^2 x gate' -- $(call decap_judge,c-past),^CAUGHT)
+	@$(call record,decap-c-low-inside-passes,$(call decap_move,c-inside,tt c 1.01) && $(call decap_judge,c-inside),^CHECK-COMPLETE spice/decap/)
+	@$(call record,fault-decap-cfull-low-past-caught,$(call decap_move,cfull-past,tt c_full 0.99) && tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: C_full [0-9.]+ fF < 0\.5 C' -- $(call decap_judge,cfull-past),^CAUGHT)
+	@$(call record,decap-cfull-low-inside-passes,$(call decap_move,cfull-inside,tt c_full 1.01) && $(call decap_judge,cfull-inside),^CHECK-COMPLETE spice/decap/)
+	@$(call record,fault-decap-leakage-high-past-caught,$(call decap_move,leak-high-past,ss leak 1.01) && tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: leakage ss 1\.010e-10 A > 1e-10 A' -- $(call decap_judge,leak-high-past),^CAUGHT)
+	@$(call record,decap-leakage-high-inside-passes,$(call decap_move,leak-high-inside,ss leak 0.99) && $(call decap_judge,leak-high-inside),^CHECK-COMPLETE spice/decap/)
+	@$(call record,fault-decap-leakage-low-past-caught,$(call decap_move,leak-low-past,ss leak -1.01) && tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: leakage ss -1\.010e-10 A > 1e-10 A' -- $(call decap_judge,leak-low-past),^CAUGHT)
+	@$(call record,decap-leakage-low-inside-passes,$(call decap_move,leak-low-inside,ss leak -0.99) && $(call decap_judge,leak-low-inside),^CHECK-COMPLETE spice/decap/)
+
+# The decap cases' copies: $(call decap_move,NAME,CORNER FIGURE FACTOR) writes copy NAME of this run's relaxed
+# table with decap_3's FIGURE at CORNER set to FACTOR x its limit; $(call decap_judge,NAME) judges it.
+DECAP_EDGE_CELL := wicktap__decap_3
+decap_move = $(PYTHON_EXE) flows/decap/decap.py move $(BUILD)/decap/relaxed.tsv $(BUILD)/relaxed/cells.txt $(BUILD)/decap/edges/$(1).tsv $(DECAP_EDGE_CELL) $(2)
+decap_judge = $(PYTHON_EXE) flows/decap/decap.py verdict $(BUILD)/decap/edges/$(1).tsv $(BUILD)/relaxed/cells.txt $(REPORTS)/decap-edges relaxed
+
+# Decap C/area against the kit's (docs/targets.tsv decap.c_area.*): a TARGET, not a gate -- flows/unmet lists
+# a decap that misses it in reports/unmet.md and `make test` does not fail on it. Its edges: a copy of the
+# committed reports with one chosen decap's ratio (reports/decap-sizing.md) at 0.99 / 1.01 x the target must
+# be listed / not listed by unmet.py (it reads this run's tie levels: after the sign-off).
+POST_SIGNOFF_TARGETS += decap-target-edges
+.PHONY: decap-target-edges
+# $(call decap_target,NAME,PROFILE CELL FACTOR): the moved copy NAME; then unmet.py on it
+decap_target = $(PYTHON_EXE) flows/decap/target_edge.py reports $(BUILD)/decap/target-edges/$(1) $(2)
+decap-target-edges:
+	@$(call record,fault-decap-target-minimum-past-listed,$(call decap_target,min-past,minimum wicktap__decap_12 0.99) && tests/expect-fail.sh '^\+\| decap\.c_area\.minimum \| wicktap__decap_12 \| minimum \| tt \| 1\.188 \| >= 1\.2 ' -- $(PYTHON_EXE) flows/unmet/unmet.py check reports/unmet.md --reports $(BUILD)/decap/target-edges/min-past --build $(BUILD),^CAUGHT)
+	@$(call record,decap-target-minimum-inside-not-listed,$(call decap_target,min-inside,minimum wicktap__decap_12 1.01) && $(PYTHON_EXE) flows/unmet/unmet.py write $(BUILD)/decap/target-edges/min-inside.md --reports $(BUILD)/decap/target-edges/min-inside --build $(BUILD) && ! grep '^| decap.c_area.minimum | wicktap__' $(BUILD)/decap/target-edges/min-inside.md && grep '^| decap.c_area.minimum | ' $(BUILD)/decap/target-edges/min-inside.md,^\| decap\.c_area\.minimum \| .* \| 0 \| 1\.212 .wicktap__decap_12)
+	@$(call record,fault-decap-target-relaxed-past-listed,$(call decap_target,rel-past,relaxed wicktap__decap_4 0.99) && tests/expect-fail.sh '^\+\| decap\.c_area\.relaxed \| wicktap__decap_4 \| relaxed \| tt \| 0\.990 \| >= 1\.0 ' -- $(PYTHON_EXE) flows/unmet/unmet.py check reports/unmet.md --reports $(BUILD)/decap/target-edges/rel-past --build $(BUILD),^CAUGHT)
+	@$(call record,decap-target-relaxed-inside-not-listed,$(call decap_target,rel-inside,relaxed wicktap__decap_4 1.01) && $(PYTHON_EXE) flows/unmet/unmet.py write $(BUILD)/decap/target-edges/rel-inside.md --reports $(BUILD)/decap/target-edges/rel-inside --build $(BUILD) && ! grep '^| decap.c_area.relaxed | wicktap__decap_4 ' $(BUILD)/decap/target-edges/rel-inside.md && echo DECAP-TARGET-INSIDE relaxed wicktap__decap_4 not listed,^DECAP-TARGET-INSIDE )
 
 # Rewrites the committed lib/<profile>/$(DECAP_CAPS) from a fresh decap measurement (after a change
 # of the decap cells or of the extraction recipe; never edit those files by hand) and the decap

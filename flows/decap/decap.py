@@ -6,9 +6,16 @@ Usage:
   $PYTHON_EXE flows/decap/decap.py sweep GDS TSV WORKDIR OUT.tsv
       every drawn candidate of a `wicktap decap-candidates` GDS/TSV: DRC count, C, leakage
       -> OUT.tsv (the exhaustive sizing table; flows/decap/report.py writes the report)
-  $PYTHON_EXE flows/decap/decap.py check GDS CELLS_TXT WORKDIR REPORTS PROFILE [--expect-fail]
+  $PYTHON_EXE flows/decap/decap.py check GDS CELLS_TXT WORKDIR REPORTS PROFILE [--expect-fail] [--table OUT.tsv]
       the library's wicktap__decap_* cells against the stated limits below (CI).
       With --expect-fail (damaged copies) the check passes only if some cell fails.
+      --table writes the measured figures (per cell and corner).
+  $PYTHON_EXE flows/decap/decap.py verdict TABLE CELLS_TXT REPORTS PROFILE [--expect-fail]
+      the same limits, judged by the same code, on a measured table (a --table file) instead of
+      a new extraction and simulation: the just-past / just-inside cases judge a copy made by `move`.
+  $PYTHON_EXE flows/decap/decap.py move TABLE CELLS_TXT OUT CELL CORNER c|c_full|leak FACTOR
+      OUT = TABLE with CELL's figure at CORNER set to FACTOR x its limit (c: FACTOR x C_MIN_PER_GATE x
+      the CDL's gate area; c_full: FACTOR x FULL_RATIO x the row's C; leak: FACTOR x LEAK_MAX).
 
 Tests (extracted netlist, VPB tied to VPWR, VNB to VGND = 0):
   * charge 0 -> VDD: VPWR ramps 0 -> VDD in 1 ns, Q = integral of the supply current over
@@ -199,9 +206,27 @@ def gate_area(cdl: Path) -> float:
     return a
 
 
+def judge(t: dict[str, float], s: dict[str, float], ga: float) -> list[str]:
+    """The limits on one cell's measurement (tt figures t, ss figures s, gate area ga um^2):
+    the check and `verdict` alike."""
+    errs = []
+    if not (ga > 0 and t["c"] >= C_MIN_PER_GATE * ga):
+        errs.append(f"C {t['c']:.2f} fF < {C_MIN_PER_GATE} fF/um^2 x gate {ga:.3f} um^2")
+    if not t["c_full"] >= FULL_RATIO * t["c"]:
+        errs.append(f"C_full {t['c_full']:.2f} fF < {FULL_RATIO} C")
+    for k, d in (("tt", t), ("ss", s)):
+        if not abs(d["leak"]) <= LEAK_MAX:
+            errs.append(f"leakage {k} {d['leak']:.3e} A > {LEAK_MAX:.0e} A")
+    return errs
+
+
+def decap_cells(cells_txt) -> list[str]:
+    return [c for c in Path(cells_txt).read_text().split() if "__decap_" in c]
+
+
 def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
-    expect_fail = "--expect-fail" in flags
-    cells = [c for c in Path(cells_txt).read_text().split() if "__decap_" in c]
+    table = Path(flags[flags.index("--table") + 1]) if "--table" in flags else None
+    cells = decap_cells(cells_txt)
     # named after the run's own WORKDIR: REPORTS is shared by both profiles and every damaged
     # copy, and a fixed name there would leave only the last run's record
     chk = Check("spice", "decap", f"charge-leakage-{Path(workdir).name}", profile)
@@ -209,29 +234,35 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
         chk.errors = 1; chk.detail.append("no decap cells listed")
         return chk.finish(Path(reports))
     drc, nets, sim = measure(Path(gds), cells, Path(workdir))
+    return conclude(chk, cells, set(nets), sim, drc, cells_txt, reports, profile, table, "--expect-fail" in flags)
+
+
+def conclude(chk, cells, have_net, sim, drc, cells_txt, reports, profile, table, expect_fail) -> int:
+    """Judge every cell, write the table, finish the record."""
     bad = 0
+    rows = ["cell\tprofile\tcorner\tgate_um2\tc_fF\tc_full_fF\tleak_A"]
     for c in cells:
         sites = int(c.rsplit("_", 1)[1]); area = sites * SITE * ROW_H
         t, s = sim["tt"].get(c), sim["ss"].get(c)
         errs = []
-        if c not in nets or t is None or s is None or not {"c", "c_full", "leak"} <= set(t) or "leak" not in s:
+        ga = gate_area(Path(cells_txt).parent / f"{c}.cdl")
+        if c not in have_net or t is None or s is None or not {"c", "c_full", "leak"} <= set(t) or "leak" not in s:
             errs.append("no extracted netlist or no simulation result")
         else:
-            ga = gate_area(Path(cells_txt).parent / f"{c}.cdl")
-            if not (ga > 0 and t["c"] >= C_MIN_PER_GATE * ga):
-                errs.append(f"C {t['c']:.2f} fF < {C_MIN_PER_GATE} fF/um^2 x gate {ga:.3f} um^2")
-            if not t["c_full"] >= FULL_RATIO * t["c"]:
-                errs.append(f"C_full {t['c_full']:.2f} fF < {FULL_RATIO} C")
-            for k, d in (("tt", t), ("ss", s)):
-                if not abs(d["leak"]) <= LEAK_MAX:
-                    errs.append(f"leakage {k} {d['leak']:.3e} A > {LEAK_MAX:.0e} A")
+            errs += judge(t, s, ga)
         bad += bool(errs)
         if t and s and {"c", "c_full", "leak"} <= set(t) and "leak" in s:
             chk.detail.append(f"{c}: C={t['c']:.2f} fF ({t['c'] / area:.3f} fF/um^2) C_full={t['c_full']:.2f} fF "
                               f"leak tt={t['leak']:.2e} A ss={s['leak']:.2e} A drc(row)={drc.get(c, 'n/a')} "
                               + ("FAIL: " + "; ".join(errs) if errs else "ok"))
+            for k, d in (("tt", t), ("ss", s)):
+                rows.append(f"{c}\t{profile}\t{k}\t{ga:.4f}\t{d.get('c', float('nan')):.4f}\t"
+                            f"{d.get('c_full', float('nan')):.4f}\t{d['leak']:.4e}")
         else:
             chk.detail.append(f"{c}: FAIL: {'; '.join(errs)}")
+    if table:
+        table.parent.mkdir(parents=True, exist_ok=True)
+        table.write_text("\n".join(rows) + "\n")
     if expect_fail:
         chk.errors = 0 if bad else 1
         chk.detail.append(f"damaged copy: {bad} of {len(cells)} cells failed ({'CAUGHT' if bad else 'MISSED'})")
@@ -241,6 +272,56 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
     return chk.finish(Path(reports))
 
 
+COLS = {"c": "c_fF", "c_full": "c_full_fF", "leak": "leak_A"}
+
+
+def read_table(path: Path) -> dict[str, dict[str, dict[str, float]]]:
+    """A --table file back into {corner: {cell: {c, c_full, leak}}} (`nan`: not measured there)."""
+    lines = Path(path).read_text().splitlines()
+    head = lines[0].split("\t")
+    sim = {k: {} for k in CORNERS}
+    for l in lines[1:]:
+        f = dict(zip(head, l.split("\t")))
+        sim[f["corner"]][f["cell"]] = {q: float(f[col]) for q, col in COLS.items()}
+    return sim
+
+
+def verdict(table, cells_txt, reports, profile, *flags) -> int:
+    """The check's verdict on a measured table (a copy moved by `move`): no extraction, no ngspice."""
+    cells = decap_cells(cells_txt)
+    chk = Check("spice", "decap", f"charge-leakage-verdict-{Path(table).stem}", profile)
+    if not cells or not Path(table).is_file():
+        chk.errors = 1; chk.detail.append(f"no decap cells listed or no table {table}")
+        return chk.finish(Path(reports))
+    sim = read_table(Path(table))
+    have = {c for k in sim for c in sim[k]}
+    return conclude(chk, cells, have, sim, {}, cells_txt, reports, profile, None, "--expect-fail" in flags)
+
+
+def move(table, cells_txt, out, cell, corner, qty, factor) -> int:
+    """OUT = TABLE with one figure set to FACTOR x its limit (the just-past / just-inside copies)."""
+    lines = Path(table).read_text().splitlines()
+    head = lines[0].split("\t")
+    ga = gate_area(Path(cells_txt).parent / f"{cell}.cdl")
+    x = float(factor)
+    hit = 0
+    for i, l in enumerate(lines[1:], 1):
+        f = dict(zip(head, l.split("\t")))
+        if f["cell"] == cell and f["corner"] == corner:
+            col, v = {"c": ("c_fF", x * C_MIN_PER_GATE * ga), "c_full": ("c_full_fF", x * FULL_RATIO * float(f["c_fF"])),
+                      "leak": ("leak_A", x * LEAK_MAX)}[qty]
+            print(f"DECAP-MOVE {cell} {corner} {col}: {f[col]} -> {v!r} ({factor} x the limit)")
+            f[col] = repr(v)
+            lines[i] = "\t".join(f[h] for h in head)
+            hit += 1
+    if hit != 1 or not ga > 0:
+        print(f"DECAP-MOVE: {hit} rows for {cell} {corner} in {table}, gate area {ga} (want 1 row, area > 0)")
+        return 2
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
 if __name__ == "__main__":
     mode, *args = sys.argv[1:]
-    sys.exit({"sweep": sweep, "check": check}[mode](*args))
+    sys.exit({"sweep": sweep, "check": check, "verdict": verdict, "move": move}[mode](*args))
