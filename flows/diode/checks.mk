@@ -9,8 +9,25 @@ TEST_TARGETS += diode
 DIODE_FAULTS = nodiode nocontact
 diode: library kit-pex
 	@mkdir -p $(BUILD)/reports
-	@for p in $(PROFILES); do $(call record,diode-dc-cap-$$p,$(PYTHON_EXE) flows/diode/diode.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/diode/$$p $(BUILD)/reports/diode $$p --kit-pex $(KIT_PEX) --table $(BUILD)/diode/$$p.tsv,^CHECK-COMPLETE spice/diode/); done
+	@for p in $(PROFILES); do rm -f $(BUILD)/diode/$$p.tsv; $(call record,diode-dc-cap-$$p,$(PYTHON_EXE) flows/diode/diode.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/diode/$$p $(BUILD)/reports/diode $$p --kit-pex $(KIT_PEX) --table $(BUILD)/diode/$$p.tsv,^CHECK-COMPLETE spice/diode/); done
 	@for k in $(DIODE_FAULTS); do $(call record,fault-diode-$$k-caught,$(PYTHON_EXE) flows/diode/damage.py $(BUILD)/minimum/wicktap.gds $(BUILD)/diode/dmg-$$k.gds $$k __diode_ && $(PYTHON_EXE) flows/diode/diode.py check $(BUILD)/diode/dmg-$$k.gds $(BUILD)/minimum/cells.txt $(BUILD)/diode/dmg-$$k $(BUILD)/reports/diode minimum --kit-pex $(KIT_PEX) --expect-fail,^CHECK-COMPLETE spice/diode/); done
+	@$(call record,fault-diode-vf-high-past-caught,$(call diode_move,vf-past,tt vf 1.01) && tests/expect-fail.sh '$(DIODE_EDGE_CELL) area=.* FAIL: .*tt: VF 1\.01 V > 1\.0 V at 1 mA' -- $(call diode_judge,vf-past),^CAUGHT)
+	@$(call record,diode-vf-high-inside-passes,$(call diode_move,vf-inside,tt vf 0.99) && $(call diode_judge,vf-inside),^CHECK-COMPLETE spice/diode/)
+	@$(call record,fault-diode-c-low-past-caught,$(call diode_move,c-past,tt c 0.99) && tests/expect-fail.sh '$(DIODE_EDGE_CELL) area=.* FAIL: .*tt: C [0-9.]+ fF < 1\.0 fF/um\^2 x ' -- $(call diode_judge,c-past),^CAUGHT)
+	@$(call record,diode-c-low-inside-passes,$(call diode_move,c-inside,tt c 1.01) && $(call diode_judge,c-inside),^CHECK-COMPLETE spice/diode/)
+	@$(call record,fault-diode-leakage-high-past-caught,$(call diode_move,leak-high-past,ss leak 1.01) && tests/expect-fail.sh '$(DIODE_EDGE_CELL) area=.* FAIL: .*ss: I_rev 1\.010e-10 A > 1e-10 A' -- $(call diode_judge,leak-high-past),^CAUGHT)
+	@$(call record,diode-leakage-high-inside-passes,$(call diode_move,leak-high-inside,ss leak 0.99) && $(call diode_judge,leak-high-inside),^CHECK-COMPLETE spice/diode/)
+	@$(call record,fault-diode-leakage-low-past-caught,$(call diode_move,leak-low-past,ss leak -1.01) && tests/expect-fail.sh '$(DIODE_EDGE_CELL) area=.* FAIL: .*ss: I_rev -1\.010e-10 A > 1e-10 A' -- $(call diode_judge,leak-low-past),^CAUGHT)
+	@$(call record,diode-leakage-low-inside-passes,$(call diode_move,leak-low-inside,ss leak -0.99) && $(call diode_judge,leak-low-inside),^CHECK-COMPLETE spice/diode/)
+
+# The diode recipe's last records, just past / just inside each limit (issue 17): the check's own verdict
+# (diode.py verdict) on a copy of this run's relaxed measurement (the --table of diode-dc-cap-relaxed) with
+# one figure of diode_1 moved to 1.01 / 0.99 x its limit: VF at tt (where it is highest), C at tt, the
+# reverse current at ss both ways (|I_rev| is judged).
+DIODE_EDGE_CELL := wicktap__diode_1
+# $(call diode_move,NAME,CORNER FIGURE FACTOR) writes copy NAME; $(call diode_judge,NAME) judges it
+diode_move = $(PYTHON_EXE) flows/diode/diode.py move $(BUILD)/diode/relaxed.tsv $(BUILD)/relaxed/cells.txt $(BUILD)/diode/edges/$(1).tsv $(DIODE_EDGE_CELL) $(2)
+diode_judge = $(PYTHON_EXE) flows/diode/diode.py verdict $(BUILD)/diode/edges/$(1).tsv $(BUILD)/relaxed/cells.txt $(BUILD)/reports/diode-edges relaxed
 
 diode-report: diode
 	$(PYTHON_EXE) flows/diode/report.py $(foreach p,$(PROFILES),$(BUILD)/diode/$(p).tsv) > reports/diode.md

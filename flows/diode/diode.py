@@ -9,6 +9,12 @@ Usage:
       the library's wicktap__diode_* cells against the limits below.  With --expect-fail
       (damaged copies) the check passes only if some diode cell fails.  --table writes the
       measured numbers (per cell and corner) for reports/diode.md.
+  $PYTHON_EXE flows/diode/diode.py verdict TABLE CELLS_TXT REPORTS PROFILE [--expect-fail]
+      the same limits, judged by the same code, on a measured table (a --table file) instead of
+      a new simulation: the just-past / just-inside cases judge a copy made by `move`.
+  $PYTHON_EXE flows/diode/diode.py move TABLE CELLS_TXT OUT CELL CORNER leak|vf|c FACTOR
+      OUT = TABLE with CELL's figure at CORNER set to FACTOR x its limit (leak: FACTOR x LEAK_MAX,
+      vf: FACTOR x VF_MAX, c: c_rise = c_fall = FACTOR x C_MIN_PER_UM2 x the LEF's junction area).
 
 Bench (per cell instance; VGND = VNB = 0, VPWR = VPB = VDD; the p-well VNB is the anode):
   * reverse leakage: DIODE held at VDD (op), I_rev = current into DIODE;
@@ -140,14 +146,29 @@ def lef_area(lef: Path) -> float:
     return float(m.group(1)) if m else 0.0
 
 
+def judge(d: dict[str, float], area: float, k: str) -> list[str]:
+    """The limits on one cell's measurement at corner k (the check and `verdict` alike)."""
+    errs = []
+    cp = (d["c_rise"] + d["c_fall"]) / 2
+    if not abs(d["leak"]) <= LEAK_MAX:
+        errs.append(f"{k}: I_rev {d['leak']:.3e} A > {LEAK_MAX:.0e} A")
+    if not d["vf"] <= VF_MAX:
+        errs.append(f"{k}: VF {d['vf']:.4g} V > {VF_MAX} V at {IF * 1e3:g} mA")
+    if not (area > 0 and cp >= C_MIN_PER_UM2 * area):
+        errs.append(f"{k}: C {cp:.3f} fF < {C_MIN_PER_UM2} fF/um^2 x {area:.4f} um^2")
+    return errs
+
+
+def diode_cells(cells_txt) -> list[str]:
+    return [c for c in Path(cells_txt).read_text().split() if "__diode_" in c]
+
+
 def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
-    expect_fail = "--expect-fail" in flags
     table = Path(flags[flags.index("--table") + 1]) if "--table" in flags else None
     if "--kit-pex" not in flags:
         raise SystemExit("diode check: --kit-pex DIR (the run's kit extraction) is required")
     kit_pex = Path(flags[flags.index("--kit-pex") + 1])
-    prof_dir = Path(cells_txt).parent
-    cells = [c for c in Path(cells_txt).read_text().split() if "__diode_" in c]
+    cells = diode_cells(cells_txt)
     # named after the run's own WORKDIR: REPORTS is shared by both profiles and every damaged
     # copy, and a fixed name there would leave only the last run's record
     chk = Check("spice", "diode", f"dc-cap-{Path(workdir).name}", profile)
@@ -157,6 +178,12 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
     wd = Path(workdir)
     nets = extract(Path(gds), cells, wd, kit_pex)
     sim = {c: spice(nets, c, wd / f"spice_{c}") for c in CORNERS}
+    return conclude(chk, cells, set(nets), sim, cells_txt, reports, profile, table, "--expect-fail" in flags)
+
+
+def conclude(chk, cells, have_net, sim, cells_txt, reports, profile, table, expect_fail) -> int:
+    """Judge every cell at every corner, write the table, finish the record."""
+    prof_dir = Path(cells_txt).parent
     bad = 0
     rows = ["cell\tprofile\tcorner\tarea_um2\tleak_A\tvf_V\tc_rise_fF\tc_fall_fF\tc_fF"]
     for c in cells + [KIT]:
@@ -164,21 +191,15 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
         errs, parts = [], []
         for k in CORNERS:
             d = sim[k].get(c)
-            if c not in nets or d is None:
+            if c not in have_net or d is None:
                 errs.append(f"{k}: no extracted netlist or no simulation result")
                 continue
             cp = (d["c_rise"] + d["c_fall"]) / 2
             rows.append(f"{c}\t{profile}\t{k}\t{area:.4f}\t{d['leak']:.3e}\t{d['vf']:.4f}\t{d['c_rise']:.4f}\t{d['c_fall']:.4f}\t{cp:.4f}")
             parts.append(f"{k}: I_rev={d['leak']:.2e} A VF(1mA)={d['vf']:.3f} V C={cp:.3f} fF "
                          f"(rise {d['c_rise']:.3f} fall {d['c_fall']:.3f})")
-            if c == KIT:
-                continue
-            if not abs(d["leak"]) <= LEAK_MAX:
-                errs.append(f"{k}: I_rev {d['leak']:.3e} A > {LEAK_MAX:.0e} A")
-            if not d["vf"] <= VF_MAX:
-                errs.append(f"{k}: VF {d['vf']:.4g} V > {VF_MAX} V at {IF * 1e3:g} mA")
-            if not (area > 0 and cp >= C_MIN_PER_UM2 * area):
-                errs.append(f"{k}: C {cp:.3f} fF < {C_MIN_PER_UM2} fF/um^2 x {area:.4f} um^2")
+            if c != KIT:
+                errs += judge(d, area, k)
         if c != KIT:
             bad += bool(errs)
         chk.detail.append(f"{c}{' (kit, reference)' if c == KIT else ''} area={area:.4f} um^2: " + "; ".join(parts)
@@ -195,6 +216,57 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
     return chk.finish(Path(reports))
 
 
+COLS = {"leak": "leak_A", "vf": "vf_V", "c_rise": "c_rise_fF", "c_fall": "c_fall_fF"}
+
+
+def read_table(path: Path) -> dict[str, dict[str, dict[str, float]]]:
+    """A --table file back into {corner: {cell: {leak, vf, c_rise, c_fall}}}."""
+    lines = Path(path).read_text().splitlines()
+    head = lines[0].split("\t")
+    sim = {k: {} for k in CORNERS}
+    for l in lines[1:]:
+        f = dict(zip(head, l.split("\t")))
+        sim[f["corner"]][f["cell"]] = {q: float(f[col]) for q, col in COLS.items()}
+    return sim
+
+
+def verdict(table, cells_txt, reports, profile, *flags) -> int:
+    """The check's verdict on a measured table (a copy moved by `move`): no extraction, no ngspice."""
+    cells = diode_cells(cells_txt)
+    chk = Check("spice", "diode", f"dc-cap-verdict-{Path(table).stem}", profile)
+    if not cells or not Path(table).is_file():
+        chk.errors = 1; chk.detail.append(f"no diode cells listed or no table {table}")
+        return chk.finish(Path(reports))
+    sim = read_table(Path(table))
+    have = {c for k in sim for c in sim[k]}
+    return conclude(chk, cells, have, sim, cells_txt, reports, profile, None, "--expect-fail" in flags)
+
+
+def move(table, cells_txt, out, cell, corner, qty, factor) -> int:
+    """OUT = TABLE with one figure set to FACTOR x its limit (the just-past / just-inside copies)."""
+    lines = Path(table).read_text().splitlines()
+    head = lines[0].split("\t")
+    area = lef_area(Path(cells_txt).parent / f"{cell}.lef")
+    x = float(factor)
+    new = {"leak": {"leak_A": x * LEAK_MAX}, "vf": {"vf_V": x * VF_MAX},
+           "c": {"c_rise_fF": x * C_MIN_PER_UM2 * area, "c_fall_fF": x * C_MIN_PER_UM2 * area}}[qty]
+    hit = 0
+    for i, l in enumerate(lines[1:], 1):
+        f = dict(zip(head, l.split("\t")))
+        if f["cell"] == cell and f["corner"] == corner:
+            was = {col: f[col] for col in new}
+            f.update({col: repr(v) for col, v in new.items()})
+            lines[i] = "\t".join(f[h] for h in head)
+            hit += 1
+            print(f"DIODE-MOVE {cell} {corner} {qty}: {was} -> {new} ({factor} x the limit)")
+    if hit != 1 or not area:
+        print(f"DIODE-MOVE: {hit} rows for {cell} {corner} in {table}, LEF area {area} (want 1 row, area > 0)")
+        return 2
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
 if __name__ == "__main__":
     mode, *args = sys.argv[1:]
-    sys.exit({"check": check}[mode](*args))
+    sys.exit({"check": check, "verdict": verdict, "move": move}[mode](*args))
