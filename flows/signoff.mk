@@ -100,3 +100,18 @@ signoff-layouts: $(foreach p,$(PROFILES),$(SO_LAY_$(p))/layouts.gds)
 signoff-checks: $(foreach p,$(PROFILES),so-drc-magic-$(p)) $(foreach p,$(PROFILES),so-drc-klayout-$(p)) \
                 $(foreach p,$(PROFILES),$(foreach k,$(filter space_%,$(SO_FCLASSES_$(p))) clean,so-faults-$(p)-$(k))) \
                 $(foreach p,$(PROFILES),so-faults-$(p) so-lvs-$(p) so-mag-$(p) so-spice-$(p))
+
+# Tie levels just past / just inside their limit (issue 17), after the sign-off (they read its tie bench):
+# a copy of the bench's ngspice output (SO_DIR/minimum/spice/CORNER/ngspice.log) with one extracted (rc)
+# level moved 1 mV past / inside VDD - 5 % (tie-hi) or 5 % of VDD (tie-lo) by flows/spice/tie_edge.py,
+# judged by the bench's own verdict (bench.py --from-log: the same deck and table, no ngspice run), at tt and ss.
+TIE_EDGE_CELLS := hi:wicktap__tiehi_1 lo:wicktap__tielo_1
+POST_SIGNOFF_TARGETS += tie-edges
+.PHONY: tie-edges
+# $(call tie_move,NAME,CORNER,CELL,past|inside) writes copy NAME; $(call tie_judge,NAME,CORNER) judges it
+tie_move = $(SO_PY) $(SO_FL)/spice/tie_edge.py $(SO_DIR)/minimum/spice/$(2)/ngspice.log $(SO_DIR)/tie-edges/$(1)/ngspice.log $(2) $(3) rc $(4)
+tie_judge = $(SO_PY) $(SO_FL)/spice/bench.py $(2) $(SO_DIR)/minimum/pex $(BUILD)/minimum/cells.txt $(SO_ROOT)/tests/cases $(SO_DIR)/tie-edges/$(1) $(SO_REP)/tie-edges/$(1) minimum --from-log $(SO_DIR)/tie-edges/$(1)/ngspice.log
+tie-edges:
+	@for k in tt ss; do for sc in $(TIE_EDGE_CELLS); do s=$${sc%%:*}; c=$${sc##*:}; \
+	  $(call record,fault-tie-$$s-$$k-past-caught,$(call tie_move,$$s-$$k-past,$$k,$$c,past) && tests/expect-fail.sh "\| $$c \| rc \| [A-Z]+ \| [0-9.]+ \| [<>]=[0-9.]+ \| -1\.0 \| FAIL \|" -- $(call tie_judge,$$s-$$k-past,$$k),^CAUGHT); \
+	  $(call record,tie-$$s-$$k-inside-passes,$(call tie_move,$$s-$$k-inside,$$k,$$c,inside) && $(call tie_judge,$$s-$$k-inside,$$k),^CHECK-COMPLETE spice/ngspice/); done; done

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """DC output level of all tie cells of a profile, one ngspice run per corner.
 
-Usage: $PYTHON_EXE flows/spice/bench.py CORNER PEXDIR CELLS_TXT CDL_DIR WORKDIR REPORTS PROFILE
+Usage: $PYTHON_EXE flows/spice/bench.py CORNER PEXDIR CELLS_TXT CDL_DIR WORKDIR REPORTS PROFILE [--from-log LOG]
+  --from-log: judge the ngspice output LOG (a copy of a run's WORKDIR/CORNER/ngspice.log) instead of
+  running ngspice: the just-past / just-inside cases (flows/spice/tie_edge.py moves one level).
 
 Per tie cell three netlists are simulated side by side: the hand CDL (schematic
 reference, `sch`), Magic C extraction (`c`) and Magic extresist R+C (`rc`).
@@ -20,7 +22,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Check, model_section, run_ngspice  # noqa: E402
+from flowlib import Check, RunResult, model_section, run_ngspice  # noqa: E402
 from pex import netlists  # noqa: E402  (flows/spice/pex.py: where it writes them)
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}     # name: (temp C, VDD)
@@ -44,7 +46,7 @@ def subckt(path: Path, cell: str, new: str) -> tuple[str, list[str]]:
     return "\n".join(out) + "\n", ports
 
 
-def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
+def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile, *opts) -> int:
     temp, vdd = CORNERS[corner]
     wd = (Path(workdir) / corner).resolve(); wd.mkdir(parents=True, exist_ok=True)
     cells = [c for c in Path(cells_txt).read_text().split() if "__tiehi_" in c or "__tielo_" in c]
@@ -75,7 +77,11 @@ def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
     deck += [".control", "op"] + [f'echo "LEVEL {n} $&v({n})"' for *_, n in probes] \
         + [f'echo "{END}"', ".endc", ".end"]
     (wd / "tb.sp").write_text("\n".join(deck) + "\n")
-    res = run_ngspice(wd / "tb.sp", wd / "ngspice.log")
+    if "--from-log" in opts:
+        log = Path(opts[opts.index("--from-log") + 1])
+        res = RunResult(0, 0.0, log.read_text(), log)
+    else:
+        res = run_ngspice(wd / "tb.sp", wd / "ngspice.log")
     chk.seconds = res.seconds
     levels = dict(re.findall(r"^LEVEL (\S+) (\S+)\s*$", res.log, re.M))
     if missing or END not in res.log or not probes or not cells:
@@ -106,4 +112,4 @@ def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:8]))
+    sys.exit(main(*sys.argv[1:]))
