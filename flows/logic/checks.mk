@@ -19,7 +19,7 @@ LOGIC_FAULTS = swap_a1_b1:relaxed:wicktap__aoi21_1 swap_a1_b1:minimum:wicktap__a
                only_contact:minimum:wicktap__nand2_1
 
 TEST_TARGETS += logic
-.PHONY: logic logic-report
+.PHONY: logic logic-report logic-edges
 
 logic:
 	@mkdir -p $(LOGIC_DIR) $(BUILD)/reports
@@ -29,6 +29,30 @@ logic:
 	@for f in $(LOGIC_FAULTS); do set -- $${f//:/ }; $(call record,fault-logic-$$1-$$2-caught,flows/logic/fault.sh $$1 $$2 $$3 $(BUILD) $(LOGIC_DIR)/faults,^FAULT-LOGIC $$1 $$3 $$2 lvs=CAUGHT); done
 	@$(call record,fault-logic-delay-halved-caught,flows/logic/fault_delays.sh table $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV),^EXPECT-FAIL CAUGHT$$)
 	@$(call record,fault-logic-specify-edited-caught,flows/logic/fault_delays.sh verilog $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV),^EXPECT-FAIL CAUGHT$$)
+	@$(MAKE) --no-print-directory logic-edges
 
 logic-report: library
 	$(LOGIC_PY) report $(BUILD) $(LOGIC_DIR)/report reports/spare-vs-kit.md
+
+# Just past / just inside (issue 17), the logic recipe's last records; each judges a copy of this run's own
+# measurement with the check's real verdict code, no new simulation:
+#   swing: a copy of logic-func-relaxed's ss waveforms (func-relaxed/ss/func.dat) with inv_1's settled Y nearest
+#     the limit moved 1 mV past / inside it (Y high >= 0.9 VDD, Y low <= 0.1 VDD), judged by `logic.py func-verdict`;
+#   delays: a copy of logic-delays-minimum's measured.tsv with nand2_1 A->Y rise set so that the committed delay
+#     is 10.5 % / 9.5 % above it (and below it), judged by `logic.py compare` (TOL 10 %).
+LOGIC_EDGES = $(LOGIC_DIR)/edges
+# $(call logic_level,NAME,high|low past|inside) moves copy NAME, $(call logic_func,NAME) judges it;
+# $(call logic_delay,NAME,FACTOR) and $(call logic_compare,NAME) the same for the delays
+logic_level = $(LOGIC_PY) move-level $(LOGIC_DIR)/func-relaxed $(LOGIC_EDGES)/$(1) ss wicktap__inv_1 $(2) --prof $(BUILD)/relaxed
+logic_func = $(LOGIC_PY) func-verdict $(BUILD)/relaxed $(LOGIC_EDGES)/$(1) relaxed
+logic_delay = $(LOGIC_PY) move-delay $(LOGIC_DIR)/delays-minimum/measured.tsv $(LOGIC_TSV) $(LOGIC_EDGES)/$(1).tsv minimum wicktap__nand2_1 A rise $(2)
+logic_compare = $(LOGIC_PY) compare $(LOGIC_EDGES)/$(1).tsv $(LOGIC_TSV) minimum
+logic-edges:
+	@$(call record,fault-logic-swing-high-past-caught,$(call logic_level,swing-high-past,high past) && tests/expect-fail.sh 'ERROR: wicktap__inv_1 ss: in=[01]+ Y=1\.439V Verilog=1' -- $(call logic_func,swing-high-past),^CAUGHT)
+	@$(call record,logic-swing-high-inside-passes,$(call logic_level,swing-high-inside,high inside) && $(call logic_func,swing-high-inside),^LOGIC-COMPLETE$$)
+	@$(call record,fault-logic-swing-low-past-caught,$(call logic_level,swing-low-past,low past) && tests/expect-fail.sh 'ERROR: wicktap__inv_1 ss: in=[01]+ Y=0\.161V Verilog=0' -- $(call logic_func,swing-low-past),^CAUGHT)
+	@$(call record,logic-swing-low-inside-passes,$(call logic_level,swing-low-inside,low inside) && $(call logic_func,swing-low-inside),^LOGIC-COMPLETE$$)
+	@$(call record,fault-logic-delay-high-past-caught,$(call logic_delay,delay-high-past,1.105) && tests/expect-fail.sh '^\| wicktap__nand2_1 \| A->Y \| .* \| 10\.5 / [0-9.]+ \| FAIL \|' -- $(call logic_compare,delay-high-past),^CAUGHT)
+	@$(call record,logic-delay-high-inside-passes,$(call logic_delay,delay-high-inside,1.095) && $(call logic_compare,delay-high-inside),^LOGIC-COMPLETE$$)
+	@$(call record,fault-logic-delay-low-past-caught,$(call logic_delay,delay-low-past,0.895) && tests/expect-fail.sh '^\| wicktap__nand2_1 \| A->Y \| .* \| 10\.5 / [0-9.]+ \| FAIL \|' -- $(call logic_compare,delay-low-past),^CAUGHT)
+	@$(call record,logic-delay-low-inside-passes,$(call logic_delay,delay-low-inside,0.905) && $(call logic_compare,delay-low-inside),^LOGIC-COMPLETE$$)

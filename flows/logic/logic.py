@@ -10,6 +10,16 @@ Usage ($PYTHON_EXE):
   logic.py delays  BUILD/PROFILE WORK PROFILE TSV [--gds G] [--expect-fail]
       re-measures the tt delays per arc at the specify point (RC netlist, ideal ramp of
       0.0531 ns 20-80 %, 9.52 fF) and compares them with the committed TSV (TOL 10 %).
+  logic.py func-verdict BUILD/PROFILE WORK PROFILE [--expect-fail]
+      the func verdict (Icarus values, SWING) on the waveforms a func run left in WORK/<corner>
+      (func.dat, probes.tsv), no extraction or ngspice: the just-past / just-inside swing cases
+      judge a copy made by `move-level`.
+  logic.py move-level WORK OUT CORNER CELL high|low past|inside
+      OUT = a copy of func WORK's waveforms with CELL's settled Y nearest the limit on that side
+      (Y high: >= (1 - SWING) VDD, Y low: <= SWING VDD) moved to 1 mV past / inside the limit.
+  logic.py move-delay MEASURED.tsv TSV OUT PROFILE CELL PIN rise|fall FACTOR
+      OUT = MEASURED.tsv with that arc's measured delay set to the committed one / FACTOR, so that
+      the committed delay lies (FACTOR - 1) from it (1.105: 10.5 % above; 0.895: 10.5 % below).
   logic.py specify BUILD/PROFILE PROFILE TSV [--vfile V]   the Verilog carries the TSV delays
   logic.py compare MEASURED.tsv TSV PROFILE   (a committed table vs the last re-measurement)
   logic.py damage  KIND IN.gds OUT.gds CELL     (KIND: swap_a1_b1 | cut_series | only_contact)
@@ -205,7 +215,15 @@ def func_corner(corner: str, nets: dict[str, Path], cells: list[str], mods: dict
     res, ok = ngspice(deck, wd, "func")
     if not ok or not (wd / "func.dat").exists():
         return errs + [f"ngspice {corner}: no end marker / data ({res.log_path})"], []
-    d = read_wrdata(wd / "func.dat")
+    # which column is which cell: `func-verdict` judges a copy of this folder again
+    (wd / "probes.tsv").write_text("".join(f"{i}\t{c}\n" for i, c in probes))
+    return judge_func(corner, read_wrdata(wd / "func.dat"), probes, mods, exp, errs)
+
+
+def judge_func(corner: str, d: dict[str, np.ndarray], probes: list[tuple[int, str]], mods: dict, exp: dict,
+               errs: list[str]) -> tuple[list[str], list[str]]:
+    """Each settled Y (0.5 ns before the next input change) against Icarus and the swing limit."""
+    vdd = CORNERS[corner][1]
     t = d["time"]
     rows = []
     for i, c in probes:
@@ -255,6 +273,90 @@ def cmd_func(a) -> int:
     (wd / "func.md").write_text("\n".join(rows) + "\n")
     print("\n".join(rows))
     return verdict("FUNC", a, errs, broken, t0, f"{len(cells)} cells x {len(CORNERS)} corners")
+
+
+def cmd_func_verdict(a) -> int:
+    """The func verdict on the waveforms of an earlier run (or a moved copy of them)."""
+    t0 = time.monotonic()
+    prof = Path(a.prof); wd = Path(a.work).resolve()
+    cells, mods = logic_cells(prof)
+    errs, broken = [], []
+    exp, ierr = icarus(prof / "wicktap.v", cells, mods, wd / "icarus")
+    broken += ierr
+    rows = [f"| cell | corner | combinations | lowest Y high V | highest Y low mV | result (swing: within "
+            f"{SWING * 100:g} % of the rails, value = Icarus) |", "|---|---|---|---|---|---|"]
+    n = 0
+    for k in CORNERS:
+        dat, pr = wd / k / "func.dat", wd / k / "probes.tsv"
+        if not (dat.is_file() and pr.is_file()):
+            broken.append(f"{k}: no waveforms ({dat}, {pr})"); continue
+        probes = [(int(i), c) for i, c in (l.split("\t") for l in pr.read_text().splitlines() if l)]
+        if any(c not in mods for _, c in probes):
+            broken.append(f"{k}: probes name cells the Verilog lacks"); continue
+        e, r = judge_func(k, read_wrdata(dat), probes, mods, exp, [])
+        errs += e; rows += r; n += len(probes)
+    print("\n".join(rows))
+    return verdict("FUNC", a, errs, broken, t0, f"{n} cell x corner waveforms judged again")
+
+
+def cmd_move_level(a) -> int:
+    """A copy of a func run's waveforms with one settled Y moved 1 mV past / inside the swing limit."""
+    src, out = Path(a.work), Path(a.out)
+    vdd = CORNERS[a.corner][1]
+    for k in CORNERS:
+        (out / k).mkdir(parents=True, exist_ok=True)
+        for f in ("func.dat", "probes.tsv"):
+            (out / k / f).write_bytes((src / k / f).read_bytes())
+    probes = {c: int(i) for i, c in (l.split("\t") for l in (src / a.corner / "probes.tsv").read_text().splitlines() if l)}
+    mods = verilog_modules(Path(a.prof) / "wicktap.v")
+    lines = (src / a.corner / "func.dat").read_text().splitlines()
+    names = [n.lower() for n in lines[0].split()]
+    data = np.loadtxt(lines[1:])
+    t = data[:, names.index("time")]
+    col = names.index(f"v(y{probes[a.cell]})")
+    ins = mods[a.cell]["inputs"]
+    exp, _ = icarus(Path(a.prof) / "wicktap.v", [a.cell], mods, out / "icarus-move")
+    want = "1" if a.side == "high" else "0"
+    ks = [k for k in range(2 ** len(ins)) if exp.get((a.cell, k)) == want]
+    if not ks:
+        print(f"MOVE-LEVEL: {a.cell} never {a.side}"); return 2
+    vals = {k: float(np.interp((k + 1) * STEP - 0.5e-9, t, data[:, col])) for k in ks}
+    k = min(ks, key=vals.get) if want == "1" else max(ks, key=vals.get)    # the one nearest the limit
+    lim = (1 - SWING) * vdd if want == "1" else SWING * vdd
+    past = a.where == "past"
+    target = lim + (1e-3 if (want == "1") != past else -1e-3)
+    # the whole settled hold of combination k shifts: the interpolated sample moves by the same amount
+    hold = (t >= k * STEP + EDGE) & (t <= (k + 1) * STEP)
+    data[hold, col] += target - vals[k]
+    body = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in data)
+    (out / a.corner / "func.dat").write_text(lines[0] + "\n" + body + "\n")
+    print(f"MOVE-LEVEL {a.cell} {a.corner} in={k:0{len(ins)}b} Y {a.side}: {vals[k]:.6f} V -> {target:.6f} V, "
+          f"1 mV {a.where} the limit {'>=' if want == '1' else '<='} {lim:.4f} V ({SWING * 100:g} % of VDD {vdd} V)")
+    return 0
+
+
+def cmd_move_delay(a) -> int:
+    """A copy of a delays run's measured.tsv with one arc's delay FACTOR off the committed one."""
+    tsv = read_tsv(Path(a.tsv))
+    key = (a.profile, a.cell, a.pin)
+    if key not in tsv:
+        print(f"MOVE-DELAY: no committed {key} in {a.tsv}"); return 2
+    committed = tsv[key][0 if a.edge == "rise" else 1]
+    col = 3 if a.edge == "rise" else 4
+    lines = Path(a.measured).read_text().splitlines()
+    hit = 0
+    for i, l in enumerate(lines):
+        f = l.split("\t")
+        if tuple(f[:3]) == key:
+            new = committed / float(a.factor)
+            print(f"MOVE-DELAY {a.cell} {a.pin}->Y {a.edge}: measured {f[col]} ns -> {new!r} ns "
+                  f"(committed {committed} ns = {a.factor} x it; limit {TOL * 100:g} %)")
+            f[col] = repr(new); lines[i] = "\t".join(f); hit += 1
+    if hit != 1:
+        print(f"MOVE-DELAY: {hit} measured rows for {key} (want 1)"); return 2
+    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.out).write_text("\n".join(lines) + "\n")
+    return 0
 
 
 def verdict(name, a, errs, broken, t0, what) -> int:
@@ -691,13 +793,22 @@ def main() -> int:
     d.add_argument("tsv"); d.add_argument("--gds"); d.add_argument("--expect-fail", action="store_true")
     v = sub.add_parser("specify"); v.add_argument("prof"); v.add_argument("profile"); v.add_argument("tsv")
     v.add_argument("--vfile"); v.add_argument("--expect-fail", action="store_true")
+    fv = sub.add_parser("func-verdict"); fv.add_argument("prof"); fv.add_argument("work"); fv.add_argument("profile")
+    fv.add_argument("--expect-fail", action="store_true")
+    ml = sub.add_parser("move-level"); ml.add_argument("work"); ml.add_argument("out"); ml.add_argument("corner")
+    ml.add_argument("cell"); ml.add_argument("side", choices=["high", "low"]); ml.add_argument("where", choices=["past", "inside"])
+    ml.add_argument("--prof", required=True, help="BUILD/PROFILE: its wicktap.v gives the expected values")
+    md = sub.add_parser("move-delay"); md.add_argument("measured"); md.add_argument("tsv"); md.add_argument("out")
+    md.add_argument("profile"); md.add_argument("cell"); md.add_argument("pin"); md.add_argument("edge", choices=["rise", "fall"])
+    md.add_argument("factor")
     m = sub.add_parser("compare"); m.add_argument("measured"); m.add_argument("tsv"); m.add_argument("profile")
     m.add_argument("--expect-fail", action="store_true")
     g = sub.add_parser("damage"); g.add_argument("kind"); g.add_argument("inp"); g.add_argument("out"); g.add_argument("cell")
     r = sub.add_parser("report"); r.add_argument("build"); r.add_argument("work"); r.add_argument("out")
     r.add_argument("--tsv"); r.add_argument("--reuse", action="store_true", help="reuse the last measurement (format only)")
     a = ap.parse_args()
-    return {"func": cmd_func, "delays": cmd_delays, "damage": cmd_damage, "specify": cmd_specify, "compare": cmd_compare, "report": cmd_report}[a.cmd](a)
+    return {"func": cmd_func, "delays": cmd_delays, "damage": cmd_damage, "specify": cmd_specify, "compare": cmd_compare, "report": cmd_report,
+            "func-verdict": cmd_func_verdict, "move-level": cmd_move_level, "move-delay": cmd_move_delay}[a.cmd](a)
 
 
 if __name__ == "__main__":
