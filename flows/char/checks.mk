@@ -12,11 +12,12 @@ CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHAR_LIBS = $(foreach p,$(PROFILES),$(foreach c,$(CHAR_CORNERS),$(BUILD)/char/$(p)/wicktap__$(c).lib))
 CHAR_COMMITTED = $(foreach p,$(PROFILES),$(foreach c,$(CHAR_CORNERS),lib/$(p)/wicktap__$(c).lib))
 
-.PHONY: char char-lib char-docs char-check char-limits char-test specify
+.PHONY: char char-lib char-docs char-check char-limits char-test specify char-offgrid-edges
 # char-limits reads this run's characterization (build/char): in `make test` it runs after char-check
 TEST_TARGETS += char-test
 char-test:
 	@$(MAKE) --no-print-directory char-check
+	@$(MAKE) --no-print-directory char-offgrid-edges
 	@$(MAKE) --no-print-directory char-limits
 
 char: library $(WICKTAP)
@@ -55,6 +56,24 @@ char-check:
 	@$(call record,datasheets-every-cell,$(PYTHON_EXE) flows/char/docs.py --check $(BUILD) lib/datasheets $(PROFILES),^CHECK-COMPLETE char/datasheets)
 	@$(call record,fault-datasheet-stale-caught,rm -rf $(BUILD)/reports/ds-damaged && cp -r lib/datasheets $(BUILD)/reports/ds-damaged && sed -i 's/^Area [0-9]/Area 9/' $(BUILD)/reports/ds-damaged/wicktap__inv_1.md && tests/expect-fail.sh '^DATASHEET wicktap__inv_1: area line' -- $(PYTHON_EXE) flows/char/docs.py --check $(BUILD) $(BUILD)/reports/ds-damaged $(PROFILES),^CAUGHT)
 	@$(call record,fault-datasheet-decap-cap-caught,rm -rf $(BUILD)/reports/ds-cap-damaged && cp -r lib/datasheets $(BUILD)/reports/ds-cap-damaged && sed -i 's/^Capacitance \([0-9]\)/Capacitance 1\1/' $(BUILD)/reports/ds-cap-damaged/wicktap__decap_12.md && tests/expect-fail.sh '^DATASHEET wicktap__decap_12: capacitance line' -- $(PYTHON_EXE) flows/char/docs.py --check $(BUILD) $(BUILD)/reports/ds-cap-damaged $(PROFILES),^CAUGHT)
+
+# The off-grid check (char.py check: |table - sim| / sim <= 10 %) just past / just inside its limit (issue 17):
+# a copy of this run's relaxed tt measurement (char-characterize's table) with the off-grid re-simulation of
+# OFFGRID_EDGE_ARC moved so that the committed tt Liberty's interpolation is 1.105 / 1.095 / 0.895 / 0.905 x it
+# (flows/char/offgrid_edge.py, char.py's own interpolation), judged by char.py check as char-offgrid-interp is.
+# (The specify delays have no such limit here: specify.py check wants the committed table byte for byte from
+# the Liberty; their 10 % is the logic bench's, logic-delays, whose edges flows/logic/checks.mk holds.)
+OFFGRID_LIB := lib/relaxed/wicktap__tt_025C_1v80.lib
+OFFGRID_EDGE_ARC := wicktap__nor2_1 A cell_rise
+# $(call offgrid_move,NAME,FACTOR) writes copy NAME; $(call offgrid_check,NAME) judges it
+offgrid_move = $(PYTHON_EXE) flows/char/offgrid_edge.py $(OFFGRID_LIB) $(BUILD)/char/relaxed/char/tt_025C_1v80.tsv $(REPORTS)/offgrid-edges/$(1).tsv $(OFFGRID_EDGE_ARC) $(2)
+offgrid_check = $(PYTHON_EXE) flows/char/char.py check $(OFFGRID_LIB) $(REPORTS)/offgrid-edges/$(1).tsv
+OFFGRID_PAST = '^CHAR-CHECK BEYOND-10% $(word 1,$(OFFGRID_EDGE_ARC)) $(word 2,$(OFFGRID_EDGE_ARC)).Y $(word 3,$(OFFGRID_EDGE_ARC)) .* 10\.5 %$$'
+char-offgrid-edges:
+	@$(call record,fault-char-offgrid-high-past-caught,$(call offgrid_move,high-past,1.105) && tests/expect-fail.sh $(OFFGRID_PAST) -- $(call offgrid_check,high-past),^CAUGHT)
+	@$(call record,char-offgrid-high-inside-passes,$(call offgrid_move,high-inside,1.095) && $(call offgrid_check,high-inside),^CHECK-COMPLETE char/check$$)
+	@$(call record,fault-char-offgrid-low-past-caught,$(call offgrid_move,low-past,0.895) && tests/expect-fail.sh $(OFFGRID_PAST) -- $(call offgrid_check,low-past),^CAUGHT)
+	@$(call record,char-offgrid-low-inside-passes,$(call offgrid_move,low-inside,0.905) && $(call offgrid_check,low-inside),^CHECK-COMPLETE char/check$$)
 
 # Limits (issue 13, flows/char/limits.py): every committed Liberty's max_capacitance against its
 # own tables, every pin's max_transition, the footprints; an independent simulation at
