@@ -108,8 +108,9 @@ signoff-checks: $(foreach p,$(PROFILES),so-drc-magic-$(p)) $(foreach p,$(PROFILE
 TIE_EDGE_CELLS := hi:wicktap__tiehi_1 lo:wicktap__tielo_1
 POST_SIGNOFF_TARGETS += tie-edges
 .PHONY: tie-edges
-# $(call tie_move,NAME,CORNER,CELL,past|inside) writes copy NAME; $(call tie_judge,NAME,CORNER) judges it
-tie_move = $(SO_PY) $(SO_FL)/spice/tie_edge.py $(SO_DIR)/minimum/spice/$(2)/ngspice.log $(SO_DIR)/tie-edges/$(1)/ngspice.log $(2) $(3) rc $(4)
+# $(call tie_move,NAME,CORNER,CELL,past|inside) writes copy NAME (only from this sign-off's bench: its record,
+# which `signoff` clears first, must be there); $(call tie_judge,NAME,CORNER) judges it
+tie_move = test -f $(SO_REP)/minimum/checks/spice__ngspice__$(2).json && $(SO_PY) $(SO_FL)/spice/tie_edge.py $(SO_DIR)/minimum/spice/$(2)/ngspice.log $(SO_DIR)/tie-edges/$(1)/ngspice.log $(2) $(3) rc $(4)
 tie_judge = $(SO_PY) $(SO_FL)/spice/bench.py $(2) $(SO_DIR)/minimum/pex $(BUILD)/minimum/cells.txt $(SO_ROOT)/tests/cases $(SO_DIR)/tie-edges/$(1) $(SO_REP)/tie-edges/$(1) minimum --from-log $(SO_DIR)/tie-edges/$(1)/ngspice.log
 tie-edges:
 	@for k in tt ss; do for sc in $(TIE_EDGE_CELLS); do s=$${sc%%:*}; c=$${sc##*:}; \

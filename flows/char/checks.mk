@@ -68,7 +68,7 @@ OFFGRID_EDGE_ARC := wicktap__nor2_1 A cell_rise
 # $(call offgrid_move,NAME,FACTOR) writes copy NAME; $(call offgrid_check,NAME) judges it
 offgrid_move = $(PYTHON_EXE) flows/char/offgrid_edge.py $(OFFGRID_LIB) $(BUILD)/char/relaxed/char/tt_025C_1v80.tsv $(REPORTS)/offgrid-edges/$(1).tsv $(OFFGRID_EDGE_ARC) $(2)
 offgrid_check = $(PYTHON_EXE) flows/char/char.py check $(OFFGRID_LIB) $(REPORTS)/offgrid-edges/$(1).tsv
-OFFGRID_PAST = '^CHAR-CHECK BEYOND-10% $(word 1,$(OFFGRID_EDGE_ARC)) $(word 2,$(OFFGRID_EDGE_ARC)).Y $(word 3,$(OFFGRID_EDGE_ARC)) .* 10\.5 %$$'
+OFFGRID_PAST = '^CHAR-CHECK BEYOND-10% $(word 1,$(OFFGRID_EDGE_ARC)) $(word 2,$(OFFGRID_EDGE_ARC)).{1,3}Y $(word 3,$(OFFGRID_EDGE_ARC)) .* 10\.5 %$$'
 char-offgrid-edges:
 	@$(call record,fault-char-offgrid-high-past-caught,$(call offgrid_move,high-past,1.105) && tests/expect-fail.sh $(OFFGRID_PAST) -- $(call offgrid_check,high-past),^CAUGHT)
 	@$(call record,char-offgrid-high-inside-passes,$(call offgrid_move,high-inside,1.095) && $(call offgrid_check,high-inside),^CHECK-COMPLETE char/check$$)

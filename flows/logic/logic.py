@@ -212,6 +212,7 @@ def func_corner(corner: str, nets: dict[str, Path], cells: list[str], mods: dict
     vecs = " ".join(f"v(y{i})" for i, _ in probes)
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              f"tran 0.1n {tstop:.4e} 0 0.1n", f"wrdata func.dat {vecs}", f'echo "{END}"', ".endc", ".end"]
+    (wd / "probes.tsv").unlink(missing_ok=True)     # an earlier run's must not stand for this one's
     res, ok = ngspice(deck, wd, "func")
     if not ok or not (wd / "func.dat").exists():
         return errs + [f"ngspice {corner}: no end marker / data ({res.log_path})"], []
