@@ -36,7 +36,7 @@ counts it; `fault-drc-batch-stray-marker-caught`). One check alone, one tool lau
 | drc | `drc/klayout_drc.py` | `sky130A_mr.drc` with feol, beol and offgrid; the .lyrdb is parsed and the log must show all 3 sections. `--batch`: one run, items attributed to their layout |
 | lvs | `lvs/lvs.py` | Magic extract (absolute `extract path`), `ext2spice lvs`, netgen against `tests/cases/<cell>.cdl` (or `tests/cases/<cell>.<profile>.cdl` when that profile has its own). Passes only on "match uniquely" **without** "Property errors". Device-less cells: a connectivity check on the `.ext` (see below). A cell without a hand CDL is a FAIL "no hand-written reference", never a skip. |
 | mag | `lvs/mag_view.py` | the generator's `.mag` view, one Magic process per profile (`addpath build/<profile>`, `drc off`, cwd an empty work dir): per cell (a) extract + netgen/port check against the same hand CDL as the GDS LVS, (b) Magic `drc(full)` count (flattened) of a two-row test cell built in Magic from the .mag (kit tap, CELL, CELL(MY), kit tap; 2nd row MX) must be 0, (c) Magic `gds write` of the .mag-loaded cell XOR our GDS on nwell/diff/tap/poly/licon/li1/mcon/met1 must be empty (the .mag carries no implants/hvtp/areaid, Magic derives them). One record per cell. |
-| spice | `spice/pex.py`, `spice/bench.py` | Magic C and extresist RC (`lib/flowlib.py` `pex_cells`, the one recipe every flow uses; netlists rewritten in a canonical form — sorted, extresist nodes renamed by their connections, R/C to 3 digits — because Magic's output order, node numbers and 5th digits vary between runs); one ngspice run per corner (tt 25 °C 1.8 V, ss 100 °C 1.6 V) over all tie cells × {hand CDL, C, RC}; 10 µA load; pass if HI ≥ 0.95·VDD and LO ≤ 0.05·VDD on C and RC |
+| spice | `spice/pex.py`, `spice/bench.py` | Magic C and extresist RC (`lib/flowlib.py` `pex_cells`, the one recipe every flow uses; netlists rewritten in a canonical form — sorted, extresist nodes renamed by their connections, R/C to 3 digits — because Magic's output order, node numbers and 5th digits vary between runs); one ngspice run per corner (tt 25 °C 1.8 V, ss 100 °C 1.6 V) over all tie cells × {hand CDL, C, RC}; 10 µA load; pass if HI ≥ 0.95·VDD and LO ≤ 0.05·VDD on C and RC; after the sign-off, `tie-edges`: a copy of the bench's output with one RC level 1 mV past / inside (`spice/tie_edge.py`), judged by `bench.py --from-log`, tie-hi and tie-lo at tt and ss |
 | faults | `faults/faults.py` | one make target per (profile, damage class) plus the clean copies, each running its checks once over every damaged cell of the class (`--run`: a profile folder holding all of them; DRC in one batch layout), then one record per damaged cell (`--records`, `faults/harness/<cell>`): every cell family (name without `_<n>`, so new families are covered automatically) by its first member on `minimum` and its last member on `relaxed` (both ends of every family, at half the CI time of damaging both ends in both profiles). Damage classes (issue-3 numbers): (1) li1/poly/diff space cut below the rule → Magic + KLayout row DRC; (2) minimum: the only cut of a node / (3) relaxed: all cuts of a doubled node — signal pin (output first), gate, n-tap, p-tap → LVS; (4) relaxed: one cut of a pair → `wicktap redundancy` single-cut count must rise; (7) LEF pin RECT moved → `wicktap check`; (9) LEF hand edit → cmp with the regenerated LEF; signal label removed → LVS; one contact / one locali rect line removed from the `.mag` → mag check. The clean copy must pass and the damaged copy must fail the same scripts, for the reason the class names (the rule of the damaged layer, the LVS mismatch of that cell, the XOR of the damaged layer, the CHECK-FAIL line of that cell, a higher single-cut count). `FAULT ... result=CAUGHT/MISSED/WRONG-REASON/ERROR/NO-BASELINE/NOT-APPLIED` (ERROR: a check with no verdict for the cell -- crash, end marker, report or result missing -- never a catch; `make test` holds the harness to it: `faults-crash-is-error`, flows/faults/checks.mk) (a class that must apply to a cell by its name pattern but finds nothing to damage is NOT-APPLIED = failure; elsewhere `n/a`). (5, 6, 8 are caught by other targets: the table names them as ELSEWHERE.) |
 | summary | `summary.py` | table per profile/stage/tool, a `TIMING <stage>` line per stage (wall span and summed tool time), tie-level tables, failure details; writes the fault catch table `build/reports/faults.md` and its short form `build/reports/faults-short.md` (committed as `reports/faults.md`) |
 
@@ -63,10 +63,10 @@ its rebuild by `tests/same.sh`.
 |---|---|
 | `access/` | OpenROAD `pin_access` on every signal-pin cell in R0 and MX rows (DRT-0073 parsed); a LEF with met1 over a pin must fail |
 | `antenna/` | `route.py`: OpenROAD `check_antennas` (kit tech LEF rules) on a spare gate input driven through a long met1 wire from a block pin: a violation without a diode, none after `repair_antennas wicktap__diode_1` (diode read back from the routed DB), wires 1 % either side of the limit without and with one diode; route DRC 0; LEF copies with the gate area removed / 2 % low / 2 % high and the diode area removed / halved / doubled must fail, and so must a route stopped after the router's first pass (DRC 1) (`reports/antenna.md`); `pins.py`: every signal pin's LEF antenna data as OpenROAD reads it (odb) — ANTENNAGATEAREA equal to the hand CDL's W x L on the pin (exact, nm^2), ANTENNADIFFAREA equal to the `ad`/`as` (diode `area`) sum of Magic's extraction of the shipped GDS within Magic's print precision (%.5g); four damaged LEF copies (a figure halved or dropped) and the boundary cases of both gates |
-| `decap/`, `diode/` | charge (C at full swing and at a droop around VDD) and leakage at tt/ss on the extracted decaps; the published `insert_decap` list `lib/<profile>/wicktap__decap_caps_pF_tt_025C_1v80.txt` (`decap/caps.py`, pF) equals the one written from that run's measurement (a x10 copy and an unmeasured cell are caught); diode reverse leakage and forward conduction |
+| `decap/`, `diode/` | charge (C at full swing and at a droop around VDD) and leakage at tt/ss on the extracted decaps; the published `insert_decap` list `lib/<profile>/wicktap__decap_caps_pF_tt_025C_1v80.txt` (`decap/caps.py`, pF) equals the one written from that run's measurement (a x10 copy and an unmeasured cell are caught); diode reverse leakage and forward conduction; each limit (decap C, C_full, |leakage|; diode VF, C per junction area, |I_rev|) with a copy of the run's measured table 1 % past / inside it, judged by the check's own verdict (`verdict` mode); the decap C/area target (`docs/targets.tsv`, reported by `unmet.py`, not a gate) 1 % either side |
 | `resize/` | `make resize` (not in `make test`): every spare gate redrawn at each nfet width of `gate::RESIZE_WN` (`wicktap resize-candidates`, cached placement only), RC-extracted, rise/fall ratio at FO4 with the logic bench -> `reports/resize.md` |
-| `logic/` | every input combination on the RC-extracted gates at tt/ss vs the Verilog model in Icarus; delays at the specify point vs `crates/views/src/gate_delays.tsv` (10 %) |
-| `char/` | Liberty for 3 corners × 2 profiles (batched ngspice), committed = rebuilt, OpenSTA reads each cleanly, one off-grid point per arc within 10 %, specify table = Liberty, a datasheet per cell; `limits.py`: every output's max_capacitance within its own tables at max_transition (no load past the grid), every tie's measured one present, max_transition on every pin, no kit footprint and no decap/diode sharing one; an independent simulation of every arc at (1.5 ns, max_capacitance) and every tie's return (Liberty within 10 %); copies 1 % past / inside each limit |
+| `logic/` | every input combination on the RC-extracted gates at tt/ss vs the Verilog model in Icarus; delays at the specify point vs `crates/views/src/gate_delays.tsv` (10 %); copies of the run's waveforms / re-measured delays with one figure just past / inside the swing (1 mV) and the 10 % (10.5 / 9.5 %), judged again (`func-verdict`, `compare`) |
+| `char/` | Liberty for 3 corners × 2 profiles (batched ngspice), committed = rebuilt, OpenSTA reads each cleanly, one off-grid point per arc within 10 %, specify table = Liberty, a datasheet per cell; `limits.py`: every output's max_capacitance within its own tables at max_transition (no load past the grid), every tie's measured one present, max_transition on every pin, no kit footprint and no decap/diode sharing one; an independent simulation of every arc at (1.5 ns, max_capacitance) and every tie's return (Liberty within 10 %); copies 1 % past / inside each limit; the off-grid 10 % at 10.5 / 9.5 % either way (`offgrid_edge.py` on a copy of the run's table) |
 | `bench/` | the independent Liberty bench (issue 14, `bench.py`, shares no measurement code with `char/`: own Liberty reader `libread.py`, own stimulus, `meas`/`op` measurements and side inputs): one ngspice launch per committed Liberty (both profiles at tt and ss, a sample at ff) on the cells as shipped; every arc in every sensitizing side-input state at the mid grid point, an off-grid point and the largest corner (delay and energy against the slowest state), input and DIODE capacitance, function and timing_sense from a DC table, leakage per `when` (lumped netlist, gmin's junction power removed), max_capacitance against max_transition; tolerances in `tolerances.tsv`; every entry type x 2 / x 0.5, swapped edges and sense, swapped `when`s, an ss table in the tt file and a changed function caught, a value 1 % past / inside every tolerance (`damage.py`); `make bench-compare` writes the comparisons reports/char.md shows |
 | `block/` | `tests/cases/block_top.v` through Yosys and OpenROAD per profile: route DRC 0, no antenna violation left after repair with our diode (`antenna`), `analyze_power_grid` + `insert_decap` with our published list after routing: > 0 cells, count x published C within the target and equal to OpenROAD's own total (`decap`; the list with one value x10 is caught), merged GDS Magic `drc(full)` and KLayout 0, netgen LVS match, OpenSTA tt/ss, every wicktap cell placed (`reports/block.md`) |
 | `xor/` | no cell's diff/poly/met1 equals a kit cell's |
