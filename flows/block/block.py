@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The wicktap block flow (issue 7): tests/cases/block_top.v -> Yosys onto our cells ->
 OpenROAD (floorplan, taps, PDN, placement, routing, antenna repair, fill) -> merged GDS ->
-Magic drc(full) + kit KLayout deck -> Magic extraction + netgen LVS -> OpenSTA tt/ss.
+Magic drc(full) + kit KLayout deck -> Magic extraction + netgen LVS -> OpenSTA tt/ss/ff.
 
 Usage ($PYTHON_EXE, from the repo root):
   block.py run PROFILE [--out DIR]         whole flow for one profile into DIR/PROFILE (default build/block);
@@ -10,7 +10,11 @@ Usage ($PYTHON_EXE, from the repo root):
                                                drc-klayout lvs sta coverage) passed in the stored run
   block.py damaged PROFILE KIND [--out DIR]    damaged copy KIND (drc lvs-gds lvs-netlist sta decap antenna) -> must
                                                FAIL; exit 0 iff the check caught it
-  block.py report [--out DIR]              reports/block.md from both profiles' results
+  block.py report [--out DIR] [--to FILE]  reports/block.md (or FILE) from both profiles' results;
+                                           the run times into DIR/block-times.md
+  block.py bound PROFILE KIND SIDE [--out DIR]  boundary case KIND (setup hold max_slew max_capacitance
+                                           max_fanout met1-space), SIDE past|inside: exit 0 iff the check
+                                           passes on it (2: no baseline)
 
 Every tool run is judged by its own end marker / report, never by its exit code alone.
 Prints BLOCK-FLOW-COMPLETE <profile> at the end of `run`.
@@ -47,7 +51,19 @@ RTL = REPO / "tests/cases/block_top.v"
 TOP = "block_top"
 TAP_PITCH = 14.0          # um, tapcell -distance (as the hd platform)
 UTIL = 40                 # % core utilization at floorplan
-CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+# STA corners: name -> (Liberty corner, RC corner of the kit's OpenRCX rules), stated once here and
+# rendered into pnr.tcl's extraction (one SPEF per RC corner, pnr/block_top.<rc>.spef) and each
+# corner's STA script (`# rc_corner <rc>`). Slow corner with max RC, typical with nom. The fast corner
+# takes nom too: the installed kit's rules.openrcx.sky130A.min.magic is no minimum (measured on the
+# minimum block with OpenROAD 26Q2's extract_parasitics, which reads all three files: total C over
+# its nets min 3.14 pF, nom 1.66 pF, max 3.29 pF; its coupling entries are about twice nom's at
+# every spacing, e.g. met2 over met1 at 0.14 um 1.046e-3 against 0.532e-3), so the smallest RC the
+# kit states in order is nom. The flow extracts every RC corner of RC_RULES, reports each one's
+# total C and fails the sta check unless the corners used are ordered (RC_ORDER).
+STA_CORNERS = {"tt": ("tt_025C_1v80", "nom"), "ss": ("ss_100C_1v60", "max"), "ff": ("ff_n40C_1v95", "nom")}
+CORNERS = {c: lib for c, (lib, _) in STA_CORNERS.items()}
+RC_ORDER = ["min", "nom", "max"]
+RC_RULES = {rc: PDK / f"libs.tech/openlane/rules.openrcx.sky130A.{rc}.magic" for rc in RC_ORDER}
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 CHECKS = ["synth", "pnr", "antenna", "decap", "gds", "drc-magic", "drc-klayout", "lvs", "sta", "coverage"]
 # insert_decap's target (pnr.tcl): DECAP_K x the block's switched capacitance per cycle at VDD (tt)
@@ -125,7 +141,15 @@ class Flow:
         r = run(["yosys", "-c", str(HERE / "synth.tcl")], self.d / "synth.log", cwd=self.d, env=env)
         ok = r.rc == 0 and "SYNTH-DONE" in r.log and (self.d / "syn.v").exists()
         if ok:
-            s = subprocess.run([sys.executable, str(HERE / "spares.py"), str(self.d / "syn.v"),
+            # nets beyond the SDC's max_fanout (the clock among them) or their driver's slow-corner
+            # max_capacitance: drivers upsized, nets split into inverter pairs (fanout.py)
+            f = subprocess.run([sys.executable, str(HERE / "fanout.py"), str(self.d / "syn.v"),
+                                str(self.d / "syn_fo.v"), str(HERE / "block.sdc"), str(self.bp / "wicktap.v"),
+                                str(our_lib(self.p, "ss")), str(kit_lib("ss"))], capture_output=True, text=True)
+            ok = f.returncode == 0 and f.stdout.startswith("FANOUT")
+            self.res["fanout"] = (f.stdout + f.stderr).strip()
+        if ok:
+            s = subprocess.run([sys.executable, str(HERE / "spares.py"), str(self.d / "syn_fo.v"),
                                 str(self.bp / "cells.txt"), str(self.bp / "wicktap.v"),
                                 str(self.d / "syn_spares.v")], capture_output=True, text=True)
             ok = s.returncode == 0 and s.stdout.startswith("SPARES")
@@ -154,7 +178,7 @@ class Flow:
         out.mkdir(parents=True, exist_ok=True)
         env = dict(os.environ, TECH_LEF=str(TECH_LEF), KIT_LEF=str(KIT_LEF), OUR_LEF=str(our_lef(self.p)),
                    LIBS=" ".join(libs), NETLIST=str(netlist or self.d / "syn_spares.v"), OUT=str(out),
-                   TAP_PITCH=str(TAP_PITCH), UTIL=str(UTIL), RCX_RULES=str(PLATFORM / "rcx_patterns.rules"),
+                   TAP_PITCH=str(TAP_PITCH), UTIL=str(UTIL), RC_RULES=" ".join(f"{rc} {f}" for rc, f in RC_RULES.items()),
                    DIODE=diodes[0] if diodes else "", DIODES=" ".join(diodes),
                    FILLS=" ".join(fills), DECAPS=" ".join(decaps), SDC=str(HERE / "block.sdc"),
                    FLOW_HOME=str(FLOW_HOME), MIN_LAYER=os.environ.get("BLOCK_DEV_MIN_LAYER", "met1"),
@@ -312,42 +336,72 @@ puts "NETGEN-END"
                   devices="/".join(nums[-1]) if nums else "?")
         return ok
 
-    # -- STA (OpenSTA) at tt and ss with our Liberty + the kit flop's Liberty, OpenRCX SPEF
+    # -- STA (OpenSTA) at every corner of STA_CORNERS: our Liberty + the kit flop's Liberty at that
+    # corner, the SPEF of its RC corner. A corner passes iff it ran to its end, setup and hold slack
+    # are >= 0 and there is no max_slew, max_capacitance or max_fanout violation (limits: the Liberty
+    # files' max_transition / max_capacitance, block.sdc's max_fanout); each failure is a line
+    # `BLOCK sta<tag> [<profile>] <corner>: ...` naming the figure (and the pin of a limit).
     def sta(self, sdc: Path | None = None, tag: str = "") -> bool:
-        allok = True
-        out = {}
-        for corner in CORNERS:
+        out, why = {}, []
+        spef = {rc: self.d / "pnr" / f"{TOP}.{rc}.spef" for rc in RC_RULES}
+        rc_c = {rc: spef_total_pf(f) for rc, f in spef.items() if f.exists()}
+        used = sorted({rc for _, rc in STA_CORNERS.values()}, key=RC_ORDER.index)
+        for rc in used:
+            if rc not in rc_c:
+                why.append(f"rc {rc}: no SPEF {spef[rc]}")
+        for lo, hi in zip(used, used[1:]):
+            if lo in rc_c and hi in rc_c and rc_c[lo] > rc_c[hi]:
+                why.append(f"rc: {lo} total C {rc_c[lo]:.4f} pF > {hi} {rc_c[hi]:.4f} pF")
+        for corner, (libc, rc) in STA_CORNERS.items():
             lib = our_lib(self.p, corner)
             if lib is None:
-                self.mark(f"sta{tag}", False, why=f"our Liberty for {corner} missing")
-                return False
+                why.append(f"{corner}: our Liberty wicktap__{libc}.lib missing")
+                continue
             tcl = self.d / f"sta{tag}_{corner}.tcl"
-            tcl.write_text(f"""read_liberty {tcl_str(lib)}
+            tcl.write_text(f"""# STA corner {corner}: Liberty {libc}, RC corner {rc} (flows/block/block.py STA_CORNERS)
+# rc_corner {rc}
+read_liberty {tcl_str(lib)}
 read_liberty {tcl_str(kit_lib(corner))}
 read_verilog {tcl_str(self.d / 'pnr' / (TOP + '.v'))}
 link_design {TOP}
 read_sdc {tcl_str(sdc or HERE / 'block.sdc')}
-read_spef {tcl_str(self.d / 'pnr' / (TOP + '.spef'))}
+read_spef {tcl_str(spef[rc])}
 set_propagated_clock [all_clocks]
-report_checks -path_delay max -digits 3
-report_checks -path_delay min -digits 3
-puts "STA-SETUP [sta::format_time [sta::worst_slack_cmd max] 4]"
-puts "STA-HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
+report_checks -path_delay max -digits 4
+report_checks -path_delay min -digits 4
+puts "STA-SETUP [sta::format_time [sta::worst_slack_cmd max] 6]"
+puts "STA-HOLD [sta::format_time [sta::worst_slack_cmd min] 6]"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
-puts "STA-END"
+puts "STA-VIOLATIONS max_slew [sta::max_slew_violation_count] max_capacitance [sta::max_capacitance_violation_count] max_fanout [sta::max_fanout_violation_count]"
+{STA_WORST_TCL}puts "STA-END"
 """)
             r = run(["sta", "-no_init", "-exit", str(tcl)], self.d / f"sta{tag}_{corner}.log", cwd=self.d)
             s = re.search(r"^STA-SETUP (\S+)", r.log, re.M)
             h = re.search(r"^STA-HOLD (\S+)", r.log, re.M)
+            v = re.search(r"^STA-VIOLATIONS max_slew (\d+) max_capacitance (\d+) max_fanout (\d+)", r.log, re.M)
+            worst = worst_values(r.log)
             unlinked = re.findall(r"(Warning: .*(not found|no liberty|unknown).*)", r.log, re.I)
-            ok = "STA-END" in r.log and s is not None and h is not None and not re.search(r"^Error", r.log, re.M)
-            ok = ok and float(s.group(1)) >= 0 and float(h.group(1)) >= 0
+            if "STA-END" not in r.log or not (s and h and v) or re.search(r"^Error", r.log, re.M):
+                why.append(f"{corner}: no verdict (sta did not run to its end: {r.log_path})")
+            else:
+                if float(s.group(1)) < 0:
+                    why.append(f"{corner}: setup slack {float(s.group(1)):.4f} ns < 0")
+                if float(h.group(1)) < 0:
+                    why.append(f"{corner}: hold slack {float(h.group(1)):.4f} ns < 0")
+                pins = violators(r.log)
+                for k, n in zip(LIMIT_KINDS, v.groups()):
+                    if int(n):
+                        why.append(f"{corner}: {k} {n} violation(s): " + ", ".join(pins.get(k, ["?"])[:5]))
             out[corner] = {"setup_ns": s.group(1) if s else "?", "hold_ns": h.group(1) if h else "?",
-                           "lib": str(lib), "warnings": len(unlinked)}
-            allok &= ok
-        self.mark(f"sta{tag}", allok, **{f"{c}_{k}": v for c in out for k, v in out[c].items() if k != "lib"},
-                  corners=out)
-        return allok
+                           "lib": str(lib), "rc": rc, "warnings": len(unlinked),
+                           "violations": dict(zip(LIMIT_KINDS, map(int, v.groups()))) if v else "?",
+                           "worst": worst}
+        for w in why:
+            print(f"BLOCK sta{tag} [{self.p}] {w}")
+        self.mark(f"sta{tag}", not why, **{f"{c}_{k}": v for c in out for k, v in out[c].items()
+                                             if k in ("setup_ns", "hold_ns", "warnings")},
+                  why="; ".join(why), corners=out, rc_total_pF={rc: round(c, 4) for rc, c in rc_c.items()})
+        return not why
 
     # -- figures from the DEF: cells per type, single-cut routing vias
     def figures(self) -> bool:
@@ -477,6 +531,52 @@ def decap_figures(log: str, deff: str, pairs: list[tuple[str, float]], shown=Non
     return not why, fig
 
 
+# ---------------------------------------------------------------- STA helpers
+LIMIT_KINDS = ("max_slew", "max_capacitance", "max_fanout")
+# The largest value each limit check sees, after the judged checks (the base of the boundary
+# cases, `bound`): one design-wide limit below every value, so that the pin of least slack, the one
+# report_check_types shows, is the pin of the largest value (ports count as the checks count them).
+STA_WORST_TCL = """set_max_transition 0.001 [current_design]
+set_max_capacitance 0.000001 [current_design]
+set_max_fanout 0 [current_design]
+puts "STA-WORST-BEGIN"
+report_check_types -max_slew -max_capacitance -max_fanout -digits 6
+puts "STA-WORST-END"
+"""
+
+
+def check_rows(text: str) -> dict[str, list[tuple[str, float]]]:
+    """report_check_types' rows that show (VIOLATED), per limit kind: (pin, value)."""
+    head = {"max slew": "max_slew", "max capacitance": "max_capacitance", "max fanout": "max_fanout"}
+    cur, rows = None, {}
+    for line in text.splitlines():
+        if line.strip() in head:
+            cur = head[line.strip()]
+        elif cur and "(VIOLATED)" in line:
+            f = line.split()
+            rows.setdefault(cur, []).append((f[0], float(f[2])))
+    return rows
+
+
+def violators(log: str) -> dict[str, list[str]]:
+    """The pins the judged report_check_types -violators lists (before STA-VIOLATIONS), per kind."""
+    return {k: [p for p, _ in v] for k, v in check_rows(log.split("STA-VIOLATIONS")[0]).items()}
+
+
+def worst_values(log: str) -> dict[str, tuple[float, str]]:
+    """The largest value each limit check sees (STA_WORST_TCL's section): kind -> (value, pin)."""
+    sec = log.split("STA-WORST-BEGIN")[-1].split("STA-WORST-END")[0] if "STA-WORST-END" in log else ""
+    return {k: (v[0][1], v[0][0]) for k, v in check_rows(sec).items()}
+
+
+def spef_total_pf(path: Path) -> float:
+    """Sum of every net's total capacitance (*D_NET) of a SPEF, in pF."""
+    t = path.read_text()
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", t, re.M)
+    scale = float(unit.group(1)) * {"PF": 1.0, "FF": 1e-3}[unit.group(2).upper()]
+    return sum(float(x) for x in re.findall(r"^\*D_NET \S+ (\S+)", t, re.M)) * scale
+
+
 # ---------------------------------------------------------------- damaged copies
 def damaged(profile: str, kind: str, out: Path) -> int:
     """Build a damaged input from the stored run and re-run the check; 0 iff it FAILS."""
@@ -497,11 +597,8 @@ def damaged(profile: str, kind: str, out: Path) -> int:
         dbu = ly.dbu
         m1 = ly.layer(68, 20)
         if kind == "drc":
-            # two met1 squares 0.05 um apart in an empty corner of the die (met1.2 spacing)
-            bb = top.bbox()
-            x, y = bb.left + int(1.0 / dbu), bb.top - int(2.0 / dbu)
-            top.shapes(m1).insert(db.Box(x, y, x + int(0.5 / dbu), y + int(0.5 / dbu)))
-            top.shapes(m1).insert(db.Box(x + int(0.55 / dbu), y, x + int(1.05 / dbu), y + int(0.5 / dbu)))
+            # just past the met1 spacing rule (met1.2): two met1 squares 5 nm closer than it
+            plant_met1_pair(top, m1, dbu, kit_rule_nm("met1.space") - 5)
         else:
             # a met1 bar over the whole die height through the core: shorts signal nets and rails
             bb = top.bbox()
@@ -557,6 +654,97 @@ def damaged(profile: str, kind: str, out: Path) -> int:
         raise SystemExit(f"unknown damage {kind}")
     print(f"BLOCK-DAMAGED {kind} [{profile}] {'MISSED' if ok else 'CAUGHT'}")
     return 1 if ok else 0
+
+
+def kit_rule_nm(name: str) -> int:
+    """The kit minimum (nm) of rule NAME in crates/tech/src/rules.tsv (columns by its header)."""
+    rows = (REPO / "crates/tech/src/rules.tsv").read_text().splitlines()
+    head = next(l.lstrip("# ").split("\t") for l in rows if l.startswith("# name\t"))
+    for l in rows:
+        f = l.split("\t")
+        if f[0] == name:
+            return int(f[head.index("minimum")])
+    raise SystemExit(f"no rule {name} in rules.tsv")
+
+
+def plant_met1_pair(top, m1, dbu: float, gap_nm: int):
+    """Two 0.5 x 0.5 um met1 squares GAP_NM apart in an empty corner of the die (outside the core)."""
+    import klayout.db as db
+    bb = top.bbox()
+    x, y, w, g = bb.left + int(1.0 / dbu), bb.top - int(2.0 / dbu), int(0.5 / dbu), int(round(gap_nm * 1e-3 / dbu))
+    top.shapes(m1).insert(db.Box(x, y, x + w, y + w))
+    top.shapes(m1).insert(db.Box(x + w + g, y, x + 2 * w + g, y + w))
+
+
+# ---------------------------------------------------------------- boundary cases
+# Each numeric gate of the block, one case just past its limit (must FAIL, reason named) and one
+# just inside (must PASS), through the real check on this run's stored block (`bound`). The STA
+# cases append one constraint to a copy of block.sdc, moved from this run's measured worst value
+# over the STA corners: setup / hold slack to -1 ps / +1 ps (clock uncertainty = worst slack
+# +- 1 ps), max_slew / max_capacitance limits 1 ps / 1.5 fF below / above the largest value the
+# check sees, max_fanout one below / exactly at it. met1-space: two met1 squares planted in the
+# block GDS 5 nm below / exactly at the kit's met1 spacing (rules.tsv met1.space), judged by
+# Magic drc(full) and the kit KLayout deck.
+BOUND_KINDS = ("setup", "hold", "max_slew", "max_capacitance", "max_fanout", "met1-space")
+
+
+def bound(profile: str, kind: str, side: str, out: Path) -> int:
+    """Exit 0 iff the check passes on the case; 1 if it fails; 2 if there is no baseline."""
+    fl = Flow(profile, out)
+    d = fl.d
+    past = {"past": True, "inside": False}[side]
+    stored = json.loads((d / "result.json").read_text()) if (d / "result.json").exists() else {}
+    base = ["drc-magic", "drc-klayout"] if kind == "met1-space" else ["sta"]
+    if kind not in BOUND_KINDS or not all(stored.get(b, {}).get("ok") for b in base):
+        print(f"BLOCK-BOUND {kind} {side} [{profile}] NO-BASELINE (clean {'/'.join(base)} did not pass)")
+        return 2
+    tag = f"-bound-{kind}-{side}"
+    if kind == "met1-space":
+        import klayout.db as db
+        ly = db.Layout()
+        ly.read(str(d / f"{TOP}.gds"))
+        rule = kit_rule_nm("met1.space")
+        gap = rule - 5 if past else rule
+        plant_met1_pair(ly.cell(TOP), ly.layer(68, 20), ly.dbu, gap)
+        g = d / f"bound-{kind}-{side}.gds"
+        ly.write(str(g))
+        fl.drc(g, tag=tag)
+        res = {t: fl.res[f"drc-{t}{tag}"] for t in ("magic", "klayout")}
+        what = f"met1 squares {gap} nm apart (met1.space {rule} nm)"
+        if all(r["ok"] for r in res.values()):
+            print(f"BLOCK-BOUND {kind} {side} [{profile}] PASS: {what}")
+            return 0
+        if not any(r["ok"] for r in res.values()):
+            print(f"BLOCK-BOUND {kind} {side} [{profile}] FAIL: {what}: " +
+                  "; ".join(f"{t} {r['errors']} error(s) {(r['detail'] or ['?'])[0][:120]}" for t, r in res.items()))
+            return 1
+        print(f"BLOCK-BOUND {kind} {side} [{profile}] SPLIT: {what}: " +
+              ", ".join(f"{t} {'PASS' if r['ok'] else 'FAIL'}" for t, r in res.items()))
+        return 1
+    corners = stored["sta"]["corners"]
+    if kind in ("setup", "hold"):
+        worst = min(float(c[f"{kind}_ns"]) for c in corners.values())
+        u = worst + 0.001 if past else worst - 0.001
+        if u < 0:
+            print(f"BLOCK-BOUND {kind} {side} [{profile}] NO-BASELINE (worst {kind} slack {worst} ns < 1 ps)")
+            return 2
+        line = f"set_clock_uncertainty -{kind} {u:.6f} [all_clocks]"
+        what = f"worst {kind} slack {worst:.6f} ns, uncertainty {u:.6f} ns"
+    else:
+        worst = max(c["worst"][kind][0] for c in corners.values())
+        # 1.5 fF: OpenSTA takes values within 1e-15 of each other as equal (Fuzzy.cc), so a
+        # capacitance 0.1 fF past its limit is no violation to it (measured: slack -0.1 fF, count 0)
+        step = {"max_slew": 0.001, "max_capacitance": 0.0015, "max_fanout": 1}[kind]
+        lim = worst - step if past else (worst + step if kind != "max_fanout" else worst)
+        cmd = {"max_slew": "set_max_transition", "max_capacitance": "set_max_capacitance",
+               "max_fanout": "set_max_fanout"}[kind]
+        line = f"{cmd} {lim:.6f} [current_design]" if kind != "max_fanout" else f"{cmd} {int(lim)} [current_design]"
+        what = f"largest {kind} {worst} over the corners, limit {lim:.6g}"
+    sdc = d / f"bound-{kind}-{side}.sdc"
+    sdc.write_text((HERE / "block.sdc").read_text() + f"# boundary case {kind} {side} (block.py bound)\n{line}\n")
+    ok = fl.sta(sdc=sdc, tag=tag)
+    print(f"BLOCK-BOUND {kind} {side} [{profile}] {'PASS' if ok else 'FAIL'}: {what}")
+    return 0 if ok else 1
 
 
 # ---------------------------------------------------------------- main
@@ -616,11 +804,13 @@ if __name__ == "__main__":
         sys.exit(run_all(a[1], out))
     if a[:1] == ["verdict"]:
         sys.exit(verdict(a[1], a[2], out))
+    if a[:1] == ["bound"]:
+        sys.exit(bound(a[1], a[2], a[3], out))
     if a[:1] == ["damaged"]:
         sys.exit(damaged(a[1], a[2], out))
     if a[:1] == ["report"]:
         sys.path.insert(0, str(HERE))
         from report import write_report
-        sys.exit(write_report(out))
+        sys.exit(write_report(out, list(STA_CORNERS), Path(a[a.index("--to") + 1]).resolve() if "--to" in a else None))
     print(__doc__)
     sys.exit(2)

@@ -1,6 +1,6 @@
 # OpenROAD (openroad -exit -no_init pnr.tcl): floorplan .. routing .. fill of block_top.
 # env: TECH_LEF KIT_LEF OUR_LEF LIBS (space-separated Liberty files) NETLIST OUT
-#      TAP_PITCH (um) UTIL (%) RCX_RULES DIODE ("" = none yet) FILLS DECAPS
+#      TAP_PITCH (um) UTIL (%) RC_RULES ("rc rules-file ..." pairs: block.py RC_RULES) DIODE ("" = none yet) FILLS DECAPS
 #      PNR_SEED (block.py: the seed of every randomised step below)
 #      DECAP_CAPS (our published insert_decap list, lib/<profile>/wicktap__decap_caps_pF_tt_025C_1v80.txt)
 #      DECAP_K (insert_decap's target as a multiple of the switched capacitance per cycle) VDD (V, tt)
@@ -155,9 +155,13 @@ check_placement -verbose
 write_def $out/block_top.def
 write_verilog -include_pwr_gnd $out/block_top.pg.v
 write_verilog $out/block_top.v
+# one SPEF per RC corner (the kit's OpenRCX rules; block.py pairs them with the Liberty corners)
 define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(RCX_RULES)
-write_spef $out/block_top.spef
+foreach {rc rules} $::env(RC_RULES) {
+  extract_parasitics -ext_model_file $rules
+  write_spef $out/block_top.$rc.spef
+  say "spef $rc $out/block_top.$rc.spef"
+}
 report_design_area
 say "core_area_um2 [expr {[ord::dbu_to_microns 1]*[ord::dbu_to_microns 1]*[[$block getCoreArea] area]}]"
 say "PNR-DONE"

@@ -66,9 +66,12 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 | file | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` | sky130A | technology LEF | the kit |
 | file | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` | sky130A | kit Liberty tt | the kit |
 | file | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib` | sky130A | kit Liberty ss | the kit |
+| file | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib` | sky130A | kit Liberty ff (block STA) | the kit |
 | file | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` | sky130A | kit cells (SPICE) | the kit |
 | file | `$FLOW_HOME/platforms/sky130hd/setRC.tcl` | ORFS | layer RC for the block flow | OpenROAD-flow-scripts |
-| file | `$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` | ORFS | extraction rules for the block flow | OpenROAD-flow-scripts |
+| file | `$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.magic` | sky130A | OpenRCX rules, RC corner min (block flow) | the kit |
+| file | `$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.magic` | sky130A | OpenRCX rules, RC corner nom (block flow) | the kit |
+| file | `$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.magic` | sky130A | OpenRCX rules, RC corner max (block flow) | the kit |
 | file | `$FLOW_HOME/platforms/sky130hd/sky130hd.lyt` | ORFS | KLayout technology for the GDS merge | OpenROAD-flow-scripts |
 | file | `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl` | ORFS | routing tracks for pin access | OpenROAD-flow-scripts |
 | file | `$FLOW_HOME/util/def2stream.py` | ORFS | DEF to GDS merge | OpenROAD-flow-scripts |
@@ -179,6 +182,12 @@ so that it can be passed as it is):
   (gates, exact) and Magic's extraction (diffusion) in `flows/antenna/pins.py`. Unlike the kit's `diode_2`, our
   diodes state no `ANTENNAGATEAREA`: a diode has no gate oxide to protect.
 * Block tap pitch: 14 um (`flows/block`), as hd's platform.
+* Block STA (`flows/block`): setup and hold slack and every max_slew, max_capacitance (Liberty) and max_fanout
+  (`block.sdc`, 10 as the kit's hd flow setting) violation fail the block's `sta` check at tt, ss and ff, each corner
+  with the SPEF of its RC corner from the kit's OpenRCX rules (`block.py` STA_CORNERS: ss with max, tt and ff with nom;
+  the installed kit's min rules extract more than nom, so they are reported, not used). We have no buffer cell, so
+  `flows/block/fanout.py` sizes the synthesized netlist for those limits before placement: drivers upsized within
+  their family, nets (the clock among them) split into `wicktap__inv_4` pairs.
 * Pin access: every signal pin must take a router's stacked L1M1 + M1M2 via pad (met1 0.32 × 0.26 µm) on a
   track spot at met1 spacing from the cell's own met1, with one met1 exit, the pads of all pins apart from
   each other (`cells::access`, checked by `wicktap check`; OpenROAD's own pin access in `flows/access`).
