@@ -1,6 +1,6 @@
 """Drive every net of the synthesized block within the limits its STA judges: the SDC's
 max_fanout on every driver, and each driver's max_capacitance at the slow corner (ss, with the
-max RC), estimated before placement (WIRE_PF, LOAD_PF).
+max RC), estimated before placement (WIRE_PF, LOAD_PF, PORT_PF).
 
 We have no buffer cell, so neither ABC's `buffer` (it fails on our mapped network), OpenROAD's
 `repair_design` (RSZ-0022 "no buffers found") nor CTS can do it; the clock (24 flops) is such a

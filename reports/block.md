@@ -9,8 +9,12 @@ cells, and one of our antenna diodes on every input port; OpenROAD (`pnr.tcl`, s
 tech LEF + kit LEF + our LEF): floorplan, taps, PDN, placement, global route, antenna
 repair, detailed route, fill; GDS merge with ORFS `def2stream.py` (our GDS + PDK kit GDS);
 Magic drc(full) (flattened) and the kit KLayout deck (feol/beol/offgrid); Magic extraction
-+ netgen against the OpenROAD netlist with our hand CDLs and the kit spice; OpenSTA at tt
-and ss with OpenRCX parasitics.
++ netgen against the OpenROAD netlist with our hand CDLs and the kit spice; OpenSTA at tt,
+ss and ff with OpenRCX parasitics of the kit's rules per RC corner (`block.py` STA_CORNERS: tt with nom, ss with max, ff with nom;
+the kit's min rules are no minimum, see the extracted totals below).
+Setup and hold slack and every max_slew, max_capacitance (Liberty) and max_fanout (SDC, 10)
+violation are judged at every corner; `fanout.py` sizes the synthesized netlist for them
+first (we have no buffer: drivers upsized, nets split into inverter pairs).
 
 * Taps: `wicktap__tap_1` by `place_tapcells -distance 14` (tap pitch 14 um, checkerboard, as
   the hd platform), `wicktap__tap_2` as the left/right row-end cell (`place_endcaps`).
@@ -25,33 +29,36 @@ and ss with OpenRCX parasitics.
   filler-pass decap_8/decap_4 swapped for fill_8/fill_4 so the fillers appear too (where the pass
   placed fewer than two, its first wider decap is split into the filler and a rest).
 * Kit cells: `sky130_fd_sc_hd__dfxtp_1` only (we have no flip-flop). No CTS: we have no
-  buffer cell; the clock (24 flops) is routed as a signal net and timed propagated.
+  buffer cell; the clock (24 flops) is split by `fanout.py` into an inverter pair tree of
+  `wicktap__inv_4`, routed as signal nets and timed propagated.
 * Clock 10 ns, 2 ns input/output delays (`flows/block/block.sdc`).
 
 | | minimum | relaxed |
 |---|---|---|
 | Liberty (tt) | `wicktap__tt_025C_1v80.lib` | `wicktap__tt_025C_1v80.lib` |
-| core area um^2 | 4294.1 | 4754.6 |
-| cell area um^2 / utilization % | 1943 / 45 | 2171 / 46 |
-| routed wirelength um | 4580 | 4996 |
+| core area um^2 | 5139.9 | 5920.7 |
+| cell area um^2 / utilization % | 2356 / 46 | 2659 / 45 |
+| routed wirelength um | 5028 | 5404 |
 | detailed-route violations | 0 | 0 |
 | antenna violations after repair (check_antennas nets / pins) | 0 / 0 | 0 / 0 |
 | antenna diodes inserted by repair_antennas (diode; global-route violations found) | 0 (wicktap__diode_1; 0) | 0 (wicktap__diode_1; 0) |
-| dynamic power W (tt, OpenSTA default activity, 10 ns clock) | 0.00016552 | 0.00016852 |
-| switched capacitance per cycle pF | 0.5109 | 0.5201 |
-| insert_decap target pF (10 x switched) | 5.1087 | 5.2013 |
-| decaps placed by insert_decap / their C pF (count x published C) | 131 / 5.10119 | 158 / 5.19978 |
-| worst static IR drop on VPWR before / after insert_decap V | 3.28e-05 / 3.28e-05 | 3.28e-05 / 3.28e-05 |
-| worst setup slack tt / ss ns | 5.5730 / 4.2276 | 5.6461 / 4.2755 |
-| worst hold slack tt / ss ns | 0.4295 / 0.8439 | 0.4313 / 0.8418 |
-| instances | 687 | 702 |
-| routing vias (single-cut / total) | 1694 / 1694 | 1697 / 1697 |
-| PDN vias (single-cut / total) | 0 / 150 | 0 / 195 |
-| cell-internal single contacts (non-rail), summed over instances | 3246 | 802 |
-| cell rail single mcons, summed | 166 | 168 |
+| dynamic power W (tt, OpenSTA default activity, 10 ns clock) | 0.00023422 | 0.00024049 |
+| switched capacitance per cycle pF | 0.7229 | 0.7422 |
+| insert_decap target pF (10 x switched) | 7.2289 | 7.4224 |
+| decaps placed by insert_decap / their C pF (count x published C) | 196 / 7.22564 | 222 / 7.41746 |
+| worst static IR drop on VPWR before / after insert_decap V | 8.51e-05 / 8.51e-05 | 6.38e-05 / 6.44e-05 |
+| nets split / gates upsized before placement (fanout.py) | 22 / 57 | 22 / 61 |
+| worst setup slack tt / ss / ff ns | 5.5280 / 3.2276 / 6.1409 | 5.5394 / 3.0141 / 6.1583 |
+| worst hold slack tt / ss / ff ns | 0.4890 / 1.0450 / 0.3248 | 0.5341 / 1.1626 / 0.3568 |
+| limit violations tt / ss / ff (max_slew, max_capacitance, max_fanout) | 0,0,0 / 0,0,0 / 0,0,0 | 0,0,0 / 0,0,0 / 0,0,0 |
+| largest slew ns / capacitance pF / fanout over the corners (the limit checks' worst) | 1.24185 / 0.118737 / 8 | 1.136 / 0.125543 / 8 |
+| extracted total C pF, RC corner min / nom / max (kit OpenRCX rules) | 3.4385 / 1.8164 / 3.591 | 3.4238 / 1.8059 / 3.5939 |
+| instances | 822 | 846 |
+| routing vias (single-cut / total) | 1788 / 1788 | 1908 / 1908 |
+| PDN vias (single-cut / total) | 0 / 204 | 0 / 219 |
+| cell-internal single contacts (non-rail), summed over instances | 4276 | 934 |
+| cell rail single mcons, summed | 228 | 226 |
 | wicktap cells absent from the block | none | none |
-| flow wall time s (2 threads) | 68.3 | 225.3 |
-| flow CPU time s, its tools' user + sys (of it place and route) | 74.5 (52.0) | 239.7 (214.5) |
 
 ## Checks
 
@@ -74,17 +81,17 @@ The list passed to `insert_decap -cells` is the published file as it is (`lib/<p
 
 | cell | minimum: published pF | minimum: count | minimum: C pF | relaxed: published pF | relaxed: count | relaxed: C pF |
 |---|---|---|---|---|---|---|
-| wicktap__decap_12 | 0.06363 | 37 | 2.35431 | 0.05767 | 41 | 2.36447 |
-| wicktap__decap_11 | 0.05753 | 6 | 0.34518 | 0.05171 | 8 | 0.41368 |
-| wicktap__decap_10 | 0.05141 | 5 | 0.25705 | 0.04576 | 14 | 0.64064 |
-| wicktap__decap_9 | 0.04529 | 11 | 0.49819 | 0.03980 | 6 | 0.23880 |
-| wicktap__decap_8 | 0.03917 | 10 | 0.39170 | 0.03385 | 13 | 0.44005 |
-| wicktap__decap_7 | 0.03305 | 13 | 0.42965 | 0.02824 | 10 | 0.28240 |
-| wicktap__decap_6 | 0.02693 | 7 | 0.18851 | 0.02285 | 8 | 0.18280 |
-| wicktap__decap_5 | 0.02083 | 15 | 0.31245 | 0.01745 | 18 | 0.31410 |
-| wicktap__decap_4 | 0.01473 | 15 | 0.22095 | 0.01204 | 12 | 0.14448 |
-| wicktap__decap_3 | 0.00860 | 12 | 0.10320 | 0.00637 | 28 | 0.17836 |
-| total |  | 131 | 5.10119 |  | 158 | 5.19978 |
+| wicktap__decap_12 | 0.06363 | 58 | 3.69054 | 0.05767 | 60 | 3.46020 |
+| wicktap__decap_11 | 0.05753 | 12 | 0.69036 | 0.05171 | 12 | 0.62052 |
+| wicktap__decap_10 | 0.05141 | 7 | 0.35987 | 0.04576 | 9 | 0.41184 |
+| wicktap__decap_9 | 0.04529 | 3 | 0.13587 | 0.03980 | 12 | 0.47760 |
+| wicktap__decap_8 | 0.03917 | 12 | 0.47004 | 0.03385 | 25 | 0.84625 |
+| wicktap__decap_7 | 0.03305 | 9 | 0.29745 | 0.02824 | 17 | 0.48008 |
+| wicktap__decap_6 | 0.02693 | 13 | 0.35009 | 0.02285 | 12 | 0.27420 |
+| wicktap__decap_5 | 0.02083 | 32 | 0.66656 | 0.01745 | 20 | 0.34900 |
+| wicktap__decap_4 | 0.01473 | 22 | 0.32406 | 0.01204 | 26 | 0.31304 |
+| wicktap__decap_3 | 0.00860 | 28 | 0.24080 | 0.00637 | 29 | 0.18473 |
+| total |  | 196 | 7.22564 |  | 222 | 7.41746 |
 
 The IR drop is OpenROAD's static analysis (`analyze_power_grid`): a decap draws no DC current, so it
 cannot lower that figure; it is shown because it steers insert_decap (the gaps nearest the worst
@@ -97,42 +104,42 @@ All instances per master: insert_decap's decaps and the filler pass's together.
 | cell | minimum | relaxed |
 |---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | 24 | 24 |
-| wicktap__aoi21_1 | 29 | 42 |
-| wicktap__aoi21_2 | 1 | 1 |
+| wicktap__aoi21_1 | 27 | 40 |
+| wicktap__aoi21_2 | 2 | 2 |
 | wicktap__aoi21_4 | 1 | 1 |
-| wicktap__decap_10 | 6 | 19 |
-| wicktap__decap_11 | 8 | 11 |
-| wicktap__decap_12 | 76 | 83 |
-| wicktap__decap_3 | 21 | 30 |
-| wicktap__decap_4 | 18 | 17 |
-| wicktap__decap_5 | 21 | 27 |
-| wicktap__decap_6 | 9 | 11 |
-| wicktap__decap_7 | 15 | 12 |
-| wicktap__decap_8 | 16 | 13 |
-| wicktap__decap_9 | 15 | 11 |
+| wicktap__decap_10 | 8 | 14 |
+| wicktap__decap_11 | 15 | 14 |
+| wicktap__decap_12 | 90 | 111 |
+| wicktap__decap_3 | 33 | 30 |
+| wicktap__decap_4 | 27 | 31 |
+| wicktap__decap_5 | 41 | 24 |
+| wicktap__decap_6 | 18 | 13 |
+| wicktap__decap_7 | 9 | 17 |
+| wicktap__decap_8 | 12 | 25 |
+| wicktap__decap_9 | 7 | 12 |
 | wicktap__diode_1 | 4 | 4 |
 | wicktap__diode_2 | 3 | 3 |
 | wicktap__diode_4 | 3 | 3 |
 | wicktap__diode_8 | 3 | 3 |
-| wicktap__fill_1 | 31 | 30 |
-| wicktap__fill_2 | 39 | 29 |
-| wicktap__fill_4 | 2 | 4 |
-| wicktap__fill_8 | 5 | 1 |
-| wicktap__inv_1 | 48 | 55 |
-| wicktap__inv_2 | 1 | 1 |
-| wicktap__inv_4 | 1 | 1 |
-| wicktap__nand2_1 | 60 | 46 |
-| wicktap__nand2_2 | 1 | 1 |
+| wicktap__fill_1 | 44 | 38 |
+| wicktap__fill_2 | 43 | 38 |
+| wicktap__fill_4 | 5 | 5 |
+| wicktap__fill_8 | 1 | 1 |
+| wicktap__inv_1 | 38 | 36 |
+| wicktap__inv_2 | 9 | 18 |
+| wicktap__inv_4 | 50 | 50 |
+| wicktap__nand2_1 | 53 | 43 |
+| wicktap__nand2_2 | 7 | 3 |
 | wicktap__nand2_4 | 1 | 1 |
-| wicktap__nor2_1 | 93 | 80 |
-| wicktap__nor2_2 | 1 | 1 |
+| wicktap__nor2_1 | 57 | 44 |
+| wicktap__nor2_2 | 35 | 35 |
 | wicktap__nor2_4 | 1 | 1 |
-| wicktap__oai21_1 | 23 | 25 |
-| wicktap__oai21_2 | 1 | 1 |
+| wicktap__oai21_1 | 21 | 24 |
+| wicktap__oai21_2 | 2 | 1 |
 | wicktap__oai21_4 | 1 | 1 |
 | wicktap__spare_1 | 1 | 1 |
-| wicktap__tap_1 | 52 | 54 |
-| wicktap__tap_2 | 48 | 50 |
+| wicktap__tap_1 | 70 | 75 |
+| wicktap__tap_2 | 52 | 56 |
 | wicktap__tiehi_1 | 1 | 1 |
 | wicktap__tiehi_2 | 1 | 1 |
 | wicktap__tielo_1 | 1 | 1 |
