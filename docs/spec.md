@@ -27,7 +27,8 @@ input's load; the flop's own clock input is taken as ideal (transition 0, OpenST
 `set_driving_cell`). The 5 fF output load is a light neighbour (a few hd gate inputs and a short
 wire). No clock uncertainty, transition or latency is set: the STA scripts time the routed clock
 as propagated (`set_propagated_clock [all_clocks]`). The design-rule limits (max transition,
-max capacitance) come from the Liberty files (below), not from the SDC; no max_fanout is set.
+max capacitance) come from the Liberty files (below), not from the SDC. max_fanout is 10, the kit's own
+hd flow setting (`libs.tech/openlane/sky130_fd_sc_hd/config.tcl`, MAX_FANOUT_CONSTRAINT).
 
 "every input but clk" and "every output" are the ports OpenSTA lists (`all_inputs`,
 `all_outputs`) on the routed netlist; that netlist has the supply ports `VPWR`/`VGND` as well, so
@@ -43,7 +44,7 @@ they carry the same delays, load and driving cell (they connect no timing arc).
 | driving_cell | sky130_fd_sc_hd__dfxtp_1/Q | | every input but clk |
 | driving_cell_input_transition | 0 | ns | every input but clk (rise and fall) |
 | input_transition | none | ns | set_input_transition |
-| max_fanout | none | | set_max_fanout |
+| max_fanout | 10 | | set_max_fanout (current_design) |
 | max_transition | none | ns | set_max_transition (the Liberty's) |
 | max_capacitance | none | pF | set_max_capacitance (the Liberty's) |
 | clock_uncertainty | none | ns | set_clock_uncertainty |
@@ -87,8 +88,8 @@ by `flows/char/limits.py`):
 The range is per corner and kind of output; `per` says whether the bounds scale with the cell's
 drive strength (the `_<n>` of its name). No other pin states a max_capacitance.
 
-max_fanout: none, in the Liberty (no `max_fanout`, no `default_max_fanout`) as in the SDC above.
-The kit's hd Liberty states none either; the block's fanout is bounded by max_capacitance.
+max_fanout: none in the Liberty (no `max_fanout`, no `default_max_fanout`); the kit's hd Liberty
+states none either. The block's limit is the SDC's (10, above).
 
 | limit | corner | value | unit |
 |---|---|---|---|
@@ -153,9 +154,12 @@ device corners would be a change of this table and of the characterization toget
 reads the style from the recipe (an `extract style` it selects, else the tech file's first).
 
 Block STA: each STA script reads our Liberty and the kit's Liberty (for the flop) of one corner and
-the SPEF of one RC corner. Today the block flow extracts one SPEF with OpenROAD's OpenRCX and
-ORFS's sky130hd `rcx_patterns.rules` (RC corner `single`, `pnr/block_top.spef`) and times tt and ss
-with it. The check reads the RC corner from the script's `# rc_corner <rc>` line and the SPEF's
+the SPEF of one RC corner. The block flow extracts one SPEF per RC corner with OpenROAD's OpenRCX
+and the kit's rules (`libs.tech/openlane/rules.openrcx.sky130A.<rc>.magic`, `pnr/block_top.<rc>.spef`)
+and times tt with nom, ss with max and ff with nom (`STA_CORNERS` in flows/block/block.py). ff is
+not paired with the kit's `min` file: on the minimum block it gave more capacitance than `nom`
+(3.44 against 1.82 pF in all: its coupling entries are about twice nom's at every spacing), so it
+is not a minimum; the sta check fails if the RC corners in use are out of order. The check reads the RC corner from the script's `# rc_corner <rc>` line and the SPEF's
 name (`pnr/block_top.<rc>.spef`; `pnr/block_top.spef` is `single`); both must agree with the row.
 Each script reads `flows/block/block.sdc`, propagates the clock and sets no constraint of its own
 ahead of its verdict lines (`STA-SETUP`, `STA-HOLD`, `STA-VIOLATIONS`, which block.py judges): the
@@ -167,5 +171,6 @@ print the worst values) feeds no verdict; the check lists it without judging it.
 | characterization | tt_025C_1v80 | - | ngspice() | Magic extraction (flowlib.pex_cells) |
 | characterization | ss_100C_1v60 | - | ngspice() | Magic extraction (flowlib.pex_cells) |
 | characterization | ff_n40C_1v95 | - | ngspice() | Magic extraction (flowlib.pex_cells) |
-| block_sta | tt_025C_1v80 | tt | single | pnr/block_top.spef |
-| block_sta | ss_100C_1v60 | ss | single | pnr/block_top.spef |
+| block_sta | tt_025C_1v80 | tt | nom | pnr/block_top.nom.spef |
+| block_sta | ss_100C_1v60 | ss | max | pnr/block_top.max.spef |
+| block_sta | ff_n40C_1v95 | ff | nom | pnr/block_top.nom.spef |
