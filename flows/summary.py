@@ -28,7 +28,8 @@ CORNERS = ("tt", "ss")
 def expected(build: Path, profile: str) -> list[tuple[str, str, str]]:
     """(stage, tool or '*', target) for every check the sign-off must produce."""
     cells = read_cells(build / profile)
-    ties = [c for c in cells if "__tiehi_" in c or "__tielo_" in c]
+    # the cells the level bench simulates (flows/spice/pex.py level_cells): ties and the spare cluster
+    ties = [c for c in cells if "__tiehi_" in c or "__tielo_" in c or "__spare_" in c]
     exp = [("drc", t, l) for l in layout_names(cells) for t in ("magic", "klayout")]
     exp += [("lvs", "*", c) for c in cells]
     exp += [("mag", "magview", c) for c in cells]

@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
-"""DC output level of all tie cells of a profile, one ngspice run per corner.
+"""DC output level of every constant output of a profile (the tie cells' HI/LO and the spare
+cluster's gate outputs), one ngspice run per corner.
 
-Usage: $PYTHON_EXE flows/spice/bench.py CORNER PEXDIR CELLS_TXT CDL_DIR WORKDIR REPORTS PROFILE
+Usage: $PYTHON_EXE flows/spice/bench.py CORNER PEXDIR CELLS_TXT CDL_DIR WORKDIR REPORTS PROFILE [--from-log LOG]
+  --from-log: judge the ngspice output LOG (a copy of a run's WORKDIR/CORNER/ngspice.log) instead of
+  running ngspice: the just-past / just-inside cases (flows/spice/level_edge.py moves one level).
 
-Per tie cell three netlists are simulated side by side: the hand CDL (schematic
+Per cell three netlists are simulated side by side: the hand CDL (schematic
 reference, `sch`), Magic C extraction (`c`) and Magic extresist R+C (`rc`).
-Load: ILOAD = 10 uA DC -- sunk from HI to VGND (tiehi), sourced from VPWR into LO (tielo).
-Pass (every extracted variant):  HI >= VDD - MARGIN*VDD,  LO <= MARGIN*VDD, MARGIN = 5 %.
+Every output pin of the cell (its ports but the supplies) is loaded on its own, all at once:
+ILOAD = 10 uA DC -- sunk from an output held high to VGND (tiehi HI; the spare cluster's INV_Y,
+NAND2_Y, NOR2_Y, whose inputs its own tie-lo holds low), sourced from VPWR into an output held
+low (tielo LO).
+Pass (every extracted variant):  high >= VDD - MARGIN*VDD,  low <= MARGIN*VDD, MARGIN = 5 %.
 Why 5 % at 10 uA: a tie output only drives gate inputs (DC load pA..nA); 10 uA is >1000x
 that and stands for leakage of many fanout gates plus margin.  5 % of VDD (90 mV at 1.8 V,
 80 mV at 1.6 V) keeps the tied input far inside a CMOS input's noise margin
@@ -20,13 +26,34 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Check, model_section, run_ngspice  # noqa: E402
-from pex import netlists  # noqa: E402  (flows/spice/pex.py: where it writes them)
+from flowlib import Check, RunResult, model_section, run_ngspice  # noqa: E402
+from pex import level_cells, netlists  # noqa: E402  (flows/spice/pex.py: which cells, where it writes them)
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}     # name: (temp C, VDD)
 ILOAD = 10e-6
 MARGIN = 0.05
 END = "WICKTAP-NGSPICE-END"
+SUPPLIES = ("VGND", "VNB", "VPWR", "VPB")
+# The level each family's outputs hold (the spare cluster: spare.rs, inputs tied low by its own
+# tie-lo, so INV, NAND2 and NOR2 all sit at 1; the Liberty's function "1" says the same).
+HOLDS_HIGH = {"tiehi": True, "tielo": False, "spare": True}
+
+
+def holds_high(cell: str) -> bool:
+    fam = cell.split("__", 1)[1].rsplit("_", 1)[0]
+    if fam not in HOLDS_HIGH:
+        raise SystemExit(f"{cell}: no constant output level known (bench.HOLDS_HIGH)")
+    return HOLDS_HIGH[fam]
+
+
+def node(cell: str, pin: str, var: str) -> str:
+    """The simulated node of output `pin` of `cell`'s netlist `var` (a tie's one output: o_<cell>_<var>)."""
+    return f"o_{cell}_{var}" if pin in ("HI", "LO") else f"o_{cell}_{pin}_{var}"
+
+
+def limit(vdd: float, high: bool) -> float:
+    """The bench's limit for an output held high (>=) or low (<=)."""
+    return vdd * (1 - MARGIN) if high else vdd * MARGIN
 
 
 def subckt(path: Path, cell: str, new: str) -> tuple[str, list[str]]:
@@ -44,10 +71,10 @@ def subckt(path: Path, cell: str, new: str) -> tuple[str, list[str]]:
     return "\n".join(out) + "\n", ports
 
 
-def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
+def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile, *opts) -> int:
     temp, vdd = CORNERS[corner]
     wd = (Path(workdir) / corner).resolve(); wd.mkdir(parents=True, exist_ok=True)
-    cells = [c for c in Path(cells_txt).read_text().split() if "__tiehi_" in c or "__tielo_" in c]
+    cells = level_cells(Path(cells_txt).read_text().split())
     chk = Check("spice", "ngspice", corner, profile)
     deck = [f"* wicktap tie cells DC, corner {corner} {temp}C VDD={vdd}, load {ILOAD*1e6:g} uA",
             *model_section(corner), f".temp {temp}", f"Vdd vpwr 0 {vdd}"]
@@ -55,8 +82,7 @@ def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
     for cell in cells:
         c_net, rc_net = netlists(pexdir, cell)
         srcs = {"sch": Path(cdl_dir) / f"{cell}.cdl", "c": c_net, "rc": rc_net}
-        hi = "__tiehi_" in cell
-        out_pin = "HI" if hi else "LO"
+        hi = holds_high(cell)
         for var, src in srcs.items():
             if not src.exists():
                 missing.append(str(src)); continue
@@ -64,18 +90,25 @@ def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
             text, ports = subckt(src, cell, name)
             (wd / f"{name}.spice").write_text(text)
             deck.append(f".include {wd / (name + '.spice')}")
-            node = f"o_{cell}_{var}"
-            conn = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr", out_pin: node}
-            if set(ports) != set(conn):
+            outs = [p for p in ports if p not in SUPPLIES]
+            if set(SUPPLIES) - set(ports) or not outs:
                 missing.append(f"{src}: ports {ports}"); continue
+            conn = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
+            conn.update({p: node(cell, p, var) for p in outs})
             deck.append(f"X{name} {' '.join(conn[p] for p in ports)} {name}")
-            # tiehi: 10 uA out of HI into ground; tielo: 10 uA from the VDD node into LO
-            deck.append(f"I{name} {node} 0 DC {ILOAD}" if hi else f"I{name} vpwr {node} DC {ILOAD}")
-            probes.append((cell, var, hi, node))
+            for pin in outs:
+                # held high: 10 uA out of the output into ground; held low: 10 uA from the VDD node into it
+                n = conn[pin]
+                deck.append(f"I{name}_{pin} {n} 0 DC {ILOAD}" if hi else f"I{name}_{pin} vpwr {n} DC {ILOAD}")
+                probes.append((cell, pin, var, hi, n))
     deck += [".control", "op"] + [f'echo "LEVEL {n} $&v({n})"' for *_, n in probes] \
         + [f'echo "{END}"', ".endc", ".end"]
     (wd / "tb.sp").write_text("\n".join(deck) + "\n")
-    res = run_ngspice(wd / "tb.sp", wd / "ngspice.log")
+    if "--from-log" in opts:
+        log = Path(opts[opts.index("--from-log") + 1])
+        res = RunResult(0, 0.0, log.read_text(), log)
+    else:
+        res = run_ngspice(wd / "tb.sp", wd / "ngspice.log")
     chk.seconds = res.seconds
     levels = dict(re.findall(r"^LEVEL (\S+) (\S+)\s*$", res.log, re.M))
     if missing or END not in res.log or not probes or not cells:
@@ -84,17 +117,17 @@ def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
                           f"log={res.log_path}")
     rows = ["| cell | netlist | out | V(out) V | limit V | margin mV | result |",
             "|---|---|---|---|---|---|---|"]
-    for cell, var, hi, node in probes:
+    for cell, pin, var, hi, n in probes:
         try:
-            v = float(levels[node])
+            v = float(levels[n])
         except (KeyError, ValueError):
-            chk.errors += 1; chk.detail.append(f"{cell} {var}: no value"); continue
-        lim = vdd * (1 - MARGIN) if hi else vdd * MARGIN
+            chk.errors += 1; chk.detail.append(f"{cell} {pin} {var}: no value"); continue
+        lim = limit(vdd, hi)
         good = v >= lim if hi else v <= lim
         judged = var != "sch"           # schematic is the reference, extracted views are judged
         if judged and not good:
             chk.errors += 1
-        rows.append(f"| {cell} | {var} | {'HI' if hi else 'LO'} | {v:.4f} | {'>=' if hi else '<='}"
+        rows.append(f"| {cell} | {var} | {pin} | {v:.4f} | {'>=' if hi else '<='}"
                     f"{lim:.3f} | {(v - lim if hi else lim - v) * 1e3:.1f} | "
                     f"{('PASS' if good else 'FAIL') if judged else ('ref-ok' if good else 'ref-FAIL')} |")
     table = (f"### tie DC level, {profile}, corner {corner} ({temp} C, VDD {vdd} V), "
@@ -106,4 +139,4 @@ def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:8]))
+    sys.exit(main(*sys.argv[1:]))

@@ -3,7 +3,8 @@
 
 Usage: $PYTHON_EXE flows/spice/pex.py --batch BUILD/PROFILE WORKDIR REPORTS PROFILE
        $PYTHON_EXE flows/spice/pex.py GDS CELL WORKDIR REPORTS PROFILE      (one cell)
---batch: every tie cell of BUILD/PROFILE/cells.txt (the cells the tie bench simulates) from
+--batch: every tie cell and spare cluster of BUILD/PROFILE/cells.txt (the cells the level bench
+bench.py simulates) from
 BUILD/PROFILE/wicktap.gds in ONE Magic process (flows/lib/flowlib.py `pex_cells`, the recipe
 every flow uses: each cell with its own absolute extract path), cwd WORKDIR; one record per
 cell `spice/pex/<cell>`. The netlists are netlists(WORKDIR, CELL).
@@ -18,9 +19,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 from flowlib import Check, pex_cells, read_cells  # noqa: E402
 
 
-def tie_cells(cells: list[str]) -> list[str]:
-    """The cells the tie bench (bench.py) simulates, in cells.txt order."""
-    return [c for c in cells if "__tiehi_" in c or "__tielo_" in c]
+def level_cells(cells: list[str]) -> list[str]:
+    """The cells whose constant outputs the level bench (bench.py) simulates, in cells.txt order:
+    the ties and the spare cluster."""
+    return [c for c in cells if "__tiehi_" in c or "__tielo_" in c or "__spare_" in c]
 
 
 def netlists(workdir, cell: str) -> tuple[Path, Path]:
@@ -70,10 +72,10 @@ def main(gds, cell, workdir, reports, profile) -> int:
 
 def batch(prof, workdir, reports, profile) -> int:
     prof_p = Path(prof).resolve()
-    ties = tie_cells(read_cells(prof_p))
-    if not ties:
-        raise SystemExit(f"no tie cells in {prof_p / 'cells.txt'}")
-    return finish(run(prof_p / "wicktap.gds", ties, Path(workdir), profile), reports)
+    cells = level_cells(read_cells(prof_p))
+    if not cells:
+        raise SystemExit(f"no tie or spare cells in {prof_p / 'cells.txt'}")
+    return finish(run(prof_p / "wicktap.gds", cells, Path(workdir), profile), reports)
 
 
 if __name__ == "__main__":
