@@ -12,12 +12,14 @@ CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHAR_LIBS = $(foreach p,$(PROFILES),$(foreach c,$(CHAR_CORNERS),$(BUILD)/char/$(p)/wicktap__$(c).lib))
 CHAR_COMMITTED = $(foreach p,$(PROFILES),$(foreach c,$(CHAR_CORNERS),lib/$(p)/wicktap__$(c).lib))
 
-.PHONY: char char-lib char-docs char-check char-limits char-test specify
-# char-limits reads this run's characterization (build/char): in `make test` it runs after char-check
+.PHONY: char char-lib char-docs char-check char-limits char-test specify char-hand char-docs-equal
+# char-limits and char-hand read this run's characterization (build/char): in `make test` they run
+# after char-check
 TEST_TARGETS += char-test
 char-test:
 	@$(MAKE) --no-print-directory char-check
 	@$(MAKE) --no-print-directory char-limits
+	@$(MAKE) --no-print-directory char-hand
 
 char: library $(WICKTAP)
 	$(PYTHON_EXE) flows/char/run_all.py $(BUILD) $(WICKTAP) $(PROFILES)
@@ -35,11 +37,38 @@ char-docs:
 	@# the Limits section quotes the independent simulation of the committed Liberty: made fresh here
 	$(PYTHON_EXE) flows/char/limits.py sim-all $(BUILD) $(CHAR_COMMITTED)
 	@# the hand measurements behind the issue-13 fixes, on this characterization's netlists and Liberty
-	$(PYTHON_EXE) flows/char/hand.py $(BUILD) $(BUILD)/reports/char-hand.md $(PROFILES)
+	$(CHAR_HAND)
 	$(WICKTAP) redundancy --profile all --out $(BUILD) > $(BUILD)/reports/char-redundancy.md
 	@# the independent bench's comparisons of the committed Liberty (flows/bench): made fresh here
 	$(MAKE) --no-print-directory bench-compare
 	$(PYTHON_EXE) flows/char/docs.py $(BUILD) $(BUILD)/reports/char-redundancy.md $(PROFILES)
+
+# The hand measurements (flows/char/hand.py: own small decks on this run's characterization netlists
+# and Liberty) for reports/char.md "Figures fixed at their source"; in `make test` after char-limits.
+CHAR_HAND = $(PYTHON_EXE) flows/char/hand.py $(BUILD) $(BUILD)/reports/char-hand.md $(PROFILES)
+char-hand:
+	@mkdir -p $(REPORTS)
+	@rm -f $(REPORTS)/char-hand.md
+	@$(call record,char-hand-measured,$(CHAR_HAND),^HAND-DONE )
+
+# reports/char.md and every datasheet (lib/datasheets: the .md and both PNGs) rebuilt from this run
+# (after the sign-off phase of `make test`, when char-test and bench have written their results:
+# the characterization's stats and off-grid tables, the limits simulation, the hand measurements,
+# the bench's comparisons) into $(CHAR_DOCS_OUT), and compared with the committed files byte for
+# byte. The runs' seconds go to $(REPORTS)/char-times.md, not into char.md. A figure edited in a
+# copy of char.md, of a datasheet's body and of a datasheet picture is caught.
+POST_SIGNOFF_TARGETS += char-docs-equal
+CHAR_DOCS_OUT = $(REPORTS)/char-docs
+# (sed scripts with a comma live in variables: make's $(call) splits on commas)
+CHAR_REPORT_DAMAGE := 0,/^| relaxed | tt_025C_1v80 | \([0-9]*\) |/s//| relaxed | tt_025C_1v80 | 1\1 |/
+char-docs-equal:
+	@mkdir -p $(REPORTS)
+	@rm -rf $(CHAR_DOCS_OUT)
+	@$(call record,char-report-equal,$(WICKTAP) redundancy --profile all --out $(BUILD) > $(REPORTS)/char-redundancy.md && $(PYTHON_EXE) flows/char/docs.py $(BUILD) $(REPORTS)/char-redundancy.md $(PROFILES) --out $(CHAR_DOCS_OUT)/char.md $(CHAR_DOCS_OUT)/datasheets && tests/same.sh reports/char.md $(CHAR_DOCS_OUT)/char.md,^SAME-COMPLETE)
+	@$(call record,datasheets-equal-rebuild,tests/same_dir.sh lib/datasheets $(CHAR_DOCS_OUT)/datasheets,^SAME-COMPLETE)
+	@$(call record,fault-char-report-edited-caught,sed '$(CHAR_REPORT_DAMAGE)' reports/char.md > $(REPORTS)/char-damaged.md && ! cmp -s reports/char.md $(REPORTS)/char-damaged.md && tests/expect-fail.sh 'char-damaged.md .* differ' -- tests/same.sh $(REPORTS)/char-damaged.md $(CHAR_DOCS_OUT)/char.md,^CAUGHT)
+	@$(call record,fault-datasheet-body-edited-caught,rm -rf $(REPORTS)/ds-body-damaged && cp -r lib/datasheets $(REPORTS)/ds-body-damaged && sed -i 's/^| tt_025C_1v80 | A→Y | \([0-9]\)/| tt_025C_1v80 | A→Y | 1\1/' $(REPORTS)/ds-body-damaged/wicktap__inv_1.md && ! cmp -s lib/datasheets/wicktap__inv_1.md $(REPORTS)/ds-body-damaged/wicktap__inv_1.md && tests/expect-fail.sh 'wicktap__inv_1.md .* differ' -- tests/same_dir.sh $(REPORTS)/ds-body-damaged $(CHAR_DOCS_OUT)/datasheets,^CAUGHT)
+	@$(call record,fault-datasheet-picture-edited-caught,rm -rf $(REPORTS)/ds-png-damaged && cp -r lib/datasheets $(REPORTS)/ds-png-damaged && printf '\x00' | dd of=$(REPORTS)/ds-png-damaged/wicktap__nand2_1_delay.png bs=1 seek=100 conv=notrunc status=none && ! cmp -s lib/datasheets/wicktap__nand2_1_delay.png $(REPORTS)/ds-png-damaged/wicktap__nand2_1_delay.png && tests/expect-fail.sh 'wicktap__nand2_1_delay.png .* differ' -- tests/same_dir.sh $(REPORTS)/ds-png-damaged $(CHAR_DOCS_OUT)/datasheets,^CAUGHT)
 
 CHAR_CHECK = flows/char/checks.sh $(1) $(BUILD) $(PYTHON_EXE) $(PROFILES)
 char-check:
