@@ -100,3 +100,43 @@ signoff-layouts: $(foreach p,$(PROFILES),$(SO_LAY_$(p))/layouts.gds)
 signoff-checks: $(foreach p,$(PROFILES),so-drc-magic-$(p)) $(foreach p,$(PROFILES),so-drc-klayout-$(p)) \
                 $(foreach p,$(PROFILES),$(foreach k,$(filter space_%,$(SO_FCLASSES_$(p))) clean,so-faults-$(p)-$(k))) \
                 $(foreach p,$(PROFILES),so-faults-$(p) so-lvs-$(p) so-mag-$(p) so-spice-$(p))
+
+# ---- the spare cluster's output levels at the limit (issue 17), after the sign-off (make test's
+# POST_SIGNOFF_TARGETS): the level bench (flows/spice/bench.py) judges, with its own verdict code
+# (--from-log), a copy of the sign-off's ngspice output in which one output's level is moved 1 mV
+# past the limit (5 % of VDD at 10 uA: it must FAIL on that row) or 1 mV inside it (it must PASS),
+# at tt and at ss (flows/spice/level_edge.py). No simulation: the sign-off's own measurement.
+# The output: wicktap__spare_1's with the least margin in the sign-off's levels (minimum profile, RC).
+.PHONY: spare-levels
+POST_SIGNOFF_TARGETS += spare-levels
+SPARE_EDGE_PROFILE := minimum
+SPARE_EDGE := wicktap__spare_1 NOR2_Y rc
+SPARE_EDGE_DIR = $(SO_REP)/level-edge
+# $(call spare_edge_copy,NAME,CORNER,past|inside): the sign-off's level log with the output moved, into NAME's folder
+spare_edge_copy = $(SO_PY) $(SO_FL)/spice/level_edge.py $(SO_DIR)/$(SPARE_EDGE_PROFILE)/spice/$(2)/ngspice.log $(SPARE_EDGE_DIR)/$(1)/ngspice.log $(2) $(SPARE_EDGE) $(3)
+# $(call spare_edge_judge,NAME,CORNER): the level bench's verdict on that copy (its own records folder)
+spare_edge_judge = $(SO_PY) $(SO_FL)/spice/bench.py $(2) $(SO_DIR)/$(SPARE_EDGE_PROFILE)/pex $(BUILD)/$(SPARE_EDGE_PROFILE)/cells.txt $(SO_ROOT)/tests/cases $(SPARE_EDGE_DIR)/$(1) $(SPARE_EDGE_DIR)/$(1)/checks $(SPARE_EDGE_PROFILE) --from-log $(SPARE_EDGE_DIR)/$(1)/ngspice.log
+SPARE_EDGE_FAIL = ^  \| $(word 1,$(SPARE_EDGE)) \| $(word 3,$(SPARE_EDGE)) \| $(word 2,$(SPARE_EDGE)) \| [0-9.]+ \| >=[0-9.]+ \| -1\.0 \| FAIL \|$$
+spare-levels:
+	@mkdir -p $(SO_REP)
+	@for k in tt ss; do \
+	  $(call record,fault-spare-level-$$k-past-caught,$(call spare_edge_copy,$$k-past,$$k,past) && tests/expect-fail.sh '$(SPARE_EDGE_FAIL)' -- $(call spare_edge_judge,$$k-past,$$k),^CAUGHT); \
+	  $(call record,spare-level-$$k-inside-passes,$(call spare_edge_copy,$$k-inside,$$k,inside) && $(call spare_edge_judge,$$k-inside,$$k),^CHECK-COMPLETE spice/ngspice/$$k$$); done
+
+# ---- reports/release1-taps-ties-fillers.md (flows/spice/release1.py): the Release-1 cells, their cuts,
+# sign-off and every constant output's level, from the sign-off's own records and level tables.
+# `make release1-report` (after `make signoff`) rewrites it; `make test` rebuilds it from its own run
+# after the sign-off and compares it with the committed file; a copy with one level edited is caught.
+.PHONY: release1-report release1-report-check
+RELEASE1 = reports/release1-taps-ties-fillers.md
+RELEASE1_BUILD = $(SO_REP)/release1-taps-ties-fillers.md
+release1_write = $(WICKTAP) redundancy --profile all --out $(BUILD) > $(SO_REP)/release1-redundancy.md && $(SO_PY) $(SO_FL)/spice/release1.py $(BUILD) $(SO_REP)/release1-redundancy.md $(1) $(PROFILES)
+release1-report:
+	@mkdir -p $(SO_REP)
+	$(call release1_write,$(RELEASE1))
+POST_SIGNOFF_TARGETS += release1-report-check
+release1-report-check:
+	@mkdir -p $(SO_REP)
+	@rm -f $(RELEASE1_BUILD)
+	@$(call record,release1-report-equal,$(call release1_write,$(RELEASE1_BUILD)) && tests/same.sh $(RELEASE1) $(RELEASE1_BUILD),^SAME-COMPLETE)
+	@$(call record,fault-release1-report-edited-caught,sed 's/^\(| wicktap__tiehi_1 | HI | 1\.7\)/\19/' $(RELEASE1) > $(SO_REP)/release1-damaged.md && ! cmp -s $(RELEASE1) $(SO_REP)/release1-damaged.md && tests/expect-fail.sh 'release1-damaged.md .* differ' -- tests/same.sh $(SO_REP)/release1-damaged.md $(RELEASE1_BUILD),^CAUGHT)
