@@ -105,6 +105,8 @@ bench-faults:
 	@$(call record,fault-bench-when-swapped-caught,$(call bench_fault,when,$(BENCH_TT),swap-when wicktap__nand2_1 '!A&!B' 'A&B',wicktap__nand2_1 A=0.B=0 leakage_power),^CAUGHT)
 	@$(call record,fault-bench-ss-table-in-tt-caught,$(call bench_fault,ss-in-tt,$(BENCH_TT),copy-table lib/relaxed/wicktap__$(BENCH_SS).lib wicktap__aoi21_1 B1 cell_fall,wicktap__aoi21_1 B1->Y cell_fall),^CAUGHT)
 	@$(call record,fault-bench-function-edited-caught,$(call bench_fault,function,$(BENCH_TT),function wicktap__nor2_2 Y '(!(A & B))',wicktap__nor2_2 Y function: Liberty),^CAUGHT)
+	@# the spare cluster's constant output said to be 0: the DC table (every output of wicktap__spare_1 at 1) catches it
+	@$(call record,fault-bench-spare-function-caught,$(call bench_fault,spare-function,$(BENCH_TT),function wicktap__spare_1 NOR2_Y '0',wicktap__spare_1 NOR2_Y function: Liberty),^CAUGHT)
 	@for s in $(BENCH_BOUNDS); do IFS=: read -r n c e cell w pt past inside line <<<"$$s"; line=$${line//\~/ }; w=$${w//./,}; \
 	  $(call record,fault-bench-$$n-past-caught,$(call bench_fault,$$n-past,$$c,set $$e $$cell "$$w" $$pt $$past $(BUILD)/bench/relaxed/$$c,$$cell $$line),^CAUGHT); \
 	  $(call record,bench-$$n-inside-passes,$(call bench_pass,$$n-inside,$$c,set $$e $$cell "$$w" $$pt $$inside $(BUILD)/bench/relaxed/$$c,$$cell),^BENCH-COMPLETE relaxed $$c$$); done
