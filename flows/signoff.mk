@@ -106,16 +106,18 @@ signoff-checks: $(foreach p,$(PROFILES),so-drc-magic-$(p)) $(foreach p,$(PROFILE
 # (--from-log), a copy of the sign-off's ngspice output in which one output's level is moved 1 mV
 # past the limit (5 % of VDD at 10 uA: it must FAIL on that row) or 1 mV inside it (it must PASS),
 # at tt and at ss (flows/spice/level_edge.py). No simulation: the sign-off's own measurement.
-# The output: wicktap__spare_1's with the least margin in the sign-off's levels (minimum profile, RC).
+# The output: wicktap__spare_1's INV_Y, minimum profile, RC netlist (1.0 mV from the limit at ss); the
+# check judges that output alone (--only): NOR2_Y fails the limit on its own (a NOR2 X1's two series
+# pfets give 1.45-1.47 V at ss, 10 uA), which must not decide the just-inside case.
 .PHONY: spare-levels
 POST_SIGNOFF_TARGETS += spare-levels
 SPARE_EDGE_PROFILE := minimum
-SPARE_EDGE := wicktap__spare_1 NOR2_Y rc
+SPARE_EDGE := wicktap__spare_1 INV_Y rc
 SPARE_EDGE_DIR = $(SO_REP)/level-edge
 # $(call spare_edge_copy,NAME,CORNER,past|inside): the sign-off's level log with the output moved, into NAME's folder
 spare_edge_copy = $(SO_PY) $(SO_FL)/spice/level_edge.py $(SO_DIR)/$(SPARE_EDGE_PROFILE)/spice/$(2)/ngspice.log $(SPARE_EDGE_DIR)/$(1)/ngspice.log $(2) $(SPARE_EDGE) $(3)
 # $(call spare_edge_judge,NAME,CORNER): the level bench's verdict on that copy (its own records folder)
-spare_edge_judge = $(SO_PY) $(SO_FL)/spice/bench.py $(2) $(SO_DIR)/$(SPARE_EDGE_PROFILE)/pex $(BUILD)/$(SPARE_EDGE_PROFILE)/cells.txt $(SO_ROOT)/tests/cases $(SPARE_EDGE_DIR)/$(1) $(SPARE_EDGE_DIR)/$(1)/checks $(SPARE_EDGE_PROFILE) --from-log $(SPARE_EDGE_DIR)/$(1)/ngspice.log
+spare_edge_judge = $(SO_PY) $(SO_FL)/spice/bench.py $(2) $(SO_DIR)/$(SPARE_EDGE_PROFILE)/pex $(BUILD)/$(SPARE_EDGE_PROFILE)/cells.txt $(SO_ROOT)/tests/cases $(SPARE_EDGE_DIR)/$(1) $(SPARE_EDGE_DIR)/$(1)/checks $(SPARE_EDGE_PROFILE) --from-log $(SPARE_EDGE_DIR)/$(1)/ngspice.log --only $(word 1,$(SPARE_EDGE)):$(word 2,$(SPARE_EDGE))
 SPARE_EDGE_FAIL = ^  \| $(word 1,$(SPARE_EDGE)) \| $(word 3,$(SPARE_EDGE)) \| $(word 2,$(SPARE_EDGE)) \| [0-9.]+ \| >=[0-9.]+ \| -1\.0 \| FAIL \|$$
 spare-levels:
 	@mkdir -p $(SO_REP)

@@ -5,6 +5,8 @@ cluster's gate outputs), one ngspice run per corner.
 Usage: $PYTHON_EXE flows/spice/bench.py CORNER PEXDIR CELLS_TXT CDL_DIR WORKDIR REPORTS PROFILE [--from-log LOG]
   --from-log: judge the ngspice output LOG (a copy of a run's WORKDIR/CORNER/ngspice.log) instead of
   running ngspice: the just-past / just-inside cases (flows/spice/level_edge.py moves one level).
+  --only CELL:PIN: judge that output alone (every netlist of it; the others are the sign-off's own
+  verdict), for a just-inside case whose neighbours fail on their own.
 
 Per cell three netlists are simulated side by side: the hand CDL (schematic
 reference, `sch`), Magic C extraction (`c`) and Magic extresist R+C (`rc`).
@@ -110,6 +112,11 @@ def main(corner, pexdir, cells_txt, cdl_dir, workdir, reports, profile, *opts) -
     else:
         res = run_ngspice(wd / "tb.sp", wd / "ngspice.log")
     chk.seconds = res.seconds
+    if "--only" in opts:
+        only = tuple(opts[opts.index("--only") + 1].split(":"))
+        probes = [pr for pr in probes if pr[:2] == only]
+        if not probes:
+            chk.errors += 1; chk.detail.append(f"--only {':'.join(only)}: no such output")
     levels = dict(re.findall(r"^LEVEL (\S+) (\S+)\s*$", res.log, re.M))
     if missing or END not in res.log or not probes or not cells:
         chk.errors += 1
