@@ -174,8 +174,8 @@ def main(build, redundancy_md, out, *profiles) -> int:
     m, r, p = min(worst.values(), key=lambda x: x[0])
     k = next(k for (c, o, k), v in worst.items() if v[1] is r)
     R += ["", f"The smallest margin: {r['cell']} {r['out']}, {p} profile, {r['netlist']} netlist, {k}: {m:.1f} mV "
-          f"({r['V(out) V']} V against {r['limit V']} V). A block that loads a constant output harder than "
-          f"{bench.ILOAD * 1e6:g} uA should use the X2 tie."]
+          f"({r['V(out) V']} V against {r['limit V']} V)" + (": beyond the limit, the sign-off's level check fails."
+                                                             if m < 0 else ".")]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(R) + "\n")
     print(f"RELEASE1-REPORT-DONE {out}")
