@@ -29,17 +29,17 @@ Units: Magic writes `area=<um^2 x 1e12> perim=<um x 1e6>` (the kit spice too); n
 | wicktap__diode_1 | relaxed | tt | 1.80 | 0.920 | 0.571 | 0.571 | 0.571 |
 | wicktap__diode_1 | relaxed | ss | 5.24 | 0.808 | 0.627 | 0.627 | 0.627 |
 | wicktap__diode_1 | minimum | tt | 1.80 | 0.920 | 0.579 | 0.579 | 0.579 |
-| wicktap__diode_1 | minimum | ss | 5.24 | 0.808 | 0.635 | 0.635 | 0.635 |
-| wicktap__diode_2 | relaxed | tt | 1.80 | 0.905 | 0.923 | 0.923 | 0.923 |
-| wicktap__diode_2 | relaxed | ss | 6.68 | 0.794 | 1.028 | 1.028 | 1.028 |
+| wicktap__diode_1 | minimum | ss | 5.24 | 0.808 | 0.635 | 0.634 | 0.634 |
+| wicktap__diode_2 | relaxed | tt | 1.80 | 0.905 | 0.923 | 0.922 | 0.922 |
+| wicktap__diode_2 | relaxed | ss | 6.68 | 0.794 | 1.028 | 1.027 | 1.027 |
 | wicktap__diode_2 | minimum | tt | 1.80 | 0.905 | 0.825 | 0.825 | 0.825 |
-| wicktap__diode_2 | minimum | ss | 6.68 | 0.794 | 0.930 | 0.929 | 0.930 |
-| wicktap__diode_4 | relaxed | tt | 1.80 | 0.886 | 1.415 | 1.415 | 1.415 |
-| wicktap__diode_4 | relaxed | ss | 9.57 | 0.775 | 1.618 | 1.618 | 1.618 |
+| wicktap__diode_2 | minimum | ss | 6.68 | 0.794 | 0.930 | 0.930 | 0.930 |
+| wicktap__diode_4 | relaxed | tt | 1.80 | 0.886 | 1.416 | 1.415 | 1.415 |
+| wicktap__diode_4 | relaxed | ss | 9.57 | 0.775 | 1.619 | 1.618 | 1.618 |
 | wicktap__diode_4 | minimum | tt | 1.80 | 0.886 | 1.317 | 1.317 | 1.317 |
 | wicktap__diode_4 | minimum | ss | 9.57 | 0.775 | 1.520 | 1.520 | 1.520 |
-| wicktap__diode_8 | relaxed | tt | 1.81 | 0.866 | 2.403 | 2.402 | 2.402 |
-| wicktap__diode_8 | relaxed | ss | 15.35 | 0.753 | 2.802 | 2.801 | 2.801 |
+| wicktap__diode_8 | relaxed | tt | 1.81 | 0.866 | 2.402 | 2.401 | 2.402 |
+| wicktap__diode_8 | relaxed | ss | 15.35 | 0.753 | 2.801 | 2.800 | 2.801 |
 | wicktap__diode_8 | minimum | tt | 1.81 | 0.866 | 2.305 | 2.305 | 2.305 |
 | wicktap__diode_8 | minimum | ss | 15.35 | 0.753 | 2.704 | 2.704 | 2.704 |
 | sky130_fd_sc_hd__diode_2 | relaxed | tt | 1.80 | 0.905 | 0.966 | 0.966 | 0.966 |
@@ -58,10 +58,10 @@ From the table above (C = average of rise and fall; rise/fall as measured). Per 
 | cell | profile | tt_025C_1v80 cap / rise / fall | ss_100C_1v60 cap / rise / fall |
 |---|---|---|---|
 | wicktap__diode_1 | relaxed | 0.000571 / 0.000571 / 0.000571 | 0.000627 / 0.000627 / 0.000627 |
-| wicktap__diode_1 | minimum | 0.000579 / 0.000579 / 0.000579 | 0.000635 / 0.000635 / 0.000635 |
-| wicktap__diode_2 | relaxed | 0.000923 / 0.000923 / 0.000923 | 0.001028 / 0.001028 / 0.001028 |
-| wicktap__diode_2 | minimum | 0.000825 / 0.000825 / 0.000825 | 0.000930 / 0.000930 / 0.000929 |
-| wicktap__diode_4 | relaxed | 0.001415 / 0.001415 / 0.001415 | 0.001618 / 0.001618 / 0.001618 |
+| wicktap__diode_1 | minimum | 0.000579 / 0.000579 / 0.000579 | 0.000634 / 0.000635 / 0.000634 |
+| wicktap__diode_2 | relaxed | 0.000923 / 0.000923 / 0.000922 | 0.001027 / 0.001028 / 0.001027 |
+| wicktap__diode_2 | minimum | 0.000825 / 0.000825 / 0.000825 | 0.000930 / 0.000930 / 0.000930 |
+| wicktap__diode_4 | relaxed | 0.001415 / 0.001416 / 0.001415 | 0.001618 / 0.001619 / 0.001618 |
 | wicktap__diode_4 | minimum | 0.001317 / 0.001317 / 0.001317 | 0.001520 / 0.001520 / 0.001520 |
-| wicktap__diode_8 | relaxed | 0.002402 / 0.002403 / 0.002402 | 0.002801 / 0.002802 / 0.002801 |
+| wicktap__diode_8 | relaxed | 0.002402 / 0.002402 / 0.002401 | 0.002801 / 0.002801 / 0.002800 |
 | wicktap__diode_8 | minimum | 0.002305 / 0.002305 / 0.002305 | 0.002704 / 0.002704 / 0.002704 |
