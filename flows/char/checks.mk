@@ -14,12 +14,11 @@ CHAR_COMMITTED = $(foreach p,$(PROFILES),$(foreach c,$(CHAR_CORNERS),lib/$(p)/wi
 
 .PHONY: char char-lib char-docs char-check char-limits char-test specify char-hand char-docs-equal
 # char-limits and char-hand read this run's characterization (build/char): in `make test` they run
-# after char-check
+# after char-check, side by side (two goals of one sub-make: under -j each takes a job slot)
 TEST_TARGETS += char-test
 char-test:
 	@$(MAKE) --no-print-directory char-check
-	@$(MAKE) --no-print-directory char-limits
-	@$(MAKE) --no-print-directory char-hand
+	@$(MAKE) --no-print-directory char-limits char-hand
 
 char: library $(WICKTAP)
 	$(PYTHON_EXE) flows/char/run_all.py $(BUILD) $(WICKTAP) $(PROFILES)
