@@ -8,7 +8,7 @@
 # Damaged copies that must be caught: A1/B1 labels swapped on AOI21 (LVS + functional), the NAND2
 # series node cut (LVS + functional), the only contact of a node removed (minimum; LVS), one
 # delay halved in the table (delays), one delay edited in the Verilog (specify).
-# `make logic-report` (not in `make test`, ~100 s) re-measures ours and the kit cells and rewrites
+# `make logic-report` (~130 s; make test rebuilds it: logic-report-check) re-measures ours and the kit cells and rewrites
 # reports/spare-vs-kit.md.
 
 LOGIC_PY  = $(PYTHON_EXE) flows/logic/logic.py
@@ -32,3 +32,14 @@ logic:
 
 logic-report: library
 	$(LOGIC_PY) report $(BUILD) $(LOGIC_DIR)/report reports/spare-vs-kit.md
+
+# reports/spare-vs-kit.md rebuilt by `make test` (the bench of `make logic-report`, ours and the kit
+# cells re-measured, ~130 s on 2 cores) into build/ and compared with the committed file; a copy with
+# one area edited is caught.
+TEST_TARGETS += logic-report-check
+.PHONY: logic-report-check
+logic-report-check: library
+	@mkdir -p $(LOGIC_DIR) $(REPORTS)
+	@rm -f $(REPORTS)/spare-vs-kit.md
+	@$(call record,logic-report-equal,$(LOGIC_PY) report $(BUILD) $(LOGIC_DIR)/report-check $(REPORTS)/spare-vs-kit.md && tests/same.sh reports/spare-vs-kit.md $(REPORTS)/spare-vs-kit.md,^SAME-COMPLETE)
+	@$(call record,fault-logic-report-edited-caught,sed 's/^| inv_1 | inv_1 | 3\.75 /| inv_1 | inv_1 | 3.76 /' reports/spare-vs-kit.md > $(REPORTS)/spare-vs-kit-damaged.md && ! cmp -s reports/spare-vs-kit.md $(REPORTS)/spare-vs-kit-damaged.md && tests/expect-fail.sh 'spare-vs-kit-damaged.md .* differ' -- tests/same.sh $(REPORTS)/spare-vs-kit-damaged.md $(REPORTS)/spare-vs-kit.md,^CAUGHT)
