@@ -24,7 +24,7 @@ STEP_V = 1e-3     # 1 mV beyond / inside the limit
 def main(log, out, corner, cell, var, where) -> int:
     _, vdd = bench.CORNERS[corner]
     hi = "__tiehi_" in cell
-    lim = vdd * (1 - bench.MARGIN) if hi else vdd * bench.MARGIN
+    lim = bench.limit(vdd, hi, cell)
     # past: on the failing side of the limit; a tie-hi fails below it, a tie-lo above it
     sign = {"past": -1, "inside": 1}[where] * (1 if hi else -1)
     new = lim + sign * STEP_V
