@@ -107,19 +107,19 @@ signoff-checks: $(foreach p,$(PROFILES),so-drc-magic-$(p)) $(foreach p,$(PROFILE
 
 # Tie levels just past / just inside their limit (issue 17), after the sign-off (they read its tie bench):
 # a copy of the bench's ngspice output (SO_DIR/minimum/spice/CORNER/ngspice.log) with one extracted (rc)
-# level moved 1 mV past / inside VDD - 5 % (tie-hi) or 5 % of VDD (tie-lo) by flows/spice/tie_edge.py,
+# level moved 1 mV past / inside VDD - 5 % (tie-hi) or 5 % of VDD (tie-lo) by flows/spice/level_edge.py,
 # judged by the bench's own verdict (bench.py --from-log: the same deck and table, no ngspice run), at tt and ss.
-TIE_EDGE_CELLS := hi:wicktap__tiehi_1 lo:wicktap__tielo_1
+TIE_EDGE_CELLS := hi:wicktap__tiehi_1:HI lo:wicktap__tielo_1:LO
 POST_SIGNOFF_TARGETS += tie-edges
 .PHONY: tie-edges
-# $(call tie_move,NAME,CORNER,CELL,past|inside) writes copy NAME (only from this sign-off's bench: its record,
+# $(call tie_move,NAME,CORNER,CELL,PIN,past|inside) writes copy NAME (only from this sign-off's bench: its record,
 # which `signoff` clears first, must be there); $(call tie_judge,NAME,CORNER) judges it
-tie_move = test -f $(SO_REP)/minimum/checks/spice__ngspice__$(2).json && $(SO_PY) $(SO_FL)/spice/tie_edge.py $(SO_DIR)/minimum/spice/$(2)/ngspice.log $(SO_DIR)/tie-edges/$(1)/ngspice.log $(2) $(3) rc $(4)
+tie_move = test -f $(SO_REP)/minimum/checks/spice__ngspice__$(2).json && $(SO_PY) $(SO_FL)/spice/level_edge.py $(SO_DIR)/minimum/spice/$(2)/ngspice.log $(SO_DIR)/tie-edges/$(1)/ngspice.log $(2) $(3) $(4) rc $(5)
 tie_judge = $(SO_PY) $(SO_FL)/spice/bench.py $(2) $(SO_DIR)/minimum/pex $(BUILD)/minimum/cells.txt $(SO_ROOT)/tests/cases $(SO_DIR)/tie-edges/$(1) $(SO_REP)/tie-edges/$(1) minimum --from-log $(SO_DIR)/tie-edges/$(1)/ngspice.log
 tie-edges:
-	@for k in tt ss; do for sc in $(TIE_EDGE_CELLS); do s=$${sc%%:*}; c=$${sc##*:}; \
-	  $(call record,fault-tie-$$s-$$k-past-caught,$(call tie_move,$$s-$$k-past,$$k,$$c,past) && tests/expect-fail.sh "\| $$c \| rc \| [A-Z]+ \| [0-9.]+ \| [<>]=[0-9.]+ \| -1\.0 \| FAIL \|" -- $(call tie_judge,$$s-$$k-past,$$k),^CAUGHT); \
-	  $(call record,tie-$$s-$$k-inside-passes,$(call tie_move,$$s-$$k-inside,$$k,$$c,inside) && $(call tie_judge,$$s-$$k-inside,$$k),^CHECK-COMPLETE spice/ngspice/); done; done
+	@for k in tt ss; do for sc in $(TIE_EDGE_CELLS); do IFS=: read -r s c pin <<<"$$sc"; \
+	  $(call record,fault-tie-$$s-$$k-past-caught,$(call tie_move,$$s-$$k-past,$$k,$$c,$$pin,past) && tests/expect-fail.sh "\| $$c \| rc \| [A-Z]+ \| [0-9.]+ \| [<>]=[0-9.]+ \| -1\.0 \| FAIL \|" -- $(call tie_judge,$$s-$$k-past,$$k),^CAUGHT); \
+	  $(call record,tie-$$s-$$k-inside-passes,$(call tie_move,$$s-$$k-inside,$$k,$$c,$$pin,inside) && $(call tie_judge,$$s-$$k-inside,$$k),^CHECK-COMPLETE spice/ngspice/); done; done
 # ---- the spare cluster's output levels at the limit (issue 17), after the sign-off (make test's
 # POST_SIGNOFF_TARGETS): the level bench (flows/spice/bench.py) judges, with its own verdict code
 # (--from-log), a copy of the sign-off's ngspice output in which one output's level is moved 1 mV

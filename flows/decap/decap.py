@@ -41,7 +41,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Check, KIT_GDS, has_marker, model_section, pex_cells, run_magic, run_ngspice, tcl_str  # noqa: E402
+from flowlib import (Check, KIT_GDS, has_marker, model_section, move_cell_row, pex_cells, read_cell_table, run_magic,  # noqa: E402
+                     run_ngspice, tcl_str)
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
 DV = 0.1
@@ -277,13 +278,7 @@ COLS = {"c": "c_fF", "c_full": "c_full_fF", "leak": "leak_A"}
 
 def read_table(path: Path) -> dict[str, dict[str, dict[str, float]]]:
     """A --table file back into {corner: {cell: {c, c_full, leak}}} (`nan`: not measured there)."""
-    lines = Path(path).read_text().splitlines()
-    head = lines[0].split("\t")
-    sim = {k: {} for k in CORNERS}
-    for l in lines[1:]:
-        f = dict(zip(head, l.split("\t")))
-        sim[f["corner"]][f["cell"]] = {q: float(f[col]) for q, col in COLS.items()}
-    return sim
+    return read_cell_table(path, CORNERS, COLS)
 
 
 def verdict(table, cells_txt, reports, profile, *flags) -> int:
@@ -300,26 +295,14 @@ def verdict(table, cells_txt, reports, profile, *flags) -> int:
 
 def move(table, cells_txt, out, cell, corner, qty, factor) -> int:
     """OUT = TABLE with one figure set to FACTOR x its limit (the just-past / just-inside copies)."""
-    lines = Path(table).read_text().splitlines()
-    head = lines[0].split("\t")
     ga = gate_area(Path(cells_txt).parent / f"{cell}.cdl")
-    x = float(factor)
-    hit = 0
-    for i, l in enumerate(lines[1:], 1):
-        f = dict(zip(head, l.split("\t")))
-        if f["cell"] == cell and f["corner"] == corner:
-            col, v = {"c": ("c_fF", x * C_MIN_PER_GATE * ga), "c_full": ("c_full_fF", x * FULL_RATIO * float(f["c_fF"])),
-                      "leak": ("leak_A", x * LEAK_MAX)}[qty]
-            print(f"DECAP-MOVE {cell} {corner} {col}: {f[col]} -> {v!r} ({factor} x the limit)")
-            f[col] = repr(v)
-            lines[i] = "\t".join(f[h] for h in head)
-            hit += 1
-    if hit != 1 or not ga > 0:
-        print(f"DECAP-MOVE: {hit} rows for {cell} {corner} in {table}, gate area {ga} (want 1 row, area > 0)")
+    if not ga > 0:
+        print(f"DECAP-MOVE: no gate area for {cell}")
         return 2
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines) + "\n")
-    return 0
+    x = float(factor)
+    col, rule = {"c": ("c_fF", lambda f: x * C_MIN_PER_GATE * ga), "c_full": ("c_full_fF", lambda f: x * FULL_RATIO * float(f["c_fF"])),
+                 "leak": ("leak_A", lambda f: x * LEAK_MAX)}[qty]
+    return move_cell_row(Path(table), Path(out), cell, corner, lambda f: {col: rule(f)}, f"DECAP-MOVE ({qty}, {factor} x the limit)")
 
 
 if __name__ == "__main__":

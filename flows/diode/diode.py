@@ -42,7 +42,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Check, model_section, pex_cells, run_ngspice  # noqa: E402
+from flowlib import Check, model_section, move_cell_row, pex_cells, read_cell_table, run_ngspice  # noqa: E402
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
 IF = 1e-3
@@ -221,13 +221,7 @@ COLS = {"leak": "leak_A", "vf": "vf_V", "c_rise": "c_rise_fF", "c_fall": "c_fall
 
 def read_table(path: Path) -> dict[str, dict[str, dict[str, float]]]:
     """A --table file back into {corner: {cell: {leak, vf, c_rise, c_fall}}}."""
-    lines = Path(path).read_text().splitlines()
-    head = lines[0].split("\t")
-    sim = {k: {} for k in CORNERS}
-    for l in lines[1:]:
-        f = dict(zip(head, l.split("\t")))
-        sim[f["corner"]][f["cell"]] = {q: float(f[col]) for q, col in COLS.items()}
-    return sim
+    return read_cell_table(path, CORNERS, COLS)
 
 
 def verdict(table, cells_txt, reports, profile, *flags) -> int:
@@ -244,27 +238,14 @@ def verdict(table, cells_txt, reports, profile, *flags) -> int:
 
 def move(table, cells_txt, out, cell, corner, qty, factor) -> int:
     """OUT = TABLE with one figure set to FACTOR x its limit (the just-past / just-inside copies)."""
-    lines = Path(table).read_text().splitlines()
-    head = lines[0].split("\t")
     area = lef_area(Path(cells_txt).parent / f"{cell}.lef")
+    if not area:
+        print(f"DIODE-MOVE: no LEF area for {cell}")
+        return 2
     x = float(factor)
     new = {"leak": {"leak_A": x * LEAK_MAX}, "vf": {"vf_V": x * VF_MAX},
            "c": {"c_rise_fF": x * C_MIN_PER_UM2 * area, "c_fall_fF": x * C_MIN_PER_UM2 * area}}[qty]
-    hit = 0
-    for i, l in enumerate(lines[1:], 1):
-        f = dict(zip(head, l.split("\t")))
-        if f["cell"] == cell and f["corner"] == corner:
-            was = {col: f[col] for col in new}
-            f.update({col: repr(v) for col, v in new.items()})
-            lines[i] = "\t".join(f[h] for h in head)
-            hit += 1
-            print(f"DIODE-MOVE {cell} {corner} {qty}: {was} -> {new} ({factor} x the limit)")
-    if hit != 1 or not area:
-        print(f"DIODE-MOVE: {hit} rows for {cell} {corner} in {table}, LEF area {area} (want 1 row, area > 0)")
-        return 2
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines) + "\n")
-    return 0
+    return move_cell_row(Path(table), Path(out), cell, corner, lambda f: new, f"DIODE-MOVE ({qty}, {factor} x the limit)")
 
 
 if __name__ == "__main__":

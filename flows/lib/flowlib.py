@@ -203,6 +203,41 @@ def model_section(corner: str, lib: Path = MODELS) -> list[str]:
     raise ModelSectionError(f"{lib}: no section '{corner}'" + (" (not ended by .endl)" if inside else ""))
 
 
+def read_cell_table(path: Path, corners, cols: dict[str, str]) -> dict[str, dict[str, dict[str, float]]]:
+    """A measured table (tab-separated, a header line, columns `corner`, `cell` and `cols`' values)
+    back into {corner: {cell: {quantity: value}}}: the decap and diode checks' --table files."""
+    lines = Path(path).read_text().splitlines()
+    head = lines[0].split("\t")
+    sim = {k: {} for k in corners}
+    for line in lines[1:]:
+        f = dict(zip(head, line.split("\t")))
+        sim[f["corner"]][f["cell"]] = {q: float(f[col]) for q, col in cols.items()}
+    return sim
+
+
+def move_cell_row(table: Path, out: Path, cell: str, corner: str, new, tag: str) -> int:
+    """OUT = TABLE with the row of (cell, corner) given new column values: new(row) -> {column:
+    value} (the just-past / just-inside copies of a measured table). Exit status 2 unless exactly
+    one row matched."""
+    lines = Path(table).read_text().splitlines()
+    head = lines[0].split("\t")
+    hit = 0
+    for i, line in enumerate(lines[1:], 1):
+        f = dict(zip(head, line.split("\t")))
+        if f["cell"] == cell and f["corner"] == corner:
+            vals = new(f)
+            print(f"{tag} {cell} {corner}: " + ", ".join(f"{c} {f[c]} -> {v!r}" for c, v in vals.items()))
+            f.update({c: repr(v) for c, v in vals.items()})
+            lines[i] = "\t".join(f[h] for h in head)
+            hit += 1
+    if hit != 1:
+        print(f"{tag}: {hit} rows for {cell} {corner} in {table} (want 1)")
+        return 2
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
 def write_spiceinit(workdir: Path) -> Path:
     """<workdir>/.spiceinit for an ngspice run with cwd=workdir: the PDK's settings (SPINIT:
     ngbehavior=hsa, which the sky130 models are written for) and one thread per run.

@@ -4,7 +4,7 @@ cluster's gate outputs), one ngspice run per corner.
 
 Usage: $PYTHON_EXE flows/spice/bench.py CORNER PEXDIR CELLS_TXT CDL_DIR WORKDIR REPORTS PROFILE [--from-log LOG]
   --from-log: judge the ngspice output LOG (a copy of a run's WORKDIR/CORNER/ngspice.log) instead of
-  running ngspice: the just-past / just-inside cases (flows/spice/tie_edge.py and level_edge.py move
+  running ngspice: the just-past / just-inside cases (flows/spice/level_edge.py moves
   one level).
   --only CELL:PIN: judge that output alone (every netlist of it; the others are the sign-off's own
   verdict), for a just-inside case whose neighbours fail on their own.
