@@ -33,36 +33,14 @@ drc-batch: library
 DRC_EDGE_JUDGE = $(PYTHON_EXE) flows/drc/edges.py judge $(REPORTS)/minimum/checks $(BUILD)/signoff/minimum/layouts
 POST_SIGNOFF_TARGETS += drc-edges
 .PHONY: drc-edges
+# The planted rows: NAME:ROW:MAGIC_RULE:KLAYOUT_RULE -- records fault-drc-NAME-below-TOOL-caught (the
+# tool's FAIL line must name its rule) and drc-NAME-at-TOOL-passes; rows edge__ROW_below / edge__ROW_at.
+DRC_EDGES := cell-li-space:li:li.3:li.3 cell-met1-space:met1:met1.2:m1.2 cell-poly-space:poly:poly.2:poly.2 \
+  cell-diff-space:diff:diff/tap.3:difftap.3 abut-li-space:abut_li:li.3:li.3 abut-poly-space:abut_poly:poly.2:poly.2 \
+  width-li:width_li:li.1:li.1 width-met1:width_met1:met1.1:m1.1
 drc-edges:
-	@$(call record,fault-drc-cell-li-space-below-magic-caught,tests/expect-fail.sh '\(li\.3\) ' -- $(DRC_EDGE_JUDGE) magic edge__li_below,^CAUGHT)
-	@$(call record,fault-drc-cell-li-space-below-klayout-caught,tests/expect-fail.sh '^li\.3 : ' -- $(DRC_EDGE_JUDGE) klayout edge__li_below,^CAUGHT)
-	@$(call record,drc-cell-li-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__li_at,^EDGE magic edge__li_at errors=0 PASS$$)
-	@$(call record,drc-cell-li-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__li_at,^EDGE klayout edge__li_at errors=0 PASS$$)
-	@$(call record,fault-drc-cell-met1-space-below-magic-caught,tests/expect-fail.sh '\(met1\.2\) ' -- $(DRC_EDGE_JUDGE) magic edge__met1_below,^CAUGHT)
-	@$(call record,fault-drc-cell-met1-space-below-klayout-caught,tests/expect-fail.sh '^m1\.2 : ' -- $(DRC_EDGE_JUDGE) klayout edge__met1_below,^CAUGHT)
-	@$(call record,drc-cell-met1-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__met1_at,^EDGE magic edge__met1_at errors=0 PASS$$)
-	@$(call record,drc-cell-met1-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__met1_at,^EDGE klayout edge__met1_at errors=0 PASS$$)
-	@$(call record,fault-drc-cell-poly-space-below-magic-caught,tests/expect-fail.sh '\(poly\.2\) ' -- $(DRC_EDGE_JUDGE) magic edge__poly_below,^CAUGHT)
-	@$(call record,fault-drc-cell-poly-space-below-klayout-caught,tests/expect-fail.sh '^poly\.2 : ' -- $(DRC_EDGE_JUDGE) klayout edge__poly_below,^CAUGHT)
-	@$(call record,drc-cell-poly-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__poly_at,^EDGE magic edge__poly_at errors=0 PASS$$)
-	@$(call record,drc-cell-poly-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__poly_at,^EDGE klayout edge__poly_at errors=0 PASS$$)
-	@$(call record,fault-drc-cell-diff-space-below-magic-caught,tests/expect-fail.sh '\(diff/tap\.3\) ' -- $(DRC_EDGE_JUDGE) magic edge__diff_below,^CAUGHT)
-	@$(call record,fault-drc-cell-diff-space-below-klayout-caught,tests/expect-fail.sh '^difftap\.3 : ' -- $(DRC_EDGE_JUDGE) klayout edge__diff_below,^CAUGHT)
-	@$(call record,drc-cell-diff-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__diff_at,^EDGE magic edge__diff_at errors=0 PASS$$)
-	@$(call record,drc-cell-diff-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__diff_at,^EDGE klayout edge__diff_at errors=0 PASS$$)
-	@$(call record,fault-drc-abut-li-space-below-magic-caught,tests/expect-fail.sh '\(li\.3\) ' -- $(DRC_EDGE_JUDGE) magic edge__abut_li_below,^CAUGHT)
-	@$(call record,fault-drc-abut-li-space-below-klayout-caught,tests/expect-fail.sh '^li\.3 : ' -- $(DRC_EDGE_JUDGE) klayout edge__abut_li_below,^CAUGHT)
-	@$(call record,drc-abut-li-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__abut_li_at,^EDGE magic edge__abut_li_at errors=0 PASS$$)
-	@$(call record,drc-abut-li-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__abut_li_at,^EDGE klayout edge__abut_li_at errors=0 PASS$$)
-	@$(call record,fault-drc-abut-poly-space-below-magic-caught,tests/expect-fail.sh '\(poly\.2\) ' -- $(DRC_EDGE_JUDGE) magic edge__abut_poly_below,^CAUGHT)
-	@$(call record,fault-drc-abut-poly-space-below-klayout-caught,tests/expect-fail.sh '^poly\.2 : ' -- $(DRC_EDGE_JUDGE) klayout edge__abut_poly_below,^CAUGHT)
-	@$(call record,drc-abut-poly-space-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__abut_poly_at,^EDGE magic edge__abut_poly_at errors=0 PASS$$)
-	@$(call record,drc-abut-poly-space-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__abut_poly_at,^EDGE klayout edge__abut_poly_at errors=0 PASS$$)
-	@$(call record,fault-drc-width-li-below-magic-caught,tests/expect-fail.sh '\(li\.1\) ' -- $(DRC_EDGE_JUDGE) magic edge__width_li_below,^CAUGHT)
-	@$(call record,fault-drc-width-li-below-klayout-caught,tests/expect-fail.sh '^li\.1 : ' -- $(DRC_EDGE_JUDGE) klayout edge__width_li_below,^CAUGHT)
-	@$(call record,drc-width-li-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__width_li_at,^EDGE magic edge__width_li_at errors=0 PASS$$)
-	@$(call record,drc-width-li-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__width_li_at,^EDGE klayout edge__width_li_at errors=0 PASS$$)
-	@$(call record,fault-drc-width-met1-below-magic-caught,tests/expect-fail.sh '\(met1\.1\) ' -- $(DRC_EDGE_JUDGE) magic edge__width_met1_below,^CAUGHT)
-	@$(call record,fault-drc-width-met1-below-klayout-caught,tests/expect-fail.sh '^m1\.1 : ' -- $(DRC_EDGE_JUDGE) klayout edge__width_met1_below,^CAUGHT)
-	@$(call record,drc-width-met1-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__width_met1_at,^EDGE magic edge__width_met1_at errors=0 PASS$$)
-	@$(call record,drc-width-met1-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__width_met1_at,^EDGE klayout edge__width_met1_at errors=0 PASS$$)
+	@for e in $(DRC_EDGES); do IFS=: read -r n row mr kr <<<"$$e"; mr=$${mr//./\\.}; kr=$${kr//./\\.}; \
+	  $(call record,fault-drc-$$n-below-magic-caught,tests/expect-fail.sh "\\($$mr\\) " -- $(DRC_EDGE_JUDGE) magic edge__$${row}_below,^CAUGHT); \
+	  $(call record,fault-drc-$$n-below-klayout-caught,tests/expect-fail.sh "^$$kr : " -- $(DRC_EDGE_JUDGE) klayout edge__$${row}_below,^CAUGHT); \
+	  $(call record,drc-$$n-at-magic-passes,$(DRC_EDGE_JUDGE) magic edge__$${row}_at,^EDGE magic edge__$${row}_at errors=0 PASS$$); \
+	  $(call record,drc-$$n-at-klayout-passes,$(DRC_EDGE_JUDGE) klayout edge__$${row}_at,^EDGE klayout edge__$${row}_at errors=0 PASS$$); done
