@@ -126,12 +126,7 @@ puts "ACCESS-TOOL-END"
 
 def damage(lef: str, cell: str) -> str:
     """A met1 obstruction over the first li1 RECT of CELL's first signal pin."""
-    m = re.search(rf"^MACRO {cell}\s*\n(.*?)^END {cell}", lef, re.M | re.S)
-    if not m:
-        raise SystemExit(f"ACCESS FAIL --damage: no macro {cell}")
-    body = m.group(1)
-    pin = next(p for p in re.finditer(r"^\s*PIN (\S+)\s*\n(.*?)^\s*END \1", body, re.M | re.S)
-               if p.group(1) not in POWER and "USE SIGNAL" in p.group(2))
+    body, pin = _first_signal_pin(lef, cell, "--damage")
     rect = re.search(r"LAYER li1 ;\s*RECT ([\d.\s-]+);", pin.group(2)).group(1).split()
     x0, y0, x1, y1 = (float(v) for v in rect)
     obs = f"        LAYER met1 ;\n            RECT {x0 - 0.2:.3f} {y0 - 0.2:.3f} {x1 + 0.2:.3f} {y1 + 0.2:.3f} ;\n"
@@ -179,10 +174,11 @@ def verdict(cells, npins, misses) -> bool:
     return ok
 
 
-def _first_signal_pin(lef: str, cell: str):
+def _first_signal_pin(lef: str, cell: str, what: str = ""):
+    """(CELL's macro body in the LEF, the match of its first signal pin: name and body)."""
     m = re.search(rf"^MACRO {cell}\s*\n(.*?)^END {cell}", lef, re.M | re.S)
     if not m:
-        raise SystemExit(f"ACCESS FAIL: no macro {cell}")
+        raise SystemExit(f"ACCESS FAIL{' ' + what if what else ''}: no macro {cell}")
     body = m.group(1)
     pin = next(p for p in re.finditer(r"^\s*PIN (\S+)\s*\n(.*?)^\s*END \1", body, re.M | re.S)
                if p.group(1) not in POWER and "USE SIGNAL" in p.group(2))

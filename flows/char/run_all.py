@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Characterize every profile x corner: one Magic extraction per profile, then one ngspice
-run per (profile, corner), CHAR_JOBS (default 2) at a time, then `wicktap liberty`.
+"""Characterize every profile x corner: one Magic extraction per profile, then one `char.py sim`
+per (profile, corner), CHAR_JOBS (default 2) at a time (each runs its circuits' ngspice decks side
+by side on the cores it can get), then `wicktap liberty`.
 
 Usage: $PYTHON_EXE flows/char/run_all.py BUILD WICKTAP PROFILE...
 Writes BUILD/char/<profile>/char/<corner>.tsv/.stats and BUILD/char/<profile>/wicktap__<corner>.lib

@@ -113,6 +113,15 @@ def _pairs(r: db.Region, limit: int) -> list[db.EdgePair]:
     return list(r.space_check(limit, False, db.Metrics.Euclidian).each())
 
 
+def _clean_plant(at: db.Region, below: db.Region, rule: int, width: int) -> bool:
+    """The copy at the rule has no pair below it and neither copy a width below `width`; the copy
+    below it has exactly one pair, exactly BELOW_NM under the rule."""
+    if _pairs(at, rule) or list(at.width_check(width).each()) or list(below.width_check(width).each()):
+        return False
+    bad = _pairs(below, rule)
+    return len(bad) == 1 and bad[0].distance() == rule - BELOW_NM
+
+
 def plant_in(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, width: int) -> dict | None:
     """The place in `cell` (flattened) where the space can be planted cleanly: {"fill": {side:
     Box}, "was": nm} or None."""
@@ -139,10 +148,7 @@ def plant_in(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, width: 
         if layer == "diff" and not diff_fill_ok(cell, f_at):
             continue
         at, below = (r + db.Region(f_at)).merged(), (r + db.Region(f_below)).merged()
-        if _pairs(at, rule) or list(at.width_check(width).each()) or list(below.width_check(width).each()):
-            continue
-        bad = _pairs(below, rule)
-        if len(bad) != 1 or bad[0].distance() != rule - BELOW_NM:
+        if not _clean_plant(at, below, rule, width):
             continue
         return {"fill": fills, "was": d}
     return None
@@ -183,10 +189,7 @@ def plant_abut(cell: db.Cell, layer: str, gds: tuple[int, int], rule: int, width
         if not keep_out.interacting(db.Region(fw.enlarged(MARGIN_NM, MARGIN_NM))).is_empty():
             continue
         at, below = row(fills["at"]), row(fills["below"])
-        if _pairs(at, rule) or list(at.width_check(width).each()) or list(below.width_check(width).each()):
-            continue
-        bad = _pairs(below, rule)
-        if len(bad) != 1 or bad[0].distance() != rule - BELOW_NM:
+        if not _clean_plant(at, below, rule, width):
             continue
         return {"fill": fills, "was": d}
     return None

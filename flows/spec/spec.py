@@ -28,7 +28,6 @@ from __future__ import annotations
 import argparse
 import importlib.util
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -36,9 +35,8 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "flows/lib"))
 sys.path.insert(0, str(REPO / "flows/char"))
-from flowlib import run, tcl_str  # noqa: E402
+from flowlib import PDK, run, tcl_str  # noqa: E402
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 KIT_LIB = PDK / "libs.ref/sky130_fd_sc_hd/lib"
 MAGIC_TECH = PDK / "libs.tech/magic/sky130A.tech"
 TOP = "block_top"                 # the block's top module (tests/cases/block_top.v)

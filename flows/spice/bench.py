@@ -48,8 +48,13 @@ SUPPLIES = ("VGND", "VNB", "VPWR", "VPB")
 HOLDS_HIGH = {"tiehi": True, "tielo": False, "spare": True}
 
 
+def family(cell: str) -> str:
+    """wicktap__spare_1 -> spare."""
+    return cell.split("__", 1)[1].rsplit("_", 1)[0]
+
+
 def holds_high(cell: str) -> bool:
-    fam = cell.split("__", 1)[1].rsplit("_", 1)[0]
+    fam = family(cell)
     if fam not in HOLDS_HIGH:
         raise SystemExit(f"{cell}: no constant output level known (bench.HOLDS_HIGH)")
     return HOLDS_HIGH[fam]
@@ -62,7 +67,7 @@ def node(cell: str, pin: str, var: str) -> str:
 
 def margin(cell: str) -> float:
     """The fraction of VDD an output of `cell` may sit from its rail (MARGIN, or SPARE_SWING)."""
-    return SPARE_SWING if cell.split("__", 1)[1].startswith("spare_") else MARGIN
+    return SPARE_SWING if family(cell) == "spare" else MARGIN
 
 
 def limit(vdd: float, high: bool, cell: str) -> float:
