@@ -28,7 +28,7 @@ record = tests/record.sh start $(1) $(CHECK_RESULTS); \
 .DEFAULT_GOAL := all
 include tools/rust.mk
 
-.PHONY: all library lib test tools hygiene unit views docs-check lib-check redundancy placements kit-xor verilog cli-errors decap decap-caps decap-sizing resize summary clean tools-check expected-unit-tests choices signoff-recorded ci-time kit-pex
+.PHONY: all library lib test tools hygiene unit views docs-check lib-check redundancy placements verilog cli-errors decap decap-caps decap-sizing resize summary clean tools-check expected-unit-tests choices signoff-recorded ci-time kit-pex
 
 all: library
 
@@ -75,12 +75,12 @@ hygiene:
 # it first in its own recipe (char-test).
 CORES ?= $(shell nproc)
 POST_SIGNOFF_TARGETS :=
-TEST_TARGETS := tools hygiene unit views docs-check lib-check redundancy placements kit-xor verilog cli-errors decap
+TEST_TARGETS := tools hygiene unit views docs-check lib-check redundancy placements verilog cli-errors decap
 LONG_FIRST := char-test block bench signoff-recorded logic
 include flows/signoff.mk
 include flows/access/checks.mk flows/antenna/checks.mk flows/block/checks.mk flows/char/checks.mk flows/diode/checks.mk \
         flows/drc/checks.mk flows/faults/checks.mk flows/logic/checks.mk flows/unmet/checks.mk flows/bench/checks.mk \
-        flows/lib/checks.mk flows/spec/checks.mk
+        flows/lib/checks.mk flows/spec/checks.mk flows/xor/checks.mk
 signoff: library
 
 # the sign-off as one job of `make test`: its exit status is kept for the summary
@@ -150,11 +150,6 @@ PLACEMENT_DAMAGE := s/| 1 (0/| 2 (0/
 placements:
 	@$(call record,placement-report-equal,$(WICKTAP) placements > $(REPORTS)/placement.md && tests/same.sh reports/placement.md $(REPORTS)/placement.md,^SAME-COMPLETE)
 	@$(call record,fault-placement-edited-caught,sed '$(PLACEMENT_DAMAGE)' reports/placement.md > $(REPORTS)/placement-damaged.md && tests/expect-fail.sh ' differ' -- cmp $(REPORTS)/placement.md $(REPORTS)/placement-damaged.md,^CAUGHT)
-
-# No cell may equal a kit cell (diff, poly, met1 XOR against every kit cell of its width).
-kit-xor:
-	@$(call record,kit-xor-no-equal,for p in $(PROFILES); do $(PYTHON_EXE) flows/xor/kit_xor.py $(BUILD)/$$p/wicktap.gds $(REPORTS)/kit-xor-$$p.md || exit 1; done,KIT-XOR-DONE)
-	@$(call record,fault-kit-copy-caught,$(PYTHON_EXE) flows/xor/kit_copy.py sky130_fd_sc_hd__tap_2 wicktap__tap_2 $(REPORTS)/kit-copy.gds && $(PYTHON_EXE) flows/xor/kit_xor.py $(REPORTS)/kit-copy.gds $(REPORTS)/kit-xor-fault.md --expect-equal,KIT-XOR-DONE)
 
 verilog:
 	@$(call record,verilog-models,for p in $(PROFILES); do tests/verilog/run.sh $(BUILD)/$$p/wicktap.v $(BUILD)/verilog/$$p || exit 1; done,^VERILOG-R1 PASS$$)
