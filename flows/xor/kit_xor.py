@@ -42,11 +42,8 @@ import sys
 
 import klayout.db as db
 
-# The limit, from the measured distribution of our own cells (reports/kit-xor.md): our 80 cells (40 per
-# profile) measure 0.268 at their closest (relaxed tielo_1 against the kit's inv_1 moved onto it: both
-# are a 3-site cell with one nfet and one pfet on the template's diffusion rows), 0.29-0.35 for the
-# other inverter-like cells and up to 1.0 for the fillers; the edited kit cells the guard is tested
-# with measure 0.015 or less. The limit is half our closest cell's ratio, rounded down.
+# The limit, set from the measured distribution of our own cells (reports/kit-xor.md shows it): why, in
+# LIMIT_REASON, which the report prints beside the distribution it was read from.
 LIMIT = 0.13
 LIMIT_REASON = ("half the smallest ratio our own cells measure (0.268, relaxed tielo_1 against inv_1), rounded "
                 "down: a cell of ours must differ from every kit cell of its size in at least 13 % of its drawn "

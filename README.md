@@ -29,7 +29,7 @@ informational, never compared).
 and `reports/redundancy.md`; CI checks those equal the regenerated ones. Every generated report and
 datasheet is rebuilt by `make test` from its own run into `build/` and compared with the committed
 file: `reports/char.md` and `lib/datasheets/` (`make char-docs`), `reports/diode.md` (`make
-diode-report`), `reports/faults.md` and `reports/release1-taps-ties-fillers.md` (`make signoff`, then
+diode-report`), `reports/kit-xor.md` (`make kit-xor-report`), `reports/faults.md` and `reports/release1-taps-ties-fillers.md` (`make signoff`, then
 `make release1-report`); what differs run to run, the seconds, stays in `build/reports/`.) CI runs
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a clean clone: it installs the Debian and Python
 packages below, then runs these two commands.
@@ -90,7 +90,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 | `crates/cells` | the hd template (`template.rs`), the cell router (`route.rs`: li1 + met1 maze router on a 20 nm search grid, redrawn on the 5 nm grid) and one recipe per family: `tap.rs`, `tie.rs`, `fill.rs`, `decap.rs`, `diode.rs`, `gate.rs`, `spare.rs` |
 | `crates/views` | writers: GDS (gds21), Magic `.mag`, LEF (lef21), CDL, Verilog, Liberty |
 | `crates/wicktap` | the command line |
-| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (no cell equals a kit cell) |
+| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (near-copy guard: no cell close to a kit cell by XOR/union, `reports/kit-xor.md`) |
 | `tests/cases` | hand-written LVS references and test benches |
 | `lib/` | committed LEF, Verilog and Liberty (tt/ss/ff) per profile and `lib/datasheets/` (CI checks they equal the regenerated ones) |
 | `docs/relaxed-profile.md` | the relaxed margins with a reason per rule, generated from the table |
@@ -213,7 +213,7 @@ so that it can be passed as it is):
   (`flows/char/limits.py`, reports/char.md "Limits"). Footprints: a family's drive strengths share one; each
   decap and diode has its own; none is a kit footprint.
 * After a change to the cells: `make`, `make char-lib specify`, `make`, `make lib decap-caps char-docs logic-report
-  block block-report diode-report`, `make signoff`, `make release1-report` and `$PYTHON_EXE flows/unmet/unmet.py write reports/unmet.md --build build`
+  block block-report diode-report kit-xor-report`, `make signoff`, `make release1-report` and `$PYTHON_EXE flows/unmet/unmet.py write reports/unmet.md --build build`
   (the figures not yet met, from `docs/targets.tsv` and the reports), then commit `lib/`, `reports/` and
   `crates/views/src/gate_delays.tsv`.
 * A new check: record it with `$(call record,NAME,COMMAND,MARKER)` and add NAME to `tests/expected-checks.txt`;

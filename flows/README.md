@@ -69,4 +69,4 @@ its rebuild by `tests/same.sh`.
 | `char/` | Liberty for 3 corners × 2 profiles (batched ngspice), committed = rebuilt, OpenSTA reads each cleanly, one off-grid point per arc within 10 %, specify table = Liberty, a datasheet per cell; `limits.py`: every output's max_capacitance within its own tables at max_transition (no load past the grid), every tie's measured one present, max_transition on every pin, no kit footprint and no decap/diode sharing one; an independent simulation of every arc at (1.5 ns, max_capacitance) and every tie's return (Liberty within 10 %); copies 1 % past / inside each limit; the off-grid 10 % at 10.5 / 9.5 % either way (`offgrid_edge.py` on a copy of the run's table) |
 | `bench/` | the independent Liberty bench (issue 14, `bench.py`, shares no measurement code with `char/`: own Liberty reader `libread.py`, own stimulus, `meas`/`op` measurements and side inputs): one ngspice launch per committed Liberty (both profiles at tt and ss, a sample at ff) on the cells as shipped; every arc in every sensitizing side-input state at the mid grid point, an off-grid point and the largest corner (delay and energy against the slowest state), input and DIODE capacitance, function and timing_sense from a DC table, leakage per `when` (lumped netlist, gmin's junction power removed), max_capacitance against max_transition; tolerances in `tolerances.tsv`; every entry type x 2 / x 0.5, swapped edges and sense, swapped `when`s, an ss table in the tt file and a changed function caught, a value 1 % past / inside every tolerance (`damage.py`); `make bench-compare` writes the comparisons reports/char.md shows |
 | `block/` | `tests/cases/block_top.v` through Yosys and OpenROAD per profile: route DRC 0, no antenna violation left after repair with our diode (`antenna`), `analyze_power_grid` + `insert_decap` with our published list after routing: > 0 cells, count x published C within the target and equal to OpenROAD's own total (`decap`; the list with one value x10 is caught), merged GDS Magic `drc(full)` and KLayout 0, netgen LVS match, OpenSTA tt/ss, every wicktap cell placed (`reports/block.md`) |
-| `xor/` | no cell's diff/poly/met1 equals a kit cell's |
+| `xor/` | the near-copy guard (`kit_xor.py`): every cell of both profiles against every kit cell (`sky130_fd_sc_hd__*`, `sky130_ef_sc_hd__*`) of its size, as drawn and mirrored (MY), also moved so their shapes' boxes meet, by XOR area / union area over diff+tap, poly and li1 (the template's li1 rails cut out); a closest ratio below the limit (`kit_xor.py` LIMIT, with its reason) fails naming the kit cell; `reports/kit-xor.md` (closest kit cell per cell) rebuilt and compared; kit cells renamed, moved 5 nm, mirrored, with one li1 shape moved and with one extra shape (`kit_copy.py`) must fail; the limit 1 % past / inside on a copy of the run's table; a missing GDS and an unreadable kit file are errors (exit 2) |
