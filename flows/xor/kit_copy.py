@@ -7,7 +7,7 @@ DAMAGE (default renamed):
   renamed  the kit cell as it is
   shift5   every shape but the areaid.standardc box moved 5 nm (one grid step) to the right
   mirror   the whole cell mirrored about its vertical axis, kept in its box (MY)
-  li1move  one li1 shape (the first, in the kit's order, that is not a rail) moved 5 nm up
+  li1move  one li1 shape (the first, in the kit's order, clear of the rails) moved 5 nm up
   extra    one extra li1 shape, 0.17 x 0.34 um, where the cell has no li1 within 0.17 um
 Exit 0 and KIT-COPY-DONE when written; 2 (ERROR ...) when the kit GDS, the cell or a place for
 the damage is missing.
@@ -63,17 +63,18 @@ def main():
         li = out.find_layer(*LI1)
         if li is None:
             fail(f"{kitcell} has no li1")
-        in_rail = lambda b: any(b.bottom >= lo and b.top <= hi for lo, hi in RAIL_BANDS)
+        # a signal shape: one that does not reach into a rail band
+        clear = lambda b: b.bottom >= RAIL_BANDS[0][1] and b.top <= RAIL_BANDS[1][0]
         if damage == "li1move":
-            shape = next((s for s in dst.shapes(li).each() if not in_rail(s.bbox())), None)
+            shape = next((s for s in dst.shapes(li).each() if clear(s.bbox())), None)
             if shape is None:
-                fail(f"{kitcell} has no li1 shape but its rails")
+                fail(f"{kitcell} has no li1 shape clear of its rails")
             print(f"moved li1 shape {shape.bbox()} by 5 nm up")
             shape.transform(db.Trans(0, 5))
         else:
             taken = db.Region(dst.shapes(li)).merged().sized(170)
-            for y in range(400, 2320 - 340, 5):
-                for x in range(box.left + 100, box.right - 100 - 170, 5):
+            for y in range(400, 2320 - 340, 85):
+                for x in range(box.left + 100, box.right - 100 - 170, 85):
                     r = db.Box(x, y, x + 170, y + 340)
                     if (taken & db.Region(r)).is_empty():
                         dst.shapes(li).insert(r)
