@@ -11,8 +11,11 @@ as a whole, by 5 nm or by 500, reads as unmoved), measure how much of the drawn 
     for L in diff+tap (65/20 + 65/44), poly (66/20), li1 (67/20)
 
 i.e. the Jaccard distance of the three layers taken as one set of shapes (0: equal, 1: nothing in
-common). Summed areas rather than a mean of per-layer ratios, so that a layer with little drawn
-(a diode's poly, none) weighs by its area and a layer drawn in neither cell adds nothing; a cell
+common). The layers together, not one by one: the template and the rules leave one layer little
+freedom (a tap's diffusion reads 0.014 against the kit's tap), so one layer close to a kit cell's is
+no copy, while a copy, however edited, is close on all three. Summed areas rather than a mean of
+per-layer ratios, so that a layer with little drawn weighs by its area and a layer drawn in neither
+cell adds nothing; a cell
 pair with nothing drawn on all three layers has ratio 0 (nothing tells them apart). The per-layer
 ratios are reported beside it. Left out, as the template's shared shapes: the li1 rails (the bands
 y = -0.085..0.085 and 2.635..2.805 um, cut from both cells); the other template shapes (met1 rails,
@@ -265,7 +268,10 @@ def report(out, tables):
         "MX is not compared, as the template holds the nwell and the pfets in the upper half. Ratio = sum of the XOR",
         "areas / sum of the union areas over diff+tap (65/20, 65/44), poly (66/20) and li1 (67/20), the template's li1",
         "rails cut out (the other template shapes are on layers not compared); the per-layer ratios beside it",
-        "(`-`: neither cell draws the layer). 0 is a copy, 1 nothing in common.",
+        "(`-`: neither cell draws the layer). 0 is a copy, 1 nothing in common. The layers are judged together, not",
+        "one by one: the template and the rules leave one layer little freedom (a tap's diffusion reads 0.014 against",
+        "the kit's tap, minimum inv_2 and nand2_2 0.027 against the kit's inv_2 and inv_4), so one layer close to a kit cell's is",
+        "no copy, while a copy, however edited, is close on all three; summed areas weigh each layer by what is drawn.",
         "",
         f"**Limit: a cell whose closest ratio is below {LIMIT} is a near copy** (the check fails). Why {LIMIT}: "
         f"{LIMIT_REASON}.",

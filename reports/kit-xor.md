@@ -10,7 +10,10 @@ at the upper right corner (a copy moved as a whole reads as unmoved); the closes
 MX is not compared, as the template holds the nwell and the pfets in the upper half. Ratio = sum of the XOR
 areas / sum of the union areas over diff+tap (65/20, 65/44), poly (66/20) and li1 (67/20), the template's li1
 rails cut out (the other template shapes are on layers not compared); the per-layer ratios beside it
-(`-`: neither cell draws the layer). 0 is a copy, 1 nothing in common.
+(`-`: neither cell draws the layer). 0 is a copy, 1 nothing in common. The layers are judged together, not
+one by one: the template and the rules leave one layer little freedom (a tap's diffusion reads 0.014 against
+the kit's tap, minimum inv_2 and nand2_2 0.027 against the kit's inv_2 and inv_4), so one layer close to a kit cell's is
+no copy, while a copy, however edited, is close on all three; summed areas weigh each layer by what is drawn.
 
 **Limit: a cell whose closest ratio is below 0.13 is a near copy** (the check fails). Why 0.13: half the smallest ratio our own cells measure (0.268, relaxed tielo_1 against inv_1), rounded down: a cell of ours must differ from every kit cell of its size in at least 13 % of its drawn diff+tap, poly and li1 area, and our closest cell keeps a factor 2 above the limit; the edited kit cells the guard is tested with (renamed, shifted 5 nm, mirrored, one li1 shape moved 5 nm, one extra li1 shape) all measure 0.015 or less.
 
