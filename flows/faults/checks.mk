@@ -1,23 +1,32 @@
-# The fault harness (flows/faults/faults.py, run by the sign-off) never takes a check that did
-# not run for a catch: with a `magic` that dies silently, every Magic-based row of a cell is
-# result=ERROR and the harness exits 1; a class result file missing gives that class's rows
-# ERROR, never n/a or an old result (flows/faults/selftest.py).
+# The fault harness (flows/faults/faults.py, run by the sign-off) takes nothing but a FAIL for
+# the planted reason for a catch (flows/faults/selftest.py):
+#   faults-crash-is-error          with a `magic` that dies silently, every Magic-based row of a
+#                                  cell is result=ERROR and the harness exits 1; a class result
+#                                  file missing gives that class's rows ERROR, never n/a or an old result;
+#   faults-missing-input-is-error  a damaged copy whose LEF is gone: `wicktap check` stops with an
+#                                  error (exit 2), the row is ERROR and the record fails;
+#   faults-wrong-reason-not-caught the LEF SIZE edit held to the moved-pin reason: `wicktap check`
+#                                  fails it for its SIZE, the row is WRONG-REASON and the record fails.
+FAULTS_SELFTEST = $(PYTHON_EXE) flows/faults/selftest.py
 FAULTS_SELFTEST_OUT := $(BUILD)/faults-selftest
 TEST_TARGETS += faults-selftest
 
 .PHONY: faults-selftest
 faults-selftest: library
-	@$(call record,faults-crash-is-error,$(PYTHON_EXE) flows/faults/selftest.py $(BUILD)/minimum wicktap__tap_1 $(FAULTS_SELFTEST_OUT),^FAULTS-SELFTEST-COMPLETE$$)
+	@$(call record,faults-crash-is-error,$(FAULTS_SELFTEST) crash $(BUILD)/minimum wicktap__tap_1 $(FAULTS_SELFTEST_OUT)/crash,^FAULTS-SELFTEST-COMPLETE crash$$)
+	@$(call record,faults-missing-input-is-error,$(FAULTS_SELFTEST) missing-input $(BUILD)/minimum wicktap__tap_1 $(FAULTS_SELFTEST_OUT)/missing-input,^FAULTS-SELFTEST-COMPLETE missing-input$$)
+	@$(call record,faults-wrong-reason-not-caught,$(FAULTS_SELFTEST) wrong-reason $(BUILD)/minimum wicktap__tap_1 $(FAULTS_SELFTEST_OUT)/wrong-reason,^FAULTS-SELFTEST-COMPLETE wrong-reason$$)
 
 # The committed catch table reports/faults.md equals the one the sign-off just wrote
 # ($(REPORTS)/faults-short.md, from the fault records): it runs after the sign-off. A copy
-# with one catch count edited is caught.
+# with one row's verdict edited (its first CAUGHT row made MISSED) is caught by the same
+# comparison (tests/same.sh, exit 1 naming the files).
 POST_SIGNOFF_TARGETS += faults-table
-FAULTS_TABLE_DAMAGE := 0,/| 12 | 0 |/s//| 11 | 1 |/
+FAULTS_TABLE_DAMAGE := 0,/| CAUGHT |/s//| MISSED |/
 .PHONY: faults-table
 faults-table:
 	@$(call record,faults-table-equal,tests/same.sh reports/faults.md $(REPORTS)/faults-short.md,^SAME-COMPLETE)
-	@$(call record,fault-faults-table-edited-caught,sed '$(FAULTS_TABLE_DAMAGE)' reports/faults.md > $(REPORTS)/faults-damaged.md && ! cmp -s reports/faults.md $(REPORTS)/faults-damaged.md && tests/expect-fail.sh ' differ' -- cmp $(REPORTS)/faults-short.md $(REPORTS)/faults-damaged.md,^CAUGHT)
+	@$(call record,fault-faults-table-edited-caught,sed '$(FAULTS_TABLE_DAMAGE)' reports/faults.md > $(REPORTS)/faults-damaged.md && ! cmp -s reports/faults.md $(REPORTS)/faults-damaged.md && tests/expect-fail.sh 'faults-damaged.md .* differ' -- tests/same.sh $(REPORTS)/faults-damaged.md $(REPORTS)/faults-short.md,^CAUGHT)
 
 # LVS at the edge of netgen's fet W tolerance (issue 17; flows/faults/edge_w.py): minimum
 # inv_1's pfet drawn wider / narrower than the hand CDL by the smallest 5 nm step past the kit

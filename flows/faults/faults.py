@@ -26,24 +26,31 @@ no longer hold: a failure).  Classes (issue-3 numbers):
   2  node_contacts       minimum profile: the only cut of a node (signal pin over diff,
                          else poly; n-tap; p-tap; gate)       -> LVS (GDS)
   3  node_contacts       relaxed profile: all cuts of a doubled node -> LVS (GDS)
-  4  one_of_pair         relaxed: one cut of a two-cut connection -> `wicktap redundancy`:
-                         the number of single-cut connections must increase
+  4  one_of_pair         relaxed: one cut of a two-cut connection -> `wicktap redundancy --against`
+                         the undamaged library's report: more single-cut connections FAIL
   7  lef_pin_moved       one li1 pin RECT moved (met1 if no li1 pin) -> `wicktap check`
-  9  lef_edited          a LEF edited by hand                      -> cmp with the regenerated LEF
+  9  lef_edited          a LEF edited by hand (SIZE one site wider) -> `wicktap check`, the
+                         LEF read against the GDS (its SIZE against the areaid box)
   -  met1_over_pin       met1 over the li1 of the first signal pin    -> `wicktap check` (pin access)
   -  out_label           signal pin label + pin shape removed      -> LVS
   -  mag_contact         one contact rect line removed from <cell>.mag (the signal pin's
                          ndiffc/pdiffc when there is one)         -> .mag view check
   -  mag_locali          one locali rect line removed from <cell>.mag -> .mag view check
   5, 6, 8 need logic cells / Liberty: pending (listed in the table).
-For every fault: the clean copy must PASS the check (else NO-BASELINE), the damaged copy must
-FAIL it for the reason its class names (CAUGHT: the DRC rule of the damaged layer, the LVS
-mismatch of that cell, the XOR of the damaged .mag layer, the CHECK-FAIL line of that cell, a
-higher single-cut count) -- a pass is MISSED, a fail for another reason WRONG-REASON, and a
-check with no verdict for the cell (crash, end marker, report or result missing) ERROR, a
-failure of the harness, never a catch.  Prints
-  FAULT <issue> <class> <cell> <profile> caught-by=<check> result=<R>   # what was damaged
-and writes one record per cell (faults/harness/<cell>); exit 1 unless every applied fault is CAUGHT.
+Three outcomes per (damage, cell, check): every check gives each cell a verdict -- pass, fail
+(it ran to its end and its verdict says no, with its reasons) or error (no verdict: a crash, a
+missing end marker, report, result or input file, an exit status of 2 or more).  For every
+fault the clean copy must PASS the check (else NO-BASELINE) and the damaged copy must FAIL it
+for the reason its class names (CAUGHT: the kit rule of the narrowed space -- li.3, poly.2,
+difftap.3 -- in each DRC tool, the LVS mismatch of that cell, the XOR of the damaged .mag
+layer, the CHECK-FAIL line of that cell, more single-cut connections than the undamaged
+library).  A pass is MISSED, a fail for another reason WRONG-REASON, an error on either copy
+ERROR: all three are failures of the record, never a catch.  Prints
+  FAULT <issue> <class> <cell> <profile> caught-by=<check> result=<R> verdict=<V>   # what was damaged
+(V: the check's verdict in short, e.g. "Magic drc(full): 2 x li.3", "netgen: Netlists do not
+match.") and writes one record per cell (faults/harness/<cell>); exit 1 unless every applied
+fault is CAUGHT.  flows/faults/selftest.py shows an error (a dead Magic, a missing result, a
+missing input) and a fail for another reason each turn the record red.
 """
 from __future__ import annotations
 
@@ -323,10 +330,24 @@ class Verdict:
 
 
 def from_check(chk: Check) -> Verdict:
-    """A sign-off Check (not yet finished) as a Verdict: no verdict -> error."""
+    """A sign-off Check (not yet finished) as a Verdict: no verdict -> error; a check that
+    finished and found something (errors > 0) -> fail; finished with nothing found -> pass;
+    a check that never said it finished (ok unset) and found nothing is no verdict either."""
     if chk.no_verdict:
-        return Verdict("error", list(chk.detail))
-    return Verdict("pass" if chk.ok and chk.errors == 0 else "fail", list(chk.detail))
+        return Verdict("error", list(chk.detail) or ["no verdict"])
+    if chk.errors > 0:
+        return Verdict("fail", list(chk.detail))
+    if chk.ok:
+        return Verdict("pass", list(chk.detail))
+    return Verdict("error", list(chk.detail) + ["the check reached no verdict (neither ok nor a finding)"])
+
+
+# where a path is quoted in a reason, its file name alone (the table carries no paths)
+_PATH = re.compile(r"(?:/[^\s/,;:()'\"\[\]]+)+/([^\s/,;:()'\"\[\]]+)")
+
+
+def no_paths(s: str) -> str:
+    return _PATH.sub(r"\1", s)
 
 
 def run_tool(cmd: list[str], log: Path) -> tuple[int, str]:
@@ -344,9 +365,19 @@ class BatchCheck:
     def applies(self, cell: str) -> bool:
         return True
 
-    def rejudge(self, damaged: Verdict, clean: Verdict) -> Verdict:
-        """The damaged copy's verdict, given the clean copy's (a relative check compares)."""
-        return damaged
+    def describe(self, reasons: list[str]) -> str:
+        """A fail's reasons in short, for the catch table: the check's own words, no paths."""
+        return f"{self.name}: " + "; ".join(no_paths(r) for r in reasons[:3])
+
+    def verdict_text(self, v: Verdict, pattern: str | None = None) -> str:
+        """The verdict in one short deterministic line: PASS, the fail's reasons (those matching
+        `pattern` first -- the ones that caught the damage), or the error's first reason."""
+        if v.outcome == "pass":
+            return f"{self.name}: PASS"
+        if v.outcome == "error":
+            return f"{self.name}: ERROR (" + no_paths("; ".join(v.reasons[:2]))[:240] + ")"
+        hit = [r for r in v.reasons if pattern and re.search(pattern, r)]
+        return self.describe(hit + [r for r in v.reasons if r not in hit])
 
 
 class DrcCheck(BatchCheck):
@@ -361,6 +392,20 @@ class DrcCheck(BatchCheck):
         sys.path.insert(0, str(FLOWS / "drc"))
         from build_layouts import layout_names
         return self.layout.format(cell=cell) in layout_names([cell])
+
+    def describe(self, reasons):
+        """"Magic drc(full): 2 x li.3" / "KLayout deck: 1 x li.3": count x rule of each reason
+        (Magic: `<why> (<rule>)  x<n> boxes`, the deck: `<rule> : <why>  x<n>`), in the order
+        given (the matched rules first)."""
+        out = []
+        for r in reasons:
+            if self.tool == "magic":
+                m = re.match(r"^.*\(([^()]+)\)\s+x(\d+) boxes", r)
+            else:
+                m = re.match(r"^(\S+) :.*?\s+x(\d+)\s+@um", r)
+            out.append(f"{m.group(2)} x {m.group(1)}" if m else no_paths(r)[:80])
+        what = "Magic drc(full)" if self.tool == "magic" else "KLayout deck"
+        return f"{what}: " + ", ".join(out)
 
 
 def run_drc(checks: list[DrcCheck], prof: Path, cells: list[str], wd: Path, ctx) -> dict[str, dict[str, Verdict]]:
@@ -400,12 +445,28 @@ class LvsCheck(BatchCheck):
     def run(self, prof, cells, wd, ctx):
         sys.path[:0] = [str(FLOWS / "lvs")]
         import lvs
-        checks = lvs.run_batch([(prof / f"{c}.gds", c) for c in cells], REPO / "tests/cases", wd / "lvs", ctx["profile"])
+        # the hand-written references (a missing one is a missing input: no verdict)
+        checks = lvs.run_batch([(prof / f"{c}.gds", c) for c in cells], ctx.get("cdl", REPO / "tests/cases"),
+                               wd / "lvs", ctx["profile"])
         return {c: from_check(checks[c]) for c in cells}
+
+    def describe(self, reasons):
+        """"netgen: <its final line> (<first mismatch lines>)", or the port check's findings
+        (a device-less cell)."""
+        final = [r for r in reasons if r.startswith("Final result")]
+        if final:
+            rest = [r for r in reasons if not r.startswith(("Final result", "report:"))]
+            more = f" ({'; '.join(no_paths(r) for r in rest[:2])})" if rest else ""
+            return "netgen: " + final[0][len("Final result:"):].strip() + more
+        return "netgen port check: " + "; ".join(no_paths(r) for r in reasons[:2])
 
 
 class MagCheck(BatchCheck):
     name = "mag-view"
+
+    def describe(self, reasons):
+        """"mag view: xor licon: ..." -- the XOR of the .mag against the GDS, its DRC or LVS."""
+        return "mag view: " + "; ".join(no_paths(r) for r in reasons[:2])
 
     def run(self, prof, cells, wd, ctx):
         sys.path[:0] = [str(FLOWS / "lvs")]
@@ -425,56 +486,54 @@ class WicktapCheck(BatchCheck):
         fails = re.findall(r"^CHECK-FAIL \[\S+\] (\S+): (.*)$", log, re.M)
         m = re.search(r"^wicktap check: (\d+) cells, (\d+) errors", log, re.M)
         stray = [f"{c}: {w}" for c, w in fails if c not in cells]
+        # exit 1: ran to its end, findings; exit 0: none; anything else (2: an input missing or
+        # unreadable) is no verdict, and so is an exit status that disagrees with the findings
         if "WICKTAP-CHECK-DONE" not in log.splitlines() or m is None or int(m.group(1)) != len(cells) \
-                or int(m.group(2)) != len(fails) or stray or (rc != 0) != bool(fails):
+                or int(m.group(2)) != len(fails) or stray or rc != (1 if fails else 0):
+            said = [l for l in log.splitlines() if l.startswith("wicktap: error:")][-1:]
             why = [f"no verdict (rc={rc}, end marker/count missing or a failure naming no cell of the run: "
-                   f"{stray[:2]}), see {wd / 'wicktap-check.out'}"]
+                   f"{stray[:2]}){': ' + said[0] if said else ''}, see {wd / 'wicktap-check.out'}"]
             return {c: Verdict("error", why) for c in cells}
         return {c: Verdict("fail" if any(f == c for f, _ in fails) else "pass",
                            [w for f, w in fails if f == c]) for c in cells}
 
-
-class LefEqualCheck(BatchCheck):
-    """The LEF equals the regenerated one (cmp against build/<profile>/<cell>.lef)."""
-    name = "cmp-lef"
-
-    def run(self, prof, cells, wd, ctx):
-        out = {}
-        for c in cells:
-            rc, log = run_tool(["cmp", str(prof / f"{c}.lef"), str(ctx["build"] / f"{c}.lef")], wd / f"cmp-{c}.out")
-            out[c] = Verdict({0: "pass", 1: "fail"}.get(rc, "error"), log.splitlines() or [f"cmp rc={rc}"])
-        return out
+    def describe(self, reasons):
+        return "wicktap check: " + "; ".join(no_paths(r) for r in reasons[:2])
 
 
 class RedundancyCheck(BatchCheck):
-    """`wicktap redundancy` over the folder: each cell's single-cut (non-rail) count from its
-    table row. A damaged copy fails when its count is above the clean copy's."""
+    """`wicktap redundancy --against`: the checker's own verdict per cell. Its baseline is the
+    report the same command writes from the undamaged library (ctx["build"]); a cell of the
+    folder with more single-cut (non-rail) connections than its row there FAILS, naming the
+    connections that are single now. Exit 1 with findings, 0 without; the report, a row or a
+    GDS missing is exit 2, no verdict."""
     name = "redundancy"
 
     def run(self, prof, cells, wd, ctx):
+        wd.mkdir(parents=True, exist_ok=True)
+        base = wd / "redundancy-baseline.md"
+        rc, log = run_tool([str(WICKTAP), "redundancy", "--profile", ctx["profile"], "--out", str(Path(ctx["build"]).parent)],
+                           wd / "redundancy-baseline.out")
+        if rc != 0:
+            return {c: Verdict("error", [f"no baseline report (rc={rc}): {log.strip().splitlines()[-1:]}"]) for c in cells}
+        base.write_text(log)
         log_path = wd / "redundancy.out"
-        rc, log = run_tool([str(WICKTAP), "redundancy", "--profile", ctx["profile"], "--out", str(prof.parent)], log_path)
-        sect = re.search(rf"^## wicktap, {re.escape(ctx['profile'])} profile\n\n(.*?)^(\d+) of \d+ non-rail connections "
-                         r"are single-cut", log, re.M | re.S)
-        counts = {}
-        if rc == 0 and sect:
-            lines = [l for l in sect.group(1).splitlines() if l.startswith("|")]
-            head = [h.strip() for h in lines[0].strip("|").split("|")] if lines else []
-            cols = [i for i, h in enumerate(head) if h.endswith("single/total") and not h.startswith("rail")]
-            for l in lines[2:]:
-                f = [v.strip() for v in l.strip("|").split("|")]
-                counts[f[0]] = sum(int(f[i].split("/")[0]) for i in cols if "/" in f[i])
-            if sum(counts.values()) != int(sect.group(2)):
-                counts = {}          # the rows do not add up to the tool's own total: no verdict
-        return {c: Verdict("pass", [f"single-cut connections: {counts[c]}"], counts[c]) if c in counts
-                else Verdict("error", [f"no single-cut count for {c} (rc={rc}), see {log_path}"]) for c in cells}
+        rc, log = run_tool([str(WICKTAP), "redundancy", "--profile", ctx["profile"], "--out", str(prof.parent),
+                            "--against", str(base)], log_path)
+        lines = re.findall(r"^REDUNDANCY-(PASS|FAIL) \[\S+\] (\S+): (.*)$", log, re.M)
+        m = re.search(r"^wicktap redundancy: (\d+) cells, (\d+) with more", log, re.M)
+        fails = {c for v, c, _ in lines if v == "FAIL"}
+        seen = [c for _, c, _ in lines]
+        if "REDUNDANCY-DONE" not in log.splitlines() or m is None or int(m.group(1)) != len(cells) \
+                or int(m.group(2)) != len(fails) or sorted(seen) != sorted(cells) or rc != (1 if fails else 0):
+            said = [l for l in log.splitlines() if l.startswith("wicktap: error:")][-1:]
+            why = [f"no verdict (rc={rc}, end marker/count missing or cells not judged once each)"
+                   f"{': ' + said[0] if said else ''}, see {log_path}"]
+            return {c: Verdict("error", why) for c in cells}
+        return {c: Verdict(v.lower(), [w]) for v, c, w in lines}
 
-    def rejudge(self, damaged, clean):
-        if damaged.outcome == "error" or clean.value is None:
-            return damaged
-        if damaged.value > clean.value:
-            return Verdict("fail", [f"single-cut connections: {clean.value} -> {damaged.value}"], damaged.value)
-        return Verdict("pass", [f"single-cut connections: {clean.value} -> {damaged.value}"], damaged.value)
+    def describe(self, reasons):
+        return "redundancy: " + "; ".join(no_paths(r) for r in reasons[:2])
 
 
 def run_checks(checks: list[BatchCheck], prof: Path, cells: list[str], wd: Path, ctx) -> dict[str, dict[str, Verdict]]:
@@ -513,27 +572,44 @@ class Damage:
 
 MAGIC_ROW, KL_ROW = DrcCheck("magic", "row__{cell}"), DrcCheck("klayout", "row__{cell}")
 MAGIC_LONE = DrcCheck("magic", "lone__{cell}")
-LVS, MAG, WICKTAP_CHECK, LEF_EQUAL, REDUNDANCY = LvsCheck(), MagCheck(), WicktapCheck(), LefEqualCheck(), RedundancyCheck()
+LVS, MAG, WICKTAP_CHECK, REDUNDANCY = LvsCheck(), MagCheck(), WicktapCheck(), RedundancyCheck()
 TAPS = r"__tap_\d+$"
 TIES = r"__tie(hi|lo)_\d+$"
 LOGIC = r"^(?!.*__(tap|tie(hi|lo)|fill|decap|diode)_)"   # every other family: logic cells with signal pins
 
 
-def drc_rule(magic: str, klayout: str) -> dict:
-    """A rule of the damaged layer, as each DRC tool names it: Magic's why ends in `(<rule>)`,
-    the KLayout deck's category description starts with `<rule> :`."""
-    return {MAGIC_ROW.name: rf"\({magic}\.[^)]*\)", KL_ROW.name: rf"^{klayout}\.\S+ :"}
+RULES_TSV = REPO / "crates/tech/src/rules.tsv"
+
+
+def kit_rule(name: str) -> str:
+    """The kit rule id of rule `name` in the generator's rule table (columns by its header)."""
+    rows = [l.split("\t") for l in RULES_TSV.read_text().splitlines() if l.strip()]
+    head = [h.lstrip("# ") for h in next(r for r in rows if r[0].lstrip("# ") == "name")]
+    for r in rows:
+        if r[0] == name:
+            return r[head.index("kit_id")]
+    raise SystemExit(f"no rule {name} in {RULES_TSV}")
+
+
+def drc_rule(rule: str) -> dict:
+    """The kit rule that a narrowed space breaks (rules.tsv `rule` -> its kit id), as each DRC
+    tool names it: Magic's why ends in `(<id>)`, the KLayout deck's category description starts
+    with `<id> :`. The tools spell diffusion differently: Magic diff/tap.N, the deck difftap.N."""
+    kid = kit_rule(rule)
+    magic = kid.replace("difftap.", "diff/tap.")
+    return {MAGIC_ROW.name: rf"\({re.escape(magic)}\)\s+x\d+ boxes", KL_ROW.name: rf"^{re.escape(kid)} :"}
 
 
 # an LVS mismatch of the cell: netgen's final line says no match, or (a device-less cell) the
 # port check names a port or node
 LVS_MISMATCH = r"^Final result: (?!(Circuits|Netlists) match uniquely\.\s*$)|^port |^orphan node|^substrate node|^port set"
 DAMAGES = [
-    # li: the spacing rule, or the width rule where the grown shape leaves a sliver narrower than li.1
-    Damage("space_li", "1", "gds", narrow_space("li", 100, 3000), [MAGIC_ROW, KL_ROW], drc_rule("li", "li"), required=r"."),
-    Damage("space_poly", "1", "gds", narrow_space("poly", 150, 1000), [MAGIC_ROW, KL_ROW], drc_rule("poly", "poly"),
+    # a space narrowed below its kit rule must be caught by that rule (li.3, poly.2, difftap.3), in
+    # both tools; another rule alone (a sliver under li.1 that the grown shape leaves) is WRONG-REASON
+    Damage("space_li", "1", "gds", narrow_space("li", 100, 3000), [MAGIC_ROW, KL_ROW], drc_rule("li.space"), required=r"."),
+    Damage("space_poly", "1", "gds", narrow_space("poly", 150, 1000), [MAGIC_ROW, KL_ROW], drc_rule("poly.space"),
            required=r"__tie(hi|lo)_([2-9]|\d\d+)$|__fill_([2-9]|\d\d+)$|__decap_"),
-    Damage("space_diff", "1", "gds", narrow_space("diff", 200, 1500), [MAGIC_ROW, KL_ROW], drc_rule("diff/tap", "difftap"),
+    Damage("space_diff", "1", "gds", narrow_space("diff", 200, 1500), [MAGIC_ROW, KL_ROW], drc_rule("diff.space"),
            required=TIES + r"|__decap_|" + LOGIC),
     Damage("signal_contacts", "2/3", "gds", signal_contacts, [LVS], {LVS.name: LVS_MISMATCH}, required=TIES + "|" + LOGIC),
     Damage("gate_contacts", "2/3", "gds", gate_contacts, [LVS], {LVS.name: LVS_MISMATCH},
@@ -543,7 +619,8 @@ DAMAGES = [
     Damage("ptap_contacts", "2/3", "gds", tap_contacts(False), [LVS], {LVS.name: r"^substrate node .* is not a port net"},
            required=TAPS),
     Damage("out_label", "-", "gds", drop_label, [LVS], {LVS.name: LVS_MISMATCH}, required=TIES + "|" + LOGIC),
-    Damage("one_of_pair", "4", "gds", one_of_pair, [REDUNDANCY], {REDUNDANCY.name: r"^single-cut connections: \d+ -> \d+$"},
+    Damage("one_of_pair", "4", "gds", one_of_pair, [REDUNDANCY],
+           {REDUNDANCY.name: r"^\d+ single-cut connections \(baseline \d+\); single now: \S"},
            profiles=("relaxed",), required=TIES + r"|__tap_2$"),
     Damage("lef_pin_moved", "7", "lef", lef_move_pin, [WICKTAP_CHECK],
            {WICKTAP_CHECK.name: r"^LEF pin \S+ \S+ .* has no matching GDS pin shape"}, required=r"."),
@@ -551,7 +628,9 @@ DAMAGES = [
     # has no li1-only pin to cover; where a gate has one, it is damaged and must be caught
     Damage("met1_over_pin", "-", "gds", met1_over_pin, [WICKTAP_CHECK], {WICKTAP_CHECK.name: r"^pin \S+ has no L1M1 access spot"},
            required=TIES),
-    Damage("lef_edited", "9", "lef", lef_edit, [LEF_EQUAL], {LEF_EQUAL.name: r" differ: "}, required=r"."),
+    # read by `wicktap check` as the GDS it describes (not cmp'ed against its source)
+    Damage("lef_edited", "9", "lef", lef_edit, [WICKTAP_CHECK],
+           {WICKTAP_CHECK.name: r"^LEF SIZE Some\(\(\"[0-9.]+\", \"[0-9.]+\"\)\) differs from the GDS areaid box"}, required=r"."),
     Damage("mag_contact", "-", "mag", mag_remove_contact, [MAG], {MAG.name: r"^xor licon:"},
            required=TIES + "|" + TAPS + r"|__decap_|" + LOGIC),
     Damage("mag_locali", "-", "mag", mag_remove_locali, [MAG], {MAG.name: r"^xor li1:"}, required=r"."),
@@ -664,8 +743,8 @@ def _verdict(j) -> Verdict | None:
 def records(prof: Path, wd: Path, reports: Path, profile: str, cells: list[str]) -> int:
     """One record per target cell (faults/harness/<cell>) from the class runs' results: for
     every class and check, the clean copy must PASS and the damaged copy FAIL for the reason
-    the class names. A missing result, a check without verdict or a fail for another reason is
-    never a catch."""
+    the class names. A missing result, a check without verdict (error) on either copy or a
+    fail for another reason is never a catch: each makes the record fail."""
     loaded = {}
     for name in [CLEAN] + [d.name for d in classes(profile)]:
         p = result_path(wd, name)
@@ -677,41 +756,42 @@ def records(prof: Path, wd: Path, reports: Path, profile: str, cells: list[str])
     rc = 0
     for cell in cells:
         chk = Check("faults", "harness", cell, profile)
-        rows = []
+        rows = []          # (damage, check name, result, verdict, what was damaged)
         for d in classes(profile):
             res = loaded[d.name]
             entry = (res or {}).get("cells", {}).get(cell)
             if entry is None:
-                rows.append((d, "-", "ERROR", f"no result from the {d.name} run ({result_path(wd, d.name)})"))
+                rows.append((d, "-", "ERROR", f"no result from the {d.name} run ({result_path(wd, d.name).name})", "-"))
                 continue
             chk.seconds += res["seconds"] / max(1, len(res["cells"]))
             msg = entry["msg"]
             if not msg:
                 must = bool(d.required and re.search(d.required, cell))
-                rows.append((d, "-", "NOT-APPLIED" if must else "n/a", "nothing to damage"))
+                rows.append((d, "-", "NOT-APPLIED" if must else "n/a", "-", "nothing to damage"))
                 continue
             for ck in d.checks:
                 base = _verdict(((clean or {}).get("cells", {}).get(cell) or {}).get("checks", {}).get(ck.name))
                 bad = _verdict(entry["checks"].get(ck.name))
+                pat = d.reasons[ck.name]
                 if base is None or bad is None:
-                    res_, why = "ERROR", "no verdict recorded for the " + ("clean" if base is None else "damaged") + " copy"
+                    res_, text = "ERROR", f"{ck.name}: no verdict recorded for the " + ("clean" if base is None else "damaged") + " copy"
+                elif base.outcome == "error":
+                    res_, text = "ERROR", "clean copy: " + ck.verdict_text(base)
+                elif bad.outcome == "error":
+                    res_, text = "ERROR", ck.verdict_text(bad)
+                elif base.outcome != "pass":
+                    res_, text = "NO-BASELINE", "clean copy: " + ck.verdict_text(base)
+                elif bad.outcome == "pass":
+                    res_, text = "MISSED", ck.verdict_text(bad)
+                elif any(re.search(pat, r) for r in bad.reasons):
+                    res_, text = "CAUGHT", ck.verdict_text(bad, pat)
                 else:
-                    bad = ck.rejudge(bad, base)
-                    if base.outcome == "error" or bad.outcome == "error":
-                        res_, why = "ERROR", "; ".join((base.reasons if base.outcome == "error" else bad.reasons)[:2])
-                    elif base.outcome != "pass":
-                        res_, why = "NO-BASELINE", "; ".join(base.reasons[:2])
-                    elif bad.outcome == "pass":
-                        res_, why = "MISSED", ""
-                    elif any(re.search(d.reasons[ck.name], r) for r in bad.reasons):
-                        res_, why = "CAUGHT", ""
-                    else:
-                        res_, why = "WRONG-REASON", "; ".join(bad.reasons[:2])
-                rows.append((d, ck.name, res_, msg + (f" [{why[:300]}]" if why else "")))
-        for d, by, res_, msg in rows:
-            line = f"FAULT {d.issue} {d.name} {cell} {profile} caught-by={by} result={res_}"
-            print(f"{line}   # {msg}")
-            chk.detail.append(f"{line}   # {msg}")
+                    res_, text = "WRONG-REASON", ck.verdict_text(bad) + f" [wanted: {pat}]"
+                rows.append((d, ck.name, res_, text.replace("|", "/").replace("   # ", " # "), msg))
+        for d, by, res_, text, msg in rows:
+            line = f"FAULT {d.issue} {d.name} {cell} {profile} caught-by={by} result={res_} verdict={text}   # {msg}"
+            print(line)
+            chk.detail.append(line)
             chk.errors += res_ not in ("CAUGHT", "n/a")
         applied = [r for r in rows if r[2] != "n/a"]
         chk.ok = bool(applied)
@@ -734,51 +814,58 @@ def main(prof: str, workdir: str, reports: str, profile: str, cell: str) -> int:
 
 
 # ---------------------------------------------------------------- catch table
-ROW_RE = re.compile(r"^FAULT (\S+) (\S+) (\S+) (\S+) caught-by=(\S+) result=(\S+)\s+# (.*)$")
+ROW_RE = re.compile(r"^FAULT (\S+) (\S+) (\S+) (\S+) caught-by=(\S+) result=(\S+) verdict=(.*?)   # (.*)$")
 
 
 def table(reports: Path, out: Path, short: Path | None, profiles: list[str]) -> int:
+    """The catch table from the sign-off's fault records: `out` one line per (damage, cell,
+    profile, check) with the verdict that caught it and what was damaged; `short` (the
+    committed reports/faults.md) the same rows without what was damaged -- no paths, no times,
+    so that a run of the same cells writes the same file."""
     rows, missing = [], []
     for p in profiles:
         for f in sorted((reports / p / "checks").glob("faults__harness__*.json")):
             r = json.loads(f.read_text())
-            rows += [m.groups() for m in map(ROW_RE.match, r["detail"]) if m]
+            got = [m.groups() for m in map(ROW_RE.match, r["detail"]) if m]
+            if len(got) != len(r["detail"]):
+                missing.append(f.name)
+            rows += got
     order = {d.name: i for i, d in enumerate(DAMAGES)}
-    rows.sort(key=lambda r: (order.get(r[1], 99), r[2], r[3]))
-    head = ["| issue | damage | cell | profile | catching check | result | what was damaged |",
-            "|---|---|---|---|---|---|---|"]
+    prof_order = {p: i for i, p in enumerate(profiles)}
+    rows.sort(key=lambda r: (order.get(r[1], 99), prof_order.get(r[3], 9), r[2], r[4]))
     na = sum(r[5] == "n/a" for r in rows)
     rows = [r for r in rows if r[5] != "n/a"]
-    body = [f"| {i} | {n} | {c} | {p} | {by} | {res} | {msg} |" for i, n, c, p, by, res, msg in rows]
-    pend = [f"| {i} | {n} | - | - | - | ELSEWHERE | {why} |" for i, n, why in ELSEWHERE]
     counts = {}
     for r in rows:
         counts[r[5]] = counts.get(r[5], 0) + 1
     tally = ", ".join(f"{v} {k}" for k, v in sorted(counts.items())) + \
         f" ({na} (damage, cell, profile) combinations not applicable: nothing of that kind in the cell)"
+    if missing:
+        tally += f"; records with lines that are no catch-table row: {', '.join(missing)}"
+    pend = [f"| {i} | {n} | - | - | - | ELSEWHERE | {why} |" for i, n, why in ELSEWHERE]
     out.parent.mkdir(parents=True, exist_ok=True)
+    head = ["| issue | damage | profile | cell | catching check | result | verdict | what was damaged |",
+            "|---|---|---|---|---|---|---|---|"]
+    body = [f"| {i} | {n} | {p} | {c} | {by} | {res} | {v} | {msg} |" for i, n, c, p, by, res, v, msg in rows]
     out.write_text("# fault catch table\n\nGenerated by `flows/faults/faults.py --table` from the sign-off's "
-                   "fault records.\n\n" + "\n".join(head + body + pend) + f"\n\n{tally}\n")
+                   "fault records.\n\n" + "\n".join(head + body + [p.replace("| - | ELSEWHERE |", "| - | ELSEWHERE | - |") for p in pend])
+                   + f"\n\n{tally}\n")
     if short:
-        # committed copy: per (issue, damage, profile) how many cells, caught, not caught -- no paths/times
-        agg = {}
-        for i, n, c, p, by, res, msg in rows:
-            a = agg.setdefault((i, n, p, by), [set(), 0, 0, []])
-            a[0].add(c)
-            if res == "CAUGHT":
-                a[1] += 1
-            elif res != "n/a":
-                a[2] += 1; a[3].append(f"{c}:{res}")
         lines = ["# fault catch table (short)", "",
                  "GENERATED -- do not edit. Copy of `build/reports/faults-short.md`, written by "
                  "`flows/faults/faults.py --table` at the end of `make signoff`; the full table "
-                 "(one line per damaged cell and check) is `build/reports/faults.md`.", "",
-                 "| issue | damage | profile | catching check | cells | caught | not caught |",
+                 "(with what was damaged in each copy) is `build/reports/faults.md`.", "",
+                 "One row per damaged copy and check. CAUGHT: the check ran to its end and failed for "
+                 "the reason its damage class names; the verdict column is that check's own verdict "
+                 "(the reasons that caught it first). MISSED (it passed), WRONG-REASON (it failed for "
+                 "another reason), ERROR (no verdict on the clean or the damaged copy: a crash, no end "
+                 "marker, a missing input or result), NO-BASELINE (the clean copy failed) and "
+                 "NOT-APPLIED (nothing to damage where there must be) each fail the cell's record.", "",
+                 "| issue | damage | profile | cell | catching check | result | verdict |",
                  "|---|---|---|---|---|---|---|"]
-        for (i, n, p, by), (cs, ok, bad, which) in sorted(agg.items(), key=lambda kv: (order.get(kv[0][1], 99), kv[0][2], kv[0][3])):
-            lines.append(f"| {i} | {n} | {p} | {by} | {', '.join(sorted(x.replace('wicktap__', '') for x in cs))} "
-                         f"| {ok} | {bad}{' (' + ', '.join(which) + ')' if which else ''} |")
-        lines += [f"| {i} | {n} | - | - | - | ELSEWHERE | {why} |" for i, n, why in ELSEWHERE]
+        lines += [f"| {i} | {n} | {p} | {c.replace('wicktap__', '')} | {by} | {res} | {v} |"
+                  for i, n, c, p, by, res, v, msg in rows]
+        lines += pend
         lines += ["", tally]
         short.write_text("\n".join(lines) + "\n")
     print(f"FAULT-TABLE {out}: {tally}")

@@ -124,14 +124,17 @@ def prepare(chk: Check, cell: str, cdl: Path) -> tuple[Path, list[str]] | None:
     tests/cases/<cell>.<profile>.cdl, when present, is the reference for that profile.
     """
     cdl = hand_cdl(cdl, cell, chk.profile)
+    # a reference missing or unreadable is a missing input: no verdict (an error, which the
+    # sign-off reports as a failure and the fault harness never takes for a catch)
     if not cdl.exists():
-        chk.errors = max(1, chk.errors)
+        chk.errors, chk.no_verdict = max(1, chk.errors), True
         chk.detail.append(f"no hand-written reference: {cdl} missing (write it; LVS never uses the generator's CDL)")
         return None
     try:
         return cdl, cdl_ports(cdl, cell)
     except SystemExit as e:
-        chk.errors = max(1, chk.errors); chk.detail.append(str(e)); return None
+        chk.errors, chk.no_verdict = max(1, chk.errors), True
+        chk.detail.append(str(e)); return None
 
 
 def verdict(chk: Check, out: Path, ext: Path, cell: str, cdl: Path, ports: list[str], rep: Path,

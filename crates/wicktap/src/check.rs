@@ -170,7 +170,10 @@ pub fn pin_access(lef_text: &str, gds: &Cell<Lp>, rules: &tech::Rules) -> Vec<St
         .collect()
 }
 
-pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<(), String> {
+/// Every cell of every profile: a CHECK-FAIL line per finding, then the count and the end
+/// marker. Findings are a `Fail` (exit 1); a cell whose GDS or LEF cannot be read stops the
+/// run with an error before the end marker (exit 2).
+pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<crate::Verdict, String> {
     let mut errs = vec![];
     let mut n = 0;
     for p in &o.profiles {
@@ -191,7 +194,7 @@ pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<(), String> {
     }
     println!("wicktap check: {n} cells, {} errors (template edges, LEF pins vs GDS, pin access)", errs.len());
     println!("WICKTAP-CHECK-DONE");
-    if errs.is_empty() { Ok(()) } else { Err(format!("{} check errors", errs.len())) }
+    Ok(if errs.is_empty() { crate::Verdict::Pass } else { crate::Verdict::Fail })
 }
 
 #[cfg(test)]

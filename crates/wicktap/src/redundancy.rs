@@ -132,6 +132,54 @@ pub fn tally(conns: &[Connection]) -> BTreeMap<Kind, (usize, usize, usize)> {
     t
 }
 
+/// The single-cut (non-rail) connections of a cell, as the report's last column names them.
+pub fn single_list(conns: &[Connection]) -> Vec<String> {
+    conns
+        .iter()
+        .filter(|c| c.cuts == 1 && c.kind != Kind::RailMcon)
+        .map(|c| format!("{} {} at ({:.3}, {:.3})", c.kind.title(), c.net, c.at.0 as f64 / 1000.0, c.at.1 as f64 / 1000.0))
+        .collect()
+}
+
+/// The report section `title` read back: cell -> its single-cut (non-rail) connections, as
+/// listed in the row's last column. The rows must add up to the section's own total line,
+/// or the report is not one this command wrote (an error, never a verdict).
+pub fn read_section(report: &str, title: &str) -> Result<BTreeMap<String, Vec<String>>, String> {
+    let head = format!("## {title}\n");
+    let start = report.find(&head).ok_or_else(|| format!("no section '{title}'"))? + head.len();
+    let body = &report[start..];
+    let body = &body[..body.find("\n## ").map_or(body.len(), |i| i + 1)];
+    let mut out = BTreeMap::new();
+    let mut total = None;
+    for line in body.lines() {
+        if let Some(n) = line.strip_suffix(" non-rail connections are single-cut.") {
+            total = n.split(" of ").next().and_then(|v| v.parse::<usize>().ok());
+        }
+        let f: Vec<&str> = line.trim().trim_matches('|').split('|').map(str::trim).collect();
+        if !line.starts_with('|') || f.len() != Kind::ALL.len() + 3 || f[0] == "cell" || f[0].starts_with("---") {
+            continue;
+        }
+        let last = f[f.len() - 1];
+        let list = if last == "none" { vec![] } else { last.split("; ").map(String::from).collect() };
+        // the non-rail kinds' single counts must say the same as the list
+        let counted: usize = Kind::ALL
+            .iter()
+            .zip(&f[1..])
+            .filter(|(k, _)| **k != Kind::RailMcon)
+            .filter_map(|(_, v)| v.split('/').next()?.parse::<usize>().ok())
+            .sum();
+        if counted != list.len() {
+            return Err(format!("row {}: {counted} single-cut connections counted, {} listed", f[0], list.len()));
+        }
+        out.insert(f[0].to_string(), list);
+    }
+    let listed: usize = out.values().map(Vec::len).sum();
+    match total {
+        Some(n) if n == listed && !out.is_empty() => Ok(out),
+        _ => Err(format!("section '{title}': rows ({listed} single-cut) do not add up to its total line ({total:?})")),
+    }
+}
+
 fn cell_row(name: &str, conns: &[Connection]) -> String {
     let t = tally(conns);
     let mut s = format!("| {name} |");
@@ -141,11 +189,7 @@ fn cell_row(name: &str, conns: &[Connection]) -> String {
             None => s.push_str(" - |"),
         }
     }
-    let singles: Vec<String> = conns
-        .iter()
-        .filter(|c| c.cuts == 1 && c.kind != Kind::RailMcon)
-        .map(|c| format!("{} {} at ({:.3}, {:.3})", c.kind.title(), c.net, c.at.0 as f64 / 1000.0, c.at.1 as f64 / 1000.0))
-        .collect();
+    let singles = single_list(conns);
     let weakest = conns.iter().filter(|c| c.kind != Kind::RailMcon).map(|c| c.cuts).min();
     write!(s, " {} | {} |", weakest.map_or("-".into(), |w| w.to_string()), if singles.is_empty() { "none".into() } else { singles.join("; ") })
         .unwrap();
@@ -198,6 +242,21 @@ mod tests {
         let inv = tally(&connections(&kit("inv_1")));
         assert_eq!((inv[&Kind::PolyLi1].0, inv[&Kind::PolyLi1].1), (1, 1));
         assert_eq!((inv[&Kind::DiffLi1].0, inv[&Kind::DiffLi1].1), (0, 4));
+    }
+
+    #[test]
+    fn a_report_reads_back_and_a_removed_cut_is_one_more_single() {
+        let r = tech::RuleTable::load().unwrap().profile(tech::Profile::Relaxed);
+        let c = cells::build("wicktap__tiehi_1", &r).unwrap();
+        let report = section("wicktap, relaxed profile", &[("wicktap__tiehi_1".into(), connections(&c.layout))]);
+        let back = read_section(&report, "wicktap, relaxed profile").unwrap();
+        assert_eq!(back["wicktap__tiehi_1"], single_list(&connections(&c.layout)));
+        // rows that do not add up to the total line are not a report this command wrote: an error
+        let n = back["wicktap__tiehi_1"].len();
+        let bad = report.replacen(&format!("\n{n} of "), &format!("\n{} of ", n + 1), 1);
+        assert_ne!(bad, report);
+        assert!(read_section(&bad, "wicktap, relaxed profile").is_err());
+        assert!(read_section(&report, "wicktap, minimum profile").is_err());
     }
 
     #[test]

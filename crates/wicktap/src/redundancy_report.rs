@@ -1,8 +1,8 @@
 //! `wicktap redundancy`: the per-cell cut table for our libraries beside the
 //! kit cells of the same kinds, as markdown on stdout.
 
-use crate::redundancy::{connections, section, Connection};
-use crate::Opts;
+use crate::redundancy::{connections, read_section, section, single_list, Connection};
+use crate::{Opts, Verdict};
 
 /// Kit cells of the kinds we make (and o21ai_4, the worst small cell).
 const KIT_BASELINE: &[&str] = &["tap_1", "tap_2", "tapvpwrvgnd_1", "conb_1", "fill_1", "fill_8", "inv_1", "o21ai_4"];
@@ -32,4 +32,49 @@ pub fn run(o: &Opts) -> Result<(), String> {
     out += &section("kit sky130_fd_sc_hd (same kinds)", &rows);
     print!("{out}");
     Ok(())
+}
+
+/// `wicktap redundancy --against REPORT`: each cell of each profile against its row in REPORT
+/// (a report this command wrote: the committed `reports/redundancy.md`, or one written from an
+/// undamaged library). A cell with more single-cut connections than its row there FAILS, naming
+/// the connections that are single now and were not; one line per cell, then the count and the
+/// end marker. REPORT unreadable, without the profile's section, or without a row for a cell
+/// is an error (no verdict).
+pub fn judge(o: &Opts) -> Result<Verdict, String> {
+    let path = o.against.as_ref().expect("--against");
+    let report = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let (mut n, mut failed) = (0, 0);
+    for p in &o.profiles {
+        let base = read_section(&report, &format!("wicktap, {p} profile")).map_err(|e| format!("{}: {e}", path.display()))?;
+        let dir = o.out.join(p.name());
+        let list = std::fs::read_to_string(dir.join("cells.txt")).map_err(|e| format!("{}: {e} (run wicktap build first)", dir.display()))?;
+        for name in list.lines() {
+            let was = base.get(name).ok_or_else(|| format!("{}: no row for {name} in the {p} profile's section", path.display()))?;
+            let c = views::gds::read_cell(&dir.join(format!("{name}.gds")), name)?;
+            let now = single_list(&connections(&c));
+            let mut left: Vec<&String> = was.iter().collect();
+            let new: Vec<&String> = now
+                .iter()
+                .filter(|s| match left.iter().position(|w| w == s) {
+                    Some(i) => {
+                        left.remove(i);
+                        false
+                    }
+                    None => true,
+                })
+                .collect();
+            let what = format!("{} single-cut connections (baseline {})", now.len(), was.len());
+            if now.len() > was.len() {
+                failed += 1;
+                let list: Vec<&str> = new.iter().map(|s| s.as_str()).collect();
+                println!("REDUNDANCY-FAIL [{p}] {name}: {what}; single now: {}", list.join("; "));
+            } else {
+                println!("REDUNDANCY-PASS [{p}] {name}: {what}");
+            }
+            n += 1;
+        }
+    }
+    println!("wicktap redundancy: {n} cells, {failed} with more single-cut connections than the baseline");
+    println!("REDUNDANCY-DONE");
+    Ok(if failed == 0 { Verdict::Pass } else { Verdict::Fail })
 }
