@@ -104,7 +104,11 @@ def signal_labels(cell: db.Cell) -> list[tuple[str, db.Point]]:
 
 
 def narrow_space(layer: str, gap: int, search: int) -> Callable[[db.Cell], str]:
-    """Grow one shape of `layer` toward its closest neighbour until the gap is `gap` nm."""
+    """Grow one shape of `layer` toward its closest neighbour until the gap is `gap` nm.
+
+    The gap's direction comes from the facing edges (horizontal edges: a vertical gap), never
+    from the pair's box: a square box (gap == facing length) would otherwise be read the wrong
+    way and the fill would bridge the two shapes -- a short, not a narrowed space."""
     def op(cell: db.Cell) -> str:
         r = reg(cell, layer)
         pairs = sorted(r.space_check(search, False, db.Metrics.Projection).each(),
@@ -114,17 +118,16 @@ def narrow_space(layer: str, gap: int, search: int) -> Callable[[db.Cell], str]:
             d = ep.distance()
             if d <= gap:
                 continue
-            box = a.bbox() + b.bbox()
-            if box.width() == d and box.height() > 0:      # horizontal gap
-                if a.bbox().left < b.bbox().left:
-                    fill = db.Box(a.bbox().left, box.bottom, b.bbox().left - gap, box.top)
-                else:
-                    fill = db.Box(b.bbox().left + gap, box.bottom, a.bbox().left, box.top)
-            elif box.height() == d and box.width() > 0:    # vertical gap
-                if a.bbox().bottom < b.bbox().bottom:
-                    fill = db.Box(box.left, a.bbox().bottom, box.right, b.bbox().bottom - gap)
-                else:
-                    fill = db.Box(box.left, b.bbox().bottom + gap, box.right, a.bbox().bottom)
+            if a.dx() == 0 and b.dx() == 0:                # vertical edges: a horizontal gap
+                lo, hi = max(min(a.y1, a.y2), min(b.y1, b.y2)), min(max(a.y1, a.y2), max(b.y1, b.y2))
+                if hi <= lo:
+                    continue
+                fill = db.Box(a.x1, lo, b.x1 - gap, hi) if a.x1 < b.x1 else db.Box(b.x1 + gap, lo, a.x1, hi)
+            elif a.dy() == 0 and b.dy() == 0:              # horizontal edges: a vertical gap
+                lo, hi = max(min(a.x1, a.x2), min(b.x1, b.x2)), min(max(a.x1, a.x2), max(b.x1, b.x2))
+                if hi <= lo:
+                    continue
+                fill = db.Box(lo, a.y1, hi, b.y1 - gap) if a.y1 < b.y1 else db.Box(lo, b.y1 + gap, hi, a.y1)
             else:
                 continue
             replace(cell, layer, r + db.Region(fill))
@@ -365,19 +368,21 @@ class BatchCheck:
     def applies(self, cell: str) -> bool:
         return True
 
-    def describe(self, reasons: list[str]) -> str:
-        """A fail's reasons in short, for the catch table: the check's own words, no paths."""
-        return f"{self.name}: " + "; ".join(no_paths(r) for r in reasons[:3])
+    def describe(self, hit: list[str], rest: list[str]) -> str:
+        """A fail's reasons in short, for the catch table, in the check's own words (no paths):
+        those that caught the damage (`hit`), or, where none did, the others."""
+        return f"{self.name}: " + "; ".join(no_paths(r) for r in (hit or rest)[:3])
 
     def verdict_text(self, v: Verdict, pattern: str | None = None) -> str:
         """The verdict in one short deterministic line: PASS, the fail's reasons (those matching
-        `pattern` first -- the ones that caught the damage), or the error's first reason."""
+        `pattern` -- the ones that caught the damage -- where there are any), or the error's
+        first reasons."""
         if v.outcome == "pass":
             return f"{self.name}: PASS"
         if v.outcome == "error":
             return f"{self.name}: ERROR (" + no_paths("; ".join(v.reasons[:2]))[:240] + ")"
         hit = [r for r in v.reasons if pattern and re.search(pattern, r)]
-        return self.describe(hit + [r for r in v.reasons if r not in hit])
+        return self.describe(hit, [r for r in v.reasons if r not in hit])
 
 
 class DrcCheck(BatchCheck):
@@ -393,19 +398,27 @@ class DrcCheck(BatchCheck):
         from build_layouts import layout_names
         return self.layout.format(cell=cell) in layout_names([cell])
 
-    def describe(self, reasons):
-        """"Magic drc(full): 2 x li.3" / "KLayout deck: 1 x li.3": count x rule of each reason
-        (Magic: `<why> (<rule>)  x<n> boxes`, the deck: `<rule> : <why>  x<n>`), in the order
-        given (the matched rules first)."""
-        out = []
+    def rules(self, reasons: list[str]) -> dict[str, int]:
+        """{rule: marker count} of the reasons (Magic: `<why> (<rule>)  x<n> boxes`, one reason
+        per why text, several per rule; the deck: `<rule> : <why>  x<n>  @um ...`)."""
+        out: dict[str, int] = {}
         for r in reasons:
-            if self.tool == "magic":
-                m = re.match(r"^.*\(([^()]+)\)\s+x(\d+) boxes", r)
-            else:
-                m = re.match(r"^(\S+) :.*?\s+x(\d+)\s+@um", r)
-            out.append(f"{m.group(2)} x {m.group(1)}" if m else no_paths(r)[:80])
+            m = re.match(r"^.*\(([^()]+)\)\s+x(\d+) boxes" if self.tool == "magic" else r"^(\S+) :.*?\s+x(\d+)\s+@um", r)
+            k, n = (m.group(1), int(m.group(2))) if m else (no_paths(r)[:60], 1)
+            out[k] = out.get(k, 0) + n
+        return out
+
+    def describe(self, hit, rest):
+        """"Magic drc(full): 2 x li.3" / "KLayout deck: 1 x li.3": markers x rule of the rules
+        that caught the damage, then how many other rules the copy breaks too (a grown shape
+        may break more than its space)."""
         what = "Magic drc(full)" if self.tool == "magic" else "KLayout deck"
-        return f"{what}: " + ", ".join(out)
+        main, other = (self.rules(hit), self.rules(rest)) if hit else (self.rules(rest), {})
+        other = {k: v for k, v in other.items() if k not in main}
+        text = f"{what}: " + ", ".join(f"{n} x {k}" for k, n in sorted(main.items()))
+        if other:
+            text += f" (and {sum(other.values())} x {len(other)} other rule{'s' if len(other) > 1 else ''})"
+        return text
 
 
 def run_drc(checks: list[DrcCheck], prof: Path, cells: list[str], wd: Path, ctx) -> dict[str, dict[str, Verdict]]:
@@ -448,25 +461,32 @@ class LvsCheck(BatchCheck):
         # the hand-written references (a missing one is a missing input: no verdict)
         checks = lvs.run_batch([(prof / f"{c}.gds", c) for c in cells], ctx.get("cdl", REPO / "tests/cases"),
                                wd / "lvs", ctx["profile"])
-        return {c: from_check(checks[c]) for c in cells}
+        out = {c: from_check(checks[c]) for c in cells}
+        for c, v in out.items():
+            # a mismatch's counts from netgen's report ("Number of nets: 7 **Mismatch** |... 6")
+            rep = wd / "lvs" / "netgen" / f"{c}.lvs.out"
+            if v.outcome == "fail" and rep.exists():
+                v.reasons += [f"count mismatch: {k} {a} vs {b}" for k, a, b in re.findall(
+                    r"^Number of (\w+): (\d+) \*\*Mismatch\*\*\s*\|Number of \w+: (\d+)", rep.read_text(errors="replace"), re.M)]
+        return out
 
-    def describe(self, reasons):
-        """"netgen: <its final line> (<first mismatch lines>)", or the port check's findings
-        (a device-less cell)."""
+    def describe(self, hit, rest):
+        """"netgen: Netlists do not match. (nets 7 vs 6)" -- its final line and the counts its
+        report marks as mismatched -- or the port check's findings (a device-less cell)."""
+        reasons = hit + rest
         final = [r for r in reasons if r.startswith("Final result")]
         if final:
-            rest = [r for r in reasons if not r.startswith(("Final result", "report:"))]
-            more = f" ({'; '.join(no_paths(r) for r in rest[:2])})" if rest else ""
-            return "netgen: " + final[0][len("Final result:"):].strip() + more
-        return "netgen port check: " + "; ".join(no_paths(r) for r in reasons[:2])
+            counts = [r[len("count mismatch: "):] for r in reasons if r.startswith("count mismatch: ")]
+            return "netgen: " + final[0][len("Final result:"):].strip() + (f" ({', '.join(counts)})" if counts else "")
+        return "netgen port check: " + "; ".join(no_paths(r) for r in (hit or rest)[:2])
 
 
 class MagCheck(BatchCheck):
     name = "mag-view"
 
-    def describe(self, reasons):
+    def describe(self, hit, rest):
         """"mag view: xor licon: ..." -- the XOR of the .mag against the GDS, its DRC or LVS."""
-        return "mag view: " + "; ".join(no_paths(r) for r in reasons[:2])
+        return "mag view: " + "; ".join(no_paths(r) for r in (hit or rest)[:2])
 
     def run(self, prof, cells, wd, ctx):
         sys.path[:0] = [str(FLOWS / "lvs")]
@@ -497,8 +517,8 @@ class WicktapCheck(BatchCheck):
         return {c: Verdict("fail" if any(f == c for f, _ in fails) else "pass",
                            [w for f, w in fails if f == c]) for c in cells}
 
-    def describe(self, reasons):
-        return "wicktap check: " + "; ".join(no_paths(r) for r in reasons[:2])
+    def describe(self, hit, rest):
+        return "wicktap check: " + "; ".join(no_paths(r) for r in (hit or rest)[:2])
 
 
 class RedundancyCheck(BatchCheck):
@@ -532,8 +552,8 @@ class RedundancyCheck(BatchCheck):
             return {c: Verdict("error", why) for c in cells}
         return {c: Verdict(v.lower(), [w]) for v, c, w in lines}
 
-    def describe(self, reasons):
-        return "redundancy: " + "; ".join(no_paths(r) for r in reasons[:2])
+    def describe(self, hit, rest):
+        return "redundancy: " + "; ".join(no_paths(r) for r in (hit or rest)[:2])
 
 
 def run_checks(checks: list[BatchCheck], prof: Path, cells: list[str], wd: Path, ctx) -> dict[str, dict[str, Verdict]]:
