@@ -54,3 +54,17 @@ view-edge: library
 	@$(call record,view-edge-as-built-passes,$(VIEW_EDGE) none $(VIEW_EDGE_OUT)/none,^wicktap check: 1 cells. 0 errors)
 	@$(call record,fault-view-lef-pin-5nm-caught,tests/expect-fail.sh '^CHECK-FAIL \[minimum\] wicktap__inv_1: LEF pin \S+ li1 .* has no matching GDS pin shape' -- $(VIEW_EDGE) lef-pin $(VIEW_EDGE_OUT)/lef-pin,^CAUGHT)
 	@$(call record,fault-view-rail-5nm-caught,tests/expect-fail.sh '^CHECK-FAIL \[minimum\] wicktap__inv_1: no met1 shape at .* \(template edge\)$$' -- $(VIEW_EDGE) rail $(VIEW_EDGE_OUT)/rail,^CAUGHT)
+
+# The redundancy gate (issue 23): `wicktap redundancy --against REPORT` fails a cell with more
+# single-cut (non-rail) connections than REPORT's row for it (the fault harness's one_of_pair
+# class uses it against the undamaged library). Just inside: the library as built against the
+# committed reports/redundancy.md (every cell at its count) passes. Just past: the same report
+# with minimum inv_1's row listing one single-cut connection fewer (flows/faults/redundancy_edge.py,
+# rows still adding up to the total) -- the cell as built is one over it and must FAIL, naming
+# the connection. No tool but wicktap (milliseconds).
+REDUNDANCY_EDGE_CELL := wicktap__inv_1
+TEST_TARGETS += redundancy-edge
+.PHONY: redundancy-edge
+redundancy-edge: library
+	@$(call record,redundancy-at-baseline-passes,$(WICKTAP) redundancy --profile all --out $(BUILD) --against reports/redundancy.md,^wicktap redundancy: [0-9]+ cells. 0 with more single-cut connections than the baseline$$)
+	@$(call record,fault-redundancy-one-more-single-caught,$(PYTHON_EXE) flows/faults/redundancy_edge.py reports/redundancy.md $(REPORTS)/redundancy-one-fewer.md minimum $(REDUNDANCY_EDGE_CELL) && tests/expect-fail.sh '^REDUNDANCY-FAIL \[minimum\] $(REDUNDANCY_EDGE_CELL): ([0-9]+) single-cut connections \(baseline [0-9]+\); single now: diff\(S/D\)→li1 Y at ' -- $(WICKTAP) redundancy --profile minimum --out $(BUILD) --against $(REPORTS)/redundancy-one-fewer.md,^CAUGHT)

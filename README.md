@@ -100,7 +100,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
     wicktap build [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
     wicktap check [--profile relaxed|minimum|all] [--out DIR]
     wicktap rules [--markdown]
-    wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]
+    wicktap redundancy [--profile relaxed|minimum|all] [--out DIR] [--against REPORT]
     wicktap placements
     wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
     wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
@@ -114,6 +114,10 @@ moved into place only when complete; bad input (unknown cell, profile or option,
 checks that the kit's cells still show our template's edges and refuses to run otherwise.
 `check` re-reads the written GDS and LEF: template edges (rails, nwell, implants,
 `areaid.standardc`, rail mcons) and every LEF pin against a GDS pin shape with its label.
+`redundancy` prints the cut table (`reports/redundancy.md`); with `--against REPORT` it judges
+each cell against that report's row and fails a cell with more single-cut connections, naming
+them. Exit status: 0 pass, 1 a check's finding (`check`, `redundancy --against`: it ran to its
+end and says no), 2 an error (bad input, a missing or unreadable file: no verdict).
 
 ## Cells
 

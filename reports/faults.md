@@ -1,44 +1,307 @@
 # fault catch table (short)
 
-GENERATED -- do not edit. Copy of `build/reports/faults-short.md`, written by `flows/faults/faults.py --table` at the end of `make signoff`; the full table (one line per damaged cell and check) is `build/reports/faults.md`.
+GENERATED -- do not edit. Copy of `build/reports/faults-short.md`, written by `flows/faults/faults.py --table` at the end of `make signoff`; the full table (with what was damaged in each copy) is `build/reports/faults.md`.
 
-| issue | damage | profile | catching check | cells | caught | not caught |
+One row per damaged copy and check. CAUGHT: the check ran to its end and failed for the reason its damage class names; the verdict column is that check's own verdict (the reasons that caught it first). MISSED (it passed), WRONG-REASON (it failed for another reason), ERROR (no verdict on the clean or the damaged copy: a crash, no end marker, a missing input or result), NO-BASELINE (the clean copy failed) and NOT-APPLIED (nothing to damage where there must be) each fail the cell's record.
+
+| issue | damage | profile | cell | catching check | result | verdict |
 |---|---|---|---|---|---|---|
-| 1 | space_li | minimum | klayout-drc:row | aoi21_1, decap_3, diode_1, fill_1, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tap_1, tiehi_1, tielo_1 | 12 | 0 |
-| 1 | space_li | minimum | magic-drc:row | aoi21_1, decap_3, diode_1, fill_1, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tap_1, tiehi_1, tielo_1 | 12 | 0 |
-| 1 | space_li | relaxed | klayout-drc:row | aoi21_4, decap_12, diode_8, fill_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tap_2, tiehi_2, tielo_2 | 12 | 0 |
-| 1 | space_li | relaxed | magic-drc:row | aoi21_4, decap_12, diode_8, fill_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tap_2, tiehi_2, tielo_2 | 12 | 0 |
-| 1 | space_poly | minimum | klayout-drc:row | aoi21_1, decap_3, nand2_1, nor2_1, oai21_1, spare_1 | 6 | 0 |
-| 1 | space_poly | minimum | magic-drc:row | aoi21_1, decap_3, nand2_1, nor2_1, oai21_1, spare_1 | 6 | 0 |
-| 1 | space_poly | relaxed | klayout-drc:row | aoi21_4, decap_12, fill_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tiehi_2, tielo_2 | 10 | 0 |
-| 1 | space_poly | relaxed | magic-drc:row | aoi21_4, decap_12, fill_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tiehi_2, tielo_2 | 10 | 0 |
-| 1 | space_diff | minimum | klayout-drc:row | aoi21_1, decap_3, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tiehi_1, tielo_1 | 9 | 0 |
-| 1 | space_diff | minimum | magic-drc:row | aoi21_1, decap_3, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tiehi_1, tielo_1 | 9 | 0 |
-| 1 | space_diff | relaxed | klayout-drc:row | aoi21_4, decap_12, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tiehi_2, tielo_2 | 9 | 0 |
-| 1 | space_diff | relaxed | magic-drc:row | aoi21_4, decap_12, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tiehi_2, tielo_2 | 9 | 0 |
-| 2/3 | signal_contacts | minimum | lvs | aoi21_1, diode_1, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tiehi_1, tielo_1 | 9 | 0 |
-| 2/3 | signal_contacts | relaxed | lvs | aoi21_4, diode_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tiehi_2, tielo_2 | 9 | 0 |
-| 2/3 | gate_contacts | minimum | lvs | aoi21_1, decap_3, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tiehi_1, tielo_1 | 9 | 0 |
-| 2/3 | gate_contacts | relaxed | lvs | aoi21_4, decap_12, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tiehi_2, tielo_2 | 9 | 0 |
-| 2/3 | ntap_contacts | minimum | lvs | tap_1 | 1 | 0 |
-| 2/3 | ntap_contacts | minimum | magic-drc:lone | tap_1 | 1 | 0 |
-| 2/3 | ntap_contacts | relaxed | lvs | tap_2 | 1 | 0 |
-| 2/3 | ntap_contacts | relaxed | magic-drc:lone | tap_2 | 1 | 0 |
-| 2/3 | ptap_contacts | minimum | lvs | tap_1 | 1 | 0 |
-| 2/3 | ptap_contacts | relaxed | lvs | tap_2 | 1 | 0 |
-| - | out_label | minimum | lvs | aoi21_1, diode_1, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tiehi_1, tielo_1 | 9 | 0 |
-| - | out_label | relaxed | lvs | aoi21_4, diode_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tiehi_2, tielo_2 | 9 | 0 |
-| 4 | one_of_pair | relaxed | redundancy | aoi21_4, decap_12, diode_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tap_2, tiehi_2, tielo_2 | 11 | 0 |
-| 7 | lef_pin_moved | minimum | wicktap-check | aoi21_1, decap_3, diode_1, fill_1, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tap_1, tiehi_1, tielo_1 | 12 | 0 |
-| 7 | lef_pin_moved | relaxed | wicktap-check | aoi21_4, decap_12, diode_8, fill_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tap_2, tiehi_2, tielo_2 | 12 | 0 |
-| - | met1_over_pin | minimum | wicktap-check | aoi21_1, diode_1, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tiehi_1, tielo_1 | 9 | 0 |
-| - | met1_over_pin | relaxed | wicktap-check | aoi21_4, diode_8, inv_4, nor2_4, oai21_4, spare_1, tiehi_2, tielo_2 | 8 | 0 |
-| 9 | lef_edited | minimum | cmp-lef | aoi21_1, decap_3, diode_1, fill_1, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tap_1, tiehi_1, tielo_1 | 12 | 0 |
-| 9 | lef_edited | relaxed | cmp-lef | aoi21_4, decap_12, diode_8, fill_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tap_2, tiehi_2, tielo_2 | 12 | 0 |
-| - | mag_contact | minimum | mag-view | aoi21_1, decap_3, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tap_1, tiehi_1, tielo_1 | 10 | 0 |
-| - | mag_contact | relaxed | mag-view | aoi21_4, decap_12, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tap_2, tiehi_2, tielo_2 | 10 | 0 |
-| - | mag_locali | minimum | mag-view | aoi21_1, decap_3, diode_1, fill_1, inv_1, nand2_1, nor2_1, oai21_1, spare_1, tap_1, tiehi_1, tielo_1 | 12 | 0 |
-| - | mag_locali | relaxed | mag-view | aoi21_4, decap_12, diode_8, fill_8, inv_4, nand2_4, nor2_4, oai21_4, spare_1, tap_2, tiehi_2, tielo_2 | 12 | 0 |
+| 1 | space_li | relaxed | aoi21_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x li.3 |
+| 1 | space_li | relaxed | aoi21_4 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | relaxed | decap_12 | klayout-drc:row | CAUGHT | KLayout deck: 4 x li.3 |
+| 1 | space_li | relaxed | decap_12 | magic-drc:row | CAUGHT | Magic drc(full): 48 x li.3 (and 24 x 1 other rule) |
+| 1 | space_li | relaxed | diode_8 | klayout-drc:row | CAUGHT | KLayout deck: 5 x li.3 |
+| 1 | space_li | relaxed | diode_8 | magic-drc:row | CAUGHT | Magic drc(full): 48 x li.3 (and 24 x 1 other rule) |
+| 1 | space_li | relaxed | fill_8 | klayout-drc:row | CAUGHT | KLayout deck: 10 x li.3 |
+| 1 | space_li | relaxed | fill_8 | magic-drc:row | CAUGHT | Magic drc(full): 188 x li.3 (and 64 x 1 other rule) |
+| 1 | space_li | relaxed | inv_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x li.3 |
+| 1 | space_li | relaxed | inv_4 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | relaxed | nand2_4 | klayout-drc:row | CAUGHT | KLayout deck: 2 x li.3 (and 1 x 1 other rule) |
+| 1 | space_li | relaxed | nand2_4 | magic-drc:row | CAUGHT | Magic drc(full): 20 x li.3 (and 24 x 3 other rules) |
+| 1 | space_li | relaxed | nor2_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x li.3 |
+| 1 | space_li | relaxed | nor2_4 | magic-drc:row | CAUGHT | Magic drc(full): 48 x li.3 (and 32 x 1 other rule) |
+| 1 | space_li | relaxed | oai21_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x li.3 |
+| 1 | space_li | relaxed | oai21_4 | magic-drc:row | CAUGHT | Magic drc(full): 24 x li.3 (and 8 x 1 other rule) |
+| 1 | space_li | relaxed | spare_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x li.3 |
+| 1 | space_li | relaxed | spare_1 | magic-drc:row | CAUGHT | Magic drc(full): 24 x li.3 (and 8 x 1 other rule) |
+| 1 | space_li | relaxed | tap_2 | klayout-drc:row | CAUGHT | KLayout deck: 4 x li.3 |
+| 1 | space_li | relaxed | tap_2 | magic-drc:row | CAUGHT | Magic drc(full): 16 x li.3 |
+| 1 | space_li | relaxed | tiehi_2 | klayout-drc:row | CAUGHT | KLayout deck: 5 x li.3 |
+| 1 | space_li | relaxed | tiehi_2 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | relaxed | tielo_2 | klayout-drc:row | CAUGHT | KLayout deck: 5 x li.3 |
+| 1 | space_li | relaxed | tielo_2 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | minimum | aoi21_1 | klayout-drc:row | CAUGHT | KLayout deck: 5 x li.3 |
+| 1 | space_li | minimum | aoi21_1 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | minimum | decap_3 | klayout-drc:row | CAUGHT | KLayout deck: 4 x li.3 |
+| 1 | space_li | minimum | decap_3 | magic-drc:row | CAUGHT | Magic drc(full): 32 x li.3 (and 4 x 1 other rule) |
+| 1 | space_li | minimum | diode_1 | klayout-drc:row | CAUGHT | KLayout deck: 5 x li.3 |
+| 1 | space_li | minimum | diode_1 | magic-drc:row | CAUGHT | Magic drc(full): 32 x li.3 (and 24 x 1 other rule) |
+| 1 | space_li | minimum | fill_1 | klayout-drc:row | CAUGHT | KLayout deck: 10 x li.3 |
+| 1 | space_li | minimum | fill_1 | magic-drc:row | CAUGHT | Magic drc(full): 76 x li.3 (and 8 x 1 other rule) |
+| 1 | space_li | minimum | inv_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x li.3 |
+| 1 | space_li | minimum | inv_1 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | minimum | nand2_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x li.3 |
+| 1 | space_li | minimum | nand2_1 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | minimum | nor2_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x li.3 |
+| 1 | space_li | minimum | nor2_1 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | minimum | oai21_1 | klayout-drc:row | CAUGHT | KLayout deck: 5 x li.3 |
+| 1 | space_li | minimum | oai21_1 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | minimum | spare_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x li.3 |
+| 1 | space_li | minimum | spare_1 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | minimum | tap_1 | klayout-drc:row | CAUGHT | KLayout deck: 4 x li.3 |
+| 1 | space_li | minimum | tap_1 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_li | minimum | tiehi_1 | klayout-drc:row | CAUGHT | KLayout deck: 5 x li.3 |
+| 1 | space_li | minimum | tiehi_1 | magic-drc:row | CAUGHT | Magic drc(full): 24 x li.3 (and 8 x 1 other rule) |
+| 1 | space_li | minimum | tielo_1 | klayout-drc:row | CAUGHT | KLayout deck: 5 x li.3 |
+| 1 | space_li | minimum | tielo_1 | magic-drc:row | CAUGHT | Magic drc(full): 8 x li.3 |
+| 1 | space_poly | relaxed | aoi21_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 |
+| 1 | space_poly | relaxed | aoi21_4 | magic-drc:row | CAUGHT | Magic drc(full): 14 x poly.2 |
+| 1 | space_poly | relaxed | decap_12 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 |
+| 1 | space_poly | relaxed | decap_12 | magic-drc:row | CAUGHT | Magic drc(full): 5 x poly.2 |
+| 1 | space_poly | relaxed | fill_8 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 |
+| 1 | space_poly | relaxed | fill_8 | magic-drc:row | CAUGHT | Magic drc(full): 4 x poly.2 |
+| 1 | space_poly | relaxed | inv_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 2 x 1 other rule) |
+| 1 | space_poly | relaxed | inv_4 | magic-drc:row | CAUGHT | Magic drc(full): 20 x poly.2 (and 60 x 3 other rules) |
+| 1 | space_poly | relaxed | nand2_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 2 x 1 other rule) |
+| 1 | space_poly | relaxed | nand2_4 | magic-drc:row | CAUGHT | Magic drc(full): 20 x poly.2 (and 44 x 2 other rules) |
+| 1 | space_poly | relaxed | nor2_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 2 x 1 other rule) |
+| 1 | space_poly | relaxed | nor2_4 | magic-drc:row | CAUGHT | Magic drc(full): 46 x poly.2 (and 64 x 3 other rules) |
+| 1 | space_poly | relaxed | oai21_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 |
+| 1 | space_poly | relaxed | oai21_4 | magic-drc:row | CAUGHT | Magic drc(full): 20 x poly.2 |
+| 1 | space_poly | relaxed | spare_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 2 x 1 other rule) |
+| 1 | space_poly | relaxed | spare_1 | magic-drc:row | CAUGHT | Magic drc(full): 54 x poly.2 (and 56 x 3 other rules) |
+| 1 | space_poly | relaxed | tiehi_2 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 2 x 1 other rule) |
+| 1 | space_poly | relaxed | tiehi_2 | magic-drc:row | CAUGHT | Magic drc(full): 20 x poly.2 (and 62 x 3 other rules) |
+| 1 | space_poly | relaxed | tielo_2 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 2 x 1 other rule) |
+| 1 | space_poly | relaxed | tielo_2 | magic-drc:row | CAUGHT | Magic drc(full): 20 x poly.2 (and 60 x 3 other rules) |
+| 1 | space_poly | minimum | aoi21_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 |
+| 1 | space_poly | minimum | aoi21_1 | magic-drc:row | CAUGHT | Magic drc(full): 18 x poly.2 |
+| 1 | space_poly | minimum | decap_3 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 1 x 1 other rule) |
+| 1 | space_poly | minimum | decap_3 | magic-drc:row | CAUGHT | Magic drc(full): 7 x poly.2 (and 10 x 1 other rule) |
+| 1 | space_poly | minimum | nand2_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 1 x 1 other rule) |
+| 1 | space_poly | minimum | nand2_1 | magic-drc:row | CAUGHT | Magic drc(full): 40 x poly.2 (and 24 x 2 other rules) |
+| 1 | space_poly | minimum | nor2_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 1 x 1 other rule) |
+| 1 | space_poly | minimum | nor2_1 | magic-drc:row | CAUGHT | Magic drc(full): 40 x poly.2 (and 28 x 3 other rules) |
+| 1 | space_poly | minimum | oai21_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 |
+| 1 | space_poly | minimum | oai21_1 | magic-drc:row | CAUGHT | Magic drc(full): 18 x poly.2 |
+| 1 | space_poly | minimum | spare_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x poly.2 (and 1 x 1 other rule) |
+| 1 | space_poly | minimum | spare_1 | magic-drc:row | CAUGHT | Magic drc(full): 42 x poly.2 (and 27 x 2 other rules) |
+| 1 | space_diff | relaxed | aoi21_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 10 x 2 other rules) |
+| 1 | space_diff | relaxed | aoi21_4 | magic-drc:row | CAUGHT | Magic drc(full): 298 x diff/tap.3 (and 502 x 9 other rules) |
+| 1 | space_diff | relaxed | decap_12 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 5 x 2 other rules) |
+| 1 | space_diff | relaxed | decap_12 | magic-drc:row | CAUGHT | Magic drc(full): 29 x diff/tap.3 (and 169 x 11 other rules) |
+| 1 | space_diff | relaxed | inv_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 3 x 2 other rules) |
+| 1 | space_diff | relaxed | inv_4 | magic-drc:row | CAUGHT | Magic drc(full): 94 x diff/tap.3 (and 292 x 8 other rules) |
+| 1 | space_diff | relaxed | nand2_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 9 x 2 other rules) |
+| 1 | space_diff | relaxed | nand2_4 | magic-drc:row | CAUGHT | Magic drc(full): 202 x diff/tap.3 (and 334 x 9 other rules) |
+| 1 | space_diff | relaxed | nor2_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 9 x 2 other rules) |
+| 1 | space_diff | relaxed | nor2_4 | magic-drc:row | CAUGHT | Magic drc(full): 218 x diff/tap.3 (and 358 x 9 other rules) |
+| 1 | space_diff | relaxed | oai21_4 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 11 x 2 other rules) |
+| 1 | space_diff | relaxed | oai21_4 | magic-drc:row | CAUGHT | Magic drc(full): 358 x diff/tap.3 (and 498 x 9 other rules) |
+| 1 | space_diff | relaxed | spare_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 |
+| 1 | space_diff | relaxed | spare_1 | magic-drc:row | CAUGHT | Magic drc(full): 36 x diff/tap.3 |
+| 1 | space_diff | relaxed | tiehi_2 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 3 x 2 other rules) |
+| 1 | space_diff | relaxed | tiehi_2 | magic-drc:row | CAUGHT | Magic drc(full): 71 x diff/tap.3 (and 158 x 9 other rules) |
+| 1 | space_diff | relaxed | tielo_2 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 3 x 2 other rules) |
+| 1 | space_diff | relaxed | tielo_2 | magic-drc:row | CAUGHT | Magic drc(full): 71 x diff/tap.3 (and 158 x 9 other rules) |
+| 1 | space_diff | minimum | aoi21_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 4 x 2 other rules) |
+| 1 | space_diff | minimum | aoi21_1 | magic-drc:row | CAUGHT | Magic drc(full): 106 x diff/tap.3 (and 396 x 14 other rules) |
+| 1 | space_diff | minimum | decap_3 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 3 x 2 other rules) |
+| 1 | space_diff | minimum | decap_3 | magic-drc:row | CAUGHT | Magic drc(full): 27 x diff/tap.3 (and 278 x 15 other rules) |
+| 1 | space_diff | minimum | inv_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 2 x 2 other rules) |
+| 1 | space_diff | minimum | inv_1 | magic-drc:row | CAUGHT | Magic drc(full): 44 x diff/tap.3 (and 172 x 10 other rules) |
+| 1 | space_diff | minimum | nand2_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 3 x 2 other rules) |
+| 1 | space_diff | minimum | nand2_1 | magic-drc:row | CAUGHT | Magic drc(full): 58 x diff/tap.3 (and 104 x 4 other rules) |
+| 1 | space_diff | minimum | nor2_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 3 x 2 other rules) |
+| 1 | space_diff | minimum | nor2_1 | magic-drc:row | CAUGHT | Magic drc(full): 70 x diff/tap.3 (and 112 x 4 other rules) |
+| 1 | space_diff | minimum | oai21_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 4 x 2 other rules) |
+| 1 | space_diff | minimum | oai21_1 | magic-drc:row | CAUGHT | Magic drc(full): 121 x diff/tap.3 (and 176 x 8 other rules) |
+| 1 | space_diff | minimum | spare_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 2 x 2 other rules) |
+| 1 | space_diff | minimum | spare_1 | magic-drc:row | CAUGHT | Magic drc(full): 25 x diff/tap.3 (and 144 x 9 other rules) |
+| 1 | space_diff | minimum | tiehi_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 2 x 2 other rules) |
+| 1 | space_diff | minimum | tiehi_1 | magic-drc:row | CAUGHT | Magic drc(full): 25 x diff/tap.3 (and 128 x 9 other rules) |
+| 1 | space_diff | minimum | tielo_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 2 x 2 other rules) |
+| 1 | space_diff | minimum | tielo_1 | magic-drc:row | CAUGHT | Magic drc(full): 25 x diff/tap.3 (and 128 x 9 other rules) |
+| 2/3 | signal_contacts | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Netlists do not match. (nets 14 vs 13) |
+| 2/3 | signal_contacts | relaxed | diode_8 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | signal_contacts | relaxed | inv_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 4 vs 2, nets 9 vs 6) |
+| 2/3 | signal_contacts | relaxed | nand2_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 12 vs 10, nets 12 vs 11) |
+| 2/3 | signal_contacts | relaxed | nor2_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 12 vs 10, nets 12 vs 11) |
+| 2/3 | signal_contacts | relaxed | oai21_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (devices 14 vs 12, nets 15 vs 13) |
+| 2/3 | signal_contacts | relaxed | spare_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 12 vs 11) |
+| 2/3 | signal_contacts | relaxed | tiehi_2 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | signal_contacts | relaxed | tielo_2 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | signal_contacts | minimum | aoi21_1 | lvs | CAUGHT | netgen: Netlists do not match. (nets 12 vs 10) |
+| 2/3 | signal_contacts | minimum | diode_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | signal_contacts | minimum | inv_1 | lvs | CAUGHT | netgen: Netlists do not match. (nets 7 vs 6) |
+| 2/3 | signal_contacts | minimum | nand2_1 | lvs | CAUGHT | netgen: Netlists do not match. (nets 10 vs 8) |
+| 2/3 | signal_contacts | minimum | nor2_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 10 vs 8) |
+| 2/3 | signal_contacts | minimum | oai21_1 | lvs | CAUGHT | netgen: Netlists do not match. (nets 11 vs 10) |
+| 2/3 | signal_contacts | minimum | spare_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 12 vs 11) |
+| 2/3 | signal_contacts | minimum | tiehi_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | signal_contacts | minimum | tielo_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | gate_contacts | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (devices 15 vs 12, nets 16 vs 13) |
+| 2/3 | gate_contacts | relaxed | decap_12 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 6 vs 4) |
+| 2/3 | gate_contacts | relaxed | inv_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | gate_contacts | relaxed | nand2_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (devices 13 vs 10, nets 14 vs 11) |
+| 2/3 | gate_contacts | relaxed | nor2_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 13 vs 10, nets 14 vs 11) |
+| 2/3 | gate_contacts | relaxed | oai21_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 15 vs 12, nets 16 vs 13) |
+| 2/3 | gate_contacts | relaxed | spare_1 | lvs | CAUGHT | netgen: Netlists do not match. (devices 12 vs 10, nets 17 vs 11) |
+| 2/3 | gate_contacts | relaxed | tiehi_2 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 7 vs 6) |
+| 2/3 | gate_contacts | relaxed | tielo_2 | lvs | CAUGHT | netgen: Netlists do not match. (nets 7 vs 6) |
+| 2/3 | gate_contacts | minimum | aoi21_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | gate_contacts | minimum | decap_3 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 6 vs 4) |
+| 2/3 | gate_contacts | minimum | inv_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | gate_contacts | minimum | nand2_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | gate_contacts | minimum | nor2_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | gate_contacts | minimum | oai21_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 2/3 | gate_contacts | minimum | spare_1 | lvs | CAUGHT | netgen: Netlists do not match. (devices 12 vs 10, nets 17 vs 11) |
+| 2/3 | gate_contacts | minimum | tiehi_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 7 vs 6) |
+| 2/3 | gate_contacts | minimum | tielo_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 7 vs 6) |
+| 2/3 | ntap_contacts | relaxed | tap_2 | lvs | CAUGHT | netgen port check: orphan node 'w_n38_261#' with nwell+ndiff/nsd area (not tied to a port) |
+| 2/3 | ntap_contacts | relaxed | tap_2 | magic-drc:lone | CAUGHT | Magic drc(full): 1 x nwell.4 |
+| 2/3 | ntap_contacts | minimum | tap_1 | lvs | CAUGHT | netgen port check: orphan node 'w_n38_261#' with nwell+ndiff/nsd area (not tied to a port) |
+| 2/3 | ntap_contacts | minimum | tap_1 | magic-drc:lone | CAUGHT | Magic drc(full): 1 x nwell.4 |
+| 2/3 | ptap_contacts | relaxed | tap_2 | lvs | CAUGHT | netgen port check: substrate node 'a_29_63#' is not a port net |
+| 2/3 | ptap_contacts | minimum | tap_1 | lvs | CAUGHT | netgen port check: substrate node 'a_29_63#' is not a port net |
+| - | out_label | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | relaxed | diode_8 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | relaxed | inv_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | relaxed | nand2_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | relaxed | nor2_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | relaxed | oai21_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | relaxed | spare_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | relaxed | tiehi_2 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | relaxed | tielo_2 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | minimum | aoi21_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | minimum | diode_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | minimum | inv_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | minimum | nand2_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | minimum | nor2_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | minimum | oai21_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | minimum | spare_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | minimum | tiehi_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| - | out_label | minimum | tielo_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
+| 4 | one_of_pair | relaxed | aoi21_4 | redundancy | CAUGHT | redundancy: 20 single-cut connections (baseline 19); single now: diff(S/D)→li1 Y at (1.255, 0.650) |
+| 4 | one_of_pair | relaxed | decap_12 | redundancy | CAUGHT | redundancy: 1 single-cut connections (baseline 0); single now: diff(S/D)→li1 VGND at (0.555, 0.455) |
+| 4 | one_of_pair | relaxed | diode_8 | redundancy | CAUGHT | redundancy: 1 single-cut connections (baseline 0); single now: diff(S/D)→li1 DIODE at (1.695, 0.475) |
+| 4 | one_of_pair | relaxed | inv_4 | redundancy | CAUGHT | redundancy: 1 single-cut connections (baseline 0); single now: poly→li1 A at (1.465, 1.100) |
+| 4 | one_of_pair | relaxed | nand2_4 | redundancy | CAUGHT | redundancy: 15 single-cut connections (baseline 14); single now: diff(S/D)→li1 Y at (1.275, 0.650) |
+| 4 | one_of_pair | relaxed | nor2_4 | redundancy | CAUGHT | redundancy: 12 single-cut connections (baseline 11); single now: diff(S/D)→li1 Y at (0.915, 0.650) |
+| 4 | one_of_pair | relaxed | oai21_4 | redundancy | CAUGHT | redundancy: 19 single-cut connections (baseline 18); single now: poly→li1 A2 at (1.455, 1.100) |
+| 4 | one_of_pair | relaxed | spare_1 | redundancy | CAUGHT | redundancy: 12 single-cut connections (baseline 11); single now: diff(S/D)→li1 INV_Y at (2.220, 0.650) |
+| 4 | one_of_pair | relaxed | tap_2 | redundancy | CAUGHT | redundancy: 1 single-cut connections (baseline 0); single now: tap→li1 VGND at (0.545, 0.495) |
+| 4 | one_of_pair | relaxed | tiehi_2 | redundancy | CAUGHT | redundancy: 1 single-cut connections (baseline 0); single now: diff(S/D)→li1 HI at (0.835, 2.085) |
+| 4 | one_of_pair | relaxed | tielo_2 | redundancy | CAUGHT | redundancy: 1 single-cut connections (baseline 0); single now: diff(S/D)→li1 LO at (0.835, 0.645) |
+| 7 | lef_pin_moved | relaxed | aoi21_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 1225, y0: 310, x1: 1555, y1: 820 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | decap_12 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 5570, y1: 240 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | diode_8 | wicktap-check | CAUGHT | wicktap check: LEF pin DIODE li1 Rect { x0: 1325, y0: 275, x1: 1995, y1: 2445 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | fill_8 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 3730, y1: 240 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | inv_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 345, y0: 1500, x1: 515, y1: 2170 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | nand2_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 855, y0: 1500, x1: 1025, y1: 2170 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | nor2_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 885, y0: 310, x1: 1215, y1: 820 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | oai21_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 4645, y0: 310, x1: 4975, y1: 820 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | spare_1 | wicktap-check | CAUGHT | wicktap check: LEF pin INV_Y li1 Rect { x0: 2190, y0: 310, x1: 2520, y1: 820 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | tap_2 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 970, y1: 240 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | tiehi_2 | wicktap-check | CAUGHT | wicktap check: LEF pin HI li1 Rect { x0: 805, y0: 1745, x1: 1135, y1: 2255 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | tielo_2 | wicktap-check | CAUGHT | wicktap check: LEF pin LO li1 Rect { x0: 805, y0: 305, x1: 1135, y1: 815 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | aoi21_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 285, y0: 570, x1: 455, y1: 900 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | decap_3 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 1430, y1: 240 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | diode_1 | wicktap-check | CAUGHT | wicktap check: LEF pin DIODE li1 Rect { x0: 345, y0: 255, x1: 675, y1: 2465 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | fill_1 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 510, y1: 240 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | inv_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 865, y0: 570, x1: 1035, y1: 900 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | nand2_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 235, y0: 570, x1: 405, y1: 900 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | nor2_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 235, y0: 570, x1: 405, y1: 900 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | oai21_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 1385, y0: 1500, x1: 1555, y1: 1830 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | spare_1 | wicktap-check | CAUGHT | wicktap check: LEF pin INV_Y li1 Rect { x0: 2245, y0: 570, x1: 2415, y1: 900 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | tap_1 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 510, y1: 240 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | tiehi_1 | wicktap-check | CAUGHT | wicktap check: LEF pin HI li1 Rect { x0: 785, y0: 1915, x1: 1115, y1: 2085 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | tielo_1 | wicktap-check | CAUGHT | wicktap check: LEF pin LO li1 Rect { x0: 785, y0: 475, x1: 1115, y1: 645 } has no matching GDS pin shape and label |
+| - | met1_over_pin | relaxed | aoi21_4 | wicktap-check | CAUGHT | wicktap check: pin B1 has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | relaxed | diode_8 | wicktap-check | CAUGHT | wicktap check: pin DIODE has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | relaxed | inv_4 | wicktap-check | CAUGHT | wicktap check: pin Y has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | relaxed | nor2_4 | wicktap-check | CAUGHT | wicktap check: pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | relaxed | oai21_4 | wicktap-check | CAUGHT | wicktap check: pin B1 has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | relaxed | spare_1 | wicktap-check | CAUGHT | wicktap check: pin INV_Y has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | relaxed | tiehi_2 | wicktap-check | CAUGHT | wicktap check: pin HI has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | relaxed | tielo_2 | wicktap-check | CAUGHT | wicktap check: pin LO has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | aoi21_1 | wicktap-check | CAUGHT | wicktap check: pin A1 has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | diode_1 | wicktap-check | CAUGHT | wicktap check: pin DIODE has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | inv_1 | wicktap-check | CAUGHT | wicktap check: pin Y has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | nand2_1 | wicktap-check | CAUGHT | wicktap check: pin Y has no L1M1 access spot (cell met1 within 140 nm of every via pad); pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | nor2_1 | wicktap-check | CAUGHT | wicktap check: pin Y has no L1M1 access spot (cell met1 within 140 nm of every via pad); pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | oai21_1 | wicktap-check | CAUGHT | wicktap check: pin A1 has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | spare_1 | wicktap-check | CAUGHT | wicktap check: pin INV_Y has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | tiehi_1 | wicktap-check | CAUGHT | wicktap check: pin HI has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | tielo_1 | wicktap-check | CAUGHT | wicktap check: pin LO has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| 9 | lef_edited | relaxed | aoi21_4 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("6.900", "2.720")) differs from the GDS areaid box ("6.440", "2.720") |
+| 9 | lef_edited | relaxed | decap_12 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("5.980", "2.720")) differs from the GDS areaid box ("5.520", "2.720") |
+| 9 | lef_edited | relaxed | diode_8 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("3.680", "2.720")) differs from the GDS areaid box ("3.220", "2.720") |
+| 9 | lef_edited | relaxed | fill_8 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("4.140", "2.720")) differs from the GDS areaid box ("3.680", "2.720") |
+| 9 | lef_edited | relaxed | inv_4 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("3.220", "2.720")) differs from the GDS areaid box ("2.760", "2.720") |
+| 9 | lef_edited | relaxed | nand2_4 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("5.060", "2.720")) differs from the GDS areaid box ("4.600", "2.720") |
+| 9 | lef_edited | relaxed | nor2_4 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("5.520", "2.720")) differs from the GDS areaid box ("5.060", "2.720") |
+| 9 | lef_edited | relaxed | oai21_4 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("7.360", "2.720")) differs from the GDS areaid box ("6.900", "2.720") |
+| 9 | lef_edited | relaxed | spare_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("7.820", "2.720")) differs from the GDS areaid box ("7.360", "2.720") |
+| 9 | lef_edited | relaxed | tap_2 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.380", "2.720")) differs from the GDS areaid box ("0.920", "2.720") |
+| 9 | lef_edited | relaxed | tiehi_2 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("2.300", "2.720")) differs from the GDS areaid box ("1.840", "2.720") |
+| 9 | lef_edited | relaxed | tielo_2 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("2.300", "2.720")) differs from the GDS areaid box ("1.840", "2.720") |
+| 9 | lef_edited | minimum | aoi21_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("2.760", "2.720")) differs from the GDS areaid box ("2.300", "2.720") |
+| 9 | lef_edited | minimum | decap_3 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.840", "2.720")) differs from the GDS areaid box ("1.380", "2.720") |
+| 9 | lef_edited | minimum | diode_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.380", "2.720")) differs from the GDS areaid box ("0.920", "2.720") |
+| 9 | lef_edited | minimum | fill_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("0.920", "2.720")) differs from the GDS areaid box ("0.460", "2.720") |
+| 9 | lef_edited | minimum | inv_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.840", "2.720")) differs from the GDS areaid box ("1.380", "2.720") |
+| 9 | lef_edited | minimum | nand2_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.840", "2.720")) differs from the GDS areaid box ("1.380", "2.720") |
+| 9 | lef_edited | minimum | nor2_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.840", "2.720")) differs from the GDS areaid box ("1.380", "2.720") |
+| 9 | lef_edited | minimum | oai21_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("2.760", "2.720")) differs from the GDS areaid box ("2.300", "2.720") |
+| 9 | lef_edited | minimum | spare_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("6.900", "2.720")) differs from the GDS areaid box ("6.440", "2.720") |
+| 9 | lef_edited | minimum | tap_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("0.920", "2.720")) differs from the GDS areaid box ("0.460", "2.720") |
+| 9 | lef_edited | minimum | tiehi_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.840", "2.720")) differs from the GDS areaid box ("1.380", "2.720") |
+| 9 | lef_edited | minimum | tielo_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.840", "2.720")) differs from the GDS areaid box ("1.380", "2.720") |
+| - | mag_contact | relaxed | aoi21_4 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (1.255,0.310;1.425,0.480) |
+| - | mag_contact | relaxed | decap_12 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.215,0.455;0.385,0.625) |
+| - | mag_contact | relaxed | inv_4 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.785,0.310;0.955,0.480) |
+| - | mag_contact | relaxed | nand2_4 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (1.275,0.310;1.445,0.480) |
+| - | mag_contact | relaxed | nor2_4 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.915,0.310;1.085,0.480) |
+| - | mag_contact | relaxed | oai21_4 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (4.675,0.310;4.845,0.480) |
+| - | mag_contact | relaxed | spare_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (2.220,0.310;2.390,0.480) |
+| - | mag_contact | relaxed | tap_2 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.205,0.495;0.375,0.665) |
+| - | mag_contact | relaxed | tiehi_2 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.835,1.745;1.005,1.915) |
+| - | mag_contact | relaxed | tielo_2 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.835,0.305;1.005,0.475) |
+| - | mag_contact | minimum | aoi21_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.235,0.650;0.405,0.820) |
+| - | mag_contact | minimum | decap_3 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.175,0.475;0.345,0.645) |
+| - | mag_contact | minimum | inv_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.815,0.650;0.985,0.820) |
+| - | mag_contact | minimum | nand2_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.185,0.650;0.355,0.820) |
+| - | mag_contact | minimum | nor2_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.185,0.650;0.355,0.820) |
+| - | mag_contact | minimum | oai21_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (1.815,0.650;1.985,0.820) |
+| - | mag_contact | minimum | spare_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (2.195,0.650;2.365,0.820) |
+| - | mag_contact | minimum | tap_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.145,0.495;0.315,0.665) |
+| - | mag_contact | minimum | tiehi_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.815,1.915;0.985,2.085) |
+| - | mag_contact | minimum | tielo_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.815,0.475;0.985,0.645) |
+| - | mag_locali | relaxed | aoi21_4 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0008 um2 in (4.715,0.810;4.795,0.820) |
+| - | mag_locali | relaxed | decap_12 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0102 um2 in (4.795,1.065;4.855,1.235) |
+| - | mag_locali | relaxed | diode_8 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0289 um2 in (1.525,0.475;1.695,0.645) |
+| - | mag_locali | relaxed | fill_8 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0246 um2 in (0.000,2.635;0.145,2.805) |
+| - | mag_locali | relaxed | inv_4 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0119 um2 in (2.295,0.820;2.465,0.890) |
+| - | mag_locali | relaxed | nand2_4 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0064 um2 in (1.965,1.190;2.045,1.270) |
+| - | mag_locali | relaxed | nor2_4 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0119 um2 in (0.425,0.820;0.595,0.890) |
+| - | mag_locali | relaxed | oai21_4 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0128 um2 in (4.300,0.650;4.380,0.810) |
+| - | mag_locali | relaxed | spare_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0119 um2 in (6.755,0.820;6.925,0.890) |
+| - | mag_locali | relaxed | tap_2 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (0.375,1.625;0.545,1.705) |
+| - | mag_locali | relaxed | tiehi_2 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (0.285,1.100;0.365,1.270) |
+| - | mag_locali | relaxed | tielo_2 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (1.005,1.100;1.085,1.270) |
+| - | mag_locali | minimum | aoi21_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (2.130,1.100;2.210,1.270) |
+| - | mag_locali | minimum | decap_3 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0034 um2 in (1.035,1.080;1.055,1.250) |
+| - | mag_locali | minimum | diode_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (0.545,0.475;0.625,0.645) |
+| - | mag_locali | minimum | fill_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0246 um2 in (0.000,2.635;0.145,2.805) |
+| - | mag_locali | minimum | inv_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (0.715,1.100;0.795,1.270) |
+| - | mag_locali | minimum | nand2_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (0.960,1.100;1.040,1.270) |
+| - | mag_locali | minimum | nor2_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (0.090,1.100;0.170,1.270) |
+| - | mag_locali | minimum | oai21_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0014 um2 in (1.505,1.100;1.515,1.240) |
+| - | mag_locali | minimum | spare_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (3.225,1.100;3.305,1.270) |
+| - | mag_locali | minimum | tap_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (0.145,1.795;0.315,1.875) |
+| - | mag_locali | minimum | tiehi_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0136 um2 in (0.735,1.100;0.815,1.270) |
+| - | mag_locali | minimum | tielo_1 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.1865 um2 in (0.735,1.270;1.065,1.835) |
 | 5 | logic function wrong (Verilog vs layout) | - | - | - | ELSEWHERE | flows/logic: fault-logic-swap_a1_b1-*-caught, fault-logic-cut_series-*-caught |
 | 6 | Liberty timing/function edited | - | - | - | ELSEWHERE | flows/char: fault-char-delay-halved-caught, fault-char-lib-edited-caught, fault-char-sta-broken-caught |
 | 8 | Liberty pin vs LEF pin mismatch | - | - | - | ELSEWHERE | crates/views liberty::readback::a_damaged_liberty_is_caught (unit-tests) |
