@@ -9,7 +9,8 @@ A folder WORKDIR/<profile>/ holding the one cell as built (cells.txt, its GDS, L
 Verilog), then one damage: `lef-pin` moves the first li1 RECT of the cell's first signal pin
 in its LEF by +5 nm in x; `rail` moves the VPWR met1 rail of its GDS up by 5 nm; `none` leaves
 it as built. Then `wicktap check` on the folder, its output shown, its exit status returned
-(non-zero with a CHECK-FAIL line naming what is off).
+(1 with a CHECK-FAIL line naming what is off; 2 -- no verdict -- when it could not complete or
+the damage found nothing to move).
 """
 from __future__ import annotations
 
@@ -73,7 +74,11 @@ def main(prof: Path, cell: str, kind: str, wd: Path) -> int:
             shutil.copy(prof / f"{cell}.{ext}", d)
     (d / "cells.txt").write_text(f"{cell}\n")
     if kind != "none":
-        print(f"EDGE-VIEW {cell}: " + {"lef-pin": lef_pin, "rail": rail}[kind](d, cell))
+        try:
+            print(f"EDGE-VIEW {cell}: " + {"lef-pin": lef_pin, "rail": rail}[kind](d, cell))
+        except SystemExit as e:          # nothing to move as planned: no copy to judge, an error
+            print(e)
+            return 2
     r = subprocess.run([str(WICKTAP), "check", "--profile", prof.name, "--out", str(wd)],
                        capture_output=True, text=True)
     print(r.stdout + r.stderr, end="")

@@ -14,7 +14,7 @@ property error) or by the largest step that stays inside it (`inside`: must pass
 in the hand CDL unchanged. The gate poly still crosses the changed diffusion (its end cap is
 far longer than the step) and the contacts stay on it, so the extracted W is the drawn one. Prints EDGE-W lines (what was drawn, the planned relative change), then
 the LVS check's own lines; the exit status is the LVS check's (1: mismatch or property error,
-0: match).
+0: match, 2: no verdict -- extraction or netgen did not complete -- or no copy to judge).
 """
 from __future__ import annotations
 
@@ -41,7 +41,8 @@ def tolerance(device: str) -> float:
             tols = {float(v) for v in re.findall(r"tolerance [^\n]*\{w ([0-9.]+)\}", sect)}
             if len(tols) == 1:
                 return tols.pop()
-    raise SystemExit(f"EDGE-W ERROR: no W tolerance for {device} in {NETGEN_SETUP}")
+    print(f"EDGE-W ERROR: no W tolerance for {device} in {NETGEN_SETUP}")
+    raise SystemExit(2)
 
 
 def main(prof: Path, cell: str, side: str, way: str, wd: Path) -> int:

@@ -225,9 +225,12 @@ def main(gds, cell, cdl, workdir, reports, profile) -> int:
         chk.errors = 1
         chk.no_verdict = True
         chk.detail.append(f"extraction failed (marker/.ext/.spice missing), see {mres.log_path}")
-        return chk.finish(Path(reports))
+        chk.finish(Path(reports))
+        return 2
     judge(chk, out, ext_dir / f"{cell}.ext", cell, cdl, wd, mres.log)
-    return chk.finish(Path(reports))
+    rc = chk.finish(Path(reports))
+    # exit 1: netgen (or the port check) ran to its end and says no; 2: no verdict (an error)
+    return 2 if chk.no_verdict else rc
 
 
 def run_batch(cells: list[tuple[Path, str]], cdl_dir: Path, workdir: Path, profile: str) -> dict[str, Check]:
