@@ -321,7 +321,7 @@ def mag_remove_locali(d: Path, cell: str) -> str:
 # of that class) and gives one Verdict per cell, attributed by the check itself: DRC by the
 # layout's instance box in the batch layout (flows/drc), LVS and the .mag check by the cell's
 # own extraction and netgen report, `wicktap check` by the cell named on its CHECK-FAIL line,
-# `wicktap redundancy` by the cell's table row.
+# `wicktap redundancy --against` by the REDUNDANCY-PASS/FAIL line naming the cell.
 @dataclass
 class Verdict:
     outcome: str                     # pass | fail | error (no verdict: crash, marker or file missing)
