@@ -80,7 +80,7 @@ LONG_FIRST := char-test block bench signoff-recorded logic
 include flows/signoff.mk
 include flows/access/checks.mk flows/antenna/checks.mk flows/block/checks.mk flows/char/checks.mk flows/diode/checks.mk \
         flows/drc/checks.mk flows/faults/checks.mk flows/logic/checks.mk flows/unmet/checks.mk flows/bench/checks.mk \
-        flows/lib/checks.mk flows/spec/checks.mk flows/xor/checks.mk
+        flows/lib/checks.mk flows/spec/checks.mk flows/xor/checks.mk flows/mission/checks.mk
 signoff: library
 
 # the sign-off as one job of `make test`: its exit status is kept for the summary

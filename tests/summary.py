@@ -30,6 +30,7 @@ EXPECTED_CHECKS = REPO / "tests/expected-checks.txt"
 EXPECTED_UNIT = REPO / "tests/expected-unit-tests.txt"
 UNMET = REPO / "reports/unmet.md"
 GATES = REPO / "docs/gates.tsv"
+NO_CASE = "-"          # docs/gates.tsv: a gate without that case (yet)
 
 # cargo's headers name the test binary; libtest's lines name the test.
 RUNNING = re.compile(r"^\s*Running (?:unittests )?(\S+) \(.*/deps/([A-Za-z0-9_]+)-[0-9a-f]+\)")
@@ -167,10 +168,12 @@ def gate_table(path: Path, results: dict[str, str], expected: set[str]) -> tuple
         name = f"{r['gate']} {r['side']}"
         past, inside = r.get("past_case") or "", r.get("inside_case") or ""
         for case in (past, inside):
-            if case not in expected:
+            # `-`: the gate has no such case yet; it is not a failure of the tally but a figure of the
+            # unmet list (target gates.past_case, measured by flows/mission/mission.py gates)
+            if case != NO_CASE and case not in expected:
                 fails.append(f"FAIL gates: {name}: case '{case}' is not a check of tests/expected-checks.txt")
-        p = "caught" if results.get(past) == "PASS" else "MISSED"
-        i = "passes" if results.get(inside) == "PASS" else "FAILED"
+        p = "none yet (reports/unmet.md)" if past == NO_CASE else "caught" if results.get(past) == "PASS" else "MISSED"
+        i = "none yet" if inside == NO_CASE else "passes" if results.get(inside) == "PASS" else "FAILED"
         lines.append(f"  {name:<{w}}  limit {r['limit']} {r['unit']}:  just past {p} ({past}); just inside {i} ({inside})")
     return lines, fails
 
