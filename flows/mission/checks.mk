@@ -38,3 +38,7 @@ mission-liberty: bench
 mission-vias: block-flow-relaxed
 	@mkdir -p $(REPORTS) $(MISSION_DMG)
 	@$(call record,mission-vias,$(MISSION) vias $(MISSION_OUT)/vias.md $(BUILD)/block relaxed,^MISSION-VIAS-COMPLETE )
+	@# the fit measurement at its spacing edge: a box of its upper metal 5 nm inside that metal's spacing beyond the pad grown for the
+	@# second cut of the first via that takes one in one direction only -- that via no longer counts; at the spacing it does
+	@$(call record,fault-mission-vias-space-past-caught,$(MISSION) damage vias $(BUILD)/block $(MISSION_DMG)/vias-past $(MISSION_OUT)/vias.md -5 && tests/expect-fail.sh '^VERDICT FAIL vias: .*differs in 1: - relaxed M1M2_PR\S* at ' -- $(MISSION) vias $(MISSION_DMG)/vias-past.md $(MISSION_DMG)/vias-past relaxed --baseline $(MISSION_OUT)/vias.md,^CAUGHT)
+	@$(call record,mission-vias-space-at-passes,$(MISSION) damage vias $(BUILD)/block $(MISSION_DMG)/vias-at $(MISSION_OUT)/vias.md 0 && $(MISSION) vias $(MISSION_DMG)/vias-at.md $(MISSION_DMG)/vias-at relaxed --baseline $(MISSION_OUT)/vias.md,^VERDICT PASS vias: )
