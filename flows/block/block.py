@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The wicktap block flow (issue 7): tests/cases/block_top.v -> Yosys onto our cells ->
-OpenROAD (floorplan, taps, PDN, placement, routing, antenna repair, fill) -> merged GDS ->
+OpenROAD (floorplan, taps, PDN, placement, routing, antenna repair, fill) -> relaxed: routing vias
+doubled where a second cut fits (vias.py) -> merged GDS ->
 Magic drc(full) + kit KLayout deck -> Magic extraction + netgen LVS -> OpenSTA tt/ss/ff.
 
 Usage ($PYTHON_EXE, from the repo root):
@@ -37,6 +38,7 @@ sys.path.insert(0, str(REPO / "flows/lib"))
 from flowlib import MAGICRC, NETGEN_SETUP, run, run_magic, has_marker, hand_cdl, tcl_str  # noqa: E402
 sys.path.insert(0, str(REPO / "flows/decap"))
 import caps  # noqa: E402
+sys.path.insert(0, str(REPO / "flows/block"))
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 HD = PDK / "libs.ref/sky130_fd_sc_hd"
@@ -74,6 +76,9 @@ VDD = 1.8
 # 0 is OpenROAD 26Q2's own default (measured: the same DEF byte for byte as without the seed
 # commands; seed 1 routes the minimum block differently, 4489 -> 4487 um, 1656 -> 1660 vias).
 PNR_SEED = 0
+# Profiles whose routing vias are doubled after detailed routing where a second cut fits (`vias`
+# stage, flows/block/vias.py): the relaxed profile's two cuts wherever they fit.
+DOUBLE_VIAS = ("relaxed",)
 
 
 # ---------------------------------------------------------------- inputs
@@ -216,6 +221,33 @@ class Flow:
         else:
             self.mark("decap", False, why="no DEF")
         return ok
+
+    # -- relaxed: every single-cut routing via that a second cut fits doubled (flows/block/vias.py: the
+    # detailed router draws one cut; the relaxed profile asks for two wherever they fit). Measured on
+    # the merged GDS of the routed DEF (kept as pnr/block_top.routed.def); the doubled DEF is what the
+    # GDS merge, DRC, LVS and the figures then read. The SPEFs are extracted before it (pnr.tcl): STA
+    # sees each doubled via at its single cut's resistance.
+    def vias(self) -> bool:
+        if self.p not in DOUBLE_VIAS:
+            self.res["vias"] = {"ok": True, "doubled": 0, "why": f"{self.p}: one cut per connection"}
+            return True
+        import vias as blockvias
+        deff = self.d / "pnr" / f"{TOP}.def"
+        routed = self.d / "pnr" / f"{TOP}.routed.def"
+        shutil.copy(deff, routed)
+        if not self.gds():
+            self.mark("vias", False, why="no GDS of the routed DEF to measure against")
+            return False
+        # kept: the routed block before doubling (the mission check's edge cases measure on it)
+        shutil.copy(self.d / f"{TOP}.gds", self.d / f"{TOP}.routed.gds")
+        try:
+            text, counts = blockvias.double(routed.read_text(), self.d / f"{TOP}.gds")
+        except blockvias.ViaError as e:
+            self.mark("vias", False, why=str(e))
+            return False
+        deff.write_text(text)
+        self.mark("vias", True, **counts)
+        return True
 
     # -- GDS merge (ORFS def2stream.py where it lies; the .lyt copy under build/)
     def gds(self) -> bool:
@@ -765,7 +797,7 @@ def run_all(profile: str, out: Path) -> int:
                                   "cpu": round(c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime, 1)}
         return ok
 
-    for stage in (fl.synth, fl.pnr, fl.gds):
+    for stage in (fl.synth, fl.pnr, fl.vias, fl.gds):
         if not timed(stage):
             break
     else:

@@ -60,7 +60,11 @@ def write_report(out: Path, corners: list[str], dest: Path | None = None) -> int
          "* Kit cells: `sky130_fd_sc_hd__dfxtp_1` only (we have no flip-flop). No CTS: we have no",
          "  buffer cell; the clock (24 flops) is split by `fanout.py` into an inverter pair tree of",
          "  `wicktap__inv_4`, routed as signal nets and timed propagated.",
-         "* Clock 10 ns, 2 ns input/output delays (`flows/block/block.sdc`).", ""]
+         "* Clock 10 ns, 2 ns input/output delays (`flows/block/block.sdc`).",
+         "* Routing vias, relaxed profile: after detailed routing every single-cut routing via that a second cut",
+         "  fits is doubled (`flows/block/vias.py`: the cut repeated at cut width + spacing with the via's pads grown",
+         "  over both, clear of every other shape of the merged GDS by the tech LEF's spacing, no notch, no hole);",
+         "  the merged GDS, DRC, LVS and the figures read the doubled DEF. The minimum profile keeps one cut.", ""]
     dev = {p: R[p].get("dev") for p in PROFILES}
     if any(dev.values()):
         L += ["**DEVELOPMENT RUN** — made with " + ", ".join(sorted(set(sum((v or [] for v in dev.values()), [])))) +
@@ -96,6 +100,7 @@ def write_report(out: Path, corners: list[str], dest: Path | None = None) -> int
             ("extracted total C pF, RC corner min / nom / max (kit OpenRCX rules)",
              lambda p: " / ".join(str((g(p, "sta", "rc_total_pF", {}) or {}).get(rc, "-")) for rc in ("min", "nom", "max"))),
             ("instances", lambda p: g(p, "coverage", "instances")),
+            ("routing vias doubled after detailed routing (`vias.py`)", lambda p: g(p, "vias", "doubled")),
             ("routing vias (single-cut / total)", lambda p: f"{g(p, 'coverage', 'routing_single_cut')} / {g(p, 'coverage', 'routing_vias')}"),
             ("PDN vias (single-cut / total)", lambda p: f"{g(p, 'coverage', 'pdn_single_cut')} / {g(p, 'coverage', 'pdn_vias')}"),
             ("cell-internal single contacts (non-rail), summed over instances", lambda p: g(p, "coverage", "cell_single_contacts")),

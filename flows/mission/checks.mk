@@ -34,11 +34,12 @@ mission-liberty: bench
 	@# a Liberty the bench left without comparisons is an error (exit 2), never a count
 	@$(call record,mission-liberty-missing-is-error,rm -rf $(MISSION_DMG)/no-bench && mkdir -p $(MISSION_DMG)/no-bench && { $(MISSION) liberty $(MISSION_DMG)/no-bench.md $(MISSION_DMG)/no-bench $(CHECK_RESULTS) $(MISSION_LIBS); rc=$$?; [ $$rc = 2 ] && ! [ -e $(MISSION_DMG)/no-bench.md ] && echo "MISSION-ERROR-IS-ERROR exit $$rc"; },^MISSION-ERROR-IS-ERROR exit 2$$)
 
-# after the relaxed block flow (its routed DEF and merged GDS)
+# after the relaxed block flow (its routed DEF and merged GDS, doubled; and as routed, for the edge)
 mission-vias: block-flow-relaxed
 	@mkdir -p $(REPORTS) $(MISSION_DMG)
 	@$(call record,mission-vias,$(MISSION) vias $(MISSION_OUT)/vias.md $(BUILD)/block relaxed,^MISSION-VIAS-COMPLETE )
-	@# the fit measurement at its spacing edge: a box of its upper metal 5 nm inside that metal's spacing beyond the pad grown for the
-	@# second cut of the first via that takes one in one direction only -- that via no longer counts; at the spacing it does
-	@$(call record,fault-mission-vias-space-past-caught,$(MISSION) damage vias $(BUILD)/block $(MISSION_DMG)/vias-past $(MISSION_OUT)/vias.md -5 && tests/expect-fail.sh '^VERDICT FAIL vias: .*differs in 1: - relaxed M1M2_PR\S* at ' -- $(MISSION) vias $(MISSION_DMG)/vias-past.md $(MISSION_DMG)/vias-past relaxed --baseline $(MISSION_OUT)/vias.md,^CAUGHT)
-	@$(call record,mission-vias-space-at-passes,$(MISSION) damage vias $(BUILD)/block $(MISSION_DMG)/vias-at $(MISSION_OUT)/vias.md 0 && $(MISSION) vias $(MISSION_DMG)/vias-at.md $(MISSION_DMG)/vias-at relaxed --baseline $(MISSION_OUT)/vias.md,^VERDICT PASS vias: )
+	@# the fit measurement at its spacing edge, on the routed block before doubling (the flow keeps it): for the
+	@# first via that takes a second cut in one direction only, a box of its upper metal 5 nm inside that metal's
+	@# spacing beyond the pad grown for that cut -- the via no longer counts; at the spacing it still does
+	@$(call record,fault-mission-vias-space-past-caught,$(MISSION) damage vias $(BUILD)/block $(MISSION_DMG)/vias-past -5 && $(MISSION) vias $(MISSION_DMG)/vias-past/clean.md $(MISSION_DMG)/vias-past/clean relaxed && tests/expect-fail.sh '^VERDICT FAIL vias: .*differs in 1: - relaxed M1M2_PR\S* at ' -- $(MISSION) vias $(MISSION_DMG)/vias-past/damaged.md $(MISSION_DMG)/vias-past/damaged relaxed --baseline $(MISSION_DMG)/vias-past/clean.md,^CAUGHT)
+	@$(call record,mission-vias-space-at-passes,$(MISSION) damage vias $(BUILD)/block $(MISSION_DMG)/vias-at 0 && $(MISSION) vias $(MISSION_DMG)/vias-at/clean.md $(MISSION_DMG)/vias-at/clean relaxed && $(MISSION) vias $(MISSION_DMG)/vias-at/damaged.md $(MISSION_DMG)/vias-at/damaged relaxed --baseline $(MISSION_DMG)/vias-at/clean.md,^VERDICT PASS vias: )

@@ -13,24 +13,26 @@ Usage ($PYTHON_EXE, repo root):
                                                  RESULTS: the run's check results folder)
   mission.py gates OUT.md [GATES RULES TOL]      numeric gates without a just-past case (default: docs/gates.tsv,
                                                  crates/tech/src/rules.tsv, flows/bench/tolerances.tsv)
-  mission.py vias OUT.md BLOCK PROFILE...        single-cut routing vias of the routed block (BLOCK: the
-                                                 run's build/block) and those that could take a second cut
+  mission.py vias OUT.md BLOCK PROFILE...        single-cut routing vias of the block as the flow left it
+                                                 (BLOCK: the run's build/block; relaxed: doubled where a
+                                                 second cut fits) and those a second cut still fits
 Option --baseline CLEAN.md (every mode): the verdict of a damaged copy. The items counted here and
 not in the clean run's report (`+ ITEM`), and those of the clean run no longer counted (`- ITEM`), are
 named: `VERDICT FAIL <kind>: ...` and exit 1 when there are any, `VERDICT PASS` and exit 0 when the
 two count the same items.
 
   mission.py damage KIND SRC DST ARGS...         a damaged copy of an input (KIND below), for the records
-                                                 that show a count above the clean run's is named:
+                                                 that show a changed count is named:
       lef SRC.lef DST.lef MACRO PIN ATTRIBUTE    the pin's ATTRIBUTE line removed
       bench SRC_BENCH DST_BENCH PROFILE CORNER ENTRY   every compare.tsv copied, ENTRY's rows removed from one
       gates SRC.tsv DST.tsv GATE SIDE            that gate side's past_case and inside_case set to `-`
       rules SRC.tsv DST.tsv NAME KIT_ID KIND VALUE    one rule added to a copy of the rule table
-      vias SRC_BLOCK DST_BLOCK CLEAN.md OFFSET_NM   the first via of the clean report that takes a second
-                                                 cut in one direction only: a box of its upper metal, the
-                                                 layer's minimum width, put in the merged GDS's top cell at
-                                                 the layer's spacing + OFFSET_NM from the pad grown for that
-                                                 cut (-5: just inside the spacing, 0: at it)
+      vias SRC_BLOCK DST OFFSET_NM               the routed relaxed block before doubling copied to DST/clean
+                                                 and DST/damaged; in the damaged one, for the first via that
+                                                 takes a second cut in one direction only, a box of its upper
+                                                 metal (the layer's minimum width) in the top cell at the
+                                                 layer's spacing + OFFSET_NM from the pad grown for that cut
+                                                 (-5: just inside the spacing, 0: at it)
 
 Three outcomes: MISSION-<KIND>-COMPLETE (exit 0) after the report is written; with --baseline a FAIL
 verdict (exit 1); an input that is missing or unreadable is `MISSION ERROR ...`, exit 2, no
@@ -39,8 +41,6 @@ completion marker.
 from __future__ import annotations
 
 import csv
-import json
-import os
 import re
 import sys
 from pathlib import Path
@@ -383,210 +383,37 @@ def gates(out: Path, gates_tsv: Path, rules_tsv: Path, tol_tsv: Path, expected_t
 
 
 # ---------------------------------------------------------------- routing vias
-# The relaxed profile asks for two cuts wherever they fit (README); OpenROAD's detailed router draws
-# one. For every single-cut routing via of the routed DEF this measures whether a second cut fits:
-# the via's cut repeated at cut width + cut spacing (the tech LEF's WIDTH and SPACING of its cut
-# layer) to the left, right, below or above, with the via's own metal pads (its enclosures) repeated
-# over it, so that both cuts keep the via's enclosures. It fits in a direction when, in the merged
-# GDS (cells, routes and fill), the grown pad on each of the two metal layers keeps the layer's
-# spacing (tech LEF SPACING / SPACINGTABLE, the wide value where the other shape's smaller side
-# reaches its width) from every shape of that layer not touching the via's own pad, and the new cut
-# keeps the cut spacing from every other cut. Not measured: notches within the via's own metal, and
-# stacked cuts of the layers above and below (sky130 allows stacked vias).
-TECH_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-# GDS layer/datatype of the tech LEF's routing and cut layers (the kit's layer map: drawing 20, cut 44)
-GDS_LAYER = {"li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-             "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-             "met5": (72, 20)}
-TOP = "block_top"
-
-
-def tech_rules(text: str):
-    """({layer: (type, width um, [(width um, spacing um)])}, {via: [(layer, (x0, y0, x1, y1) um)]})."""
-    text = re.sub(r"#[^\n]*", "", text)
-    layers = {}
-    for m in re.finditer(r"^LAYER (\S+)(.*?)^END \1", text, re.M | re.S):
-        body = m.group(2)
-        t = re.search(r"\bTYPE (\w+)", body)
-        w = re.search(r"^\s*WIDTH ([\d.]+)\s*;", body, re.M)
-        table = []
-        st = re.search(r"SPACINGTABLE(.*?);", body, re.S)
-        if st:
-            table = [(float(a), float(b)) for a, b in re.findall(r"WIDTH ([\d.]+) ([\d.]+)", st.group(1))]
-        else:
-            table = [(0.0, float(x)) for x in re.findall(r"^\s*SPACING ([\d.]+)\s*;", body, re.M)][:1]
-        layers[m.group(1)] = (t.group(1) if t else "", float(w.group(1)) if w else 0.0, table)
-    vias = {}
-    for m in re.finditer(r"^VIA (\S+)(?: DEFAULT)?\s*$(.*?)^END \1", text, re.M | re.S):
-        shapes, cur = [], None
-        for ln in m.group(2).splitlines():
-            lm = re.match(r"\s*LAYER (\S+)", ln)
-            rm = re.match(r"\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", ln)
-            if lm:
-                cur = lm.group(1)
-            elif rm and cur:
-                shapes.append((cur, tuple(float(x) for x in rm.groups())))
-        vias[m.group(1)] = shapes
-    return layers, vias
-
-
-def def_vias(deff: str, dbu: float):
-    """Generated vias of the DEF's VIAS section, as tech_rules' vias (um)."""
-    out = {}
-    sec = deff[deff.find("\nVIAS"):deff.find("END VIAS")] if "\nVIAS" in deff else ""
-    for m in re.finditer(r"^\s*- (\S+)(.*?);", sec, re.M | re.S):
-        b = m.group(2)
-        if "+ VIARULE" in b:
-            cs = [float(x) / dbu for x in re.search(r"\+ CUTSIZE (\S+) (\S+)", b).groups()]
-            lay = re.search(r"\+ LAYERS (\S+) (\S+) (\S+)", b).groups()
-            sp = [float(x) / dbu for x in re.search(r"\+ CUTSPACING (\S+) (\S+)", b).groups()]
-            enc = [float(x) / dbu for x in re.search(r"\+ ENCLOSURE (\S+) (\S+) (\S+) (\S+)", b).groups()]
-            rc = re.search(r"\+ ROWCOL (\d+) (\d+)", b)
-            rows, cols = (int(rc.group(1)), int(rc.group(2))) if rc else (1, 1)
-            w, h = cols * cs[0] + (cols - 1) * sp[0], rows * cs[1] + (rows - 1) * sp[1]
-            shapes = [(lay[0], (-w / 2 - enc[0], -h / 2 - enc[1], w / 2 + enc[0], h / 2 + enc[1])),
-                      (lay[2], (-w / 2 - enc[2], -h / 2 - enc[3], w / 2 + enc[2], h / 2 + enc[3]))]
-            for r in range(rows):
-                for c in range(cols):
-                    x0, y0 = -w / 2 + c * (cs[0] + sp[0]), -h / 2 + r * (cs[1] + sp[1])
-                    shapes.append((lay[1], (x0, y0, x0 + cs[0], y0 + cs[1])))
-            out[m.group(1)] = shapes
-        else:
-            out[m.group(1)] = [(l, tuple(float(x) / dbu for x in xs)) for l, *xs in
-                               re.findall(r"\+ RECT (\S+) \( (\S+) (\S+) \) \( (\S+) (\S+) \)", b)]
-    return out
-
-
-def routed_vias(deff: str, names: set[str]):
-    """(via name, x, y, net) of every via placed in the NETS section (DEF units)."""
-    sec = deff[deff.find("\nNETS"):deff.find("END NETS")]
-    out = []
-    for m in re.finditer(r"^\s*- (\S+)(.*?);", sec, re.M | re.S):
-        body = m.group(2)
-        routed = body.find("+ ROUTED")
-        if routed < 0:
-            continue
-        net, toks = m.group(1), re.findall(r"\(|\)|[^\s()]+", body[routed:])
-        x = y = None
-        i = 0
-        while i < len(toks):
-            t = toks[i]
-            if t == "(":
-                j = toks.index(")", i)
-                pt = toks[i + 1:j]
-                if toks[i - 1] == "RECT" or len(pt) not in (2, 3):     # a patch, not a point
-                    i = j + 1
-                    continue
-                x = x if pt[0] == "*" else int(pt[0])
-                y = y if pt[1] == "*" else int(pt[1])
-                i = j + 1
-                continue
-            if t in names and x is not None:
-                out.append((t, x, y, net))
-            i += 1
-    return out
-
-
-def second_cut(shapes, layers, gds_region, um):
-    """Directions ('+x' ...) in which a second cut fits, for a via of `shapes` (um, placed)."""
-    import klayout.db as db
-    cut = [(l, r) for l, r in shapes if layers.get(l, ("",))[0] == "CUT"]
-    metal = [(l, r) for l, r in shapes if layers.get(l, ("",))[0] == "ROUTING"]
-    if len(cut) != 1 or len(metal) != 2:
-        return None
-    cl, c = cut[0]
-    pitch = (c[2] - c[0]) + layers[cl][2][0][1]
-    # per layer: the other shapes near the via, each with the spacing it asks for
-    near = []
-    for l, r in metal + cut:
-        table = layers[l][2]
-        own = db.Region(db.Box(*(um(v) for v in r)))
-        reach = um(max(s for _, s in table) + pitch)
-        here = gds_region(l, own.bbox().enlarged(reach, reach))
-        others = (here if layers[l][0] == "CUT" else here.merged()).not_interacting(own)
-        spaced = []
-        for poly in others.each():
-            side = min(poly.bbox().width(), poly.bbox().height())
-            space = table[0][1] if layers[l][0] == "CUT" else max(s for w, s in table if side >= um(w) or w == 0)
-            spaced.append((db.Region(poly), um(space)))
-        near.append((l, r, spaced))
-    fits = []
-    for name, dx, dy in (("+x", pitch, 0), ("-x", -pitch, 0), ("+y", 0, pitch), ("-y", 0, -pitch)):
-        ok = True
-        for l, r, spaced in near:
-            if layers[l][0] == "CUT":      # the new cut alone
-                probe = (r[0] + dx, r[1] + dy, r[2] + dx, r[3] + dy)
-            else:                          # the pad grown over both cuts
-                probe = (min(r[0], r[0] + dx), min(r[1], r[1] + dy), max(r[2], r[2] + dx), max(r[3], r[3] + dy))
-            box = db.Box(*(um(v) for v in probe))
-            if any(not reg.interacting(db.Region(box.enlarged(sp - 1, sp - 1))).is_empty() for reg, sp in spaced):
-                ok = False
-                break
-        if ok:
-            fits.append(name)
-    return fits
+# Which single-cut routing via a second cut fits: flows/block/vias.py (the same measurement the
+# relaxed block flow doubles its vias by), on this run's routed DEF and merged GDS.
+sys.path.insert(0, str(REPO / "flows/block"))
+import vias as blockvias  # noqa: E402
 
 
 def vias(out: Path, block: Path, profiles: list[str]) -> list[str]:
-    import klayout.db as db
-    layers, tech_vias = tech_rules(read(TECH_LEF, "tech LEF"))
     rows, items = [], []
     for p in profiles:
-        deff = read(block / p / "pnr" / f"{TOP}.def", f"the {p} block's routed DEF")
-        gds = block / p / f"{TOP}.gds"
-        if not gds.is_file():
-            raise InputError(f"the {p} block's merged GDS missing: {gds}")
-        units = re.search(r"^UNITS DISTANCE MICRONS (\d+)", deff, re.M)
-        if not units:
-            raise InputError(f"{p} DEF: no UNITS DISTANCE MICRONS")
-        dbu = float(units.group(1))
-        defs = {**tech_vias, **def_vias(deff, dbu)}
-        placed = routed_vias(deff, set(defs))
-        if not placed:
-            raise InputError(f"{p} DEF: no routing via in NETS")
-        ly = db.Layout()
-        ly.read(str(gds))
-        top = ly.cell(TOP)
-        if top is None:
-            raise InputError(f"{gds}: no cell {TOP}")
-        idx = {l: ly.find_layer(*GDS_LAYER[l]) for l in GDS_LAYER}
-
-        def um(v):
-            return int(round(v / ly.dbu))
-
-        def gds_region(l, box):
-            if idx.get(l) is None:
-                raise InputError(f"{gds}: no layer {l} {GDS_LAYER.get(l)}")
-            return db.Region(top.begin_shapes_rec_touching(idx[l], box))
-        single = fits = 0
-        per_type: dict[str, list[int]] = {}
-        for name, x, y, net in placed:
-            shapes = [(l, (r[0] + x / dbu, r[1] + y / dbu, r[2] + x / dbu, r[3] + y / dbu)) for l, r in defs[name]]
-            ncut = sum(1 for l, _ in shapes if layers.get(l, ("",))[0] == "CUT")
-            if ncut != 1:
-                continue
-            single += 1
-            f = second_cut(shapes, layers, gds_region, um)
-            if f is None:
-                raise InputError(f"via {name}: not one cut between two routing layers")
-            t = per_type.setdefault(name, [0, 0])
-            t[0] += 1
-            if f:
-                fits += 1
-                t[1] += 1
-                items.append(f"{p} {name} at ({x / dbu:.3f}, {y / dbu:.3f}) net {net}: a second cut fits {'/'.join(f)}")
-        rows.append([p, len(placed), single, fits, len(placed) - single,
-                     ", ".join(f"{k} {v[1]}/{v[0]}" for k, v in sorted(per_type.items()))])
+        deff = read(block / p / "pnr" / f"{blockvias.TOP}.def", f"the {p} block's routed DEF")
+        try:
+            total, single, fits = blockvias.measure(deff, block / p / f"{blockvias.TOP}.gds")
+        except blockvias.ViaError as e:
+            raise InputError(f"{p} block: {e}") from None
+        per: dict[str, int] = {}
+        for name, x, y, net, dirs in fits:
+            per[name] = per.get(name, 0) + 1
+            items.append(f"{p} {name} at ({x:.3f}, {y:.3f}) net {net}: a second cut fits {'/'.join(dirs)}")
+        rows.append([p, total, single, len(fits), total - single,
+                     ", ".join(f"{k} {v}" for k, v in sorted(per.items())) or "-"])
     lines = ["# Routing vias of the block", "",
              "GENERATED by `flows/mission/mission.py vias` from this run's block flow (flows/block: the routed DEF's "
              "NETS, each via's shapes from the tech LEF and the DEF's VIAS; the merged GDS). The relaxed profile asks "
-             "for two cuts wherever they fit; OpenROAD's detailed router draws one. A second cut fits where the via's "
-             "cut, repeated at cut width + cut spacing in one of four directions with the via's own pads over it, "
-             "keeps each metal's spacing (tech LEF) from every other shape of that metal and the cut spacing from "
-             "every other cut in the merged GDS (mission.py `second_cut`).", "",
+             "for two cuts wherever they fit. A second cut fits where the via's cut, repeated at cut width + cut "
+             "spacing in one of four directions with the via's own pads grown over both, keeps each metal's spacing "
+             "(tech LEF) from every other shape of that metal, makes no notch in its own metal, and keeps the cut "
+             "spacing from every other cut in the merged GDS (flows/block/vias.py, which the relaxed block flow "
+             "doubles its vias by).", "",
              "## Routing vias", ""]
     lines += md_table(["profile", "routing vias", "single-cut", "second cut fits", "multi-cut",
-                       "per via: second cut fits / single-cut"], rows)
+                       "single-cut where a second cut fits, per via"], rows)
     finish("vias", out, lines, items, "; ".join(f"{r[0]} {r[2]} of {r[1]} routing vias single-cut, a second cut fits "
                                                 f"{r[3]}" for r in rows))
     return items
@@ -644,48 +471,53 @@ def damage(kind: str, src: Path, dst: Path, args: list[str]) -> str:
         name, kit_id, rkind, value = args
         dst.write_text(read(src, "rule table").rstrip("\n") + f"\n{name}\t{kit_id}\t{rkind}\tmagic\t{value}\t{value}\tdamaged copy\n")
         return f"rule {name} added"
-    if kind == "vias" and len(args) == 2:
-        return damage_vias(src, dst, Path(args[0]), int(args[1]))
+    if kind == "vias" and len(args) == 1 and re.fullmatch(r"-?\d+", args[0]):
+        return damage_vias(src, dst, args[0])
     raise InputError(f"damage {kind} {' '.join(args)}: unknown kind or arguments")
 
 
-ITEM = re.compile(r"^(\S+) (\S+) at \(([-\d.]+), ([-\d.]+)\) net (\S+): a second cut fits ([-+xy/]+)$")
-
-
-def damage_vias(src: Path, dst: Path, clean: Path, offset_nm: int) -> str:
-    """A box of the via's upper metal beyond the pad grown for its one fitting direction, the layer's
-    spacing + offset_nm away."""
+def damage_vias(src: Path, dst: Path, offset: str) -> str:
+    """The routed block before doubling (the flow keeps pnr/block_top.routed.def and block_top.routed.gds),
+    copied to DST/clean and DST/damaged; in the damaged copy a box of the upper metal of the first via that
+    takes a second cut in one direction only, beyond the pad grown for that cut at the layer's spacing +
+    offset nm. (On the doubled block no single-cut via takes a second cut: the edge needs the routed one.)"""
     import klayout.db as db
-    found = [m for m in map(ITEM.match, counted_items(read(clean, "the clean run's via report"))) if m and "/" not in m.group(6)]
-    if not found:
-        raise InputError(f"{clean}: no via that takes a second cut in one direction only")
-    m = found[0]
-    profile, name, x, y, direction = m.group(1), m.group(2), float(m.group(3)), float(m.group(4)), m.group(6)
-    layers, tech_vias = tech_rules(read(TECH_LEF, "tech LEF"))
-    deff = read(src / profile / "pnr" / f"{TOP}.def", "routed DEF")
-    dbu = float(re.search(r"^UNITS DISTANCE MICRONS (\d+)", deff, re.M).group(1))
-    shapes = {**tech_vias, **def_vias(deff, dbu)}[name]
+    TOP = blockvias.TOP
+    profile = "relaxed"
+    deff = read(src / profile / "pnr" / f"{TOP}.routed.def", "the routed DEF before doubling")
+    gds = src / profile / f"{TOP}.routed.gds"
+    try:
+        _, _, fits = blockvias.measure(deff, gds)
+    except blockvias.ViaError as e:
+        raise InputError(f"routed block: {e}") from None
+    one = [f for f in fits if len(f[4]) == 1]
+    if not one:
+        raise InputError("the routed block has no via that takes a second cut in one direction only")
+    name, x, y, net, (direction,) = one[0]
+    layers, tech_vias = blockvias.tech_rules(read(blockvias.TECH_LEF, "tech LEF"))
+    shapes = {**tech_vias, **blockvias.def_vias(deff, blockvias.def_dbu(deff))}[name]
     cut = next((l, r) for l, r in shapes if layers[l][0] == "CUT")
-    upper = [(l, r) for l, r in shapes if layers[l][0] == "ROUTING"][-1]
+    l, r = [(l, r) for l, r in shapes if layers[l][0] == "ROUTING"][-1]
     pitch = (cut[1][2] - cut[1][0]) + layers[cut[0]][2][0][1]
     sx, sy = {"+x": (1, 0), "-x": (-1, 0), "+y": (0, 1), "-y": (0, -1)}[direction]
-    l, r = upper
     r = (r[0] + x, r[1] + y, r[2] + x, r[3] + y)
     grown = (min(r[0], r[0] + sx * pitch), min(r[1], r[1] + sy * pitch), max(r[2], r[2] + sx * pitch), max(r[3], r[3] + sy * pitch))
     space, width = layers[l][2][0][1], layers[l][1]
-    g = space + offset_nm / 1000
+    g = space + int(offset) / 1000
     if sx:   # a box beyond the grown pad's far edge in x, as tall as the pad
         x0 = grown[2] + g if sx > 0 else grown[0] - g - width
         box = (x0, grown[1], x0 + width, grown[3])
     else:
         y0 = grown[3] + g if sy > 0 else grown[1] - g - width
         box = (grown[0], y0, grown[2], y0 + width)
-    (dst / profile / "pnr").mkdir(parents=True, exist_ok=True)
-    (dst / profile / "pnr" / f"{TOP}.def").write_text(deff)
-    ly = db.Layout()
-    ly.read(str(src / profile / f"{TOP}.gds"))
-    ly.cell(TOP).shapes(ly.layer(*GDS_LAYER[l])).insert(db.DBox(*box))
-    ly.write(str(dst / profile / f"{TOP}.gds"))
+    for copy in ("clean", "damaged"):
+        (dst / copy / profile / "pnr").mkdir(parents=True, exist_ok=True)
+        (dst / copy / profile / "pnr" / f"{TOP}.def").write_text(deff)
+        ly = db.Layout()
+        ly.read(str(gds))
+        if copy == "damaged":
+            ly.cell(TOP).shapes(ly.layer(*blockvias.GDS_LAYER[l])).insert(db.DBox(*box))
+        ly.write(str(dst / copy / profile / f"{TOP}.gds"))
     return (f"{profile} {name} at ({x:.3f}, {y:.3f}) takes a second cut {direction} only: a {l} box "
             f"{width:g} um wide {g * 1000:.0f} nm beyond its grown pad (spacing {space * 1000:g} nm)")
 

@@ -32,6 +32,10 @@ first (we have no buffer: drivers upsized, nets split into inverter pairs).
   buffer cell; the clock (24 flops) is split by `fanout.py` into an inverter pair tree of
   `wicktap__inv_4`, routed as signal nets and timed propagated.
 * Clock 10 ns, 2 ns input/output delays (`flows/block/block.sdc`).
+* Routing vias, relaxed profile: after detailed routing every single-cut routing via that a second cut
+  fits is doubled (`flows/block/vias.py`: the cut repeated at cut width + spacing with the via's pads grown
+  over both, clear of every other shape of the merged GDS by the tech LEF's spacing, no notch, no hole);
+  the merged GDS, DRC, LVS and the figures read the doubled DEF. The minimum profile keeps one cut.
 
 | | minimum | relaxed |
 |---|---|---|
@@ -54,7 +58,8 @@ first (we have no buffer: drivers upsized, nets split into inverter pairs).
 | largest slew ns / capacitance pF / fanout over the corners (the limit checks' worst) | 1.24185 / 0.118737 / 8 | 1.136 / 0.125543 / 8 |
 | extracted total C pF, RC corner min / nom / max (kit OpenRCX rules) | 3.4385 / 1.8164 / 3.591 | 3.4238 / 1.8059 / 3.5939 |
 | instances | 822 | 846 |
-| routing vias (single-cut / total) | 1788 / 1788 | 1908 / 1908 |
+| routing vias doubled after detailed routing (`vias.py`) | 0 | 1383 |
+| routing vias (single-cut / total) | 1788 / 1788 | 525 / 1908 |
 | PDN vias (single-cut / total) | 0 / 204 | 0 / 219 |
 | cell-internal single contacts (non-rail), summed over instances | 4276 | 934 |
 | cell rail single mcons, summed | 228 | 226 |
