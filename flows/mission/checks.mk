@@ -43,3 +43,12 @@ mission-vias: block-flow-relaxed
 	@# spacing beyond the pad grown for that cut -- the via no longer counts; at the spacing it still does
 	@$(call record,fault-mission-vias-space-past-caught,$(MISSION) damage vias $(BUILD)/block $(MISSION_DMG)/vias-past -5 && $(MISSION) vias $(MISSION_DMG)/vias-past/clean.md $(MISSION_DMG)/vias-past/clean relaxed && tests/expect-fail.sh '^VERDICT FAIL vias: .*differs in 1: - relaxed M1M2_PR\S* at ' -- $(MISSION) vias $(MISSION_DMG)/vias-past/damaged.md $(MISSION_DMG)/vias-past/damaged relaxed --baseline $(MISSION_DMG)/vias-past/clean.md,^CAUGHT)
 	@$(call record,mission-vias-space-at-passes,$(MISSION) damage vias $(BUILD)/block $(MISSION_DMG)/vias-at 0 && $(MISSION) vias $(MISSION_DMG)/vias-at/clean.md $(MISSION_DMG)/vias-at/clean relaxed && $(MISSION) vias $(MISSION_DMG)/vias-at/damaged.md $(MISSION_DMG)/vias-at/damaged relaxed --baseline $(MISSION_DMG)/vias-at/clean.md,^VERDICT PASS vias: )
+
+# The chain to the unmet list: this run's mission reports with the damaged LEF's count (one pin without
+# ANTENNAGATEAREA) in place of the clean one must make unmet.py list mission.lef.antenna for that pin's
+# profile (its check fails naming the new row); it reads this run's tie levels too: after the sign-off.
+POST_SIGNOFF_TARGETS += mission-listed
+.PHONY: mission-listed
+MISSION_LISTED = $(MISSION_DMG)/listed
+mission-listed:
+	@$(call record,fault-mission-lef-antenna-listed,rm -rf $(MISSION_LISTED) && mkdir -p $(MISSION_LISTED)/mission && ln -s $(abspath $(BUILD))/signoff $(MISSION_LISTED)/signoff && cp $(MISSION_OUT)/*.md $(MISSION_LISTED)/mission/ && cp $(MISSION_DMG)/lef-antenna.md $(MISSION_LISTED)/mission/lef-antenna.md && tests/expect-fail.sh '^\+\| mission\.lef\.antenna \| wicktap\.lef \| relaxed \| - \| 1 \| <= 0 \| pins ' -- $(PYTHON_EXE) flows/unmet/unmet.py check reports/unmet.md --build $(MISSION_LISTED),^CAUGHT)

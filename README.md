@@ -190,6 +190,11 @@ so that it can be passed as it is):
   (gates, exact) and Magic's extraction (diffusion) in `flows/antenna/pins.py`. Unlike the kit's `diode_2`, our
   diodes state no `ANTENNAGATEAREA`: a diode has no gate oxide to protect.
 * Block tap pitch: 14 um (`flows/block`), as hd's platform.
+* Block routing vias, relaxed profile: OpenROAD's detailed router draws one cut; after routing, every single-cut
+  routing via that a second cut fits is doubled (`flows/block/vias.py`: the cut repeated at cut width + spacing with
+  the via's pads grown over both, clear of every other shape of the merged GDS by the tech LEF's spacing, no notch,
+  no hole), and the merged GDS, DRC, LVS and figures read the doubled DEF (`reports/block.md`). The SPEFs are
+  extracted before it. `make test` measures what is left (`flows/mission`, target `mission.vias.relaxed`).
 * Block STA (`flows/block`): setup and hold slack and every max_slew, max_capacitance (Liberty) and max_fanout
   (`block.sdc`, 10 as the kit's hd flow setting) violation fail the block's `sta` check at tt, ss and ff, each corner
   with the SPEF of its RC corner from the kit's OpenRCX rules (`block.py` STA_CORNERS: ss with max, tt and ff with nom;
