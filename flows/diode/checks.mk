@@ -1,14 +1,21 @@
 # Antenna diodes (flows/diode): reverse leakage, forward conduction at 1 mA and DIODE pin
 # capacitance at tt/ss on the Magic-extracted library cells (flows/diode/diode.py states the
 # limits; one ngspice run per corner per profile, the kit's diode_2 measured alongside), plus
-# damaged copies that must fail (flows/diode/damage.py): the diode marker removed (nodiode) and
-# the diode contacts removed (nocontact).
+# damaged copies that must fail (flows/diode/damage.py): the junction cut down to a sliver around the
+# pin's licon (nodiode: the device and the netlist stay, the pin C falls below its limit) and the diode
+# contacts removed (nocontact: the pin is open, VF at 1 mA is 1e6 V). Each damaged copy goes through
+# tests/expect-fail.sh: caught only by the check's FAIL verdict (exit 1) with the line naming the figure
+# the damage moves; an ERROR (no netlist, a tool died: exit 2) is not a catch.
 # `make diode-report` rewrites reports/diode.md from the measured tables; `make test` rebuilds it from
 # its own run's tables into $(REPORTS)/diode.md and compares it with the committed one
 # (diode-report-equal); a copy with one reverse current edited is caught.
 .PHONY: diode diode-report
 TEST_TARGETS += diode
-DIODE_FAULTS = nodiode nocontact
+# the reason each damage must be caught by (diode.py's FAIL line of the largest cell, whose limit is
+# farthest above the li1 wiring's own ~0.3 fF); $(call diode_fault,KIND,REASON)
+DIODE_NODIODE_REASON := wicktap__diode_8 area=1\.7408 um\^2: .* FAIL: .*tt: C [0-9.]+ fF < 1\.0 fF/um\^2 x 1\.7408 um\^2
+DIODE_NOCONTACT_REASON := wicktap__diode_8 area=1\.7408 um\^2: .* FAIL: .*tt: VF 1e\+06 V > 1\.0 V at 1 mA
+diode_fault = $(PYTHON_EXE) flows/diode/damage.py $(BUILD)/minimum/wicktap.gds $(BUILD)/diode/dmg-$(1).gds $(1) __diode_ && tests/expect-fail.sh '$(2)' -- $(PYTHON_EXE) flows/diode/diode.py check $(BUILD)/diode/dmg-$(1).gds $(BUILD)/minimum/cells.txt $(BUILD)/diode/dmg-$(1) $(BUILD)/reports/diode minimum --kit-pex $(KIT_PEX)
 # the first measured row's reverse current with a 9 put before it (a sed script with a comma lives in
 # a variable: make's $(call) splits on commas)
 DIODE_REPORT_DAMAGE := 0,/^| wicktap__diode_1 | relaxed | tt | \([0-9]\)/s//| wicktap__diode_1 | relaxed | tt | 9\1/
@@ -17,7 +24,8 @@ diode: library kit-pex
 	@for p in $(PROFILES); do rm -f $(BUILD)/diode/$$p.tsv; $(call record,diode-dc-cap-$$p,$(PYTHON_EXE) flows/diode/diode.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/diode/$$p $(BUILD)/reports/diode $$p --kit-pex $(KIT_PEX) --table $(BUILD)/diode/$$p.tsv,^CHECK-COMPLETE spice/diode/); done
 	@$(call record,diode-report-equal,$(PYTHON_EXE) flows/diode/report.py $(foreach p,$(PROFILES),$(BUILD)/diode/$(p).tsv) > $(REPORTS)/diode.md && tests/same.sh reports/diode.md $(REPORTS)/diode.md,^SAME-COMPLETE)
 	@$(call record,fault-diode-report-edited-caught,sed '$(DIODE_REPORT_DAMAGE)' reports/diode.md > $(REPORTS)/diode-damaged.md && ! cmp -s reports/diode.md $(REPORTS)/diode-damaged.md && tests/expect-fail.sh 'diode-damaged.md .* differ' -- tests/same.sh $(REPORTS)/diode-damaged.md $(REPORTS)/diode.md,^CAUGHT)
-	@for k in $(DIODE_FAULTS); do $(call record,fault-diode-$$k-caught,$(PYTHON_EXE) flows/diode/damage.py $(BUILD)/minimum/wicktap.gds $(BUILD)/diode/dmg-$$k.gds $$k __diode_ && $(PYTHON_EXE) flows/diode/diode.py check $(BUILD)/diode/dmg-$$k.gds $(BUILD)/minimum/cells.txt $(BUILD)/diode/dmg-$$k $(BUILD)/reports/diode minimum --kit-pex $(KIT_PEX) --expect-fail,^CHECK-COMPLETE spice/diode/); done
+	@$(call record,fault-diode-nodiode-caught,$(call diode_fault,nodiode,$(DIODE_NODIODE_REASON)),^CAUGHT )
+	@$(call record,fault-diode-nocontact-caught,$(call diode_fault,nocontact,$(DIODE_NOCONTACT_REASON)),^CAUGHT )
 	@$(call record,fault-diode-vf-high-past-caught,$(call diode_move,vf-past,tt vf 1.01) && tests/expect-fail.sh '$(DIODE_EDGE_CELL) area=.* FAIL: .*tt: VF 1\.01 V > 1\.0 V at 1 mA' -- $(call diode_judge,vf-past),^CAUGHT)
 	@$(call record,diode-vf-high-inside-passes,$(call diode_move,vf-inside,tt vf 0.99) && $(call diode_judge,vf-inside),^CHECK-COMPLETE spice/diode/)
 	@$(call record,fault-diode-c-low-past-caught,$(call diode_move,c-past,tt c 0.99) && tests/expect-fail.sh '$(DIODE_EDGE_CELL) area=.* FAIL: .*tt: C [0-9.]+ fF < 1\.0 fF/um\^2 x ' -- $(call diode_judge,c-past),^CAUGHT)

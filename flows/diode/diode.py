@@ -4,17 +4,26 @@ netlists, one ngspice run per corner over every diode cell of a profile plus the
 sky130_fd_sc_hd__diode_2 (extracted the same way, measured with the same bench).
 
 Usage:
-  $PYTHON_EXE flows/diode/diode.py check GDS CELLS_TXT WORKDIR REPORTS PROFILE --kit-pex DIR [--expect-fail] [--table OUT.tsv]
+  $PYTHON_EXE flows/diode/diode.py check GDS CELLS_TXT WORKDIR REPORTS PROFILE --kit-pex DIR [--table OUT.tsv]
       (DIR: the run's kit extraction, flows/lib/kit_pex.py, holding the kit's diode_2)
-      the library's wicktap__diode_* cells against the limits below.  With --expect-fail
-      (damaged copies) the check passes only if some diode cell fails.  --table writes the
+      the library's wicktap__diode_* cells against the limits below.  --table writes the
       measured numbers (per cell and corner) for reports/diode.md.
-  $PYTHON_EXE flows/diode/diode.py verdict TABLE CELLS_TXT REPORTS PROFILE [--expect-fail]
+  $PYTHON_EXE flows/diode/diode.py verdict TABLE CELLS_TXT REPORTS PROFILE
       the same limits, judged by the same code, on a measured table (a --table file) instead of
       a new simulation: the just-past / just-inside cases judge a copy made by `move`.
   $PYTHON_EXE flows/diode/diode.py move TABLE CELLS_TXT OUT CELL CORNER leak|vf|c FACTOR
       OUT = TABLE with CELL's figure at CORNER set to FACTOR x its limit (leak: FACTOR x LEAK_MAX,
       vf: FACTOR x VF_MAX, c: c_rise = c_fall = FACTOR x C_MIN_PER_UM2 x the LEF's junction area).
+
+Three outcomes (check and verdict alike; a damaged copy is recorded through tests/expect-fail.sh
+with the reason of the damage it planted, e.g. `wicktap__diode_8 area=.* FAIL: .*tt: C ...`):
+  * PASS  exit 0: every cell (and the kit's diode_2) measured, every cell within every limit;
+  * FAIL  exit 1: every cell measured (extraction and both ngspice runs finished), some cell's
+          figure past its limit: its line says `FAIL: <corner>: <figure> <value> <limit>`;
+  * ERROR exit 2: no verdict -- no diode cell listed, Magic or ngspice died (no end marker), a
+          netlist missing or without devices, the kit's extraction missing, a figure not measured
+          (`nan` in a table), a LEF without ANTENNADIFFAREA, a table missing. Printed as
+          `ERROR: <why>`; never a FAIL, so an error on a damaged copy can not pass for its catch.
 
 Bench (per cell instance; VGND = VNB = 0, VPWR = VPB = VDD; the p-well VNB is the anode):
   * reverse leakage: DIODE held at VDD (op), I_rev = current into DIODE;
@@ -37,8 +46,12 @@ Units: see ngspice_units() -- the bench converts the extracted diode area/perim 
 """
 from __future__ import annotations
 
+import json
+import math
 import re
 import sys
+import time
+from dataclasses import asdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
@@ -53,13 +66,34 @@ KIT = "sky130_fd_sc_hd__diode_2"
 END = "WICKTAP-NGSPICE-END"
 
 
+class Broken(Exception):
+    """The check could not reach a verdict (a tool died, an input is missing): an ERROR, exit 2."""
+
+
+def error_exit(chk: Check, reports: Path, why: list[str]) -> int:
+    """An ERROR: the record says so (ok false, the reasons in its detail), no CHECK-COMPLETE line
+    (the check did not complete), exit status 2 (a FAIL verdict is 1)."""
+    chk.no_verdict = True
+    chk.ok, chk.errors = False, max(1, chk.errors)
+    chk.detail += [f"ERROR: {w}" for w in why]
+    chk.finished = time.time()
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / f"{chk.stage}__{chk.tool}__{chk.target}.json").write_text(json.dumps(asdict(chk), indent=1))
+    for d in chk.detail:
+        print(f"  {d}")
+    print(f"{chk.stage.upper()} {chk.tool} {chk.target} ERROR: no verdict ({len(why)} error(s)) [{chk.profile}]")
+    sys.stdout.flush()
+    return 2
+
 
 def pex(gds: Path, cells: list[str], wd: Path, tag: str) -> dict[str, Path]:
-    """C netlists by flowlib's one recipe; cells whose netlist is missing or empty are left out."""
+    """C netlists by flowlib's one recipe. Any error of the recipe (no end marker, a cell not in the
+    GDS, a netlist missing or without devices) is an ERROR: a cell that was not extracted has no
+    figure to judge."""
     outs, errs, res = pex_cells(gds, cells, wd / tag, name=f"pex_{tag}", rc=False)
-    if any("end marker" in e for e in errs):
-        raise SystemExit(f"Magic extraction died, see {res.log_path}")
-    return {c: cn for c, (cn, _) in outs.items() if cn.exists() and any(l.startswith("X") for l in cn.read_text().splitlines())}
+    if errs:
+        raise Broken(f"Magic extraction: {'; '.join(errs)} (see {res.log_path})")
+    return {c: cn for c, (cn, _) in outs.items()}
 
 
 def extract(gds: Path, cells: list[str], wd: Path, kit_pex: Path) -> dict[str, Path]:
@@ -68,7 +102,7 @@ def extract(gds: Path, cells: list[str], wd: Path, kit_pex: Path) -> dict[str, P
     nets = pex(gds.resolve(), cells, wd, "lib")
     kit = Path(kit_pex) / KIT / f"{KIT}_c.spice"
     if not kit.exists() or not any(l.startswith("X") for l in kit.read_text().splitlines()):
-        raise SystemExit(f"diode: {kit} missing or without devices (make kit-pex)")
+        raise Broken(f"diode: {kit} missing or without devices (make kit-pex)")
     nets[KIT] = kit
     return nets
 
@@ -130,7 +164,7 @@ def spice(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[str, f
     (wd / "deck.sp").write_text("\n".join(deck + ctl) + "\n")
     res = run_ngspice(wd / "deck.sp", wd / "ngspice.log")
     if END not in res.log:
-        raise SystemExit(f"ngspice ({corner}) did not finish, see {wd}/ngspice.log")
+        raise Broken(f"ngspice ({corner}) did not finish (no end marker), see {wd}/ngspice.log")
     out = {}
     num = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
     for m in re.finditer(rf"^DIO (\d+) {num} {num} {num} {num}\s*$", res.log, re.M):
@@ -164,36 +198,60 @@ def diode_cells(cells_txt) -> list[str]:
 
 
 def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
+    unknown = [f for f in flags if f.startswith("--") and f not in ("--table", "--kit-pex")]
+    if unknown or "--kit-pex" not in flags:
+        # (--expect-fail is gone: a damaged copy goes through tests/expect-fail.sh with its reason)
+        print(f"diode check: unknown option(s) {' '.join(unknown)}" if unknown else
+              "diode check: --kit-pex DIR (the run's kit extraction) is required")
+        return 2
     table = Path(flags[flags.index("--table") + 1]) if "--table" in flags else None
-    if "--kit-pex" not in flags:
-        raise SystemExit("diode check: --kit-pex DIR (the run's kit extraction) is required")
     kit_pex = Path(flags[flags.index("--kit-pex") + 1])
     cells = diode_cells(cells_txt)
     # named after the run's own WORKDIR: REPORTS is shared by both profiles and every damaged
     # copy, and a fixed name there would leave only the last run's record
     chk = Check("spice", "diode", f"dc-cap-{Path(workdir).name}", profile)
     if not cells:
-        chk.errors = 1; chk.detail.append("no diode cells listed")
-        return chk.finish(Path(reports))
+        return error_exit(chk, Path(reports), [f"no diode cells listed in {cells_txt}"])
     wd = Path(workdir)
-    nets = extract(Path(gds), cells, wd, kit_pex)
-    sim = {c: spice(nets, c, wd / f"spice_{c}") for c in CORNERS}
-    return conclude(chk, cells, set(nets), sim, cells_txt, reports, profile, table, "--expect-fail" in flags)
+    try:
+        nets = extract(Path(gds), cells, wd, kit_pex)
+        sim = {c: spice(nets, c, wd / f"spice_{c}") for c in CORNERS}
+        return conclude(chk, cells, set(nets), sim, cells_txt, reports, profile, table)
+    except Broken as e:
+        return error_exit(chk, Path(reports), [str(e)])
 
 
-def conclude(chk, cells, have_net, sim, cells_txt, reports, profile, table, expect_fail) -> int:
-    """Judge every cell at every corner, write the table, finish the record."""
+def unmeasured(c: str, have_net: set[str], sim) -> list[str]:
+    """Why cell c has no complete measurement at both corners (empty if it has one)."""
+    if c not in have_net:
+        return [f"{c}: no extracted netlist"]
+    why = []
+    for k in CORNERS:
+        d = sim[k].get(c)
+        if d is None:
+            why.append(f"{c}: no simulation result at {k}")
+            continue
+        why += [f"{c}: {q} at {k} not measured" for q in COLS if not (q in d and math.isfinite(d[q]))]
+    return why
+
+
+def conclude(chk, cells, have_net, sim, cells_txt, reports, profile, table) -> int:
+    """Judge every cell at every corner, write the table, finish the record: FAIL (exit 1) only
+    when every cell and the kit's diode_2 were measured and some figure is past its limit; a cell
+    not measured is an ERROR (exit 2)."""
     prof_dir = Path(cells_txt).parent
+    missing = [w for c in cells + [KIT] for w in unmeasured(c, have_net, sim)]
+    missing += [f"{c}: no ANTENNADIFFAREA in {prof_dir / f'{c}.lef'} (the area of the C limit)"
+                for c in cells if not lef_area(prof_dir / f"{c}.lef") > 0]
+    if missing:
+        raise Broken("; ".join(missing))
     bad = 0
     rows = ["cell\tprofile\tcorner\tarea_um2\tleak_A\tvf_V\tc_rise_fF\tc_fall_fF\tc_fF"]
     for c in cells + [KIT]:
         area = lef_area(prof_dir / f"{c}.lef") if c != KIT else 0.4347
         errs, parts = [], []
         for k in CORNERS:
-            d = sim[k].get(c)
-            if c not in have_net or d is None:
-                errs.append(f"{k}: no extracted netlist or no simulation result")
-                continue
+            d = sim[k][c]
             cp = (d["c_rise"] + d["c_fall"]) / 2
             rows.append(f"{c}\t{profile}\t{k}\t{area:.4f}\t{d['leak']:.3e}\t{d['vf']:.4f}\t{d['c_rise']:.4f}\t{d['c_fall']:.4f}\t{cp:.4f}")
             parts.append(f"{k}: I_rev={d['leak']:.2e} A VF(1mA)={d['vf']:.3f} V C={cp:.3f} fF "
@@ -207,11 +265,7 @@ def conclude(chk, cells, have_net, sim, cells_txt, reports, profile, table, expe
     if table:
         table.parent.mkdir(parents=True, exist_ok=True)
         table.write_text("\n".join(rows) + "\n")
-    if expect_fail:
-        chk.errors = 0 if bad else 1
-        chk.detail.append(f"damaged copy: {bad} of {len(cells)} cells failed ({'CAUGHT' if bad else 'MISSED'})")
-    else:
-        chk.errors = bad
+    chk.errors = bad
     chk.ok = True
     return chk.finish(Path(reports))
 
@@ -228,12 +282,17 @@ def verdict(table, cells_txt, reports, profile, *flags) -> int:
     """The check's verdict on a measured table (a copy moved by `move`): no extraction, no ngspice."""
     cells = diode_cells(cells_txt)
     chk = Check("spice", "diode", f"dc-cap-verdict-{Path(table).stem}", profile)
+    if flags:
+        print(f"diode verdict: unknown option(s) {' '.join(flags)}")
+        return 2
     if not cells or not Path(table).is_file():
-        chk.errors = 1; chk.detail.append(f"no diode cells listed or no table {table}")
-        return chk.finish(Path(reports))
-    sim = read_table(Path(table))
-    have = {c for k in sim for c in sim[k]}
-    return conclude(chk, cells, have, sim, cells_txt, reports, profile, None, "--expect-fail" in flags)
+        return error_exit(chk, Path(reports), [f"no diode cells listed or no table {table}"])
+    try:
+        sim = read_table(Path(table))
+        have = {c for k in sim for c in sim[k]}
+        return conclude(chk, cells, have, sim, cells_txt, reports, profile, None)
+    except (Broken, KeyError, ValueError, IndexError) as e:
+        return error_exit(chk, Path(reports), [str(e) if isinstance(e, Broken) else f"{type(e).__name__}: {e}"])
 
 
 def move(table, cells_txt, out, cell, corner, qty, factor) -> int:
