@@ -165,9 +165,18 @@ cli-errors:
 	@$(call record,cli-bad-input,tests/cli_errors.sh $(WICKTAP) $(BUILD)/cli,^CLI-ERRORS-COMPLETE)
 
 # Decaps: charge (C) and leakage tests at tt/ss on the Magic-extracted library cells
-# (flows/decap/decap.py states the limits), plus damaged copies that must fail.
-# kind:profile -- the leak damage needs a row with two contact columns (style i: relaxed decap_4..7).
-DECAP_FAULTS = gatecuts:minimum leak:relaxed short:minimum
+# (flows/decap/decap.py states the limits), plus damaged copies that must fail (flows/decap/damage.py):
+# each through tests/expect-fail.sh, caught only by decap.py's FAIL verdict (exit 1) with the line of the
+# figure its damage moves; an ERROR (a netlist not written, a tool died: exit 2) is never a catch.
+# $(call decap_fault,KIND,PROFILE,REASON) -- the leak damage needs a row with two contact columns
+# (style i: relaxed decap_4..7).
+decap_fault = $(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$(2)/wicktap.gds $(BUILD)/decap/dmg-$(1).gds $(1) __decap_ && tests/expect-fail.sh '$(3)' -- $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$(1).gds $(BUILD)/$(2)/cells.txt $(BUILD)/decap/dmg-$(1) $(REPORTS)/decap $(2)
+# gate contacts removed: the gates float, C falls below its limit
+DECAP_GATECUTS_REASON := ^  wicktap__decap_12: .*FAIL: C [0-9.]+ fF < 7\.5 fF/um\^2 x gate
+# an nfet S/D strap run to its gate (VPWR): the nfet conducts rail to rail
+DECAP_LEAK_REASON := ^  wicktap__decap_4: .*FAIL: .*leakage tt [-0-9.e+]+ A > 1e-10 A
+# VPWR shorted to VGND on li1
+DECAP_SHORT_REASON := ^  wicktap__decap_12: .*FAIL: .*leakage tt [-0-9.e+]+ A > 1e-10 A
 # The published capacitances for OpenROAD's insert_decap (flows/decap/caps.py): the committed
 # lib/<profile>/$(DECAP_CAPS) equals the list regenerated from this run's decap record; a copy
 # with one value x10 (the 531.7 fF kind of mistake) and a record without one cell are caught.
@@ -178,7 +187,9 @@ decap:
 	@# no record from an earlier run may be published
 	@for p in $(PROFILES); do rm -f $(call DECAP_RECORD,$$p); done
 	@for p in $(PROFILES); do rm -f $(BUILD)/decap/$$p.tsv; $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(REPORTS)/decap $$p --table $(BUILD)/decap/$$p.tsv,^CHECK-COMPLETE ); done
-	@for kp in $(DECAP_FAULTS); do k=$${kp%%:*}; p=$${kp##*:}; $(call record,fault-decap-$$k-caught,$(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$$p/wicktap.gds $(BUILD)/decap/dmg-$$k.gds $$k __decap_ && $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$$k.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/dmg-$$k $(REPORTS)/decap $$p --expect-fail,^CHECK-COMPLETE ); done
+	@$(call record,fault-decap-gatecuts-caught,$(call decap_fault,gatecuts,minimum,$(DECAP_GATECUTS_REASON)),^CAUGHT )
+	@$(call record,fault-decap-leak-caught,$(call decap_fault,leak,relaxed,$(DECAP_LEAK_REASON)),^CAUGHT )
+	@$(call record,fault-decap-short-caught,$(call decap_fault,short,minimum,$(DECAP_SHORT_REASON)),^CAUGHT )
 	@for p in $(PROFILES); do $(call record,decap-caps-equal-lib-$$p,$(PYTHON_EXE) flows/decap/caps.py write $(call DECAP_RECORD,$$p) $(BUILD)/$$p/cells.txt $$p $(BUILD)/decap/caps/$$p/$(DECAP_CAPS) && tests/same.sh lib/$$p/$(DECAP_CAPS) $(BUILD)/decap/caps/$$p/$(DECAP_CAPS),^SAME-COMPLETE); done
 	@$(call record,fault-decap-caps-x10-caught,sed 's/^wicktap__decap_12 0\.0/wicktap__decap_12 0./' lib/relaxed/$(DECAP_CAPS) > $(REPORTS)/decap-caps-damaged.txt && ! cmp -s lib/relaxed/$(DECAP_CAPS) $(REPORTS)/decap-caps-damaged.txt && tests/expect-fail.sh ' differ' -- tests/same.sh $(REPORTS)/decap-caps-damaged.txt $(BUILD)/decap/caps/relaxed/$(DECAP_CAPS),^CAUGHT)
 	@$(call record,fault-decap-caps-unmeasured-caught,grep -v '"wicktap__decap_7: C=' $(call DECAP_RECORD,relaxed) > $(REPORTS)/decap-record-damaged.json && tests/expect-fail.sh '^caps: no measurement for wicktap__decap_7 ' -- $(PYTHON_EXE) flows/decap/caps.py write $(REPORTS)/decap-record-damaged.json $(BUILD)/relaxed/cells.txt relaxed $(BUILD)/decap/caps/damaged.txt,^CAUGHT)

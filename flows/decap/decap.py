@@ -6,16 +6,25 @@ Usage:
   $PYTHON_EXE flows/decap/decap.py sweep GDS TSV WORKDIR OUT.tsv
       every drawn candidate of a `wicktap decap-candidates` GDS/TSV: DRC count, C, leakage
       -> OUT.tsv (the exhaustive sizing table; flows/decap/report.py writes the report)
-  $PYTHON_EXE flows/decap/decap.py check GDS CELLS_TXT WORKDIR REPORTS PROFILE [--expect-fail] [--table OUT.tsv]
+  $PYTHON_EXE flows/decap/decap.py check GDS CELLS_TXT WORKDIR REPORTS PROFILE [--table OUT.tsv]
       the library's wicktap__decap_* cells against the stated limits below (CI).
-      With --expect-fail (damaged copies) the check passes only if some cell fails.
       --table writes the measured figures (per cell and corner).
-  $PYTHON_EXE flows/decap/decap.py verdict TABLE CELLS_TXT REPORTS PROFILE [--expect-fail]
+  $PYTHON_EXE flows/decap/decap.py verdict TABLE CELLS_TXT REPORTS PROFILE
       the same limits, judged by the same code, on a measured table (a --table file) instead of
       a new extraction and simulation: the just-past / just-inside cases judge a copy made by `move`.
   $PYTHON_EXE flows/decap/decap.py move TABLE CELLS_TXT OUT CELL CORNER c|c_full|leak FACTOR
       OUT = TABLE with CELL's figure at CORNER set to FACTOR x its limit (c: FACTOR x C_MIN_PER_GATE x
       the CDL's gate area; c_full: FACTOR x FULL_RATIO x the row's C; leak: FACTOR x LEAK_MAX).
+
+Three outcomes (check and verdict alike; a damaged copy is recorded through tests/expect-fail.sh
+with the reason of the damage it planted, e.g. `wicktap__decap_12: .*FAIL: C ...`):
+  * PASS  exit 0: every cell measured and within every limit;
+  * FAIL  exit 1: every cell measured (DRC, extraction and both ngspice runs finished), and some
+          cell's figure is past its limit: that cell's line says `FAIL: <figure> <value> <limit>`;
+  * ERROR exit 2: no verdict -- no decap cell listed, a tool died (no end marker), a cell's
+          netlist missing or without devices, a figure not measured (no simulation result, `nan`
+          in a table), a CDL (gate area) or table missing. Printed as `ERROR: <why>`; never a FAIL,
+          so an error on a damaged copy can not pass for its catch.
 
 Tests (extracted netlist, VPB tied to VPWR, VNB to VGND = 0):
   * charge 0 -> VDD: VPWR ramps 0 -> VDD in 1 ns, Q = integral of the supply current over
@@ -34,9 +43,13 @@ Limits (check mode):
 """
 from __future__ import annotations
 
+import json
+import math
 import os
 import re
 import sys
+import time
+from dataclasses import asdict
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -53,6 +66,26 @@ SITE, ROW_H = 0.46, 2.72
 CHUNK = 40                # cells per ngspice deck (the library's decaps fit one deck)
 END = "WICKTAP-NGSPICE-END"
 KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+
+class Broken(Exception):
+    """The check could not reach a verdict (a tool died, an input is missing): an ERROR, exit 2."""
+
+
+def error_exit(chk: Check, reports: Path, why: list[str]) -> int:
+    """An ERROR: the record says so (ok false, the reasons in its detail), no CHECK-COMPLETE line
+    (the check did not complete), exit status 2 (a FAIL verdict is 1)."""
+    chk.no_verdict = True
+    chk.ok, chk.errors = False, max(1, chk.errors)
+    chk.detail += [f"ERROR: {w}" for w in why]
+    chk.finished = time.time()
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / f"{chk.stage}__{chk.tool}__{chk.target}.json").write_text(json.dumps(asdict(chk), indent=1))
+    for d in chk.detail:
+        print(f"  {d}")
+    print(f"{chk.stage.upper()} {chk.tool} {chk.target} ERROR: no verdict ({len(why)} error(s)) [{chk.profile}]")
+    sys.stdout.flush()
+    return 2
 
 
 def make_rows(gds: Path, cells: list[str], out: Path) -> list[str]:
@@ -97,17 +130,19 @@ foreach top {@TOPS@} {
 def magic_drc(gds: Path, rows: list[str], wd: Path) -> dict[str, int]:
     res = run_magic(DRC_TCL.replace("@GDS@", tcl_str(gds)).replace("@TOPS@", " ".join(rows)), wd, "drc")
     if not has_marker(res.log):
-        raise SystemExit(f"Magic DRC died, see {res.log_path}")
+        raise Broken(f"Magic DRC died (no end marker), see {res.log_path}")
     out = {m.group(1): int(m.group(2)) for m in re.finditer(r"^DECAP-DRC row__(\S+) (\d+)\s*$", res.log, re.M)}
     return out
 
 
-def magic_pex(gds: Path, cells: list[str], wd: Path) -> dict[str, Path]:
-    """C netlists (coupling C, `adjust`) by flowlib's one recipe; cells whose netlist is missing
-    or empty are left out (their checks then fail)."""
+def magic_pex(gds: Path, cells: list[str], wd: Path, strict: bool = True) -> dict[str, Path]:
+    """C netlists (coupling C, `adjust`) by flowlib's one recipe. Any error of the recipe (no end
+    marker, a cell not in the GDS, a netlist missing or without devices) is an ERROR: no verdict
+    can be reached on a cell that was not extracted. (`sweep`, not strict: a candidate whose
+    netlist is missing or empty is left out of the table; a dead Magic is still an error.)"""
     outs, errs, res = pex_cells(gds, cells, wd, rc=False)
-    if any("end marker" in e for e in errs):
-        raise SystemExit(f"Magic extraction died, see {res.log_path}")
+    if errs and (strict or any("end marker" in e for e in errs)):
+        raise Broken(f"Magic extraction: {'; '.join(errs)} (see {res.log_path})")
     return {c: cn for c, (cn, _) in outs.items() if cn.exists() and any(l.startswith("X") for l in cn.read_text().splitlines())}
 
 
@@ -154,7 +189,7 @@ def spice_deck(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[s
     (wd / "deck.sp").write_text("\n".join(deck + ctl) + "\n")
     res = run_ngspice(wd / "deck.sp", wd / "ngspice.log")
     if END not in res.log:
-        raise SystemExit(f"ngspice ({corner}) did not finish, see {wd}/ngspice.log")
+        raise Broken(f"ngspice ({corner}) did not finish (no end marker), see {wd}/ngspice.log")
     out = {n: {} for n in names}
     num = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
     for m in re.finditer(rf"^LEAK (\d+) {num}\s*$", res.log, re.M):
@@ -166,12 +201,12 @@ def spice_deck(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[s
     return out
 
 
-def measure(gds: Path, cells: list[str], wd: Path, corners=("tt", "ss")):
+def measure(gds: Path, cells: list[str], wd: Path, corners=("tt", "ss"), strict: bool = True):
     wd.mkdir(parents=True, exist_ok=True)
     rows_gds = wd / "rows.gds"
     rows = make_rows(gds, cells, rows_gds)
     drc = magic_drc(rows_gds.resolve(), rows, wd / "drc")
-    nets = magic_pex(gds.resolve(), cells, wd / "pex")
+    nets = magic_pex(gds.resolve(), cells, wd / "pex", strict)
     sim = {c: spice(nets, c, wd / f"spice_{c}") for c in corners}
     return drc, nets, sim
 
@@ -180,7 +215,7 @@ def sweep(gds, tsv, workdir, out_tsv) -> int:
     rows = [l.split("\t") for l in Path(tsv).read_text().splitlines()]
     head, rows = rows[0], rows[1:]
     drawn = [r[0] for r in rows if r[head.index("drawn")] == "yes"]
-    drc, nets, sim = measure(Path(gds), drawn, Path(workdir))
+    drc, nets, sim = measure(Path(gds), drawn, Path(workdir), strict=False)
     lines = ["\t".join(head + ["drc", "c_full_fF", "c_fF", "c_per_um2", "leak_tt_A", "leak_ss_A"])]
     for r in rows:
         n = r[0]; area = float(r[head.index("area_um2")])
@@ -198,7 +233,9 @@ def sweep(gds, tsv, workdir, out_tsv) -> int:
 
 
 def gate_area(cdl: Path) -> float:
-    """Sum of W x L (um^2) of the X-instances of a CDL."""
+    """Sum of W x L (um^2) of the X-instances of a CDL (a missing CDL: Broken)."""
+    if not cdl.is_file():
+        raise Broken(f"no CDL {cdl} (the gate area of the limit)")
     a = 0.0
     for l in cdl.read_text().splitlines():
         w = re.search(r"\bw=([\d.]+)", l); ln = re.search(r"\bl=([\d.]+)", l)
@@ -226,49 +263,68 @@ def decap_cells(cells_txt) -> list[str]:
 
 
 def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
+    unknown = [f for f in flags if f.startswith("--") and f != "--table"]
+    if unknown:
+        # (--expect-fail is gone: a damaged copy goes through tests/expect-fail.sh with its reason)
+        print(f"decap check: unknown option(s) {' '.join(unknown)}")
+        return 2
     table = Path(flags[flags.index("--table") + 1]) if "--table" in flags else None
     cells = decap_cells(cells_txt)
     # named after the run's own WORKDIR: REPORTS is shared by both profiles and every damaged
     # copy, and a fixed name there would leave only the last run's record
     chk = Check("spice", "decap", f"charge-leakage-{Path(workdir).name}", profile)
     if not cells:
-        chk.errors = 1; chk.detail.append("no decap cells listed")
-        return chk.finish(Path(reports))
-    drc, nets, sim = measure(Path(gds), cells, Path(workdir))
-    return conclude(chk, cells, set(nets), sim, drc, cells_txt, reports, profile, table, "--expect-fail" in flags)
+        return error_exit(chk, Path(reports), [f"no decap cells listed in {cells_txt}"])
+    try:
+        drc, nets, sim = measure(Path(gds), cells, Path(workdir))
+        return conclude(chk, cells, set(nets), sim, drc, cells_txt, reports, profile, table)
+    except Broken as e:
+        return error_exit(chk, Path(reports), [str(e)])
 
 
-def conclude(chk, cells, have_net, sim, drc, cells_txt, reports, profile, table, expect_fail) -> int:
-    """Judge every cell, write the table, finish the record."""
+QUANTITIES = {"tt": ("c", "c_full", "leak"), "ss": ("leak",)}
+
+
+def unmeasured(c: str, have_net: set[str], sim) -> list[str]:
+    """Why cell c has no complete measurement (empty if it has one): no netlist, no result, nan."""
+    if c not in have_net:
+        return [f"{c}: no extracted netlist"]
+    why = []
+    for k, qs in QUANTITIES.items():
+        d = sim[k].get(c)
+        if d is None:
+            why.append(f"{c}: no simulation result at {k}")
+            continue
+        why += [f"{c}: {q} at {k} not measured" for q in qs if not (q in d and math.isfinite(d[q]))]
+    return why
+
+
+def conclude(chk, cells, have_net, sim, drc, cells_txt, reports, profile, table) -> int:
+    """Judge every cell, write the table, finish the record: FAIL (exit 1) only when every cell
+    was measured and some figure is past its limit; a cell not measured is an ERROR (exit 2)."""
+    missing = [w for c in cells for w in unmeasured(c, have_net, sim)]
+    if missing:
+        raise Broken("; ".join(missing))
     bad = 0
     rows = ["cell\tprofile\tcorner\tgate_um2\tc_fF\tc_full_fF\tleak_A"]
     for c in cells:
         sites = int(c.rsplit("_", 1)[1]); area = sites * SITE * ROW_H
-        t, s = sim["tt"].get(c), sim["ss"].get(c)
-        errs = []
+        t, s = sim["tt"][c], sim["ss"][c]
         ga = gate_area(Path(cells_txt).parent / f"{c}.cdl")
-        if c not in have_net or t is None or s is None or not {"c", "c_full", "leak"} <= set(t) or "leak" not in s:
-            errs.append("no extracted netlist or no simulation result")
-        else:
-            errs += judge(t, s, ga)
+        if not ga > 0:
+            raise Broken(f"{c}: no gate in its CDL (the limit's gate area is 0)")
+        errs = judge(t, s, ga)
         bad += bool(errs)
-        if t and s and {"c", "c_full", "leak"} <= set(t) and "leak" in s:
-            chk.detail.append(f"{c}: C={t['c']:.2f} fF ({t['c'] / area:.3f} fF/um^2) C_full={t['c_full']:.2f} fF "
-                              f"leak tt={t['leak']:.2e} A ss={s['leak']:.2e} A drc(row)={drc.get(c, 'n/a')} "
-                              + ("FAIL: " + "; ".join(errs) if errs else "ok"))
-            for k, d in (("tt", t), ("ss", s)):
-                rows.append(f"{c}\t{profile}\t{k}\t{ga:.4f}\t{d.get('c', float('nan')):.4f}\t"
-                            f"{d.get('c_full', float('nan')):.4f}\t{d['leak']:.4e}")
-        else:
-            chk.detail.append(f"{c}: FAIL: {'; '.join(errs)}")
+        chk.detail.append(f"{c}: C={t['c']:.2f} fF ({t['c'] / area:.3f} fF/um^2) C_full={t['c_full']:.2f} fF "
+                          f"leak tt={t['leak']:.2e} A ss={s['leak']:.2e} A drc(row)={drc.get(c, 'n/a')} "
+                          + ("FAIL: " + "; ".join(errs) if errs else "ok"))
+        for k, d in (("tt", t), ("ss", s)):
+            rows.append(f"{c}\t{profile}\t{k}\t{ga:.4f}\t{d.get('c', float('nan')):.4f}\t"
+                        f"{d.get('c_full', float('nan')):.4f}\t{d['leak']:.4e}")
     if table:
         table.parent.mkdir(parents=True, exist_ok=True)
         table.write_text("\n".join(rows) + "\n")
-    if expect_fail:
-        chk.errors = 0 if bad else 1
-        chk.detail.append(f"damaged copy: {bad} of {len(cells)} cells failed ({'CAUGHT' if bad else 'MISSED'})")
-    else:
-        chk.errors = bad
+    chk.errors = bad
     chk.ok = True
     return chk.finish(Path(reports))
 
@@ -285,17 +341,23 @@ def verdict(table, cells_txt, reports, profile, *flags) -> int:
     """The check's verdict on a measured table (a copy moved by `move`): no extraction, no ngspice."""
     cells = decap_cells(cells_txt)
     chk = Check("spice", "decap", f"charge-leakage-verdict-{Path(table).stem}", profile)
+    if flags:
+        print(f"decap verdict: unknown option(s) {' '.join(flags)}")
+        return 2
     if not cells or not Path(table).is_file():
-        chk.errors = 1; chk.detail.append(f"no decap cells listed or no table {table}")
-        return chk.finish(Path(reports))
-    sim = read_table(Path(table))
-    have = {c for k in sim for c in sim[k]}
-    return conclude(chk, cells, have, sim, {}, cells_txt, reports, profile, None, "--expect-fail" in flags)
+        return error_exit(chk, Path(reports), [f"no decap cells listed or no table {table}"])
+    try:
+        sim = read_table(Path(table))
+        have = {c for k in sim for c in sim[k]}
+        return conclude(chk, cells, have, sim, {}, cells_txt, reports, profile, None)
+    except (Broken, KeyError, ValueError, IndexError) as e:
+        return error_exit(chk, Path(reports), [f"{type(e).__name__}: {e}" if not isinstance(e, Broken) else str(e)])
 
 
 def move(table, cells_txt, out, cell, corner, qty, factor) -> int:
     """OUT = TABLE with one figure set to FACTOR x its limit (the just-past / just-inside copies)."""
-    ga = gate_area(Path(cells_txt).parent / f"{cell}.cdl")
+    cdl = Path(cells_txt).parent / f"{cell}.cdl"
+    ga = gate_area(cdl) if cdl.is_file() else 0.0
     if not ga > 0:
         print(f"DECAP-MOVE: no gate area for {cell}")
         return 2
