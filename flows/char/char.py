@@ -9,10 +9,15 @@ Usage:
       spare cluster) at the tie loads, and every table point of every arc of every logic
       cell (independent instances in one deck) with the off-grid check points.  Writes the measured tables (OUT.tsv) that
       `wicktap liberty` turns into Liberty, and OUT.stats (launches, points, wall time).
-  $PYTHON_EXE flows/char/char.py check LIB TSV [--expect-fail]
+  $PYTHON_EXE flows/char/char.py check LIB TSV
       re-reads the Liberty file and compares the off-grid simulations (one arc per logic
       cell, slew and load between grid points) with the bilinear interpolation of the
       table: |sim - interp| / sim <= 10 % on cell_rise, cell_fall, rise/fall_transition.
+      PASS (exit 0): every value within 10 %; FAIL (exit 1): every simulated value had its table
+      and some is beyond 10 % (`CHAR-CHECK BEYOND-10% <cell> <arc> <table> ... <n> %`); ERROR
+      (exit 2, `CHAR-CHECK ERROR: ...`, no CHECK-COMPLETE): LIB or TSV missing or unreadable, a
+      simulated arc whose table LIB lacks, nothing to compare. A damaged copy is recorded through
+      tests/expect-fail.sh with the BEYOND-10% line it must cause (flows/char/checks.sh halved).
 
 Conventions (as the kit's Liberty): delay 50 % in -> 50 % out, slew 20-80 %, the input
 is a linear ramp over slew/0.6 (the kit's `ramp` driver waveform); internal energy per
@@ -629,10 +634,18 @@ def interp2(idx1, idx2, vals, x, y):
 
 
 def compare(lib, tsv, verbose=False):
-    """Off-grid simulations in TSV vs the interpolated tables of LIB: (n, n beyond 10 %, worst text)."""
+    """Off-grid simulations in TSV vs the interpolated tables of LIB: (n, n beyond 10 %, worst text);
+    a simulated arc whose table LIB lacks counts as compared and beyond (reports/char.md's table)."""
+    n, bad, worst, missing = compare_full(lib, tsv, verbose)
+    return n + len(missing), bad + len(missing), worst
+
+
+def compare_full(lib, tsv, verbose=False):
+    """(n compared, n beyond 10 %, worst text, [simulated arcs whose table LIB lacks])."""
     cells = parse_liberty(Path(lib).read_text())
     worst = (-1.0, "")
     bad = n = 0
+    missing = []
     for l in Path(tsv).read_text().splitlines():
         f = l.split("\t")
         if f[0] != "check" or f[4].endswith("_power"):
@@ -640,9 +653,7 @@ def compare(lib, tsv, verbose=False):
         cell, pin, q, s, cl, v = f[1], f[2], f[4], float(f[7]), float(f[8]), float(f[9])
         key = ("Y", pin, q)
         if cell not in cells or key not in cells[cell]:
-            if verbose:
-                print(f"CHAR-CHECK {cell} {pin} {q}: table missing in {lib}")
-            bad += 1; n += 1
+            missing.append(f"{cell} {pin} {q}: table missing in {lib}")
             continue
         i1, i2, vals = cells[cell][key]
         p = interp2(i1, i2, vals, s, cl)
@@ -655,17 +666,30 @@ def compare(lib, tsv, verbose=False):
                 print("CHAR-CHECK BEYOND-10% " + line)
         if err > worst[0]:
             worst = (err, line)
-    return n, bad, worst[1]
+    return n, bad, worst[1], missing
 
 
 def check(lib, tsv, *flags) -> int:
-    expect_fail = "--expect-fail" in flags
-    n, bad, worst = compare(lib, tsv, verbose=True)
+    """PASS 0 / FAIL 1 (a value beyond 10 %) / ERROR 2 (no verdict: see the module's docstring)."""
+    if flags:
+        # (--expect-fail is gone: a damaged copy goes through tests/expect-fail.sh with its reason)
+        print(f"CHAR-CHECK ERROR: unknown option(s) {' '.join(flags)}")
+        return 2
+    try:
+        n, bad, worst, missing = compare_full(lib, tsv, verbose=True)
+    except (OSError, ValueError, IndexError) as e:
+        print(f"CHAR-CHECK ERROR: {type(e).__name__}: {e}")
+        return 2
+    for m in missing:
+        print(f"CHAR-CHECK ERROR: {m}")
+    if missing or n == 0:
+        print(f"CHAR-CHECK ERROR: no verdict ({len(missing)} simulated arc(s) without a table, {n} value(s) compared"
+              f" in {tsv})")
+        return 2
     print(f"CHAR-CHECK {lib}: {n} values compared, {bad} beyond 10 %; worst: {worst}")
-    ok = (bad > 0) if expect_fail else (bad == 0 and n > 0)
-    print(f"CHAR-CHECK {'PASS' if ok else 'FAIL'}{' (damaged copy caught)' if expect_fail and ok else ''}")
+    print(f"CHAR-CHECK {'PASS' if bad == 0 else 'FAIL'}")
     print("CHECK-COMPLETE char/check")
-    return 0 if ok else 1
+    return 0 if bad == 0 else 1
 
 
 if __name__ == "__main__":

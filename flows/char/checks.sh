@@ -23,9 +23,11 @@ case $check in
     ! "$here/sta_read.sh" "$build/char/sta-dmg" "$dmg/sta/wicktap__tt_025C_1v80.lib" ;;
   offgrid) # re-simulated off-grid points vs the committed table's interpolation (<= 10 %)
     for p in $profiles; do for c in $corners; do "$py" "$here/char.py" check "lib/$p/wicktap__$c.lib" "$build/char/$p/char/$c.tsv" || exit 1; done; done ;;
-  halved)  # one delay table halved must be caught by the same check
+  halved)  # one delay table halved must be caught by the same check: its FAIL verdict (exit 1) with the line
+           # of that arc ~50 % off (a missing table or TSV is its ERROR, exit 2: not a catch)
     "$py" "$here/damage.py" $ref "$dmg/halved.lib" wicktap__inv_1 cell_rise &&
-    "$py" "$here/char.py" check "$dmg/halved.lib" "$build/char/relaxed/char/tt_025C_1v80.tsv" --expect-fail ;;
+    "$here/../../tests/expect-fail.sh" '^CHAR-CHECK BEYOND-10% wicktap__inv_1 A.{1,3}Y cell_rise .* (4[5-9]|5[0-5])\.[0-9] %$' -- \
+        "$py" "$here/char.py" check "$dmg/halved.lib" "$build/char/relaxed/char/tt_025C_1v80.tsv" ;;
   *) echo "unknown check $check"; exit 2 ;;
 esac
 rc=$?
