@@ -7,7 +7,9 @@
 #   logic-specify-<p>  build/<p>/wicktap.v carries exactly the committed delays
 # Damaged copies that must be caught: A1/B1 labels swapped on AOI21 (LVS + functional), the NAND2
 # series node cut (LVS + functional), the only contact of a node removed (minimum; LVS), one
-# delay halved in the table (delays), one delay edited in the Verilog (specify).
+# delay halved in the table (delays), one delay edited in the Verilog (specify). Each is caught only by
+# the check's FAIL verdict with the reason of its damage (tests/expect-fail.sh inside fault.sh and
+# fault_delays.sh, and in logic-edges below); an ERROR of the check (exit 2) is never a catch.
 # `make logic-report` (~130 s; make test rebuilds it: logic-report-check) re-measures ours and the kit cells and rewrites
 # reports/spare-vs-kit.md.
 
@@ -26,9 +28,9 @@ logic:
 	@for p in $(PROFILES); do $(call record,logic-func-$$p,$(LOGIC_PY) func $(BUILD)/$$p $(LOGIC_DIR)/func-$$p $$p,^LOGIC-COMPLETE$$); done
 	@for p in $(PROFILES); do $(call record,logic-delays-$$p,$(LOGIC_PY) delays $(BUILD)/$$p $(LOGIC_DIR)/delays-$$p $$p $(LOGIC_TSV),^LOGIC-COMPLETE$$); done
 	@for p in $(PROFILES); do $(call record,logic-specify-$$p,$(LOGIC_PY) specify $(BUILD)/$$p $$p $(LOGIC_TSV),^LOGIC-COMPLETE$$); done
-	@for f in $(LOGIC_FAULTS); do set -- $${f//:/ }; $(call record,fault-logic-$$1-$$2-caught,flows/logic/fault.sh $$1 $$2 $$3 $(BUILD) $(LOGIC_DIR)/faults,^FAULT-LOGIC $$1 $$3 $$2 lvs=CAUGHT); done
-	@$(call record,fault-logic-delay-halved-caught,flows/logic/fault_delays.sh table $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV),^EXPECT-FAIL CAUGHT$$)
-	@$(call record,fault-logic-specify-edited-caught,flows/logic/fault_delays.sh verilog $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV),^EXPECT-FAIL CAUGHT$$)
+	@for f in $(LOGIC_FAULTS); do set -- $${f//:/ }; $(call record,fault-logic-$$1-$$2-caught,flows/logic/fault.sh $$1 $$2 $$3 $(BUILD) $(LOGIC_DIR)/faults,^FAULT-LOGIC $$1 $$3 $$2 lvs=CAUGHT func=(CAUGHT|n/a)$$); done
+	@$(call record,fault-logic-delay-halved-caught,flows/logic/fault_delays.sh table $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV),^CAUGHT )
+	@$(call record,fault-logic-specify-edited-caught,flows/logic/fault_delays.sh verilog $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV),^CAUGHT )
 	@$(MAKE) --no-print-directory logic-edges
 
 logic-report: library
@@ -48,9 +50,9 @@ logic_func = $(LOGIC_PY) func-verdict $(BUILD)/relaxed $(LOGIC_EDGES)/$(1) relax
 logic_delay = $(LOGIC_PY) move-delay $(LOGIC_DIR)/delays-minimum/measured.tsv $(LOGIC_TSV) $(LOGIC_EDGES)/$(1).tsv minimum wicktap__nand2_1 A rise $(2)
 logic_compare = $(LOGIC_PY) compare $(LOGIC_EDGES)/$(1).tsv $(LOGIC_TSV) minimum
 logic-edges:
-	@$(call record,fault-logic-swing-high-past-caught,$(call logic_level,swing-high-past,high past) && tests/expect-fail.sh 'ERROR: wicktap__inv_1 ss: in=[01]+ Y=1\.439V Verilog=1' -- $(call logic_func,swing-high-past),^CAUGHT)
+	@$(call record,fault-logic-swing-high-past-caught,$(call logic_level,swing-high-past,high past) && tests/expect-fail.sh '^  FAIL: wicktap__inv_1 ss: in=[01]+ Y=1\.439V Verilog=1' -- $(call logic_func,swing-high-past),^CAUGHT)
 	@$(call record,logic-swing-high-inside-passes,$(call logic_level,swing-high-inside,high inside) && $(call logic_func,swing-high-inside),^LOGIC-COMPLETE$$)
-	@$(call record,fault-logic-swing-low-past-caught,$(call logic_level,swing-low-past,low past) && tests/expect-fail.sh 'ERROR: wicktap__inv_1 ss: in=[01]+ Y=0\.161V Verilog=0' -- $(call logic_func,swing-low-past),^CAUGHT)
+	@$(call record,fault-logic-swing-low-past-caught,$(call logic_level,swing-low-past,low past) && tests/expect-fail.sh '^  FAIL: wicktap__inv_1 ss: in=[01]+ Y=0\.161V Verilog=0' -- $(call logic_func,swing-low-past),^CAUGHT)
 	@$(call record,logic-swing-low-inside-passes,$(call logic_level,swing-low-inside,low inside) && $(call logic_func,swing-low-inside),^LOGIC-COMPLETE$$)
 	@$(call record,fault-logic-delay-high-past-caught,$(call logic_delay,delay-high-past,1.105) && tests/expect-fail.sh '^\| wicktap__nand2_1 \| A->Y \| .* \| 10\.5 / [0-9.]+ \| FAIL \|' -- $(call logic_compare,delay-high-past),^CAUGHT)
 	@$(call record,logic-delay-high-inside-passes,$(call logic_delay,delay-high-inside,1.095) && $(call logic_compare,delay-high-inside),^LOGIC-COMPLETE$$)

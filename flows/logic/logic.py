@@ -2,15 +2,15 @@
 """Release 3a proof of the spare logic cells on Magic-extracted netlists (with parasitics).
 
 Usage ($PYTHON_EXE):
-  logic.py func    BUILD/PROFILE WORK PROFILE [--gds G] [--cells a,b] [--expect-fail]
+  logic.py func    BUILD/PROFILE WORK PROFILE [--gds G] [--cells a,b]
       Magic PEX (C+RC, the flows/spice recipe) of every logic cell, then one ngspice run per
       corner (tt 25 C 1.8 V, ss 100 C 1.6 V) over all cells (RC netlists) driving every input
       combination (2 ns ramps, 20 ns holds); each settled Y must equal the Verilog model of
       BUILD/PROFILE/wicktap.v simulated in Icarus and lie within SWING (10 %) of the rails.
-  logic.py delays  BUILD/PROFILE WORK PROFILE TSV [--gds G] [--expect-fail]
+  logic.py delays  BUILD/PROFILE WORK PROFILE TSV [--gds G]
       re-measures the tt delays per arc at the specify point (RC netlist, ideal ramp of
       0.0531 ns 20-80 %, 9.52 fF) and compares them with the committed TSV (TOL 10 %).
-  logic.py func-verdict BUILD/PROFILE WORK PROFILE [--expect-fail]
+  logic.py func-verdict BUILD/PROFILE WORK PROFILE
       the func verdict (Icarus values, SWING) on the waveforms a func run left in WORK/<corner>
       (func.dat, probes.tsv), no extraction or ngspice: the just-past / just-inside swing cases
       judge a copy made by `move-level`.
@@ -27,8 +27,17 @@ Usage ($PYTHON_EXE):
       the full bench on both profiles and the nearest kit cells (extracted from the kit GDS with
       the same recipe): area, input C, delays, slews, energy at 9.52 fF and at FO4 (4 x own
       input C); writes OUT.md and (with --tsv) the specify delays.
-Every command prints LOGIC-<CMD> PASS|FAIL and LOGIC-COMPLETE; exit 0 only on PASS
-(with --expect-fail: only when the check FAILED for a reason other than a broken tool run).
+Three outcomes of every check command (func, delays, func-verdict, specify, compare):
+  PASS  exit 0: `LOGIC-<CMD> ... PASS` and LOGIC-COMPLETE;
+  FAIL  exit 1: it ran to its end and its verdict says no: one `FAIL: <why>` line per finding (a
+        settled Y off the Verilog value or outside the swing, a delay beyond TOL, a specify path that
+        differs, extracted ports that are not the cell's), `LOGIC-<CMD> ... FAIL` and LOGIC-COMPLETE;
+  ERROR exit 2: no verdict: one `ERROR: <why>` line per cause (Magic or the PEX recipe refused a
+        cell -- no netlist, no devices, net totals off --, ngspice or Icarus without their end
+        marker, no waveforms or measurement to judge, an input file missing, a crash) and
+        `LOGIC-<CMD> ... ERROR`, no LOGIC-COMPLETE.
+A damaged copy is recorded through tests/expect-fail.sh with the FAIL line it must cause (fault.sh,
+fault_delays.sh, checks.mk): an ERROR never counts as its catch.
 """
 from __future__ import annotations
 
@@ -257,13 +266,15 @@ def cmd_func(a) -> int:
         broken.append("no logic cells found")
     gds = Path(a.gds) if a.gds else prof / "wicktap.gds"
     nets, perr = pex(gds, cells, wd / "pex")
-    broken += [e for e in perr if "marker" in e]
-    errs += [e for e in perr if "marker" not in e]
+    # every refusal of the PEX recipe (end marker, a netlist missing or without devices, net totals
+    # off) leaves a cell without the netlist to simulate: no verdict on it, an ERROR, never a FAIL
+    broken += [f"extraction: {e}" for e in perr]
     exp, ierr = icarus(prof / "wicktap.v", cells, mods, wd / "icarus")
     broken += ierr
     good = [c for c in cells if nets.get(c) and nets[c].exists()]
     if not good:
         broken.append("no extracted netlist")
+    if broken:
         return verdict("FUNC", a, errs, broken, t0, "nothing simulated")
     rows = [f"| cell | corner | combinations | lowest Y high V | highest Y low mV | result (swing: within "
             f"{SWING * 100:g} % of the rails, value = Icarus) |", "|---|---|---|---|---|---|"]
@@ -361,17 +372,19 @@ def cmd_move_delay(a) -> int:
 
 
 def verdict(name, a, errs, broken, t0, what) -> int:
-    for e in broken + errs:
-        print(f"  {'BROKEN' if e in broken else 'ERROR'}: {e}")
-    failed = bool(errs or broken)
-    print(f"LOGIC-{name} {a.profile} {what}: errors={len(errs)} broken={len(broken)} "
-          f"{'FAIL' if failed else 'PASS'} ({time.monotonic() - t0:.1f}s)")
+    """PASS 0 / FAIL 1 (errs: the findings of a check that ran to its end) / ERROR 2 (broken: it
+    could not run; no LOGIC-COMPLETE then, whatever errs holds)."""
+    for e in broken:
+        print(f"  ERROR: {e}")
+    for e in errs:
+        print(f"  FAIL: {e}")
+    head = f"LOGIC-{name} {a.profile} {what}: failures={len(errs)} errors={len(broken)}"
+    if broken:
+        print(f"{head} ERROR: no verdict ({time.monotonic() - t0:.1f}s)")
+        return 2
+    print(f"{head} {'FAIL' if errs else 'PASS'} ({time.monotonic() - t0:.1f}s)")
     print("LOGIC-COMPLETE")
-    if a.expect_fail:
-        ok = bool(errs) and not broken
-        print(f"EXPECT-FAIL {'CAUGHT' if ok else 'MISSED'}")
-        return 0 if ok else 1
-    return 1 if failed else 0
+    return 1 if errs else 0
 
 
 # ------------------------------------------------------------------ timing bench
@@ -491,6 +504,8 @@ def cmd_delays(a) -> int:
     meas = wd / "measured.tsv"
     meas.write_text("profile\tcell\tpin\trise_ns\tfall_ns\n" + "".join(
         f"{a.profile}\t{c}\t{pin}\t{r['rise'] * 1e9:.4f}\t{r['fall'] * 1e9:.4f}\n" for (c, pin), r in res.items()))
+    if not res:
+        broken.append("nothing measured")
     e2, rows = compare(read_tsv(meas) if res else {}, Path(a.tsv), a.profile)
     print("\n".join(rows))
     (wd / "delays.md").write_text("\n".join(rows) + "\n")
@@ -516,16 +531,15 @@ def compare(meas: dict, tsv_path: Path, profile: str) -> tuple[list[str], list[s
                     f"{dif[0] * 100:.1f} / {dif[1] * 100:.1f} | {'FAIL' if bad else 'PASS'} |")
     stale = [k for k in tsv if k[0] == profile and k not in meas]
     errs += [f"{k[1]} {k[2]}: committed but not a measured arc" for k in stale]
-    if not meas:
-        errs.append("nothing measured")
     return errs, rows
 
 
 def cmd_compare(a) -> int:
     t0 = time.monotonic()
-    errs, rows = compare(read_tsv(Path(a.measured)), Path(a.tsv), a.profile)
+    meas = read_tsv(Path(a.measured))
+    errs, rows = compare(meas, Path(a.tsv), a.profile)
     print("\n".join(rows))
-    return verdict("COMPARE", a, errs, [], t0, f"{a.tsv} vs {a.measured}")
+    return verdict("COMPARE", a, errs, [] if meas else [f"nothing measured in {a.measured}"], t0, f"{a.tsv} vs {a.measured}")
 
 
 def cmd_specify(a) -> int:
@@ -789,13 +803,12 @@ def main() -> int:
     ap = argparse.ArgumentParser()
     sub = ap.add_subparsers(dest="cmd", required=True)
     f = sub.add_parser("func"); f.add_argument("prof"); f.add_argument("work"); f.add_argument("profile")
-    f.add_argument("--gds"); f.add_argument("--cells"); f.add_argument("--expect-fail", action="store_true")
+    f.add_argument("--gds"); f.add_argument("--cells")
     d = sub.add_parser("delays"); d.add_argument("prof"); d.add_argument("work"); d.add_argument("profile")
-    d.add_argument("tsv"); d.add_argument("--gds"); d.add_argument("--expect-fail", action="store_true")
+    d.add_argument("tsv"); d.add_argument("--gds")
     v = sub.add_parser("specify"); v.add_argument("prof"); v.add_argument("profile"); v.add_argument("tsv")
-    v.add_argument("--vfile"); v.add_argument("--expect-fail", action="store_true")
+    v.add_argument("--vfile")
     fv = sub.add_parser("func-verdict"); fv.add_argument("prof"); fv.add_argument("work"); fv.add_argument("profile")
-    fv.add_argument("--expect-fail", action="store_true")
     ml = sub.add_parser("move-level"); ml.add_argument("work"); ml.add_argument("out"); ml.add_argument("corner")
     ml.add_argument("cell"); ml.add_argument("side", choices=["high", "low"]); ml.add_argument("where", choices=["past", "inside"])
     ml.add_argument("--prof", required=True, help="BUILD/PROFILE: its wicktap.v gives the expected values")
@@ -803,13 +816,24 @@ def main() -> int:
     md.add_argument("profile"); md.add_argument("cell"); md.add_argument("pin"); md.add_argument("edge", choices=["rise", "fall"])
     md.add_argument("factor")
     m = sub.add_parser("compare"); m.add_argument("measured"); m.add_argument("tsv"); m.add_argument("profile")
-    m.add_argument("--expect-fail", action="store_true")
     g = sub.add_parser("damage"); g.add_argument("kind"); g.add_argument("inp"); g.add_argument("out"); g.add_argument("cell")
     r = sub.add_parser("report"); r.add_argument("build"); r.add_argument("work"); r.add_argument("out")
     r.add_argument("--tsv"); r.add_argument("--reuse", action="store_true", help="reuse the last measurement (format only)")
-    a = ap.parse_args()
-    return {"func": cmd_func, "delays": cmd_delays, "damage": cmd_damage, "specify": cmd_specify, "compare": cmd_compare, "report": cmd_report,
-            "func-verdict": cmd_func_verdict, "move-level": cmd_move_level, "move-delay": cmd_move_delay}[a.cmd](a)
+    a = ap.parse_args()   # (a usage error exits 2: no verdict)
+    if a.cmd in ("func", "delays", "specify", "func-verdict", "compare"):
+        try:
+            return CMDS[a.cmd](a)
+        except Exception:  # noqa: BLE001 -- a crash (a missing file, a tool's output unreadable) is no verdict
+            import traceback
+            traceback.print_exc()
+            print(f"  ERROR: logic.py {a.cmd} crashed (above)")
+            print(f"LOGIC-{a.cmd.upper()} {getattr(a, 'profile', '')} ERROR: no verdict")
+            return 2
+    return CMDS[a.cmd](a)
+
+
+CMDS = {"func": cmd_func, "delays": cmd_delays, "damage": cmd_damage, "specify": cmd_specify, "compare": cmd_compare, "report": cmd_report,
+        "func-verdict": cmd_func_verdict, "move-level": cmd_move_level, "move-delay": cmd_move_delay}
 
 
 if __name__ == "__main__":
