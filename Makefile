@@ -175,8 +175,8 @@ decap_fault = $(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$(2)/wicktap.gds $(BU
 DECAP_GATECUTS_REASON := ^  wicktap__decap_12: .*FAIL: C [0-9.]+ fF < 7\.5 fF/um\^2 x gate
 # an nfet S/D strap run to its gate (VPWR): the nfet conducts rail to rail
 DECAP_LEAK_REASON := ^  wicktap__decap_4: .*FAIL: .*leakage tt [-0-9.e+]+ A > 1e-10 A
-# VPWR shorted to VGND on li1
-DECAP_SHORT_REASON := ^  wicktap__decap_12: .*FAIL: .*leakage tt [-0-9.e+]+ A > 1e-10 A
+# VPWR shorted to VGND on li1: one net in the extraction, which decap.py names
+DECAP_SHORT_REASON := ^  wicktap__decap_12: .*FAIL: (VPWR and VGND|VGND and VPWR) shorted \(one net in the extraction
 # The published capacitances for OpenROAD's insert_decap (flows/decap/caps.py): the committed
 # lib/<profile>/$(DECAP_CAPS) equals the list regenerated from this run's decap record; a copy
 # with one value x10 (the 531.7 fF kind of mistake) and a record without one cell are caught.
@@ -203,6 +203,9 @@ decap:
 	@$(call record,decap-leakage-high-inside-passes,$(call decap_move,leak-high-inside,ss leak 0.99) && $(call decap_judge,leak-high-inside),^CHECK-COMPLETE spice/decap/)
 	@$(call record,fault-decap-leakage-low-past-caught,$(call decap_move,leak-low-past,ss leak -1.01) && tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: leakage ss -1\.010e-10 A > 1e-10 A' -- $(call decap_judge,leak-low-past),^CAUGHT)
 	@$(call record,decap-leakage-low-inside-passes,$(call decap_move,leak-low-inside,ss leak -0.99) && $(call decap_judge,leak-low-inside),^CHECK-COMPLETE spice/decap/)
+	@# an error is not a catch: a copy of the table without decap_3's tt row (not measured) is decap.py's ERROR
+	@# (exit 2), which tests/expect-fail.sh reports as ERROR (exit 1) even with the C-low reason
+	@$(call record,error-decap-unmeasured-not-caught,mkdir -p $(BUILD)/decap/edges && awk -F'\t' '!($$1 == "$(DECAP_EDGE_CELL)" && $$3 == "tt")' $(BUILD)/decap/relaxed.tsv > $(BUILD)/decap/edges/unmeasured.tsv && ! cmp -s $(BUILD)/decap/relaxed.tsv $(BUILD)/decap/edges/unmeasured.tsv && { tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: C [0-9.]+ fF < 7\.5 fF/um\^2 x gate' -- $(call decap_judge,unmeasured); [ $$? -eq 1 ]; },^ERROR: exit status 2 )
 
 # The decap cases' copies: $(call decap_move,NAME,CORNER FIGURE FACTOR) writes copy NAME of this run's relaxed
 # table with decap_3's FIGURE at CORNER set to FACTOR x its limit; $(call decap_judge,NAME) judges it.

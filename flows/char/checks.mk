@@ -79,6 +79,7 @@ char-check:
 	@$(call record,fault-char-sta-broken-caught,$(call CHAR_CHECK,sta-broken),^CHAR-CHECK-COMPLETE sta-broken$$)
 	@$(call record,char-offgrid-interp,$(call CHAR_CHECK,offgrid),^CHAR-CHECK-COMPLETE offgrid$$)
 	@$(call record,fault-char-delay-halved-caught,$(call CHAR_CHECK,halved),^CHAR-CHECK-COMPLETE halved$$)
+	@$(call record,error-char-table-missing-not-caught,$(call CHAR_CHECK,missing),^ERROR: exit status 2 )
 	@$(call record,specify-equals-liberty,$(PYTHON_EXE) flows/char/specify.py check crates/views/src/gate_delays.tsv $(PROFILES),^CHECK-COMPLETE char/specify)
 	@$(call record,fault-specify-edited-caught,sed '5s/\t0\./\t9./' crates/views/src/gate_delays.tsv > $(BUILD)/reports/gd-damaged.tsv && tests/expect-fail.sh '^SPECIFY differs' -- $(PYTHON_EXE) flows/char/specify.py check $(BUILD)/reports/gd-damaged.tsv $(PROFILES),^CAUGHT)
 	@$(call record,datasheets-every-cell,$(PYTHON_EXE) flows/char/docs.py --check $(BUILD) lib/datasheets $(PROFILES),^CHECK-COMPLETE char/datasheets)

@@ -28,6 +28,13 @@ case $check in
     "$py" "$here/damage.py" $ref "$dmg/halved.lib" wicktap__inv_1 cell_rise &&
     "$here/../../tests/expect-fail.sh" '^CHAR-CHECK BEYOND-10% wicktap__inv_1 A.{1,3}Y cell_rise .* (4[5-9]|5[0-5])\.[0-9] %$' -- \
         "$py" "$here/char.py" check "$dmg/halved.lib" "$build/char/relaxed/char/tt_025C_1v80.tsv" ;;
+  missing) # an error is not a catch: inv_1 renamed away in a copy, its simulated arcs have no table: char.py
+           # check's ERROR (exit 2), which tests/expect-fail.sh reports as ERROR (exit 1) even with the halved reason
+    sed 's/^\( *cell ("wicktap__inv_1\)")/\1_renamed")/' $ref > "$dmg/missing.lib"
+    ! cmp -s $ref "$dmg/missing.lib" && {
+        "$here/../../tests/expect-fail.sh" '^CHAR-CHECK BEYOND-10% wicktap__inv_1 A.{1,3}Y cell_rise ' -- \
+            "$py" "$here/char.py" check "$dmg/missing.lib" "$build/char/relaxed/char/tt_025C_1v80.tsv"
+        [ $? -eq 1 ]; } ;;
   *) echo "unknown check $check"; exit 2 ;;
 esac
 rc=$?

@@ -5,7 +5,8 @@ Usage: $PYTHON_EXE flows/decap/damage.py IN.gds OUT.gds KIND CELL_SUBSTRING
   gatecuts : delete every licon (66/44) on poly outside diffusion (the gate contacts)
              of the matching cells -> floating gates, C must drop;
   short    : add an li1 (67/20) strip over the full cell height at the cell's left
-             contact column -> VPWR shorted to VGND, leakage must explode;
+             contact column -> VPWR shorted to VGND: one net in the extraction (its .ext says
+             `equiv "VPWR" "VGND"`), which the check names; its C between the rails is gone too;
   leak     : lift the rightmost nfet S/D strap off VGND and run it up to the nfet gate pad
              (VPWR) -> the nfet conducts rail to rail, leakage must exceed its limit. Needs
              a row with two contact columns (styles i and b); the one-sided end-pad style

@@ -39,7 +39,11 @@ Limits (check mode):
     must be connected and inverted (a floating gate halves C);
   * C_full >= 0.5 C: the cell charges as a capacitor from 0 V (a floating gate or a broken
     strap leaves only junction/wiring C in one of the two);
-  * |leakage| <= LEAK_MAX = 100 pA per cell at tt and ss (1/25 of an hd inv_1 at ss).
+  * |leakage| <= LEAK_MAX = 100 pA per cell at tt and ss (1/25 of an hd inv_1 at ss);
+  * (check mode) the extraction keeps the four supply pins apart: two of VPWR, VGND, VPB, VNB on one
+    net (Magic's .ext says `equiv "VPWR" "VGND"`: the rails shorted) or a pin that is no port of the
+    extracted cell fails. (A rail short is one net in the extraction, so no bench can drive a current
+    through it: the short is named here, and the C between the rails is gone as well.)
 """
 from __future__ import annotations
 
@@ -201,6 +205,23 @@ def spice_deck(nets: dict[str, Path], corner: str, wd: Path) -> dict[str, dict[s
     return out
 
 
+POWER = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def port_faults(cell: str, net: Path) -> list[str]:
+    """The supply pins as the extraction sees them (its netlist's ports, its .ext's `equiv` lines of
+    two port names): rails on one net, or a pin missing."""
+    ports = next((l.split()[2:] for l in net.read_text().splitlines() if l.lower().startswith(".subckt")), [])
+    ext = net.parent / "ext" / f"{cell}.ext"
+    if not ext.is_file():
+        raise Broken(f"{cell}: no {ext} beside its netlist")
+    equiv = re.findall(r'^equiv "([^"]+)" "([^"]+)"', ext.read_text(), re.M)
+    errs = [f"{a} and {b} shorted (one net in the extraction: equiv \"{a}\" \"{b}\")" for a, b in equiv if a in POWER and b in POWER]
+    merged = {b for a, b in equiv if a in POWER and b in POWER}
+    errs += [f"{p} is no port of the extracted cell" for p in POWER if p not in ports and p not in merged]
+    return errs
+
+
 def measure(gds: Path, cells: list[str], wd: Path, corners=("tt", "ss"), strict: bool = True):
     wd.mkdir(parents=True, exist_ok=True)
     rows_gds = wd / "rows.gds"
@@ -277,7 +298,8 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
         return error_exit(chk, Path(reports), [f"no decap cells listed in {cells_txt}"])
     try:
         drc, nets, sim = measure(Path(gds), cells, Path(workdir))
-        return conclude(chk, cells, set(nets), sim, drc, cells_txt, reports, profile, table)
+        ports = {c: port_faults(c, nets[c]) for c in cells}
+        return conclude(chk, cells, set(nets), sim, drc, cells_txt, reports, profile, table, ports)
     except Broken as e:
         return error_exit(chk, Path(reports), [str(e)])
 
@@ -299,7 +321,7 @@ def unmeasured(c: str, have_net: set[str], sim) -> list[str]:
     return why
 
 
-def conclude(chk, cells, have_net, sim, drc, cells_txt, reports, profile, table) -> int:
+def conclude(chk, cells, have_net, sim, drc, cells_txt, reports, profile, table, ports=None) -> int:
     """Judge every cell, write the table, finish the record: FAIL (exit 1) only when every cell
     was measured and some figure is past its limit; a cell not measured is an ERROR (exit 2)."""
     missing = [w for c in cells for w in unmeasured(c, have_net, sim)]
@@ -313,7 +335,7 @@ def conclude(chk, cells, have_net, sim, drc, cells_txt, reports, profile, table)
         ga = gate_area(Path(cells_txt).parent / f"{c}.cdl")
         if not ga > 0:
             raise Broken(f"{c}: no gate in its CDL (the limit's gate area is 0)")
-        errs = judge(t, s, ga)
+        errs = (ports or {}).get(c, []) + judge(t, s, ga)
         bad += bool(errs)
         chk.detail.append(f"{c}: C={t['c']:.2f} fF ({t['c'] / area:.3f} fF/um^2) C_full={t['c_full']:.2f} fF "
                           f"leak tt={t['leak']:.2e} A ss={s['leak']:.2e} A drc(row)={drc.get(c, 'n/a')} "

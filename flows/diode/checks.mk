@@ -26,6 +26,9 @@ diode: library kit-pex
 	@$(call record,fault-diode-report-edited-caught,sed '$(DIODE_REPORT_DAMAGE)' reports/diode.md > $(REPORTS)/diode-damaged.md && ! cmp -s reports/diode.md $(REPORTS)/diode-damaged.md && tests/expect-fail.sh 'diode-damaged.md .* differ' -- tests/same.sh $(REPORTS)/diode-damaged.md $(REPORTS)/diode.md,^CAUGHT)
 	@$(call record,fault-diode-nodiode-caught,$(call diode_fault,nodiode,$(DIODE_NODIODE_REASON)),^CAUGHT )
 	@$(call record,fault-diode-nocontact-caught,$(call diode_fault,nocontact,$(DIODE_NOCONTACT_REASON)),^CAUGHT )
+	@# an error is not a catch: the marker deleted (no device, a netlist without devices) is diode.py's ERROR
+	@# (exit 2), which tests/expect-fail.sh reports as ERROR (exit 1) even with the nodiode reason
+	@$(call record,error-diode-nomarker-not-caught,{ $(call diode_fault,nomarker,$(DIODE_NODIODE_REASON)); [ $$? -eq 1 ]; },^ERROR: exit status 2 )
 	@$(call record,fault-diode-vf-high-past-caught,$(call diode_move,vf-past,tt vf 1.01) && tests/expect-fail.sh '$(DIODE_EDGE_CELL) area=.* FAIL: .*tt: VF 1\.01 V > 1\.0 V at 1 mA' -- $(call diode_judge,vf-past),^CAUGHT)
 	@$(call record,diode-vf-high-inside-passes,$(call diode_move,vf-inside,tt vf 0.99) && $(call diode_judge,vf-inside),^CHECK-COMPLETE spice/diode/)
 	@$(call record,fault-diode-c-low-past-caught,$(call diode_move,c-past,tt c 0.99) && tests/expect-fail.sh '$(DIODE_EDGE_CELL) area=.* FAIL: .*tt: C [0-9.]+ fF < 1\.0 fF/um\^2 x ' -- $(call diode_judge,c-past),^CAUGHT)

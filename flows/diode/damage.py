@@ -13,6 +13,9 @@ Usage: $PYTHON_EXE flows/diode/damage.py IN.gds OUT.gds KIND CELL_SUBSTRING
               an error, not a catch); the measured pin C must fall below C_MIN_PER_UM2 x the
               LEF's ANTENNADIFFAREA (checked on the larger cells: for diode_1 and diode_2 the
               li1 wiring alone, ~0.3 fF, is near their limit of 0.22 / 0.44 fF).
+  nomarker  : delete the areaid.diode marker (81/23) -> no diode device, Magic writes a netlist
+              without devices: the check can not measure the cell, its ERROR (exit 2). Not a damage
+              to catch: the case that shows an error is never taken for a catch.
 Prints DAMAGE-DONE <n cells changed>; exit 1 if nothing was damaged.
 """
 import sys
@@ -50,5 +53,11 @@ def nodiode(cell, L) -> bool:
     return sliver.area() < junction.area()
 
 
+def nomarker(cell, L) -> bool:
+    k = cell.shapes(L(81, 23)).size()
+    cell.shapes(L(81, 23)).clear()
+    return k > 0
+
+
 if __name__ == "__main__":
-    sys.exit(damage_cells(sys.argv, {"nocontact": nocontact, "nodiode": nodiode}))
+    sys.exit(damage_cells(sys.argv, {"nocontact": nocontact, "nodiode": nodiode, "nomarker": nomarker}))

@@ -30,6 +30,9 @@ logic:
 	@for p in $(PROFILES); do $(call record,logic-specify-$$p,$(LOGIC_PY) specify $(BUILD)/$$p $$p $(LOGIC_TSV),^LOGIC-COMPLETE$$); done
 	@for f in $(LOGIC_FAULTS); do set -- $${f//:/ }; $(call record,fault-logic-$$1-$$2-caught,flows/logic/fault.sh $$1 $$2 $$3 $(BUILD) $(LOGIC_DIR)/faults,^FAULT-LOGIC $$1 $$3 $$2 lvs=CAUGHT func=(CAUGHT|n/a)$$); done
 	@$(call record,fault-logic-delay-halved-caught,flows/logic/fault_delays.sh table $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV),^CAUGHT )
+	@# an error is not a catch: an empty re-measurement (nothing measured) is `logic.py compare`'s ERROR (exit 2),
+	@# which tests/expect-fail.sh reports as ERROR (exit 1) even with a FAIL-row reason
+	@$(call record,error-logic-unmeasured-not-caught,head -1 $(LOGIC_DIR)/delays-minimum/measured.tsv > $(LOGIC_DIR)/unmeasured.tsv && { tests/expect-fail.sh '^\| wicktap__nand2_1 \| A->Y \| .* \| FAIL \|' -- $(LOGIC_PY) compare $(LOGIC_DIR)/unmeasured.tsv $(LOGIC_TSV) minimum; [ $$? -eq 1 ]; },^ERROR: exit status 2 )
 	@$(call record,fault-logic-specify-edited-caught,flows/logic/fault_delays.sh verilog $(BUILD) $(LOGIC_DIR) $(LOGIC_TSV),^CAUGHT )
 	@$(MAKE) --no-print-directory logic-edges
 
