@@ -3,8 +3,8 @@
 # usage: fault.sh KIND PROFILE CELL BUILD WORK  (KIND: swap_a1_b1 | cut_series | only_contact)
 #   1. the clean cell passes LVS (flows/lvs/lvs.py vs the hand CDL in tests/cases);
 #   2. logic.py damage writes the damaged GDS copy;
-#   3. LVS of the damaged copy must FAIL by netgen's own verdict: its final line says the netlists do
-#      not match (LVS_REASON);
+#   3. LVS of the damaged copy must FAIL by netgen's own verdict (LVS_REASON): the netlists do not
+#      match (cut_series, only_contact), the pins do not (swap_a1_b1);
 #   4. swap_a1_b1, cut_series: the functional test (ngspice at tt and ss vs Icarus) must FAIL too, by
 #      a settled Y of the damaged cell that is not the Verilog's value (FUNC_REASON).
 # Steps 3 and 4 go through tests/expect-fail.sh: caught only by the check's FAIL verdict (exit 1) with
@@ -15,8 +15,13 @@ set -u
 kind=$1; prof=$2; cell=$3; build=$4; work=$5/$prof-$kind-$cell
 py=${PYTHON_EXE:-python3}; here=$(dirname "$0"); root=$here/../..
 ef=$root/tests/expect-fail.sh
-LVS_REASON='^  Final result: (Circuits|Netlists) do not match'
-FUNC_REASON="^  FAIL: $cell (tt|ss): in=[01]+ Y=[0-9.]+V Verilog=[01]"
+# netgen's verdict that names the damage: pins swapped -> the pins do not match (the topology does);
+# a node cut or left open -> the netlists do not match
+case $kind in
+    swap_a1_b1) LVS_REASON='^  Final result: Top level cell failed pin matching\.$' ;;
+    *)          LVS_REASON='^  Netlists do not match\.$' ;;
+esac
+FUNC_REASON="^  FAIL: $cell (tt|ss): in=[01]+ Y=-?[0-9.]+V Verilog=[01]"
 rm -rf "$work"; mkdir -p "$work"
 cdl=$root/tests/cases/$cell.cdl
 "$py" "$root/flows/lvs/lvs.py" "$build/$prof/$cell.gds" "$cell" "$cdl" "$work/lvs-clean" "$work/rec" "$prof" > "$work/lvs-clean.log" 2>&1

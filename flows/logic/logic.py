@@ -578,10 +578,14 @@ def cmd_damage(a) -> int:
     diff, poly, licon = (ly.layer(*x) for x in ((65, 20), (66, 20), (66, 44)))
     what = ""
     if a.kind == "swap_a1_b1":
+        # every A1/B1 label, on every layer: a cell whose pin is labelled on met1 as well (aoi21_2) would
+        # otherwise carry both names on one net -- two nets named A1, which the PEX recipe refuses (an
+        # error, not the wrong function this damage is about)
         n = 0
-        for s in cell.shapes(lab).each():
-            if s.is_text() and s.text.string in ("A1", "B1"):
-                t = s.text.dup(); t.string = "B1" if t.string == "A1" else "A1"; s.text = t; n += 1
+        for li in ly.layer_indexes():
+            for s in cell.shapes(li).each():
+                if s.is_text() and s.text.string in ("A1", "B1"):
+                    t = s.text.dup(); t.string = "B1" if t.string == "A1" else "A1"; s.text = t; n += 1
         what = f"{n} labels A1<->B1 swapped (pin shapes keep their place)"
         ok = n >= 2
     elif a.kind == "cut_series":
