@@ -44,8 +44,10 @@ o += ["", "## Bench and limits", "",
       f"* forward conduction: {diode.IF * 1e3:g} mA pulled out of DIODE, limit VF <= {diode.VF_MAX} V;",
       f"* pin capacitance: DIODE ramped 0 -> VDD and back (1 ns edges), C = charge / VDD, "
       f"limit C >= {diode.C_MIN_PER_UM2} fF/um^2 x junction area;",
-      "* damaged copies that must fail (minimum profile): diode marker removed "
-      "(`flows/decap/damage.py nodiode`), diode contacts removed (`flows/diode/damage.py nocontact`).", "",
+      "* damaged copies that must fail (minimum profile), each by the check's FAIL line of the figure it "
+      "moves: the junction cut down to a sliver around the pin's licon, the device and the netlist kept "
+      "(`flows/diode/damage.py nodiode`: diode_8's C below its limit), diode contacts removed "
+      "(`flows/diode/damage.py nocontact`: diode_8's VF at 1 mA past its limit).", "",
       "Units: Magic writes `area=<um^2 x 1e12> perim=<um x 1e6>` (the kit spice too); ngspice-45 "
       "does not apply `.option scale` to a diode's area, so taken literally the junction is 1e12 "
       "times too large (mA leakage). The bench converts to um^2 / um, the models' unit "

@@ -18,7 +18,7 @@ Magic extraction with parasitic C and coupling (`extract do capacitance/coupling
 * reverse leakage: DIODE at VDD, limit |I| <= 100 pA per cell (the tt value is ngspice's gmin, 1e-12 S x 1.8 V; the junction itself is fA);
 * forward conduction: 1 mA pulled out of DIODE, limit VF <= 1.0 V;
 * pin capacitance: DIODE ramped 0 -> VDD and back (1 ns edges), C = charge / VDD, limit C >= 1.0 fF/um^2 x junction area;
-* damaged copies that must fail (minimum profile): diode marker removed (`flows/decap/damage.py nodiode`), diode contacts removed (`flows/diode/damage.py nocontact`).
+* damaged copies that must fail (minimum profile), each by the check's FAIL line of the figure it moves: the junction cut down to a sliver around the pin's licon, the device and the netlist kept (`flows/diode/damage.py nodiode`: diode_8's C below its limit), diode contacts removed (`flows/diode/damage.py nocontact`: diode_8's VF at 1 mA past its limit).
 
 Units: Magic writes `area=<um^2 x 1e12> perim=<um x 1e6>` (the kit spice too); ngspice-45 does not apply `.option scale` to a diode's area, so taken literally the junction is 1e12 times too large (mA leakage). The bench converts to um^2 / um, the models' unit (`flows/diode/diode.py` ngspice_units).
 
