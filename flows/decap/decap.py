@@ -53,8 +53,8 @@ import os
 import re
 import sys
 import time
-from dataclasses import asdict
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
@@ -217,7 +217,7 @@ def port_faults(cell: str, net: Path) -> list[str]:
         raise Broken(f"{cell}: no {ext} beside its netlist")
     equiv = re.findall(r'^equiv "([^"]+)" "([^"]+)"', ext.read_text(), re.M)
     errs = [f"{a} and {b} shorted (one net in the extraction: equiv \"{a}\" \"{b}\")" for a, b in equiv if a in POWER and b in POWER]
-    merged = {b for a, b in equiv if a in POWER and b in POWER}
+    merged = {n for a, b in equiv if a in POWER and b in POWER for n in (a, b)}
     errs += [f"{p} is no port of the extracted cell" for p in POWER if p not in ports and p not in merged]
     return errs
 
