@@ -47,18 +47,15 @@ Limits (check mode):
 """
 from __future__ import annotations
 
-import json
 import math
 import os
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import (Check, KIT_GDS, has_marker, model_section, move_cell_row, pex_cells, read_cell_table, run_magic,  # noqa: E402
+from flowlib import (Broken, Check, KIT_GDS, has_marker, model_section, move_cell_row, pex_cells, read_cell_table, run_magic,  # noqa: E402
                      run_ngspice, tcl_str)
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
@@ -70,26 +67,6 @@ SITE, ROW_H = 0.46, 2.72
 CHUNK = 40                # cells per ngspice deck (the library's decaps fit one deck)
 END = "WICKTAP-NGSPICE-END"
 KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-
-
-class Broken(Exception):
-    """The check could not reach a verdict (a tool died, an input is missing): an ERROR, exit 2."""
-
-
-def error_exit(chk: Check, reports: Path, why: list[str]) -> int:
-    """An ERROR: the record says so (ok false, the reasons in its detail), no CHECK-COMPLETE line
-    (the check did not complete), exit status 2 (a FAIL verdict is 1)."""
-    chk.no_verdict = True
-    chk.ok, chk.errors = False, max(1, chk.errors)
-    chk.detail += [f"ERROR: {w}" for w in why]
-    chk.finished = time.time()
-    reports.mkdir(parents=True, exist_ok=True)
-    (reports / f"{chk.stage}__{chk.tool}__{chk.target}.json").write_text(json.dumps(asdict(chk), indent=1))
-    for d in chk.detail:
-        print(f"  {d}")
-    print(f"{chk.stage.upper()} {chk.tool} {chk.target} ERROR: no verdict ({len(why)} error(s)) [{chk.profile}]")
-    sys.stdout.flush()
-    return 2
 
 
 def make_rows(gds: Path, cells: list[str], out: Path) -> list[str]:
@@ -295,13 +272,13 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
     # copy, and a fixed name there would leave only the last run's record
     chk = Check("spice", "decap", f"charge-leakage-{Path(workdir).name}", profile)
     if not cells:
-        return error_exit(chk, Path(reports), [f"no decap cells listed in {cells_txt}"])
+        return chk.error_exit(Path(reports), [f"no decap cells listed in {cells_txt}"])
     try:
         drc, nets, sim = measure(Path(gds), cells, Path(workdir))
         ports = {c: port_faults(c, nets[c]) for c in cells}
         return conclude(chk, cells, set(nets), sim, drc, cells_txt, reports, profile, table, ports)
     except Broken as e:
-        return error_exit(chk, Path(reports), [str(e)])
+        return chk.error_exit(Path(reports), [str(e)])
 
 
 QUANTITIES = {"tt": ("c", "c_full", "leak"), "ss": ("leak",)}
@@ -367,13 +344,13 @@ def verdict(table, cells_txt, reports, profile, *flags) -> int:
         print(f"decap verdict: unknown option(s) {' '.join(flags)}")
         return 2
     if not cells or not Path(table).is_file():
-        return error_exit(chk, Path(reports), [f"no decap cells listed or no table {table}"])
+        return chk.error_exit(Path(reports), [f"no decap cells listed or no table {table}"])
     try:
         sim = read_table(Path(table))
         have = {c for k in sim for c in sim[k]}
         return conclude(chk, cells, have, sim, {}, cells_txt, reports, profile, None)
     except (Broken, KeyError, ValueError, IndexError) as e:
-        return error_exit(chk, Path(reports), [f"{type(e).__name__}: {e}" if not isinstance(e, Broken) else str(e)])
+        return chk.error_exit(Path(reports), [f"{type(e).__name__}: {e}" if not isinstance(e, Broken) else str(e)])
 
 
 def move(table, cells_txt, out, cell, corner, qty, factor) -> int:

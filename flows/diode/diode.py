@@ -46,16 +46,13 @@ Units: see ngspice_units() -- the bench converts the extracted diode area/perim 
 """
 from __future__ import annotations
 
-import json
 import math
 import re
 import sys
-import time
-from dataclasses import asdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Check, model_section, move_cell_row, pex_cells, read_cell_table, run_ngspice  # noqa: E402
+from flowlib import Broken, Check, model_section, move_cell_row, pex_cells, read_cell_table, run_ngspice  # noqa: E402
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
 IF = 1e-3
@@ -64,26 +61,6 @@ VF_MAX = 1.0
 C_MIN_PER_UM2 = 1.0
 KIT = "sky130_fd_sc_hd__diode_2"
 END = "WICKTAP-NGSPICE-END"
-
-
-class Broken(Exception):
-    """The check could not reach a verdict (a tool died, an input is missing): an ERROR, exit 2."""
-
-
-def error_exit(chk: Check, reports: Path, why: list[str]) -> int:
-    """An ERROR: the record says so (ok false, the reasons in its detail), no CHECK-COMPLETE line
-    (the check did not complete), exit status 2 (a FAIL verdict is 1)."""
-    chk.no_verdict = True
-    chk.ok, chk.errors = False, max(1, chk.errors)
-    chk.detail += [f"ERROR: {w}" for w in why]
-    chk.finished = time.time()
-    reports.mkdir(parents=True, exist_ok=True)
-    (reports / f"{chk.stage}__{chk.tool}__{chk.target}.json").write_text(json.dumps(asdict(chk), indent=1))
-    for d in chk.detail:
-        print(f"  {d}")
-    print(f"{chk.stage.upper()} {chk.tool} {chk.target} ERROR: no verdict ({len(why)} error(s)) [{chk.profile}]")
-    sys.stdout.flush()
-    return 2
 
 
 def pex(gds: Path, cells: list[str], wd: Path, tag: str) -> dict[str, Path]:
@@ -211,14 +188,14 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
     # copy, and a fixed name there would leave only the last run's record
     chk = Check("spice", "diode", f"dc-cap-{Path(workdir).name}", profile)
     if not cells:
-        return error_exit(chk, Path(reports), [f"no diode cells listed in {cells_txt}"])
+        return chk.error_exit(Path(reports), [f"no diode cells listed in {cells_txt}"])
     wd = Path(workdir)
     try:
         nets = extract(Path(gds), cells, wd, kit_pex)
         sim = {c: spice(nets, c, wd / f"spice_{c}") for c in CORNERS}
         return conclude(chk, cells, set(nets), sim, cells_txt, reports, profile, table)
     except Broken as e:
-        return error_exit(chk, Path(reports), [str(e)])
+        return chk.error_exit(Path(reports), [str(e)])
 
 
 def unmeasured(c: str, have_net: set[str], sim) -> list[str]:
@@ -286,13 +263,13 @@ def verdict(table, cells_txt, reports, profile, *flags) -> int:
         print(f"diode verdict: unknown option(s) {' '.join(flags)}")
         return 2
     if not cells or not Path(table).is_file():
-        return error_exit(chk, Path(reports), [f"no diode cells listed or no table {table}"])
+        return chk.error_exit(Path(reports), [f"no diode cells listed or no table {table}"])
     try:
         sim = read_table(Path(table))
         have = {c for k in sim for c in sim[k]}
         return conclude(chk, cells, have, sim, cells_txt, reports, profile, None)
     except (Broken, KeyError, ValueError, IndexError) as e:
-        return error_exit(chk, Path(reports), [str(e) if isinstance(e, Broken) else f"{type(e).__name__}: {e}"])
+        return chk.error_exit(Path(reports), [str(e) if isinstance(e, Broken) else f"{type(e).__name__}: {e}"])
 
 
 def move(table, cells_txt, out, cell, corner, qty, factor) -> int:

@@ -311,6 +311,26 @@ class Check:
         sys.stdout.flush()
         return 0 if self.ok else 1
 
+    def error_exit(self, reports: Path, why: list[str]) -> int:
+        """An ERROR: the record says so (ok false, the reasons in its detail), no CHECK-COMPLETE line
+        (the check did not complete), exit status 2 (a FAIL verdict is 1)."""
+        self.no_verdict = True
+        self.ok, self.errors = False, max(1, self.errors)
+        self.detail += [f"ERROR: {w}" for w in why]
+        self.finished = time.time()
+        reports.mkdir(parents=True, exist_ok=True)
+        (reports / f"{self.stage}__{self.tool}__{self.target}.json").write_text(json.dumps(asdict(self), indent=1))
+        for d in self.detail:
+            print(f"  {d}")
+        print(f"{self.stage.upper()} {self.tool} {self.target} ERROR: no verdict ({len(why)} error(s)) [{self.profile}]")
+        sys.stdout.flush()
+        return 2
+
+
+class Broken(Exception):
+    """A check could not reach a verdict (a tool died, an input is missing): an ERROR, exit 2
+    (Check.error_exit), never a FAIL."""
+
 
 def sensitize(inputs: list[str], pin: str, y) -> dict[str, bool] | None:
     """Side-input values that make Y switch with `pin` (None if none do), for characterization
