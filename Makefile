@@ -131,25 +131,49 @@ KIT_PEX = $(BUILD)/kit/pex
 kit-pex:
 	@$(PYTHON_EXE) flows/lib/kit_pex.py $(KIT_PEX) $(KIT_COMPARED)
 
-# The relaxed-profile document is generated from the rule table; a hand edit is caught.
+# A stale figure planted in a copy of a committed report or document, judged by the check that holds
+# the committed file against this run's regeneration (tests/same.sh): it must FAIL on the line planted.
+#   $(call stale_figure,COMMITTED,COPY,SED,DIFF_LINE,REGENERATED)
+# tests/plant.sh writes COPY = COMMITTED edited by SED and stops with an ERROR (exit 2) unless exactly one
+# line changed; same.sh then compares COPY with REGENERATED as it compares the committed file, and the
+# catch must be its diff's line of the copy ('< ' + DIFF_LINE, an extended regex naming the figure).
+# (SED, when it holds a comma, goes in a variable: make's $(call) splits on commas.)
+stale_figure = tests/plant.sh $(1) $(2) '$(3)' && tests/expect-fail.sh '^< $(4)' -- tests/same.sh $(2) $(5)
+
+# The relaxed-profile document is generated from the rule table; a stale figure in it is caught
+# (li.space's relaxed value 190 -> 180 in a copy).
 docs-check:
 	@$(call record,docs-equal-table,$(WICKTAP) rules --markdown > $(REPORTS)/rules.md && tests/same.sh docs/relaxed-profile.md $(REPORTS)/rules.md,^SAME-COMPLETE)
-	@$(call record,fault-docs-edited-caught,sed 's/| 190 |/| 180 |/' docs/relaxed-profile.md > $(REPORTS)/doc-damaged.md && tests/expect-fail.sh ' differ' -- cmp $(REPORTS)/rules.md $(REPORTS)/doc-damaged.md,^CAUGHT)
+	@$(call record,fault-docs-edited-caught,$(call stale_figure,docs/relaxed-profile.md,$(REPORTS)/doc-damaged.md,/^| .li\.space. | li\.3 |/s/| 190 |/| 180 |/,\| .li\.space. \| li\.3 \| Space \| 170 \| 180 \|,$(REPORTS)/rules.md),^CAUGHT)
 
-# Committed LEF/Verilog equal the regenerated ones byte for byte; an edited copy is caught.
+# Committed LEF/Verilog equal the regenerated ones byte for byte. Each is also read as a flow reads it:
+# the committed LEF by `wicktap check --lef` (every LEF pin against this build's GDS pin shape and label,
+# pin access), the committed Verilog by the tie models' Icarus bench (tests/verilog/run.sh). A hand-edited
+# copy of each goes through that same reader and must fail there, on the entry edited:
+#   LEF: inv_1's VGND rail pin moved 10 nm down (RECT 0.000 -0.240 -> -0.250);
+#   Verilog: tiehi_1's constant HI turned to 0.
+LEF_EDIT := /^MACRO wicktap__inv_1$$/,/^END wicktap__inv_1$$/s/RECT 0.000 -0.240 /RECT 0.000 -0.250 /
+VERILOG_EDIT := /^module wicktap__tiehi_1 /,/^endmodule/s/1'b1/1'b0/
 lib-check:
 	@$(call record,lib-equal-build,tests/same.sh $(foreach p,$(PROFILES),lib/$(p)/wicktap.lef $(BUILD)/$(p)/wicktap.lef lib/$(p)/wicktap.v $(BUILD)/$(p)/wicktap.v),^SAME-COMPLETE)
-	@$(call record,fault-lef-edited-caught,sed 's/RECT 0.000 -0.240/RECT 0.000 -0.250/' lib/relaxed/wicktap.lef > $(REPORTS)/lef-damaged.lef && tests/expect-fail.sh ' differ' -- cmp $(BUILD)/relaxed/wicktap.lef $(REPORTS)/lef-damaged.lef,^CAUGHT)
+	@for p in $(PROFILES); do $(call record,lib-lef-pins-$$p,$(WICKTAP) check --profile $$p --out $(BUILD) --lef lib/$$p/wicktap.lef,^WICKTAP-CHECK-DONE$$); done
+	@$(call record,fault-lef-edited-caught,tests/plant.sh lib/relaxed/wicktap.lef $(REPORTS)/lef-damaged.lef '$(LEF_EDIT)' && tests/expect-fail.sh '^CHECK-FAIL \[relaxed\] wicktap__inv_1: LEF pin VGND met1 .*y0: -250.* has no matching GDS pin shape' -- $(WICKTAP) check --profile relaxed --out $(BUILD) --lef $(REPORTS)/lef-damaged.lef,^CAUGHT)
+	@$(call record,fault-verilog-edited-caught,tests/plant.sh lib/relaxed/wicktap.v $(REPORTS)/v-edited.v "$(VERILOG_EDIT)" && tests/expect-fail.sh '^FAIL tiehi_1 HI=0$$' -- tests/verilog/run.sh $(REPORTS)/v-edited.v $(BUILD)/verilog/edited,^CAUGHT)
 
-# Cut redundancy read back from GDS: committed report equals the regenerated one.
+# Cut redundancy read back from GDS: committed report equals the regenerated one; a stale figure is
+# caught (relaxed inv_1's single poly cut, 1/1, turned to 0/1 in a copy).
+REDUNDANCY_DAMAGE := 0,/^| wicktap__inv_1 | 1\/1 |/s//| wicktap__inv_1 | 0\/1 |/
 redundancy:
 	@$(call record,redundancy-report-equal,$(WICKTAP) redundancy --profile all --out $(BUILD) > $(REPORTS)/redundancy.md && tests/same.sh reports/redundancy.md $(REPORTS)/redundancy.md,^SAME-COMPLETE)
+	@$(call record,fault-redundancy-report-edited-caught,$(call stale_figure,reports/redundancy.md,$(REPORTS)/redundancy-damaged.md,$(REDUNDANCY_DAMAGE),\| wicktap__inv_1 \| 0/1 \|,$(REPORTS)/redundancy.md),^CAUGHT)
 
-# Placement search answers (best, runner-up, drawn) equal the committed report; an edited score is caught.
-PLACEMENT_DAMAGE := s/| 1 (0/| 2 (0/
+# Placement search answers (best, runner-up, drawn) equal the committed report; a stale score is
+# caught (inv_1's best score 1 -> 2 in a copy).
+PLACEMENT_DAMAGE := /^| wicktap__inv_1 |/s/| 1 (0/| 2 (0/
+PLACEMENT_DIFF := \| wicktap__inv_1 \| [0-9]+ \| 2 \(0/
 placements:
 	@$(call record,placement-report-equal,$(WICKTAP) placements > $(REPORTS)/placement.md && tests/same.sh reports/placement.md $(REPORTS)/placement.md,^SAME-COMPLETE)
-	@$(call record,fault-placement-edited-caught,sed '$(PLACEMENT_DAMAGE)' reports/placement.md > $(REPORTS)/placement-damaged.md && tests/expect-fail.sh ' differ' -- cmp $(REPORTS)/placement.md $(REPORTS)/placement-damaged.md,^CAUGHT)
+	@$(call record,fault-placement-edited-caught,$(call stale_figure,reports/placement.md,$(REPORTS)/placement-damaged.md,$(PLACEMENT_DAMAGE),$(PLACEMENT_DIFF),$(REPORTS)/placement.md),^CAUGHT)
 
 # No cell may equal a kit cell (diff, poly, met1 XOR against every kit cell of its width).
 kit-xor:
@@ -157,7 +181,7 @@ kit-xor:
 	@$(call record,fault-kit-copy-caught,$(PYTHON_EXE) flows/xor/kit_copy.py sky130_fd_sc_hd__tap_2 wicktap__tap_2 $(REPORTS)/kit-copy.gds && $(PYTHON_EXE) flows/xor/kit_xor.py $(REPORTS)/kit-copy.gds $(REPORTS)/kit-xor-fault.md --expect-equal,KIT-XOR-DONE)
 
 verilog:
-	@$(call record,verilog-models,for p in $(PROFILES); do tests/verilog/run.sh $(BUILD)/$$p/wicktap.v $(BUILD)/verilog/$$p || exit 1; done,^VERILOG-R1 PASS$$)
+	@$(call record,verilog-models,for p in $(PROFILES); do tests/verilog/run.sh $(BUILD)/$$p/wicktap.v $(BUILD)/verilog/$$p || exit $$?; done,^VERILOG-R1 PASS$$)
 	@$(call record,fault-verilog-constant-caught,sed "s/1'b1/1'b0/" $(BUILD)/relaxed/wicktap.v > $(REPORTS)/v-damaged.v && tests/expect-fail.sh '^VERILOG-R1 FAIL' -- tests/verilog/run.sh $(REPORTS)/v-damaged.v $(BUILD)/verilog/damaged,^CAUGHT)
 
 # Bad input: a one-line error, non-zero exit, and no library left behind.
@@ -180,7 +204,7 @@ decap:
 	@for p in $(PROFILES); do rm -f $(BUILD)/decap/$$p.tsv; $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(REPORTS)/decap $$p --table $(BUILD)/decap/$$p.tsv,^CHECK-COMPLETE ); done
 	@for kp in $(DECAP_FAULTS); do k=$${kp%%:*}; p=$${kp##*:}; $(call record,fault-decap-$$k-caught,$(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$$p/wicktap.gds $(BUILD)/decap/dmg-$$k.gds $$k __decap_ && $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$$k.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/dmg-$$k $(REPORTS)/decap $$p --expect-fail,^CHECK-COMPLETE ); done
 	@for p in $(PROFILES); do $(call record,decap-caps-equal-lib-$$p,$(PYTHON_EXE) flows/decap/caps.py write $(call DECAP_RECORD,$$p) $(BUILD)/$$p/cells.txt $$p $(BUILD)/decap/caps/$$p/$(DECAP_CAPS) && tests/same.sh lib/$$p/$(DECAP_CAPS) $(BUILD)/decap/caps/$$p/$(DECAP_CAPS),^SAME-COMPLETE); done
-	@$(call record,fault-decap-caps-x10-caught,sed 's/^wicktap__decap_12 0\.0/wicktap__decap_12 0./' lib/relaxed/$(DECAP_CAPS) > $(REPORTS)/decap-caps-damaged.txt && ! cmp -s lib/relaxed/$(DECAP_CAPS) $(REPORTS)/decap-caps-damaged.txt && tests/expect-fail.sh ' differ' -- tests/same.sh $(REPORTS)/decap-caps-damaged.txt $(BUILD)/decap/caps/relaxed/$(DECAP_CAPS),^CAUGHT)
+	@$(call record,fault-decap-caps-x10-caught,$(call stale_figure,lib/relaxed/$(DECAP_CAPS),$(REPORTS)/decap-caps-damaged.txt,s/^wicktap__decap_12 0\.0/wicktap__decap_12 0./,wicktap__decap_12 0\.[1-9],$(BUILD)/decap/caps/relaxed/$(DECAP_CAPS)),^CAUGHT)
 	@$(call record,fault-decap-caps-unmeasured-caught,grep -v '"wicktap__decap_7: C=' $(call DECAP_RECORD,relaxed) > $(REPORTS)/decap-record-damaged.json && tests/expect-fail.sh '^caps: no measurement for wicktap__decap_7 ' -- $(PYTHON_EXE) flows/decap/caps.py write $(REPORTS)/decap-record-damaged.json $(BUILD)/relaxed/cells.txt relaxed $(BUILD)/decap/caps/damaged.txt,^CAUGHT)
 	@# just past / just inside each limit (issue 17): the check's own verdict (decap.py verdict) on a copy of
 	@# this run's relaxed measurement (the --table above) with one figure of decap_3 moved to 0.99 / 1.01 x its limit

@@ -147,7 +147,8 @@ spare-levels:
 # ---- reports/release1-taps-ties-fillers.md (flows/spice/release1.py): the Release-1 cells, their cuts,
 # sign-off and every constant output's level, from the sign-off's own records and level tables.
 # `make release1-report` (after `make signoff`) rewrites it; `make test` rebuilds it from its own run
-# after the sign-off and compares it with the committed file; a copy with one level edited is caught.
+# after the sign-off and compares it with the committed file; a stale figure planted in a copy (tiehi_1's
+# HI level 1.7xxx -> 1.79xxx) is caught by that comparison on its line.
 .PHONY: release1-report release1-report-check
 RELEASE1 = reports/release1-taps-ties-fillers.md
 RELEASE1_BUILD = $(SO_REP)/release1-taps-ties-fillers.md
@@ -160,4 +161,4 @@ release1-report-check:
 	@mkdir -p $(SO_REP)
 	@rm -f $(RELEASE1_BUILD)
 	@$(call record,release1-report-equal,$(call release1_write,$(RELEASE1_BUILD)) && tests/same.sh $(RELEASE1) $(RELEASE1_BUILD),^SAME-COMPLETE)
-	@$(call record,fault-release1-report-edited-caught,sed 's/^\(| wicktap__tiehi_1 | HI | 1\.7\)/\19/' $(RELEASE1) > $(SO_REP)/release1-damaged.md && ! cmp -s $(RELEASE1) $(SO_REP)/release1-damaged.md && tests/expect-fail.sh 'release1-damaged.md .* differ' -- tests/same.sh $(SO_REP)/release1-damaged.md $(RELEASE1_BUILD),^CAUGHT)
+	@$(call record,fault-release1-report-edited-caught,$(call stale_figure,$(RELEASE1),$(SO_REP)/release1-damaged.md,s/^\(| wicktap__tiehi_1 | HI | 1\.7\)/\19/,\| wicktap__tiehi_1 \| HI \| 1\.79,$(RELEASE1_BUILD)),^CAUGHT)

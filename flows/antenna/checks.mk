@@ -5,6 +5,9 @@
 # fall on the right side of it. Damaged LEF copies must be caught, each by its reason.
 ANTENNA_OUT := $(BUILD)/antenna
 ANTENNA_CASES := violation repaired edge-inside edge-past diode-edge-inside diode-edge-past
+# reports/antenna.md's stale-figure copy: the relaxed gate area of A, 0.2xxx -> 0.3xxx um^2
+ANTENNA_REPORT_DAMAGE := s/^\(| A ANTENNAGATEAREA (um^2, our LEF) | \)0\.2/\10.3/
+ANTENNA_REPORT_DIFF := \| A ANTENNAGATEAREA \(um\^2, our LEF\) \| 0\.3[0-9]* \|
 TEST_TARGETS += antenna-route
 
 # damage KIND of PROFILE's LEF, then CASE on it must FAIL for the reason PATTERN:
@@ -16,6 +19,8 @@ antenna_damaged = $(PYTHON_EXE) flows/antenna/route.py damage $(1) $(BUILD)/$(3)
 antenna-route: library
 	@for p in $(PROFILES); do for c in $(ANTENNA_CASES); do $(call record,antenna-$$c-$$p,$(PYTHON_EXE) flows/antenna/route.py check $$c $(BUILD)/$$p $(ANTENNA_OUT)/$$p/$$c,^CHECK-COMPLETE antenna $$c $$p$$); done; done
 	@$(call record,antenna-report-equal,$(PYTHON_EXE) flows/antenna/route.py report $(ANTENNA_OUT) $(REPORTS)/antenna.md && tests/same.sh reports/antenna.md $(REPORTS)/antenna.md,^SAME-COMPLETE)
+	@# a stale figure (A's gate area, 0.24 -> 0.34 um^2) planted in a copy: caught by that comparison on its line
+	@$(call record,fault-antenna-report-edited-caught,$(call stale_figure,reports/antenna.md,$(REPORTS)/antenna-damaged.md,$(ANTENNA_REPORT_DAMAGE),$(ANTENNA_REPORT_DIFF),$(REPORTS)/antenna.md),^CAUGHT)
 	@$(call record,antenna-bad-input,flows/antenna/bad_input.sh $(PYTHON_EXE) $(ANTENNA_OUT)/bad-input,^ANTENNA-BAD-INPUT-COMPLETE 4$$)
 	@# the gate OpenROAD must see: without its gate area the long wire violates nothing
 	@$(call record,fault-antenna-no-gate-area-caught,$(call antenna_damaged,no-gate-area,violation,relaxed,'FAIL no antenna violation on far_in .*OpenROAD reports no met1 side-area check for u_spare/A'),^CAUGHT)

@@ -31,6 +31,9 @@ bench_fault = $(call bench_copy,$(1),$(2),$(3)) && tests/expect-fail.sh "^BENCH 
 # of it; the other cells are the clean check's)
 bench_pass = $(call bench_copy,$(1),$(2),$(3)) && $(call bench_check,$(1),$(2)) --cells $(4)
 BENCH_TT := tt_025C_1v80
+# the hand edit of fault-char-lib-edited-caught: the first values row of inv_1's cell_rise (a sed range: a
+# comma, so in a variable)
+BENCH_LIB_EDIT := /^    cell ("wicktap__inv_1")/,/^    }/{/^ *cell_rise (/,/}/s/values("0\./values("1./}
 BENCH_SS := ss_100C_1v60
 
 # Each entry type x 2 and x 0.5: 'NAME:CORNER:ENTRY:CELL:TARGET:FAIL LINE' (after the cell; ~ for a space,
@@ -104,6 +107,10 @@ bench-faults:
 	@$(call record,fault-bench-sense-flipped-caught,$(call bench_fault,sense,$(BENCH_TT),flip-sense wicktap__nand2_1 B,wicktap__nand2_1 B->Y timing_sense: Liberty positive_unate. the DC table gives negative_unate),^CAUGHT)
 	@$(call record,fault-bench-when-swapped-caught,$(call bench_fault,when,$(BENCH_TT),swap-when wicktap__nand2_1 '!A&!B' 'A&B',wicktap__nand2_1 A=0.B=0 leakage_power),^CAUGHT)
 	@$(call record,fault-bench-ss-table-in-tt-caught,$(call bench_fault,ss-in-tt,$(BENCH_TT),copy-table lib/relaxed/wicktap__$(BENCH_SS).lib wicktap__aoi21_1 B1 cell_fall,wicktap__aoi21_1 B1->Y cell_fall),^CAUGHT)
+	@# a hand edit of the committed relaxed tt Liberty (tests/plant.sh: exactly one line), read by this bench as it
+	@# reads the committed file (judging the edited cell only): inv_1's A->Y cell_rise at the grid's first point,
+	@# 0.0xxx -> 1.0xxx ns, which the off-grid comparison interpolates from
+	@$(call record,fault-char-lib-edited-caught,tests/plant.sh lib/relaxed/wicktap__$(BENCH_TT).lib $(call bench_lib,edited,$(BENCH_TT)) '$(BENCH_LIB_EDIT)' && tests/expect-fail.sh '^BENCH FAIL relaxed $(BENCH_TT) wicktap__inv_1 A->Y cell_rise \(off, ' -- $(call bench_check,edited,$(BENCH_TT)) --cells wicktap__inv_1,^CAUGHT)
 	@$(call record,fault-bench-function-edited-caught,$(call bench_fault,function,$(BENCH_TT),function wicktap__nor2_2 Y '(!(A & B))',wicktap__nor2_2 Y function: Liberty),^CAUGHT)
 	@# the spare cluster's constant output said to be 0: the DC table (every output of wicktap__spare_1 at 1) catches it
 	@$(call record,fault-bench-spare-function-caught,$(call bench_fault,spare-function,$(BENCH_TT),function wicktap__spare_1 NOR2_Y '0',wicktap__spare_1 NOR2_Y function: Liberty),^CAUGHT)

@@ -35,7 +35,8 @@ block: $(addprefix block-flow-,$(PROFILES))
 	@$(call record,block-drc-space-inside-passes,$(BLOCK_PY) bound minimum met1-space inside --out $(BLOCK_OUT),^BLOCK-BOUND met1-space inside \[minimum\] PASS)
 	@# reports/block.md equals the one written from this run (run times go to $(BLOCK_OUT)/block-times.md)
 	@$(call record,block-report-equal,$(BLOCK_PY) report --out $(BLOCK_OUT) --to $(REPORTS)/block.md && tests/same.sh reports/block.md $(REPORTS)/block.md,^SAME-COMPLETE)
-	@$(call record,fault-block-report-edited-caught,sed 's/^| instances | \([0-9]\)/| instances | 9\1/' reports/block.md > $(REPORTS)/block-damaged.md && ! cmp -s reports/block.md $(REPORTS)/block-damaged.md && tests/expect-fail.sh ' differ' -- tests/same.sh $(REPORTS)/block-damaged.md $(REPORTS)/block.md,^CAUGHT)
+	@# a stale figure (the relaxed block's instance count with a 9 put before it) in a copy: caught by that comparison on its line
+	@$(call record,fault-block-report-edited-caught,$(call stale_figure,reports/block.md,$(REPORTS)/block-damaged.md,s/^| instances | \([0-9]\)/| instances | 9\1/,\| instances \| 9[0-9]+ \|,$(REPORTS)/block.md),^CAUGHT)
 
 # rewrites reports/block.md from the stored runs
 block-report:

@@ -55,26 +55,30 @@ char-hand:
 # (after the sign-off phase of `make test`, when char-test and bench have written their results:
 # the characterization's stats and off-grid tables, the limits simulation, the hand measurements,
 # the bench's comparisons) into $(CHAR_DOCS_OUT), and compared with the committed files byte for
-# byte. The runs' seconds go to $(REPORTS)/char-times.md, not into char.md. A figure edited in a
-# copy of char.md, of a datasheet's body and of a datasheet picture is caught.
+# byte. The runs' seconds go to $(REPORTS)/char-times.md, not into char.md. A stale figure planted in a
+# copy of char.md (the first row's ngspice launches, N -> 1N) and of a datasheet's body (inv_1's tt A->Y
+# cell_rise, a 1 put before it), and a byte of a datasheet picture changed, are each caught by that same
+# comparison on the line (the picture: the file) planted ($(call stale_figure) in the top Makefile).
 POST_SIGNOFF_TARGETS += char-docs-equal
 CHAR_DOCS_OUT = $(REPORTS)/char-docs
 # (sed scripts with a comma live in variables: make's $(call) splits on commas)
 CHAR_REPORT_DAMAGE := 0,/^| relaxed | tt_025C_1v80 | \([0-9]*\) |/s//| relaxed | tt_025C_1v80 | 1\1 |/
+DATASHEET_DAMAGE := s/^| tt_025C_1v80 | A→Y | \([0-9]\)/| tt_025C_1v80 | A→Y | 1\1/
+DATASHEET_DIFF := \| tt_025C_1v80 \| A→Y \| 1[0-9.]+ /
 char-docs-equal:
 	@mkdir -p $(REPORTS)
 	@rm -rf $(CHAR_DOCS_OUT)
 	@$(call record,char-report-equal,$(WICKTAP) redundancy --profile all --out $(BUILD) > $(REPORTS)/char-redundancy.md && $(PYTHON_EXE) flows/char/docs.py $(BUILD) $(REPORTS)/char-redundancy.md $(PROFILES) --out $(CHAR_DOCS_OUT)/char.md $(CHAR_DOCS_OUT)/datasheets && tests/same.sh reports/char.md $(CHAR_DOCS_OUT)/char.md,^SAME-COMPLETE)
 	@$(call record,datasheets-equal-rebuild,tests/same_dir.sh lib/datasheets $(CHAR_DOCS_OUT)/datasheets,^SAME-COMPLETE)
-	@$(call record,fault-char-report-edited-caught,sed '$(CHAR_REPORT_DAMAGE)' reports/char.md > $(REPORTS)/char-damaged.md && ! cmp -s reports/char.md $(REPORTS)/char-damaged.md && tests/expect-fail.sh 'char-damaged.md .* differ' -- tests/same.sh $(REPORTS)/char-damaged.md $(CHAR_DOCS_OUT)/char.md,^CAUGHT)
-	@$(call record,fault-datasheet-body-edited-caught,rm -rf $(REPORTS)/ds-body-damaged && cp -r lib/datasheets $(REPORTS)/ds-body-damaged && sed -i 's/^| tt_025C_1v80 | A→Y | \([0-9]\)/| tt_025C_1v80 | A→Y | 1\1/' $(REPORTS)/ds-body-damaged/wicktap__inv_1.md && ! cmp -s lib/datasheets/wicktap__inv_1.md $(REPORTS)/ds-body-damaged/wicktap__inv_1.md && tests/expect-fail.sh 'wicktap__inv_1.md .* differ' -- tests/same_dir.sh $(REPORTS)/ds-body-damaged $(CHAR_DOCS_OUT)/datasheets,^CAUGHT)
-	@$(call record,fault-datasheet-picture-edited-caught,rm -rf $(REPORTS)/ds-png-damaged && cp -r lib/datasheets $(REPORTS)/ds-png-damaged && printf '\x00' | dd of=$(REPORTS)/ds-png-damaged/wicktap__nand2_1_delay.png bs=1 seek=100 conv=notrunc status=none && ! cmp -s lib/datasheets/wicktap__nand2_1_delay.png $(REPORTS)/ds-png-damaged/wicktap__nand2_1_delay.png && tests/expect-fail.sh 'wicktap__nand2_1_delay.png .* differ' -- tests/same_dir.sh $(REPORTS)/ds-png-damaged $(CHAR_DOCS_OUT)/datasheets,^CAUGHT)
+	@$(call record,fault-char-report-edited-caught,$(call stale_figure,reports/char.md,$(REPORTS)/char-damaged.md,$(CHAR_REPORT_DAMAGE),\| relaxed \| tt_025C_1v80 \| 1[0-9]+ \|,$(CHAR_DOCS_OUT)/char.md),^CAUGHT)
+	@$(call record,fault-datasheet-body-edited-caught,rm -rf $(REPORTS)/ds-body-damaged && cp -r lib/datasheets $(REPORTS)/ds-body-damaged && tests/plant.sh lib/datasheets/wicktap__inv_1.md $(REPORTS)/ds-body-damaged/wicktap__inv_1.md '$(DATASHEET_DAMAGE)' && tests/expect-fail.sh '^< $(DATASHEET_DIFF)' -- tests/same_dir.sh $(REPORTS)/ds-body-damaged $(CHAR_DOCS_OUT)/datasheets,^CAUGHT)
+	@# (a picture has no line: the byte changed is guarded by cmp, an unchanged copy is an error (exit 2), and the catch is diff's verdict on that file)
+	@$(call record,fault-datasheet-picture-edited-caught,rm -rf $(REPORTS)/ds-png-damaged && cp -r lib/datasheets $(REPORTS)/ds-png-damaged && printf '\x00' | dd of=$(REPORTS)/ds-png-damaged/wicktap__nand2_1_delay.png bs=1 seek=100 conv=notrunc status=none && { ! cmp -s lib/datasheets/wicktap__nand2_1_delay.png $(REPORTS)/ds-png-damaged/wicktap__nand2_1_delay.png || { echo "ERROR: byte 100 of the picture was already that byte: nothing planted"; exit 2; }; } && tests/expect-fail.sh '^Binary files .*/ds-png-damaged/wicktap__nand2_1_delay.png and .* differ$$' -- tests/same_dir.sh $(REPORTS)/ds-png-damaged $(CHAR_DOCS_OUT)/datasheets,^CAUGHT)
 
 CHAR_CHECK = flows/char/checks.sh $(1) $(BUILD) $(PYTHON_EXE) $(PROFILES)
 char-check:
 	@$(call record,char-characterize,$(PYTHON_EXE) flows/char/run_all.py $(BUILD) $(WICKTAP) $(PROFILES),^CHECK-COMPLETE char/run_all)
 	@$(call record,char-lib-equal-build,$(call CHAR_CHECK,equal),^CHAR-CHECK-COMPLETE equal$$)
-	@$(call record,fault-char-lib-edited-caught,$(call CHAR_CHECK,edited),^CHAR-CHECK-COMPLETE edited$$)
 	@$(call record,char-sta-read,$(call CHAR_CHECK,sta),^CHAR-CHECK-COMPLETE sta$$)
 	@$(call record,fault-char-sta-broken-caught,$(call CHAR_CHECK,sta-broken),^CHAR-CHECK-COMPLETE sta-broken$$)
 	@$(call record,char-offgrid-interp,$(call CHAR_CHECK,offgrid),^CHAR-CHECK-COMPLETE offgrid$$)

@@ -10,11 +10,11 @@ dmg=$build/reports/char-damaged; mkdir -p "$dmg"
 ref=lib/relaxed/wicktap__tt_025C_1v80.lib
 committed() { for p in $profiles; do for c in $corners; do echo lib/$p/wicktap__$c.lib; done; done; }
 case $check in
-  equal)   # committed Liberty == regenerated, byte for byte
-    for p in $profiles; do for c in $corners; do cmp "$build/char/$p/wicktap__$c.lib" "lib/$p/wicktap__$c.lib" || exit 1; echo "EQUAL $p $c"; done; done ;;
-  edited)  # a hand-edited copy (one value changed) differs from the regenerated one
-    sed '0,/values("0\./s/values("0\./values("1./' $ref > "$dmg/edited.lib"
-    ! cmp -s "$ref" "$dmg/edited.lib" && ! cmp -s "$build/char/relaxed/wicktap__tt_025C_1v80.lib" "$dmg/edited.lib" ;;
+  equal)   # committed Liberty == regenerated, byte for byte (tests/same.sh: a difference exits 1, a
+           # missing file 2). A hand-edited copy goes through the Liberty's reader instead: the
+           # independent bench (flows/bench/checks.mk, fault-char-lib-edited-caught).
+    pairs=(); for p in $profiles; do for c in $corners; do pairs+=("lib/$p/wicktap__$c.lib" "$build/char/$p/wicktap__$c.lib"); done; done
+    tests/same.sh "${pairs[@]}" ;;
   sta)     # OpenSTA reads every committed file (after the kit's Liberty): no warning, no error
     "$here/sta_read.sh" "$build/char/sta" $(committed) ;;
   sta-broken)  # a syntax error (one closing brace dropped) must be reported

@@ -5,7 +5,8 @@
 # the diode contacts removed (nocontact).
 # `make diode-report` rewrites reports/diode.md from the measured tables; `make test` rebuilds it from
 # its own run's tables into $(REPORTS)/diode.md and compares it with the committed one
-# (diode-report-equal); a copy with one reverse current edited is caught.
+# (diode-report-equal); a stale figure planted in a copy (one reverse current) is caught by that
+# comparison on the line planted ($(call stale_figure) in the top Makefile).
 .PHONY: diode diode-report
 TEST_TARGETS += diode
 DIODE_FAULTS = nodiode nocontact
@@ -16,7 +17,7 @@ diode: library kit-pex
 	@mkdir -p $(BUILD)/reports
 	@for p in $(PROFILES); do rm -f $(BUILD)/diode/$$p.tsv; $(call record,diode-dc-cap-$$p,$(PYTHON_EXE) flows/diode/diode.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/diode/$$p $(BUILD)/reports/diode $$p --kit-pex $(KIT_PEX) --table $(BUILD)/diode/$$p.tsv,^CHECK-COMPLETE spice/diode/); done
 	@$(call record,diode-report-equal,$(PYTHON_EXE) flows/diode/report.py $(foreach p,$(PROFILES),$(BUILD)/diode/$(p).tsv) > $(REPORTS)/diode.md && tests/same.sh reports/diode.md $(REPORTS)/diode.md,^SAME-COMPLETE)
-	@$(call record,fault-diode-report-edited-caught,sed '$(DIODE_REPORT_DAMAGE)' reports/diode.md > $(REPORTS)/diode-damaged.md && ! cmp -s reports/diode.md $(REPORTS)/diode-damaged.md && tests/expect-fail.sh 'diode-damaged.md .* differ' -- tests/same.sh $(REPORTS)/diode-damaged.md $(REPORTS)/diode.md,^CAUGHT)
+	@$(call record,fault-diode-report-edited-caught,$(call stale_figure,reports/diode.md,$(REPORTS)/diode-damaged.md,$(DIODE_REPORT_DAMAGE),\| wicktap__diode_1 \| relaxed \| tt \| 9[0-9.]+ \|,$(REPORTS)/diode.md),^CAUGHT)
 	@for k in $(DIODE_FAULTS); do $(call record,fault-diode-$$k-caught,$(PYTHON_EXE) flows/diode/damage.py $(BUILD)/minimum/wicktap.gds $(BUILD)/diode/dmg-$$k.gds $$k __diode_ && $(PYTHON_EXE) flows/diode/diode.py check $(BUILD)/diode/dmg-$$k.gds $(BUILD)/minimum/cells.txt $(BUILD)/diode/dmg-$$k $(BUILD)/reports/diode minimum --kit-pex $(KIT_PEX) --expect-fail,^CHECK-COMPLETE spice/diode/); done
 	@$(call record,fault-diode-vf-high-past-caught,$(call diode_move,vf-past,tt vf 1.01) && tests/expect-fail.sh '$(DIODE_EDGE_CELL) area=.* FAIL: .*tt: VF 1\.01 V > 1\.0 V at 1 mA' -- $(call diode_judge,vf-past),^CAUGHT)
 	@$(call record,diode-vf-high-inside-passes,$(call diode_move,vf-inside,tt vf 0.99) && $(call diode_judge,vf-inside),^CHECK-COMPLETE spice/diode/)

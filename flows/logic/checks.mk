@@ -57,12 +57,13 @@ logic-edges:
 	@$(call record,fault-logic-delay-low-past-caught,$(call logic_delay,delay-low-past,0.895) && tests/expect-fail.sh '^\| wicktap__nand2_1 \| A->Y \| .* \| 10\.5 / [0-9.]+ \| FAIL \|' -- $(call logic_compare,delay-low-past),^CAUGHT)
 	@$(call record,logic-delay-low-inside-passes,$(call logic_delay,delay-low-inside,0.905) && $(call logic_compare,delay-low-inside),^LOGIC-COMPLETE$$)
 # reports/spare-vs-kit.md rebuilt by `make test` (the bench of `make logic-report`, ours and the kit
-# cells re-measured, ~130 s on 2 cores) into build/ and compared with the committed file; a copy with
-# one area edited is caught.
+# cells re-measured, ~130 s on 2 cores) into build/ and compared with the committed file; a stale figure
+# planted in a copy (relaxed inv_1's area 3.75 -> 3.76) is caught by that comparison on its line.
+LOGIC_REPORT_DAMAGE := 0,/^| inv_1 | inv_1 | 3\.75 /s//| inv_1 | inv_1 | 3.76 /
 TEST_TARGETS += logic-report-check
 .PHONY: logic-report-check
 logic-report-check: library
 	@mkdir -p $(LOGIC_DIR) $(REPORTS)
 	@rm -f $(REPORTS)/spare-vs-kit.md
 	@$(call record,logic-report-equal,$(LOGIC_PY) report $(BUILD) $(LOGIC_DIR)/report-check $(REPORTS)/spare-vs-kit.md && tests/same.sh reports/spare-vs-kit.md $(REPORTS)/spare-vs-kit.md,^SAME-COMPLETE)
-	@$(call record,fault-logic-report-edited-caught,sed 's/^| inv_1 | inv_1 | 3\.75 /| inv_1 | inv_1 | 3.76 /' reports/spare-vs-kit.md > $(REPORTS)/spare-vs-kit-damaged.md && ! cmp -s reports/spare-vs-kit.md $(REPORTS)/spare-vs-kit-damaged.md && tests/expect-fail.sh 'spare-vs-kit-damaged.md .* differ' -- tests/same.sh $(REPORTS)/spare-vs-kit-damaged.md $(REPORTS)/spare-vs-kit.md,^CAUGHT)
+	@$(call record,fault-logic-report-edited-caught,$(call stale_figure,reports/spare-vs-kit.md,$(REPORTS)/spare-vs-kit-damaged.md,$(LOGIC_REPORT_DAMAGE),\| inv_1 \| inv_1 \| 3\.76 /,$(REPORTS)/spare-vs-kit.md),^CAUGHT)

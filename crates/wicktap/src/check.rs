@@ -170,9 +170,24 @@ pub fn pin_access(lef_text: &str, gds: &Cell<Lp>, rules: &tech::Rules) -> Vec<St
         .collect()
 }
 
-pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<(), String> {
+/// The checks over every cell of the profiles: (cells checked, CHECK-FAIL reasons). An `Err` is a
+/// check that could not run (a missing or unreadable input), never a verdict.
+fn collect(o: &Opts, table: &tech::RuleTable) -> Result<(usize, Vec<String>), String> {
     let mut errs = vec![];
     let mut n = 0;
+    // --lef: one merged LEF for the one profile named (a committed lib/<profile>/wicktap.lef read the
+    // way a flow reads it), held against this build's GDS; without it each cell's own LEF
+    let merged = match &o.lef {
+        Some(f) => {
+            if o.profiles.len() != 1 {
+                return Err("--lef FILE holds one profile's cells: give --profile relaxed or minimum".into());
+            }
+            let text = std::fs::read_to_string(f).map_err(|e| format!("{}: {e}", f.display()))?;
+            let lib = views::lef::parse(&text).map_err(|e| format!("{}: not a LEF library: {e}", f.display()))?;
+            Some((text, lib.macros.iter().map(|m| m.name.clone()).collect::<Vec<String>>()))
+        }
+        None => None,
+    };
     for p in &o.profiles {
         let dir = o.out.join(p.name());
         let list = std::fs::read_to_string(dir.join("cells.txt")).map_err(|e| format!("{}: {e} (run wicktap build first)", dir.display()))?;
@@ -180,16 +195,48 @@ pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<(), String> {
             let gds = views::gds::read_cell(&dir.join(format!("{name}.gds")), name)?;
             let kind = if name.starts_with("wicktap__tap_") { Edges::Tap } else { Edges::Logic };
             errs.extend(template_edges(&gds, gds.abut.width(), kind).into_iter().map(|e| format!("[{p}] {e}")));
-            let lef = std::fs::read_to_string(dir.join(format!("{name}.lef"))).map_err(|e| format!("{name}.lef: {e}"))?;
-            errs.extend(lef_vs_gds(&lef, &gds).into_iter().map(|e| format!("[{p}] {e}")));
-            errs.extend(pin_access(&lef, &gds, &table.profile(*p)).into_iter().map(|e| format!("[{p}] {e}")));
+            let own;
+            let lef = match &merged {
+                Some((text, _)) => text,
+                None => {
+                    own = std::fs::read_to_string(dir.join(format!("{name}.lef"))).map_err(|e| format!("{name}.lef: {e}"))?;
+                    &own
+                }
+            };
+            errs.extend(lef_vs_gds(lef, &gds).into_iter().map(|e| format!("[{p}] {e}")));
+            errs.extend(pin_access(lef, &gds, &table.profile(*p)).into_iter().map(|e| format!("[{p}] {e}")));
             n += 1;
         }
+        if let Some((_, macros)) = &merged {
+            // a macro the build has no cell for is a view of something that is not in the library
+            errs.extend(
+                macros.iter().filter(|m| !list.lines().any(|c| c == m.as_str())).map(|m| format!("[{p}] {m}: LEF macro with no cell in {}", dir.join("cells.txt").display())),
+            );
+        }
     }
+    Ok((n, errs))
+}
+
+/// Prints a CHECK-FAIL line per failure, the count and WICKTAP-CHECK-DONE once it ran to its end:
+/// `Err` (exit 1) when a check failed. A check that could not run (a missing or unreadable file)
+/// prints `wicktap check: ERROR ...` and exits 2 with no end marker: an error is not a verdict.
+pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<(), String> {
+    let (n, errs) = match collect(o, table) {
+        Ok(r) => r,
+        Err(e) => {
+            println!("wicktap check: ERROR {e} (no verdict)");
+            eprintln!("wicktap: error: {e}");
+            std::process::exit(2);
+        }
+    };
     for e in &errs {
         println!("CHECK-FAIL {e}");
     }
-    println!("wicktap check: {n} cells, {} errors (template edges, LEF pins vs GDS, pin access)", errs.len());
+    let what = match &o.lef {
+        Some(f) => format!("LEF pins of {} vs GDS", f.display()),
+        None => "LEF pins vs GDS".into(),
+    };
+    println!("wicktap check: {n} cells, {} errors (template edges, {what}, pin access)", errs.len());
     println!("WICKTAP-CHECK-DONE");
     if errs.is_empty() { Ok(()) } else { Err(format!("{} check errors", errs.len())) }
 }

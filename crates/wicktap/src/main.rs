@@ -16,7 +16,7 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   wicktap build [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
-  wicktap check [--profile relaxed|minimum|all] [--out DIR]
+  wicktap check [--profile relaxed|minimum|all] [--out DIR] [--lef FILE]   (exit 1: a check failed; 2: could not run)
   wicktap rules [--markdown]
   wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]   (prints reports/redundancy.md)
   wicktap placements   (prints reports/placement.md: best and runner-up placement per spare gate)
@@ -42,10 +42,12 @@ pub struct Opts {
     pub out: std::path::PathBuf,
     pub pattern: String,
     pub markdown: bool,
+    /// `check`: one merged LEF (a committed lib/<profile>/wicktap.lef) read instead of the cells' own.
+    pub lef: Option<std::path::PathBuf>,
 }
 
 fn parse_opts(args: &[String]) -> Result<Opts, String> {
-    let mut o = Opts { profiles: vec![tech::Profile::Relaxed], out: "build".into(), pattern: "*".into(), markdown: false };
+    let mut o = Opts { profiles: vec![tech::Profile::Relaxed], out: "build".into(), pattern: "*".into(), markdown: false, lef: None };
     let mut it = args.iter();
     while let Some(a) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{a} needs a value"));
@@ -57,6 +59,7 @@ fn parse_opts(args: &[String]) -> Result<Opts, String> {
             "--out" => o.out = val()?.into(),
             "--cells" => o.pattern = val()?.clone(),
             "--markdown" => o.markdown = true,
+            "--lef" => o.lef = Some(val()?.into()),
             _ => return Err(format!("unknown option '{a}' (wicktap help lists the options)")),
         }
     }

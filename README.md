@@ -98,7 +98,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 ## Command line
 
     wicktap build [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
-    wicktap check [--profile relaxed|minimum|all] [--out DIR]
+    wicktap check [--profile relaxed|minimum|all] [--out DIR] [--lef FILE]
     wicktap rules [--markdown]
     wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]
     wicktap placements
@@ -113,7 +113,10 @@ moved into place only when complete; bad input (unknown cell, profile or option,
 `PDK_ROOT`, a `PDK` other than `sky130A`, unwritable folder) gives a one-line error and a non-zero exit. `build` first
 checks that the kit's cells still show our template's edges and refuses to run otherwise.
 `check` re-reads the written GDS and LEF: template edges (rails, nwell, implants,
-`areaid.standardc`, rail mcons) and every LEF pin against a GDS pin shape with its label.
+`areaid.standardc`, rail mcons) and every LEF pin against a GDS pin shape with its label;
+`--lef FILE` (one profile) reads that merged LEF instead of each cell's own, as `make test` reads the
+committed `lib/<profile>/wicktap.lef`. It exits 1 when a check fails and 2 when it cannot run (a
+missing or unreadable file: no verdict).
 
 ## Cells
 
