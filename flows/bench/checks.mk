@@ -34,6 +34,7 @@ BENCH_TT := tt_025C_1v80
 # the hand edit of fault-char-lib-edited-caught: the first values row of inv_1's cell_rise (a sed range: a
 # comma, so in a variable)
 BENCH_LIB_EDIT := /^    cell ("wicktap__inv_1")/,/^    }/{/^ *cell_rise (/,/}/s/values("0\./values("1./}
+BENCH_EDIT_FAIL = ^BENCH FAIL relaxed $(BENCH_TT) wicktap__inv_1 A->Y cell_rise \(off, slew
 BENCH_SS := ss_100C_1v60
 
 # Each entry type x 2 and x 0.5: 'NAME:CORNER:ENTRY:CELL:TARGET:FAIL LINE' (after the cell; ~ for a space,
@@ -110,7 +111,7 @@ bench-faults:
 	@# a hand edit of the committed relaxed tt Liberty (tests/plant.sh: exactly one line), read by this bench as it
 	@# reads the committed file (judging the edited cell only): inv_1's A->Y cell_rise at the grid's first point,
 	@# 0.0xxx -> 1.0xxx ns, which the off-grid comparison interpolates from
-	@$(call record,fault-char-lib-edited-caught,tests/plant.sh lib/relaxed/wicktap__$(BENCH_TT).lib $(call bench_lib,edited,$(BENCH_TT)) '$(BENCH_LIB_EDIT)' && tests/expect-fail.sh '^BENCH FAIL relaxed $(BENCH_TT) wicktap__inv_1 A->Y cell_rise \(off, ' -- $(call bench_check,edited,$(BENCH_TT)) --cells wicktap__inv_1,^CAUGHT)
+	@$(call record,fault-char-lib-edited-caught,tests/plant.sh lib/relaxed/wicktap__$(BENCH_TT).lib $(call bench_lib,edited,$(BENCH_TT)) '$(BENCH_LIB_EDIT)' && tests/expect-fail.sh '$(BENCH_EDIT_FAIL)' -- $(call bench_check,edited,$(BENCH_TT)) --cells wicktap__inv_1,^CAUGHT)
 	@$(call record,fault-bench-function-edited-caught,$(call bench_fault,function,$(BENCH_TT),function wicktap__nor2_2 Y '(!(A & B))',wicktap__nor2_2 Y function: Liberty),^CAUGHT)
 	@# the spare cluster's constant output said to be 0: the DC table (every output of wicktap__spare_1 at 1) catches it
 	@$(call record,fault-bench-spare-function-caught,$(call bench_fault,spare-function,$(BENCH_TT),function wicktap__spare_1 NOR2_Y '0',wicktap__spare_1 NOR2_Y function: Liberty),^CAUGHT)
