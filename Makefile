@@ -150,14 +150,14 @@ docs-check:
 # the committed LEF by `wicktap check --lef` (every LEF pin against this build's GDS pin shape and label,
 # pin access), the committed Verilog by the tie models' Icarus bench (tests/verilog/run.sh). A hand-edited
 # copy of each goes through that same reader and must fail there, on the entry edited:
-#   LEF: inv_1's VGND rail pin moved 10 nm down (RECT 0.000 -0.240 -> -0.250);
+#   LEF: inv_1's VGND rail pin 5 nm (one grid step: just past the exact gate) down (RECT 0.000 -0.240 -> -0.245);
 #   Verilog: tiehi_1's constant HI turned to 0.
-LEF_EDIT := /^MACRO wicktap__inv_1$$/,/^END wicktap__inv_1$$/s/RECT 0.000 -0.240 /RECT 0.000 -0.250 /
+LEF_EDIT := /^MACRO wicktap__inv_1$$/,/^END wicktap__inv_1$$/s/RECT 0.000 -0.240 /RECT 0.000 -0.245 /
 VERILOG_EDIT := /^module wicktap__tiehi_1 /,/^endmodule/s/1'b1/1'b0/
 lib-check:
 	@$(call record,lib-equal-build,tests/same.sh $(foreach p,$(PROFILES),lib/$(p)/wicktap.lef $(BUILD)/$(p)/wicktap.lef lib/$(p)/wicktap.v $(BUILD)/$(p)/wicktap.v),^SAME-COMPLETE)
 	@for p in $(PROFILES); do $(call record,lib-lef-pins-$$p,$(WICKTAP) check --profile $$p --out $(BUILD) --lef lib/$$p/wicktap.lef,^WICKTAP-CHECK-DONE$$); done
-	@$(call record,fault-lef-edited-caught,tests/plant.sh lib/relaxed/wicktap.lef $(REPORTS)/lef-damaged.lef '$(LEF_EDIT)' && tests/expect-fail.sh '^CHECK-FAIL \[relaxed\] wicktap__inv_1: LEF pin VGND met1 .*y0: -250.* has no matching GDS pin shape' -- $(WICKTAP) check --profile relaxed --out $(BUILD) --lef $(REPORTS)/lef-damaged.lef,^CAUGHT)
+	@$(call record,fault-lef-edited-caught,tests/plant.sh lib/relaxed/wicktap.lef $(REPORTS)/lef-damaged.lef '$(LEF_EDIT)' && tests/expect-fail.sh '^CHECK-FAIL \[relaxed\] wicktap__inv_1: LEF pin VGND met1 .*y0: -245.* has no matching GDS pin shape' -- $(WICKTAP) check --profile relaxed --out $(BUILD) --lef $(REPORTS)/lef-damaged.lef,^CAUGHT)
 	@$(call record,fault-verilog-edited-caught,tests/plant.sh lib/relaxed/wicktap.v $(REPORTS)/v-edited.v "$(VERILOG_EDIT)" && tests/expect-fail.sh '^FAIL tiehi_1 HI=0$$' -- tests/verilog/run.sh $(REPORTS)/v-edited.v $(BUILD)/verilog/edited,^CAUGHT)
 
 # Cut redundancy read back from GDS: committed report equals the regenerated one; a stale figure is
