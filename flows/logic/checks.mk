@@ -47,6 +47,13 @@ logic_level = $(LOGIC_PY) move-level $(LOGIC_DIR)/func-relaxed $(LOGIC_EDGES)/$(
 logic_func = $(LOGIC_PY) func-verdict $(BUILD)/relaxed $(LOGIC_EDGES)/$(1) relaxed
 logic_delay = $(LOGIC_PY) move-delay $(LOGIC_DIR)/delays-minimum/measured.tsv $(LOGIC_TSV) $(LOGIC_EDGES)/$(1).tsv minimum wicktap__nand2_1 A rise $(2)
 logic_compare = $(LOGIC_PY) compare $(LOGIC_EDGES)/$(1).tsv $(LOGIC_TSV) minimum
+# A hand edit of the committed relaxed Verilog read by the functional check that reads the real one: nand2_1's model
+# made a NOR (tests/plant.sh: exactly that line), judged by `logic.py func-verdict` (Icarus on the edited models against
+# a copy of logic-func-relaxed's own tt/ss waveforms, no new simulation); it must FAIL where the extracted nand2_1
+# and the edited model disagree (in=01: Y high, the model says 0).
+LOGIC_V_EDITED = $(LOGIC_EDGES)/verilog-edited
+LOGIC_V_EDIT := /^module wicktap__nand2_1 /,/^endmodule/s/assign Y = ~(A & B);/assign Y = ~(A | B);/
+LOGIC_V_FAIL := ^  ERROR: wicktap__nand2_1 (tt|ss): in=01 Y=1\.[0-9]+V Verilog=0
 logic-edges:
 	@$(call record,fault-logic-swing-high-past-caught,$(call logic_level,swing-high-past,high past) && tests/expect-fail.sh 'ERROR: wicktap__inv_1 ss: in=[01]+ Y=1\.439V Verilog=1' -- $(call logic_func,swing-high-past),^CAUGHT)
 	@$(call record,logic-swing-high-inside-passes,$(call logic_level,swing-high-inside,high inside) && $(call logic_func,swing-high-inside),^LOGIC-COMPLETE$$)
@@ -56,6 +63,7 @@ logic-edges:
 	@$(call record,logic-delay-high-inside-passes,$(call logic_delay,delay-high-inside,1.095) && $(call logic_compare,delay-high-inside),^LOGIC-COMPLETE$$)
 	@$(call record,fault-logic-delay-low-past-caught,$(call logic_delay,delay-low-past,0.895) && tests/expect-fail.sh '^\| wicktap__nand2_1 \| A->Y \| .* \| 10\.5 / [0-9.]+ \| FAIL \|' -- $(call logic_compare,delay-low-past),^CAUGHT)
 	@$(call record,logic-delay-low-inside-passes,$(call logic_delay,delay-low-inside,0.905) && $(call logic_compare,delay-low-inside),^LOGIC-COMPLETE$$)
+	@$(call record,fault-verilog-function-edited-caught,rm -rf $(LOGIC_V_EDITED) && mkdir -p $(LOGIC_V_EDITED)/prof && cp $(BUILD)/relaxed/cells.txt $(LOGIC_V_EDITED)/prof/ && tests/plant.sh lib/relaxed/wicktap.v $(LOGIC_V_EDITED)/prof/wicktap.v '$(LOGIC_V_EDIT)' && for k in tt ss; do mkdir -p $(LOGIC_V_EDITED)/work/$$k && cp $(LOGIC_DIR)/func-relaxed/$$k/func.dat $(LOGIC_DIR)/func-relaxed/$$k/probes.tsv $(LOGIC_V_EDITED)/work/$$k/ || exit 2; done && tests/expect-fail.sh '$(LOGIC_V_FAIL)' -- $(LOGIC_PY) func-verdict $(LOGIC_V_EDITED)/prof $(LOGIC_V_EDITED)/work relaxed,^CAUGHT)
 # reports/spare-vs-kit.md rebuilt by `make test` (the bench of `make logic-report`, ours and the kit
 # cells re-measured, ~130 s on 2 cores) into build/ and compared with the committed file; a stale figure
 # planted in a copy (relaxed inv_1's area 3.75 -> 3.76) is caught by that comparison on its line.
