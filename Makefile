@@ -28,7 +28,7 @@ record = tests/record.sh start $(1) $(CHECK_RESULTS); \
 .DEFAULT_GOAL := all
 include tools/rust.mk
 
-.PHONY: all library lib test tools hygiene unit views docs-check lib-check redundancy placements kit-xor verilog cli-errors decap decap-caps decap-sizing resize summary clean tools-check expected-unit-tests choices signoff-recorded ci-time kit-pex
+.PHONY: all library lib test tools hygiene unit views docs-check lib-check redundancy placements verilog cli-errors decap decap-caps decap-sizing resize summary clean tools-check expected-unit-tests choices signoff-recorded ci-time kit-pex
 
 all: library
 
@@ -75,12 +75,12 @@ hygiene:
 # it first in its own recipe (char-test).
 CORES ?= $(shell nproc)
 POST_SIGNOFF_TARGETS :=
-TEST_TARGETS := tools hygiene unit views docs-check lib-check redundancy placements kit-xor verilog cli-errors decap
+TEST_TARGETS := tools hygiene unit views docs-check lib-check redundancy placements verilog cli-errors decap
 LONG_FIRST := char-test block bench signoff-recorded logic
 include flows/signoff.mk
 include flows/access/checks.mk flows/antenna/checks.mk flows/block/checks.mk flows/char/checks.mk flows/diode/checks.mk \
         flows/drc/checks.mk flows/faults/checks.mk flows/logic/checks.mk flows/unmet/checks.mk flows/bench/checks.mk \
-        flows/lib/checks.mk flows/spec/checks.mk
+        flows/lib/checks.mk flows/spec/checks.mk flows/xor/checks.mk flows/mission/checks.mk
 signoff: library
 
 # the sign-off as one job of `make test`: its exit status is kept for the summary
@@ -175,11 +175,6 @@ placements:
 	@$(call record,placement-report-equal,$(WICKTAP) placements > $(REPORTS)/placement.md && tests/same.sh reports/placement.md $(REPORTS)/placement.md,^SAME-COMPLETE)
 	@$(call record,fault-placement-edited-caught,$(call stale_figure,reports/placement.md,$(REPORTS)/placement-damaged.md,$(PLACEMENT_DAMAGE),$(PLACEMENT_DIFF),$(REPORTS)/placement.md),^CAUGHT)
 
-# No cell may equal a kit cell (diff, poly, met1 XOR against every kit cell of its width).
-kit-xor:
-	@$(call record,kit-xor-no-equal,for p in $(PROFILES); do $(PYTHON_EXE) flows/xor/kit_xor.py $(BUILD)/$$p/wicktap.gds $(REPORTS)/kit-xor-$$p.md || exit 1; done,KIT-XOR-DONE)
-	@$(call record,fault-kit-copy-caught,$(PYTHON_EXE) flows/xor/kit_copy.py sky130_fd_sc_hd__tap_2 wicktap__tap_2 $(REPORTS)/kit-copy.gds && $(PYTHON_EXE) flows/xor/kit_xor.py $(REPORTS)/kit-copy.gds $(REPORTS)/kit-xor-fault.md --expect-equal,KIT-XOR-DONE)
-
 verilog:
 	@$(call record,verilog-models,for p in $(PROFILES); do tests/verilog/run.sh $(BUILD)/$$p/wicktap.v $(BUILD)/verilog/$$p || exit $$?; done,^VERILOG-R1 PASS$$)
 	@$(call record,fault-verilog-constant-caught,sed "s/1'b1/1'b0/" $(BUILD)/relaxed/wicktap.v > $(REPORTS)/v-damaged.v && tests/expect-fail.sh '^VERILOG-R1 FAIL' -- tests/verilog/run.sh $(REPORTS)/v-damaged.v $(BUILD)/verilog/damaged,^CAUGHT)
@@ -189,9 +184,18 @@ cli-errors:
 	@$(call record,cli-bad-input,tests/cli_errors.sh $(WICKTAP) $(BUILD)/cli,^CLI-ERRORS-COMPLETE)
 
 # Decaps: charge (C) and leakage tests at tt/ss on the Magic-extracted library cells
-# (flows/decap/decap.py states the limits), plus damaged copies that must fail.
-# kind:profile -- the leak damage needs a row with two contact columns (style i: relaxed decap_4..7).
-DECAP_FAULTS = gatecuts:minimum leak:relaxed short:minimum
+# (flows/decap/decap.py states the limits), plus damaged copies that must fail (flows/decap/damage.py):
+# each through tests/expect-fail.sh, caught only by decap.py's FAIL verdict (exit 1) with the line of the
+# figure its damage moves; an ERROR (a netlist not written, a tool died: exit 2) is never a catch.
+# $(call decap_fault,KIND,PROFILE,REASON) -- the leak damage needs a row with two contact columns
+# (style i: relaxed decap_4..7).
+decap_fault = $(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$(2)/wicktap.gds $(BUILD)/decap/dmg-$(1).gds $(1) __decap_ && tests/expect-fail.sh '$(3)' -- $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$(1).gds $(BUILD)/$(2)/cells.txt $(BUILD)/decap/dmg-$(1) $(REPORTS)/decap $(2)
+# gate contacts removed: the gates float, C falls below its limit
+DECAP_GATECUTS_REASON := ^  wicktap__decap_12: .*FAIL: C [0-9.]+ fF < 7\.5 fF/um\^2 x gate
+# an nfet S/D strap run to its gate (VPWR): the nfet conducts rail to rail
+DECAP_LEAK_REASON := ^  wicktap__decap_4: .*FAIL: .*leakage tt [-0-9.e+]+ A > 1e-10 A
+# VPWR shorted to VGND on li1: one net in the extraction, which decap.py names
+DECAP_SHORT_REASON := ^  wicktap__decap_12: .*FAIL: (VPWR and VGND|VGND and VPWR) shorted \(one net in the extraction
 # The published capacitances for OpenROAD's insert_decap (flows/decap/caps.py): the committed
 # lib/<profile>/$(DECAP_CAPS) equals the list regenerated from this run's decap record; a copy
 # with one value x10 (the 531.7 fF kind of mistake) and a record without one cell are caught.
@@ -202,7 +206,9 @@ decap:
 	@# no record from an earlier run may be published
 	@for p in $(PROFILES); do rm -f $(call DECAP_RECORD,$$p); done
 	@for p in $(PROFILES); do rm -f $(BUILD)/decap/$$p.tsv; $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(REPORTS)/decap $$p --table $(BUILD)/decap/$$p.tsv,^CHECK-COMPLETE ); done
-	@for kp in $(DECAP_FAULTS); do k=$${kp%%:*}; p=$${kp##*:}; $(call record,fault-decap-$$k-caught,$(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$$p/wicktap.gds $(BUILD)/decap/dmg-$$k.gds $$k __decap_ && $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$$k.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/dmg-$$k $(REPORTS)/decap $$p --expect-fail,^CHECK-COMPLETE ); done
+	@$(call record,fault-decap-gatecuts-caught,$(call decap_fault,gatecuts,minimum,$(DECAP_GATECUTS_REASON)),^CAUGHT )
+	@$(call record,fault-decap-leak-caught,$(call decap_fault,leak,relaxed,$(DECAP_LEAK_REASON)),^CAUGHT )
+	@$(call record,fault-decap-short-caught,$(call decap_fault,short,minimum,$(DECAP_SHORT_REASON)),^CAUGHT )
 	@for p in $(PROFILES); do $(call record,decap-caps-equal-lib-$$p,$(PYTHON_EXE) flows/decap/caps.py write $(call DECAP_RECORD,$$p) $(BUILD)/$$p/cells.txt $$p $(BUILD)/decap/caps/$$p/$(DECAP_CAPS) && tests/same.sh lib/$$p/$(DECAP_CAPS) $(BUILD)/decap/caps/$$p/$(DECAP_CAPS),^SAME-COMPLETE); done
 	@$(call record,fault-decap-caps-x10-caught,$(call stale_figure,lib/relaxed/$(DECAP_CAPS),$(REPORTS)/decap-caps-damaged.txt,s/^wicktap__decap_12 0\.0/wicktap__decap_12 0./,wicktap__decap_12 0\.[1-9],$(BUILD)/decap/caps/relaxed/$(DECAP_CAPS)),^CAUGHT)
 	@$(call record,fault-decap-caps-unmeasured-caught,grep -v '"wicktap__decap_7: C=' $(call DECAP_RECORD,relaxed) > $(REPORTS)/decap-record-damaged.json && tests/expect-fail.sh '^caps: no measurement for wicktap__decap_7 ' -- $(PYTHON_EXE) flows/decap/caps.py write $(REPORTS)/decap-record-damaged.json $(BUILD)/relaxed/cells.txt relaxed $(BUILD)/decap/caps/damaged.txt,^CAUGHT)
@@ -216,6 +222,9 @@ decap:
 	@$(call record,decap-leakage-high-inside-passes,$(call decap_move,leak-high-inside,ss leak 0.99) && $(call decap_judge,leak-high-inside),^CHECK-COMPLETE spice/decap/)
 	@$(call record,fault-decap-leakage-low-past-caught,$(call decap_move,leak-low-past,ss leak -1.01) && tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: leakage ss -1\.010e-10 A > 1e-10 A' -- $(call decap_judge,leak-low-past),^CAUGHT)
 	@$(call record,decap-leakage-low-inside-passes,$(call decap_move,leak-low-inside,ss leak -0.99) && $(call decap_judge,leak-low-inside),^CHECK-COMPLETE spice/decap/)
+	@# an error is not a catch: a copy of the table without decap_3's tt row (not measured) is decap.py's ERROR
+	@# (exit 2), which tests/expect-fail.sh reports as ERROR (exit 1) even with the C-low reason
+	@$(call record,error-decap-unmeasured-not-caught,mkdir -p $(BUILD)/decap/edges && awk -F'\t' '!($$1 == "$(DECAP_EDGE_CELL)" && $$3 == "tt")' $(BUILD)/decap/relaxed.tsv > $(BUILD)/decap/edges/unmeasured.tsv && ! cmp -s $(BUILD)/decap/relaxed.tsv $(BUILD)/decap/edges/unmeasured.tsv && { tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: C [0-9.]+ fF < 7\.5 fF/um\^2 x gate' -- $(call decap_judge,unmeasured); [ $$? -eq 1 ]; },^ERROR: exit status 2 )
 
 # The decap cases' copies: $(call decap_move,NAME,CORNER FIGURE FACTOR) writes copy NAME of this run's relaxed
 # table with decap_3's FIGURE at CORNER set to FACTOR x its limit; $(call decap_judge,NAME) judges it.

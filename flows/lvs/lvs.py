@@ -124,14 +124,17 @@ def prepare(chk: Check, cell: str, cdl: Path) -> tuple[Path, list[str]] | None:
     tests/cases/<cell>.<profile>.cdl, when present, is the reference for that profile.
     """
     cdl = hand_cdl(cdl, cell, chk.profile)
+    # a reference missing or unreadable is a missing input: no verdict (an error, which the
+    # sign-off reports as a failure and the fault harness never takes for a catch)
     if not cdl.exists():
-        chk.errors = max(1, chk.errors)
+        chk.errors, chk.no_verdict = max(1, chk.errors), True
         chk.detail.append(f"no hand-written reference: {cdl} missing (write it; LVS never uses the generator's CDL)")
         return None
     try:
         return cdl, cdl_ports(cdl, cell)
     except SystemExit as e:
-        chk.errors = max(1, chk.errors); chk.detail.append(str(e)); return None
+        chk.errors, chk.no_verdict = max(1, chk.errors), True
+        chk.detail.append(str(e)); return None
 
 
 def verdict(chk: Check, out: Path, ext: Path, cell: str, cdl: Path, ports: list[str], rep: Path,
@@ -222,9 +225,12 @@ def main(gds, cell, cdl, workdir, reports, profile) -> int:
         chk.errors = 1
         chk.no_verdict = True
         chk.detail.append(f"extraction failed (marker/.ext/.spice missing), see {mres.log_path}")
-        return chk.finish(Path(reports))
+        chk.finish(Path(reports))
+        return 2
     judge(chk, out, ext_dir / f"{cell}.ext", cell, cdl, wd, mres.log)
-    return chk.finish(Path(reports))
+    rc = chk.finish(Path(reports))
+    # exit 1: netgen (or the port check) ran to its end and says no; 2: no verdict (an error)
+    return 2 if chk.no_verdict else rc
 
 
 def run_batch(cells: list[tuple[Path, str]], cdl_dir: Path, workdir: Path, profile: str) -> dict[str, Check]:

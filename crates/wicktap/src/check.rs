@@ -170,9 +170,12 @@ pub fn pin_access(lef_text: &str, gds: &Cell<Lp>, rules: &tech::Rules) -> Vec<St
         .collect()
 }
 
-/// The checks over every cell of the profiles: (cells checked, CHECK-FAIL reasons). An `Err` is a
-/// check that could not run (a missing or unreadable input), never a verdict.
-fn collect(o: &Opts, table: &tech::RuleTable) -> Result<(usize, Vec<String>), String> {
+/// Every cell of every profile: a CHECK-FAIL line per finding, then the count and the end
+/// marker. Findings are a `Fail` (exit 1); a cell whose GDS or LEF cannot be read stops the
+/// run with an error before the end marker (exit 2). `--lef FILE`: one merged LEF (a committed
+/// lib/<profile>/wicktap.lef) for the one profile named, read as a flow reads it, instead of
+/// each cell's own LEF; a macro in it with no cell in the build is a finding too.
+pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<crate::Verdict, String> {
     let mut errs = vec![];
     let mut n = 0;
     // --lef: one merged LEF for the one profile named (a committed lib/<profile>/wicktap.lef read the
@@ -214,21 +217,6 @@ fn collect(o: &Opts, table: &tech::RuleTable) -> Result<(usize, Vec<String>), St
             );
         }
     }
-    Ok((n, errs))
-}
-
-/// Prints a CHECK-FAIL line per failure, the count and WICKTAP-CHECK-DONE once it ran to its end:
-/// `Err` (exit 1) when a check failed. A check that could not run (a missing or unreadable file)
-/// prints `wicktap check: ERROR ...` and exits 2 with no end marker: an error is not a verdict.
-pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<(), String> {
-    let (n, errs) = match collect(o, table) {
-        Ok(r) => r,
-        Err(e) => {
-            println!("wicktap check: ERROR {e} (no verdict)");
-            eprintln!("wicktap: error: {e}");
-            std::process::exit(2);
-        }
-    };
     for e in &errs {
         println!("CHECK-FAIL {e}");
     }
@@ -238,7 +226,7 @@ pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<(), String> {
     };
     println!("wicktap check: {n} cells, {} errors (template edges, {what}, pin access)", errs.len());
     println!("WICKTAP-CHECK-DONE");
-    if errs.is_empty() { Ok(()) } else { Err(format!("{} check errors", errs.len())) }
+    Ok(if errs.is_empty() { crate::Verdict::Pass } else { crate::Verdict::Fail })
 }
 
 #[cfg(test)]

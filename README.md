@@ -29,7 +29,7 @@ informational, never compared).
 and `reports/redundancy.md`; CI checks those equal the regenerated ones. Every generated report and
 datasheet is rebuilt by `make test` from its own run into `build/` and compared with the committed
 file: `reports/char.md` and `lib/datasheets/` (`make char-docs`), `reports/diode.md` (`make
-diode-report`), `reports/faults.md` and `reports/release1-taps-ties-fillers.md` (`make signoff`, then
+diode-report`), `reports/kit-xor.md` (`make kit-xor-report`), `reports/faults.md` and `reports/release1-taps-ties-fillers.md` (`make signoff`, then
 `make release1-report`); what differs run to run, the seconds, stays in `build/reports/`.) CI runs
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a clean clone: it installs the Debian and Python
 packages below, then runs these two commands.
@@ -90,7 +90,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 | `crates/cells` | the hd template (`template.rs`), the cell router (`route.rs`: li1 + met1 maze router on a 20 nm search grid, redrawn on the 5 nm grid) and one recipe per family: `tap.rs`, `tie.rs`, `fill.rs`, `decap.rs`, `diode.rs`, `gate.rs`, `spare.rs` |
 | `crates/views` | writers: GDS (gds21), Magic `.mag`, LEF (lef21), CDL, Verilog, Liberty |
 | `crates/wicktap` | the command line |
-| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (no cell equals a kit cell) |
+| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (near-copy guard: no cell close to a kit cell by XOR/union, `reports/kit-xor.md`) |
 | `tests/cases` | hand-written LVS references and test benches |
 | `lib/` | committed LEF, Verilog and Liberty (tt/ss/ff) per profile and `lib/datasheets/` (CI checks they equal the regenerated ones) |
 | `docs/relaxed-profile.md` | the relaxed margins with a reason per rule, generated from the table |
@@ -100,7 +100,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
     wicktap build [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
     wicktap check [--profile relaxed|minimum|all] [--out DIR] [--lef FILE]
     wicktap rules [--markdown]
-    wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]
+    wicktap redundancy [--profile relaxed|minimum|all] [--out DIR] [--against REPORT]
     wicktap placements
     wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
     wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
@@ -115,8 +115,11 @@ checks that the kit's cells still show our template's edges and refuses to run o
 `check` re-reads the written GDS and LEF: template edges (rails, nwell, implants,
 `areaid.standardc`, rail mcons) and every LEF pin against a GDS pin shape with its label;
 `--lef FILE` (one profile) reads that merged LEF instead of each cell's own, as `make test` reads the
-committed `lib/<profile>/wicktap.lef`. It exits 1 when a check fails and 2 when it cannot run (a
-missing or unreadable file: no verdict).
+committed `lib/<profile>/wicktap.lef`.
+`redundancy` prints the cut table (`reports/redundancy.md`); with `--against REPORT` it judges
+each cell against that report's row and fails a cell with more single-cut connections, naming
+them. Exit status: 0 pass, 1 a check's finding (`check`, `redundancy --against`: it ran to its
+end and says no), 2 an error (bad input, a missing or unreadable file: no verdict).
 
 ## Cells
 
@@ -189,6 +192,11 @@ so that it can be passed as it is):
   (gates, exact) and Magic's extraction (diffusion) in `flows/antenna/pins.py`. Unlike the kit's `diode_2`, our
   diodes state no `ANTENNAGATEAREA`: a diode has no gate oxide to protect.
 * Block tap pitch: 14 um (`flows/block`), as hd's platform.
+* Block routing vias, relaxed profile: OpenROAD's detailed router draws one cut; after routing, every single-cut
+  routing via that a second cut fits is doubled (`flows/block/vias.py`: the cut repeated at cut width + spacing with
+  the via's pads grown over both, clear of every other shape of the merged GDS by the tech LEF's spacing, no notch,
+  no hole), and the merged GDS, DRC, LVS and figures read the doubled DEF (`reports/block.md`). The SPEFs are
+  extracted before it. `make test` measures what is left (`flows/mission`, target `mission.vias.relaxed`).
 * Block STA (`flows/block`): setup and hold slack and every max_slew, max_capacitance (Liberty) and max_fanout
   (`block.sdc`, 10 as the kit's hd flow setting) violation fail the block's `sta` check at tt, ss and ff, each corner
   with the SPEF of its RC corner from the kit's OpenRCX rules (`block.py` STA_CORNERS: ss with max, tt and ff with nom;
@@ -216,7 +224,7 @@ so that it can be passed as it is):
   (`flows/char/limits.py`, reports/char.md "Limits"). Footprints: a family's drive strengths share one; each
   decap and diode has its own; none is a kit footprint.
 * After a change to the cells: `make`, `make char-lib specify`, `make`, `make lib decap-caps char-docs logic-report
-  block block-report diode-report`, `make signoff`, `make release1-report` and `$PYTHON_EXE flows/unmet/unmet.py write reports/unmet.md --build build`
+  block block-report diode-report kit-xor-report`, `make signoff`, `make release1-report` and `$PYTHON_EXE flows/unmet/unmet.py write reports/unmet.md --build build`
   (the figures not yet met, from `docs/targets.tsv` and the reports), then commit `lib/`, `reports/` and
   `crates/views/src/gate_delays.tsv`.
 * A new check: record it with `$(call record,NAME,COMMAND,MARKER)` and add NAME to `tests/expected-checks.txt`;
