@@ -58,7 +58,7 @@ logic_compare = $(LOGIC_PY) compare $(LOGIC_EDGES)/$(1).tsv $(LOGIC_TSV) minimum
 # and the edited model disagree (in=01: Y high, the model says 0).
 LOGIC_V_EDITED = $(LOGIC_EDGES)/verilog-edited
 LOGIC_V_EDIT := /^module wicktap__nand2_1 /,/^endmodule/s/assign Y = ~(A & B);/assign Y = ~(A | B);/
-LOGIC_V_FAIL := ^  ERROR: wicktap__nand2_1 (tt|ss): in=01 Y=1\.[0-9]+V Verilog=0
+LOGIC_V_FAIL := ^  FAIL: wicktap__nand2_1 (tt|ss): in=01 Y=1\.[0-9]+V Verilog=0
 logic-edges:
 	@$(call record,fault-logic-swing-high-past-caught,$(call logic_level,swing-high-past,high past) && tests/expect-fail.sh '^  FAIL: wicktap__inv_1 ss: in=[01]+ Y=1\.439V Verilog=1' -- $(call logic_func,swing-high-past),^CAUGHT)
 	@$(call record,logic-swing-high-inside-passes,$(call logic_level,swing-high-inside,high inside) && $(call logic_func,swing-high-inside),^LOGIC-COMPLETE$$)
