@@ -8,7 +8,8 @@
 # the damage moves; an ERROR (no netlist, a tool died: exit 2) is not a catch.
 # `make diode-report` rewrites reports/diode.md from the measured tables; `make test` rebuilds it from
 # its own run's tables into $(REPORTS)/diode.md and compares it with the committed one
-# (diode-report-equal); a copy with one reverse current edited is caught.
+# (diode-report-equal); a stale figure planted in a copy (one reverse current) is caught by that
+# comparison on the line planted ($(call stale_figure) in the top Makefile).
 .PHONY: diode diode-report
 TEST_TARGETS += diode
 # the reason each damage must be caught by (diode.py's FAIL line of the largest cell, whose limit is
@@ -23,7 +24,7 @@ diode: library kit-pex
 	@mkdir -p $(BUILD)/reports
 	@for p in $(PROFILES); do rm -f $(BUILD)/diode/$$p.tsv; $(call record,diode-dc-cap-$$p,$(PYTHON_EXE) flows/diode/diode.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/diode/$$p $(BUILD)/reports/diode $$p --kit-pex $(KIT_PEX) --table $(BUILD)/diode/$$p.tsv,^CHECK-COMPLETE spice/diode/); done
 	@$(call record,diode-report-equal,$(PYTHON_EXE) flows/diode/report.py $(foreach p,$(PROFILES),$(BUILD)/diode/$(p).tsv) > $(REPORTS)/diode.md && tests/same.sh reports/diode.md $(REPORTS)/diode.md,^SAME-COMPLETE)
-	@$(call record,fault-diode-report-edited-caught,sed '$(DIODE_REPORT_DAMAGE)' reports/diode.md > $(REPORTS)/diode-damaged.md && ! cmp -s reports/diode.md $(REPORTS)/diode-damaged.md && tests/expect-fail.sh 'diode-damaged.md .* differ' -- tests/same.sh $(REPORTS)/diode-damaged.md $(REPORTS)/diode.md,^CAUGHT)
+	@$(call record,fault-diode-report-edited-caught,$(call stale_figure,reports/diode.md,$(REPORTS)/diode-damaged.md,$(DIODE_REPORT_DAMAGE),\| wicktap__diode_1 \| relaxed \| tt \| 9[0-9.]+ \|,$(REPORTS)/diode.md),^CAUGHT)
 	@$(call record,fault-diode-nodiode-caught,$(call diode_fault,nodiode,$(DIODE_NODIODE_REASON)),^CAUGHT )
 	@$(call record,fault-diode-nocontact-caught,$(call diode_fault,nocontact,$(DIODE_NOCONTACT_REASON)),^CAUGHT )
 	@# an error is not a catch: the marker deleted (no device, a netlist without devices) is diode.py's ERROR

@@ -16,7 +16,7 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   wicktap build [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
-  wicktap check [--profile relaxed|minimum|all] [--out DIR]
+  wicktap check [--profile relaxed|minimum|all] [--out DIR] [--lef FILE]   (--lef: one profile's merged LEF, e.g. lib/relaxed/wicktap.lef)
   wicktap rules [--markdown]
   wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]   (prints reports/redundancy.md)
   wicktap redundancy [--profile relaxed|minimum|all] [--out DIR] --against REPORT
@@ -56,10 +56,12 @@ pub struct Opts {
     pub markdown: bool,
     /// `redundancy --against REPORT`: judge the cells against this report's single-cut counts.
     pub against: Option<std::path::PathBuf>,
+    /// `check --lef FILE`: one merged LEF (a committed lib/<profile>/wicktap.lef) read instead of the cells' own.
+    pub lef: Option<std::path::PathBuf>,
 }
 
 fn parse_opts(args: &[String]) -> Result<Opts, String> {
-    let mut o = Opts { profiles: vec![tech::Profile::Relaxed], out: "build".into(), pattern: "*".into(), markdown: false, against: None };
+    let mut o = Opts { profiles: vec![tech::Profile::Relaxed], out: "build".into(), pattern: "*".into(), markdown: false, against: None, lef: None };
     let mut it = args.iter();
     while let Some(a) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{a} needs a value"));
@@ -72,6 +74,7 @@ fn parse_opts(args: &[String]) -> Result<Opts, String> {
             "--cells" => o.pattern = val()?.clone(),
             "--markdown" => o.markdown = true,
             "--against" => o.against = Some(val()?.into()),
+            "--lef" => o.lef = Some(val()?.into()),
             _ => return Err(format!("unknown option '{a}' (wicktap help lists the options)")),
         }
     }
@@ -87,6 +90,9 @@ fn run(args: &[String]) -> Result<Verdict, String> {
     let opts = parse_opts(rest)?;
     if opts.against.is_some() && cmd != "redundancy" {
         return Err(format!("--against is an option of `wicktap redundancy`, not of `{cmd}`"));
+    }
+    if opts.lef.is_some() && cmd != "check" {
+        return Err(format!("--lef is an option of `wicktap check`, not of `{cmd}`"));
     }
     let table = tech::RuleTable::load()?;
     match cmd.as_str() {

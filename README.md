@@ -98,7 +98,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 ## Command line
 
     wicktap build [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
-    wicktap check [--profile relaxed|minimum|all] [--out DIR]
+    wicktap check [--profile relaxed|minimum|all] [--out DIR] [--lef FILE]
     wicktap rules [--markdown]
     wicktap redundancy [--profile relaxed|minimum|all] [--out DIR] [--against REPORT]
     wicktap placements
@@ -113,7 +113,9 @@ moved into place only when complete; bad input (unknown cell, profile or option,
 `PDK_ROOT`, a `PDK` other than `sky130A`, unwritable folder) gives a one-line error and a non-zero exit. `build` first
 checks that the kit's cells still show our template's edges and refuses to run otherwise.
 `check` re-reads the written GDS and LEF: template edges (rails, nwell, implants,
-`areaid.standardc`, rail mcons) and every LEF pin against a GDS pin shape with its label.
+`areaid.standardc`, rail mcons) and every LEF pin against a GDS pin shape with its label;
+`--lef FILE` (one profile) reads that merged LEF instead of each cell's own, as `make test` reads the
+committed `lib/<profile>/wicktap.lef`.
 `redundancy` prints the cut table (`reports/redundancy.md`); with `--against REPORT` it judges
 each cell against that report's row and fails a cell with more single-cut connections, naming
 them. Exit status: 0 pass, 1 a check's finding (`check`, `redundancy --against`: it ran to its
