@@ -19,14 +19,14 @@ faults-selftest: library
 
 # The committed catch table reports/faults.md equals the one the sign-off just wrote
 # ($(REPORTS)/faults-short.md, from the fault records): it runs after the sign-off. A copy
-# with one row's verdict edited (its first CAUGHT row made MISSED) is caught by the same
-# comparison (tests/same.sh, exit 1 naming the files).
+# with one row's verdict edited (its first CAUGHT row made MISSED; tests/plant.sh: an error if
+# the edit no longer lands) is caught by the same comparison on the diff line of that row.
 POST_SIGNOFF_TARGETS += faults-table
 FAULTS_TABLE_DAMAGE := 0,/| CAUGHT |/s//| MISSED |/
 .PHONY: faults-table
 faults-table:
 	@$(call record,faults-table-equal,tests/same.sh reports/faults.md $(REPORTS)/faults-short.md,^SAME-COMPLETE)
-	@$(call record,fault-faults-table-edited-caught,sed '$(FAULTS_TABLE_DAMAGE)' reports/faults.md > $(REPORTS)/faults-damaged.md && ! cmp -s reports/faults.md $(REPORTS)/faults-damaged.md && tests/expect-fail.sh 'faults-damaged.md .* differ' -- tests/same.sh $(REPORTS)/faults-damaged.md $(REPORTS)/faults-short.md,^CAUGHT)
+	@$(call record,fault-faults-table-edited-caught,$(call stale_figure,reports/faults.md,$(REPORTS)/faults-damaged.md,$(FAULTS_TABLE_DAMAGE),\| 1 \| space_li \| relaxed \| aoi21_4 \| klayout-drc:row \| MISSED \|,$(REPORTS)/faults-short.md),^CAUGHT)
 
 # LVS at the edge of netgen's fet W tolerance (issue 17; flows/faults/edge_w.py): minimum
 # inv_1's pfet drawn wider / narrower than the hand CDL by the smallest 5 nm step past the kit
