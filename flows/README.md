@@ -55,9 +55,15 @@ damaged copy that must be caught). Each is recorded with `$(call record,NAME,COM
 it passes only if COMMAND exits 0 and prints a line matching MARKER, and its verdict goes to
 `build/reports/checks/NAME.result`, a file of its own. `tests/summary.py` holds those results
 against `tests/expected-checks.txt`, so a new check is added there too, and a check that did
-not run is a failure. A damaged copy runs under `tests/expect-fail.sh PATTERN -- COMMAND`
-(caught only if COMMAND fails with a line matching PATTERN); a committed file is compared with
-its rebuild by `tests/same.sh`.
+not run is a failure. Every check has three outcomes, told apart by its exit status: 0 pass,
+1 fail (it ran to its end and its verdict says no, with the reason printed), 2 error (a crash, a
+missing input, a tool that left no end marker: no verdict). A damaged copy runs under
+`tests/expect-fail.sh PATTERN -- COMMAND`: caught only by a fail (exit 1) that prints a line
+matching PATTERN, the reason of the damage planted; an error (exit 2 or more, a Python traceback)
+or a fail for another reason is a failure of the record, never a catch. A committed file is
+compared with its rebuild by `tests/same.sh` (1 on a difference, 2 if a file is missing); a stale
+figure is planted in a copy of it by `tests/plant.sh` (an error if the edit no longer lands) and
+must be caught by that same comparison on the edited line.
 
 | folder | checks |
 |---|---|
