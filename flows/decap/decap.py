@@ -47,7 +47,6 @@ Limits (check mode):
 """
 from __future__ import annotations
 
-import math
 import os
 import re
 import sys
@@ -55,7 +54,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import (Broken, Check, KIT_GDS, has_marker, model_section, move_cell_row, pex_cells, read_cell_table, run_magic,  # noqa: E402
+from flowlib import (Broken, Check, unmeasured, KIT_GDS, has_marker, model_section, move_cell_row, pex_cells, read_cell_table, run_magic,  # noqa: E402
                      run_ngspice, tcl_str)
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
@@ -281,27 +280,14 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
         return chk.error_exit(Path(reports), [str(e)])
 
 
+# the figures each corner must have measured for a verdict (flowlib.unmeasured)
 QUANTITIES = {"tt": ("c", "c_full", "leak"), "ss": ("leak",)}
-
-
-def unmeasured(c: str, have_net: set[str], sim) -> list[str]:
-    """Why cell c has no complete measurement (empty if it has one): no netlist, no result, nan."""
-    if c not in have_net:
-        return [f"{c}: no extracted netlist"]
-    why = []
-    for k, qs in QUANTITIES.items():
-        d = sim[k].get(c)
-        if d is None:
-            why.append(f"{c}: no simulation result at {k}")
-            continue
-        why += [f"{c}: {q} at {k} not measured" for q in qs if not (q in d and math.isfinite(d[q]))]
-    return why
 
 
 def conclude(chk, cells, have_net, sim, drc, cells_txt, reports, profile, table, ports=None) -> int:
     """Judge every cell, write the table, finish the record: FAIL (exit 1) only when every cell
     was measured and some figure is past its limit; a cell not measured is an ERROR (exit 2)."""
-    missing = [w for c in cells for w in unmeasured(c, have_net, sim)]
+    missing = [w for c in cells for w in unmeasured(c, have_net, sim, QUANTITIES)]
     if missing:
         raise Broken("; ".join(missing))
     bad = 0

@@ -46,13 +46,12 @@ Units: see ngspice_units() -- the bench converts the extracted diode area/perim 
 """
 from __future__ import annotations
 
-import math
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import Broken, Check, model_section, move_cell_row, pex_cells, read_cell_table, run_ngspice  # noqa: E402
+from flowlib import Broken, Check, model_section, move_cell_row, pex_cells, read_cell_table, run_ngspice, unmeasured  # noqa: E402
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
 IF = 1e-3
@@ -198,26 +197,12 @@ def check(gds, cells_txt, workdir, reports, profile, *flags) -> int:
         return chk.error_exit(Path(reports), [str(e)])
 
 
-def unmeasured(c: str, have_net: set[str], sim) -> list[str]:
-    """Why cell c has no complete measurement at both corners (empty if it has one)."""
-    if c not in have_net:
-        return [f"{c}: no extracted netlist"]
-    why = []
-    for k in CORNERS:
-        d = sim[k].get(c)
-        if d is None:
-            why.append(f"{c}: no simulation result at {k}")
-            continue
-        why += [f"{c}: {q} at {k} not measured" for q in COLS if not (q in d and math.isfinite(d[q]))]
-    return why
-
-
 def conclude(chk, cells, have_net, sim, cells_txt, reports, profile, table) -> int:
     """Judge every cell at every corner, write the table, finish the record: FAIL (exit 1) only
     when every cell and the kit's diode_2 were measured and some figure is past its limit; a cell
     not measured is an ERROR (exit 2)."""
     prof_dir = Path(cells_txt).parent
-    missing = [w for c in cells + [KIT] for w in unmeasured(c, have_net, sim)]
+    missing = [w for c in cells + [KIT] for w in unmeasured(c, have_net, sim, {k: COLS for k in CORNERS})]
     missing += [f"{c}: no ANTENNADIFFAREA in {prof_dir / f'{c}.lef'} (the area of the C limit)"
                 for c in cells if not lef_area(prof_dir / f"{c}.lef") > 0]
     if missing:

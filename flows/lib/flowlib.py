@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import itertools
 import json
+import math
 import os
 import re
 import subprocess
@@ -325,6 +326,23 @@ class Check:
         print(f"{self.stage.upper()} {self.tool} {self.target} ERROR: no verdict ({len(why)} error(s)) [{self.profile}]")
         sys.stdout.flush()
         return 2
+
+
+def unmeasured(cell: str, have_net: set[str], sim: dict, wanted: dict) -> list[str]:
+    """Why `cell` has no complete measurement (empty if it has one): no extracted netlist, no
+    simulation result at a corner, or a figure of `wanted` ({corner: figures}) missing or nan in
+    `sim` ({corner: {cell: {figure: value}}}). A bench turns any of these into an ERROR, not a FAIL."""
+    if cell not in have_net:
+        return [f"{cell}: no extracted netlist"]
+    why = []
+    for corner, figures in wanted.items():
+        d = sim[corner].get(cell)
+        if d is None:
+            why.append(f"{cell}: no simulation result at {corner}")
+            continue
+        why += [f"{cell}: {q} at {corner} not measured" for q in figures
+                if not (q in d and math.isfinite(d[q]))]
+    return why
 
 
 class Broken(Exception):
