@@ -7,17 +7,26 @@ Magic drc(full) + kit KLayout deck -> Magic extraction + netgen LVS -> OpenSTA t
 Usage ($PYTHON_EXE, from the repo root):
   block.py run PROFILE [--out DIR]         whole flow for one profile into DIR/PROFILE (default build/block);
                                            exit 0 iff it ran to its end (the verdicts judge the stages)
-  block.py verdict PROFILE CHECK [--out DIR]   exit 0 iff CHECK (synth pnr antenna decap gds drc-magic
-                                               drc-klayout lvs sta coverage) passed in the stored run
-  block.py damaged PROFILE KIND [--out DIR]    damaged copy KIND (drc lvs-gds lvs-netlist sta decap antenna) -> must
-                                               FAIL; exit 0 iff the check caught it
+  block.py verdict PROFILE CHECK [--out DIR]   CHECK (synth pnr antenna decap gds drc-magic drc-klayout
+                                               lvs sta coverage) in the stored run: exit 0 passed, 1 failed,
+                                               2 no verdict (not run, no result, or the check's ERROR)
+  block.py damaged PROFILE KIND [--out DIR]    the check on damaged copy KIND (drc lvs-gds lvs-netlist sta
+                                               decap antenna) of the stored run: exit 0 it passes (the damage
+                                               missed), 1 it FAILS (`BLOCK-DAMAGED KIND [P] FAIL: <reasons>`),
+                                               2 ERROR (no baseline, nothing planted, or the check reached no
+                                               verdict); make test runs it under tests/expect-fail.sh
   block.py report [--out DIR] [--to FILE]  reports/block.md (or FILE) from both profiles' results;
                                            the run times into DIR/block-times.md
   block.py bound PROFILE KIND SIDE [--out DIR]  boundary case KIND (setup hold max_slew max_capacitance
                                            max_fanout met1-space), SIDE past|inside: exit 0 iff the check
-                                           passes on it (2: no baseline)
+                                           passes on it, 1 it fails, 2 no baseline or no verdict
 
-Every tool run is judged by its own end marker / report, never by its exit code alone.
+Every tool run is judged by its own end marker / report, never by its exit code alone. Each check
+has three outcomes (Flow.outcome): pass; fail -- the tool ran to its end and its verdict says no,
+with the reasons (a DRC count with the rule named, netgen's "Netlists do not match", a slack below
+0); error -- no verdict (a tool that died or printed no end marker, an extraction that wrote
+nothing, a missing input). An error is kept in result.json as the check's "error" and is never a
+fail: `verdict`, `damaged` and `bound` exit 2 on it.
 Prints BLOCK-FLOW-COMPLETE <profile> at the end of `run`.
 """
 from __future__ import annotations
@@ -124,12 +133,31 @@ class Flow:
         self.d = (out / profile).resolve()
         self.res: dict = {}
         self.bp = REPO / "build" / profile
+        # a failed check's reasons, in words (not stored: result.json keeps its figures)
+        self.reasons: dict[str, list[str]] = {}
 
-    def mark(self, check: str, ok: bool, **kw):
-        self.res[check] = {"ok": bool(ok), **kw}
-        print(f"BLOCK {check} {'PASS' if ok else 'FAIL'} [{self.p}] " +
-              " ".join(f"{k}={v}" for k, v in kw.items() if not isinstance(v, (list, dict))))
+    def mark(self, check: str, ok: bool, error: str = "", reasons: list[str] | None = None, **kw):
+        """A check's verdict: ok, or not ok with `reasons` (a FAIL), or `error` (no verdict: an
+        ERROR, kept in result.json as the check's "error"; ok is then false)."""
+        self.res[check] = {"ok": bool(ok) and not error, **kw}
+        if error:
+            self.res[check]["error"] = error
+        self.reasons[check] = list(reasons or [])
+        word = "ERROR" if error else "PASS" if ok else "FAIL"
+        print(f"BLOCK {check} {word} [{self.p}] " +
+              " ".join(f"{k}={v}" for k, v in kw.items() if not isinstance(v, (list, dict))) +
+              (f" error={error}" if error else ""))
         sys.stdout.flush()
+
+    def outcome(self, *checks: str) -> tuple[str, str]:
+        """('pass' | 'fail' | 'error', why) of CHECKS together: an error in any of them is an
+        error (the verdict is incomplete); else a fail of any is a fail, its reasons named."""
+        errs = [f"{c}: {self.res[c]['error']}" if c in self.res else f"{c}: not run" for c in checks
+                if c not in self.res or self.res[c].get("error")]
+        if errs:
+            return "error", "; ".join(errs)
+        fails = [f"{c}: " + ("; ".join(self.reasons.get(c) or []) or "not ok") for c in checks if not self.res[c]["ok"]]
+        return ("fail", "; ".join(fails)) if fails else ("pass", "")
 
     # -- synthesis
     def synth(self) -> bool:
@@ -209,17 +237,20 @@ class Flow:
         comps = deff[deff.find("\nCOMPONENTS"):deff.find("END COMPONENTS")]
         # repair_antennas names its diodes ANTENNA_* (spares.py's diodes on the input ports are not)
         repair = collections.Counter(re.findall(r"^\s*- ANTENNA\S* (\S+)", comps, re.M))
-        self.mark("antenna", bool(ant) and int(ant[-1]) == 0 and rpt.exists(), nets=ant[-1] if ant else "?",
+        self.mark("antenna", bool(ant) and int(ant[-1]) == 0 and rpt.exists(),
+                  error="" if ant and rpt.exists() else "check_antennas gave no count (ANT-0002) or wrote no report",
+                  reasons=[f"check_antennas: {ant[-1]} violating nets"] if ant else [],
+                  nets=ant[-1] if ant else "?",
                   pins=(re.findall(r"\[INFO ANT-0001\] Found (\d+) pin violations", log) or ["?"])[-1],
                   diode=diodes[0] if diodes else "none", diodes_inserted=sum(repair.values()) if deff else "?",
                   repair_grt=(re.findall(r"\[INFO GRT-0012\] Found (\d+) antenna violations", log) or ["?"])[0],
                   why="" if ant else "no check_antennas count (ANT-0002) in the log",
                   report=os.path.relpath(rpt, REPO) if rpt.exists() else "missing")
         if deff:
-            ok_d, fig = decap_figures(log, deff, caps.read(caps_file), caps.read(caps_file, text=True))
-            self.mark("decap", ok_d, **fig)
+            ok_d, fig, errs = decap_figures(log, deff, caps.read(caps_file), caps.read(caps_file, text=True))
+            self.mark("decap", ok_d, error="; ".join(errs), reasons=fig["why"].split("; "), **fig)
         else:
-            self.mark("decap", False, why="no DEF")
+            self.mark("decap", False, error="no DEF", why="no DEF")
         return ok
 
     # -- relaxed: every single-cut routing via that a second cut fits doubled (flows/block/vias.py: the
@@ -293,7 +324,14 @@ class Flow:
             m = re.search(rf"^DRC {tool} {TOP} errors=(\d+) (PASS|FAIL)", r.log, re.M)
             ok = bool(m) and m.group(2) == "PASS" and f"CHECK-COMPLETE drc/{tool}/{TOP}" in r.log
             detail = [l.strip() for l in r.log.splitlines() if l.startswith("  ")][:12]
-            self.mark(f"drc-{tool}{tag}", ok, errors=m.group(1) if m else "no-verdict", detail=detail)
+            # a verdict: the script's count line and its completion marker, exit 0 (pass) or 1
+            # (fail, with the rules listed); anything else (its ERROR, exit 2; a crash) is none
+            error = "" if (m and f"CHECK-COMPLETE drc/{tool}/{TOP}" in r.log and r.rc in (0, 1)
+                           and (m.group(2) == "PASS" or (int(m.group(1)) > 0 and detail))) \
+                else f"no DRC verdict from {script} (rc={r.rc}, log {r.log_path})"
+            self.mark(f"drc-{tool}{tag}", ok, error=error,
+                      reasons=[f"{tool} {m.group(1)} error(s): " + " | ".join(detail[:3])] if m else [],
+                      errors=m.group(1) if m else "no-verdict", detail=detail)
             allok &= ok
         return allok
 
@@ -332,8 +370,12 @@ ext2spice -p {tcl_str(ext)} -o {tcl_str(lay)}
         else:
             r = run_magic(script, wd, "extract")
             if not (has_marker(r.log) and lay.exists()):
-                self.mark(f"lvs{tag}", False, why=f"extraction failed ({wd}/extract.log)")
+                self.mark(f"lvs{tag}", False, error=f"extraction failed ({wd}/extract.log)",
+                          why=f"extraction failed ({wd}/extract.log)")
                 return False
+        if not netlist.exists():
+            self.mark(f"lvs{tag}", False, error=f"no netlist {netlist}", why=f"no netlist {netlist}")
+            return False
         # reference cells: our hand CDLs (per profile when it has its own) + the kit spice
         used = sorted(set(re.findall(r"^\s*(wicktap__\w+)\s", netlist.read_text(), re.M)))
         ref = wd / "cells.spice"
@@ -346,7 +388,8 @@ ext2spice -p {tcl_str(ext)} -o {tcl_str(lay)}
                     continue
                 f.write(cdl.read_text() + "\n")
         if missing:
-            self.mark(f"lvs{tag}", False, why="no hand CDL for " + ",".join(missing))
+            self.mark(f"lvs{tag}", False, error="no hand CDL for " + ",".join(missing),
+                      why="no hand CDL for " + ",".join(missing))
             return False
         rep = wd / "netgen.out"
         tcl = wd / "netgen.tcl"
@@ -364,7 +407,10 @@ puts "NETGEN-END"
               and "Property errors" not in txt and "property errors" not in final[-1].lower())
         # top-level figures from the netgen log
         nums = re.findall(r"Circuit \d+ contains (\d+) devices?, Circuit \d+ contains (\d+) devices?", r.log)
-        self.mark(f"lvs{tag}", ok, result=final[-1].replace(" ", "_") if final else "no-final-result",
+        # a verdict: netgen ran to the end of the script and wrote its final result
+        error = "" if "NETGEN-END" in r.log and final else f"netgen gave no final result ({wd}/netgen.log)"
+        self.mark(f"lvs{tag}", ok, error=error, reasons=lvs_reasons(txt) if final else [],
+                  result=final[-1].replace(" ", "_") if final else "no-final-result",
                   devices="/".join(nums[-1]) if nums else "?")
         return ok
 
@@ -374,20 +420,20 @@ puts "NETGEN-END"
     # files' max_transition / max_capacitance, block.sdc's max_fanout); each failure is a line
     # `BLOCK sta<tag> [<profile>] <corner>: ...` naming the figure (and the pin of a limit).
     def sta(self, sdc: Path | None = None, tag: str = "") -> bool:
-        out, why = {}, []
+        out, why, errs = {}, [], []
         spef = {rc: self.d / "pnr" / f"{TOP}.{rc}.spef" for rc in RC_RULES}
         rc_c = {rc: spef_total_pf(f) for rc, f in spef.items() if f.exists()}
         used = sorted({rc for _, rc in STA_CORNERS.values()}, key=RC_ORDER.index)
         for rc in used:
             if rc not in rc_c:
-                why.append(f"rc {rc}: no SPEF {spef[rc]}")
+                errs.append(f"rc {rc}: no SPEF {spef[rc]}")
         for lo, hi in zip(used, used[1:]):
             if lo in rc_c and hi in rc_c and rc_c[lo] > rc_c[hi]:
                 why.append(f"rc: {lo} total C {rc_c[lo]:.4f} pF > {hi} {rc_c[hi]:.4f} pF")
         for corner, (libc, rc) in STA_CORNERS.items():
             lib = our_lib(self.p, corner)
             if lib is None:
-                why.append(f"{corner}: our Liberty wicktap__{libc}.lib missing")
+                errs.append(f"{corner}: our Liberty wicktap__{libc}.lib missing")
                 continue
             tcl = self.d / f"sta{tag}_{corner}.tcl"
             tcl.write_text(f"""# STA corner {corner}: Liberty {libc}, RC corner {rc} (flows/block/block.py STA_CORNERS)
@@ -414,7 +460,7 @@ puts "STA-VIOLATIONS max_slew [sta::max_slew_violation_count] max_capacitance [s
             worst = worst_values(r.log)
             unlinked = re.findall(r"(Warning: .*(not found|no liberty|unknown).*)", r.log, re.I)
             if "STA-END" not in r.log or not (s and h and v) or re.search(r"^Error", r.log, re.M):
-                why.append(f"{corner}: no verdict (sta did not run to its end: {r.log_path})")
+                errs.append(f"{corner}: no verdict (sta did not run to its end: {r.log_path})")
             else:
                 if float(s.group(1)) < 0:
                     why.append(f"{corner}: setup slack {float(s.group(1)):.4f} ns < 0")
@@ -428,12 +474,14 @@ puts "STA-VIOLATIONS max_slew [sta::max_slew_violation_count] max_capacitance [s
                            "lib": str(lib), "rc": rc, "warnings": len(unlinked),
                            "violations": dict(zip(LIMIT_KINDS, map(int, v.groups()))) if v else "?",
                            "worst": worst}
-        for w in why:
+        for w in errs + why:
             print(f"BLOCK sta{tag} [{self.p}] {w}")
-        self.mark(f"sta{tag}", not why, **{f"{c}_{k}": v for c in out for k, v in out[c].items()
-                                             if k in ("setup_ns", "hold_ns", "warnings")},
-                  why="; ".join(why), corners=out, rc_total_pF={rc: round(c, 4) for rc, c in rc_c.items()})
-        return not why
+        # (an error is listed in `why` as well, as the stored result always had it)
+        self.mark(f"sta{tag}", not (errs or why), error="; ".join(errs), reasons=why,
+                  **{f"{c}_{k}": v for c in out for k, v in out[c].items()
+                     if k in ("setup_ns", "hold_ns", "warnings")},
+                  why="; ".join(errs + why), corners=out, rc_total_pF={rc: round(c, 4) for rc, c in rc_c.items()})
+        return not (errs or why)
 
     # -- figures from the DEF: cells per type, single-cut routing vias
     def figures(self) -> bool:
@@ -516,14 +564,16 @@ puts "ANTENNA-DMG-END"
 FNUM = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
 
 
-def decap_figures(log: str, deff: str, pairs: list[tuple[str, float]], shown=None) -> tuple[bool, dict]:
+def decap_figures(log: str, deff: str, pairs: list[tuple[str, float]], shown=None) -> tuple[bool, dict, list[str]]:
     """What insert_decap put in, from OpenROAD's own log and DEF, against the published list
     `pairs` (cell, pF). Passes iff it placed > 0 cells, its count (DPL-0056) equals the DECAP_*
     instances the DB showed right after (`BLOCK: decap-inserted`) and the final DEF holds, every
     one is a master of the list, count x published C <= the target, and OpenROAD's own total
     agrees with count x published C. (insert_decap prints that total in F/m: C in F divided
     by distance_ui_sta(1) = 1e-6 m, with 6 decimals, so it reads C in pF x 1e-6 to within 1 pF:
-    a value typed in fF where pF is meant, or one x10 on several cells, does not pass.)"""
+    a value typed in fF where pF is meant, or one x10 on several cells, does not pass.)
+    Returns (ok, figures, errors): `errors` the reasons of `why` that leave no verdict (the log
+    lacks the target line or insert_decap's one result: the run did not get that far)."""
     pub = dict(pairs)
     fig: dict = {}
     why = []
@@ -537,6 +587,7 @@ def decap_figures(log: str, deff: str, pairs: list[tuple[str, float]], shown=Non
         why.append("no decap-target line")
     if len(placed) != 1:
         why.append(f"{len(placed)} insert_decap results (DPL-0056) in the log, not 1")
+    errors = list(why)
     n_log = int(placed[0][0]) if placed else -1
     n_def = sum(in_def.values())
     unknown = sorted(set(in_def) - set(pub))
@@ -560,7 +611,29 @@ def decap_figures(log: str, deff: str, pairs: list[tuple[str, float]], shown=Non
                per_master={m: [in_def[m], pub.get(m), round(in_def[m] * pub.get(m, 0.0), 5)]
                            for m in sorted(in_def, key=lambda m: -pub.get(m, 0.0))},
                table=[[c, v] for c, v in (shown or pairs)], why="; ".join(why))
-    return not why, fig
+    return not why, fig, errors
+
+
+# ---------------------------------------------------------------- netgen's verdict in words
+def lvs_reasons(txt: str) -> list[str]:
+    """A failed LVS's reasons from netgen's report: the top cell's comparison (its last one: the
+    top is compared last), the net and device counts of layout (circuit 1) and reference, and
+    the final result."""
+    out = []
+    verdicts = re.findall(r"^(Netlists (?:match|do not match)[^\n]*)$", txt, re.M)
+    if verdicts:
+        out.append(f"netgen: {verdicts[-1].rstrip('.')}")
+    for what in ("nets", "devices"):
+        n = re.findall(rf"^Number of {what}: (\d+)(.*?)\|Number of {what}: (\d+)", txt, re.M)
+        if n and n[-1][0] != n[-1][2]:
+            a, b = int(n[-1][0]), int(n[-1][2])
+            out.append(f"{TOP} layout {a} {what} {'<' if a < b else '>'} reference {b}")
+    final = re.findall(r"^Final result: (.*)$", txt, re.M)
+    if final:
+        out.append(f"final result: {final[-1].rstrip('.')}")
+    if "Property errors" in txt:
+        out.append("property errors")
+    return out
 
 
 # ---------------------------------------------------------------- STA helpers
@@ -611,16 +684,45 @@ def spef_total_pf(path: Path) -> float:
 
 # ---------------------------------------------------------------- damaged copies
 def damaged(profile: str, kind: str, out: Path) -> int:
-    """Build a damaged input from the stored run and re-run the check; 0 iff it FAILS."""
+    """The check of damage KIND on a damaged copy built from the stored run (no new place and
+    route). Three outcomes, as every check's: exit 0 the check passes the copy (the damage was
+    missed), 1 it FAILS it -- it ran to its end and says no, `BLOCK-DAMAGED KIND [P] FAIL: <its
+    reasons>` -- and 2 ERROR: no baseline (the clean check did not pass), nothing planted, or the
+    check reached no verdict. make test runs it under tests/expect-fail.sh with the planted
+    damage's reason, so that only that FAIL is a catch."""
     fl = Flow(profile, out)
     d = fl.d
     gds = d / f"{TOP}.gds"
     base = {"drc": ["drc-magic", "drc-klayout"], "lvs-gds": ["lvs"], "lvs-netlist": ["lvs"], "sta": ["sta"],
-            "decap": ["decap"], "antenna": ["antenna"]}[kind]
+            "decap": ["decap"], "antenna": ["antenna"]}.get(kind)
+    head = f"BLOCK-DAMAGED {kind} [{profile}]"
+    if base is None:
+        print(f"{head} ERROR: unknown damage {kind}")
+        return 2
     stored = json.loads((d / "result.json").read_text()) if (d / "result.json").exists() else {}
     if not all(stored.get(b, {}).get("ok") for b in base):
-        print(f"BLOCK-DAMAGED {kind} [{profile}] NO-BASELINE (clean {'/'.join(base)} did not pass)")
-        return 1
+        print(f"{head} ERROR: no baseline (the clean {'/'.join(base)} did not pass in {d / 'result.json'})")
+        return 2
+    try:
+        outcome, why = _damaged_check(fl, kind, stored, gds, profile)
+    except Exception as e:            # planting or judging crashed: no verdict
+        import traceback
+        traceback.print_exc(file=sys.stdout)
+        print(f"{head} ERROR: {type(e).__name__}: {e}")
+        return 2
+    if outcome == "error":
+        print(f"{head} ERROR: no verdict: {why}")
+        return 2
+    if outcome == "pass":
+        print(f"{head} PASS: the check passed the damaged copy")
+        return 0
+    print(f"{head} FAIL: {why}")
+    return 1
+
+
+def _damaged_check(fl: Flow, kind: str, stored: dict, gds: Path, profile: str) -> tuple[str, str]:
+    """Plant damage KIND and run its check: (outcome, reasons) as Flow.outcome."""
+    d = fl.d
     if kind in ("drc", "lvs-gds"):
         import klayout.db as db
         ly = db.Layout()
@@ -631,15 +733,21 @@ def damaged(profile: str, kind: str, out: Path) -> int:
         if kind == "drc":
             # just past the met1 spacing rule (met1.2): two met1 squares 5 nm closer than it
             plant_met1_pair(top, m1, dbu, kit_rule_nm("met1.space") - 5)
+            print(f"PLANTED drc: two met1 squares {kit_rule_nm('met1.space') - 5} nm apart")
         else:
             # a met1 bar over the whole die height through the core: shorts signal nets and rails
             bb = top.bbox()
             cx = (bb.left + bb.right) // 2
             top.shapes(m1).insert(db.Box(cx, bb.bottom, cx + int(0.14 / dbu), bb.top))
+            print(f"PLANTED lvs-gds: a met1 bar 0.14 um wide over the die's height at x = {cx * dbu:.3f} um")
         dg = d / f"dmg-{kind}.gds"
         ly.write(str(dg))
-        ok = fl.drc(dg, tag=f"-dmg-{kind}") if kind == "drc" else fl.lvs(dg, tag=f"-dmg-{kind}")
-    elif kind == "lvs-netlist":
+        if kind == "drc":
+            fl.drc(dg, tag=f"-dmg-{kind}")
+            return fl.outcome(f"drc-magic-dmg-{kind}", f"drc-klayout-dmg-{kind}")
+        fl.lvs(dg, tag=f"-dmg-{kind}")
+        return fl.outcome(f"lvs-dmg-{kind}")
+    if kind == "lvs-netlist":
         v = (d / "pnr" / f"{TOP}.pg.v").read_text()
         # swap the inputs of the first two-input gate of ours (a wrong netlist)
         m = re.search(r"wicktap__nand2_1 (\S+) \((.*?)\);", v, re.S)
@@ -649,23 +757,34 @@ def damaged(profile: str, kind: str, out: Path) -> int:
         body = m.group(0).replace(f".A({a})", f".A({q})", 1)
         dv = d / "dmg-netlist.v"
         dv.write_text(v.replace(m.group(0), body, 1))
-        ok = fl.lvs(netlist=dv, tag="-dmg-netlist", reuse=True)
-    elif kind == "decap":
+        print(f"PLANTED lvs-netlist: wicktap__nand2_1 {m.group(1)} pin A moved from net {a.strip()} to {q.strip()}")
+        fl.lvs(netlist=dv, tag="-dmg-netlist", reuse=True)
+        return fl.outcome("lvs-dmg-netlist")
+    if kind == "decap":
         # the published list with the value of the master insert_decap placed most of x10 (the
         # 531.7 fF kind of mistake), judged against the same log and DEF
         pairs = caps.read(caps.published(REPO, profile))
         most = max(stored["decap"]["per_master"].items(), key=lambda kv: kv[1][0] * kv[1][1])[0]
         pairs = [(c, v * 10 if c == most else v) for c, v in pairs]
-        ok, fig = decap_figures((d / "pnr.log").read_text(), (d / "pnr" / f"{TOP}.def").read_text(), pairs)
-        print(f"BLOCK decap-dmg {'PASS' if ok else 'FAIL'} [{profile}] {most} x10: {fig['why']}")
-    elif kind == "antenna":
+        print(f"PLANTED decap: the published capacitance of {most} x10")
+        ok, fig, errs = decap_figures((d / "pnr.log").read_text(), (d / "pnr" / f"{TOP}.def").read_text(), pairs)
+        print(f"BLOCK decap-dmg {'ERROR' if errs else 'PASS' if ok else 'FAIL'} [{profile}] {most} x10: {fig['why']}")
+        if errs:
+            return "error", "; ".join(errs)
+        return ("pass", "") if ok else ("fail", f"{most} x10: {fig['why']}")
+    if kind == "antenna":
         # our LEF with every ANTENNAGATEAREA 1000x too small (a unit slip): the routed block, read
         # back and checked by the same check_antennas, must then show violating nets. (The block's
         # nets are short: with the true gate areas none violates, so only the gate figures can
         # make this fail.)
+        text = our_lef(profile).read_text()
         lef = d / "dmg-antenna.lef"
         lef.write_text(re.sub(r"(ANTENNAGATEAREA\s+)([\d.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) / 1000:.6f}",
-                              our_lef(profile).read_text()))
+                              text))
+        n = len(re.findall(r"ANTENNAGATEAREA\s+[\d.]+", text))
+        if not n:
+            return "error", f"nothing planted: no ANTENNAGATEAREA in {our_lef(profile)}"
+        print(f"PLANTED antenna: {n} ANTENNAGATEAREA figures of our LEF /1000")
         rpt = d / "dmg-antenna.rpt"
         tcl = d / "dmg-antenna.tcl"
         tcl.write_text(ANTENNA_DMG_TCL.format(tech=tcl_str(TECH_LEF), kit=tcl_str(KIT_LEF), lef=tcl_str(lef),
@@ -673,19 +792,21 @@ def damaged(profile: str, kind: str, out: Path) -> int:
         r = run(["openroad", "-exit", "-no_init", str(tcl)], d / "dmg-antenna.log", cwd=d)
         nets = antenna_nets(r.log)
         if "ANTENNA-DMG-END" not in r.log or len(nets) != 1:
-            print(f"BLOCK-DAMAGED {kind} [{profile}] ERROR: check_antennas did not finish ({r.log_path})")
-            return 2
+            return "error", f"check_antennas did not finish ({r.log_path})"
         ok = int(nets[0]) == 0
         print(f"BLOCK antenna-dmg {'PASS' if ok else 'FAIL'} [{profile}] gate areas /1000: "
               f"check_antennas finds {nets[0]} violating nets")
-    elif kind == "sta":
+        return ("pass", "") if ok else ("fail", f"gate areas /1000: check_antennas finds {nets[0]} violating nets")
+    if kind == "sta":
         sdc = d / "dmg-fast.sdc"
-        sdc.write_text((HERE / "block.sdc").read_text().replace("-period 10.0", "-period 0.5"))
-        ok = fl.sta(sdc=sdc, tag="-dmg")
-    else:
-        raise SystemExit(f"unknown damage {kind}")
-    print(f"BLOCK-DAMAGED {kind} [{profile}] {'MISSED' if ok else 'CAUGHT'}")
-    return 1 if ok else 0
+        text = (HERE / "block.sdc").read_text()
+        if "-period 10.0" not in text:
+            return "error", "nothing planted: no '-period 10.0' in block.sdc"
+        sdc.write_text(text.replace("-period 10.0", "-period 0.5"))
+        print("PLANTED sta: the clock period 10.0 -> 0.5 ns in a copy of block.sdc")
+        fl.sta(sdc=sdc, tag="-dmg")
+        return fl.outcome("sta-dmg")
+    raise ValueError(f"unknown damage {kind}")
 
 
 def kit_rule_nm(name: str) -> int:
@@ -721,7 +842,8 @@ BOUND_KINDS = ("setup", "hold", "max_slew", "max_capacitance", "max_fanout", "me
 
 
 def bound(profile: str, kind: str, side: str, out: Path) -> int:
-    """Exit 0 iff the check passes on the case; 1 if it fails; 2 if there is no baseline."""
+    """Exit 0 iff the check passes on the case; 1 if it fails (its reasons printed); 2 if there is
+    no baseline or the check reached no verdict (its ERROR)."""
     fl = Flow(profile, out)
     d = fl.d
     past = {"past": True, "inside": False}[side]
@@ -743,6 +865,10 @@ def bound(profile: str, kind: str, side: str, out: Path) -> int:
         fl.drc(g, tag=tag)
         res = {t: fl.res[f"drc-{t}{tag}"] for t in ("magic", "klayout")}
         what = f"met1 squares {gap} nm apart (met1.space {rule} nm)"
+        outcome, why = fl.outcome(*(f"drc-{t}{tag}" for t in res))
+        if outcome == "error":
+            print(f"BLOCK-BOUND {kind} {side} [{profile}] ERROR: {what}: no verdict: {why}")
+            return 2
         if all(r["ok"] for r in res.values()):
             print(f"BLOCK-BOUND {kind} {side} [{profile}] PASS: {what}")
             return 0
@@ -775,6 +901,10 @@ def bound(profile: str, kind: str, side: str, out: Path) -> int:
     sdc = d / f"bound-{kind}-{side}.sdc"
     sdc.write_text((HERE / "block.sdc").read_text() + f"# boundary case {kind} {side} (block.py bound)\n{line}\n")
     ok = fl.sta(sdc=sdc, tag=tag)
+    outcome, why = fl.outcome(f"sta{tag}")
+    if outcome == "error":
+        print(f"BLOCK-BOUND {kind} {side} [{profile}] ERROR: {what}: no verdict: {why}")
+        return 2
     print(f"BLOCK-BOUND {kind} {side} [{profile}] {'PASS' if ok else 'FAIL'}: {what}")
     return 0 if ok else 1
 
@@ -815,13 +945,18 @@ def run_all(profile: str, out: Path) -> int:
 
 
 def verdict(profile: str, check: str, out: Path) -> int:
+    """CHECK's stored verdict: exit 0 pass, 1 fail, 2 no verdict (no result, the check not run,
+    or its error)."""
     f = out / profile / "result.json"
     if not f.exists():
-        print(f"no result {f}")
-        return 1
+        print(f"ERROR: no result {f}")
+        return 2
     r = json.loads(f.read_text()).get(check)
     print(f"{check} [{profile}]: {json.dumps(r)}")
-    return 0 if r and r.get("ok") else 1
+    if not r or r.get("error"):
+        print(f"ERROR: {check} [{profile}]: " + (f"no verdict: {r['error']}" if r else "not run"))
+        return 2
+    return 0 if r.get("ok") else 1
 
 
 if __name__ == "__main__":

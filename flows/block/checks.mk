@@ -4,8 +4,18 @@
 BLOCK_OUT := $(BUILD)/block
 BLOCK_PY := $(PYTHON_EXE) flows/block/block.py
 BLOCK_CHECKS := synth pnr antenna decap gds drc-magic drc-klayout lvs sta coverage
-# damaged copies (on the minimum run): each must make its check FAIL
-BLOCK_DAMAGE := lvs-gds lvs-netlist sta decap antenna
+# damaged copies (on the minimum run, block.py damaged: built from the stored run, no new place and
+# route), KIND:regex of the FAIL line that names the planted damage's reason (tests/expect-fail.sh:
+# the check's error, exit 2, is no catch): a met1 bar over the die shorts nets (netgen: no match, the
+# layout has fewer nets), a nand2 input moved to another net (netgen: no match), the clock period
+# 10 -> 0.5 ns (setup slack below 0 at every corner), the most used decap's published C x10
+# (OpenROAD's own total disagrees with the list), every ANTENNAGATEAREA /1000 (check_antennas
+# finds violating nets)
+BLOCK_DAMAGE := lvs-gds:'^BLOCK-DAMAGED lvs-gds \[minimum\] FAIL: lvs-dmg-lvs-gds: netgen: Netlists do not match; block_top layout [0-9]+ nets < reference [0-9]+' \
+                lvs-netlist:'^BLOCK-DAMAGED lvs-netlist \[minimum\] FAIL: lvs-dmg-netlist: netgen: Netlists do not match' \
+                sta:'^BLOCK-DAMAGED sta \[minimum\] FAIL: sta-dmg: tt: setup slack -[0-9.]+ ns < 0; ss: setup slack -[0-9.]+ ns < 0; ff: setup slack -[0-9.]+ ns < 0$$' \
+                decap:'^BLOCK-DAMAGED decap \[minimum\] FAIL: wicktap__decap_[0-9]+ x10: .*OpenROAD.s total [^ ]+ \(F/m\) != count x published C' \
+                antenna:'^BLOCK-DAMAGED antenna \[minimum\] FAIL: gate areas /1000: check_antennas finds [1-9][0-9]* violating nets$$'
 # boundary cases (on the minimum run, block.py bound): KIND:regex of the past case's reason line.
 # STA: a copy of block.sdc with one constraint moved from this run's worst value (slack to -1 / +1 ps,
 # a limit just below / at or above the largest value); DRC: met1 squares 5 nm below / at met1.space.
@@ -26,7 +36,8 @@ $(addprefix block-flow-,$(PROFILES)): block-flow-%: library
 
 block: $(addprefix block-flow-,$(PROFILES))
 	@for p in $(PROFILES); do for c in $(BLOCK_CHECKS); do $(call record,block-$$c-$$p,$(BLOCK_PY) verdict $$p $$c --out $(BLOCK_OUT),^$$c \[$$p\]: ); done; done
-	@for k in $(BLOCK_DAMAGE); do $(call record,fault-block-$$k-caught,$(BLOCK_PY) damaged minimum $$k --out $(BLOCK_OUT),^BLOCK-DAMAGED $$k \[minimum\] CAUGHT$$); done
+	@for kr in $(BLOCK_DAMAGE); do k=$${kr%%:*}; r=$${kr#*:}; \
+	  $(call record,fault-block-$$k-caught,tests/expect-fail.sh "$$r" -- $(BLOCK_PY) damaged minimum $$k --out $(BLOCK_OUT),^CAUGHT); done
 	@for kr in $(BLOCK_BOUNDS); do k=$${kr%%:*}; r=$${kr#*:}; n=$${k//_/-}; \
 	  $(call record,fault-block-$$n-past-caught,tests/expect-fail.sh "$$r" -- $(BLOCK_PY) bound minimum $$k past --out $(BLOCK_OUT),^CAUGHT); \
 	  $(call record,block-$$n-inside-passes,$(BLOCK_PY) bound minimum $$k inside --out $(BLOCK_OUT),^BLOCK-BOUND $$k inside \[minimum\] PASS); done

@@ -5,8 +5,9 @@ Usage: $PYTHON_EXE flows/drc/klayout_drc.py GDS TOP WORKDIR REPORTS PROFILE
        $PYTHON_EXE flows/drc/klayout_drc.py --batch LAYOUTS.gds LAYOUTS.tsv WORKDIR REPORTS PROFILE
 The deck exits 0 with violations and even without writing a report, so: the old report is
 deleted first, the new one must exist, be complete XML, name TOP, and the log must show
-that all three sections (FEOL, BEOL, OFFGRID) ran.  Threads: env KL_THREADS (default 1,
-make -j provides the parallelism).
+that all three sections (FEOL, BEOL, OFFGRID) ran; else no verdict, an ERROR (exit 2, no
+CHECK-COMPLETE line). Exit 1: a FAIL, its markers counted per rule. Threads: env KL_THREADS
+(default 1, make -j provides the parallelism).
 
 --batch: ONE deck run over the batch layout of flows/drc/build_layouts.py (top `layouts`, every
 layout an instance GAP_UM apart, each with its own copies of the cells it places, named
@@ -65,11 +66,8 @@ def main(gds: str, top: str, workdir: str, reports: str, profile: str) -> int:
     chk = Check("drc", "klayout", top, profile)
     res, rep, root, problems = run_deck(Path(gds), top, Path(workdir) / f"klayout_{top}")
     chk.seconds = res.seconds
-    if problems:
-        chk.errors = 1
-        chk.no_verdict = True
-        chk.detail += problems
-        return chk.finish(Path(reports))
+    if problems:            # no verdict: the check's ERROR (exit 2, no CHECK-COMPLETE line), never a FAIL
+        return chk.error_exit(Path(reports), problems)
     desc = {c.findtext("name"): (c.findtext("description") or "") for c in root.iter("category")}
     per_rule = collections.defaultdict(list)
     for item in root.iter("item"):

@@ -3,7 +3,9 @@
 
 Usage: $PYTHON_EXE flows/drc/magic_drc.py GDS TOP WORKDIR REPORTS PROFILE
        $PYTHON_EXE flows/drc/magic_drc.py --batch LAYOUTS.gds LAYOUTS.tsv WORKDIR REPORTS PROFILE
-Prints `DRC magic <top> errors=N`; exit 1 if N>0 or Magic's end marker/count is missing.
+Prints `DRC magic <top> errors=N PASS|FAIL` and CHECK-COMPLETE; exit 1 if N>0 (a FAIL, its rules
+listed). Magic's end marker, count or full style missing, or the top cell not loaded: no verdict,
+an ERROR (`DRC magic <top> ERROR: no verdict`, no CHECK-COMPLETE, exit 2).
 N = `drc list count total` on the flattened copy (judging the hierarchy would show the
 lone-cell nwell.4/LU errors of kit subcells, see toolchain notes).
 
@@ -106,17 +108,12 @@ def main(gds: str, top: str, workdir: str, reports: str, profile: str) -> int:
     bb = re.search(r"^MAGIC-DRC-BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", res.log, re.M)
     if bb is None or int(bb.group(3)) <= int(bb.group(1)) or int(bb.group(4)) <= int(bb.group(2)):
         m = None          # top cell missing or empty: no verdict
+    # no verdict: the check's ERROR (exit 2, no CHECK-COMPLETE line), never a FAIL
     if not has_marker(res.log) or m is None or not style_ok:
-        chk.errors = max(1, chk.errors)
-        chk.no_verdict = True
-        chk.detail.append(f"no DRC verdict (top missing/empty, end marker, count or full style absent) "
-                          f"in {res.log_path} (rc={res.rc})")
-        return chk.finish(Path(reports))
+        return chk.error_exit(Path(reports), [f"no DRC verdict (top missing/empty, end marker, count or full "
+                                               f"style absent) in {res.log_path} (rc={res.rc})"])
     if re.search(r"Couldn't find cell|No cell named|cell .* not found", res.log, re.I):
-        chk.errors = 1
-        chk.no_verdict = True
-        chk.detail.append(f"cell not loaded, see {res.log_path}")
-        return chk.finish(Path(reports))
+        return chk.error_exit(Path(reports), [f"cell not loaded, see {res.log_path}"])
     chk.errors = int(m.group(1))
     for line in res.log.splitlines():
         if line.startswith("MAGIC-DRC-RULE "):
