@@ -2,16 +2,20 @@
 """Pin access by OpenROAD's own detailed router: can a block reach every signal pin?
 
 Usage ($PYTHON_EXE, from the repo root):
-  access.py LEF CELLS.TXT WORKDIR [--damage CELL --expect-fail]
+  access.py LEF CELLS.TXT WORKDIR [--damage CELL]
   access.py LEF CELLS.TXT WORKDIR --edge CELL below|at
 
 Renders a design holding every cell with signal pins twice (a row in R0 and a row in MX,
 cells abutted as a placer leaves them), each pin on its own top-level net, then runs
 OpenROAD `pin_access` (TritonRoute's pin-access stage, met1..met5, the hd tracks) and
-reads its DRT-0073 "No access point" errors. Prints `ACCESS <cell> <pin> FAIL` per miss,
-`ACCESS pins=N unreachable=M PASS|FAIL` and `CHECK-COMPLETE access`; exit 0 iff every pin
-is reachable (or, with --expect-fail, iff at least one is not: the fault harness).
---damage CELL checks a copy of the LEF in which a met1 OBS covers CELL's first signal pin.
+reads its DRT-0073 "No access point" errors. Prints `ACCESS <cell> <orient> <pin> FAIL` per
+miss, `ACCESS cells=N pins=N unreachable=M PASS|FAIL` and `CHECK-COMPLETE access`. Three
+outcomes: exit 0 every pin is reachable; 1 a FAIL (pin_access ran to its end, some pin has no
+access point); 2 an ERROR, no verdict (`ACCESS ERROR ...`: a missing input, OpenROAD died or
+printed no end marker, an error of its own other than DRT-0073, a cell not in the LEF).
+--damage CELL checks a copy of the LEF in which a met1 OBS covers CELL's first signal pin
+(every li1 RECT of it grown by 0.2 um, clipped to the cell box): make test runs it under
+tests/expect-fail.sh, which takes only that pin's FAIL line for the catch.
 --edge CELL below|at: the numeric gate underneath, met1 spacing (met1.space in
 crates/tech/src/rules.tsv) between an access via's met1 pad and met1 blockage. A first run on
 the clean CELL finds the access point pin_access prefers for its first signal pin (the pin must
@@ -125,17 +129,34 @@ puts "ACCESS-TOOL-END"
 
 
 def damage(lef: str, cell: str) -> str:
-    """A met1 obstruction over the first li1 RECT of CELL's first signal pin."""
-    body, pin = _first_signal_pin(lef, cell, "--damage")
-    rect = re.search(r"LAYER li1 ;\s*RECT ([\d.\s-]+);", pin.group(2)).group(1).split()
-    x0, y0, x1, y1 = (float(v) for v in rect)
-    obs = f"        LAYER met1 ;\n            RECT {x0 - 0.2:.3f} {y0 - 0.2:.3f} {x1 + 0.2:.3f} {y1 + 0.2:.3f} ;\n"
-    if "    OBS\n" in body:
-        new = body.replace("    OBS\n", "    OBS\n" + obs, 1)
-    else:
-        new = body + "    OBS\n" + obs + "    END\n"
-    print(f"ACCESS damage: met1 OBS over {cell}/{pin.group(1)}")
+    """A met1 obstruction over CELL's first signal pin: every li1 RECT of it grown by 0.2 um
+    (no via pad on the pin fits), clipped to the cell box. (Only its first RECT covered left the
+    pin reachable through its others: a neighbour pin under the grown box was then what failed.)"""
+    body, pin = _first_signal_pin(lef, cell)
+    boxes = _pin_obs(body, pin)
+    text = "        LAYER met1 ;\n" + "".join(
+        f"            RECT {a / 1000:.3f} {b / 1000:.3f} {c / 1000:.3f} {d / 1000:.3f} ;\n" for a, b, c, d in boxes)
+    new = body.replace("    OBS\n", "    OBS\n" + text, 1) if "    OBS\n" in body else body + "    OBS\n" + text + "    END\n"
+    print(f"ACCESS damage: met1 OBS over {cell}/{pin.group(1)} ({len(boxes)} RECTs: every li1 RECT of the pin "
+          f"grown by 0.2 um, clipped to the cell box)")
     return lef.replace(body, new, 1)
+
+
+def _pin_obs(body: str, pin, window=None) -> list[tuple[int, int, int, int]]:
+    """Boxes (nm) of a met1 obstruction over every li1 RECT of `pin` grown by 0.2 um, clipped to
+    the cell box, less `window` (a db.Box) if given."""
+    import klayout.db as db
+    w, h = (round(float(v) * 1000) for v in re.search(r"SIZE (\S+) BY (\S+) ;", body).groups())
+    rects = []
+    for sect in re.findall(r"LAYER li1 ;\s*((?:RECT [^;]+;\s*)+)", pin.group(2)):
+        rects += [[round(float(v) * 1000) for v in r.split()] for r in re.findall(r"RECT ([^;]+);", sect)]
+    if not rects:
+        raise Broken(f"pin {pin.group(1)} has no li1 RECT")
+    obs = db.Region([db.Box(*r).enlarged(200, 200) for r in rects]).merged() & db.Region(db.Box(0, 0, w, h))
+    if window is not None:
+        obs = (obs - db.Region(window)).merged()
+    return sorted((b.left, b.bottom, b.right, b.top) for p in obs.each()
+                  for b in (q.bbox() for q in p.decompose_trapezoids()))
 
 
 def pin_access(lef: Path, names: list[str], wd: Path):
@@ -174,14 +195,20 @@ def verdict(cells, npins, misses) -> bool:
     return ok
 
 
-def _first_signal_pin(lef: str, cell: str, what: str = ""):
+class Broken(Exception):
+    """No verdict: a missing input or a cell/pin the damage cannot be planted in (exit 2)."""
+
+
+def _first_signal_pin(lef: str, cell: str):
     """(CELL's macro body in the LEF, the match of its first signal pin: name and body)."""
     m = re.search(rf"^MACRO {cell}\s*\n(.*?)^END {cell}", lef, re.M | re.S)
     if not m:
-        raise SystemExit(f"ACCESS FAIL{' ' + what if what else ''}: no macro {cell}")
+        raise Broken(f"no macro {cell} in the LEF")
     body = m.group(1)
-    pin = next(p for p in re.finditer(r"^\s*PIN (\S+)\s*\n(.*?)^\s*END \1", body, re.M | re.S)
-               if p.group(1) not in POWER and "USE SIGNAL" in p.group(2))
+    pin = next((p for p in re.finditer(r"^\s*PIN (\S+)\s*\n(.*?)^\s*END \1", body, re.M | re.S)
+                if p.group(1) not in POWER and "USE SIGNAL" in p.group(2)), None)
+    if pin is None:
+        raise Broken(f"{cell} has no signal pin")
     return body, pin
 
 
@@ -193,15 +220,10 @@ def edge_damage(lef: str, cell: str, ap: tuple[int, int], gap: int, pad: tuple[i
     the obstruction; a rotated pad (L1M1_PR_R, 0.29 high) does not."""
     import klayout.db as db
     body, pin = _first_signal_pin(lef, cell)
-    w, h = (round(float(v) * 1000) for v in re.search(r"SIZE (\S+) BY (\S+) ;", body).groups())
-    sect = re.search(r"LAYER li1 ;\s*((?:RECT [^;]+;\s*)+)", pin.group(2)).group(1)
-    rects = [[round(float(v) * 1000) for v in r.split()] for r in re.findall(r"RECT ([^;]+);", sect)]
-    obs = db.Region([db.Box(*r).enlarged(200, 200) for r in rects]).merged() & db.Region(db.Box(0, 0, w, h))
+    w = round(float(re.search(r"SIZE (\S+) BY", body).group(1)) * 1000)
     x, y = ap
     win = db.Box(0, y + pad[1] - gap, w, y + pad[3] + gap)
-    obs = (obs - db.Region(win)).merged()
-    boxes = sorted((b.left, b.bottom, b.right, b.top) for p in obs.each()
-                   for b in (q.bbox() for q in p.decompose_trapezoids()))
+    boxes = _pin_obs(body, pin, win)
     text = "        LAYER met1 ;\n" + "".join(
         f"            RECT {a / 1000:.3f} {b / 1000:.3f} {c / 1000:.3f} {d / 1000:.3f} ;\n" for a, b, c, d in boxes)
     new = body.replace("    OBS\n", "    OBS\n" + text, 1) if "    OBS\n" in body else body + "    OBS\n" + text + "    END\n"
@@ -243,16 +265,31 @@ def edge(lef: Path, cell: str, side: str, wd: Path) -> int:
     damaged.write_text(edge_damage(text, cell, ap_r0[:2], gap, via_pad()))
     problem, cells, npins, misses, aps = pin_access(damaged, [cell], wd / side)
     if problem:
-        print(f"ACCESS FAIL {problem}")
+        print(f"ACCESS ERROR {problem}")
         return 2
     return 0 if verdict(cells, npins, misses) else 1
 
 
 def main(argv: list[str]) -> int:
-    expect_fail = "--expect-fail" in argv
+    """Exit 0 pass, 1 fail (a pin unreachable), 2 error (no verdict)."""
+    if "--expect-fail" in argv:
+        # gone: it took any outcome but a pass, an error as well, for the catch
+        print("ACCESS ERROR: --expect-fail is gone; run the damaged copy under tests/expect-fail.sh")
+        return 2
+    try:
+        return _main(argv)
+    except Broken as e:
+        print(f"ACCESS ERROR {e}")
+        return 2
+
+
+def _main(argv: list[str]) -> int:
     if "--edge" in argv:                 # LEF CELLS WORKDIR --edge CELL below|at
         k = argv.index("--edge")
         cell, side = argv[k + 1], argv[k + 2]
+        for f in (Path(argv[0]), Path(argv[1]), TECH_LEF, TRACKS):
+            if not f.exists():
+                raise Broken(f"missing input {f}")
         if side not in ("below", "at") or cell not in Path(argv[1]).read_text().split():
             print(__doc__)
             return 2
@@ -264,6 +301,9 @@ def main(argv: list[str]) -> int:
         print(__doc__)
         return 2
     lef, cells_txt, wd = Path(a[0]).resolve(), Path(a[1]), Path(a[2]).resolve()
+    for f in (lef, cells_txt, TECH_LEF, TRACKS):
+        if not f.exists():
+            raise Broken(f"missing input {f}")
     wd.mkdir(parents=True, exist_ok=True)
     if dmg:
         damaged = wd / "damaged.lef"
@@ -272,10 +312,9 @@ def main(argv: list[str]) -> int:
     names = [c.strip() for c in cells_txt.read_text().split() if c.strip()]
     problem, cells, npins, misses, _ = pin_access(lef, names, wd)
     if problem:
-        print(f"ACCESS FAIL {problem}")
-        return 1
-    ok = verdict(cells, npins, misses)
-    return (1 if ok else 0) if expect_fail else (0 if ok else 1)
+        print(f"ACCESS ERROR {problem}")
+        return 2
+    return 0 if verdict(cells, npins, misses) else 1
 
 
 if __name__ == "__main__":

@@ -1,13 +1,14 @@
 # Pin access by OpenROAD's detailed router (flows/access/access.py): every signal pin of
 # every cell, in R0 and MX rows, must have an access point; a LEF with a met1
-# obstruction over a pin must be caught.
+# obstruction over a pin (minimum nand2_1's Y: every li1 RECT of it grown by 0.2 um) must be
+# caught by that pin's FAIL line (tests/expect-fail.sh: access.py's ERROR, exit 2, is no catch).
 ACCESS_OUT := $(BUILD)/access
 TEST_TARGETS += access access-edge
 
 .PHONY: access access-edge
 access: library
 	@for p in $(PROFILES); do $(call record,pin-access-$$p,$(PYTHON_EXE) flows/access/access.py $(BUILD)/$$p/wicktap.lef $(BUILD)/$$p/cells.txt $(ACCESS_OUT)/$$p,^CHECK-COMPLETE access$$); done
-	@$(call record,fault-pin-access-blocked-caught,$(PYTHON_EXE) flows/access/access.py $(BUILD)/minimum/wicktap.lef $(BUILD)/minimum/cells.txt $(ACCESS_OUT)/damaged --damage wicktap__nand2_1 --expect-fail,^CHECK-COMPLETE access$$)
+	@$(call record,fault-pin-access-blocked-caught,tests/expect-fail.sh '^ACCESS wicktap__nand2_1 (R0|MX) Y FAIL$$' -- $(PYTHON_EXE) flows/access/access.py $(BUILD)/minimum/wicktap.lef $(BUILD)/minimum/cells.txt $(ACCESS_OUT)/damaged --damage wicktap__nand2_1,^CAUGHT)
 # The numeric gate underneath: an access via's met1 pad must keep met1 spacing (met1.space,
 # met1.2 = 140 nm, by name from crates/tech/src/rules.tsv) from met1 blockage. minimum inv_1's
 # first signal pin (Y) under a met1 OBS that leaves one corridor along met1 through the access
