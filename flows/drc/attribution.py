@@ -12,12 +12,17 @@ violation (the fault harness's space_li damage, 100 nm). Both DRC tools run once
 check: the inverter's row FAILS in both tools for an li1 rule (Magic `(li.…)`, KLayout `li.… :`);
        every other layout PASSES; and the counts equal what each tool gives the inverter's row
        and the nand2 row when run on them alone (the single-layout scripts), so a marker is
-       counted once, against its own layout. Prints DRC-ATTRIBUTION-COMPLETE when all hold.
+       counted once, against its own layout. Prints DRC-ATTRIBUTION-COMPLETE when all hold
+       (exit 0); exit 1 when one does not; exit 2 when a record has no verdict (a tool's error).
 stray: the same layout with the inverter row's box in layouts.tsv shrunk to a corner, so its
-       markers lie inside no box: the table check (build_layouts.verify_batch) must reject
-       the table, and past it (verify off) every record of both tools must have NO verdict
-       (an error, never a pass, never dropped). Prints DRC-STRAY-CAUGHT when all three hold.
-Exit 1 on any other outcome.
+       markers lie inside no box -- a damaged table, which the batch must refuse: the table check
+       (build_layouts.verify_batch) rejects it, and past that check (verify off) each tool's
+       batch leaves every record without a verdict for that reason (it names the stray markers:
+       never a pass, never a dropped marker). Three outcomes, as every check's: exit 1 the batch
+       refuses the table on all three counts (`DRC-STRAY FAIL: <the reasons>`: the catch, which
+       make test takes through tests/expect-fail.sh); 0 it took it somewhere (a verdict given:
+       the damage missed); 2 ERROR -- a tool that reached no verdict for another reason (it died,
+       no end marker, a layout's count missing) or nothing to plant.
 """
 from __future__ import annotations
 
@@ -45,7 +50,7 @@ TOOLS = {"magic": magic_drc, "klayout": klayout_drc}
 def first(cells: list[str], family: str) -> str:
     hit = [c for c in cells if re.search(rf"__{family}_\d+$", c)]
     if not hit:
-        raise SystemExit(f"no {family} cell in the profile")
+        raise Broken(f"no {family} cell in the profile")
     return hit[0]
 
 
@@ -65,7 +70,7 @@ def setup(prof: Path, wd: Path) -> tuple[Path, str, list[str]]:
             cell.flatten(True)
             what = narrow_space("li", 100, 3000)(cell)
             if not what:
-                raise SystemExit(f"{inv}: no li1 space to narrow")
+                raise Broken(f"{inv}: no li1 space to narrow")
             print(f"PLANTED {inv}: {what}")
         lay.write(str(src / f"{c}.gds"))
         merged.create_cell(c).copy_tree(cell)
@@ -76,10 +81,15 @@ def setup(prof: Path, wd: Path) -> tuple[Path, str, list[str]]:
     return wd / "layouts", f"row__{inv}", names
 
 
+class Broken(Exception):
+    """No verdict (exit 2)."""
+
+
 def alone(tool: str, lay: Path, name: str, wd: Path, profile: str) -> tuple[int, bool]:
-    """The single-layout script on <name>.gds: (count, ok)."""
+    """The single-layout script on <name>.gds: (count, ok); its ERROR (exit 2) raises Broken."""
     rep = wd / "alone" / tool
-    TOOLS[tool].main(str(lay / f"{name}.gds"), name, str(wd / "alone-run"), str(rep), profile)
+    if TOOLS[tool].main(str(lay / f"{name}.gds"), name, str(wd / "alone-run"), str(rep), profile) not in (0, 1):
+        raise Broken(f"{tool} alone on {name}: no verdict")
     r = json.loads((rep / f"drc__{tool}__{name}.json").read_text())
     return r["errors"], r["ok"]
 
@@ -90,6 +100,10 @@ def check(prof: Path, wd: Path) -> int:
     good = True
     for tool, mod in TOOLS.items():
         recs = mod.run_batch(lay / "layouts.gds", lay / "layouts.tsv", wd / "batch", profile)
+        none = [n for n, c in recs.items() if c.no_verdict]
+        if none or set(recs) != set(names):
+            raise Broken(f"{tool}: no verdict for {none or sorted(set(names) - set(recs))}: "
+                         + "; ".join(d for n in none[:1] for d in recs[n].detail[:2]))
         for name in names:
             c = recs[name]
             failed = c.ok and c.errors > 0 and not c.no_verdict
@@ -110,6 +124,12 @@ def check(prof: Path, wd: Path) -> int:
     return 0 if good else 1
 
 
+# a batch record's refusal for a marker inside no layout's box (magic_drc / klayout_drc run_batch),
+# and its reasons for no verdict of another kind: the tool died, printed no end marker or count
+STRAY_RE = r"^(\d+) marker\(s\) (inside no layout's box|not attributable to one layout)"
+OTHER_NO_VERDICT = r"no DRC verdict|cell not loaded|are not the layouts|incomplete run|items in the report"
+
+
 def stray(prof: Path, wd: Path) -> int:
     profile = prof.name
     lay, bad, names = setup(prof, wd)
@@ -118,27 +138,55 @@ def stray(prof: Path, wd: Path) -> int:
         if name == bad:          # a 1 nm box at the row's corner: none of its markers is inside
             x2, y2 = x1 + 1, y1 + 1
         rows.append(f"{name}\t{x1}\t{y1}\t{x2}\t{y2}\t{dx}\t{dy}")
+    if len(rows) != len(names) or bad not in (r.split("\t")[0] for r in rows):
+        raise Broken(f"layouts.tsv holds {len(rows)} rows, not the {len(names)} layouts with {bad}: nothing planted")
     tsv = lay / "layouts-stray.tsv"
     tsv.write_text("\n".join(rows) + "\n")
-    # such a table is itself caught (it is not what the GDS places) ...
+    print(f"PLANTED {tsv.name}: {bad}'s box shrunk to 1 nm at its corner")
+    # such a table is itself refused (it is not what the GDS places) ...
     wrong = verify_batch(lay / "layouts.gds", tsv)
-    print(f"STRAY table: {wrong[:1] or 'NOT caught'}")
-    caught = bool(wrong)
-    # ... and, past that check, a marker inside no box leaves every record without a verdict
+    print(f"STRAY table: {wrong[:1] or 'accepted'}")
+    found = [f"verify_batch rejects it ({wrong[0]})"] if wrong else []
+    missed = [] if wrong else ["verify_batch accepts the table"]
+    errors = []
+    # ... and, past that check, a marker inside no box leaves every record without a verdict, for
+    # that reason (a record refused for another, a tool that died, is an error of this check)
     for tool, mod in TOOLS.items():
         recs = mod.run_batch(lay / "layouts.gds", tsv, wd / "batch-stray", profile, verify=False)
-        all_error = all(c.no_verdict and not (c.ok and c.errors == 0) for c in recs.values())
-        named = all(any(re.search(r"marker\(s\) (inside no layout's box|not attributable)", d) for d in c.detail)
-                    for c in recs.values())
-        print(f"STRAY {tool}: {len(recs)} records, all without verdict: {all_error}, stray marker named: {named}")
-        print(f"    {next(iter(recs.values())).detail[:1]}")
-        caught += all_error and named
-    if caught == 1 + len(TOOLS):
-        print("DRC-STRAY-CAUGHT")
+        judged = [n for n, c in recs.items() if not c.no_verdict]
+        why = {n: [d for d in c.detail if re.search(STRAY_RE, d)] for n, c in recs.items()}
+        other = {n: [d for d in c.detail if re.search(OTHER_NO_VERDICT, d)] for n, c in recs.items() if c.no_verdict}
+        print(f"STRAY {tool}: {len(recs)} records, {len(recs) - len(judged)} without verdict, "
+              f"stray markers named in {sum(1 for v in why.values() if v)}")
+        print(f"    {next(iter(recs.values())).detail[:1] if recs else 'no records'}")
+        if set(recs) != set(names) or any(other.values()) or any(not why[n] for n in recs if n not in judged):
+            errors.append(f"{tool}: no verdict for another reason than the stray markers: "
+                          + ("; ".join(dict.fromkeys(d for v in other.values() for d in v[:1]))[:300]
+                             or f"records {sorted(recs)} of layouts {names}"))
+        elif judged:
+            missed.append(f"{tool} gives {len(judged)} record(s) a verdict ({', '.join(judged)})")
+        else:
+            first = re.search(STRAY_RE, why[names[0]][0])
+            found.append(f"{tool} refuses all {len(recs)} records ({first.group(1)} marker(s) {first.group(2)})")
+    if errors:
+        print("DRC-STRAY ERROR: " + "; ".join(errors))
+        return 2
+    if missed:
+        print("DRC-STRAY PASS (the damaged table was taken): " + "; ".join(missed))
         return 0
+    print(f"DRC-STRAY FAIL: the table misplaces {bad}: " + "; ".join(found))
     return 1
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 4 or sys.argv[1] not in ("check", "stray"):
+        print(__doc__)
+        sys.exit(2)
     mode, prof, wd = sys.argv[1], Path(sys.argv[2]).resolve(), Path(sys.argv[3]).resolve()
-    sys.exit({"check": check, "stray": stray}[mode](prof, wd))
+    try:
+        if not (prof / "cells.txt").exists():
+            raise Broken(f"missing input {prof / 'cells.txt'}")
+        sys.exit({"check": check, "stray": stray}[mode](prof, wd))
+    except Broken as e:
+        print(f"DRC-{mode.upper()} ERROR: {e}")
+        sys.exit(2)

@@ -7,15 +7,19 @@
 #   fault-drc-batch-stray-marker-caught  the same batch with the inverter row's box shrunk so its
 #                                        markers lie inside no box: the box table is rejected (not
 #                                        what the GDS places), and past that check every record of
-#                                        both tools has no verdict (an error, never a pass or a
-#                                        dropped marker).
+#                                        both tools has no verdict (never a pass or a dropped
+#                                        marker) for that reason, each tool naming the stray
+#                                        markers. attribution.py stray's FAIL line says all three;
+#                                        a tool that reached no verdict for another reason is its
+#                                        ERROR (exit 2), which tests/expect-fail.sh takes for none.
 DRC_ATTRIBUTION_OUT := $(BUILD)/drc-attribution
+DRC_STRAY_CAUGHT := '^DRC-STRAY FAIL: the table misplaces row__wicktap__inv_1: verify_batch rejects it \(row__wicktap__inv_1: .*\); magic refuses all 4 records \([1-9][0-9]* marker\(s\) inside no layout.s box\); klayout refuses all 4 records \([1-9][0-9]* marker\(s\) not attributable to one layout\)$$'
 TEST_TARGETS += drc-batch
 
 .PHONY: drc-batch
 drc-batch: library
 	@$(call record,drc-batch-attribution,$(PYTHON_EXE) flows/drc/attribution.py check $(BUILD)/minimum $(DRC_ATTRIBUTION_OUT)/check,^DRC-ATTRIBUTION-COMPLETE$$)
-	@$(call record,fault-drc-batch-stray-marker-caught,$(PYTHON_EXE) flows/drc/attribution.py stray $(BUILD)/minimum $(DRC_ATTRIBUTION_OUT)/stray,^DRC-STRAY-CAUGHT$$)
+	@$(call record,fault-drc-batch-stray-marker-caught,tests/expect-fail.sh $(DRC_STRAY_CAUGHT) -- $(PYTHON_EXE) flows/drc/attribution.py stray $(BUILD)/minimum $(DRC_ATTRIBUTION_OUT)/stray,^CAUGHT)
 
 # DRC in cells at the edge of a spacing rule (issue 17; flows/drc/edges.py): for li1 (li.3),
 # met1 (met1.2), poly (poly.2) and diffusion (difftap.3), the kit minimum taken by name from crates/tech/src/rules.tsv,
