@@ -80,7 +80,7 @@ char-check:
 	@$(call record,char-characterize,$(PYTHON_EXE) flows/char/run_all.py $(BUILD) $(WICKTAP) $(PROFILES),^CHECK-COMPLETE char/run_all)
 	@$(call record,char-lib-equal-build,$(call CHAR_CHECK,equal),^CHAR-CHECK-COMPLETE equal$$)
 	@$(call record,char-sta-read,$(call CHAR_CHECK,sta),^CHAR-CHECK-COMPLETE sta$$)
-	@$(call record,fault-char-sta-broken-caught,$(call CHAR_CHECK,sta-broken),^CHAR-CHECK-COMPLETE sta-broken$$)
+	@$(call record,fault-char-sta-broken-caught,$(call CHAR_CHECK,sta-broken),^CAUGHT )
 	@$(call record,char-offgrid-interp,$(call CHAR_CHECK,offgrid),^CHAR-CHECK-COMPLETE offgrid$$)
 	@$(call record,fault-char-delay-halved-caught,$(call CHAR_CHECK,halved),^CHAR-CHECK-COMPLETE halved$$)
 	@$(call record,error-char-table-missing-not-caught,$(call CHAR_CHECK,missing),^ERROR: exit status 2 )

@@ -17,10 +17,13 @@ case $check in
     tests/same.sh "${pairs[@]}" ;;
   sta)     # OpenSTA reads every committed file (after the kit's Liberty): no warning, no error
     "$here/sta_read.sh" "$build/char/sta" $(committed) ;;
-  sta-broken)  # a syntax error (one closing brace dropped) must be reported
+  sta-broken)  # a syntax error (one closing brace dropped) must be reported: sta_read.sh's FAIL (exit 1) on
+               # OpenSTA's syntax error on that file; its ERROR (exit 2: a missing file, sta dead) is no catch
     mkdir -p "$dmg/sta"
-    awk 'BEGIN{d=0} /^            }$/ && !d {d=1; next} {print}' $ref > "$dmg/sta/wicktap__tt_025C_1v80.lib"
-    ! "$here/sta_read.sh" "$build/char/sta-dmg" "$dmg/sta/wicktap__tt_025C_1v80.lib" ;;
+    awk 'BEGIN{d=0} /^            }$/ && !d {d=1; print "PLANTED line " NR " dropped (a closing brace)" > "/dev/stderr"; next} {print}' \
+        $ref > "$dmg/sta/wicktap__tt_025C_1v80.lib" &&
+    "$here/../../tests/expect-fail.sh" '^STA-READ .*/char-damaged/sta/wicktap__tt_025C_1v80\.lib cells=\? warnings\+errors=[0-9]+ FAIL: Error: [0-9]+ .*/char-damaged/sta/wicktap__tt_025C_1v80\.lib line [0-9]+, syntax error' -- \
+        "$here/sta_read.sh" "$build/char/sta-dmg" "$dmg/sta/wicktap__tt_025C_1v80.lib" ;;
   offgrid) # re-simulated off-grid points vs the committed table's interpolation (<= 10 %)
     for p in $profiles; do for c in $corners; do "$py" "$here/char.py" check "lib/$p/wicktap__$c.lib" "$build/char/$p/char/$c.tsv" || exit 1; done; done ;;
   halved)  # one delay table halved must be caught by the same check: its FAIL verdict (exit 1) with the line
