@@ -67,12 +67,12 @@ must be caught by that same comparison on the edited line.
 
 | folder | checks |
 |---|---|
-| `access/` | OpenROAD `pin_access` on every signal-pin cell in R0 and MX rows (DRT-0073 parsed); a LEF with met1 over a pin must fail; at met1 spacing's edge (`--edge`): a met1 OBS leaving one corridor through the preferred access point, the via pad 5 nm inside the rule from it (unreachable) and exactly at it (reachable) |
+| `access/` | OpenROAD `pin_access` on every signal-pin cell in R0 and MX rows (DRT-0073 parsed); a LEF with met1 over a pin (every li1 RECT of minimum nand2_1's Y grown by 0.2 um) must fail on that pin; at met1 spacing's edge (`--edge`): a met1 OBS leaving one corridor through the preferred access point, the via pad 5 nm inside the rule from it (unreachable) and exactly at it (reachable) |
 | `antenna/` | `route.py`: OpenROAD `check_antennas` (kit tech LEF rules) on a spare gate input driven through a long met1 wire from a block pin: a violation without a diode, none after `repair_antennas wicktap__diode_1` (diode read back from the routed DB), wires 1 % either side of the limit without and with one diode; route DRC 0; LEF copies with the gate area removed / 2 % low / 2 % high and the diode area removed / halved / doubled must fail, and so must a route stopped after the router's first pass (DRC 1) (`reports/antenna.md`); `pins.py`: every signal pin's LEF antenna data as OpenROAD reads it (odb) — ANTENNAGATEAREA equal to the hand CDL's W x L on the pin (exact, nm^2), ANTENNADIFFAREA equal to the `ad`/`as` (diode `area`) sum of Magic's extraction of the shipped GDS within Magic's print precision (%.5g); four damaged LEF copies (a figure halved or dropped) and the boundary cases of both gates |
 | `decap/`, `diode/` | charge (C at full swing and at a droop around VDD) and leakage at tt/ss on the extracted decaps; the published `insert_decap` list `lib/<profile>/wicktap__decap_caps_pF_tt_025C_1v80.txt` (`decap/caps.py`, pF) equals the one written from that run's measurement (a x10 copy and an unmeasured cell are caught); diode reverse leakage and forward conduction; each limit (decap C, C_full, |leakage|; diode VF, C per junction area, |I_rev|) with a copy of the run's measured table 1 % past / inside it, judged by the check's own verdict (`verdict` mode); the decap C/area target (`docs/targets.tsv`, reported by `unmet.py`, not a gate) 1 % either side |
 | `resize/` | `make resize` (not in `make test`): every spare gate redrawn at each nfet width of `gate::RESIZE_WN` (`wicktap resize-candidates`, cached placement only), RC-extracted, rise/fall ratio at FO4 with the logic bench -> `reports/resize.md` |
 | `logic/` | every input combination on the RC-extracted gates at tt/ss vs the Verilog model in Icarus; delays at the specify point vs `crates/views/src/gate_delays.tsv` (10 %); copies of the run's waveforms / re-measured delays with one figure just past / inside the swing (1 mV) and the 10 % (10.5 / 9.5 %), judged again (`func-verdict`, `compare`) |
 | `char/` | Liberty for 3 corners × 2 profiles (batched ngspice), committed = rebuilt, OpenSTA reads each cleanly, one off-grid point per arc within 10 %, specify table = Liberty, a datasheet per cell; `limits.py`: every output's max_capacitance within its own tables at max_transition (no load past the grid), every tie's measured one present, max_transition on every pin, no kit footprint and no decap/diode sharing one; an independent simulation of every arc at (1.5 ns, max_capacitance) and every tie's return (Liberty within 10 %); copies 1 % past / inside each limit; the off-grid 10 % at 10.5 / 9.5 % either way (`offgrid_edge.py` on a copy of the run's table) |
 | `bench/` | the independent Liberty bench (issue 14, `bench.py`, shares no measurement code with `char/`: own Liberty reader `libread.py`, own stimulus, `meas`/`op` measurements and side inputs): one ngspice launch per committed Liberty (both profiles at tt and ss, a sample at ff) on the cells as shipped; every arc in every sensitizing side-input state at the mid grid point, an off-grid point and the largest corner (delay and energy against the slowest state), input and DIODE capacitance, function and timing_sense from a DC table, leakage per `when` (lumped netlist, gmin's junction power removed), max_capacitance against max_transition; tolerances in `tolerances.tsv`; every entry type x 2 / x 0.5, swapped edges and sense, swapped `when`s, an ss table in the tt file and a changed function caught, a value 1 % past / inside every tolerance (`damage.py`); `make bench-compare` writes the comparisons reports/char.md shows |
-| `block/` | `tests/cases/block_top.v` through Yosys and OpenROAD per profile: route DRC 0, no antenna violation left after repair with our diode (`antenna`), `analyze_power_grid` + `insert_decap` with our published list after routing: > 0 cells, count x published C within the target and equal to OpenROAD's own total (`decap`; the list with one value x10 is caught), merged GDS Magic `drc(full)` and KLayout 0, netgen LVS match, OpenSTA tt/ss, every wicktap cell placed (`reports/block.md`) |
+| `block/` | `tests/cases/block_top.v` through Yosys and OpenROAD per profile: route DRC 0, no antenna violation left after repair with our diode (`antenna`), `analyze_power_grid` + `insert_decap` with our published list after routing: > 0 cells, count x published C within the target and equal to OpenROAD's own total (`decap`; the list with one value x10 is caught), merged GDS Magic `drc(full)` and KLayout 0, netgen LVS match, OpenSTA tt/ss, every wicktap cell placed (`reports/block.md`); damaged copies of the stored minimum run (`block.py damaged`, no new place and route: a met1 bar shorting the die, a nand2 input on another net, the clock at 0.5 ns, a decap's published C x10, every gate area /1000) each caught by its check's FAIL line naming the damage (netgen's no match, the setup slacks, OpenROAD's total, check_antennas' count); a check with no verdict (a dead tool, no extraction, a missing input) is its ERROR, exit 2 |
 | `xor/` | the near-copy guard (`kit_xor.py`): every cell of both profiles against every kit cell (`sky130_fd_sc_hd__*`, `sky130_ef_sc_hd__*`) of its size, as drawn and mirrored (MY), also moved so their shapes' boxes meet, by XOR area / union area over diff+tap, poly and li1 (the template's li1 rails cut out); a closest ratio below the limit (`kit_xor.py` LIMIT, with its reason) fails naming the kit cell; `reports/kit-xor.md` (closest kit cell per cell) rebuilt and compared; kit cells renamed, moved 5 nm, mirrored, with one li1 shape moved and with one extra shape (`kit_copy.py`) must fail; the limit 1 % past / inside on a copy of the run's table; a missing GDS and an unreadable kit file are errors (exit 2) |
