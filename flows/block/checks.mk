@@ -11,9 +11,10 @@ BLOCK_CHECKS := synth pnr antenna decap gds drc-magic drc-klayout lvs sta covera
 # 10 -> 0.5 ns (setup slack below 0 at every corner), the most used decap's published C x10
 # (OpenROAD's own total disagrees with the list), every ANTENNAGATEAREA /1000 (check_antennas
 # finds violating nets)
+BLOCK_DMG_STA := '^BLOCK-DAMAGED sta \[minimum\] FAIL: sta-dmg: tt: setup slack -[0-9.]+ ns < 0; ss: setup slack -[0-9.]+ ns < 0; ff: setup slack -[0-9.]+ ns < 0$$'
 BLOCK_DAMAGE := lvs-gds:'^BLOCK-DAMAGED lvs-gds \[minimum\] FAIL: lvs-dmg-lvs-gds: netgen: Netlists do not match; block_top layout [0-9]+ nets < reference [0-9]+' \
                 lvs-netlist:'^BLOCK-DAMAGED lvs-netlist \[minimum\] FAIL: lvs-dmg-netlist: netgen: Netlists do not match' \
-                sta:'^BLOCK-DAMAGED sta \[minimum\] FAIL: sta-dmg: tt: setup slack -[0-9.]+ ns < 0; ss: setup slack -[0-9.]+ ns < 0; ff: setup slack -[0-9.]+ ns < 0$$' \
+                sta:$(BLOCK_DMG_STA) \
                 decap:'^BLOCK-DAMAGED decap \[minimum\] FAIL: wicktap__decap_[0-9]+ x10: .*OpenROAD.s total [^ ]+ \(F/m\) != count x published C' \
                 antenna:'^BLOCK-DAMAGED antenna \[minimum\] FAIL: gate areas /1000: check_antennas finds [1-9][0-9]* violating nets$$'
 # boundary cases (on the minimum run, block.py bound): KIND:regex of the past case's reason line.
@@ -38,6 +39,9 @@ block: $(addprefix block-flow-,$(PROFILES))
 	@for p in $(PROFILES); do for c in $(BLOCK_CHECKS); do $(call record,block-$$c-$$p,$(BLOCK_PY) verdict $$p $$c --out $(BLOCK_OUT),^$$c \[$$p\]: ); done; done
 	@for kr in $(BLOCK_DAMAGE); do k=$${kr%%:*}; r=$${kr#*:}; \
 	  $(call record,fault-block-$$k-caught,tests/expect-fail.sh "$$r" -- $(BLOCK_PY) damaged minimum $$k --out $(BLOCK_OUT),^CAUGHT); done
+	@# an error is no catch: the clock damage on a copy of the run without its SPEFs is block.py's ERROR (sta
+	@# reached no verdict: exit 2), which tests/expect-fail.sh reports as ERROR under the catch's own pattern
+	@$(call record,error-block-sta-no-spef-not-caught,rm -rf $(BLOCK_OUT)/no-spef && mkdir -p $(BLOCK_OUT)/no-spef && cp -r $(BLOCK_OUT)/minimum $(BLOCK_OUT)/no-spef/ && rm $(BLOCK_OUT)/no-spef/minimum/pnr/*.spef && { tests/expect-fail.sh $(BLOCK_DMG_STA) -- $(BLOCK_PY) damaged minimum sta --out $(BLOCK_OUT)/no-spef; [ $$? -eq 1 ]; },^ERROR: exit status 2 )
 	@for kr in $(BLOCK_BOUNDS); do k=$${kr%%:*}; r=$${kr#*:}; n=$${k//_/-}; \
 	  $(call record,fault-block-$$n-past-caught,tests/expect-fail.sh "$$r" -- $(BLOCK_PY) bound minimum $$k past --out $(BLOCK_OUT),^CAUGHT); \
 	  $(call record,block-$$n-inside-passes,$(BLOCK_PY) bound minimum $$k inside --out $(BLOCK_OUT),^BLOCK-BOUND $$k inside \[minimum\] PASS); done
