@@ -141,6 +141,13 @@ def main() -> int:
     out += ["", f"== numeric gates ({GATES.relative_to(REPO)}: a case just past each limit must fail, "
             "one just inside must pass) =="] + rows + [f"  {f}" for f in gate_fail]
 
+    # damaged copies: each caught by a named verdict (tests/expect-fail.sh's `CAUGHT ... by: LINE`)
+    rows, caught_fail = caught_table(rep, results, expected)
+    failed += len(caught_fail)
+    (rep / "caught.md").write_text("\n".join(rows) + "\n")
+    out += ["", f"== damaged copies: {len(rows) - 2} caught, each by the verdict line in {rep / 'caught.md'} "
+            "(the fault harness's by cell: reports/faults.md) =="] + [f"  {f}" for f in caught_fail]
+
     out += ["", f"== figures not yet met ({unmet}) =="]
     out += unmet.read_text().rstrip("\n").splitlines() if unmet.exists() else [f"MISSING {unmet}"]
     if not unmet.exists():
@@ -151,6 +158,27 @@ def main() -> int:
     out.append(f"total: {passed} passed, {failed} failed")
     print("\n".join(out))
     return 0 if failed == 0 and passed > 0 else 1
+
+
+CAUGHT_BY = re.compile(r"^CAUGHT .* by: (.*)$")
+
+
+def caught_table(rep: Path, results: dict[str, str], expected: list[str]) -> tuple[list[str], list[str]]:
+    """The damaged copies (records named `fault-...`) that passed, each with the verdict line that
+    caught it, from its log (REPORTS/NAME.log); a failure for one that passed without such a line
+    (it was not judged by a fail verdict naming the damage, tests/expect-fail.sh)."""
+    rows, fails = ["| damaged copy (record) | caught by |", "|---|---|"], []
+    for name in expected:
+        if not name.startswith("fault-") or results.get(name) != "PASS":
+            continue
+        log = rep / f"{name}.log"
+        by = [m.group(1) for m in map(CAUGHT_BY.match, log.read_text(errors="replace").splitlines()
+                                       if log.exists() else []) if m]
+        if not by:
+            fails.append(f"FAIL {name}: passed, but no verdict line caught it (no 'CAUGHT ... by:' in {log})")
+            continue
+        rows.append(f"| {name} | {'; '.join(b.strip().replace('|', '/') for b in by)} |")
+    return rows, fails
 
 
 def gate_table(path: Path, results: dict[str, str], expected: set[str]) -> tuple[list[str], list[str]]:
