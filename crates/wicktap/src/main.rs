@@ -21,7 +21,7 @@ const USAGE: &str = "usage:
   wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]   (prints reports/redundancy.md)
   wicktap placements   (prints reports/placement.md: best and runner-up placement per spare gate)
   wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
-  wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
+  wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN[__wnN],...]
   wicktap choices [--profile relaxed|minimum|all] [--cells PATTERN]   (searches afresh, prints gate::CHOICES lines)
   wicktap liberty [--profile relaxed|minimum|all] [--out DIR]   (DIR/<profile>/char/<corner>.tsv -> DIR/<profile>/wicktap__<corner>.lib)";
 

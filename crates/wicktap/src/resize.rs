@@ -7,15 +7,43 @@ use crate::Opts;
 use cells::gate::{self, Func, Sizing};
 use std::fs;
 
+/// The candidates `--cells` names: a comma-separated list, each a cell pattern (every width of
+/// `gate::RESIZE_WN`) or `PATTERN__wnN` (that width only: `make test` re-measures the widths
+/// reports/resize.md chose without drawing the others, which may fall back to the search).
+fn select(spec: &str) -> Result<Vec<(&'static str, Func, u32, i64)>, String> {
+    let mut jobs = vec![];
+    for part in spec.split(',') {
+        let (pat, only) = match part.rsplit_once("__wn") {
+            Some((pat, wn)) => {
+                let wn: i64 = wn.parse().map_err(|_| format!("'{part}': width '{wn}' is not a number"))?;
+                if !gate::RESIZE_WN.contains(&wn) {
+                    return Err(format!("'{part}': {wn} nm is not a width of gate::RESIZE_WN {:?}", gate::RESIZE_WN));
+                }
+                (pat, Some(wn))
+            }
+            None => (part, None),
+        };
+        let gates: Vec<(&'static str, Func, u32)> =
+            cells::matching(pat).into_iter().filter_map(|n| Func::of_cell(n).map(|(f, d)| (n, f, d))).collect();
+        if gates.is_empty() {
+            return Err(format!("no spare gate matches '{part}'"));
+        }
+        for (name, f, d) in gates {
+            for &wn in gate::RESIZE_WN.iter().filter(|&&wn| only.is_none_or(|w| w == wn)) {
+                if !jobs.iter().any(|j: &(&str, Func, u32, i64)| j.0 == name && j.3 == wn) {
+                    jobs.push((name, f, d, wn));
+                }
+            }
+        }
+    }
+    Ok(jobs)
+}
+
 pub fn run(table: &tech::RuleTable, o: &Opts) -> Result<(), String> {
     for &p in &o.profiles {
         let rules = table.profile(p);
         let dir = o.out.join(p.name());
-        let jobs: Vec<(&str, Func, u32, i64)> = cells::matching(&o.pattern)
-            .into_iter()
-            .filter_map(|name| Func::of_cell(name).map(|(f, d)| (name, f, d)))
-            .flat_map(|(name, f, d)| gate::RESIZE_WN.iter().map(move |&wn| (name, f, d, wn)))
-            .collect();
+        let jobs = select(&o.pattern)?;
         if jobs.is_empty() {
             return Err(format!("no spare gate matches '{}'", o.pattern));
         }

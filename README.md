@@ -103,7 +103,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
     wicktap redundancy [--profile relaxed|minimum|all] [--out DIR]
     wicktap placements
     wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
-    wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN]
+    wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN[__wnN],...]
     wicktap choices [--profile relaxed|minimum|all] [--cells PATTERN]
     wicktap liberty [--profile relaxed|minimum|all] [--out DIR]
 
