@@ -13,6 +13,10 @@ Usage:
   $PYTHON_EXE flows/decap/decap.py verdict TABLE CELLS_TXT REPORTS PROFILE [--expect-fail]
       the same limits, judged by the same code, on a measured table (a --table file) instead of
       a new extraction and simulation: the just-past / just-inside cases judge a copy made by `move`.
+  $PYTHON_EXE flows/decap/decap.py kit KIT_PEX OUT.tsv CELL...
+      the kit's cells (its decaps) on the same tt bench, from the run's kit extraction (flows/lib/kit_pex.py:
+      the same recipe, C only): OUT.tsv as a --table (profile `kit`), for the like-for-like C/area
+      (flows/decap/chosen.py). A missing or empty netlist or simulation result is an ERROR (exit 2).
   $PYTHON_EXE flows/decap/decap.py move TABLE CELLS_TXT OUT CELL CORNER c|c_full|leak FACTOR
       OUT = TABLE with CELL's figure at CORNER set to FACTOR x its limit (c: FACTOR x C_MIN_PER_GATE x
       the CDL's gate area; c_full: FACTOR x FULL_RATIO x the row's C; leak: FACTOR x LEAK_MAX).
@@ -305,6 +309,32 @@ def move(table, cells_txt, out, cell, corner, qty, factor) -> int:
     return move_cell_row(Path(table), Path(out), cell, corner, lambda f: {col: rule(f)}, f"DECAP-MOVE ({qty}, {factor} x the limit)")
 
 
+def kit(kit_pex, out, *cells) -> int:
+    """The kit's decaps on this bench at tt (the like-for-like reference of flows/decap/chosen.py)."""
+    nets = {c: Path(kit_pex) / c / f"{c}_c.spice" for c in cells}
+    empty = [str(n) for n in nets.values() if not n.is_file() or not any(l.startswith("X") for l in n.read_text().splitlines())]
+    if not cells or empty:
+        print(f"ERROR decap kit: no cells named, or netlist missing or without devices: {', '.join(empty)} (make kit-pex)")
+        return 2
+    wd = Path(out).with_suffix("")
+    try:
+        sim = spice(nets, "tt", wd / "spice_tt")
+    except SystemExit as e:      # spice() names a run that did not finish: no verdict
+        print(f"ERROR decap kit: {e}")
+        return 2
+    rows = ["cell\tprofile\tcorner\tgate_um2\tc_fF\tc_full_fF\tleak_A"]
+    for c in cells:
+        t = sim.get(c, {})
+        if not {"c", "c_full", "leak"} <= set(t):
+            print(f"ERROR decap kit: {c}: no simulation result ({wd / 'spice_tt'})")
+            return 2
+        rows.append(f"{c}\tkit\ttt\tnan\t{t['c']:.4f}\t{t['c_full']:.4f}\t{t['leak']:.4e}")
+        print(f"DECAP-KIT {c}: C={t['c']:.2f} fF C_full={t['c_full']:.2f} fF leak tt={t['leak']:.2e} A")
+    Path(out).write_text("\n".join(rows) + "\n")
+    print(f"DECAP-KIT-COMPLETE {len(cells)} kit cells -> {out}")
+    return 0
+
+
 if __name__ == "__main__":
     mode, *args = sys.argv[1:]
-    sys.exit({"sweep": sweep, "check": check, "verdict": verdict, "move": move}[mode](*args))
+    sys.exit({"sweep": sweep, "check": check, "verdict": verdict, "move": move, "kit": kit}[mode](*args))

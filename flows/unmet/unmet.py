@@ -6,15 +6,24 @@ Usage ($PYTHON_EXE, stdlib only):
   unmet.py check COMMITTED [--build DIR] [--out FILE]
                                                 regenerate (into FILE too) and compare with COMMITTED; last line
                                                 UNMET-CHECK-COMPLETE (exit 0), or UNMET-CHECK-FAILED
-                                                (exit 1) after UNMET-DIFFERS + a diff, or
-                                                UNMET-INPUT-MISSING naming the report/column/table
+                                                (exit 1, a FAIL) after UNMET-DIFFERS + a diff, or
+                                                UNMET-INPUT-MISSING naming the report/column/table and
+                                                ERROR (exit 2: no verdict)
   unmet.py damaged KIND|all WORK [--build DIR]  make the damaged copy KIND (table DAMAGES below) under
                                                 WORK and run the check on it: CAUGHT KIND + reason and
                                                 UNMET-DAMAGED-COMPLETE (exit 0) only if the check fails
-                                                for the damaged reason; MISSED KIND otherwise (exit 1)
+                                                (exit 1) for the damaged reason, or, for a damage that
+                                                takes an input away, ERROR-AS-EXPECTED when the check
+                                                reports it as an error (exit 2) naming the input (never
+                                                counted as a catch); MISSED KIND otherwise (exit 1)
+  unmet.py inputs OUT [--build DIR]             copy every file of the run folder the targets read into
+                                                OUT (the same relative paths): a run folder for edited
+                                                copies (flows/decap/target_edge.py)
 Options: --targets FILE (default docs/targets.tsv), --reports DIR (stands for the repository's
-`reports/` folder; damaged copies use it), --build DIR (the `make test` run folder: figures that
-only `make test` measures, e.g. tie levels from the sign-off bench, are read there).
+`reports/` folder; damaged copies use it), --build DIR (the `make test` run folder: every figure
+the list reads is this run's own measurement of the cells as drawn -- the reports `make test`
+rebuilds and compares with the committed ones, the chosen rows of the sizing reports it
+re-measures, the sign-off's tie levels -- and is read there).
 
 Targets are data (docs/targets.tsv: the figure, its limit, where it is measured, the issue that
 set it); this script only reads. Tables are read by header name, never by position: a report
@@ -294,6 +303,11 @@ def _last_pct(raw: str):
     return (float(found[-1]), found[-1]) if found else None
 
 
+def _ours(raw: str):
+    m = re.fullmatch(rf"\s*({NUMBER})\s*/\s*({NUMBER})\s*", raw)
+    return (float(m.group(1)), m.group(1)) if m else None
+
+
 def _absmax(raw: str):
     vals = numbers(raw)
     return (max(abs(x) for x in vals), "") if vals else None
@@ -301,7 +315,10 @@ def _absmax(raw: str):
 
 # Figure kinds that pick one number out of a cell's text: kind -> (what it looks for,
 # picker returning (value, text shown) or None).
-PICKERS = {"paren": ("(number)", _paren), "last_pct": ("`N %`", _last_pct), "absmax": ("number", _absmax)}
+PICKERS = {"paren": ("(number)", _paren), "last_pct": ("`N %`", _last_pct), "absmax": ("number", _absmax),
+           "ours": ("`ours / kit`", _ours)}
+# Figure kinds that judge a whole table (one figure per table read, not per row).
+AGGREGATES = {"share_in"}
 
 
 def figure_of(spec: str, table: Table, row: list[str], src: Sources, report_text: str, what: str) -> Figure | None:
@@ -356,6 +373,27 @@ def figure_of(spec: str, table: Table, row: list[str], src: Sources, report_text
     return None if v is None else Figure(v, raw, kind != "value", text)
 
 
+def aggregate_of(spec: str, table: Table, rows: list[list[str]], what: str) -> Figure:
+    """share_in;COL;LO;HI: the share of the kept rows whose COL (its first number) lies in LO..HI."""
+    kind, *args = spec.split(";")
+    if kind != "share_in" or len(args) != 3:
+        raise InputError(f"{what}: figure '{spec}' wants share_in;COL;LO;HI")
+    col = table.column(args[0])
+    lo, hi = float(args[1]), float(args[2])
+    inside, judged = [], 0
+    for row in rows:
+        v = one_number(row[col], f"{table.report}: '{args[0]}' of {row[0]}")
+        if v is None:
+            continue
+        judged += 1
+        if lo <= v <= hi:
+            inside.append(row[0])
+    if not judged:
+        raise InputError(f"{table.report}: no figure in '{args[0]}' under '{table.heading}'")
+    raw = f"{len(inside)} of {judged} in {args[1]}..{args[2]}" + (f": {', '.join(inside)}" if inside else "")
+    return Figure(len(inside) / judged, raw, True)
+
+
 def row_filter(spec: str, table: Table, what: str):
     """A predicate on rows for `col=value & col~regex` (or `-`)."""
     if spec.strip() == "-":
@@ -401,18 +439,27 @@ class Result:
 def evaluate(target: dict, src: Sources) -> Result:
     res = Result(target)
     what = f"target {target['id']}"
-    specs = ([(target["report"].replace("{profile}", p), {"profile": p}) for p in PROFILES]
-             if "{profile}" in target["report"] else [(target["report"], {})])
-    for spec, variables in specs:
+    per_profile = "{profile}" in target["report"] or "{profile}" in target["table"]
+    specs = ([(target["report"].replace("{profile}", p), target["table"].replace("{profile}", p), {"profile": p})
+              for p in PROFILES] if per_profile else [(target["report"], target["table"], {})])
+    for spec, heading, variables in specs:
         shown, path = src.locate(spec)
         text = src.text(shown, path)
-        table = table_under(shown, text, target["table"])
+        table = table_under(shown, text, heading)
         keep = row_filter(target["rows"], table, what)
         figure_column = target["figure"].split(";")[1] if ";" in target["figure"] else ""
         table.column(figure_column)      # a missing figure column fails even when no row is kept
         for tmpl in ("cell", "profile", "corner"):
             name_of(target[tmpl], table, table.rows[0] if table.rows else [""] * len(table.header), variables)
-        res.reports.append(shown)
+        if shown not in res.reports:
+            res.reports.append(shown)
+        if target["figure"].split(";")[0] in AGGREGATES:
+            kept = [row for row in table.rows if keep(row)]
+            names = {k: name_of(target[k], table, kept[0] if kept else [""] * len(table.header), variables)
+                     for k in ("cell", "profile", "corner")}
+            names["report"] = shown
+            res.figures.append((names, aggregate_of(target["figure"], table, kept, what)))
+            continue
         for row in table.rows:
             if not keep(row):
                 continue
@@ -433,6 +480,8 @@ def show(x: float, unit: str, limit: Limit) -> str:
     """x as printed: ratios to 3 decimals, more where 3 would round it onto the other side of its limit."""
     if unit == "sites":
         return f"{x:+.0f}"
+    if unit == "share":
+        return f"{x:.3f}"
     if unit.startswith("x") or unit == "rise/fall":
         for decimals in range(3, 9):
             text = f"{x:.{decimals}f}"
@@ -453,10 +502,14 @@ def render(results: list[Result], src: Sources) -> str:
            "for its cells, where it is measured and the issue that set it) and the reports named below; do not edit. "
            "`make test` checks that this file equals its regeneration and prints it at the end. A figure that comes "
            "to meet its target drops out by itself; no release is cut while a row stands here.", ""]
-    from_build = [r.target["id"] for r in results if any(x.startswith(BUILD_SHOWN + "/") for x in r.reports)]
+    from_build = [r.target["id"] for r in results if all(x.startswith(BUILD_SHOWN + "/") for x in r.reports)]
+    committed = [r.target["id"] for r in results if r.target["id"] not in from_build]
     if from_build:
-        out += [f"Measured only by `make test`, so read from its run folder (`{BUILD_SHOWN}/...`, given with "
-                f"`--build`), as no committed report holds them: {', '.join(from_build)}.", ""]
+        out += [f"Read from the `make test` run folder (`{BUILD_SHOWN}/...`, given with `--build`): this run's own "
+                f"measurement of the cells as drawn (the reports it rebuilds and compares with the committed ones, the "
+                f"chosen rows of the sizing reports it re-measures, the sign-off's tie levels): {', '.join(from_build)}.", ""]
+    if committed:
+        out += [f"Read from committed reports that `make test` does not re-measure: {', '.join(committed)}.", ""]
     out += ["## Not met", "",
             cells("target", "cell", "profile", "corner", "measured", "limit", "unit", "report"),
             "|---|---|---|---|---|---|---|---|"]
@@ -492,11 +545,11 @@ def check(committed: Path, targets_path: Path, reports_dir: Path | None, build: 
     try:
         fresh = generate(targets_path, reports_dir, build)
     except InputError as e:
-        return 1, [f"UNMET-INPUT-MISSING: {e}", "UNMET-CHECK-FAILED input"]
+        return 2, [f"UNMET-INPUT-MISSING: {e}", "ERROR: no verdict (an input is missing or unreadable)"]
     if out is not None:
         out.write_text(fresh)
     if not committed.is_file():
-        return 1, [f"UNMET-INPUT-MISSING: {committed}: committed list missing", "UNMET-CHECK-FAILED input"]
+        return 2, [f"UNMET-INPUT-MISSING: {committed}: committed list missing", "ERROR: no verdict (an input is missing or unreadable)"]
     old = committed.read_text()
     if old != fresh:
         diff = difflib.unified_diff(old.splitlines(), fresh.splitlines(), str(committed), "regenerated", lineterm="")
@@ -507,31 +560,66 @@ def check(committed: Path, targets_path: Path, reports_dir: Path | None, build: 
 
 # ---------------------------------------------------------------- damaged copies
 
-# kind: (file damaged, text replaced, times it occurs there, replacement (None: delete its line),
-#        line the check must print, what the damage shows)
+# kind: (file damaged -- `build/...` is the copy of the run folder's inputs --, text replaced, times it
+#        occurs there, replacement (None: delete its line), line the check must print, what the damage
+#        shows, outcome: `fail` -- the check runs to its end and says no (exit 1) -- or `error` -- an
+#        input taken away: the check must refuse with no verdict (exit 2), naming it)
 DAMAGES = {
     "row-deleted": ("unmet.md", "| spare.area.minimum | wicktap__nand2_4 |", 1, None, r"^UNMET-DIFFERS",
-                    "a row deleted from the committed list"),
-    "value-flipped": ("reports/spare-vs-kit.md", "| nand2_4 | nand2_4 | 13.76 / 11.26 |", 1,
-                      "| nand2_4 | nand2_4 | 11.26 / 11.26 |", r"^UNMET-DIFFERS",
-                      "minimum nand2_4 area edited in spare-vs-kit.md so that it meets the kit's"),
-    "limit-loosened": ("docs/targets.tsv", "\t>= 1.0\tx kit\treports/decap-sizing.md", 1,
-                       "\t>= 0.9\tx kit\treports/decap-sizing.md", r"^UNMET-DIFFERS",
-                       "decap.c_area.relaxed loosened from >= 1.0 to >= 0.9 in targets.tsv"),
-    "column-renamed": ("reports/spare-vs-kit.md", "| E fJ/cycle |", 2, "| E fJ |",
-                       r"^UNMET-INPUT-MISSING: reports/spare-vs-kit.md: .*no column 'E fJ/cycle'",
-                       "spare-vs-kit.md's energy column renamed (a changed format)"),
-    "report-missing": ("reports/resize.md", None, 0, None, r"^UNMET-INPUT-MISSING: reports/resize.md: report missing",
-                       "reports/resize.md removed"),
-    "build-missing": ("build", None, 0, None, r"^UNMET-INPUT-MISSING: BUILD/signoff/.*levels.md",
-                      "the run folder without the sign-off's tie levels"),
+                    "a row deleted from the committed list", "fail"),
+    "value-flipped": ("build/reports/spare-vs-kit.md", "| nand2_4 | nand2_4 | 13.76 / 11.26 |", 1,
+                      "| nand2_4 | nand2_4 | 11.26 / 11.26 |",
+                      r"^-\| spare\.area\.minimum \| wicktap__nand2_4 \| minimum \| tt \| 1\.222 ",
+                      "minimum nand2_4 area edited in this run's spare-vs-kit.md so that it meets the kit's", "fail"),
+    "balance-edited": ("build/reports/spare-vs-kit.md", "| 1.44 / 1.41 | area +33 %, delay +8 % |", 1,
+                       "| 1.20 / 1.41 | area +33 %, delay +8 % |",
+                       r"^\+\| spare\.balanced_set \| spare gates \| relaxed \| tt \| 0\.067 \(1 of 15 in 0\.8\.\.1\.25: nand2_1\)",
+                       "relaxed nand2_1's rise/fall at FO4 (as drawn) edited into the balanced range in this run's "
+                       "spare-vs-kit.md: it must leave spare.balance and join the balanced set", "fail"),
+    "limit-loosened": ("docs/targets.tsv", "\t>= 1.0\tx kit\tbuild:reports/decap-chosen.md", 1,
+                       "\t>= 0.9\tx kit\tbuild:reports/decap-chosen.md", r"^-\| decap\.c_area\.relaxed \| ",
+                       "decap.c_area.relaxed loosened from >= 1.0 to >= 0.9 in targets.tsv", "fail"),
+    "column-renamed": ("build/reports/spare-vs-kit.md", "| E fJ/cycle |", 2, "| E fJ |",
+                       r"^UNMET-INPUT-MISSING: BUILD/reports/spare-vs-kit.md: .*no column 'E fJ/cycle'",
+                       "this run's spare-vs-kit.md with its energy column renamed (a changed format)", "error"),
+    "report-missing": ("build/reports/decap-chosen.md", None, 0, None,
+                       r"^UNMET-INPUT-MISSING: BUILD/reports/decap-chosen.md: report missing",
+                       "this run's decap-chosen.md (the re-measured chosen decaps) removed", "error"),
+    "build-missing": ("build", None, 0, None, r"^UNMET-INPUT-MISSING: BUILD/",
+                      "an empty run folder", "error"),
 }
+OUTCOME_RC = {"fail": 1, "error": 2}
+
+
+def build_inputs(targets_path: Path) -> list[str]:
+    """The run-folder files (relative paths) the targets read."""
+    out = []
+    for t in read_targets(targets_path):
+        if t["report"].startswith(BUILD_PREFIX):
+            rel = t["report"][len(BUILD_PREFIX):]
+            for r in ([rel.replace("{profile}", p) for p in PROFILES] if "{profile}" in rel else [rel]):
+                if r not in out:
+                    out.append(r)
+    return out
+
+
+def copy_inputs(targets_path: Path, build: Path, out: Path) -> list[str]:
+    """Copy every run-folder file the targets read from BUILD to OUT (same relative paths); the missing ones."""
+    missing = []
+    for rel in build_inputs(targets_path):
+        src = build / rel
+        if not src.is_file():
+            missing.append(rel)
+            continue
+        (out / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(src, out / rel)
+    return missing
 
 
 def damaged(kind: str, work: Path, committed: Path, targets_path: Path, reports_dir: Path,
             build: Path | None) -> tuple[bool, list[str]]:
     """Make damaged copy `kind` under work/ and run the check on it."""
-    target_file, old, times, new, expect, what = DAMAGES[kind]
+    target_file, old, times, new, expect, what, outcome = DAMAGES[kind]
     root = work / kind
     if root.exists():
         shutil.rmtree(root)
@@ -539,13 +627,13 @@ def damaged(kind: str, work: Path, committed: Path, targets_path: Path, reports_
     shutil.copytree(reports_dir, root / "reports")
     shutil.copy(targets_path, root / "docs" / "targets.tsv")
     shutil.copy(committed, root / "unmet.md")
-    dmg_build = build
-    if target_file == "build":
-        dmg_build = root / "build-empty"
-        dmg_build.mkdir()
-    elif old is None:
+    dmg_build = root / "build"
+    dmg_build.mkdir()
+    if build is not None and target_file != "build":
+        copy_inputs(targets_path, build, dmg_build)
+    if target_file != "build" and old is None:
         (root / target_file).unlink()
-    else:
+    elif old is not None:
         path = root / target_file
         text = path.read_text()
         if text.count(old) != times:
@@ -558,17 +646,21 @@ def damaged(kind: str, work: Path, committed: Path, targets_path: Path, reports_
         path.write_text(text)
     rc, lines = check(root / "unmet.md", root / "docs" / "targets.tsv", root / "reports", dmg_build)
     reason = next((ln for ln in lines if re.search(expect, ln)), None)
-    if rc != 0 and reason:
-        changed = [ln for ln in lines if re.match(r"[-+][^-+]", ln)][:2]
+    if rc == OUTCOME_RC[outcome] and reason:
+        if outcome == "error":
+            return True, [f"ERROR-AS-EXPECTED {kind} ({what}): the check refused with no verdict: {reason}"]
+        changed = [ln for ln in lines if re.match(r"[-+][^-+]", ln)][:3]
         return True, [f"CAUGHT {kind} ({what}): {reason}", *(f"    {ln}" for ln in changed)]
-    return False, [f"MISSED {kind} ({what}): check exit {rc}, no line matching '{expect}'", *lines[-5:]]
+    return False, [f"MISSED {kind} ({what}): check exit {rc} (wanted {OUTCOME_RC[outcome]}, a{'n' if outcome == 'error' else ''} "
+                   f"{outcome.upper()}), no line matching '{expect}'" if not reason else
+                   f"MISSED {kind} ({what}): check exit {rc}, wanted {OUTCOME_RC[outcome]} ({outcome.upper()})", *lines[-5:]]
 
 
 # ---------------------------------------------------------------- command line
 
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("mode", choices=["write", "check", "damaged"])
+    ap.add_argument("mode", choices=["write", "check", "damaged", "inputs"])
     ap.add_argument("args", nargs="+")
     ap.add_argument("--build", type=Path)
     ap.add_argument("--targets", type=Path, default=TARGETS)
@@ -580,7 +672,8 @@ def main(argv: list[str]) -> int:
             text = generate(a.targets, a.reports, a.build)
         except InputError as e:
             print(f"UNMET-INPUT-MISSING: {e}")
-            return 1
+            print("ERROR: no list written (an input is missing or unreadable)")
+            return 2
         Path(a.args[0]).write_text(text)
         print(text.rstrip("\n").splitlines()[-1])
         print(f"UNMET-WRITE-COMPLETE {a.args[0]}")
@@ -589,6 +682,20 @@ def main(argv: list[str]) -> int:
         rc, lines = check(Path(a.args[0]), a.targets, a.reports, a.build, a.out)
         print("\n".join(lines))
         return rc
+    if a.mode == "inputs":
+        if a.build is None:
+            print("ERROR unmet.py inputs OUT --build DIR: no run folder given")
+            return 2
+        try:
+            missing = copy_inputs(a.targets, a.build, Path(a.args[0]))
+        except InputError as e:
+            print(f"ERROR {e}")
+            return 2
+        if missing:
+            print(f"ERROR {a.build}: missing {', '.join(missing)}")
+            return 2
+        print(f"UNMET-INPUTS-COPIED {len(build_inputs(a.targets))} files -> {a.args[0]}")
+        return 0
     kinds = list(DAMAGES) if a.args[0] == "all" else [a.args[0]]
     if len(a.args) != 2 or any(k not in DAMAGES for k in kinds):
         print(f"usage: unmet.py damaged KIND|all WORK [--build DIR]; kinds: {', '.join(DAMAGES)}")
@@ -600,17 +707,18 @@ def main(argv: list[str]) -> int:
     rc, lines = check(committed, a.targets, reports_dir, a.build)
     if rc != 0:
         print("\n".join(lines))
-        print("NO-BASELINE: the undamaged list fails its check")
-        return 1
-    caught = 0
+        print("NO-BASELINE: the undamaged list fails its check (no damaged copy can be judged)")
+        return 2
+    done = 0
     for kind in kinds:
         ok, lines = damaged(kind, work, committed, a.targets, reports_dir, a.build)
         print("\n".join(lines))
-        caught += ok
-    if caught != len(kinds):
-        print(f"UNMET-DAMAGED-FAILED {len(kinds) - caught} of {len(kinds)} missed")
+        done += ok
+    if done != len(kinds):
+        print(f"UNMET-DAMAGED-FAILED {len(kinds) - done} of {len(kinds)} missed")
         return 1
-    print(f"UNMET-DAMAGED-COMPLETE {caught} caught")
+    print(f"UNMET-DAMAGED-COMPLETE {done} of {len(kinds)} judged as planted "
+          f"({', '.join(f'{k}: {DAMAGES[k][6].upper()}' for k in kinds)})")
     return 0
 
 
