@@ -80,7 +80,7 @@ LONG_FIRST := char-test block bench signoff-recorded logic
 include flows/signoff.mk
 include flows/access/checks.mk flows/antenna/checks.mk flows/block/checks.mk flows/char/checks.mk flows/diode/checks.mk \
         flows/drc/checks.mk flows/faults/checks.mk flows/logic/checks.mk flows/unmet/checks.mk flows/bench/checks.mk \
-        flows/lib/checks.mk flows/spec/checks.mk
+        flows/lib/checks.mk flows/spec/checks.mk flows/decap/checks.mk flows/resize/checks.mk
 signoff: library
 
 # the sign-off as one job of `make test`: its exit status is kept for the summary
@@ -124,9 +124,10 @@ expected-unit-tests:
 views:
 	@$(call record,template-and-lef-pins,$(WICKTAP) check --profile all --out $(BUILD) && grep -q . $(BUILD)/relaxed/cells.txt,^WICKTAP-CHECK-DONE$$)
 
-# The kit cells that a bench of `make test` compares ours with (the diode bench: the kit's diode_2),
-# extracted once per run for all of them (flows/lib/kit_pex.py); a bench names it as a prerequisite.
-KIT_COMPARED := sky130_fd_sc_hd__diode_2
+# The kit cells that a bench of `make test` compares ours with (the diode bench: the kit's diode_2; the
+# chosen decaps' like-for-like C/area: the kit's decaps, flows/decap/checks.mk), extracted once per run for
+# all of them (flows/lib/kit_pex.py); a bench names it as a prerequisite.
+KIT_COMPARED := sky130_fd_sc_hd__diode_2 $(KIT_DECAPS)
 KIT_PEX = $(BUILD)/kit/pex
 kit-pex:
 	@$(PYTHON_EXE) flows/lib/kit_pex.py $(KIT_PEX) $(KIT_COMPARED)
@@ -200,18 +201,19 @@ decap_move = $(PYTHON_EXE) flows/decap/decap.py move $(BUILD)/decap/relaxed.tsv 
 decap_judge = $(PYTHON_EXE) flows/decap/decap.py verdict $(BUILD)/decap/edges/$(1).tsv $(BUILD)/relaxed/cells.txt $(REPORTS)/decap-edges relaxed
 
 # Decap C/area against the kit's (docs/targets.tsv decap.c_area.*): a TARGET, not a gate -- flows/unmet lists
-# a decap that misses it in reports/unmet.md and `make test` does not fail on it. Its edges: a copy of the
-# committed reports with one chosen decap's ratio (reports/decap-sizing.md) at 0.99 / 1.01 x the target must
-# be listed / not listed by unmet.py (it reads this run's tie levels: after the sign-off).
+# a decap that misses it in reports/unmet.md and `make test` does not fail on it. It is read like for like from
+# this run's re-measured chosen decaps ($(REPORTS)/decap-chosen.md, flows/decap/checks.mk). Its edges: a copy of
+# this run's unmet inputs with one chosen decap's ratio at 0.99 / 1.01 x the target must be listed / not listed by
+# unmet.py (it reads this run's tie levels and char.md too: after the sign-off and char-docs-equal).
 POST_SIGNOFF_TARGETS += decap-target-edges
 .PHONY: decap-target-edges
-# $(call decap_target,NAME,PROFILE CELL FACTOR): the moved copy NAME; then unmet.py on it
-decap_target = $(PYTHON_EXE) flows/decap/target_edge.py reports $(BUILD)/decap/target-edges/$(1) $(2)
-decap-target-edges:
-	@$(call record,fault-decap-target-minimum-past-listed,$(call decap_target,min-past,minimum wicktap__decap_12 0.99) && tests/expect-fail.sh '^\+\| decap\.c_area\.minimum \| wicktap__decap_12 \| minimum \| tt \| 1\.188 \| >= 1\.2 ' -- $(PYTHON_EXE) flows/unmet/unmet.py check reports/unmet.md --reports $(BUILD)/decap/target-edges/min-past --build $(BUILD),^CAUGHT)
-	@$(call record,decap-target-minimum-inside-not-listed,$(call decap_target,min-inside,minimum wicktap__decap_12 1.01) && $(PYTHON_EXE) flows/unmet/unmet.py write $(BUILD)/decap/target-edges/min-inside.md --reports $(BUILD)/decap/target-edges/min-inside --build $(BUILD) && ! grep '^| decap.c_area.minimum | wicktap__' $(BUILD)/decap/target-edges/min-inside.md && grep '^| decap.c_area.minimum | ' $(BUILD)/decap/target-edges/min-inside.md,^\| decap\.c_area\.minimum \| .* \| 0 \| 1\.212 .wicktap__decap_12)
-	@$(call record,fault-decap-target-relaxed-past-listed,$(call decap_target,rel-past,relaxed wicktap__decap_4 0.99) && tests/expect-fail.sh '^\+\| decap\.c_area\.relaxed \| wicktap__decap_4 \| relaxed \| tt \| 0\.990 \| >= 1\.0 ' -- $(PYTHON_EXE) flows/unmet/unmet.py check reports/unmet.md --reports $(BUILD)/decap/target-edges/rel-past --build $(BUILD),^CAUGHT)
-	@$(call record,decap-target-relaxed-inside-not-listed,$(call decap_target,rel-inside,relaxed wicktap__decap_4 1.01) && $(PYTHON_EXE) flows/unmet/unmet.py write $(BUILD)/decap/target-edges/rel-inside.md --reports $(BUILD)/decap/target-edges/rel-inside --build $(BUILD) && ! grep '^| decap.c_area.relaxed | wicktap__decap_4 ' $(BUILD)/decap/target-edges/rel-inside.md && echo DECAP-TARGET-INSIDE relaxed wicktap__decap_4 not listed,^DECAP-TARGET-INSIDE )
+# $(call decap_target,NAME,PROFILE CELL FACTOR): the moved copy NAME of this run's inputs; then unmet.py on it
+decap_target = $(PYTHON_EXE) flows/decap/target_edge.py $(BUILD) $(BUILD)/decap/target-edges/$(1) $(2)
+decap-target-edges: char-docs-equal
+	@$(call record,fault-decap-target-minimum-past-listed,$(call decap_target,min-past,minimum wicktap__decap_12 0.99) && tests/expect-fail.sh '^\+\| decap\.c_area\.minimum \| wicktap__decap_12 \| minimum \| tt \| 1\.188 \| >= 1\.2 ' -- $(PYTHON_EXE) flows/unmet/unmet.py check reports/unmet.md --build $(BUILD)/decap/target-edges/min-past,^CAUGHT)
+	@$(call record,decap-target-minimum-inside-not-listed,$(call decap_target,min-inside,minimum wicktap__decap_12 1.01) && $(PYTHON_EXE) flows/unmet/unmet.py write $(BUILD)/decap/target-edges/min-inside.md --build $(BUILD)/decap/target-edges/min-inside && ! grep '^| decap.c_area.minimum | wicktap__decap_12 ' $(BUILD)/decap/target-edges/min-inside.md && grep -q '^| decap.c_area.minimum | wicktap__decap_3 ' $(BUILD)/decap/target-edges/min-inside.md && echo DECAP-TARGET-INSIDE minimum wicktap__decap_12 at 1.212 not listed,^DECAP-TARGET-INSIDE minimum )
+	@$(call record,fault-decap-target-relaxed-past-listed,$(call decap_target,rel-past,relaxed wicktap__decap_4 0.99) && tests/expect-fail.sh '^\+\| decap\.c_area\.relaxed \| wicktap__decap_4 \| relaxed \| tt \| 0\.990 \| >= 1\.0 ' -- $(PYTHON_EXE) flows/unmet/unmet.py check reports/unmet.md --build $(BUILD)/decap/target-edges/rel-past,^CAUGHT)
+	@$(call record,decap-target-relaxed-inside-not-listed,$(call decap_target,rel-inside,relaxed wicktap__decap_4 1.01) && $(PYTHON_EXE) flows/unmet/unmet.py write $(BUILD)/decap/target-edges/rel-inside.md --build $(BUILD)/decap/target-edges/rel-inside && ! grep '^| decap.c_area.relaxed | wicktap__decap_4 ' $(BUILD)/decap/target-edges/rel-inside.md && echo DECAP-TARGET-INSIDE relaxed wicktap__decap_4 at 1.010 not listed,^DECAP-TARGET-INSIDE relaxed )
 
 # Rewrites the committed lib/<profile>/$(DECAP_CAPS) from a fresh decap measurement (after a change
 # of the decap cells or of the extraction recipe; never edit those files by hand) and the decap

@@ -2,6 +2,7 @@
 """reports/decap-sizing.md's chosen rows against this run's own measurement of the library decaps.
 
 Usage: $PYTHON_EXE flows/decap/chosen.py COMMITTED.md BUILD KIT_TABLE OUT.md
+       $PYTHON_EXE flows/decap/chosen.py move COMMITTED.md OUT.md BUILD PROFILE CELL FACTOR
 
 `make decap-sizing` (~3000 candidates) stays out of `make test`; its chosen rows are what the
 library draws, and `make test` measures those cells anyway (`make decap`). This script takes
@@ -38,7 +39,7 @@ from unmet import InputError, table_under  # noqa: E402
 
 PROFILES = ("minimum", "relaxed")
 HEADING = "## Chosen, {} profile"
-# |committed - re-measured| / committed for every capacitance and ratio: the report prints C to
+# |committed - re-measured| / re-measured for every capacitance and ratio: the report prints C to
 # 0.01 fF (at 6.4 fF, the smallest, 0.08 % of the figure) and the ratios to 0.001 (<= 0.12 %), and
 # the sizing measured each cell as a candidate in a deck of 40 other candidates where `make decap`
 # measures the library's cell in a deck of its 10 decaps: the deck's time steps follow every cell
@@ -137,7 +138,7 @@ def judge(profile: str, committed, fresh: dict[str, dict[str, str]]) -> tuple[li
             if a is None or b is None:
                 bad.append(f"{label}: committed {r[ccol[col]]}, measured {f[col]}")
                 continue
-            d = abs(a - b) / abs(a) if a else math.inf
+            d = abs(a - b) / abs(b) if b else math.inf
             worst = max(worst, d)
             if not d <= TOL:
                 bad.append(f"{label}: committed {r[ccol[col]]}, measured {f[col]}, {d * 100:.2f} % > {TOL * 100:g} %")
@@ -157,7 +158,44 @@ def judge(profile: str, committed, fresh: dict[str, dict[str, str]]) -> tuple[li
     return rows, fails
 
 
+def move(argv: list[str]) -> int:
+    """move COMMITTED.md OUT.md BUILD PROFILE CELL FACTOR: OUT = COMMITTED with CELL's `C fF` (PROFILE's chosen
+    table) set to this run's measured C x (1 + FACTOR x TOL) (the just-past / just-inside copies: FACTOR 1.01 /
+    0.99 above it, -1.01 / -0.99 below it)."""
+    committed, out, build, profile, cell, factor = argv
+    try:
+        t = read_table(Path(build) / "decap" / f"{profile}.tsv")["tt"].get(cell)
+        if not t or math.isnan(t["c"]):
+            raise InputError(f"{build}/decap/{profile}.tsv: no measurement of {cell}")
+        text = Path(committed).read_text()
+        table = table_under(committed, text, HEADING.format(profile))
+        col = table.column("C fF")
+    except (InputError, OSError) as e:
+        print(f"ERROR {e}")
+        return 2
+    new = f"{t['c'] * (1 + float(factor) * TOL):.6f}"
+    lines, hit, inside = text.splitlines(keepends=True), 0, False
+    for i, line in enumerate(lines):
+        if line.startswith("#"):
+            inside = line.strip() == HEADING.format(profile)
+        elif inside and line.startswith(f"| {cell} |"):
+            cells = line.rstrip("\n").split(" | ")
+            was = cells[col]
+            cells[col] = new
+            lines[i] = " | ".join(cells) + "\n"
+            hit += 1
+    if hit != 1:
+        print(f"ERROR {hit} rows for {cell} under '{HEADING.format(profile)}' (want 1)")
+        return 2
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("".join(lines))
+    print(f"DECAP-CHOSEN-MOVE {profile} {cell}: C {was} -> {new} fF (measured {t['c']:.6f} fF x (1 + {factor} x {TOL:g}))")
+    return 0
+
+
 def main(argv: list[str]) -> int:
+    if argv[:1] == ["move"] and len(argv) == 7:
+        return move(argv[1:])
     if len(argv) != 4:
         print(__doc__.split("\n\n")[1])
         return 2

@@ -5,8 +5,11 @@ Run: $PYTHON_EXE tests/cases/unmet/test_unmet.py   -> last line UNMET-UNIT-COMPL
 
 Each figure of boundary.md sits exactly at its limit (must be met) or just past it (must be listed):
 area 1.000 vs 1.001 x kit for `<= 1.0`, delay 1.050 vs 1.051 for `<= 1.05`, balance 0.80/1.25 vs
-0.79/1.26 for `in 0.8..1.25`, margin 0.0 vs -0.1 mV for `>= 0`, cuts 2 vs 1 for `>= 2`. A changed
-format (heading, column, rows, ragged row) must fail loudly, naming the report and what is missing.
+0.79/1.26 for `in 0.8..1.25` (a `paren` figure and an `ours` figure of `ours / kit`, one table per
+profile), margin 0.0 vs -0.1 mV for `>= 0`, cuts 2 vs 1 for `>= 2`, the balanced share 2 of 2 vs 1 of 3
+for `>= 1` (`share_in`, one figure per profile's table). A changed format (heading, column, rows,
+ragged row) must fail loudly, naming the report and what is missing; `check` then exits 2 (an ERROR,
+no verdict), a list that differs exits 1 (a FAIL).
 """
 from __future__ import annotations
 
@@ -55,8 +58,29 @@ class Boundaries(unittest.TestCase):
         self.assertEqual(unmet_rows(text), {
             ("area", "past_limit"), ("delay", "past_limit"),
             ("balance", "low_past_limit"), ("balance", "high_past_limit"),
-            ("margin", "tie_past_limit (rc)"), ("cuts", "tie_past_limit")})
-        self.assertTrue(text.endswith("unmet: 6 figures\n"), text.splitlines()[-1])
+            ("margin", "tie_past_limit (rc)"), ("cuts", "tie_past_limit"),
+            ("drawn_balance", "m_low_past_limit"), ("drawn_balance", "m_high_past_limit"), ("balanced_set", "set")})
+        self.assertTrue(text.endswith("unmet: 9 figures\n"), text.splitlines()[-1])
+
+    def test_share_is_one_figure_per_profile_table(self):
+        text = self.generate()
+        self.assertIn("| balanced_set | set | minimum | tt | 0.333 (1 of 3 in 0.8..1.25: m_inside) | >= 1 |", text)
+        self.assertIn("| balanced_set | share of the rows balanced | >= 1 | share | 2 | 1 | 1 |", text)
+
+    def test_ours_reads_the_first_of_ours_over_kit(self):
+        self.assertIn("| drawn_balance | m_high_past_limit | minimum | tt | 1.26 (1.26 / 1.00) |", self.generate())
+
+    def test_profile_heading_missing_names_it(self):
+        self.edit("boundary.md", "## drawn minimum", "## drawn min")
+        self.loud(r"^reports/boundary.md: no heading starting '## drawn minimum'")
+
+    def test_missing_input_is_an_error_not_a_verdict(self):
+        committed = self.work / "unmet.md"
+        committed.write_text(self.generate())
+        (self.work / "boundary.md").unlink()
+        rc, lines = unmet.check(committed, self.work / "targets.tsv", self.work, None)
+        self.assertEqual(rc, 2)
+        self.assertTrue(lines[0].startswith("UNMET-INPUT-MISSING: reports/boundary.md: report missing"), lines)
 
     def test_not_measured_is_counted_not_judged(self):
         self.assertIn("| 2 (+1 `-`) |", self.generate())

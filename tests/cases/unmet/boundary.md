@@ -25,3 +25,18 @@
 | tie_at_limit | rc | 0.0 | 2 |
 | tie_past_limit | rc | -0.1 | 1 |
 | tie_reference | sch | -5.0 | 1 |
+
+## drawn relaxed
+
+| cell | kit | rise/fall @FO4 |
+|---|---|---|
+| r_low_at_limit | k1 | 0.80 / 1.00 |
+| r_high_at_limit | k1 | 1.25 / 1.30 |
+
+## drawn minimum
+
+| cell | kit | rise/fall @FO4 |
+|---|---|---|
+| m_low_past_limit | k1 | 0.79 / 1.00 |
+| m_high_past_limit | k1 | 1.26 / 1.00 |
+| m_inside | k1 | 1.00 / 1.40 |
