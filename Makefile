@@ -227,12 +227,14 @@ decap-caps: library
 	$(PYTHON_EXE) flows/char/docs.py --decap-caps lib/datasheets $(PROFILES)
 
 # Re-sizing of the spare gates for rise/fall balance at FO4 on the extracted netlist
-# (not in `make test`; ~5 min); writes reports/resize.md.
+# (not in `make test`: ~500 CPU s; RESIZE_JOBS runs side by side, default every core); writes
+# reports/resize.md. `make test` re-measures its chosen rows (flows/resize/checks.mk).
 resize: library
 	$(WICKTAP) resize-candidates --profile all --out $(BUILD)/resize
 	$(PYTHON_EXE) flows/resize/resize.py $(BUILD)/resize $(BUILD) $(BUILD)/resize/work reports/resize.md
 
 # The exhaustive decap enumeration (not in `make test`: ~3000 candidates); rewrites reports/decap-sizing.md.
+# `make test` re-measures its chosen rows (flows/decap/checks.mk).
 decap-sizing: $(WICKTAP)
 	$(WICKTAP) decap-candidates --profile all --out $(BUILD)/decap-sizing
 	@for p in $(PROFILES); do $(PYTHON_EXE) flows/decap/decap.py sweep $(BUILD)/decap-sizing/$$p/candidates.gds $(BUILD)/decap-sizing/$$p/candidates.tsv $(BUILD)/decap-sizing/$$p/work $(BUILD)/decap-sizing/$$p/measured.tsv || exit 1; done

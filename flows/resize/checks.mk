@@ -1,0 +1,31 @@
+# The chosen rows of reports/resize.md re-measured by `make test` (issue 23: fresh figures only).
+# `make resize` (every spare gate at every nfet width of gate::RESIZE_WN, ~500 CPU s) stays out of
+# `make test`; resize-chosen-equal redraws only the width each row chose (`wicktap resize-candidates
+# --cells inv_1__wn420,...`), extracts and benches those cells exactly as `make resize` does (the logic
+# bench at 9.52 fF and FO4) and holds the committed chosen figures (ratio / worst ps / Cin fF) to them
+# within flows/resize/resize.py TOL; its re-measurement goes to $(RESIZE_CHOSEN)/measured.json and the
+# comparison to $(REPORTS)/resize-chosen.md. (The balance the unmet list judges is measured at the
+# drawn widths, reports/spare-vs-kit.md; resize.md's chosen widths are not drawn.)
+# Damaged copies, judged by the same verdict on this run's measurement (no new simulation): a stale
+# figure planted in a copy of the committed report must FAIL naming it; one chosen ratio moved to
+# 1.01 / 0.99 x TOL above and below the re-measured one must FAIL / PASS.
+RESIZE_PY := $(PYTHON_EXE) flows/resize/resize.py
+RESIZE_CHOSEN = $(BUILD)/resize-chosen
+RESIZE_MEASURED = $(RESIZE_CHOSEN)/measured.json
+RESIZE_EDGE := relaxed wicktap__nand2_1
+# $(call resize_verdict,REPORT,OUT.md): the verdict on REPORT against this run's re-measurement
+resize_verdict = $(RESIZE_PY) verdict $(1) $(RESIZE_MEASURED) --out $(2)
+# $(call resize_move,NAME,FACTOR): copy NAME of the committed report with RESIZE_EDGE's ratio moved
+resize_move = $(RESIZE_PY) move reports/resize.md $(RESIZE_MEASURED) $(RESIZE_CHOSEN)/$(1).md $(RESIZE_EDGE) $(2)
+RESIZE_STALE := @RESIZE_STALE@
+TEST_TARGETS += resize-chosen
+.PHONY: resize-chosen
+resize-chosen: library
+	@mkdir -p $(REPORTS) $(RESIZE_CHOSEN)
+	@rm -f $(REPORTS)/resize-chosen.md
+	@$(call record,resize-chosen-equal,$(RESIZE_PY) chosen reports/resize.md $(BUILD) $(RESIZE_CHOSEN) $(RESIZE_MEASURED) --out $(REPORTS)/resize-chosen.md --wicktap $(WICKTAP),^VERDICT PASS )
+	@$(call record,fault-resize-stale-caught,sed '$(RESIZE_STALE)' reports/resize.md > $(RESIZE_CHOSEN)/stale.md && ! cmp -s reports/resize.md $(RESIZE_CHOSEN)/stale.md && tests/expect-fail.sh '@RESIZE_STALE_REASON@' -- $(call resize_verdict,$(RESIZE_CHOSEN)/stale.md,$(RESIZE_CHOSEN)/stale-out.md),^CAUGHT)
+	@$(call record,fault-resize-ratio-high-past-caught,$(call resize_move,ratio-high-past,1.01) && tests/expect-fail.sh '^RESIZE-VERDICT FAIL $(RESIZE_EDGE) wn [0-9]+ ratio committed [0-9.]+, measured [0-9.]+, \|diff\| 0\.015[0-9]* > 0\.015$$' -- $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-high-past.md,$(RESIZE_CHOSEN)/ratio-high-past-out.md),^CAUGHT)
+	@$(call record,resize-ratio-high-inside-passes,$(call resize_move,ratio-high-inside,0.99) && $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-high-inside.md,$(RESIZE_CHOSEN)/ratio-high-inside-out.md),^VERDICT PASS )
+	@$(call record,fault-resize-ratio-low-past-caught,$(call resize_move,ratio-low-past,-1.01) && tests/expect-fail.sh '^RESIZE-VERDICT FAIL $(RESIZE_EDGE) wn [0-9]+ ratio committed [0-9.]+, measured [0-9.]+, \|diff\| 0\.015[0-9]* > 0\.015$$' -- $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-low-past.md,$(RESIZE_CHOSEN)/ratio-low-past-out.md),^CAUGHT)
+	@$(call record,resize-ratio-low-inside-passes,$(call resize_move,ratio-low-inside,-0.99) && $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-low-inside.md,$(RESIZE_CHOSEN)/ratio-low-inside-out.md),^VERDICT PASS )
