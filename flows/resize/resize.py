@@ -54,11 +54,12 @@ JOBS = int(os.environ.get("RESIZE_JOBS") or os.cpu_count() or 1)
 TABLE = "# Re-sizing on the extracted netlist"
 # The re-measured chosen row against the committed one (`verdict`), each figure within
 # |committed - measured| <= TOL (absolute, in the report's unit): half a unit of the report's last
-# printed digit (ratio 0.01, worst 1 ps, Cin 0.01 fF: it rounds) plus the bench's own spread when the
-# same cell shares its ngspice deck with other cells (the deck's time steps follow every cell in it):
-# measured between `make resize` (6 cells per deck, every width) and the chosen-only decks of
-# `make test`, at most ~STATED-BELOW~.
-TOL = {"ratio": 0.005 + 0.01, "worst_ps": 0.5 + 1.0, "cin_fF": 0.005 + 0.01}
+# printed digit (it rounds: ratio 0.005, worst 0.5 ps, Cin 0.005 fF) plus 0.001 / 0.1 ps / 0.001 fF
+# for the bench's own spread when a cell shares its ngspice deck with other cells (the deck's time
+# steps follow every cell in it). Measured: between `make resize`'s decks (6 cells, every width) and
+# the chosen-only decks of `make test`, at most 1.6e-5 (ratio), 0.006 ps (worst), 0.0002 fF (Cin),
+# every row of both profiles.
+TOL = {"ratio": 0.005 + 0.001, "worst_ps": 0.5 + 0.1, "cin_fF": 0.005 + 0.001}
 FIGURES = ("ratio", "worst_ps", "cin_fF")
 
 
