@@ -39,14 +39,14 @@ from unmet import InputError, table_under  # noqa: E402
 
 PROFILES = ("minimum", "relaxed")
 HEADING = "## Chosen, {} profile"
-# |committed - re-measured| / re-measured for every capacitance and ratio: the report prints C to
-# 0.01 fF (at 6.4 fF, the smallest, 0.08 % of the figure) and the ratios to 0.001 (<= 0.12 %), and
-# the sizing measured each cell as a candidate in a deck of 40 other candidates where `make decap`
-# measures the library's cell in a deck of its 10 decaps: the deck's time steps follow every cell
-# in it. Measured on this recipe: at most 0.2 % (largest, relaxed/minimum decap_*, see the
-# comparison table in OUT.md). 0.5 % is the rounding plus that spread with margin, and still far
-# inside the C/area target's steps (the like-for-like ratio moves 1 % for a 1 % C change).
-TOL = 0.005
+# |committed - re-measured| / re-measured for every capacitance and ratio, the committed figure as the
+# report prints it against this run's unrounded one: half a unit of the last printed digit (C to 0.01
+# fF, ratios to 0.001: at most 0.12 %, C_full of relaxed decap_3, 4.26 fF) plus the bench's own spread
+# (the sizing measured each cell as a candidate in a deck of 40 candidates, `make decap` measures the
+# library's cell in a deck of its 10 decaps: the deck's time steps follow every cell in it; it moved
+# no printed figure by more than its rounding on these 20 rows, e.g. relaxed decap_4 C_full 8.89
+# committed, 8.8953 now). 0.25 % holds both with margin.
+TOL = 0.0025
 # Leakage is ngspice noise (~1e-17 A: S/D tied to the body, no gate tunnelling in the models);
 # what the report claims is that it stays far below LEAK_MAX (100 pA): 1 % of that.
 LEAK_TOL = 0.01 * decap.LEAK_MAX
@@ -106,6 +106,10 @@ def fresh_rows(build: Path, profile: str, kit: dict) -> dict[str, dict[str, str]
                     if kc else ["-"] * 5)
         out[c] = dict(zip(COLUMNS, [c, L, w, f"{c_f:.2f}", f"{ca:.3f}", f"{t['c_full']:.2f}",
                                     f"{t['leak']:.1e} / {ss['leak']:.1e}", *kit_cols]))
+        # the unrounded figures the verdict holds the committed ones to
+        out[c]["raw"] = {"C fF": c_f, "C/area fF/um^2": ca, "C_full fF": t["c_full"],
+                         "ratio": ca / kca if kc else None, "kit C extracted same way": ke,
+                         "ratio vs extracted kit": c_f / ke if kc else None, "leak": (t["leak"], ss["leak"])}
     return out
 
 
@@ -132,7 +136,7 @@ def judge(profile: str, committed, fresh: dict[str, dict[str, str]]) -> tuple[li
                 bad.append(f"{col}: committed {r[ccol[col]]}, drawn {f[col]}")
         worst = 0.0
         for col, label in COMPARED:
-            a, b = first(r[ccol[col]]), first(f[col])
+            a, b = first(r[ccol[col]]), f["raw"][col]
             if a is None and b is None:
                 continue
             if a is None or b is None:
@@ -141,10 +145,10 @@ def judge(profile: str, committed, fresh: dict[str, dict[str, str]]) -> tuple[li
             d = abs(a - b) / abs(b) if b else math.inf
             worst = max(worst, d)
             if not d <= TOL:
-                bad.append(f"{label}: committed {r[ccol[col]]}, measured {f[col]}, {d * 100:.2f} % > {TOL * 100:g} %")
+                bad.append(f"{label}: committed {r[ccol[col]]}, measured {b:.4f}, {d * 100:.3f} % > {TOL * 100:g} %")
         la = [float(x) for x in re.findall(NUMBER, r[ccol["leak tt / ss A"]])]
-        lb = [float(x) for x in re.findall(NUMBER, f["leak tt / ss A"])]
-        if len(la) != 2 or len(lb) != 2:
+        lb = list(f["raw"]["leak"])
+        if len(la) != 2:
             bad.append(f"leakage: committed '{r[ccol['leak tt / ss A']]}' is not `tt / ss`")
         else:
             for k, x, y in zip(("tt", "ss"), la, lb):

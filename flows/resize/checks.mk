@@ -20,14 +20,17 @@ resize_move = $(RESIZE_PY) move reports/resize.md $(RESIZE_MEASURED) $(RESIZE_CH
 # the relaxed inv_1 row as the report stood before issue 23 regenerated it (worst 121 ps, Cin 2.08 fF: before the
 # PEX fix of issue 13 and the 5 ps timing step)
 RESIZE_STALE := s/^| relaxed | wicktap__inv_1 | 1\.40 \/ 120 \/ 1\.95 |/| relaxed | wicktap__inv_1 | 1.40 \/ 121 \/ 2.08 |/
+# (reasons with a comma live in variables: make's $(call) splits on commas)
+RESIZE_STALE_REASON := ^RESIZE-VERDICT FAIL relaxed wicktap__inv_1 wn 420 cin_fF committed 2\.08, measured 1\.95
+RESIZE_EDGE_REASON = ^RESIZE-VERDICT FAIL $(RESIZE_EDGE) wn [0-9]+ ratio committed [0-9.]+, measured [0-9.]+, \|diff\| 0\.006[0-9]* > 0\.006$$
 TEST_TARGETS += resize-chosen
 .PHONY: resize-chosen
 resize-chosen: library
 	@mkdir -p $(REPORTS) $(RESIZE_CHOSEN)
 	@rm -f $(REPORTS)/resize-chosen.md
 	@$(call record,resize-chosen-equal,$(RESIZE_PY) chosen reports/resize.md $(BUILD) $(RESIZE_CHOSEN) $(RESIZE_MEASURED) --out $(REPORTS)/resize-chosen.md --wicktap $(WICKTAP),^VERDICT PASS )
-	@$(call record,fault-resize-stale-caught,sed '$(RESIZE_STALE)' reports/resize.md > $(RESIZE_CHOSEN)/stale.md && ! cmp -s reports/resize.md $(RESIZE_CHOSEN)/stale.md && tests/expect-fail.sh '^RESIZE-VERDICT FAIL relaxed wicktap__inv_1 wn 420 cin_fF committed 2\.08, measured 1\.95' -- $(call resize_verdict,$(RESIZE_CHOSEN)/stale.md,$(RESIZE_CHOSEN)/stale-out.md),^CAUGHT)
-	@$(call record,fault-resize-ratio-high-past-caught,$(call resize_move,ratio-high-past,1.01) && tests/expect-fail.sh '^RESIZE-VERDICT FAIL $(RESIZE_EDGE) wn [0-9]+ ratio committed [0-9.]+, measured [0-9.]+, \|diff\| 0\.006[0-9]* > 0\.006$$' -- $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-high-past.md,$(RESIZE_CHOSEN)/ratio-high-past-out.md),^CAUGHT)
+	@$(call record,fault-resize-stale-caught,sed '$(RESIZE_STALE)' reports/resize.md > $(RESIZE_CHOSEN)/stale.md && ! cmp -s reports/resize.md $(RESIZE_CHOSEN)/stale.md && tests/expect-fail.sh '$(RESIZE_STALE_REASON)' -- $(call resize_verdict,$(RESIZE_CHOSEN)/stale.md,$(RESIZE_CHOSEN)/stale-out.md),^CAUGHT)
+	@$(call record,fault-resize-ratio-high-past-caught,$(call resize_move,ratio-high-past,1.01) && tests/expect-fail.sh '$(RESIZE_EDGE_REASON)' -- $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-high-past.md,$(RESIZE_CHOSEN)/ratio-high-past-out.md),^CAUGHT)
 	@$(call record,resize-ratio-high-inside-passes,$(call resize_move,ratio-high-inside,0.99) && $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-high-inside.md,$(RESIZE_CHOSEN)/ratio-high-inside-out.md),^VERDICT PASS )
-	@$(call record,fault-resize-ratio-low-past-caught,$(call resize_move,ratio-low-past,-1.01) && tests/expect-fail.sh '^RESIZE-VERDICT FAIL $(RESIZE_EDGE) wn [0-9]+ ratio committed [0-9.]+, measured [0-9.]+, \|diff\| 0\.006[0-9]* > 0\.006$$' -- $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-low-past.md,$(RESIZE_CHOSEN)/ratio-low-past-out.md),^CAUGHT)
+	@$(call record,fault-resize-ratio-low-past-caught,$(call resize_move,ratio-low-past,-1.01) && tests/expect-fail.sh '$(RESIZE_EDGE_REASON)' -- $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-low-past.md,$(RESIZE_CHOSEN)/ratio-low-past-out.md),^CAUGHT)
 	@$(call record,resize-ratio-low-inside-passes,$(call resize_move,ratio-low-inside,-0.99) && $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-low-inside.md,$(RESIZE_CHOSEN)/ratio-low-inside-out.md),^VERDICT PASS )
