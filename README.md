@@ -18,7 +18,7 @@ into `build/`. `make test` first names any missing tool or kit file in one line 
 held against an expected set (`tests/expected-checks.txt`, `tests/expected-unit-tests.txt`,
 the sign-off's per-cell set in `flows/summary.py`): a check that did not run, or ran and
 printed no completion marker, is a failure. It ends with the figures not yet met
-(`reports/unmet.md`) and one line `total: N passed, M failed`. A step that runs for more than
+(`reports/unmet.md`, read from this run's own measurement of the cells as drawn) and one line `total: N passed, M failed`. A step that runs for more than
 10 minutes is named in the output (`tests/watch.py`); no time limit decides a verdict.
 `make test` runs its checks as jobs of one make with `-j$(CORES)` (`CORES ?= $(nproc)`), the
 long ones first; a flow that runs simulations side by side takes each further core from make's
@@ -123,7 +123,7 @@ checks that the kit's cells still show our template's edges and refuses to run o
 | `wicktap__tiehi_1`, `_2` | 3, 4 | pfet (0.87/0.15) to VPWR with its gate held low by a diode-connected nfet (0.64/0.15); X2 = two fingers |
 | `wicktap__tielo_1`, `_2` | 3, 4 | nfet to VGND with its gate held high by a diode-connected pfet |
 | `wicktap__fill_1/2/4/8` | 1–8 | rails, wells, one centred dummy poly stripe per site (CLASS CORE SPACER) |
-| `wicktap__decap_3` … `_12` | 3–12 | MOS decaps, chosen from an exhaustive enumeration of four styles (interleaved pads, gate bars, end pads, a pfet plate) × fingers × L × cuts (`reports/decap-sizing.md`; `make decap-sizing`, ~7 min on 8 cores); relaxed decap_3 is the pfet plate, the only 3-site layout with every connection doubled |
+| `wicktap__decap_3` … `_12` | 3–12 | MOS decaps, chosen from an exhaustive enumeration of four styles (interleaved pads, gate bars, end pads, a pfet plate) × fingers × L × cuts (`reports/decap-sizing.md`; `make decap-sizing`, ~7 min on 8 cores; `make test` re-measures its chosen rows and the kit's decaps on the same bench: `decap-sizing-chosen-equal`); relaxed decap_3 is the pfet plate, the only 3-site layout with every connection doubled |
 | `wicktap__diode_1/2/4/8` | 2–7 | antenna diodes (`sky130_fd_pr__diode_pw2nd_05v5`), CLASS CORE ANTENNACELL with ANTENNADIFFAREA |
 | `wicktap__inv_1/2/4`, `nand2_1/2/4`, `nor2_1/2/4`, `aoi21_1/2/4`, `oai21_1/2/4` | see LEF | spare gates, nfet 0.64 / pfet 0.965 um per finger (aoi21_2/_4, oai21_2/_4: one grouped placement with planned met1 tracks instead of the cell router, `gate::X4Plan`; NAND2/NOR2 X2/X4 also try grouped A…A B…B orders; a row's end gate pads may reach out toward the cell edges) |
 | `wicktap__spare_1` | 14–16 | tie-lo + INV + NAND2 + NOR2 (X1), inputs tied low on a met1 bus, outputs `INV_Y`, `NAND2_Y`, `NOR2_Y` on li1 |
@@ -174,7 +174,7 @@ so that it can be passed as it is):
 * Gate search answers are recorded in `gate::CHOICES` so a build does not search again; an entry that no
   longer draws falls back to the search. Regenerate with `wicktap choices --profile all` (~11 min on 8 cores;
   `--cells nand2_2` searches one cell), which prints the table's lines to paste over it.
-* Re-sizing (`make resize`, ~8 min on 8 cores, not in `make test`): every spare gate redrawn at each nfet width of
+* Re-sizing (`make resize`, ~500 CPU s, not in `make test`, which re-measures each cell's chosen width: `resize-chosen-equal`): every spare gate redrawn at each nfet width of
   `gate::RESIZE_WN` with its cached placement, RC-extracted, rise/fall ratio at FO4 -> `reports/resize.md`. With one
   pfet (<= 0.965 um, hvt) per nfet finger only NAND2 balances within 1.25; the others need more pull-up fingers than
   pull-down fingers, which the placement model (one device per row per gate column) does not yet express.
@@ -213,8 +213,9 @@ so that it can be passed as it is):
   (`flows/char/limits.py`, reports/char.md "Limits"). Footprints: a family's drive strengths share one; each
   decap and diode has its own; none is a kit footprint.
 * After a change to the cells: `make`, `make char-lib specify`, `make`, `make lib decap-caps char-docs logic-report
-  block block-report diode-report`, `make signoff`, `make release1-report` and `$PYTHON_EXE flows/unmet/unmet.py write reports/unmet.md --build build`
-  (the figures not yet met, from `docs/targets.tsv` and the reports), then commit `lib/`, `reports/` and
+  block block-report diode-report`, `make signoff`, `make release1-report`, `make resize` for a spare gate (`make decap-sizing`
+  for a decap), then `make test` and `$PYTHON_EXE flows/unmet/unmet.py write reports/unmet.md --build build` (the figures not
+  yet met, from `docs/targets.tsv` and that run's own measurement in `build/`), then commit `lib/`, `reports/` and
   `crates/views/src/gate_delays.tsv`.
 * A new check: record it with `$(call record,NAME,COMMAND,MARKER)` and add NAME to `tests/expected-checks.txt`;
   a new Rust test: `make expected-unit-tests`. A check that is in neither list, or listed and silent, fails.
