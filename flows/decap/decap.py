@@ -316,7 +316,7 @@ def kit(kit_pex, out, *cells) -> int:
     if not cells or empty:
         print(f"ERROR decap kit: no cells named, or netlist missing or without devices: {', '.join(empty)} (make kit-pex)")
         return 2
-    wd = Path(out).with_suffix("")
+    wd = Path(out).parent / f"{Path(out).stem}-bench"
     try:
         sim = spice(nets, "tt", wd / "spice_tt")
     except SystemExit as e:      # spice() names a run that did not finish: no verdict
