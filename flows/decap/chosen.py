@@ -214,6 +214,7 @@ def main(argv: list[str]) -> int:
         kit = decap.read_cell_table(kit_table, ("tt",), decap.COLS)["tt"]
         fresh = {p: fresh_rows(build, p, kit) for p in PROFILES}
         tables = {p: table_under(str(committed), text, HEADING.format(p)) for p in PROFILES}
+        judged = {p: judge(p, tables[p], fresh[p]) for p in PROFILES}
     except (InputError, OSError, ValueError, KeyError) as e:
         print(f"ERROR {e}")
         return 2
@@ -227,7 +228,7 @@ def main(argv: list[str]) -> int:
         md += [HEADING.format(p), "", "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
         md += ["| " + " | ".join(r[c] for c in COLUMNS) + " |" for r in fresh[p].values()]
         md.append("")
-        rows, f = judge(p, tables[p], fresh[p])
+        rows, f = judged[p]
         comparison += rows
         fails += f
     md += ["## Against reports/decap-sizing.md", "",

@@ -233,10 +233,10 @@ def cmd_verdict(committed, measured, out=None) -> int:
         if not Path(measured).is_file():
             raise InputError(f"{measured}: measurement missing")
         res = json.loads(Path(measured).read_text())
-    except (InputError, ValueError) as e:
-        print(f"ERROR {e}")
+        rows, fails, errors = judge(chosen, res)
+    except (InputError, ValueError, KeyError, TypeError) as e:
+        print(f"ERROR {measured}: unreadable ({type(e).__name__}: {e})")
         return 2
-    rows, fails, errors = judge(chosen, res)
     return conclude(rows, fails, errors, Path(out) if out else None, len(chosen))
 
 
