@@ -565,7 +565,8 @@ def check(committed: Path, targets_path: Path, reports_dir: Path | None, build: 
 #        shows, outcome: `fail` -- the check runs to its end and says no (exit 1) -- or `error` -- an
 #        input taken away: the check must refuse with no verdict (exit 2), naming it)
 DAMAGES = {
-    "row-deleted": ("unmet.md", "| spare.area.minimum | wicktap__nand2_4 |", 1, None, r"^UNMET-DIFFERS",
+    "row-deleted": ("unmet.md", "| spare.area.minimum | wicktap__nand2_4 |", 1, None,
+                    r"^\+\| spare\.area\.minimum \| wicktap__nand2_4 \| minimum \| tt \| 1\.222 ",
                     "a row deleted from the committed list", "fail"),
     "value-flipped": ("build/reports/spare-vs-kit.md", "| nand2_4 | nand2_4 | 13.76 / 11.26 |", 1,
                       "| nand2_4 | nand2_4 | 11.26 / 11.26 |",
