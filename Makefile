@@ -28,7 +28,7 @@ record = tests/record.sh start $(1) $(CHECK_RESULTS); \
 .DEFAULT_GOAL := all
 include tools/rust.mk
 
-.PHONY: all library lib test tools hygiene unit views docs-check lib-check redundancy placements kit-xor verilog cli-errors decap decap-caps decap-sizing resize summary clean tools-check expected-unit-tests choices signoff-recorded ci-time kit-pex
+.PHONY: all library lib test tools hygiene unit views docs-check lib-check redundancy placements verilog cli-errors decap decap-caps decap-sizing resize summary clean tools-check expected-unit-tests choices signoff-recorded ci-time kit-pex
 
 all: library
 
@@ -75,12 +75,13 @@ hygiene:
 # it first in its own recipe (char-test).
 CORES ?= $(shell nproc)
 POST_SIGNOFF_TARGETS :=
-TEST_TARGETS := tools hygiene unit views docs-check lib-check redundancy placements kit-xor verilog cli-errors decap
+TEST_TARGETS := tools hygiene unit views docs-check lib-check redundancy placements verilog cli-errors decap
 LONG_FIRST := char-test block bench signoff-recorded logic
 include flows/signoff.mk
 include flows/access/checks.mk flows/antenna/checks.mk flows/block/checks.mk flows/char/checks.mk flows/diode/checks.mk \
         flows/drc/checks.mk flows/faults/checks.mk flows/logic/checks.mk flows/unmet/checks.mk flows/bench/checks.mk \
-        flows/lib/checks.mk flows/spec/checks.mk flows/decap/checks.mk flows/resize/checks.mk
+        flows/lib/checks.mk flows/spec/checks.mk flows/xor/checks.mk flows/mission/checks.mk flows/decap/checks.mk \
+        flows/resize/checks.mk
 signoff: library
 
 # the sign-off as one job of `make test`: its exit status is kept for the summary
@@ -132,33 +133,52 @@ KIT_PEX = $(BUILD)/kit/pex
 kit-pex:
 	@$(PYTHON_EXE) flows/lib/kit_pex.py $(KIT_PEX) $(KIT_COMPARED)
 
-# The relaxed-profile document is generated from the rule table; a hand edit is caught.
+# A stale figure planted in a copy of a committed report or document, judged by the check that holds
+# the committed file against this run's regeneration (tests/same.sh): it must FAIL on the line planted.
+#   $(call stale_figure,COMMITTED,COPY,SED,DIFF_LINE,REGENERATED)
+# tests/plant.sh writes COPY = COMMITTED edited by SED and stops with an ERROR (exit 2) unless exactly one
+# line changed; same.sh then compares COPY with REGENERATED as it compares the committed file, and the
+# catch must be its diff's line of the copy ('< ' + DIFF_LINE, an extended regex naming the figure).
+# (SED, when it holds a comma, goes in a variable: make's $(call) splits on commas.)
+stale_figure = tests/plant.sh $(1) $(2) '$(3)' && tests/expect-fail.sh '^< $(4)' -- tests/same.sh $(2) $(5)
+
+# The relaxed-profile document is generated from the rule table; a stale figure in it is caught
+# (li.space's relaxed value 190 -> 180 in a copy).
 docs-check:
 	@$(call record,docs-equal-table,$(WICKTAP) rules --markdown > $(REPORTS)/rules.md && tests/same.sh docs/relaxed-profile.md $(REPORTS)/rules.md,^SAME-COMPLETE)
-	@$(call record,fault-docs-edited-caught,sed 's/| 190 |/| 180 |/' docs/relaxed-profile.md > $(REPORTS)/doc-damaged.md && tests/expect-fail.sh ' differ' -- cmp $(REPORTS)/rules.md $(REPORTS)/doc-damaged.md,^CAUGHT)
+	@$(call record,fault-docs-edited-caught,$(call stale_figure,docs/relaxed-profile.md,$(REPORTS)/doc-damaged.md,/^| .li\.space. | li\.3 |/s/| 190 |/| 180 |/,\| .li\.space. \| li\.3 \| Space \| 170 \| 180 \|,$(REPORTS)/rules.md),^CAUGHT)
 
-# Committed LEF/Verilog equal the regenerated ones byte for byte; an edited copy is caught.
+# Committed LEF/Verilog equal the regenerated ones byte for byte. Each is also read as a flow reads it:
+# the committed LEF by `wicktap check --lef` (every LEF pin against this build's GDS pin shape and label,
+# pin access), the committed Verilog by the tie models' Icarus bench (tests/verilog/run.sh). A hand-edited
+# copy of each goes through that same reader and must fail there, on the entry edited:
+#   LEF: inv_1's VGND rail pin 5 nm (one grid step: just past the exact gate) down (RECT 0.000 -0.240 -> -0.245);
+#   Verilog: tiehi_1's constant HI turned to 0.
+LEF_EDIT := /^MACRO wicktap__inv_1$$/,/^END wicktap__inv_1$$/s/RECT 0.000 -0.240 /RECT 0.000 -0.245 /
+VERILOG_EDIT := /^module wicktap__tiehi_1 /,/^endmodule/s/1'b1/1'b0/
 lib-check:
 	@$(call record,lib-equal-build,tests/same.sh $(foreach p,$(PROFILES),lib/$(p)/wicktap.lef $(BUILD)/$(p)/wicktap.lef lib/$(p)/wicktap.v $(BUILD)/$(p)/wicktap.v),^SAME-COMPLETE)
-	@$(call record,fault-lef-edited-caught,sed 's/RECT 0.000 -0.240/RECT 0.000 -0.250/' lib/relaxed/wicktap.lef > $(REPORTS)/lef-damaged.lef && tests/expect-fail.sh ' differ' -- cmp $(BUILD)/relaxed/wicktap.lef $(REPORTS)/lef-damaged.lef,^CAUGHT)
+	@for p in $(PROFILES); do $(call record,lib-lef-pins-$$p,$(WICKTAP) check --profile $$p --out $(BUILD) --lef lib/$$p/wicktap.lef,^WICKTAP-CHECK-DONE$$); done
+	@$(call record,fault-lef-edited-caught,tests/plant.sh lib/relaxed/wicktap.lef $(REPORTS)/lef-damaged.lef '$(LEF_EDIT)' && tests/expect-fail.sh '^CHECK-FAIL \[relaxed\] wicktap__inv_1: LEF pin VGND met1 .*y0: -245.* has no matching GDS pin shape' -- $(WICKTAP) check --profile relaxed --out $(BUILD) --lef $(REPORTS)/lef-damaged.lef,^CAUGHT)
+	@$(call record,fault-verilog-edited-caught,tests/plant.sh lib/relaxed/wicktap.v $(REPORTS)/v-edited.v "$(VERILOG_EDIT)" && tests/expect-fail.sh '^FAIL tiehi_1 HI=0$$' -- tests/verilog/run.sh $(REPORTS)/v-edited.v $(BUILD)/verilog/edited,^CAUGHT)
 
-# Cut redundancy read back from GDS: committed report equals the regenerated one.
+# Cut redundancy read back from GDS: committed report equals the regenerated one; a stale figure is
+# caught (relaxed inv_1's single poly cut, 1/1, turned to 0/1 in a copy).
+REDUNDANCY_DAMAGE := 0,/^| wicktap__inv_1 | 1\/1 |/s//| wicktap__inv_1 | 0\/1 |/
 redundancy:
 	@$(call record,redundancy-report-equal,$(WICKTAP) redundancy --profile all --out $(BUILD) > $(REPORTS)/redundancy.md && tests/same.sh reports/redundancy.md $(REPORTS)/redundancy.md,^SAME-COMPLETE)
+	@$(call record,fault-redundancy-report-edited-caught,$(call stale_figure,reports/redundancy.md,$(REPORTS)/redundancy-damaged.md,$(REDUNDANCY_DAMAGE),\| wicktap__inv_1 \| 0/1 \|,$(REPORTS)/redundancy.md),^CAUGHT)
 
-# Placement search answers (best, runner-up, drawn) equal the committed report; an edited score is caught.
-PLACEMENT_DAMAGE := s/| 1 (0/| 2 (0/
+# Placement search answers (best, runner-up, drawn) equal the committed report; a stale score is
+# caught (inv_1's best score 1 -> 2 in a copy).
+PLACEMENT_DAMAGE := /^| wicktap__inv_1 |/s/| 1 (0/| 2 (0/
+PLACEMENT_DIFF := \| wicktap__inv_1 \| [0-9]+ \| 2 \(0/
 placements:
 	@$(call record,placement-report-equal,$(WICKTAP) placements > $(REPORTS)/placement.md && tests/same.sh reports/placement.md $(REPORTS)/placement.md,^SAME-COMPLETE)
-	@$(call record,fault-placement-edited-caught,sed '$(PLACEMENT_DAMAGE)' reports/placement.md > $(REPORTS)/placement-damaged.md && tests/expect-fail.sh ' differ' -- cmp $(REPORTS)/placement.md $(REPORTS)/placement-damaged.md,^CAUGHT)
-
-# No cell may equal a kit cell (diff, poly, met1 XOR against every kit cell of its width).
-kit-xor:
-	@$(call record,kit-xor-no-equal,for p in $(PROFILES); do $(PYTHON_EXE) flows/xor/kit_xor.py $(BUILD)/$$p/wicktap.gds $(REPORTS)/kit-xor-$$p.md || exit 1; done,KIT-XOR-DONE)
-	@$(call record,fault-kit-copy-caught,$(PYTHON_EXE) flows/xor/kit_copy.py sky130_fd_sc_hd__tap_2 wicktap__tap_2 $(REPORTS)/kit-copy.gds && $(PYTHON_EXE) flows/xor/kit_xor.py $(REPORTS)/kit-copy.gds $(REPORTS)/kit-xor-fault.md --expect-equal,KIT-XOR-DONE)
+	@$(call record,fault-placement-edited-caught,$(call stale_figure,reports/placement.md,$(REPORTS)/placement-damaged.md,$(PLACEMENT_DAMAGE),$(PLACEMENT_DIFF),$(REPORTS)/placement.md),^CAUGHT)
 
 verilog:
-	@$(call record,verilog-models,for p in $(PROFILES); do tests/verilog/run.sh $(BUILD)/$$p/wicktap.v $(BUILD)/verilog/$$p || exit 1; done,^VERILOG-R1 PASS$$)
+	@$(call record,verilog-models,for p in $(PROFILES); do tests/verilog/run.sh $(BUILD)/$$p/wicktap.v $(BUILD)/verilog/$$p || exit $$?; done,^VERILOG-R1 PASS$$)
 	@$(call record,fault-verilog-constant-caught,sed "s/1'b1/1'b0/" $(BUILD)/relaxed/wicktap.v > $(REPORTS)/v-damaged.v && tests/expect-fail.sh '^VERILOG-R1 FAIL' -- tests/verilog/run.sh $(REPORTS)/v-damaged.v $(BUILD)/verilog/damaged,^CAUGHT)
 
 # Bad input: a one-line error, non-zero exit, and no library left behind.
@@ -166,9 +186,18 @@ cli-errors:
 	@$(call record,cli-bad-input,tests/cli_errors.sh $(WICKTAP) $(BUILD)/cli,^CLI-ERRORS-COMPLETE)
 
 # Decaps: charge (C) and leakage tests at tt/ss on the Magic-extracted library cells
-# (flows/decap/decap.py states the limits), plus damaged copies that must fail.
-# kind:profile -- the leak damage needs a row with two contact columns (style i: relaxed decap_4..7).
-DECAP_FAULTS = gatecuts:minimum leak:relaxed short:minimum
+# (flows/decap/decap.py states the limits), plus damaged copies that must fail (flows/decap/damage.py):
+# each through tests/expect-fail.sh, caught only by decap.py's FAIL verdict (exit 1) with the line of the
+# figure its damage moves; an ERROR (a netlist not written, a tool died: exit 2) is never a catch.
+# $(call decap_fault,KIND,PROFILE,REASON) -- the leak damage needs a row with two contact columns
+# (style i: relaxed decap_4..7).
+decap_fault = $(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$(2)/wicktap.gds $(BUILD)/decap/dmg-$(1).gds $(1) __decap_ && tests/expect-fail.sh '$(3)' -- $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$(1).gds $(BUILD)/$(2)/cells.txt $(BUILD)/decap/dmg-$(1) $(REPORTS)/decap $(2)
+# gate contacts removed: the gates float, C falls below its limit
+DECAP_GATECUTS_REASON := ^  wicktap__decap_12: .*FAIL: C [0-9.]+ fF < 7\.5 fF/um\^2 x gate
+# an nfet S/D strap run to its gate (VPWR): the nfet conducts rail to rail
+DECAP_LEAK_REASON := ^  wicktap__decap_4: .*FAIL: .*leakage tt [-0-9.e+]+ A > 1e-10 A
+# VPWR shorted to VGND on li1: one net in the extraction, which decap.py names
+DECAP_SHORT_REASON := ^  wicktap__decap_12: .*FAIL: (VPWR and VGND|VGND and VPWR) shorted \(one net in the extraction
 # The published capacitances for OpenROAD's insert_decap (flows/decap/caps.py): the committed
 # lib/<profile>/$(DECAP_CAPS) equals the list regenerated from this run's decap record; a copy
 # with one value x10 (the 531.7 fF kind of mistake) and a record without one cell are caught.
@@ -179,9 +208,11 @@ decap:
 	@# no record from an earlier run may be published
 	@for p in $(PROFILES); do rm -f $(call DECAP_RECORD,$$p); done
 	@for p in $(PROFILES); do rm -f $(BUILD)/decap/$$p.tsv; $(call record,decap-charge-leakage-$$p,$(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/$$p/wicktap.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/$$p $(REPORTS)/decap $$p --table $(BUILD)/decap/$$p.tsv,^CHECK-COMPLETE ); done
-	@for kp in $(DECAP_FAULTS); do k=$${kp%%:*}; p=$${kp##*:}; $(call record,fault-decap-$$k-caught,$(PYTHON_EXE) flows/decap/damage.py $(BUILD)/$$p/wicktap.gds $(BUILD)/decap/dmg-$$k.gds $$k __decap_ && $(PYTHON_EXE) flows/decap/decap.py check $(BUILD)/decap/dmg-$$k.gds $(BUILD)/$$p/cells.txt $(BUILD)/decap/dmg-$$k $(REPORTS)/decap $$p --expect-fail,^CHECK-COMPLETE ); done
+	@$(call record,fault-decap-gatecuts-caught,$(call decap_fault,gatecuts,minimum,$(DECAP_GATECUTS_REASON)),^CAUGHT )
+	@$(call record,fault-decap-leak-caught,$(call decap_fault,leak,relaxed,$(DECAP_LEAK_REASON)),^CAUGHT )
+	@$(call record,fault-decap-short-caught,$(call decap_fault,short,minimum,$(DECAP_SHORT_REASON)),^CAUGHT )
 	@for p in $(PROFILES); do $(call record,decap-caps-equal-lib-$$p,$(PYTHON_EXE) flows/decap/caps.py write $(call DECAP_RECORD,$$p) $(BUILD)/$$p/cells.txt $$p $(BUILD)/decap/caps/$$p/$(DECAP_CAPS) && tests/same.sh lib/$$p/$(DECAP_CAPS) $(BUILD)/decap/caps/$$p/$(DECAP_CAPS),^SAME-COMPLETE); done
-	@$(call record,fault-decap-caps-x10-caught,sed 's/^wicktap__decap_12 0\.0/wicktap__decap_12 0./' lib/relaxed/$(DECAP_CAPS) > $(REPORTS)/decap-caps-damaged.txt && ! cmp -s lib/relaxed/$(DECAP_CAPS) $(REPORTS)/decap-caps-damaged.txt && tests/expect-fail.sh ' differ' -- tests/same.sh $(REPORTS)/decap-caps-damaged.txt $(BUILD)/decap/caps/relaxed/$(DECAP_CAPS),^CAUGHT)
+	@$(call record,fault-decap-caps-x10-caught,$(call stale_figure,lib/relaxed/$(DECAP_CAPS),$(REPORTS)/decap-caps-damaged.txt,s/^wicktap__decap_12 0\.0/wicktap__decap_12 0./,wicktap__decap_12 0\.[1-9],$(BUILD)/decap/caps/relaxed/$(DECAP_CAPS)),^CAUGHT)
 	@$(call record,fault-decap-caps-unmeasured-caught,grep -v '"wicktap__decap_7: C=' $(call DECAP_RECORD,relaxed) > $(REPORTS)/decap-record-damaged.json && tests/expect-fail.sh '^caps: no measurement for wicktap__decap_7 ' -- $(PYTHON_EXE) flows/decap/caps.py write $(REPORTS)/decap-record-damaged.json $(BUILD)/relaxed/cells.txt relaxed $(BUILD)/decap/caps/damaged.txt,^CAUGHT)
 	@# just past / just inside each limit (issue 17): the check's own verdict (decap.py verdict) on a copy of
 	@# this run's relaxed measurement (the --table above) with one figure of decap_3 moved to 0.99 / 1.01 x its limit
@@ -193,6 +224,9 @@ decap:
 	@$(call record,decap-leakage-high-inside-passes,$(call decap_move,leak-high-inside,ss leak 0.99) && $(call decap_judge,leak-high-inside),^CHECK-COMPLETE spice/decap/)
 	@$(call record,fault-decap-leakage-low-past-caught,$(call decap_move,leak-low-past,ss leak -1.01) && tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: leakage ss -1\.010e-10 A > 1e-10 A' -- $(call decap_judge,leak-low-past),^CAUGHT)
 	@$(call record,decap-leakage-low-inside-passes,$(call decap_move,leak-low-inside,ss leak -0.99) && $(call decap_judge,leak-low-inside),^CHECK-COMPLETE spice/decap/)
+	@# an error is not a catch: a copy of the table without decap_3's tt row (not measured) is decap.py's ERROR
+	@# (exit 2), which tests/expect-fail.sh reports as ERROR (exit 1) even with the C-low reason
+	@$(call record,error-decap-unmeasured-not-caught,mkdir -p $(BUILD)/decap/edges && awk -F'\t' '!($$1 == "$(DECAP_EDGE_CELL)" && $$3 == "tt")' $(BUILD)/decap/relaxed.tsv > $(BUILD)/decap/edges/unmeasured.tsv && ! cmp -s $(BUILD)/decap/relaxed.tsv $(BUILD)/decap/edges/unmeasured.tsv && { tests/expect-fail.sh '$(DECAP_EDGE_CELL): .*FAIL: C [0-9.]+ fF < 7\.5 fF/um\^2 x gate' -- $(call decap_judge,unmeasured); [ $$? -eq 1 ]; },^ERROR: exit status 2 )
 
 # The decap cases' copies: $(call decap_move,NAME,CORNER FIGURE FACTOR) writes copy NAME of this run's relaxed
 # table with decap_3's FIGURE at CORNER set to FACTOR x its limit; $(call decap_judge,NAME) judges it.

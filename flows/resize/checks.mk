@@ -29,7 +29,7 @@ resize-chosen: library
 	@mkdir -p $(REPORTS) $(RESIZE_CHOSEN)
 	@rm -f $(REPORTS)/resize-chosen.md
 	@$(call record,resize-chosen-equal,$(RESIZE_PY) chosen reports/resize.md $(BUILD) $(RESIZE_CHOSEN) $(RESIZE_MEASURED) --out $(REPORTS)/resize-chosen.md --wicktap $(WICKTAP),^VERDICT PASS )
-	@$(call record,fault-resize-stale-caught,sed '$(RESIZE_STALE)' reports/resize.md > $(RESIZE_CHOSEN)/stale.md && ! cmp -s reports/resize.md $(RESIZE_CHOSEN)/stale.md && tests/expect-fail.sh '$(RESIZE_STALE_REASON)' -- $(call resize_verdict,$(RESIZE_CHOSEN)/stale.md,$(RESIZE_CHOSEN)/stale-out.md),^CAUGHT)
+	@$(call record,fault-resize-stale-caught,tests/plant.sh reports/resize.md $(RESIZE_CHOSEN)/stale.md '$(RESIZE_STALE)' && tests/expect-fail.sh '$(RESIZE_STALE_REASON)' -- $(call resize_verdict,$(RESIZE_CHOSEN)/stale.md,$(RESIZE_CHOSEN)/stale-out.md),^CAUGHT)
 	@$(call record,fault-resize-ratio-high-past-caught,$(call resize_move,ratio-high-past,1.01) && tests/expect-fail.sh '$(RESIZE_EDGE_REASON)' -- $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-high-past.md,$(RESIZE_CHOSEN)/ratio-high-past-out.md),^CAUGHT)
 	@$(call record,resize-ratio-high-inside-passes,$(call resize_move,ratio-high-inside,0.99) && $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-high-inside.md,$(RESIZE_CHOSEN)/ratio-high-inside-out.md),^VERDICT PASS )
 	@$(call record,fault-resize-ratio-low-past-caught,$(call resize_move,ratio-low-past,-1.01) && tests/expect-fail.sh '$(RESIZE_EDGE_REASON)' -- $(call resize_verdict,$(RESIZE_CHOSEN)/ratio-low-past.md,$(RESIZE_CHOSEN)/ratio-low-past-out.md),^CAUGHT)

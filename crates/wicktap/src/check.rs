@@ -170,9 +170,27 @@ pub fn pin_access(lef_text: &str, gds: &Cell<Lp>, rules: &tech::Rules) -> Vec<St
         .collect()
 }
 
-pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<(), String> {
+/// Every cell of every profile: a CHECK-FAIL line per finding, then the count and the end
+/// marker. Findings are a `Fail` (exit 1); a cell whose GDS or LEF cannot be read stops the
+/// run with an error before the end marker (exit 2). `--lef FILE`: one merged LEF (a committed
+/// lib/<profile>/wicktap.lef) for the one profile named, read as a flow reads it, instead of
+/// each cell's own LEF; a macro in it with no cell in the build is a finding too.
+pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<crate::Verdict, String> {
     let mut errs = vec![];
     let mut n = 0;
+    // --lef: one merged LEF for the one profile named (a committed lib/<profile>/wicktap.lef read the
+    // way a flow reads it), held against this build's GDS; without it each cell's own LEF
+    let merged = match &o.lef {
+        Some(f) => {
+            if o.profiles.len() != 1 {
+                return Err("--lef FILE holds one profile's cells: give --profile relaxed or minimum".into());
+            }
+            let text = std::fs::read_to_string(f).map_err(|e| format!("{}: {e}", f.display()))?;
+            let lib = views::lef::parse(&text).map_err(|e| format!("{}: not a LEF library: {e}", f.display()))?;
+            Some((text, lib.macros.iter().map(|m| m.name.clone()).collect::<Vec<String>>()))
+        }
+        None => None,
+    };
     for p in &o.profiles {
         let dir = o.out.join(p.name());
         let list = std::fs::read_to_string(dir.join("cells.txt")).map_err(|e| format!("{}: {e} (run wicktap build first)", dir.display()))?;
@@ -180,18 +198,35 @@ pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<(), String> {
             let gds = views::gds::read_cell(&dir.join(format!("{name}.gds")), name)?;
             let kind = if name.starts_with("wicktap__tap_") { Edges::Tap } else { Edges::Logic };
             errs.extend(template_edges(&gds, gds.abut.width(), kind).into_iter().map(|e| format!("[{p}] {e}")));
-            let lef = std::fs::read_to_string(dir.join(format!("{name}.lef"))).map_err(|e| format!("{name}.lef: {e}"))?;
-            errs.extend(lef_vs_gds(&lef, &gds).into_iter().map(|e| format!("[{p}] {e}")));
-            errs.extend(pin_access(&lef, &gds, &table.profile(*p)).into_iter().map(|e| format!("[{p}] {e}")));
+            let own;
+            let lef = match &merged {
+                Some((text, _)) => text,
+                None => {
+                    own = std::fs::read_to_string(dir.join(format!("{name}.lef"))).map_err(|e| format!("{name}.lef: {e}"))?;
+                    &own
+                }
+            };
+            errs.extend(lef_vs_gds(lef, &gds).into_iter().map(|e| format!("[{p}] {e}")));
+            errs.extend(pin_access(lef, &gds, &table.profile(*p)).into_iter().map(|e| format!("[{p}] {e}")));
             n += 1;
+        }
+        if let Some((_, macros)) = &merged {
+            // a macro the build has no cell for is a view of something that is not in the library
+            errs.extend(
+                macros.iter().filter(|m| !list.lines().any(|c| c == m.as_str())).map(|m| format!("[{p}] {m}: LEF macro with no cell in {}", dir.join("cells.txt").display())),
+            );
         }
     }
     for e in &errs {
         println!("CHECK-FAIL {e}");
     }
-    println!("wicktap check: {n} cells, {} errors (template edges, LEF pins vs GDS, pin access)", errs.len());
+    let what = match &o.lef {
+        Some(f) => format!("LEF pins of {} vs GDS", f.display()),
+        None => "LEF pins vs GDS".into(),
+    };
+    println!("wicktap check: {n} cells, {} errors (template edges, {what}, pin access)", errs.len());
     println!("WICKTAP-CHECK-DONE");
-    if errs.is_empty() { Ok(()) } else { Err(format!("{} check errors", errs.len())) }
+    Ok(if errs.is_empty() { crate::Verdict::Pass } else { crate::Verdict::Fail })
 }
 
 #[cfg(test)]
