@@ -46,9 +46,11 @@ mission-vias: block-flow-relaxed
 
 # The chain to the unmet list: this run's mission reports with the damaged LEF's count (one pin without
 # ANTENNAGATEAREA) in place of the clean one must make unmet.py list mission.lef.antenna for that pin's
-# profile (its check fails naming the new row); it reads this run's tie levels too: after the sign-off.
+# profile (its check fails naming the new row); it reads every other figure from this run's folder too
+# (unmet.py inputs copies them: the tie levels, the rebuilt reports, char.md): after the sign-off and
+# char-docs-equal.
 POST_SIGNOFF_TARGETS += mission-listed
 .PHONY: mission-listed
 MISSION_LISTED = $(MISSION_DMG)/listed
-mission-listed:
-	@$(call record,fault-mission-lef-antenna-listed,rm -rf $(MISSION_LISTED) && mkdir -p $(MISSION_LISTED)/mission && ln -s $(abspath $(BUILD))/signoff $(MISSION_LISTED)/signoff && cp $(MISSION_OUT)/*.md $(MISSION_LISTED)/mission/ && cp $(MISSION_DMG)/lef-antenna.md $(MISSION_LISTED)/mission/lef-antenna.md && tests/expect-fail.sh '^\+\| mission\.lef\.antenna \| wicktap\.lef \| relaxed \| - \| 1 \| <= 0 \| pins ' -- $(PYTHON_EXE) flows/unmet/unmet.py check reports/unmet.md --build $(MISSION_LISTED),^CAUGHT)
+mission-listed: char-docs-equal
+	@$(call record,fault-mission-lef-antenna-listed,rm -rf $(MISSION_LISTED) && $(PYTHON_EXE) flows/unmet/unmet.py inputs $(MISSION_LISTED) --build $(BUILD) && cp $(MISSION_DMG)/lef-antenna.md $(MISSION_LISTED)/mission/lef-antenna.md && tests/expect-fail.sh '^\+\| mission\.lef\.antenna \| wicktap\.lef \| relaxed \| - \| 1 \| <= 0 \| pins ' -- $(PYTHON_EXE) flows/unmet/unmet.py check reports/unmet.md --build $(MISSION_LISTED),^CAUGHT)
