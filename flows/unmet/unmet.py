@@ -651,7 +651,7 @@ def damaged(kind: str, work: Path, committed: Path, targets_path: Path, reports_
         if outcome == "error":
             return True, [f"ERROR-AS-EXPECTED {kind} ({what}): the check refused with no verdict: {reason}"]
         changed = [ln for ln in lines if re.match(r"[-+][^-+]", ln)][:3]
-        return True, [f"CAUGHT {kind} ({what}): {reason}", *(f"    {ln}" for ln in changed)]
+        return True, [f"CAUGHT {kind} ({what}) by: {reason}", *(f"    {ln}" for ln in changed)]
     return False, [f"MISSED {kind} ({what}): check exit {rc} (wanted {OUTCOME_RC[outcome]}, a{'n' if outcome == 'error' else ''} "
                    f"{outcome.upper()}), no line matching '{expect}'" if not reason else
                    f"MISSED {kind} ({what}): check exit {rc}, wanted {OUTCOME_RC[outcome]} ({outcome.upper()})", *lines[-5:]]
