@@ -4,7 +4,8 @@
 # A complete set of passing results must pass; each damaged copy must fail:
 #   a recorded check removed (its recipe deleted), a check that printed nothing, a check that
 #   exited non-zero, a result not in the expected set, an empty results folder, a Rust test
-#   missing or ignored, no sign-off line, a sub-make that exited non-zero.
+#   missing or ignored, no sign-off line, a sub-make that exited non-zero, a damaged copy that
+#   passed without the verdict line that caught it.
 # Prints TALLY-SELFTEST-COMPLETE; exit 1 naming any case that came out wrong.
 set -u
 py=$1 work=$2
@@ -25,6 +26,9 @@ for line in exp.read_text().splitlines():
     if line:
         for n in ([line.replace("{profile}", p) for p in ("relaxed", "minimum")] if "{profile}" in line else [line]):
             (rep / "checks" / f"{n}.result").write_text("PASS\n")
+            if n.startswith("fault-"):
+                # a damaged copy's log: the verdict line that caught it (tests/expect-fail.sh)
+                (rep / f"{n}.log").write_text(f"CAUGHT planted by: {n}: FAIL for the planted reason\n")
 PY
     # cargo's log for every expected Rust test, under one binary header per name's binary
     awk -F'::' '!/^#/ && NF { b=$1; t=substr($0, length(b) + 3);
@@ -68,6 +72,9 @@ expect signoff-silent fail "$work/no-signoff"
 
 good "$work/make-broke"; echo 2 > "$work/make-broke/checks.rc"
 expect sub-make-failed fail "$work/make-broke"
+
+good "$work/no-verdict"; echo "CAUGHT planted" > "$work/no-verdict/fault-lef-edited-caught.log"
+expect caught-without-verdict fail "$work/no-verdict"
 
 # record.sh: a check that printed nothing, or exited non-zero, is a FAIL result
 rec=$work/rec; mkdir -p "$rec"
