@@ -11,5 +11,6 @@ export PLACE_DENSITY ?= 0.60
 export TNS_END_PERCENT = 100
 WICKTAP_PROFILE ?= kit
 ifneq ($(WICKTAP_PROFILE),kit)
-  include $(MAC16_DIR)/../wicktap.mk
+  WICKTAP_OVERLAY ?= $(MAC16_DIR)/../wicktap.mk
+  include $(WICKTAP_OVERLAY)
 endif

@@ -1,0 +1,55 @@
+# ORFS overlay (issue 16): tests/cases/mac16.v through OpenROAD-flow-scripts ($FLOW_HOME, WORK_HOME in
+# the run folder) on the kit's cells only and with flows/orfs/wicktap.mk in each profile, to ORFS's final
+# GDS; then Magic drc(full) + the kit KLayout deck on that GDS, Magic + netgen LVS against OpenROAD's
+# flat netlist (our hand CDLs, the kit's SPICE), check_antennas, OpenSTA tt/ss/ff, the overlay's roles
+# (our tap/ties/fills/decaps/diode, no kit equivalent placed) and our cells in the merged GDS as built.
+# flows/orfs/orfs.py does the work (flows/block/block.py's DRC/LVS/STA); each verdict is read back from
+# its stored result (exit 0 pass, 1 fail with its reason, 2 no verdict).
+ORFS_OUT := $(BUILD)/orfs
+ORFS_PY := $(PYTHON_EXE) flows/orfs/orfs.py
+ORFS_RUNS := kit $(PROFILES)
+ORFS_CHECKS := orfs overlay gds-cells drc-magic drc-klayout lvs antenna sta
+# damaged copies of the stored minimum run (orfs.py damaged: no new ORFS run), KIND:regex of the FAIL
+# line naming the planted damage: met1 squares 5 nm inside met1.space (both DRC tools name the rule),
+# one gate input on another net (netgen: no match), every ANTENNAGATEAREA /1000 (violating nets),
+# the clock 20 -> 0.5 ns (setup slack < 0 at every corner), a kit tap in place of ours in the DEF,
+# an li1 square added to one of our cells in the merged GDS (the cell differs from `make`'s)
+ORFS_DAMAGE := drc:'^ORFS-DAMAGED drc \[minimum\] FAIL: drc-magic-dmg-drc: magic [1-9][0-9]* error.*met1\.2.*drc-klayout-dmg-drc: klayout [1-9][0-9]* error.*m1\.2' \
+               lvs-netlist:'^ORFS-DAMAGED lvs-netlist \[minimum\] FAIL: lvs-dmg-netlist: netgen: Netlists do not match' \
+               antenna:'^ORFS-DAMAGED antenna \[minimum\] FAIL: gate areas /1000: check_antennas finds [1-9][0-9]* violating nets$$' \
+               sta:'^ORFS-DAMAGED sta \[minimum\] FAIL: sta-dmg: tt: setup slack -[0-9.]+ ns < 0; ss: setup slack -[0-9.]+ ns < 0; ff: setup slack -[0-9.]+ ns < 0' \
+               overlay:'^ORFS-DAMAGED overlay \[minimum\] FAIL: overlay-dmg: tap: kit cells placed: sky130_fd_sc_hd__tapvpwrvgnd_1 x1$$' \
+               gds-cells:'^ORFS-DAMAGED gds-cells \[minimum\] FAIL: gds-cells-dmg: wicktap__\w+: layer 67/20 differs from build/minimum/wicktap.gds'
+TEST_TARGETS += orfs
+LONG_FIRST += orfs
+
+.PHONY: orfs orfs-report orfs-utilization $(addprefix orfs-flow-,$(ORFS_RUNS))
+# each run a job of its own, in its own folder (ORFS_OUT/<run>, cleared by orfs.py run); under -j they
+# run side by side, each ORFS with NUM_CORES=2 (orfs.py ORFS_CORES)
+$(addprefix orfs-flow-,$(ORFS_RUNS)): orfs-flow-%: library
+	@mkdir -p $(ORFS_OUT) $(REPORTS)
+	@$(call record,orfs-flow-$*,$(ORFS_PY) run $* --out $(ORFS_OUT),^ORFS-FLOW-COMPLETE $* )
+
+orfs: $(addprefix orfs-flow-,$(ORFS_RUNS))
+	@for p in $(ORFS_RUNS); do for c in $(ORFS_CHECKS); do $(call record,orfs-$$c-$$p,$(ORFS_PY) verdict $$p $$c --out $(ORFS_OUT),^$$c \[$$p\]: ); done; done
+	@# the overlay's variables as ORFS resolves them for the design config (the platform's `=` notwithstanding);
+	@# a copy of wicktap.mk without `override` leaves the platform's tap and ties: caught naming them
+	@for p in $(PROFILES); do $(call record,orfs-overlay-vars-$$p,$(ORFS_PY) vars $$p --out $(ORFS_OUT),^ORFS-VARS \[$$p\] PASS); done
+	@$(call record,fault-orfs-overlay-no-override-caught,sed 's/^override //' flows/orfs/wicktap.mk > $(ORFS_OUT)/wicktap-no-override.mk && tests/expect-fail.sh '^ORFS-VARS \[minimum\] FAIL: TAP_CELL_NAME = sky130_fd_sc_hd__tapvpwrvgnd_1; TIEHI_CELL_AND_PORT = sky130_fd_sc_hd__conb_1 HI; TIELO_CELL_AND_PORT = sky130_fd_sc_hd__conb_1 LO$$' -- $(ORFS_PY) vars minimum --overlay $(ORFS_OUT)/wicktap-no-override.mk --out $(ORFS_OUT),^CAUGHT)
+	@for kr in $(ORFS_DAMAGE); do k=$${kr%%:*}; r=$${kr#*:}; \
+	  $(call record,fault-orfs-$$k-caught,tests/expect-fail.sh "$$r" -- $(ORFS_PY) damaged minimum $$k --out $(ORFS_OUT),^CAUGHT); done
+	@# an error is no catch: the clock damage on a copy of the run without its SPEFs is orfs.py's ERROR (exit 2)
+	@$(call record,error-orfs-sta-no-spef-not-caught,rm -rf $(ORFS_OUT)/no-spef && mkdir -p $(ORFS_OUT)/no-spef/minimum && cp -r $(ORFS_OUT)/minimum/pnr $(ORFS_OUT)/minimum/result.json $(ORFS_OUT)/no-spef/minimum/ && rm $(ORFS_OUT)/no-spef/minimum/pnr/*.spef && { tests/expect-fail.sh '^ORFS-DAMAGED sta \[minimum\] FAIL' -- $(ORFS_PY) damaged minimum sta --out $(ORFS_OUT)/no-spef; [ $$? -eq 1 ]; },^ERROR: exit status 2 )
+	@# reports/orfs.md equals the one written from this run (run times go to $(ORFS_OUT)/orfs-times.md)
+	@$(call record,orfs-report-equal,$(ORFS_PY) report --out $(ORFS_OUT) --to $(REPORTS)/orfs.md && tests/same.sh reports/orfs.md $(REPORTS)/orfs.md,^SAME-COMPLETE)
+	@# a stale figure (the kit run's wirelength with a 9 put before it) in a copy: caught by that comparison on its line
+	@$(call record,fault-orfs-report-edited-caught,$(call stale_figure,reports/orfs.md,$(REPORTS)/orfs-damaged.md,s/^| kit | 40 | \([^|]*\)| \([^|]*\)| \([^|]*\)| \([^|]*\)| \([^|]*\)| \([0-9]\)/| kit | 40 | \1| \2| \3| \4| \5| 9\6/,\| kit \| 40 \| [^|]*\| [^|]*\| [^|]*\| [^|]*\| [^|]*\| 9[0-9]+ \|,$(REPORTS)/orfs.md),^CAUGHT)
+
+# rewrites reports/orfs.md from the stored runs
+orfs-report:
+	$(ORFS_PY) report --out $(ORFS_OUT)
+
+# the utilisation sweep (not in make test: ~3 CPU minutes per step and run); its result is entered in
+# flows/orfs/report.py HIGHEST by hand, with the failing step's reason
+orfs-utilization: library
+	$(ORFS_PY) sweep --out $(ORFS_OUT)/sweep

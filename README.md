@@ -79,6 +79,8 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 | file | `$FLOW_HOME/platforms/sky130hd/sky130hd.lyt` | ORFS | KLayout technology for the GDS merge | OpenROAD-flow-scripts |
 | file | `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl` | ORFS | routing tracks for pin access | OpenROAD-flow-scripts |
 | file | `$FLOW_HOME/util/def2stream.py` | ORFS | DEF to GDS merge | OpenROAD-flow-scripts |
+| file | `$FLOW_HOME/Makefile` | ORFS | OpenROAD-flow-scripts itself (flows/orfs: mac16 through ORFS with the overlay) | OpenROAD-flow-scripts |
+| file | `$FLOW_HOME/platforms/sky130hd/config.mk` | ORFS | the sky130hd platform the overlay adds to | OpenROAD-flow-scripts |
 
 ## Layout of the repository
 
@@ -174,6 +176,37 @@ so that it can be passed as it is):
   (`build/<profile>/cells.txt`), and a decap cell without a measurement is a one-line error.
 * Our block flow (`flows/block/pnr.tcl`) uses the file this way after routing, with the target
   10 x the block's switched capacitance per cycle; `reports/block.md` shows what went in.
+
+## Using wicktap in OpenROAD-flow-scripts
+
+`flows/orfs/wicktap.mk` is an overlay for any ORFS design on the `sky130hd` platform. No hook to write:
+
+1. In the wicktap checkout, run `make` (it builds `build/<profile>/wicktap.gds`; the GDS is not committed).
+2. At the end of your design's `config.mk` add:
+
+       export WICKTAP_PROFILE = relaxed          # or minimum
+       include /abs/path/to/wicktap/flows/orfs/wicktap.mk
+
+3. Run ORFS as usual, e.g. `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/abs/path/config.mk WORK_HOME=/abs/run`.
+
+What the overlay sets (ORFS variable names; `override` where the platform assigns with `=`, since ORFS
+reads the design config first and the platform's `config.mk` after it):
+
+| what | variable | value |
+|---|---|---|
+| views | `ADDITIONAL_LEFS`, `ADDITIONAL_LIBS`, `ADDITIONAL_GDS` | `lib/<profile>/wicktap.lef`, `lib/<profile>/wicktap__tt_025C_1v80.lib`, `build/<profile>/wicktap.gds` (`WICKTAP_GDS` names another copy) |
+| tap | `override TAP_CELL_NAME`, `override TAPCELL_TCL` | `wicktap__tap_1` every `WICKTAP_TAP_PITCH` = 14 um (`flows/orfs/tapcell.tcl`) |
+| ties | `override TIEHI_CELL_AND_PORT`, `override TIELO_CELL_AND_PORT` | `wicktap__tiehi_1 HI`, `wicktap__tielo_1 LO` |
+| fill | `override FILL_CELLS` | our decaps widest first (`decap_12` … `decap_3`), then `fill_8` … `fill_1` |
+| diode | `PRE_GLOBAL_ROUTE_TCL`, `PRE_DETAIL_ROUTE_TCL` | `flows/orfs/diode.tcl`: ORFS calls `repair_antennas` with no master and has no setting for one; the hook wraps the command so that it inserts `WICKTAP_DIODE` (`wicktap__diode_1`). A design with its own hook of that name sources `flows/orfs/diode.tcl` from it |
+| kit equivalents | `DONT_USE_CELLS +=` | the kit's `inv_*`, `clkinv_*`, `clkinvlp_*`, `nand2_*`, `nor2_*`, `a21oi_*`, `o21ai_*`, `conb_1` (`WICKTAP_REPLACE_KIT_LOGIC = 0` keeps them) |
+
+The kit's other cells (flops, adders, buffers, clock buffers) stay in use. `make test` checks the overlay
+on a design of its own, `tests/cases/mac16.v` (`flows/orfs/`, `flows/orfs/checks.mk`): the variables as ORFS
+resolves them, and a full ORFS run on the kit's cells only and with each profile to the final GDS, then Magic
+`drc(full)` and the kit KLayout deck on that GDS, Magic + netgen LVS against OpenROAD's flat netlist (our hand
+CDLs, the kit's SPICE), `check_antennas`, OpenSTA at tt/ss/ff, each role filled by our cells, our cells in the
+GDS exactly as built. The figures against the kit-only run are in `reports/orfs.md`.
 
 ## Notes
 
