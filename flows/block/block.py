@@ -841,10 +841,12 @@ def plant_met1_pair(top, m1, dbu: float, gap_nm: int):
 BOUND_KINDS = ("setup", "hold", "max_slew", "max_capacitance", "max_fanout", "met1-space")
 
 
-def bound(profile: str, kind: str, side: str, out: Path) -> int:
+def bound(profile: str, kind: str, side: str, out: Path, flow_cls=None, sdc: Path | None = None) -> int:
     """Exit 0 iff the check passes on the case; 1 if it fails (its reasons printed); 2 if there is
-    no baseline or the check reached no verdict (its ERROR)."""
-    fl = Flow(profile, out)
+    no baseline or the check reached no verdict (its ERROR). flow_cls / sdc: another flow's stored
+    run and constraints (flows/orfs/orfs.py: mac16 through ORFS)."""
+    fl = (flow_cls or Flow)(profile, out)
+    base_sdc = sdc or HERE / "block.sdc"
     d = fl.d
     past = {"past": True, "inside": False}[side]
     stored = json.loads((d / "result.json").read_text()) if (d / "result.json").exists() else {}
@@ -898,9 +900,9 @@ def bound(profile: str, kind: str, side: str, out: Path) -> int:
                "max_fanout": "set_max_fanout"}[kind]
         line = f"{cmd} {lim:.6f} [current_design]" if kind != "max_fanout" else f"{cmd} {int(lim)} [current_design]"
         what = f"largest {kind} {worst} over the corners, limit {lim:.6g}"
-    sdc = d / f"bound-{kind}-{side}.sdc"
-    sdc.write_text((HERE / "block.sdc").read_text() + f"# boundary case {kind} {side} (block.py bound)\n{line}\n")
-    ok = fl.sta(sdc=sdc, tag=tag)
+    case = d / f"bound-{kind}-{side}.sdc"
+    case.write_text(base_sdc.read_text() + f"# boundary case {kind} {side} (block.py bound)\n{line}\n")
+    ok = fl.sta(sdc=case, tag=tag)
     outcome, why = fl.outcome(f"sta{tag}")
     if outcome == "error":
         print(f"BLOCK-BOUND {kind} {side} [{profile}] ERROR: {what}: no verdict: {why}")

@@ -10,16 +10,24 @@ ORFS_PY := $(PYTHON_EXE) flows/orfs/orfs.py
 ORFS_RUNS := kit $(PROFILES)
 ORFS_CHECKS := orfs overlay gds-cells drc-magic drc-klayout lvs antenna sta
 # damaged copies of the stored minimum run (orfs.py damaged: no new ORFS run), KIND:regex of the FAIL
-# line naming the planted damage: met1 squares 5 nm inside met1.space (both DRC tools name the rule),
+# line naming the planted damage: a met3 square below met3's minimum area over one of our cells (the
+# rule EXPLAINED in the top's routing: in our cell both tools fail, naming the cell),
 # one gate input on another net (netgen: no match), every ANTENNAGATEAREA /1000 (violating nets),
 # the clock 20 -> 0.5 ns (setup slack < 0 at every corner), a kit tap in place of ours in the DEF,
 # an li1 square added to one of our cells in the merged GDS (the cell differs from `make`'s)
-ORFS_DAMAGE := drc:'^ORFS-DAMAGED drc \[minimum\] FAIL: drc-magic-dmg-drc: magic [1-9][0-9]* error.*met1\.2.*drc-klayout-dmg-drc: klayout [1-9][0-9]* error.*m1\.2' \
+ORFS_DAMAGE := drc-ours:'^ORFS-DAMAGED drc-ours \[minimum\] FAIL: drc-magic-dmg-drc-ours: .*in our cells: [0-9]+ x met3\.6 in wicktap__.*drc-klayout-dmg-drc-ours: .*in our cells: [0-9]+ x m3\.6 in wicktap__' \
                lvs-netlist:'^ORFS-DAMAGED lvs-netlist \[minimum\] FAIL: lvs-dmg-netlist: netgen: Netlists do not match' \
                antenna:'^ORFS-DAMAGED antenna \[minimum\] FAIL: gate areas /1000: check_antennas finds [1-9][0-9]* violating nets$$' \
                sta:'^ORFS-DAMAGED sta \[minimum\] FAIL: sta-dmg: tt: setup slack -[0-9.]+ ns < 0; ss: setup slack -[0-9.]+ ns < 0; ff: setup slack -[0-9.]+ ns < 0' \
                overlay:'^ORFS-DAMAGED overlay \[minimum\] FAIL: overlay-dmg: tap: kit cells placed: sky130_fd_sc_hd__tapvpwrvgnd_1 x1$$' \
                gds-cells:'^ORFS-DAMAGED gds-cells \[minimum\] FAIL: gds-cells-dmg: wicktap__\w+: layer 67/20 differs from build/minimum/wicktap.gds'
+# boundary cases on the minimum run (block.py bound with this run and constraint.sdc): KIND:regex of the
+# past case's reason line; each also has its just-inside case that must pass
+ORFS_BOUNDS := setup:'^BLOCK sta-bound-setup-past \[minimum\] [a-z]+: setup slack -0\.0010 ns < 0$$' \
+               hold:'^BLOCK sta-bound-hold-past \[minimum\] [a-z]+: hold slack -0\.0010 ns < 0$$' \
+               max_slew:'^BLOCK sta-bound-max_slew-past \[minimum\] [a-z]+: max_slew [1-9][0-9]* violation' \
+               max_capacitance:'^BLOCK sta-bound-max_capacitance-past \[minimum\] [a-z]+: max_capacitance [1-9][0-9]* violation' \
+               max_fanout:'^BLOCK sta-bound-max_fanout-past \[minimum\] [a-z]+: max_fanout [1-9][0-9]* violation'
 TEST_TARGETS += orfs
 LONG_FIRST += orfs
 
@@ -40,6 +48,12 @@ orfs: $(addprefix orfs-flow-,$(ORFS_RUNS))
 	  $(call record,fault-orfs-$$k-caught,tests/expect-fail.sh "$$r" -- $(ORFS_PY) damaged minimum $$k --out $(ORFS_OUT),^CAUGHT); done
 	@# an error is no catch: the clock damage on a copy of the run without its SPEFs is orfs.py's ERROR (exit 2)
 	@$(call record,error-orfs-sta-no-spef-not-caught,rm -rf $(ORFS_OUT)/no-spef && mkdir -p $(ORFS_OUT)/no-spef/minimum && cp -r $(ORFS_OUT)/minimum/pnr $(ORFS_OUT)/minimum/result.json $(ORFS_OUT)/no-spef/minimum/ && rm $(ORFS_OUT)/no-spef/minimum/pnr/*.spef && { tests/expect-fail.sh '^ORFS-DAMAGED sta \[minimum\] FAIL' -- $(ORFS_PY) damaged minimum sta --out $(ORFS_OUT)/no-spef; [ $$? -eq 1 ]; },^ERROR: exit status 2 )
+	@for kr in $(ORFS_BOUNDS); do k=$${kr%%:*}; r=$${kr#*:}; n=$${k//_/-}; \
+	  $(call record,fault-orfs-$$n-past-caught,tests/expect-fail.sh "$$r" -- $(ORFS_PY) bound minimum $$k past --out $(ORFS_OUT),^CAUGHT); \
+	  $(call record,orfs-$$n-inside-passes,$(ORFS_PY) bound minimum $$k inside --out $(ORFS_OUT),^BLOCK-BOUND $$k inside \[minimum\] PASS); done
+	@# DRC in ORFS's GDS: met1 squares 5 nm below met1.space (both tools, not explained: fail) / exactly at it
+	@$(call record,fault-orfs-drc-space-past-caught,tests/expect-fail.sh '^BLOCK-BOUND met1-space past \[minimum\] FAIL: met1 squares 135 nm apart \(met1.space 140 nm\): magic [1-9][0-9]* error.*met1\.2.*; klayout [1-9][0-9]* error.*m1\.2' -- $(ORFS_PY) bound minimum met1-space past --out $(ORFS_OUT),^CAUGHT)
+	@$(call record,orfs-drc-space-inside-passes,$(ORFS_PY) bound minimum met1-space inside --out $(ORFS_OUT),^BLOCK-BOUND met1-space inside \[minimum\] PASS)
 	@# reports/orfs.md equals the one written from this run (run times go to $(ORFS_OUT)/orfs-times.md)
 	@$(call record,orfs-report-equal,$(ORFS_PY) report --out $(ORFS_OUT) --to $(REPORTS)/orfs.md && tests/same.sh reports/orfs.md $(REPORTS)/orfs.md,^SAME-COMPLETE)
 	@# a stale figure (the kit run's wirelength with a 9 put before it) in a copy: caught by that comparison on its line

@@ -14,6 +14,9 @@ Usage ($PYTHON_EXE, from the repo root):
   orfs.py damaged PROFILE KIND [--out DIR]     the check on damaged copy KIND of the stored run
                                    (KINDS below): 0 it passes (missed), 1 it FAILS
                                    (`ORFS-DAMAGED KIND [P] FAIL: <reasons>`), 2 ERROR
+  orfs.py bound PROFILE KIND SIDE [--out DIR]  block.py's boundary case KIND (setup hold max_slew
+                                   max_capacitance max_fanout met1-space), SIDE past|inside, on
+                                   this stored run with constraint.sdc: 0 passes, 1 fails, 2 no verdict
   orfs.py probe PROFILE UTIL [--out DIR]       place and route at UTIL % only (no sign-off):
                                    0 it routes (`ORFS-PROBE ... ROUTES`), 1 ORFS stopped with its
                                    own ERROR or left route violations (`... FAILS: <stage>: <why>`),
@@ -66,7 +69,7 @@ UTIL_STEP = 5              # % steps of the utilisation sweep
 ORFS_MARGIN = "set_max_transition 0.5 [current_design]\nset_max_capacitance 0.035 [current_design]\n"
 ORFS_CORES = 2             # NUM_CORES of each ORFS run (make test runs the three side by side)
 CHECKS = ["orfs", "overlay", "gds-cells", "drc-magic", "drc-klayout", "lvs", "antenna", "sta"]
-KINDS = ("drc", "lvs-netlist", "antenna", "sta", "overlay", "gds-cells")
+KINDS = ("drc-ours", "lvs-netlist", "antenna", "sta", "overlay", "gds-cells")
 # The kit's cells our overlay replaces (wicktap.mk WICKTAP_KIT_EQUIVALENTS), and the kit cells of
 # each physical role: in a wicktap run none of them may be placed.
 KIT_EQUIV = re.compile(r"^sky130_fd_sc_hd__(inv|clkinv|clkinvlp|nand2|nor2|a21oi|o21ai)_\d+$|^sky130_fd_sc_hd__conb_1$")
@@ -429,7 +432,7 @@ def damaged(profile: str, kind: str, out: Path) -> int:
     fl = OrfsFlow(profile, out)
     d = fl.d
     head = f"ORFS-DAMAGED {kind} [{profile}]"
-    base = {"drc": ["drc-magic", "drc-klayout"], "lvs-netlist": ["lvs"], "antenna": ["antenna"], "sta": ["sta"],
+    base = {"drc-ours": ["drc-magic", "drc-klayout"], "lvs-netlist": ["lvs"], "antenna": ["antenna"], "sta": ["sta"],
             "overlay": ["overlay"], "gds-cells": ["gds-cells"]}.get(kind)
     if base is None:
         print(f"{head} ERROR: unknown damage {kind}")
@@ -459,17 +462,27 @@ def damaged(profile: str, kind: str, out: Path) -> int:
 def _damaged_check(fl: OrfsFlow, kind: str, profile: str) -> tuple[str, str]:
     d = fl.d
     gds = d / f"{TOP}.gds"
-    if kind == "drc":
+    if kind == "drc-ours":
+        # a met3 square of 0.3 x 0.3 um (met3.1 width, below met3.6 minimum area, the rule EXPLAINED in the top's
+        # routing) over the centre of the first of our logic cells: a marker in our cell fails
+        # whatever the table explains
         import klayout.db as db
         ly = db.Layout()
         ly.read(str(gds))
-        gap = block.kit_rule_nm("met1.space") - 5
-        block.plant_met1_pair(ly.cell(TOP), ly.layer(68, 20), ly.dbu, gap)
-        print(f"PLANTED drc: two met1 squares {gap} nm apart")
-        dg = d / "dmg-drc.gds"
+        insts = [i for i in placements(d / "pnr" / f"{TOP}.def", profile)
+                 if re.match(r"^wicktap__(inv|nand2|nor2|aoi21|oai21)_", i[1])]
+        if not insts:
+            return "error", "nothing planted: none of our logic cells in the DEF"
+        name, master, b = insts[0]
+        cx, cy, h = (b[0] + b[2]) // 2, (b[1] + b[3]) // 2, 150
+        s = 1e-3 / ly.dbu
+        ly.cell(TOP).shapes(ly.layer(70, 20)).insert(db.Box(round((cx - h) * s), round((cy - h) * s),
+                                                             round((cx + h) * s), round((cy + h) * s)))
+        print(f"PLANTED drc-ours: a 0.3 x 0.3 um met3 square over {master} {name}")
+        dg = d / "dmg-drc-ours.gds"
         ly.write(str(dg))
-        fl.drc(dg, tag="-dmg-drc")
-        return fl.outcome("drc-magic-dmg-drc", "drc-klayout-dmg-drc")
+        fl.drc(dg, tag="-dmg-drc-ours")
+        return fl.outcome("drc-magic-dmg-drc-ours", "drc-klayout-dmg-drc-ours")
     if kind == "lvs-netlist":
         v = (d / "pnr" / f"{TOP}.pg.v").read_text()
         # one input of the first two-input NAND (ours in a wicktap run, the kit's otherwise: the kit
@@ -649,6 +662,8 @@ if __name__ == "__main__":
         sys.exit(verdict(a[1], a[2], out))
     if a[:1] == ["damaged"]:
         sys.exit(damaged(a[1], a[2], out))
+    if a[:1] == ["bound"]:
+        sys.exit(block.bound(a[1], a[2], a[3], out, flow_cls=OrfsFlow, sdc=SDC))
     if a[:1] == ["probe"]:
         sys.exit(probe(a[1], int(a[2]), out))
     if a[:1] == ["vars"]:
@@ -661,7 +676,7 @@ if __name__ == "__main__":
     if a[:1] == ["sweep"]:
         sys.exit(sweep(out))
     if a[:1] == ["report"]:
-        from report import write_report
+        from orfs_report import write_report
         sys.exit(write_report(out, Path(a[a.index("--to") + 1]).resolve() if "--to" in a else None))
     print(__doc__)
     sys.exit(2)
