@@ -36,6 +36,23 @@ def ratio(a, b) -> str:
     return f"{a / b:.3f}"
 
 
+def foot_total(p: str, cells: dict) -> str:
+    """Extra sites of our cells placed in run P against the kit cells they replace (see the table)."""
+    ours, kit = lef_sites(orfs.block.our_lef(p)), lef_sites(KIT_LEF)
+    parts, tot = [], 0
+    for c, n in sorted(cells[p].items()):
+        m = re.match(r"^wicktap__(inv|nand2|nor2|aoi21|oai21)_(\d+)$", c)
+        if not m:
+            continue
+        kc = {"aoi21": "a21oi", "oai21": "o21ai"}.get(m.group(1), m.group(1))
+        k = kit.get(f"sky130_fd_sc_hd__{kc}_{m.group(2)}", 0)
+        d = ours.get(c, 0) - k
+        if d:
+            parts.append(f"{c.replace('wicktap__', '')} {ours.get(c)} sites (the kit's {k}) x {n} placed")
+            tot += d * n
+    return (f"{tot:+d} sites: " + ", ".join(parts)) if parts else "+0 sites"
+
+
 def write_report(out: Path, to: Path | None) -> int:
     res = {}
     for p in orfs.PROFILES:
@@ -97,6 +114,26 @@ def write_report(out: Path, to: Path | None) -> int:
                  f"{f['wirelength_um']:.0f} / {k['wirelength_um']:.0f} | {ratio(f['wirelength_um'], k['wirelength_um'])} | "
                  f"{f['power_W'][3] * 1e3:.4f} / {k['power_W'][3] * 1e3:.4f} | {ratio(f['power_W'][3], k['power_W'][3])} | "
                  f"{slack(p, 'ss'):.3f} / {slack('kit', 'ss'):.3f} | {ratio(slack(p, 'ss'), slack('kit', 'ss'))} |")
+    # where wicktap is worse: each ratio past 1 (and ss slack below 1), named with its cause
+    worse = []
+    for p in ("relaxed", "minimum"):
+        f = fig[p]
+        ca, wl, pw = (f["core"][2] / k["core"][2], f["wirelength_um"] / k["wirelength_um"], f["power_W"][3] / k["power_W"][3])
+        ss = slack(p, "ss") / slack("kit", "ss")
+        da = f["design_area"][0] - k["design_area"][0]
+        if ca > 1.0:
+            worse.append(f"* {p}: core area x{ca:.3f} (at the same utilisation the core follows the cell area, "
+                         f"{f['design_area'][0]:.1f} against {k['design_area'][0]:.1f} um2, {da:+.1f} um2): our cells "
+                         "wider than the kit cells they replace, by the footprint table below "
+                         f"({foot_total(p, cells)}); the rest is synthesis mapping around the kit cells "
+                         "made DONT_USE (other kit cells and buffers). Target `orfs.core_area." + p + "` (docs/targets.tsv).")
+        if wl > 1.0:
+            worse.append(f"* {p}: wirelength x{wl:.3f}. Target `orfs.wirelength.{p}`.")
+        if pw > 1.0:
+            worse.append(f"* {p}: power x{pw:.3f}. Target `orfs.power.{p}`.")
+        if ss < 1.0:
+            worse.append(f"* {p}: ss setup slack x{ss:.3f}. Target `orfs.ss_slack.{p}`.")
+    L += ["", "## Where wicktap is worse than the kit", ""] + (worse or ["* nowhere in these figures."])
     # count per cell
     allc = sorted(set().union(*cells.values()), key=lambda c: (not c.startswith("wicktap__"), c))
     L += ["", "## Count per cell", "", "| cell | kit | relaxed | minimum |", "|---|---|---|---|"]
