@@ -30,7 +30,7 @@ and `reports/redundancy.md`; CI checks those equal the regenerated ones. Every g
 datasheet is rebuilt by `make test` from its own run into `build/` and compared with the committed
 file: `reports/char.md` and `lib/datasheets/` (`make char-docs`), `reports/diode.md` (`make
 diode-report`), `reports/kit-xor.md` (`make kit-xor-report`), `reports/faults.md` and `reports/release1-taps-ties-fillers.md` (`make signoff`, then
-`make release1-report`); what differs run to run, the seconds, stays in `build/reports/`.) CI runs
+`make release1-report`), `reports/orfs.md` (`make orfs`); what differs run to run, the seconds, stays in `build/reports/`.) CI runs
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a clean clone: it installs the Debian and Python
 packages below, then runs these two commands.
 
@@ -92,7 +92,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 | `crates/cells` | the hd template (`template.rs`), the cell router (`route.rs`: li1 + met1 maze router on a 20 nm search grid, redrawn on the 5 nm grid) and one recipe per family: `tap.rs`, `tie.rs`, `fill.rs`, `decap.rs`, `diode.rs`, `gate.rs`, `spare.rs` |
 | `crates/views` | writers: GDS (gds21), Magic `.mag`, LEF (lef21), CDL, Verilog, Liberty |
 | `crates/wicktap` | the command line |
-| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (near-copy guard: no cell close to a kit cell by XOR/union, `reports/kit-xor.md`) |
+| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (near-copy guard: no cell close to a kit cell by XOR/union, `reports/kit-xor.md`), `orfs/` (the OpenROAD-flow-scripts overlay `wicktap.mk` and `tests/cases/mac16.v` through ORFS, `reports/orfs.md`) |
 | `tests/cases` | hand-written LVS references and test benches |
 | `lib/` | committed LEF, Verilog and Liberty (tt/ss/ff) per profile and `lib/datasheets/` (CI checks they equal the regenerated ones) |
 | `docs/relaxed-profile.md` | the relaxed margins with a reason per rule, generated from the table |
