@@ -201,7 +201,13 @@ reads the design config first and the platform's `config.mk` after it):
 | diode | `PRE_GLOBAL_ROUTE_TCL`, `PRE_DETAIL_ROUTE_TCL` | `flows/orfs/diode.tcl`: ORFS calls `repair_antennas` with no master and has no setting for one; the hook wraps the command so that it inserts `WICKTAP_DIODE` (`wicktap__diode_1`). A design with its own hook of that name sources `flows/orfs/diode.tcl` from it |
 | kit equivalents | `DONT_USE_CELLS +=` | the kit's `inv_*`, `clkinv_*`, `clkinvlp_*`, `nand2_*`, `nor2_*`, `a21oi_*`, `o21ai_*`, `conb_1` (`WICKTAP_REPLACE_KIT_LOGIC = 0` keeps them) |
 
-The kit's other cells (flops, adders, buffers, clock buffers) stay in use. `make test` checks the overlay
+The kit's other cells (flops, adders, buffers, clock buffers) stay in use. The DONT_USE list costs timing repair
+its smallest kit gates: on ORFS's own `designs/sky130hd/gcd` (1.1 ns clock, CORE_UTILIZATION 40, already 94 % after
+timing repair on kit cells only) with the minimum overlay, `repair_timing` upsized 94 cells and inserted 35 buffers
+(kit only: 33 and 23) and the detailed placement after it failed (DPL-0036, 13 cells, in `5_1_grt`); the same
+overlay with `WICKTAP_REPLACE_KIT_LOGIC = 0` and the kit-only run both reached the final GDS (ORFS 26Q2, measured
+once by hand, not in `make test`). For a design that tight, keep the kit's logic (`WICKTAP_REPLACE_KIT_LOGIC = 0`)
+or lower its utilisation. `make test` checks the overlay
 on a design of its own, `tests/cases/mac16.v` (`flows/orfs/`, `flows/orfs/checks.mk`): the variables as ORFS
 resolves them, and a full ORFS run on the kit's cells only and with each profile to the final GDS, then Magic
 `drc(full)` and the kit KLayout deck on that GDS, Magic + netgen LVS against OpenROAD's flat netlist (our hand
