@@ -17,8 +17,14 @@ import orfs  # noqa: E402  (flows/orfs/orfs.py)
 # Highest CORE_UTILIZATION (%) at which mac16 still places and routes, per run, and the step past it
 # that fails (with ORFS's reason), from `make orfs-utilization` (orfs.py sweep, steps of UTIL_STEP).
 # Not re-measured by make test (a sweep costs ~3 CPU minutes per step and run).
-HIGHEST = {"kit": None, "relaxed": None, "minimum": None}
-PAST_REASON = {"kit": "", "relaxed": "", "minimum": ""}
+HIGHEST = {"kit": 75, "relaxed": 75, "minimum": 70}
+PAST_REASON = {
+    "kit": "80 %: DPL-0036 in 3_5_place_dp (detailed placement)",
+    "relaxed": "80 %: DPL-0036 in 3_5_place_dp (detailed placement)",
+    "minimum": "75 %: DPL-0036 in 4_1_cts, one flop (acc_q[14]) not legalised after the clock buffers; at 75 % "
+               "the kit run had the same core (4086.4 um2) and 3780 against 3784 um2 of cells after placement (92 / 93 %), "
+               "our minimum cells being the kit's widths: a legalisation at 93-94 % real utilisation that the kit "
+               "run passed and this one did not, not a footprint"}
 
 KIT_LEF = orfs.block.KIT_LEF
 SITE_UM = 0.46
@@ -133,6 +139,9 @@ def write_report(out: Path, to: Path | None) -> int:
             worse.append(f"* {p}: power x{pw:.3f}. Target `orfs.power.{p}`.")
         if ss < 1.0:
             worse.append(f"* {p}: ss setup slack x{ss:.3f}. Target `orfs.ss_slack.{p}`.")
+        if HIGHEST[p] and HIGHEST["kit"] and HIGHEST[p] < HIGHEST["kit"]:
+            worse.append(f"* {p}: highest utilisation {HIGHEST[p]} % against the kit's {HIGHEST['kit']} % "
+                         f"({PAST_REASON[p]}). From the sweep, not re-measured by make test: no target.")
     L += ["", "## Where wicktap is worse than the kit", ""] + (worse or ["* nowhere in these figures."])
     # count per cell
     allc = sorted(set().union(*cells.values()), key=lambda c: (not c.startswith("wicktap__"), c))
@@ -167,7 +176,9 @@ def write_report(out: Path, to: Path | None) -> int:
     L += ["## Highest utilisation", "",
           f"The highest CORE_UTILIZATION (steps of {orfs.UTIL_STEP} %) at which the run still places and routes "
           "to the final GDS with no route violation, and why the next step fails (`make orfs-utilization`). "
-          "Not re-measured by `make test`; not in the unmet list.", "",
+          "CORE_UTILIZATION is the floorplan's figure over the synthesised cells; ORFS's buffering to the tt limits "
+          "(orfs.py ORFS_MARGIN) and the taps add 15-20 points before routing. "
+          "Not re-measured by `make test` (each step is a full ORFS run); not in the unmet list.", "",
           "| run | highest util | next step fails because |", "|---|---|---|"]
     for p in orfs.PROFILES:
         L.append(f"| {p} | {HIGHEST[p] if HIGHEST[p] else 'not swept'} | {PAST_REASON[p] or '-'} |")
