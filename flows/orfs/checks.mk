@@ -31,14 +31,21 @@ ORFS_BOUNDS := setup:'^BLOCK sta-bound-setup-past \[minimum\] [a-z]+: setup slac
 TEST_TARGETS += orfs
 LONG_FIRST += orfs
 
-.PHONY: orfs orfs-report orfs-utilization $(addprefix orfs-flow-,$(ORFS_RUNS))
+.PHONY: orfs orfs-report orfs-utilization $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS))
 # each run a job of its own, in its own folder (ORFS_OUT/<run>, cleared by orfs.py run); under -j they
 # run side by side, each ORFS with NUM_CORES=2 (orfs.py ORFS_CORES)
 $(addprefix orfs-flow-,$(ORFS_RUNS)): orfs-flow-%: library
 	@mkdir -p $(ORFS_OUT) $(REPORTS)
 	@$(call record,orfs-flow-$*,$(ORFS_PY) run $* --out $(ORFS_OUT),^ORFS-FLOW-COMPLETE $* )
 
-orfs: $(addprefix orfs-flow-,$(ORFS_RUNS))
+# the highest utilisation (reports/orfs.md, from `make orfs-utilization`): one step past it must still
+# fail to place and route, with ORFS's own ERROR (a probe that ends without one is its error, no catch).
+# The highest itself is not re-run (a full ORFS run per profile: over the CI budget).
+$(addprefix orfs-util-past-,$(ORFS_RUNS)): orfs-util-past-%: library
+	@mkdir -p $(ORFS_OUT) $(REPORTS)
+	@$(call record,fault-orfs-util-past-$*-caught,tests/expect-fail.sh '^ORFS-PROBE $* util=[0-9]+ FAILS: [0-9a-z_]+: \[ERROR DPL-0036\] Detailed placement failed\.$$' -- $(ORFS_PY) probe-past $* --out $(ORFS_OUT)/util,^CAUGHT)
+
+orfs: $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS))
 	@for p in $(ORFS_RUNS); do for c in $(ORFS_CHECKS); do $(call record,orfs-$$c-$$p,$(ORFS_PY) verdict $$p $$c --out $(ORFS_OUT),^$$c \[$$p\]: ); done; done
 	@# the overlay's variables as ORFS resolves them for the design config (the platform's `=` notwithstanding);
 	@# a copy of wicktap.mk without `override` leaves the platform's tap and ties: caught naming them

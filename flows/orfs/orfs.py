@@ -28,6 +28,9 @@ Usage ($PYTHON_EXE, from the repo root):
                                    FILE: another copy of wicktap.mk (a damaged one). 0 all ours
                                    (`ORFS-VARS ... PASS`), 1 a variable not ours (`... FAIL: VAR = ...`),
                                    2 make failed or printed no value
+  orfs.py probe-past PROFILE [--out DIR]       `probe` one step (UTIL_STEP) past the committed highest
+                                   utilisation (orfs_report.py HIGHEST): make test's just-past case of
+                                   that figure, which must FAIL (the highest itself is not re-run)
   orfs.py sweep [--out DIR]        the highest utilisation that still routes, per profile (steps of
                                    UTIL_STEP from UTIL up): prints it, never judged
   orfs.py report [--out DIR] [--to FILE]       reports/orfs.md from the three stored runs; the
@@ -673,6 +676,12 @@ if __name__ == "__main__":
             ov = Path(a[i + 1])
             del a[i:i + 2]
         sys.exit(overlay_vars(a[1], out, ov))
+    if a[:1] == ["probe-past"]:
+        from orfs_report import HIGHEST
+        if not HIGHEST.get(a[1]):
+            print(f"ORFS-PROBE {a[1]} ERROR: no committed highest utilisation (orfs_report.py HIGHEST)")
+            sys.exit(2)
+        sys.exit(probe(a[1], HIGHEST[a[1]] + UTIL_STEP, out))
     if a[:1] == ["sweep"]:
         sys.exit(sweep(out))
     if a[:1] == ["report"]:
