@@ -12,7 +12,8 @@ Usage ($PYTHON_EXE, from the repo root):
                                    exit 0 iff it ran to its end (the verdicts judge the stages)
   orfs.py verdict PROFILE CHECK [--out DIR]    the stored verdict: 0 pass, 1 fail, 2 no verdict
   orfs.py damaged PROFILE KIND [--out DIR]     the check on damaged copy KIND of the stored run
-                                   (KINDS below): 0 it passes (missed), 1 it FAILS
+                                   (KINDS: drc-ours lvs-netlist antenna sta overlay gds-cells):
+                                   0 it passes (missed), 1 it FAILS
                                    (`ORFS-DAMAGED KIND [P] FAIL: <reasons>`), 2 ERROR
   orfs.py bound PROFILE KIND SIDE [--out DIR]  block.py's boundary case KIND (setup hold max_slew
                                    max_capacitance max_fanout met1-space), SIDE past|inside, on
@@ -55,7 +56,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "flows/block"))
 import block  # noqa: E402
-from block import Flow, FLOW_HOME, RC_RULES, STA_CORNERS, kit_lib, run, tcl_str  # noqa: E402
+from block import Flow, FLOW_HOME, RC_RULES, kit_lib, run, tcl_str  # noqa: E402
 
 TOP = "mac16"
 block.TOP = TOP            # block.Flow's DRC/LVS/STA read the module's TOP
