@@ -703,8 +703,15 @@ def damaged(profile: str, kind: str, out: Path) -> int:
     if not all(stored.get(b, {}).get("ok") for b in base):
         print(f"{head} ERROR: no baseline (the clean {'/'.join(base)} did not pass in {d / 'result.json'})")
         return 2
+    return damaged_verdict(head, lambda: _damaged_check(fl, kind, stored, gds, profile))
+
+
+def damaged_verdict(head: str, plant_and_judge) -> int:
+    """Run `plant_and_judge` (-> (outcome, reasons), as Flow.outcome) and print its verdict on the
+    damaged copy under `head`: exit 0 pass (the damage missed), 1 fail with its reasons, 2 error
+    (no verdict, or the planting or judging crashed)."""
     try:
-        outcome, why = _damaged_check(fl, kind, stored, gds, profile)
+        outcome, why = plant_and_judge()
     except Exception as e:            # planting or judging crashed: no verdict
         import traceback
         traceback.print_exc(file=sys.stdout)
@@ -922,12 +929,7 @@ def run_all(profile: str, out: Path) -> int:
     fl.res["stage_seconds"] = timing = {}
 
     def timed(stage) -> bool:
-        c0, w0 = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
-        ok = stage()
-        c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        timing[stage.__name__] = {"wall": round(time.monotonic() - w0, 1),
-                                  "cpu": round(c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime, 1)}
-        return ok
+        return timed_stage(timing, stage.__name__, stage)
 
     for stage in (fl.synth, fl.pnr, fl.vias, fl.gds):
         if not timed(stage):
@@ -944,6 +946,16 @@ def run_all(profile: str, out: Path) -> int:
     print(f"BLOCK-FLOW-COMPLETE {profile} {fl.res['seconds']}s")
     # The flow ran to its end: each stage's verdict is a check of its own (`verdict`).
     return 0
+
+
+def timed_stage(timing: dict, name: str, stage) -> bool:
+    """Run `stage` (-> ok) and put its wall and CPU seconds (its tools' user + sys) in timing[name]."""
+    c0, w0 = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
+    ok = stage()
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    timing[name] = {"wall": round(time.monotonic() - w0, 1),
+                    "cpu": round(c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime, 1)}
+    return ok
 
 
 def verdict(profile: str, check: str, out: Path) -> int:

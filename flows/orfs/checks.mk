@@ -23,11 +23,7 @@ ORFS_DAMAGE := drc-ours:'^ORFS-DAMAGED drc-ours \[minimum\] FAIL: drc-magic-dmg-
                gds-cells:'^ORFS-DAMAGED gds-cells \[minimum\] FAIL: gds-cells-dmg: wicktap__\w+: layer 67/20 differs from build/minimum/wicktap.gds'
 # boundary cases on the minimum run (block.py bound with this run and constraint.sdc): KIND:regex of the
 # past case's reason line; each also has its just-inside case that must pass
-ORFS_BOUNDS := setup:'^BLOCK sta-bound-setup-past \[minimum\] [a-z]+: setup slack -0\.0010 ns < 0$$' \
-               hold:'^BLOCK sta-bound-hold-past \[minimum\] [a-z]+: hold slack -0\.0010 ns < 0$$' \
-               max_slew:'^BLOCK sta-bound-max_slew-past \[minimum\] [a-z]+: max_slew [1-9][0-9]* violation' \
-               max_capacitance:'^BLOCK sta-bound-max_capacitance-past \[minimum\] [a-z]+: max_capacitance [1-9][0-9]* violation' \
-               max_fanout:'^BLOCK sta-bound-max_fanout-past \[minimum\] [a-z]+: max_fanout [1-9][0-9]* violation'
+ORFS_BOUNDS = $(BLOCK_BOUNDS)
 TEST_TARGETS += orfs
 LONG_FIRST += orfs
 

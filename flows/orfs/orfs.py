@@ -404,12 +404,7 @@ def run_all(profile: str, out: Path, util: int = UTIL) -> int:
     fl.res["stage_seconds"] = timing = {}
 
     def timed(name, stage) -> bool:
-        c0, w0 = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
-        ok = stage()
-        c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        timing[name] = {"wall": round(time.monotonic() - w0, 1),
-                        "cpu": round(c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime, 1)}
-        return ok
+        return block.timed_stage(timing, name, stage)
 
     if timed("orfs", lambda: fl.orfs(util)) and timed("post", fl.post):
         timed("overlay", fl.overlay)
@@ -446,21 +441,7 @@ def damaged(profile: str, kind: str, out: Path) -> int:
         print(f"{head} ERROR: no baseline (the clean {'/'.join(base)} did not pass in {d / 'result.json'})")
         return 2
     fl.res["cells"] = stored.get("cells", {})
-    try:
-        outcome, why = _damaged_check(fl, kind, profile)
-    except Exception as e:            # planting or judging crashed: no verdict
-        import traceback
-        traceback.print_exc(file=sys.stdout)
-        print(f"{head} ERROR: {type(e).__name__}: {e}")
-        return 2
-    if outcome == "error":
-        print(f"{head} ERROR: no verdict: {why}")
-        return 2
-    if outcome == "pass":
-        print(f"{head} PASS: the check passed the damaged copy")
-        return 0
-    print(f"{head} FAIL: {why}")
-    return 1
+    return block.damaged_verdict(head, lambda: _damaged_check(fl, kind, profile))
 
 
 def _damaged_check(fl: OrfsFlow, kind: str, profile: str) -> tuple[str, str]:
