@@ -27,7 +27,7 @@ ORFS_BOUNDS = $(BLOCK_BOUNDS)
 TEST_TARGETS += orfs
 LONG_FIRST += orfs
 
-.PHONY: orfs orfs-report orfs-utilization $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS))
+.PHONY: orfs orfs-report orfs-utilization $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS)) $(addprefix orfs-util-kit-,$(PROFILES))
 # each run a job of its own, in its own folder (ORFS_OUT/<run>, cleared by orfs.py run); under -j they
 # run side by side, each ORFS with NUM_CORES=2 (orfs.py ORFS_CORES)
 $(addprefix orfs-flow-,$(ORFS_RUNS)): orfs-flow-%: library
@@ -41,7 +41,12 @@ $(addprefix orfs-util-past-,$(ORFS_RUNS)): orfs-util-past-%: library
 	@mkdir -p $(ORFS_OUT) $(REPORTS)
 	@$(call record,fault-orfs-util-past-$*-caught,tests/expect-fail.sh '^ORFS-PROBE $* util=[0-9]+ FAILS: [0-9a-z_]+: \[ERROR DPL-0036\] Detailed placement failed\.$$' -- $(ORFS_PY) probe-past $* --out $(ORFS_OUT)/util,^CAUGHT)
 
-orfs: $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS))
+# the same utilisation measured on the kit-only design (after the probe above): the points a profile gives
+# up against the kit there, a figure of the unmet list (docs/targets.tsv orfs.util_below_kit)
+$(addprefix orfs-util-kit-,$(PROFILES)): orfs-util-kit-%: orfs-util-past-%
+	@$(call record,orfs-util-kit-at-past-$*,$(ORFS_PY) kit-at-past $* $(ORFS_OUT)/util-$*.md --out $(ORFS_OUT)/util,^ORFS-UTIL-COMPLETE $*$$)
+
+orfs: $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS)) $(addprefix orfs-util-kit-,$(PROFILES))
 	@for p in $(ORFS_RUNS); do for c in $(ORFS_CHECKS); do $(call record,orfs-$$c-$$p,$(ORFS_PY) verdict $$p $$c --out $(ORFS_OUT),^$$c \[$$p\]: ); done; done
 	@# the overlay's variables as ORFS resolves them for the design config (the platform's `=` notwithstanding);
 	@# a copy of wicktap.mk without `override` leaves the platform's tap and ties: caught naming them

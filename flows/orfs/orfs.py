@@ -32,6 +32,8 @@ Usage ($PYTHON_EXE, from the repo root):
   orfs.py probe-past PROFILE [--out DIR]       `probe` one step (UTIL_STEP) past the committed highest
                                    utilisation (orfs_report.py HIGHEST): make test's just-past case of
                                    that figure, which must FAIL (the highest itself is not re-run)
+  orfs.py kit-at-past PROFILE TABLE [--out DIR]   the kit-only design at PROFILE's past utilisation
+                                   (after probe-past): TABLE gets the points PROFILE gives up there
   orfs.py sweep [--out DIR]        the highest utilisation that still routes, per profile (steps of
                                    UTIL_STEP from UTIL up): prints it, never judged
   orfs.py report [--out DIR] [--to FILE]       reports/orfs.md from the three stored runs; the
@@ -595,8 +597,8 @@ def overlay_vars(profile: str, out: Path, overlay: Path | None = None) -> int:
 
 
 # ---------------------------------------------------------------- utilisation
-def probe(profile: str, util: int, out: Path) -> int:
-    d = (out / f"probe-{profile}-{util}").resolve()
+def probe(profile: str, util: int, out: Path, name: str = "") -> int:
+    d = (out / (name or f"probe-{profile}-{util}")).resolve()
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     r = orfs_make(d, profile, util)
@@ -612,6 +614,45 @@ def probe(profile: str, util: int, out: Path) -> int:
         return 1
     print(f"{head} ERROR: ORFS exit {r.rc}, no ERROR line, no final GDS ({r.log_path})")
     return 2
+
+
+def kit_at_past(profile: str, out: Path, table: Path) -> int:
+    """The utilisation figure against the kit, measured by this run: at PROFILE's committed past
+    utilisation (its highest + UTIL_STEP, where `probe-past` must find it failing: that probe's folder
+    under OUT, run first), place and route the kit-only design too. Writes TABLE: the points of
+    utilisation PROFILE gives up against the kit there (UTIL_STEP when the kit routes and PROFILE does
+    not, else 0). Exit 0 when both are measured, 2 when either has no verdict."""
+    from orfs_report import HIGHEST
+    if not HIGHEST.get(profile):
+        print(f"ORFS-UTIL {profile} ERROR: no committed highest utilisation (orfs_report.py HIGHEST)")
+        return 2
+    util = HIGHEST[profile] + UTIL_STEP
+    ours = _probe_outcome(out / f"probe-{profile}-{util}")
+    kit = probe("kit", util, out, name=f"probe-kit-at-{profile}-past-{util}")
+    if ours is None or kit == 2:
+        print(f"ORFS-UTIL {profile} ERROR: no verdict at {util} % ({'ours' if ours is None else 'kit'}: "
+              f"run `orfs.py probe-past {profile}` first, see the probe's orfs.log)")
+        return 2
+    lost = UTIL_STEP if kit == 0 and ours == 1 else 0
+    word = {0: "routes", 1: "fails"}
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text("## Utilisation against the kit\n\n"
+                     "| profile | utilisation % | kit | ours | points below the kit |\n|---|---|---|---|---|\n"
+                     f"| {profile} | {util} | {word[kit]} | {word[ours]} | {lost} |\n")
+    print(f"ORFS-UTIL {profile} at {util} %: kit {word[kit]}, {profile} {word[ours]}: {lost} points below the kit")
+    print(f"ORFS-UTIL-COMPLETE {profile}")
+    return 0
+
+
+def _probe_outcome(d: Path) -> int | None:
+    """A finished probe's outcome from its folder: 0 routed, 1 failed with ORFS's ERROR or route
+    violations, None no verdict (no probe there, or it ended without either)."""
+    if not (d / "orfs.log").exists():
+        return None
+    err, viol = orfs_error(d, "orfs.log")[1], route_violations(d)
+    if (results(d) / "6_final.gds").exists() and viol == 0 and not err:
+        return 0
+    return 1 if err or viol else None
 
 
 def sweep(out: Path) -> int:
@@ -664,6 +705,8 @@ if __name__ == "__main__":
             print(f"ORFS-PROBE {a[1]} ERROR: no committed highest utilisation (orfs_report.py HIGHEST)")
             sys.exit(2)
         sys.exit(probe(a[1], HIGHEST[a[1]] + UTIL_STEP, out))
+    if a[:1] == ["kit-at-past"]:
+        sys.exit(kit_at_past(a[1], out, Path(a[2]).resolve()))
     if a[:1] == ["sweep"]:
         sys.exit(sweep(out))
     if a[:1] == ["report"]:
