@@ -958,6 +958,22 @@ def timed_stage(timing: dict, name: str, stage) -> bool:
     return ok
 
 
+def pop_option(argv: list[str], name: str, default, conv=str):
+    """The value after option NAME in ARGV (both taken out of ARGV), as conv(value); DEFAULT without it."""
+    if name not in argv:
+        return default
+    i = argv.index(name)
+    value = conv(argv[i + 1])
+    del argv[i:i + 2]
+    return value
+
+
+def out_folder(argv: list[str], default: str) -> Path:
+    """The run folder of `--out DIR` (relative to the repository), DEFAULT without it."""
+    out = pop_option(argv, "--out", Path(default), Path)
+    return out if out.is_absolute() else REPO / out
+
+
 def verdict(profile: str, check: str, out: Path) -> int:
     """CHECK's stored verdict: exit 0 pass, 1 fail, 2 no verdict (no result, the check not run,
     or its error)."""
@@ -975,12 +991,7 @@ def verdict(profile: str, check: str, out: Path) -> int:
 
 if __name__ == "__main__":
     a = sys.argv[1:]
-    out = Path("build/block")
-    if "--out" in a:
-        i = a.index("--out")
-        out = Path(a[i + 1])
-        del a[i:i + 2]
-    out = (REPO / out) if not out.is_absolute() else out
+    out = out_folder(a, "build/block")
     if a[:1] == ["run"]:
         sys.exit(run_all(a[1], out))
     if a[:1] == ["verdict"]:

@@ -671,17 +671,8 @@ def sweep(out: Path) -> int:
 
 if __name__ == "__main__":
     a = sys.argv[1:]
-    out = Path("build/orfs")
-    if "--out" in a:
-        i = a.index("--out")
-        out = Path(a[i + 1])
-        del a[i:i + 2]
-    out = (REPO / out) if not out.is_absolute() else out
-    util = UTIL
-    if "--util" in a:
-        i = a.index("--util")
-        util = int(a[i + 1])
-        del a[i:i + 2]
+    out = block.out_folder(a, "build/orfs")
+    util = block.pop_option(a, "--util", UTIL, int)
     if a[:1] == ["run"]:
         sys.exit(run_all(a[1], out, util))
     if a[:1] == ["verdict"]:
@@ -693,11 +684,7 @@ if __name__ == "__main__":
     if a[:1] == ["probe"]:
         sys.exit(probe(a[1], int(a[2]), out))
     if a[:1] == ["vars"]:
-        ov = None
-        if "--overlay" in a:
-            i = a.index("--overlay")
-            ov = Path(a[i + 1])
-            del a[i:i + 2]
+        ov = block.pop_option(a, "--overlay", None, Path)
         sys.exit(overlay_vars(a[1], out, ov))
     if a[:1] == ["probe-past"]:
         from orfs_report import HIGHEST
