@@ -81,7 +81,7 @@ include flows/signoff.mk
 include flows/access/checks.mk flows/antenna/checks.mk flows/block/checks.mk flows/char/checks.mk flows/diode/checks.mk \
         flows/drc/checks.mk flows/faults/checks.mk flows/logic/checks.mk flows/unmet/checks.mk flows/bench/checks.mk \
         flows/lib/checks.mk flows/spec/checks.mk flows/xor/checks.mk flows/mission/checks.mk flows/decap/checks.mk \
-        flows/resize/checks.mk flows/orfs/checks.mk
+        flows/resize/checks.mk flows/orfs/checks.mk flows/lvs/checks.mk
 signoff: library
 
 # the sign-off as one job of `make test`: its exit status is kept for the summary

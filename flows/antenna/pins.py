@@ -17,7 +17,7 @@ with the generator's tracer (crates/cells/src/antenna.rs):
     output or inout carries ANTENNADIFFAREA, a diode's input carries ANTENNADIFFAREA, and no
     pin states a figure its net does not have.
 
-The LEF is read by OpenROAD's own LEF reader (odb, `openroad -python`, flows/antenna/odb_read.py as
+The LEF is read by OpenROAD's own LEF reader (odb, `openroad -python`, flows/lib/odb_read.py as
 route.py uses it), i.e. as the tool that uses these figures sees them.
 
 Usage ($PYTHON_EXE, repo root):
@@ -53,7 +53,7 @@ MAGIC_DIGITS = 5             # %.5g: Magic's ad/as print precision
 PM2_PER_UM2 = 1e12           # a diode's `area` as Magic writes it under the kit's scale
 GATE = "ANTENNAGATEAREA"
 DIFF = "ANTENNADIFFAREA"
-ODB_READ = Path(__file__).resolve().parent / "odb_read.py"   # OpenROAD's LEF reader, as route.py uses it
+ODB_READ = Path(__file__).resolve().parents[1] / "lib" / "odb_read.py"   # OpenROAD's LEF reader, as route.py uses it
 END = "ODB-READ-END"
 
 

@@ -185,10 +185,10 @@ def read_rule(tech_lef: Path, layer: str) -> Rule:
 
 # ---------------------------------------------------------------- OpenROAD's own reading of our LEF
 def odb_read(mode: str, args: list[str], out: Path, log: Path, cells: list[str] = ()) -> dict:
-    """flows/antenna/odb_read.py MODE ARGS... OUT [CELLS...] in OpenROAD's Python: its JSON, or
+    """flows/lib/odb_read.py MODE ARGS... OUT [CELLS...] in OpenROAD's Python: its JSON, or
     NoVerdict if it did not print its end line (OpenROAD's exit status says nothing)."""
     out.unlink(missing_ok=True)
-    r = run(["openroad", "-python", "-no_init", "-exit", str(HERE / "odb_read.py"), mode, *args, str(out), *cells], log)
+    r = run(["openroad", "-python", "-no_init", "-exit", str(HERE.parent / "lib" / "odb_read.py"), mode, *args, str(out), *cells], log)
     if ODB_END not in r.log.splitlines() or not out.exists():
         raise NoVerdict(f"odb_read {mode} did not finish ({log})")
     return json.loads(out.read_text())

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """LVS at the edge of netgen's device-size tolerance (issue 17): a transistor drawn wider than
 the hand CDL says, just past and just inside the tolerance, through the sign-off's own LVS
-(flows/lvs/lvs.py: Magic extraction, netgen with the kit's setup).
+(flows/lvs/lvs.py: Magic extraction, netgen with the kit's setup and its tolerances, every finger
+compared on its own).
 
 Usage: $PYTHON_EXE flows/faults/edge_w.py BUILD/PROFILE CELL past|inside wide|narrow WORKDIR
 
@@ -19,6 +20,7 @@ the LVS check's own lines; the exit status is the LVS check's (1: mismatch or pr
 from __future__ import annotations
 
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -32,17 +34,24 @@ DIFF, NWELL, POLY = (65, 20), (64, 20), (66, 20)
 GRID_NM = 5
 
 
-def tolerance(device: str) -> float:
-    """The W tolerance (relative) the kit's netgen setup gives `device`: the `tolerance` of the
-    `set devices {}` section whose list names it."""
+def tolerance(device: str, prop: str = "w") -> float:
+    """The tolerance (relative) of property `prop` (w or l) the kit's netgen setup gives
+    `device`: the `tolerance` of the `set devices {}` section whose list names it."""
     text = NETGEN_SETUP.read_text()
     for sect in text.split("set devices {}")[1:]:
         if re.search(rf"^lappend devices .*\b{re.escape(device)}\b", sect, re.M):
-            tols = {float(v) for v in re.findall(r"tolerance [^\n]*\{w ([0-9.]+)\}", sect)}
+            tols = {float(v) for v in re.findall(rf"tolerance [^\n]*\{{{prop} ([0-9.]+)\}}", sect)}
             if len(tols) == 1:
                 return tols.pop()
-    print(f"EDGE-W ERROR: no W tolerance for {device} in {NETGEN_SETUP}")
+    print(f"EDGE-W ERROR: no {prop.upper()} tolerance for {device} in {NETGEN_SETUP}")
     raise SystemExit(2)
+
+
+def copy_views(prof: Path, cell: str, wd: Path) -> None:
+    """The cell's views beside the damaged GDS, as `wicktap build` writes them beside its own:
+    the LVS reads its port order from the CDL view and holds the views' port lists."""
+    for ext in ("cdl", "lef", "v"):
+        shutil.copy(prof / f"{cell}.{ext}", wd / f"{cell}.{ext}")
 
 
 def main(prof: Path, cell: str, side: str, way: str, wd: Path) -> int:
@@ -87,6 +96,7 @@ def main(prof: Path, cell: str, side: str, way: str, wd: Path) -> int:
     wd.mkdir(parents=True, exist_ok=True)
     gds = wd / f"{cell}.gds"
     lay.write(str(gds))
+    copy_views(prof, cell, wd)
     print(f"EDGE-W {cell} pfet W {w / 1000:.3f} -> {(w + dw) / 1000:.3f} um ({dw:+d} nm, {100 * dw / w:+.2f} % "
           f"against the netgen tolerance {100 * tol:g} % of {dev[0]}: {side}), the hand CDL unchanged")
     sys.stdout.flush()

@@ -33,6 +33,12 @@ no longer hold: a failure).  Classes (issue-3 numbers):
                          LEF read against the GDS (its SIZE against the areaid box)
   -  met1_over_pin       met1 over the li1 of the first signal pin    -> `wicktap check` (pin access)
   -  out_label           signal pin label + pin shape removed      -> LVS
+  -  ref_ports_swapped   the first two ports of the hand-written reference's .SUBCKT line
+                         exchanged (a copy the LVS reads)           -> LVS (port order)
+  -  verilog_ports_swapped  the first two ports of <cell>.v's module header exchanged -> LVS
+  -  lef_pins_swapped    the first two PIN blocks of <cell>.lef exchanged -> LVS
+  -  lef_pin_kind        a signal pin's LEF DIRECTION turned around (else a ground pin's USE
+                         made POWER)                                -> LVS (the views' ports)
   -  mag_contact         one contact rect line removed from <cell>.mag (the signal pin's
                          ndiffc/pdiffc when there is one)         -> .mag view check
   -  mag_locali          one locali rect line removed from <cell>.mag -> .mag view check
@@ -316,6 +322,82 @@ def mag_remove_locali(d: Path, cell: str) -> str:
     return f"removed 'locali' rect {r}"
 
 
+def _swap(text: str, a: re.Match, b: re.Match) -> str:
+    """`text` with the spans of matches a and b (a before b) exchanged."""
+    return text[:a.start()] + b.group(0) + text[a.end():b.start()] + a.group(0) + text[b.end():]
+
+
+# The reference and the views each list the cell's ports in one order (flows/lvs/ports.py); these
+# damage one list and the cell's LVS must fail naming the ports. The hand-written reference is
+# copied into the damaged folder (REF_DIR, which the LVS then reads instead of tests/cases).
+REF_DIR = "ref"
+
+
+def ref_ports_swapped(d: Path, cell: str, profile: str) -> str:
+    """The first two ports of the reference's `.SUBCKT` line exchanged (a copy of the hand CDL
+    the LVS reads for this profile)."""
+    sys.path.insert(0, str(FLOWS / "lib"))
+    from flowlib import hand_cdl
+    src = hand_cdl(REPO / "tests/cases", cell, profile)
+    ref = d / REF_DIR
+    ref.mkdir(exist_ok=True)
+    lines = src.read_text().splitlines(keepends=True)
+    for i, l in enumerate(lines):
+        f = l.split()
+        if len(f) >= 4 and f[0].lower() == ".subckt" and f[1] == cell:
+            lines[i] = " ".join(f[:2] + [f[3], f[2]] + f[4:]) + "\n"
+            (ref / f"{cell}.cdl").write_text("".join(lines))
+            return f"reference .SUBCKT ports {f[2]} and {f[3]} exchanged"
+    return ""
+
+
+def verilog_ports_swapped(d: Path, cell: str) -> str:
+    """Two ports of <cell>.v's module header exchanged: the first two signals, or where the cell
+    has fewer, the first two supplies (inside `ifdef USE_POWER_PINS`: a swap across the two
+    groups would leave a header that no longer compiles without the define)."""
+    f = d / f"{cell}.v"
+    t = f.read_text()
+    m = re.search(rf"module {re.escape(cell)} \((.*?)`ifdef USE_POWER_PINS(.*?)`endif", t, re.S)
+    if not m:
+        return ""
+    for g in (1, 2):
+        names = list(re.finditer(r"\b[A-Za-z_]\w*\b", m.group(g)))
+        if len(names) >= 2:
+            a, b = names[0], names[1]
+            f.write_text(t[:m.start(g)] + _swap(m.group(g), a, b) + t[m.end(g):])
+            return f"Verilog header ports {a.group(0)} and {b.group(0)} exchanged"
+    return ""
+
+
+def lef_pins_swapped(d: Path, cell: str) -> str:
+    """The first two PIN blocks of the MACRO exchanged in <cell>.lef."""
+    f = d / f"{cell}.lef"
+    t = f.read_text()
+    pins = list(re.finditer(r"^(\s*)PIN (\S+)\n.*?^\1END \2\n", t, re.S | re.M))
+    if len(pins) < 2:
+        return ""
+    f.write_text(_swap(t, pins[0], pins[1]))
+    return f"LEF PIN blocks {pins[0].group(2)} and {pins[1].group(2)} exchanged"
+
+
+def lef_pin_kind(d: Path, cell: str) -> str:
+    """The first signal pin's DIRECTION turned around in <cell>.lef (INPUT <-> OUTPUT); a cell
+    without one gets its first GROUND pin's USE turned to POWER."""
+    f = d / f"{cell}.lef"
+    t = f.read_text()
+    m = re.search(r"^(\s*)PIN (\S+)\n(?:(?!^\1END).)*?DIRECTION (INPUT|OUTPUT) ;", t, re.S | re.M)
+    if m:
+        new = "OUTPUT" if m.group(3) == "INPUT" else "INPUT"
+        i = m.end() - len(f"{m.group(3)} ;")
+        f.write_text(t[:i] + f"{new} ;" + t[m.end():])
+        return f"LEF pin {m.group(2)} DIRECTION {m.group(3)} -> {new}"
+    m = re.search(r"^(\s*)PIN (\S+)\n(?:(?!^\1END).)*?USE GROUND ;", t, re.S | re.M)
+    if not m:
+        return ""
+    f.write_text(t[:m.end() - len("GROUND ;")] + "POWER ;" + t[m.end():])
+    return f"LEF pin {m.group(2)} USE GROUND -> POWER"
+
+
 # ---------------------------------------------------------------- checks: the sign-off's own batch scripts
 # Every check runs ONCE over all cells of a class (a profile folder holding every damaged copy
 # of that class) and gives one Verdict per cell, attributed by the check itself: DRC by the
@@ -580,7 +662,7 @@ def run_checks(checks: list[BatchCheck], prof: Path, cells: list[str], wd: Path,
 class Damage:
     name: str
     issue: str
-    kind: str                 # gds | lef | mag
+    kind: str                 # gds | lef | mag | v (a view beside the GDS) | ref (the hand-written reference)
     op: Callable
     checks: list
     # per check name: what its FAIL must say to count as catching this damage (a regex over the
@@ -651,6 +733,19 @@ DAMAGES = [
     # read by `wicktap check` as the GDS it describes (not cmp'ed against its source)
     Damage("lef_edited", "9", "lef", lef_edit, [WICKTAP_CHECK],
            {WICKTAP_CHECK.name: r"^LEF SIZE Some\(\(\"[0-9.]+\", \"[0-9.]+\"\)\) differs from the GDS areaid box"}, required=r"."),
+    # a port order or a port's direction/use differing between the reference and a view: the
+    # cell's LVS names the ports (flows/lvs/ports.py); every cell has two ports or more
+    Damage("ref_ports_swapped", "-", "ref", ref_ports_swapped, [LVS],
+           {LVS.name: r"^port order: the extraction \(.*\) differs from the reference \.SUBCKT \(.*\): \S+, \S+ out of place$"},
+           required=r"."),
+    Damage("verilog_ports_swapped", "-", "v", verilog_ports_swapped, [LVS],
+           {LVS.name: r"^port order: the verilog view \(.*\) differs from the reference \.SUBCKT \(.*\): \S+, \S+ out of place$"},
+           required=r"."),
+    Damage("lef_pins_swapped", "-", "lef", lef_pins_swapped, [LVS],
+           {LVS.name: r"^port order: the lef view \(.*\) differs from the reference \.SUBCKT \(.*\): \S+, \S+ out of place$"},
+           required=r"."),
+    Damage("lef_pin_kind", "-", "lef", lef_pin_kind, [LVS], {LVS.name: r"^port \S+ (direction|use) differs: .*lef"},
+           required=r"."),
     Damage("mag_contact", "-", "mag", mag_remove_contact, [MAG], {MAG.name: r"^xor licon:"},
            required=TIES + "|" + TAPS + r"|__decap_|" + LOGIC),
     Damage("mag_locali", "-", "mag", mag_remove_locali, [MAG], {MAG.name: r"^xor li1:"}, required=r"."),
@@ -701,7 +796,8 @@ def make_dir(src: Path, dst: Path, cells: list[str], d: Damage | None) -> dict[s
             if (src / f"{cell}.{ext}").exists():
                 shutil.copy(src / f"{cell}.{ext}", dst)
         if d and d.kind != "gds":
-            msg = d.op(dst, cell)
+            # a `ref` damage edits a copy of the hand-written reference of the profile (dst.name)
+            msg = d.op(dst, cell, dst.name) if d.kind == "ref" else d.op(dst, cell)
             if not msg:
                 for ext in ("lef", "mag", "cdl", "v"):
                     (dst / f"{cell}.{ext}").unlink(missing_ok=True)
@@ -728,6 +824,8 @@ def run_class(prof: Path, wd: Path, profile: str, name: str, cells: list[str]) -
         checks = d.checks
     folder = wd / name / profile               # wicktap's CLI takes <out>/<profile>/
     applied = make_dir(prof, folder, cells, d)
+    if d and d.kind == "ref":                  # the LVS reads the damaged references
+        ctx["cdl"] = folder / REF_DIR
     # the clean copy goes under every check of every class (a DRC layout only where it exists
     # for the cell: lone__ for taps); a damaged class under its own checks
     verdicts = run_checks(checks, folder, list(applied), wd / name / "run", ctx) if applied else {}

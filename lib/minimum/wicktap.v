@@ -5,16 +5,14 @@
 module wicktap__tap_1 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
-    supply0 VNB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -23,16 +21,14 @@ endmodule
 module wicktap__tap_2 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
-    supply0 VNB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -41,17 +37,17 @@ endmodule
 module wicktap__tiehi_1 (
     HI
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
     output HI;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign HI = 1'b1;
 endmodule
@@ -61,17 +57,17 @@ endmodule
 module wicktap__tiehi_2 (
     HI
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
     output HI;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign HI = 1'b1;
 endmodule
@@ -81,17 +77,17 @@ endmodule
 module wicktap__tielo_1 (
     LO
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
     output LO;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign LO = 1'b0;
 endmodule
@@ -101,17 +97,17 @@ endmodule
 module wicktap__tielo_2 (
     LO
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
     output LO;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign LO = 1'b0;
 endmodule
@@ -121,16 +117,16 @@ endmodule
 module wicktap__fill_1 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -139,16 +135,16 @@ endmodule
 module wicktap__fill_2 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -157,16 +153,16 @@ endmodule
 module wicktap__fill_4 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -175,36 +171,36 @@ endmodule
 module wicktap__fill_8 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
 
 `celldefine
 module wicktap__inv_1 (
-    Y, A
+    A, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~A;
     specify
@@ -215,20 +211,20 @@ endmodule
 
 `celldefine
 module wicktap__inv_2 (
-    Y, A
+    A, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~A;
     specify
@@ -239,20 +235,20 @@ endmodule
 
 `celldefine
 module wicktap__inv_4 (
-    Y, A
+    A, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~A;
     specify
@@ -263,21 +259,21 @@ endmodule
 
 `celldefine
 module wicktap__nand2_1 (
-    Y, A, B
+    A, B, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A;
     input B;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~(A & B);
     specify
@@ -289,21 +285,21 @@ endmodule
 
 `celldefine
 module wicktap__nand2_2 (
-    Y, A, B
+    A, B, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A;
     input B;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~(A & B);
     specify
@@ -315,21 +311,21 @@ endmodule
 
 `celldefine
 module wicktap__nand2_4 (
-    Y, A, B
+    A, B, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A;
     input B;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~(A & B);
     specify
@@ -341,21 +337,21 @@ endmodule
 
 `celldefine
 module wicktap__nor2_1 (
-    Y, A, B
+    A, B, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A;
     input B;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~(A | B);
     specify
@@ -367,21 +363,21 @@ endmodule
 
 `celldefine
 module wicktap__nor2_2 (
-    Y, A, B
+    A, B, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A;
     input B;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~(A | B);
     specify
@@ -393,21 +389,21 @@ endmodule
 
 `celldefine
 module wicktap__nor2_4 (
-    Y, A, B
+    A, B, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A;
     input B;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~(A | B);
     specify
@@ -419,22 +415,22 @@ endmodule
 
 `celldefine
 module wicktap__aoi21_1 (
-    Y, A1, A2, B1
+    A1, A2, B1, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A1;
     input A2;
     input B1;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
@@ -447,22 +443,22 @@ endmodule
 
 `celldefine
 module wicktap__aoi21_2 (
-    Y, A1, A2, B1
+    A1, A2, B1, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A1;
     input A2;
     input B1;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
@@ -475,22 +471,22 @@ endmodule
 
 `celldefine
 module wicktap__aoi21_4 (
-    Y, A1, A2, B1
+    A1, A2, B1, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A1;
     input A2;
     input B1;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
@@ -503,22 +499,22 @@ endmodule
 
 `celldefine
 module wicktap__oai21_1 (
-    Y, A1, A2, B1
+    A1, A2, B1, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A1;
     input A2;
     input B1;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
@@ -531,22 +527,22 @@ endmodule
 
 `celldefine
 module wicktap__oai21_2 (
-    Y, A1, A2, B1
+    A1, A2, B1, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A1;
     input A2;
     input B1;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
@@ -559,22 +555,22 @@ endmodule
 
 `celldefine
 module wicktap__oai21_4 (
-    Y, A1, A2, B1
+    A1, A2, B1, Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
     input A1;
     input A2;
     input B1;
+    output Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
@@ -589,19 +585,19 @@ endmodule
 module wicktap__spare_1 (
     INV_Y, NAND2_Y, NOR2_Y
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
     output INV_Y;
     output NAND2_Y;
     output NOR2_Y;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
     // inputs are tied low inside the cell: every spare output sits at 1
     assign INV_Y = 1'b1;
@@ -614,16 +610,16 @@ endmodule
 module wicktap__decap_3 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -632,16 +628,16 @@ endmodule
 module wicktap__decap_4 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -650,16 +646,16 @@ endmodule
 module wicktap__decap_5 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -668,16 +664,16 @@ endmodule
 module wicktap__decap_6 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -686,16 +682,16 @@ endmodule
 module wicktap__decap_7 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -704,16 +700,16 @@ endmodule
 module wicktap__decap_8 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -722,16 +718,16 @@ endmodule
 module wicktap__decap_9 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -740,16 +736,16 @@ endmodule
 module wicktap__decap_10 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -758,16 +754,16 @@ endmodule
 module wicktap__decap_11 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -776,16 +772,16 @@ endmodule
 module wicktap__decap_12 (
     
 `ifdef USE_POWER_PINS
-    VPWR, VGND, VPB, VNB
+    VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -794,17 +790,17 @@ endmodule
 module wicktap__diode_1 (
     DIODE
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
     input DIODE;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -813,17 +809,17 @@ endmodule
 module wicktap__diode_2 (
     DIODE
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
     input DIODE;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -832,17 +828,17 @@ endmodule
 module wicktap__diode_4 (
     DIODE
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
     input DIODE;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine
@@ -851,17 +847,17 @@ endmodule
 module wicktap__diode_8 (
     DIODE
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    , VGND, VNB, VPB, VPWR
 `endif
 );
     input DIODE;
 `ifdef USE_POWER_PINS
-    inout VPWR, VGND, VPB, VNB;
+    inout VGND, VNB, VPB, VPWR;
 `else
-    supply1 VPWR;
     supply0 VGND;
-    supply1 VPB;
     supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
 `endif
 endmodule
 `endcelldefine

@@ -809,11 +809,7 @@ fn draw(f: Func, drive: u32, sz: Sizing, pl: &Placement, extra: i64, step: i64, 
     }
     t.cell.circuit = c;
     t.cell.function = Function::Logic(f.expr());
-    let mut cell = t.finish();
-    // Pins in the order hd lists them (supplies, Y, then the inputs), whatever
-    // order the router emitted their shapes in.
-    let rank = |n: &str| f.inputs().iter().position(|i| *i == n).map_or(if n == "Y" { 1 } else { 0 }, |k| 2 + k);
-    cell.pins.sort_by_key(|p| rank(&p.name));
+    let cell = t.finish();
     let met1: Vec<Rect> = cell.layout.on(Lp::draw(Layer::Met1)).copied().collect();
     let blocked = crate::access::unreachable(&crate::access::signal_pins(&cell), &met1, w, rules);
     if !blocked.is_empty() {

@@ -216,7 +216,23 @@ impl<'r> Template<'r> {
         rules["cuts.per_connection"] as usize
     }
 
-    pub fn finish(self) -> StdCell {
+    /// The finished cell, its pins and their texts in the circuit's port order. Every view
+    /// lists the ports in that one order (CDL `.SUBCKT`, LEF PINs, Verilog ports, .mag port
+    /// numbers) and Magic numbers the ports of a GDS cell in the order of its texts, so the
+    /// extracted `.subckt` line has it too: a netlist that instantiates the cell by position
+    /// is wired the same whichever view it was written from. A pin that is not a port, or a
+    /// port without a pin, is a recipe's mistake.
+    pub fn finish(mut self) -> StdCell {
+        let ports = &self.cell.circuit.ports;
+        let rank = |name: &str| ports.iter().position(|p| p == name);
+        let mut pins: Vec<&str> = self.cell.pins.iter().map(|p| p.name.as_str()).collect();
+        let mut want: Vec<&str> = ports.iter().map(String::as_str).collect();
+        pins.sort_unstable();
+        want.sort_unstable();
+        assert_eq!(pins, want, "{}: its pins are not its circuit's ports", self.cell.name);
+        self.cell.pins.sort_by_key(|p| rank(&p.name));
+        // texts that name no port (internal-net markers) keep their order, after the ports
+        self.cell.layout.labels.sort_by_key(|l| rank(&l.text).unwrap_or(usize::MAX));
         self.cell
     }
 }

@@ -1,7 +1,7 @@
 //! CDL netlist written from a cell's circuit description (never from layout).
 //! X-instances with the kit's full model names, as the kit's spice has them.
 
-use cells::StdCell;
+use cells::{PinDir, StdCell};
 
 fn um(nm: i64) -> String {
     let s = format!("{:.3}", nm as f64 / 1000.0);
@@ -11,6 +11,20 @@ fn um(nm: i64) -> String {
 pub fn subckt(c: &StdCell) -> String {
     let mut s = format!("* {} (wicktap): from the circuit description\n", c.name);
     s += &format!(".SUBCKT {} {}\n", c.name, c.circuit.ports.join(" "));
+    // each port's direction as CDL readers take it (I input, O output, B inout), in port order
+    let dirs: Vec<String> = c
+        .pins
+        .iter()
+        .map(|p| {
+            let d = match p.dir {
+                PinDir::Input => "I",
+                PinDir::Output => "O",
+                PinDir::Inout => "B",
+            };
+            format!("{}:{d}", p.name)
+        })
+        .collect();
+    s += &format!("*.PININFO {}\n", dirs.join(" "));
     for d in &c.circuit.devices {
         if d.is_diode() {
             // As Magic extracts and the kit spice writes it: area in um^2 x 1e12, perim in um x 1e6.

@@ -2,7 +2,7 @@
 //! Ties drive a constant; taps and fillers have no logic, as in hd.
 
 use cells::template::Function;
-use cells::{PinDir, StdCell};
+use cells::{PinDir, PinUse, StdCell};
 
 const POWER: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
 
@@ -45,12 +45,22 @@ pub fn module(c: &StdCell) -> String {
 
 /// The model of one cell; with a profile, logic cells carry their measured path delays.
 pub fn module_for(c: &StdCell, profile: Option<&str>) -> String {
-    let signals: Vec<&cells::Pin> = c.pins.iter().filter(|p| !POWER.contains(&p.name.as_str())).collect();
+    // The ports in the cell's one order (its CDL `.SUBCKT` line, its LEF, its GDS texts): the
+    // signals, then the supplies it has -- a tap has VPWR and VGND only, no body pins.
+    let ports: Vec<&cells::Pin> = c.pins.iter().collect();
+    let signals: Vec<&cells::Pin> = ports.iter().copied().filter(|p| !POWER.contains(&p.name.as_str())).collect();
+    let supplies: Vec<&cells::Pin> = ports.iter().copied().filter(|p| POWER.contains(&p.name.as_str())).collect();
+    assert!(
+        ports.iter().map(|p| p.name.as_str()).eq(signals.iter().chain(&supplies).map(|p| p.name.as_str())),
+        "{}: supplies must come after the signals in its port order",
+        c.name
+    );
     let sig_names: Vec<&str> = signals.iter().map(|p| p.name.as_str()).collect();
+    let sup_names: Vec<&str> = supplies.iter().map(|p| p.name.as_str()).collect();
     let mut s = String::from("`celldefine\n");
     s += &format!("module {} (\n", c.name);
     s += &format!("    {}", sig_names.join(", "));
-    s += &format!("\n`ifdef USE_POWER_PINS\n    {}{}\n`endif\n);\n", if sig_names.is_empty() { "" } else { ", " }, POWER.join(", "));
+    s += &format!("\n`ifdef USE_POWER_PINS\n    {}{}\n`endif\n);\n", if sig_names.is_empty() { "" } else { ", " }, sup_names.join(", "));
     for p in &signals {
         let dir = match p.dir {
             PinDir::Input => "input",
@@ -59,7 +69,16 @@ pub fn module_for(c: &StdCell, profile: Option<&str>) -> String {
         };
         s += &format!("    {dir} {};\n", p.name);
     }
-    s += "`ifdef USE_POWER_PINS\n    inout VPWR, VGND, VPB, VNB;\n`else\n    supply1 VPWR;\n    supply0 VGND;\n    supply1 VPB;\n    supply0 VNB;\n`endif\n";
+    s += &format!("`ifdef USE_POWER_PINS\n    inout {};\n`else\n", sup_names.join(", "));
+    for p in &supplies {
+        let net = match p.use_ {
+            PinUse::Power => "supply1",
+            PinUse::Ground => "supply0",
+            PinUse::Signal => panic!("{}: supply pin {} has USE SIGNAL", c.name, p.name),
+        };
+        s += &format!("    {net} {};\n", p.name);
+    }
+    s += "`endif\n";
     match c.function {
         Function::Constant(v) => s += &format!("    assign {} = 1'b{};\n", sig_names[0], v as u8),
         Function::Logic(expr) => s += &format!("    assign Y = {expr};\n"),

@@ -7,6 +7,9 @@ line and the file, never by the exit code alone.
   odb_read.py figures TECH_LEF LEF OUT.json CELL...
       per cell: width, height (um), and per signal pin its direction, ANTENNAGATEAREA,
       ANTENNADIFFAREA (um^2, as OpenROAD reads them) and its pin rectangles (um, cell frame)
+  odb_read.py pins TECH_LEF OUT.json LEF...
+      every MACRO of the LEF files (each read into the one database): its pins (MTERMs) in the
+      order its LEF lists them, with their direction and use (signal type) as OpenROAD reads them
   odb_read.py routed DB NET OUT.json
       the routed design: per instance its master, location, orientation, placement status;
       for NET its instance pins (instance, master, pin) and its routed wire segments
@@ -56,6 +59,19 @@ def figures(tech_lef: str, lef: str, out: str, cells: list[str]) -> None:
         json.dump(res, f, indent=1)
 
 
+def pins(tech_lef: str, out: str, lefs: list[str]) -> None:
+    db = odb.dbDatabase.create()
+    odb.read_lef(db, tech_lef)
+    res = {"cells": {}}
+    for lef in lefs:
+        lib = odb.read_lef(db, lef)
+        for m in lib.getMasters():
+            res["cells"][m.getName()] = [{"name": t.getName(), "direction": t.getIoType(), "use": t.getSigType()}
+                                         for t in m.getMTerms()]
+    with open(out, "w") as f:
+        json.dump(res, f, indent=1)
+
+
 def routed(db_path: str, net_name: str, out: str) -> None:
     db = odb.dbDatabase.create()
     odb.read_db(db, db_path)
@@ -96,6 +112,8 @@ def main(argv: list[str]) -> None:
     mode = argv[0] if argv else ""
     if mode == "figures" and len(argv) >= 5:
         figures(argv[1], argv[2], argv[3], argv[4:])
+    elif mode == "pins" and len(argv) >= 4:
+        pins(argv[1], argv[2], argv[3:])
     elif mode == "routed" and len(argv) == 4:
         routed(argv[1], argv[2], argv[3])
     else:
