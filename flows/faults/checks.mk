@@ -55,6 +55,21 @@ view-edge: library
 	@$(call record,fault-view-lef-pin-5nm-caught,tests/expect-fail.sh '^CHECK-FAIL \[minimum\] wicktap__inv_1: LEF pin \S+ li1 .* has no matching GDS pin shape' -- $(VIEW_EDGE) lef-pin $(VIEW_EDGE_OUT)/lef-pin,^CAUGHT)
 	@$(call record,fault-view-rail-5nm-caught,tests/expect-fail.sh '^CHECK-FAIL \[minimum\] wicktap__inv_1: no met1 shape at .* \(template edge\)$$' -- $(VIEW_EDGE) rail $(VIEW_EDGE_OUT)/rail,^CAUGHT)
 
+# `wicktap check --lef` holds the LEF's pin set to the GDS pin labels both ways (a pin missing from
+# the LEF, a PIN with no GDS pin, a PIN written twice are findings naming the pin). Copies of the
+# committed minimum LEF (tests/plant_pin.sh: an error, exit 2, if the edit does not land): inv_1's
+# whole PIN A block deleted must fail naming A; a PIN B added to it (PIN A's block copied and
+# renamed) must fail naming B; PIN A's block written twice must fail naming A. The committed LEF as
+# it is passes: lib-check's lib-lef-pins-minimum (Makefile).
+LEF_PIN_SET_OUT := $(BUILD)/lef-pin-set
+LEF_PIN_SET_CHECK = $(WICKTAP) check --profile minimum --out $(BUILD) --lef
+TEST_TARGETS += lef-pin-set
+.PHONY: lef-pin-set
+lef-pin-set: library
+	@$(call record,fault-lef-pin-deleted-caught,tests/plant_pin.sh lib/minimum/wicktap.lef $(LEF_PIN_SET_OUT)/deleted.lef wicktap__inv_1 A && tests/expect-fail.sh '^CHECK-FAIL \[minimum\] wicktap__inv_1: GDS pin A has no LEF PIN ' -- $(LEF_PIN_SET_CHECK) $(LEF_PIN_SET_OUT)/deleted.lef,^CAUGHT)
+	@$(call record,fault-lef-pin-added-caught,tests/plant_pin.sh lib/minimum/wicktap.lef $(LEF_PIN_SET_OUT)/added.lef wicktap__inv_1 A B && tests/expect-fail.sh '^CHECK-FAIL \[minimum\] wicktap__inv_1: LEF PIN B has no GDS pin ' -- $(LEF_PIN_SET_CHECK) $(LEF_PIN_SET_OUT)/added.lef,^CAUGHT)
+	@$(call record,fault-lef-pin-twice-caught,tests/plant_pin.sh lib/minimum/wicktap.lef $(LEF_PIN_SET_OUT)/twice.lef wicktap__inv_1 A A && tests/expect-fail.sh '^CHECK-FAIL \[minimum\] wicktap__inv_1: LEF PIN A appears 2 times in MACRO wicktap__inv_1$$' -- $(LEF_PIN_SET_CHECK) $(LEF_PIN_SET_OUT)/twice.lef,^CAUGHT)
+
 # The redundancy gate (issue 23): `wicktap redundancy --against REPORT` fails a cell with more
 # single-cut (non-rail) connections than REPORT's row for it (the fault harness's one_of_pair
 # class uses it against the undamaged library). Just inside: the library as built against the

@@ -11,6 +11,9 @@ use lef21::*;
 use rust_decimal::Decimal;
 use tech::{Layer, Lp};
 
+/// The parsed library `parse` returns, for the checks that read it.
+pub use lef21::LefLibrary;
+
 fn um(nm: i64) -> Decimal {
     Decimal::new(nm, 3)
 }

@@ -1,12 +1,14 @@
 //! `wicktap check`: geometric checks that the DRC decks cannot make —
 //! template edges (a rail shifted by 10 nm is invisible to both DRC tools)
-//! and LEF pins against the GDS pin shapes.
+//! and the LEF pins against the GDS pins, both ways (a pin missing from either
+//! view, or a PIN written twice, is as invisible to them).
 
 use crate::Opts;
 use cells::template::*;
 use geom::{Cell, Rect};
+use std::collections::BTreeMap;
 use std::path::Path;
-use tech::{Layer, Lp};
+use tech::{Layer, Lp, Purpose};
 
 /// Which implant arrangement a cell must show.
 #[derive(Clone, Copy, PartialEq)]
@@ -98,59 +100,115 @@ pub fn template_vs_kit(kit_gds: &Path) -> Result<(), String> {
     }
 }
 
-/// Every LEF pin rectangle must be a GDS pin shape (or, for VPB, the nwell)
-/// carrying a label of the same name; SIZE must be the areaid box.
-pub fn lef_vs_gds(lef_text: &str, gds: &Cell<Lp>) -> Vec<String> {
+/// The layers a cell's pins are on (views::lef writes signal pins on li1 and met1, VPB on the
+/// nwell, VNB on the pwell, as hd has them).
+const PIN_LAYERS: [Layer; 4] = [Layer::Li1, Layer::Met1, Layer::Nwell, Layer::Pwell];
+
+/// The pin layer a LEF RECT is on, by its LEF name.
+fn lef_pin_layer(name: &str) -> Option<Layer> {
+    PIN_LAYERS.into_iter().find(|l| l.info().lef == Some(name))
+}
+
+/// The GDS pins of a cell: every text on a pin layer's label purpose that stands on a shape of
+/// that layer's pin purpose (li1 67/5 on 67/16, met1 68/5 on 68/16; the body pins as
+/// `Template::new` draws them: VPB 64/5 on 64/16, VNB 64/59 on 122/16), by name, with the pin
+/// shapes under its texts. A text on no pin shape (an internal net's marker) is no pin.
+pub fn gds_pins(gds: &Cell<Lp>) -> BTreeMap<String, Vec<(Layer, Rect)>> {
+    let mut pins: BTreeMap<String, Vec<(Layer, Rect)>> = BTreeMap::new();
+    for l in gds.labels.iter().filter(|l| l.layer.purpose == Purpose::Label && PIN_LAYERS.contains(&l.layer.layer)) {
+        let under: Vec<Rect> = gds.on(Lp::pin(l.layer.layer)).filter(|r| r.x0 <= l.at.x && l.at.x <= r.x1 && r.y0 <= l.at.y && l.at.y <= r.y1).copied().collect();
+        if under.is_empty() {
+            continue;
+        }
+        let shapes = pins.entry(l.text.clone()).or_default();
+        for r in under {
+            if !shapes.contains(&(l.layer.layer, r)) {
+                shapes.push((l.layer.layer, r));
+            }
+        }
+    }
+    pins
+}
+
+/// The LEF macro against the cell's GDS, both ways:
+/// - the macro is in the LEF once, and its SIZE is the areaid box;
+/// - its pin set is the GDS pin set (`gds_pins`): each GDS pin has its LEF PIN of the same name,
+///   each LEF PIN its GDS pin, and no PIN appears twice in the macro;
+/// - every LEF pin RECT is a GDS pin shape carrying a label of the pin's name (VPB: a drawn
+///   nwell shape, the whole nwell as hd writes it), and each GDS pin has at least one LEF RECT
+///   of its pin matching one of its pin shapes (VPB: an nwell RECT holding its pin shape).
+pub fn lef_vs_gds(lib: &views::lef::LefLibrary, gds: &Cell<Lp>) -> Vec<String> {
     let mut errs = vec![];
-    let lib = match views::lef::parse(lef_text) {
-        Ok(l) => l,
-        Err(e) => return vec![format!("{}: {e}", gds.name)],
+    let macros: Vec<_> = lib.macros.iter().filter(|m| m.name == gds.name).collect();
+    let Some(m) = macros.first() else {
+        return vec![format!("{}: not in its LEF", gds.name)];
     };
-    let pins = views::lef::pin_rects(&lib, &gds.name);
+    if macros.len() > 1 {
+        errs.push(format!("{}: MACRO {} appears {} times in the LEF", gds.name, gds.name, macros.len()));
+    }
+    // pin names: each once per macro, the same set as the GDS pins
+    let lef_names: Vec<&str> = macros.iter().flat_map(|m| m.pins.iter().map(|p| p.name.as_str())).collect();
+    let mut seen: Vec<&str> = vec![];
+    for n in &lef_names {
+        let k = lef_names.iter().filter(|x| *x == n).count();
+        if k > 1 && !seen.contains(n) {
+            seen.push(n);
+            errs.push(format!("{}: LEF PIN {n} appears {k} times in MACRO {}", gds.name, gds.name));
+        }
+    }
+    let gp = gds_pins(gds);
+    let mut lef_set: Vec<&str> = lef_names.clone();
+    lef_set.sort();
+    lef_set.dedup();
+    let sets = format!("LEF pins {}; GDS pins {}", lef_set.join(" "), gp.keys().cloned().collect::<Vec<_>>().join(" "));
+    for n in gp.keys().filter(|n| !lef_set.contains(&n.as_str())) {
+        errs.push(format!("{}: GDS pin {n} has no LEF PIN ({sets})", gds.name));
+    }
+    for n in lef_set.iter().filter(|n| !gp.contains_key(**n)) {
+        errs.push(format!("{}: LEF PIN {n} has no GDS pin (no {n} label over a pin shape; {sets})", gds.name));
+    }
+    // shapes, LEF -> GDS: every RECT
+    let pins = views::lef::pin_rects(lib, &gds.name);
     if pins.is_empty() {
         errs.push(format!("{}: LEF has no pins", gds.name));
     }
-    for (pin, layer, r) in pins {
-        let lp_layer = match layer.as_str() {
-            "li1" => Layer::Li1,
-            "met1" => Layer::Met1,
-            "nwell" => Layer::Nwell,
-            "pwell" => Layer::Pwell,
-            other => {
-                errs.push(format!("{}: pin {pin} on unexpected layer {other}", gds.name));
-                continue;
-            }
+    for (pin, layer, r) in &pins {
+        let Some(lp_layer) = lef_pin_layer(layer) else {
+            errs.push(format!("{}: pin {pin} on unexpected layer {layer}", gds.name));
+            continue;
         };
         let ok = if lp_layer == Layer::Nwell {
-            has(gds, Layer::Nwell, r)
+            has(gds, Layer::Nwell, *r)
         } else {
-            gds.on(Lp::pin(lp_layer)).any(|x| *x == r)
-                && gds.labels.iter().any(|l| l.text == pin && l.layer == Lp::label(lp_layer) && r.x0 <= l.at.x && l.at.x <= r.x1 && r.y0 <= l.at.y && l.at.y <= r.y1)
+            gds.on(Lp::pin(lp_layer)).any(|x| x == r)
+                && gds.labels.iter().any(|l| l.text == *pin && l.layer == Lp::label(lp_layer) && r.x0 <= l.at.x && l.at.x <= r.x1 && r.y0 <= l.at.y && l.at.y <= r.y1)
         };
         if !ok {
             errs.push(format!("{}: LEF pin {pin} {layer} {:?} has no matching GDS pin shape and label", gds.name, r));
         }
     }
-    if let Some(m) = lib.macros.iter().find(|m| m.name == gds.name) {
-        let size = m.size.map(|(w, h)| (w.to_string(), h.to_string()));
-        let want = (format!("{:.3}", gds.abut.width() as f64 / 1000.0), format!("{:.3}", gds.abut.height() as f64 / 1000.0));
-        if size.as_ref() != Some(&want) {
-            errs.push(format!("{}: LEF SIZE {:?} differs from the GDS areaid box {:?}", gds.name, size, want));
+    // shapes, GDS -> LEF: each GDS pin that has its LEF PIN, by at least one RECT
+    for (n, shapes) in gp.iter().filter(|(n, _)| lef_set.contains(&n.as_str())) {
+        let matched = shapes.iter().any(|(l, s)| {
+            pins.iter().any(|(p, ln, r)| p == n && lef_pin_layer(ln) == Some(*l) && if *l == Layer::Nwell { r.contains(s) } else { r == s })
+        });
+        if !matched {
+            let list: Vec<String> = shapes.iter().map(|(l, s)| format!("{} {s:?}", l.name())).collect();
+            errs.push(format!("{}: GDS pin {n}: no RECT of LEF PIN {n} matches its GDS pin shapes ({})", gds.name, list.join(", ")));
         }
-    } else {
-        errs.push(format!("{}: not in its LEF", gds.name));
+    }
+    let size = m.size.map(|(w, h)| (w.to_string(), h.to_string()));
+    let want = (format!("{:.3}", gds.abut.width() as f64 / 1000.0), format!("{:.3}", gds.abut.height() as f64 / 1000.0));
+    if size.as_ref() != Some(&want) {
+        errs.push(format!("{}: LEF SIZE {:?} differs from the GDS areaid box {:?}", gds.name, size, want));
     }
     errs
 }
 
 /// Every signal pin of the LEF needs an L1M1 via spot clear of the cell's
 /// met1 (`cells::access`), or a block router cannot reach it (DRT-0073).
-pub fn pin_access(lef_text: &str, gds: &Cell<Lp>, rules: &tech::Rules) -> Vec<String> {
-    let lib = match views::lef::parse(lef_text) {
-        Ok(l) => l,
-        Err(e) => return vec![format!("{}: {e}", gds.name)],
-    };
-    let all = views::lef::pin_rects(&lib, &gds.name);
+pub fn pin_access(lib: &views::lef::LefLibrary, gds: &Cell<Lp>, rules: &tech::Rules) -> Vec<String> {
+    let all = views::lef::pin_rects(lib, &gds.name);
     let mut pins: Vec<(String, Vec<Rect>)> = vec![];
     for (pin, layer, r) in &all {
         let (pin, r) = (pin.clone(), *r);
@@ -171,8 +229,8 @@ pub fn pin_access(lef_text: &str, gds: &Cell<Lp>, rules: &tech::Rules) -> Vec<St
 }
 
 /// Every cell of every profile: a CHECK-FAIL line per finding, then the count and the end
-/// marker. Findings are a `Fail` (exit 1); a cell whose GDS or LEF cannot be read stops the
-/// run with an error before the end marker (exit 2). `--lef FILE`: one merged LEF (a committed
+/// marker. Findings are a `Fail` (exit 1); a cell whose GDS or LEF cannot be read or parsed
+/// stops the run with an error before the end marker (exit 2). `--lef FILE`: one merged LEF (a committed
 /// lib/<profile>/wicktap.lef) for the one profile named, read as a flow reads it, instead of
 /// each cell's own LEF; a macro in it with no cell in the build is a finding too.
 pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<crate::Verdict, String> {
@@ -187,7 +245,8 @@ pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<crate::Verdict, String> 
             }
             let text = std::fs::read_to_string(f).map_err(|e| format!("{}: {e}", f.display()))?;
             let lib = views::lef::parse(&text).map_err(|e| format!("{}: not a LEF library: {e}", f.display()))?;
-            Some((text, lib.macros.iter().map(|m| m.name.clone()).collect::<Vec<String>>()))
+            let names = lib.macros.iter().map(|m| m.name.clone()).collect::<Vec<String>>();
+            Some((lib, names))
         }
         None => None,
     };
@@ -200,9 +259,12 @@ pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<crate::Verdict, String> 
             errs.extend(template_edges(&gds, gds.abut.width(), kind).into_iter().map(|e| format!("[{p}] {e}")));
             let own;
             let lef = match &merged {
-                Some((text, _)) => text,
+                Some((lib, _)) => lib,
                 None => {
-                    own = std::fs::read_to_string(dir.join(format!("{name}.lef"))).map_err(|e| format!("{name}.lef: {e}"))?;
+                    // a cell's LEF that cannot be read or parsed is no verdict (exit 2), never a finding
+                    let f = dir.join(format!("{name}.lef"));
+                    let text = std::fs::read_to_string(&f).map_err(|e| format!("{}: {e}", f.display()))?;
+                    own = views::lef::parse(&text).map_err(|e| format!("{}: not a LEF library: {e}", f.display()))?;
                     &own
                 }
             };
@@ -221,8 +283,8 @@ pub fn run(o: &Opts, table: &tech::RuleTable) -> Result<crate::Verdict, String> 
         println!("CHECK-FAIL {e}");
     }
     let what = match &o.lef {
-        Some(f) => format!("LEF pins of {} vs GDS", f.display()),
-        None => "LEF pins vs GDS".into(),
+        Some(f) => format!("LEF pins of {} vs GDS pins both ways", f.display()),
+        None => "LEF pins vs GDS pins both ways".into(),
     };
     println!("wicktap check: {n} cells, {} errors (template edges, {what}, pin access)", errs.len());
     println!("WICKTAP-CHECK-DONE");
@@ -258,12 +320,25 @@ mod tests {
         assert!(errs[0].contains("met1"));
     }
 
+    /// `lef_vs_gds` on LEF text (parsed as `run` parses it).
+    fn lef_check(lef: &str, c: &Cell<Lp>) -> Vec<String> {
+        lef_vs_gds(&views::lef::parse(lef).expect("LEF parses"), c)
+    }
+
+    /// The `PIN name ... END name` block of a cell LEF as views::lef writes it (4-space indent).
+    fn pin_block<'a>(lef: &'a str, pin: &str) -> &'a str {
+        let (head, end) = (format!("    PIN {pin}\n"), format!("    END {pin}\n"));
+        let a = lef.find(&head).unwrap_or_else(|| panic!("no PIN {pin} in\n{lef}"));
+        let b = a + lef[a..].find(&end).unwrap_or_else(|| panic!("no END {pin}")) + end.len();
+        &lef[a..b]
+    }
+
     #[test]
     fn lef_pins_match_and_a_moved_pin_is_caught() {
         for n in ["wicktap__tiehi_1", "wicktap__tielo_2", "wicktap__tap_1"] {
             let c = built(n);
             let lef = views::lef::text(&[&c]).unwrap();
-            assert_eq!(lef_vs_gds(&lef, &c.layout), Vec::<String>::new(), "{n}");
+            assert_eq!(lef_check(&lef, &c.layout), Vec::<String>::new(), "{n}");
         }
         let c = built("wicktap__tiehi_1");
         let lef = views::lef::text(&[&c]).unwrap();
@@ -271,8 +346,88 @@ mod tests {
         let from = format!("RECT {:.3} {:.3}", pin.x0 as f64 / 1000.0, pin.y0 as f64 / 1000.0);
         assert!(lef.contains(&from), "{from} not in LEF:\n{lef}");
         let moved = lef.replacen(&from, &format!("RECT {:.3} {:.3}", (pin.x0 + 50) as f64 / 1000.0, pin.y0 as f64 / 1000.0), 1);
-        let errs = lef_vs_gds(&moved, &c.layout);
+        let errs = lef_check(&moved, &c.layout);
         assert!(errs.iter().any(|e| e.contains("LEF pin HI")), "{errs:?}");
+    }
+
+    #[test]
+    fn every_built_cells_own_lef_passes_both_ways() {
+        let table = tech::RuleTable::load().unwrap();
+        for p in tech::Profile::ALL {
+            let r = table.profile(p);
+            for n in cells::CELL_NAMES {
+                let c = cells::build(n, &r).unwrap();
+                let lef = views::lef::text(&[&c]).unwrap();
+                assert_eq!(lef_check(&lef, &c.layout), Vec::<String>::new(), "{n} [{p}]");
+                // every pin the cell declares is a GDS pin: the check sees them all
+                let names: Vec<&str> = c.pins.iter().map(|p| p.name.as_str()).collect();
+                let gds: Vec<String> = gds_pins(&c.layout).into_keys().collect();
+                let mut want: Vec<&str> = names.clone();
+                want.sort();
+                assert_eq!(gds, want, "{n} [{p}]");
+            }
+        }
+    }
+
+    #[test]
+    fn a_lef_with_a_pin_deleted_is_caught_naming_it() {
+        let c = built("wicktap__inv_1");
+        let lef = views::lef::text(&[&c]).unwrap();
+        let cut = lef.replacen(pin_block(&lef, "A"), "", 1);
+        let errs = lef_check(&cut, &c.layout);
+        assert!(errs.iter().any(|e| e.starts_with("wicktap__inv_1: GDS pin A has no LEF PIN (")), "{errs:?}");
+        // a body pin too: VPB as the template draws it (64/5 on 64/16)
+        let cut = lef.replacen(pin_block(&lef, "VPB"), "", 1);
+        let errs = lef_check(&cut, &c.layout);
+        assert!(errs.iter().any(|e| e.starts_with("wicktap__inv_1: GDS pin VPB has no LEF PIN (")), "{errs:?}");
+    }
+
+    #[test]
+    fn a_lef_with_an_extra_pin_is_caught_naming_it() {
+        let c = built("wicktap__inv_1");
+        let lef = views::lef::text(&[&c]).unwrap();
+        let a = pin_block(&lef, "A");
+        let b = a.replace("    PIN A\n", "    PIN B\n").replace("    END A\n", "    END B\n");
+        let extra = lef.replacen(a, &format!("{a}{b}"), 1);
+        let errs = lef_check(&extra, &c.layout);
+        assert!(errs.iter().any(|e| e.starts_with("wicktap__inv_1: LEF PIN B has no GDS pin (")), "{errs:?}");
+        assert!(errs.iter().any(|e| e.starts_with("wicktap__inv_1: LEF pin B li1 ")), "{errs:?}");
+        // pin A itself is untouched: no finding names it
+        assert!(!errs.iter().any(|e| e.contains(" pin A ") || e.contains(" PIN A ")), "{errs:?}");
+    }
+
+    #[test]
+    fn a_lef_pin_written_twice_is_caught_naming_it() {
+        let c = built("wicktap__inv_1");
+        let lef = views::lef::text(&[&c]).unwrap();
+        let a = pin_block(&lef, "A");
+        let twice = lef.replacen(a, &format!("{a}{a}"), 1);
+        let errs = lef_check(&twice, &c.layout);
+        assert_eq!(errs, vec!["wicktap__inv_1: LEF PIN A appears 2 times in MACRO wicktap__inv_1".to_string()]);
+    }
+
+    #[test]
+    fn a_gds_pin_without_its_label_or_lef_rects_is_caught() {
+        let c = built("wicktap__inv_1");
+        let lef = views::lef::text(&[&c]).unwrap();
+        // the label gone: the LEF PIN has no GDS pin
+        let mut nolabel = c.layout.clone();
+        nolabel.labels.retain(|l| l.text != "A");
+        let errs = lef_check(&lef, &nolabel);
+        assert!(errs.iter().any(|e| e.starts_with("wicktap__inv_1: LEF PIN A has no GDS pin (")), "{errs:?}");
+        // a GDS pin whose LEF PIN has none of its shapes: every RECT of A moved 50 nm
+        let a = pin_block(&lef, "A");
+        let pin = c.pins.iter().find(|p| p.name == "A").unwrap();
+        let mut moved = a.to_string();
+        for r in pin.rects.iter().chain(&pin.met1) {
+            let um = |v: i64| format!("{:.3}", v as f64 / 1000.0);
+            let from = format!("RECT {} {} {} {}", um(r.x0), um(r.y0), um(r.x1), um(r.y1));
+            assert!(moved.contains(&from), "{from} not in\n{a}");
+            moved = moved.replace(&from, &format!("RECT {} {} {} {}", um(r.x0 + 50), um(r.y0), um(r.x1 + 50), um(r.y1)));
+        }
+        let errs = lef_check(&lef.replacen(a, &moved, 1), &c.layout);
+        assert!(errs.iter().any(|e| e.starts_with("wicktap__inv_1: GDS pin A: no RECT of LEF PIN A matches its GDS pin shapes (li1 ")), "{errs:?}");
+        assert!(errs.iter().any(|e| e.starts_with("wicktap__inv_1: LEF pin A li1 ")), "{errs:?}");
     }
 
     #[test]

@@ -115,7 +115,13 @@ moved into place only when complete; bad input (unknown cell, profile or option,
 `PDK_ROOT`, a `PDK` other than `sky130A`, unwritable folder) gives a one-line error and a non-zero exit. `build` first
 checks that the kit's cells still show our template's edges and refuses to run otherwise.
 `check` re-reads the written GDS and LEF: template edges (rails, nwell, implants,
-`areaid.standardc`, rail mcons) and every LEF pin against a GDS pin shape with its label;
+`areaid.standardc`, rail mcons); the LEF pins against the GDS pins both ways -- every LEF pin
+RECT must be a GDS pin shape with its label (VPB: the drawn nwell), and every GDS pin (a text on
+a pin layer's label purpose over a shape of its pin purpose: li1 and met1, VPB and VNB as the
+template draws them) must have its LEF PIN of the same name with at least one RECT on that shape;
+a pin in one view and not the other, or a PIN written twice in a MACRO, is a finding naming the
+pin (`CHECK-FAIL [minimum] wicktap__inv_1: GDS pin A has no LEF PIN (...)`); the LEF SIZE
+against the `areaid.standardc` box; an L1M1 access spot on every li1-only signal pin.
 `--lef FILE` (one profile) reads that merged LEF instead of each cell's own, as `make test` reads the
 committed `lib/<profile>/wicktap.lef`.
 `redundancy` prints the cut table (`reports/redundancy.md`); with `--against REPORT` it judges

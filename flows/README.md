@@ -37,7 +37,7 @@ counts it; `fault-drc-batch-stray-marker-caught`). One check alone, one tool lau
 | lvs | `lvs/lvs.py` | Magic extract (absolute `extract path`), `ext2spice lvs`, netgen against `tests/cases/<cell>.cdl` (or `tests/cases/<cell>.<profile>.cdl` when that profile has its own). Passes only on "match uniquely" **without** "Property errors". Device-less cells: a connectivity check on the `.ext` (see below). A cell without a hand CDL is a FAIL "no hand-written reference", never a skip. |
 | mag | `lvs/mag_view.py` | the generator's `.mag` view, one Magic process per profile (`addpath build/<profile>`, `drc off`, cwd an empty work dir): per cell (a) extract + netgen/port check against the same hand CDL as the GDS LVS, (b) Magic `drc(full)` count (flattened) of a two-row test cell built in Magic from the .mag (kit tap, CELL, CELL(MY), kit tap; 2nd row MX) must be 0, (c) Magic `gds write` of the .mag-loaded cell XOR our GDS on nwell/diff/tap/poly/licon/li1/mcon/met1 must be empty (the .mag carries no implants/hvtp/areaid, Magic derives them). One record per cell. |
 | spice | `spice/pex.py`, `spice/bench.py` | Magic C and extresist RC (`lib/flowlib.py` `pex_cells`, the one recipe every flow uses; netlists rewritten in a canonical form — sorted, extresist nodes renamed by their connections, R/C to 3 digits — because Magic's output order, node numbers and 5th digits vary between runs); one ngspice run per corner (tt 25 °C 1.8 V, ss 100 °C 1.6 V) over all tie cells × {hand CDL, C, RC}; 10 µA load; pass if HI ≥ 0.95·VDD and LO ≤ 0.05·VDD on C and RC; after the sign-off, `tie-edges`: a copy of the bench's output with one RC level 1 mV past / inside (`spice/level_edge.py`), judged by `bench.py --from-log`, tie-hi and tie-lo at tt and ss |
-| faults | `faults/faults.py` | one make target per (profile, damage class) plus the clean copies, each running its checks once over every damaged cell of the class (`--run`: a profile folder holding all of them; DRC in one batch layout), then one record per damaged cell (`--records`, `faults/harness/<cell>`): every cell family (name without `_<n>`, so new families are covered automatically) by its first member on `minimum` and its last member on `relaxed` (both ends of every family, at half the CI time of damaging both ends in both profiles). Damage classes (issue-3 numbers): (1) li1/poly/diff space cut below the rule → Magic + KLayout row DRC, caught only by the kit rule of that space (li.3, poly.2, difftap.3: rules.tsv); (2) minimum: the only cut of a node / (3) relaxed: all cuts of a doubled node — signal pin (output first), gate, n-tap, p-tap → LVS; (4) relaxed: one cut of a pair → `wicktap redundancy --against` the undamaged library's report (more single-cut connections: its FAIL); (7) LEF pin RECT moved → `wicktap check`; (9) LEF hand edit (SIZE) → `wicktap check`, the LEF read against the GDS; signal label removed → LVS; one contact / one locali rect line removed from the `.mag` → mag check. The clean copy must pass and the damaged copy must fail the same scripts, for the reason the class names (the rule of the damaged layer, the LVS mismatch of that cell, the XOR of the damaged layer, the CHECK-FAIL line of that cell, its REDUNDANCY-FAIL line). `FAULT ... result=CAUGHT/MISSED/WRONG-REASON/ERROR/NO-BASELINE/NOT-APPLIED` (three outcomes per check: pass, fail -- ran to its end, verdict no, with its reasons -- and error; ERROR: a check with no verdict for the cell -- crash, end marker, report, result or input missing -- never a catch; a fail for another reason is WRONG-REASON; each fails the record; `make test` holds the harness to it: `faults-crash-is-error`, `faults-missing-input-is-error`, `faults-wrong-reason-not-caught`, flows/faults/checks.mk). Each row carries the verdict that caught it (`verdict=Magic drc(full): 1 x li.3`), and so does the catch table. (A class that must apply to a cell by its name pattern but finds nothing to damage is NOT-APPLIED = failure; elsewhere `n/a`). (5, 6, 8 are caught by other targets: the table names them as ELSEWHERE.) |
+| faults | `faults/faults.py` | one make target per (profile, damage class) plus the clean copies, each running its checks once over every damaged cell of the class (`--run`: a profile folder holding all of them; DRC in one batch layout), then one record per damaged cell (`--records`, `faults/harness/<cell>`): every cell family (name without `_<n>`, so new families are covered automatically) by its first member on `minimum` and its last member on `relaxed` (both ends of every family, at half the CI time of damaging both ends in both profiles). Damage classes (issue-3 numbers): (1) li1/poly/diff space cut below the rule → Magic + KLayout row DRC, caught only by the kit rule of that space (li.3, poly.2, difftap.3: rules.tsv); (2) minimum: the only cut of a node / (3) relaxed: all cuts of a doubled node — signal pin (output first), gate, n-tap, p-tap → LVS; (4) relaxed: one cut of a pair → `wicktap redundancy --against` the undamaged library's report (more single-cut connections: its FAIL); (7) LEF pin RECT moved → `wicktap check` (it holds the LEF pins to the GDS pins both ways: every LEF RECT on a GDS pin shape with its label, every GDS pin -- a label over a pin shape, VPB/VNB as the template draws them -- with its LEF PIN and a RECT on its shape, no PIN twice in a MACRO; a copy of the committed minimum LEF with inv_1's PIN A deleted, with a PIN B added and with PIN A written twice must each fail naming that pin: `lef-pin-set`, flows/faults/checks.mk); (9) LEF hand edit (SIZE) → `wicktap check`, the LEF read against the GDS; signal label removed → LVS; one contact / one locali rect line removed from the `.mag` → mag check. The clean copy must pass and the damaged copy must fail the same scripts, for the reason the class names (the rule of the damaged layer, the LVS mismatch of that cell, the XOR of the damaged layer, the CHECK-FAIL line of that cell, its REDUNDANCY-FAIL line). `FAULT ... result=CAUGHT/MISSED/WRONG-REASON/ERROR/NO-BASELINE/NOT-APPLIED` (three outcomes per check: pass, fail -- ran to its end, verdict no, with its reasons -- and error; ERROR: a check with no verdict for the cell -- crash, end marker, report, result or input missing -- never a catch; a fail for another reason is WRONG-REASON; each fails the record; `make test` holds the harness to it: `faults-crash-is-error`, `faults-missing-input-is-error`, `faults-wrong-reason-not-caught`, flows/faults/checks.mk). Each row carries the verdict that caught it (`verdict=Magic drc(full): 1 x li.3`), and so does the catch table. (A class that must apply to a cell by its name pattern but finds nothing to damage is NOT-APPLIED = failure; elsewhere `n/a`). (5, 6, 8 are caught by other targets: the table names them as ELSEWHERE.) |
 | summary | `summary.py` | table per profile/stage/tool, a `TIMING <stage>` line per stage (wall span and summed tool time), tie-level tables, failure details; writes the fault catch table `build/reports/faults.md` and its short form `build/reports/faults-short.md` (committed as `reports/faults.md`) |
 
 Device-less connectivity check (taps, fillers): the `.subckt` port set equals the CDL port
