@@ -92,7 +92,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 | `crates/cells` | the hd template (`template.rs`), the cell router (`route.rs`: li1 + met1 maze router on a 20 nm search grid, redrawn on the 5 nm grid) and one recipe per family: `tap.rs`, `tie.rs`, `fill.rs`, `decap.rs`, `diode.rs`, `gate.rs`, `spare.rs` |
 | `crates/views` | writers: GDS (gds21), Magic `.mag`, LEF (lef21), CDL, Verilog, Liberty |
 | `crates/wicktap` | the command line |
-| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (near-copy guard: no cell close to a kit cell by XOR/union, `reports/kit-xor.md`), `orfs/` (the OpenROAD-flow-scripts overlay `wicktap.mk` and `tests/cases/mac16.v` through ORFS, `reports/orfs.md`) |
+| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL, finger by finger; the port order of the extraction and of the CDL, LEF and Verilog against the reference's `.SUBCKT` line: `flows/lvs/README.md`), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (near-copy guard: no cell close to a kit cell by XOR/union, `reports/kit-xor.md`), `orfs/` (the OpenROAD-flow-scripts overlay `wicktap.mk` and `tests/cases/mac16.v` through ORFS, `reports/orfs.md`) |
 | `tests/cases` | hand-written LVS references and test benches |
 | `lib/` | committed LEF, Verilog and Liberty (tt/ss/ff) per profile and `lib/datasheets/` (CI checks they equal the regenerated ones) |
 | `docs/relaxed-profile.md` | the relaxed margins with a reason per rule, generated from the table |
@@ -148,6 +148,12 @@ one rail mcon per site at x = 0.145 + 0.46k, nwell −0.19…W+0.19 × 1.305…2
 `areaid.standardc` and `prBoundary` exactly on the cell box.
 
 ## Using the library in a flow
+
+Every view lists a cell's ports in one order, its CDL `.SUBCKT` line's: the signals (inputs,
+then outputs), then the supplies it has, `VGND VNB VPB VPWR` (a tap has `VGND VPWR` only). The
+LEF's PINs, the Verilog module header (supplies under `USE_POWER_PINS`), the `.mag` port numbers
+and the GDS texts follow it, so a netlist that instantiates a cell by position is wired the same
+from any view; the cell LVS holds them to it (`flows/lvs/README.md`).
 
 Per profile, `lib/<profile>/` holds the LEF (`wicktap.lef`, with the kit's tech LEF), the
 Verilog (`wicktap.v`), the Liberty at tt/ss/ff (`wicktap__<corner>.lib`, units ns/pF like the
