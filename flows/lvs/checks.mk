@@ -1,7 +1,7 @@
 # The cell LVS (flows/lvs/lvs.py, the sign-off's) on planted copies, each judged by the LVS alone.
 #
-# Port order: the reference's `.SUBCKT` line with its first two ports exchanged (a copy of the
-# hand-written CDL) must FAIL the LVS of the cell as drawn, naming the two ports -- netgen matches
+# Port order: each cell as built passes against its reference (minimum inv_1, tap_1); the
+# reference's `.SUBCKT` line with its first two ports exchanged (a copy of the hand-written CDL) must FAIL the LVS of the cell as drawn, naming the two ports -- netgen matches
 # pins by name and passes it, the port check of lvs.py (ports.py) does not: minimum inv_1 (devices:
 # netgen) and minimum tap_1 (device-less: the .ext port check). The fault harness plants the same
 # damage (and the views' port order, direction and use) on every family in the batch LVS
@@ -23,6 +23,8 @@ lvs_view_broken = rm -rf $(LVS_PLANT_OUT)/$(1) && mkdir -p $(LVS_PLANT_OUT)/$(1)
 TEST_TARGETS += lvs-ports
 .PHONY: lvs-ports
 lvs-ports: library
+	@$(call record,lvs-ports-logic-as-built-passes,$(LVS_PY) $(BUILD)/minimum/wicktap__inv_1.gds wicktap__inv_1 tests/cases/wicktap__inv_1.cdl $(LVS_PLANT_OUT)/as-built/lvs $(LVS_PLANT_OUT)/as-built/records minimum,^LVS netgen wicktap__inv_1 errors=0 PASS)
+	@$(call record,lvs-ports-deviceless-as-built-passes,$(LVS_PY) $(BUILD)/minimum/wicktap__tap_1.gds wicktap__tap_1 tests/cases/wicktap__tap_1.cdl $(LVS_PLANT_OUT)/as-built/lvs $(LVS_PLANT_OUT)/as-built/records minimum,^LVS ports wicktap__tap_1 errors=0 PASS)
 	@$(call record,fault-lvs-ports-swapped-logic-caught,$(call lvs_swapped,wicktap__inv_1,A,Y),^CAUGHT)
 	@$(call record,fault-lvs-ports-swapped-deviceless-caught,$(call lvs_swapped,wicktap__tap_1,VGND,VPWR),^CAUGHT)
 	@$(call record,error-lvs-lef-missing-not-caught,$(call lvs_view_broken,lef-missing,rm wicktap__inv_1.lef),^ERROR: exit status 2 )
