@@ -102,7 +102,7 @@ $(foreach p,$(PROFILES),$(eval $(call SO_PROFILE,$(p))))
 
 signoff-layouts: $(foreach p,$(PROFILES),$(SO_LAY_$(p))/layouts.gds)
 signoff-checks: $(foreach p,$(PROFILES),so-drc-magic-$(p)) $(foreach p,$(PROFILES),so-drc-klayout-$(p)) \
-                $(foreach p,$(PROFILES),$(foreach k,$(filter space_%,$(SO_FCLASSES_$(p))) clean,so-faults-$(p)-$(k))) \
+                $(foreach p,$(PROFILES),$(foreach k,$(filter space_% rail_mcon,$(SO_FCLASSES_$(p))) clean,so-faults-$(p)-$(k))) \
                 $(foreach p,$(PROFILES),so-faults-$(p) so-lvs-$(p) so-mag-$(p) so-spice-$(p))
 
 # Tie levels just past / just inside their limit (issue 17), after the sign-off (they read its tie bench):

@@ -5,7 +5,7 @@ Usage: $PYTHON_EXE flows/drc/attribution.py check BUILD/PROFILE WORKDIR
        $PYTHON_EXE flows/drc/attribution.py stray BUILD/PROFILE WORKDIR
 
 A batch layout (build_layouts.build) of four layouts from the profile's own cells: row__<inv>,
-row__<nand2>, row__<tiehi> and lone__<tap>, where the inverter carries a planted li1 space
+row__<nand2>, row__<tiehi> and alone__<tap>, where the inverter carries a planted li1 space
 violation (the fault harness's space_li damage, 100 nm). Both DRC tools run once over it
 (magic_drc / klayout_drc run_batch, the sign-off's own code).
 
@@ -76,7 +76,7 @@ def setup(prof: Path, wd: Path) -> tuple[Path, str, list[str]]:
         merged.create_cell(c).copy_tree(cell)
     merged.write(str(src / "wicktap.gds"))
     (src / "cells.txt").write_text(f"{nand}\n{inv}\n{tie}\n{tap}\n")
-    names = [f"row__{nand}", f"row__{inv}", f"row__{tie}", f"lone__{tap}"]
+    names = [f"row__{nand}", f"row__{inv}", f"row__{tie}", f"alone__{tap}"]
     build(src, wd / "layouts", names)
     return wd / "layouts", f"row__{inv}", names
 

@@ -14,7 +14,11 @@ OUTDIR/layouts.tsv (each instance's box; the DRC batch attributes markers by the
                 alternate MX (rail sharing both VPWR and VGND)
   owntap        two rows tapped only by OUR tap cells, mixed with kit cells (our taps must
                 satisfy nwell.4 / LU.2 / LU.3 for their neighbours)
-  lone__<tap>   each of our tap cells alone (a tap must be full-DRC clean by itself)
+  alone__<cell> every cell in ONE row where no copy of itself and no second row shares its
+                rails: kit tap | CELL | kit tap; a tap of ours by itself (it must tap its own
+                wells: full-DRC clean alone). In row__ a cut trimmed on the shared VPWR rail
+                lies under its MX twin's full one (every cell puts one rail mcon per site at
+                the same x), so only here does DRC see a rail cut of the cell as drawn.
   edge__<layer>_below|_at   (--edges) a row__<cell> of a copy with one space planted just below /
                 exactly at a kit spacing rule (flows/drc/edges.py): in the batch, not in layouts.txt;
   edge__abut_<layer>_below|_at  the same across a cell boundary: kit tap | CELL | copy | CELL | kit tap
@@ -228,7 +232,7 @@ def layout_names(cells: list[str]) -> list[str]:
     """The layouts main() writes, in order (single source for make and the summary)."""
     taps = [c for c in cells if "__tap_" in c]
     return [f"row__{c}" for c in cells] + ["abut"] + (["owntap"] if taps else []) \
-        + [f"lone__{t}" for t in taps]
+        + [f"alone__{c}" for c in cells]
 
 
 def build_row(b: Builder, c: str, name: str | None = None) -> None:
@@ -291,9 +295,13 @@ def build_owntap(b: Builder, taps: list[str], others: list[str]) -> None:
     print(f"owntap: {len(runs)} runs, {max(2, len(rows_items))} rows, width {w / 1000:.2f} um")
 
 
-def build_lone(b: Builder, t: str) -> None:
-    b.new(f"lone__{t}")
-    b.row([(t, False)], 0)
+def build_alone(b: Builder, c: str) -> None:
+    """The cell with nothing of its own kind beside it and one row only: its rails are shared
+    with no copy of itself (a twin's rail cut at the same x would cover a damaged one). A cell
+    that is not a tap sits between two kit taps (its wells need them: nwell.4, LU.2/LU.3);
+    a tap of ours stands by itself (it must tap its own wells)."""
+    b.new(f"alone__{c}")
+    b.row([(c, False)] if "__tap_" in c else [(KIT_TAP, False), (c, False), (KIT_TAP, False)], 0)
 
 
 def build_edges(b: Builder, cells: list[str]):
@@ -338,8 +346,8 @@ def build(prof_dir: Path, out: Path, names: list[str] | None = None, batch_only:
             build_abut(b, cells)
         elif name == "owntap" and taps:
             build_owntap(b, taps, others)
-        elif name.startswith("lone__") and "__tap_" in name:
-            build_lone(b, name[len("lone__"):])
+        elif name.startswith("alone__"):
+            build_alone(b, name[len("alone__"):])
         else:
             raise SystemExit(f"no layout named {name} for {prof_dir}")
         if not batch_only:

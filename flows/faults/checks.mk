@@ -68,3 +68,20 @@ TEST_TARGETS += redundancy-edge
 redundancy-edge: library
 	@$(call record,redundancy-at-baseline-passes,$(WICKTAP) redundancy --profile all --out $(BUILD) --against reports/redundancy.md,^wicktap redundancy: [0-9]+ cells. 0 with more single-cut connections than the baseline$$)
 	@$(call record,fault-redundancy-one-more-single-caught,$(PYTHON_EXE) flows/faults/redundancy_edge.py reports/redundancy.md $(REPORTS)/redundancy-one-fewer.md minimum $(REDUNDANCY_EDGE_CELL) && tests/expect-fail.sh '^REDUNDANCY-FAIL \[minimum\] $(REDUNDANCY_EDGE_CELL): ([0-9]+) single-cut connections \(baseline [0-9]+\); single now: diff\(S/D\)→li1 Y at ' -- $(WICKTAP) redundancy --profile minimum --out $(BUILD) --against $(REPORTS)/redundancy-one-fewer.md,^CAUGHT)
+
+# Rail cuts are the template check's (`wicktap check`): a diode's devices hang between DIODE and
+# the p-well (VNB), none on VGND, so a diode copy with every cut of its VGND rail removed (the
+# fault harness's rail_mcons class, `faults.py --copy`) still matches its hand CDL in LVS -- the
+# met1 rail keeps the VGND port, the li1 rail under it carries no device and is dropped. The
+# record holds that blind spot: the sign-off's single-cell LVS (flows/lvs/lvs.py) PASSES the copy
+# (each profile's diode the harness damages), and the same copy FAILS `wicktap check` on a
+# VGND rail cut (a template edge). Should LVS ever see it, this record fails and says so.
+LVS_RAIL_CELLS := minimum:wicktap__diode_1 relaxed:wicktap__diode_8
+LVS_RAIL_OUT := $(BUILD)/lvs-rail-mcons
+lvs_rail_copy = $(PYTHON_EXE) flows/faults/faults.py --copy rail_mcons $(BUILD)/$(1) $(2) $(LVS_RAIL_OUT)/$(1)
+lvs_rail_lvs = $(PYTHON_EXE) flows/lvs/lvs.py $(LVS_RAIL_OUT)/$(1)/$(1)/$(2).gds $(2) tests/cases/$(2).cdl $(LVS_RAIL_OUT)/$(1)/lvs $(LVS_RAIL_OUT)/$(1)/reports $(1)
+lvs_rail_template = tests/expect-fail.sh "^CHECK-FAIL \[$(1)\] $(2): no mcon shape at Rect \{ x0: [0-9]+, y0: -[0-9]+, x1: [0-9]+, y1: [0-9]+ \} \(template edge\)$$" -- $(WICKTAP) check --profile $(1) --out $(LVS_RAIL_OUT)/$(1)
+TEST_TARGETS += lvs-rail-mcons
+.PHONY: lvs-rail-mcons
+lvs-rail-mcons: library
+	@$(call record,lvs-diode-rail-mcons-passes-template-owns,for pc in $(LVS_RAIL_CELLS); do IFS=: read -r p c <<<"$$pc"; { $(call lvs_rail_copy,$$p,$$c) && $(call lvs_rail_lvs,$$p,$$c) && $(call lvs_rail_template,$$p,$$c); } || exit 1; done,^LVS netgen wicktap__diode_8 errors=0 PASS)

@@ -7,6 +7,8 @@ Usage: $PYTHON_EXE flows/faults/faults.py --run BUILD/PROFILE WORKDIR PROFILE CL
        $PYTHON_EXE flows/faults/faults.py --targets BUILD/PROFILE PROFILE  (cells the harness damages, for make)
        $PYTHON_EXE flows/faults/faults.py --classes PROFILE  (`clean` and the classes of the profile, for make)
        $PYTHON_EXE flows/faults/faults.py --table REPORTS OUT.md [SHORT.md] PROFILE...  (catch table)
+       $PYTHON_EXE flows/faults/faults.py --copy CLASS BUILD/PROFILE CELL OUTDIR  (one damaged copy:
+              OUTDIR/<profile>/, for a check of make test to judge; exit 2 if nothing was damaged)
 
 Batched (issue 22): --run damages every target cell with one class into ONE profile folder
 (WORKDIR/<class>/<profile>/) and runs each of the class's checks ONCE over all of them -- DRC in
@@ -23,6 +25,11 @@ for; a class whose damage finds nothing to damage in a cell is "n/a" there -- un
 matches a REQUIRED pattern for that class, then it is NOT-APPLIED (the harness' assumptions
 no longer hold: a failure).  Classes (issue-3 numbers):
   1  space_li/poly/diff  a space cut below the rule          -> Magic drc(full) + KLayout deck, row__<cell>
+  -  rail_mcon           one VPWR rail mcon trimmed to mcon.size x (mcon.size - 5 nm)
+                                                              -> Magic drc(full) + KLayout deck, alone__<cell>
+                         (in row__<cell> its MX twin's full cut on the shared rail covers it)
+  -  rail_mcons          every mcon of the VGND rail removed  -> `wicktap check` (template edge); LVS
+                         cannot see it where no device hangs on that rail (a diode)
   2  node_contacts       minimum profile: the only cut of a node (signal pin over diff,
                          else poly; n-tap; p-tap; gate)       -> LVS (GDS)
   3  node_contacts       relaxed profile: all cuts of a doubled node -> LVS (GDS)
@@ -42,9 +49,9 @@ Three outcomes per (damage, cell, check): every check gives each cell a verdict 
 missing end marker, report, result or input file, an exit status of 2 or more).  For every
 fault the clean copy must PASS the check (else NO-BASELINE) and the damaged copy must FAIL it
 for the reason its class names (CAUGHT: the kit rule of the narrowed space -- li.3, poly.2,
-difftap.3 -- in each DRC tool, the LVS mismatch of that cell, the XOR of the damaged .mag
-layer, the CHECK-FAIL line of that cell, more single-cut connections than the undamaged
-library).  A pass is MISSED, a fail for another reason WRONG-REASON, an error on either copy
+difftap.3 -- or of the trimmed cut -- ct.1_a, Magic mcon.1 -- in each DRC tool, the LVS
+mismatch of that cell, the XOR of the damaged .mag layer, the CHECK-FAIL line of that cell,
+more single-cut connections than the undamaged library).  A pass is MISSED, a fail for another reason WRONG-REASON, an error on either copy
 ERROR: all three are failures of the record, never a catch.  Prints
   FAULT <issue> <class> <cell> <profile> caught-by=<check> result=<R> verdict=<V>   # what was damaged
 (V: the check's verdict in short, e.g. "Magic drc(full): 2 x li.3", "netgen: Netlists do not
@@ -71,9 +78,10 @@ sys.path.insert(0, str(FLOWS / "lib"))
 from flowlib import Check, REPO, run  # noqa: E402
 
 L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-     "li": (67, 20), "li_label": (67, 5), "li_pin": (67, 16), "met1": (68, 20),
+     "li": (67, 20), "li_label": (67, 5), "li_pin": (67, 16), "mcon": (67, 44), "met1": (68, 20),
      "met1_label": (68, 5), "met1_pin": (68, 16)}
 POWER = {"VPWR", "VGND", "VPB", "VNB"}
+STEP_NM = 5              # the kit's grid: a damage "just past" a rule is one step beyond it
 PY = sys.executable
 WICKTAP = REPO / "target/release/wicktap"
 # Damage classes whose catch lives in another make-test target (their own damaged copies there).
@@ -194,6 +202,51 @@ def one_of_pair(cell: db.Cell) -> str:
     cut = groups[0][1][0]
     replace(cell, "licon", lic - db.Region(cut))
     return f"removed 1 of {len(groups[0][1])} licons of one connection at {cut.bbox().center()}"
+
+
+def rail_mcons(cell: db.Cell, net: str) -> list:
+    """The mcon shapes of the rail `net` (VPWR or VGND): those inside the met1 pin shape that
+    carries the net's met1 label -- the template's rail, one cut per site."""
+    lay = cell.layout()
+    pts = [db.Point(s.text.trans.disp.x, s.text.trans.disp.y) for s in cell.shapes(lay.layer(*L["met1_label"])).each()
+           if s.is_text() and s.text.string == net]
+    rail = db.Region([p for p in reg(cell, "met1_pin").each() if any(p.inside(pt) for pt in pts)])
+    if rail.is_empty():
+        return []
+    return [s for s in cell.shapes(lay.layer(*L["mcon"])).each()
+            if not s.is_text() and (db.Region(s.polygon) - rail).is_empty()]
+
+
+def trim_rail_mcon(net: str, size: int, step: int) -> Callable[[db.Cell], str]:
+    """The first (leftmost) mcon of the rail `net`, drawn `size` x `size` nm (the kit's mcon
+    size), trimmed at its top edge by `step` nm: one grid step under the size rule in y.
+    A first rail cut of another size is an error of the plan (the template draws every rail
+    cut at the kit size), never a damage of another kind."""
+    def op(cell: db.Cell) -> str:
+        cuts = sorted(rail_mcons(cell, net), key=lambda s: (s.bbox().left, s.bbox().bottom))
+        if not cuts:
+            return ""
+        b = cuts[0].bbox()
+        if not cuts[0].is_box() or b.width() != size or b.height() != size:
+            raise SystemExit(f"{cell.name}: the first {net} rail mcon {b} is not a {size} x {size} nm box (mcon.size)")
+        cuts[0].box = db.Box(b.left, b.bottom, b.right, b.top - step)
+        return f"{net} rail mcon {b} trimmed to {b.width()} x {b.height() - step} nm (mcon.size {size} nm)"
+    return op
+
+
+def remove_rail_mcons(net: str) -> Callable[[db.Cell], str]:
+    """Every mcon of the rail `net` removed: its met1 and li1 rails no longer touch."""
+    def op(cell: db.Cell) -> str:
+        cuts = rail_mcons(cell, net)
+        if not cuts:
+            return ""
+        shapes = cell.shapes(cell.layout().layer(*L["mcon"]))
+        gone = db.Region([s.polygon for s in cuts])
+        rest = db.Region(shapes) - gone
+        shapes.clear()
+        shapes.insert(rest)
+        return f"removed {'the only mcon' if len(cuts) == 1 else f'all {len(cuts)} mcons'} of the {net} rail"
+    return op
 
 
 def met1_over_pin(cell: db.Cell) -> str:
@@ -591,7 +644,8 @@ class Damage:
 
 
 MAGIC_ROW, KL_ROW = DrcCheck("magic", "row__{cell}"), DrcCheck("klayout", "row__{cell}")
-MAGIC_LONE = DrcCheck("magic", "lone__{cell}")
+# alone__<cell>: the cell in one row, no copy of itself on its rails (build_layouts.py); a tap by itself
+MAGIC_ALONE, KL_ALONE = DrcCheck("magic", "alone__{cell}"), DrcCheck("klayout", "alone__{cell}")
 LVS, MAG, WICKTAP_CHECK, REDUNDANCY = LvsCheck(), MagCheck(), WicktapCheck(), RedundancyCheck()
 TAPS = r"__tap_\d+$"
 TIES = r"__tie(hi|lo)_\d+$"
@@ -601,23 +655,40 @@ LOGIC = r"^(?!.*__(tap|tie(hi|lo)|fill|decap|diode)_)"   # every other family: l
 RULES_TSV = REPO / "crates/tech/src/rules.tsv"
 
 
-def kit_rule(name: str) -> str:
-    """The kit rule id of rule `name` in the generator's rule table (columns by its header)."""
+def rule_field(name: str, column: str) -> str:
+    """Column `column` of rule `name` in the generator's rule table (columns by its header)."""
     rows = [l.split("\t") for l in RULES_TSV.read_text().splitlines() if l.strip()]
     head = [h.lstrip("# ") for h in next(r for r in rows if r[0].lstrip("# ") == "name")]
     for r in rows:
         if r[0] == name:
-            return r[head.index("kit_id")]
+            return r[head.index(column)]
     raise SystemExit(f"no rule {name} in {RULES_TSV}")
 
 
-def drc_rule(rule: str) -> dict:
-    """The kit rule that a narrowed space breaks (rules.tsv `rule` -> its kit id), as each DRC
-    tool names it: Magic's why ends in `(<id>)`, the KLayout deck's category description starts
-    with `<id> :`. The tools spell diffusion differently: Magic diff/tap.N, the deck difftap.N."""
+def kit_rule(name: str) -> str:
+    """The kit rule id of rule `name` in the generator's rule table."""
+    return rule_field(name, "kit_id")
+
+
+def kit_minimum(name: str) -> int:
+    """The kit's figure of rule `name` in nm (the `minimum` column: what both DRC tools check)."""
+    return int(rule_field(name, "minimum"))
+
+
+def magic_id(kid: str) -> str:
+    """A kit rule id as Magic's tech file spells it: diffusion diff/tap.N (the deck difftap.N),
+    the mcon rules mcon.N (the deck ct.N, its ct.1 split into ct.1_a minimum / ct.1_b maximum)."""
+    kid = kid.replace("difftap.", "diff/tap.")
+    m = re.fullmatch(r"ct\.(\d+)(_[ab])?", kid)
+    return f"mcon.{m.group(1)}" if m else kid
+
+
+def drc_rule(rule: str, magic: DrcCheck = MAGIC_ROW, klayout: DrcCheck = KL_ROW) -> dict:
+    """The kit rule that a damage breaks (rules.tsv `rule` -> its kit id), as each DRC tool names
+    it, for the checks `magic` and `klayout`: Magic's why ends in `(<id>)` (magic_id), the KLayout
+    deck's category description starts with `<id> :`."""
     kid = kit_rule(rule)
-    magic = kid.replace("difftap.", "diff/tap.")
-    return {MAGIC_ROW.name: rf"\({re.escape(magic)}\)\s+x\d+ boxes", KL_ROW.name: rf"^{re.escape(kid)} :"}
+    return {magic.name: rf"\({re.escape(magic_id(kid))}\)\s+x\d+ boxes", klayout.name: rf"^{re.escape(kid)} :"}
 
 
 # an LVS mismatch of the cell: netgen's final line says no match, or (a device-less cell) the
@@ -631,11 +702,22 @@ DAMAGES = [
            required=r"__tie(hi|lo)_([2-9]|\d\d+)$|__fill_([2-9]|\d\d+)$|__decap_"),
     Damage("space_diff", "1", "gds", narrow_space("diff", 200, 1500), [MAGIC_ROW, KL_ROW], drc_rule("diff.space"),
            required=TIES + r"|__decap_|" + LOGIC),
+    # a VPWR rail cut one grid step under the mcon size: in row__ it lies under its MX twin's
+    # full cut (same x), so only the cell's alone__ layout shows it -- caught by the size rule
+    # (ct.1_a; Magic mcon.1) in both tools. Its just-inside case is the clean copy: every rail
+    # cut at exactly the size, which must pass both on the same layout.
+    Damage("rail_mcon", "-", "gds", trim_rail_mcon("VPWR", kit_minimum("mcon.size"), STEP_NM), [MAGIC_ALONE, KL_ALONE],
+           drc_rule("mcon.size", MAGIC_ALONE, KL_ALONE), required=r"."),
+    # every cut of the VGND rail gone: no DRC rule asks for a rail cut, and where no device
+    # terminal hangs on the rail (a diode) LVS matches too -- the template check owns it
+    Damage("rail_mcons", "-", "gds", remove_rail_mcons("VGND"), [WICKTAP_CHECK],
+           {WICKTAP_CHECK.name: r"^no mcon shape at Rect \{ x0: \d+, y0: -\d+, x1: \d+, y1: \d+ \} \(template edge\)$"},
+           required=r"."),
     Damage("signal_contacts", "2/3", "gds", signal_contacts, [LVS], {LVS.name: LVS_MISMATCH}, required=TIES + "|" + LOGIC),
     Damage("gate_contacts", "2/3", "gds", gate_contacts, [LVS], {LVS.name: LVS_MISMATCH},
            required=TIES + r"|__decap_|" + LOGIC),
-    Damage("ntap_contacts", "2/3", "gds", tap_contacts(True), [LVS, MAGIC_LONE],
-           {LVS.name: r"^orphan node .* with nwell", MAGIC_LONE.name: r"\(nwell\.4\)"}, required=TAPS),
+    Damage("ntap_contacts", "2/3", "gds", tap_contacts(True), [LVS, MAGIC_ALONE],
+           {LVS.name: r"^orphan node .* with nwell", MAGIC_ALONE.name: r"\(nwell\.4\)"}, required=TAPS),
     Damage("ptap_contacts", "2/3", "gds", tap_contacts(False), [LVS], {LVS.name: r"^substrate node .* is not a port net"},
            required=TAPS),
     Damage("out_label", "-", "gds", drop_label, [LVS], {LVS.name: LVS_MISMATCH}, required=TIES + "|" + LOGIC),
@@ -728,8 +810,9 @@ def run_class(prof: Path, wd: Path, profile: str, name: str, cells: list[str]) -
         checks = d.checks
     folder = wd / name / profile               # wicktap's CLI takes <out>/<profile>/
     applied = make_dir(prof, folder, cells, d)
-    # the clean copy goes under every check of every class (a DRC layout only where it exists
-    # for the cell: lone__ for taps); a damaged class under its own checks
+    # the clean copy goes under every check of every class (its rail cuts exactly at the kit's
+    # mcon size on the alone__ layout: the just-inside case of rail_mcon); a damaged class
+    # under its own checks
     verdicts = run_checks(checks, folder, list(applied), wd / name / "run", ctx) if applied else {}
     res = {"class": name, "profile": profile, "seconds": time.monotonic() - t0, "cells": {}}
     for c in cells:
@@ -903,6 +986,22 @@ if __name__ == "__main__":
     if sys.argv[1] == "--table":
         short = Path(sys.argv[4]) if len(sys.argv) > 4 and sys.argv[4].endswith(".md") else None
         sys.exit(table(Path(sys.argv[2]), Path(sys.argv[3]), short, sys.argv[5 if short else 4:]))
+    if sys.argv[1] == "--copy":          # --copy CLASS BUILD/PROFILE CELL OUTDIR
+        d = next((x for x in DAMAGES if x.name == sys.argv[2]), None)
+        if d is None:
+            print(f"faults: error: no damage class {sys.argv[2]}")
+            sys.exit(2)
+        prof_p = Path(sys.argv[3]).resolve()
+        try:
+            done = make_dir(prof_p, Path(sys.argv[5]).resolve() / prof_p.name, [sys.argv[4]], d)
+        except (SystemExit, RuntimeError) as e:    # no copy to judge (the cell missing, the plan broken)
+            print(f"faults: error: {e}")
+            sys.exit(2)
+        if sys.argv[4] not in done:
+            print(f"faults: error: {d.name} finds nothing to damage in {sys.argv[4]}")
+            sys.exit(2)
+        print(f"FAULT-COPY {d.name} {sys.argv[4]} {prof_p.name}: {done[sys.argv[4]]}")
+        sys.exit(0)
     if sys.argv[1] in ("--run", "--records"):
         prof_p, wd = Path(sys.argv[2]).resolve(), Path(sys.argv[3]).resolve()
         cells = targets([c for c in (prof_p / "cells.txt").read_text().split()],

@@ -37,7 +37,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-MAGIC_CHECKS = {"magic-drc:row", "magic-drc:lone", "lvs", "mag-view"}
+MAGIC_CHECKS = {"magic-drc:row", "magic-drc:alone", "lvs", "mag-view"}
 ROW = re.compile(r"^FAULT \S+ (\S+) \S+ \S+ caught-by=(\S+) result=(\S+)", re.M)
 
 

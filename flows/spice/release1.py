@@ -131,8 +131,9 @@ def main(build, redundancy_md, out, *profiles) -> int:
                                           for p in profiles) + " |")
     R += ["", "## Sign-off", "",
           "DRC: Magic `drc(full)` on the flattened top and the kit KLayout deck (feol, beol, offgrid) on every sign-off "
-          "layout of the profile: each cell in rows between kit taps and kit cells in both orientations, the abutment "
-          "array, rows tapped only by our taps (flows/drc/build_layouts.py). LVS: netgen against the hand CDL "
+          "layout of the profile: each cell in rows between kit taps and kit cells in both orientations, each cell alone "
+          "in one row between two kit taps (a tap of ours by itself), the abutment array, rows tapped only by our taps "
+          "(flows/drc/build_layouts.py). LVS: netgen against the hand CDL "
           "(cells without devices: the extracted ports and their connections). Fault classes: `reports/faults.md`.", "",
           "| profile | DRC layouts (Magic, KLayout) passed | LVS of these cells passed | level bench (corners) passed |",
           "|---|---|---|---|"]

@@ -31,13 +31,13 @@ counts it; `fault-drc-batch-stray-marker-caught`). One check alone, one tool lau
 
 | stage | script | what |
 |---|---|---|
-| layouts | `drc/build_layouts.py` | test GDS: `row__<cell>` (kit tap, inv_1, CELL, conb_1, CELL(MY), fill_1, decap_4, kit tap; 2nd row MX, sharing VPWR), `abut` (every (cell, R0/MY) next to every other, including itself: an Euler circuit, cut into ≤20 µm chunks between kit taps, rows stacked alternately MX), `owntap` (tapped only by our taps, mixed with kit cells), `lone__<tap>`; in the batch of the profiles of `SO_EDGE_PROFILES` (minimum) also `edge__<layer>_below` / `edge__<layer>_at` (`drc/edges.py`: a row of a cell copy with one li1/met1/poly/diff space 5 nm below / exactly at the kit rule, taken by name from `crates/tech/src/rules.tsv`, `edge__abut_<layer>_*` with the li1/poly space across an abutted cell boundary and `edge__width_<layer>_*` with an li1/met1 neck at / 5 nm under the width rule; not sign-off records: judged after the sign-off by `drc/checks.mk`, below must fail for that rule and at must pass, in both tools). Kit cells are placed from the kit GDS. |
+| layouts | `drc/build_layouts.py` | test GDS: `row__<cell>` (kit tap, inv_1, CELL, conb_1, CELL(MY), fill_1, decap_4, kit tap; 2nd row MX, sharing VPWR), `abut` (every (cell, R0/MY) next to every other, including itself: an Euler circuit, cut into ≤20 µm chunks between kit taps, rows stacked alternately MX), `owntap` (tapped only by our taps, mixed with kit cells), `alone__<cell>` (every cell in one row with no copy of itself and no second row on its rails: kit tapvpwrvgnd_1, CELL, kit tapvpwrvgnd_1; a tap of ours by itself, where it must tap its own wells); in the batch of the profiles of `SO_EDGE_PROFILES` (minimum) also `edge__<layer>_below` / `edge__<layer>_at` (`drc/edges.py`: a row of a cell copy with one li1/met1/poly/diff space 5 nm below / exactly at the kit rule, taken by name from `crates/tech/src/rules.tsv`, `edge__abut_<layer>_*` with the li1/poly space across an abutted cell boundary and `edge__width_<layer>_*` with an li1/met1 neck at / 5 nm under the width rule; not sign-off records: judged after the sign-off by `drc/checks.mk`, below must fail for that rule and at must pass, in both tools). Kit cells are placed from the kit GDS. A rail cut of the cell is judged only in `alone__<cell>`: every cell, ours and the kit's, puts one rail mcon per site at the same x (0.145 + 0.46k µm), so in `row__<cell>` the MX twin's full-size cut on the shared VPWR rail covers a trimmed one and both tools see the union (a VPWR rail mcon of relaxed inv_2 trimmed to 170 x 165 nm passes both in the row); `abut` and `owntap` share both rails between MX rows the same way. |
 | drc | `drc/magic_drc.py` | Magic `drc(full)` on the flattened top; `drc list count total`; rules listed with µm boxes. `--batch`: one session, every instance of the batch top flattened and counted in turn, its rule boxes inside its instance box |
 | drc | `drc/klayout_drc.py` | `sky130A_mr.drc` with feol, beol and offgrid; the .lyrdb is parsed and the log must show all 3 sections. `--batch`: one run, items attributed to their layout |
-| lvs | `lvs/lvs.py` | Magic extract (absolute `extract path`), `ext2spice lvs`, netgen against `tests/cases/<cell>.cdl` (or `tests/cases/<cell>.<profile>.cdl` when that profile has its own). Passes only on "match uniquely" **without** "Property errors". Device-less cells: a connectivity check on the `.ext` (see below). A cell without a hand CDL is a FAIL "no hand-written reference", never a skip. |
+| lvs | `lvs/lvs.py` | Magic extract (absolute `extract path`), `ext2spice lvs`, netgen against `tests/cases/<cell>.cdl` (or `tests/cases/<cell>.<profile>.cdl` when that profile has its own). Passes only on "match uniquely" **without** "Property errors". Device-less cells: a connectivity check on the `.ext` (see below). A cell without a hand CDL is a FAIL "no hand-written reference", never a skip. Rail cuts (the mcons joining each li1 rail to its met1 rail) are not LVS's: they are the template check's (`wicktap check`, every rail mcon at its template place) and, for their size, DRC's on `alone__<cell>`. Where no device terminal hangs on a rail -- a diode, whose one device joins DIODE to the p-well (VNB) -- a rail with every cut removed still matches: the met1 rail keeps the port, the li1 rail under it carries no device and is not in the extracted netlist (`make test`: `lvs-diode-rail-mcons-passes-template-owns`, flows/faults/checks.mk, shows LVS passing such a diode copy and `wicktap check` failing it). |
 | mag | `lvs/mag_view.py` | the generator's `.mag` view, one Magic process per profile (`addpath build/<profile>`, `drc off`, cwd an empty work dir): per cell (a) extract + netgen/port check against the same hand CDL as the GDS LVS, (b) Magic `drc(full)` count (flattened) of a two-row test cell built in Magic from the .mag (kit tap, CELL, CELL(MY), kit tap; 2nd row MX) must be 0, (c) Magic `gds write` of the .mag-loaded cell XOR our GDS on nwell/diff/tap/poly/licon/li1/mcon/met1 must be empty (the .mag carries no implants/hvtp/areaid, Magic derives them). One record per cell. |
 | spice | `spice/pex.py`, `spice/bench.py` | Magic C and extresist RC (`lib/flowlib.py` `pex_cells`, the one recipe every flow uses; netlists rewritten in a canonical form — sorted, extresist nodes renamed by their connections, R/C to 3 digits — because Magic's output order, node numbers and 5th digits vary between runs); one ngspice run per corner (tt 25 °C 1.8 V, ss 100 °C 1.6 V) over all tie cells × {hand CDL, C, RC}; 10 µA load; pass if HI ≥ 0.95·VDD and LO ≤ 0.05·VDD on C and RC; after the sign-off, `tie-edges`: a copy of the bench's output with one RC level 1 mV past / inside (`spice/level_edge.py`), judged by `bench.py --from-log`, tie-hi and tie-lo at tt and ss |
-| faults | `faults/faults.py` | one make target per (profile, damage class) plus the clean copies, each running its checks once over every damaged cell of the class (`--run`: a profile folder holding all of them; DRC in one batch layout), then one record per damaged cell (`--records`, `faults/harness/<cell>`): every cell family (name without `_<n>`, so new families are covered automatically) by its first member on `minimum` and its last member on `relaxed` (both ends of every family, at half the CI time of damaging both ends in both profiles). Damage classes (issue-3 numbers): (1) li1/poly/diff space cut below the rule → Magic + KLayout row DRC, caught only by the kit rule of that space (li.3, poly.2, difftap.3: rules.tsv); (2) minimum: the only cut of a node / (3) relaxed: all cuts of a doubled node — signal pin (output first), gate, n-tap, p-tap → LVS; (4) relaxed: one cut of a pair → `wicktap redundancy --against` the undamaged library's report (more single-cut connections: its FAIL); (7) LEF pin RECT moved → `wicktap check`; (9) LEF hand edit (SIZE) → `wicktap check`, the LEF read against the GDS; signal label removed → LVS; one contact / one locali rect line removed from the `.mag` → mag check. The clean copy must pass and the damaged copy must fail the same scripts, for the reason the class names (the rule of the damaged layer, the LVS mismatch of that cell, the XOR of the damaged layer, the CHECK-FAIL line of that cell, its REDUNDANCY-FAIL line). `FAULT ... result=CAUGHT/MISSED/WRONG-REASON/ERROR/NO-BASELINE/NOT-APPLIED` (three outcomes per check: pass, fail -- ran to its end, verdict no, with its reasons -- and error; ERROR: a check with no verdict for the cell -- crash, end marker, report, result or input missing -- never a catch; a fail for another reason is WRONG-REASON; each fails the record; `make test` holds the harness to it: `faults-crash-is-error`, `faults-missing-input-is-error`, `faults-wrong-reason-not-caught`, flows/faults/checks.mk). Each row carries the verdict that caught it (`verdict=Magic drc(full): 1 x li.3`), and so does the catch table. (A class that must apply to a cell by its name pattern but finds nothing to damage is NOT-APPLIED = failure; elsewhere `n/a`). (5, 6, 8 are caught by other targets: the table names them as ELSEWHERE.) |
+| faults | `faults/faults.py` | one make target per (profile, damage class) plus the clean copies, each running its checks once over every damaged cell of the class (`--run`: a profile folder holding all of them; DRC in one batch layout), then one record per damaged cell (`--records`, `faults/harness/<cell>`): every cell family (name without `_<n>`, so new families are covered automatically) by its first member on `minimum` and its last member on `relaxed` (both ends of every family, at half the CI time of damaging both ends in both profiles). Damage classes (issue-3 numbers): (1) li1/poly/diff space cut below the rule → Magic + KLayout row DRC, caught only by the kit rule of that space (li.3, poly.2, difftap.3: rules.tsv); `rail_mcon`: one VPWR rail mcon trimmed one 5 nm step under the kit's mcon size (`mcon.size` in rules.tsv: 170 x 165 nm) → Magic + KLayout DRC on `alone__<cell>` (the row cannot see it, see layouts), caught only by the size rule as each tool names it (Magic `mcon.1`, the deck `ct.1_a`); its just-inside case is the clean copy, every rail cut exactly at the size on the same layout, which must pass both; `rail_mcons`: every mcon of the VGND rail removed → `wicktap check`, caught by its template-edge CHECK-FAIL line for an mcon of that rail (required on every cell: LVS misses it on the diodes); (2) minimum: the only cut of a node / (3) relaxed: all cuts of a doubled node — signal pin (output first), gate, n-tap, p-tap → LVS; (4) relaxed: one cut of a pair → `wicktap redundancy --against` the undamaged library's report (more single-cut connections: its FAIL); (7) LEF pin RECT moved → `wicktap check`; (9) LEF hand edit (SIZE) → `wicktap check`, the LEF read against the GDS; signal label removed → LVS; one contact / one locali rect line removed from the `.mag` → mag check. The clean copy must pass and the damaged copy must fail the same scripts, for the reason the class names (the rule of the damaged layer, the LVS mismatch of that cell, the XOR of the damaged layer, the CHECK-FAIL line of that cell, its REDUNDANCY-FAIL line). `FAULT ... result=CAUGHT/MISSED/WRONG-REASON/ERROR/NO-BASELINE/NOT-APPLIED` (three outcomes per check: pass, fail -- ran to its end, verdict no, with its reasons -- and error; ERROR: a check with no verdict for the cell -- crash, end marker, report, result or input missing -- never a catch; a fail for another reason is WRONG-REASON; each fails the record; `make test` holds the harness to it: `faults-crash-is-error`, `faults-missing-input-is-error`, `faults-wrong-reason-not-caught`, flows/faults/checks.mk). Each row carries the verdict that caught it (`verdict=Magic drc(full): 1 x li.3`), and so does the catch table. (A class that must apply to a cell by its name pattern but finds nothing to damage is NOT-APPLIED = failure; elsewhere `n/a`). (5, 6, 8 are caught by other targets: the table names them as ELSEWHERE.) |
 | summary | `summary.py` | table per profile/stage/tool, a `TIMING <stage>` line per stage (wall span and summed tool time), tie-level tables, failure details; writes the fault catch table `build/reports/faults.md` and its short form `build/reports/faults-short.md` (committed as `reports/faults.md`) |
 
 Device-less connectivity check (taps, fillers): the `.subckt` port set equals the CDL port

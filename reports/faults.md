@@ -122,6 +122,78 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | 1 | space_diff | minimum | tiehi_1 | magic-drc:row | CAUGHT | Magic drc(full): 25 x diff/tap.3 (and 128 x 9 other rules) |
 | 1 | space_diff | minimum | tielo_1 | klayout-drc:row | CAUGHT | KLayout deck: 1 x difftap.3 (and 2 x 2 other rules) |
 | 1 | space_diff | minimum | tielo_1 | magic-drc:row | CAUGHT | Magic drc(full): 25 x diff/tap.3 (and 128 x 9 other rules) |
+| - | rail_mcon | relaxed | aoi21_4 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | aoi21_4 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | decap_12 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | decap_12 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | diode_8 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | diode_8 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | fill_8 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | fill_8 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | inv_4 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | inv_4 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | nand2_4 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | nand2_4 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | nor2_4 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | nor2_4 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | oai21_4 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | oai21_4 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | spare_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | spare_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | tap_2 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | tap_2 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | tiehi_2 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | tiehi_2 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | relaxed | tielo_2 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | relaxed | tielo_2 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | aoi21_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | aoi21_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | decap_3 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | decap_3 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | diode_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | diode_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | fill_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | fill_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | inv_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | inv_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | nand2_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | nand2_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | nor2_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | nor2_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | oai21_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | oai21_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | spare_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | spare_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | tap_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | tap_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | tiehi_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | tiehi_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcon | minimum | tielo_1 | klayout-drc:alone | CAUGHT | KLayout deck: 1 x ct.1_a |
+| - | rail_mcon | minimum | tielo_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x mcon.1 |
+| - | rail_mcons | relaxed | aoi21_4 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | decap_12 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | diode_8 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | fill_8 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | inv_4 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | nand2_4 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | nor2_4 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | oai21_4 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | spare_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | tap_2 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | tiehi_2 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | relaxed | tielo_2 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | aoi21_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | decap_3 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | diode_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | fill_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | inv_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | nand2_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | nor2_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | oai21_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | spare_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | tap_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | tiehi_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
+| - | rail_mcons | minimum | tielo_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
 | 2/3 | signal_contacts | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Netlists do not match. (nets 14 vs 13) |
 | 2/3 | signal_contacts | relaxed | diode_8 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
 | 2/3 | signal_contacts | relaxed | inv_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 4 vs 2, nets 9 vs 6) |
@@ -159,9 +231,9 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | 2/3 | gate_contacts | minimum | tiehi_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 7 vs 6) |
 | 2/3 | gate_contacts | minimum | tielo_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 7 vs 6) |
 | 2/3 | ntap_contacts | relaxed | tap_2 | lvs | CAUGHT | netgen port check: orphan node 'w_n38_261#' with nwell+ndiff/nsd area (not tied to a port) |
-| 2/3 | ntap_contacts | relaxed | tap_2 | magic-drc:lone | CAUGHT | Magic drc(full): 1 x nwell.4 |
+| 2/3 | ntap_contacts | relaxed | tap_2 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x nwell.4 |
 | 2/3 | ntap_contacts | minimum | tap_1 | lvs | CAUGHT | netgen port check: orphan node 'w_n38_261#' with nwell+ndiff/nsd area (not tied to a port) |
-| 2/3 | ntap_contacts | minimum | tap_1 | magic-drc:lone | CAUGHT | Magic drc(full): 1 x nwell.4 |
+| 2/3 | ntap_contacts | minimum | tap_1 | magic-drc:alone | CAUGHT | Magic drc(full): 1 x nwell.4 |
 | 2/3 | ptap_contacts | relaxed | tap_2 | lvs | CAUGHT | netgen port check: substrate node 'a_29_63#' is not a port net |
 | 2/3 | ptap_contacts | minimum | tap_1 | lvs | CAUGHT | netgen port check: substrate node 'a_29_63#' is not a port net |
 | - | out_label | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
@@ -306,4 +378,4 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | 6 | Liberty timing/function edited | - | - | - | ELSEWHERE | flows/char: fault-char-delay-halved-caught, fault-char-lib-edited-caught, fault-char-sta-broken-caught |
 | 8 | Liberty pin vs LEF pin mismatch | - | - | - | ELSEWHERE | crates/views liberty::readback::a_damaged_liberty_is_caught (unit-tests) |
 
-296 CAUGHT (88 (damage, cell, profile) combinations not applicable: nothing of that kind in the cell)
+368 CAUGHT (88 (damage, cell, profile) combinations not applicable: nothing of that kind in the cell)

@@ -36,12 +36,12 @@ Non-rail connections joined by a single cut / all of them (every column of `repo
 
 ## Sign-off
 
-DRC: Magic `drc(full)` on the flattened top and the kit KLayout deck (feol, beol, offgrid) on every sign-off layout of the profile: each cell in rows between kit taps and kit cells in both orientations, the abutment array, rows tapped only by our taps (flows/drc/build_layouts.py). LVS: netgen against the hand CDL (cells without devices: the extracted ports and their connections). Fault classes: `reports/faults.md`.
+DRC: Magic `drc(full)` on the flattened top and the kit KLayout deck (feol, beol, offgrid) on every sign-off layout of the profile: each cell in rows between kit taps and kit cells in both orientations, each cell alone in one row between two kit taps (a tap of ours by itself), the abutment array, rows tapped only by our taps (flows/drc/build_layouts.py). LVS: netgen against the hand CDL (cells without devices: the extracted ports and their connections). Fault classes: `reports/faults.md`.
 
 | profile | DRC layouts (Magic, KLayout) passed | LVS of these cells passed | level bench (corners) passed |
 |---|---|---|---|
-| relaxed | 44/44, 44/44 | 10/10 | 2/2 |
-| minimum | 52/60, 52/60 | 10/10 | 2/2 |
+| relaxed | 82/82, 82/82 | 10/10 | 2/2 |
+| minimum | 90/98, 90/98 | 10/10 | 2/2 |
 
 ## Constant output levels at 10 uA
 
