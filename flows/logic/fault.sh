@@ -28,15 +28,19 @@ cdl=$root/tests/cases/$cell.cdl
 if ! grep -qE "^LVS netgen $cell errors=0 PASS" "$work/lvs-clean.log"; then
     cat "$work/lvs-clean.log"; echo "FAULT-LOGIC $kind $cell $prof ERROR: no baseline (the clean cell does not pass LVS)"; exit 2
 fi
-"$py" "$here/logic.py" damage "$kind" "$build/$prof/$cell.gds" "$work/damaged.gds" "$cell" || { echo "FAULT-LOGIC $kind $cell $prof ERROR: damage not applied"; exit 2; }
+# the damaged GDS in a folder of its own with the cell's views beside it, as the LVS reads a cell
+# (its port order from the CDL view, the views' port lists held against the reference)
+damaged=$work/damaged/$cell.gds
+mkdir -p "$work/damaged" && cp "$build/$prof/$cell".{cdl,lef,v} "$work/damaged/" || { echo "FAULT-LOGIC $kind $cell $prof ERROR: the views of $cell not copied"; exit 2; }
+"$py" "$here/logic.py" damage "$kind" "$build/$prof/$cell.gds" "$damaged" "$cell" || { echo "FAULT-LOGIC $kind $cell $prof ERROR: damage not applied"; exit 2; }
 # the outcome tests/expect-fail.sh printed last: CAUGHT, MISSED or ERROR
 outcome() { tail -1 "$1" | grep -oE '^(CAUGHT|MISSED|ERROR)' || echo ERROR; }
-"$ef" "$LVS_REASON" -- "$py" "$root/flows/lvs/lvs.py" "$work/damaged.gds" "$cell" "$cdl" "$work/lvs-damaged" "$work/rec" "$prof" > "$work/lvs-damaged.log" 2>&1
+"$ef" "$LVS_REASON" -- "$py" "$root/flows/lvs/lvs.py" "$damaged" "$cell" "$cdl" "$work/lvs-damaged" "$work/rec" "$prof" > "$work/lvs-damaged.log" 2>&1
 grep -E "^LVS |^(CAUGHT|MISSED|ERROR)" "$work/lvs-damaged.log"
 lvs=$(outcome "$work/lvs-damaged.log")
 func=n/a
 if [ "$kind" != only_contact ]; then
-    "$ef" "$FUNC_REASON" -- "$py" "$here/logic.py" func "$build/$prof" "$work/func" "$prof" --gds "$work/damaged.gds" --cells "$cell" > "$work/func.log" 2>&1
+    "$ef" "$FUNC_REASON" -- "$py" "$here/logic.py" func "$build/$prof" "$work/func" "$prof" --gds "$damaged" --cells "$cell" > "$work/func.log" 2>&1
     grep -E "^  (FAIL|ERROR): |^LOGIC-FUNC |^(CAUGHT|MISSED|ERROR)" "$work/func.log"
     func=$(outcome "$work/func.log")
 fi
