@@ -48,6 +48,8 @@ no longer hold: a failure).  Classes (issue-3 numbers):
                          made POWER)                                -> LVS (the views' ports)
   -  mag_contact         one contact rect line removed from <cell>.mag (the signal pin's
                          ndiffc/pdiffc when there is one)         -> .mag view check
+  -  mag_ports_swapped   the numbers of ports 1 and 2 exchanged in <cell>.mag -> .mag view check
+                         (its LVS: the extraction's port order against the reference)
   -  mag_locali          one locali rect line removed from <cell>.mag -> .mag view check
   5, 6, 8 need logic cells / Liberty: pending (listed in the table).
 Three outcomes per (damage, cell, check): every check gives each cell a verdict -- pass, fail
@@ -373,6 +375,23 @@ def mag_remove_locali(d: Path, cell: str) -> str:
     del lines[i]
     f.write_text("\n".join(lines))
     return f"removed 'locali' rect {r}"
+
+
+def mag_ports_swapped(d: Path, cell: str) -> str:
+    """The numbers of ports 1 and 2 exchanged in <cell>.mag (every `port N` line of either)."""
+    f = d / f"{cell}.mag"
+    lines = f.read_text().split("\n")
+    names = {}
+    for i, l in enumerate(lines[1:], 1):
+        m = re.match(r"port (\d+) ", l)
+        if m and lines[i - 1].startswith("flabel "):
+            names.setdefault(int(m.group(1)), lines[i - 1].split()[-1])
+    if 1 not in names or 2 not in names:
+        return ""
+    swap = {"1": "2", "2": "1"}
+    lines = [re.sub(r"^port ([12]) ", lambda m: f"port {swap[m.group(1)]} ", l) for l in lines]
+    f.write_text("\n".join(lines))
+    return f".mag port numbers of {names[1]} (1) and {names[2]} (2) exchanged"
 
 
 def _swap(text: str, a: re.Match, b: re.Match) -> str:
@@ -830,6 +849,9 @@ DAMAGES = [
            required=r"."),
     Damage("mag_contact", "-", "mag", mag_remove_contact, [MAG], {MAG.name: r"^xor licon:"},
            required=TIES + "|" + TAPS + r"|__decap_|" + LOGIC),
+    Damage("mag_ports_swapped", "-", "mag", mag_ports_swapped, [MAG],
+           {MAG.name: r"^lvs\(\w+\): port order: the extraction \(.*\) differs from the reference \.SUBCKT \(.*\): \S+, \S+ out of place$"},
+           required=r"."),
     Damage("mag_locali", "-", "mag", mag_remove_locali, [MAG], {MAG.name: r"^xor li1:"}, required=r"."),
 ]
 CLEAN = "clean"
