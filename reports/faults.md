@@ -196,10 +196,10 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | - | rail_mcons | minimum | tielo_1 | wicktap-check | CAUGHT | wicktap check: no mcon shape at Rect { x0: 145, y0: -85, x1: 315, y1: 85 } (template edge); no mcon shape at Rect { x0: 605, y0: -85, x1: 775, y1: 85 } (template edge) |
 | 2/3 | signal_contacts | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Netlists do not match. (nets 14 vs 13) |
 | 2/3 | signal_contacts | relaxed | diode_8 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
-| 2/3 | signal_contacts | relaxed | inv_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 4 vs 2, nets 9 vs 6) |
-| 2/3 | signal_contacts | relaxed | nand2_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 12 vs 10, nets 12 vs 11) |
-| 2/3 | signal_contacts | relaxed | nor2_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 12 vs 10, nets 12 vs 11) |
-| 2/3 | signal_contacts | relaxed | oai21_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (devices 14 vs 12, nets 15 vs 13) |
+| 2/3 | signal_contacts | relaxed | inv_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 10 vs 6) |
+| 2/3 | signal_contacts | relaxed | nand2_4 | lvs | CAUGHT | netgen: Netlists do not match. (nets 12 vs 11) |
+| 2/3 | signal_contacts | relaxed | nor2_4 | lvs | CAUGHT | netgen: Netlists do not match. (nets 12 vs 11) |
+| 2/3 | signal_contacts | relaxed | oai21_4 | lvs | CAUGHT | netgen: Netlists do not match. (nets 15 vs 13) |
 | 2/3 | signal_contacts | relaxed | spare_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 12 vs 11) |
 | 2/3 | signal_contacts | relaxed | tiehi_2 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
 | 2/3 | signal_contacts | relaxed | tielo_2 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
@@ -212,13 +212,13 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | 2/3 | signal_contacts | minimum | spare_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 12 vs 11) |
 | 2/3 | signal_contacts | minimum | tiehi_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
 | 2/3 | signal_contacts | minimum | tielo_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
-| 2/3 | gate_contacts | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (devices 15 vs 12, nets 16 vs 13) |
+| 2/3 | gate_contacts | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 16 vs 13) |
 | 2/3 | gate_contacts | relaxed | decap_12 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 6 vs 4) |
 | 2/3 | gate_contacts | relaxed | inv_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
-| 2/3 | gate_contacts | relaxed | nand2_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (devices 13 vs 10, nets 14 vs 11) |
-| 2/3 | gate_contacts | relaxed | nor2_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 13 vs 10, nets 14 vs 11) |
-| 2/3 | gate_contacts | relaxed | oai21_4 | lvs | CAUGHT | netgen: Netlists do not match. (devices 15 vs 12, nets 16 vs 13) |
-| 2/3 | gate_contacts | relaxed | spare_1 | lvs | CAUGHT | netgen: Netlists do not match. (devices 12 vs 10, nets 17 vs 11) |
+| 2/3 | gate_contacts | relaxed | nand2_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 14 vs 11) |
+| 2/3 | gate_contacts | relaxed | nor2_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 14 vs 11) |
+| 2/3 | gate_contacts | relaxed | oai21_4 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 16 vs 13) |
+| 2/3 | gate_contacts | relaxed | spare_1 | lvs | CAUGHT | netgen: Netlists do not match. (nets 17 vs 11) |
 | 2/3 | gate_contacts | relaxed | tiehi_2 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 7 vs 6) |
 | 2/3 | gate_contacts | relaxed | tielo_2 | lvs | CAUGHT | netgen: Netlists do not match. (nets 7 vs 6) |
 | 2/3 | gate_contacts | minimum | aoi21_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
@@ -227,7 +227,7 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | 2/3 | gate_contacts | minimum | nand2_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
 | 2/3 | gate_contacts | minimum | nor2_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
 | 2/3 | gate_contacts | minimum | oai21_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. |
-| 2/3 | gate_contacts | minimum | spare_1 | lvs | CAUGHT | netgen: Netlists do not match. (devices 12 vs 10, nets 17 vs 11) |
+| 2/3 | gate_contacts | minimum | spare_1 | lvs | CAUGHT | netgen: Netlists do not match. (nets 17 vs 11) |
 | 2/3 | gate_contacts | minimum | tiehi_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 7 vs 6) |
 | 2/3 | gate_contacts | minimum | tielo_1 | lvs | CAUGHT | netgen: Top level cell failed pin matching. (nets 7 vs 6) |
 | 2/3 | ntap_contacts | relaxed | tap_2 | lvs | CAUGHT | netgen port check: orphan node 'w_n38_261#' with nwell+ndiff/nsd area (not tied to a port) |
@@ -265,33 +265,33 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | 4 | one_of_pair | relaxed | tap_2 | redundancy | CAUGHT | redundancy: 1 single-cut connections (baseline 0); single now: tap→li1 VGND at (0.545, 0.495) |
 | 4 | one_of_pair | relaxed | tiehi_2 | redundancy | CAUGHT | redundancy: 1 single-cut connections (baseline 0); single now: diff(S/D)→li1 HI at (0.835, 2.085) |
 | 4 | one_of_pair | relaxed | tielo_2 | redundancy | CAUGHT | redundancy: 1 single-cut connections (baseline 0); single now: diff(S/D)→li1 LO at (0.835, 0.645) |
-| 7 | lef_pin_moved | relaxed | aoi21_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 1225, y0: 310, x1: 1555, y1: 820 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | aoi21_4 | wicktap-check | CAUGHT | wicktap check: LEF pin A1 li1 Rect { x0: 1055, y0: 1100, x1: 1725, y1: 1270 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | relaxed | decap_12 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 5570, y1: 240 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | relaxed | diode_8 | wicktap-check | CAUGHT | wicktap check: LEF pin DIODE li1 Rect { x0: 1325, y0: 275, x1: 1995, y1: 2445 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | relaxed | fill_8 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 3730, y1: 240 } has no matching GDS pin shape and label |
-| 7 | lef_pin_moved | relaxed | inv_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 345, y0: 1500, x1: 515, y1: 2170 } has no matching GDS pin shape and label |
-| 7 | lef_pin_moved | relaxed | nand2_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 855, y0: 1500, x1: 1025, y1: 2170 } has no matching GDS pin shape and label |
-| 7 | lef_pin_moved | relaxed | nor2_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 885, y0: 310, x1: 1215, y1: 820 } has no matching GDS pin shape and label |
-| 7 | lef_pin_moved | relaxed | oai21_4 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 4645, y0: 310, x1: 4975, y1: 820 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | inv_4 | wicktap-check | CAUGHT | wicktap check: LEF pin A li1 Rect { x0: 1095, y0: 1100, x1: 1765, y1: 1270 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | nand2_4 | wicktap-check | CAUGHT | wicktap check: LEF pin A li1 Rect { x0: 1155, y0: 1020, x1: 1665, y1: 1350 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | nor2_4 | wicktap-check | CAUGHT | wicktap check: LEF pin A li1 Rect { x0: 1225, y0: 1100, x1: 1895, y1: 1270 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | relaxed | oai21_4 | wicktap-check | CAUGHT | wicktap check: LEF pin A1 li1 Rect { x0: 490, y0: 1100, x1: 820, y1: 1270 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | relaxed | spare_1 | wicktap-check | CAUGHT | wicktap check: LEF pin INV_Y li1 Rect { x0: 2190, y0: 310, x1: 2520, y1: 820 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | relaxed | tap_2 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 970, y1: 240 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | relaxed | tiehi_2 | wicktap-check | CAUGHT | wicktap check: LEF pin HI li1 Rect { x0: 805, y0: 1745, x1: 1135, y1: 2255 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | relaxed | tielo_2 | wicktap-check | CAUGHT | wicktap check: LEF pin LO li1 Rect { x0: 805, y0: 305, x1: 1135, y1: 815 } has no matching GDS pin shape and label |
-| 7 | lef_pin_moved | minimum | aoi21_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 285, y0: 570, x1: 455, y1: 900 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | aoi21_1 | wicktap-check | CAUGHT | wicktap check: LEF pin A1 li1 Rect { x0: 140, y0: 1100, x1: 470, y1: 1270 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | minimum | decap_3 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 1430, y1: 240 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | minimum | diode_1 | wicktap-check | CAUGHT | wicktap check: LEF pin DIODE li1 Rect { x0: 345, y0: 255, x1: 675, y1: 2465 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | minimum | fill_1 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 510, y1: 240 } has no matching GDS pin shape and label |
-| 7 | lef_pin_moved | minimum | inv_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 865, y0: 570, x1: 1035, y1: 900 } has no matching GDS pin shape and label |
-| 7 | lef_pin_moved | minimum | nand2_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 235, y0: 570, x1: 405, y1: 900 } has no matching GDS pin shape and label |
-| 7 | lef_pin_moved | minimum | nor2_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 235, y0: 570, x1: 405, y1: 900 } has no matching GDS pin shape and label |
-| 7 | lef_pin_moved | minimum | oai21_1 | wicktap-check | CAUGHT | wicktap check: LEF pin Y li1 Rect { x0: 1385, y0: 1500, x1: 1555, y1: 1830 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | inv_1 | wicktap-check | CAUGHT | wicktap check: LEF pin A li1 Rect { x0: 140, y0: 1100, x1: 845, y1: 1270 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | nand2_1 | wicktap-check | CAUGHT | wicktap check: LEF pin A li1 Rect { x0: 140, y0: 1100, x1: 470, y1: 1270 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | nor2_1 | wicktap-check | CAUGHT | wicktap check: LEF pin A li1 Rect { x0: 140, y0: 1100, x1: 470, y1: 1270 } has no matching GDS pin shape and label |
+| 7 | lef_pin_moved | minimum | oai21_1 | wicktap-check | CAUGHT | wicktap check: LEF pin A1 li1 Rect { x0: 140, y0: 1100, x1: 470, y1: 1270 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | minimum | spare_1 | wicktap-check | CAUGHT | wicktap check: LEF pin INV_Y li1 Rect { x0: 2245, y0: 570, x1: 2415, y1: 900 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | minimum | tap_1 | wicktap-check | CAUGHT | wicktap check: LEF pin VGND met1 Rect { x0: 50, y0: -240, x1: 510, y1: 240 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | minimum | tiehi_1 | wicktap-check | CAUGHT | wicktap check: LEF pin HI li1 Rect { x0: 785, y0: 1915, x1: 1115, y1: 2085 } has no matching GDS pin shape and label |
 | 7 | lef_pin_moved | minimum | tielo_1 | wicktap-check | CAUGHT | wicktap check: LEF pin LO li1 Rect { x0: 785, y0: 475, x1: 1115, y1: 645 } has no matching GDS pin shape and label |
 | - | met1_over_pin | relaxed | aoi21_4 | wicktap-check | CAUGHT | wicktap check: pin B1 has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
 | - | met1_over_pin | relaxed | diode_8 | wicktap-check | CAUGHT | wicktap check: pin DIODE has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
-| - | met1_over_pin | relaxed | inv_4 | wicktap-check | CAUGHT | wicktap check: pin Y has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | relaxed | inv_4 | wicktap-check | CAUGHT | wicktap check: pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
 | - | met1_over_pin | relaxed | nor2_4 | wicktap-check | CAUGHT | wicktap check: pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
 | - | met1_over_pin | relaxed | oai21_4 | wicktap-check | CAUGHT | wicktap check: pin B1 has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
 | - | met1_over_pin | relaxed | spare_1 | wicktap-check | CAUGHT | wicktap check: pin INV_Y has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
@@ -299,9 +299,9 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | - | met1_over_pin | relaxed | tielo_2 | wicktap-check | CAUGHT | wicktap check: pin LO has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
 | - | met1_over_pin | minimum | aoi21_1 | wicktap-check | CAUGHT | wicktap check: pin A1 has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
 | - | met1_over_pin | minimum | diode_1 | wicktap-check | CAUGHT | wicktap check: pin DIODE has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
-| - | met1_over_pin | minimum | inv_1 | wicktap-check | CAUGHT | wicktap check: pin Y has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
-| - | met1_over_pin | minimum | nand2_1 | wicktap-check | CAUGHT | wicktap check: pin Y has no L1M1 access spot (cell met1 within 140 nm of every via pad); pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
-| - | met1_over_pin | minimum | nor2_1 | wicktap-check | CAUGHT | wicktap check: pin Y has no L1M1 access spot (cell met1 within 140 nm of every via pad); pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | inv_1 | wicktap-check | CAUGHT | wicktap check: pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | nand2_1 | wicktap-check | CAUGHT | wicktap check: pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
+| - | met1_over_pin | minimum | nor2_1 | wicktap-check | CAUGHT | wicktap check: pin A has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
 | - | met1_over_pin | minimum | oai21_1 | wicktap-check | CAUGHT | wicktap check: pin A1 has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
 | - | met1_over_pin | minimum | spare_1 | wicktap-check | CAUGHT | wicktap check: pin INV_Y has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
 | - | met1_over_pin | minimum | tiehi_1 | wicktap-check | CAUGHT | wicktap check: pin HI has no L1M1 access spot (cell met1 within 140 nm of every via pad) |
@@ -330,6 +330,102 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | 9 | lef_edited | minimum | tap_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("0.920", "2.720")) differs from the GDS areaid box ("0.460", "2.720") |
 | 9 | lef_edited | minimum | tiehi_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.840", "2.720")) differs from the GDS areaid box ("1.380", "2.720") |
 | 9 | lef_edited | minimum | tielo_1 | wicktap-check | CAUGHT | wicktap check: LEF SIZE Some(("1.840", "2.720")) differs from the GDS areaid box ("1.380", "2.720") |
+| - | ref_ports_swapped | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__aoi21_4.cdl, finger by finger) |
+| - | ref_ports_swapped | relaxed | decap_12 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__decap_12.cdl, finger by finger) |
+| - | ref_ports_swapped | relaxed | diode_8 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__diode_8.cdl, finger by finger) |
+| - | ref_ports_swapped | relaxed | fill_8 | lvs | CAUGHT | netgen port check: port order: the extraction (VGND VNB VPB VPWR) differs from the reference .SUBCKT (VNB VGND VPB VPWR): VGND, VNB out of place |
+| - | ref_ports_swapped | relaxed | inv_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__inv_4.cdl, finger by finger) |
+| - | ref_ports_swapped | relaxed | nand2_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nand2_4.cdl, finger by finger) |
+| - | ref_ports_swapped | relaxed | nor2_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nor2_4.cdl, finger by finger) |
+| - | ref_ports_swapped | relaxed | oai21_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__oai21_4.cdl, finger by finger) |
+| - | ref_ports_swapped | relaxed | spare_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__spare_1.cdl, finger by finger) |
+| - | ref_ports_swapped | relaxed | tap_2 | lvs | CAUGHT | netgen port check: port order: the extraction (VGND VPWR) differs from the reference .SUBCKT (VPWR VGND): VGND, VPWR out of place |
+| - | ref_ports_swapped | relaxed | tiehi_2 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tiehi_2.cdl, finger by finger) |
+| - | ref_ports_swapped | relaxed | tielo_2 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tielo_2.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | aoi21_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__aoi21_1.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | decap_3 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__decap_3.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | diode_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__diode_1.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | fill_1 | lvs | CAUGHT | netgen port check: port order: the extraction (VGND VNB VPB VPWR) differs from the reference .SUBCKT (VNB VGND VPB VPWR): VGND, VNB out of place |
+| - | ref_ports_swapped | minimum | inv_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__inv_1.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | nand2_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nand2_1.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | nor2_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nor2_1.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | oai21_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__oai21_1.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | spare_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__spare_1.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | tap_1 | lvs | CAUGHT | netgen port check: port order: the extraction (VGND VPWR) differs from the reference .SUBCKT (VPWR VGND): VGND, VPWR out of place |
+| - | ref_ports_swapped | minimum | tiehi_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tiehi_1.cdl, finger by finger) |
+| - | ref_ports_swapped | minimum | tielo_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tielo_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__aoi21_4.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | decap_12 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__decap_12.relaxed.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | diode_8 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__diode_8.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | fill_8 | lvs | CAUGHT | netgen port check: port order: the verilog view (VNB VGND VPB VPWR) differs from the reference .SUBCKT (VGND VNB VPB VPWR): VNB, VGND out of place |
+| - | verilog_ports_swapped | relaxed | inv_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__inv_4.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | nand2_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nand2_4.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | nor2_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nor2_4.relaxed.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | oai21_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__oai21_4.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | spare_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__spare_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | tap_2 | lvs | CAUGHT | netgen port check: port order: the verilog view (VPWR VGND) differs from the reference .SUBCKT (VGND VPWR): VPWR, VGND out of place |
+| - | verilog_ports_swapped | relaxed | tiehi_2 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tiehi_2.cdl, finger by finger) |
+| - | verilog_ports_swapped | relaxed | tielo_2 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tielo_2.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | aoi21_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__aoi21_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | decap_3 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__decap_3.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | diode_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__diode_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | fill_1 | lvs | CAUGHT | netgen port check: port order: the verilog view (VNB VGND VPB VPWR) differs from the reference .SUBCKT (VGND VNB VPB VPWR): VNB, VGND out of place |
+| - | verilog_ports_swapped | minimum | inv_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__inv_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | nand2_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nand2_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | nor2_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nor2_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | oai21_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__oai21_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | spare_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__spare_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | tap_1 | lvs | CAUGHT | netgen port check: port order: the verilog view (VPWR VGND) differs from the reference .SUBCKT (VGND VPWR): VPWR, VGND out of place |
+| - | verilog_ports_swapped | minimum | tiehi_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tiehi_1.cdl, finger by finger) |
+| - | verilog_ports_swapped | minimum | tielo_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tielo_1.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__aoi21_4.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | decap_12 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__decap_12.relaxed.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | diode_8 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__diode_8.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | fill_8 | lvs | CAUGHT | netgen port check: port order: the lef view (VNB VGND VPB VPWR) differs from the reference .SUBCKT (VGND VNB VPB VPWR): VNB, VGND out of place |
+| - | lef_pins_swapped | relaxed | inv_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__inv_4.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | nand2_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nand2_4.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | nor2_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nor2_4.relaxed.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | oai21_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__oai21_4.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | spare_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__spare_1.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | tap_2 | lvs | CAUGHT | netgen port check: port order: the lef view (VPWR VGND) differs from the reference .SUBCKT (VGND VPWR): VPWR, VGND out of place |
+| - | lef_pins_swapped | relaxed | tiehi_2 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tiehi_2.cdl, finger by finger) |
+| - | lef_pins_swapped | relaxed | tielo_2 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tielo_2.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | aoi21_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__aoi21_1.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | decap_3 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__decap_3.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | diode_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__diode_1.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | fill_1 | lvs | CAUGHT | netgen port check: port order: the lef view (VNB VGND VPB VPWR) differs from the reference .SUBCKT (VGND VNB VPB VPWR): VNB, VGND out of place |
+| - | lef_pins_swapped | minimum | inv_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__inv_1.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | nand2_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nand2_1.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | nor2_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nor2_1.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | oai21_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__oai21_1.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | spare_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__spare_1.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | tap_1 | lvs | CAUGHT | netgen port check: port order: the lef view (VPWR VGND) differs from the reference .SUBCKT (VGND VPWR): VPWR, VGND out of place |
+| - | lef_pins_swapped | minimum | tiehi_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tiehi_1.cdl, finger by finger) |
+| - | lef_pins_swapped | minimum | tielo_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tielo_1.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | aoi21_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__aoi21_4.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | decap_12 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__decap_12.relaxed.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | diode_8 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__diode_8.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | fill_8 | lvs | CAUGHT | netgen port check: port VGND use differs: lef POWER, verilog GROUND |
+| - | lef_pin_kind | relaxed | inv_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__inv_4.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | nand2_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nand2_4.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | nor2_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nor2_4.relaxed.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | oai21_4 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__oai21_4.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | spare_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__spare_1.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | tap_2 | lvs | CAUGHT | netgen port check: port VGND use differs: lef POWER, verilog GROUND |
+| - | lef_pin_kind | relaxed | tiehi_2 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tiehi_2.cdl, finger by finger) |
+| - | lef_pin_kind | relaxed | tielo_2 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tielo_2.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | aoi21_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__aoi21_1.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | decap_3 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__decap_3.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | diode_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__diode_1.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | fill_1 | lvs | CAUGHT | netgen port check: port VGND use differs: lef POWER, verilog GROUND |
+| - | lef_pin_kind | minimum | inv_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__inv_1.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | nand2_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nand2_1.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | nor2_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__nor2_1.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | oai21_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__oai21_1.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | spare_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__spare_1.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | tap_1 | lvs | CAUGHT | netgen port check: port VGND use differs: lef POWER, verilog GROUND |
+| - | lef_pin_kind | minimum | tiehi_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tiehi_1.cdl, finger by finger) |
+| - | lef_pin_kind | minimum | tielo_1 | lvs | CAUGHT | netgen: Circuits match uniquely. (vs wicktap__tielo_1.cdl, finger by finger) |
 | - | mag_contact | relaxed | aoi21_4 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (1.255,0.310;1.425,0.480) |
 | - | mag_contact | relaxed | decap_12 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.215,0.455;0.385,0.625) |
 | - | mag_contact | relaxed | inv_4 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.785,0.310;0.955,0.480) |
@@ -350,6 +446,30 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | - | mag_contact | minimum | tap_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.145,0.495;0.315,0.665) |
 | - | mag_contact | minimum | tiehi_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.815,1.915;0.985,2.085) |
 | - | mag_contact | minimum | tielo_1 | mag-view | CAUGHT | mag view: xor licon: .mag and GDS differ by 0.0289 um2 in (0.815,0.475;0.985,0.645) |
+| - | mag_ports_swapped | relaxed | aoi21_4 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (A2 A1 B1 Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (A1 A2 B1 Y VGND VNB VPB VPWR): A2, A1 out of place |
+| - | mag_ports_swapped | relaxed | decap_12 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (VNB VGND VPB VPWR) differs from the reference .SUBCKT (VGND VNB VPB VPWR): VNB, VGND out of place |
+| - | mag_ports_swapped | relaxed | diode_8 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (VGND DIODE VNB VPB VPWR) differs from the reference .SUBCKT (DIODE VGND VNB VPB VPWR): VGND, DIODE out of place |
+| - | mag_ports_swapped | relaxed | fill_8 | mag-view | CAUGHT | mag view: lvs(ports): port order: the extraction (VNB VGND VPB VPWR) differs from the reference .SUBCKT (VGND VNB VPB VPWR): VNB, VGND out of place |
+| - | mag_ports_swapped | relaxed | inv_4 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (Y A VGND VNB VPB VPWR) differs from the reference .SUBCKT (A Y VGND VNB VPB VPWR): Y, A out of place |
+| - | mag_ports_swapped | relaxed | nand2_4 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (B A Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (A B Y VGND VNB VPB VPWR): B, A out of place |
+| - | mag_ports_swapped | relaxed | nor2_4 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (B A Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (A B Y VGND VNB VPB VPWR): B, A out of place |
+| - | mag_ports_swapped | relaxed | oai21_4 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (A2 A1 B1 Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (A1 A2 B1 Y VGND VNB VPB VPWR): A2, A1 out of place |
+| - | mag_ports_swapped | relaxed | spare_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (NAND2_Y INV_Y NOR2_Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (INV_Y NAND2_Y NOR2_Y VGND VNB VPB VPWR): NAND2_Y, INV_Y out of place |
+| - | mag_ports_swapped | relaxed | tap_2 | mag-view | CAUGHT | mag view: lvs(ports): port order: the extraction (VPWR VGND) differs from the reference .SUBCKT (VGND VPWR): VPWR, VGND out of place |
+| - | mag_ports_swapped | relaxed | tiehi_2 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (VGND HI VNB VPB VPWR) differs from the reference .SUBCKT (HI VGND VNB VPB VPWR): VGND, HI out of place |
+| - | mag_ports_swapped | relaxed | tielo_2 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (VGND LO VNB VPB VPWR) differs from the reference .SUBCKT (LO VGND VNB VPB VPWR): VGND, LO out of place |
+| - | mag_ports_swapped | minimum | aoi21_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (A2 A1 B1 Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (A1 A2 B1 Y VGND VNB VPB VPWR): A2, A1 out of place |
+| - | mag_ports_swapped | minimum | decap_3 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (VNB VGND VPB VPWR) differs from the reference .SUBCKT (VGND VNB VPB VPWR): VNB, VGND out of place |
+| - | mag_ports_swapped | minimum | diode_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (VGND DIODE VNB VPB VPWR) differs from the reference .SUBCKT (DIODE VGND VNB VPB VPWR): VGND, DIODE out of place |
+| - | mag_ports_swapped | minimum | fill_1 | mag-view | CAUGHT | mag view: lvs(ports): port order: the extraction (VNB VGND VPB VPWR) differs from the reference .SUBCKT (VGND VNB VPB VPWR): VNB, VGND out of place |
+| - | mag_ports_swapped | minimum | inv_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (Y A VGND VNB VPB VPWR) differs from the reference .SUBCKT (A Y VGND VNB VPB VPWR): Y, A out of place |
+| - | mag_ports_swapped | minimum | nand2_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (B A Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (A B Y VGND VNB VPB VPWR): B, A out of place |
+| - | mag_ports_swapped | minimum | nor2_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (B A Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (A B Y VGND VNB VPB VPWR): B, A out of place |
+| - | mag_ports_swapped | minimum | oai21_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (A2 A1 B1 Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (A1 A2 B1 Y VGND VNB VPB VPWR): A2, A1 out of place |
+| - | mag_ports_swapped | minimum | spare_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (NAND2_Y INV_Y NOR2_Y VGND VNB VPB VPWR) differs from the reference .SUBCKT (INV_Y NAND2_Y NOR2_Y VGND VNB VPB VPWR): NAND2_Y, INV_Y out of place |
+| - | mag_ports_swapped | minimum | tap_1 | mag-view | CAUGHT | mag view: lvs(ports): port order: the extraction (VPWR VGND) differs from the reference .SUBCKT (VGND VPWR): VPWR, VGND out of place |
+| - | mag_ports_swapped | minimum | tiehi_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (VGND HI VNB VPB VPWR) differs from the reference .SUBCKT (HI VGND VNB VPB VPWR): VGND, HI out of place |
+| - | mag_ports_swapped | minimum | tielo_1 | mag-view | CAUGHT | mag view: lvs(netgen): port order: the extraction (VGND LO VNB VPB VPWR) differs from the reference .SUBCKT (LO VGND VNB VPB VPWR): VGND, LO out of place |
 | - | mag_locali | relaxed | aoi21_4 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0008 um2 in (4.715,0.810;4.795,0.820) |
 | - | mag_locali | relaxed | decap_12 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0102 um2 in (4.795,1.065;4.855,1.235) |
 | - | mag_locali | relaxed | diode_8 | mag-view | CAUGHT | mag view: xor li1: .mag and GDS differ by 0.0289 um2 in (1.525,0.475;1.695,0.645) |
@@ -378,4 +498,4 @@ One row per damaged copy and check. CAUGHT: the check ran to its end and failed 
 | 6 | Liberty timing/function edited | - | - | - | ELSEWHERE | flows/char: fault-char-delay-halved-caught, fault-char-lib-edited-caught, fault-char-sta-broken-caught |
 | 8 | Liberty pin vs LEF pin mismatch | - | - | - | ELSEWHERE | crates/views liberty::readback::a_damaged_liberty_is_caught (unit-tests) |
 
-368 CAUGHT (88 (damage, cell, profile) combinations not applicable: nothing of that kind in the cell)
+488 CAUGHT (88 (damage, cell, profile) combinations not applicable: nothing of that kind in the cell)
