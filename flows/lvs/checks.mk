@@ -49,3 +49,17 @@ lvs-finger: library
 	  if [ $$p = w ]; then reason=$(LVS_FINGER_REASON_w); else reason=$(LVS_FINGER_REASON_l); fi; \
 	  $(call record,fault-lvs-finger-$$w-past-caught,tests/expect-fail.sh "$$reason" -- $(LVS_FINGER) past $$w $(LVS_FINGER_OUT)/past-$$w,^CAUGHT); \
 	  $(call record,lvs-finger-$$w-inside-passes,$(LVS_FINGER) inside $$w $(LVS_FINGER_OUT)/inside-$$w,^LVS netgen wicktap__inv_4 errors=0 PASS); done
+
+# The finger setup proves itself: a copy of flows/ (with tests/cases) in the run folder, patched by
+# tests/cases/planted/lvs-finger-merging-on.patch (a deliberate test bug: the kit's parallel merging
+# left on; `patch --forward` fails when it no longer applies), judges relaxed inv_4 with its second
+# pfet finger 10 nm wide. The summed W is inside the tolerance, so netgen alone would pass it: the
+# copy's LVS must end with no verdict (exit 2), its report naming the merged devices.
+LVS_MERGING_OUT := $(LVS_PLANT_OUT)/merging-on
+lvs_merging_copy = rm -rf $(LVS_MERGING_OUT) && mkdir -p $(LVS_MERGING_OUT)/tests && cp -r flows $(LVS_MERGING_OUT)/ && \
+  cp -r tests/cases $(LVS_MERGING_OUT)/tests/ && patch -d $(LVS_MERGING_OUT) -p1 --forward --no-backup-if-mismatch -r - < tests/cases/planted/lvs-finger-merging-on.patch
+lvs_merging_judge = $(PYTHON_EXE) $(LVS_MERGING_OUT)/flows/faults/edge_finger.py $(BUILD)/relaxed wicktap__inv_4 1 past wide $(LVS_MERGING_OUT)/run
+TEST_TARGETS += lvs-merging
+.PHONY: lvs-merging
+lvs-merging: library
+	@$(call record,error-lvs-finger-merging-not-caught,$(lvs_merging_copy) && { tests/expect-fail.sh $(LVS_FINGER_REASON_w) -- $(lvs_merging_judge) > $(LVS_MERGING_OUT)/judge.log; rc=$$?; cat $(LVS_MERGING_OUT)/judge.log; [ $$rc -eq 1 ] && grep -q '^  netgen merged devices: the finger setup did not take' $(LVS_MERGING_OUT)/judge.log; },^ERROR: exit status 2 )

@@ -47,6 +47,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 | apt | `gcc` | 12 | gcc -dumpversion | Debian (the Rust linker) |
 | apt | `gawk` | 5 | gawk --version | Debian |
 | apt | `diffutils` | 3 | cmp --version | Debian |
+| apt | `patch` | 2.7 | patch --version | Debian (planted test bugs, applied to a copy) |
 | apt | `rustc cargo` | 1.85 | /usr/bin/rustc --version | Debian (only where rustup lacks the pinned toolchain) |
 | rust | `rustup toolchain` | 1.95.0 | rustc --version | rust-toolchain.toml |
 | python | `klayout` | 0.30.12 | import klayout | PyPI, into $PYTHON_EXE |

@@ -58,4 +58,5 @@ process) compares each cell as drawn with its hand-written reference, `tests/cas
 | … W +/−5 nm (0.52 %) | pass |
 | … L +/−5 nm (3.33 %: on the 5 nm grid on which the GDS is drawn and Magic extracts, the smallest step past 1 % of 0.15 µm) | fail on that finger's `l` |
 | … L +0 nm (no step of the 5 nm grid lies inside 1.5 nm; a 1 or 2 nm step is snapped to the grid when Magic reads the GDS) | pass |
-| fault harness, every family's first (minimum) and last (relaxed) member: reference ports exchanged, Verilog header ports exchanged, LEF PIN blocks exchanged, a LEF DIRECTION turned (or a USE GROUND made POWER) | fail, naming the ports (`reports/faults.md`) |
+| a copy of flows/ with a deliberate test bug (`tests/cases/planted/lvs-finger-merging-on.patch`: parallel merging left on), relaxed inv_4's second finger 10 nm wide | no verdict (exit 2): the report names merged devices |
+| fault harness, every family's first (minimum) and last (relaxed) member: reference ports exchanged, Verilog header ports exchanged, LEF PIN blocks exchanged, a LEF DIRECTION turned (or a USE GROUND made POWER), the `.mag` view's port numbers 1 and 2 exchanged | fail, naming the ports (`reports/faults.md`) |
