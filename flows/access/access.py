@@ -200,7 +200,9 @@ class Broken(Exception):
 
 
 def _first_signal_pin(lef: str, cell: str):
-    """(CELL's macro body in the LEF, the match of its first signal pin: name and body)."""
+    """(CELL's macro body in the LEF, the match of its first signal pin: name and body). The first
+    in the LEF's order: pin_access stops an instance at its first pin without access (DRT-0073) in
+    that order, so a damage on a later pin that also blocks an earlier one is named as the earlier."""
     m = re.search(rf"^MACRO {cell}\s*\n(.*?)^END {cell}", lef, re.M | re.S)
     if not m:
         raise Broken(f"no macro {cell} in the LEF")

@@ -67,7 +67,7 @@ must be caught by that same comparison on the edited line.
 
 | folder | checks |
 |---|---|
-| `access/` | OpenROAD `pin_access` on every signal-pin cell in R0 and MX rows (DRT-0073 parsed); a LEF with met1 over a pin (every li1 RECT of minimum nand2_1's Y grown by 0.2 um) must fail on that pin; at met1 spacing's edge (`--edge`): a met1 OBS leaving one corridor through the preferred access point, the via pad 5 nm inside the rule from it (unreachable) and exactly at it (reachable) |
+| `access/` | OpenROAD `pin_access` on every signal-pin cell in R0 and MX rows (DRT-0073 parsed); a LEF with met1 over a pin (every li1 RECT of minimum nand2_1's first signal pin, A, grown by 0.2 um) must fail on that pin; at met1 spacing's edge (`--edge`): a met1 OBS leaving one corridor through the preferred access point, the via pad 5 nm inside the rule from it (unreachable) and exactly at it (reachable) |
 | `antenna/` | `route.py`: OpenROAD `check_antennas` (kit tech LEF rules) on a spare gate input driven through a long met1 wire from a block pin: a violation without a diode, none after `repair_antennas wicktap__diode_1` (diode read back from the routed DB), wires 1 % either side of the limit without and with one diode; route DRC 0; LEF copies with the gate area removed / 2 % low / 2 % high and the diode area removed / halved / doubled must fail, and so must a route stopped after the router's first pass (DRC 1) (`reports/antenna.md`); `pins.py`: every signal pin's LEF antenna data as OpenROAD reads it (odb) — ANTENNAGATEAREA equal to the hand CDL's W x L on the pin (exact, nm^2), ANTENNADIFFAREA equal to the `ad`/`as` (diode `area`) sum of Magic's extraction of the shipped GDS within Magic's print precision (%.5g); four damaged LEF copies (a figure halved or dropped) and the boundary cases of both gates |
 | `decap/`, `diode/` | charge (C at full swing and at a droop around VDD) and leakage at tt/ss on the extracted decaps; the published `insert_decap` list `lib/<profile>/wicktap__decap_caps_pF_tt_025C_1v80.txt` (`decap/caps.py`, pF) equals the one written from that run's measurement (a x10 copy and an unmeasured cell are caught); diode reverse leakage and forward conduction; each limit (decap C, C_full, |leakage|; diode VF, C per junction area, |I_rev|) with a copy of the run's measured table 1 % past / inside it, judged by the check's own verdict (`verdict` mode); the decap C/area target (`docs/targets.tsv`, reported by `unmet.py`, not a gate) 1 % either side |
 | `lvs/` | the cell LVS on planted copies (`checks.mk`, `lvs/README.md`): the reference's first two ports exchanged for minimum inv_1 and tap_1 must fail naming them; inv_1 without its LEF or with its Verilog cut is no verdict (exit 2); one pfet finger of four (relaxed inv_4) 10 nm wider / narrower (W 1.04 %) and 5 nm longer / shorter (L 3.33 %) must fail on that finger, 5 nm in W (0.52 %) and 0 nm in L must pass; a copy of flows/ patched with a deliberate test bug (parallel merging left on) must give no verdict on the 10 nm finger |
