@@ -11,7 +11,8 @@ net too. Two repairs, in order:
     input port's driving cell from the SDC) allows, becomes driver -> one root wicktap__inv_4 ->
     k leaf wicktap__inv_4 -> the loads, dealt evenly (two inversions: the same polarity).
 An input port counts the antenna diode spares.py adds on it as one more load; loads that are not
-instance input pins (an output port via `assign`) stay on the driver's net; tie cells' nets are
+instance input pins (an output port, directly or via `assign`) stay on the driver's net and count
+in its estimate, also where they are the net's only load; tie cells' nets are
 constants (OpenSTA checks no limit on them) and are left as they are.
 
 Usage: fanout.py IN.v OUT.v SDC OUR.v OUR_SS.lib KIT_SS.lib
@@ -123,7 +124,10 @@ def main(src, dst, sdc, our_v_path, our_lib, kit_lib):
     resize: dict[str, str] = {}      # instance -> new cell
     rewire: dict[tuple, str] = {}    # (instance, pin) -> new net
     new, split, sized = [], [], []
-    for net, ls in sorted(loads.items()):
+    # every net with a load: instance pins, or only an output port (a gate that drives a port and
+    # nothing else still carries the port's wire and set_load)
+    port_only = {n for n in driver if n not in loads and (n in ports_out or n in fixed)}
+    for net, ls in sorted([*loads.items(), *((n, []) for n in port_only)]):
         outs = fixed.get(net, 0) + (1 if net in ports_out else 0)
         keep = outs + (1 if net in ports_in else 0)
         n = len(ls) + keep
@@ -158,6 +162,8 @@ def main(src, dst, sdc, our_v_path, our_lib, kit_lib):
         if d and d[0] in resize:
             sized.pop()
             del resize[d[0]]
+        if not ls:
+            raise SystemExit(f"fanout: net {net} drives only ports, more than its driver {d[1] if d else '-'} carries at any size")
         per_leaf = min(n_max, math.floor((cap_of(INV) - WIRE_PF) / LOAD_PF))
         groups = math.ceil(len(ls) / per_leaf)
         if groups > per_leaf or keep + 1 > n_max or est(keep + 1) > cap:
