@@ -41,28 +41,28 @@ first (we have no buffer: drivers upsized, nets split into inverter pairs).
 |---|---|---|
 | Liberty (tt) | `wicktap__tt_025C_1v80.lib` | `wicktap__tt_025C_1v80.lib` |
 | core area um^2 | 5139.9 | 5920.7 |
-| cell area um^2 / utilization % | 2356 / 46 | 2659 / 45 |
-| routed wirelength um | 5028 | 5404 |
+| cell area um^2 / utilization % | 2359 / 46 | 2661 / 45 |
+| routed wirelength um | 4968 | 5371 |
 | detailed-route violations | 0 | 0 |
 | antenna violations after repair (check_antennas nets / pins) | 0 / 0 | 0 / 0 |
 | antenna diodes inserted by repair_antennas (diode; global-route violations found) | 0 (wicktap__diode_1; 0) | 0 (wicktap__diode_1; 0) |
-| dynamic power W (tt, OpenSTA default activity, 10 ns clock) | 0.00023422 | 0.00024049 |
-| switched capacitance per cycle pF | 0.7229 | 0.7422 |
-| insert_decap target pF (10 x switched) | 7.2289 | 7.4224 |
-| decaps placed by insert_decap / their C pF (count x published C) | 196 / 7.22564 | 222 / 7.41746 |
-| worst static IR drop on VPWR before / after insert_decap V | 8.51e-05 / 8.51e-05 | 6.38e-05 / 6.44e-05 |
-| nets split / gates upsized before placement (fanout.py) | 22 / 57 | 22 / 61 |
-| worst setup slack tt / ss / ff ns | 5.5280 / 3.2276 / 6.1409 | 5.5394 / 3.0141 / 6.1583 |
-| worst hold slack tt / ss / ff ns | 0.4890 / 1.0450 / 0.3248 | 0.5341 / 1.1626 / 0.3568 |
+| dynamic power W (tt, OpenSTA default activity, 10 ns clock) | 0.00023455 | 0.00024046 |
+| switched capacitance per cycle pF | 0.7239 | 0.7422 |
+| insert_decap target pF (10 x switched) | 7.2393 | 7.4216 |
+| decaps placed by insert_decap / their C pF (count x published C) | 186 / 7.23746 | 225 / 7.42007 |
+| worst static IR drop on VPWR before / after insert_decap V | 5.60e-05 / 5.67e-05 | 5.59e-05 / 5.60e-05 |
+| nets split / gates upsized before placement (fanout.py) | 22 / 58 | 22 / 62 |
+| worst setup slack tt / ss / ff ns | 5.4508 / 2.7351 / 6.0891 | 5.4898 / 2.7607 / 6.1328 |
+| worst hold slack tt / ss / ff ns | 0.5028 / 1.0796 / 0.3329 | 0.5045 / 1.0771 / 0.3341 |
 | limit violations tt / ss / ff (max_slew, max_capacitance, max_fanout) | 0,0,0 / 0,0,0 / 0,0,0 | 0,0,0 / 0,0,0 / 0,0,0 |
-| largest slew ns / capacitance pF / fanout over the corners (the limit checks' worst) | 1.24185 / 0.118737 / 8 | 1.136 / 0.125543 / 8 |
-| extracted total C pF, RC corner min / nom / max (kit OpenRCX rules) | 3.4385 / 1.8164 / 3.591 | 3.4238 / 1.8059 / 3.5939 |
-| instances | 822 | 846 |
-| routing vias doubled after detailed routing (`vias.py`) | 0 | 1383 |
-| routing vias (single-cut / total) | 1788 / 1788 | 525 / 1908 |
+| largest slew ns / capacitance pF / fanout over the corners (the limit checks' worst) | 1.00717 / 0.116263 / 8 | 1.03951 / 0.10912 / 8 |
+| extracted total C pF, RC corner min / nom / max (kit OpenRCX rules) | 3.4041 / 1.7977 / 3.5556 | 3.2552 / 1.7242 / 3.4197 |
+| instances | 799 | 860 |
+| routing vias doubled after detailed routing (`vias.py`) | 0 | 1341 |
+| routing vias (single-cut / total) | 1787 / 1787 | 536 / 1877 |
 | PDN vias (single-cut / total) | 0 / 204 | 0 / 219 |
-| cell-internal single contacts (non-rail), summed over instances | 4276 | 934 |
-| cell rail single mcons, summed | 228 | 226 |
+| cell-internal single contacts (non-rail), summed over instances | 4278 | 938 |
+| cell rail single mcons, summed | 208 | 246 |
 | wicktap cells absent from the block | none | none |
 
 ## Checks
@@ -86,17 +86,17 @@ The list passed to `insert_decap -cells` is the published file as it is (`lib/<p
 
 | cell | minimum: published pF | minimum: count | minimum: C pF | relaxed: published pF | relaxed: count | relaxed: C pF |
 |---|---|---|---|---|---|---|
-| wicktap__decap_12 | 0.06363 | 58 | 3.69054 | 0.05767 | 60 | 3.46020 |
-| wicktap__decap_11 | 0.05753 | 12 | 0.69036 | 0.05171 | 12 | 0.62052 |
-| wicktap__decap_10 | 0.05141 | 7 | 0.35987 | 0.04576 | 9 | 0.41184 |
-| wicktap__decap_9 | 0.04529 | 3 | 0.13587 | 0.03980 | 12 | 0.47760 |
-| wicktap__decap_8 | 0.03917 | 12 | 0.47004 | 0.03385 | 25 | 0.84625 |
-| wicktap__decap_7 | 0.03305 | 9 | 0.29745 | 0.02824 | 17 | 0.48008 |
-| wicktap__decap_6 | 0.02693 | 13 | 0.35009 | 0.02285 | 12 | 0.27420 |
-| wicktap__decap_5 | 0.02083 | 32 | 0.66656 | 0.01745 | 20 | 0.34900 |
-| wicktap__decap_4 | 0.01473 | 22 | 0.32406 | 0.01204 | 26 | 0.31304 |
-| wicktap__decap_3 | 0.00860 | 28 | 0.24080 | 0.00637 | 29 | 0.18473 |
-| total |  | 196 | 7.22564 |  | 222 | 7.41746 |
+| wicktap__decap_12 | 0.06363 | 54 | 3.43602 | 0.05767 | 58 | 3.34486 |
+| wicktap__decap_11 | 0.05753 | 9 | 0.51777 | 0.05171 | 11 | 0.56881 |
+| wicktap__decap_10 | 0.05141 | 13 | 0.66833 | 0.04576 | 12 | 0.54912 |
+| wicktap__decap_9 | 0.04529 | 13 | 0.58877 | 0.03980 | 16 | 0.63680 |
+| wicktap__decap_8 | 0.03917 | 10 | 0.39170 | 0.03385 | 14 | 0.47390 |
+| wicktap__decap_7 | 0.03305 | 11 | 0.36355 | 0.02824 | 17 | 0.48008 |
+| wicktap__decap_6 | 0.02693 | 10 | 0.26930 | 0.02285 | 20 | 0.45700 |
+| wicktap__decap_5 | 0.02083 | 27 | 0.56241 | 0.01745 | 24 | 0.41880 |
+| wicktap__decap_4 | 0.01473 | 17 | 0.25041 | 0.01204 | 27 | 0.32508 |
+| wicktap__decap_3 | 0.00860 | 22 | 0.18920 | 0.00637 | 26 | 0.16562 |
+| total |  | 186 | 7.23746 |  | 225 | 7.42007 |
 
 The IR drop is OpenROAD's static analysis (`analyze_power_grid`): a decap draws no DC current, so it
 cannot lower that figure; it is shown because it steers insert_decap (the gaps nearest the worst
@@ -112,23 +112,23 @@ All instances per master: insert_decap's decaps and the filler pass's together.
 | wicktap__aoi21_1 | 27 | 40 |
 | wicktap__aoi21_2 | 2 | 2 |
 | wicktap__aoi21_4 | 1 | 1 |
-| wicktap__decap_10 | 8 | 14 |
-| wicktap__decap_11 | 15 | 14 |
-| wicktap__decap_12 | 90 | 111 |
-| wicktap__decap_3 | 33 | 30 |
-| wicktap__decap_4 | 27 | 31 |
-| wicktap__decap_5 | 41 | 24 |
-| wicktap__decap_6 | 18 | 13 |
-| wicktap__decap_7 | 9 | 17 |
-| wicktap__decap_8 | 12 | 25 |
-| wicktap__decap_9 | 7 | 12 |
+| wicktap__decap_10 | 16 | 15 |
+| wicktap__decap_11 | 16 | 14 |
+| wicktap__decap_12 | 83 | 106 |
+| wicktap__decap_3 | 28 | 29 |
+| wicktap__decap_4 | 20 | 31 |
+| wicktap__decap_5 | 41 | 29 |
+| wicktap__decap_6 | 17 | 21 |
+| wicktap__decap_7 | 15 | 18 |
+| wicktap__decap_8 | 10 | 15 |
+| wicktap__decap_9 | 13 | 17 |
 | wicktap__diode_1 | 4 | 4 |
 | wicktap__diode_2 | 3 | 3 |
 | wicktap__diode_4 | 3 | 3 |
 | wicktap__diode_8 | 3 | 3 |
-| wicktap__fill_1 | 44 | 38 |
-| wicktap__fill_2 | 43 | 38 |
-| wicktap__fill_4 | 5 | 5 |
+| wicktap__fill_1 | 34 | 48 |
+| wicktap__fill_2 | 34 | 40 |
+| wicktap__fill_4 | 2 | 3 |
 | wicktap__fill_8 | 1 | 1 |
 | wicktap__inv_1 | 38 | 36 |
 | wicktap__inv_2 | 9 | 18 |
@@ -136,8 +136,8 @@ All instances per master: insert_decap's decaps and the filler pass's together.
 | wicktap__nand2_1 | 53 | 43 |
 | wicktap__nand2_2 | 7 | 3 |
 | wicktap__nand2_4 | 1 | 1 |
-| wicktap__nor2_1 | 57 | 44 |
-| wicktap__nor2_2 | 35 | 35 |
+| wicktap__nor2_1 | 56 | 43 |
+| wicktap__nor2_2 | 36 | 36 |
 | wicktap__nor2_4 | 1 | 1 |
 | wicktap__oai21_1 | 21 | 24 |
 | wicktap__oai21_2 | 2 | 1 |

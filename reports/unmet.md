@@ -135,13 +135,13 @@ Figures judged, how many meet, and the one nearest to its limit or furthest past
 | mission.lef.antenna | signal pins of the committed LEF without ANTENNAGATEAREA (inputs) / ANTENNADIFFAREA (outputs, antenna cells) | <= 0 | pins | 2 | 2 | 0 | 0 (wicktap.lef, relaxed) | issue 23 Build 5 "LEF antenna data on signal pins" |
 | mission.gates.past_case | numeric gates without a just-past case (docs/gates.tsv, DRC rules of crates/tech/src/rules.tsv, flows/bench/tolerances.tsv) | <= 0 | gates | 3 | 1 | 2 | 33 (crates/tech/src/rules.tsv) | issue 23 Build 5 "a just-past case for every numeric gate" (issue 17) |
 | orfs.core_area.relaxed | mac16 through ORFS at 40 % utilisation with the overlay: core area against the same design on kit cells only, relaxed profile | <= 1.0 | x kit | 1 | 0 | 1 | 1.010 (mac16, relaxed, tt) | issue 16 "the same design on kit cells only ... where wicktap is worse than the kit, enter the figure in the unmet-figures list" (core area) |
-| orfs.wirelength.relaxed | mac16 through ORFS: routed wirelength against the kit-only run, relaxed profile | <= 1.0 | x kit | 1 | 1 | 0 | 0.977 (mac16, relaxed, tt) | issue 16 (wirelength) |
-| orfs.power.relaxed | mac16 through ORFS: total power at tt against the kit-only run, relaxed profile | <= 1.0 | x kit | 1 | 1 | 0 | 0.987 (mac16, relaxed, tt) | issue 16 (power) |
-| orfs.ss_slack.relaxed | mac16 through ORFS: worst setup slack at ss against the kit-only run, relaxed profile | >= 1.0 | x kit | 1 | 1 | 0 | 1.231 (mac16, relaxed, ss) | issue 16 (WNS: the worst slack, as ORFS's WNS is 0 for both at this clock) |
+| orfs.wirelength.relaxed | mac16 through ORFS: routed wirelength against the kit-only run, relaxed profile | <= 1.0 | x kit | 1 | 1 | 0 | 0.972 (mac16, relaxed, tt) | issue 16 (wirelength) |
+| orfs.power.relaxed | mac16 through ORFS: total power at tt against the kit-only run, relaxed profile | <= 1.0 | x kit | 1 | 1 | 0 | 0.975 (mac16, relaxed, tt) | issue 16 (power) |
+| orfs.ss_slack.relaxed | mac16 through ORFS: worst setup slack at ss against the kit-only run, relaxed profile | >= 1.0 | x kit | 1 | 1 | 0 | 1.298 (mac16, relaxed, ss) | issue 16 (WNS: the worst slack, as ORFS's WNS is 0 for both at this clock) |
 | orfs.core_area.minimum | mac16 through ORFS at 40 % utilisation with the overlay: core area against the same design on kit cells only, minimum profile | <= 1.0 | x kit | 1 | 1 | 0 | 1.000 (mac16, minimum, tt) | issue 16 "the same design on kit cells only ... where wicktap is worse than the kit, enter the figure in the unmet-figures list" (core area) |
-| orfs.wirelength.minimum | mac16 through ORFS: routed wirelength against the kit-only run, minimum profile | <= 1.0 | x kit | 1 | 1 | 0 | 0.963 (mac16, minimum, tt) | issue 16 (wirelength) |
-| orfs.power.minimum | mac16 through ORFS: total power at tt against the kit-only run, minimum profile | <= 1.0 | x kit | 1 | 1 | 0 | 0.988 (mac16, minimum, tt) | issue 16 (power) |
-| orfs.ss_slack.minimum | mac16 through ORFS: worst setup slack at ss against the kit-only run, minimum profile | >= 1.0 | x kit | 1 | 1 | 0 | 1.350 (mac16, minimum, ss) | issue 16 (WNS: the worst slack, as ORFS's WNS is 0 for both at this clock) |
+| orfs.wirelength.minimum | mac16 through ORFS: routed wirelength against the kit-only run, minimum profile | <= 1.0 | x kit | 1 | 1 | 0 | 0.958 (mac16, minimum, tt) | issue 16 (wirelength) |
+| orfs.power.minimum | mac16 through ORFS: total power at tt against the kit-only run, minimum profile | <= 1.0 | x kit | 1 | 1 | 0 | 0.996 (mac16, minimum, tt) | issue 16 (power) |
+| orfs.ss_slack.minimum | mac16 through ORFS: worst setup slack at ss against the kit-only run, minimum profile | >= 1.0 | x kit | 1 | 1 | 0 | 1.313 (mac16, minimum, ss) | issue 16 (WNS: the worst slack, as ORFS's WNS is 0 for both at this clock) |
 | orfs.util_below_kit | mac16 through ORFS: points of CORE_UTILIZATION given up against the kit-only design at the profile's committed past utilisation (the kit routes there and ours does not), both re-run by make test | <= 0 | % | 2 | 1 | 1 | 5 (mac16, minimum, tt) | issue 16 (the highest utilisation at which it still places and routes; where wicktap is worse, the figure in the unmet list) |
 
 unmet: 91 figures

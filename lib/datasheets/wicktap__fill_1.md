@@ -13,9 +13,9 @@ Area 1.2512 µm² (0.460 × 2.720) / 1.2512 µm² (0.460 × 2.720) (relaxed / mi
 | pin | direction |
 |---|---|
 | VGND | inout |
-| VPWR | inout |
-| VPB | inout |
 | VNB | inout |
+| VPB | inout |
+| VPWR | inout |
 
 ## Contact redundancy
 

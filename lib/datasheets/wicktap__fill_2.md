@@ -13,9 +13,9 @@ Area 2.5024 µm² (0.920 × 2.720) / 2.5024 µm² (0.920 × 2.720) (relaxed / mi
 | pin | direction |
 |---|---|
 | VGND | inout |
-| VPWR | inout |
-| VPB | inout |
 | VNB | inout |
+| VPB | inout |
+| VPWR | inout |
 
 ## Contact redundancy
 

@@ -13,9 +13,9 @@ Area 5.0048 µm² (1.840 × 2.720) / 5.0048 µm² (1.840 × 2.720) (relaxed / mi
 | pin | direction |
 |---|---|
 | VGND | inout |
-| VPWR | inout |
-| VPB | inout |
 | VNB | inout |
+| VPB | inout |
+| VPWR | inout |
 
 ## Contact redundancy
 

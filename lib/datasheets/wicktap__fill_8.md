@@ -13,9 +13,9 @@ Area 10.0096 µm² (3.680 × 2.720) / 10.0096 µm² (3.680 × 2.720) (relaxed / 
 | pin | direction |
 |---|---|
 | VGND | inout |
-| VPWR | inout |
-| VPB | inout |
 | VNB | inout |
+| VPB | inout |
+| VPWR | inout |
 
 ## Contact redundancy
 
