@@ -47,11 +47,10 @@ pub fn module(c: &StdCell) -> String {
 pub fn module_for(c: &StdCell, profile: Option<&str>) -> String {
     // The ports in the cell's one order (its CDL `.SUBCKT` line, its LEF, its GDS texts): the
     // signals, then the supplies it has -- a tap has VPWR and VGND only, no body pins.
-    let ports: Vec<&cells::Pin> = c.pins.iter().collect();
-    let signals: Vec<&cells::Pin> = ports.iter().copied().filter(|p| !POWER.contains(&p.name.as_str())).collect();
-    let supplies: Vec<&cells::Pin> = ports.iter().copied().filter(|p| POWER.contains(&p.name.as_str())).collect();
+    let signals: Vec<&cells::Pin> = c.pins.iter().filter(|p| !POWER.contains(&p.name.as_str())).collect();
+    let supplies: Vec<&cells::Pin> = c.pins.iter().filter(|p| POWER.contains(&p.name.as_str())).collect();
     assert!(
-        ports.iter().map(|p| p.name.as_str()).eq(signals.iter().chain(&supplies).map(|p| p.name.as_str())),
+        c.pins.iter().map(|p| p.name.as_str()).eq(signals.iter().chain(&supplies).map(|p| p.name.as_str())),
         "{}: supplies must come after the signals in its port order",
         c.name
     );

@@ -177,12 +177,8 @@ pub fn lef_vs_gds(lib: &views::lef::LefLibrary, gds: &Cell<Lp>) -> Vec<String> {
             errs.push(format!("{}: pin {pin} on unexpected layer {layer}", gds.name));
             continue;
         };
-        let ok = if lp_layer == Layer::Nwell {
-            has(gds, Layer::Nwell, *r)
-        } else {
-            gds.on(Lp::pin(lp_layer)).any(|x| x == r)
-                && gds.labels.iter().any(|l| l.text == *pin && l.layer == Lp::label(lp_layer) && r.x0 <= l.at.x && l.at.x <= r.x1 && r.y0 <= l.at.y && l.at.y <= r.y1)
-        };
+        // a pin shape with a text of the pin's name on it is what gds_pins lists for the name
+        let ok = if lp_layer == Layer::Nwell { has(gds, Layer::Nwell, *r) } else { gp.get(pin).is_some_and(|s| s.contains(&(lp_layer, *r))) };
         if !ok {
             errs.push(format!("{}: LEF pin {pin} {layer} {:?} has no matching GDS pin shape and label", gds.name, r));
         }
