@@ -31,11 +31,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import PDK, run, tcl_str  # noqa: E402
+from flowlib import TECH_LEF, run, tcl_str  # noqa: E402
 import os  # noqa: E402
 
-HD = PDK / "libs.ref/sky130_fd_sc_hd"
-TECH_LEF = HD / "techlef/sky130_fd_sc_hd__nom.tlef"
 # the hd platform's track pattern (li1..met5), as the block flow uses
 TRACKS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hd/make_tracks.tcl"
 POWER = {"VPWR", "VGND", "VPB", "VNB"}

@@ -44,17 +44,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import MAGIC_LVS_EXTRACT, Check, hand_cdl, has_marker, run, run_magic, tcl_str  # noqa: E402
+from flowlib import MAGIC_LVS_EXTRACT, ODB_END, ODB_READ, TECH_LEF, Check, hand_cdl, has_marker, run, run_magic, tcl_str  # noqa: E402
 
-PDK_HD = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
-TECH_LEF = PDK_HD / "techlef/sky130_fd_sc_hd__nom.tlef"
 LEF_STEP_UM2 = 1e-6          # the LEF's six decimals
 MAGIC_DIGITS = 5             # %.5g: Magic's ad/as print precision
 PM2_PER_UM2 = 1e12           # a diode's `area` as Magic writes it under the kit's scale
 GATE = "ANTENNAGATEAREA"
 DIFF = "ANTENNADIFFAREA"
-ODB_READ = Path(__file__).resolve().parents[1] / "lib" / "odb_read.py"   # OpenROAD's LEF reader, as route.py uses it
-END = "ODB-READ-END"
 
 
 def fail(msg: str) -> None:
@@ -69,7 +65,7 @@ def read_lef(lef: Path, cells: list[str], wd: Path) -> dict[tuple[str, str], dic
     out.unlink(missing_ok=True)
     r = run(["openroad", "-python", "-no_init", "-exit", str(ODB_READ), "figures", str(TECH_LEF), str(lef),
              str(out), *cells], wd / "lefread.log", cwd=wd)
-    if not (has_marker(r.log, END) and out.exists()):
+    if not (has_marker(r.log, ODB_END) and out.exists()):
         fail(f"OpenROAD did not read {lef} to its end ({r.log_path})")
     got = json.loads(out.read_text())["cells"]
     missing = [c for c in cells if got.get(c) is None]

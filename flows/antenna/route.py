@@ -71,15 +71,13 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "flows/lib"))
-from flowlib import PDK, run, tcl_str  # noqa: E402
+from flowlib import ODB_END, ODB_READ, TECH_LEF, run, tcl_str  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-TECH_LEF = PDK / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 # the hd platform's routing tracks (li1..met5), as flows/access and flows/block use them
 TRACKS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hd/make_tracks.tcl"
 TOOL_END = "ANTENNA-TOOL-END"
 REPAIR_REFUSED = "ANTENNA-REPAIR-REFUSED"
-ODB_END = "ODB-READ-END"
 
 LAYER = "met1"                    # the layer the long wire runs on
 ROUTING_LAYERS = "met1-met2"      # met2 for the short vertical jogs the router may take
@@ -188,7 +186,7 @@ def odb_read(mode: str, args: list[str], out: Path, log: Path, cells: list[str] 
     """flows/lib/odb_read.py MODE ARGS... OUT [CELLS...] in OpenROAD's Python: its JSON, or
     NoVerdict if it did not print its end line (OpenROAD's exit status says nothing)."""
     out.unlink(missing_ok=True)
-    r = run(["openroad", "-python", "-no_init", "-exit", str(HERE.parent / "lib" / "odb_read.py"), mode, *args, str(out), *cells], log)
+    r = run(["openroad", "-python", "-no_init", "-exit", str(ODB_READ), mode, *args, str(out), *cells], log)
     if ODB_END not in r.log.splitlines() or not out.exists():
         raise NoVerdict(f"odb_read {mode} did not finish ({log})")
     return json.loads(out.read_text())

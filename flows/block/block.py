@@ -44,14 +44,13 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "flows/lib"))
-from flowlib import MAGICRC, NETGEN_SETUP, run, run_magic, has_marker, hand_cdl, tcl_str  # noqa: E402
+from flowlib import MAGICRC, NETGEN_SETUP, TECH_LEF, run, run_magic, has_marker, hand_cdl, tcl_str  # noqa: E402
 sys.path.insert(0, str(REPO / "flows/decap"))
 import caps  # noqa: E402
 sys.path.insert(0, str(REPO / "flows/block"))
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 HD = PDK / "libs.ref/sky130_fd_sc_hd"
-TECH_LEF = HD / "techlef/sky130_fd_sc_hd__nom.tlef"
 KIT_LEF = HD / "lef/sky130_fd_sc_hd.lef"
 KIT_GDS = HD / "gds/sky130_fd_sc_hd.gds"
 KIT_SPICE = HD / "spice/sky130_fd_sc_hd.spice"

@@ -24,6 +24,11 @@ MAGICRC = PDK / "libs.tech/magic/sky130A.magicrc"
 NETGEN_SETUP = PDK / "libs.tech/netgen/sky130A_setup.tcl"
 KLAYOUT_DECK = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
 KIT_GDS = PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+TECH_LEF = PDK / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+# OpenROAD's own reader of our LEF and routed databases (odb, run in `openroad -python`): the
+# script and the line it prints last (its exit status says nothing)
+ODB_READ = Path(__file__).resolve().parent / "odb_read.py"
+ODB_END = "ODB-READ-END"
 MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
 SPINIT = PDK / "libs.tech/combined/spinit"
 REPO = Path(__file__).resolve().parents[2]

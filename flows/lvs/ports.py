@@ -29,11 +29,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from flowlib import PDK, has_marker, read_cells, run  # noqa: E402
+from flowlib import ODB_END, ODB_READ, TECH_LEF, has_marker, read_cells, run  # noqa: E402
 
-TECH_LEF = PDK / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-ODB_READ = Path(__file__).resolve().parents[1] / "lib" / "odb_read.py"
-ODB_END = "ODB-READ-END"
 VIEWS = ("cdl", "lef", "verilog")
 # one spelling for each direction: the CDL's PININFO letter, the LEF's and the Verilog's word
 DIRECTION = {"I": "input", "O": "output", "B": "inout",
