@@ -83,7 +83,7 @@ import klayout.db as db
 HERE = Path(__file__).resolve().parent
 FLOWS = HERE.parent
 sys.path.insert(0, str(FLOWS / "lib"))
-from flowlib import Check, REPO, run  # noqa: E402
+from flowlib import Check, REPO, hand_cdl, run  # noqa: E402
 
 L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
      "li": (67, 20), "li_label": (67, 5), "li_pin": (67, 16), "mcon": (67, 44), "met1": (68, 20),
@@ -408,8 +408,6 @@ REF_DIR = "ref"
 def ref_ports_swapped(d: Path, cell: str, profile: str) -> str:
     """The first two ports of the reference's `.SUBCKT` line exchanged (a copy of the hand CDL
     the LVS reads for this profile)."""
-    sys.path.insert(0, str(FLOWS / "lib"))
-    from flowlib import hand_cdl
     src = hand_cdl(REPO / "tests/cases", cell, profile)
     ref = d / REF_DIR
     ref.mkdir(exist_ok=True)
@@ -792,6 +790,13 @@ def drc_rule(rule: str, magic: DrcCheck = MAGIC_ROW, klayout: DrcCheck = KL_ROW)
     return {magic.name: rf"\({re.escape(magic_id(kid))}\)\s+x\d+ boxes", klayout.name: rf"^{re.escape(kid)} :"}
 
 
+def port_order_reason(what: str, prefix: str = "") -> str:
+    """The cell LVS's finding that `what` (the extraction, the cdl/lef/verilog view) lists the
+    ports in another order than the reference, naming two ports out of place (lvs/ports.py);
+    `prefix`: a regex the check puts before the LVS's own line (the .mag check's `lvs(netgen): `)."""
+    return rf"^{prefix}port order: {re.escape(what)} \(.*\) differs from the reference \.SUBCKT \(.*\): \S+, \S+ out of place$"
+
+
 # an LVS mismatch of the cell: netgen's final line says no match, or (a device-less cell) the
 # port check names a port or node
 LVS_MISMATCH = r"^Final result: (?!(Circuits|Netlists) match uniquely\.\s*$)|^port |^orphan node|^substrate node|^port set"
@@ -837,21 +842,17 @@ DAMAGES = [
     # a port order or a port's direction/use differing between the reference and a view: the
     # cell's LVS names the ports (flows/lvs/ports.py); every cell has two ports or more
     Damage("ref_ports_swapped", "-", "ref", ref_ports_swapped, [LVS],
-           {LVS.name: r"^port order: the extraction \(.*\) differs from the reference \.SUBCKT \(.*\): \S+, \S+ out of place$"},
-           required=r"."),
+           {LVS.name: port_order_reason("the extraction")}, required=r"."),
     Damage("verilog_ports_swapped", "-", "v", verilog_ports_swapped, [LVS],
-           {LVS.name: r"^port order: the verilog view \(.*\) differs from the reference \.SUBCKT \(.*\): \S+, \S+ out of place$"},
-           required=r"."),
+           {LVS.name: port_order_reason("the verilog view")}, required=r"."),
     Damage("lef_pins_swapped", "-", "lef", lef_pins_swapped, [LVS],
-           {LVS.name: r"^port order: the lef view \(.*\) differs from the reference \.SUBCKT \(.*\): \S+, \S+ out of place$"},
-           required=r"."),
+           {LVS.name: port_order_reason("the lef view")}, required=r"."),
     Damage("lef_pin_kind", "-", "lef", lef_pin_kind, [LVS], {LVS.name: r"^port \S+ (direction|use) differs: .*lef"},
            required=r"."),
     Damage("mag_contact", "-", "mag", mag_remove_contact, [MAG], {MAG.name: r"^xor licon:"},
            required=TIES + "|" + TAPS + r"|__decap_|" + LOGIC),
     Damage("mag_ports_swapped", "-", "mag", mag_ports_swapped, [MAG],
-           {MAG.name: r"^lvs\(\w+\): port order: the extraction \(.*\) differs from the reference \.SUBCKT \(.*\): \S+, \S+ out of place$"},
-           required=r"."),
+           {MAG.name: port_order_reason("the extraction", r"lvs\(\w+\): ")}, required=r"."),
     Damage("mag_locali", "-", "mag", mag_remove_locali, [MAG], {MAG.name: r"^xor li1:"}, required=r"."),
 ]
 CLEAN = "clean"

@@ -101,13 +101,6 @@ WELL_DIFF_CLASSES = {0: "pwell", 1: "dnwell", 2: "nwell", 3: "rpw", 4: "ndiff/ns
                      5: "pdiff/psd", 6: "mvndiff", 7: "mvpdiff"}
 
 
-def cdl_ports(cdl: Path, cell: str) -> list[str]:
-    try:
-        return port_views.subckt_line(cdl, cell)
-    except port_views.ViewError as e:
-        raise SystemExit(str(e))
-
-
 def cdl_has_devices(cdl: Path) -> bool:
     return any(l.strip()[:1].upper() in "XM" and not l.startswith("*")
                for l in cdl.read_text().splitlines() if l.strip())
@@ -169,8 +162,8 @@ def prepare(chk: Check, cell: str, cdl: Path) -> tuple[Path, list[str]] | None:
         chk.detail.append(f"no hand-written reference: {cdl} missing (write it; LVS never uses the generator's CDL)")
         return None
     try:
-        return cdl, cdl_ports(cdl, cell)
-    except SystemExit as e:
+        return cdl, port_views.subckt_line(cdl, cell)
+    except port_views.ViewError as e:
         chk.errors, chk.no_verdict = max(1, chk.errors), True
         chk.detail.append(str(e)); return None
 
