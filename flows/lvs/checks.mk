@@ -30,6 +30,25 @@ lvs-ports: library
 	@$(call record,error-lvs-lef-missing-not-caught,$(call lvs_view_broken,lef-missing,rm wicktap__inv_1.lef),^ERROR: exit status 2 )
 	@$(call record,error-lvs-verilog-garbled-not-caught,$(call lvs_view_broken,verilog-garbled,head -c 200 wicktap__inv_1.v > cut.v && mv cut.v wicktap__inv_1.v),^ERROR: exit status 2 )
 
+# One cell fails and the rest pass in ONE batch (lvs.py --batch, as the sign-off runs it): a profile
+# folder holding minimum inv_1, nand2_1 and tap_1 as built (GDS and views) judged against copies of
+# their references, inv_1's with its first two ports exchanged. inv_1 must FAIL for that port order,
+# nand2_1 (devices) and tap_1 (device-less) must PASS in the same run.
+LVS_BATCH_OUT := $(LVS_PLANT_OUT)/batch
+LVS_BATCH_CELLS := wicktap__inv_1 wicktap__nand2_1 wicktap__tap_1
+lvs_batch_copy = rm -rf $(LVS_BATCH_OUT) && mkdir -p $(LVS_BATCH_OUT)/minimum $(LVS_BATCH_OUT)/ref && \
+  for c in $(LVS_BATCH_CELLS); do for v in gds cdl lef v; do cp $(BUILD)/minimum/$$c.$$v $(LVS_BATCH_OUT)/minimum/ || exit 2; done; \
+    cp tests/cases/$$c.cdl $(LVS_BATCH_OUT)/ref/ && echo $$c >> $(LVS_BATCH_OUT)/minimum/cells.txt || exit 2; done && \
+  tests/plant.sh tests/cases/wicktap__inv_1.cdl $(LVS_BATCH_OUT)/ref/wicktap__inv_1.cdl 's/^\.SUBCKT wicktap__inv_1 A Y /.SUBCKT wicktap__inv_1 Y A /'
+lvs_batch_judge = tests/expect-fail.sh '^ *port order: the extraction \(A Y VGND VNB VPB VPWR\) differs from the reference \.SUBCKT \(Y A VGND VNB VPB VPWR\): A, Y out of place$$' -- \
+  $(LVS_PY) --batch $(LVS_BATCH_OUT)/minimum $(LVS_BATCH_OUT)/ref $(LVS_BATCH_OUT)/lvs $(LVS_BATCH_OUT)/records minimum > $(LVS_BATCH_OUT)/judge.log; \
+  rc=$$?; cat $(LVS_BATCH_OUT)/judge.log; [ $$rc -eq 0 ] && grep -q '^LVS netgen wicktap__inv_1 errors=[1-9][0-9]* FAIL' $(LVS_BATCH_OUT)/judge.log && \
+  grep -q '^LVS netgen wicktap__nand2_1 errors=0 PASS' $(LVS_BATCH_OUT)/judge.log && grep -q '^LVS ports wicktap__tap_1 errors=0 PASS' $(LVS_BATCH_OUT)/judge.log
+TEST_TARGETS += lvs-batch
+.PHONY: lvs-batch
+lvs-batch: library
+	@$(call record,fault-lvs-batch-one-cell-caught,$(lvs_batch_copy) && { $(lvs_batch_judge); },^CAUGHT)
+
 # One finger of a group of parallel fingers at the edge of the netgen setup's tolerance
 # (flows/faults/edge_finger.py): relaxed inv_4's second pfet finger (of four) drawn wider /
 # narrower than the hand CDL by the smallest 5 nm step past the kit setup's W tolerance (1 %: 10 nm

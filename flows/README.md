@@ -37,7 +37,7 @@ counts it; `fault-drc-batch-stray-marker-caught`). One check alone, one tool lau
 | lvs | `lvs/lvs.py`, `lvs/ports.py` | Magic extract (absolute `extract path`, port order from the cell's CDL view by `readspice`), `ext2spice lvs`, netgen against `tests/cases/<cell>.cdl` (or `tests/cases/<cell>.<profile>.cdl` when that profile has its own) with the kit's setup and its tolerances, parallel and series merging off: every finger judged on its own. Passes only on "match uniquely" **without** "Property errors". Device-less cells: a connectivity check on the `.ext` (see below). Every cell: the extracted `.subckt` port order equals the reference's, and the CDL, LEF and Verilog beside the GDS list the same ports in that order with one direction and use. A cell without a hand CDL is a FAIL "no hand-written reference", never a skip. Method, blind spots and planted cases: `lvs/README.md`. Rail cuts (the mcons joining each li1 rail to its met1 rail) are not LVS's: they are the template check's (`wicktap check`, every rail mcon at its template place) and, for their size, DRC's on `alone__<cell>`. Where no device terminal hangs on a rail -- a diode, whose one device joins DIODE to the p-well (VNB) -- a rail with every cut removed still matches: the met1 rail keeps the port, the li1 rail under it carries no device and is not in the extracted netlist (`make test`: `lvs-diode-rail-mcons-passes-template-owns`, flows/faults/checks.mk, shows LVS passing such a diode copy and `wicktap check` failing it). |
 | mag | `lvs/mag_view.py` | the generator's `.mag` view, one Magic process per profile (`addpath build/<profile>`, `drc off`, cwd an empty work dir): per cell (a) extract + netgen/port check against the same hand CDL as the GDS LVS, (b) Magic `drc(full)` count (flattened) of a two-row test cell built in Magic from the .mag (kit tap, CELL, CELL(MY), kit tap; 2nd row MX) must be 0, (c) Magic `gds write` of the .mag-loaded cell XOR our GDS on nwell/diff/tap/poly/licon/li1/mcon/met1 must be empty (the .mag carries no implants/hvtp/areaid, Magic derives them). One record per cell. |
 | spice | `spice/pex.py`, `spice/bench.py` | Magic C and extresist RC (`lib/flowlib.py` `pex_cells`, the one recipe every flow uses; netlists rewritten in a canonical form — sorted, extresist nodes renamed by their connections, R/C to 3 digits — because Magic's output order, node numbers and 5th digits vary between runs); one ngspice run per corner (tt 25 °C 1.8 V, ss 100 °C 1.6 V) over all tie cells × {hand CDL, C, RC}; 10 µA load; pass if HI ≥ 0.95·VDD and LO ≤ 0.05·VDD on C and RC; after the sign-off, `tie-edges`: a copy of the bench's output with one RC level 1 mV past / inside (`spice/level_edge.py`), judged by `bench.py --from-log`, tie-hi and tie-lo at tt and ss |
-| faults | `faults/faults.py` | one make target per (profile, damage class) plus the clean copies, each running its checks once over every damaged cell of the class (`--run`: a profile folder holding all of them; DRC in one batch layout), then one record per damaged cell (`--records`, `faults/harness/<cell>`): every cell family (name without `_<n>`, so new families are covered automatically) by its first member on `minimum` and its last member on `relaxed` (both ends of every family, at half the CI time of damaging both ends in both profiles). Damage classes (issue-3 numbers): (1) li1/poly/diff space cut below the rule → Magic + KLayout row DRC, caught only by the kit rule of that space (li.3, poly.2, difftap.3: rules.tsv); `rail_mcon`: one VPWR rail mcon trimmed one 5 nm step under the kit's mcon size (`mcon.size` in rules.tsv: 170 x 165 nm) → Magic + KLayout DRC on `alone__<cell>` (the row cannot see it, see layouts), caught only by the size rule as each tool names it (Magic `mcon.1`, the deck `ct.1_a`); its just-inside case is the clean copy, every rail cut exactly at the size on the same layout, which must pass both; `rail_mcons`: every mcon of the VGND rail removed → `wicktap check`, caught by its template-edge CHECK-FAIL line for an mcon of that rail (required on every cell: LVS misses it on the diodes); (2) minimum: the only cut of a node / (3) relaxed: all cuts of a doubled node — signal pin (output first), gate, n-tap, p-tap → LVS; (4) relaxed: one cut of a pair → `wicktap redundancy --against` the undamaged library's report (more single-cut connections: its FAIL); (7) LEF pin RECT moved → `wicktap check` (it holds the LEF pins to the GDS pins both ways: every LEF RECT on a GDS pin shape with its label, every GDS pin -- a label over a pin shape, VPB/VNB as the template draws them -- with its LEF PIN and a RECT on its shape, no PIN twice in a MACRO; a copy of the committed minimum LEF with inv_1's PIN A deleted, with a PIN B added and with PIN A written twice must each fail naming that pin: `lef-pin-set`, flows/faults/checks.mk); (9) LEF hand edit (SIZE) → `wicktap check`, the LEF read against the GDS; signal label removed → LVS; the port lists (`ref_ports_swapped`: the hand reference's first two `.SUBCKT` ports exchanged in a copy the LVS reads; `verilog_ports_swapped`, `lef_pins_swapped`: two ports of the Verilog header / two LEF PIN blocks exchanged; `lef_pin_kind`: a LEF DIRECTION turned around, or a USE GROUND made POWER) → LVS, caught by its port findings naming the ports (`lvs/README.md`); one contact / one locali rect line removed from the `.mag` → mag check. The clean copy must pass and the damaged copy must fail the same scripts, for the reason the class names (the rule of the damaged layer, the LVS mismatch of that cell, the XOR of the damaged layer, the CHECK-FAIL line of that cell, its REDUNDANCY-FAIL line). `FAULT ... result=CAUGHT/MISSED/WRONG-REASON/ERROR/NO-BASELINE/NOT-APPLIED` (three outcomes per check: pass, fail -- ran to its end, verdict no, with its reasons -- and error; ERROR: a check with no verdict for the cell -- crash, end marker, report, result or input missing -- never a catch; a fail for another reason is WRONG-REASON; each fails the record; `make test` holds the harness to it: `faults-crash-is-error`, `faults-missing-input-is-error`, `faults-wrong-reason-not-caught`, flows/faults/checks.mk). Each row carries the verdict that caught it (`verdict=Magic drc(full): 1 x li.3`), and so does the catch table. (A class that must apply to a cell by its name pattern but finds nothing to damage is NOT-APPLIED = failure; elsewhere `n/a`). (5, 6, 8 are caught by other targets: the table names them as ELSEWHERE.) |
+| faults | `faults/faults.py` | one make target per (profile, damage class) plus the clean copies, each running its checks once over every damaged cell of the class (`--run`: a profile folder holding all of them; DRC in one batch layout), then one record per damaged cell (`--records`, `faults/harness/<cell>`): every cell family (name without `_<n>`, so new families are covered automatically) by its first member on `minimum` and its last member on `relaxed` (both ends of every family, at half the CI time of damaging both ends in both profiles). Damage classes (issue-3 numbers): (1) li1/poly/diff space cut below the rule → Magic + KLayout row DRC, caught only by the kit rule of that space (li.3, poly.2, difftap.3: rules.tsv); `rail_mcon`: one VPWR rail mcon trimmed one 5 nm step under the kit's mcon size (`mcon.size` in rules.tsv: 170 x 165 nm) → Magic + KLayout DRC on `alone__<cell>` (the row cannot see it, see layouts), caught only by the size rule as each tool names it (Magic `mcon.1`, the deck `ct.1_a`); its just-inside case is the clean copy, every rail cut exactly at the size on the same layout, which must pass both; `rail_mcons`: every mcon of the VGND rail removed → `wicktap check`, caught by its template-edge CHECK-FAIL line for an mcon of that rail (required on every cell: LVS misses it on the diodes); (2) minimum: the only cut of a node / (3) relaxed: all cuts of a doubled node — signal pin (output first), gate, n-tap, p-tap → LVS; (4) relaxed: one cut of a pair → `wicktap redundancy --against` the undamaged library's report (more single-cut connections: its FAIL); (7) LEF pin RECT moved → `wicktap check` (it holds the LEF pins to the GDS pins both ways: every LEF RECT on a GDS pin shape with its label, every GDS pin -- a label over a pin shape, VPB/VNB as the template draws them -- with its LEF PIN and a RECT on its shape, no PIN twice in a MACRO; a copy of the committed minimum LEF with inv_1's PIN A deleted, with a PIN B added and with PIN A written twice must each fail naming that pin: `lef-pin-set`, flows/faults/checks.mk); (9) LEF hand edit (SIZE) → `wicktap check`, the LEF read against the GDS; signal label removed → LVS; the port lists (`ref_ports_swapped`: the hand reference's first two `.SUBCKT` ports exchanged in a copy the LVS reads; `verilog_ports_swapped`, `lef_pins_swapped`: two ports of the Verilog header / two LEF PIN blocks exchanged; `lef_pin_kind`: a LEF DIRECTION turned around, or a USE GROUND made POWER) → LVS, caught by its port findings naming the ports (`lvs/README.md`); `mag_ports_swapped`: the `.mag` view's port numbers 1 and 2 exchanged → mag check, by its LVS's port order; one contact / one locali rect line removed from the `.mag` → mag check. The clean copy must pass and the damaged copy must fail the same scripts, for the reason the class names (the rule of the damaged layer, the LVS mismatch of that cell, the XOR of the damaged layer, the CHECK-FAIL line of that cell, its REDUNDANCY-FAIL line). `FAULT ... result=CAUGHT/MISSED/WRONG-REASON/ERROR/NO-BASELINE/NOT-APPLIED` (three outcomes per check: pass, fail -- ran to its end, verdict no, with its reasons -- and error; ERROR: a check with no verdict for the cell -- crash, end marker, report, result or input missing -- never a catch; a fail for another reason is WRONG-REASON; each fails the record; `make test` holds the harness to it: `faults-crash-is-error`, `faults-missing-input-is-error`, `faults-wrong-reason-not-caught`, flows/faults/checks.mk). Each row carries the verdict that caught it (`verdict=Magic drc(full): 1 x li.3`), and so does the catch table. (A class that must apply to a cell by its name pattern but finds nothing to damage is NOT-APPLIED = failure; elsewhere `n/a`). (5, 6, 8 are caught by other targets: the table names them as ELSEWHERE.) |
 | summary | `summary.py` | table per profile/stage/tool, a `TIMING <stage>` line per stage (wall span and summed tool time), tie-level tables, failure details; writes the fault catch table `build/reports/faults.md` and its short form `build/reports/faults-short.md` (committed as `reports/faults.md`) |
 
 Device-less connectivity check (taps, fillers): the `.subckt` port list equals the CDL port
@@ -70,7 +70,7 @@ must be caught by that same comparison on the edited line.
 | `access/` | OpenROAD `pin_access` on every signal-pin cell in R0 and MX rows (DRT-0073 parsed); a LEF with met1 over a pin (every li1 RECT of minimum nand2_1's first signal pin, A, grown by 0.2 um) must fail on that pin; at met1 spacing's edge (`--edge`): a met1 OBS leaving one corridor through the preferred access point, the via pad 5 nm inside the rule from it (unreachable) and exactly at it (reachable) |
 | `antenna/` | `route.py`: OpenROAD `check_antennas` (kit tech LEF rules) on a spare gate input driven through a long met1 wire from a block pin: a violation without a diode, none after `repair_antennas wicktap__diode_1` (diode read back from the routed DB), wires 1 % either side of the limit without and with one diode; route DRC 0; LEF copies with the gate area removed / 2 % low / 2 % high and the diode area removed / halved / doubled must fail, and so must a route stopped after the router's first pass (DRC 1) (`reports/antenna.md`); `pins.py`: every signal pin's LEF antenna data as OpenROAD reads it (odb) — ANTENNAGATEAREA equal to the hand CDL's W x L on the pin (exact, nm^2), ANTENNADIFFAREA equal to the `ad`/`as` (diode `area`) sum of Magic's extraction of the shipped GDS within Magic's print precision (%.5g); four damaged LEF copies (a figure halved or dropped) and the boundary cases of both gates |
 | `decap/`, `diode/` | charge (C at full swing and at a droop around VDD) and leakage at tt/ss on the extracted decaps; the published `insert_decap` list `lib/<profile>/wicktap__decap_caps_pF_tt_025C_1v80.txt` (`decap/caps.py`, pF) equals the one written from that run's measurement (a x10 copy and an unmeasured cell are caught); diode reverse leakage and forward conduction; each limit (decap C, C_full, |leakage|; diode VF, C per junction area, |I_rev|) with a copy of the run's measured table 1 % past / inside it, judged by the check's own verdict (`verdict` mode); the decap C/area target (`docs/targets.tsv`, reported by `unmet.py`, not a gate) 1 % either side |
-| `lvs/` | the cell LVS on planted copies (`checks.mk`, `lvs/README.md`): the reference's first two ports exchanged for minimum inv_1 and tap_1 must fail naming them; inv_1 without its LEF or with its Verilog cut is no verdict (exit 2); one pfet finger of four (relaxed inv_4) 10 nm wider / narrower (W 1.04 %) and 5 nm longer / shorter (L 3.33 %) must fail on that finger, 5 nm in W (0.52 %) and 0 nm in L must pass; a copy of flows/ patched with a deliberate test bug (parallel merging left on) must give no verdict on the 10 nm finger |
+| `lvs/` | the cell LVS on planted copies (`checks.mk`, `lvs/README.md`): the reference's first two ports exchanged for minimum inv_1 and tap_1 must fail naming them, and so must inv_1 in one batch with nand2_1 and tap_1, which pass; inv_1 without its LEF or with its Verilog cut is no verdict (exit 2); one pfet finger of four (relaxed inv_4) 10 nm wider / narrower (W 1.04 %) and 5 nm longer / shorter (L 3.33 %) must fail on that finger, 5 nm in W (0.52 %) and 0 nm in L must pass; a copy of flows/ patched with a deliberate test bug (parallel merging left on) must give no verdict on the 10 nm finger |
 | `resize/` | `make resize` (not in `make test`): every spare gate redrawn at each nfet width of `gate::RESIZE_WN` (`wicktap resize-candidates`, cached placement only), RC-extracted, rise/fall ratio at FO4 with the logic bench -> `reports/resize.md` |
 | `logic/` | every input combination on the RC-extracted gates at tt/ss vs the Verilog model in Icarus; delays at the specify point vs `crates/views/src/gate_delays.tsv` (10 %); copies of the run's waveforms / re-measured delays with one figure just past / inside the swing (1 mV) and the 10 % (10.5 / 9.5 %), judged again (`func-verdict`, `compare`) |
 | `char/` | Liberty for 3 corners × 2 profiles (batched ngspice), committed = rebuilt, OpenSTA reads each cleanly, one off-grid point per arc within 10 %, specify table = Liberty, a datasheet per cell; `limits.py`: every output's max_capacitance within its own tables at max_transition (no load past the grid), every tie's measured one present, max_transition on every pin, no kit footprint and no decap/diode sharing one; an independent simulation of every arc at (1.5 ns, max_capacitance) and every tie's return (Liberty within 10 %); copies 1 % past / inside each limit; the off-grid 10 % at 10.5 / 9.5 % either way (`offgrid_edge.py` on a copy of the run's table) |

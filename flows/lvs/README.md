@@ -51,6 +51,7 @@ process) compares each cell as drawn with its hand-written reference, `tests/cas
 | case | must |
 |---|---|
 | minimum inv_1 (devices) and tap_1 (device-less): the reference's first two ports exchanged | fail, `port order: the extraction (A Y …) differs from the reference .SUBCKT (Y A …): A, Y out of place` |
+| one batch of minimum inv_1, nand2_1 and tap_1, inv_1's reference with its first two ports exchanged | inv_1 fails for that port order; nand2_1 and tap_1 pass in the same run |
 | minimum inv_1 without its LEF; with its Verilog cut in half | no verdict (exit 2) |
 | minimum inv_1's pfet W 10 nm wider / narrower (1.04 %) | fail on its `w` property (flows/faults/checks.mk `lvs-edge`) |
 | … 5 nm (0.52 %) | pass |
