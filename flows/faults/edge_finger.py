@@ -27,7 +27,6 @@ mismatch or property error, 0: match, 2: no verdict or no copy to judge).
 """
 from __future__ import annotations
 
-import re
 import sys
 from pathlib import Path
 
@@ -35,8 +34,7 @@ import klayout.db as db
 
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent / "lvs"), str(HERE.parent / "lib"), str(HERE)]
-from flowlib import REPO  # noqa: E402
-from edge_w import DIFF, GRID_NM, NWELL, POLY, copy_views, tolerance  # noqa: E402
+from edge_w import DIFF, POLY, EdgeError, judge_copy, pfet_island, replace_layer, step, tolerance  # noqa: E402
 
 # how far the L strip runs past the diffusion along the gate: any overhang keeps the gate a
 # rectangle across the whole W (the poly end cap is longer)
@@ -50,59 +48,35 @@ def fail(msg: str) -> int:
 
 
 def main(prof: Path, cell: str, finger: int, side: str, way: str, wd: Path) -> int:
-    import lvs
-    cdl = REPO / "tests/cases" / f"{cell}.cdl"
-    dev = re.findall(r"^X\S+ .* (sky130_fd_pr__pfet\S*) ", cdl.read_text(), re.M)
-    if len(set(dev)) != 1:
-        return fail(f"{cdl}: pfet models {sorted(set(dev))}, want one")
     prop = "w" if way in ("wide", "narrow") else "l"
-    tol = tolerance(dev[0], prop)
-    lay = db.Layout()
-    lay.read(str(prof / f"{cell}.gds"))
-    c = lay.cell(cell)
-    c.flatten(True)
-    li_diff, li_poly = lay.layer(*DIFF), lay.layer(*POLY)
-    diff = db.Region(c.shapes(li_diff)).merged()
-    nwell = db.Region(c.begin_shapes_rec(lay.layer(*NWELL))).merged()
-    poly = db.Region(c.shapes(li_poly)).merged()
-    pdiff = [p for p in diff.each() if not (db.Region(p) & nwell).is_empty()]
-    if len(pdiff) != 1 or not pdiff[0].is_box():
-        return fail(f"{cell}: {len(pdiff)} diffusion islands in the nwell, want one rectangle")
-    box = pdiff[0].bbox()
-    gates = sorted((g.bbox() for g in (poly & db.Region(box)).each()), key=lambda b: b.left)
+    try:
+        isl = pfet_island(prof, cell)
+        tol = tolerance(isl.model, prop)
+    except EdgeError as e:
+        return fail(str(e))
+    box = isl.box
+    gates = sorted((g.bbox() for g in (isl.poly & db.Region(box)).each()), key=lambda b: b.left)
     if len(gates) < MIN_FINGERS or any(g.height() != box.height() for g in gates):
         return fail(f"{cell}: {len(gates)} pfet gates spanning the diffusion, want {MIN_FINGERS} or more")
     if not 0 <= finger < len(gates):
         return fail(f"{cell}: no finger {finger} (0..{len(gates) - 1})")
     g = gates[finger]
     size = box.height() if prop == "w" else g.width()
-    steps = range(GRID_NM, size, GRID_NM)
-    past = next(d for d in steps if d / size > tol)
-    d = past if side == "past" else max(d for d in range(0, past, GRID_NM) if d / size <= tol)
+    d = step(size, tol, side)
     if prop == "w":
         left = (gates[finger - 1].right + g.left) // 2 if finger > 0 else box.left
         right = (g.right + gates[finger + 1].left) // 2 if finger + 1 < len(gates) else box.right
         strip = db.Box(left, box.top, right, box.top + d) if way == "wide" else db.Box(left, box.top - d, right, box.top)
-        new = diff + db.Region(strip) if way == "wide" else diff - db.Region(strip)
-        c.shapes(li_diff).clear()
-        c.shapes(li_diff).insert(new.merged())
+        replace_layer(isl, DIFF, isl.diff + db.Region(strip) if way == "wide" else isl.diff - db.Region(strip))
     else:
         strip = db.Box(g.right, box.bottom - STRIP_OVERHANG_NM, g.right + d, box.top + STRIP_OVERHANG_NM) if way == "long" \
             else db.Box(g.right - d, box.bottom - STRIP_OVERHANG_NM, g.right, box.top + STRIP_OVERHANG_NM)
-        new = poly + db.Region(strip) if way == "long" else poly - db.Region(strip)
-        c.shapes(li_poly).clear()
-        c.shapes(li_poly).insert(new.merged())
+        replace_layer(isl, POLY, isl.poly + db.Region(strip) if way == "long" else isl.poly - db.Region(strip))
     sign = 1 if way in ("wide", "long") else -1
-    wd.mkdir(parents=True, exist_ok=True)
-    gds = wd / f"{cell}.gds"
-    lay.write(str(gds))
-    copy_views(prof, cell, wd)
-    print(f"EDGE-FINGER {cell} pfet finger {finger} of {len(gates)} (gate at x {g.left / 1000:.3f} um): "
-          f"{prop.upper()} {size / 1000:.3f} -> {(size + sign * d) / 1000:.3f} um ({sign * d:+d} nm, "
-          f"{100 * sign * d / size:+.2f} % against the netgen tolerance {100 * tol:g} % of {dev[0]}: {side}), "
-          f"the other fingers and the hand CDL unchanged")
-    sys.stdout.flush()
-    return lvs.main(str(gds), cell, str(cdl), str(wd / "lvs"), str(wd / "records"), prof.name)
+    return judge_copy(isl, prof, wd, f"EDGE-FINGER {cell} pfet finger {finger} of {len(gates)} (gate at x {g.left / 1000:.3f} um): "
+                      f"{prop.upper()} {size / 1000:.3f} -> {(size + sign * d) / 1000:.3f} um ({sign * d:+d} nm, "
+                      f"{100 * sign * d / size:+.2f} % against the netgen tolerance {100 * tol:g} % of {isl.model}: {side}), "
+                      f"the other fingers and the hand CDL unchanged")
 
 
 if __name__ == "__main__":

@@ -22,6 +22,7 @@ from __future__ import annotations
 import re
 import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -34,6 +35,11 @@ DIFF, NWELL, POLY = (65, 20), (64, 20), (66, 20)
 GRID_NM = 5
 
 
+class EdgeError(Exception):
+    """A copy that cannot be planted as planned (the cell is not the shape the plan expects, a
+    figure missing from the setup): no copy, no verdict (exit 2)."""
+
+
 def tolerance(device: str, prop: str = "w") -> float:
     """The tolerance (relative) of property `prop` (w or l) the kit's netgen setup gives
     `device`: the `tolerance` of the `set devices {}` section whose list names it."""
@@ -43,64 +49,98 @@ def tolerance(device: str, prop: str = "w") -> float:
             tols = {float(v) for v in re.findall(rf"tolerance [^\n]*\{{{prop} ([0-9.]+)\}}", sect)}
             if len(tols) == 1:
                 return tols.pop()
-    print(f"EDGE-W ERROR: no {prop.upper()} tolerance for {device} in {NETGEN_SETUP}")
-    raise SystemExit(2)
+    raise EdgeError(f"no {prop.upper()} tolerance for {device} in {NETGEN_SETUP}")
 
 
-def copy_views(prof: Path, cell: str, wd: Path) -> None:
-    """The cell's views beside the damaged GDS, as `wicktap build` writes them beside its own:
-    the LVS reads its port order from the CDL view and holds the views' port lists."""
-    for ext in ("cdl", "lef", "v"):
-        shutil.copy(prof / f"{cell}.{ext}", wd / f"{cell}.{ext}")
+def step(size: int, tol: float, side: str) -> int:
+    """The change in nm of a `size` nm figure: the smallest step of the 5 nm grid past the
+    relative tolerance `tol` (`past`), or the step before it, the largest inside (`inside`: 0
+    where the grid has none inside)."""
+    past = next(d for d in range(GRID_NM, size, GRID_NM) if d / size > tol)
+    return past if side == "past" else past - GRID_NM
 
 
-def main(prof: Path, cell: str, side: str, way: str, wd: Path) -> int:
-    import lvs
+@dataclass
+class PfetIsland:
+    """A cell's GDS (flattened, in its own layout) with its one pfet diffusion island."""
+    cdl: Path                  # the hand CDL (tests/cases), unchanged by the damage
+    model: str                 # the pfet model it names
+    lay: db.Layout
+    cell: db.Cell
+    diff: db.Region            # all diffusion, merged
+    poly: db.Region            # all poly, merged
+    box: db.Box                # the pfet island: the one diffusion rectangle in the nwell
+
+
+def pfet_island(prof: Path, cell: str) -> PfetIsland:
+    """The cell of BUILD/PROFILE `prof` read for a damage of its pfets: its hand CDL must name
+    one pfet model, its diffusion in the nwell must be one rectangle."""
     cdl = REPO / "tests/cases" / f"{cell}.cdl"
     dev = re.findall(r"^X\S+ .* (sky130_fd_pr__pfet\S*) ", cdl.read_text(), re.M)
     if len(set(dev)) != 1:
-        print(f"EDGE-W ERROR: {cdl}: pfet models {sorted(set(dev))}, want one")
-        return 2
-    tol = tolerance(dev[0])
+        raise EdgeError(f"{cdl}: pfet models {sorted(set(dev))}, want one")
     lay = db.Layout()
     lay.read(str(prof / f"{cell}.gds"))
     c = lay.cell(cell)
     c.flatten(True)
-    li = lay.layer(*DIFF)
-    diff = db.Region(c.shapes(li)).merged()
-    nwell = db.Region(c.begin_shapes_rec(lay.layer(*NWELL))).merged()
-    poly = db.Region(c.begin_shapes_rec(lay.layer(*POLY))).merged()
+    diff = db.Region(c.shapes(lay.layer(*DIFF))).merged()
+    nwell = db.Region(c.shapes(lay.layer(*NWELL))).merged()
+    poly = db.Region(c.shapes(lay.layer(*POLY))).merged()
     pdiff = [p for p in diff.each() if not (db.Region(p) & nwell).is_empty()]
     if len(pdiff) != 1 or not pdiff[0].is_box():
-        print(f"EDGE-W ERROR: {cell}: {len(pdiff)} diffusion islands in the nwell, want one rectangle")
+        raise EdgeError(f"{cell}: {len(pdiff)} diffusion islands in the nwell, want one rectangle")
+    return PfetIsland(cdl, dev[0], lay, c, diff, poly, pdiff[0].bbox())
+
+
+def replace_layer(isl: PfetIsland, layer: tuple[int, int], region: db.Region) -> None:
+    """The cell's shapes on `layer` (DIFF or POLY) become `region`, merged."""
+    shapes = isl.cell.shapes(isl.lay.layer(*layer))
+    shapes.clear()
+    shapes.insert(region.merged())
+
+
+def judge_copy(isl: PfetIsland, prof: Path, wd: Path, said: str) -> int:
+    """The damaged cell written to WORKDIR/<cell>.gds with the cell's views beside it (as `wicktap
+    build` writes them: the LVS reads its port order from the CDL view and holds the views' port
+    lists), `said` printed, then the sign-off's LVS of it against the unchanged hand CDL: its
+    exit status."""
+    import lvs
+    name = isl.cell.name
+    wd.mkdir(parents=True, exist_ok=True)
+    gds = wd / f"{name}.gds"
+    isl.lay.write(str(gds))
+    for ext in ("cdl", "lef", "v"):
+        shutil.copy(prof / f"{name}.{ext}", wd / f"{name}.{ext}")
+    print(said)
+    sys.stdout.flush()
+    return lvs.main(str(gds), name, str(isl.cdl), str(wd / "lvs"), str(wd / "records"), prof.name)
+
+
+def main(prof: Path, cell: str, side: str, way: str, wd: Path) -> int:
+    try:
+        isl = pfet_island(prof, cell)
+        tol = tolerance(isl.model)
+    except EdgeError as e:
+        print(f"EDGE-W ERROR: {e}")
         return 2
-    box = pdiff[0].bbox()
-    w = box.height()
-    gates = poly & db.Region(box)
+    box, w = isl.box, isl.box.height()
+    gates = isl.poly & db.Region(box)
     if gates.is_empty() or any(g.bbox().height() != w for g in gates.each()):
         print(f"EDGE-W ERROR: {cell}: the pfet's gates do not span its diffusion")
         return 2
-    steps = range(GRID_NM, w, GRID_NM)
-    past = next(d for d in steps if d / w > tol)
-    dw = past if side == "past" else past - GRID_NM
+    dw = step(w, tol, side)
     strip = db.Box(box.left, box.top, box.right, box.top + dw) if way == "wide" \
         else db.Box(box.left, box.top - dw, box.right, box.top)
     # every gate's poly covers the strip: the W changes, nothing else
-    if (poly & db.Region(strip)).area() != sum(g.bbox().width() for g in gates.each()) * dw:
+    if (isl.poly & db.Region(strip)).area() != sum(g.bbox().width() for g in gates.each()) * dw:
         print(f"EDGE-W ERROR: {cell}: the gate poly does not cover the strip {strip}")
         return 2
     new = db.Region(box) + db.Region(strip) if way == "wide" else db.Region(box) - db.Region(strip)
-    c.shapes(li).clear()
-    c.shapes(li).insert((diff - db.Region(box) + new).merged())
+    replace_layer(isl, DIFF, isl.diff - db.Region(box) + new)
     dw = dw if way == "wide" else -dw
-    wd.mkdir(parents=True, exist_ok=True)
-    gds = wd / f"{cell}.gds"
-    lay.write(str(gds))
-    copy_views(prof, cell, wd)
-    print(f"EDGE-W {cell} pfet W {w / 1000:.3f} -> {(w + dw) / 1000:.3f} um ({dw:+d} nm, {100 * dw / w:+.2f} % "
-          f"against the netgen tolerance {100 * tol:g} % of {dev[0]}: {side}), the hand CDL unchanged")
-    sys.stdout.flush()
-    return lvs.main(str(gds), cell, str(cdl), str(wd / "lvs"), str(wd / "records"), prof.name)
+    return judge_copy(isl, prof, wd, f"EDGE-W {cell} pfet W {w / 1000:.3f} -> {(w + dw) / 1000:.3f} um ({dw:+d} nm, "
+                      f"{100 * dw / w:+.2f} % against the netgen tolerance {100 * tol:g} % of {isl.model}: {side}), "
+                      f"the hand CDL unchanged")
 
 
 if __name__ == "__main__":
