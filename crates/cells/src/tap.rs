@@ -1,7 +1,7 @@
 //! Well/substrate tap: an n-tap in the nwell strapped to VPWR and a p-tap
 //! strapped to VGND, the block's latch-up cell (like hd's tapvpwrvgnd_1).
 
-use crate::template::{cut_row, Class, Function, Template, Wells, NWELL_Y, ROW_HEIGHT, TAP_NSDM_Y, TAP_PSDM_Y};
+use crate::template::{cut_row, Class, Function, Template, Wells, NWELL_OVERHANG, NWELL_Y, ROW_HEIGHT, TAP_NSDM_Y, TAP_PSDM_Y};
 use crate::{Circuit, StdCell};
 use geom::Rect;
 use tech::{Layer, Rules};
@@ -43,6 +43,12 @@ pub fn tap(sites: u32, rules: &Rules) -> StdCell {
         };
         t.draw(Layer::Li1, strap);
     }
+
+    // The wells in the rails' pins, as the kit's tap has them: the whole nwell in VPWR, the
+    // p-tap's implant strip (the substrate it contacts) in VGND. A flow that extracts LVS from
+    // LEF outlines (LibreLane's default) ties each row's wells to its rails only through these.
+    t.pin_well("VPWR", Layer::Nwell, Rect::new(-NWELL_OVERHANG, NWELL_Y.0, w + NWELL_OVERHANG, NWELL_Y.1));
+    t.pin_well("VGND", Layer::Pwell, Rect::new(0, TAP_PSDM_Y[0].0, w, TAP_PSDM_Y[0].1));
 
     t.cell.circuit = Circuit::new(&["VGND", "VPWR"]);
     t.cell.function = Function::None;

@@ -63,6 +63,10 @@ pub struct Pin {
     /// The net's own met1 inside the cell, part of the pin so a block router
     /// can land on it where the li1 has no room for a via (signal pins only).
     pub met1: Vec<Rect>,
+    /// Well or substrate shapes the supply pin ties (a tap's: nwell in VPWR, pwell in
+    /// VGND, as the kit's tapvpwrvgnd_1 has them). A flow that extracts LVS from the LEF
+    /// outlines connects a row's wells to its rails only through these.
+    pub wells: Vec<(Layer, Rect)>,
 }
 
 /// What the Verilog model of a cell does.
@@ -189,7 +193,7 @@ impl<'r> Template<'r> {
         self.cell.layout.label(Lp::label(layer), name, r.centre());
         match self.cell.pins.iter_mut().find(|p| p.name == name) {
             Some(p) => p.rects.push(r),
-            None => self.cell.pins.push(Pin { name: name.into(), dir, use_, layer, rects: vec![r], met1: vec![] }),
+            None => self.cell.pins.push(Pin { name: name.into(), dir, use_, layer, rects: vec![r], met1: vec![], wells: vec![] }),
         }
     }
 
@@ -199,6 +203,16 @@ impl<'r> Template<'r> {
         self.cell.layout.label(Lp::label(Layer::Met1), name, r.centre());
         let p = self.cell.pins.iter_mut().find(|p| p.name == name).unwrap_or_else(|| panic!("pin_met1: no pin {name}"));
         p.met1.push(r);
+    }
+
+    /// A well or substrate shape of an existing supply pin (pin shape + label on the well's
+    /// pin and label layers), for the pin's LEF PORT.
+    pub fn pin_well(&mut self, name: &str, layer: Layer, r: Rect) {
+        assert!(matches!(layer, Layer::Nwell | Layer::Pwell), "pin_well: {layer:?} is no well");
+        self.cell.layout.add(Lp::pin(layer), r);
+        self.cell.layout.label(Lp::label(layer), name, r.centre());
+        let p = self.cell.pins.iter_mut().find(|p| p.name == name).unwrap_or_else(|| panic!("pin_well: no pin {name}"));
+        p.wells.push((layer, r));
     }
 
     /// A text-only marker (no port), e.g. for internal nets.

@@ -75,6 +75,11 @@ fn lef_macro(c: &StdCell) -> LefMacro {
         if !p.met1.is_empty() {
             layers.push(layer_geoms("met1", &p.met1));
         }
+        // a tap's wells in its supply pins, wells first as the kit writes them
+        for (well, r) in &p.wells {
+            let wname = well.info().lef.unwrap_or_else(|| panic!("well layer {well:?} has no LEF name"));
+            layers.insert(0, layer_geoms(wname, &[*r]));
+        }
         m.pins.push(LefPin {
             name: p.name.clone(),
             ports: vec![LefPort { class: None, layers }],

@@ -57,4 +57,34 @@ mod tests {
             }
         }
     }
+
+    /// Every tap's LEF puts its wells in the supply pins they are tied to, as the kit's tap does:
+    /// an nwell RECT in VPWR that is the drawn nwell, a pwell RECT in VGND inside the cell under
+    /// the VPWR half's nwell edge, in both profiles. (LibreLane extracts LVS from LEF outlines:
+    /// without them a row's VPB is a net of its own.) The logic cells' VPB/VNB pins stay as they are.
+    #[test]
+    fn every_tap_ties_its_wells_in_its_lef() {
+        let table = tech::RuleTable::load().unwrap();
+        for prof in [tech::Profile::Relaxed, tech::Profile::Minimum] {
+            let rules = table.profile(prof);
+            let taps: Vec<&str> = cells::CELL_NAMES.iter().copied().filter(|n| n.starts_with("wicktap__tap_")).collect();
+            assert!(taps.len() >= 2, "{taps:?}");
+            for name in taps {
+                let c = cells::build(name, &rules).unwrap();
+                let lef = crate::lef::parse(&crate::lef::text(&[&c]).unwrap()).unwrap();
+                let rects = crate::lef::pin_rects(&lef, name);
+                let on = |pin: &str, layer: &str| -> Vec<geom::Rect> {
+                    rects.iter().filter(|(p, l, _)| p == pin && l == layer).map(|(_, _, r)| *r).collect()
+                };
+                let nwell: Vec<geom::Rect> = c.shapes(tech::Layer::Nwell).copied().collect();
+                assert_eq!(on("VPWR", "nwell"), nwell, "{name} [{prof:?}]: VPWR's nwell");
+                let pwell = on("VGND", "pwell");
+                assert_eq!(pwell.len(), 1, "{name} [{prof:?}]: VGND's pwell {pwell:?}");
+                let (p, n) = (pwell[0], nwell[0]);
+                assert!(p.x0 >= 0 && p.x1 <= c.width() && p.y0 >= 0 && p.y1 <= n.y0, "{name} [{prof:?}]: pwell {p:?} against nwell {n:?}");
+                assert!(on("VPWR", "pwell").is_empty() && on("VGND", "nwell").is_empty(), "{name} [{prof:?}]: a well in the other rail's pin");
+                assert!(!on("VPWR", "met1").is_empty() && !on("VGND", "met1").is_empty(), "{name} [{prof:?}]: the rails");
+            }
+        }
+    }
 }
