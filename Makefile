@@ -6,6 +6,8 @@ SHELL := /bin/bash
 BUILD ?= build
 PROFILES ?= relaxed minimum
 PYTHON_EXE ?= python3
+# the venv LibreLane is installed in (README "Using wicktap in LibreLane"; .ci/run installs it there)
+export LIBRELANE_VENV ?= /opt/venvs/librelane-3.0.12
 WICKTAP := target/release/wicktap
 REPORTS = $(BUILD)/reports
 CHECK_RESULTS = $(REPORTS)/checks
@@ -28,9 +30,9 @@ record = tests/record.sh start $(1) $(CHECK_RESULTS); \
 .DEFAULT_GOAL := all
 include tools/rust.mk
 
-.PHONY: all library lib test tools hygiene unit views docs-check lib-check redundancy placements verilog cli-errors decap decap-caps decap-sizing resize summary clean tools-check expected-unit-tests choices signoff-recorded ci-time kit-pex
+.PHONY: all library fragments lib test tools hygiene unit views docs-check lib-check redundancy placements verilog cli-errors decap decap-caps decap-sizing resize summary clean tools-check expected-unit-tests choices signoff-recorded ci-time kit-pex
 
-all: library
+all: library fragments
 
 $(WICKTAP): Cargo.toml Cargo.lock rust-toolchain.toml $(shell find crates -name '*.rs' -o -name '*.toml' -o -name '*.tsv')
 	@[ -n "$$PDK_ROOT" ] || { echo "error: PDK_ROOT is not set"; exit 1; }
@@ -42,6 +44,14 @@ $(foreach p,$(PROFILES),$(BUILD)/$(p)/cells.txt $(BUILD)/$(p)/wicktap.gds) &: $(
 	$(WICKTAP) build --profile all --out $(BUILD)
 
 library: $(foreach p,$(PROFILES),$(BUILD)/$(p)/cells.txt)
+
+# The LibreLane fragment of each profile (README "Using wicktap in LibreLane"), from the library and the
+# committed Liberty files: `wicktap librelane` names every file by absolute path.
+FRAGMENTS := $(foreach p,$(PROFILES),$(BUILD)/$(p)/librelane.yaml)
+$(FRAGMENTS) &: $(foreach p,$(PROFILES),$(BUILD)/$(p)/cells.txt $(wildcard lib/$(p)/wicktap__*.lib))
+	$(WICKTAP) librelane --profile all --out $(BUILD)
+
+fragments: $(FRAGMENTS)
 
 # Committed views: LEF and Verilog per profile.
 lib: library
@@ -81,7 +91,7 @@ include flows/signoff.mk
 include flows/access/checks.mk flows/antenna/checks.mk flows/block/checks.mk flows/char/checks.mk flows/diode/checks.mk \
         flows/drc/checks.mk flows/faults/checks.mk flows/logic/checks.mk flows/unmet/checks.mk flows/bench/checks.mk \
         flows/lib/checks.mk flows/spec/checks.mk flows/xor/checks.mk flows/mission/checks.mk flows/decap/checks.mk \
-        flows/resize/checks.mk flows/orfs/checks.mk flows/lvs/checks.mk
+        flows/resize/checks.mk flows/orfs/checks.mk flows/lvs/checks.mk flows/librelane/checks.mk
 signoff: library
 
 # the sign-off as one job of `make test`: its exit status is kept for the summary
@@ -95,7 +105,7 @@ TEST_ORDER = $(filter $(TEST_TARGETS) signoff-recorded,$(LONG_FIRST)) $(filter-o
 # The whole test: every check records its verdict in a file of its own, the sign-off in its
 # JSON records; tests/summary.py holds both against their expected sets. A sub-make's exit
 # status is kept (REPORTS/*.rc) and judged by the summary, not dropped.
-test: tools-check library
+test: tools-check library fragments
 	@# nothing from an earlier run may count: results, logs (the Rust tests are read from theirs),
 	@# the sign-off's result line, exit statuses, the unmet list
 	@rm -rf $(CHECK_RESULTS) $(WICKTAP_RUNNING) $(REPORTS)/*.rc $(REPORTS)/*.log $(REPORTS)/signoff.md $(REPORTS)/unmet.md $(REPORTS)/signoff.time $(REPORTS)/test.end

@@ -28,6 +28,12 @@ expect unknown-short-cell "'nand9_1'" -- "$bin" build --out "$scratch/g" --cells
 for d in a b c d e f g; do
     if [ -e "$scratch/$d" ]; then echo "MISSED $d: output folder left behind"; fail=1; fi
 done
+# The LibreLane fragment: a subset build has no tap (no fragment: the role is named), a missing Liberty
+# folder is named; neither leaves a fragment behind.
+"$bin" build --out "$scratch/ties" --cells 'wicktap__tie*' >/dev/null || fail=1
+expect fragment-no-tap "no well tap" -- "$bin" librelane --out "$scratch/ties"
+expect fragment-no-liberty "$scratch/nolib/relaxed/wicktap__tt_025C_1v80.lib" -- "$bin" librelane --out "$scratch/ties" --liberty "$scratch/nolib"
+ls -a "$scratch/ties/relaxed" | grep -q librelane && { echo "MISSED: a fragment left by a failed librelane"; fail=1; }
 # A good subset build leaves only complete libraries.
 "$bin" build --out "$scratch/ok" --cells 'wicktap__tie*' --profile all >/dev/null || fail=1
 [ "$(cat "$scratch/ok/relaxed/cells.txt" | wc -l)" -eq 4 ] || { echo "MISSED subset build"; fail=1; }

@@ -52,6 +52,19 @@ while row; do
         path=${name//\$PDK_ROOT/${PDK_ROOT:-}}
         path=${path//\$FLOW_HOME/${FLOW_HOME:-}}
         [ -e "$path" ] || { echo "wicktap: missing file: $path ($how, $from $version)"; missing=1; } ;;
+    venv)
+        # a program in a venv of its own: the venv named by LIBRELANE_VENV, the version exactly
+        # (LibreLane checks no tool versions itself: another release may not run with these tools)
+        if [ -z "${LIBRELANE_VENV:-}" ]; then
+            echo "wicktap: LIBRELANE_VENV is not set (the venv $name $version is installed in; $from)"; missing=1
+        else
+            found=$("$LIBRELANE_VENV/bin/python" -c "import importlib.metadata as m; print(m.version('$name'))" 2>/dev/null)
+            if [ -z "$found" ] || [ ! -x "$LIBRELANE_VENV/bin/$name" ]; then
+                echo "wicktap: missing $name in $LIBRELANE_VENV (version $version wanted; $from)"; missing=1
+            elif [ "$found" != "$version" ]; then
+                echo "wicktap: $name in $LIBRELANE_VENV is $found, $version wanted ($from)"; missing=1
+            fi
+        fi ;;
     python)
         py=${PYTHON_EXE:-python3}
         found=$("$py" -c "import importlib.metadata as m, $name; print(m.version('$name'))" 2>/dev/null)

@@ -75,7 +75,7 @@ UTIL_STEP = 5              # % steps of the utilisation sweep
 ORFS_MARGIN = "set_max_transition 0.5 [current_design]\nset_max_capacitance 0.035 [current_design]\n"
 ORFS_CORES = 2             # NUM_CORES of each ORFS run (make test runs the three side by side)
 CHECKS = ["orfs", "overlay", "gds-cells", "drc-magic", "drc-klayout", "lvs", "antenna", "sta"]
-KINDS = ("drc-ours", "lvs-netlist", "antenna", "sta", "overlay", "gds-cells")
+KINDS = ("drc-ours", "lvs-netlist", "antenna", "sta", "overlay", "gds-cells", "endcap")
 # The kit's cells our overlay replaces (wicktap.mk WICKTAP_KIT_EQUIVALENTS), and the kit cells of
 # each physical role: in a wicktap run none of them may be placed.
 KIT_EQUIV = re.compile(r"^sky130_fd_sc_hd__(inv|clkinv|clkinvlp|nand2|nor2|a21oi|o21ai)_\d+$|^sky130_fd_sc_hd__conb_1$")
@@ -84,6 +84,10 @@ ROLES = {"tap": (r"^wicktap__tap_\d+$", r"^sky130_fd_sc_hd__tap"),
          "decap": (r"^wicktap__decap_\d+$", r"^sky130_(fd|ef)_sc_hd__decap_\d+$"),
          "tie": (r"^wicktap__tie(hi|lo)_\d+$", r"^sky130_fd_sc_hd__conb_1$"),
          "diode": (r"^wicktap__diode_\d+$", r"^sky130_fd_sc_hd__diode_\d+$")}
+# The overlay's endcap (flows/orfs/wicktap.mk WICKTAP_ENDCAP): our narrowest decap, as the kit's own
+# flow ends its rows with its 3-site decap
+ENDCAP = "wicktap__decap_3"
+KIT_ENDCAP = "sky130_fd_sc_hd__decap_3"   # the kit's own flow configuration's (FP_ENDCAP_CELL)
 # DRC markers outside our cells that are explained: (tool, rule regex, where: `top` = the top cell's
 # own routing and pins, or a kit cell's name) -> why. Any marker in a wicktap cell fails, explained
 # or not; so does any marker not in this table.
@@ -162,11 +166,30 @@ class OrfsFlow(Flow):
         return ok
 
     def post(self) -> bool:
-        """post.tcl on 6_final.odb: DEF, netlists, SPEFs, check_antennas, figures."""
+        """post.tcl on 6_final.odb, then ORFS's own figures: the detailed router's wirelength and
+        6_finish.rpt's WNS/TNS."""
+        ok = self.post_odb(results(self.d) / "6_final.odb")
+        fig = self.res["figures"]
+        # routed wire length: the detailed router's own total (its last one, after the antenna repair)
+        rlog = logs(self.d) / "5_2_route.log"
+        wl = re.findall(r"Total wire length = ([\d.]+) um", rlog.read_text()) if rlog.exists() else []
+        fig["wirelength_um"] = float(wl[-1]) if wl else None
+        # ORFS's own final timing at tt (6_finish.rpt: report_tns / report_wns)
+        rpt = self.d / "work/reports/sky130hd" / TOP / "base/6_finish.rpt"
+        rt = rpt.read_text() if rpt.exists() else ""
+        for k in ("tns", "wns"):
+            m = re.search(rf"^{k} max (\S+)", rt, re.M)
+            fig[f"orfs_{k}"] = float(m.group(1)) if m else None
+        self.res["orfs_timing"] = orfs_timing(self.d)
+        return ok
+
+    def post_odb(self, odb: Path) -> bool:
+        """post.tcl on the flow's final ODB: DEF, netlists, SPEFs, check_antennas (the `antenna`
+        check), the figures every flow has (power, core, die, design area) and the count per cell."""
         pnr = self.d / "pnr"
         pnr.mkdir(exist_ok=True)
         libs = [str(kit_lib("tt"))] + ([str(_our_lib(self.p, "tt"))] if self.p != "kit" else [])
-        env = dict(os.environ, ODB=str(results(self.d) / "6_final.odb"), OUT=str(pnr), TOP=TOP, LIBS=" ".join(libs),
+        env = dict(os.environ, ODB=str(odb), OUT=str(pnr), TOP=TOP, LIBS=" ".join(libs),
                    RC_RULES=" ".join(f"{rc} {f}" for rc, f in RC_RULES.items()), SPEF_NOM="nom", SDC=str(SDC))
         r = run(["openroad", "-exit", "-no_init", str(HERE / "post.tcl")], self.d / "post.log", cwd=self.d, env=env)
         log = r.log
@@ -178,19 +201,9 @@ class OrfsFlow(Flow):
                          ("design_area", r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization")):
             m = re.search(pat, log)
             fig[key] = [float(x) for x in m.groups()] if m else None
-        # routed wire length: the detailed router's own total (its last one, after the antenna repair)
-        rlog = logs(self.d) / "5_2_route.log"
-        wl = re.findall(r"Total wire length = ([\d.]+) um", rlog.read_text()) if rlog.exists() else []
-        fig["wirelength_um"] = float(wl[-1]) if wl else None
-        # ORFS's own final timing at tt (6_finish.rpt: report_tns / report_wns)
-        rpt = self.d / "work/reports/sky130hd" / TOP / "base/6_finish.rpt"
-        rt = rpt.read_text() if rpt.exists() else ""
-        for k in ("tns", "wns"):
-            m = re.search(rf"^{k} max (\S+)", rt, re.M)
-            fig[f"orfs_{k}"] = float(m.group(1)) if m else None
         self.res["figures"] = fig
         ant = block.antenna_nets(log)
-        # ORFS's own repair: diodes it inserted (ANTENNA_* instances), by master
+        # the flow's own repair: diodes it inserted (ANTENNA_* instances), by master
         deff = (pnr / f"{TOP}.def").read_text() if (pnr / f"{TOP}.def").exists() else ""
         comps = deff[deff.find("\nCOMPONENTS"):deff.find("END COMPONENTS")]
         per = collections.Counter(re.findall(r"^\s*- \S+ (\S+)", comps, re.M))
@@ -200,7 +213,6 @@ class OrfsFlow(Flow):
                   error="" if ok and ant else f"check_antennas gave no count (ANT-0002) ({r.log_path})",
                   reasons=[f"check_antennas: {ant[-1]} violating nets"] if ant else [],
                   nets=ant[-1] if ant else "?", diodes=dict(diodes))
-        self.res["orfs_timing"] = orfs_timing(self.d)
         return ok
 
     def overlay(self, deff: Path | None = None, tag: str = "") -> bool:
@@ -227,23 +239,36 @@ class OrfsFlow(Flow):
                 # no diode is needed where no net violates before repair: that role may be empty
                 if n_our == 0 and role != "diode":
                     why.append(f"{role}: none of ours placed")
-            # ... but every repair_antennas call must have been given our diode (diode.tcl's line)
-            for st in ("5_1_grt", "5_2_route"):
-                lf = logs(self.d) / f"{st}.log"
-                calls = re.findall(r"^wicktap: repair_antennas (\S+)", lf.read_text(), re.M) if lf.exists() else []
-                if st == "5_1_grt" and not calls:
-                    why.append(f"{st}: repair_antennas was not called through the overlay's diode.tcl")
-                if any(c != os.environ.get("WICKTAP_DIODE", "wicktap__diode_1") for c in calls):
-                    why.append(f"{st}: repair_antennas given " + ",".join(sorted(set(calls))))
+            why += self.flow_role_findings()
             equiv = sorted(f"{c} x{n}" for c, n in per.items() if KIT_EQUIV.match(c))
             if equiv:
                 why.append("kit equivalents of our logic cells placed: " + ",".join(equiv))
             logic = sorted(c for c in per if re.match(r"^wicktap__(inv|nand2|nor2|aoi21|oai21)_\d+$", c))
             if not logic:
                 why.append("none of our logic cells placed")
+        endcap = self.endcap()
+        if endcap:
+            why += row_end_findings(t, endcap)
         self.mark(f"overlay{tag}", not why, reasons=why,
                   used=",".join(sorted(c for c in per if c.startswith("wicktap__"))) or "none")
         return not why
+
+    def flow_role_findings(self) -> list[str]:
+        """ORFS: every repair_antennas call was given our diode (the overlay's diode.tcl line)."""
+        why = []
+        for st in ("5_1_grt", "5_2_route"):
+            lf = logs(self.d) / f"{st}.log"
+            calls = re.findall(r"^wicktap: repair_antennas (\S+)", lf.read_text(), re.M) if lf.exists() else []
+            if st == "5_1_grt" and not calls:
+                why.append(f"{st}: repair_antennas was not called through the overlay's diode.tcl")
+            if any(c != os.environ.get("WICKTAP_DIODE", "wicktap__diode_1") for c in calls):
+                why.append(f"{st}: repair_antennas given " + ",".join(sorted(set(calls))))
+        return why
+
+    def endcap(self) -> str:
+        """The cell every row must begin and end with ('' for none): ORFS's kit platform places no
+        endcaps (its tapcell.tcl), the overlay's tapcell.tcl places WICKTAP_ENDCAP."""
+        return "" if self.p == "kit" else os.environ.get("WICKTAP_ENDCAP", ENDCAP)
 
     def gds_cells(self, gds: Path | None = None, tag: str = "") -> bool:
         """Every wicktap cell the DEF places is in ORFS's merged GDS exactly as `make` built it
@@ -344,6 +369,34 @@ def placements(deff: Path, profile: str) -> list[tuple[str, str, tuple[int, int,
     return out
 
 
+def row_ends(deff: str) -> list[tuple[str, str, str, str]]:
+    """(row, 'first' | 'last', instance, master) of every ROW of the DEF text: of the components placed
+    on the row (their origin's y is the row's), the one with the least x and the one with the greatest x;
+    a row with no component gives (row, 'none', '', '')."""
+    rows = re.findall(r"^ROW (\S+) \S+ (-?\d+) (-?\d+) ", deff, re.M)
+    comps = deff[deff.find("\nCOMPONENTS"):deff.find("END COMPONENTS")]
+    placed = [(int(y), int(x), m, i) for i, m, x, y in
+              re.findall(r"^\s*- (\S+) (\S+)[^;]*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)", comps, re.M)]
+    out = []
+    for row, _, ry in rows:
+        on = sorted((x, m, i) for y, x, m, i in placed if y == int(ry))
+        if not on:
+            out.append((row, "none", "", ""))
+            continue
+        out += [(row, "first", on[0][2], on[0][1]), (row, "last", on[-1][2], on[-1][1])]
+    return out
+
+
+def row_end_findings(deff: str, endcap: str) -> list[str]:
+    """Every ROW of the DEF text begins and ends with ENDCAP (row_ends); a row with no component, or a
+    DEF with no ROW, is a finding too."""
+    ends = row_ends(deff)
+    if not ends:
+        return ["no ROW in the DEF"]
+    return [f"{row}: no cell" if side == "none" else f"{row}: {side} cell {inst} is {master}, not {endcap}"
+            for row, side, inst, master in ends if master != endcap]
+
+
 def owner(box: tuple[int, int, int, int], insts) -> str:
     """The master of the placement that holds the marker's centre (a wicktap cell first, where
     abutting boxes share the point), else `top`."""
@@ -434,7 +487,7 @@ def damaged(profile: str, kind: str, out: Path) -> int:
     d = fl.d
     head = f"ORFS-DAMAGED {kind} [{profile}]"
     base = {"drc-ours": ["drc-magic", "drc-klayout"], "lvs-netlist": ["lvs"], "antenna": ["antenna"], "sta": ["sta"],
-            "overlay": ["overlay"], "gds-cells": ["gds-cells"]}.get(kind)
+            "overlay": ["overlay"], "gds-cells": ["gds-cells"], "endcap": ["overlay"]}.get(kind)
     if base is None:
         print(f"{head} ERROR: unknown damage {kind}")
         return 2
@@ -530,6 +583,8 @@ def _damaged_check(fl: OrfsFlow, kind: str, profile: str) -> tuple[str, str]:
         print(f"PLANTED overlay: one {a} in the DEF made {b}")
         fl.overlay(dd, tag="-dmg")
         return fl.outcome("overlay-dmg")
+    if kind == "endcap":
+        return plant_endcap(fl)
     if kind == "gds-cells":
         # one li1 rectangle added to the first of our cells in a copy of the merged GDS
         if profile == "kit":
@@ -548,6 +603,28 @@ def _damaged_check(fl: OrfsFlow, kind: str, profile: str) -> tuple[str, str]:
     raise ValueError(kind)
 
 
+def plant_endcap(fl: OrfsFlow) -> tuple[str, str]:
+    """The first of the run's endcaps in a copy of the DEF made the kit's decap_3: the overlay check
+    on that copy (row ends and roles)."""
+    d = fl.d
+    endcap = fl.endcap()
+    if not endcap or endcap == KIT_ENDCAP:
+        return "error", f"n/a: run {fl.p} places {endcap or 'no'} endcap of ours"
+    t = (d / "pnr" / f"{TOP}.def").read_text()
+    first = [(row, inst) for row, side, inst, master in row_ends(t) if side == "first" and master == endcap]
+    if not first:
+        return "error", f"nothing planted: no row begins with {endcap} in the DEF"
+    row, inst = first[0]
+    m = re.search(rf"^(\s*- {re.escape(inst)} ){endcap}\b", t, re.M)
+    if not m:
+        return "error", f"nothing planted: no component {inst} {endcap} in the DEF"
+    dd = d / "dmg-endcap.def"
+    dd.write_text(t[:m.start()] + m.group(1) + KIT_ENDCAP + t[m.end():])
+    print(f"PLANTED endcap: {row}'s first cell {inst} ({endcap}) made {KIT_ENDCAP} in a copy of the DEF")
+    fl.overlay(dd, tag="-dmg")
+    return fl.outcome("overlay-dmg")
+
+
 # ---------------------------------------------------------------- the overlay's variables
 def overlay_wanted(profile: str) -> dict[str, "callable"]:
     lib = REPO / "lib" / profile
@@ -560,6 +637,7 @@ def overlay_wanted(profile: str) -> dict[str, "callable"]:
         "TAP_CELL_NAME": lambda v: v == "wicktap__tap_1",
         "TAPCELL_TCL": lambda v: v.endswith("/tapcell.tcl") and "platforms" not in v,
         "WICKTAP_TAP_PITCH": lambda v: v == "14",
+        "WICKTAP_ENDCAP": lambda v: v == ENDCAP,
         "TIEHI_CELL_AND_PORT": lambda v: v == "wicktap__tiehi_1 HI",
         "TIELO_CELL_AND_PORT": lambda v: v == "wicktap__tielo_1 LO",
         "FILL_CELLS": lambda v: bool(v.split()) and all(c.startswith("wicktap__") for c in v.split())

@@ -4,7 +4,7 @@
 #   export WICKTAP_PROFILE = relaxed            # or minimum
 #   include /abs/path/to/wicktap/flows/orfs/wicktap.mk
 #
-# It adds our LEF, Liberty (tt) and GDS, and makes our tap, ties, fillers + decaps and antenna diode
+# It adds our LEF, Liberty (tt) and GDS, and makes our tap and endcap, ties, fillers + decaps and antenna diode
 # the ones the flow places; with WICKTAP_REPLACE_KIT_LOGIC = 1 (default) the kit's cells that our
 # spare gates replace are DONT_USE. The GDS is not committed: `make` in the wicktap checkout builds
 # it into build/<profile>/wicktap.gds (WICKTAP_GDS names another copy).
@@ -37,6 +37,9 @@ export ADDITIONAL_GDS += $(WICKTAP_GDS)
 override export TAP_CELL_NAME = wicktap__tap_1
 export WICKTAP_TAP_PITCH ?= 14
 override export TAPCELL_TCL = $(WICKTAP_ORFS)/tapcell.tcl
+# -- endcaps: every row begins and ends with our narrowest decap (the kit's own flow ends its rows
+#    with its 3-site decap; the sky130hd platform places none)
+export WICKTAP_ENDCAP ?= wicktap__decap_3
 
 # -- ties (Yosys hilomap and OpenROAD repair_tie_fanout read these)
 override export TIEHI_CELL_AND_PORT = wicktap__tiehi_1 HI

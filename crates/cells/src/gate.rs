@@ -39,6 +39,18 @@ impl Func {
         }
     }
 
+    /// The kit's sky130_fd_sc_hd families with this function (cells `sky130_fd_sc_hd__<family>_<drive>`):
+    /// the ones a flow leaves out where ours replace them.
+    pub fn kit_families(self) -> &'static [&'static str] {
+        match self {
+            Func::Inv => &["inv", "clkinv", "clkinvlp"],
+            Func::Nand2 => &["nand2"],
+            Func::Nor2 => &["nor2"],
+            Func::Aoi21 => &["a21oi"],
+            Func::Oai21 => &["o21ai"],
+        }
+    }
+
     /// The function and drive of a spare-gate cell name (`wicktap__<stem>_<drive>`).
     pub fn of_cell(name: &str) -> Option<(Func, u32)> {
         let (stem, drive) = name.strip_prefix("wicktap__")?.rsplit_once('_')?;

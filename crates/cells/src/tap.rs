@@ -10,6 +10,10 @@ use tech::{Layer, Rules};
 /// 10 nm hd cells keep, so any hd neighbour's diffusion clears difftap.3.
 const TAP_EDGE: i64 = 145;
 
+/// The distance between taps in a row that our cells are signed off at in a block (flows/block,
+/// the ORFS overlay, the LibreLane fragment): the kit's hd platform's `tapcell -distance`.
+pub const BLOCK_PITCH_NM: i64 = 14_000;
+
 pub fn tap(sites: u32, rules: &Rules) -> StdCell {
     let name = format!("wicktap__tap_{sites}");
     let mut t = Template::new(&name, sites, Class::Welltap, Wells::Tap, rules);

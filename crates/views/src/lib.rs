@@ -4,6 +4,7 @@ pub mod cdl;
 pub mod gds;
 pub mod lef;
 pub mod liberty;
+pub mod librelane;
 pub mod mag;
 pub mod verilog;
 

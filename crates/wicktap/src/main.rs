@@ -5,6 +5,7 @@ mod build;
 mod check;
 mod choices;
 mod liberty_cmd;
+mod librelane;
 mod placements;
 mod redundancy;
 mod redundancy_report;
@@ -25,6 +26,9 @@ const USAGE: &str = "usage:
   wicktap decap-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells chosen]
   wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN[__wnN],...]
   wicktap choices [--profile relaxed|minimum|all] [--cells PATTERN]   (searches afresh, prints gate::CHOICES lines)
+  wicktap librelane [--profile relaxed|minimum|all] [--out DIR] [--liberty DIR]
+      (DIR/<profile>/librelane.yaml: the LibreLane fragment, naming this build's LEF, GDS and CDL and
+       the Liberty in --liberty DIR/<profile>/ (default lib), by absolute path)
   wicktap liberty [--profile relaxed|minimum|all] [--out DIR]   (DIR/<profile>/char/<corner>.tsv -> DIR/<profile>/wicktap__<corner>.lib)";
 
 /// What a command concluded. A check (`check`, `redundancy --against`) that ran to its end
@@ -58,10 +62,12 @@ pub struct Opts {
     pub against: Option<std::path::PathBuf>,
     /// `check --lef FILE`: one merged LEF (a committed lib/<profile>/wicktap.lef) read instead of the cells' own.
     pub lef: Option<std::path::PathBuf>,
+    /// `librelane --liberty DIR`: where the committed Liberty files are (DIR/<profile>/).
+    pub liberty: std::path::PathBuf,
 }
 
 fn parse_opts(args: &[String]) -> Result<Opts, String> {
-    let mut o = Opts { profiles: vec![tech::Profile::Relaxed], out: "build".into(), pattern: "*".into(), markdown: false, against: None, lef: None };
+    let mut o = Opts { profiles: vec![tech::Profile::Relaxed], out: "build".into(), pattern: "*".into(), markdown: false, against: None, lef: None, liberty: "lib".into() };
     let mut it = args.iter();
     while let Some(a) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{a} needs a value"));
@@ -75,6 +81,7 @@ fn parse_opts(args: &[String]) -> Result<Opts, String> {
             "--markdown" => o.markdown = true,
             "--against" => o.against = Some(val()?.into()),
             "--lef" => o.lef = Some(val()?.into()),
+            "--liberty" => o.liberty = val()?.into(),
             _ => return Err(format!("unknown option '{a}' (wicktap help lists the options)")),
         }
     }
@@ -112,6 +119,7 @@ fn other(cmd: &str, opts: &Opts, table: &tech::RuleTable) -> Result<(), String> 
         "resize-candidates" => resize::run(table, opts),
         "choices" => choices::run(table, opts),
         "liberty" => liberty_cmd::run(table, opts),
+        "librelane" => librelane::run(table, opts),
         "rules" => {
             print!("{}", rules_doc::markdown(table));
             Ok(())

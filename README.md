@@ -13,7 +13,7 @@ one source: `relaxed` (default: our margins, two cuts wherever they fit) and `mi
 
 `make` fetches the crates, builds the generator with the pinned Rust toolchain
 (`rust-toolchain.toml`, found whatever `HOME` is: `tools/rust.mk`) and writes both libraries
-into `build/`. `make test` first names any missing tool or kit file in one line each
+into `build/`, each with its LibreLane fragment (`build/<profile>/librelane.yaml`). `make test` first names any missing tool or kit file in one line each
 (`tools/check-tools.sh`), then runs every check. Every check records its own verdict and is
 held against an expected set (`tests/expected-checks.txt`, `tests/expected-unit-tests.txt`,
 the sign-off's per-cell set in `flows/summary.py`): a check that did not run, or ran and
@@ -52,6 +52,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 | rust | `rustup toolchain` | 1.95.0 | rustc --version | rust-toolchain.toml |
 | python | `klayout` | 0.30.12 | import klayout | PyPI, into $PYTHON_EXE |
 | python | `numpy` | 2.4.6 | import numpy | PyPI, into $PYTHON_EXE |
+| venv | `librelane` | 3.0.12 | $LIBRELANE_VENV/bin/librelane --version | PyPI, into a venv of its own ($LIBRELANE_VENV; .ci/run installs it; README "Using wicktap in LibreLane") |
 | tool | `magic` | 8.3.629 | magic --version | on PATH |
 | tool | `netgen` | 1.5.321 | netgen -batch quit | on PATH |
 | tool | `klayout` | 0.30.8 | klayout -v | on PATH |
@@ -93,7 +94,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
 | `crates/cells` | the hd template (`template.rs`), the cell router (`route.rs`: li1 + met1 maze router on a 20 nm search grid, redrawn on the 5 nm grid) and one recipe per family: `tap.rs`, `tie.rs`, `fill.rs`, `decap.rs`, `diode.rs`, `gate.rs`, `spare.rs` |
 | `crates/views` | writers: GDS (gds21), Magic `.mag`, LEF (lef21), CDL, Verilog, Liberty |
 | `crates/wicktap` | the command line |
-| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL, finger by finger; the port order of the extraction and of the CDL, LEF and Verilog against the reference's `.SUBCKT` line: `flows/lvs/README.md`), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (near-copy guard: no cell close to a kit cell by XOR/union, `reports/kit-xor.md`), `orfs/` (the OpenROAD-flow-scripts overlay `wicktap.mk` and `tests/cases/mac16.v` through ORFS, `reports/orfs.md`) |
+| `flows/` | sign-off (`signoff.mk`, `drc/`, `lvs/`, `spice/`, `faults/`): DRC (Magic `drc(full)` + kit KLayout deck) in rows with kit cells and in an abutment array, LVS (Magic extraction + netgen against hand-written CDL, finger by finger; the port order of the extraction and of the CDL, LEF and Verilog against the reference's `.SUBCKT` line: `flows/lvs/README.md`), PEX + ngspice levels of every constant output (ties, spare cluster), fault harness; `decap/`, `diode/` (charge, leakage, DC benches), `logic/` (functional + delay bench vs Icarus, `reports/spare-vs-kit.md`), `char/` (Liberty, specify delays, datasheets), `bench/` (an independent bench for every Liberty entry type), `access/` (OpenROAD pin access), `antenna/` (LEF antenna data against the CDL and the extraction; OpenROAD antenna check and repair with our diode, `reports/antenna.md`), `block/` (Yosys + OpenROAD block, merged-GDS DRC/LVS/STA, `reports/block.md`), `xor/` (near-copy guard: no cell close to a kit cell by XOR/union, `reports/kit-xor.md`), `orfs/` (the OpenROAD-flow-scripts overlay `wicktap.mk` and `tests/cases/mac16.v` through ORFS, `reports/orfs.md`), `librelane/` (`tests/cases/mac16.v` through LibreLane with each profile's fragment, `reports/librelane.md`) |
 | `tests/cases` | hand-written LVS references and test benches |
 | `lib/` | committed LEF, Verilog and Liberty (tt/ss/ff) per profile and `lib/datasheets/` (CI checks they equal the regenerated ones) |
 | `docs/relaxed-profile.md` | the relaxed margins with a reason per rule, generated from the table |
@@ -109,6 +110,7 @@ from or written to `HOME`. `make test` checks that this table equals `tools/requ
     wicktap resize-candidates [--profile relaxed|minimum|all] [--out DIR] [--cells PATTERN[__wnN],...]
     wicktap choices [--profile relaxed|minimum|all] [--cells PATTERN]
     wicktap liberty [--profile relaxed|minimum|all] [--out DIR]
+    wicktap librelane [--profile relaxed|minimum|all] [--out DIR] [--liberty DIR]
 
 `build` writes, per profile, `DIR/<profile>/<cell>.{gds,mag,lef,cdl,v}` plus merged
 `wicktap.{gds,lef,cdl,v}` and `cells.txt`. A library is written into a scratch folder and
@@ -134,7 +136,7 @@ end and says no), 2 an error (bad input, a missing or unreadable file: no verdic
 
 | cell | sites | what |
 |---|---|---|
-| `wicktap__tap_1`, `_2` | 1, 2 | n-tap in the nwell strapped to VPWR, p-tap strapped to VGND (CLASS CORE WELLTAP) |
+| `wicktap__tap_1`, `_2` | 1, 2 | n-tap in the nwell strapped to VPWR, p-tap strapped to VGND (CLASS CORE WELLTAP); its LEF puts the nwell in VPWR and the p-tap's substrate strip (pwell) in VGND, as the kit's tap does |
 | `wicktap__tiehi_1`, `_2` | 3, 4 | pfet (0.87/0.15) to VPWR with its gate held low by a diode-connected nfet (0.64/0.15); X2 = two fingers |
 | `wicktap__tielo_1`, `_2` | 3, 4 | nfet to VGND with its gate held high by a diode-connected pfet |
 | `wicktap__fill_1/2/4/8` | 1–8 | rails, wells, one centred dummy poly stripe per site (CLASS CORE SPACER) |
@@ -209,6 +211,7 @@ reads the design config first and the platform's `config.mk` after it):
 |---|---|---|
 | views | `ADDITIONAL_LEFS`, `ADDITIONAL_LIBS`, `ADDITIONAL_GDS` | `lib/<profile>/wicktap.lef`, `lib/<profile>/wicktap__tt_025C_1v80.lib`, `build/<profile>/wicktap.gds` (`WICKTAP_GDS` names another copy) |
 | tap | `override TAP_CELL_NAME`, `override TAPCELL_TCL` | `wicktap__tap_1` every `WICKTAP_TAP_PITCH` = 14 um (`flows/orfs/tapcell.tcl`) |
+| endcap | `WICKTAP_ENDCAP` (read by `flows/orfs/tapcell.tcl`) | `wicktap__decap_3` at both ends of every row (the platform places no endcap; the kit's own flow configuration ends its rows with its `decap_3`) |
 | ties | `override TIEHI_CELL_AND_PORT`, `override TIELO_CELL_AND_PORT` | `wicktap__tiehi_1 HI`, `wicktap__tielo_1 LO` |
 | fill | `override FILL_CELLS` | our decaps widest first (`decap_12` … `decap_3`), then `fill_8` … `fill_1` |
 | diode | `PRE_GLOBAL_ROUTE_TCL`, `PRE_DETAIL_ROUTE_TCL` | `flows/orfs/diode.tcl`: ORFS calls `repair_antennas` with no master and has no setting for one; the hook wraps the command so that it inserts `WICKTAP_DIODE` (`wicktap__diode_1`). A design with its own hook of that name sources `flows/orfs/diode.tcl` from it |
@@ -219,13 +222,66 @@ its smallest kit gates: on ORFS's own `designs/sky130hd/gcd` (1.1 ns clock, CORE
 timing repair on kit cells only) with the minimum overlay, `repair_timing` upsized 94 cells and inserted 35 buffers
 (kit only: 33 and 23) and the detailed placement after it failed (DPL-0036, 13 cells, in `5_1_grt`); the same
 overlay with `WICKTAP_REPLACE_KIT_LOGIC = 0` and the kit-only run both reached the final GDS (ORFS 26Q2, measured
-once by hand, not in `make test`). For a design that tight, keep the kit's logic (`WICKTAP_REPLACE_KIT_LOGIC = 0`)
+once, not in `make test`). For a design that tight, keep the kit's logic (`WICKTAP_REPLACE_KIT_LOGIC = 0`)
 or lower its utilisation. `make test` checks the overlay
 on a design of its own, `tests/cases/mac16.v` (`flows/orfs/`, `flows/orfs/checks.mk`): the variables as ORFS
 resolves them, and a full ORFS run on the kit's cells only and with each profile to the final GDS, then Magic
 `drc(full)` and the kit KLayout deck on that GDS, Magic + netgen LVS against OpenROAD's flat netlist (our hand
-CDLs, the kit's SPICE), `check_antennas`, OpenSTA at tt/ss/ff, each role filled by our cells, our cells in the
-GDS exactly as built. The figures against the kit-only run are in `reports/orfs.md`.
+CDLs, the kit's SPICE), `check_antennas`, OpenSTA at tt/ss/ff, each role filled by our cells (every row begun and
+ended by our endcap), our cells in the GDS exactly as built. The figures against the kit-only run are in `reports/orfs.md`.
+
+## Using wicktap in LibreLane
+
+LibreLane (the successor of OpenLane 2) is signed off here at version 3.0.12: `make test` runs its
+Classic flow, nothing skipped, on `tests/cases/mac16.v` with each profile and on the kit's cells alone,
+with the commands of this section as written (`flows/librelane/`; figures in `reports/librelane.md`).
+LibreLane does not check the versions of the tools it calls, and its newest release, 3.0.17, does not
+run with this machine's OpenROAD (26Q2): its first STA step stops at `corner.tcl, 55 invalid command
+name "set_scene_cmd"`, a command that OpenROAD does not have.
+
+Install it into a venv of its own (`.ci/run` runs these lines, with `LIBRELANE_VENV` naming the folder):
+
+    python3 -m venv "$LIBRELANE_VENV"
+    "$LIBRELANE_VENV/bin/pip" install librelane==3.0.12
+
+`make` in the wicktap checkout writes one configuration fragment per profile,
+`build/relaxed/librelane.yaml` and `build/minimum/librelane.yaml` (`wicktap librelane`; every file
+by absolute path, the kit's through `pdk_dir::`). Put the fragment before the design's own
+configuration file on the command line: LibreLane merges the files in order (a key of a later file
+wins) and takes the design folder from the last one. From the design's folder, with `WICKTAP_HOME`
+the wicktap checkout and `WICKTAP_PROFILE` `relaxed` or `minimum`:
+
+    export PATH="$LIBRELANE_VENV/bin:$PATH"
+    librelane --manual-pdk --pdk-root "$PDK_ROOT" --pdk sky130A --scl sky130_fd_sc_hd \
+        "$WICKTAP_HOME/build/$WICKTAP_PROFILE/librelane.yaml" config.yaml
+
+A design that sets one of the fragment's keys itself keeps its own value; the fragment's keys can
+also be copied into the design's file. What the fragment sets (LibreLane's variable names):
+
+| what | variable | value |
+|---|---|---|
+| views | `EXTRA_LEFS`, `EXTRA_GDS`, `EXTRA_CDLS`, `EXTRA_SPICE_MODELS` | `build/<profile>/wicktap.lef`, `.gds`, `.cdl` (netgen's LVS reads cell netlists from `EXTRA_SPICE_MODELS`) |
+| Liberty | `LIB` | per corner (`*_tt_025C_1v80`, `*_ss_100C_1v60`, `*_ff_n40C_1v95`) the kit's file and `lib/<profile>/wicktap__<corner>.lib` |
+| tap | `WELLTAP_CELL`, `FP_TAPCELL_DIST` | `wicktap__tap_1` every 14 um, the pitch our cells are signed off at |
+| endcap | `ENDCAP_CELL` | `wicktap__decap_3`, our narrowest decap, at both ends of every row (the kit's flow uses its `decap_3`) |
+| ties | `SYNTH_TIEHI_CELL`, `SYNTH_TIELO_CELL` | `wicktap__tiehi_1/HI`, `wicktap__tielo_1/LO` |
+| fill | `DECAP_CELLS`, `FILL_CELLS` | our decaps widest first (`decap_12` … `decap_3`), our fillers (`fill_8` … `fill_1`) |
+| diode | `DIODE_CELL` | `wicktap__diode_1/DIODE` |
+| kit equivalents | `EXTRA_EXCLUDED_CELLS` | the kit's `conb_*`, `inv_*`, `clkinv_*`, `clkinvlp_*`, `nand2_*`, `nor2_*`, `a21oi_*`, `o21ai_*` |
+| padding | `CELL_PAD_EXCLUDE` | the kit's tap, decap and filler families and our tap, decap and filler cells |
+
+The roles are read from the cells themselves (LEF class, devices, function), so a cell added to a
+family joins its role; `wicktap librelane` stops with a one-line error where a named cell is missing
+from the LEF, the CDL or a corner's Liberty. LibreLane extracts its LVS from the LEF outlines by default
+(`MAGIC_EXT_USE_GDS` false): each row's wells reach its rails only through the tap's LEF, whose VPWR pin
+carries the nwell and whose VGND pin carries a pwell shape, as the kit's tap does. `make test`
+(`flows/librelane/checks.mk`) checks, on each run: LibreLane completes with every Classic step run, its own
+Magic and KLayout DRC, LVS and antenna counts are 0, then the project's sign-off on its final GDS (Magic
+`drc(full)` and the kit KLayout deck with each marker attributed to the cell it lies in, Magic + netgen LVS
+against OpenROAD's netlist with our CDLs, `check_antennas`, OpenSTA at tt/ss/ff), every role filled by our
+cells with every row begun and ended by our endcap, and our cells in the GDS exactly as built. Damaged
+copies: the tap's LEF without its well shapes fails LibreLane's own LVS, and a fragment naming a tap that
+does not exist stops LibreLane with its error naming the cell.
 
 ## Notes
 

@@ -77,4 +77,5 @@ must be caught by that same comparison on the edited line.
 | `bench/` | the independent Liberty bench (issue 14, `bench.py`, shares no measurement code with `char/`: own Liberty reader `libread.py`, own stimulus, `meas`/`op` measurements and side inputs): one ngspice launch per committed Liberty (both profiles at tt and ss, a sample at ff) on the cells as shipped; every arc in every sensitizing side-input state at the mid grid point, an off-grid point and the largest corner (delay and energy against the slowest state), input and DIODE capacitance, function and timing_sense from a DC table, leakage per `when` (lumped netlist, gmin's junction power removed), max_capacitance against max_transition; tolerances in `tolerances.tsv`; every entry type x 2 / x 0.5, swapped edges and sense, swapped `when`s, an ss table in the tt file and a changed function caught, a value 1 % past / inside every tolerance (`damage.py`); `make bench-compare` writes the comparisons reports/char.md shows |
 | `block/` | `tests/cases/block_top.v` through Yosys and OpenROAD per profile: route DRC 0, no antenna violation left after repair with our diode (`antenna`), `analyze_power_grid` + `insert_decap` with our published list after routing: > 0 cells, count x published C within the target and equal to OpenROAD's own total (`decap`; the list with one value x10 is caught), merged GDS Magic `drc(full)` and KLayout 0, netgen LVS match, OpenSTA tt/ss, every wicktap cell placed (`reports/block.md`); damaged copies of the stored minimum run (`block.py damaged`, no new place and route: a met1 bar shorting the die, a nand2 input on another net, the clock at 0.5 ns, a decap's published C x10, every gate area /1000) each caught by its check's FAIL line naming the damage (netgen's no match, the setup slacks, OpenROAD's total, check_antennas' count); a check with no verdict (a dead tool, no extraction, a missing input) is its ERROR, exit 2 |
 | `xor/` | the near-copy guard (`kit_xor.py`): every cell of both profiles against every kit cell (`sky130_fd_sc_hd__*`, `sky130_ef_sc_hd__*`) of its size, as drawn and mirrored (MY), also moved so their shapes' boxes meet, by XOR area / union area over diff+tap, poly and li1 (the template's li1 rails cut out); a closest ratio below the limit (`kit_xor.py` LIMIT, with its reason) fails naming the kit cell; `reports/kit-xor.md` (closest kit cell per cell) rebuilt and compared; kit cells renamed, moved 5 nm, mirrored, with one li1 shape moved and with one extra shape (`kit_copy.py`) must fail; the limit 1 % past / inside on a copy of the run's table; a missing GDS and an unreadable kit file are errors (exit 2) |
-| `orfs/` | `orfs.py`: `tests/cases/mac16.v` (8 x 8 multiply into a 16-bit accumulator) through OpenROAD-flow-scripts (`$FLOW_HOME/Makefile`, WORK_HOME in the run folder, NUM_CORES 2) on the kit's cells only and with `wicktap.mk` in each profile, to ORFS's final GDS; on that GDS Magic `drc(full)` and the kit KLayout deck with every marker attributed by the DEF's placements (none may lie in a wicktap cell; any other must be in `orfs.py` EXPLAINED, by rule and cell: today one m3.6 of a pin stub in the kit run's top), Magic + netgen LVS against OpenROAD's flat netlist (our hand CDLs, the kit's SPICE), `check_antennas` 0, OpenSTA tt/ss/ff (block.Flow's code), each role (tap, fill, decap, tie, diode through `diode.tcl`) ours and no kit equivalent placed, our cells in the merged GDS exactly as `make` built them; the overlay's variables as ORFS resolves them (a copy without `override` leaves the platform's tap and ties: caught); damaged copies (a met3.6 marker in our cell, a moved gate input, gate areas /1000, the clock at 0.5 ns, a kit tap in the DEF, an li1 square in our cell's GDS) and block.py's boundary cases on the minimum run; `reports/orfs.md` rebuilt and compared (`make orfs-utilization` sweeps the highest utilisation, not in `make test`, which re-runs one step past each highest -- it must fail with ORFS's DPL-0036 -- and the kit-only design at that step, `orfs.py kit-at-past`: the points a profile gives up against the kit go to the unmet list, `orfs.util_below_kit`) |
+| `orfs/` | `orfs.py`: `tests/cases/mac16.v` (8 x 8 multiply into a 16-bit accumulator) through OpenROAD-flow-scripts (`$FLOW_HOME/Makefile`, WORK_HOME in the run folder, NUM_CORES 2) on the kit's cells only and with `wicktap.mk` in each profile, to ORFS's final GDS; on that GDS Magic `drc(full)` and the kit KLayout deck with every marker attributed by the DEF's placements (none may lie in a wicktap cell; any other must be in `orfs.py` EXPLAINED, by rule and cell: today one m3.6 of a pin stub in the kit run's top), Magic + netgen LVS against OpenROAD's flat netlist (our hand CDLs, the kit's SPICE), `check_antennas` 0, OpenSTA tt/ss/ff (block.Flow's code), each role (tap, endcap at both ends of every row, fill, decap, tie, diode through `diode.tcl`) ours and no kit equivalent placed, our cells in the merged GDS exactly as `make` built them; the overlay's variables as ORFS resolves them (a copy without `override` leaves the platform's tap and ties: caught); damaged copies (a met3.6 marker in our cell, a moved gate input, gate areas /1000, the clock at 0.5 ns, a kit tap in the DEF, a row's first endcap made the kit's decap_3, an li1 square in our cell's GDS) and block.py's boundary cases on the minimum run; `reports/orfs.md` rebuilt and compared (`make orfs-utilization` sweeps the highest utilisation, not in `make test`, which re-runs one step past each highest -- it must fail with ORFS's DPL-0036 -- and the kit-only design at that step, `orfs.py kit-at-past`: the points a profile gives up against the kit go to the unmet list, `orfs.util_below_kit`) |
+| `librelane/` | `librelane.py`: `tests/cases/mac16.v` through LibreLane 3.0.12's Classic flow (from `$LIBRELANE_VENV`, one core, HOME in the run folder) on the kit's cells only and with each profile's fragment (`build/<profile>/librelane.yaml`, written by `wicktap librelane` in `make`), by the README's own command read from its section "Using wicktap in LibreLane" at every run; every Classic step run or gated off by LibreLane's own default; LibreLane's own Magic and KLayout DRC, LVS (from the LEF outlines) and antenna counts 0 (its final metrics); then `orfs.py`'s sign-off on its final GDS (DRC with markers attributed, LVS against our CDLs, `check_antennas`, OpenSTA tt/ss/ff, the roles as LibreLane resolved them with every row begun and ended by our endcap, our cells in the GDS as built); damaged copies: the tap's LEF without its wells through LibreLane's own LVS steps re-run on the stored run (and the same re-run with the LEF as built, which passes), a fragment naming a tap that does not exist (LibreLane stops naming it), a row's first endcap made the kit's, LibreLane's metrics without its LVS count (no verdict); `reports/librelane.md` rebuilt and compared (`librelane_report.py`) |
