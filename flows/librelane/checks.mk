@@ -10,6 +10,8 @@
 LL_OUT := $(BUILD)/librelane
 LL_PY := $(PYTHON_EXE) flows/librelane/librelane.py
 LL_RUNS := kit $(PROFILES)
+# a stale figure in a copy of reports/librelane.md: the kit run's cell area with a 9 put before it
+LL_REPORT_DAMAGE := s/^| kit | \([0-9]\)/| kit | 9\1/
 LL_CHECKS := librelane ll-drc-magic ll-drc-klayout ll-lvs ll-antenna overlay gds-cells drc-magic drc-klayout lvs antenna sta
 TEST_TARGETS += librelane
 LONG_FIRST += librelane
@@ -39,6 +41,7 @@ librelane: $(addprefix librelane-flow-,$(LL_RUNS))
 	@$(call record,error-librelane-metrics-no-lvs-not-caught,{ tests/expect-fail.sh '^LIBRELANE-DAMAGED ll-metrics' -- $(LL_PY) damaged relaxed ll-metrics --out $(LL_OUT); [ $$? -eq 1 ]; },^ERROR: exit status 2 )
 	@# reports/librelane.md equals the one written from this run
 	@$(call record,librelane-report-equal,$(LL_PY) report --out $(LL_OUT) --to $(REPORTS)/librelane.md && tests/same.sh reports/librelane.md $(REPORTS)/librelane.md,^SAME-COMPLETE)
+	@$(call record,fault-librelane-report-edited-caught,$(call stale_figure,reports/librelane.md,$(REPORTS)/librelane-damaged.md,$(LL_REPORT_DAMAGE),\| kit \| 9[0-9.]+ \|,$(REPORTS)/librelane.md),^CAUGHT)
 
 # rewrites reports/librelane.md from the stored runs
 librelane-report:

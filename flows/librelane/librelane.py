@@ -60,7 +60,16 @@ SECTION = "## Using wicktap in LibreLane"
 # PNR_SDC_FILE: constraint.sdc with the ORFS runs' tighter tt limits added (orfs.py ORFS_MARGIN, with its
 # reasons): LibreLane's resizer, like ORFS's, repairs slew and load at tt, and the sign-off judges ss
 # against the Liberty's own limits (on constraint.sdc alone the kit-only run left 159 ss slew violations).
-# SIGNOFF_SDC_FILE and the project's STA: constraint.sdc as it is.
+# SIGNOFF_SDC_FILE and the project's STA: constraint.sdc as it is. LAYERS_RC / VIAS_R: the layer RC the
+# ORFS runs estimate with ($FLOW_HOME/platforms/sky130hd/setRC.tcl, correlated with OpenRCX), read at every
+# run (rc_from_orfs): LibreLane's own default is the tech LEF's, whose met1 C (8.47e-5 pF/um) is half that
+# file's (1.72e-4), and with it the minimum run kept 12 ss slew and 3 ss load violations (an inverter
+# estimated at 0.020 pF after global routing extracted at 0.078 pF on the max RC). RUN_POST_GRT_DESIGN_REPAIR:
+# the resizer's slew and load repair again after global routing, as ORFS's global route stage does.
+# DESIGN_REPAIR_MAX_CAP_PCT / GRT_DESIGN_REPAIR_MAX_CAP_PCT 50: the resizer keeps each load at half its
+# limit, because the sign-off's ss corner reads the max-RC SPEF, whose total C is twice the nominal one
+# the estimate follows (6.98 against 3.53 pF on the relaxed run, 3.95 against 2.00 pF on ORFS's): with the
+# defaults (20 / 10 %) the relaxed run kept one ss load violation (an inverter at 0.06 pF, its limit 0.05).
 DESIGN = {
     "meta": {"version": 2},
     "DESIGN_NAME": TOP,
@@ -72,6 +81,9 @@ DESIGN = {
     "FP_CORE_UTIL": orfs.UTIL,
     "PL_TARGET_DENSITY_PCT": 60,
     "DIODE_ON_PORTS": "in",
+    "RUN_POST_GRT_DESIGN_REPAIR": True,
+    "DESIGN_REPAIR_MAX_CAP_PCT": 50,
+    "GRT_DESIGN_REPAIR_MAX_CAP_PCT": 50,
     "DRT_THREADS": 1,
 }
 # LibreLane's final metrics that are its own sign-off verdicts: each must be there and 0
@@ -153,13 +165,30 @@ def ll_env(d: Path, run_name: str, v: Path) -> dict:
     return env
 
 
+def rc_from_orfs() -> tuple[dict, dict]:
+    """The layer RC ({layer: {res, cap}}) and via R ({via: {res}}) of ORFS's sky130hd setRC.tcl."""
+    f = orfs.FLOW_HOME / "platforms/sky130hd/setRC.tcl"
+    try:
+        text = f.read_text()
+    except OSError as e:
+        raise LibreLaneError(f"{f}: {e}")
+    layers = {m.group(1): {"res": float(m.group(3)), "cap": float(m.group(2))} for m in
+              re.finditer(r"^set_layer_rc -layer (\S+) -capacitance (\S+) -resistance (\S+)\s*$", text, re.M)}
+    vias = {m.group(1): {"res": float(m.group(2))} for m in
+            re.finditer(r"^set_layer_rc -via (\S+) -resistance (\S+)\s*$", text, re.M)}
+    if not layers or not vias:
+        raise LibreLaneError(f"{f}: no set_layer_rc -layer / -via line read")
+    return layers, vias
+
+
 def write_design(design: Path) -> None:
     import yaml
     shutil.rmtree(design, ignore_errors=True)
     design.mkdir(parents=True)
     (design / "pnr.sdc").write_text(SDC.read_text() + "# placement and routing only: tighter limits at tt "
                                     "(flows/orfs/orfs.py ORFS_MARGIN)\n" + orfs.ORFS_MARGIN)
-    config = dict(DESIGN, PNR_SDC_FILE=str(design / "pnr.sdc"))
+    layers, vias = rc_from_orfs()
+    config = dict(DESIGN, PNR_SDC_FILE=str(design / "pnr.sdc"), LAYERS_RC={"*": layers}, VIAS_R={"*": vias})
     (design / "config.yaml").write_text("# mac16 for LibreLane: rendered by flows/librelane/librelane.py (DESIGN)\n" +
                                         yaml.safe_dump(config, sort_keys=False))
 
