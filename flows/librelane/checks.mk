@@ -36,7 +36,7 @@ librelane: $(addprefix librelane-flow-,$(LL_RUNS))
 	@# a fragment whose WELLTAP_CELL names a cell that does not exist: LibreLane stops with its error naming it
 	@$(call record,fault-librelane-fragment-no-cell-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED fragment-no-cell \[relaxed\] FAIL: LibreLane stopped: .*wicktap__tap_9' -- $(LL_PY) damaged relaxed fragment-no-cell --out $(LL_OUT),^CAUGHT)
 	@# a row's first cell not our endcap (the kit's decap_3 in a copy of the DEF): the overlay check names the row
-	@$(call record,fault-librelane-endcap-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED endcap \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: (first|last) cell \S+ is sky130_fd_sc_hd__decap_3, not wicktap__decap_3' -- $(LL_PY) damaged minimum endcap --out $(LL_OUT),^CAUGHT)
+	@$(call record,fault-librelane-endcap-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED endcap \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: (first|last) cell \S+ is sky130_fd_sc_hd__decap_3. not wicktap__decap_3' -- $(LL_PY) damaged minimum endcap --out $(LL_OUT),^CAUGHT)
 	@# LibreLane's metrics without its LVS count: no verdict (exit 2), never a pass
 	@$(call record,error-librelane-metrics-no-lvs-not-caught,{ tests/expect-fail.sh '^LIBRELANE-DAMAGED ll-metrics' -- $(LL_PY) damaged relaxed ll-metrics --out $(LL_OUT); [ $$? -eq 1 ]; },^ERROR: exit status 2 )
 	@# reports/librelane.md equals the one written from this run

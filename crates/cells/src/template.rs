@@ -64,8 +64,8 @@ pub struct Pin {
     /// can land on it where the li1 has no room for a via (signal pins only).
     pub met1: Vec<Rect>,
     /// Well or substrate shapes the supply pin ties (a tap's: nwell in VPWR, pwell in
-    /// VGND, as the kit's tapvpwrvgnd_1 has them). A flow that extracts LVS from the LEF
-    /// outlines connects a row's wells to its rails only through these.
+    /// VGND, as the kit's tapvpwrvgnd_1 has them), written to the LEF only. A flow that
+    /// extracts LVS from the LEF outlines connects a row's wells to its rails only through these.
     pub wells: Vec<(Layer, Rect)>,
 }
 
@@ -205,12 +205,12 @@ impl<'r> Template<'r> {
         p.met1.push(r);
     }
 
-    /// A well or substrate shape of an existing supply pin (pin shape + label on the well's
-    /// pin and label layers), for the pin's LEF PORT.
+    /// A well or substrate shape of an existing supply pin, for the pin's LEF PORT only. The GDS
+    /// and .mag get no pin shape or text for it: a text there would name the well after the rail
+    /// by itself, and the extraction would find the well on the rail's net with no tap contact
+    /// (the cell LVS must see the contact do it).
     pub fn pin_well(&mut self, name: &str, layer: Layer, r: Rect) {
         assert!(matches!(layer, Layer::Nwell | Layer::Pwell), "pin_well: {layer:?} is no well");
-        self.cell.layout.add(Lp::pin(layer), r);
-        self.cell.layout.label(Lp::label(layer), name, r.centre());
         let p = self.cell.pins.iter_mut().find(|p| p.name == name).unwrap_or_else(|| panic!("pin_well: no pin {name}"));
         p.wells.push((layer, r));
     }

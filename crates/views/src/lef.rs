@@ -75,7 +75,7 @@ fn lef_macro(c: &StdCell) -> LefMacro {
         if !p.met1.is_empty() {
             layers.push(layer_geoms("met1", &p.met1));
         }
-        // a tap's wells in its supply pins, wells first as the kit writes them
+        // a tap's wells in its supply pins (LEF only: Template::pin_well), wells first as the kit writes them
         for (well, r) in &p.wells {
             let wname = well.info().lef.unwrap_or_else(|| panic!("well layer {well:?} has no LEF name"));
             layers.insert(0, layer_geoms(wname, &[*r]));

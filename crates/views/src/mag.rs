@@ -106,14 +106,10 @@ pub fn text(c: &StdCell) -> String {
     paint(c, &[Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon, Layer::Nsdm, Layer::Psdm, Layer::Hvtp, Layer::AreaidDiode], active_type, &mut types);
     paint(c, &[Layer::Li1, Layer::Licon, Layer::Mcon], locali_type, &mut types);
     paint(c, &[Layer::Met1, Layer::Mcon], metal1_type, &mut types);
-    // pwell only under the VNB label (and a tap's VGND well shape), as the kit draws it.
+    // pwell only under the VNB label, as the kit draws it.
     for p in c.pins.iter().filter(|p| p.layer == Layer::Pwell) {
         types.entry("pwell").or_default().extend(p.rects.iter().copied());
     }
-    for p in &c.pins {
-        types.entry("pwell").or_default().extend(p.wells.iter().filter(|(l, _)| *l == Layer::Pwell).map(|(_, r)| *r));
-    }
-    types.retain(|_, rs| !rs.is_empty());
     // Magic reads sections in file order; wells first, metals last.
     let order = [
         "nwell", "pwell", "scnmos", "scpmos", "scpmoshvt", "ndiff", "pdiff", "ndiode", "psubdiff", "nsubdiff", "ndiffc", "pdiffc", "ndiodec",
@@ -147,8 +143,7 @@ pub fn text(c: &StdCell) -> String {
             PinDir::Output => "output",
             PinDir::Inout => "bidirectional",
         };
-        let wells = p.wells.iter().map(|(l, r)| (if *l == Layer::Nwell { "nwell" } else { "pwell" }, r));
-        for (ty, r) in p.rects.iter().map(|r| (ty, r)).chain(p.met1.iter().map(|r| ("metal1", r))).chain(wells) {
+        for (ty, r) in p.rects.iter().map(|r| (ty, r)).chain(p.met1.iter().map(|r| ("metal1", r))) {
             s += &format!("flabel {ty} s {} {} {} {} 0 FreeSans 200 0 0 0 {}\n", u(r.x0), u(r.y0), u(r.x1), u(r.y1), p.name);
             s += &format!("port {} nsew {use_} {dir}\n", i + 1);
         }

@@ -177,8 +177,19 @@ pub fn lef_vs_gds(lib: &views::lef::LefLibrary, gds: &Cell<Lp>) -> Vec<String> {
             errs.push(format!("{}: pin {pin} on unexpected layer {layer}", gds.name));
             continue;
         };
-        // a pin shape with a text of the pin's name on it is what gds_pins lists for the name
-        let ok = if lp_layer == Layer::Nwell { has(gds, Layer::Nwell, *r) } else { gp.get(pin).is_some_and(|s| s.contains(&(lp_layer, *r))) };
+        // a pin shape with a text of the pin's name on it is what gds_pins lists for the name; a
+        // well in a supply pin (a tap's, LEF only) is the drawn nwell, or (pwell) a box holding a
+        // drawn p-tap clear of the nwell
+        let ok = if lp_layer == Layer::Nwell {
+            has(gds, Layer::Nwell, *r)
+        } else if lp_layer == Layer::Pwell && pin != "VNB" {
+            let inside = |t: &Rect| r.x0 <= t.x0 && t.x1 <= r.x1 && r.y0 <= t.y0 && t.y1 <= r.y1;
+            let apart = |a: &Rect, b: &Rect| a.x1 <= b.x0 || b.x1 <= a.x0 || a.y1 <= b.y0 || b.y1 <= a.y0;
+            gds.on(Lp::draw(Layer::Tap)).any(|t| inside(t) && gds.on(Lp::draw(Layer::Psdm)).any(|p| !apart(p, t)))
+                && gds.on(Lp::draw(Layer::Nwell)).all(|n| apart(n, r))
+        } else {
+            gp.get(pin).is_some_and(|s| s.contains(&(lp_layer, *r)))
+        };
         if !ok {
             errs.push(format!("{}: LEF pin {pin} {layer} {:?} has no matching GDS pin shape and label", gds.name, r));
         }
@@ -400,6 +411,30 @@ mod tests {
         let twice = lef.replacen(a, &format!("{a}{a}"), 1);
         let errs = lef_check(&twice, &c.layout);
         assert_eq!(errs, vec!["wicktap__inv_1: LEF PIN A appears 2 times in MACRO wicktap__inv_1".to_string()]);
+    }
+
+    /// A tap's LEF wells (VPWR's nwell, VGND's pwell) pass against its GDS as built, and fail where
+    /// they do not stand on what ties them: VGND's pwell moved up onto the nwell (off the p-tap),
+    /// VPWR's nwell 5 nm short of the drawn one. The GDS has no text on either well (the cell LVS
+    /// must find the rails reach the wells through the taps' contacts, never through a label).
+    #[test]
+    fn a_taps_lef_wells_stand_on_what_ties_them() {
+        let c = built("wicktap__tap_1");
+        let lef = views::lef::text(&[&c]).unwrap();
+        assert_eq!(lef_check(&lef, &c.layout), Vec::<String>::new());
+        assert!(!c.layout.labels.iter().any(|l| [Layer::Nwell, Layer::Pwell].contains(&l.layer.layer)), "a well text in the GDS");
+        let um = |v: i64| format!("{:.3}", v as f64 / 1000.0);
+        let rect = |r: &Rect| format!("RECT {} {} {} {}", um(r.x0), um(r.y0), um(r.x1), um(r.y1));
+        let pin = c.pins.iter().find(|p| p.name == "VGND").unwrap();
+        let pw = pin.wells.iter().find(|(l, _)| *l == Layer::Pwell).unwrap().1;
+        let up = Rect::new(pw.x0, 1400, pw.x1, 1400 + pw.height());
+        let errs = lef_check(&lef.replacen(&rect(&pw), &rect(&up), 1), &c.layout);
+        assert!(errs.iter().any(|e| e.starts_with("wicktap__tap_1: LEF pin VGND pwell ") && e.contains("has no matching")), "{errs:?}");
+        let pin = c.pins.iter().find(|p| p.name == "VPWR").unwrap();
+        let nw = pin.wells.iter().find(|(l, _)| *l == Layer::Nwell).unwrap().1;
+        let short = Rect::new(nw.x0, nw.y0 + 5, nw.x1, nw.y1);
+        let errs = lef_check(&lef.replacen(&rect(&nw), &rect(&short), 1), &c.layout);
+        assert!(errs.iter().any(|e| e.starts_with("wicktap__tap_1: LEF pin VPWR nwell ") && e.contains("has no matching")), "{errs:?}");
     }
 
     #[test]
