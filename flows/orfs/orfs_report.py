@@ -15,16 +15,18 @@ sys.path.insert(0, str(REPO / "flows/orfs"))
 import orfs  # noqa: E402  (flows/orfs/orfs.py)
 
 # Highest CORE_UTILIZATION (%) at which mac16 still places and routes, per run, and the step past it
-# that fails (with ORFS's reason), from `make orfs-utilization` (orfs.py sweep, steps of UTIL_STEP).
+# that fails (with ORFS's reason), from `make orfs-utilization` (orfs.py sweep, steps of UTIL_STEP); since
+# the overlay ends every row with its endcap (wicktap__decap_3, flows/orfs/tapcell.tcl), the profiles'
+# figures were probed again at their highest and the step past it (orfs.py probe: relaxed 75 fails,
+# relaxed 70 and minimum 70 route; make test's probe-past runs give the reasons below).
 # Not re-measured by make test (a sweep costs ~3 CPU minutes per step and run).
-HIGHEST = {"kit": 75, "relaxed": 75, "minimum": 70}
+HIGHEST = {"kit": 75, "relaxed": 70, "minimum": 70}
 PAST_REASON = {
     "kit": "80 %: DPL-0036 in 3_5_place_dp (detailed placement)",
-    "relaxed": "80 %: DPL-0036 in 3_5_place_dp (detailed placement)",
-    "minimum": "75 %: DPL-0036 in 4_1_cts, one flop (acc_q[14]) not legalised after the clock buffers; at 75 % "
-               "the kit run had the same core (4086.4 um2) and 3780 against 3784 um2 of cells after placement (92 / 93 %), "
-               "our minimum cells being the kit's widths: a legalisation at 93-94 % real utilisation that the kit "
-               "run passed and this one did not, not a footprint"}
+    "relaxed": "75 %: DPL-0036 in 3_5_place_dp (detailed placement), with our endcap at both ends of every row "
+               "(6 sites a row that the kit-only run, on the platform's tapcell.tcl, does not place)",
+    "minimum": "75 %: DPL-0036 in 3_5_place_dp (detailed placement), with our endcap at both ends of every row "
+               "(6 sites a row that the kit-only run, on the platform's tapcell.tcl, does not place)"}
 
 KIT_LEF = orfs.block.KIT_LEF
 SITE_UM = 0.46

@@ -233,8 +233,11 @@ ended by our endcap), our cells in the GDS exactly as built. The figures against
 ## Using wicktap in LibreLane
 
 LibreLane (the successor of OpenLane 2) is signed off here at version 3.0.12: `make test` runs its
-Classic flow, nothing skipped, on `tests/cases/mac16.v` with each profile and on the kit's cells alone,
-with the commands of this section as written (`flows/librelane/`; figures in `reports/librelane.md`).
+Classic flow on `tests/cases/mac16.v` with each profile and on the kit's cells alone, with the commands
+of this section as written (`flows/librelane/`; figures in `reports/librelane.md`). Nothing is skipped:
+every Classic step runs except the three that LibreLane's own defaults gate off
+(`Odb.HeuristicDiodeInsertion`, `OpenROAD.ResizerTimingPostGRT`, `Yosys.EQY`), and the check fails on
+any other step that did not run.
 LibreLane does not check the versions of the tools it calls, and its newest release, 3.0.17, does not
 run with this machine's OpenROAD (26Q2): its first STA step stops at `corner.tcl, 55 invalid command
 name "set_scene_cmd"`, a command that OpenROAD does not have.
@@ -269,6 +272,16 @@ also be copied into the design's file. What the fragment sets (LibreLane's varia
 | diode | `DIODE_CELL` | `wicktap__diode_1/DIODE` |
 | kit equivalents | `EXTRA_EXCLUDED_CELLS` | the kit's `conb_*`, `inv_*`, `clkinv_*`, `clkinvlp_*`, `nand2_*`, `nor2_*`, `a21oi_*`, `o21ai_*` |
 | padding | `CELL_PAD_EXCLUDE` | the kit's tap, decap and filler families and our tap, decap and filler cells |
+
+The test design's own configuration (`flows/librelane/librelane.py` DESIGN, the same for the kit-only
+run) carries four flow settings that a block signed off at ss on the max-RC extraction needs, with our
+cells or the kit's: the layer RC that ORFS estimates with (`LAYERS_RC`, `VIAS_R` from the sky130hd
+platform's `setRC.tcl`; LibreLane's default, the tech LEF's, has half its met1 capacitance), a
+placement-and-routing SDC with tighter tt limits (0.5 ns, 0.035 pF), the resizer's repair after global
+routing (`RUN_POST_GRT_DESIGN_REPAIR`), and loads kept at half their limit
+(`DESIGN_REPAIR_MAX_CAP_PCT`, `GRT_DESIGN_REPAIR_MAX_CAP_PCT` 50: the max-RC SPEF's total capacitance is
+twice the nominal one). Without them the minimum and relaxed runs left ss slew and load violations
+against our Liberty's limits, and the kit-only run 159 ss slew violations against the kit's.
 
 The roles are read from the cells themselves (LEF class, devices, function), so a cell added to a
 family joins its role; `wicktap librelane` stops with a one-line error where a named cell is missing
