@@ -29,7 +29,7 @@ ORFS_BOUNDS = $(BLOCK_BOUNDS)
 TEST_TARGETS += orfs
 LONG_FIRST += orfs
 
-.PHONY: orfs orfs-report orfs-utilization $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS)) $(addprefix orfs-util-kit-,$(PROFILES))
+.PHONY: orfs orfs-report orfs-utilization $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS)) orfs-util-kit-at-past
 # each run a job of its own, in its own folder (ORFS_OUT/<run>, cleared by orfs.py run); under -j they
 # run side by side, each ORFS with NUM_CORES=2 (orfs.py ORFS_CORES)
 $(addprefix orfs-flow-,$(ORFS_RUNS)): orfs-flow-%: library
@@ -43,12 +43,15 @@ $(addprefix orfs-util-past-,$(ORFS_RUNS)): orfs-util-past-%: library
 	@mkdir -p $(ORFS_OUT) $(REPORTS)
 	@$(call record,fault-orfs-util-past-$*-caught,tests/expect-fail.sh '^ORFS-PROBE $* util=[0-9]+ FAILS: [0-9a-z_]+: \[ERROR DPL-0036\] Detailed placement failed\.$$' -- $(ORFS_PY) probe-past $* --out $(ORFS_OUT)/util,^CAUGHT)
 
-# the same utilisation measured on the kit-only design (after the probe above): the points a profile gives
-# up against the kit there, a figure of the unmet list (docs/targets.tsv orfs.util_below_kit)
-$(addprefix orfs-util-kit-,$(PROFILES)): orfs-util-kit-%: orfs-util-past-%
-	@$(call record,orfs-util-kit-at-past-$*,$(ORFS_PY) kit-at-past $* $(ORFS_OUT)/util-$*.md --out $(ORFS_OUT)/util,^ORFS-UTIL-COMPLETE $*$$)
+# the same utilisation measured on the kit-only design (after the probes above): the points a profile gives
+# up against the kit there, a figure of the unmet list (docs/targets.tsv orfs.util_below_kit). One job for
+# both profiles, one after the other: where their past utilisations are equal, the kit is placed and routed
+# there once (orfs.py kit-at-past keeps the probe of this job, `probe-kit-at-past-<util>`, cleared first).
+orfs-util-kit-at-past: $(addprefix orfs-util-past-,$(PROFILES))
+	@rm -rf $(ORFS_OUT)/util/probe-kit-at-past-*
+	@for p in $(PROFILES); do $(call record,orfs-util-kit-at-past-$$p,$(ORFS_PY) kit-at-past $$p $(ORFS_OUT)/util-$$p.md --out $(ORFS_OUT)/util,^ORFS-UTIL-COMPLETE $$p$$); done
 
-orfs: $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS)) $(addprefix orfs-util-kit-,$(PROFILES))
+orfs: $(addprefix orfs-flow-,$(ORFS_RUNS)) $(addprefix orfs-util-past-,$(ORFS_RUNS)) orfs-util-kit-at-past
 	@for p in $(ORFS_RUNS); do for c in $(ORFS_CHECKS); do $(call record,orfs-$$c-$$p,$(ORFS_PY) verdict $$p $$c --out $(ORFS_OUT),^$$c \[$$p\]: ); done; done
 	@# the overlay's variables as ORFS resolves them for the design config (the platform's `=` notwithstanding);
 	@# a copy of wicktap.mk without `override` leaves the platform's tap and ties: caught naming them

@@ -33,7 +33,9 @@ Usage ($PYTHON_EXE, from the repo root):
                                    utilisation (orfs_report.py HIGHEST): make test's just-past case of
                                    that figure, which must FAIL (the highest itself is not re-run)
   orfs.py kit-at-past PROFILE TABLE [--out DIR]   the kit-only design at PROFILE's past utilisation
-                                   (after probe-past): TABLE gets the points PROFILE gives up there
+                                   (after probe-past): TABLE gets the points PROFILE gives up there;
+                                   the kit's probe at that utilisation (DIR/probe-kit-at-past-<util>) is
+                                   reused where it is there (make clears it before its profiles' calls)
   orfs.py sweep [--out DIR]        the highest utilisation that still routes, per profile (steps of
                                    UTIL_STEP from UTIL up): prints it, never judged
   orfs.py report [--out DIR] [--to FILE]       reports/orfs.md from the three stored runs; the
@@ -706,7 +708,15 @@ def kit_at_past(profile: str, out: Path, table: Path) -> int:
         return 2
     util = HIGHEST[profile] + UTIL_STEP
     ours = _probe_outcome(out / f"probe-{profile}-{util}")
-    kit = probe("kit", util, out, name=f"probe-kit-at-{profile}-past-{util}")
+    # the kit at this utilisation: placed and routed once for every profile whose past it is (make's
+    # orfs-util-kit-at-past clears these folders first, then asks for each profile in turn)
+    shared = out / f"probe-kit-at-past-{util}"
+    kit = _probe_outcome(shared)
+    if kit is None:
+        kit = probe("kit", util, out, name=shared.name)
+    else:
+        print(f"ORFS-PROBE kit util={util} {'ROUTES' if kit == 0 else 'FAILS'} (this job's probe of {shared.name}, "
+              "placed and routed for the profile before)")
     if ours is None or kit == 2:
         print(f"ORFS-UTIL {profile} ERROR: no verdict at {util} % ({'ours' if ours is None else 'kit'}: "
               f"run `orfs.py probe-past {profile}` first, see the probe's orfs.log)")
