@@ -37,7 +37,8 @@ packages below, then runs these two commands.
 ### Requirements
 
 Environment: `PDK_ROOT` (the folder holding `sky130A`), `FLOW_HOME` (OpenROAD-flow-scripts'
-`flow/`), `PYTHON_EXE` (a Python with the packages below). Every ngspice bench writes its own
+`flow/`), `PYTHON_EXE` (a Python with the packages below), `LIBRELANE_VENV` (the venv LibreLane is
+installed in; default `/opt/venvs/librelane-3.0.12`, where `.ci/run` installs it). Every ngspice bench writes its own
 `.spiceinit` (the kit's settings and one thread); KLayout runs with `-nc -rx`; nothing is read
 from or written to `HOME`. `make test` checks that this table equals `tools/requirements.tsv`.
 
