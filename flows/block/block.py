@@ -936,14 +936,20 @@ def run_all(profile: str, out: Path) -> int:
     else:
         for stage in (fl.drc, fl.lvs, fl.sta, fl.figures):
             timed(stage)
-    fl.res["seconds"] = round(time.monotonic() - t0, 1)
     fl.res["dev"] = sorted(k for k in os.environ if k.startswith("BLOCK_DEV_"))
+    return finish_run(fl, CHECKS, "BLOCK-FLOW-COMPLETE", t0)
+
+
+def finish_run(fl: Flow, checks: list[str], marker: str, t0: float) -> int:
+    """The end of a flow's `run`: its seconds and result.json saved, each of CHECKS that did not run
+    named as a FAIL, then MARKER. The flow ran to its end: each stage's verdict is a check of its own
+    (`verdict`), so the exit status is 0."""
+    fl.res["seconds"] = round(time.monotonic() - t0, 1)
     fl.save()
-    for c in CHECKS:
+    for c in checks:
         if c not in fl.res:
-            print(f"BLOCK {c} FAIL [{profile}] not-run")
-    print(f"BLOCK-FLOW-COMPLETE {profile} {fl.res['seconds']}s")
-    # The flow ran to its end: each stage's verdict is a check of its own (`verdict`).
+            print(f"BLOCK {c} FAIL [{fl.p}] not-run")
+    print(f"{marker} {fl.p} {fl.res['seconds']}s")
     return 0
 
 

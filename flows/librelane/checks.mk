@@ -35,8 +35,14 @@ librelane: $(addprefix librelane-flow-,$(LL_RUNS))
 	  $(call record,librelane-lvs-rerun-as-built-$$p,$(LL_PY) lvs-rerun $$p --out $(LL_OUT),^LIBRELANE-LVS-RERUN \[$$p\] PASS); done
 	@# a fragment whose WELLTAP_CELL names a cell that does not exist: LibreLane stops with its error naming it
 	@$(call record,fault-librelane-fragment-no-cell-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED fragment-no-cell \[relaxed\] FAIL: LibreLane stopped: .*wicktap__tap_9' -- $(LL_PY) damaged relaxed fragment-no-cell --out $(LL_OUT),^CAUGHT)
-	@# a row's first cell not our endcap (the kit's decap_3 in a copy of the DEF): the overlay check names the row
+	@# a row's first cell, and a row's last cell, not our endcap (the kit's decap_3 in a copy of the DEF): the
+	@# overlay check names the row and the side
 	@$(call record,fault-librelane-endcap-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED endcap \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: (first|last) cell \S+ is sky130_fd_sc_hd__decap_3. not wicktap__decap_3' -- $(LL_PY) damaged minimum endcap --out $(LL_OUT),^CAUGHT)
+	@$(call record,fault-librelane-endcap-last-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED endcap-last \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: last cell \S+ is sky130_fd_sc_hd__decap_3. not wicktap__decap_3' -- $(LL_PY) damaged minimum endcap-last --out $(LL_OUT),^CAUGHT)
+	@# a step that did not run (the synthesis's folder left out of the stored run's): the nothing-skipped check names it
+	@$(call record,fault-librelane-step-not-run-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED step-not-run \[relaxed\] FAIL: Classic steps not run and not gated off by LibreLane.s defaults: Yosys.Synthesis$$' -- $(LL_PY) damaged relaxed step-not-run --out $(LL_OUT),^CAUGHT)
+	@# LibreLane's resolved tap the kit's: the roles check names the variable
+	@$(call record,fault-librelane-resolved-role-caught,tests/expect-fail.sh "^LIBRELANE-DAMAGED resolved-role \[relaxed\] FAIL: overlay-dmg: WELLTAP_CELL resolved to 'sky130_fd_sc_hd__tapvpwrvgnd_1'. the fragment sets 'wicktap__tap_1'$$" -- $(LL_PY) damaged relaxed resolved-role --out $(LL_OUT),^CAUGHT)
 	@# LibreLane's metrics without its LVS count: no verdict (exit 2), never a pass
 	@$(call record,error-librelane-metrics-no-lvs-not-caught,{ tests/expect-fail.sh '^LIBRELANE-DAMAGED ll-metrics' -- $(LL_PY) damaged relaxed ll-metrics --out $(LL_OUT); [ $$? -eq 1 ]; },^ERROR: exit status 2 )
 	@# reports/librelane.md equals the one written from this run

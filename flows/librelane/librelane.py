@@ -22,6 +22,9 @@ Usage ($PYTHON_EXE, from the repo root; LIBRELANE_VENV: the venv LibreLane LIBRE
       fragment-no-cell  a copy of the fragment whose WELLTAP_CELL names a cell that does not exist
                       (wicktap__tap_9): LibreLane run with it must stop with its error naming it
       endcap          the first row's first endcap made the kit's decap_3 in a copy of the DEF
+      endcap-last     the same at a row's last endcap
+      step-not-run    the stored run's step folders less Yosys.Synthesis's: the nothing-skipped check
+      resolved-role   LibreLane's resolved WELLTAP_CELL made the kit's tap: the roles check
       ll-metrics      LibreLane's final metrics without its LVS count: no verdict (exit 2)
   librelane.py lvs-rerun RUN [--out DIR]   the same three LVS steps re-run with the LEF as built, the
                                    case beside tap-lef-wells: 0 PASS, 1 FAIL, 2 no verdict
@@ -90,7 +93,7 @@ DESIGN = {
 LL_VERDICTS = {"ll-drc-magic": "magic__drc_error__count", "ll-drc-klayout": "klayout__drc_error__count",
                "ll-lvs": "design__lvs_error__count", "ll-antenna": "antenna__violating__nets"}
 CHECKS = ["librelane", *LL_VERDICTS, "overlay", "gds-cells", "drc-magic", "drc-klayout", "lvs", "antenna", "sta"]
-KINDS = ("tap-lef-wells", "fragment-no-cell", "endcap", "ll-metrics")
+KINDS = ("tap-lef-wells", "fragment-no-cell", "endcap", "endcap-last", "step-not-run", "resolved-role", "ll-metrics")
 # the variables the fragment sets, as LibreLane resolved them (resolved.json), for a wicktap run
 FRAGMENT_KEYS = ("WELLTAP_CELL", "FP_TAPCELL_DIST", "ENDCAP_CELL", "SYNTH_TIEHI_CELL", "SYNTH_TIELO_CELL",
                  "FILL_CELLS", "DECAP_CELLS", "DIODE_CELL", "EXTRA_EXCLUDED_CELLS", "CELL_PAD_EXCLUDE",
@@ -225,6 +228,31 @@ def step_folder(step_id: str) -> str:
     return step_id.lower().replace(".", "-")
 
 
+def steps_not_run(ran: set[str], steps: list[tuple[str, list[str]]], resolved: dict, ours: set[str]) -> tuple[list[str], list[str]]:
+    """Nothing skipped: of the Classic STEPS (id, gating variables), those without a folder in RAN
+    (`<n>-<id>` names less the number), as (gated off, skipped). Gated off: LibreLane's own default turns
+    it off, a gating variable false in RESOLVED that neither configuration (OURS: their keys) sets; any
+    other step that did not run is skipped."""
+    gated, skipped = [], []
+    for sid, gates in steps:
+        if step_folder(sid) in ran:
+            continue
+        if gates and any(resolved.get(g) is False for g in gates) and not ours & set(gates):
+            gated.append(sid)
+        else:
+            skipped.append(sid)
+    return gated, skipped
+
+
+def ran_steps(rd: Path) -> set[str]:
+    return {p.name.split("-", 1)[1] for p in rd.iterdir() if p.is_dir() and re.match(r"^\d+-", p.name)}
+
+
+def config_keys(run_name: str) -> set[str]:
+    """The keys the run's configuration files set: the design's, and the fragment's in a wicktap run."""
+    return set(DESIGN) | (set(fragment(run_name)) if run_name != "kit" else set())
+
+
 class LibreLaneFlow(OrfsFlow):
     def librelane(self) -> bool:
         """The README's command in the design folder; LibreLane's completion, every Classic step run,
@@ -244,19 +272,9 @@ class LibreLaneFlow(OrfsFlow):
         self.res["run_dir"] = str(rd)
         final = rd / "final"
         gds, odb, metrics = final / f"gds/{TOP}.gds", final / f"odb/{TOP}.odb", final / "metrics.json"
-        # nothing skipped: every Classic step ran (its folder `<n>-<id>`), or LibreLane's own default
-        # gates it off (a gating variable false in resolved.json that neither configuration sets)
-        ran = {p.name.split("-", 1)[1] for p in rd.iterdir() if p.is_dir() and re.match(r"^\d+-", p.name)}
+        ran = ran_steps(rd)
         resolved = json.loads((rd / "resolved.json").read_text()) if (rd / "resolved.json").exists() else {}
-        ours = set(DESIGN) | (set(fragment_roles_all(self.p)) if self.p != "kit" else set())
-        gated, skipped = [], []
-        for sid, gates in classic_steps(v):
-            if step_folder(sid) in ran:
-                continue
-            if gates and any(resolved.get(g) is False for g in gates) and not ours & set(gates):
-                gated.append(sid)
-            else:
-                skipped.append(sid)
+        gated, skipped = steps_not_run(ran, classic_steps(v), resolved, config_keys(self.p))
         self.res["gated_off"] = gated
         ok = r.rc == 0 and "Flow complete." in r.log and gds.exists() and odb.exists() and not skipped
         why = errs + ([f"Classic steps not run and not gated off by LibreLane's defaults: {', '.join(skipped)}"] if skipped else [])
@@ -265,16 +283,16 @@ class LibreLaneFlow(OrfsFlow):
         if not ok:
             return False
         shutil.copy(gds, self.d / f"{TOP}.gds")
-        self.ll_verdicts(metrics)
-        self.res["resolved"] = {k: json.loads((rd / "resolved.json").read_text()).get(k) for k in FRAGMENT_KEYS}
-        self.res["ll_metrics"] = {k: val for k, val in json.loads(metrics.read_text()).items()
+        m = self.ll_verdicts(metrics)
+        self.res["resolved"] = {k: resolved.get(k) for k in FRAGMENT_KEYS}
+        self.res["ll_metrics"] = {k: val for k, val in m.items()
                                   if k in ("route__wirelength", "design__core__area", "design__die__area", "power__total",
                                            "design__instance__count__stdcell", "timing__setup__ws")}
         return True
 
-    def ll_verdicts(self, metrics: Path, tag: str = "") -> None:
+    def ll_verdicts(self, metrics: Path, tag: str = "") -> dict:
         """LibreLane's own DRC, LVS and antenna verdicts: each a count in its final metrics, 0 to pass;
-        a count that is missing or not a number is no verdict."""
+        a count that is missing or not a number is no verdict. Returns the metrics read ({} unread)."""
         try:
             m = json.loads(metrics.read_text())
         except (OSError, ValueError) as e:
@@ -287,6 +305,7 @@ class LibreLaneFlow(OrfsFlow):
                 self.mark(check + tag, False, error=bad or f"no number for {key} in {metrics}")
                 continue
             self.mark(check + tag, val == 0, reasons=[f"LibreLane {key} = {val}"], count=val)
+        return m
 
     def post(self) -> bool:
         """post.tcl on LibreLane's final ODB; the routed wirelength from LibreLane's metrics."""
@@ -309,14 +328,13 @@ def fragment_path(profile: str) -> Path:
     return REPO / "build" / profile / "librelane.yaml"
 
 
-def fragment_roles_all(profile: str) -> dict:
+def fragment(profile: str) -> dict:
     import yaml
     return yaml.safe_load(fragment_path(profile).read_text())
 
 
 def fragment_roles(profile: str) -> dict:
-    import yaml
-    f = yaml.safe_load(fragment_path(profile).read_text())
+    f = fragment(profile)
     return {k: f.get(k) for k in ("WELLTAP_CELL", "ENDCAP_CELL", "SYNTH_TIEHI_CELL", "SYNTH_TIELO_CELL", "FILL_CELLS",
                                   "DECAP_CELLS", "DIODE_CELL", "FP_TAPCELL_DIST")}
 
@@ -336,19 +354,9 @@ def run_all(run_name: str, out: Path) -> int:
     except LibreLaneError as e:
         fl.mark("librelane", False, error=str(e))
         went = False
-    if went and timed("post", fl.post):
-        timed("overlay", fl.overlay)
-        timed("gds-cells", fl.gds_cells)
-        timed("drc", fl.drc)
-        timed("lvs", fl.lvs)
-        timed("sta", fl.sta_orfs)
-    fl.res["seconds"] = round(time.monotonic() - t0, 1)
-    fl.save()
-    for c in CHECKS:
-        if c not in fl.res:
-            print(f"BLOCK {c} FAIL [{run_name}] not-run")
-    print(f"LIBRELANE-FLOW-COMPLETE {run_name} {fl.res['seconds']}s")
-    return 0
+    if went:
+        fl.signoff(timed)
+    return block.finish_run(fl, CHECKS, "LIBRELANE-FLOW-COMPLETE", t0)
 
 
 # ---------------------------------------------------------------- damaged copies
@@ -437,9 +445,7 @@ def _damaged_check(fl: LibreLaneFlow, kind: str, run_name: str) -> tuple[str, st
         print(f"PLANTED tap-lef-wells: {n} well PORT layers taken out of the taps' pins in a copy of {lef.name}")
         return rerun_lvs(fl, dl, d / "dmg-tap-lef-wells")
     if kind == "fragment-no-cell":
-        import yaml
-        frag = yaml.safe_load(fragment_path(run_name).read_text())
-        tap = frag.get("WELLTAP_CELL")
+        tap = fragment(run_name).get("WELLTAP_CELL")
         if not tap:
             return "error", "nothing planted: the fragment has no WELLTAP_CELL"
         gone = re.sub(r"_\d+$", "_9", tap)
@@ -461,8 +467,26 @@ def _damaged_check(fl: LibreLaneFlow, kind: str, run_name: str) -> tuple[str, st
         if r.rc == 0:
             return "pass", ""
         return "error", f"LibreLane exit {r.rc} with no error naming {gone} ({r.log_path})"
-    if kind == "endcap":
-        return orfs.plant_endcap(fl)
+    if kind in ("endcap", "endcap-last"):
+        return orfs.plant_endcap(fl, "last" if kind == "endcap-last" else "first")
+    if kind == "step-not-run":
+        # the stored run's step folders less the synthesis's: the nothing-skipped check names it
+        rd = Path(fl.res["run_dir"])
+        ran = ran_steps(rd)
+        gone = step_folder("Yosys.Synthesis")
+        if gone not in ran:
+            return "error", f"nothing planted: no {gone} folder in {rd}"
+        print(f"PLANTED step-not-run: the run's step folders without {gone}")
+        resolved = json.loads((rd / "resolved.json").read_text())
+        _, skipped = steps_not_run(ran - {gone}, classic_steps(venv()), resolved, config_keys(run_name))
+        return ("fail", f"Classic steps not run and not gated off by LibreLane's defaults: {', '.join(skipped)}") \
+            if skipped else ("pass", "")
+    if kind == "resolved-role":
+        # LibreLane's resolved tap made the kit's: the overlay check (roles as resolved) names it
+        fl.res["resolved"] = dict(fl.res.get("resolved", {}), WELLTAP_CELL="sky130_fd_sc_hd__tapvpwrvgnd_1")
+        print("PLANTED resolved-role: WELLTAP_CELL resolved to sky130_fd_sc_hd__tapvpwrvgnd_1 in a copy of the stored result")
+        fl.overlay(tag="-dmg")
+        return fl.outcome("overlay-dmg")
     if kind == "ll-metrics":
         rd = Path(fl.res["run_dir"])
         m = json.loads((rd / "final/metrics.json").read_text())

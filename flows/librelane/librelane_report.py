@@ -3,7 +3,6 @@ minimum). Every figure is this run's own; what differs run to run (seconds) goes
 DIR/librelane-times.md only."""
 from __future__ import annotations
 
-import json
 import re
 import sys
 from pathlib import Path
@@ -11,23 +10,13 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "flows/librelane"))
 import librelane as ll  # noqa: E402
-
-
-def ratio(a, b) -> str:
-    return "-" if a is None or b is None or b == 0 else f"{a / b:.3f}"
+from orfs_report import load_runs, ratio  # noqa: E402  (flows/orfs, on the path through librelane.py)
 
 
 def write_report(out: Path, to: Path | None) -> int:
-    res = {}
-    for r in ll.RUNS:
-        f = out / r / "result.json"
-        if not f.exists():
-            print(f"ERROR: no result {f}")
-            return 2
-        res[r] = json.loads(f.read_text())
-        if not res[r].get("librelane", {}).get("ok") or "figures" not in res[r]:
-            print(f"ERROR: run {r} did not reach LibreLane's final GDS (no figures)")
-            return 2
+    res = load_runs(out, ll.RUNS, "librelane", "LibreLane")
+    if res is None:
+        return 2
     fig = {r: res[r]["figures"] for r in res}
     cells = {r: res[r].get("cells", {}) for r in res}
 

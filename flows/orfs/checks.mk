@@ -14,15 +14,16 @@ ORFS_CHECKS := orfs overlay gds-cells drc-magic drc-klayout lvs antenna sta
 # rule EXPLAINED in the top's routing: in our cell both tools fail, naming the cell),
 # one gate input on another net (netgen: no match), every ANTENNAGATEAREA /1000 (violating nets),
 # the clock 20 -> 0.5 ns (setup slack < 0 at every corner), a kit tap in place of ours in the DEF,
-# an li1 square added to one of our cells in the merged GDS (the cell differs from `make`'s), one endcap
-# made the kit's decap_3 in the DEF (a row end not ours)
+# an li1 square added to one of our cells in the merged GDS (the cell differs from `make`'s), a row's
+# first endcap, and a row's last one, made the kit's decap_3 in the DEF (a row end not ours, named by its side)
 ORFS_DAMAGE := drc-ours:'^ORFS-DAMAGED drc-ours \[minimum\] FAIL: drc-magic-dmg-drc-ours: .*in our cells: [0-9]+ x met3\.6 in wicktap__.*drc-klayout-dmg-drc-ours: .*in our cells: [0-9]+ x m3\.6 in wicktap__' \
                lvs-netlist:'^ORFS-DAMAGED lvs-netlist \[minimum\] FAIL: lvs-dmg-netlist: netgen: Netlists do not match' \
                antenna:'^ORFS-DAMAGED antenna \[minimum\] FAIL: gate areas /1000: check_antennas finds [1-9][0-9]* violating nets$$' \
                sta:'^ORFS-DAMAGED sta \[minimum\] FAIL: sta-dmg: tt: setup slack -[0-9.]+ ns < 0; ss: setup slack -[0-9.]+ ns < 0; ff: setup slack -[0-9.]+ ns < 0' \
                overlay:'^ORFS-DAMAGED overlay \[minimum\] FAIL: overlay-dmg: tap: kit cells placed: sky130_fd_sc_hd__tapvpwrvgnd_1 x1$$' \
                gds-cells:'^ORFS-DAMAGED gds-cells \[minimum\] FAIL: gds-cells-dmg: wicktap__\w+: layer 67/20 differs from build/minimum/wicktap.gds' \
-               endcap:'^ORFS-DAMAGED endcap \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: (first|last) cell \S+ is sky130_fd_sc_hd__decap_3, not wicktap__decap_3'
+               endcap:'^ORFS-DAMAGED endcap \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: first cell \S+ is sky130_fd_sc_hd__decap_3, not wicktap__decap_3' \
+               endcap-last:'^ORFS-DAMAGED endcap-last \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: last cell \S+ is sky130_fd_sc_hd__decap_3, not wicktap__decap_3'
 # boundary cases on the minimum run (block.py bound with this run and constraint.sdc): KIND:regex of the
 # past case's reason line; each also has its just-inside case that must pass
 ORFS_BOUNDS = $(BLOCK_BOUNDS)

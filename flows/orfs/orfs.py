@@ -12,7 +12,8 @@ Usage ($PYTHON_EXE, from the repo root):
                                    exit 0 iff it ran to its end (the verdicts judge the stages)
   orfs.py verdict PROFILE CHECK [--out DIR]    the stored verdict: 0 pass, 1 fail, 2 no verdict
   orfs.py damaged PROFILE KIND [--out DIR]     the check on damaged copy KIND of the stored run
-                                   (KINDS: drc-ours lvs-netlist antenna sta overlay gds-cells):
+                                   (KINDS: drc-ours lvs-netlist antenna sta overlay gds-cells endcap
+                                   endcap-last):
                                    0 it passes (missed), 1 it FAILS
                                    (`ORFS-DAMAGED KIND [P] FAIL: <reasons>`), 2 ERROR
   orfs.py bound PROFILE KIND SIDE [--out DIR]  block.py's boundary case KIND (setup hold max_slew
@@ -77,7 +78,7 @@ UTIL_STEP = 5              # % steps of the utilisation sweep
 ORFS_MARGIN = "set_max_transition 0.5 [current_design]\nset_max_capacitance 0.035 [current_design]\n"
 ORFS_CORES = 2             # NUM_CORES of each ORFS run (make test runs the three side by side)
 CHECKS = ["orfs", "overlay", "gds-cells", "drc-magic", "drc-klayout", "lvs", "antenna", "sta"]
-KINDS = ("drc-ours", "lvs-netlist", "antenna", "sta", "overlay", "gds-cells", "endcap")
+KINDS = ("drc-ours", "lvs-netlist", "antenna", "sta", "overlay", "gds-cells", "endcap", "endcap-last")
 # The kit's cells our overlay replaces (wicktap.mk WICKTAP_KIT_EQUIVALENTS), and the kit cells of
 # each physical role: in a wicktap run none of them may be placed.
 KIT_EQUIV = re.compile(r"^sky130_fd_sc_hd__(inv|clkinv|clkinvlp|nand2|nor2|a21oi|o21ai)_\d+$|^sky130_fd_sc_hd__conb_1$")
@@ -350,6 +351,16 @@ class OrfsFlow(Flow):
     def sta_orfs(self, sdc: Path | None = None, tag: str = "") -> bool:
         return self.sta(sdc=sdc or SDC, tag=tag)
 
+    def signoff(self, timed) -> None:
+        """The checks on the flow's final result, each through `timed(name, stage)`: post (DEF, netlists,
+        SPEFs, antennas, figures), then the roles, our cells in the GDS, DRC, LVS and STA."""
+        if timed("post", self.post):
+            timed("overlay", self.overlay)
+            timed("gds-cells", self.gds_cells)
+            timed("drc", self.drc)
+            timed("lvs", self.lvs)
+            timed("sta", self.sta_orfs)
+
 
 def placements(deff: Path, profile: str) -> list[tuple[str, str, tuple[int, int, int, int]]]:
     """(instance, master, box in nm) of every DEF component, sizes from the LEFs the run read."""
@@ -463,19 +474,9 @@ def run_all(profile: str, out: Path, util: int = UTIL) -> int:
     def timed(name, stage) -> bool:
         return block.timed_stage(timing, name, stage)
 
-    if timed("orfs", lambda: fl.orfs(util)) and timed("post", fl.post):
-        timed("overlay", fl.overlay)
-        timed("gds-cells", fl.gds_cells)
-        timed("drc", fl.drc)
-        timed("lvs", fl.lvs)
-        timed("sta", fl.sta_orfs)
-    fl.res["seconds"] = round(time.monotonic() - t0, 1)
-    fl.save()
-    for c in CHECKS:
-        if c not in fl.res:
-            print(f"BLOCK {c} FAIL [{profile}] not-run")
-    print(f"ORFS-FLOW-COMPLETE {profile} {fl.res['seconds']}s")
-    return 0
+    if timed("orfs", lambda: fl.orfs(util)):
+        fl.signoff(timed)
+    return block.finish_run(fl, CHECKS, "ORFS-FLOW-COMPLETE", t0)
 
 
 def verdict(profile: str, check: str, out: Path) -> int:
@@ -489,7 +490,8 @@ def damaged(profile: str, kind: str, out: Path) -> int:
     d = fl.d
     head = f"ORFS-DAMAGED {kind} [{profile}]"
     base = {"drc-ours": ["drc-magic", "drc-klayout"], "lvs-netlist": ["lvs"], "antenna": ["antenna"], "sta": ["sta"],
-            "overlay": ["overlay"], "gds-cells": ["gds-cells"], "endcap": ["overlay"]}.get(kind)
+            "overlay": ["overlay"], "gds-cells": ["gds-cells"], "endcap": ["overlay"],
+            "endcap-last": ["overlay"]}.get(kind)
     if base is None:
         print(f"{head} ERROR: unknown damage {kind}")
         return 2
@@ -580,13 +582,10 @@ def _damaged_check(fl: OrfsFlow, kind: str, profile: str) -> tuple[str, str]:
         m = re.search(rf"^(\s*- \S+ ){a}\b", t, re.M)
         if not m:
             return "error", f"nothing planted: no {a} in the DEF"
-        dd = d / "dmg-overlay.def"
-        dd.write_text(t[:m.start()] + m.group(1) + b + t[m.end():])
         print(f"PLANTED overlay: one {a} in the DEF made {b}")
-        fl.overlay(dd, tag="-dmg")
-        return fl.outcome("overlay-dmg")
-    if kind == "endcap":
-        return plant_endcap(fl)
+        return overlay_on_copy(fl, t, m, b, "overlay")
+    if kind in ("endcap", "endcap-last"):
+        return plant_endcap(fl, "last" if kind == "endcap-last" else "first")
     if kind == "gds-cells":
         # one li1 rectangle added to the first of our cells in a copy of the merged GDS
         if profile == "kit":
@@ -605,26 +604,31 @@ def _damaged_check(fl: OrfsFlow, kind: str, profile: str) -> tuple[str, str]:
     raise ValueError(kind)
 
 
-def plant_endcap(fl: OrfsFlow) -> tuple[str, str]:
-    """The first of the run's endcaps in a copy of the DEF made the kit's decap_3: the overlay check
-    on that copy (row ends and roles)."""
-    d = fl.d
+def overlay_on_copy(fl: OrfsFlow, deff: str, m: "re.Match", master: str, name: str) -> tuple[str, str]:
+    """The overlay check on a copy of the DEF text whose component M (group 1: `- <inst> `, then its
+    master) is made MASTER, written to dmg-NAME.def."""
+    dd = fl.d / f"dmg-{name}.def"
+    dd.write_text(deff[:m.start()] + m.group(1) + master + deff[m.end():])
+    fl.overlay(dd, tag="-dmg")
+    return fl.outcome("overlay-dmg")
+
+
+def plant_endcap(fl: OrfsFlow, side: str = "first") -> tuple[str, str]:
+    """The first row's endcap at SIDE ('first': least x, 'last': greatest x) made the kit's decap_3 in a
+    copy of the DEF: the overlay check on that copy (row ends and roles)."""
     endcap = fl.endcap()
     if not endcap or endcap == KIT_ENDCAP:
         return "error", f"n/a: run {fl.p} places {endcap or 'no'} endcap of ours"
-    t = (d / "pnr" / f"{TOP}.def").read_text()
-    first = [(row, inst) for row, side, inst, master in row_ends(t) if side == "first" and master == endcap]
-    if not first:
-        return "error", f"nothing planted: no row begins with {endcap} in the DEF"
-    row, inst = first[0]
+    t = (fl.d / "pnr" / f"{TOP}.def").read_text()
+    ends = [(row, inst) for row, at, inst, master in row_ends(t) if at == side and master == endcap]
+    if not ends:
+        return "error", f"nothing planted: no row's {side} cell is {endcap} in the DEF"
+    row, inst = ends[0]
     m = re.search(rf"^(\s*- {re.escape(inst)} ){endcap}\b", t, re.M)
     if not m:
         return "error", f"nothing planted: no component {inst} {endcap} in the DEF"
-    dd = d / "dmg-endcap.def"
-    dd.write_text(t[:m.start()] + m.group(1) + KIT_ENDCAP + t[m.end():])
-    print(f"PLANTED endcap: {row}'s first cell {inst} ({endcap}) made {KIT_ENDCAP} in a copy of the DEF")
-    fl.overlay(dd, tag="-dmg")
-    return fl.outcome("overlay-dmg")
+    print(f"PLANTED endcap: {row}'s {side} cell {inst} ({endcap}) made {KIT_ENDCAP} in a copy of the DEF")
+    return overlay_on_copy(fl, t, m, KIT_ENDCAP, f"endcap-{side}")
 
 
 # ---------------------------------------------------------------- the overlay's variables

@@ -61,17 +61,26 @@ def foot_total(p: str, cells: dict) -> str:
     return (f"{tot:+d} sites: " + ", ".join(parts)) if parts else "+0 sites"
 
 
-def write_report(out: Path, to: Path | None) -> int:
+def load_runs(out: Path, runs, stage: str, flow: str) -> dict | None:
+    """Each run's stored result (OUT/<run>/result.json), or None after an ERROR line: a run without
+    one, or whose flow STAGE did not reach FLOW's final GDS (no figures)."""
     res = {}
-    for p in orfs.PROFILES:
-        f = out / p / "result.json"
+    for r in runs:
+        f = out / r / "result.json"
         if not f.exists():
             print(f"ERROR: no result {f}")
-            return 2
-        res[p] = json.loads(f.read_text())
-        if not res[p].get("orfs", {}).get("ok") or "figures" not in res[p]:
-            print(f"ERROR: run {p} did not reach ORFS's final GDS (no figures)")
-            return 2
+            return None
+        res[r] = json.loads(f.read_text())
+        if not res[r].get(stage, {}).get("ok") or "figures" not in res[r]:
+            print(f"ERROR: run {r} did not reach {flow}'s final GDS (no figures)")
+            return None
+    return res
+
+
+def write_report(out: Path, to: Path | None) -> int:
+    res = load_runs(out, orfs.PROFILES, "orfs", "ORFS")
+    if res is None:
+        return 2
     fig = {p: res[p]["figures"] for p in res}
     cells = {p: res[p].get("cells", {}) for p in res}
     sta = {p: res[p].get("sta", {}).get("corners", {}) for p in res}

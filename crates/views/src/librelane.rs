@@ -225,6 +225,11 @@ mod tests {
         assert_eq!(r.excluded.len(), 8, "{:?}", r.excluded);
         assert!(r.pad_exclude.contains(&"wicktap__tap_1".to_string()) && r.pad_exclude.contains(&"sky130_fd_sc_hd__tap*".to_string()));
         assert!(!r.pad_exclude.iter().any(|c| c.starts_with("wicktap__inv") || c.starts_with("wicktap__diode")));
+        // the narrowest and the widest-first order come from the widths, not from the library's order
+        let reversed: Vec<&StdCell> = refs.iter().rev().copied().collect();
+        let v = roles(&reversed).unwrap();
+        assert_eq!((&v.tap, &v.endcap, &v.tie_hi, &v.tie_lo, &v.diode), (&r.tap, &r.endcap, &r.tie_hi, &r.tie_lo, &r.diode));
+        assert_eq!((&v.fills, &v.decaps), (&r.fills, &r.decaps));
     }
 
     /// A library without a role's cell gets an error naming the role, never a fragment without it.
