@@ -37,7 +37,7 @@ librelane: $(addprefix librelane-flow-,$(LL_RUNS))
 	@$(call record,fault-librelane-fragment-no-cell-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED fragment-no-cell \[relaxed\] FAIL: LibreLane stopped: .*wicktap__tap_9' -- $(LL_PY) damaged relaxed fragment-no-cell --out $(LL_OUT),^CAUGHT)
 	@# a row's first cell, and a row's last cell, not our endcap (the kit's decap_3 in a copy of the DEF): the
 	@# overlay check names the row and the side
-	@$(call record,fault-librelane-endcap-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED endcap \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: (first|last) cell \S+ is sky130_fd_sc_hd__decap_3. not wicktap__decap_3' -- $(LL_PY) damaged minimum endcap --out $(LL_OUT),^CAUGHT)
+	@$(call record,fault-librelane-endcap-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED endcap \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: first cell \S+ is sky130_fd_sc_hd__decap_3. not wicktap__decap_3' -- $(LL_PY) damaged minimum endcap --out $(LL_OUT),^CAUGHT)
 	@$(call record,fault-librelane-endcap-last-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED endcap-last \[minimum\] FAIL: overlay-dmg: .*ROW_[0-9]+: last cell \S+ is sky130_fd_sc_hd__decap_3. not wicktap__decap_3' -- $(LL_PY) damaged minimum endcap-last --out $(LL_OUT),^CAUGHT)
 	@# a step that did not run (the synthesis's folder left out of the stored run's): the nothing-skipped check names it
 	@$(call record,fault-librelane-step-not-run-caught,tests/expect-fail.sh '^LIBRELANE-DAMAGED step-not-run \[relaxed\] FAIL: Classic steps not run and not gated off by LibreLane.s defaults: Yosys.Synthesis$$' -- $(LL_PY) damaged relaxed step-not-run --out $(LL_OUT),^CAUGHT)

@@ -73,6 +73,9 @@ SECTION = "## Using wicktap in LibreLane"
 # limit, because the sign-off's ss corner reads the max-RC SPEF, whose total C is twice the nominal one
 # the estimate follows (6.98 against 3.53 pF on the relaxed run, 3.95 against 2.00 pF on ORFS's): with the
 # defaults (20 / 10 %) the relaxed run kept one ss load violation (an inverter at 0.06 pF, its limit 0.05).
+# (Those figures: `librelane.py run` of the three runs with one setting added at a time, in the working tree
+# between commits dac2371 and 6061e8d, whose constraint.sdc-alone runs are dac2371's; the 2.00 pF: ORFS's
+# relaxed run at the same point. The settings' runs themselves: make test, reports/librelane.md.)
 DESIGN = {
     "meta": {"version": 2},
     "DESIGN_NAME": TOP,

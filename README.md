@@ -282,7 +282,8 @@ placement-and-routing SDC with tighter tt limits (0.5 ns, 0.035 pF), the resizer
 routing (`RUN_POST_GRT_DESIGN_REPAIR`), and loads kept at half their limit
 (`DESIGN_REPAIR_MAX_CAP_PCT`, `GRT_DESIGN_REPAIR_MAX_CAP_PCT` 50: the max-RC SPEF's total capacitance is
 twice the nominal one). Without them the minimum and relaxed runs left ss slew and load violations
-against our Liberty's limits, and the kit-only run 159 ss slew violations against the kit's.
+against our Liberty's limits, and the kit-only run 159 ss slew violations against the kit's
+(`flows/librelane/librelane.py run` at commit dac2371, before these settings).
 
 The roles are read from the cells themselves (LEF class, devices, function), so a cell added to a
 family joins its role; `wicktap librelane` stops with a one-line error where a named cell is missing
